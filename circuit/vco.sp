@@ -1,0 +1,70 @@
+.subckt vco vdd vss tp tn vctrl band0 band1 band2 band3 ib
+* TAIL MIRROR
+xmb ib ib vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10 ; diode for the 100 uA sunk at ib
+xmt tail ib vdd vdd sg13_lv_pmos w=500u l=0.3u ng=250 ; 25x mirror, 2.5 mA
+xcb ib vdd cap_cmim w=15u l=15u ; filters mirror noise
+xct tail vss cap_cmim w=25u l=25u ; holds the tail at 2f
+
+* CROSS-COUPLED PAIRS
+xmp1 tp tn tail vdd sg13_lv_pmos w=96u l=0.13u ng=48
+xmp2 tn tp tail vdd sg13_lv_pmos w=96u l=0.13u ng=48
+xmn1 tp tn vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xmn2 tn tp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+
+* VARACTOR
+* The gates are AC-coupled and held at vdd so that the steep part of the C-V curve falls
+* inside the 0.35 to 0.8 V control range; source and drain sit on vctrl.
+xcvp tp vgp cap_cmim w=17u l=17u
+xcvn tn vgn cap_cmim w=17u l=17u
+xrvp vdd vgp vss rppd w=0.5u l=80u
+xrvn vdd vgn vss rppd w=0.5u l=80u
+xvarp vctrl vgp vctrl vss sg13_lv_nmos w=52u l=0.25u ng=26 rfmode=1
+xvarn vctrl vgn vctrl vss sg13_lv_nmos w=52u l=0.25u ng=26 rfmode=1
+
+* BAND DECODE
+xi0p band0b band0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi0n band0b band0 vss vss sg13_lv_nmos w=1u l=0.13u
+xi1p band1b band1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi1n band1b band1 vss vss sg13_lv_nmos w=1u l=0.13u
+xi2p band2b band2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi2n band2b band2 vss vss sg13_lv_nmos w=1u l=0.13u
+xi3p band3b band3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xi3n band3b band3 vss vss sg13_lv_nmos w=1u l=0.13u
+
+* CAPACITOR BANK
+* An open switch has its plates pulled to vdd through the resistors, which reverse-biases its
+* junctions against the tank swing and keeps the off capacitance low.
+xc0p tp b0p cap_cmim w=4.12u l=4.12u
+xc0n tn b0n cap_cmim w=4.12u l=4.12u
+xs0 b0p band0 b0n vss sg13_lv_nmos w=15u l=0.13u ng=6 ; Ron Cunit w near 1/40
+xr0p b0p band0b vss rppd w=0.5u l=60u
+xr0n b0n band0b vss rppd w=0.5u l=60u
+
+xc1p tp b1p cap_cmim w=4.1u l=8.1u
+xc1n tn b1n cap_cmim w=4.1u l=8.1u
+xs1 b1p band1 b1n vss sg13_lv_nmos w=30u l=0.13u ng=12
+xr1p b1p band1b vss rppd w=0.5u l=60u
+xr1n b1n band1b vss rppd w=0.5u l=60u
+
+xc2p tp b2p cap_cmim w=8u l=8.05u
+xc2n tn b2n cap_cmim w=8u l=8.05u
+xs2 b2p band2 b2n vss sg13_lv_nmos w=60u l=0.13u ng=24
+xr2p b2p band2b vss rppd w=0.5u l=60u
+xr2n b2n band2b vss rppd w=0.5u l=60u
+
+xc3p tp b3p cap_cmim w=8u l=16u
+xc3n tn b3n cap_cmim w=8u l=16u
+xs3 b3p band3 b3n vss sg13_lv_nmos w=120u l=0.13u ng=48
+xr3p b3p band3b vss rppd w=0.5u l=60u
+xr3n b3n band3b vss rppd w=0.5u l=60u
+
+* FIXED TANK CAPACITANCE
+xcf1 tp tn cap_cmim w=4.5u l=4.5u ; sets band 0 at the top of the range
+xcf2 tn tp cap_cmim w=4.5u l=4.5u ; mirrored plates keep the tank symmetric
+
+* WIRE LOADS
+xwp tp vss cparasitic c=15f
+xwn tn vss cparasitic c=15f
+xwt tail vss cparasitic c=10f
+xwv vctrl vss cparasitic c=5f
+.ends vco

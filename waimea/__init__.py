@@ -1,0 +1,1 @@
+"""waimea-clock: loop benches, block characterisation and measurements."""

@@ -1,0 +1,128 @@
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def _columns(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasurementError("time and signal must be one-dimensional and of equal length")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    return time, signal
+
+
+def crossings(time, signal, level, edge="rise"):
+    """Times where the signal crosses level, linearly interpolated."""
+    time, signal = _columns(time, signal)
+    above = signal >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasurementError(f"unknown edge {edge!r}")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, signal, level, start=0.0, minimum_cycles=4):
+    """Mean frequency from the rising crossings after start."""
+    edges = crossings(time, signal, level, "rise")
+    edges = edges[edges >= start]
+    if edges.size < minimum_cycles + 1:
+        raise MeasurementError(f"only {edges.size} rising edges after {start:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(time, signal, level, start=0.0):
+    """Mean high time over whole periods after start, as a share of the period."""
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    rises = rises[rises >= start]
+    if rises.size < 3:
+        raise MeasurementError("fewer than three rising edges for a duty cycle")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise MeasurementError("rising and falling edges do not alternate")
+    return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
+
+
+def edge_offsets(reference_edges, feedback_edges):
+    """For each reference edge, feedback edge time minus reference edge time.
+
+    Each reference edge is paired with the nearest feedback edge; a reference edge
+    with no feedback edge within half a reference period is an error, because the
+    loop is then not locked in frequency.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size < 2 or feedback_edges.size < 1:
+        raise MeasurementError("too few edges to pair")
+    half_period = 0.5 * float(np.median(np.diff(reference_edges)))
+    position = np.searchsorted(feedback_edges, reference_edges)
+    offsets = []
+    for edge, index in zip(reference_edges, position):
+        candidates = feedback_edges[max(index - 1, 0):index + 1]
+        nearest = candidates[np.argmin(np.abs(candidates - edge))]
+        if abs(nearest - edge) > half_period:
+            raise MeasurementError(f"no feedback edge within half a period of {edge:.4g} s")
+        offsets.append(nearest - edge)
+    return np.array(offsets)
+
+
+def peak_to_peak(values, last):
+    values = np.asarray(values, dtype=float)
+    if values.size < last:
+        raise MeasurementError(f"{values.size} values, {last} needed")
+    tail = values[-last:]
+    return float(tail.max() - tail.min())
+
+
+def average(time, signal, start, stop):
+    """Time average of a waveform between start and stop (trapezoidal)."""
+    time, signal = _columns(time, signal)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError("averaging window lies outside the waveform")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def band_overlap(low, high):
+    """Least overlap of adjacent bands, in band steps.
+
+    low[k] and high[k] are the frequencies of band k at the two ends of the
+    control range. The step between neighbours is taken between band centres;
+    the overlap is the shared part of their ranges divided by that step.
+    """
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise MeasurementError("band edges must be two equal lists of at least two bands")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasurementError("a band frequency is missing")
+    bottom = np.minimum(low, high)
+    top = np.maximum(low, high)
+    centre = 0.5 * (bottom + top)
+    order = np.argsort(centre)
+    bottom, top, centre = bottom[order], top[order], centre[order]
+    step = np.diff(centre)
+    if np.any(step <= 0):
+        raise MeasurementError("two bands share a centre frequency")
+    shared = top[:-1] - bottom[1:]
+    return float(np.min(shared / step))
+
+
+def secant_gain(frequency_low, frequency_high, control_low, control_high):
+    if control_high == control_low:
+        raise MeasurementError("the two control voltages are equal")
+    return (frequency_high - frequency_low) / (control_high - control_low)

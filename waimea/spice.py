@@ -1,0 +1,145 @@
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FATAL = (
+    "error",
+    "aborted",
+    "timestep too small",
+    "simulation interrupted",
+    "no such vector",
+    "is not available",
+    "failed",
+    "singular matrix",
+)
+
+
+ROOT = Path(__file__).resolve().parent.parent
+BEHAVIOURAL = ROOT / "bench" / "behavioural"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Environment:
+    """The corner that signoff hands to a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                   "SIGNOFF_CORNER") if not environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.corner = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+    def preamble(self, *includes, behavioural=()):
+        """Model header, the blocks' netlist and further includes.
+
+        Blocks named in behavioural are taken out of the netlist and their
+        stand-ins from bench/behavioural are included instead.
+        """
+        netlist = self.netlist
+        if behavioural:
+            netlist = self.folder / "cells_mixed.spice"
+            netlist.write_text(drop_subcircuits(self.netlist.read_text(), behavioural))
+            includes = tuple(includes) + tuple(BEHAVIOURAL / f"{name}.sp" for name in behavioural)
+        lines = [f".include {self.header}", f".include {netlist}"]
+        for item in includes:
+            path = Path(item).resolve()
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+            lines.append(f".include {path}")
+        return "\n".join(lines)
+
+
+def drop_subcircuits(text, names):
+    names = {name.lower() for name in names}
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if head == ".ends" and skipping:
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def run(deck, folder, name):
+    """Run one ngspice deck in batch mode and return its printed figures and CPU time."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    started = time.process_time()
+    wall = time.monotonic()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    elapsed = time.monotonic() - wall
+    text = log_path.read_text(errors="replace")
+    check_log(text, log_path, result.returncode)
+    figures = parse_figures(text)
+    cpu = _analysis_seconds(text)
+    return figures, (cpu if cpu is not None else elapsed), text
+
+
+def check_log(text, log_path, returncode):
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode}; see {log_path}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith(("warning", "note")):
+            continue
+        if any(word in lowered for word in FATAL) and "errors" not in lowered:
+            raise SimulationError(f"ngspice reported: {line.strip()} (see {log_path})")
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def _analysis_seconds(text):
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
+    return sum(float(value) for value in found) if found else None
+
+
+def read_columns(path, names):
+    """Read a wrdata file: pairs of (time, value) columns, one pair a vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} cannot be read: {error}") from error
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise MeasurementError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected")
+    columns = {"time": data[:, 0]}
+    for position, name in enumerate(names):
+        columns[name] = data[:, 2 * position + 1]
+    return columns
