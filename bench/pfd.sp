@@ -67,9 +67,10 @@ tran 1p 26n
 
 let half = supply/2
 let window = start + 4*period - 1n
-let window_end = window + 4*period
+let window_end = window + 2*period
 
 * SENTINELS
+* A failed meas keeps the vector it had, so every result starts at 1, which no measure here can return.
 let width_up_align = 1
 let width_dn_align = 1
 let width_up_lag = 1
@@ -108,15 +109,6 @@ meas tran dnb_rise when v(dnb_align)=half rise=1 td=window
 meas tran ref_edge when v(ref_align)=half rise=1 td=window
 meas tran fb_edge when v(fb_align)=half rise=1 td=window
 
-* DEBUG
-meas tran d_latch when v(xpfd_align.up_latch)=half fall=1 td=window
-meas tran d_mid when v(xpfd_align.up_mid)=half rise=1 td=window
-meas tran d_reset_bar when v(xpfd_align.reset_bar)=half fall=1 td=window
-meas tran d_reset when v(xpfd_align.reset)=half rise=1 td=window
-meas tran d_charge when v(xpfd_align.up_charge)=half fall=1 td=window
-meas tran d_latch_up when v(xpfd_align.up_latch)=half rise=1 td=window
-meas tran d_reset_fall when v(xpfd_align.reset)=half fall=1 td=window
-
 * POWER
 meas tran charge integ i(valign) from=window to=window_end
 
@@ -133,8 +125,8 @@ if failures = 0
   let overlap_up_ps = width_up_align*1e12
   let overlap_dn_ps = width_dn_align*1e12
   let overlap_ps = max(overlap_up_ps, overlap_dn_ps)
-  let lag_difference_ps = (up_lag - dn_lag)*1e12
-  let lead_difference_ps = (up_lead - dn_lead)*1e12
+  let lag_difference_ps = (width_up_lag - width_dn_lag)*1e12
+  let lead_difference_ps = (width_up_lead - width_dn_lead)*1e12
   let skew_up_rise_ps = (up_rise - upb_fall)*1e12
   let skew_up_fall_ps = (up_fall - upb_rise)*1e12
   let skew_dn_rise_ps = (dn_rise - dnb_fall)*1e12

@@ -27,9 +27,10 @@ let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply
 let start = 1n + 4*period
-let stop = start + 4*period
+let stop = start + 2*period
 
-* MEASURES
+* SENTINELS
+* A failed meas keeps the vector it had, so every result starts at 1, which no measure here can return.
 let delay_rise = 1
 let delay_fall = 1
 let rise = 1
@@ -37,6 +38,8 @@ let fall = 1
 let high_time = 1
 let cycle = 1
 let charge = 1
+
+* MEASURES
 meas tran delay_rise trig v(in) val=half rise=1 td=start targ v(out) val=half rise=1 td=start
 meas tran delay_fall trig v(in) val=half fall=1 td=start targ v(out) val=half fall=1 td=start
 meas tran rise trig v(out) val=low rise=1 td=start targ v(out) val=high rise=1 td=start
@@ -46,26 +49,11 @@ meas tran cycle trig v(out) val=half rise=1 td=start targ v(out) val=half rise=2
 meas tran charge integ i(vbuf) from=start to=stop
 
 let failures = 0
-if delay_rise = 1
-  let failures = failures + 1
-end
-if delay_fall = 1
-  let failures = failures + 1
-end
-if rise = 1
-  let failures = failures + 1
-end
-if fall = 1
-  let failures = failures + 1
-end
-if high_time = 1
-  let failures = failures + 1
-end
-if cycle = 1
-  let failures = failures + 1
-end
-if charge = 1
-  let failures = failures + 1
+foreach name delay_rise delay_fall rise fall high_time cycle charge
+  if $name = 1
+    echo "measure $name failed"
+    let failures = failures + 1
+  end
 end
 
 * FIGURES

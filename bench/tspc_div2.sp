@@ -3,10 +3,12 @@
 .param fclk=3.76g
 .param common=1.0
 .param amplitude=0.18
+.param edge=25p
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vsource supply 0 {vdd}
+vrail rail_supply 0 {vdd}
 vbuffer buffer 0 {vdd}
 vphase detector 0 {vdd}
 
@@ -19,7 +21,7 @@ xwp inp 0 cparasitic c=10f
 xwn inn 0 cparasitic c=10f
 xbuffer buffer 0 inp inn clk cml2cmos
 
-* CHAIN
+* BUFFERED CHAIN
 x1 supply 0 clk half tspc_div2
 x2 supply 0 half quarter tspc_div2
 x3 supply 0 quarter eighth tspc_div2
@@ -30,14 +32,26 @@ x4 supply 0 eighth out tspc_div2
 xpfd detector 0 ref out up upb dn dnb pfd
 rref ref 0 1k
 
+* RAIL CHAIN
+* A second chain from an ideal rail-to-rail clock through 200 ohm separates the divider's
+* own limit from the swing the buffer delivers at the slow corner.
+vclk drive 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fclk-edge} {1/fclk})
+rclk drive rail_clk 200
+xr1 rail_supply 0 rail_clk rail_half tspc_div2
+xr2 rail_supply 0 rail_half rail_quarter tspc_div2
+xr3 rail_supply 0 rail_quarter rail_eighth tspc_div2
+xr4 rail_supply 0 rail_eighth rail_out tspc_div2
+xw1 rail_out 0 cparasitic c=5f        ; pfd fb input and route
+
 * DIVIDER PHASE
 .ic v(x1.outb)=0 v(x2.outb)=0 v(x3.outb)=0 v(x4.outb)=0
+.ic v(xr1.outb)=0 v(xr2.outb)=0 v(xr3.outb)=0 v(xr4.outb)=0
 
 .control
 set num_threads=1
 
 * RUN AT 3.76 GHZ
-tran 1p 24n 0 2p
+tran 1p 28n 0 2p
 let level = mean(v(vdd))/2
 let fin = 3.76e9
 
@@ -87,16 +101,31 @@ echo "delay_ps = $&delay_ps"
 * RUN AT 4.1 GHZ
 alterparam fclk=4.1g
 reset
-tran 1p 24n 0 2p
+tran 1p 28n 0 2p
 let level = mean(v(vdd))/2
 let fin = 4.1e9
+
+let start = -1
+let stop = -1
+meas tran start when v(rail_out)=$&level rise=2
+meas tran stop when v(rail_out)=$&level rise=4
+if start < 0 | stop < 0
+  echo "error: rail chain did not toggle at 4.1 GHz"
+  quit 1
+end
+let ratio_4g10_rail = (stop - start)*fin/2
+echo "ratio_4g10_rail = $&ratio_4g10_rail"
+
+let clock_high = 0
+meas tran clock_high max v(clk) from=14n to=28n
+echo "clock_high_v = $&clock_high"
 
 let start = -1
 let stop = -1
 meas tran start when v(out)=$&level rise=2
 meas tran stop when v(out)=$&level rise=4
 if start < 0 | stop < 0
-  echo "error: output did not toggle at 4.1 GHz"
+  echo "error: buffered chain did not toggle at 4.1 GHz"
   quit 1
 end
 let ratio_4g10 = (stop - start)*fin/2

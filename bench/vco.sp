@@ -1,4 +1,4 @@
-vco_tt: band and control sweep of the LC VCO with coil and divider load
+vco_tt: LC VCO with coil and divider load, three bands
 * SUPPLIES AND BIAS
 vsupply vdd 0 dc {vdd}
 iib ib 0 dc 100u ; bias block sinks the reference current
@@ -19,10 +19,11 @@ rband3 d3 band3 2k
 * OSCILLATOR AND LOADS
 xvco vdd 0 tp tn vctrl band0 band1 band2 band3 ib vco
 xcoil tp tn coil
-xloadp tp 0 cap_cmim w=4u l=4u ; divider clock input, about 25 fF a side
-xloadn tn 0 cap_cmim w=4u l=4u
+vdivider vdiv 0 dc {vdd} ; kept apart so the VCO power stands alone
+xrdivider vdiv ibdiv 0 rppd w=1u l=22u ; 100 uA into the divider bias at tt
+xdivider vdiv 0 tp tn ip in qp qn ibdiv cml_div2
 
-.ic v(tp)=0.62 v(tn)=0.52
+.ic v(tp)=0.58 v(tn)=0.57
 
 .control
 set num_threads=1
@@ -30,13 +31,13 @@ let supply_voltage = @vsupply[dc]
 let tstart = 2.5e-9
 let tstop = 6e-9
 let cycles = 20
-compose codes values 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 12 12 13 13 14 14 15 15
-compose controls values 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8 0.35 0.8
+compose codes values 0 0 8 8 8 15 15
+compose controls values 0.35 0.8 0.35 0.575 0.8 0.35 0.8
 let index = 0
 set failed = 0
 
 * RUN CASES
-foreach name b0_lo b0_hi b1_lo b1_hi b2_lo b2_hi b3_lo b3_hi b4_lo b4_hi b5_lo b5_hi b6_lo b6_hi b7_lo b7_hi b8_lo b8_hi b9_lo b9_hi b10_lo b10_hi b11_lo b11_hi b12_lo b12_hi b13_lo b13_hi b14_lo b14_hi b15_lo b15_hi
+foreach name b0_lo b0_hi b8_lo b8_mid b8_hi b15_lo b15_hi
   let code = codes[index]
   let control = controls[index]
   let index = index + 1
@@ -73,5 +74,18 @@ foreach name b0_lo b0_hi b1_lo b1_hi b2_lo b2_hi b3_lo b3_hi b4_lo b4_hi b5_lo b
   end
 end
 
+* FIGURES
+if $failed = 0
+  let kvco = ($f_b8_hi - $f_b8_lo) / 0.45 * 1000
+  let step_upper = (($f_b0_lo + $f_b0_hi) / 2 - $f_b8_mid) / 8 * 1000
+  let step_lower = ($f_b8_mid - ($f_b15_lo + $f_b15_hi) / 2) / 7 * 1000
+  let step = (($f_b0_lo + $f_b0_hi) - ($f_b15_lo + $f_b15_hi)) / 2 / 15 * 1000
+  echo "kvco_b8_mhz_v = $&kvco"
+  echo "step_mhz = $&step"
+  echo "step_upper_mhz = $&step_upper"
+  echo "step_lower_mhz = $&step_lower"
+  echo "amplitude_mv = $a_b8_mid"
+  echo "power_mw = $p_b8_mid"
+end
 .endc
 .end

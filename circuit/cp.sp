@@ -20,11 +20,12 @@ xcode4_p icp4b icp4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xcode4_n icp4b icp4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * ENABLE GATING
+* Each steering gate is driven by one NAND or NOR, so the up and down paths carry the same single gate delay.
 xen_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xen_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xup_out_pa up_out_gate up vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand of up and en
-xup_out_pb up_out_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xup_out_pa up_out_gate up vdd vdd sg13_lv_pmos w=2u l=0.13u ; nand of up and en, 2u to match the up and down windows
+xup_out_pb up_out_gate en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xup_out_na up_out_gate up up_out_stack vss sg13_lv_nmos w=2u l=0.13u
 xup_out_nb up_out_stack en vss vss sg13_lv_nmos w=2u l=0.13u
 
@@ -68,7 +69,7 @@ xdown4_switch down_tail4 icp4 vss vss sg13_lv_nmos w=16u l=0.13u ng=16
 xdown4 down_source iref down_tail4 vss sg13_lv_nmos w=64u l=1u ng=64
 
 * STEERING
-xup_out out up_out_gate up_source vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xup_out out up_out_gate up_source vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; 80 mV drop at 0.8 V and code 20
 xup_dump dump up_dump_gate up_source vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xdown_out out down_out_gate down_source vss sg13_lv_nmos w=3u l=0.13u ng=2
 xdown_dump dump down_dump_gate down_source vss sg13_lv_nmos w=3u l=0.13u ng=2
@@ -98,10 +99,12 @@ xreplica_down4_switch replica_down_tail4 icp4 vss vss sg13_lv_nmos w=16u l=0.13u
 xreplica_down4 replica_down_source iref replica_down_tail4 vss sg13_lv_nmos w=64u l=1u ng=64
 
 * REPLICA SWITCHES
-xreplica_up_on replica_mid vss replica_up_source vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xreplica_up_on replica_mid vss replica_up_source vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; held on, same drop as xup_out
 xreplica_down_on replica_mid vdd replica_down_source vss sg13_lv_nmos w=3u l=0.13u ng=2
 
 * SERVO AMPLIFIER
+* The servo compares the replica with out itself, not with dump: while up or down is held the buffer cannot
+* feed dump, and the up current must stay right then. Both input pairs are needed to cover 0.35 to 0.8 V at 1.14 V.
 xservo_n1 servo_mirror_p replica_mid servo_tail_n vss sg13_lv_nmos w=2u l=0.5u ng=2
 xservo_n2 up_bias out servo_tail_n vss sg13_lv_nmos w=2u l=0.5u ng=2
 xservo_load_p1 servo_mirror_p servo_mirror_p vdd vdd sg13_lv_pmos w=2u l=0.5u
@@ -115,9 +118,10 @@ xservo_load_n2 up_bias servo_mirror_n vss vss sg13_lv_nmos w=1u l=0.5u
 xservo_tail_p servo_tail_p pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; 2.5 uA
 
 xservo_miller up_bias servo_zero cap_cmim w=36u l=36u ; 2 pF across the replica up source
-xservo_null servo_zero replica_mid vss rppd w=1u l=40u
+xservo_null servo_zero replica_mid vss rppd w=1u l=40u ; 10 k keeps the Miller zero in the left half plane down to code 1
 
 * DUMP BUFFER
+* Unity follower with the same two input pairs; it holds dump at out but sources or sinks only about 15 uA.
 xbuffer_n1 buffer_mirror_p out buffer_tail_n vss sg13_lv_nmos w=4u l=0.5u ng=4
 xbuffer_n2 dump dump buffer_tail_n vss sg13_lv_nmos w=4u l=0.5u ng=4
 xbuffer_load_p1 buffer_mirror_p buffer_mirror_p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
@@ -130,7 +134,7 @@ xbuffer_load_n1 buffer_mirror_n buffer_mirror_n vss vss sg13_lv_nmos w=2u l=0.5u
 xbuffer_load_n2 dump buffer_mirror_n vss vss sg13_lv_nmos w=2u l=0.5u ng=2
 xbuffer_tail_p buffer_tail_p pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=12 ; 15 uA
 
-xdump_hold dump vss cap_cmim w=18u l=18u
+xdump_hold dump vss cap_cmim w=18u l=18u ; 0.5 pF takes the step when a switch pair changes over
 
 * WIRE LOADS
 xwire_out out vss cparasitic c=3f

@@ -1,5 +1,3 @@
-* Divide by four
-
 .subckt div4 vdd vss clk out
 x1 vdd vss clk half tspc_div2
 x2 vdd vss half out tspc_div2

@@ -1,5 +1,3 @@
-* TSPC halving stage
-
 .subckt tspc_div2 vdd vss clk out
 
 * INPUT LATCH

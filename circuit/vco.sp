@@ -1,24 +1,24 @@
 .subckt vco vdd vss tp tn vctrl band0 band1 band2 band3 ib
 * TAIL MIRROR
-xmb ib ib vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10 ; diode for the 100 uA sunk at ib
-xmt tail ib vdd vdd sg13_lv_pmos w=500u l=0.3u ng=250 ; 25x mirror, 2.5 mA
+xmb ib ib vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10 ; 100 uA sunk at ib, low overdrive
+xmt tail ib vdd vdd sg13_lv_pmos w=500u l=0.3u ng=250 ; 25x, wide for the 0.17 V left across it
 xcb ib vdd cap_cmim w=15u l=15u ; filters mirror noise
 xct tail vss cap_cmim w=25u l=25u ; holds the tail at 2f
 
 * CROSS-COUPLED PAIRS
-xmp1 tp tn tail vdd sg13_lv_pmos w=96u l=0.13u ng=48
+xmp1 tp tn tail vdd sg13_lv_pmos w=96u l=0.13u ng=48 ; twice the NMOS for equal drive
 xmp2 tn tp tail vdd sg13_lv_pmos w=96u l=0.13u ng=48
-xmn1 tp tn vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xmn1 tp tn vss vss sg13_lv_nmos w=48u l=0.13u ng=24 ; room for both pairs under 1.2 V at 2.2 mA
 xmn2 tn tp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 
 * VARACTOR
 * The gates are AC-coupled and held at vdd so that the steep part of the C-V curve falls
 * inside the 0.35 to 0.8 V control range; source and drain sit on vctrl.
-xcvp tp vgp cap_cmim w=17u l=17u
+xcvp tp vgp cap_cmim w=17u l=17u ; 0.44 pF, well above the varactor
 xcvn tn vgn cap_cmim w=17u l=17u
-xrvp vdd vgp vss rppd w=0.5u l=80u
+xrvp vdd vgp vss rppd w=0.5u l=80u ; 42k, light load on the tank
 xrvn vdd vgn vss rppd w=0.5u l=80u
-xvarp vctrl vgp vctrl vss sg13_lv_nmos w=52u l=0.25u ng=26 rfmode=1
+xvarp vctrl vgp vctrl vss sg13_lv_nmos w=52u l=0.25u ng=26 rfmode=1 ; about two band steps of tuning
 xvarn vctrl vgn vctrl vss sg13_lv_nmos w=52u l=0.25u ng=26 rfmode=1
 
 * BAND DECODE
@@ -33,11 +33,13 @@ xi3n band3b band3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * CAPACITOR BANK
 * An open switch has its plates pulled to vdd through the resistors, which reverse-biases its
-* junctions against the tank swing and keeps the off capacitance low.
+* junctions against the tank swing and keeps the off capacitance low. Bits 0 and 1 are drawn
+* a few percent large because every bit carries the same resistors, whose parasitic weighs most
+* on the smallest bit.
 xc0p tp b0p cap_cmim w=4.12u l=4.12u
 xc0n tn b0n cap_cmim w=4.12u l=4.12u
-xs0 b0p band0 b0n vss sg13_lv_nmos w=15u l=0.13u ng=6 ; Ron Cunit w near 1/40
-xr0p b0p band0b vss rppd w=0.5u l=60u
+xs0 b0p band0 b0n vss sg13_lv_nmos w=15u l=0.13u ng=6 ; branch Q about 35 when closed
+xr0p b0p band0b vss rppd w=0.5u l=60u ; 31k
 xr0n b0n band0b vss rppd w=0.5u l=60u
 
 xc1p tp b1p cap_cmim w=4.1u l=8.1u

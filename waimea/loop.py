@@ -1,4 +1,10 @@
-"""Loop bench: the whole transistor loop from preset codes with a phase error."""
+"""Loop bench: the transistor loop from preset codes with a phase error.
+
+Two forms. The whole form runs every block on transistors for 1.2 us. It
+takes hours a corner, so the sign-off bench uses the two-run form: a settling
+run with the oscillator and dividers behavioural, fitted at the corner, and
+ten reference cycles of the whole transistor loop started in lock.
+"""
 import argparse
 import sys
 from pathlib import Path
@@ -11,16 +17,29 @@ from .measure import MeasurementError, average, crossings, edge_offsets, peak_to
 ROOT = Path(__file__).resolve().parent.parent
 TOP = (ROOT / "circuit" / "div4.sp", ROOT / "circuit" / "waimea_pll.sp")
 REFERENCE = 235e6
+PERIOD = 1.0 / REFERENCE
 DIVISION = 32
 PUMP_CODE = 20
 STOP = 1.2e-6
 STEP_MAX = 2.5e-12
+SETTLING_STEP_MAX = 20e-12
 JUDGED_CYCLES = 16
 REFERENCE_EDGE = 50e-12
-FIRST_EDGE = 2.0e-9
+FIRST_EDGE = 3.0e-9
+START_LAG = 0.5e-9
+LOCKED_LAG = 100e-12
+LOCKED_CYCLES = 10
+PROBE_STOP = 7.0e-9
+SETTLING_FIRST_EDGE = 1.0e-9
+START_COUNT = 7
+PFD_IDLE_HIGH = ("up_charge", "dn_charge", "up_latch", "dn_latch", "reset_bar")
+CHAIN = ("ip", "fb_hi", "fb_2", "fb_4", "fb_8", "fb")
 XSPICE_BLOCKS = {"cml_div2", "tspc_div2", "pfd"}
+SETTLING_STAND_INS = {"bias", "refbuf", "cp", "lpf", "preset"}
 BLOCKS = ("bias", "refbuf", "tspc_div2", "pfd", "cp", "lpf", "preset", "vco", "coil", "cml_div2", "cml2cmos")
 
+
+# START POINT
 
 def choose_band(low, high, target):
     """Band whose control range holds the target nearest its middle, and that position."""
@@ -44,6 +63,20 @@ def control_for(controls, frequencies, target):
     return float(np.interp(target, frequencies[order], controls[order]))
 
 
+def characterise(env, behavioural=()):
+    """Band, start voltage and the band's tuning curve at this corner."""
+    target = REFERENCE * DIVISION
+    low, high, sweep_cpu = vco.sweep(env, behavioural)
+    band, _ = choose_band(low, high, target)
+    inner = [vco.CONTROL_LOW + (vco.CONTROL_HIGH - vco.CONTROL_LOW) * share for share in (0.25, 0.5, 0.75)]
+    measured, band_cpu = vco.measure_points(env, [(band, value) for value in inner], "vco_band", behavioural)
+    controls = [vco.CONTROL_LOW, *inner, vco.CONTROL_HIGH]
+    frequencies = [low[band], *measured, high[band]]
+    return band, control_for(controls, frequencies, target), (controls, frequencies), sweep_cpu + band_cpu
+
+
+# DECK PIECES
+
 def bits(name, value, width, vdd):
     lines = []
     for bit in range(width):
@@ -53,26 +86,22 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def loop_deck(env, band, control, behavioural, stop):
-    vdd = env.vdd
-    period = 1.0 / REFERENCE
-    high = period / 2 - REFERENCE_EDGE
-    lines = [
-        "waimea-clock loop",
-        env.preamble(*TOP, behavioural=behavioural),
-        ".option method=trap",
-        f"vsup vdd 0 {vdd}",
-        f"vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE} {REFERENCE_EDGE} {REFERENCE_EDGE} {high} {period})",
-        "rref ref_src ref_in 50",
-    ]
-    lines += bits("band", band, 4, vdd)
-    lines += bits("icp", PUMP_CODE, 5, vdd)
-    lines += bits("sel", 0, 2, vdd)
+def controls(band, vdd):
+    lines = bits("band", band, 4, vdd) + bits("icp", PUMP_CODE, 5, vdd) + bits("sel", 0, 2, vdd)
+    lines += [f"ven en_src 0 {vdd}", "ren en_src en 1k", f"vcpen cp_en_src 0 {vdd}", "rcpen cp_en_src cp_en 1k"]
+    return lines
+
+
+def reference(vdd, first_edge):
+    high = PERIOD / 2 - REFERENCE_EDGE
+    return [f"vref ref_src 0 pulse(0 {vdd} {first_edge:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {high:.6e} {PERIOD:.6e})",
+            "rref ref_src ref_in 50"]
+
+
+def whole_loop(env, band, behavioural=()):
+    lines = [env.preamble(*TOP, behavioural=behavioural), ".option method=trap", f"vsup vdd 0 {env.vdd}"]
+    lines += controls(band, env.vdd)
     lines += [
-        f"ven en_src 0 {vdd}",
-        "ren en_src en 1k",
-        f"vcpen cp_en_src 0 {vdd}",
-        "rcpen cp_en_src cp_en 1k",
         "xpll vdd 0 ref_in en band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en sel0 sel1",
         "+ clk_0 clk_90 clk_180 clk_270 clk fb_clk waimea_pll",
         "cload0 clk_0 0 100f",
@@ -81,25 +110,12 @@ def loop_deck(env, band, control, behavioural, stop):
         "cload270 clk_270 0 100f",
         "cloadclk clk 0 5f",
         "cloadfb fb_clk 0 5f",
-        f".param v_start={control:.5f}",
-        start_conditions(control, vdd, behavioural),
-        ".save v(xpll.ref) v(xpll.fb) v(xpll.vctrl) i(vsup)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 1p {stop} 0 {STEP_MAX}",
-        "wrdata loop.txt v(xpll.ref) v(xpll.fb) v(xpll.vctrl) i(vsup)",
-        "quit",
-        ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+    return lines
 
 
 def start_conditions(control, vdd, behavioural):
-    """Filter at the start voltage and a kick to the tank.
+    """Filter at the start voltage, a kick to the tank and the dividers' count.
 
     ngspice 45 crashes on an .ic beside XSPICE stand-ins, so with those the
     behavioural filter clamps itself at the operating point instead.
@@ -110,10 +126,45 @@ def start_conditions(control, vdd, behavioural):
         return ""
     lines = [f".ic v(xpll.vctrl)={control:.5f} v(xpll.cp_out)={control:.5f} v(xpll.xlpf.zero)={control:.5f}",
              vco.kick("xpll.", vdd, behavioural)]
+    if "tspc_div2" not in behavioural:
+        lines.append(divider_state("xpll.", vdd))
+    if "pfd" not in behavioural:
+        lines.append(pfd_idle("xpll.", vdd))
     return "\n".join(lines)
 
 
-def read_loop(path):
+def divider_state(prefix, vdd):
+    """Preset the feedback halving stages to count START_COUNT.
+
+    The rising-edge stages form a ripple down-counter, so fb rises when the
+    count wraps to 15, on the (START_COUNT + 1)th edge of the feedback buffer.
+    fb must start low: the PFD's idle preset assumes that no input is high,
+    and a high fb at the start fires a down pulse that eats the first
+    reference edge. outb is the inverse of a stage's output. The dividers by
+    four of the logic clocks start with their outputs low.
+    """
+    presets = []
+    for stage in range(4):
+        high = (START_COUNT >> stage) & 1
+        presets.append(f"v({prefix}xhalf{stage + 1}.outb)={0.0 if high else vdd}")
+    for divider in ("xrefdiv", "xfbdiv"):
+        for stage in ("x1", "x2"):
+            presets.append(f"v({prefix}{divider}.{stage}.outb)={vdd}")
+    return ".ic " + " ".join(presets)
+
+
+def pfd_idle(prefix, vdd):
+    idle = " ".join(f"v({prefix}xpfd.{node})={vdd}" for node in PFD_IDLE_HIGH)
+    return f".ic {idle} v({prefix}xpfd.reset)=0"
+
+
+def transient(stop, step_max, vectors, name):
+    listed = " ".join(vectors)
+    return [f".save {listed}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran 1p {stop:.6e} 0 {step_max:.6e}", f"wrdata {name}.txt {listed}", "quit", ".endc", ".end", ""]
+
+
+def read_waveforms(path, names):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -121,11 +172,18 @@ def read_loop(path):
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path} cannot be read: {error}") from error
-    if data.shape[1] != 5 or data.shape[0] < 100:
-        raise MeasurementError(f"{path} does not hold the loop's four waveforms")
-    return {"time": data[:, 0], "ref": data[:, 1], "fb": data[:, 2], "vctrl": data[:, 3],
-            "supply": data[:, 4]}
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 100:
+        raise MeasurementError(f"{path} does not hold the {len(names)} waveforms expected")
+    columns = {"time": data[:, 0]}
+    columns.update({name: data[:, index + 1] for index, name in enumerate(names)})
+    return columns
 
+
+def read_loop(path):
+    return read_waveforms(path, ("ref", "fb", "vctrl", "supply"))
+
+
+# JUDGING
 
 def judge(columns, vdd):
     """Lock, start offset and power from the loop's waveforms."""
@@ -134,46 +192,232 @@ def judge(columns, vdd):
     feedback_edges = crossings(time, columns["fb"], vdd / 2, "rise")
     if reference_edges.size < JUDGED_CYCLES + 2:
         raise MeasurementError(f"only {reference_edges.size} reference edges")
-    offsets = edge_offsets(reference_edges[1:], feedback_edges)
+    # The loop may slip cycles while it acquires, so only the first edge and
+    # the judged cycles are paired.
+    judged = edge_offsets(reference_edges[-JUDGED_CYCLES:], feedback_edges)
+    first = edge_offsets(reference_edges[:2], feedback_edges)[0]
     start = reference_edges[-JUDGED_CYCLES - 1]
     stop = reference_edges[-1]
     return {
-        "phase_pp_ps": peak_to_peak(offsets, JUDGED_CYCLES) * 1e12,
-        "phase_mean_ps": float(np.mean(offsets[-JUDGED_CYCLES:])) * 1e12,
-        "start_offset_ps": float(offsets[0]) * 1e12,
+        "phase_pp_ps": peak_to_peak(judged, JUDGED_CYCLES) * 1e12,
+        "phase_mean_ps": float(np.mean(judged)) * 1e12,
+        "start_offset_ps": float(first) * 1e12,
         "power_mw": -average(time, columns["supply"], start, stop) * vdd * 1e3,
         "vctrl_end_v": average(time, columns["vctrl"], start, stop),
     }
 
 
+def chain_delay(columns, vdd):
+    """Tank to feedback delay, summed stage by stage.
+
+    Each stage's rising edge is paired with the latest rising edge of its input
+    before it; every stage is faster than its input's period, so the pairing
+    is unambiguous.
+    """
+    time = columns["time"]
+    previous = crossings(time, columns["tank"], 0.0, "rise")
+    total = 0.0
+    edge = None
+    for name in CHAIN:
+        level = None if name == "ip" else vdd / 2
+        signal = columns[name]
+        if level is None:
+            signal = columns["ip"] - columns["in"]
+            level = 0.0
+        edges = crossings(time, signal, level, "rise")
+        if edges.size == 0:
+            raise MeasurementError(f"{name} never rises")
+        edge = edges[-1]
+        earlier = previous[previous < edge]
+        if earlier.size == 0:
+            raise MeasurementError(f"no input edge before the last edge of {name}")
+        total += edge - earlier[-1]
+        previous = edges
+    return total
+
+
+def locked_check(columns, vdd, lag):
+    """Count and correction sign of the transistor run started in lock."""
+    time = columns["time"]
+    reference_edges = crossings(time, columns["ref"], vdd / 2, "rise")
+    feedback_edges = crossings(time, columns["fb"], vdd / 2, "rise")
+    if reference_edges.size < 3:
+        raise MeasurementError("fewer than three reference edges in the run started in lock")
+    window = (reference_edges[0] - PERIOD / 2, reference_edges[-1] + PERIOD / 2)
+    inside = feedback_edges[(feedback_edges > window[0]) & (feedback_edges < window[1])]
+    offsets = edge_offsets(reference_edges, feedback_edges)
+    rise = columns["vctrl"][-1] - np.interp(reference_edges[0], time, columns["vctrl"])
+    start = reference_edges[len(reference_edges) // 2]
+    return {
+        "count_error": int(inside.size - reference_edges.size),
+        "correction_sign": int(np.sign(rise) * np.sign(lag)),
+        "locked_offset_start_ps": float(offsets[0]) * 1e12,
+        "locked_offset_end_ps": float(offsets[-1]) * 1e12,
+        "power_mw": -average(time, columns["supply"], start, reference_edges[-1]) * vdd * 1e3,
+    }
+
+
+# RUNS
+
+def probe_run(env, band, control):
+    """A few nanoseconds of the transistor loop: first feedback edge, divider delay."""
+    vdd = env.vdd
+    lines = ["waimea-clock loop probe"] + whole_loop(env, band) + reference(vdd, FIRST_EDGE)
+    lines.append(start_conditions(control, vdd, ()))
+    vectors = ["v(xpll.tp,xpll.tn)", "v(xpll.ip)", "v(xpll.in)"] + [f"v(xpll.{name})" for name in CHAIN[1:]]
+    vectors += ["v(ref_in)", "v(xpll.ref)"]
+    lines += transient(PROBE_STOP, STEP_MAX, vectors, "probe")
+    _, cpu, _ = spice.run("\n".join(lines), env.folder, "probe")
+    names = ("tank", "ip", "in") + CHAIN[1:] + ("ref_in", "ref")
+    columns = read_waveforms(env.folder / "probe.txt", names)
+    time = columns["time"]
+    feedback = crossings(time, columns["fb"], vdd / 2, "rise")
+    if feedback.size == 0:
+        raise MeasurementError("the feedback divider gave no edge in the probe run")
+    source = crossings(time, columns["ref_in"], vdd / 2, "rise")
+    buffered = crossings(time, columns["ref"], vdd / 2, "rise")
+    if source.size == 0 or buffered.size == 0:
+        raise MeasurementError("no reference edge in the probe run")
+    return {"first_feedback": float(feedback[0]), "divider_delay": chain_delay(columns, vdd),
+            "reference_delay": float(buffered[0] - source[0])}, cpu
+
+
+def oscillator_divider(curve, delay, phase, vdd):
+    """Behavioural oscillator and feedback divider fitted at the corner."""
+    controls, frequencies = curve
+    table = ", ".join(f"{c:.5f}, {f / DIVISION:.6e}" for c, f in zip(controls, frequencies))
+    return f"""* behavioural oscillator and feedback divider, fitted at this corner
+.subckt oscillator_divider vdd vss vctrl fb
+bfreq vss phase i=(time>0)*pwl(v(vctrl,vss), {table})
+cphase phase vss 1
+rphase phase vss 1e15
+bedge early vss v=2*{vdd}*(0.5 + 0.5*tanh(25*sin(6.283185307*(v(phase,vss) + {phase:.6f}))))
+rsource early line 1k
+tdelay line vss late vss z0=1k td={max(delay, 1e-12):.6e}
+rload late vss 1k
+bout fb vss v=v(late,vss)
+.ends oscillator_divider
+"""
+
+
+def settling_run(env, curve, control, delay, load, behavioural=()):
+    """The transistor reference path, PFD, pump, filter, preset and bias around the fitted oscillator."""
+    vdd = env.vdd
+    f_feedback = np.interp(control, curve[0], curve[1]) / DIVISION
+    reference_at_detector = SETTLING_FIRST_EDGE + REFERENCE_EDGE / 2 + load["reference_delay"]
+    first_feedback = reference_at_detector + START_LAG
+    phase = -((first_feedback - delay) * f_feedback) % 1.0
+    if np.sin(2 * np.pi * phase) >= 0 or first_feedback > PERIOD / 2:
+        raise MeasurementError("the fitted divider would start with its output high")
+    (env.folder / "oscillator_divider.sp").write_text(oscillator_divider(curve, delay, phase, vdd))
+    lines = ["waimea-clock settling run",
+             env.preamble(ROOT / "circuit" / "div4.sp", env.folder / "oscillator_divider.sp",
+                          behavioural=behavioural),
+             ".option method=trap", f"vsup vdd 0 {vdd}", f".param v_start={control:.5f}"]
+    lines += controls(0, vdd) + reference(vdd, SETTLING_FIRST_EDGE)
+    lines += [
+        "xbias vdd 0 en ib_vco ib_cml ib_cp bias",
+        "xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10",
+        "xcmlload ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u ng=5",
+        "xrefbuf vdd 0 ref_in ref refbuf",
+        "xrefdiv vdd 0 ref clk div4",
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xcp vdd 0 up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ib_cp cp_out cp",
+        "xlpf cp_out vctrl 0 lpf",
+        "xpreset vdd 0 sel0 sel1 vctrl preset",
+        f"cvaractor vctrl 0 {load['vctrl_capacitance']:.4e}",
+        "xosc vdd 0 vctrl fb_osc oscillator_divider",
+        "rfb fb_osc fb 100",
+        "xfbdiv vdd 0 fb fb_clk div4",
+        "cloadclk clk 0 5f",
+        "cloadfb fb_clk 0 5f",
+        f".ic v(vctrl)={control:.5f} v(cp_out)={control:.5f} v(xlpf.zero)={control:.5f}",
+        pfd_idle("", vdd),
+    ]
+    lines += transient(STOP, SETTLING_STEP_MAX, ["v(ref)", "v(fb)", "v(vctrl)", "i(vsup)"], "settling")
+    _, cpu, _ = spice.run("\n".join(lines), env.folder, "settling")
+    return judge(read_loop(env.folder / "settling.txt"), vdd), cpu
+
+
+def locked_run(env, band, control, probe):
+    """Ten reference cycles of the whole transistor loop, started in lock with a small lag."""
+    vdd = env.vdd
+    first_edge = probe["first_feedback"] - LOCKED_LAG - probe["reference_delay"] - REFERENCE_EDGE / 2
+    if first_edge < 0.2e-9:
+        first_edge += PERIOD
+    stop = first_edge + (LOCKED_CYCLES + 0.5) * PERIOD
+    lines = ["waimea-clock loop started in lock"] + whole_loop(env, band) + reference(vdd, first_edge)
+    lines.append(start_conditions(control, vdd, ()))
+    lines += transient(stop, STEP_MAX, ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", "i(vsup)"], "locked")
+    _, cpu, _ = spice.run("\n".join(lines), env.folder, "locked")
+    return locked_check(read_loop(env.folder / "locked.txt"), vdd, LOCKED_LAG), cpu
+
+
+def whole_run(env, band, control, behavioural, stop):
+    vdd = env.vdd
+    lines = ["waimea-clock loop"] + whole_loop(env, band, behavioural) + reference(vdd, FIRST_EDGE)
+    lines += [f".param v_start={control:.5f}", start_conditions(control, vdd, behavioural)]
+    lines += transient(stop, STEP_MAX, ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", "i(vsup)"], "loop")
+    _, cpu, _ = spice.run("\n".join(lines), env.folder, "loop")
+    return judge(read_loop(env.folder / "loop.txt"), vdd), cpu
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m waimea.loop")
-    parser.add_argument("--behavioural", default="", help="blocks taken as behavioural stand-ins, by name")
-    parser.add_argument("--stop", type=float, default=STOP, help="transient length in seconds")
+    parser.add_argument("--whole", action="store_true", help="run every block on transistors for the whole time")
+    parser.add_argument("--behavioural", default="", help="blocks taken as behavioural stand-ins (bring-up only)")
+    parser.add_argument("--stop", type=float, default=STOP, help="with --whole: transient length in seconds")
     args = parser.parse_args(argv)
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
     unknown = sorted(set(behavioural) - set(BLOCKS))
     if unknown:
         raise SystemExit(f"unknown blocks: {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
+    if not args.whole and not set(behavioural) <= SETTLING_STAND_INS:
+        raise SystemExit("in the two-run form only " + ", ".join(sorted(SETTLING_STAND_INS))
+                         + " can be behavioural")
 
     env = spice.Environment()
-    target = REFERENCE * DIVISION
-    low, high, sweep_cpu = vco.sweep(env, behavioural)
-    band, position = choose_band(low, high, target)
-    controls = [vco.CONTROL_LOW + (vco.CONTROL_HIGH - vco.CONTROL_LOW) * share for share in (0.25, 0.5, 0.75)]
-    inner, inner_cpu = vco.measure_points(env, [(band, value) for value in controls], "vco_band", behavioural)
-    control = control_for([vco.CONTROL_LOW, *controls, vco.CONTROL_HIGH],
-                          [low[band], *inner, high[band]], target)
+    band, control, curve, characterisation_cpu = characterise(env, behavioural if args.whole else ())
     print(f"band = {band}")
     print(f"vctrl_start_v = {control:.4f}")
+    print(f"characterisation_cpu_s = {characterisation_cpu:.1f}")
 
-    deck = loop_deck(env, band, control, behavioural, args.stop)
-    _, cpu, _ = spice.run(deck, env.folder, "loop")
-    figures = judge(read_loop(env.folder / "loop.txt"), env.vdd)
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"characterisation_cpu_s = {sweep_cpu + inner_cpu:.1f}")
+    if args.whole:
+        figures, cpu = whole_run(env, band, control, behavioural, args.stop)
+        print("whole run, every block on transistors:")
+        report(figures)
+        print(f"cpu_s = {characterisation_cpu + cpu:.1f}")
+        return 0
+
+    probe, probe_cpu = probe_run(env, band, control)
+    probe["vctrl_capacitance"] = vco.control_capacitance(env, band, control)
+    print(f"divider_delay_ps = {probe['divider_delay'] * 1e12:.1f}")
+    print(f"vctrl_capacitance_ff = {probe['vctrl_capacitance'] * 1e15:.1f}")
+
+    settled, settling_cpu = settling_run(env, curve, control, probe["divider_delay"], probe, behavioural)
+    if behavioural:
+        print("settling run with behavioural " + ", ".join(behavioural) + ":")
+        report(settled)
+        return 0
+    locked, locked_cpu = locked_run(env, band, settled["vctrl_end_v"], probe)
+    power = locked.pop("power_mw")
+    settled.pop("power_mw")
+    print("settling run, oscillator and dividers behavioural and fitted at this corner:")
+    report(settled)
+    print("run started in lock, every block on transistors:")
+    report(locked)
+    print(f"power_mw = {power:.3f}")
+    print(f"cpu_s = {characterisation_cpu + probe_cpu + settling_cpu + locked_cpu:.1f}")
+    if locked["count_error"] != 0:
+        raise MeasurementError(f"the transistor loop counted {locked['count_error']:+d} feedback edges "
+                               "against the reference, so the settling run does not stand for it")
+    if locked["correction_sign"] <= 0:
+        raise MeasurementError("the transistor loop corrected a lag the wrong way")
     return 0
 
 

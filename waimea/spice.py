@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
@@ -90,17 +89,14 @@ def run(deck, folder, name):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    started = time.process_time()
-    wall = time.monotonic()
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    elapsed = time.monotonic() - wall
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
-    check_log(text, log_path, result.returncode)
-    figures = parse_figures(text)
-    cpu = _analysis_seconds(text)
-    return figures, (cpu if cpu is not None else elapsed), text
+    check_log(text, log_path, returncode)
+    return parse_figures(text), usage.ru_utime + usage.ru_stime, text
 
 
 def check_log(text, log_path, returncode):
@@ -121,11 +117,6 @@ def parse_figures(text):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
-
-
-def _analysis_seconds(text):
-    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
-    return sum(float(value) for value in found) if found else None
 
 
 def read_columns(path, names):

@@ -1,5 +1,6 @@
 """VCO bench: every band at both ends of the control range, with the divider as load."""
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,10 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 BANDS = 16
 CONTROL_LOW = 0.35
 CONTROL_HIGH = 0.8
-SETTLE = 2.0e-9
-STOP = 4.0e-9
+SETTLE = 1.5e-9
+STOP = 3.5e-9
 STEP_MAX = 2.5e-12
 TARGET = 32 * 235e6
+WORKERS = 4
 
 
 def harness(env, behavioural=()):
@@ -60,18 +62,22 @@ cloaddummy dummy 0 3f
 def kick(prefix, vdd, behavioural):
     """Unbalance the tank so that the oscillation starts at once.
 
-    A behavioural VCO drives its tank nodes from sources, and an initial
-    condition there crashes ngspice, so it gets none.
+    The varactor gates start near the level they drift to while oscillating,
+    which saves tens of nanoseconds of settling. A behavioural VCO drives its
+    tank nodes from sources, and an initial condition there crashes ngspice,
+    so it gets none.
     """
     if "vco" in behavioural:
         return ""
-    return f".ic v({prefix}tp)={vdd / 2 + 0.05:.4f} v({prefix}tn)={vdd / 2 - 0.05:.4f}"
+    gate = vdd - 0.02
+    return (f".ic v({prefix}tp)={vdd / 2 + 0.05:.4f} v({prefix}tn)={vdd / 2 - 0.05:.4f}"
+            f" v({prefix}xvco.vgp)={gate:.4f} v({prefix}xvco.vgn)={gate:.4f}")
 
 
 def point_script(points, vdd):
     """One transient a (band, control) point, each written to its own file."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, (band, control) in enumerate(points):
+    for index, (band, control) in points:
         for bit in range(4):
             level = vdd if (band >> bit) & 1 else 0.0
             lines.append(f"alter vb{bit} dc={level}")
@@ -83,10 +89,19 @@ def point_script(points, vdd):
     return "\n".join(lines)
 
 
-def measure_points(env, points, name, behavioural=()):
-    """Oscillation frequency at each (band, control) point, in Hz at the VCO."""
-    deck = harness(env, behavioural) + point_script(points, env.vdd)
-    figures, cpu, _ = spice.run(deck, env.folder, name)
+def measure_points(env, points, name, behavioural=(), workers=WORKERS):
+    """Oscillation frequency at each (band, control) point, in Hz at the VCO.
+
+    The points are shared out over a few ngspice runs, one thread each.
+    """
+    shares = [list(range(start, len(points), workers)) for start in range(min(workers, len(points)))]
+    jobs = []
+    for number, share in enumerate(shares):
+        deck = harness(env, behavioural) + point_script([(index, points[index]) for index in share], env.vdd)
+        jobs.append((deck, env.folder, f"{name}_{number}"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        runs = list(pool.map(lambda job: spice.run(*job), jobs))
+    cpu = sum(run[1] for run in runs)
     result = []
     for index in range(len(points)):
         columns = read_point(env.folder / f"point_{index}.txt")
@@ -146,3 +161,32 @@ if __name__ == "__main__":
     except (spice.SimulationError, MeasurementError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def control_capacitance(env, band, control):
+    """Small-signal capacitance of the control input with the tail off, at 1 MHz."""
+    vdd = env.vdd
+    lines = ["vco control input", env.preamble(), f"vsup vdd 0 {vdd}",
+             f"vctrl vctrl 0 dc {control} ac 1"]
+    for bit in range(4):
+        lines.append(f"vb{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0.0}")
+    lines += [
+        "xvco vdd 0 tp tn vctrl band0 band1 band2 band3 vdd vco",
+        "xcoil tp tn coil",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1e6 1e6",
+        "let capacitance = -imag(i(vctrl)) / (2 * pi * 1e6)",
+        "echo \"control_capacitance = $&capacitance\"",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    figures, _, _ = spice.run("\n".join(lines), env.folder, "control_capacitance")
+    if "control_capacitance" not in figures:
+        raise MeasurementError("the control-input capacitance was not printed")
+    value = figures["control_capacitance"]
+    if not 1e-15 < value < 5e-12:
+        raise MeasurementError(f"control-input capacitance {value:g} F is implausible")
+    return value

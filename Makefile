@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CORNER ?= tt
+EXTRACTED ?= 0
+CONFIG := signoff/waimea.toml
+DEPS := build/.deps
+
+.PHONY: loop loop-two-run vco test signoff deps
+
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+deps: $(DEPS)
+
+loop: $(DEPS)
+	@$(PYTHON) -m waimea.corners $(CORNER)
+	@if [ "$(EXTRACTED)" != "0" ]; then \
+		echo "EXTRACTED=1: the divide-by-two has no layout yet, so there is no extracted netlist to run" >&2; exit 2; fi
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+
+loop-two-run: $(DEPS)
+	@$(PYTHON) -m waimea.corners $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+vco: $(DEPS)
+	@$(PYTHON) -m waimea.corners $(CORNER)
+	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+test: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(DEPS)
+	signoff run $(CONFIG)

@@ -1,0 +1,148 @@
+import numpy as np
+import pytest
+
+from waimea import loop, spice
+from waimea.measure import MeasurementError
+
+VDD = 1.2
+
+
+def clock(time, period, delay, edge=20e-12):
+    """A trapezoid clock whose rising edges cross vdd/2 at delay + k period."""
+    phase = ((time - delay + edge / 2) % period)
+    rising = np.clip(phase / edge, 0.0, 1.0)
+    falling = np.clip((phase - period / 2) / edge, 0.0, 1.0)
+    return VDD * (rising - falling)
+
+
+def waveforms(lag, wander=0.0, cycles=40):
+    period = 1 / 235e6
+    time = np.arange(0.0, cycles * period, 2e-12)
+    feedback = clock(time, period, 1e-9 + lag)
+    if wander:
+        late = time > (cycles - 8) * period
+        feedback = np.where(late, clock(time, period, 1e-9 + lag + wander), feedback)
+    return {"time": time, "ref": clock(time, period, 1e-9), "fb": feedback,
+            "vctrl": np.full(time.size, 0.6), "supply": np.full(time.size, -10e-3)}
+
+
+# JUDGING LOCK
+
+def test_steady_lag_is_locked_with_its_sign():
+    figures = loop.judge(waveforms(150e-12), VDD)
+    assert figures["phase_pp_ps"] == pytest.approx(0.0, abs=0.1)
+    assert figures["phase_mean_ps"] == pytest.approx(150.0, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(12.0)
+
+
+def test_leading_feedback_reads_negative():
+    figures = loop.judge(waveforms(-80e-12), VDD)
+    assert figures["phase_mean_ps"] == pytest.approx(-80.0, abs=0.5)
+
+
+def test_wander_in_the_judged_cycles_shows_as_peak_to_peak():
+    figures = loop.judge(waveforms(0.0, wander=30e-12), VDD)
+    assert figures["phase_pp_ps"] == pytest.approx(30.0, abs=0.5)
+
+
+def test_too_short_a_run_fails():
+    with pytest.raises(MeasurementError):
+        loop.judge(waveforms(0.0, cycles=10), VDD)
+
+
+# START POINT
+
+def test_band_nearest_its_middle_is_chosen():
+    low = np.array([7.70, 7.60, 7.50, 7.40]) * 1e9
+    high = low + 0.16e9
+    band, position = loop.choose_band(low, high, 7.52e9)
+    assert band == 3  # 7.52 sits at 0.75 of band 3 and 0.125 of band 2
+    assert position == pytest.approx(0.75)
+
+
+def test_target_beyond_every_band_fails():
+    low = np.array([7.70, 7.60]) * 1e9
+    with pytest.raises(MeasurementError):
+        loop.choose_band(low, low + 0.16e9, 7.0e9)
+
+
+def test_control_voltage_interpolates():
+    controls = [0.35, 0.575, 0.8]
+    frequencies = [7.40e9, 7.50e9, 7.56e9]
+    assert loop.control_for(controls, frequencies, 7.45e9) == pytest.approx(0.4625)
+    assert loop.control_for(controls, frequencies, 7.53e9) == pytest.approx(0.6875)
+    with pytest.raises(MeasurementError):
+        loop.control_for(controls, frequencies, 7.6e9)
+
+
+# RESULT FILES
+
+def test_loop_file_with_a_missing_column_fails(tmp_path):
+    path = tmp_path / "loop.txt"
+    np.savetxt(path, np.zeros((200, 4)), header="time a b c", comments="")
+    with pytest.raises(MeasurementError):
+        loop.read_loop(path)
+
+
+def test_missing_loop_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        loop.read_loop(tmp_path / "loop.txt")
+
+
+def test_garbled_loop_file_fails(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("time ref fb vctrl supply\n0 1 2 3 4\n1e-12 x 2 3 4\n")
+    with pytest.raises(MeasurementError):
+        loop.read_loop(path)
+
+
+# NGSPICE LOGS
+
+def test_figures_are_parsed_and_other_lines_ignored():
+    text = "band 3: 7.40 to 7.56 GHz\nphase_pp_ps = 4.5\nnoise = nan\nx = 1e-3\n"
+    figures = spice.parse_figures(text)
+    assert figures["phase_pp_ps"] == 4.5
+    assert figures["x"] == 1e-3
+    assert "band" not in figures
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.",
+    "Error: no such vector v(xpll.fb)",
+    "tran simulation(s) aborted",
+])
+def test_failed_simulation_is_caught(line):
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(f"Circuit: loop\n{line}\n", "loop.log", 0)
+
+
+def test_nonzero_exit_is_caught():
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Circuit: loop\n", "loop.log", 139)
+
+
+def test_run_outside_signoff_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.Environment({"SIGNOFF_DIR": "/tmp"})
+
+
+def test_behavioural_blocks_are_taken_out_of_the_netlist():
+    text = ".subckt vco a b\nr1 a b 1\n.ends vco\n.subckt pfd c d\nr2 c d 1\n.ends pfd\n"
+    kept = spice.drop_subcircuits(text, ["vco"])
+    assert ".subckt pfd" in kept and "r2" in kept
+    assert "vco" not in kept and "r1" not in kept
+
+
+def test_cycle_slips_before_the_judged_cycles_are_allowed():
+    columns = waveforms(0.0, cycles=40)
+    period = 1 / 235e6
+    early = columns["time"] < 10 * period
+    slipping = clock(columns["time"], period * 1.02, 1e-9)
+    columns["fb"] = np.where(early, slipping, columns["fb"])
+    figures = loop.judge(columns, VDD)
+    assert figures["phase_pp_ps"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_start_offset_is_the_first_edge_pair():
+    figures = loop.judge(waveforms(-200e-12), VDD)
+    assert figures["start_offset_ps"] == pytest.approx(-200.0, abs=0.5)

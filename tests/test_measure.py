@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from waimea.measure import (MeasurementError, average, band_overlap, crossings, duty_cycle, edge_offsets,
+                            frequency, peak_to_peak, secant_gain)
+
+
+def square(frequency_hz, duty, stop, points=20000, delay=0.0):
+    time = np.linspace(0.0, stop, points)
+    phase = ((time - delay) * frequency_hz) % 1.0
+    return time, np.where(phase < duty, 1.0, 0.0)
+
+
+# CROSSINGS AND FREQUENCY
+
+def test_crossings_interpolate_between_points():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(time, signal, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert crossings(time, signal, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_frequency_of_a_sine():
+    time = np.linspace(0, 10e-9, 5001)
+    signal = np.sin(2 * np.pi * 3.76e9 * time)
+    assert frequency(time, signal, 0.0, start=1e-9) == pytest.approx(3.76e9, rel=1e-4)
+
+
+def test_duty_cycle_and_its_complement():
+    time, signal = square(1e9, 0.3, 20e-9)
+    assert duty_cycle(time, signal, 0.5) == pytest.approx(0.3, abs=2e-3)
+    assert duty_cycle(time, 1.0 - signal, 0.5) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(MeasurementError):
+        crossings([0, 1], [0, 1], 0.5, "both")
+
+
+# MISSING OR GARBLED WAVEFORMS
+
+@pytest.mark.parametrize("time, signal", [
+    ([], []),
+    ([0.0], [1.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+])
+def test_garbled_waveform_fails(time, signal):
+    with pytest.raises(MeasurementError):
+        crossings(time, signal, 0.5)
+
+
+def test_flat_waveform_has_no_frequency():
+    with pytest.raises(MeasurementError):
+        frequency(np.linspace(0, 1e-9, 100), np.zeros(100), 0.5)
+
+
+# EDGE OFFSETS
+
+def test_lagging_feedback_gives_positive_offset():
+    reference = np.arange(10) * 4.255e-9
+    feedback = reference + 300e-12
+    assert edge_offsets(reference, feedback) == pytest.approx(np.full(10, 300e-12))
+
+
+def test_leading_feedback_gives_negative_offset():
+    reference = np.arange(10) * 4.255e-9
+    feedback = reference - 120e-12
+    assert edge_offsets(reference, feedback) == pytest.approx(np.full(10, -120e-12))
+
+
+def test_swapped_edges_change_sign():
+    reference = np.arange(10) * 4.255e-9
+    feedback = reference + 300e-12
+    assert edge_offsets(feedback, reference) == pytest.approx(np.full(10, -300e-12))
+
+
+def test_missing_feedback_edge_fails():
+    reference = np.arange(10) * 4.255e-9
+    feedback = np.delete(reference + 50e-12, 5)
+    with pytest.raises(MeasurementError):
+        edge_offsets(reference, feedback)
+
+
+def test_peak_to_peak_takes_only_the_last_values():
+    values = [100.0, -50.0, 3.0, 1.0, 2.0]
+    assert peak_to_peak(values, 3) == pytest.approx(2.0)
+    assert peak_to_peak(values[::-1], 3) == pytest.approx(150.0)
+    with pytest.raises(MeasurementError):
+        peak_to_peak(values, 6)
+
+
+# AVERAGE
+
+def test_average_of_a_ramp():
+    time = np.linspace(0.0, 1.0, 11)
+    assert average(time, 2.0 * time, 0.2, 0.6) == pytest.approx(0.8)
+
+
+def test_average_outside_the_waveform_fails():
+    with pytest.raises(MeasurementError):
+        average(np.linspace(0.0, 1.0, 11), np.ones(11), 0.5, 1.5)
+
+
+# BANDS
+
+def test_band_overlap_in_steps():
+    low = np.array([7.0, 7.1, 7.2]) * 1e9
+    high = low + 0.15e9
+    assert band_overlap(low, high) == pytest.approx(0.5)
+
+
+def test_band_overlap_picks_the_worst_pair_in_either_order():
+    low = np.array([7.0, 7.1, 7.2]) * 1e9
+    high = low + np.array([0.15, 0.12, 0.15]) * 1e9
+    expected = (7.22 - 7.2) / (7.275 - 7.16)
+    assert band_overlap(low, high) == pytest.approx(expected)
+    assert band_overlap(low[::-1], high[::-1]) == pytest.approx(expected)
+    assert band_overlap(high, low) == pytest.approx(expected)
+
+
+def test_band_gap_is_negative_overlap():
+    low = np.array([7.0, 7.3]) * 1e9
+    high = low + 0.1e9
+    assert band_overlap(low, high) < 0
+
+
+def test_missing_band_fails():
+    with pytest.raises(MeasurementError):
+        band_overlap([7.0e9, float("nan")], [7.1e9, 7.2e9])
+    with pytest.raises(MeasurementError):
+        band_overlap([7.0e9], [7.1e9])
+
+
+def test_secant_gain_sign_and_scale():
+    assert secant_gain(7.4e9, 7.55e9, 0.35, 0.8) == pytest.approx(333.33e6, rel=1e-4)
+    assert secant_gain(7.55e9, 7.4e9, 0.35, 0.8) < 0
+    with pytest.raises(MeasurementError):
+        secant_gain(7.4e9, 7.5e9, 0.5, 0.5)
