@@ -17,7 +17,7 @@ xtp ckp 0 cparasitic c=20f
 xtn ckn 0 cparasitic c=20f
 
 * BIAS CURRENT
-xrib vdiv ib_feed 0 rppd w=1u l=18.9u               ; 100 uA into ib at tt
+xrib vdiv ib_feed 0 rppd w=1u l=18.9u               ; 93 uA into ib at tt
 vib ib_feed ib 0                                    ; ammeter
 
 * DIVIDER

@@ -25,13 +25,13 @@ STEP_MAX = 2.5e-12
 SETTLING_STEP_MAX = 20e-12
 JUDGED_CYCLES = 16
 REFERENCE_EDGE = 50e-12
-FIRST_EDGE = 3.0e-9
+FIRST_EDGE = 0.5e-9
 START_LAG = 0.5e-9
 LOCKED_LAG = 100e-12
 LOCKED_CYCLES = 10
 PROBE_STOP = 7.0e-9
 SETTLING_FIRST_EDGE = 1.0e-9
-START_COUNT = 7
+START_COUNT = 0
 PFD_IDLE_HIGH = ("up_charge", "dn_charge", "up_latch", "dn_latch", "reset_bar")
 CHAIN = ("ip", "fb_hi", "fb_2", "fb_4", "fb_8", "fb")
 XSPICE_BLOCKS = {"cml_div2", "tspc_div2", "pfd"}
@@ -138,10 +138,11 @@ def divider_state(prefix, vdd):
 
     The rising-edge stages form a ripple down-counter, so fb rises when the
     count wraps to 15, on the (START_COUNT + 1)th edge of the feedback buffer.
-    fb must start low: the PFD's idle preset assumes that no input is high,
-    and a high fb at the start fires a down pulse that eats the first
-    reference edge. outb is the inverse of a stage's output. The dividers by
-    four of the logic clocks start with their outputs low.
+    Count 0 keeps every stage's clock low at the start, where a TSPC stage
+    holds its preset; a stage whose clock starts high overrides it and gave a
+    stray early edge. fb must start low as well: the PFD's idle preset assumes
+    that no input is high. outb is the inverse of a stage's output. The
+    dividers by four of the logic clocks start with their outputs low.
     """
     presets = []
     for stage in range(4):

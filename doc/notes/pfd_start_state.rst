@@ -11,5 +11,9 @@ Cause
 
 Fix
   Every loop run starts with fb low: the behavioural divider's phase and the halving stages' count
-  (START_COUNT = 7, so fb rises on the eighth edge of the feedback buffer) are chosen for it, and the
+  (count 0, so fb rises on the first edge of the feedback buffer) are chosen for it, and the
   settling run refuses a start with the divider output high.
+
+A first preset at count 7 also gave a stray feedback edge 2.2 ns early in the run started in lock, which
+then counted one edge too many. A halving stage whose clock starts high overrides its preset, so every
+run now starts the feedback stages at count 0, where each stage's clock starts low.
