@@ -146,3 +146,44 @@ def test_cycle_slips_before_the_judged_cycles_are_allowed():
 def test_start_offset_is_the_first_edge_pair():
     figures = loop.judge(waveforms(-200e-12), VDD)
     assert figures["start_offset_ps"] == pytest.approx(-200.0, abs=0.5)
+
+
+# RUN STARTED IN LOCK
+
+def locked_waveforms(offsets, vctrl_rise, extra_edge=False):
+    period = 1 / 235e6
+    time = np.arange(0.0, 0.5e-9 + (len(offsets) - 0.4) * period, 2e-12)
+    reference = clock(time, period, 0.5e-9)
+    feedback = np.zeros(time.size)
+    edges = [0.5e-9 + k * period + offset for k, offset in enumerate(offsets)]
+    if extra_edge:
+        edges.append(0.5e-9 + 2.5 * period)
+    for edge in edges:
+        feedback = np.maximum(feedback, np.where((time >= edge) & (time < edge + 1e-9), VDD, 0.0))
+    vctrl = 0.56 + vctrl_rise * time / time[-1]
+    return {"time": time, "ref": reference, "fb": feedback, "vctrl": vctrl,
+            "supply": np.full(time.size, -15e-3)}
+
+
+def test_lag_corrected_upward_passes():
+    offsets = [100e-12, 600e-12, 550e-12, 500e-12, 450e-12]
+    figures = loop.locked_check(locked_waveforms(offsets, 0.01), VDD, 100e-12)
+    assert figures["count_error"] == 0
+    assert figures["correction_sign"] == 1
+    assert figures["locked_offset_second_ps"] == pytest.approx(600.0, abs=3.0)
+    assert figures["power_mw"] == pytest.approx(18.0)
+
+
+def test_lag_driven_the_wrong_way_fails():
+    offsets = [100e-12, 600e-12, 550e-12, 500e-12, 450e-12]
+    assert loop.locked_check(locked_waveforms(offsets, -0.01), VDD, 100e-12)["correction_sign"] == -1
+
+
+def test_growing_error_fails():
+    offsets = [100e-12, 200e-12, 300e-12, 400e-12, 500e-12]
+    assert loop.locked_check(locked_waveforms(offsets, 0.01), VDD, 100e-12)["correction_sign"] == -1
+
+
+def test_extra_feedback_edge_is_counted():
+    offsets = [100e-12, 150e-12, 140e-12, 130e-12, 120e-12]
+    assert loop.locked_check(locked_waveforms(offsets, 0.01, extra_edge=True), VDD, 100e-12)["count_error"] == 1

@@ -247,11 +247,17 @@ def locked_check(columns, vdd, lag):
     window = (reference_edges[0] - PERIOD / 2, reference_edges[-1] + PERIOD / 2)
     inside = feedback_edges[(feedback_edges > window[0]) & (feedback_edges < window[1])]
     offsets = edge_offsets(reference_edges, feedback_edges)
-    rise = columns["vctrl"][-1] - np.interp(reference_edges[0], time, columns["vctrl"])
+    # The oscillator's start-up stretches the first feedback period, so the
+    # error is judged from the second edge on: it must shrink, and vctrl must
+    # move the way that shrinks it.
+    rise = columns["vctrl"][-1] - np.interp(reference_edges[1], time, columns["vctrl"])
+    shrinks = abs(offsets[-1]) < abs(offsets[1])
+    right_way = np.sign(rise) == np.sign(offsets[1])
     start = reference_edges[len(reference_edges) // 2]
     return {
         "count_error": int(inside.size - reference_edges.size),
-        "correction_sign": int(np.sign(rise) * np.sign(lag)),
+        "correction_sign": 1 if shrinks and right_way else -1,
+        "locked_offset_second_ps": float(offsets[1]) * 1e12,
         "locked_offset_start_ps": float(offsets[0]) * 1e12,
         "locked_offset_end_ps": float(offsets[-1]) * 1e12,
         "power_mw": -average(time, columns["supply"], start, reference_edges[-1]) * vdd * 1e3,
