@@ -1,4 +1,3 @@
-* cml2cmos
 .subckt cml2cmos vdd vss inp inn out
 
 * INPUT COUPLING

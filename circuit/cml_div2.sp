@@ -1,4 +1,3 @@
-* cml_div2
 .subckt cml_div2 vdd vss ckp ckn ip in qp qn ib
 
 * BIAS

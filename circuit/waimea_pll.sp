@@ -1,4 +1,3 @@
-* waimea-clock top level
 .subckt waimea_pll vdd vss ref_in en band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en sel0 sel1
 + clk_0 clk_90 clk_180 clk_270 clk fb_clk
 

@@ -350,8 +350,8 @@ def locked_run(env, band, control, probe):
     """Ten reference cycles of the whole transistor loop, started in lock with a small lag."""
     vdd = env.vdd
     first_edge = probe["first_feedback"] - LOCKED_LAG - probe["reference_delay"] - REFERENCE_EDGE / 2
-    if first_edge < 0.2e-9:
-        first_edge += PERIOD
+    if first_edge < 0.0:
+        raise MeasurementError("the first feedback edge comes too early to place a reference edge before it")
     stop = first_edge + (LOCKED_CYCLES + 0.5) * PERIOD
     lines = ["waimea-clock loop started in lock"] + whole_loop(env, band) + reference(vdd, first_edge)
     lines.append(start_conditions(control, vdd, ()))
@@ -411,11 +411,12 @@ def main(argv=None):
         print("settling run with behavioural " + ", ".join(behavioural) + ":")
         report(settled)
         return 0
-    locked, locked_cpu = locked_run(env, band, settled["vctrl_end_v"], probe)
-    power = locked.pop("power_mw")
     settled.pop("power_mw")
     print("settling run, oscillator and dividers behavioural and fitted at this corner:")
     report(settled)
+    sys.stdout.flush()
+    locked, locked_cpu = locked_run(env, band, settled["vctrl_end_v"], probe)
+    power = locked.pop("power_mw")
     print("run started in lock, every block on transistors:")
     report(locked)
     print(f"power_mw = {power:.3f}")

@@ -1,4 +1,3 @@
-* behavioural quadrature divide by two
 .subckt cml_div2 vdd vss ckp ckn ip in qp qn ib
 bclock clock vss v=v(ckp,ckn)
 aclock [clock] [clock_d] comparator

@@ -1,4 +1,3 @@
-* ideal loop filter
 * The clamps hold each capacitor at v_start during the operating point only,
 * because an .ic beside XSPICE stand-ins crashes ngspice 45.
 .subckt lpf cp vctrl vss

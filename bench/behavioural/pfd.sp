@@ -1,4 +1,3 @@
-* behavioural phase-frequency detector with delayed reset
 .subckt pfd vdd vss ref fb up upb dn dnb
 ainputs [ref fb] [ref_d fb_d] comparator
 aup one ref_d zero reset up_d upb_d flop

@@ -1,4 +1,3 @@
-* behavioural halving stage
 .subckt tspc_div2 vdd vss clk out
 aclock [clk] [clock_d] comparator
 astate state_b clock_d zero zero state state_b flop
