@@ -26,8 +26,9 @@ Where that test or run does not exist yet, the row says so and the item stands i
        mismatch gives 68 to 108 ps of static phase error.
      - major
      - Hand-written PFD with at most 200 ps overlap at ss; replica-servoed pump.
-     - ``bench/pfd.sp`` prints the overlap at tt (results in the README). The pump bench with offset at
-       three control voltages and mismatch samples is not built yet (pending ``pump``).
+     - ``bench/pfd.sp`` prints the overlap, held at every corner by the project's row pfd_overlap
+       (114 ps at tt, 155 ps at ss). The pump bench with offset at three control voltages and mismatch
+       samples is not built yet (pending ``pump``).
    * - 3
      - With counts off by one, the search can leave the lock point 0.85 of a step off centre, and a
        band tuning 4/3 of a step raises a false error.
@@ -54,8 +55,9 @@ Where that test or run does not exist yet, the row says so and the item stands i
      - The bandwidth stack left out the pump's current over the control range and its mismatch.
      - major
      - Replica servo within 5 %, local varactor gain within 10 % of the secant, 1536-cycle windows.
-     - ``bench/cp.sp`` prints up and down currents at 0.35, 0.575 and 0.8 V at tt. The model rows at
-       the lowest and highest gain bands are not built yet (pending ``model``).
+     - ``bench/cp.sp`` prints up and down currents at 0.35, 0.575 and 0.8 V, held within 5 % at every
+       corner by the project's row pump_mismatch. The model rows at the lowest and highest gain bands are
+       not built yet (pending ``model``).
    * - 8
      - At ss the margin was 50.5 deg with the third pole at 60 MHz.
      - major
@@ -80,7 +82,9 @@ Where that test or run does not exist yet, the row says so and the item stands i
      - About 400 devices for 2 us could take 16 to 34 minutes a corner.
      - major
      - 1.2 us runs, the hand PFD, and the two-run method past 20 minutes.
-     - The loop bench prints cpu_s; the README's results table records it.
+     - The loop bench prints cpu_s; the README's results table records it. The whole loop measured
+       about 8.5 s of CPU a nanosecond at tt, so the loop rows use the specification's two-run form (see
+       ``doc/notes/loop_runtime.rst``).
    * - 12
      - The sequence took 78 us at 230 MHz, with no slack against 80 us.
      - minor

@@ -187,3 +187,10 @@ def test_growing_error_fails():
 def test_extra_feedback_edge_is_counted():
     offsets = [100e-12, 150e-12, 140e-12, 130e-12, 120e-12]
     assert loop.locked_check(locked_waveforms(offsets, 0.01, extra_edge=True), VDD, 100e-12)["count_error"] == 1
+
+
+def test_failed_bench_exits_one_and_says_why(capsys):
+    def failing():
+        raise MeasurementError("no band reaches 7.5200 GHz")
+    assert spice.bench_main(failing, "loop") == 1
+    assert "loop bench failed: no band reaches" in capsys.readouterr().err

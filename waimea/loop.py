@@ -165,23 +165,8 @@ def transient(stop, step_max, vectors, name):
             f"tran 1p {stop:.6e} 0 {step_max:.6e}", f"wrdata {name}.txt {listed}", "quit", ".endc", ".end", ""]
 
 
-def read_waveforms(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} cannot be read: {error}") from error
-    if data.shape[1] != len(names) + 1 or data.shape[0] < 100:
-        raise MeasurementError(f"{path} does not hold the {len(names)} waveforms expected")
-    columns = {"time": data[:, 0]}
-    columns.update({name: data[:, index + 1] for index, name in enumerate(names)})
-    return columns
-
-
 def read_loop(path):
-    return read_waveforms(path, ("ref", "fb", "vctrl", "supply"))
+    return spice.read_waveforms(path, ("ref", "fb", "vctrl", "supply"))
 
 
 # JUDGING
@@ -276,7 +261,7 @@ def probe_run(env, band, control):
     lines += transient(PROBE_STOP, STEP_MAX, vectors, "probe")
     _, cpu, _ = spice.run("\n".join(lines), env.folder, "probe")
     names = ("tank", "ip", "in") + CHAIN[1:] + ("ref_in", "ref")
-    columns = read_waveforms(env.folder / "probe.txt", names)
+    columns = spice.read_waveforms(env.folder / "probe.txt", names)
     time = columns["time"]
     feedback = crossings(time, columns["fb"], vdd / 2, "rise")
     if feedback.size == 0:
@@ -430,8 +415,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.bench_main(main, "loop"))

@@ -1,4 +1,5 @@
 import os
+import sys
 import re
 import subprocess
 from pathlib import Path
@@ -119,18 +120,26 @@ def parse_figures(text):
     return figures
 
 
-def read_columns(path, names):
-    """Read a wrdata file: pairs of (time, value) columns, one pair a vector."""
+def read_waveforms(path, names, minimum_points=100):
+    """Read a wrdata file written with one time column and one column a vector."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path} cannot be read: {error}") from error
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
-        raise MeasurementError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected")
+    if data.shape[1] != len(names) + 1 or data.shape[0] < minimum_points:
+        raise MeasurementError(f"{path} does not hold the {len(names)} waveforms expected")
     columns = {"time": data[:, 0]}
-    for position, name in enumerate(names):
-        columns[name] = data[:, 2 * position + 1]
+    columns.update({name: data[:, index + 1] for index, name in enumerate(names)})
     return columns
+
+
+def bench_main(main, name):
+    """Run a command bench, turning a failed simulation or measurement into exit status 1."""
+    try:
+        return main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1

@@ -110,16 +110,7 @@ def measure_points(env, points, name, behavioural=(), workers=WORKERS):
 
 
 def read_point(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} cannot be read: {error}") from error
-    if data.shape[1] != 2 or data.shape[0] < 10:
-        raise MeasurementError(f"{path} does not hold one waveform")
-    return {"time": data[:, 0], "signal": data[:, 1]}
+    return spice.read_waveforms(path, ("signal",), minimum_points=10)
 
 
 def sweep(env, behavioural=()):
@@ -156,11 +147,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.bench_main(main, "vco"))
 
 
 def control_capacitance(env, band, control):
