@@ -8,7 +8,7 @@ DEPS := build/.deps
 
 $(DEPS): requirements.txt
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	touch $@
 
 deps: $(DEPS)

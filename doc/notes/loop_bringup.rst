@@ -48,3 +48,6 @@ VCO, coil, CML divider, its buffers and the halving stages went to transistors t
 started in lock (ten reference cycles of the whole transistor loop), not one at a time: a whole-loop run
 with the XSPICE stand-ins of the dividers beside transistor blocks had not finished 1.2 us after 25
 minutes, and an .ic beside those stand-ins crashes ngspice (see ``ic_beside_xspice.rst``).
+
+The whole loop on transistors was then run once at tt for 0.6 us from the preset start: it settled to
+2.24 ps peak-to-peak over its last 16 cycles with a static offset of -7.9 ps (README, loop runs at tt).

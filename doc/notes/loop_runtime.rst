@@ -14,4 +14,5 @@ Fix
   settling run with the oscillator and dividers behavioural, fitted at the corner to the VCO's own tuning
   curve and to the divider delay measured on transistors, and ten reference cycles of the whole transistor
   loop started in lock, which must show the right count and a correction of the right sign. The whole run
-  stays a make target (``make loop``), whose results are recorded in the README.
+  stays a make target (``make loop``), whose results are recorded in the README. One whole run of 0.6 us
+  at tt took 5511 s of CPU for its transient, 9.2 s a nanosecond.

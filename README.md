@@ -71,7 +71,16 @@ quadrature), the model agreement and the logic and flow rows.
 | Divider delay, tank to feedback | 659 ps | loop bench, probe run |
 | Control-input capacitance of the VCO | 395 fF | loop bench |
 | CPU time of the loop bench | 1601 s, of which 590 s VCO characterisation (ff 1612 s) | loop bench |
-| Whole loop on transistors, 0.6 us | WHOLE_RESULT | WHOLE_RUN |
+| Whole loop on transistors for 0.6 us: peak-to-peak edge offset, last 16 cycles | 2.24 ps | whole run |
+| Whole run: start offset, static offset at the end | -191 ps (feedback early), -7.9 ps | whole run |
+| Whole run: power, vctrl at the end | 18.6 mW, 0.614 V | whole run |
+| Whole run: CPU time | 6062 s, of which 5511 s the 0.6 us transient | whole run |
+
+The whole run is `python3 -m waimea.loop --whole --stop 0.6e-6` in the environment that `signoff sim`
+gives the loop_whole bench at tt, on the circuits of commit e2f4297 (the later commits change no device).
+It stops at 0.6 us rather than the 1.2 us of `make loop`, because 1.2 us takes about three hours and the
+settling run holds the edge offset within 10 ps peak-to-peak from 350 ns on. Every block in it is on
+transistors, and it reached lock from the divider's preset count with no stand-in of any kind.
 
 ### Block benches at tt
 
