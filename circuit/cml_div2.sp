@@ -11,8 +11,8 @@ xrgp ib clock_p vss rppd w=0.5u l=40u               ; 20k, corner far below 6.9 
 xrgn ib clock_n vss rppd w=0.5u l=40u
 
 * MASTER LATCH
-; The clock drives the tails themselves: three devices in a stack leave the pairs no headroom at 1.14 V.
-; Above the mirror's rest current the tails run class AB, so the supply current grows with the tank swing.
+* The clock drives the tails themselves: three devices in a stack leave the pairs no headroom at 1.14 V.
+* Above the mirror's rest current the tails run class AB, so the supply current grows with the tank swing.
 xmcm1 track_m clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=12
 xmcm2 hold_m clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=12
 xmdm1 in qn track_m vss sg13_lv_nmos w=16u l=0.13u ng=16 ; wide for gm/I, regenerates within a half cycle
