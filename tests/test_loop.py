@@ -167,7 +167,7 @@ def locked_waveforms(offsets, vctrl_rise, extra_edge=False):
 
 def test_lag_corrected_upward_passes():
     offsets = [100e-12, 600e-12, 550e-12, 500e-12, 450e-12]
-    figures = loop.locked_check(locked_waveforms(offsets, 0.01), VDD, 100e-12)
+    figures = loop.locked_check(locked_waveforms(offsets, 0.01), VDD)
     assert figures["count_error"] == 0
     assert figures["correction_sign"] == 1
     assert figures["locked_offset_second_ps"] == pytest.approx(600.0, abs=3.0)
@@ -176,17 +176,17 @@ def test_lag_corrected_upward_passes():
 
 def test_lag_driven_the_wrong_way_fails():
     offsets = [100e-12, 600e-12, 550e-12, 500e-12, 450e-12]
-    assert loop.locked_check(locked_waveforms(offsets, -0.01), VDD, 100e-12)["correction_sign"] == -1
+    assert loop.locked_check(locked_waveforms(offsets, -0.01), VDD)["correction_sign"] == -1
 
 
 def test_growing_error_fails():
     offsets = [100e-12, 200e-12, 300e-12, 400e-12, 500e-12]
-    assert loop.locked_check(locked_waveforms(offsets, 0.01), VDD, 100e-12)["correction_sign"] == -1
+    assert loop.locked_check(locked_waveforms(offsets, 0.01), VDD)["correction_sign"] == -1
 
 
 def test_extra_feedback_edge_is_counted():
     offsets = [100e-12, 150e-12, 140e-12, 130e-12, 120e-12]
-    assert loop.locked_check(locked_waveforms(offsets, 0.01, extra_edge=True), VDD, 100e-12)["count_error"] == 1
+    assert loop.locked_check(locked_waveforms(offsets, 0.01, extra_edge=True), VDD)["count_error"] == 1
 
 
 def test_failed_bench_exits_one_and_says_why(capsys):

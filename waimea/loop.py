@@ -222,7 +222,7 @@ def chain_delay(columns, vdd):
     return total
 
 
-def locked_check(columns, vdd, lag):
+def locked_check(columns, vdd):
     """Count and correction sign of the transistor run started in lock."""
     time = columns["time"]
     reference_edges = crossings(time, columns["ref"], vdd / 2, "rise")
@@ -342,7 +342,7 @@ def locked_run(env, band, control, probe):
     lines.append(start_conditions(control, vdd, ()))
     lines += transient(stop, STEP_MAX, ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", "i(vsup)"], "locked")
     _, cpu, _ = spice.run("\n".join(lines), env.folder, "locked")
-    return locked_check(read_loop(env.folder / "locked.txt"), vdd, LOCKED_LAG), cpu
+    return locked_check(read_loop(env.folder / "locked.txt"), vdd), cpu
 
 
 def whole_run(env, band, control, behavioural, stop):
