@@ -4,7 +4,7 @@ EXTRACTED ?= 0
 CONFIG := signoff/waimea.toml
 DEPS := build/.deps
 
-.PHONY: loop loop-two-run vco test signoff deps
+.PHONY: loop loop-two-run vco test signoff deps crossings
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -32,3 +32,6 @@ test: $(DEPS)
 
 signoff: $(DEPS)
 	signoff run $(CONFIG)
+
+crossings: $(DEPS)
+	$(PYTHON) -m waimea.crossings $(BENCHES)
