@@ -8,6 +8,7 @@ vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * CML SOURCE
+* The sine starts from its common level at t = 0, so the run also shows the start-up from rest.
 vsp sp 0 sin({common} {amplitude} {fout} 0 0 0)
 vsn sn 0 sin({common} {amplitude} {fout} 0 0 180)
 xrsp sp inp 0 rppd w=2u l=4.4u                      ; the divider's load resistor
@@ -39,7 +40,7 @@ let duty_pct = 100*(fall_last - rise_first - (cycles - 1)*tper)/tper
 echo "duty_pct = $&duty_pct"
 
 * DELAY
-* Output edges are searched from 50 ps after their input crossing, less than any path through seven stages.
+* Output edges are searched from 50 ps after their input crossing, less than any path through six stages.
 let blank = 50p
 meas tran in_rise when diff=0 rise=1 td=$&start
 let from_rise = in_rise + blank
@@ -59,5 +60,47 @@ echo "power_mw = $&power_mw"
 
 meas tran out_max max v(out) from=$&start to=$&stop
 meas tran out_min min v(out) from=$&start to=$&stop
+
+* START-UP
+* The first full-swing toggle is the first crossing of 10% or 90% of vdd that ends a swing from
+* the other band. An output that starts between the bands must reach one of them first.
+let low = 0.1*mean(v(vdd))
+let high = 0.9*mean(v(vdd))
+let out_start = v(out)[0]
+meas tran first_high when v(out)=$&high rise=1
+meas tran first_low when v(out)=$&low fall=1
+let toggle = first_high
+if out_start > high
+  let toggle = first_low
+end
+if out_start >= low & out_start <= high & first_low > first_high
+  let toggle = first_low
+end
+let startup_ns = 1e9*toggle
+echo "startup_ns = $&startup_ns"
+
+* Settling is the time after which every one-period window of the output reaches both bands.
+* The windows step by half a period over the first 4 ns, so a buffer still short of full swing
+* at 4 ns reads 4 ns.
+linearize v(out) v(vdd)
+let low = 0.1*mean(v(vdd))
+let high = 0.9*mean(v(vdd))
+let half = 0.5/3.76e9
+let step = 0.5p
+let span = floor(2*half/step)
+let windows = floor(4n/half)
+let last_short = -1
+let k = 0
+while k < windows
+  let first_index = floor(k*half/step)
+  let last_index = first_index + span
+  let window = v(out)[first_index,last_index]
+  if vecmin(window) > low | vecmax(window) < high
+    let last_short = k
+  end
+  let k = k + 1
+end
+let settled_ns = 1e9*(last_short + 1)*half
+echo "settled_ns = $&settled_ns"
 .endc
 .end

@@ -1,50 +1,48 @@
 .subckt cml2cmos vdd vss inp inn out
 
+* INPUT PAIR
+* The pair adds the gain that the inverters lack at ss. Its small tail resistor lets the
+* conducting side fall to about 0.35 V, so the stage swings 0.55 V at ss and the first
+* inverters switch rather than sit near their trip points.
+xmin amp_n inp tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ; pulls its side near the tail at ss
+xmip amp_p inn tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xrlp vdd amp_p vss rppd w=1u l=15u                  ; 3.9k at tt, a fast enough pole into the coupled gate
+xrln vdd amp_n vss rppd w=1u l=15u
+xrt tail vss vss rppd w=1.3u l=4u                   ; 850 ohm at tt, 0.24 to 0.27 mA
+
 * INPUT COUPLING
-xccp inp gate_p cap_cmim w=5u l=5u                  ; 38 fF, several times the inverter gate
-xccn inn gate_n cap_cmim w=5u l=5u
+xccp amp_p gate_p cap_cmim w=8u l=8u                ; 96 fF, loses under 10% into the inverter gate
+xccn amp_n gate_n cap_cmim w=8u l=8u
 
 * SELF-BIASED INVERTERS
-xmp1p first_p gate_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xmn1p first_p gate_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp1n first_n gate_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xmn1n first_n gate_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrfp first_p gate_p vss rppd w=0.5u l=40u           ; 20k holds each gate at its own trip point
-xrfn first_n gate_n vss rppd w=0.5u l=40u
+xmp1p first_p gate_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; large against the fixed gate and resistor load
+xmn1p first_p gate_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmp1n first_n gate_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmn1n first_n gate_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrfp first_p gate_p vss rppd w=0.5u l=30u           ; 15k holds each gate at its own trip point
+xrfn first_n gate_n vss rppd w=0.5u l=30u
 
-* GAIN STAGES
-xmp2p second_p first_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; same ratio as the first, so every trip point matches
-xmn2p second_p first_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp2n second_n first_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xmn2n second_n first_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp3p third_p second_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xmn3p third_p second_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp3n third_n second_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xmn3n third_n second_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp4p fourth_p third_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xmn4p fourth_p third_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp4n fourth_n third_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xmn4n fourth_n third_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp5p fifth_p fourth_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; 2x into the predriver
-xmn5p fifth_p fourth_p vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmp5n fifth_n fourth_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmn5n fifth_n fourth_n vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-
-* CROSS-COUPLED KEEPER
-xmpkp fifth_p fifth_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; weak, pulls the two paths into antiphase
-xmnkp fifth_p fifth_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmpkn fifth_n fifth_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmnkn fifth_n fifth_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* SECOND STAGE AND KEEPER
+xmp2p second_p first_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same ratio as the first, so the trip points match
+xmn2p second_p first_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmp2n second_n first_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmn2n second_n first_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* The keeper averages the edges of the two paths and so centres the duty cycle. Placed one stage
+* earlier, or made stronger, it latched at ss.
+xmpkp second_p second_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmnkp second_p second_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmpkn second_n second_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmnkn second_n second_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * OUTPUT DRIVER
-xmpd drive fifth_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; odd chain, so out follows inp through the inn side
-xmnd drive fifth_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmpo out drive vdd vdd sg13_lv_pmos w=26u l=0.13u ng=6 ; 100 fF rail to rail at ss, 3.84 GHz
-xmno out drive vss vss sg13_lv_nmos w=16u l=0.13u ng=6 ; above 1:2, centres the duty cycle behind the divider
-xmpdd drive_dummy fifth_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; balances fifth_p against the driver
-xmndd drive_dummy fifth_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmpd drive second_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 ; fanout near 2.5 into the output stage
+xmnd drive second_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmpo out drive vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; 100 fF within a half period at ss
+xmno out drive vss vss sg13_lv_nmos w=10u l=0.13u ng=4
 
 * WIRE LOADS
+xwap amp_p vss cparasitic c=1f
+xwan amp_n vss cparasitic c=1f
 xwgp gate_p vss cparasitic c=1f
 xwgn gate_n vss cparasitic c=1f
 xwdr drive vss cparasitic c=2f
