@@ -48,10 +48,11 @@ let cin_ff = 1e15*imag(iin/v(ckp))/omega
 echo "cin_ff = $&cin_ff"
 
 * NOMINAL RUN
-tran 0.5p 13.2n 0 0.5p
+* The buffers' input coupling takes about 3 ns to settle at ss, so every measure starts at 5 ns.
+tran 0.5p 16.2n 0 0.5p
 
 let vh = 0.5*mean(v(vdiv))
-let start = 2n
+let start = 5n
 let cycles = 40
 let cm1 = cycles - 1
 let cp1 = cycles + 1
@@ -129,19 +130,19 @@ echo "power_mw = $&power_mw"
 * RANGE ENDS
 alterparam fvco=6.9e9
 reset
-tran 0.5p 6n 0 0.5p
+tran 0.5p 7n 0 0.5p
 let vh = 0.5*mean(v(vdiv))
-meas tran low_first when v(clk_0)=$&vh rise=1 td=2n
-meas tran low_last when v(clk_0)=$&vh rise=11 td=2n
+meas tran low_first when v(clk_0)=$&vh rise=1 td=3n
+meas tran low_last when v(clk_0)=$&vh rise=11 td=3n
 let ratio_6g9 = (low_last - low_first)/10*6.9e9
 echo "ratio_6g9 = $&ratio_6g9"
 
 alterparam fvco=8.2e9
 reset
-tran 0.5p 6n 0 0.5p
+tran 0.5p 7n 0 0.5p
 let vh = 0.5*mean(v(vdiv))
-meas tran high_first when v(clk_0)=$&vh rise=1 td=2n
-meas tran high_last when v(clk_0)=$&vh rise=11 td=2n
+meas tran high_first when v(clk_0)=$&vh rise=1 td=3n
+meas tran high_last when v(clk_0)=$&vh rise=11 td=3n
 let ratio_8g2 = (high_last - high_first)/10*8.2e9
 echo "ratio_8g2 = $&ratio_8g2"
 .endc

@@ -2,13 +2,13 @@
 
 * INPUT PAIR
 * The pair adds the gain that the inverters lack at ss. Its small tail resistor lets the
-* conducting side fall to about 0.35 V, so the stage swings 0.55 V at ss and the first
+* conducting side fall to about 0.4 V, so the stage swings about 0.5 V at ss and the first
 * inverters switch rather than sit near their trip points.
-xmin amp_n inp tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ; pulls its side near the tail at ss
-xmip amp_p inn tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xmin amp_n inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2 ; gain against the load it puts on the divider
+xmip amp_p inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2
 xrlp vdd amp_p vss rppd w=1u l=15u                  ; 3.9k at tt, a fast enough pole into the coupled gate
 xrln vdd amp_n vss rppd w=1u l=15u
-xrt tail vss vss rppd w=1.3u l=4u                   ; 850 ohm at tt, 0.24 to 0.27 mA
+xrt tail vss vss rppd w=1.3u l=4u                   ; 850 ohm at tt, about 0.25 mA
 
 * INPUT COUPLING
 xccp amp_p gate_p cap_cmim w=8u l=8u                ; 96 fF, loses under 10% into the inverter gate
@@ -35,10 +35,10 @@ xmpkn second_n second_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmnkn second_n second_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * OUTPUT DRIVER
-xmpd drive second_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=3 ; fanout near 2.5 into the output stage
-xmnd drive second_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmpo out drive vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 ; 100 fF within a half period at ss
-xmno out drive vss vss sg13_lv_nmos w=10u l=0.13u ng=4
+xmpd drive second_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ; fanout near 2.5 into the output stage
+xmnd drive second_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmpo out drive vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10 ; 100 fF within a half period at ss
+xmno out drive vss vss sg13_lv_nmos w=12u l=0.13u ng=5
 
 * WIRE LOADS
 xwap amp_p vss cparasitic c=1f
