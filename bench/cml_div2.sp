@@ -48,12 +48,12 @@ let cin_ff = 1e15*imag(iin/v(ckp))/omega
 echo "cin_ff = $&cin_ff"
 
 * NOMINAL RUN
-* The buffers' input coupling takes about 3 ns to settle at ss, so every measure starts at 5 ns.
-tran 0.5p 16.2n 0 0.5p
+* The phase buffers take about 9 ns to settle within 1% of duty at ss, so the measures start at 10 ns.
+tran 0.5p 17n 0 0.5p
 
 let vh = 0.5*mean(v(vdiv))
-let start = 5n
-let cycles = 40
+let start = 10n
+let cycles = 24
 let cm1 = cycles - 1
 let cp1 = cycles + 1
 

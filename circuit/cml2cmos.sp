@@ -2,13 +2,13 @@
 
 * INPUT PAIR
 * The pair adds the gain that the inverters lack at ss. Its small tail resistor lets the
-* conducting side fall to about 0.4 V, so the stage swings about 0.5 V at ss and the first
+* conducting side fall to about 0.43 V, so the stage swings about 0.55 V at ss and the first
 * inverters switch rather than sit near their trip points.
 xmin amp_n inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2 ; gain against the load it puts on the divider
 xmip amp_p inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2
-xrlp vdd amp_p vss rppd w=1u l=15u                  ; 3.9k at tt, a fast enough pole into the coupled gate
-xrln vdd amp_n vss rppd w=1u l=15u
-xrt tail vss vss rppd w=1.3u l=4u                   ; 850 ohm at tt, about 0.25 mA
+xrlp vdd amp_p vss rppd w=1u l=10u                  ; 2.6k at tt, so the stage still has gain at 4.1 GHz at ss
+xrln vdd amp_n vss rppd w=1u l=10u
+xrt tail vss vss rppd w=1.8u l=4u                   ; 610 ohm at tt, about 0.3 mA
 
 * INPUT COUPLING
 xccp amp_p gate_p cap_cmim w=8u l=8u                ; 96 fF, loses under 10% into the inverter gate
