@@ -10,7 +10,11 @@ Cause
 
 Fix
   A larger predriver (5 um and 10 um) and output stage (16 um and 26 um) restored the steady-state
-  division: the tspc bench now divides by 16 at 4.1 GHz at every corner. The start-up is still open: at ss
-  the buffer toggles only about 3.5 ns after the tank starts, so the feedback chain loses an edge and the
-  loop bench's run started in lock cannot be aligned (pending lock_corners). A resistor-loaded differential
-  pre-amplifier ahead of the inverters would add the missing gain.
+  division: the tspc bench now divides by 16 at 4.1 GHz at every corner. The start-up stayed open: at ss
+  the buffer toggled only about 3.5 ns after the tank started, so the feedback chain lost an edge and the
+  loop bench's run started in lock could not be aligned.
+
+  A resistor-loaded input pair ahead of the inverters now adds the missing gain (``cml2cmos_gain.rst``).
+  The tspc bench still divides by 16 at 4.1 GHz at every corner. In ``signoff sim signoff/waimea.toml loop
+  --corner ss`` the run started in lock now counts one feedback edge a reference edge and corrects its lag
+  the right way, so lock_corners has its ss figure (1.549 ps from the settling run).

@@ -1,0 +1,125 @@
+CML-to-CMOS buffer without gain at ss
+=====================================
+
+The buffer turns one CML output pair of the divider into a rail-to-rail clock. It now has a
+resistor-loaded NMOS pair ahead of the inverters. The pair is DC-coupled to the divider, has rppd loads
+of 2.6 k and a 610 ohm rppd tail, and swings about 0.55 V a side at ss. Each side is coupled through
+96 fF into a self-biased inverter (15 k feedback), a second inverter follows, and a weak cross-coupled
+keeper joins the two second stages. The amp_p path, which follows inp, drives a 5/10 um driver and a
+12/24 um output stage. The port list is unchanged.
+
+Cause
+  The first buffer coupled the divider straight into self-biased inverters, five a side. At ss
+  (1.14 V, 125 C, res and cap wcs) the thresholds are 0.46 V (NMOS) and 0.44 V (PMOS), so an inverter
+  held at its trip point has about 0.11 V of overdrive. Each stage then has a gain of 1 to 1.7 at
+  3.76 GHz, the chain needs a large input before it switches, and in the loop bench's run at ss the
+  buffer toggled about 3.5 ns after the tank started, too late for the feedback divider's first count.
+
+Fix
+  The resistor-loaded pair gives the first inverters about 0.5 V at their gates, so they switch rather
+  than amplify near their trip points. The first inverters are 2/4 um because smaller ones are
+  dominated by their fixed feedback and gate loads. The keeper averages the edges of the two paths and
+  centres the duty cycle. The pair's 5 um width and 2.6 k loads are a compromise between the load on
+  the divider and gain at 4.1 GHz.
+
+Attempts that did not work
+  - 1/2 um inverters at fanout 2 behind the pair: at ss the chain settled to a 0.1 to 1.0 V swing and
+    never reached the rails.
+  - The keeper on the first stage, or at 0.8/1.6 um on the second: it latched at ss.
+  - A single path without keeper: duty 42 to 48% at ss, moving by several percent with a 20% change of
+    the output stage.
+  - A mirrored current tail in place of the resistor: about 0.3 V of swing, too little at ss.
+  - 3.9 k loads and a 850 ohm tail: the buffer lost the 4.1 GHz clock of the tspc bench at ss, whose
+    feedback_division row was met before.
+
+Results
+-------
+
+All figures are from the schematic (the kit's devices with estimated wire loads), run with
+``signoff sim signoff/waimea.toml BENCH --corner X`` on the circuits of this branch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - cml2cmos
+     - duty into 100 fF (%)
+     - 49.75
+     - 49.70
+     - 50.06
+   * - cml2cmos
+     - delay (ps)
+     - 191
+     - 244
+     - 147
+   * - cml2cmos
+     - power into 100 fF (mW)
+     - 2.00
+     - 1.60
+     - 2.30
+   * - cml2cmos
+     - start-up, first full-swing toggle (ns)
+     - 0.35
+     - 0.43
+     - 0.30
+   * - cml2cmos
+     - settling, every cycle full swing from (ns)
+     - 0.13
+     - 2.53
+     - 0.13
+   * - tspc
+     - feedback_division at 4.1 GHz
+     - 16.000
+     - 15.999
+     - 16.000
+   * - cml_div2
+     - duty of the four phases (%)
+     - 50.32 to 50.33
+     - 48.72 to 48.74
+     - 50.51
+   * - cml_div2
+     - quadrature error (deg)
+     - 0.03
+     - 0.01
+     - 0.003
+   * - cml_div2
+     - differential swing of the divider (mV)
+     - 1123
+     - 755
+     - 1343
+   * - cml_div2
+     - divider and six buffers (mW)
+     - 14.2
+     - 10.4
+     - 17.4
+
+The previous buffer gave 50.4% duty, 275 ps and 2.1 mW at tt in the cml2cmos bench, and 52.0% and
+1.70 mW at ss. The cml_div2 bench now measures from 10 ns, because at ss the phase outputs into
+100 fF take about 9 ns to settle within 1% of duty. The feedback copy, loaded by the first halving
+stage, settles within 3 ns. At ss the bench still fails in its 8.2 GHz run: the buffers stay
+latched while the loaded divider swings 0.32 V a side. The previous buffer stays latched there too.
+
+Crossings
+---------
+
+Each bench was run once at the two crossings of the specification's ranges:
+
+- ``signoff sim signoff/waimea.toml BENCH --corner ss --at temp=-40``
+- ``signoff sim signoff/waimea.toml BENCH --corner ff --at temp=125 --at vdd=1.14``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, -40 C
+     - ff, 125 C, 1.14 V
+   * - cml2cmos
+     - fails: out swings 0 to 0.96 V (1.026 V needed), duty 47.3%, 1.20 mW, settles beyond 4 ns
+     - duty 50.66%, 168 ps, 1.96 mW, start-up 0.33 ns
+   * - tspc
+     - fails at 4.1 GHz (no toggle behind the buffer); 15.998 at 3.76 GHz
+     - 16.000
