@@ -23,11 +23,11 @@ Fix
   the divider and gain at 4.1 GHz.
 
 Attempts that did not work
-  - 1/2 um inverters at fanout 2 behind the pair: at ss the chain settled to a 0.1 to 1.0 V swing and
-    never reached the rails.
-  - The keeper on the first stage, or at 0.8/1.6 um on the second: it latched at ss.
-  - A single path without keeper: duty 42 to 48% at ss, moving by several percent with a 20% change of
-    the output stage.
+  - 1/2 um first inverters, the previous size, behind the pair: at ss their output swing stayed near
+    their 0.5 V input and the chain did not reach the rails.
+  - A keeper on the first stage, even at 0.3/0.6 um: it latched at ss.
+  - A single path without keeper: duty between 42 and 54% at ss, moving by several percent with a 20%
+    change of the output PMOS.
   - A mirrored current tail in place of the resistor: about 0.3 V of swing, too little at ss.
   - 3.9 k loads and a 850 ohm tail: the buffer lost the 4.1 GHz clock of the tspc bench at ss, whose
     feedback_division row was met before.
@@ -36,7 +36,7 @@ Results
 -------
 
 All figures are from the schematic (the kit's devices with estimated wire loads), run with
-``signoff sim signoff/waimea.toml BENCH --corner X`` on the circuits of this branch.
+``signoff sim signoff/waimea.toml BENCH --corner X`` on the circuits of commit 7c3f0e4.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +123,31 @@ Each bench was run once at the two crossings of the specification's ranges:
    * - tspc
      - fails at 4.1 GHz (no toggle behind the buffer); 15.998 at 3.76 GHz
      - 16.000
+   * - cml_div2
+     - fails: the phase outputs do not toggle in the measured window
+     - duty 50.91 to 50.92%, quadrature error 0.03 deg, swing 1008 mV, 14.0 mW, divides by 2 at 6.9 and 8.2 GHz
+
+At ss and -40 C the buffer still lacks gain, because the thresholds rise further. The previous buffer
+does not toggle at all there (the cml2cmos and tspc decks with the previous circuit, run outside
+signoff), so the case is not new, but it is open. Two more attempts at that crossing did not help: a
+3/6 um second stage (output 0 to 0.30 V) and a dummy driver that balances the second stage's load
+(output stuck low).
+
+Loop at ss
+----------
+
+``signoff sim signoff/waimea.toml loop --corner ss`` ran the two-run form with today's VCO (band 7,
+vctrl 0.544 V at the start). The settling run gave phase_pp_ps = 1.549 (mean 5.1 ps), so lock_corners
+now has its ss figure. The run started in lock, with every block on transistors, counted one feedback
+edge a reference edge (count_error = 0) and corrected its lag the right way (correction_sign = 1): the
+offset fell from 1385 ps at the second edge to 974 ps at the end. The divider delay from the probe run
+was 785 ps, the power of the locked loop 12.99 mW, and the bench took 1273 s of CPU.
+
+Open
+----
+
+- The buffer fails at ss and -40 C, as above.
+- At ss the cml_div2 bench fails in its 8.2 GHz run, so the top band at ss is not shown to divide
+  behind the buffers.
+- The power is below the previous 2.1 mW at tt only by 5%, and reaches 2.3 mW at ff. The 100 fF load
+  alone takes about 0.54 mW at tt (C V^2 f), and the output stage must be large for ss.
