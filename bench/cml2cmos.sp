@@ -40,7 +40,7 @@ let duty_pct = 100*(fall_last - rise_first - (cycles - 1)*tper)/tper
 echo "duty_pct = $&duty_pct"
 
 * DELAY
-* Output edges are searched from 50 ps after their input crossing, less than any path through six stages.
+* Output edges are searched from 50 ps after their input crossing, well under the delay at any corner.
 let blank = 50p
 meas tran in_rise when diff=0 rise=1 td=$&start
 let from_rise = in_rise + blank
@@ -81,7 +81,7 @@ echo "startup_ns = $&startup_ns"
 
 * Settling is the time after which every one-period window of the output reaches both bands.
 * The windows step by half a period over the first 4 ns, so a buffer still short of full swing
-* at 4 ns reads 4 ns.
+* at 4 ns reads 4 ns. linearize resamples at the transient's 0.5 ps step, which step must match.
 linearize v(out) v(vdd)
 let low = 0.1*mean(v(vdd))
 let high = 0.9*mean(v(vdd))
