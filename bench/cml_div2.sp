@@ -48,7 +48,7 @@ let cin_ff = 1e15*imag(iin/v(ckp))/omega
 echo "cin_ff = $&cin_ff"
 
 * NOMINAL RUN
-* The phase buffers take about 9 ns to settle within 1% of duty at ss, so the measures start at 10 ns.
+* The phase buffers take about 8 ns to settle within 1% of duty at ss, so the measures start at 10 ns.
 tran 0.5p 17n 0 0.5p
 
 let vh = 0.5*mean(v(vdiv))
