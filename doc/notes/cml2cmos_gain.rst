@@ -100,7 +100,8 @@ All figures are from the schematic (the kit's devices with estimated wire loads)
 The previous buffer gave 50.4% duty, 275 ps and 2.1 mW at tt in the cml2cmos bench, and 52.0% and
 1.70 mW at ss. The cml_div2 bench now measures from 10 ns, because at ss the phase outputs into
 100 fF swing fully from 3.5 to 4.7 ns and take about 8 ns to settle within 1% of duty. The feedback
-copy, loaded by the first halving stage, swings fully from 2.4 ns. At ss the bench still fails in its 8.2 GHz run: the buffers stay
+copy, loaded by the first halving stage, swings fully from 2.4 ns (a 10 ns run of the same deck at ss,
+outside signoff). At ss the bench still fails in its 8.2 GHz run: the buffers stay
 latched while the loaded divider swings 0.32 V a side. The previous buffer stays latched there too.
 
 Crossings
