@@ -48,11 +48,12 @@ let cin_ff = 1e15*imag(iin/v(ckp))/omega
 echo "cin_ff = $&cin_ff"
 
 * NOMINAL RUN
-tran 0.5p 13.2n 0 0.5p
+* The phase buffers take about 8 ns to settle within 1% of duty at ss, so the measures start at 10 ns.
+tran 0.5p 17n 0 0.5p
 
 let vh = 0.5*mean(v(vdiv))
-let start = 2n
-let cycles = 40
+let start = 10n
+let cycles = 24
 let cm1 = cycles - 1
 let cp1 = cycles + 1
 
@@ -129,19 +130,19 @@ echo "power_mw = $&power_mw"
 * RANGE ENDS
 alterparam fvco=6.9e9
 reset
-tran 0.5p 6n 0 0.5p
+tran 0.5p 7n 0 0.5p
 let vh = 0.5*mean(v(vdiv))
-meas tran low_first when v(clk_0)=$&vh rise=1 td=2n
-meas tran low_last when v(clk_0)=$&vh rise=11 td=2n
+meas tran low_first when v(clk_0)=$&vh rise=1 td=3n
+meas tran low_last when v(clk_0)=$&vh rise=11 td=3n
 let ratio_6g9 = (low_last - low_first)/10*6.9e9
 echo "ratio_6g9 = $&ratio_6g9"
 
 alterparam fvco=8.2e9
 reset
-tran 0.5p 6n 0 0.5p
+tran 0.5p 7n 0 0.5p
 let vh = 0.5*mean(v(vdiv))
-meas tran high_first when v(clk_0)=$&vh rise=1 td=2n
-meas tran high_last when v(clk_0)=$&vh rise=11 td=2n
+meas tran high_first when v(clk_0)=$&vh rise=1 td=3n
+meas tran high_last when v(clk_0)=$&vh rise=11 td=3n
 let ratio_8g2 = (high_last - high_first)/10*8.2e9
 echo "ratio_8g2 = $&ratio_8g2"
 .endc
