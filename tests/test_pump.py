@@ -1,0 +1,313 @@
+import numpy as np
+import pytest
+
+from waimea import pump
+from waimea.measure import MeasurementError
+
+VDD = 1.2
+PERIOD = pump.PERIOD
+
+
+def constants():
+    return pump.package_constants()
+
+
+# PACKAGE CONSTANTS
+
+def test_package_constants_are_read():
+    values = constants()
+    assert values["K_DEFAULT"] == 640
+    assert (values["ICP_MIN"], values["ICP_MAX"]) == (1, 31)
+    assert values["GAIN_WINDOW"] == 1536
+
+
+def test_missing_package_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        pump.package_constants(tmp_path / "waimea_pkg.sv")
+
+
+def test_garbled_localparam_fails(tmp_path):
+    path = tmp_path / "waimea_pkg.sv"
+    path.write_text(pump.PACKAGE.read_text().replace("K_DEFAULT = 640;", "K_DEFAULT = 6x0;"))
+    with pytest.raises(MeasurementError):
+        pump.package_constants(path)
+
+
+def test_package_without_a_trim_constant_fails(tmp_path):
+    path = tmp_path / "waimea_pkg.sv"
+    path.write_text(pump.PACKAGE.read_text().replace("ICP_MAX", "ICP_TOP"))
+    with pytest.raises(MeasurementError):
+        pump.package_constants(path)
+
+
+# COUNTS AND TRIM
+
+def test_count_at_the_target_is_the_window():
+    assert pump.window_count(32 * 235e6, 1536) == 1536
+    assert pump.window_count(2 * 32 * 235e6, 1536) == 3072
+    assert pump.window_count(32 * 235e6 * (1 + 10.5 / 1536), 1536) == 1546
+
+
+@pytest.mark.parametrize("low, high, code", [
+    (1520, 1552, 20),   # 640 / 32
+    (1520, 1551, 21),   # 20.6 rounds up
+    (1500, 1580, 8),    # exactly 8
+    (1500, 2780, 1),    # 0.5 rounds half up to 1
+    (1500, 3500, 1),    # 0.32 is clamped to the smallest code
+    (1530, 1540, 31),   # 64 is clamped to the largest code
+])
+def test_trim_code(low, high, code):
+    assert pump.trim_code(low, high, constants()) == code
+
+
+def test_half_rounds_up():
+    values = dict(constants(), K_DEFAULT=10)
+    assert pump.trim_code(100, 104, values) == 3
+
+
+@pytest.mark.parametrize("low, high", [(1540, 1540), (1550, 1530)])
+def test_gain_that_does_not_rise_fails(low, high):
+    with pytest.raises(MeasurementError):
+        pump.trim_code(low, high, constants())
+
+
+# BAND CHOICE
+
+LEVELS = {"low": 0.35, "middle": 0.575, "high": 0.8}
+
+
+def tuning(top=8.2e9, step=85e6, gain=350e6):
+    def measure(points):
+        return [top - step * band + gain * (LEVELS[level] - 0.575) for band, level in points]
+    return measure
+
+
+def test_band_nearest_the_target_is_chosen():
+    # Band 8 sits at 7.52 GHz in the middle, so its lock point is exactly mid-span.
+    chosen = pump.choose_band(tuning(top=7.52e9 + 8 * 85e6), constants())
+    assert chosen["band"] == 8
+    assert chosen["position"] == pytest.approx(0.5, abs=0.02)
+    # 7.44125 and 7.59875 GHz count 1519.9 and 1552.1, read as 1519 and 1552; 640 / 33 is 19.4.
+    assert chosen["counts"] == (1519, 1552)
+    assert chosen["code"] == 19
+
+
+def test_lock_point_near_an_end_moves_one_band():
+    # The search keeps band 8, 70 MHz fast at mid-span, which puts the lock point at 0.06;
+    # band 9 holds it at 0.6.
+    chosen = pump.choose_band(tuning(top=7.59e9 + 8 * 85e6), constants())
+    assert chosen["band"] == 9
+    assert 0.2 <= chosen["position"] <= 0.8
+
+
+def test_code_follows_the_inverse_of_the_gain():
+    strong = pump.choose_band(tuning(top=7.52e9 + 8 * 85e6, gain=700e6), constants())
+    weak = pump.choose_band(tuning(top=7.52e9 + 8 * 85e6, gain=175e6), constants())
+    assert strong["code"] == 10
+    assert weak["code"] == 31  # 40 is clamped
+
+
+def test_target_beyond_every_band_fails():
+    with pytest.raises(MeasurementError):
+        pump.choose_band(tuning(top=7.2e9), constants())
+
+
+# ONE POINT
+
+def trapezoid(time, rises, widths, edge=10e-12):
+    """Pulses rising at vdd/2 at each time in rises, each as wide as given at vdd/2."""
+    signal = np.zeros(time.size)
+    for rise, width in zip(rises, widths):
+        up = np.clip((time - rise) / edge + 0.5, 0.0, 1.0)
+        down = np.clip((time - rise - width) / edge + 0.5, 0.0, 1.0)
+        signal = np.maximum(signal, up - down)
+    return VDD * signal
+
+
+def point(lag, up_current=100e-6, down_current=100e-6, overlap=120e-12, ripple=50e-6, cycles=pump.CYCLES):
+    """A detector and pump in which the later edge ends both pulses after the overlap."""
+    time = np.arange(0.0, pump.FIRST_EDGE + (cycles - 0.5) * PERIOD + 0.3e-9, 1e-12)
+    references = pump.FIRST_EDGE + PERIOD * np.arange(cycles)
+    feedbacks = references + lag
+    ends = np.maximum(references, feedbacks) + overlap
+    up = trapezoid(time, references, ends - references)
+    down = trapezoid(time, feedbacks, ends - feedbacks)
+    current = (up_current * up - down_current * down) / VDD
+    vctrl = 0.575 + 1e3 * time + ripple * np.sin(2 * np.pi * pump.REFERENCE * time + 0.3)
+    return {"time": time, "ref": trapezoid(time, references, np.full(cycles, PERIOD / 2)),
+            "fb": trapezoid(time, feedbacks, np.full(cycles, PERIOD / 2)), "up": up, "dn": down,
+            "vctrl": vctrl, "current": current, "dump": np.full(time.size, 0.577),
+            "filter": np.full(time.size, 0.575), "up_bias": np.full(time.size, 0.7)}
+
+
+def test_lagging_feedback_reads_positive_and_charges_up():
+    result = pump.judge_run(point(30e-12), VDD)
+    assert result["offset"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert result["charge"] == pytest.approx(100e-6 * 30e-12, rel=0.01)
+    assert result["width_up"] == pytest.approx(150e-12, abs=0.2e-12)
+    assert result["width_down"] == pytest.approx(120e-12, abs=0.2e-12)
+    assert result["dump_error"] == pytest.approx(2e-3)
+
+
+def test_leading_feedback_reads_negative_and_charges_down():
+    result = pump.judge_run(point(-30e-12), VDD)
+    assert result["offset"] == pytest.approx(-30e-12, abs=0.1e-12)
+    assert result["charge"] == pytest.approx(-100e-6 * 30e-12, rel=0.01)
+
+
+def test_mismatch_charges_with_coincident_edges():
+    result = pump.judge_run(point(0.0, up_current=105e-6), VDD)
+    assert result["charge"] == pytest.approx(5e-6 * 120e-12, rel=0.02)
+
+
+def test_ripple_of_the_control_is_its_fundamental():
+    assert pump.judge_run(point(0.0), VDD)["ripple"] == pytest.approx(50e-6, rel=0.01)
+    assert pump.judge_run(point(0.0, ripple=100e-6), VDD)["ripple"] == pytest.approx(100e-6, rel=0.01)
+
+
+def test_too_short_a_run_fails():
+    with pytest.raises(MeasurementError):
+        pump.judge_run(point(0.0, cycles=pump.CYCLES - 1), VDD)
+
+
+def test_pulse_that_never_falls_fails():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    signal = trapezoid(time, [1e-9], [5e-9])
+    with pytest.raises(MeasurementError):
+        pump.pulse_widths(time, signal, VDD / 2, 0.0, 2e-9)
+
+
+def test_charge_per_cycle_of_a_steady_current():
+    time = np.linspace(0.0, 10 * PERIOD, 1001)
+    assert pump.charge_per_cycle(time, np.full(time.size, 2e-6), PERIOD, 4) == pytest.approx(2e-6 * PERIOD)
+    with pytest.raises(MeasurementError):
+        pump.charge_per_cycle(time, np.full(time.size, 2e-6), 8 * PERIOD, 4)
+
+
+def test_window_of_broken_periods_fails():
+    time = np.linspace(0.0, 10 * PERIOD, 10001)
+    with pytest.raises(MeasurementError):
+        pump.fundamental(time, np.sin(2 * np.pi * pump.REFERENCE * time), pump.REFERENCE, 0.0, 2.5 * PERIOD)
+
+
+# RESULT FILES
+
+def test_missing_run_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        pump.read_run(tmp_path / "pump_0v575_0.txt")
+
+
+def test_run_file_with_a_missing_column_fails(tmp_path):
+    path = tmp_path / "pump_0v575_0.txt"
+    np.savetxt(path, np.zeros((200, 9)), header="time a b c d e f g h", comments="")
+    with pytest.raises(MeasurementError):
+        pump.read_run(path)
+
+
+# ZERO-CHARGE SEARCH
+
+def charge_curve(root, slope=0.1e-15 / 1e-12, skew=7e-12, bend=0.0):
+    """A measured point at each requested offset.
+
+    The first point lands skew away from its request, as before the feedback
+    path is calibrated, and later ones within 0.03 ps.
+    """
+    calls = []
+
+    def evaluate(offset):
+        real = offset + (0.03e-12 if calls else skew)
+        calls.append(real)
+        shifted = real - root
+        return {"offset": real, "charge": slope * shifted + bend * shifted ** 2 / 1e-12 * slope}
+    return evaluate, calls
+
+
+def test_zero_of_a_straight_curve_is_found():
+    evaluate, calls = charge_curve(-23e-12)
+    root, points = pump.find_zero(evaluate, 20e-12, 0.0)
+    assert root == pytest.approx(-23e-12, abs=0.01e-12)
+    assert len(points) == 3
+
+
+def test_zero_of_a_bent_curve_is_found():
+    evaluate, _ = charge_curve(31e-12, bend=0.01)
+    root, points = pump.find_zero(evaluate, 20e-12, 0.0)
+    assert root == pytest.approx(31e-12, abs=pump.OFFSET_TOLERANCE)
+    assert abs(points[-1]["offset"] - 31e-12) <= 2 * pump.OFFSET_TOLERANCE
+
+
+def test_falling_charge_fails():
+    evaluate, _ = charge_curve(10e-12, slope=-0.1e-15 / 1e-12)
+    with pytest.raises(MeasurementError):
+        pump.find_zero(evaluate, 20e-12, 0.0)
+
+
+def test_flat_charge_fails():
+    with pytest.raises(MeasurementError):
+        pump.find_zero(lambda offset: {"offset": offset, "charge": 1e-15}, 20e-12, 0.0)
+
+
+def test_search_that_does_not_settle_fails():
+    evaluate, _ = charge_curve(10e-12, bend=2.0)
+    with pytest.raises(MeasurementError):
+        pump.find_zero(evaluate, 200e-12, -200e-12, limit=3)
+
+
+# SPUR AND WORST
+
+def test_spur_of_a_known_fm_tone():
+    # An output at 3.76 GHz modulated at the reference by 175 MHz/V times 2 mV.
+    gain, ripple, reference = 175e6, 2e-3, 235e6
+    rate = 64 * reference
+    time = np.arange(4096 * 16) / rate
+    index = gain * ripple / reference
+    carrier = 16 * reference
+    signal = np.cos(2 * np.pi * carrier * time + index * np.sin(2 * np.pi * reference * time))
+    spectrum = np.abs(np.fft.rfft(signal))
+    bins = np.fft.rfftfreq(time.size, 1 / rate)
+    measured = 20 * np.log10(spectrum[np.argmin(np.abs(bins - carrier - reference))]
+                             / spectrum[np.argmin(np.abs(bins - carrier))])
+    assert pump.spur_dbc(ripple, gain, reference) == pytest.approx(measured, abs=0.05)
+    assert pump.spur_dbc(ripple, gain, reference) == pytest.approx(-62.56, abs=0.01)
+    assert pump.spur_dbc(ripple, 2 * gain, reference) == pytest.approx(-62.56 + 6.02, abs=0.01)
+
+
+def test_spur_without_ripple_fails():
+    with pytest.raises(MeasurementError):
+        pump.spur_dbc(0.0, 175e6)
+
+
+@pytest.mark.parametrize("values", [[-31.0, 12.0, 5.0], [12.0, 5.0, -31.0]])
+def test_worst_offset_keeps_its_sign(values):
+    assert pump.worst_magnitude(values) == -31.0
+
+
+@pytest.mark.parametrize("values", [[40.0, -12.0], [-12.0, 40.0]])
+def test_worst_positive_offset(values):
+    assert pump.worst_magnitude(values) == 40.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_of_nothing_fails(values):
+    with pytest.raises(MeasurementError):
+        pump.worst_magnitude(values)
+
+
+# DECKS
+
+def test_deck_sets_band_code_and_start_level():
+    class Env:
+        vdd = 1.2
+
+        def preamble(self, *includes):
+            return "* models"
+
+    deck = pump.pump_deck(Env(), 9, 21, 0.35, 1.1e-9, 30e-9, "pump_test")
+    assert deck.splitlines()[0].startswith("waimea-clock pump")
+    for bit, level in enumerate((1.2, 0.0, 1.2, 0.0, 1.2)):
+        assert f"vicp{bit} icp{bit}_src 0 {level}" in deck
+    for bit, level in enumerate((1.2, 0.0, 0.0, 1.2)):
+        assert f"vband{bit} band{bit}_src 0 {level}" in deck
+    assert "v(vctrl)=0.35000" in deck
+    assert "pulse(0 1.2 1.100000e-09" in deck
+    assert "band3 vdd vco" in deck

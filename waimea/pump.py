@@ -1,0 +1,493 @@
+"""Pump bench: static phase error, reference spur and overlap of the detector and pump at the trimmed code."""
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+from . import spice, vco
+from .loop import bits, pfd_idle
+from .measure import MeasurementError, average, crossings, edge_offsets
+
+ROOT = Path(__file__).resolve().parent.parent
+PACKAGE = ROOT / "rtl" / "waimea_pkg.sv"
+DIV4 = ROOT / "circuit" / "div4.sp"
+REFERENCE = 235e6
+PERIOD = 1.0 / REFERENCE
+DIVISION = 32
+CLK_DIVISION = 4           # clk of the logic is the reference over four
+FB_CLK_DIVISION = 128      # fb_clk is the VCO over 32 and then over four
+CONTROLS = (0.35, 0.575, 0.8)
+PRESET_CODES = {"low": 1, "middle": 2, "high": 3}
+REFERENCE_EDGE = 50e-12
+FIRST_EDGE = 1.0e-9
+FEEDBACK_PATH_GUESS = 90e-12
+CYCLES = 7
+JUDGED_CYCLES = 4
+STEP_MAX = 10e-12
+FIRST_OFFSET = 20e-12
+OFFSET_TOLERANCE = 0.5e-12
+SEARCH_LIMIT = 6
+WORKERS = int(os.environ.get("WAIMEA_WORKERS", "2"))  # ngspice runs side by side
+
+
+# PACKAGE CONSTANTS
+
+def package_constants(path=PACKAGE):
+    """The integer localparams of the logic's package, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    constants = {}
+    for line in path.read_text().splitlines():
+        text = line.split("//")[0].strip()
+        if not text.startswith("localparam int"):
+            continue
+        match = re.fullmatch(r"localparam int\s+([A-Z_][A-Z0-9_]*)\s*=\s*(\d+)\s*;", text)
+        if not match:
+            raise MeasurementError(f"cannot read {line.strip()!r} in {path}")
+        constants[match.group(1)] = int(match.group(2))
+    for name in ("K_DEFAULT", "ICP_MIN", "ICP_MAX", "SEARCH_WINDOW", "SEARCH_STEPS", "GAIN_WINDOW",
+                 "PLACE_LOW_PERMILLE", "PLACE_HIGH_PERMILLE"):
+        if name not in constants:
+            raise MeasurementError(f"{name} is not defined in {path}")
+    return constants
+
+
+# COUNTS AND TRIM
+
+def window_count(vco_hz, window, reference=REFERENCE):
+    """fb_clk edges counted over a window of clk cycles, as the logic's counter reads them."""
+    duration = window * CLK_DIVISION / reference
+    return int(np.floor(duration * vco_hz / FB_CLK_DIVISION))
+
+
+def trim_code(count_low, count_high, constants):
+    """icp = round(K / (count_high - count_low)), half up in integers, clamped to the DAC range."""
+    difference = count_high - count_low
+    if difference <= 0:
+        raise MeasurementError(f"gain counts {count_low} and {count_high} do not rise with the control")
+    code = (2 * constants["K_DEFAULT"] + difference) // (2 * difference)
+    return min(max(code, constants["ICP_MIN"]), constants["ICP_MAX"])
+
+
+def lock_point(count_low, count_high, target):
+    """Share of the preset span at which the target count lies, as an exact fraction."""
+    if count_high <= count_low:
+        raise MeasurementError(f"gain counts {count_low} and {count_high} do not rise with the control")
+    return Fraction(target - count_low, count_high - count_low)
+
+
+def choose_band(measure, constants, reference=REFERENCE):
+    """Band, gain counts and pump code that the search, place and trim steps arrive at.
+
+    measure(points) gives the VCO frequency at each (band, preset level name).
+    The bank lowers the frequency as the band code rises, so a count above the
+    target keeps a bit of the binary search.
+    """
+    last_band = (1 << constants["SEARCH_STEPS"]) - 1
+    half = Fraction(1, 2)
+
+    # BINARY SEARCH AT THE MIDDLE LEVEL
+    band = 0
+    for bit in reversed(range(constants["SEARCH_STEPS"])):
+        trial = band | (1 << bit)
+        middle = measure([(trial, "middle")])[0]
+        if window_count(middle, constants["SEARCH_WINDOW"], reference) > constants["SEARCH_WINDOW"]:
+            band = trial
+
+    # GAIN AND PLACE
+    def gain(code):
+        low, high = measure([(code, "low"), (code, "high")])
+        counts = (window_count(low, constants["GAIN_WINDOW"], reference),
+                  window_count(high, constants["GAIN_WINDOW"], reference))
+        return {"band": code, "vco_low": low, "vco_high": high, "counts": counts,
+                "position": lock_point(*counts, constants["GAIN_WINDOW"])}
+
+    chosen = gain(band)
+    inside = Fraction(constants["PLACE_LOW_PERMILLE"], 1000) <= chosen["position"] \
+        <= Fraction(constants["PLACE_HIGH_PERMILLE"], 1000)
+    if not inside:
+        # A lock point low in the span means the band runs fast, so the slower neighbour is tried.
+        neighbour = band + 1 if chosen["position"] < half else band - 1
+        if 0 <= neighbour <= last_band:
+            other = gain(neighbour)
+            if abs(other["position"] - half) < abs(chosen["position"] - half):
+                chosen = other
+    if not 0 <= chosen["position"] <= 1:
+        raise MeasurementError(f"no band brackets {DIVISION} x {reference / 1e6:.1f} MHz")
+    chosen["code"] = trim_code(*chosen["counts"], constants)
+    return chosen
+
+
+# PRESET LEVELS AND VCO POINTS
+
+def preset_levels(env):
+    """The preset ladder's low, middle and high levels at this corner, unloaded."""
+    vdd = env.vdd
+    lines = ["waimea-clock preset levels", env.preamble(), f"vsup vdd 0 {vdd}",
+             "vsel0 sel0_src 0 0", "vsel1 sel1_src 0 0", "rsel0 sel0_src sel0 1k", "rsel1 sel1_src sel1 1k",
+             "xpreset vdd 0 sel0 sel1 vctrl preset", "xw vctrl 0 cparasitic c=5f",
+             ".control", "set num_threads=1"]
+    for name, code in PRESET_CODES.items():
+        lines += [f"alter vsel0 dc={vdd if code & 1 else 0.0}", f"alter vsel1 dc={vdd if code & 2 else 0.0}",
+                  "op", "let level = v(vctrl)", f'echo "preset_{name} = $&level"']
+    lines += ["quit", ".endc", ".end", ""]
+    figures, cpu, _ = spice.run("\n".join(lines), env.folder, "preset_levels")
+    levels = {}
+    for name in PRESET_CODES:
+        value = figures.get(f"preset_{name}")
+        if value is None or not 0.1 * vdd < value < 0.9 * vdd:
+            raise MeasurementError(f"preset level {name} was not measured or is implausible ({value})")
+        levels[name] = value
+    if not levels["low"] < levels["middle"] < levels["high"]:
+        raise MeasurementError("the preset levels are out of order")
+    return levels, cpu
+
+
+class VcoPoints:
+    """VCO frequencies at (band, preset level) points, each simulated once."""
+
+    def __init__(self, env, levels):
+        self.env = env
+        self.levels = levels
+        self.known = {}
+        self.cpu = 0.0
+        self.runs = 0
+
+    def __call__(self, points):
+        missing = [point for point in dict.fromkeys(points) if point not in self.known]
+        if missing:
+            self.runs += 1
+            targets = [(band, self.levels[level]) for band, level in missing]
+            values, cpu = vco.measure_points(self.env, targets, f"vco_{self.runs}", workers=WORKERS)
+            self.cpu += cpu
+            self.known.update(zip(missing, values))
+        return [self.known[point] for point in points]
+
+
+# MEASUREMENTS
+
+def pulse_widths(time, signal, level, start, stop):
+    """Width of every high pulse that rises within [start, stop)."""
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        raise MeasurementError("no pulse rises in the window")
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size == 0:
+            raise MeasurementError(f"the pulse rising at {rise:.4g} s never falls")
+        widths.append(after[0] - rise)
+    return np.array(widths)
+
+
+def charge_per_cycle(time, current, start, cycles, period=PERIOD):
+    """Mean charge of the current over whole periods from start."""
+    if cycles < 1:
+        raise MeasurementError("the charge needs at least one whole period")
+    stop = start + cycles * period
+    return average(time, current, start, stop) * period
+
+
+def fundamental(time, signal, frequency, start, stop):
+    """Amplitude of the signal's component at frequency over [start, stop], its straight trend removed.
+
+    The window must hold whole periods of frequency.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasurementError("the window does not hold whole periods")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    if grid.size < 16 * round(periods) or not (time[0] <= start and stop <= time[-1]):
+        raise MeasurementError("too few points in the window for a Fourier component")
+    values = np.interp(grid, time, signal)
+    values = values - np.polyval(np.polyfit(grid - start, values, 1), grid - start)
+    phase = 2 * np.pi * frequency * (grid - start)
+    weights = np.diff(grid)
+
+    def integral(samples):
+        return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * weights))
+
+    duration = stop - start
+    cosine = 2 * integral(values * np.cos(phase)) / duration
+    sine = 2 * integral(values * np.sin(phase)) / duration
+    return float(np.hypot(cosine, sine))
+
+
+def spur_dbc(ripple_v, gain_out_hz_per_v, reference=REFERENCE):
+    """Narrow-band FM sideband of a control ripple, in dB against the carrier.
+
+    The gain is that of the output (half the VCO's), because the spur row is
+    judged at the output: a sideband is Kout A / (2 f_ref) of the carrier.
+    """
+    if ripple_v < 0 or reference <= 0:
+        raise MeasurementError("ripple and reference must be positive")
+    deviation = abs(gain_out_hz_per_v) * ripple_v
+    if deviation == 0:
+        raise MeasurementError("no ripple at the reference frequency")
+    return 20 * np.log10(deviation / (2 * reference))
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, its sign kept."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasurementError("no finite values to pick the worst of")
+    return max(values, key=abs)
+
+
+def find_zero(evaluate, first, second, tolerance=OFFSET_TOLERANCE, limit=SEARCH_LIMIT):
+    """Offset at which the charge per cycle is zero, by secant steps on measured points.
+
+    evaluate(offset) runs one point and returns a dict with the offset it
+    really gave and the charge per cycle. The charge must rise with the offset,
+    since a lagging feedback edge lengthens the up pulse. The search ends when
+    the last point lies within tolerance of the root its secant predicts.
+    """
+    points = [evaluate(first), evaluate(second)]
+    while True:
+        before, last = points[-2], points[-1]
+        span = last["offset"] - before["offset"]
+        if span == 0:
+            raise MeasurementError("two search points fell on the same offset")
+        slope = (last["charge"] - before["charge"]) / span
+        if not np.isfinite(slope) or slope <= 0:
+            raise MeasurementError("the charge per cycle does not rise with the feedback lag")
+        root = last["offset"] - last["charge"] / slope
+        if abs(root - last["offset"]) <= tolerance:
+            return root, points
+        if len(points) >= limit:
+            raise MeasurementError(f"no zero of the charge within {limit} points")
+        points.append(evaluate(root))
+
+
+# DECKS
+
+def deck_controls(band, code, vdd):
+    lines = bits("band", band, 4, vdd) + bits("icp", code, 5, vdd) + bits("sel", 0, 2, vdd)
+    lines += [f"ven en_src 0 {vdd}", "ren en_src en 1k", f"vcpen cp_en_src 0 {vdd}", "rcpen cp_en_src cp_en 1k"]
+    return lines
+
+
+def bias_loads():
+    return ["xbias vdd 0 en ib_vco ib_cml ib_cp bias",
+            "xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10 ; the VCO's mirror diode",
+            "xcmlload ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ; the divider's tail diodes"]
+
+
+def pump_deck(env, band, code, control, clock_edge, stop, name):
+    """Reference and feedback edges into the PFD, the pump into the filter loaded by the VCO."""
+    vdd = env.vdd
+    high = PERIOD / 2 - REFERENCE_EDGE
+    lines = [f"waimea-clock pump {name}", env.preamble(DIV4), ".option method=trap", f"vsup vdd 0 {vdd}"]
+    lines += deck_controls(band, code, vdd)
+    lines += [
+        "* REFERENCE PATH",
+        f"vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {high:.6e} {PERIOD:.6e})",
+        "rref ref_src ref_in 50",
+        "xrefbuf vdd 0 ref_in ref refbuf",
+        "xrefdiv vdd 0 ref clk div4",
+        "cloadclk clk 0 5f",
+        "* FEEDBACK PATH",
+        "* The last halving stage drives fb, clocked at twice the reference through a buffer like the reference's.",
+        f"vfbclk fb_src 0 pulse(0 {vdd} {clock_edge:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} "
+        f"{PERIOD / 4 - REFERENCE_EDGE:.6e} {PERIOD / 2:.6e})",
+        "rfbclk fb_src fb_in 50",
+        "xfbbuf vdd 0 fb_in fb_8 refbuf",
+        "xhalf4 vdd 0 fb_8 fb tspc_div2",
+        "xfbdiv vdd 0 fb fb_clk div4",
+        "cloadfb fb_clk 0 5f",
+        "* DETECTOR, PUMP AND FILTER",
+        *bias_loads(),
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xcp vdd 0 up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ib_cp cp_out cp",
+        "vsense cp_out filter 0",
+        "xlpf filter vctrl 0 lpf",
+        "xpreset vdd 0 sel0 sel1 vctrl preset",
+        "* The VCO's tail is off, so the tank stays still and the step follows the pump edges. vctrl",
+        "* still sees the varactors through their gate networks, as in the lpf bench.",
+        "xvco vdd 0 tp tn vctrl band0 band1 band2 band3 vdd vco",
+        "xcoil tp tn coil",
+        f".ic v(filter)={control:.5f} v(vctrl)={control:.5f} v(xlpf.zero)={control:.5f}",
+        pfd_idle("", vdd),
+        ".ic v(xhalf4.outb)={0} v(xrefdiv.x1.outb)={0} v(xrefdiv.x2.outb)={0} v(xfbdiv.x1.outb)={0} "
+        "v(xfbdiv.x2.outb)={0}".format(vdd),
+    ]
+    vectors = "v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) v(xcp.dump) v(xcp.up_bias) v(filter)"
+    lines += [f".save {vectors}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6e} 0 {STEP_MAX:.6e}", f"wrdata {name}.txt {vectors}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def currents_deck(env, band, code):
+    """Up and down currents of the pump held on, at each control voltage."""
+    vdd = env.vdd
+    lines = ["waimea-clock pump currents", env.preamble(), f"vsup vdd 0 {vdd}"]
+    lines += deck_controls(band, code, vdd) + bias_loads()
+    lines += ["vup up_src 0 0", "vupb upb_src 0 0", "vdn dn_src 0 0", "vdnb dnb_src 0 0",
+              "rup up_src up 1k", "rupb upb_src upb 1k", "rdn dn_src dn 1k", "rdnb dnb_src dnb 1k",
+              "xcp vdd 0 up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ib_cp out cp",
+              f"vhold out 0 {CONTROLS[0]}",
+              ".control", "set num_threads=1"]
+    for control in CONTROLS:
+        label = control_label(control)
+        lines += [f"alter vhold dc={control}",
+                  f"alter vup dc={vdd}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={vdd}", "op",
+                  "let current = i(vhold)", f'echo "i_up_{label}_ua_raw = $&current"',
+                  "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0", "op",
+                  "let current = -i(vhold)", f'echo "i_dn_{label}_ua_raw = $&current"']
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def control_label(control):
+    return f"{control:.3f}".replace(".", "v")
+
+
+def read_run(path):
+    return spice.read_waveforms(path, ("ref", "fb", "up", "dn", "vctrl", "current", "dump", "up_bias", "filter"))
+
+
+# ONE POINT
+
+def judge_run(columns, vdd, cycles=CYCLES, judged=JUDGED_CYCLES):
+    """Phase offset, charge per cycle, pulse widths and ripple over the last judged cycles."""
+    time = columns["time"]
+    level = vdd / 2
+    reference_edges = crossings(time, columns["ref"], level, "rise")
+    feedback_edges = crossings(time, columns["fb"], level, "rise")
+    if reference_edges.size < cycles:
+        raise MeasurementError(f"only {reference_edges.size} reference edges of {cycles}")
+    edges = reference_edges[cycles - judged:cycles]
+    offsets = edge_offsets(edges, feedback_edges)
+    if np.ptp(offsets) > 2e-12:
+        raise MeasurementError(f"the feedback offset wanders by {np.ptp(offsets) * 1e12:.1f} ps")
+    start = edges[0] - PERIOD / 2
+    stop = start + judged * PERIOD
+    up = pulse_widths(time, columns["up"], level, start, stop)
+    down = pulse_widths(time, columns["dn"], level, start, stop)
+    return {
+        "offset": float(np.mean(offsets)),
+        "charge": charge_per_cycle(time, columns["current"], start, judged),
+        "width_up": float(np.mean(up)),
+        "width_down": float(np.mean(down)),
+        "ripple": fundamental(time, columns["vctrl"], REFERENCE, start, stop),
+        "dump_error": average(time, columns["dump"] - columns["filter"], start, stop),
+        "bias_start": float(columns["up_bias"][0]),
+    }
+
+
+class Point:
+    """Runs of the detector and pump at one control voltage, with the feedback edge placed by offset."""
+
+    def __init__(self, env, band, code, control):
+        self.env = env
+        self.band = band
+        self.code = code
+        self.control = control
+        self.path = FEEDBACK_PATH_GUESS
+        self.cpu = 0.0
+        self.runs = []
+
+    def __call__(self, offset):
+        clock_edge = FIRST_EDGE + offset - self.path
+        stop = FIRST_EDGE + (CYCLES - 0.5) * PERIOD + 0.3e-9
+        name = f"pump_{control_label(self.control)}_{len(self.runs)}"
+        deck = pump_deck(self.env, self.band, self.code, self.control, clock_edge, stop, name)
+        _, cpu, _ = spice.run(deck, self.env.folder, name)
+        self.cpu += cpu
+        result = judge_run(read_run(self.env.folder / f"{name}.txt"), self.env.vdd)
+        # Every run of a sample must draw the same mismatch, or the search would chase a moving zero.
+        if self.runs and abs(result["bias_start"] - self.runs[0]["bias_start"]) > 1e-6:
+            raise MeasurementError("the operating point moved between runs of one search")
+        self.path = result["offset"] - (clock_edge - FIRST_EDGE)
+        self.runs.append(result)
+        return result
+
+
+def search(env, band, code, control):
+    point = Point(env, band, code, control)
+    root, points = find_zero(point, FIRST_OFFSET, 0.0)
+    coincident = min(points, key=lambda item: abs(item["offset"]))
+    return {"control": control, "offset": root, "final": points[-1], "points": len(points),
+            "overlap": max(coincident["width_up"], coincident["width_down"]), "cpu": point.cpu}
+
+
+# BENCH
+
+def pump_currents(env, band, code):
+    figures, cpu, _ = spice.run(currents_deck(env, band, code), env.folder, "pump_currents")
+    currents = {}
+    for control in CONTROLS:
+        for side in ("up", "dn"):
+            name = f"i_{side}_{control_label(control)}_ua_raw"
+            if name not in figures:
+                raise MeasurementError(f"{name} was not printed")
+            currents[f"i_{side}_{control_label(control)}_ua"] = figures[name] * 1e6
+    if min(currents.values()) <= 0:
+        raise MeasurementError("a pump current flows the wrong way")
+    return currents, cpu
+
+
+def main(argv=None):
+    env = spice.Environment()
+    constants = package_constants()
+
+    # TRIM AT THIS CORNER
+    levels, cpu = preset_levels(env)
+    measure = VcoPoints(env, levels)
+    chosen = choose_band(measure, constants)
+    cpu += measure.cpu
+    gain_vco = (chosen["vco_high"] - chosen["vco_low"]) / (levels["high"] - levels["low"])
+    band, code = chosen["band"], chosen["code"]
+    for name, value in levels.items():
+        print(f"preset_{name}_v = {value:.4f}")
+    print(f"band = {band}")
+    print(f"count_low = {chosen['counts'][0]}")
+    print(f"count_high = {chosen['counts'][1]}")
+    print(f"icp_code = {code}")
+    print(f"kvco_mhz_v = {gain_vco / 1e6:.2f}")
+    sys.stdout.flush()
+
+    currents, currents_cpu = pump_currents(env, band, code)
+    cpu += currents_cpu
+    for name, value in currents.items():
+        print(f"{name} = {value:.3f}")
+    sys.stdout.flush()
+
+    # OFFSET SEARCH AT EACH CONTROL VOLTAGE
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda control: search(env, band, code, control), CONTROLS))
+    spurs = []
+    for result in results:
+        label = control_label(result["control"])
+        final = result["final"]
+        # The spur is judged at the output, which runs at half the VCO.
+        spur = spur_dbc(final["ripple"], gain_vco / 2)
+        spurs.append(spur)
+        cpu += result["cpu"]
+        print(f"at {result['control']:.3f} V, {result['points']} runs:")
+        print(f"offset_ps = {abs(result['offset']) * 1e12:.3f}")
+        print(f"offset_signed_{label}_ps = {result['offset'] * 1e12:.3f}")
+        print(f"overlap_ps = {result['overlap'] * 1e12:.2f}")
+        print(f"residual_charge_{label}_fc = {final['charge'] * 1e15:.4f}")
+        print(f"ripple_{label}_uv = {final['ripple'] * 1e6:.3f}")
+        print(f"spur_{label}_dbc = {spur:.2f}")
+        print(f"dump_error_{label}_mv = {final['dump_error'] * 1e3:.3f}")
+    print(f"offset_worst_signed_ps = {worst_magnitude([r['offset'] for r in results]) * 1e12:.3f}")
+    print(f"spur_dbc = {max(spurs):.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(spice.bench_main(main, "pump"))
