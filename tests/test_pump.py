@@ -124,11 +124,14 @@ def trapezoid(time, rises, widths, edge=10e-12):
     return VDD * signal
 
 
-def point(lag, up_current=100e-6, down_current=100e-6, overlap=120e-12, ripple=50e-6, cycles=pump.CYCLES):
+def point(lag, up_current=100e-6, down_current=100e-6, overlap=120e-12, ripple=50e-6, cycles=pump.CYCLES,
+          alternate=0.0, lost=None):
     """A detector and pump in which the later edge ends both pulses after the overlap."""
     time = np.arange(0.0, pump.FIRST_EDGE + (cycles - 0.5) * PERIOD + 0.3e-9, 1e-12)
     references = pump.FIRST_EDGE + PERIOD * np.arange(cycles)
-    feedbacks = references + lag
+    feedbacks = references + lag + alternate * (-1.0) ** np.arange(cycles)
+    if lost is not None:
+        feedbacks[lost] += PERIOD / 2
     ends = np.maximum(references, feedbacks) + overlap
     up = trapezoid(time, references, ends - references)
     down = trapezoid(time, feedbacks, ends - feedbacks)
@@ -163,6 +166,16 @@ def test_mismatch_charges_with_coincident_edges():
 def test_ripple_of_the_control_is_its_fundamental():
     assert pump.judge_run(point(0.0), VDD)["ripple"] == pytest.approx(50e-6, rel=0.01)
     assert pump.judge_run(point(0.0, ripple=100e-6), VDD)["ripple"] == pytest.approx(100e-6, rel=0.01)
+
+
+def test_alternate_edges_of_the_dividers_average_out():
+    result = pump.judge_run(point(10e-12, alternate=1.5e-12), VDD)
+    assert result["offset"] == pytest.approx(10e-12, abs=0.1e-12)
+
+
+def test_lost_feedback_edge_fails():
+    with pytest.raises(MeasurementError):
+        pump.judge_run(point(10e-12, lost=pump.CYCLES - 2), VDD)
 
 
 def test_too_short_a_run_fails():
