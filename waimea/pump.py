@@ -426,6 +426,7 @@ def search(env, band, code, control):
 # BENCH
 
 def pump_currents(env, band, code):
+    # In a mismatch sample this deck draws its own devices, not those of the transient runs.
     figures, cpu, _ = spice.run(currents_deck(env, band, code), env.folder, "pump_currents")
     currents = {}
     for control in CONTROLS:
@@ -483,6 +484,7 @@ def main(argv=None):
         print(f"residual_charge_{label}_fc = {final['charge'] * 1e15:.4f}")
         print(f"ripple_{label}_uv = {final['ripple'] * 1e6:.3f}")
         print(f"spur_{label}_dbc = {spur:.2f}")
+        print(f"dump_hold_mv = {abs(final['dump_error']) * 1e3:.3f}")
         print(f"dump_error_{label}_mv = {final['dump_error'] * 1e3:.3f}")
     print(f"offset_worst_signed_ps = {worst_magnitude([r['offset'] for r in results]) * 1e12:.3f}")
     print(f"spur_dbc = {max(spurs):.2f}")
