@@ -89,14 +89,16 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
+    error_path = folder / f"{name}.err"
     deck_path.write_text(deck)
-    with open(log_path, "w") as log:
+    # Warnings go to their own file: interleaved with the buffered figures, one split a printed line.
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                   stderr=errors, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
     returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
-    check_log(text, log_path, returncode)
+    check_log(text + "\n" + error_path.read_text(errors="replace"), log_path, returncode)
     return parse_figures(text), usage.ru_utime + usage.ru_stime, text
 
 
