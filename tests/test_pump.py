@@ -324,3 +324,13 @@ def test_deck_sets_band_code_and_start_level():
     assert "v(vctrl)=0.35000" in deck
     assert "pulse(0 1.2 1.100000e-09" in deck
     assert "band3 vdd vco" in deck
+
+
+@pytest.mark.parametrize("values", [[-101.0, -96.5, -99.0], [-96.5, -99.0, -101.0]])
+def test_worst_spur_is_the_highest(values):
+    assert pump.worst_spur(values) == -96.5
+
+
+def test_worst_spur_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        pump.worst_spur([])

@@ -25,7 +25,7 @@ REFERENCE_EDGE = 50e-12
 FIRST_EDGE = 1.0e-9
 FEEDBACK_PATH_GUESS = 75e-12
 CYCLES = 7
-JUDGED_CYCLES = 4
+JUDGED_CYCLES = 4          # even, so the dividers' alternate-edge load averages out
 STEP_MAX = 10e-12
 FIRST_OFFSET = -10e-12
 OFFSET_TOLERANCE = 0.5e-12
@@ -242,6 +242,14 @@ def worst_magnitude(values):
     if not values or not all(np.isfinite(values)):
         raise MeasurementError("no finite values to pick the worst of")
     return max(values, key=abs)
+
+
+def worst_spur(values):
+    """The highest spur, in dBc."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasurementError("no finite spur levels to pick the worst of")
+    return max(values)
 
 
 def find_zero(evaluate, first, second, tolerance=OFFSET_TOLERANCE, limit=SEARCH_LIMIT):
@@ -487,7 +495,7 @@ def main(argv=None):
         print(f"dump_hold_mv = {abs(final['dump_error']) * 1e3:.3f}")
         print(f"dump_error_{label}_mv = {final['dump_error'] * 1e3:.3f}")
     print(f"offset_worst_signed_ps = {worst_magnitude([r['offset'] for r in results]) * 1e12:.3f}")
-    print(f"spur_dbc = {max(spurs):.2f}")
+    print(f"spur_dbc = {worst_spur(spurs):.2f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
