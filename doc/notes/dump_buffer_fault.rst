@@ -6,9 +6,9 @@ static phase error row at every corner. The worst offset rose from 8.8 ps to 22.
 
 Cause
   The replica servo sets the up current equal to the down current at the voltage of out, so an undriven
-  dump node settles where the two sources balance, close to out. It sits 50 to 90 mV away at the ends of
+  dump node settles where the two sources balance, close to out. It sits 50 to 92 mV away at the ends of
   the control range and within 12 mV in the middle. The source nodes then share about 25 aC per millivolt
-  with the filter at each change-over, which is 20 to 30 ps of offset at 0.35 and 0.8 V.
+  with the filter at each change-over, which moved the offset by 13 to 31 ps at 0.35 and 0.8 V.
 
 Fix
   The pump bench prints the mean difference between dump and out over the locked cycles (dump_hold_mv),
