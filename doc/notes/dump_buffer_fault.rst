@@ -12,8 +12,9 @@ Cause
 
 Fix
   The pump bench prints the mean difference between dump and out over the locked cycles (dump_hold_mv),
-  and a block row holds it to 25 mV. The intact buffer keeps it within 13 mV at every corner, and the fault
-  gives 68 to 92 mV, so the planted fault is judged by that row.
+  and a block row holds it to 25 mV. The intact buffer keeps it within 13 mV at every corner and within
+  21 mV over ten mismatch samples at tt, which the row does not judge. The fault gives 68 to 92 mV, so the
+  planted fault is judged by that row.
 
 ======  ====================  ===========================
 Corner  Intact (ps)           With the fault (ps)
