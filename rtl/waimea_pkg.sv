@@ -32,6 +32,13 @@ package waimea_pkg;
   localparam int LOCK_WINDOWS = 16;
   localparam int LOCK_LOSS_SUM = 2;
 
+  // FEEDBACK COUNT
+  localparam int COUNT_BITS = 12;            // widest window count is about 1870 at 70 MHz
+
+  // REGISTER DEFAULTS
+  localparam int MANUAL_BAND_DEFAULT = 8;
+  localparam int MANUAL_CODE_DEFAULT = 20;
+
   // PRESET CODES
   localparam logic [1:0] PRESET_RELEASED = 2'd0;
   localparam logic [1:0] PRESET_LOW = 2'd1;
