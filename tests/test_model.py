@@ -1,0 +1,201 @@
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from waimea import model
+from waimea.model import Plant, PlantError, SampledLoop
+
+CASES = Path(__file__).parent / "cases"
+PLAN = CASES / "plant_plan.json"
+REFERENCE = 235e6
+PERIOD = 1 / REFERENCE
+
+
+def plan():
+    return Plant.load(PLAN)
+
+
+def run(loop, cycles, band=7, code=20, preset=0, cp_en=1):
+    errors, counts = [], []
+    for _ in range(cycles):
+        counts.append(len(loop.advance(band, code, preset, cp_en)))
+        errors.append(loop.phase_error_s)
+    return np.array(errors), counts
+
+
+# PLANT DATA
+
+def test_plant_round_trip(tmp_path):
+    plant = plan()
+    plant.save(tmp_path / "plant.json")
+    again = Plant.load(tmp_path / "plant.json")
+    assert again == plant
+    assert "control_transfer" not in json.loads((tmp_path / "plant.json").read_text())
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(PlantError):
+        Plant.load(tmp_path / "plant_tt.json")
+
+
+@pytest.mark.parametrize("key", ["pump_a", "filter", "divider_delay_s", "made_by", "preset_tau_s"])
+def test_missing_key_fails(tmp_path, key):
+    data = json.loads(PLAN.read_text())
+    del data[key]
+    (tmp_path / "plant.json").write_text(json.dumps(data))
+    with pytest.raises(PlantError):
+        Plant.load(tmp_path / "plant.json")
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["vco_hz"].pop(),
+    lambda data: data["vco_hz"][3].pop(),
+    lambda data: data["pump_a"].pop(),
+    lambda data: data["controls_v"].reverse(),
+    lambda data: data["filter"].update(r1=-1.0),
+    lambda data: data["preset_v"].update(low=0.9),
+    lambda data: data.update(division=16),
+    lambda data: data.update(extra=1),
+])
+def test_garbled_plant_fails(tmp_path, change):
+    data = json.loads(PLAN.read_text())
+    change(data)
+    (tmp_path / "plant.json").write_text(json.dumps(data))
+    with pytest.raises(PlantError):
+        Plant.load(tmp_path / "plant.json")
+
+
+def test_truncated_json_fails(tmp_path):
+    (tmp_path / "plant.json").write_text(PLAN.read_text()[:200])
+    with pytest.raises(PlantError):
+        Plant.load(tmp_path / "plant.json")
+
+
+def test_tuning_curve_interpolates_and_extrapolates():
+    plant = plan()
+    middle = plant.vco_hz[7][2]
+    assert plant.vco_hz_at(7, 0.575) == pytest.approx(middle)
+    assert plant.vco_hz_at(7, 0.6) == pytest.approx(middle + 350e6 * 0.025)
+    assert plant.vco_hz_at(7, 0.2) == pytest.approx(middle - 350e6 * 0.375)
+    assert plant.vco_hz_at(7, 1.0) == pytest.approx(middle + 350e6 * 0.425)
+    assert plant.vco_hz_at(6, 0.575) - plant.vco_hz_at(7, 0.575) == pytest.approx(85e6)
+
+
+def test_falling_curve_keeps_its_sign():
+    data = json.loads(PLAN.read_text())
+    data["vco_hz"] = [row[::-1] for row in data["vco_hz"]]
+    plant = Plant(**data)
+    assert plant.gain_hz_per_v(7, 0.5) == pytest.approx(-350e6)
+
+
+# CONTROL PATH
+
+def transfer(gain, tz, tp, frequencies=(1e6, 3e6, 30e6)):
+    s = 2j * np.pi * np.array(frequencies)
+    values = gain * (1 + s * tz) / (1 + s * tp)
+    return {"frequency_hz": list(frequencies), "gain_hz_per_v_re": list(values.real),
+            "gain_hz_per_v_im": list(values.imag)}
+
+
+def test_control_path_fit_returns_zero_and_pole():
+    gain, tz, tp = model.fit_control_path(transfer(350e6, 18.5e-9, 26.5e-9))
+    assert gain == pytest.approx(350e6)
+    assert tz == pytest.approx(18.5e-9)
+    assert tp == pytest.approx(26.5e-9)
+
+
+def test_control_path_with_two_poles_fails():
+    data = transfer(350e6, 0.0, 20e-9)
+    s = 2j * np.pi * np.array(data["frequency_hz"])
+    values = (np.array(data["gain_hz_per_v_re"]) + 1j * np.array(data["gain_hz_per_v_im"])) / (1 + s * 20e-9)
+    data.update(gain_hz_per_v_re=list(values.real), gain_hz_per_v_im=list(values.imag))
+    with pytest.raises(PlantError):
+        model.fit_control_path(data)
+
+
+# SAMPLED LOOP
+
+def test_feedback_runs_once_a_period_when_locked():
+    loop = SampledLoop(plan(), REFERENCE, 0.575 + (7.52e9 - plan().vco_hz[7][2]) / 350e6, band=7)
+    errors, counts = run(loop, 200)
+    assert counts[10:] == [1] * 190
+    assert np.max(np.abs(errors[-50:])) < 0.1e-12
+
+
+@pytest.mark.parametrize("lag", [0.3e-9, -0.3e-9])
+def test_lag_and_lead_settle_with_their_sign(lag):
+    plant = plan()
+    start = 0.575 + (7.52e9 - plant.vco_hz[7][2]) / 350e6
+    loop = SampledLoop(plant, REFERENCE, start, band=7, phase_s=lag)
+    assert loop.phase_error_s == lag
+    errors, _ = run(loop, 1)
+    assert errors[0] == pytest.approx(lag, abs=1e-15)
+    assert np.sign(loop.vctrl - start) == np.sign(lag)
+    errors, _ = run(loop, 400)
+    assert abs(errors[-1]) < 1e-12
+
+
+def test_frequency_error_pulls_in():
+    loop = SampledLoop(plan(), REFERENCE, 0.5, band=7)
+    errors, counts = run(loop, 1200)
+    assert abs(errors[-1]) < 1e-12
+    assert loop.vctrl == pytest.approx(0.575 + (7.52e9 - plan().vco_hz[7][2]) / 350e6, abs=1e-4)
+
+
+def test_preset_holds_filter_toward_its_level():
+    plant = plan()
+    loop = SampledLoop(plant, REFERENCE, 0.575, band=7)
+    cycles = int(plant.preset_tau_s / PERIOD)
+    run(loop, cycles, preset=model.PRESET_HIGH)
+    assert loop.vctrl == pytest.approx(0.8 - 0.225 * np.exp(-1), abs=2e-3)
+    run(loop, 20 * cycles, preset=model.PRESET_LOW)
+    assert loop.vctrl == pytest.approx(0.35, abs=1e-4)
+
+
+def test_pump_disabled_holds_vctrl():
+    loop = SampledLoop(plan(), REFERENCE, 0.5, band=7)
+    run(loop, 300, cp_en=0)
+    assert loop.vctrl == pytest.approx(0.5, abs=1e-9)
+
+
+def test_vco_edges_follow_the_curve_in_open_loop():
+    plant = plan()
+    loop = SampledLoop(plant, REFERENCE, 0.6, band=3)
+    edges = []
+    for _ in range(64):
+        edges += loop.advance(3, 20, 0, 0)
+    period = np.mean(np.diff(edges))
+    assert period == pytest.approx(32 / plant.vco_hz_at(3, 0.6), rel=1e-9)
+
+
+def test_slip_delays_the_feedback_by_whole_cycles():
+    plant = plan()
+    start = 0.575 + (7.52e9 - plant.vco_hz[7][2]) / 350e6
+    loop = SampledLoop(plant, REFERENCE, start, band=7)
+    run(loop, 50)
+    loop.slip(1)
+    counts = [len(loop.advance(7, 20, 0, 0)) for _ in range(2)]
+    assert counts == [0, 1]
+    # The up pulse runs a whole period until the late edge.
+    assert loop.phase_error_s == pytest.approx(PERIOD, rel=1e-3)
+
+
+def test_divider_delay_shows_in_the_first_edge():
+    plant = plan()
+    loop = SampledLoop(plant, REFERENCE, 0.6, band=7, phase_s=0.2e-9)
+    first = loop.advance(7, 20, 0, 0)
+    assert first[0] == pytest.approx(PERIOD / 2 + 0.2e-9)
+    data = json.loads(PLAN.read_text())
+    data["divider_delay_s"] = 2e-9
+    slow = SampledLoop(Plant(**data), REFERENCE, 0.6, band=7, phase_s=0.2e-9)
+    assert slow.advance(7, 20, 0, 0)[0] == pytest.approx(PERIOD / 2 + 0.2e-9)
+
+
+def test_bad_codes_are_refused():
+    loop = SampledLoop(plan(), REFERENCE, 0.5, band=7)
+    for band, code, preset in ((16, 20, 0), (7, 32, 0), (7, 20, 4)):
+        with pytest.raises(ValueError):
+            loop.advance(band, code, preset, 1)
