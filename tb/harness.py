@@ -1,0 +1,273 @@
+"""Drivers and checks shared by the cases of the logic bench."""
+import dataclasses
+import os
+from pathlib import Path
+
+import numpy as np
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
+
+from waimea import constants
+from waimea.model import Plant, SampledLoop
+
+CONSTANTS = constants.load()
+DIVISION = 32
+FS = 1e15
+
+# REGISTER MAP
+CONTROL, MANUAL_BAND, MANUAL_CODE, K_LOW, K_HIGH, STATUS, READBACK, UNUSED = range(8)
+RESTART, RECAL_ON_LOSS, MANUAL, BAND_RISING = 0x01, 0x02, 0x04, 0x08
+ITEM_SEARCH, ITEM_LOW, ITEM_HIGH, ITEM_LOCK, ITEM_SUM, ITEM_TRIM = range(6)
+
+
+def plant_folder():
+    folder = os.environ.get("WAIMEA_PLANT_DIR")
+    if not folder:
+        raise RuntimeError("WAIMEA_PLANT_DIR is not set")
+    return Path(folder)
+
+
+def load_plant(corner):
+    return Plant.load(plant_folder() / f"plant_{corner}.json")
+
+
+def rising_plant(plant):
+    """The same plant with its bands in reverse order, so frequency rises with the code."""
+    data = {field.name: getattr(plant, field.name) for field in dataclasses.fields(plant)}
+    data["vco_hz"] = [list(row) for row in reversed(plant.vco_hz)]
+    data["made_by"] = plant.made_by + ", bands reversed by the logic bench"
+    return Plant(**data)
+
+
+# PLANT FIGURES
+class Expect:
+    """What a plant and a reference imply for the counts, the lock point and the trim."""
+
+    def __init__(self, plant, reference_hz):
+        self.plant = plant
+        self.reference_hz = reference_hz
+        self.target_hz = DIVISION * reference_hz
+        self.low = plant.preset_v["low"]
+        self.high = plant.preset_v["high"]
+        self.middle = plant.preset_v["middle"]
+
+    def frequency(self, band, vctrl):
+        return self.plant.vco_hz_at(band, vctrl)
+
+    def point(self, band):
+        low, high = self.frequency(band, self.low), self.frequency(band, self.high)
+        return (self.target_hz - low) / (high - low)
+
+    def count(self, window, vco_hz):
+        return window * vco_hz / (DIVISION * self.reference_hz)
+
+    def difference(self, band):
+        return self.count(CONSTANTS["GAIN_WINDOW"], self.frequency(band, self.high) - self.frequency(band, self.low))
+
+    def exact_code(self, band, k=None):
+        k = CONSTANTS["K_DEFAULT"] if k is None else k
+        return k / self.difference(band)
+
+
+def reference_at(plant, band, point):
+    """Reference that puts the lock point of a band at p = point of the preset span."""
+    low = plant.vco_hz_at(band, plant.preset_v["low"])
+    high = plant.vco_hz_at(band, plant.preset_v["high"])
+    return (low + point * (high - low)) / DIVISION
+
+
+def midband_reference(plant, band, counts_off):
+    """Reference whose search count in a band at the middle preset is the window plus counts_off."""
+    window = CONSTANTS["SEARCH_WINDOW"]
+    vco = plant.vco_hz_at(band, plant.preset_v["middle"])
+    return vco * window / (DIVISION * (window + counts_off))
+
+
+# MODEL SPEED
+class CachedStage:
+    """A filter stage of the model that keeps its decay factors for the durations that recur.
+
+    The model's own step recomputes exp() for every piece, which is most of the bench's run time. This
+    stage computes the same expressions, reuses them for a duration already seen, and every 512th call
+    checks its result against the model's step, so that a change in the model cannot pass unnoticed.
+    """
+
+    def __init__(self, stage):
+        self.stage = stage
+        self.table = {}
+        self.calls = 0
+
+    def step(self, state, drive, duration):
+        self.calls += 1
+        entry = self.table.get(duration)
+        if entry is None:
+            values = self.stage.values
+            decay = np.exp(values * duration)
+            with np.errstate(divide="ignore", invalid="ignore"):
+                gathered = np.where(np.abs(values * duration) > 1e-9,
+                                    (decay - 1.0) / np.where(values == 0, 1, values), duration)
+            entry = (decay, gathered)
+            if len(self.table) < 4096:
+                self.table[duration] = entry
+        decay, gathered = entry
+        stage = self.stage
+        result = stage.vectors @ (decay * (stage.inverse @ state) + gathered * (stage.inverse @ drive))
+        if self.calls % 512 == 1 and not np.array_equal(result, stage.step(state, drive, duration)):
+            raise RuntimeError("the cached filter step no longer matches the model's step")
+        return result
+
+
+# CLOSED LOOP
+class ClosedLoop:
+    """Runs the model one reference period at a time and drives clk and fb_clk from it.
+
+    clk is the reference divided by four and fb_clk the model's feedback divided by four. The logic's
+    band, icp, preset and cp_en are read at the start of each period.
+    """
+
+    def __init__(self, dut, plant, reference_hz, band=8, vctrl=None):
+        self.dut = dut
+        self.plant = plant
+        self.reference_hz = reference_hz
+        start = plant.preset_v["middle"] if vctrl is None else vctrl
+        self.loop = SampledLoop(plant, reference_hz, start, band=band)
+        self.loop.closed = CachedStage(self.loop.closed)
+        self.loop.held = CachedStage(self.loop.held)
+        self.clk_period_fs = 4 * FS / reference_hz
+        self.periods = 0
+        self.task = None
+
+    def clamp(self):
+        # The model's filter has no rails. Hold its nodes within the supply, as the pump's output would be.
+        np.clip(self.loop.state, 0.0, self.plant.vdd, out=self.loop.state)
+
+    async def run(self):
+        dut = self.dut
+        origin = get_sim_time("fs") - round(self.loop.time * FS)
+        reference_edges = 0
+        feedback_edges = 0
+        clk = 0
+        fb_clk = 0
+        dut.clk.value = 0
+        dut.fb_clk.value = 0
+        stale = True
+        while True:
+            # The logic's outputs move only on a rising edge of clk.
+            if stale:
+                band = int(dut.band.value)
+                code = int(dut.icp.value)
+                preset = int(dut.preset.value)
+                cp_en = int(dut.cp_en.value)
+                stale = False
+            start = self.loop.time
+            edges = self.loop.advance(band, code, preset, cp_en)
+            self.clamp()
+            self.periods += 1
+            events = [(start + self.loop.reference_delay_s, "reference")] + [(edge, "feedback") for edge in edges]
+            events.sort()
+            for time, kind in events:
+                if kind == "reference":
+                    reference_edges += 1
+                    if reference_edges % 2:
+                        continue
+                    clk ^= 1
+                    stale = stale or clk == 1
+                    signal, value = dut.clk, clk
+                else:
+                    feedback_edges += 1
+                    if feedback_edges % 2:
+                        continue
+                    fb_clk ^= 1
+                    signal, value = dut.fb_clk, fb_clk
+                wait = origin + round(time * FS) - get_sim_time("fs")
+                if wait > 0:
+                    await Timer(wait, unit="fs")
+                signal.value = value
+            rest = origin + round(self.loop.time * FS) - get_sim_time("fs")
+            if rest > 0:
+                await Timer(rest, unit="fs")
+
+    def start(self):
+        self.task = cocotb.start_soon(self.run())
+        return self
+
+
+# FREE-RUNNING CLOCKS
+async def free_clocks(dut, clk_hz, fb_hz, fb_delay_fs=0):
+    """Starts clk and fb_clk as plain clocks. Returns both clocks and their periods in fs."""
+    clk_period = 2 * round(FS / clk_hz / 2)
+    fb_period = 2 * round(FS / fb_hz / 2)
+    clk_clock = Clock(dut.clk, clk_period, unit="fs")
+    fb_clock = Clock(dut.fb_clk, fb_period, unit="fs")
+    clk_clock.start()
+    dut.fb_clk.value = 0
+    if fb_delay_fs:
+        await Timer(fb_delay_fs, unit="fs")
+    fb_clock.start()
+    return (clk_clock, fb_clock), clk_period, fb_period
+
+
+# BUS
+class Bench:
+    def __init__(self, dut, clk_hz):
+        self.dut = dut
+        self.clk_period_fs = FS / clk_hz
+        self.failures = []
+
+    def check(self, condition, message):
+        if not condition:
+            self.failures.append(message)
+            self.dut._log.error(message)
+        return condition
+
+    def finish(self):
+        assert not self.failures, "; ".join(self.failures)
+
+    async def reset(self, cycles=8):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_write.value = 0
+        await ClockCycles(dut.clk, cycles)
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_write.value = 1
+        await FallingEdge(dut.clk)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.reg_addr.value = address
+        await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
+        return int(dut.reg_rdata.value)
+
+    async def readback(self, item, control=0):
+        await self.write(CONTROL, control | item << 4)
+        low = await self.read(READBACK)
+        await self.write(CONTROL, control | item << 4 | 0x80)
+        high = await self.read(READBACK)
+        value = high << 8 | low
+        return value - 0x10000 if value & 0x8000 else value
+
+    async def until(self, waits, cycles):
+        """Cycles of clk until one of the (signal, value) pairs holds, or None when the bound runs out."""
+        start = get_sim_time("fs")
+        deadline = start + round(cycles * self.clk_period_fs)
+        while True:
+            now = get_sim_time("fs")
+            if any(int(signal.value) == value for signal, value in waits):
+                return (now - start) / self.clk_period_fs
+            if now >= deadline:
+                return None
+            await First(*(ValueChange(signal) for signal, _ in waits), Timer(deadline - now, unit="fs"))

@@ -1,0 +1,177 @@
+"""Logic bench: the cocotb cases of waimea_ctrl around the sampled model, and the Icarus reset test."""
+import argparse
+import ast
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TB = ROOT / "tb"
+TEST_MODULE = "test_waimea_ctrl"
+TOP = "waimea_ctrl"
+CORNERS = ("tt", "ss", "ff")
+FIGURE = re.compile(r"^reset_unknowns = (\d+)$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def sources():
+    package = RTL / "waimea_pkg.sv"
+    if not package.is_file():
+        raise BenchError(f"{package} is missing")
+    return [package] + sorted(path for path in RTL.glob("*.sv") if path != package)
+
+
+def case_names(module=TB / f"{TEST_MODULE}.py"):
+    """Names of the functions in the test module decorated with cocotb.test, in file order."""
+    tree = ast.parse(Path(module).read_text())
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.AsyncFunctionDef):
+            for decorator in node.decorator_list:
+                target = decorator.func if isinstance(decorator, ast.Call) else decorator
+                if ast.unparse(target) == "cocotb.test":
+                    names.append(node.name)
+    if not names:
+        raise BenchError(f"{module} holds no cocotb test")
+    return names
+
+
+def plant_files(folder):
+    folder = Path(folder)
+    missing = [str(folder / f"plant_{corner}.json") for corner in CORNERS
+               if not (folder / f"plant_{corner}.json").is_file()]
+    if missing:
+        raise BenchError("plant data missing: " + ", ".join(missing))
+    return folder
+
+
+# RESULTS
+def read_results(path, expected):
+    """Passed and failed case names from a cocotb results file. A case with no result counts as failed."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{path} is not readable: {error}") from error
+    outcome = {}
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome[name] = outcome.get(name, True) and not failed
+    failed = [name for name in expected if not outcome.get(name, False)]
+    unknown = sorted(set(outcome) - set(expected))
+    if unknown:
+        raise BenchError(f"{path} names cases the bench does not hold: {', '.join(unknown)}")
+    return failed
+
+
+def read_reset(text):
+    match = FIGURE.search(text)
+    if not match:
+        raise BenchError("the reset test printed no reset_unknowns")
+    return int(match.group(1))
+
+
+# SIMULATIONS
+def run_cases(work, plant_folder, cases, jobs):
+    """Runs the cases in up to `jobs` simulator processes. Returns the failed case names."""
+    from cocotb_tools.runner import get_runner
+
+    build = work / "sim_build"
+    get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1fs"),
+                               always=True, log_file=work / "build.log")
+    path = os.pathsep.join([str(TB), str(ROOT), os.environ.get("PYTHONPATH", "")])
+    environment = {"WAIMEA_PLANT_DIR": str(Path(plant_folder).resolve()), "PYTHONPATH": path}
+    shares = [cases[index::jobs] for index in range(jobs) if cases[index::jobs]]
+
+    def run(index, share):
+        folder = work / f"cases_{index}"
+        folder.mkdir(exist_ok=True)
+        results = folder / "results.xml"
+        if results.exists():
+            results.unlink()
+        try:
+            get_runner("icarus").test(
+                test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build, test_dir=folder,
+                results_xml=str(results), seed=20261220, log_file=folder / "cases.log", extra_env=environment,
+                test_filter=r"\.(" + "|".join(share) + ")$")
+        except (RuntimeError, SystemExit) as error:
+            print(f"simulator process {index} stopped: {error}", file=sys.stderr)
+        return read_results(results, share)
+
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        failed = [name for part in pool.map(run, range(len(shares)), shares) for name in part]
+    return [name for name in cases if name in failed]
+
+
+def run_reset(work):
+    binary = work / "reset_test.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources()] + [
+        str(TB / "reset_test.sv")]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError("iverilog failed on the reset test:\n" + compiled.stderr)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    (work / "reset_test.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"the reset test exited with {run.returncode}")
+    return read_reset(run.stdout)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plant", default=str(ROOT / "tests" / "cases"),
+                        help="folder of plant_tt.json, plant_ss.json and plant_ff.json")
+    parser.add_argument("--provisional", action="store_true",
+                        help="write the provisional plant data of the plan into the work folder and use it")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--jobs", type=int, default=1, help="simulator processes at once")
+    args = parser.parse_args(argv)
+
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    expected = case_names()
+    if args.case:
+        unknown = sorted(set(args.case) - set(expected))
+        if unknown:
+            print(f"no such case: {', '.join(unknown)}", file=sys.stderr)
+            return 2
+        expected = [name for name in expected if name in args.case]
+
+    status = 0
+    try:
+        if args.provisional:
+            sys.path.insert(0, str(TB))
+            import provisional_plant
+            folder = provisional_plant.write(work / "plant")
+        else:
+            folder = plant_files(args.plant)
+        failed = run_cases(work, folder, expected, max(args.jobs, 1))
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        failed = expected
+        status = 1
+    for name in expected:
+        print(f"case {name}: {'FAIL' if name in failed else 'pass'}")
+    print(f"failures = {len(failed)}")
+
+    try:
+        print(f"reset_unknowns = {run_reset(work)}")
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
