@@ -2,9 +2,10 @@ PYTHON ?= python3
 CORNER ?= tt
 EXTRACTED ?= 0
 CONFIG := signoff/waimea.toml
+LOGIC_PLANT ?= --provisional
 DEPS := build/.deps
 
-.PHONY: loop loop-two-run vco test signoff deps
+.PHONY: loop loop-two-run vco logic test signoff deps
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -26,6 +27,9 @@ loop-two-run: $(DEPS)
 vco: $(DEPS)
 	@$(PYTHON) -m waimea.corners $(CORNER)
 	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+logic: $(DEPS)
+	$(PYTHON) -m waimea.logic --jobs 2 $(LOGIC_PLANT)
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests

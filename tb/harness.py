@@ -145,7 +145,8 @@ class ClosedLoop:
 
     async def run(self):
         dut = self.dut
-        origin = get_sim_time("fs") - round(self.loop.time * FS)
+        now = get_sim_time("fs")
+        origin = now - round(self.loop.time * FS)
         reference_edges = 0
         feedback_edges = 0
         clk = 0
@@ -181,13 +182,16 @@ class ClosedLoop:
                         continue
                     fb_clk ^= 1
                     signal, value = dut.fb_clk, fb_clk
-                wait = origin + round(time * FS) - get_sim_time("fs")
-                if wait > 0:
-                    await Timer(wait, unit="fs")
+                due = origin + round(time * FS)
+                if due > now:
+                    await Timer(due - now, unit="fs")
+                    now = due
                 signal.value = value
-            rest = origin + round(self.loop.time * FS) - get_sim_time("fs")
-            if rest > 0:
-                await Timer(rest, unit="fs")
+            # Let the logic answer a rising clk before its outputs are read again.
+            due = origin + round(self.loop.time * FS)
+            if stale and due > now:
+                await Timer(due - now, unit="fs")
+                now = due
 
     def start(self):
         self.task = cocotb.start_soon(self.run())

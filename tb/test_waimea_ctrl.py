@@ -65,7 +65,6 @@ async def check_locked(bench, loop, expect, point_range=POINT_RANGE, band=None):
     code = int(dut.icp.value)
     point = expect.point(kept)
     exact = expect.exact_code(kept)
-    dut._log.info(f"model {loop.model_s:.1f} s over {loop.periods}")
     dut._log.info(f"band {kept}, lock point {point:.3f}, code {code} against {exact:.2f}, "
                   f"vctrl {loop.loop.vctrl:.3f} V")
     if band is not None:

@@ -22,11 +22,11 @@ class BenchError(RuntimeError):
     pass
 
 
-def sources():
-    package = RTL / "waimea_pkg.sv"
+def sources(rtl=RTL):
+    package = Path(rtl) / "waimea_pkg.sv"
     if not package.is_file():
         raise BenchError(f"{package} is missing")
-    return [package] + sorted(path for path in RTL.glob("*.sv") if path != package)
+    return [package] + sorted(path for path in Path(rtl).glob("*.sv") if path != package)
 
 
 def case_names(module=TB / f"{TEST_MODULE}.py"):
@@ -114,15 +114,15 @@ def run_cases(work, plant_folder, cases, jobs):
     return [name for name in cases if name in failed]
 
 
-def run_reset(work):
-    binary = work / "reset_test.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources()] + [
+def run_reset(work, rtl=RTL):
+    binary = Path(work) / "reset_test.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources(rtl)] + [
         str(TB / "reset_test.sv")]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError("iverilog failed on the reset test:\n" + compiled.stderr)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    (work / "reset_test.log").write_text(run.stdout + run.stderr)
+    (Path(work) / "reset_test.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"the reset test exited with {run.returncode}")
     return read_reset(run.stdout)

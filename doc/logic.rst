@@ -1,0 +1,240 @@
+Control logic
+=============
+
+The control logic (``rtl/``, top ``waimea_ctrl``) picks the VCO band, trims the pump current, closes the
+loop and watches lock. It runs on clk, the reference divided by four (57.5 to 60 MHz). The feedback
+divided by four (fb_clk, up to 70 MHz during the search) clocks only the feedback counter. Every count
+and constant comes from ``rtl/waimea_pkg.sv``, which the model reads too.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 70
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - clk
+     - in
+     - 1
+     - reference divided by four
+   * - fb_clk
+     - in
+     - 1
+     - feedback divided by four
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, released synchronously in each clock domain
+   * - band
+     - out
+     - 4
+     - VCO band
+   * - icp
+     - out
+     - 5
+     - pump DAC code
+   * - cp_en
+     - out
+     - 1
+     - pump enabled, loop closed
+   * - preset
+     - out
+     - 2
+     - 0 released, 1 low, 2 middle, 3 high
+   * - lock
+     - out
+     - 1
+     - lock indicator
+   * - error
+     - out
+     - 1
+     - calibration failed, no band reaches the reference
+   * - reg_addr, reg_wdata, reg_write, reg_rdata
+     - in, in, in, out
+     - 3, 8, 1, 8
+     - register port, synchronous to clk, read data registered
+
+Every output is registered in the clk domain.
+
+Feedback count
+--------------
+
+The feedback counter is a 12-bit Gray counter on fb_clk. It is cleared by rst_n alone and wraps freely.
+The clk domain samples it through a two-flop synchroniser, converts it to binary, and every window takes
+the difference of two samples, so no signal of the clk domain enters the fb_clk domain. Each count is
+therefore the number of fb_clk edges within a span of exactly the window length in clk cycles, and is
+within one of the window length times f(fb_clk) / f(clk). In lock the count equals the window length.
+
+Sequence
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 58 26
+
+   * - State
+     - What happens
+     - Cycles of clk
+   * - STARTUP
+     - preset middle, pump off
+     - BIAS_CYCLES
+   * - SEARCH
+     - preset middle; binary search over four bits, each step settles and counts one window
+     - SEARCH_FIRST_SETTLE + 4 (SEARCH_SETTLE + SEARCH_WINDOW)
+   * - GAIN
+     - count_low at preset low, then count_high at preset high
+     - 2 (GAIN_SETTLE + GAIN_WINDOW)
+   * - PLACE
+     - keep the band, measure its neighbour once (GAIN again), or fail
+     - 1
+   * - TRIM
+     - icp = (2K + d) div 2d with d = count_high - count_low, clamped to ICP_MIN to ICP_MAX
+     - TRIM_CYCLES
+   * - CLOSE
+     - preset middle, pump off
+     - CLOSE_CYCLES
+   * - RUN
+     - preset released, pump on, lock detector running
+     - until restart
+   * - FAILED
+     - preset middle, pump off, error high
+     - until restart
+
+A search window counts SEARCH_WINDOW cycles, so the target count is SEARCH_WINDOW, and a higher count
+means the VCO runs fast. The search keeps a trial bit when that bit moves toward the target. The
+default direction is that of this VCO, where band 0 is the highest frequency. Setting BAND_RISING in the
+control register reverses it for a VCO whose frequency rises with the code.
+
+The lock point of a band is p = (GAIN_WINDOW - count_low) / (count_high - count_low). The band brackets
+the target when 0 <= p <= 1. The place step works on integer cross products and does the following:
+
+- A band with p within PLACE_LOW_PERMILLE to PLACE_HIGH_PERMILLE is kept.
+- Otherwise its neighbour toward the target is measured (the faster band for p above 0.5), and the band
+  with p nearer 0.5 is kept. A band that does not bracket the target is never kept over one that does.
+- The error rises when neither band brackets the target.
+- In an end band the neighbour toward the target may not exist. The band is then kept when it brackets
+  the target, and the error rises when it does not, because the target lies beyond the outer end of the
+  range. The search never steps past band 0 or 15.
+
+The search result decides which end band can take the inner neighbour. With the default direction a
+search that ends in band 0 with the target near its inner edge tries band 1. With BAND_RISING set the
+same holds for the slow end.
+
+Lock detector
+-------------
+
+In RUN the counter is read over back-to-back windows of LOCK_WINDOW cycles that share their end samples,
+so the running sum of (count - LOCK_WINDOW) is the phase walk in fb_clk cycles and a small frequency
+offset walks it away. A window is good when the sum is within one count. Lock asserts after LOCK_WINDOWS
+good windows. When the sum reaches LOCK_LOSS_SUM in either direction, lock clears and the sum and the
+good-window count restart from zero, so lock returns once the loop has relocked. The sum and count also
+clear when the loop closes.
+
+A fall of lock restarts the whole sequence when RECAL_ON_LOSS is set. Otherwise the loop stays closed in
+its band and code.
+
+Registers
+---------
+
+Writes take effect on the rising edge of clk with reg_write high. Read data appear on reg_rdata one cycle
+after reg_addr. Writes to STATUS, READBACK and address 7 do nothing, and address 7 reads 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 10 12 54
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0
+     - CONTROL
+     - rw
+     - 0x00
+     - [0] RESTART (a pulse, reads 0), [1] RECAL_ON_LOSS, [2] MANUAL, [3] BAND_RISING, [6:4] read-back
+       item, [7] read-back upper byte
+   * - 1
+     - MANUAL_BAND
+     - rw
+     - 8
+     - [3:0] band driven while MANUAL is set
+   * - 2
+     - MANUAL_CODE
+     - rw
+     - 20
+     - [4:0] pump code driven while MANUAL is set
+   * - 3
+     - K_LOW
+     - rw
+     - 0x80
+     - [7:0] of the trim constant K
+   * - 4
+     - K_HIGH
+     - rw
+     - 0x02
+     - [1:0] are K[9:8]; K resets to K_DEFAULT (640)
+   * - 5
+     - STATUS
+     - r
+     - 0x84
+     - [0] lock, [1] error, [2] cp_en, [3] busy (calibrating), [7:4] band of the sequence
+   * - 6
+     - READBACK
+     - r
+     - 0x00
+     - byte of the item selected in CONTROL
+   * - 7
+     - (unused)
+     - r
+     - 0x00
+     - reads 0
+
+.. list-table:: Read-back items
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Item
+     - Value (16 bits, upper byte with CONTROL[7] set)
+   * - 0
+     - last band-search count
+   * - 1
+     - count_low of the kept band
+   * - 2
+     - count_high of the kept band
+   * - 3
+     - last lock-window count
+   * - 4
+     - running lock sum, signed
+   * - 5
+     - trimmed pump code
+
+MANUAL overrides band and icp at once. A restart with MANUAL set skips the search, gain and trim and goes
+from STARTUP to CLOSE. A restart clears the error.
+
+Bench
+-----
+
+``make logic`` (``python3 -m waimea.logic``) runs the cocotb cases on Icarus and the reset test. Each case
+closes the loop around the sampled model (``waimea.model.SampledLoop``): the logic's band, icp, preset
+and cp_en drive the model one reference period at a time, clk is the model's reference divided by four
+and fb_clk its feedback divided by four. The plant data are read from ``--plant`` (by default
+``tests/cases``, failing with the missing file named) or, with ``--provisional``, written from the plan's
+figures into the work folder. The asynchronous cases use free-running clocks instead. Every case is
+bounded in clk cycles, and the seeds are fixed. The bench prints ``failures`` and ``reset_unknowns``
+and lists each case.
+
+Two workarounds sit in the bench and not in the model:
+
+- The model's filter has no rails, so the bench clips the filter nodes to 0 to vdd after every reference
+  period, which the pump's output range would do.
+- The model recomputes its filter's decay for every piece of a period. The bench caches these factors for
+  the durations that recur and checks every 512th step against the model's own step, which must agree
+  exactly.
+
+The reset test (``tb/reset_test.sv``) holds rst_n low for eight cycles with both clocks running, then
+sweeps the register address for 400 cycles, and counts the output bits that were ever unknown.

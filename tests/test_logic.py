@@ -1,0 +1,114 @@
+import shutil
+import textwrap
+
+import pytest
+
+from waimea import logic
+from waimea.logic import BenchError
+
+EXPECTED = ["lock_a", "lock_b", "error_c"]
+
+
+def results(tmp_path, body):
+    path = tmp_path / "results.xml"
+    path.write_text(textwrap.dedent(body))
+    return path
+
+
+# CASE RESULTS
+def test_failed_and_missing_cases_count(tmp_path):
+    path = results(tmp_path, """\
+        <testsuites><testsuite>
+          <testcase classname="test_waimea_ctrl" name="lock_a"/>
+          <testcase classname="test_waimea_ctrl" name="lock_b"><failure message="no lock"/></testcase>
+        </testsuite></testsuites>""")
+    assert logic.read_results(path, EXPECTED) == ["lock_b", "error_c"]
+
+
+def test_error_counts_as_failure_in_either_order(tmp_path):
+    path = results(tmp_path, """\
+        <testsuites><testsuite>
+          <testcase name="error_c"><error message="crash"/></testcase>
+          <testcase name="lock_b"/>
+          <testcase name="lock_a"/>
+        </testsuite></testsuites>""")
+    assert logic.read_results(path, EXPECTED) == ["error_c"]
+    assert logic.read_results(path, list(reversed(EXPECTED))) == ["error_c"]
+
+
+def test_all_passing(tmp_path):
+    path = results(tmp_path, "<testsuites>" + "".join(f'<testcase name="{name}"/>' for name in EXPECTED)
+                   + "</testsuites>")
+    assert logic.read_results(path, EXPECTED) == []
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(BenchError, match="was not written"):
+        logic.read_results(tmp_path / "results.xml", EXPECTED)
+
+
+def test_garbled_results_fail(tmp_path):
+    with pytest.raises(BenchError, match="not readable"):
+        logic.read_results(results(tmp_path, "<testsuites><testcase name="), EXPECTED)
+
+
+def test_unknown_case_fails(tmp_path):
+    path = results(tmp_path, '<testsuites><testcase name="lock_z"/></testsuites>')
+    with pytest.raises(BenchError, match="lock_z"):
+        logic.read_results(path, EXPECTED)
+
+
+# RESET FIGURE
+def test_reset_figure_read():
+    assert logic.read_reset("samples = 409\nreset_unknowns = 3\n") == 3
+
+
+@pytest.mark.parametrize("text", ["samples = 409\n", "reset_unknowns = x\n", ""])
+def test_reset_figure_missing_or_garbled(text):
+    with pytest.raises(BenchError):
+        logic.read_reset(text)
+
+
+# CASES AND DATA
+def test_bench_holds_the_required_cases():
+    names = logic.case_names()
+    for name in ("lock_tt_230", "lock_ff_240", "no_band_reaches", "end_inner_neighbour_rising", "slip_relock",
+                 "stuck_at_rail", "asynchronous_fast", "same_frequency_random_phase", "trim_weakest_gain",
+                 "registers"):
+        assert name in names
+    assert len(names) == len(set(names))
+
+
+def test_module_without_cases_fails(tmp_path):
+    module = tmp_path / "test_empty.py"
+    module.write_text("import cocotb\n\n\nasync def helper(dut):\n    pass\n")
+    with pytest.raises(BenchError, match="no cocotb test"):
+        logic.case_names(module)
+
+
+def test_missing_plant_data_is_listed(tmp_path):
+    (tmp_path / "plant_tt.json").write_text("{}")
+    with pytest.raises(BenchError) as error:
+        logic.plant_files(tmp_path)
+    assert "plant_ss.json" in str(error.value) and "plant_ff.json" in str(error.value)
+    assert "plant_tt.json" not in str(error.value)
+
+
+def test_missing_plant_data_fails_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    assert logic.main(["--plant", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert f"failures = {len(logic.case_names())}" in captured.out
+    assert "plant_tt.json" in captured.err
+
+
+# RESET TEST
+def test_reset_test_counts_an_unreset_output(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(logic.RTL, rtl)
+    top = rtl / "waimea_ctrl.sv"
+    text = top.read_text()
+    assert "      error <= 1'b0;\n" in text
+    top.write_text(text.replace("      error <= 1'b0;\n", "", 1))
+    assert logic.run_reset(tmp_path) == 0
+    assert logic.run_reset(tmp_path, rtl) == 1

@@ -1,0 +1,99 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+
+import harness  # noqa: E402
+import provisional_plant  # noqa: E402
+from waimea.model import PlantError, SampledLoop  # noqa: E402
+
+STEP = 80e6
+GAIN = 400e6
+
+
+def linear_plant():
+    plant = provisional_plant.plant("tt", "test")
+    plant.vco_hz = [[8.0e9 - STEP * band + GAIN * (v - 0.575) for v in plant.controls_v] for band in range(16)]
+    plant.__post_init__()
+    return plant
+
+
+# EXPECTED FIGURES
+def test_lock_point_and_trim_of_a_known_band():
+    plant = linear_plant()
+    reference = (8.0e9 - 3 * STEP + GAIN * 0.045) / 32   # band 3, 0.045 V above the middle: p = 0.6
+    expect = harness.Expect(plant, reference)
+    assert expect.point(3) == pytest.approx(0.6)
+    assert expect.point(2) == pytest.approx(0.6 - STEP / (GAIN * 0.45))
+    difference = 1536 * GAIN * 0.45 / (32 * reference)
+    assert expect.difference(3) == pytest.approx(difference)
+    assert expect.exact_code(3) == pytest.approx(640 / difference)
+    assert expect.exact_code(3, k=320) == pytest.approx(320 / difference)
+
+
+def test_reference_at_inverts_the_lock_point():
+    plant = linear_plant()
+    for band, point in ((0, 0.9), (15, 0.1)):
+        assert harness.Expect(plant, harness.reference_at(plant, band, point)).point(band) == pytest.approx(point)
+
+
+def test_midband_reference_moves_the_search_count_by_one():
+    plant = linear_plant()
+    vco = 8.0e9 - 8 * STEP
+    for off in (+1, -1):
+        reference = harness.midband_reference(plant, 8, off)
+        assert 256 * vco / (32 * reference) == pytest.approx(256 + off)
+
+
+def test_rising_plant_reverses_the_bands_only():
+    plant = linear_plant()
+    rising = harness.rising_plant(plant)
+    assert rising.vco_hz_at(15, 0.5) == plant.vco_hz_at(0, 0.5)
+    assert rising.vco_hz_at(0, 0.8) == plant.vco_hz_at(15, 0.8)
+    assert rising.vco_hz_at(1, 0.6) > rising.vco_hz_at(0, 0.6)
+    assert rising.preset_v == plant.preset_v
+
+
+def test_provisional_plants_load(tmp_path):
+    folder = provisional_plant.write(tmp_path)
+    for corner in ("tt", "ss", "ff"):
+        assert (folder / f"plant_{corner}.json").is_file()
+
+
+def test_missing_plant_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("WAIMEA_PLANT_DIR", str(tmp_path))
+    with pytest.raises(PlantError, match="plant_tt.json"):
+        harness.load_plant("tt")
+    monkeypatch.delenv("WAIMEA_PLANT_DIR")
+    with pytest.raises(RuntimeError, match="WAIMEA_PLANT_DIR"):
+        harness.load_plant("tt")
+
+
+# CACHED FILTER STEP
+def test_cached_stage_matches_the_model_exactly():
+    plant = linear_plant()
+    plain = SampledLoop(plant, 235e6, 0.5, band=8)
+    cached = SampledLoop(plant, 235e6, 0.5, band=8)
+    cached.closed = harness.CachedStage(cached.closed)
+    cached.held = harness.CachedStage(cached.held)
+    for period in range(600):
+        preset, cp_en = (3, 0) if period < 300 else (0, 1)
+        assert plain.advance(8, 20, preset, cp_en) == cached.advance(8, 20, preset, cp_en)
+    assert np.array_equal(plain.state, cached.state)
+
+
+def test_cached_stage_catches_a_changed_model():
+    plant = linear_plant()
+    loop = SampledLoop(plant, 235e6, 0.5, band=8)
+    stage = harness.CachedStage(loop.held)
+    original = stage.stage.step
+
+    def changed(state, drive, duration):
+        return original(state, drive, duration) * 1.01
+
+    stage.stage.step = changed
+    with pytest.raises(RuntimeError, match="no longer matches"):
+        stage.step(loop.state, np.zeros(4), 1e-9)
