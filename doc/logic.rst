@@ -181,8 +181,8 @@ after reg_addr. Writes to STATUS, READBACK and address 7 do nothing, and address
    * - 5
      - STATUS
      - r
-     - 0x84
-     - [0] lock, [1] error, [2] cp_en, [3] busy (calibrating), [7:4] band of the sequence
+     - 0x88
+     - [0] lock, [1] error, [2] cp_en, [3] busy (calibrating), [7:4] band output
    * - 6
      - READBACK
      - r

@@ -239,6 +239,9 @@ class Bench:
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
 
+        # The logic leaves reset two edges of clk later, and a write before then is lost.
+        await ClockCycles(dut.clk, 3)
+
     async def write(self, address, data):
         dut = self.dut
         await FallingEdge(dut.clk)
@@ -256,7 +259,8 @@ class Bench:
         await FallingEdge(dut.clk)
         return int(dut.reg_rdata.value)
 
-    async def readback(self, item, control=0):
+    async def readback(self, item):
+        control = await self.read(CONTROL) & (RECAL_ON_LOSS | MANUAL | BAND_RISING)
         await self.write(CONTROL, control | item << 4)
         low = await self.read(READBACK)
         await self.write(CONTROL, control | item << 4 | 0x80)

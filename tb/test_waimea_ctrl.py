@@ -4,10 +4,10 @@ import random
 import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from harness import (BAND_RISING, CONSTANTS, CONTROL, FS, ITEM_HIGH, ITEM_LOW, ITEM_SEARCH, ITEM_SUM, ITEM_TRIM,
-                     K_HIGH, K_LOW, MANUAL, MANUAL_BAND, MANUAL_CODE, READBACK, RECAL_ON_LOSS, RESTART, STATUS,
-                     UNUSED, Bench, ClosedLoop, Expect, free_clocks, load_plant, midband_reference, reference_at,
-                     rising_plant)
+from harness import (BAND_RISING, CONSTANTS, CONTROL, FS, ITEM_HIGH, ITEM_LOW, ITEM_TRIM, K_HIGH, K_LOW, MANUAL,
+                     MANUAL_BAND, MANUAL_CODE, RECAL_ON_LOSS, RESTART, STATUS, UNUSED, Bench, ClosedLoop, Expect,
+                     free_clocks, load_plant, midband_reference, reference_at, rising_plant)
+from waimea import constants
 
 SEED = 20261220
 
@@ -20,6 +20,7 @@ SEQUENCE_BOUND = (CONSTANTS["BIAS_CYCLES"] + SEARCH_CYCLES + 2 * GAIN_CYCLES + C
 LOCK_BOUND = 32 * CONSTANTS["LOCK_WINDOW"]
 HOLD_CYCLES = 6 * CONSTANTS["LOCK_WINDOW"]
 POINT_RANGE = (0.15, 0.85)     # the place step's 0.2 to 0.8 with one count of a weak band either side
+QUANTISATION = 2.5             # one count on each gain window and the preset's settling tail
 
 
 # SHARED STEPS
@@ -49,6 +50,8 @@ async def calibrate(bench, loop):
         bench.check(False, f"neither the loop closed nor error rose within {SEQUENCE_BOUND} cycles")
         return None
     if high(dut.error):
+        dut._log.info(f"error in band {int(dut.band.value)}, count_low {int(dut.gain.count_low.value)}, "
+                      f"count_high {int(dut.gain.count_high.value)}")
         return "error"
     locked = await bench.until([(dut.lock, 1), (dut.error, 1)], LOCK_BOUND)
     if locked is None or high(dut.error):
@@ -58,20 +61,34 @@ async def calibrate(bench, loop):
     return "lock"
 
 
-async def check_locked(bench, loop, expect, point_range=POINT_RANGE, band=None):
-    """Checks the kept band, the trim and that lock holds. Returns the band and code."""
+async def check_locked(bench, loop, expect, point_range=POINT_RANGE, band=None, exact_within=None):
+    """Checks the kept band, the trim and that lock holds. Returns the band and code.
+
+    The code must follow the shared rounding rule from the counts read back. Each count can be one off, so
+    the count difference must lie within QUANTISATION of the plant's, and the code within exact_within of
+    K / difference when that is given.
+    """
     dut = bench.dut
     kept = int(dut.band.value)
     code = int(dut.icp.value)
     point = expect.point(kept)
     exact = expect.exact_code(kept)
-    dut._log.info(f"band {kept}, lock point {point:.3f}, code {code} against {exact:.2f}, "
-                  f"vctrl {loop.loop.vctrl:.3f} V")
+    count_low = await bench.readback(ITEM_LOW)
+    count_high = await bench.readback(ITEM_HIGH)
+    difference = count_high - count_low
+    dut._log.info(f"band {kept}, lock point {point:.3f}, counts {count_low} and {count_high} "
+                  f"(difference {difference} against {expect.difference(kept):.2f}), code {code} against "
+                  f"{exact:.2f}, vctrl {loop.loop.vctrl:.3f} V")
     if band is not None:
         bench.check(kept == band, f"band {kept}, expected {band}")
     bench.check(point_range[0] <= point <= point_range[1],
                 f"lock point {point:.3f} of band {kept} outside {point_range[0]} to {point_range[1]}")
-    bench.check(abs(code - exact) <= 1, f"code {code} more than one from {exact:.2f}")
+    rule = constants.trim_code(CONSTANTS["K_DEFAULT"], count_low, count_high, CONSTANTS)
+    bench.check(code == rule, f"code {code} against {rule} from counts {count_low} and {count_high}")
+    bench.check(abs(difference - expect.difference(kept)) <= QUANTISATION,
+                f"count difference {difference} against {expect.difference(kept):.2f}")
+    if exact_within is not None:
+        bench.check(abs(code - exact) <= exact_within, f"code {code} more than {exact_within} from {exact:.2f}")
     dropped = await bench.until([(dut.lock, 0), (dut.error, 1)], HOLD_CYCLES)
     bench.check(dropped is None, f"lock fell {dropped:.0f} cycles after asserting" if dropped is not None else "")
     phase = loop.loop.phase_error_s
@@ -290,7 +307,7 @@ async def trim_case(dut, which):
     outcome = await calibrate(bench, loop)
     bench.check(outcome == "lock", f"calibration ended in {outcome}")
     if outcome == "lock":
-        kept, code = await check_locked(bench, loop, Expect(plant, reference), band=band)
+        kept, code = await check_locked(bench, loop, Expect(plant, reference), band=band, exact_within=1)
         bench.check(12 <= code <= 31, f"code {code} outside 12 to 31")
         readback = await bench.readback(ITEM_TRIM)
         bench.check(readback == code, f"trim code reads back {readback}, icp is {code}")
