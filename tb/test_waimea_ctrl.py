@@ -50,7 +50,8 @@ async def calibrate(bench, loop):
         bench.check(False, f"neither the loop closed nor error rose within {SEQUENCE_BOUND} cycles")
         return None
     if high(dut.error):
-        dut._log.info(f"error in band {int(dut.band.value)}, count_low {int(dut.gain.count_low.value)}, "
+        dut._log.info(f"search ended in band {int(dut.search.band.value)}, error in band {int(dut.band.value)}, "
+                      f"count_low {int(dut.gain.count_low.value)}, "
                       f"count_high {int(dut.gain.count_high.value)}")
         return "error"
     locked = await bench.until([(dut.lock, 1), (dut.error, 1)], LOCK_BOUND)
@@ -76,7 +77,7 @@ async def check_locked(bench, loop, expect, point_range=POINT_RANGE, band=None, 
     count_low = await bench.readback(ITEM_LOW)
     count_high = await bench.readback(ITEM_HIGH)
     difference = count_high - count_low
-    dut._log.info(f"band {kept}, lock point {point:.3f}, counts {count_low} and {count_high} "
+    dut._log.info(f"search ended in band {int(dut.search.band.value)}, kept band {kept}, lock point {point:.3f}, counts {count_low} and {count_high} "
                   f"(difference {difference} against {expect.difference(kept):.2f}), code {code} against "
                   f"{exact:.2f}, vctrl {loop.loop.vctrl:.3f} V")
     if band is not None:
