@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import characterise, constants
 from .measure import MeasurementError
 
 BANDS = 16
@@ -380,3 +381,551 @@ def crossing_time(needed, f0, f1, duration):
     if abs(slope * needed) < 1e-9 * f0 * f0:
         return needed / f0
     return (-f0 + math.sqrt(max(f0 * f0 + 2 * slope * needed, 0.0))) / slope
+
+
+# LOOP GAIN
+
+def element_transimpedance(elements):
+    r1, c1, r2, c2, c3 = (elements[name] for name in FILTER_KEYS)
+
+    def transimpedance(s):
+        impedance = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r2 + 1 / (s * c3)))
+        return impedance / (1 + s * r2 * c3)
+    return transimpedance
+
+
+def measured_transimpedance(frequency, values):
+    """Interpolates a measured transimpedance in log frequency, magnitude and phase apart."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 10:
+        raise MeasurementError("a measured transimpedance needs ten or more points")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise MeasurementError("the measured transimpedance is garbled")
+    log_frequency = np.log(frequency)
+    log_magnitude = np.log(np.abs(values))
+    phase = np.unwrap(np.angle(values))
+
+    def transimpedance(s):
+        at = np.log(np.abs(np.asarray(s)) / (2 * np.pi))
+        if np.any(at < log_frequency[0] - 1e-9) or np.any(at > log_frequency[-1] + 1e-9):
+            raise MeasurementError("loop gain asked for outside the measured filter span")
+        return np.exp(np.interp(at, log_frequency, log_magnitude) + 1j * np.interp(at, log_frequency, phase))
+    return transimpedance
+
+
+def open_loop(current, gain_hz_per_v, transimpedance, delay, division=DIVISION, control_path=(0.0, 0.0)):
+    """Open-loop gain L(s) of the pump, filter, control path, VCO, divider and loop delay.
+
+    delay holds the divider delay and the sampling delay, half a reference period.
+    """
+    tz, tp = control_path
+
+    def gain(s):
+        s = np.asarray(s, dtype=complex)
+        shape = (1 + s * tz) / (1 + s * tp)
+        return (current / (2 * np.pi) * transimpedance(s) * 2 * np.pi * gain_hz_per_v * shape
+                / (s * division) * np.exp(-s * delay))
+    return gain
+
+
+def frequency_grid(low, high, points=600):
+    return np.geomspace(low, high, points)
+
+
+def crossover(loop_gain, low=1e4, high=5e8):
+    """Lowest frequency where the open-loop gain falls through one."""
+    grid = frequency_grid(low, high)
+    magnitude = np.abs(loop_gain(2j * np.pi * grid))
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"the loop gain is below one already at {low:g} Hz")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasurementError(f"the loop gain stays above one up to {high:g} Hz")
+    upper, lower = grid[below[0]], grid[below[0] - 1]
+    for _ in range(60):
+        middle = np.sqrt(upper * lower)
+        if abs(loop_gain(2j * np.pi * middle)) >= 1:
+            lower = middle
+        else:
+            upper = middle
+    return float(np.sqrt(upper * lower))
+
+
+def phase_margin(loop_gain, frequency, low=1e4):
+    """180 deg plus the open-loop phase at the crossover, unwrapped from low frequency.
+
+    A type-2 loop starts near -180 deg; one that starts elsewhere has the
+    wrong sign or a lost integrator, and fails.
+    """
+    grid = np.append(frequency_grid(low, frequency), frequency)
+    phase = np.unwrap(np.angle(loop_gain(2j * np.pi * grid)))
+    start = np.degrees(phase[0])
+    if start > 0:
+        phase -= 2 * np.pi
+        start -= 360
+    if abs(start + 180) > 45:
+        raise MeasurementError(f"the loop gain starts at {start:.0f} deg, not near -180 deg: a sign or an "
+                               "integrator is wrong")
+    return float(180 + np.degrees(phase[-1]))
+
+
+def closed_loop_bandwidth(loop_gain, low=1e4, high=5e8):
+    """-3 dB frequency of L / (1 + L), the first fall below 1/sqrt 2 from low frequency."""
+    grid = frequency_grid(low, high, 2000)
+    loop = loop_gain(2j * np.pi * grid)
+    magnitude = np.abs(loop / (1 + loop))
+    below = np.nonzero(magnitude < 1 / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasurementError("the closed loop has no -3 dB point in the searched span")
+    upper, lower = grid[below[0]], grid[below[0] - 1]
+    for _ in range(60):
+        middle = np.sqrt(upper * lower)
+        value = loop_gain(2j * np.pi * middle)
+        if abs(value / (1 + value)) >= 1 / np.sqrt(2):
+            lower = middle
+        else:
+            upper = middle
+    return float(np.sqrt(upper * lower))
+
+
+def relative_to_before(trajectory, before=32, after=64):
+    """Trajectory over the cycles from the step on, less its own mean over the cycles before."""
+    trajectory = np.asarray(trajectory, dtype=float)
+    needed = before + after
+    if trajectory.ndim != 1 or trajectory.size < needed or not np.all(np.isfinite(trajectory)):
+        raise MeasurementError(f"a step trajectory needs {needed} finite cycles")
+    return trajectory[before:needed] - trajectory[:before].mean()
+
+
+def step_error_pct(model_phase, run_phase, step, before=32, after=64):
+    """Largest difference of the two step responses after the step, as a share of the step.
+
+    Each trajectory holds `before` cycles ahead of the step, so that a static
+    offset of either one does not count as model error.
+    """
+    if not np.isfinite(step) or step == 0:
+        raise MeasurementError("the step must be a non-zero number")
+    difference = relative_to_before(model_phase, before, after) - relative_to_before(run_phase, before, after)
+    return float(np.max(np.abs(difference)) / abs(step) * 100)
+
+
+# CALIBRATION
+
+PHASE_SETTLED = 50e-12
+CLOCK_DIVISION = 4      # clk is the reference divided by four
+FEEDBACK_DIVISION = 4   # fb_clk is the feedback divided by four
+CLOSED_CYCLES_MAX = 40000
+
+
+def falls_with_code(plant):
+    middle = plant.controls_v[len(plant.controls_v) // 2]
+    return plant.vco_hz_at(BANDS - 1, middle) < plant.vco_hz_at(0, middle)
+
+
+def search_keeps_bit(count, target, falling):
+    """Whether the trial band is kept: its count is at or beyond the target on the slow side."""
+    return count >= target if falling else count < target
+
+
+def lock_point(count_low, count_high, target):
+    """Position of the target between the counts at the low and high presets, or None without gain."""
+    if count_high == count_low:
+        return None
+    return (target - count_low) / (count_high - count_low)
+
+
+def placed(point, values):
+    low = values["PLACE_LOW_PERMILLE"] / 1000
+    high = values["PLACE_HIGH_PERMILLE"] / 1000
+    return point is not None and low <= point <= high
+
+
+def bracketed(point):
+    return point is not None and 0.0 <= point <= 1.0
+
+
+def move_toward(band, point, falling):
+    """One band toward the target: a faster band when the target lies high in this one."""
+    faster = point is None or point > 0.5
+    step = -1 if faster == falling else 1
+    return band + step
+
+
+class Sequencer:
+    """The logic's start-up and calibration sequence, from reset, around a SampledLoop."""
+
+    def __init__(self, plant, reference_hz, values=None, start_band=8):
+        self.values = constants.load() if values is None else values
+        self.plant = plant
+        self.falling = falls_with_code(plant)
+        self.loop = SampledLoop(plant, reference_hz, 0.0, band=start_band)
+        self.band = start_band
+        self.code = 0
+        self.preset = PRESET_RELEASED
+        self.cp_en = 0
+        self.feedback_edges = 0
+        self.cycles = 0
+        self.band_moves = 0
+
+    def clocks(self, count):
+        """Run count cycles of clk and return the fb_clk edges seen."""
+        start = self.feedback_edges // FEEDBACK_DIVISION
+        for _ in range(count * CLOCK_DIVISION):
+            self.feedback_edges += len(self.loop.advance(self.band, self.code, self.preset, self.cp_en))
+        self.cycles += count
+        return self.feedback_edges // FEEDBACK_DIVISION - start
+
+    def gain_counts(self):
+        v = self.values
+        self.preset = PRESET_LOW
+        self.clocks(v["GAIN_SETTLE"])
+        low = self.clocks(v["GAIN_WINDOW"])
+        self.preset = PRESET_HIGH
+        self.clocks(v["GAIN_SETTLE"])
+        high = self.clocks(v["GAIN_WINDOW"])
+        return low, high
+
+    def calibrate(self):
+        v = self.values
+        self.clocks(v["BIAS_CYCLES"])
+
+        # BAND SEARCH
+        self.preset = PRESET_MIDDLE
+        self.band = 0
+        self.clocks(v["SEARCH_FIRST_SETTLE"])
+        code = 0
+        for bit in reversed(range(v["SEARCH_STEPS"])):
+            self.band = code | (1 << bit)
+            self.clocks(v["SEARCH_SETTLE"])
+            if search_keeps_bit(self.clocks(v["SEARCH_WINDOW"]), v["SEARCH_WINDOW"], self.falling):
+                code = self.band
+        self.band = code
+
+        # GAIN AND PLACE
+        target = v["GAIN_WINDOW"]
+        low, high = self.gain_counts()
+        point = lock_point(low, high, target)
+        chosen = (self.band, low, high, point)
+        if not placed(point, v):
+            neighbour = move_toward(self.band, point, self.falling)
+            if 0 <= neighbour < BANDS:
+                self.band = neighbour
+                self.band_moves += 1
+                low, high = self.gain_counts()
+                other = lock_point(low, high, target)
+                if other is not None and (point is None or abs(other - 0.5) < abs(point - 0.5)):
+                    chosen = (self.band, low, high, other)
+        self.band, low, high, point = chosen
+        if not bracketed(point):
+            return {"error": True, "band": self.band}
+
+        # TRIM AND CLOSE
+        self.code = constants.trim_code(v["K_DEFAULT"], low, high, v)
+        self.clocks(v["TRIM_CYCLES"])
+        self.preset = PRESET_MIDDLE
+        self.clocks(v["CLOSE_CYCLES"])
+        return {"error": False, "band": self.band, "code": self.code, "count_low": low, "count_high": high,
+                "point": point}
+
+    def close(self):
+        """Release the loop and run it until the lock flag is up and the phase has settled."""
+        v = self.values
+        self.preset = PRESET_RELEASED
+        self.cp_en = 1
+        release = self.loop.time
+        errors = []
+        total, good, flag = 0, 0, None
+        window_start = self.feedback_edges // FEEDBACK_DIVISION
+        while len(errors) < CLOSED_CYCLES_MAX:
+            self.feedback_edges += len(self.loop.advance(self.band, self.code, self.preset, self.cp_en))
+            errors.append(self.loop.phase_error_s)
+            if len(errors) % (v["LOCK_WINDOW"] * CLOCK_DIVISION) == 0:
+                count = self.feedback_edges // FEEDBACK_DIVISION - window_start
+                window_start += count
+                total += count - v["LOCK_WINDOW"]
+                if abs(total) >= v["LOCK_LOSS_SUM"]:
+                    total, good = 0, 0
+                else:
+                    good += 1
+                if good >= v["LOCK_WINDOWS"] and flag is None:
+                    flag = self.loop.time
+            if flag is not None and len(errors) >= 2 * v["LOCK_WINDOW"] * CLOCK_DIVISION:
+                outside = np.nonzero(np.abs(errors) > PHASE_SETTLED)[0]
+                last = outside[-1] + 1 if outside.size else 0
+                if len(errors) - last >= v["LOCK_WINDOW"] * CLOCK_DIVISION * 4:
+                    return release + last * self.loop.period, flag
+        raise MeasurementError(f"no lock within {CLOSED_CYCLES_MAX} cycles after release")
+
+
+def lock_time(plant, reference_hz, values=None):
+    """Reset to settled phase, and reset to the lock flag, in seconds, with the calibration result."""
+    sequencer = Sequencer(plant, reference_hz, values)
+    result = sequencer.calibrate()
+    if result["error"]:
+        raise MeasurementError(f"calibration raised the error flag at {reference_hz / 1e6:.1f} MHz "
+                               f"(band {result['band']})")
+    settled, flag = sequencer.close()
+    result.update(lock_s=settled, lock_flag_s=flag, band_moves=sequencer.band_moves)
+    return result
+
+
+# SELECTABLE BANDS AND LOCK POINTS
+
+BANDWIDTH_REFERENCES = tuple(230e6 + 0.5e6 * step for step in range(21))
+LOCK_REFERENCES = (230e6, 235e6, 240e6)
+
+
+def window_count(plant, band, vctrl, reference_hz, window, rounding):
+    return rounding(window * plant.vco_hz_at(band, vctrl) / (DIVISION * reference_hz))
+
+
+def settled_calibration(plant, reference_hz, values, rounding):
+    """The band the sequence keeps when every preset settles fully and every count rounds one way."""
+    falling = falls_with_code(plant)
+    levels = plant.preset_v
+
+    def gain_counts(band):
+        window = values["GAIN_WINDOW"]
+        return (window_count(plant, band, levels["low"], reference_hz, window, rounding),
+                window_count(plant, band, levels["high"], reference_hz, window, rounding))
+
+    code = 0
+    for bit in reversed(range(values["SEARCH_STEPS"])):
+        trial = code | (1 << bit)
+        count = window_count(plant, trial, levels["middle"], reference_hz, values["SEARCH_WINDOW"], rounding)
+        if search_keeps_bit(count, values["SEARCH_WINDOW"], falling):
+            code = trial
+    target = values["GAIN_WINDOW"]
+    point = lock_point(*gain_counts(code), target)
+    band = code
+    if not placed(point, values):
+        neighbour = move_toward(code, point, falling)
+        if 0 <= neighbour < BANDS:
+            other = lock_point(*gain_counts(neighbour), target)
+            if other is not None and (point is None or abs(other - 0.5) < abs(point - 0.5)):
+                band, point = neighbour, other
+    return band if bracketed(point) else None
+
+
+def control_for(plant, band, frequency):
+    """Control voltage where the band's curve meets the frequency, by bisection."""
+    low, high = plant.controls_v[0] - 0.3, plant.controls_v[-1] + 0.3
+    rising = plant.vco_hz_at(band, high) > plant.vco_hz_at(band, low)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if (plant.vco_hz_at(band, middle) < frequency) == rising:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def trim_codes(plant, band, reference_hz, values):
+    """Every code the trim can give for this band, counts one either way."""
+    window = values["GAIN_WINDOW"]
+    codes = set()
+    for low_rounding in (math.floor, math.ceil):
+        for high_rounding in (math.floor, math.ceil):
+            low = window_count(plant, band, plant.preset_v["low"], reference_hz, window, low_rounding)
+            high = window_count(plant, band, plant.preset_v["high"], reference_hz, window, high_rounding)
+            codes.add(constants.trim_code(values["K_DEFAULT"], low, high, values))
+    return sorted(codes)
+
+
+def selectable_cases(plant, values, references=BANDWIDTH_REFERENCES):
+    """(reference, band, lock vctrl, code) for every band the sequence can keep and every trim code."""
+    cases = []
+    for reference in references:
+        bands = {settled_calibration(plant, reference, values, rounding) for rounding in (math.floor, math.ceil)}
+        if None in bands:
+            raise MeasurementError(f"calibration finds no band at {reference / 1e6:.1f} MHz")
+        for band in sorted(bands):
+            vctrl = control_for(plant, band, DIVISION * reference)
+            for code in trim_codes(plant, band, reference, values):
+                cases.append((reference, band, vctrl, code))
+    return cases
+
+
+# CHARACTERISATION AT THE CORNER
+
+MIDDLE_CONTROL = 0.575
+FILTER_CONTROLS = (0.40, 0.575, 0.75)
+WORKERS = 3
+
+
+@dataclass
+class Corner:
+    """A plant with the measurements that the frequency-domain figures use beyond it."""
+    plant: Plant
+    pump_up: np.ndarray
+    pump_down: np.ndarray
+    filter_frequency: np.ndarray
+    transimpedances: dict
+    filter_misfit: float
+    cpu: float
+
+    def pump_current(self, code, vctrl):
+        controls = characterise.CONTROLS
+        mean = 0.5 * (self.pump_up[code] + self.pump_down[code])
+        return float(np.interp(vctrl, controls, mean))
+
+    def transimpedance(self, vctrl):
+        nearest = min(self.transimpedances, key=lambda control: abs(control - vctrl))
+        return measured_transimpedance(self.filter_frequency, self.transimpedances[nearest])
+
+    def loop_gain(self, band, vctrl, code, reference_hz):
+        plant = self.plant
+        delay = plant.divider_delay_s + 0.5 / reference_hz
+        return open_loop(self.pump_current(code, vctrl), plant.gain_hz_per_v(band, vctrl),
+                         self.transimpedance(vctrl), delay, plant.division, plant.control_path())
+
+
+def measure_corner(env, made_by):
+    from concurrent.futures import ThreadPoolExecutor
+
+    controls = characterise.CONTROLS
+    table, cpu = characterise.tuning_table(env, controls, workers=WORKERS)
+    target = DIVISION * 235e6
+    middle = controls.index(min(controls, key=lambda c: abs(c - MIDDLE_CONTROL)))
+    band = int(np.argmin(np.abs(table[:, middle] - target)))
+    curves = Plant.__new__(Plant)
+    curves._controls, curves._curves = list(controls), table.tolist()
+    control = min(max(control_for(curves, band, target), controls[0]), controls[-1])
+    print(f"characterised at band {band}, {control:.3f} V")
+
+    from . import loop
+    jobs = {
+        "pump": lambda: characterise.pump_table(env, controls),
+        "pfd": lambda: characterise.pfd_overlap(env),
+        "preset": lambda: characterise.preset(env, band),
+        "probe": lambda: loop.probe_run(env, band, control),
+        "transfer": lambda: characterise.control_transfer(env, band, control),
+    }
+    for value in FILTER_CONTROLS:
+        jobs[f"filter {value}"] = (lambda value=value: characterise.filter_two_port(
+            env, band, value, name=f"model_filter_{value * 1000:.0f}"))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    up, down, pump_cpu = results["pump"]
+    up, down = characterise.pump_checked(up, down)
+    overlap, pfd_cpu = results["pfd"]
+    preset_levels, preset_tau, preset_cpu = results["preset"]
+    probe, probe_cpu = results["probe"]
+    transfer, transfer_cpu = results["transfer"]
+    cpu += pump_cpu + pfd_cpu + preset_cpu + probe_cpu + transfer_cpu
+
+    transimpedances, fitted, misfit = {}, None, 0.0
+    for value in FILTER_CONTROLS:
+        frequency, two_port, admittance, filter_cpu = results[f"filter {value}"]
+        cpu += filter_cpu
+        impedance, transimpedance = characterise.loaded(two_port, admittance)
+        transimpedances[value] = transimpedance
+        if value == MIDDLE_CONTROL:
+            fitted, misfit = characterise.fit_filter(frequency, impedance, transimpedance)
+
+    pump_a = [float(np.interp(MIDDLE_CONTROL, controls, 0.5 * (up[code] + down[code]))) for code in range(CODES)]
+    plant = Plant(made_by=made_by, view="schematic", corner=env.corner, vdd=env.vdd, division=DIVISION,
+                  controls_v=list(controls), vco_hz=table.tolist(), preset_v=preset_levels,
+                  preset_tau_s=preset_tau, pump_a=pump_a, filter=fitted,
+                  divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer)
+    return Corner(plant, up, down, frequency, transimpedances, misfit, cpu)
+
+
+def report_plant(corner):
+    plant = corner.plant
+    for band in range(BANDS):
+        print(f"band {band:2d}: {plant.vco_hz[band][0] / 1e9:.4f} to {plant.vco_hz[band][-1] / 1e9:.4f} GHz "
+              f"at {plant.controls_v[0]} to {plant.controls_v[-1]} V")
+    print("preset " + ", ".join(f"{name} {value:.4f} V" for name, value in plant.preset_v.items())
+          + f", time constant {plant.preset_tau_s * 1e6:.3f} us")
+    print(f"pump at code 20 and {MIDDLE_CONTROL} V: {plant.pump_a[20] * 1e6:.2f} uA")
+    print("loaded filter fit: " + ", ".join(f"{name} {plant.filter[name]:.4g}" for name in FILTER_KEYS)
+          + f" (largest misfit {corner.filter_misfit:.1%})")
+    print(f"divider_delay_ps = {plant.divider_delay_s * 1e12:.1f}")
+    print(f"pfd_overlap_ps = {plant.pfd_overlap_s * 1e12:.1f}")
+    if plant.control_transfer is None:
+        print("control path: no measured transfer, static tuning curve only")
+    else:
+        tz, tp = plant.control_path()
+        print(f"control path: zero {tz * 1e9:.3f} ns, pole {tp * 1e9:.3f} ns")
+
+
+def bandwidth_figures(corner, values):
+    rows = []
+    for reference, band, vctrl, code in selectable_cases(corner.plant, values):
+        gain = corner.loop_gain(band, vctrl, code, reference)
+        crossing = crossover(gain)
+        rows.append({"reference": reference, "band": band, "vctrl": vctrl, "code": code,
+                     "bw": crossing, "pm": phase_margin(gain, crossing), "cl_bw": closed_loop_bandwidth(gain)})
+    return rows
+
+
+def bench(argv):
+    import argparse
+    import sys
+
+    from . import spice
+
+    parser = argparse.ArgumentParser(prog="python3 -m waimea.model")
+    parser.add_argument("command", nargs="?", default="bench", choices=("bench", "plant"))
+    args = parser.parse_args(argv)
+    env = spice.Environment()
+    values = constants.load()
+    made_by = f"python3 -m waimea.model under signoff sim signoff/waimea.toml model --corner {env.corner}"
+    corner = measure_corner(env, made_by)
+    path = env.folder / f"plant_{env.corner}.json"
+    corner.plant.save(path)
+    print(f"plant written to {path}")
+    report_plant(corner)
+    if args.command == "plant":
+        print(f"cpu_s = {corner.cpu:.1f}")
+        return 0
+
+    rows = bandwidth_figures(corner, values)
+    seen = set()
+    for row in rows:
+        key = (row["band"], row["code"])
+        if key not in seen:
+            seen.add(key)
+            span = [r["vctrl"] for r in rows if (r["band"], r["code"]) == key]
+            group = [r for r in rows if (r["band"], r["code"]) == key]
+            print(f"band {row['band']:2d} code {row['code']:2d} at {min(span):.3f} to {max(span):.3f} V: "
+                  f"bw {min(r['bw'] for r in group) / 1e6:.3f} to {max(r['bw'] for r in group) / 1e6:.3f} MHz, "
+                  f"pm {min(r['pm'] for r in group):.1f} deg")
+    lowest = min(rows, key=lambda row: row["bw"])
+    highest = max(rows, key=lambda row: row["bw"])
+    margin = min(rows, key=lambda row: row["pm"])
+    print(f"bw_min_mhz = {lowest['bw'] / 1e6:.4f}")
+    print(f"bw_max_mhz = {highest['bw'] / 1e6:.4f}")
+    print(f"bw_mhz = {lowest['bw'] / 1e6:.4f}")
+    print(f"cl_bw_mhz = {lowest['cl_bw'] / 1e6:.4f}")
+    print(f"bw_mhz = {highest['bw'] / 1e6:.4f}")
+    print(f"cl_bw_mhz = {highest['cl_bw'] / 1e6:.4f}")
+    print(f"worst margin at band {margin['band']} code {margin['code']}, {margin['vctrl']:.3f} V, "
+          f"{margin['reference'] / 1e6:.1f} MHz")
+    print(f"pm_deg = {margin['pm']:.2f}")
+    sys.stdout.flush()
+
+    for reference in LOCK_REFERENCES:
+        result = lock_time(corner.plant, reference, values)
+        moved = f", {result['band_moves']} band move" if result["band_moves"] else ""
+        print(f"at {reference / 1e6:.0f} MHz: band {result['band']} code {result['code']}{moved}")
+        print(f"lock_us = {result['lock_s'] * 1e6:.2f}")
+        print(f"lock_flag_us = {result['lock_flag_s'] * 1e6:.2f}")
+    print(f"cpu_s = {corner.cpu:.1f}")
+    return 0
+
+
+def main(argv=None):
+    import sys
+
+    from . import spice
+    return spice.bench_main(lambda: bench(sys.argv[1:] if argv is None else argv), "model")
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -1,0 +1,303 @@
+"""Block characterisation for the model, each block simulated at the signoff corner."""
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import spice, vco
+from .measure import MeasurementError, crossings
+
+ROOT = Path(__file__).resolve().parent.parent
+CONTROLS = (0.32, 0.43, 0.54, 0.65, 0.76, 0.87)
+PUMP_CODES = 32
+AC_START = 1e4
+AC_STOP = 1e9
+AC_POINTS_PER_DECADE = 20
+NOMINAL_FILTER = {"r1": 18.5e3, "c1": 11.1e-12, "r2": 8.8e3, "c2": 0.59e-12, "c3": 0.2e-12}
+FILTER_MISFIT = 0.05
+PRESET_STEP_START = 10e-9
+PRESET_STOP = 4e-6
+PERIOD = 1 / 235e6
+
+
+def levels(name, value, width, vdd):
+    lines = []
+    for bit in range(width):
+        lines.append(f"v{name}{bit} {name}{bit} 0 {vdd if (value >> bit) & 1 else 0.0}")
+    return lines
+
+
+def control_lines():
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
+def require(figures, names, what):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"{what}: {len(missing)} figures missing, first {missing[0]}")
+
+
+# VCO TUNING
+
+def tuning_table(env, controls=CONTROLS, workers=3):
+    """VCO frequency of every band at each control voltage, with the divider as load."""
+    if hasattr(vco, "tuning_table"):
+        table, cpu = vco.tuning_table(env, controls, bands=range(vco.BANDS), name="model_tuning")
+        return np.asarray(table, dtype=float), cpu
+    points = [(band, control) for band in range(vco.BANDS) for control in controls]
+    values, cpu = vco.measure_points(env, points, "model_tuning", workers=workers)
+    return values.reshape(vco.BANDS, len(controls)), cpu
+
+
+def control_transfer(env, band, control):
+    """Measured control-to-frequency transfer, or None while the VCO bench has none."""
+    if not hasattr(vco, "control_transfer"):
+        return None, 0.0
+    frequencies = (1e6, 3e6, 30e6)
+    gains, cpu = vco.control_transfer(env, band, control, frequencies)
+    gains = np.asarray(gains, dtype=complex)
+    return {"frequency_hz": list(frequencies), "gain_hz_per_v_re": [float(x) for x in gains.real],
+            "gain_hz_per_v_im": [float(x) for x in gains.imag]}, cpu
+
+
+# PUMP
+
+def pump_deck(env, controls):
+    """Up and down currents of every code, each a DC sweep of the output over the controls."""
+    vdd = env.vdd
+    step = controls[1] - controls[0]
+    if not np.allclose(np.diff(controls), step):
+        raise MeasurementError("the pump sweep needs evenly spaced control voltages")
+    lines = ["pump currents per code", env.preamble(), f"vsup vdd 0 {vdd}", f"vreference vdd_reference 0 {vdd}",
+             f"ven en 0 {vdd}", "xref vdd_reference iref 0 rppd w=1u l=170u",
+             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+    lines += levels("code", 0, 5, vdd)
+    lines += ["xpump vdd 0 up upb dn dnb en code0 code1 code2 code3 code4 iref out cp",
+              f"vhold out 0 dc {controls[0]}"]
+    lines += control_lines()
+    sweep = f"dc vhold {controls[0]} {controls[-1] + step / 10:.6f} {step:.6f}"
+    for code in range(PUMP_CODES):
+        for bit in range(5):
+            lines.append(f"alter vcode{bit} dc={vdd if (code >> bit) & 1 else 0.0}")
+        for direction in ("up", "down"):
+            high, low = ("vup", "vupb") if direction == "up" else ("vdn", "vdnb")
+            lines += [f"alter {high} dc={vdd}", f"alter {low} dc=0", sweep,
+                      f"wrdata pump_{direction}_{code}.txt i(vhold)",
+                      f"alter {high} dc=0", f"alter {low} dc={vdd}"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pump_table(env, controls=CONTROLS):
+    """Up and down currents, [code, control], with the other switch off."""
+    _, cpu, _ = spice.run(pump_deck(env, controls), env.folder, "model_pump")
+    up = np.zeros((PUMP_CODES, len(controls)))
+    down = np.zeros_like(up)
+    for code in range(PUMP_CODES):
+        for direction, table, sign in (("up", up, 1.0), ("down", down, -1.0)):
+            columns = spice.read_waveforms(env.folder / f"pump_{direction}_{code}.txt", ("current",),
+                                           minimum_points=len(controls))
+            if columns["time"].size != len(controls) or not np.allclose(columns["time"], controls, atol=1e-6):
+                raise MeasurementError(f"the {direction} sweep of code {code} missed the control voltages")
+            table[code] = sign * columns["current"]
+    return up, down, cpu
+
+
+def pump_checked(up, down):
+    """Pump table with sane signs: each current grows with the code and flows the right way."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.ndim != 2 or up.shape != down.shape or up.shape[0] != PUMP_CODES:
+        raise MeasurementError("the pump table must hold 32 codes of up and down currents")
+    for name, table in (("up", up), ("down", down)):
+        if np.any(table[1:] <= 0):
+            raise MeasurementError(f"a {name} current is not positive, so the pump or its sign is wrong")
+        if np.any(np.diff(table[1:], axis=0) <= 0):
+            raise MeasurementError(f"the {name} current does not rise with the code")
+    return up, down
+
+
+# PFD
+
+def pfd_deck(env):
+    vdd = env.vdd
+    edge = 30e-12
+    pulse = f"pulse(0 {vdd} 1n {edge} {edge} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})"
+    lines = ["pfd overlap with coincident edges", env.preamble(), f"vsup vdd 0 {vdd}",
+             f"vref ref_source 0 {pulse}", f"vfb fb_source 0 {pulse}",
+             "rref ref_source ref_in 50", "rfb fb_source fb_in 50",
+             "xrefbuf vdd 0 ref_in ref refbuf", "xfbbuf vdd 0 fb_in fb refbuf",
+             "xrefload ref 0 cparasitic c=3f", "xfbload fb 0 cparasitic c=3f",
+             "xpfd vdd 0 ref fb up upb dn dnb pfd",
+             "xload1 up 0 cparasitic c=5f", "xload2 upb 0 cparasitic c=5f",
+             "xload3 dn 0 cparasitic c=5f", "xload4 dnb 0 cparasitic c=5f",
+             ".option method=trap", ".save v(up) v(dn)"]
+    lines += control_lines()
+    lines += [f"tran 1p {1e-9 + 4.5 * PERIOD:.6e} 0 2p", "wrdata model_pfd.txt v(up) v(dn)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_widths(time, signal, level, start):
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    rises = rises[rises > start]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasurementError("no whole pulse after the start")
+    return np.array(widths)
+
+
+def pfd_overlap(env):
+    _, cpu, _ = spice.run(pfd_deck(env), env.folder, "model_pfd")
+    columns = spice.read_waveforms(env.folder / "model_pfd.txt", ("up", "dn"))
+    start = 1e-9 + 1.5 * PERIOD
+    up = pulse_widths(columns["time"], columns["up"], env.vdd / 2, start)
+    down = pulse_widths(columns["time"], columns["dn"], env.vdd / 2, start)
+    return float(max(up.mean(), down.mean())), cpu
+
+
+# FILTER, PRESET AND CONTROL INPUT
+
+def filter_deck(env, band, control, name):
+    """Loaded filter as a two-port, and the VCO's control input, over frequency.
+
+    The filter appears twice, driven at cp and at vctrl, each with its idle
+    pump and preset, so that the VCO load can be joined in afterwards. The
+    VCO runs with its tail off, so this is its small-signal load at rest.
+    """
+    vdd = env.vdd
+    lines = [f"loaded filter at {control} V", env.preamble(), f"vsup vdd 0 {vdd}",
+             f"vreference vdd_reference 0 {vdd}", f"ven en 0 {vdd}", "vlow low 0 0", f"vhigh high 0 {vdd}"]
+    lines += levels("code", 20, 5, vdd) + levels("band", band, 4, vdd)
+    for copy in ("a", "b"):
+        lines += [
+            f"xref_{copy} vdd_reference iref_{copy} 0 rppd w=1u l=170u",
+            f"xpump_{copy} vdd 0 low high low high en code0 code1 code2 code3 code4 iref_{copy} cp_{copy} cp",
+            f"xlpf_{copy} cp_{copy} vctrl_{copy} 0 lpf",
+            f"xpreset_{copy} vdd 0 low low vctrl_{copy} preset",
+            f"vbias_{copy} bias_{copy} 0 dc {control}",
+            f"rbias_{copy} bias_{copy} cp_{copy} 1g",
+        ]
+    lines += ["iinject_a 0 cp_a dc 0 ac 1", "iinject_b 0 vctrl_b dc 0 ac 1",
+              f"vtest vctrl_v 0 dc {control} ac 1",
+              "xvco vdd 0 tp tn vctrl_v band0 band1 band2 band3 vdd vco", "xcoil tp tn coil"]
+    lines += control_lines()
+    lines += [f"ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}",
+              "let vco_in = -i(vtest)",
+              f"wrdata {name}.txt real(v(cp_a)) imag(v(cp_a)) real(v(vctrl_a)) imag(v(vctrl_a))"
+              " real(v(cp_b)) imag(v(cp_b)) real(v(vctrl_b)) imag(v(vctrl_b)) real(vco_in) imag(vco_in)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def filter_two_port(env, band, control, name="model_filter"):
+    _, cpu, _ = spice.run(filter_deck(env, band, control, name), env.folder, name)
+    names = ("z11_re", "z11_im", "z21_re", "z21_im", "z12_re", "z12_im", "z22_re", "z22_im", "y_re", "y_im")
+    path = env.folder / f"{name}.txt"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + len(names) or data.shape[0] < 10:
+        raise MeasurementError(f"{path} does not hold the filter's two-port")
+    frequency = data[:, 0]
+    columns = {name: data[:, index + 1] for index, name in enumerate(names)}
+    two_port = {key: columns[f"{key}_re"] + 1j * columns[f"{key}_im"] for key in ("z11", "z21", "z12", "z22")}
+    return frequency, two_port, columns["y_re"] + 1j * columns["y_im"], cpu
+
+
+def loaded(two_port, admittance):
+    """Pump-node impedance and transimpedance to vctrl with the VCO joined at vctrl."""
+    divisor = 1 + two_port["z22"] * admittance
+    transfer = two_port["z21"] / divisor
+    impedance = two_port["z11"] - two_port["z12"] * two_port["z21"] * admittance / divisor
+    return impedance, transfer
+
+
+def filter_impedances(elements, frequency):
+    r1, c1, r2, c2, c3 = (elements[name] for name in ("r1", "c1", "r2", "c2", "c3"))
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    branch_zero = 1 / (r1 + 1 / (s * c1))
+    branch_third = 1 / (r2 + 1 / (s * c3))
+    impedance = 1 / (s * c2 + branch_zero + branch_third)
+    return impedance, impedance / (1 + s * r2 * c3)
+
+
+def fit_filter(frequency, impedance, transfer):
+    """Five RC elements that best give the measured impedance and transimpedance."""
+    names = ("r1", "c1", "r2", "c2", "c3")
+    start = np.log([NOMINAL_FILTER[name] for name in names])
+    measured = np.concatenate([impedance, transfer])
+
+    def residual(logs):
+        elements = dict(zip(names, np.exp(logs)))
+        model_impedance, model_transfer = filter_impedances(elements, frequency)
+        ratio = np.concatenate([model_impedance, model_transfer]) / measured
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    result = least_squares(residual, start, x_scale=1.0, max_nfev=2000)
+    elements = dict(zip(names, (float(x) for x in np.exp(result.x))))
+    model_impedance, model_transfer = filter_impedances(elements, frequency)
+    misfit = float(np.max(np.abs(np.concatenate([model_impedance - impedance, model_transfer - transfer])
+                                 / np.abs(np.concatenate([impedance, transfer])))))
+    return elements, misfit
+
+
+def preset_deck(env, band):
+    """Preset from low to high into the filter, with the pump idle and the VCO as load.
+
+    A second preset and filter sit at the middle code, so that one transient
+    gives all three levels: low from its operating point, middle from the
+    second copy and high at its end.
+    """
+    vdd = env.vdd
+    step_end = PRESET_STEP_START + 100e-12
+    lines = ["preset levels and settling", env.preamble(), f"vsup vdd 0 {vdd}",
+             f"vreference vdd_reference 0 {vdd}", f"ven en 0 {vdd}", "vlow low 0 0", f"vhigh high 0 {vdd}",
+             "xref vdd_reference iref 0 rppd w=1u l=170u",
+             "xpump vdd 0 low high low high en code0 code1 code2 code3 code4 iref cp cp",
+             "xlpf cp vctrl 0 lpf",
+             f"vsel1 sel1_source 0 pwl(0 0 {PRESET_STEP_START:.4e} 0 {step_end:.4e} {vdd})",
+             "rsel1 sel1_source sel1 1k",
+             "xpreset vdd 0 high sel1 vctrl preset",
+             "xvco vdd 0 tp tn vctrl band0 band1 band2 band3 vdd vco", "xcoil tp tn coil",
+             "xlpf_middle cp_middle vctrl_middle 0 lpf",
+             "xpreset_middle vdd 0 low high vctrl_middle preset"]
+    lines += levels("code", 20, 5, vdd) + levels("band", band, 4, vdd)
+    lines += [".save v(vctrl) v(vctrl_middle)"]
+    lines += control_lines()
+    lines += [f"tran 1n {PRESET_STOP:.4e} 0 2n", "wrdata model_preset.txt v(vctrl) v(vctrl_middle)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def exponential_tau(time, value, start, initial, final):
+    """Time constant of a single exponential fitted from half to a two-hundredth of the step."""
+    time = np.asarray(time, dtype=float)
+    remaining = (final - np.asarray(value, dtype=float)) / (final - initial)
+    chosen = (time > start) & (remaining < 0.5) & (remaining > 0.005)
+    if np.count_nonzero(chosen) < 5:
+        raise MeasurementError("too few points on the preset's approach to fit its time constant")
+    slope, _ = np.polyfit(time[chosen] - start, np.log(remaining[chosen]), 1)
+    if slope >= 0:
+        raise MeasurementError("vctrl moves away from the preset level")
+    return float(-1.0 / slope)
+
+
+def preset(env, band):
+    _, cpu, _ = spice.run(preset_deck(env, band), env.folder, "model_preset")
+    columns = spice.read_waveforms(env.folder / "model_preset.txt", ("vctrl", "middle"))
+    time, vctrl = columns["time"], columns["vctrl"]
+    low = float(vctrl[0])
+    high = float(vctrl[-1])
+    tail = vctrl[time > time[-1] - 200e-9]
+    if np.ptp(tail) > 0.5e-3:
+        raise MeasurementError(f"vctrl still moves {np.ptp(tail) * 1e3:.2f} mV at the end of the preset run")
+    levels_v = {"low": low, "middle": float(columns["middle"][0]), "high": high}
+    if not levels_v["low"] < levels_v["middle"] < levels_v["high"]:
+        raise MeasurementError(f"preset levels out of order: {levels_v}")
+    return levels_v, exponential_tau(time, vctrl, PRESET_STEP_START, low, high), cpu
