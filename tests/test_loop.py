@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -194,3 +196,64 @@ def test_failed_bench_exits_one_and_says_why(capsys):
         raise MeasurementError("no band reaches 7.5200 GHz")
     assert spice.bench_main(failing, "loop") == 1
     assert "loop bench failed: no band reaches" in capsys.readouterr().err
+
+
+# REFERENCE STEP AND MODEL AGREEMENT
+
+def pwl_edges(lines):
+    text = " ".join(line.lstrip("+").strip() for line in lines[1:-2])
+    values = [float(word) for word in text.split()]
+    times, levels = values[0::2], values[1::2]
+    return np.array([t for t, (a, b) in zip(times[1:], zip(levels, levels[1:])) if a == 0.0 and b == VDD])
+
+
+def test_reference_step_delays_every_later_edge():
+    lines = loop.reference(VDD, 1e-9, step_cycle=5, stop=20 * loop.PERIOD)
+    assert lines[0].startswith("vref ref_src 0 pwl(") and lines[-1] == "rref ref_src ref_in 50"
+    edges = pwl_edges(lines)
+    gaps = np.diff(edges)
+    assert gaps[:4] == pytest.approx(np.full(4, loop.PERIOD), abs=1e-15)
+    assert gaps[4] == pytest.approx(loop.PERIOD + loop.STEP, abs=1e-15)
+    assert gaps[5:] == pytest.approx(np.full(gaps.size - 5, loop.PERIOD), abs=1e-15)
+
+
+def stepped_waveforms(lag_after, settle=8.0):
+    """Reference with the step at STEP_CYCLE; the feedback follows it with a decaying lag."""
+    period = loop.PERIOD
+    cycles = loop.STEP_CYCLE + loop.STEP_AFTER + 4
+    time = np.arange(0.0, loop.SETTLING_FIRST_EDGE + cycles * period, 4e-12)
+    cycle = np.floor((time - loop.SETTLING_FIRST_EDGE + period / 2) / period)
+    shift = np.where(cycle >= loop.STEP_CYCLE, loop.STEP, 0.0)
+    after = np.clip(cycle - loop.STEP_CYCLE, 0, None)
+    follow = np.where(cycle >= loop.STEP_CYCLE, loop.STEP * (1 - np.exp(-after / settle)), 0.0) + lag_after
+    reference = clock(time - shift, period, loop.SETTLING_FIRST_EDGE)
+    feedback = clock(time - follow, period, loop.SETTLING_FIRST_EDGE)
+    return {"time": time, "ref": reference, "fb": feedback, "vctrl": np.full(time.size, 0.6),
+            "supply": np.full(time.size, -10e-3), "cp": np.full(time.size, 0.61), "zero": np.full(time.size, 0.62)}
+
+
+def test_step_trajectory_reads_the_step_and_the_state():
+    offsets, state = loop.step_trajectories(stepped_waveforms(0.0), VDD)
+    assert offsets.size == loop.STEP_BEFORE + loop.STEP_AFTER
+    assert offsets[:loop.STEP_BEFORE] == pytest.approx(np.zeros(loop.STEP_BEFORE), abs=0.3e-12)
+    assert offsets[loop.STEP_BEFORE] == pytest.approx(-loop.STEP, abs=0.5e-12)
+    assert offsets[-1] == pytest.approx(-loop.STEP * np.exp(-(loop.STEP_AFTER - 1) / 8.0), abs=0.5e-12)
+    assert state == pytest.approx({"vctrl": 0.6, "cp": 0.61, "zero": 0.62})
+
+
+def test_step_trajectory_without_the_step_fails():
+    columns = stepped_waveforms(0.0)
+    columns["ref"] = clock(columns["time"], loop.PERIOD, loop.SETTLING_FIRST_EDGE)
+    with pytest.raises(MeasurementError):
+        loop.step_trajectories(columns, VDD)
+
+
+def test_model_trajectory_takes_the_step():
+    from waimea.model import Plant
+    plant = Plant.load(Path(__file__).parent / "cases" / "plant_plan.json")
+    vctrl = 0.575 + (7.52e9 - plant.vco_hz[7][2]) / 350e6
+    trajectory = loop.model_trajectory(plant, 7, {"vctrl": vctrl, "cp": vctrl, "zero": vctrl}, 0.0)
+    assert trajectory[:loop.STEP_BEFORE] == pytest.approx(np.zeros(loop.STEP_BEFORE), abs=0.05e-12)
+    assert trajectory[loop.STEP_BEFORE] == pytest.approx(-loop.STEP, abs=0.05e-12)
+    assert trajectory[loop.STEP_BEFORE + 16] > -0.3 * loop.STEP
+    assert abs(trajectory[-1]) < 0.2 * loop.STEP

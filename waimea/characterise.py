@@ -301,3 +301,49 @@ def preset(env, band):
     if not levels_v["low"] < levels_v["middle"] < levels_v["high"]:
         raise MeasurementError(f"preset levels out of order: {levels_v}")
     return levels_v, exponential_tau(time, vctrl, PRESET_STEP_START, low, high), cpu
+
+
+# CONTROL INPUT OF THE VCO
+
+INPUT_KEYS = ("c_direct", "r_direct", "c_varactor", "c_couple", "r_bias")
+INPUT_NOMINAL = {"c_direct": 5e-15, "r_direct": 1e9, "c_varactor": 0.4e-12, "c_couple": 0.9e-12, "r_bias": 20e3}
+INPUT_MISFIT = 0.05
+TRANSFER_FREQUENCIES = (1e6, 3e6, 10e6, 30e6, 100e6)
+
+
+def input_admittance(elements, frequency):
+    """A direct capacitance and leak beside the varactor in series with its gate node (coupling and bias)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    gate = s * elements["c_couple"] + 1 / elements["r_bias"]
+    direct = s * elements["c_direct"] + 1 / elements["r_direct"]
+    return direct + 1 / (1 / (s * elements["c_varactor"]) + 1 / gate)
+
+
+def fit_control_input(frequency, admittance):
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size < 4 or not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
+        raise MeasurementError("the control-input admittance is garbled or too short")
+    start = np.log([INPUT_NOMINAL[name] for name in INPUT_KEYS])
+
+    def residual(logs):
+        ratio = input_admittance(dict(zip(INPUT_KEYS, np.exp(logs))), frequency) / admittance
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    result = least_squares(residual, start, max_nfev=4000)
+    elements = dict(zip(INPUT_KEYS, (float(x) for x in np.exp(result.x))))
+    misfit = float(np.max(np.abs(input_admittance(elements, frequency) / admittance - 1)))
+    if misfit > INPUT_MISFIT:
+        raise MeasurementError(f"the control input fits no varactor and gate network (misfit {misfit:.1%})")
+    return elements, misfit
+
+
+def control_input(env, band, control, frequency, at_rest):
+    """Control-input network of the VCO: measured while oscillating where the VCO bench can, else at rest."""
+    if hasattr(vco, "control_admittance"):
+        measured, cpu = vco.control_admittance(env, band, control, TRANSFER_FREQUENCIES)
+        elements, misfit = fit_control_input(TRANSFER_FREQUENCIES, measured)
+        return elements, misfit, "oscillating", cpu
+    chosen = (frequency >= 1e5) & (frequency <= 3e7)
+    elements, misfit = fit_control_input(frequency[chosen], at_rest[chosen])
+    return elements, misfit, "at rest", 0.0

@@ -6,12 +6,13 @@ run with the oscillator and dividers behavioural, fitted at the corner, and
 ten reference cycles of the whole transistor loop started in lock.
 """
 import argparse
+import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import spice, vco
+from . import characterise as measure_blocks, model, spice, vco
 from .measure import MeasurementError, average, crossings, edge_offsets, peak_to_peak
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,6 +33,12 @@ LOCKED_CYCLES = 10
 PROBE_STOP = 7.0e-9
 SETTLING_FIRST_EDGE = 1.0e-9
 START_COUNT = 0
+STEP = 100e-12
+STEP_CYCLE = 164
+STEP_BEFORE = 32
+STEP_AFTER = 64
+STEP_LOCKED = 64
+LOCK_PP = 10e-12
 PFD_IDLE_HIGH = ("up_charge", "dn_charge", "up_latch", "dn_latch", "reset_bar")
 CHAIN = ("ip", "fb_hi", "fb_2", "fb_4", "fb_8", "fb")
 XSPICE_BLOCKS = {"cml_div2", "tspc_div2", "pfd"}
@@ -72,7 +79,8 @@ def characterise(env, behavioural=()):
     measured, band_cpu = vco.measure_points(env, [(band, value) for value in inner], "vco_band", behavioural)
     controls = [vco.CONTROL_LOW, *inner, vco.CONTROL_HIGH]
     frequencies = [low[band], *measured, high[band]]
-    return band, control_for(controls, frequencies, target), (controls, frequencies), sweep_cpu + band_cpu
+    return (band, control_for(controls, frequencies, target), (controls, frequencies), (low, high),
+            sweep_cpu + band_cpu)
 
 
 # DECK PIECES
@@ -92,10 +100,26 @@ def controls(band, vdd):
     return lines
 
 
-def reference(vdd, first_edge):
+def reference(vdd, first_edge, step_cycle=None, stop=STOP):
+    """Reference source behind 50 ohm; from step_cycle on every edge comes STEP later."""
     high = PERIOD / 2 - REFERENCE_EDGE
-    return [f"vref ref_src 0 pulse(0 {vdd} {first_edge:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {high:.6e} {PERIOD:.6e})",
-            "rref ref_src ref_in 50"]
+    if step_cycle is None:
+        return [f"vref ref_src 0 pulse(0 {vdd} {first_edge:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {high:.6e} "
+                f"{PERIOD:.6e})", "rref ref_src ref_in 50"]
+    points = ["0 0"]
+    cycle = 0
+    while True:
+        start = first_edge + cycle * PERIOD + (STEP if cycle >= step_cycle else 0.0)
+        if start > stop:
+            break
+        for time, level in ((start, 0.0), (start + REFERENCE_EDGE, vdd), (start + REFERENCE_EDGE + high, vdd),
+                            (start + 2 * REFERENCE_EDGE + high, 0.0)):
+            points.append(f"{time:.9e} {level}")
+        cycle += 1
+    lines = ["vref ref_src 0 pwl("]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    lines += ["+ )", "rref ref_src ref_in 50"]
+    return lines
 
 
 def whole_loop(env, band, behavioural=()):
@@ -165,8 +189,8 @@ def transient(stop, step_max, vectors, name):
             f"tran 1p {stop:.6e} 0 {step_max:.6e}", f"wrdata {name}.txt {listed}", "quit", ".endc", ".end", ""]
 
 
-def read_loop(path):
-    return spice.read_waveforms(path, ("ref", "fb", "vctrl", "supply"))
+def read_loop(path, extra=()):
+    return spice.read_waveforms(path, ("ref", "fb", "vctrl", "supply") + tuple(extra))
 
 
 # JUDGING
@@ -274,13 +298,31 @@ def probe_run(env, band, control):
             "reference_delay": float(buffered[0] - source[0])}, cpu
 
 
-def oscillator_divider(curve, delay, phase, vdd):
-    """Behavioural oscillator and feedback divider fitted at the corner."""
+def oscillator_divider(curve, delay, phase, vdd, control_input, control_path=(0.0, 0.0)):
+    """Behavioural oscillator and feedback divider fitted at the corner.
+
+    The control input is the VCO's fitted varactor and gate network, and the
+    frequency follows vctrl through the measured control path's zero and pole
+    (tz, tp), held in a lag node of one farad.
+    """
     controls, frequencies = curve
     table = ", ".join(f"{c:.5f}, {f / DIVISION:.6e}" for c, f in zip(controls, frequencies))
+    tz, tp = control_path
+    inputs = control_input
+    control = "v(vctrl,vss)"
+    lag = ""
+    if tp > 0:
+        share = 1.0 - tz / tp
+        control = f"{1 - share:.6f}*v(vctrl,vss) + {share:.6f}*v(lagged,vss)"
+        lag = f"blag lagged vss i=(v(lagged,vss) - v(vctrl,vss)) / {tp:.5e}\nclag lagged vss 1\n"
     return f"""* behavioural oscillator and feedback divider, fitted at this corner
 .subckt oscillator_divider vdd vss vctrl fb
-bfreq vss phase i=(time>0)*pwl(v(vctrl,vss), {table})
+cdirect vctrl vss {inputs['c_direct']:.5e}
+rdirect vctrl vss {inputs['r_direct']:.5e}
+cvaractor vctrl gate {inputs['c_varactor']:.5e}
+ccouple gate vss {inputs['c_couple']:.5e}
+rbias gate vss {inputs['r_bias']:.5e}
+{lag}bfreq vss phase i=(time>0)*pwl({control}, {table})
 cphase phase vss 1
 rphase phase vss 1e15
 bedge early vss v=2*{vdd}*(0.5 + 0.5*tanh(25*sin(6.283185307*(v(phase,vss) + {phase:.6f}))))
@@ -293,7 +335,11 @@ bout fb vss v=v(late,vss)
 
 
 def settling_run(env, curve, control, delay, load, behavioural=()):
-    """The transistor reference path, PFD, pump, filter, preset and bias around the fitted oscillator."""
+    """The transistor reference path, PFD, pump, filter, preset and bias around the fitted oscillator.
+
+    After STEP_CYCLE reference cycles every reference edge comes STEP later,
+    for the model's agreement.
+    """
     vdd = env.vdd
     f_feedback = np.interp(control, curve[0], curve[1]) / DIVISION
     reference_at_detector = SETTLING_FIRST_EDGE + REFERENCE_EDGE / 2 + load["reference_delay"]
@@ -301,12 +347,13 @@ def settling_run(env, curve, control, delay, load, behavioural=()):
     phase = -((first_feedback - delay) * f_feedback) % 1.0
     if np.sin(2 * np.pi * phase) >= 0 or first_feedback > PERIOD / 2:
         raise MeasurementError("the fitted divider would start with its output high")
-    (env.folder / "oscillator_divider.sp").write_text(oscillator_divider(curve, delay, phase, vdd))
+    (env.folder / "oscillator_divider.sp").write_text(
+        oscillator_divider(curve, delay, phase, vdd, load["control_input"], load["control_path"]))
     lines = ["waimea-clock settling run",
              env.preamble(ROOT / "circuit" / "div4.sp", env.folder / "oscillator_divider.sp",
                           behavioural=behavioural),
              ".option method=trap", f"vsup vdd 0 {vdd}", f".param v_start={control:.5f}"]
-    lines += controls(0, vdd) + reference(vdd, SETTLING_FIRST_EDGE)
+    lines += controls(0, vdd) + reference(vdd, SETTLING_FIRST_EDGE, STEP_CYCLE)
     lines += [
         "xbias vdd 0 en ib_vco ib_cml ib_cp bias",
         "xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10",
@@ -317,7 +364,6 @@ def settling_run(env, curve, control, delay, load, behavioural=()):
         "xcp vdd 0 up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ib_cp cp_out cp",
         "xlpf cp_out vctrl 0 lpf",
         "xpreset vdd 0 sel0 sel1 vctrl preset",
-        f"cvaractor vctrl 0 {load['vctrl_capacitance']:.4e}",
         "xosc vdd 0 vctrl fb_osc oscillator_divider",
         "rfb fb_osc fb 100",
         "xfbdiv vdd 0 fb fb_clk div4",
@@ -326,9 +372,83 @@ def settling_run(env, curve, control, delay, load, behavioural=()):
         f".ic v(vctrl)={control:.5f} v(cp_out)={control:.5f} v(xlpf.zero)={control:.5f}",
         pfd_idle("", vdd),
     ]
-    lines += transient(STOP, SETTLING_STEP_MAX, ["v(ref)", "v(fb)", "v(vctrl)", "i(vsup)"], "settling")
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "i(vsup)", "v(cp_out)", "v(xlpf.zero)"]
+    lines += transient(STOP, SETTLING_STEP_MAX, vectors, "settling")
     _, cpu, _ = spice.run("\n".join(lines), env.folder, "settling")
-    return judge(read_loop(env.folder / "settling.txt"), vdd), cpu
+    columns = read_loop(env.folder / "settling.txt", ("cp", "zero"))
+    return judge(columns, vdd), columns, cpu
+
+
+def step_trajectories(columns, vdd):
+    """Phase offsets around the step, and the run's state one half period before the first of them."""
+    time = columns["time"]
+    reference_edges = crossings(time, columns["ref"], vdd / 2, "rise")
+    feedback_edges = crossings(time, columns["fb"], vdd / 2, "rise")
+    step_time = SETTLING_FIRST_EDGE + (STEP_CYCLE - 0.5) * PERIOD
+    first = int(np.searchsorted(reference_edges, step_time))
+    start = first - STEP_BEFORE
+    if start - STEP_LOCKED + STEP_BEFORE < 0 or first + STEP_AFTER > reference_edges.size:
+        raise MeasurementError("the settling run is too short for the step")
+    gap = reference_edges[first] - reference_edges[first - 1]
+    if abs(gap - PERIOD - STEP) > 5e-12:
+        raise MeasurementError(f"the reference step reads {(gap - PERIOD) * 1e12:.1f} ps, not {STEP * 1e12:.0f} ps")
+    offsets = edge_offsets(reference_edges[first - STEP_LOCKED:first + STEP_AFTER], feedback_edges)
+    before = offsets[:STEP_LOCKED]
+    if np.ptp(before) > LOCK_PP:
+        raise MeasurementError(f"the loop was not locked before the step ({np.ptp(before) * 1e12:.1f} ps peak "
+                               "to peak)")
+    at = reference_edges[start] - PERIOD / 2
+    state = {name: float(np.interp(at, time, columns[name])) for name in ("vctrl", "cp", "zero")}
+    return offsets[STEP_LOCKED - STEP_BEFORE:], state
+
+
+def model_trajectory(plant, band, state, phase):
+    """The sampled model from the run's own state, with the same step on its reference."""
+    loop = model.SampledLoop(plant, REFERENCE, state["vctrl"], band=band, phase_s=phase,
+                             filter_v=(state["zero"], state["cp"], state["vctrl"]))
+    errors = []
+    for cycle in range(STEP_BEFORE + STEP_AFTER):
+        if cycle == STEP_BEFORE:
+            loop.reference_delay_s += STEP
+        loop.advance(band, PUMP_CODE, model.PRESET_RELEASED, 1)
+        errors.append(loop.phase_error_s)
+    return np.array(errors)
+
+
+def agreement_plant(env, band, curve, low, high, probe, control):
+    """A plant for the agreement: the band's own curve, the pump, PFD and loaded filter at this corner.
+
+    Only the chosen band is used; the others are lines between their two
+    measured ends. The preset entries are unused here.
+    """
+    (up, down, pump_cpu) = measure_blocks.pump_table(env)
+    up, down = measure_blocks.pump_checked(up, down)
+    overlap, pfd_cpu = measure_blocks.pfd_overlap(env)
+    frequency, two_port, at_rest, filter_cpu = measure_blocks.filter_two_port(env, band, control)
+    inputs, input_misfit, how, input_cpu = measure_blocks.control_input(env, band, control, frequency, at_rest)
+    impedance, transimpedance = measure_blocks.loaded(two_port, measure_blocks.input_admittance(inputs, frequency))
+    elements, filter_misfit = measure_blocks.fit_filter(frequency, impedance, transimpedance)
+    transfer, transfer_cpu = measure_blocks.control_transfer(env, band, control)
+    controls_v, frequencies = curve
+    table = [list(np.interp(controls_v, (vco.CONTROL_LOW, vco.CONTROL_HIGH), (low[b], high[b])))
+             for b in range(vco.BANDS)]
+    table[band] = list(frequencies)
+    mean = 0.5 * (up[PUMP_CODE] + down[PUMP_CODE])
+    pump = [0.0] * model.CODES
+    pump[PUMP_CODE] = float(np.interp(control, measure_blocks.CONTROLS, mean))
+    plant = model.Plant(made_by="python3 -m waimea.loop", view="schematic", corner=env.corner, vdd=env.vdd,
+                        division=DIVISION, controls_v=list(controls_v), vco_hz=table,
+                        preset_v={"low": 0.292 * env.vdd, "middle": 0.479 * env.vdd, "high": 0.667 * env.vdd},
+                        preset_tau_s=1e-6, pump_a=pump, filter=elements,
+                        divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer)
+    print(f"control input of the VCO ({how}): " + ", ".join(f"{k} {v:.4g}" for k, v in inputs.items())
+          + f" (misfit {input_misfit:.1%})")
+    print("loaded filter fit: " + ", ".join(f"{k} {v:.4g}" for k, v in elements.items())
+          + f" (misfit {filter_misfit:.1%})")
+    if transfer is None:
+        print("control path: no measured transfer, static tuning curve in the model and the fitted oscillator")
+    cpu = pump_cpu + pfd_cpu + filter_cpu + input_cpu + transfer_cpu
+    return plant, inputs, cpu
 
 
 def locked_run(env, band, control, probe):
@@ -374,7 +494,7 @@ def main(argv=None):
                          + " can be behavioural")
 
     env = spice.Environment()
-    band, control, curve, characterisation_cpu = characterise(env, behavioural if args.whole else ())
+    band, control, curve, ends, characterisation_cpu = characterise(env, behavioural if args.whole else ())
     print(f"band = {band}")
     print(f"vctrl_start_v = {control:.4f}")
     print(f"characterisation_cpu_s = {characterisation_cpu:.1f}")
@@ -387,11 +507,12 @@ def main(argv=None):
         return 0
 
     probe, probe_cpu = probe_run(env, band, control)
-    probe["vctrl_capacitance"] = vco.control_capacitance(env, band, control)
     print(f"divider_delay_ps = {probe['divider_delay'] * 1e12:.1f}")
-    print(f"vctrl_capacitance_ff = {probe['vctrl_capacitance'] * 1e15:.1f}")
+    plant, inputs, plant_cpu = agreement_plant(env, band, curve, *ends, probe, control)
+    probe["control_input"] = inputs
+    probe["control_path"] = plant.control_path()
 
-    settled, settling_cpu = settling_run(env, curve, control, probe["divider_delay"], probe, behavioural)
+    settled, columns, settling_cpu = settling_run(env, curve, control, probe["divider_delay"], probe, behavioural)
     if behavioural:
         print("settling run with behavioural " + ", ".join(behavioural) + ":")
         report(settled)
@@ -399,13 +520,19 @@ def main(argv=None):
     settled.pop("power_mw")
     print("settling run, oscillator and dividers behavioural and fitted at this corner:")
     report(settled)
+    run_phase, state = step_trajectories(columns, env.vdd)
+    model_phase = model_trajectory(plant, band, state, run_phase[0])
+    (env.folder / "step_trajectories.json").write_text(json.dumps({
+        "corner": env.corner, "period_s": PERIOD, "step_s": STEP, "before": STEP_BEFORE,
+        "run_s": list(run_phase), "model_s": list(model_phase)}) + "\n")
+    print(f"step_error_pct = {model.step_error_pct(model_phase, run_phase, STEP, STEP_BEFORE, STEP_AFTER):.2f}")
     sys.stdout.flush()
     locked, locked_cpu = locked_run(env, band, settled["vctrl_end_v"], probe)
     power = locked.pop("power_mw")
     print("run started in lock, every block on transistors:")
     report(locked)
     print(f"power_mw = {power:.3f}")
-    print(f"cpu_s = {characterisation_cpu + probe_cpu + settling_cpu + locked_cpu:.1f}")
+    print(f"cpu_s = {characterisation_cpu + probe_cpu + plant_cpu + settling_cpu + locked_cpu:.1f}")
     if locked["count_error"] != 0:
         raise MeasurementError(f"the transistor loop counted {locked['count_error']:+d} feedback edges "
                                "against the reference, so the settling run does not stand for it")
