@@ -4,7 +4,7 @@ EXTRACTED ?= 0
 CONFIG := signoff/waimea.toml
 DEPS := build/.deps
 
-.PHONY: loop loop-two-run vco test signoff deps
+.PHONY: loop loop-two-run vco model plant-cases test signoff deps
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -26,6 +26,17 @@ loop-two-run: $(DEPS)
 vco: $(DEPS)
 	@$(PYTHON) -m waimea.corners $(CORNER)
 	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+model: $(DEPS)
+	@$(PYTHON) -m waimea.corners $(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The model bench writes the plant of its corner beside its log; these copies are generated files.
+plant-cases: $(DEPS)
+	@for corner in tt ss ff; do \
+		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+		cp build/signoff/waimea.sim.model/spec/model/$$corner/plant_$$corner.json tests/cases/ || exit 1; \
+	done
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests

@@ -199,3 +199,23 @@ def test_bad_codes_are_refused():
     for band, code, preset in ((16, 20, 0), (7, 32, 0), (7, 20, 4)):
         with pytest.raises(ValueError):
             loop.advance(band, code, preset, 1)
+
+
+# STEP PLOT
+
+def test_step_plot_from_an_earlier_run(tmp_path, monkeypatch, capsys):
+    run = [0.0] * 32 + [-100e-12 * np.exp(-k / 10) for k in range(64)]
+    data = {"corner": "tt", "period_s": PERIOD, "step_s": 100e-12, "before": 32, "run_s": run,
+            "model_s": [value + 5e-12 for value in run]}
+    (tmp_path / "step_trajectories.json").write_text(json.dumps(data))
+    monkeypatch.setattr(model, "PLOTS", tmp_path)
+    assert model.step_plot("tt", True, tmp_path) == 0
+    assert (tmp_path / "step_response_tt.png").is_file()
+    assert "step_error_pct = 0.00" in capsys.readouterr().out
+
+
+def test_step_plot_without_a_run_fails(tmp_path):
+    with pytest.raises(model.MeasurementError):
+        model.step_plot("tt", True, tmp_path)
+    with pytest.raises(SystemExit):
+        model.step_plot("zz", True, tmp_path)

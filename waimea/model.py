@@ -817,10 +817,20 @@ def measure_corner(env, made_by):
     transfer, transfer_cpu = results["transfer"]
     cpu += pump_cpu + pfd_cpu + preset_cpu + probe_cpu + transfer_cpu
 
+    # The VCO's control input joins the filter as measured at rest, unless the VCO bench
+    # can measure it while oscillating.
+    oscillating = None
+    if hasattr(characterise.vco, "control_admittance"):
+        frequency = results[f"filter {MIDDLE_CONTROL}"][0]
+        inputs, _, _, input_cpu = characterise.control_input(env, band, control, frequency, None)
+        oscillating = characterise.input_admittance(inputs, frequency)
+        cpu += input_cpu
     transimpedances, fitted, misfit = {}, None, 0.0
     for value in FILTER_CONTROLS:
         frequency, two_port, admittance, filter_cpu = results[f"filter {value}"]
         cpu += filter_cpu
+        if oscillating is not None:
+            admittance = oscillating
         impedance, transimpedance = characterise.loaded(two_port, admittance)
         transimpedances[value] = transimpedance
         if value == MIDDLE_CONTROL:
@@ -863,6 +873,55 @@ def bandwidth_figures(corner, values):
     return rows
 
 
+LOOP_RUNS = Path(__file__).resolve().parent.parent / "build" / "signoff" / "waimea.sim.loop" / "spec" / "loop"
+PLOTS = Path(__file__).resolve().parent.parent / "doc"
+
+
+def step_plot(corner, phase_step, folder=None):
+    """Runs the loop bench at the corner and plots the model's and the settling run's step responses."""
+    import subprocess
+
+    from . import corners
+    if not phase_step:
+        raise SystemExit("only the phase step is built: give --phase-step")
+    if corner not in corners.known():
+        raise SystemExit(f"unknown corner {corner}; the corners are {', '.join(corners.known())}")
+    if folder is None:
+        command = ["signoff", "sim", "signoff/waimea.toml", "loop", "--corner", corner]
+        if subprocess.run(command, cwd=PLOTS.parent).returncode != 0:
+            raise MeasurementError("the loop bench failed, so there is no step to plot")
+        folder = LOOP_RUNS / corner
+    path = Path(folder) / "step_trajectories.json"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    data = json.loads(path.read_text())
+    before = data["before"]
+    run = relative_to_before(data["run_s"], before, len(data["run_s"]) - before) * 1e12
+    loop_model = relative_to_before(data["model_s"], before, len(data["model_s"]) - before) * 1e12
+    error = step_error_pct(data["model_s"], data["run_s"], data["step_s"], before, len(data["run_s"]) - before)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5.0, 3.0), dpi=100)
+    cycles = np.arange(run.size)
+    axes.plot(cycles, run, label="settling run (schematic)")
+    axes.plot(cycles, loop_model, "--", label="sampled model")
+    axes.set_xlabel("reference cycles after the step")
+    axes.set_ylabel("feedback minus reference (ps)")
+    axes.set_title(f"{data['step_s'] * 1e12:.0f} ps reference step at {data['corner']}, "
+                   f"largest difference {error:.1f}%", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    output = PLOTS / f"step_response_{data['corner']}.png"
+    figure.savefig(output)
+    print(f"step_error_pct = {error:.2f}")
+    print(f"plot written to {output}")
+    return 0
+
+
 def bench(argv):
     import argparse
     import sys
@@ -870,11 +929,16 @@ def bench(argv):
     from . import spice
 
     parser = argparse.ArgumentParser(prog="python3 -m waimea.model")
-    parser.add_argument("command", nargs="?", default="bench", choices=("bench", "plant"))
+    parser.add_argument("command", nargs="?", default="bench", choices=("bench", "plant", "step"))
+    parser.add_argument("--corner", default="tt", help="step: the corner of the settling run")
+    parser.add_argument("--phase-step", action="store_true", help="step: a phase step on the reference")
+    parser.add_argument("--from", dest="folder", help="step: plot an earlier loop run's folder, run nothing")
     args = parser.parse_args(argv)
+    if args.command == "step":
+        return step_plot(args.corner, args.phase_step, args.folder)
     env = spice.Environment()
     values = constants.load()
-    made_by = f"python3 -m waimea.model under signoff sim signoff/waimea.toml model --corner {env.corner}"
+    made_by = f"make plant-cases (signoff sim signoff/waimea.toml model --corner {env.corner})"
     corner = measure_corner(env, made_by)
     path = env.folder / f"plant_{env.corner}.json"
     corner.plant.save(path)
