@@ -39,6 +39,7 @@ STEP_BEFORE = 32
 STEP_AFTER = 64
 STEP_LOCKED = 64
 LOCK_PP = 10e-12
+WORKERS = 3
 PFD_IDLE_HIGH = ("up_charge", "dn_charge", "up_latch", "dn_latch", "reset_bar")
 CHAIN = ("ip", "fb_hi", "fb_2", "fb_4", "fb_8", "fb")
 XSPICE_BLOCKS = {"cml_div2", "tspc_div2", "pfd"}
@@ -73,10 +74,13 @@ def control_for(controls, frequencies, target):
 def characterise(env, behavioural=()):
     """Band, start voltage and the band's tuning curve at this corner."""
     target = REFERENCE * DIVISION
-    low, high, sweep_cpu = vco.sweep(env, behavioural)
+    points = [(band, control) for band in range(vco.BANDS) for control in (vco.CONTROL_LOW, vco.CONTROL_HIGH)]
+    values, sweep_cpu = vco.measure_points(env, points, "vco_sweep", behavioural, workers=WORKERS)
+    low, high = values[0::2], values[1::2]
     band, _ = choose_band(low, high, target)
     inner = [vco.CONTROL_LOW + (vco.CONTROL_HIGH - vco.CONTROL_LOW) * share for share in (0.25, 0.5, 0.75)]
-    measured, band_cpu = vco.measure_points(env, [(band, value) for value in inner], "vco_band", behavioural)
+    measured, band_cpu = vco.measure_points(env, [(band, value) for value in inner], "vco_band", behavioural,
+                                            workers=WORKERS)
     controls = [vco.CONTROL_LOW, *inner, vco.CONTROL_HIGH]
     frequencies = [low[band], *measured, high[band]]
     return (band, control_for(controls, frequencies, target), (controls, frequencies), (low, high),

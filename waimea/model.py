@@ -2,6 +2,7 @@
 import bisect
 import json
 import math
+import resource
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -789,9 +790,8 @@ def measure_corner(env, made_by):
     target = DIVISION * 235e6
     middle = controls.index(min(controls, key=lambda c: abs(c - MIDDLE_CONTROL)))
     band = int(np.argmin(np.abs(table[:, middle] - target)))
-    curves = Plant.__new__(Plant)
-    curves._controls, curves._curves = list(controls), table.tolist()
-    control = min(max(control_for(curves, band, target), controls[0]), controls[-1])
+    order = np.argsort(table[band])
+    control = float(np.interp(target, table[band][order], np.asarray(controls)[order]))
     print(f"characterised at band {band}, {control:.3f} V")
 
     from . import loop
@@ -945,7 +945,7 @@ def bench(argv):
     print(f"plant written to {path}")
     report_plant(corner)
     if args.command == "plant":
-        print(f"cpu_s = {corner.cpu:.1f}")
+        print(f"cpu_s = {corner.cpu + resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
         return 0
 
     rows = bandwidth_figures(corner, values)
@@ -979,7 +979,7 @@ def bench(argv):
         print(f"at {reference / 1e6:.0f} MHz: band {result['band']} code {result['code']}{moved}")
         print(f"lock_us = {result['lock_s'] * 1e6:.2f}")
         print(f"lock_flag_us = {result['lock_flag_s'] * 1e6:.2f}")
-    print(f"cpu_s = {corner.cpu:.1f}")
+    print(f"cpu_s = {corner.cpu + resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
     return 0
 
 
