@@ -234,11 +234,8 @@ class SampledLoop:
         self.closed = LinearStage(closed)
         self.held = LinearStage(held)
         self.pump_node = np.array([0.0, 1.0 / c2, 0.0, 0.0])
-        levels = filter_v if filter_v is not None else (vctrl, vctrl, vctrl)
-        self.state = np.array([*levels, vctrl], dtype=float)
-        if filter_v is not None:
-            self.state[2] = vctrl
-            self.state[3] = vctrl
+        zero, pump_node = (vctrl, vctrl) if filter_v is None else filter_v[:2]
+        self.state = np.array([zero, pump_node, vctrl, vctrl], dtype=float)
 
         # PHASE AND PFD
         self.up = False
@@ -323,42 +320,38 @@ class SampledLoop:
             # PROPAGATE
             net = (int(self.up) - int(self.down)) * current
             drive = drive_held if preset else self.pump_node * net
-            duration = until - now
-            middle = stage.step(self.state, drive, duration / 2)
-            end = stage.step(self.state, drive, duration)
-            f0 = self.plant.vco_hz_at(band, self.control_input())
-            f_mid = self.plant.vco_hz_at(band, self.control_input(middle))
-            f1 = self.plant.vco_hz_at(band, self.control_input(end))
-            gained = duration * (f0 + 4 * f_mid + f1) / 6
+            end, gained, f0, f1 = self.propagate(stage, drive, band, until - now)
             while self.phase + gained >= self.threshold:
-                crossing = now + crossing_time(self.threshold - self.phase, f0, f1, duration)
+                crossing = now + crossing_time(self.threshold - self.phase, f0, f1, until - now)
                 edge = crossing + self.delay
                 if edge < until:
+                    # The divider delay is shorter than this piece, so the piece
+                    # ends at the new edge and is worked out again.
                     until = max(edge, now + 1e-15)
+                    end, gained, f0, f1 = self.propagate(stage, drive, band, until - now)
+                    bisect.insort(self.pending, until)
+                    self.threshold += self.division
                     break
                 bisect.insort(self.pending, edge)
                 self.threshold += self.division
-            else:
-                self.state = end
-                self.phase += gained
-                now = until
-                continue
-            # A feedback edge falls inside this piece because the divider delay
-            # is shorter than the piece, so the piece is cut at that edge.
-            duration = until - now
-            middle = stage.step(self.state, drive, duration / 2)
-            end = stage.step(self.state, drive, duration)
-            f_mid = self.plant.vco_hz_at(band, self.control_input(middle))
-            f1 = self.plant.vco_hz_at(band, self.control_input(end))
-            self.phase += duration * (f0 + 4 * f_mid + f1) / 6
             self.state = end
+            self.phase += gained
             now = until
             while self.phase >= self.threshold:
-                bisect.insort(self.pending, now)
+                bisect.insort(self.pending, now + self.delay)
                 self.threshold += self.division
 
         self.time = stop
         return edges
+
+    def propagate(self, stage, drive, band, duration):
+        """Filter state after duration, and the VCO cycles gained by Simpson's rule."""
+        middle = stage.step(self.state, drive, duration / 2)
+        end = stage.step(self.state, drive, duration)
+        f0 = self.plant.vco_hz_at(band, self.control_input())
+        f_mid = self.plant.vco_hz_at(band, self.control_input(middle))
+        f1 = self.plant.vco_hz_at(band, self.control_input(end))
+        return end, duration * (f0 + 4 * f_mid + f1) / 6, f0, f1
 
     def pfd_edge(self, which, time):
         if self.reset_at is not None:
