@@ -251,7 +251,7 @@ def test_step_trajectory_without_the_step_fails():
 def test_model_trajectory_takes_the_step():
     from waimea.model import Plant
     plant = Plant.load(Path(__file__).parent / "cases" / "plant_plan.json")
-    vctrl = 0.575 + (7.52e9 - plant.vco_hz[7][2]) / 350e6
+    vctrl = 0.575 + (7.52e9 - plant.tuning_hz[7][2]) / 350e6
     trajectory = loop.model_trajectory(plant, 7, {"vctrl": vctrl, "cp": vctrl, "zero": vctrl}, 0.0)
     assert trajectory[:loop.STEP_BEFORE] == pytest.approx(np.zeros(loop.STEP_BEFORE), abs=0.05e-12)
     assert trajectory[loop.STEP_BEFORE] == pytest.approx(-loop.STEP, abs=0.05e-12)

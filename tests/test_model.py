@@ -33,7 +33,9 @@ def test_plant_round_trip(tmp_path):
     plant.save(tmp_path / "plant.json")
     again = Plant.load(tmp_path / "plant.json")
     assert again == plant
-    assert "control_transfer" not in json.loads((tmp_path / "plant.json").read_text())
+    saved = json.loads((tmp_path / "plant.json").read_text())
+    assert "control_transfer" not in saved
+    assert saved["vco_hz"] == plant.tuning_hz
 
 
 def test_missing_file_fails(tmp_path):
@@ -76,18 +78,18 @@ def test_truncated_json_fails(tmp_path):
 
 def test_tuning_curve_interpolates_and_extrapolates():
     plant = plan()
-    middle = plant.vco_hz[7][2]
-    assert plant.vco_hz_at(7, 0.575) == pytest.approx(middle)
-    assert plant.vco_hz_at(7, 0.6) == pytest.approx(middle + 350e6 * 0.025)
-    assert plant.vco_hz_at(7, 0.2) == pytest.approx(middle - 350e6 * 0.375)
-    assert plant.vco_hz_at(7, 1.0) == pytest.approx(middle + 350e6 * 0.425)
-    assert plant.vco_hz_at(6, 0.575) - plant.vco_hz_at(7, 0.575) == pytest.approx(85e6)
+    middle = plant.tuning_hz[7][2]
+    assert plant.vco_hz(7, 0.575) == pytest.approx(middle)
+    assert plant.vco_hz(7, 0.6) == pytest.approx(middle + 350e6 * 0.025)
+    assert plant.vco_hz(7, 0.2) == pytest.approx(middle - 350e6 * 0.375)
+    assert plant.vco_hz(7, 1.0) == pytest.approx(middle + 350e6 * 0.425)
+    assert plant.vco_hz(6, 0.575) - plant.vco_hz(7, 0.575) == pytest.approx(85e6)
 
 
 def test_falling_curve_keeps_its_sign():
     data = json.loads(PLAN.read_text())
     data["vco_hz"] = [row[::-1] for row in data["vco_hz"]]
-    plant = Plant(**data)
+    plant = Plant.from_dict(data)
     assert plant.gain_hz_per_v(7, 0.5) == pytest.approx(-350e6)
 
 
@@ -119,7 +121,7 @@ def test_control_path_with_two_poles_fails():
 # SAMPLED LOOP
 
 def test_feedback_runs_once_a_period_when_locked():
-    loop = SampledLoop(plan(), REFERENCE, 0.575 + (7.52e9 - plan().vco_hz[7][2]) / 350e6, band=7)
+    loop = SampledLoop(plan(), REFERENCE, 0.575 + (7.52e9 - plan().tuning_hz[7][2]) / 350e6, band=7)
     errors, counts = run(loop, 200)
     assert counts[10:] == [1] * 190
     assert np.max(np.abs(errors[-50:])) < 0.1e-12
@@ -128,7 +130,7 @@ def test_feedback_runs_once_a_period_when_locked():
 @pytest.mark.parametrize("lag", [0.3e-9, -0.3e-9])
 def test_lag_and_lead_settle_with_their_sign(lag):
     plant = plan()
-    start = 0.575 + (7.52e9 - plant.vco_hz[7][2]) / 350e6
+    start = 0.575 + (7.52e9 - plant.tuning_hz[7][2]) / 350e6
     loop = SampledLoop(plant, REFERENCE, start, band=7, phase_s=lag)
     assert loop.phase_error_s == lag
     errors, _ = run(loop, 1)
@@ -142,7 +144,7 @@ def test_frequency_error_pulls_in():
     loop = SampledLoop(plan(), REFERENCE, 0.5, band=7)
     errors, counts = run(loop, 1200)
     assert abs(errors[-1]) < 1e-12
-    assert loop.vctrl == pytest.approx(0.575 + (7.52e9 - plan().vco_hz[7][2]) / 350e6, abs=1e-4)
+    assert loop.vctrl == pytest.approx(0.575 + (7.52e9 - plan().tuning_hz[7][2]) / 350e6, abs=1e-4)
 
 
 def test_preset_holds_filter_toward_its_level():
@@ -168,12 +170,12 @@ def test_vco_edges_follow_the_curve_in_open_loop():
     for _ in range(64):
         edges += loop.advance(3, 20, 0, 0)
     period = np.mean(np.diff(edges))
-    assert period == pytest.approx(32 / plant.vco_hz_at(3, 0.6), rel=1e-9)
+    assert period == pytest.approx(32 / plant.vco_hz(3, 0.6), rel=1e-9)
 
 
 def test_slip_delays_the_feedback_by_whole_cycles():
     plant = plan()
-    start = 0.575 + (7.52e9 - plant.vco_hz[7][2]) / 350e6
+    start = 0.575 + (7.52e9 - plant.tuning_hz[7][2]) / 350e6
     loop = SampledLoop(plant, REFERENCE, start, band=7)
     run(loop, 50)
     loop.slip(1)
@@ -190,7 +192,7 @@ def test_divider_delay_shows_in_the_first_edge():
     assert first[0] == pytest.approx(PERIOD / 2 + 0.2e-9)
     data = json.loads(PLAN.read_text())
     data["divider_delay_s"] = 2e-9
-    slow = SampledLoop(Plant(**data), REFERENCE, 0.6, band=7, phase_s=0.2e-9)
+    slow = SampledLoop(Plant.from_dict(data), REFERENCE, 0.6, band=7, phase_s=0.2e-9)
     assert slow.advance(7, 20, 0, 0)[0] == pytest.approx(PERIOD / 2 + 0.2e-9)
 
 

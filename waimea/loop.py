@@ -441,7 +441,7 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     pump = [0.0] * model.CODES
     pump[PUMP_CODE] = float(np.interp(control, measure_blocks.CONTROLS, mean))
     plant = model.Plant(made_by="python3 -m waimea.loop", view="schematic", corner=env.corner, vdd=env.vdd,
-                        division=DIVISION, controls_v=list(controls_v), vco_hz=table,
+                        division=DIVISION, controls_v=list(controls_v), tuning_hz=table,
                         preset_v={"low": 0.292 * env.vdd, "middle": 0.479 * env.vdd, "high": 0.667 * env.vdd},
                         preset_tau_s=1e-6, pump_a=pump, filter=elements,
                         divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer)

@@ -19,6 +19,7 @@ PRESET_RELEASED, PRESET_LOW, PRESET_MIDDLE, PRESET_HIGH = range(4)
 PRESET_NAMES = {PRESET_LOW: "low", PRESET_MIDDLE: "middle", PRESET_HIGH: "high"}
 FILTER_KEYS = ("r1", "c1", "r2", "c2", "c3")
 TRANSFER_KEYS = ("frequency_hz", "gain_hz_per_v_re", "gain_hz_per_v_im")
+JSON_NAMES = {"tuning_hz": "vco_hz"}    # the method vco_hz interpolates the table
 
 
 class PlantError(MeasurementError):
@@ -35,7 +36,7 @@ class Plant:
     vdd: float
     division: int
     controls_v: list
-    vco_hz: list
+    tuning_hz: list
     preset_v: dict
     preset_tau_s: float
     pump_a: list
@@ -47,7 +48,7 @@ class Plant:
     def __post_init__(self):
         self.check()
         self._controls = [float(value) for value in self.controls_v]
-        self._curves = [[float(value) for value in row] for row in self.vco_hz]
+        self._curves = [[float(value) for value in row] for row in self.tuning_hz]
 
     @classmethod
     def load(cls, path):
@@ -58,19 +59,25 @@ class Plant:
             data = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise PlantError(f"{path} is not JSON: {error}") from error
+        return cls.from_dict(data, str(path))
+
+    @classmethod
+    def from_dict(cls, data, source="plant"):
+        """A plant from the keys of its JSON file, where the tuning table is vco_hz."""
         if not isinstance(data, dict):
-            raise PlantError(f"{path} does not hold an object")
-        required = [name for name in cls.__dataclass_fields__ if name != "control_transfer"]
-        missing = [name for name in required if name not in data]
+            raise PlantError(f"{source} does not hold an object")
+        keys = [JSON_NAMES.get(name, name) for name in cls.__dataclass_fields__]
+        missing = [key for key in keys if key != "control_transfer" and key not in data]
         if missing:
-            raise PlantError(f"{path} lacks {', '.join(missing)}")
-        unknown = sorted(set(data) - set(cls.__dataclass_fields__))
+            raise PlantError(f"{source} lacks {', '.join(missing)}")
+        unknown = sorted(set(data) - set(keys))
         if unknown:
-            raise PlantError(f"{path} holds unknown keys {', '.join(unknown)}")
-        return cls(**data)
+            raise PlantError(f"{source} holds unknown keys {', '.join(unknown)}")
+        return cls(**{name: data[JSON_NAMES.get(name, name)] for name in cls.__dataclass_fields__
+                      if JSON_NAMES.get(name, name) in data})
 
     def save(self, path):
-        data = asdict(self)
+        data = {JSON_NAMES.get(name, name): value for name, value in asdict(self).items()}
         if data["control_transfer"] is None:
             del data["control_transfer"]
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
@@ -87,7 +94,7 @@ class Plant:
             raise PlantError(f"division {self.division} is not {DIVISION}")
         try:
             controls = np.asarray(self.controls_v, dtype=float)
-            curves = np.asarray(self.vco_hz, dtype=float)
+            curves = np.asarray(self.tuning_hz, dtype=float)
             pump = np.asarray(self.pump_a, dtype=float)
         except (TypeError, ValueError) as error:
             raise PlantError(f"a list of the plant is garbled: {error}") from error
@@ -118,7 +125,7 @@ class Plant:
             if len(lengths) != 1 or lengths.pop() < 3:
                 raise PlantError("control_transfer needs at least three points of equal length")
 
-    def vco_hz_at(self, band, vctrl):
+    def vco_hz(self, band, vctrl):
         controls = self._controls
         curve = self._curves[band]
         index = min(max(bisect.bisect_right(controls, vctrl), 1), len(controls) - 1)
@@ -244,7 +251,7 @@ class SampledLoop:
         self.last_reference = None
         self.last_feedback = None
         self.pending = []
-        frequency = plant.vco_hz_at(band, self.control_input())
+        frequency = plant.vco_hz(band, self.control_input())
         first_edge = self.reference_delay_s + phase_s
         crossing = first_edge - self.delay
         self.phase = -frequency * crossing
@@ -348,9 +355,9 @@ class SampledLoop:
         """Filter state after duration, and the VCO cycles gained by Simpson's rule."""
         middle = stage.step(self.state, drive, duration / 2)
         end = stage.step(self.state, drive, duration)
-        f0 = self.plant.vco_hz_at(band, self.control_input())
-        f_mid = self.plant.vco_hz_at(band, self.control_input(middle))
-        f1 = self.plant.vco_hz_at(band, self.control_input(end))
+        f0 = self.plant.vco_hz(band, self.control_input())
+        f_mid = self.plant.vco_hz(band, self.control_input(middle))
+        f1 = self.plant.vco_hz(band, self.control_input(end))
         return end, duration * (f0 + 4 * f_mid + f1) / 6, f0, f1
 
     def pfd_edge(self, which, time):
@@ -514,7 +521,7 @@ CLOSED_CYCLES_MAX = 40000
 
 def falls_with_code(plant):
     middle = plant.controls_v[len(plant.controls_v) // 2]
-    return plant.vco_hz_at(BANDS - 1, middle) < plant.vco_hz_at(0, middle)
+    return plant.vco_hz(BANDS - 1, middle) < plant.vco_hz(0, middle)
 
 
 def search_keeps_bit(count, target, falling):
@@ -671,7 +678,7 @@ LOCK_REFERENCES = (230e6, 235e6, 240e6)
 
 
 def window_count(plant, band, vctrl, reference_hz, window, rounding):
-    return rounding(window * plant.vco_hz_at(band, vctrl) / (DIVISION * reference_hz))
+    return rounding(window * plant.vco_hz(band, vctrl) / (DIVISION * reference_hz))
 
 
 def settled_calibration(plant, reference_hz, values, rounding):
@@ -705,10 +712,10 @@ def settled_calibration(plant, reference_hz, values, rounding):
 def control_for(plant, band, frequency):
     """Control voltage where the band's curve meets the frequency, by bisection."""
     low, high = plant.controls_v[0] - 0.3, plant.controls_v[-1] + 0.3
-    rising = plant.vco_hz_at(band, high) > plant.vco_hz_at(band, low)
+    rising = plant.vco_hz(band, high) > plant.vco_hz(band, low)
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if (plant.vco_hz_at(band, middle) < frequency) == rising:
+        if (plant.vco_hz(band, middle) < frequency) == rising:
             low = middle
         else:
             high = middle
@@ -831,7 +838,7 @@ def measure_corner(env, made_by):
 
     pump_a = [float(np.interp(MIDDLE_CONTROL, controls, 0.5 * (up[code] + down[code]))) for code in range(CODES)]
     plant = Plant(made_by=made_by, view="schematic", corner=env.corner, vdd=env.vdd, division=DIVISION,
-                  controls_v=list(controls), vco_hz=table.tolist(), preset_v=preset_levels,
+                  controls_v=list(controls), tuning_hz=table.tolist(), preset_v=preset_levels,
                   preset_tau_s=preset_tau, pump_a=pump_a, filter=fitted,
                   divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer)
     return Corner(plant, up, down, frequency, transimpedances, misfit, cpu)
@@ -840,7 +847,7 @@ def measure_corner(env, made_by):
 def report_plant(corner):
     plant = corner.plant
     for band in range(BANDS):
-        print(f"band {band:2d}: {plant.vco_hz[band][0] / 1e9:.4f} to {plant.vco_hz[band][-1] / 1e9:.4f} GHz "
+        print(f"band {band:2d}: {plant.tuning_hz[band][0] / 1e9:.4f} to {plant.tuning_hz[band][-1] / 1e9:.4f} GHz "
               f"at {plant.controls_v[0]} to {plant.controls_v[-1]} V")
     print("preset " + ", ".join(f"{name} {value:.4f} V" for name, value in plant.preset_v.items())
           + f", time constant {plant.preset_tau_s * 1e6:.3f} us")
