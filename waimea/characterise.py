@@ -1,20 +1,16 @@
 """Block characterisation for the model, each block simulated at the signoff corner."""
-from pathlib import Path
-
 import numpy as np
 from scipy.optimize import least_squares
 
 from . import spice, vco
 from .measure import MeasurementError, crossings
 
-ROOT = Path(__file__).resolve().parent.parent
 CONTROLS = (0.32, 0.43, 0.54, 0.65, 0.76, 0.87)
 PUMP_CODES = 32
 AC_START = 1e4
 AC_STOP = 1e9
 AC_POINTS_PER_DECADE = 20
 NOMINAL_FILTER = {"r1": 18.5e3, "c1": 11.1e-12, "r2": 8.8e3, "c2": 0.59e-12, "c3": 0.2e-12}
-FILTER_MISFIT = 0.05
 PRESET_STEP_START = 10e-9
 PRESET_STOP = 4e-6
 PERIOD = 1 / 235e6
@@ -29,12 +25,6 @@ def levels(name, value, width, vdd):
 
 def control_lines():
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-
-
-def require(figures, names, what):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MeasurementError(f"{what}: {len(missing)} figures missing, first {missing[0]}")
 
 
 # VCO TUNING
