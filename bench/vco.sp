@@ -5,8 +5,8 @@ iib ib 0 dc 100u ; bias block sinks the reference current
 
 * CONTROL AND BAND DRIVE
 vcontrol vset 0 dc 0.575
-rfilter vset vctrl 8.8k ; loop filter series resistor
-xcfilter vctrl 0 cap_cmim w=11.5u l=11.5u ; third-pole capacitor, about 0.2 pF
+rfilter vset vctrl 6.0k ; loop filter series resistor
+xwfilter vctrl 0 cparasitic c=15f ; filter wiring, the varactor is the rest of C3
 vband0 d0 0 dc 0
 vband1 d1 0 dc 0
 vband2 d2 0 dc 0

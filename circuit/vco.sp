@@ -12,14 +12,22 @@ xmn1 tp tn vss vss sg13_lv_nmos w=48u l=0.13u ng=24 ; room for both pairs under 
 xmn2 tn tp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 
 * VARACTOR
-* The gates are AC-coupled and held at vdd so that the steep part of the C-V curve falls
-* inside the 0.35 to 0.8 V control range; source and drain sit on vctrl.
-xcvp tp vgp cap_cmim w=17u l=17u ; 0.44 pF, well above the varactor
-xcvn tn vgn cap_cmim w=17u l=17u
-xrvp vdd vgp vss rppd w=0.5u l=80u ; 42k, light load on the tank
-xrvn vdd vgn vss rppd w=0.5u l=80u
-xvarp vctrl vgp vctrl vss sg13_lv_nmos w=52u l=0.25u ng=26 rfmode=1 ; about two band steps of tuning
-xvarn vctrl vgn vctrl vss sg13_lv_nmos w=52u l=0.25u ng=26 rfmode=1
+* PMOS in inversion, gate on vctrl, with source, drain and well AC-coupled to the tank and held at vdd,
+* so the gate never sees more than vdd plus the swing at the coupling node. The thick-oxide part steps
+* near vctrl = 0.45 V and the thin-oxide part near 0.8 V once the swing is averaged, and their sum has
+* a nearly even gain over the control range. Each side has its own well, tied to its source and drain
+* so that the swing never forward-biases the junctions. Rb (Cc + Cv) is near 0.7 ns, so vctrl sees a
+* plain capacitance up to well above the loop band.
+xcvp tp varp cap_cmim w=14u l=14u ; 0.3 pF
+xcvn tn varn cap_cmim w=14u l=14u
+xrvp vdd varp vss rppd w=1u l=5u ; 1.4 k, about 6 % of the tank Q
+xrvn vdd varn vss rppd w=1u l=5u
+xvhp varp vctrl varp varp sg13_hv_pmos w=56u l=0.45u ng=28 rfmode=1
+xvhn varn vctrl varn varn sg13_hv_pmos w=56u l=0.45u ng=28 rfmode=1
+xvlp varp vctrl varp varp sg13_lv_pmos w=16u l=0.25u ng=8 rfmode=1
+xvln varn vctrl varn varn sg13_lv_pmos w=16u l=0.25u ng=8 rfmode=1
+xwellp varp vss cparasitic c=40f ; well to substrate, estimated
+xwelln varn vss cparasitic c=40f
 
 * BAND DECODE
 xi0p band0b band0 vdd vdd sg13_lv_pmos w=2u l=0.13u

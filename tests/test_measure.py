@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from waimea.measure import (MeasurementError, average, band_overlap, crossings, duty_cycle, edge_offsets,
-                            frequency, peak_to_peak, secant_gain)
+from waimea.measure import (MeasurementError, average, band_overlap, crossings, duty_cycle, edge_offsets, gain_flatness,
+                            frequency, peak_magnitude, peak_to_peak, secant_gain)
 
 
 def square(frequency_hz, duty, stop, points=20000, delay=0.0):
@@ -138,3 +138,77 @@ def test_secant_gain_sign_and_scale():
     assert secant_gain(7.55e9, 7.4e9, 0.35, 0.8) < 0
     with pytest.raises(MeasurementError):
         secant_gain(7.4e9, 7.5e9, 0.5, 0.5)
+
+
+# PEAKS
+
+def test_peak_magnitude_searches_only_the_windows():
+    time = np.linspace(0.0, 10e-9, 10001)
+    signal = 0.4 * np.sin(2 * np.pi * 1e9 * time) + np.where(time > 8e-9, 1.0, 0.0)
+    assert peak_magnitude(time, signal, [(1e-9, 3e-9), (4e-9, 6e-9)]) == pytest.approx(0.4, rel=1e-4)
+    assert peak_magnitude(time, signal, [(1e-9, 3e-9), (8.1e-9, 9e-9)]) == pytest.approx(1.4, rel=1e-3)
+    assert peak_magnitude(time, -signal, [(8.1e-9, 9e-9), (1e-9, 3e-9)]) == pytest.approx(1.4, rel=1e-3)
+
+
+def test_peak_magnitude_without_points_fails():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        peak_magnitude(time, np.ones(11), [(2e-9, 3e-9)])
+    with pytest.raises(MeasurementError):
+        peak_magnitude(time, np.ones(11), [])
+
+
+# GAIN FLATNESS
+
+LEVELS = (0.35, 0.44, 0.53, 0.62, 0.71, 0.80)
+
+
+def quadratic(slope, bend, top=7.5e9):
+    controls = np.array(LEVELS)
+    return top + slope * controls + bend * controls ** 2
+
+
+def flatness(table):
+    return gain_flatness(LEVELS, table, (0.35, 0.8), (0.44, 0.71))
+
+
+def test_straight_tuning_is_flat():
+    assert flatness([quadratic(350e6, 0.0)]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bent_tuning_against_its_secant():
+    # Central differences are exact on a parabola: local 300 + 400 v, secant 300 + 200 x 1.15 MHz/V.
+    assert flatness([quadratic(300e6, 200e6)]) == pytest.approx(100 * (584 / 530 - 1), rel=1e-6)
+    assert flatness([quadratic(300e6, 400e6)]) == pytest.approx(100 * (868 / 760 - 1), rel=1e-6)
+    assert flatness([quadratic(300e6, -100e6)]) == pytest.approx(100 * (1 - 158 / 185), rel=1e-6)
+
+
+def test_flatness_takes_the_worst_band_in_either_order():
+    table = [quadratic(300e6, 50e6), quadratic(300e6, -150e6), quadratic(300e6, 0.0)]
+    worst = flatness([quadratic(300e6, -150e6)])
+    assert worst > flatness([quadratic(300e6, 50e6)])
+    assert flatness(table) == pytest.approx(worst)
+    assert flatness(table[::-1]) == pytest.approx(worst)
+
+
+def test_falling_tuning_has_the_same_flatness():
+    rising = quadratic(300e6, 200e6)
+    assert flatness([-rising]) == pytest.approx(flatness([rising]))
+
+
+@pytest.mark.parametrize("controls, table", [
+    (LEVELS[:4], [[7.0e9, 7.1e9, 7.2e9, 7.3e9]]),
+    (LEVELS, [[7.0e9, 7.1e9, float("nan"), 7.3e9, 7.4e9, 7.5e9]]),
+    (LEVELS, [[7.0e9, 7.1e9, 7.2e9, 7.3e9, 7.4e9]]),
+    (LEVELS[::-1], [[7.0e9, 7.1e9, 7.2e9, 7.3e9, 7.4e9, 7.5e9]]),
+    ((0.3, 0.44, 0.53, 0.62, 0.71, 0.8), [[7.0e9, 7.1e9, 7.2e9, 7.3e9, 7.4e9, 7.5e9]]),
+    ((0.35, 0.44, 0.53, 0.62, 0.71, 0.8), [[7.0e9] * 6]),
+])
+def test_garbled_tuning_table_fails(controls, table):
+    with pytest.raises(MeasurementError):
+        gain_flatness(controls, table, (0.35, 0.8), (0.44, 0.71))
+
+
+def test_lock_window_at_the_edge_fails():
+    with pytest.raises(MeasurementError):
+        gain_flatness(LEVELS, [quadratic(300e6, 0.0)], (0.35, 0.8), (0.35, 0.71))

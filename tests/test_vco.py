@@ -48,3 +48,143 @@ def test_point_script_sets_band_bits_and_control():
     assert "alter vb1 dc=0.0" in script and "alter vb3 dc=0.0" in script
     assert "alter vctrl dc=0.35" in script
     assert "wrdata point_3.txt" in script
+
+
+# STEPPED TUNING
+
+def test_schedule_counts_after_each_settle():
+    steps, windows, stop = vco.schedule((0.35, 0.44, 0.53))
+    assert steps[0] == 0.0
+    assert windows[0] == pytest.approx((vco.START_SETTLE, vco.START_SETTLE + vco.COUNT))
+    assert steps[1] == pytest.approx(windows[0][1])
+    assert windows[2][0] == pytest.approx(steps[2] + vco.LEVEL_SETTLE)
+    assert stop == pytest.approx(windows[2][1])
+
+
+def test_stepped_source_holds_each_level_until_its_step():
+    steps, _, _ = vco.schedule((0.35, 0.8))
+    source = vco.stepped_source((0.35, 0.8), steps)
+    values = [float(word.strip("()")) for word in source[4:].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == [0.35, 0.35, 0.8]
+    assert times[1] == pytest.approx(steps[1], rel=1e-4)
+    assert times[2] - times[1] == pytest.approx(vco.EDGE, rel=1e-3)
+
+
+def test_lock_point_picks_the_band_nearest_its_middle():
+    controls = (0.35, 0.8)
+    table = np.array([[7.60e9, 7.76e9], [7.45e9, 7.61e9], [7.30e9, 7.46e9]])
+    band, control = vco.lock_point(table, controls, 7.53e9)
+    assert band == 1
+    assert control == pytest.approx(0.35 + 0.45 * 0.5)
+    with pytest.raises(MeasurementError):
+        vco.lock_point(table, controls, 8.0e9)
+
+
+def test_missing_band_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        vco.read_band(tmp_path / "tuning_band_3.txt")
+
+
+# CONTROL STEP
+
+def step_waveforms(gain=350e6, lag=1e-9, lead=0.25e-9, capacitance=0.3e-12, step=0.02, stop=16e-9, drift=0.0):
+    """A tank frequency-modulated by a lead-lag response to a vctrl step, and the current that charges vctrl.
+
+    drift adds a slow settling of the frequency from the start, as the bank gives.
+    """
+    time_step = 0.25e-12
+    time = np.arange(0.0, stop, time_step)
+    ramp = np.clip((time - vco.STEP_TIME) / vco.EDGE, 0.0, 1.0)
+    vctrl = 0.565 + step * ramp
+    lowpass = np.zeros_like(ramp)
+    decay = np.exp(-time_step / lag)
+    for index in range(1, time.size):
+        lowpass[index] = ramp[index] + (lowpass[index - 1] - ramp[index]) * decay
+    response = step * (lead / lag * ramp + (1 - lead / lag) * lowpass)
+    frequency_hz = 7.52e9 + gain * response - drift * np.exp(-time / 4e-9)
+    phase = np.cumsum(frequency_hz) * time_step
+    current = capacitance * np.gradient(vctrl, time)
+    return {"time": time, "tank": 0.5 * np.sin(2 * np.pi * phase), "vctrl": vctrl,
+            "control": vctrl + current * vco.CONTROL_RESISTANCE}
+
+
+def response(frequencies, held=None, **options):
+    return vco.step_response(step_waveforms(**options), held or step_waveforms(step=0.0, **options), frequencies)
+
+
+def lead_lag(frequency_hz, gain=350e6, lag=1e-9, lead=0.25e-9):
+    s = 2j * np.pi * frequency_hz
+    return gain * (1 + s * lead) / (1 + s * lag)
+
+
+def test_transfer_of_a_known_lead_lag():
+    frequencies = (3e6, 30e6)
+    transfer, low_frequency, _ = response(frequencies)
+    assert low_frequency == pytest.approx(350e6, rel=2e-3)
+    for value, frequency_hz in zip(transfer, frequencies):
+        expected = lead_lag(frequency_hz)
+        assert abs(value) == pytest.approx(abs(expected), rel=3e-3)
+        assert np.degrees(np.angle(value)) == pytest.approx(np.degrees(np.angle(expected)), abs=0.2)
+
+
+def test_transfer_phase_lags_by_the_right_amount():
+    transfer, _, _ = response((30e6,))
+    assert np.degrees(np.angle(transfer[0])) == pytest.approx(-7.97, abs=0.2)
+    transfer, _, _ = response((30e6,), lag=0.25e-9, lead=1e-9)
+    assert np.degrees(np.angle(transfer[0])) == pytest.approx(7.97, abs=0.2)
+
+
+def test_falling_tuning_gives_a_negative_transfer():
+    transfer, low_frequency, _ = response((3e6,), gain=-175e6)
+    assert low_frequency == pytest.approx(-175e6, rel=2e-3)
+    assert transfer[0].real < 0
+
+
+def test_admittance_of_a_known_capacitance():
+    frequencies = (1e6, 30e6)
+    _, _, admittance = response(frequencies)
+    for value, frequency_hz in zip(admittance, frequencies):
+        assert value.imag / (2 * np.pi * frequency_hz) == pytest.approx(0.3e-12, rel=1e-2)
+        assert abs(value.real) < 0.05 * abs(value.imag)
+    figures = vco.transfer_figures(np.array([350e6, 350e6]), 350e6, admittance, frequencies)
+    assert figures["control_capacitance_ff"] == pytest.approx(300, rel=1e-2)
+    assert figures["transfer_mag_30mhz"] == pytest.approx(1.0)
+
+
+def test_drift_common_to_both_runs_cancels():
+    transfer, low_frequency, _ = response((3e6, 30e6), drift=20e6)
+    assert low_frequency == pytest.approx(350e6, rel=2e-3)
+    assert np.degrees(np.angle(transfer[1])) == pytest.approx(-7.97, abs=0.2)
+
+
+def test_drift_without_the_unstepped_run_is_not_hidden():
+    held = step_waveforms(step=0.0)
+    _, low_frequency, _ = vco.step_response(step_waveforms(drift=20e6), held, (3e6,))
+    assert low_frequency > 1.1 * 350e6
+
+
+def test_control_that_does_not_step_fails():
+    with pytest.raises(MeasurementError):
+        vco.step_response(step_waveforms(step=0.0), step_waveforms(step=0.0), (3e6,))
+
+
+def test_tank_that_does_not_oscillate_fails():
+    columns = step_waveforms()
+    columns["tank"] = np.zeros_like(columns["tank"])
+    with pytest.raises(MeasurementError):
+        vco.step_response(columns, step_waveforms(step=0.0), (3e6,))
+
+
+def test_short_unstepped_run_fails():
+    held = step_waveforms(step=0.0, stop=8e-9)
+    with pytest.raises(MeasurementError):
+        vco.step_response(step_waveforms(), held, (3e6,))
+
+
+def test_step_before_the_record_fails():
+    columns = step_waveforms()
+    keep = columns["time"] > vco.STEP_TIME
+    trimmed = {name: values[keep] for name, values in columns.items()}
+    with pytest.raises(MeasurementError):
+        vco.step_response(trimmed, trimmed, (3e6,))

@@ -34,10 +34,12 @@ def crossings(time, signal, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def frequency(time, signal, level, start=0.0, minimum_cycles=4):
-    """Mean frequency from the rising crossings after start."""
+def frequency(time, signal, level, start=0.0, minimum_cycles=4, stop=None):
+    """Mean frequency from the rising crossings between start and stop."""
     edges = crossings(time, signal, level, "rise")
     edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
     if edges.size < minimum_cycles + 1:
         raise MeasurementError(f"only {edges.size} rising edges after {start:g} s")
     return (edges.size - 1) / (edges[-1] - edges[0])
@@ -126,3 +128,92 @@ def secant_gain(frequency_low, frequency_high, control_low, control_high):
     if control_high == control_low:
         raise MeasurementError("the two control voltages are equal")
     return (frequency_high - frequency_low) / (control_high - control_low)
+
+
+def peak_magnitude(time, signal, windows):
+    """Largest magnitude of a waveform inside any of the (start, stop) windows."""
+    time, signal = _columns(time, signal)
+    peak = None
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasurementError(f"no point between {start:g} and {stop:g} s")
+        value = float(np.max(np.abs(signal[inside])))
+        peak = value if peak is None else max(peak, value)
+    if peak is None:
+        raise MeasurementError("no window to search")
+    return peak
+
+
+# TUNING CURVES
+
+def gain_flatness(controls, frequencies, span, window):
+    """Worst departure of the local gain from the secant, in percent, over every band.
+
+    frequencies has one row a band and one column a control voltage. The secant
+    runs between the two ends of span, and the local gain is the central
+    difference at every control inside window, which must lie strictly inside
+    the measured controls.
+    """
+    controls = np.asarray(controls, dtype=float)
+    table = np.atleast_2d(np.asarray(frequencies, dtype=float))
+    if controls.ndim != 1 or controls.size < 5 or table.shape[1] != controls.size:
+        raise MeasurementError("need at least five controls and one frequency for each")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(table))):
+        raise MeasurementError("a control or frequency is missing")
+    if np.any(np.diff(controls) <= 0):
+        raise MeasurementError("controls must rise")
+    ends = [np.flatnonzero(np.isclose(controls, value)) for value in span]
+    if any(found.size != 1 for found in ends):
+        raise MeasurementError("the ends of the span are not among the controls")
+    low, high = ends[0][0], ends[1][0]
+    inside = (controls >= window[0] - 1e-9) & (controls <= window[1] + 1e-9)
+    if not np.any(inside) or inside[0] or inside[-1]:
+        raise MeasurementError("the lock window must lie strictly inside the controls")
+    secant = (table[:, high] - table[:, low]) / (controls[high] - controls[low])
+    if np.any(secant == 0):
+        raise MeasurementError("a band does not tune")
+    local = np.gradient(table, controls, axis=1)[:, inside]
+    return float(np.max(np.abs(local / secant[:, None] - 1.0))) * 100.0
+
+
+# STEP RESPONSES
+
+def cycle_series(time, tank, signals):
+    """Per cycle of the tank: centre time, frequency and each signal's mean over the cycle."""
+    time, tank = _columns(time, tank)
+    edges = crossings(time, tank, 0.0, "rise")
+    if edges.size < 3:
+        raise MeasurementError("fewer than three tank cycles")
+    means = []
+    for signal in signals:
+        _, signal = _columns(time, signal)
+        integral = np.concatenate(([0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))))
+        means.append(np.diff(np.interp(edges, time, integral)) / np.diff(edges))
+    return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges), means
+
+
+def step_spectrum(time, values, start, frequencies, tail=0.25):
+    """Fourier transform of the derivative of a signal that steps at start and settles.
+
+    The level before start is taken as zero. The signal is held after its last
+    sample at the mean of the last share tail of the samples after start.
+    """
+    time, values = _columns(time, values)
+    before = time < start
+    after = ~before
+    if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 8:
+        raise MeasurementError("too few samples either side of the step")
+    baseline = float(np.mean(values[before]))
+    grid = np.concatenate(([start], time[after]))
+    change = np.concatenate(([0.0], values[after] - baseline))
+    final = float(np.mean(change[-max(int(tail * change.size), 2):]))
+    span = grid[-1] - start
+    result = []
+    for frequency_hz in np.atleast_1d(frequencies):
+        omega = 2.0 * np.pi * frequency_hz
+        kernel = change * np.exp(-1j * omega * (grid - start))
+        integral = np.sum(0.5 * (kernel[1:] + kernel[:-1]) * np.diff(grid))
+        result.append(final * np.exp(-1j * omega * span) + 1j * omega * integral)
+    return np.array(result), final
+

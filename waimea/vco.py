@@ -1,4 +1,4 @@
-"""VCO bench: every band at both ends of the control range, with the divider as load."""
+"""VCO bench: tuning of every band, gain flatness, varactor stress and the control path at the lock point."""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .measure import MeasurementError, band_overlap, frequency, secant_gain
+from .measure import (MeasurementError, band_overlap, cycle_series, frequency, gain_flatness, peak_magnitude,
+                      secant_gain, step_spectrum)
 
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = 16
@@ -17,9 +18,28 @@ STOP = 3.5e-9
 STEP_MAX = 2.5e-12
 TARGET = 32 * 235e6
 WORKERS = 4
+CONTROL_RESISTANCE = 1e3
+
+# STEPPED TUNING
+# Every step of the control has the same size, so the little that is left of the
+# coupling network's settling is the same at every level and cancels in the gains.
+LEVELS = (0.35, 0.44, 0.53, 0.62, 0.71, 0.80)
+LOCK_WINDOW = (0.44, 0.71)
+START_SETTLE = 3.5e-9
+LEVEL_SETTLE = 2.4e-9
+COUNT = 0.8e-9
+EDGE = 50e-12
+
+# CONTROL STEP
+TRANSFER_FREQUENCIES = (1e6, 3e6, 30e6)
+STEP_HEIGHT = 0.02
+STEP_TIME = 4e-9
+STEP_SPAN = 12e-9
+BASELINE = 1.5e-9
+GUARD = 0.2e-9
 
 
-def harness(env, behavioural=()):
+def harness(env, behavioural=(), control="dc 0.575", saved=("v(tp)", "v(tn)")):
     """VCO, coil, bias and the quadrature divider with its six buffers."""
     vdd = env.vdd
     return f"""vco characterisation
@@ -27,8 +47,8 @@ def harness(env, behavioural=()):
 .option method=trap
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-vctrl control 0 0.575
-rctrl control vctrl 1k
+vctrl control 0 {control}
+rctrl control vctrl {CONTROL_RESISTANCE:g}
 vb0 band0_src 0 0
 vb1 band1_src 0 0
 vb2 band2_src 0 0
@@ -55,23 +75,22 @@ cload270 clk_270 0 100f
 cloadfb fb_hi 0 3f
 cloaddummy dummy 0 3f
 {kick("", vdd, behavioural)}
-.save v(tp) v(tn)
+.save {" ".join(saved)}
 """
 
 
 def kick(prefix, vdd, behavioural):
     """Unbalance the tank so that the oscillation starts at once.
 
-    The varactor gates start near the level they drift to while oscillating,
-    which saves tens of nanoseconds of settling. A behavioural VCO drives its
-    tank nodes from sources, and an initial condition there crashes ngspice,
-    so it gets none.
+    The varactor wells start at vdd, where their bias resistors hold the
+    average. A behavioural VCO drives its tank nodes from sources, and an
+    initial condition there crashes ngspice, so it gets none.
     """
     if "vco" in behavioural:
         return ""
-    gate = vdd - 0.02
+    gate = vdd
     return (f".ic v({prefix}tp)={vdd / 2 + 0.05:.4f} v({prefix}tn)={vdd / 2 - 0.05:.4f}"
-            f" v({prefix}xvco.vgp)={gate:.4f} v({prefix}xvco.vgn)={gate:.4f}")
+            f" v({prefix}xvco.varp)={gate:.4f} v({prefix}xvco.varn)={gate:.4f}")
 
 
 def point_script(points, vdd):
@@ -121,6 +140,189 @@ def sweep(env, behavioural=()):
     return low, high, cpu
 
 
+# STEPPED TUNING
+
+def schedule(controls):
+    """Step times, counting windows and stop time of a control stepped through its levels."""
+    steps, windows, time = [], [], 0.0
+    for index in range(len(controls)):
+        settle = START_SETTLE if index == 0 else LEVEL_SETTLE
+        steps.append(time)
+        windows.append((time + settle, time + settle + COUNT))
+        time += settle + COUNT
+    return steps, windows, time
+
+
+def stepped_source(controls, steps):
+    points = [(0.0, controls[0])]
+    for time, previous, control in zip(steps[1:], controls, controls[1:]):
+        points += [(time, previous), (time + EDGE, control)]
+    return "pwl(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
+
+
+def band_script(bands, vdd, stop, vectors, name):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for band in bands:
+        for bit in range(4):
+            level = vdd if (band >> bit) & 1 else 0.0
+            lines.append(f"alter vb{bit} dc={level}")
+        lines.append(f"tran 1p {stop:.5e} 0 {STEP_MAX}")
+        lines.append(f"wrdata {name}_band_{band}.txt {' '.join(vectors)}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_band(path):
+    return spice.read_waveforms(path, ("tank", "vctrl", "varp", "varn"))
+
+
+def band_levels(columns, windows):
+    """Frequency in each counting window and the varactor's peak gate-to-bulk voltage."""
+    time = columns["time"]
+    frequencies = [frequency(time, columns["tank"], 0.0, start=start, stop=stop) for start, stop in windows]
+    stress = max(peak_magnitude(time, columns["vctrl"] - columns[well], windows) for well in ("varp", "varn"))
+    return np.array(frequencies), stress
+
+
+def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS):
+    """Frequency table, peak varactor gate-to-bulk voltage and CPU seconds of a stepped control.
+
+    One transient a band steps vctrl through the controls; the bands are shared
+    out over a few ngspice runs, one thread each.
+    """
+    controls = [float(value) for value in controls]
+    bands = list(bands)
+    if not controls or not bands:
+        raise MeasurementError("no control or no band to measure")
+    steps, windows, stop = schedule(controls)
+    saved = ("v(tp)", "v(tn)", "v(vctrl)", "v(xvco.varp)", "v(xvco.varn)")
+    vectors = ("v(tp,tn)", "v(vctrl)", "v(xvco.varp)", "v(xvco.varn)")
+    shares = [bands[start::workers] for start in range(min(workers, len(bands)))]
+    jobs = []
+    for number, share in enumerate(shares):
+        deck = harness(env, control=stepped_source(controls, steps), saved=saved)
+        deck += band_script(share, env.vdd, stop, vectors, name)
+        jobs.append((deck, env.folder, f"{name}_{number}"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        runs = list(pool.map(lambda job: spice.run(*job), jobs))
+    cpu = sum(run[1] for run in runs)
+    table, stress = [], []
+    for band in bands:
+        frequencies, peak = band_levels(read_band(env.folder / f"{name}_band_{band}.txt"), windows)
+        table.append(frequencies)
+        stress.append(peak)
+    return np.array(table), np.array(stress), cpu
+
+
+def tuning_table(env, controls, bands=range(BANDS), name="tuning"):
+    """VCO frequency in Hz for every band (rows) and control (columns), and CPU seconds."""
+    table, _, cpu = tuning(env, controls, bands, name)
+    return table, cpu
+
+
+def lock_point(table, controls, target=TARGET):
+    """Band that holds the target nearest the middle of its range, and the control there."""
+    best = None
+    for band, row in enumerate(table):
+        position = (target - row[0]) / (row[-1] - row[0])
+        if 0.0 <= position <= 1.0 and (best is None or abs(position - 0.5) < abs(best[1] - 0.5)):
+            best = (band, position)
+    if best is None:
+        raise MeasurementError(f"no band reaches {target / 1e9:.4f} GHz")
+    row = table[best[0]]
+    order = np.argsort(row)
+    return best[0], float(np.interp(target, row[order], np.asarray(controls, dtype=float)[order]))
+
+
+# CONTROL STEP
+
+def control_step(env, band, control, name="control_step"):
+    """Waveforms of the oscillating VCO with vctrl stepped by STEP_HEIGHT about control, and without.
+
+    The bank's switch plates settle over several nanoseconds after the start, which
+    moves the frequency as much as the step does. The unstepped run has the same
+    start and the same breakpoint, so the difference of the two holds the step alone.
+    """
+    low = control - STEP_HEIGHT / 2
+    jobs = []
+    for label, level in (("stepped", control + STEP_HEIGHT / 2), ("held", low)):
+        source = f"pwl(0 {low:.5f} {STEP_TIME:.5e} {low:.5f} {STEP_TIME + EDGE:.5e} {level:.5f})"
+        deck = harness(env, control=source, saved=("v(tp)", "v(tn)", "v(vctrl)", "v(control)"))
+        deck += band_script([band], env.vdd, STEP_TIME + STEP_SPAN, ("v(tp,tn)", "v(vctrl)", "v(control)"),
+                            f"{name}_{label}")
+        jobs.append((deck, env.folder, f"{name}_{label}"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        runs = list(pool.map(lambda job: spice.run(*job), jobs))
+    columns = [spice.read_waveforms(env.folder / f"{job[2]}_band_{band}.txt", ("tank", "vctrl", "control"))
+               for job in jobs]
+    return columns[0], columns[1], sum(run[1] for run in runs)
+
+
+def cycles(columns):
+    """Per-cycle centre, frequency, vctrl and charge delivered into vctrl."""
+    time = columns["time"]
+    current = (columns["control"] - columns["vctrl"]) / CONTROL_RESISTANCE
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    centre, tank_frequency, (vctrl, charge) = cycle_series(time, columns["tank"], (columns["vctrl"], charge))
+    return centre, np.vstack((tank_frequency, vctrl, charge))
+
+
+def step_response(stepped, held, frequencies):
+    """Control-to-frequency transfer (Hz/V), its low-frequency value and the vctrl input admittance (S).
+
+    The current into vctrl is integrated to a charge before it is averaged over
+    each cycle, so the step's short charging pulse is kept whole. The baseline
+    ends GUARD before the step, so that no cycle that holds part of the step
+    counts in it.
+    """
+    centre, values = cycles(stepped)
+    reference_centre, reference = cycles(held)
+    if reference_centre[0] > centre[0] or reference_centre[-1] < STEP_TIME + 0.5 * STEP_SPAN:
+        raise MeasurementError("the unstepped run does not cover the stepped one")
+    keep = (centre >= STEP_TIME - BASELINE) & (centre <= reference_centre[-1])
+    centre = centre[keep]
+    change = values[:, keep] - np.array([np.interp(centre, reference_centre, row) for row in reference])
+    start = STEP_TIME - GUARD
+    voltage, voltage_final = step_spectrum(centre, change[1], start, frequencies)
+    if abs(voltage_final) < 0.5 * STEP_HEIGHT:
+        raise MeasurementError(f"vctrl moved {voltage_final * 1e3:.2f} mV for a {STEP_HEIGHT * 1e3:.0f} mV step")
+    response, response_final = step_spectrum(centre, change[0], start, frequencies)
+    flow, _ = step_spectrum(centre, change[2], start, frequencies)
+    omega = 2j * np.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
+    return response / voltage, response_final / voltage_final, omega * flow / voltage
+
+
+def control_transfer(env, band, control, frequencies=TRANSFER_FREQUENCIES):
+    """Control-to-frequency gain in Hz/V at each frequency, from a small vctrl step, and CPU seconds."""
+    stepped, held, cpu = control_step(env, band, control, "control_transfer")
+    transfer, _, _ = step_response(stepped, held, frequencies)
+    return transfer, cpu
+
+
+def control_admittance(env, band, control, frequencies=TRANSFER_FREQUENCIES):
+    """Admittance of the vctrl input in S at each frequency, and CPU seconds.
+
+    The tail stays on and the VCO oscillates: the tank swing averages the
+    varactor's capacitance over each cycle, which an AC run at the DC bias
+    would miss.
+    """
+    stepped, held, cpu = control_step(env, band, control, "control_admittance")
+    _, _, admittance = step_response(stepped, held, frequencies)
+    return admittance, cpu
+
+
+def control_capacitance(env, band, control):
+    """Capacitance of the control input at 1 MHz while the VCO oscillates."""
+    admittance, _ = control_admittance(env, band, control, (1e6,))
+    value = float(admittance[0].imag) / (2 * np.pi * 1e6)
+    if not 1e-15 < value < 5e-12:
+        raise MeasurementError(f"control-input capacitance {value:g} F is implausible")
+    return value
+
+
+# FIGURES
+
 def figures_of(low, high):
     """Output-frequency figures of a sweep (the output runs at half the VCO)."""
     every = np.concatenate((low, high))
@@ -135,45 +337,39 @@ def figures_of(low, high):
     }
 
 
+def transfer_figures(transfer, low_frequency, admittance, frequencies=TRANSFER_FREQUENCIES):
+    figures = {}
+    for value, frequency_hz in zip(transfer, frequencies):
+        label = f"{frequency_hz / 1e6:g}mhz"
+        figures[f"transfer_mag_{label}"] = float(abs(value) / low_frequency)
+        figures[f"transfer_deg_{label}"] = float(np.degrees(np.angle(value / low_frequency)))
+    figures["control_capacitance_ff"] = float(admittance[0].imag / (2 * np.pi * frequencies[0])) * 1e15
+    return figures
+
+
 def main(argv=None):
     env = spice.Environment()
-    low, high, cpu = sweep(env)
+    table, stress, tuning_cpu = tuning(env, LEVELS)
+    low, high = table[:, 0], table[:, -1]
     for band in range(BANDS):
-        print(f"band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz at the VCO")
-    for name, value in figures_of(low, high).items():
+        levels = " ".join(f"{value / 1e9:.4f}" for value in table[band])
+        print(f"band {band:2d}: {levels} GHz at the VCO, {stress[band]:.3f} V peak on the varactor")
+    figures = figures_of(low, high)
+    figures["kvco_flatness_pct"] = gain_flatness(LEVELS, table, (CONTROL_LOW, CONTROL_HIGH), LOCK_WINDOW)
+    figures["varactor_vgb_peak_v"] = float(stress.max())
+
+    band, control = lock_point(table, LEVELS)
+    stepped, held, step_cpu = control_step(env, band, control)
+    transfer, low_frequency, admittance = step_response(stepped, held, TRANSFER_FREQUENCIES)
+    figures["lock_band"] = band
+    figures["lock_control_v"] = control
+    figures["kvco_lock_mhz_v"] = low_frequency / 1e6
+    figures.update(transfer_figures(transfer, low_frequency, admittance))
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {tuning_cpu + step_cpu:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     sys.exit(spice.bench_main(main, "vco"))
-
-
-def control_capacitance(env, band, control):
-    """Small-signal capacitance of the control input with the tail off, at 1 MHz."""
-    vdd = env.vdd
-    lines = ["vco control input", env.preamble(), f"vsup vdd 0 {vdd}",
-             f"vctrl vctrl 0 dc {control} ac 1"]
-    for bit in range(4):
-        lines.append(f"vb{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0.0}")
-    lines += [
-        "xvco vdd 0 tp tn vctrl band0 band1 band2 band3 vdd vco",
-        "xcoil tp tn coil",
-        ".control",
-        "set num_threads=1",
-        "ac lin 1 1e6 1e6",
-        "let capacitance = -imag(i(vctrl)) / (2 * pi * 1e6)",
-        "echo \"control_capacitance = $&capacitance\"",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
-    figures, _, _ = spice.run("\n".join(lines), env.folder, "control_capacitance")
-    if "control_capacitance" not in figures:
-        raise MeasurementError("the control-input capacitance was not printed")
-    value = figures["control_capacitance"]
-    if not 1e-15 < value < 5e-12:
-        raise MeasurementError(f"control-input capacitance {value:g} F is implausible")
-    return value
