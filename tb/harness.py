@@ -1,5 +1,5 @@
 """Drivers and checks shared by the cases of the logic bench."""
-import dataclasses
+import json
 import os
 from pathlib import Path
 
@@ -29,16 +29,16 @@ def plant_folder():
     return Path(folder)
 
 
-def load_plant(corner):
-    return Plant.load(plant_folder() / f"plant_{corner}.json")
-
-
-def rising_plant(plant):
-    """The same plant with its bands in reverse order, so frequency rises with the code."""
-    data = {field.name: getattr(plant, field.name) for field in dataclasses.fields(plant)}
-    data["vco_hz"] = [list(row) for row in reversed(plant.vco_hz)]
-    data["made_by"] = plant.made_by + ", bands reversed by the logic bench"
-    return Plant(**data)
+def load_plant(corner, rising=False):
+    """The plant of a corner. With rising set its bands are reversed, so that frequency rises with the code."""
+    path = plant_folder() / f"plant_{corner}.json"
+    plant = Plant.load(path)
+    if not rising:
+        return plant
+    data = json.loads(path.read_text())
+    data["vco_hz"] = [list(row) for row in reversed(data["vco_hz"])]
+    data["made_by"] += ", bands reversed by the logic bench"
+    return Plant.from_dict(data, f"{path} reversed")
 
 
 # PLANT FIGURES
@@ -54,7 +54,7 @@ class Expect:
         self.middle = plant.preset_v["middle"]
 
     def frequency(self, band, vctrl):
-        return self.plant.vco_hz_at(band, vctrl)
+        return self.plant.vco_hz(band, vctrl)
 
     def point(self, band):
         low, high = self.frequency(band, self.low), self.frequency(band, self.high)
@@ -73,15 +73,15 @@ class Expect:
 
 def reference_at(plant, band, point):
     """Reference that puts the lock point of a band at p = point of the preset span."""
-    low = plant.vco_hz_at(band, plant.preset_v["low"])
-    high = plant.vco_hz_at(band, plant.preset_v["high"])
+    low = plant.vco_hz(band, plant.preset_v["low"])
+    high = plant.vco_hz(band, plant.preset_v["high"])
     return (low + point * (high - low)) / DIVISION
 
 
 def midband_reference(plant, band, counts_off):
     """Reference whose search count in a band at the middle preset is the window plus counts_off."""
     window = CONSTANTS["SEARCH_WINDOW"]
-    vco = plant.vco_hz_at(band, plant.preset_v["middle"])
+    vco = plant.vco_hz(band, plant.preset_v["middle"])
     return vco * window / (DIVISION * (window + counts_off))
 
 

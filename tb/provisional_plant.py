@@ -26,33 +26,35 @@ def curve(middle_hz, gain, ratio):
     return [middle_hz + gain * (v - MIDDLE) + bend * ((v - MIDDLE) ** 2 - half ** 2 / 3) for v in CONTROLS]
 
 
-def plant(corner, made_by):
+def plant_data(corner, made_by):
+    """The JSON keys of a provisional plant."""
     figures = CORNERS[corner]
     curves = []
     for band in range(16):
         middle = figures["top"] - band * figures["step"]
         gain = figures["gain"] * (middle / REFERENCE_VCO) ** 3
         curves.append(curve(middle, gain, figures["ratio"]))
-    return Plant(
-        made_by=made_by,
-        view="plan",
-        corner=corner,
-        vdd=1.2,
-        division=32,
-        controls_v=CONTROLS,
-        vco_hz=curves,
-        preset_v={"low": 0.35, "middle": 0.575, "high": 0.8},
-        preset_tau_s=figures["tau"],
-        pump_a=[5e-6 * code for code in range(32)],
-        filter={"r1": 18.5e3, "c1": 11.1e-12, "r2": 8.8e3, "c2": 0.59e-12, "c3": 0.2e-12},
-        divider_delay_s=figures["delay"],
-        pfd_overlap_s=0.12e-9,
-    )
+    return {
+        "made_by": made_by,
+        "view": "plan",
+        "corner": corner,
+        "vdd": 1.2,
+        "division": 32,
+        "controls_v": CONTROLS,
+        "vco_hz": curves,
+        "preset_v": {"low": 0.35, "middle": 0.575, "high": 0.8},
+        "preset_tau_s": figures["tau"],
+        "pump_a": [5e-6 * code for code in range(32)],
+        "filter": {"r1": 18.5e3, "c1": 11.1e-12, "r2": 8.8e3, "c2": 0.59e-12, "c3": 0.2e-12},
+        "divider_delay_s": figures["delay"],
+        "pfd_overlap_s": 0.12e-9,
+    }
 
 
 def write(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for corner in CORNERS:
-        plant(corner, "python3 -m waimea.logic --provisional").save(folder / f"plant_{corner}.json")
+        data = plant_data(corner, "python3 -m waimea.logic --provisional")
+        Plant.from_dict(data, corner).save(folder / f"plant_{corner}.json")
     return folder

@@ -6,7 +6,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from harness import (BAND_RISING, CONSTANTS, CONTROL, FS, ITEM_HIGH, ITEM_LOW, ITEM_TRIM, K_HIGH, K_LOW, MANUAL,
                      MANUAL_BAND, MANUAL_CODE, RECAL_ON_LOSS, RESTART, STATUS, UNUSED, Bench, ClosedLoop, Expect,
-                     free_clocks, load_plant, midband_reference, reference_at, rising_plant)
+                     free_clocks, load_plant, midband_reference, reference_at)
 from waimea import constants
 
 SEED = 20261220
@@ -98,9 +98,7 @@ async def check_locked(bench, loop, expect, point_range=POINT_RANGE, band=None, 
 
 
 async def lock_case(dut, corner, reference_hz, rising=False, point_range=POINT_RANGE, band=None):
-    plant = load_plant(corner)
-    if rising:
-        plant = rising_plant(plant)
+    plant = load_plant(corner, rising)
     bench, loop = await closed_start(dut, plant, reference_hz, BAND_RISING if rising else 0)
     expect = Expect(plant, reference_hz)
     outcome = await calibrate(bench, loop)
@@ -171,7 +169,7 @@ async def lock_ff_240(dut):
 @cocotb.test()
 async def no_band_reaches(dut):
     plant = load_plant("tt")
-    top = max(plant.vco_hz_at(band, plant.preset_v["high"]) for band in range(16))
+    top = max(plant.vco_hz(band, plant.preset_v["high"]) for band in range(16))
     bench, loop = await error_case(dut, plant, 1.03 * top / 32)
     status = await bench.read(STATUS)
     bench.check(status & 0x0F == 0x02, f"status {status:#04x}: expected error alone, not busy")
@@ -189,33 +187,28 @@ def end_bands(rising):
 
 
 async def end_beyond(dut, rising, end):
-    plant = load_plant("tt")
-    if rising:
-        plant = rising_plant(plant)
+    plant = load_plant("tt", rising)
     fast, slow = end_bands(rising)
     if end == "fast":
-        reference = 1.01 * plant.vco_hz_at(fast, plant.preset_v["high"]) / 32
+        reference = 1.01 * plant.vco_hz(fast, plant.preset_v["high"]) / 32
     else:
-        reference = 0.99 * plant.vco_hz_at(slow, plant.preset_v["low"]) / 32
+        reference = 0.99 * plant.vco_hz(slow, plant.preset_v["low"]) / 32
     bench, loop = await error_case(dut, plant, reference, BAND_RISING if rising else 0)
     bench.finish()
 
 
 async def end_kept(dut, rising, end):
-    plant = load_plant("tt")
     fast, slow = end_bands(rising)
     band, point = (fast, 0.9) if end == "fast" else (slow, 0.1)
-    source = rising_plant(plant) if rising else plant
-    await lock_case(dut, "tt", reference_at(source, band, point), rising, (point - 0.05, point + 0.05), band)
+    reference = reference_at(load_plant("tt", rising), band, point)
+    await lock_case(dut, "tt", reference, rising, (point - 0.05, point + 0.05), band)
 
 
 async def end_inner(dut, rising):
     # The search ends in band 0 with the target near its inner edge, and band 1 must be tried.
-    plant = load_plant("tt")
-    if rising:
-        plant = rising_plant(plant)
+    plant = load_plant("tt", rising)
     middle = plant.preset_v["middle"]
-    end, inner = plant.vco_hz_at(0, middle), plant.vco_hz_at(1, middle)
+    end, inner = plant.vco_hz(0, middle), plant.vco_hz(1, middle)
     if rising:
         target = inner * 255 / 256
     else:

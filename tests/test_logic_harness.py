@@ -8,17 +8,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 import harness  # noqa: E402
 import provisional_plant  # noqa: E402
-from waimea.model import PlantError, SampledLoop  # noqa: E402
+from waimea.model import Plant, PlantError, SampledLoop  # noqa: E402
 
 STEP = 80e6
 GAIN = 400e6
 
 
 def linear_plant():
-    plant = provisional_plant.plant("tt", "test")
-    plant.vco_hz = [[8.0e9 - STEP * band + GAIN * (v - 0.575) for v in plant.controls_v] for band in range(16)]
-    plant.__post_init__()
-    return plant
+    data = provisional_plant.plant_data("tt", "test")
+    data["vco_hz"] = [[8.0e9 - STEP * band + GAIN * (v - 0.575) for v in data["controls_v"]] for band in range(16)]
+    return Plant.from_dict(data)
 
 
 # EXPECTED FIGURES
@@ -48,12 +47,15 @@ def test_midband_reference_moves_the_search_count_by_one():
         assert 256 * vco / (32 * reference) == pytest.approx(256 + off)
 
 
-def test_rising_plant_reverses_the_bands_only():
-    plant = linear_plant()
-    rising = harness.rising_plant(plant)
-    assert rising.vco_hz_at(15, 0.5) == plant.vco_hz_at(0, 0.5)
-    assert rising.vco_hz_at(0, 0.8) == plant.vco_hz_at(15, 0.8)
-    assert rising.vco_hz_at(1, 0.6) > rising.vco_hz_at(0, 0.6)
+def test_rising_load_reverses_the_bands_only(monkeypatch, tmp_path):
+    monkeypatch.setenv("WAIMEA_PLANT_DIR", str(tmp_path))
+    linear_plant().save(tmp_path / "plant_tt.json")
+    plant = harness.load_plant("tt")
+    rising = harness.load_plant("tt", rising=True)
+    assert rising.vco_hz(15, 0.5) == plant.vco_hz(0, 0.5)
+    assert rising.vco_hz(0, 0.8) == plant.vco_hz(15, 0.8)
+    assert rising.vco_hz(1, 0.6) > rising.vco_hz(0, 0.6)
+    assert plant.vco_hz(1, 0.6) < plant.vco_hz(0, 0.6)
     assert rising.preset_v == plant.preset_v
 
 
