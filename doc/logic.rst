@@ -238,3 +238,56 @@ Two workarounds sit in the bench and not in the model:
 
 The reset test (``tb/reset_test.sv``) holds rst_n low for eight cycles with both clocks running, then
 sweeps the register address for 400 cycles, and counts the output bits that were ever unknown.
+
+Results
+-------
+
+Every case below passed in one run of ``python3 -m waimea.logic --provisional --jobs 2`` on the RTL as
+committed, with the provisional plant data of the plan (not from simulation) and the sampled model. The
+reset test printed ``reset_unknowns = 0``. The run took 17.5 minutes of CPU, 10.3 minutes of wall time
+(``doc/notes/logic_bench_runtime.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - What it checks, and what the run gave
+   * - lock_{tt,ss,ff}_{230,235,240}
+     - calibration from reset to lock, no error, lock point of the kept band within 0.15 to 0.85, code by
+       the rounding rule from the counts read back, count difference within 2.5 of the plant's, lock held
+       for six windows. Seven of the nine needed one band move; lock points 0.21 to 0.70, codes 19 to 23.
+   * - no_band_reaches
+     - reference 3 % above the top band: error, lock and cp_en low, preset middle, and a restart clears the
+       error
+   * - end_{fast,slow}_beyond, and _rising
+     - reference 1 % beyond the outer end of an end band, in both code directions: error
+   * - end_{fast,slow}_kept, and _rising
+     - lock point 0.9 of the fastest band or 0.1 of the slowest: that band is kept without error
+   * - end_inner_neighbour, and _rising
+     - search ends in band 0 with the target near its inner edge: band 1 is tried and kept (lock points
+       0.50 and 0.23)
+   * - midband_count_above, midband_count_below
+     - reference one search count either side of the middle of band 8: both end in band 8 (0.26, 0.63)
+   * - trim_weakest_gain, trim_strongest_gain
+     - weakest and strongest gain that a 230 to 240 MHz reference uses at any corner, default K: code within
+       12 to 31 and within one of K over the plant's count difference (21 against 21.68 at ff band 8, 19
+       against 19.09 at tt band 6)
+   * - manual_band_and_code
+     - manual band and code reach the outputs, the loop locks, and no search runs
+   * - slip_relock
+     - 12 cycles slipped with recalibration off: lock falls and returns in the same band and code
+   * - slip_recalibrates
+     - the same slip with RECAL_ON_LOSS set: the sequence reruns and locks in the same band
+   * - stuck_at_rail
+     - manual band six steps away drives vctrl to a rail: lock clears within eight windows and stays low
+       for 24
+   * - restart_relocks
+     - a restart from lock opens the loop at once, recalibrates and locks
+   * - registers
+     - reset values, writable bits, writes to STATUS and address 7 change nothing, address 7 reads 0
+   * - asynchronous_plus, asynchronous_minus, asynchronous_fast
+     - fb_clk at 1.002 and 0.998 times clk and at 67.5 MHz against 57.5 MHz: every search, gain and lock
+       window within one count (worst 0.87)
+   * - same_frequency_random_phase
+     - fb_clk equal to clk at four phases from a fixed seed: every window exact, and lock asserts
