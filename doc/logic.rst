@@ -141,7 +141,8 @@ Registers
 ---------
 
 Writes take effect on the rising edge of clk with reg_write high. Read data appear on reg_rdata one cycle
-after reg_addr. Writes to STATUS, READBACK and address 7 do nothing, and address 7 reads 0.
+after reg_addr. The logic leaves reset on the second rising edge of clk after rst_n rises, and a write
+before then is lost. Writes to STATUS, READBACK and address 7 do nothing, and address 7 reads 0.
 
 .. list-table::
    :header-rows: 1
