@@ -112,6 +112,8 @@ module waimea_ctrl
   logic [COUNT_BITS-1:0] first_low, first_high;
 
   waimea_place place (
+    .clk         (clk),
+    .rst_n       (rst_n_clk),
     .band        (calibrated_band),
     .band_rising (band_rising),
     .count_low   (count_low),

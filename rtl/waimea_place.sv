@@ -2,6 +2,8 @@
 module waimea_place
   import waimea_pkg::*;
 (
+  input  logic                  clk,
+  input  logic                  rst_n,
   input  logic [3:0]            band,
   input  logic                  band_rising,
   input  logic [COUNT_BITS-1:0] count_low,
@@ -71,30 +73,51 @@ module waimea_place
   assign first_nearer = cross_earlier <= cross_current;
 
   // DECISION
+  // The decision is registered so that the cross products have a whole cycle. The counts settle on the
+  // cycle that the gain step reports done, one cycle before the sequencer reads the decision.
+  logic       accept_next, move_next, fail_next, use_first_next;
+  logic [3:0] result_next;
+
   always_comb begin
-    accept = 1'b0;
-    move = 1'b0;
-    fail = 1'b0;
-    use_first = 1'b0;
-    result_band = band;
+    accept_next = 1'b0;
+    move_next = 1'b0;
+    fail_next = 1'b0;
+    use_first_next = 1'b0;
+    result_next = band;
     if (second) begin
       if (!current.bracketed && !earlier.bracketed) begin
-        fail = 1'b1;
+        fail_next = 1'b1;
       end else begin
-        accept = 1'b1;
-        use_first = earlier.bracketed && (!current.bracketed || first_nearer);
-        if (use_first) result_band = first_band;
+        accept_next = 1'b1;
+        use_first_next = earlier.bracketed && (!current.bracketed || first_nearer);
+        if (use_first_next) result_next = first_band;
       end
     end else if (current.centred) begin
-      accept = 1'b1;
+      accept_next = 1'b1;
     end else if (at_end) begin
       // An end band is kept when it brackets the target. Otherwise the target lies beyond the outer
       // end of the range.
-      if (current.bracketed) accept = 1'b1;
-      else fail = 1'b1;
+      if (current.bracketed) accept_next = 1'b1;
+      else fail_next = 1'b1;
     end else begin
-      move = 1'b1;
-      result_band = neighbour;
+      move_next = 1'b1;
+      result_next = neighbour;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      accept <= 1'b0;
+      move <= 1'b0;
+      fail <= 1'b0;
+      use_first <= 1'b0;
+      result_band <= '0;
+    end else begin
+      accept <= accept_next;
+      move <= move_next;
+      fail <= fail_next;
+      use_first <= use_first_next;
+      result_band <= result_next;
     end
   end
 
