@@ -32,11 +32,11 @@ module waimea_band_search
   );
 
   // DECISION
-  // A high count means the VCO runs fast, so the search keeps the trial bit when a higher code is a
-  // slower band.
+  // A count at or above the target means the VCO runs fast, so the search keeps the trial bit when a
+  // higher code is a slower band. The model's copy of the sequence settles a tie the same way.
   logic high, keep;
 
-  assign high = window_count > COUNT_BITS'(SEARCH_WINDOW);
+  assign high = window_count >= COUNT_BITS'(SEARCH_WINDOW);
 
   always_comb begin
     if (high) keep = !band_rising;
