@@ -104,8 +104,8 @@ Sequence
      - preset middle, pump off, error high
      - until restart
 
-A search window counts SEARCH_WINDOW cycles, so the target count is SEARCH_WINDOW, and a higher count
-means the VCO runs fast. The search keeps a trial bit when that bit moves toward the target. The
+A search window counts SEARCH_WINDOW cycles, so the target count is SEARCH_WINDOW, and a count at or
+above it is taken as a fast VCO. The search keeps a trial bit when that bit moves toward the target. The
 default direction is that of this VCO, where band 0 is the highest frequency. Setting BAND_RISING in the
 control register reverses it for a VCO whose frequency rises with the code.
 
