@@ -243,10 +243,12 @@ sweeps the register address for 400 cycles, and counts the output bits that were
 Results
 -------
 
-Every case below passed in one run of ``python3 -m waimea.logic --provisional --jobs 2`` on the RTL as
-committed, with the provisional plant data of the plan (not from simulation) and the sampled model. The
-reset test printed ``reset_unknowns = 0``. The run took 17.5 minutes of CPU, 10.3 minutes of wall time
-(``doc/notes/logic_bench_runtime.rst``).
+Every case below passed in one run of ``signoff sim signoff/waimea.toml logic`` (which runs
+``python3 -m waimea.logic --jobs 2 --provisional``) on the RTL as committed, with the provisional plant
+data of the plan (not from simulation) and the sampled model. The reset test printed
+``reset_unknowns = 0``. The run took 13.1 minutes of CPU and 7.5 minutes of wall time
+(``doc/notes/logic_bench_runtime.rst``). The planted fault ``tests/faults/band_search_direction.patch``,
+applied to a copy, is reported below with its own run.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +259,7 @@ reset test printed ``reset_unknowns = 0``. The run took 17.5 minutes of CPU, 10.
    * - lock_{tt,ss,ff}_{230,235,240}
      - calibration from reset to lock, no error, lock point of the kept band within 0.15 to 0.85, code by
        the rounding rule from the counts read back, count difference within 2.5 of the plant's, lock held
-       for six windows. Seven of the nine needed one band move; lock points 0.21 to 0.70, codes 19 to 23.
+       for six windows. Four of the nine needed one band move; lock points 0.21 to 0.70, codes 19 to 23.
    * - no_band_reaches
      - reference 3 % above the top band: error, lock and cp_en low, preset middle, and a restart clears the
        error
@@ -292,3 +294,9 @@ reset test printed ``reset_unknowns = 0``. The run took 17.5 minutes of CPU, 10.
        window within one count (worst 0.87)
    * - same_frequency_random_phase
      - fb_clk equal to clk at four phases from a fixed seed: every window exact, and lock asserts
+
+With ``tests/faults/band_search_direction.patch`` applied to a copy, ``python3 -m waimea.logic
+--provisional --jobs 2`` printed ``failures = 18``. Every lock case, both trim cases, both midband cases,
+the slow-end kept cases in both directions, the rising inner-neighbour case, restart_relocks and
+slip_recalibrates failed, because the search ends in the fastest band and one band move cannot reach the
+target. The cases that expect the error, the manual cases and the asynchronous cases still passed.
