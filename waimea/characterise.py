@@ -10,10 +10,12 @@ PUMP_CODES = 32
 AC_START = 1e4
 AC_STOP = 1e9
 AC_POINTS_PER_DECADE = 20
-NOMINAL_FILTER = {"r1": 18.5e3, "c1": 11.1e-12, "r2": 8.8e3, "c2": 0.59e-12, "c3": 0.2e-12}
+NOMINAL_FILTER = {"r1": 18.5e3, "c1": 11.1e-12, "r2": 6.0e3, "c2": 0.5e-12, "c3": 0.3e-12}
 PRESET_STEP_START = 10e-9
 PRESET_STOP = 4e-6
 PERIOD = 1 / 235e6
+TRANSFER_FREQUENCIES = (1e6, 2e6, 3e6, 10e6, 30e6)
+FIT_TOP = 1e8
 
 
 def levels(name, value, width, vdd):
@@ -31,23 +33,28 @@ def control_lines():
 
 def tuning_table(env, controls=CONTROLS, workers=3):
     """VCO frequency of every band at each control voltage, with the divider as load."""
-    if hasattr(vco, "tuning_table"):
-        table, cpu = vco.tuning_table(env, controls, bands=range(vco.BANDS), name="model_tuning")
+    if hasattr(vco, "tuning"):
+        table, _, cpu = vco.tuning(env, controls, bands=range(vco.BANDS), name="model_tuning", workers=workers)
         return np.asarray(table, dtype=float), cpu
     points = [(band, control) for band in range(vco.BANDS) for control in controls]
     values, cpu = vco.measure_points(env, points, "model_tuning", workers=workers)
     return values.reshape(vco.BANDS, len(controls)), cpu
 
 
-def control_transfer(env, band, control):
-    """Measured control-to-frequency transfer, or None while the VCO bench has none."""
-    if not hasattr(vco, "control_transfer"):
-        return None, 0.0
-    frequencies = (1e6, 3e6, 30e6)
-    gains, cpu = vco.control_transfer(env, band, control, frequencies)
-    gains = np.asarray(gains, dtype=complex)
-    return {"frequency_hz": list(frequencies), "gain_hz_per_v_re": [float(x) for x in gains.real],
-            "gain_hz_per_v_im": [float(x) for x in gains.imag]}, cpu
+def control_path(env, band, control):
+    """Control-to-frequency transfer and control-input admittance of the oscillating VCO.
+
+    Both come from one pair of stepped runs. While the VCO bench cannot
+    measure them, both are None and the model keeps the static tuning curve.
+    """
+    if not hasattr(vco, "control_step"):
+        return None, None, 0.0
+    stepped, held, cpu = vco.control_step(env, band, control, "model_control")
+    transfer, _, admittance = vco.step_response(stepped, held, TRANSFER_FREQUENCIES)
+    transfer = np.asarray(transfer, dtype=complex)
+    return ({"frequency_hz": list(TRANSFER_FREQUENCIES), "gain_hz_per_v_re": [float(x) for x in transfer.real],
+             "gain_hz_per_v_im": [float(x) for x in transfer.imag]},
+            np.asarray(admittance, dtype=complex), cpu)
 
 
 # PUMP
@@ -218,7 +225,13 @@ def filter_impedances(elements, frequency):
 
 
 def fit_filter(frequency, impedance, transfer):
-    """Five RC elements that best give the measured impedance and transimpedance."""
+    """Five RC elements that best give the measured impedance and transimpedance up to FIT_TOP.
+
+    Above about 100 MHz the varactor's channel resistance shows in the VCO's
+    input, which no element of the five stands for.
+    """
+    chosen = np.asarray(frequency) <= FIT_TOP
+    frequency, impedance, transfer = (np.asarray(x)[chosen] for x in (frequency, impedance, transfer))
     names = ("r1", "c1", "r2", "c2", "c3")
     start = np.log([NOMINAL_FILTER[name] for name in names])
     measured = np.concatenate([impedance, transfer])
@@ -298,7 +311,6 @@ def preset(env, band):
 INPUT_KEYS = ("c_direct", "r_direct", "c_varactor", "c_couple", "r_bias")
 INPUT_NOMINAL = {"c_direct": 5e-15, "r_direct": 1e9, "c_varactor": 0.4e-12, "c_couple": 0.9e-12, "r_bias": 20e3}
 INPUT_MISFIT = 0.05
-TRANSFER_FREQUENCIES = (1e6, 3e6, 10e6, 30e6, 100e6)
 
 
 def input_admittance(elements, frequency):
@@ -328,12 +340,11 @@ def fit_control_input(frequency, admittance):
     return elements, misfit
 
 
-def control_input(env, band, control, frequency, at_rest):
-    """Control-input network of the VCO: measured while oscillating where the VCO bench can, else at rest."""
-    if hasattr(vco, "control_admittance"):
-        measured, cpu = vco.control_admittance(env, band, control, TRANSFER_FREQUENCIES)
-        elements, misfit = fit_control_input(TRANSFER_FREQUENCIES, measured)
-        return elements, misfit, "oscillating", cpu
+def control_input(frequency, at_rest, oscillating=None):
+    """Fitted control-input network of the VCO: from the oscillating VCO where measured, else at rest."""
+    if oscillating is not None:
+        elements, misfit = fit_control_input(TRANSFER_FREQUENCIES, oscillating)
+        return elements, misfit, "oscillating"
     chosen = (frequency >= 1e5) & (frequency <= 3e7)
     elements, misfit = fit_control_input(frequency[chosen], at_rest[chosen])
-    return elements, misfit, "at rest", 0.0
+    return elements, misfit, "at rest"

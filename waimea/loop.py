@@ -429,10 +429,10 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     up, down = measure_blocks.pump_checked(up, down)
     overlap, pfd_cpu = measure_blocks.pfd_overlap(env)
     frequency, two_port, at_rest, filter_cpu = measure_blocks.filter_two_port(env, band, control)
-    inputs, input_misfit, how, input_cpu = measure_blocks.control_input(env, band, control, frequency, at_rest)
+    transfer, oscillating, path_cpu = measure_blocks.control_path(env, band, control)
+    inputs, input_misfit, how = measure_blocks.control_input(frequency, at_rest, oscillating)
     impedance, transimpedance = measure_blocks.loaded(two_port, measure_blocks.input_admittance(inputs, frequency))
     elements, filter_misfit = measure_blocks.fit_filter(frequency, impedance, transimpedance)
-    transfer, transfer_cpu = measure_blocks.control_transfer(env, band, control)
     controls_v, frequencies = curve
     table = [list(np.interp(controls_v, (vco.CONTROL_LOW, vco.CONTROL_HIGH), (low[b], high[b])))
              for b in range(vco.BANDS)]
@@ -451,7 +451,7 @@ def agreement_plant(env, band, curve, low, high, probe, control):
           + f" (misfit {filter_misfit:.1%})")
     if transfer is None:
         print("control path: no measured transfer, static tuning curve in the model and the fitted oscillator")
-    cpu = pump_cpu + pfd_cpu + filter_cpu + input_cpu + transfer_cpu
+    cpu = pump_cpu + pfd_cpu + filter_cpu + path_cpu
     return plant, inputs, cpu
 
 

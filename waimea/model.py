@@ -795,12 +795,17 @@ def measure_corner(env, made_by):
     print(f"characterised at band {band}, {control:.3f} V")
 
     from . import loop
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        path_job = pool.submit(characterise.control_path, env, band, control)
+        pump_job = pool.submit(characterise.pump_table, env, controls)
+        transfer, oscillating, path_cpu = path_job.result()
+        up, down, pump_cpu = pump_job.result()
+    up, down = characterise.pump_checked(up, down)
+
     jobs = {
-        "pump": lambda: characterise.pump_table(env, controls),
         "pfd": lambda: characterise.pfd_overlap(env),
         "preset": lambda: characterise.preset(env, band),
         "probe": lambda: loop.probe_run(env, band, control),
-        "transfer": lambda: characterise.control_transfer(env, band, control),
     }
     for value in FILTER_CONTROLS:
         jobs[f"filter {value}"] = (lambda value=value: characterise.filter_two_port(
@@ -808,30 +813,23 @@ def measure_corner(env, made_by):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
-
-    up, down, pump_cpu = results["pump"]
-    up, down = characterise.pump_checked(up, down)
     overlap, pfd_cpu = results["pfd"]
     preset_levels, preset_tau, preset_cpu = results["preset"]
     probe, probe_cpu = results["probe"]
-    transfer, transfer_cpu = results["transfer"]
-    cpu += pump_cpu + pfd_cpu + preset_cpu + probe_cpu + transfer_cpu
+    cpu += path_cpu + pump_cpu + pfd_cpu + preset_cpu + probe_cpu
 
-    # The VCO's control input joins the filter as measured at rest, unless the VCO bench
-    # can measure it while oscillating.
-    oscillating = None
-    if hasattr(characterise.vco, "control_admittance"):
-        frequency = results[f"filter {MIDDLE_CONTROL}"][0]
-        inputs, _, _, input_cpu = characterise.control_input(env, band, control, frequency, None)
-        oscillating = characterise.input_admittance(inputs, frequency)
-        cpu += input_cpu
+    # The oscillating VCO's control input is measured at one control voltage only, so
+    # at the others it is scaled by the ratio of the input at rest there.
+    frequency, _, rest_middle, _ = results[f"filter {MIDDLE_CONTROL}"]
+    inputs, input_misfit, how = characterise.control_input(frequency, rest_middle, oscillating)
+    fitted_input = characterise.input_admittance(inputs, frequency)
+    print(f"control input of the VCO ({how}): " + ", ".join(f"{k} {v:.4g}" for k, v in inputs.items())
+          + f" (misfit {input_misfit:.1%})")
     transimpedances, fitted, misfit = {}, None, 0.0
     for value in FILTER_CONTROLS:
-        frequency, two_port, admittance, filter_cpu = results[f"filter {value}"]
+        frequency, two_port, at_rest, filter_cpu = results[f"filter {value}"]
         cpu += filter_cpu
-        if oscillating is not None:
-            admittance = oscillating
-        impedance, transimpedance = characterise.loaded(two_port, admittance)
+        impedance, transimpedance = characterise.loaded(two_port, fitted_input * at_rest / rest_middle)
         transimpedances[value] = transimpedance
         if value == MIDDLE_CONTROL:
             fitted, misfit = characterise.fit_filter(frequency, impedance, transimpedance)
