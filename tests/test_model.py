@@ -1,4 +1,5 @@
 import json
+import math
 import shutil
 from pathlib import Path
 
@@ -221,3 +222,48 @@ def test_step_plot_without_a_run_fails(tmp_path):
         model.step_plot("tt", True, tmp_path)
     with pytest.raises(SystemExit):
         model.step_plot("zz", True, tmp_path)
+
+
+# CALIBRATION REPLICA
+
+VALUES = {"SEARCH_STEPS": 4, "SEARCH_WINDOW": 256, "GAIN_WINDOW": 1536, "PLACE_LOW_PERMILLE": 200,
+          "PLACE_HIGH_PERMILLE": 800, "K_DEFAULT": 640, "ICP_MIN": 1, "ICP_MAX": 31}
+
+
+def test_search_keeps_a_band_on_the_slow_side_either_way():
+    # Frequency falling with the code: a fast trial band needs a higher code.
+    assert model.search_keeps_bit(257, 256, falling=True)
+    assert not model.search_keeps_bit(255, 256, falling=True)
+    assert model.search_keeps_bit(255, 256, falling=False)
+    assert not model.search_keeps_bit(257, 256, falling=False)
+
+
+def test_lock_point_and_its_window():
+    assert model.lock_point(1520, 1552, 1536) == pytest.approx(0.5)
+    assert model.lock_point(1552, 1520, 1536) == pytest.approx(0.5)
+    assert model.lock_point(1530, 1530, 1536) is None
+    assert model.placed(0.2, VALUES) and model.placed(0.8, VALUES)
+    assert not model.placed(0.19, VALUES) and not model.placed(0.81, VALUES)
+    assert model.bracketed(0.0) and not model.bracketed(1.01)
+
+
+def test_band_move_goes_toward_the_target():
+    assert model.move_toward(7, 0.9, falling=True) == 6
+    assert model.move_toward(7, 0.1, falling=True) == 8
+    assert model.move_toward(7, 0.9, falling=False) == 8
+    assert model.move_toward(7, -0.2, falling=False) == 6
+
+
+def test_settled_calibration_keeps_the_band_nearest_its_middle():
+    plant = plan()
+    # 7.52 GHz sits at 0.39 of band 7 (7.458 to 7.616 GHz) and at 0.93 of band 8.
+    band = model.settled_calibration(plant, 235e6, VALUES, math.floor)
+    assert band == 7
+    vctrl = model.control_for(plant, band, 32 * 235e6)
+    assert plant.vco_hz(band, vctrl) == pytest.approx(32 * 235e6)
+
+
+def test_trim_codes_cover_count_rounding():
+    codes = model.trim_codes(plan(), 7, 235e6, VALUES)
+    # 1536 * 157.5 MHz / 7.52 GHz = 32.2 counts between the presets
+    assert codes == [19, 20, 21]
