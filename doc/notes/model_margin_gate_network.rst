@@ -9,8 +9,8 @@ yet measure the control path, so the real margin was lower still.
 
 Cause
   The loaded filter was measured as a two-port with the VCO joined at vctrl. The VCO's control input
-  fell from 396 fF at 1 MHz to 275 fF at 30 MHz, the gate network's corner lying inside the loop band.
-  The transimpedance then lagged about 7 deg more at 3 MHz than the bare filter.
+  fell from 396 fF at 1 MHz to 275 fF at 30 MHz in that AC run, the gate network's corner lying inside
+  the loop band. The lpf bench had shown the same load as -39.0 deg at 3 MHz against -30.9 deg bare.
 
 Fix
   The VCO now has a thick-oxide varactor with its well biased through 1.4 k, so vctrl sees a plain
