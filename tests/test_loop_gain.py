@@ -167,15 +167,15 @@ def test_preset_time_constant():
         characterise.exponential_tau(time, value[::-1], start, 0.35, 0.8)
 
 
-def test_pump_table_with_a_wrong_sign_fails():
+def test_pump_table_with_a_wrong_sign_fails_and_a_falling_step_is_named():
     up = np.outer(np.arange(32), np.full(6, 5e-6))
     characterise.pump_checked(up, up)
     with pytest.raises(MeasurementError):
         characterise.pump_checked(up, -up)
     scrambled = up.copy()
     scrambled[[20, 21]] = scrambled[[21, 20]]
-    with pytest.raises(MeasurementError):
-        characterise.pump_checked(scrambled, up)
+    assert characterise.pump_checked(scrambled, up)[2] == [20]
+    assert characterise.pump_checked(up, up)[2] == []
     with pytest.raises(MeasurementError):
         characterise.pump_checked(up[:31], up[:31])
 

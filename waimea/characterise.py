@@ -101,17 +101,20 @@ def pump_table(env, controls=CONTROLS):
 
 
 def pump_checked(up, down):
-    """Pump table with sane signs: each current grows with the code and flows the right way."""
+    """Pump table with sane signs, and the codes after which a current falls.
+
+    A falling step is a DAC fault that the loop gain shows, so it is reported
+    rather than refused.
+    """
     up = np.asarray(up, dtype=float)
     down = np.asarray(down, dtype=float)
     if up.ndim != 2 or up.shape != down.shape or up.shape[0] != PUMP_CODES:
         raise MeasurementError("the pump table must hold 32 codes of up and down currents")
-    for name, table in (("up", up), ("down", down)):
-        if np.any(table[1:] <= 0):
-            raise MeasurementError(f"a {name} current is not positive, so the pump or its sign is wrong")
-        if np.any(np.diff(table[1:], axis=0) <= 0):
-            raise MeasurementError(f"the {name} current does not rise with the code")
-    return up, down
+    if np.any(up[1:] <= 0) or np.any(down[1:] <= 0):
+        raise MeasurementError("a pump current is not positive, so the pump or its sign is wrong")
+    falling = sorted({int(code) + 1 for table in (up, down) for code in np.nonzero(np.diff(table[1:], axis=0)
+                                                                                    <= 0)[0]})
+    return up, down, falling
 
 
 # PFD

@@ -426,7 +426,7 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     measured ends. The preset entries are unused here.
     """
     (up, down, pump_cpu) = measure_blocks.pump_table(env)
-    up, down = measure_blocks.pump_checked(up, down)
+    up, down, _ = measure_blocks.pump_checked(up, down)
     overlap, pfd_cpu = measure_blocks.pfd_overlap(env)
     frequency, two_port, at_rest, filter_cpu = measure_blocks.filter_two_port(env, band, control)
     transfer, oscillating, path_cpu = measure_blocks.control_path(env, band, control)

@@ -800,7 +800,9 @@ def measure_corner(env, made_by):
         pump_job = pool.submit(characterise.pump_table, env, controls)
         transfer, oscillating, path_cpu = path_job.result()
         up, down, pump_cpu = pump_job.result()
-    up, down = characterise.pump_checked(up, down)
+    up, down, falling = characterise.pump_checked(up, down)
+    for code in falling:
+        print(f"pump current falls from code {code} to code {code + 1}")
 
     jobs = {
         "pfd": lambda: characterise.pfd_overlap(env),
