@@ -267,3 +267,14 @@ def test_trim_codes_cover_count_rounding():
     codes = model.trim_codes(plan(), 7, 235e6, VALUES)
     # 1536 * 157.5 MHz / 7.52 GHz = 32.2 counts between the presets
     assert codes == [19, 20, 21]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_plant_cases_load_and_lock(corner):
+    plant = Plant.load(CASES / f"plant_{corner}.json")
+    assert plant.corner == corner and plant.view == "schematic"
+    band = model.settled_calibration(plant, REFERENCE, VALUES, math.floor)
+    vctrl = model.control_for(plant, band, 32 * REFERENCE)
+    loop = SampledLoop(plant, REFERENCE, vctrl, band=band, phase_s=0.2e-9)
+    errors, _ = run(loop, 300, band=band)
+    assert abs(errors[-1]) < 1e-12
