@@ -566,7 +566,6 @@ class Sequencer:
         self.preset = PRESET_RELEASED
         self.cp_en = 0
         self.feedback_edges = 0
-        self.cycles = 0
         self.band_moves = 0
 
     def clocks(self, count):
@@ -574,7 +573,6 @@ class Sequencer:
         start = self.feedback_edges // FEEDBACK_DIVISION
         for _ in range(count * CLOCK_DIVISION):
             self.feedback_edges += len(self.loop.advance(self.band, self.code, self.preset, self.cp_en))
-        self.cycles += count
         return self.feedback_edges // FEEDBACK_DIVISION - start
 
     def gain_counts(self):
