@@ -2,7 +2,6 @@ PYTHON ?= python3
 CORNER ?= tt
 EXTRACTED ?= 0
 CONFIG := signoff/waimea.toml
-LOGIC_PLANT ?= --provisional
 DEPS := build/.deps
 
 .PHONY: loop loop-two-run vco model plant-cases logic test signoff deps
@@ -40,7 +39,7 @@ plant-cases: $(DEPS)
 	done
 
 logic: $(DEPS)
-	$(PYTHON) -m waimea.logic --jobs 2 $(LOGIC_PLANT)
+	$(PYTHON) -m waimea.logic --jobs 2
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
