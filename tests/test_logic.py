@@ -112,3 +112,11 @@ def test_reset_test_counts_an_unreset_output(tmp_path):
     top.write_text(text.replace("      error <= 1'b0;\n", "", 1))
     assert logic.run_reset(tmp_path) == 0
     assert logic.run_reset(tmp_path, rtl) == 1
+
+
+def test_one_case_runs_on_the_committed_plant_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["--case", "registers"]) == 0
+    output = capsys.readouterr().out
+    assert "case registers: pass" in output
+    assert "failures = 0" in output and "reset_unknowns = 0" in output

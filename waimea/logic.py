@@ -90,8 +90,11 @@ def run_cases(work, plant_folder, cases, jobs):
     build = work / "sim_build"
     get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1fs"),
                                always=True, log_file=work / "build.log")
-    path = os.pathsep.join([str(TB), str(ROOT), os.environ.get("PYTHONPATH", "")])
-    environment = {"WAIMEA_PLANT_DIR": str(Path(plant_folder).resolve()), "PYTHONPATH": path}
+    # The runner hands this process's sys.path to the simulator as PYTHONPATH, over any given one.
+    for folder in (str(ROOT), str(TB)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    environment = {"WAIMEA_PLANT_DIR": str(Path(plant_folder).resolve())}
     shares = [cases[index::jobs] for index in range(jobs) if cases[index::jobs]]
 
     def run(index, share):
