@@ -204,16 +204,34 @@ async def end_kept(dut, rising, end):
     await lock_case(dut, "tt", reference, rising, (point - 0.05, point + 0.05), band)
 
 
-async def end_inner(dut, rising):
-    # The search ends in band 0 with the target near its inner edge, and band 1 must be tried.
-    plant = load_plant("tt", rising)
-    middle = plant.preset_v["middle"]
-    end, inner = plant.vco_hz(0, middle), plant.vco_hz(1, middle)
+def inner_span(plant, rising):
+    """References (as VCO frequencies) for which the search ends in band 0 and band 0 misses the window."""
+    expect = Expect(plant, 235e6)
+    low, high = expect.frequency(0, expect.low), expect.frequency(0, expect.high)
+    inner = expect.frequency(1, expect.middle)
+    window = CONSTANTS["SEARCH_WINDOW"]
     if rising:
-        target = inner * 255 / 256
-    else:
-        target = inner + 0.25 * (end * 256 / 257 - inner)
-    await lock_case(dut, "tt", target / 32, rising, band=1)
+        return low + 0.8 * (high - low), inner
+    return inner * window / (window - 1), low + 0.2 * (high - low)
+
+
+async def end_inner(dut, rising):
+    # The reference lies midway in the widest such span of the three corners, so that neither the search
+    # count nor the gain counts can round the case away.
+    spans = {corner: inner_span(load_plant(corner, rising), rising) for corner in ("tt", "ss", "ff")}
+    corner = max(spans, key=lambda name: spans[name][1] - spans[name][0])
+    lower, upper = spans[corner]
+    bench = Bench(dut, 235e6 / 4)
+    if not bench.check(lower < upper, "no corner has a reference that ends the search in band 0 with band 0 "
+                                      "outside the place window"):
+        bench.finish()
+    plant = load_plant(corner, rising)
+    reference = (lower + upper) / 2 / 32
+    expect = Expect(plant, reference)
+    kept = min((0, 1), key=lambda band: abs(expect.point(band) - 0.5))
+    dut._log.info(f"{corner} at {reference / 1e6:.2f} MHz: lock points {expect.point(0):.3f} in band 0 and "
+                  f"{expect.point(1):.3f} in band 1")
+    await lock_case(dut, corner, reference, rising, band=kept)
 
 
 @cocotb.test()
