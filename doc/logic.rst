@@ -244,11 +244,10 @@ Results
 -------
 
 Every case below passed in one run of ``signoff sim signoff/waimea.toml logic`` (which runs
-``python3 -m waimea.logic --jobs 2 --provisional``) on the RTL as committed, with the provisional plant
-data of the plan (not from simulation) and the sampled model. The reset test printed
-``reset_unknowns = 0``. The run took 13.1 minutes of CPU and 7.5 minutes of wall time
-(``doc/notes/logic_bench_runtime.rst``). The planted fault ``tests/faults/band_search_direction.patch``,
-applied to a copy, is reported below with its own run.
+``python3 -m waimea.logic --jobs 2``) on the RTL as committed. The plant data are
+``tests/cases/plant_{tt,ss,ff}.json``, which the model's bench wrote from the schematic blocks at each
+corner, and the loop is the sampled model. The reset test printed ``reset_unknowns = 0``. The run took
+16.3 minutes of CPU and 9.6 minutes of wall time (``doc/notes/logic_bench_runtime.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +258,8 @@ applied to a copy, is reported below with its own run.
    * - lock_{tt,ss,ff}_{230,235,240}
      - calibration from reset to lock, no error, lock point of the kept band within 0.15 to 0.85, code by
        the rounding rule from the counts read back, count difference within 2.5 of the plant's, lock held
-       for six windows. Four of the nine needed one band move; lock points 0.21 to 0.70, codes 19 to 23.
+       for six windows. Three of the nine needed one band move. Lock points 0.24 to 0.70, codes 19 to 22
+       against 19.4 to 21.7 from the plant.
    * - no_band_reaches
      - reference 3 % above the top band: error, lock and cp_en low, preset middle, and a restart clears the
        error
@@ -268,14 +268,15 @@ applied to a copy, is reported below with its own run.
    * - end_{fast,slow}_kept, and _rising
      - lock point 0.9 of the fastest band or 0.1 of the slowest: that band is kept without error
    * - end_inner_neighbour, and _rising
-     - search ends in band 0 with the target near its inner edge: band 1 is tried and kept (lock points
-       0.50 and 0.23)
+     - the search ends in band 0 and band 0 misses the place window, at the corner with the widest span of
+       such references (ss in both directions): band 1 is measured and kept (lock points 0.74 and 0.36)
    * - midband_count_above, midband_count_below
-     - reference one search count either side of the middle of band 8: both end in band 8 (0.26, 0.63)
+     - reference one search count either side of the middle of band 8: bands 8 and 7 are kept at lock
+       points 0.30 and 0.22
    * - trim_weakest_gain, trim_strongest_gain
      - weakest and strongest gain that a 230 to 240 MHz reference uses at any corner, default K: code within
-       12 to 31 and within one of K over the plant's count difference (21 against 21.68 at ff band 8, 19
-       against 19.09 at tt band 6)
+       12 to 31 and within one of K over the plant's count difference (21 against 21.84 at ss band 8,
+       20 against 19.78 at ff band 4)
    * - manual_band_and_code
      - manual band and code reach the outputs, the loop locks, and no search runs
    * - slip_relock
@@ -295,8 +296,9 @@ applied to a copy, is reported below with its own run.
    * - same_frequency_random_phase
      - fb_clk equal to clk at four phases from a fixed seed: every window exact, and lock asserts
 
-With ``tests/faults/band_search_direction.patch`` applied to a copy, ``python3 -m waimea.logic
---provisional --jobs 2`` printed ``failures = 18``. Every lock case, both trim cases, both midband cases,
+With ``tests/faults/band_search_direction.patch`` applied to a copy, ``python3 -m waimea.logic --jobs 2``
+printed ``failures = 18`` and ``reset_unknowns = 0``. Every lock case, both trim cases, both midband cases,
 the slow-end kept cases in both directions, the rising inner-neighbour case, restart_relocks and
 slip_recalibrates failed, because the search ends in the fastest band and one band move cannot reach the
-target. The cases that expect the error, the manual cases and the asynchronous cases still passed.
+target. The cases that expect the error, the fast-end kept cases, the manual cases and the asynchronous
+cases still passed.

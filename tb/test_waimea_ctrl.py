@@ -77,7 +77,8 @@ async def check_locked(bench, loop, expect, point_range=POINT_RANGE, band=None, 
     count_low = await bench.readback(ITEM_LOW)
     count_high = await bench.readback(ITEM_HIGH)
     difference = count_high - count_low
-    dut._log.info(f"search ended in band {int(dut.search.band.value)}, kept band {kept}, lock point {point:.3f}, counts {count_low} and {count_high} "
+    dut._log.info(f"search ended in band {int(dut.search.band.value)}, kept band {kept}, lock point {point:.3f}, "
+                  f"counts {count_low} and {count_high} "
                   f"(difference {difference} against {expect.difference(kept):.2f}), code {code} against "
                   f"{exact:.2f}, vctrl {loop.loop.vctrl:.3f} V")
     if band is not None:

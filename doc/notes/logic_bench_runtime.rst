@@ -24,5 +24,5 @@ Attempts
 Fix
   Open. The model's advance sets the bench's time, and 5 minutes would need about 0.2 ms a reference
   period. ``--jobs 2`` runs the cases in two simulator processes, which is how ``make logic`` and the
-  sign-off bench run them. The last run, under ``signoff sim``, took 13.1 minutes of CPU and 7.5 minutes
-  of wall time.
+  sign-off bench run them. The last run, under ``signoff sim`` with the plant cases of the model, took
+  16.3 minutes of CPU and 9.6 minutes of wall time.
