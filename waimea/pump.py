@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import constants as package
 from . import spice, vco
 from .loop import bits, pfd_idle
 from .measure import MeasurementError, average, crossings, edge_offsets
@@ -37,18 +38,10 @@ WORKERS = int(os.environ.get("WAIMEA_WORKERS", "2"))  # ngspice runs side by sid
 
 def package_constants(path=PACKAGE):
     """The integer localparams of the logic's package, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    constants = {}
-    for line in path.read_text().splitlines():
-        text = line.split("//")[0].strip()
-        if not text.startswith("localparam int"):
-            continue
-        match = re.fullmatch(r"localparam int\s+([A-Z_][A-Z0-9_]*)\s*=\s*(\d+)\s*;", text)
-        if not match:
-            raise MeasurementError(f"cannot read {line.strip()!r} in {path}")
-        constants[match.group(1)] = int(match.group(2))
+    try:
+        constants = package.load(path)
+    except package.ConstantsError as error:
+        raise MeasurementError(str(error)) from error
     for name in ("K_DEFAULT", "ICP_MIN", "ICP_MAX", "SEARCH_WINDOW", "SEARCH_STEPS", "GAIN_WINDOW",
                  "PLACE_LOW_PERMILLE", "PLACE_HIGH_PERMILLE"):
         if name not in constants:
@@ -65,12 +58,10 @@ def window_count(vco_hz, window, reference=REFERENCE):
 
 
 def trim_code(count_low, count_high, constants):
-    """icp = round(K / (count_high - count_low)), half up in integers, clamped to the DAC range."""
-    difference = count_high - count_low
-    if difference <= 0:
+    """The logic's trim, refused where the counts show no gain to trim."""
+    if count_high - count_low <= 0:
         raise MeasurementError(f"gain counts {count_low} and {count_high} do not rise with the control")
-    code = (2 * constants["K_DEFAULT"] + difference) // (2 * difference)
-    return min(max(code, constants["ICP_MIN"]), constants["ICP_MAX"])
+    return package.trim_code(constants["K_DEFAULT"], count_low, count_high, constants)
 
 
 def lock_point(count_low, count_high, target):
