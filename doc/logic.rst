@@ -178,7 +178,7 @@ before then is lost. Writes to STATUS, READBACK and address 7 do nothing, and ad
      - K_HIGH
      - rw
      - 0x02
-     - [1:0] are K[9:8]; K resets to K_DEFAULT (640)
+     - [1:0] are K[9:8]; K resets to K_DEFAULT (390)
    * - 5
      - STATUS
      - r

@@ -20,7 +20,7 @@ package waimea_pkg;
 
   // TRIM
   localparam int TRIM_CYCLES = 8;
-  localparam int K_DEFAULT = 640;            // code 20 at 350 MHz/V, 235 MHz reference
+  localparam int K_DEFAULT = 390;            // 3 MHz with the pulse gain of the PFD and pump counted
   localparam int ICP_MIN = 1;
   localparam int ICP_MAX = 31;
 

@@ -321,7 +321,9 @@ async def trim_case(dut, which):
     bench.check(outcome == "lock", f"calibration ended in {outcome}")
     if outcome == "lock":
         kept, code = await check_locked(bench, loop, Expect(plant, reference), band=band, exact_within=1)
-        bench.check(12 <= code <= 31, f"code {code} outside 12 to 31")
+        # K cut to its low register would give at most 255 / difference.
+        truncated = round(255 / Expect(plant, reference).difference(kept))
+        bench.check(code > truncated, f"code {code} no higher than {truncated}, as from K cut to eight bits")
         readback = await bench.readback(ITEM_TRIM)
         bench.check(readback == code, f"trim code reads back {readback}, icp is {code}")
     bench.finish()

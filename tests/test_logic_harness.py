@@ -29,7 +29,7 @@ def test_lock_point_and_trim_of_a_known_band():
     assert expect.point(2) == pytest.approx(0.6 - STEP / (GAIN * 0.45))
     difference = 1536 * GAIN * 0.45 / (32 * reference)
     assert expect.difference(3) == pytest.approx(difference)
-    assert expect.exact_code(3) == pytest.approx(640 / difference)
+    assert expect.exact_code(3) == pytest.approx(harness.CONSTANTS["K_DEFAULT"] / difference)
     assert expect.exact_code(3, k=320) == pytest.approx(320 / difference)
 
 
