@@ -3,7 +3,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import spice, vco
-from .measure import MeasurementError, crossings
+from .measure import MeasurementError, average, crossings
 
 CONTROLS = (0.32, 0.43, 0.54, 0.65, 0.76, 0.87)
 PUMP_CODES = 32
@@ -159,6 +159,76 @@ def pfd_overlap(env):
     up = pulse_widths(columns["time"], columns["up"], env.vdd / 2, start)
     down = pulse_widths(columns["time"], columns["dn"], env.vdd / 2, start)
     return float(max(up.mean(), down.mean())), cpu
+
+
+# DETECTOR AND PUMP GAIN
+
+PULSE_CODE = 20
+PULSE_OFFSET = 50e-12
+PULSE_START = 1e-9
+PULSE_CYCLES = (3, 7)
+
+
+def pulse_deck(env, control):
+    """Reference buffers, PFD and pump at code 20 into a held output, with the feedback late, aligned and early."""
+    vdd = env.vdd
+    edge = 30e-12
+    high = PERIOD / 2 - edge
+    lines = ["detector and pump charge per cycle", env.preamble(), f"vsup vdd 0 {vdd}",
+             f"vreference vdd_reference 0 {vdd}", f"ven en 0 {vdd}"]
+    lines += levels("code", PULSE_CODE, 5, vdd)
+    for name, offset in (("late", PULSE_OFFSET), ("aligned", 0.0), ("early", -PULSE_OFFSET)):
+        reference_delay = PULSE_START + max(-offset, 0.0)
+        feedback_delay = PULSE_START + max(offset, 0.0)
+        lines += [
+            f"vref_{name} ref_source_{name} 0 pulse(0 {vdd} {reference_delay:.6e} {edge} {edge} {high:.6e} "
+            f"{PERIOD:.6e})",
+            f"vfb_{name} fb_source_{name} 0 pulse(0 {vdd} {feedback_delay:.6e} {edge} {edge} {high:.6e} "
+            f"{PERIOD:.6e})",
+            f"rref_{name} ref_source_{name} ref_in_{name} 50",
+            f"rfb_{name} fb_source_{name} fb_in_{name} 50",
+            f"xrefbuf_{name} vdd 0 ref_in_{name} ref_{name} refbuf",
+            f"xfbbuf_{name} vdd 0 fb_in_{name} fb_{name} refbuf",
+            f"xrefload_{name} ref_{name} 0 cparasitic c=3f",
+            f"xfbload_{name} fb_{name} 0 cparasitic c=3f",
+            f"xpfd_{name} vdd 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
+            f"xiref_{name} vdd_reference iref_{name} 0 rppd w=1u l=170u",
+            f"xpump_{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} en code0 code1 code2 code3 code4 "
+            f"iref_{name} out_{name} cp",
+            f"vhold_{name} out_{name} 0 dc {control}",
+        ]
+    stop = PULSE_START + (PULSE_CYCLES[1] + 0.5) * PERIOD
+    lines += [".option method=trap", ".save i(vhold_late) i(vhold_aligned) i(vhold_early)"]
+    lines += control_lines()
+    lines += [f"tran 2p {stop:.6e} 0 5p", "wrdata model_pulse.txt i(vhold_late) i(vhold_aligned) i(vhold_early)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_charges(columns):
+    """Mean charge a cycle into the held output for the late, aligned and early feedback."""
+    start = PULSE_START + (PULSE_CYCLES[0] - 0.5) * PERIOD
+    stop = PULSE_START + (PULSE_CYCLES[1] - 0.5) * PERIOD
+    return {name: average(columns["time"], columns[name], start, stop) * PERIOD
+            for name in ("late", "aligned", "early")}
+
+
+def pulse_gain(env, control, dc_current):
+    """Charge a cycle per second of phase error, as a share of the pump's DC current at code 20.
+
+    The PFD's pulses are wider than the input offset and the pump's switching
+    adds charge at each edge, so the loop sees more than the DC current.
+    """
+    _, cpu, _ = spice.run(pulse_deck(env, control), env.folder, "model_pulse")
+    columns = spice.read_waveforms(env.folder / "model_pulse.txt", ("late", "aligned", "early"))
+    charges = pulse_charges(columns)
+    if not charges["late"] > charges["aligned"] > charges["early"]:
+        raise MeasurementError("a late feedback does not pump up against an early one: "
+                               + ", ".join(f"{k} {v * 1e15:.2f} fC" for k, v in charges.items()))
+    gain = (charges["late"] - charges["early"]) / (2 * PULSE_OFFSET) / dc_current
+    if not 0.5 < gain < 2.5:
+        raise MeasurementError(f"detector and pump gain {gain:.2f} of the DC current is implausible")
+    return gain, charges, cpu
 
 
 # FILTER, PRESET AND CONTROL INPUT

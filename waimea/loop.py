@@ -440,18 +440,21 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     mean = 0.5 * (up[PUMP_CODE] + down[PUMP_CODE])
     pump = [0.0] * model.CODES
     pump[PUMP_CODE] = float(np.interp(control, measure_blocks.CONTROLS, mean))
+    gain, _, pulse_cpu = measure_blocks.pulse_gain(env, control, pump[PUMP_CODE])
+    print(f"pulse_gain = {gain:.3f}")
     plant = model.Plant(made_by="python3 -m waimea.loop", view="schematic", corner=env.corner, vdd=env.vdd,
                         division=DIVISION, controls_v=list(controls_v), tuning_hz=table,
                         preset_v={"low": 0.292 * env.vdd, "middle": 0.479 * env.vdd, "high": 0.667 * env.vdd},
                         preset_tau_s=1e-6, pump_a=pump, filter=elements,
-                        divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer)
+                        divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer,
+                        pulse_gain=gain)
     print(f"control input of the VCO ({how}): " + ", ".join(f"{k} {v:.4g}" for k, v in inputs.items())
           + f" (misfit {input_misfit:.1%})")
     print("loaded filter fit: " + ", ".join(f"{k} {v:.4g}" for k, v in elements.items())
           + f" (misfit {filter_misfit:.1%})")
     if transfer is None:
         print("control path: no measured transfer, static tuning curve in the model and the fitted oscillator")
-    cpu = pump_cpu + pfd_cpu + filter_cpu + path_cpu
+    cpu = pump_cpu + pfd_cpu + filter_cpu + path_cpu + pulse_cpu
     return plant, inputs, cpu
 
 

@@ -19,6 +19,7 @@ PRESET_RELEASED, PRESET_LOW, PRESET_MIDDLE, PRESET_HIGH = range(4)
 PRESET_NAMES = {PRESET_LOW: "low", PRESET_MIDDLE: "middle", PRESET_HIGH: "high"}
 FILTER_KEYS = ("r1", "c1", "r2", "c2", "c3")
 TRANSFER_KEYS = ("frequency_hz", "gain_hz_per_v_re", "gain_hz_per_v_im")
+OPTIONAL_KEYS = ("control_transfer", "pulse_gain")
 JSON_NAMES = {"tuning_hz": "vco_hz"}    # the method vco_hz interpolates the table
 
 
@@ -44,6 +45,7 @@ class Plant:
     divider_delay_s: float
     pfd_overlap_s: float
     control_transfer: dict = field(default=None)
+    pulse_gain: float = 1.0   # detector and pump charge per unit phase error over the DC current
 
     def __post_init__(self):
         self.check()
@@ -67,7 +69,7 @@ class Plant:
         if not isinstance(data, dict):
             raise PlantError(f"{source} does not hold an object")
         keys = [JSON_NAMES.get(name, name) for name in cls.__dataclass_fields__]
-        missing = [key for key in keys if key != "control_transfer" and key not in data]
+        missing = [key for key in keys if key not in OPTIONAL_KEYS and key not in data]
         if missing:
             raise PlantError(f"{source} lacks {', '.join(missing)}")
         unknown = sorted(set(data) - set(keys))
@@ -117,6 +119,7 @@ class Plant:
             positive(f"filter {name}", self.filter[name])
         positive("divider_delay_s", self.divider_delay_s)
         positive("pfd_overlap_s", self.pfd_overlap_s)
+        positive("pulse_gain", self.pulse_gain)
         if self.control_transfer is not None:
             transfer = self.control_transfer
             if not isinstance(transfer, dict) or any(key not in transfer for key in TRANSFER_KEYS):
@@ -297,7 +300,7 @@ class SampledLoop:
             drive_held = np.array([level, level, level, 0.0])
         else:
             stage = self.closed
-        current = self.plant.pump_a[code] if (cp_en and not preset) else 0.0
+        current = self.plant.pump_a[code] * self.plant.pulse_gain if (cp_en and not preset) else 0.0
 
         now = start
         while now < stop:
@@ -767,7 +770,7 @@ class Corner:
     def pump_current(self, code, vctrl):
         controls = characterise.CONTROLS
         mean = 0.5 * (self.pump_up[code] + self.pump_down[code])
-        return float(np.interp(vctrl, controls, mean))
+        return float(np.interp(vctrl, controls, mean)) * self.plant.pulse_gain
 
     def transimpedance(self, vctrl):
         nearest = min(self.transimpedances, key=lambda control: abs(control - vctrl))
@@ -799,6 +802,8 @@ def measure_corner(env, made_by):
         transfer, oscillating, path_cpu = path_job.result()
         up, down, pump_cpu = pump_job.result()
     up, down, falling = characterise.pump_checked(up, down)
+    middle_current = float(np.interp(MIDDLE_CONTROL, controls, 0.5 * (up[characterise.PULSE_CODE]
+                                                                    + down[characterise.PULSE_CODE])))
     for code in falling:
         print(f"pump current falls from code {code} to code {code + 1}")
 
@@ -806,6 +811,7 @@ def measure_corner(env, made_by):
         "pfd": lambda: characterise.pfd_overlap(env),
         "preset": lambda: characterise.preset(env, band),
         "probe": lambda: loop.probe_run(env, band, control),
+        "pulse": lambda: characterise.pulse_gain(env, MIDDLE_CONTROL, middle_current),
     }
     for value in FILTER_CONTROLS:
         jobs[f"filter {value}"] = (lambda value=value: characterise.filter_two_port(
@@ -816,7 +822,11 @@ def measure_corner(env, made_by):
     overlap, pfd_cpu = results["pfd"]
     preset_levels, preset_tau, preset_cpu = results["preset"]
     probe, probe_cpu = results["probe"]
-    cpu += path_cpu + pump_cpu + pfd_cpu + preset_cpu + probe_cpu
+    gain, charges, pulse_cpu = results["pulse"]
+    cpu += path_cpu + pump_cpu + pfd_cpu + preset_cpu + probe_cpu + pulse_cpu
+    print(f"charge a cycle at code {characterise.PULSE_CODE}, feedback 50 ps late, aligned and early: "
+          + ", ".join(f"{value * 1e15:.2f}" for value in charges.values()) + " fC")
+    print(f"pulse_gain = {gain:.3f}")
 
     # The oscillating VCO's control input is measured at one control voltage only, so
     # at the others it is scaled by the ratio of the input at rest there.
@@ -838,7 +848,8 @@ def measure_corner(env, made_by):
     plant = Plant(made_by=made_by, view="schematic", corner=env.corner, vdd=env.vdd, division=DIVISION,
                   controls_v=list(controls), tuning_hz=table.tolist(), preset_v=preset_levels,
                   preset_tau_s=preset_tau, pump_a=pump_a, filter=fitted,
-                  divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer)
+                  divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer,
+                  pulse_gain=gain)
     return Corner(plant, up, down, frequency, transimpedances, misfit, cpu)
 
 
