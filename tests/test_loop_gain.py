@@ -185,3 +185,33 @@ def test_pulse_widths_of_known_pulses():
     signal = np.where((time % 5e-9) < 0.12e-9, 1.2, 0.0)
     widths = characterise.pulse_widths(time, signal, 0.6, 1e-9)
     assert widths == pytest.approx(np.full(3, 0.12e-9), abs=2e-12)
+
+
+def test_pulse_charges_per_cycle():
+    time = np.linspace(0, characterise.PULSE_START + 8 * characterise.PERIOD, 20001)
+    columns = {"time": time, "late": np.full(time.size, 40e-6), "aligned": np.full(time.size, -2e-6),
+               "early": np.full(time.size, -44e-6)}
+    charges = characterise.pulse_charges(columns)
+    assert charges["late"] == pytest.approx(40e-6 * characterise.PERIOD)
+    assert charges["early"] == pytest.approx(-44e-6 * characterise.PERIOD)
+    assert charges["aligned"] == pytest.approx(-2e-6 * characterise.PERIOD)
+
+
+def test_pulse_gain_scales_the_loop_current():
+    from pathlib import Path
+    import json
+    data = json.loads((Path(__file__).parent / "cases" / "plant_plan.json").read_text())
+    plain = model.Plant.from_dict(data)
+    assert plain.pulse_gain == 1.0
+    data["pulse_gain"] = 1.6
+    stronger = model.Plant.from_dict(data)
+    data["pulse_gain"] = -1.6
+    with pytest.raises(model.PlantError):
+        model.Plant.from_dict(data)
+
+    def first_kick(plant):
+        loop = model.SampledLoop(plant, 235e6, 0.5, band=7, phase_s=0.2e-9)
+        before = loop.vctrl
+        loop.advance(7, 20, 0, 1)
+        return loop.vctrl - before
+    assert first_kick(stronger) == pytest.approx(1.6 * first_kick(plain), rel=0.02)
