@@ -4,7 +4,7 @@ Model slower than the settling run after a phase step
 The loop bench at tt (``signoff sim signoff/waimea.toml loop --corner tt``) applied a 100 ps reference
 step after the settling run had held lock, and started the model from the run's own state 32 cycles
 before it. The run crossed zero about 16 cycles after the step and the model about 23, and the largest
-difference was 25.0 % of the step against the 20 % row (``doc/step_response_tt.png`` shows both). That
+difference was 25.0 % of the step against the 20 % row (``doc/step_response_tt.png`` shows both, with this first model). That
 model took the pump's DC current at code 20 (101.9 uA at the run's 0.671 V) as its pump gain.
 
 Cause
@@ -18,7 +18,8 @@ Cause
 
 Attempts
   Each line replays the model on the same settling run, with its trajectory and start state as the loop
-  bench recorded them, and only the pump gain changed.
+  bench recorded them, and only the pump gain changed. The replay rebuilds the plant from the fit that
+  the bench printed, so its first line reads 25.3 % where the bench printed 25.0 %.
 
   ==========================================================  ================
   Pump gain of the model                                      Step error
