@@ -35,5 +35,7 @@ Fix
   Open. Either K's reset default drops to about 390 (codes 11 to 14, where one code step is 7 to 9 % of
   the current), or the pump's pulse charge is brought to its DC current. Note that codes below 16 leave
   the DAC's top leg idle, so the planted fault on that leg would then need to move to a leg that the
-  trimmed codes use. K lives in the logic
+  trimmed codes use. Until then the fault cannot be judged either: a replay on the plant files with every
+  code from 16 up short of 40 uA reads 2.85 to 3.42 MHz at tt, 3.08 to 3.73 MHz at ss and 2.54 to
+  3.44 MHz at ff, inside the window that the fault-free design now misses. K lives in the logic
   package, which the model reads and does not change.
