@@ -13,19 +13,19 @@ xmn2 tn tp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 
 * VARACTOR
 * PMOS in inversion, gate on vctrl, with source, drain and well AC-coupled to the tank and held at vdd,
-* so the gate never sees more than vdd plus the swing at the coupling node. The thick-oxide part steps
-* near vctrl = 0.45 V and the thin-oxide part near 0.8 V once the swing is averaged, and their sum has
-* a nearly even gain over the control range. Each side has its own well, tied to its source and drain
-* so that the swing never forward-biases the junctions. Rb (Cc + Cv) is near 0.7 ns, so vctrl sees a
-* plain capacitance up to well above the loop band.
-xcvp tp varp cap_cmim w=14u l=14u ; 0.3 pF
-xcvn tn varn cap_cmim w=14u l=14u
-xrvp vdd varp vss rppd w=1u l=5u ; 1.4 k, about 6 % of the tank Q
-xrvn vdd varn vss rppd w=1u l=5u
-xvhp varp vctrl varp varp sg13_hv_pmos w=56u l=0.45u ng=28 rfmode=1
-xvhn varn vctrl varn varn sg13_hv_pmos w=56u l=0.45u ng=28 rfmode=1
-xvlp varp vctrl varp varp sg13_lv_pmos w=16u l=0.25u ng=8 rfmode=1
-xvln varn vctrl varn varn sg13_lv_pmos w=16u l=0.25u ng=8 rfmode=1
+* so the gate never sees more than vdd plus the swing at the coupling node. Once the swing is averaged
+* the thick-oxide part steps near vctrl = 0.45 V and the thin-oxide part near 0.8 V, and their sum has
+* a nearly even gain over the control range at every corner. Each side has its own well, tied to its
+* source and drain so that the swing never forward-biases the junctions. Rb (Cc + Cv) is near 1 ns, so
+* vctrl sees a plain capacitance up to well above the loop band.
+xcvp tp varp cap_cmim w=18.3u l=18.3u ; 0.5 pF, large against the varactor to widen its swing
+xcvn tn varn cap_cmim w=18.3u l=18.3u
+xrvp vdd varp vss rppd w=1u l=4.75u ; 1.3 k, about 7 % of the tank Q
+xrvn vdd varn vss rppd w=1u l=4.75u
+xvhp varp vctrl varp varp sg13_hv_pmos w=58u l=0.45u ng=29 rfmode=1
+xvhn varn vctrl varn varn sg13_hv_pmos w=58u l=0.45u ng=29 rfmode=1
+xvlp varp vctrl varp varp sg13_lv_pmos w=12u l=0.25u ng=6 rfmode=1
+xvln varn vctrl varn varn sg13_lv_pmos w=12u l=0.25u ng=6 rfmode=1
 xwellp varp vss cparasitic c=40f ; well to substrate, estimated
 xwelln varn vss cparasitic c=40f
 

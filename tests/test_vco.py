@@ -52,23 +52,25 @@ def test_point_script_sets_band_bits_and_control():
 
 # STEPPED TUNING
 
-def test_schedule_counts_after_each_settle():
-    steps, windows, stop = vco.schedule((0.35, 0.44, 0.53))
-    assert steps[0] == 0.0
-    assert windows[0] == pytest.approx((vco.START_SETTLE, vco.START_SETTLE + vco.COUNT))
-    assert steps[1] == pytest.approx(windows[0][1])
-    assert windows[2][0] == pytest.approx(steps[2] + vco.LEVEL_SETTLE)
+def test_schedule_leads_in_with_an_equal_step():
+    levels, steps, windows, stop = vco.schedule((0.35, 0.44, 0.53))
+    assert levels == pytest.approx([0.26, 0.35, 0.44, 0.53])
+    assert steps[:2] == pytest.approx([0.0, vco.START_SETTLE])
+    assert windows[0] == pytest.approx((steps[1] + vco.LEVEL_SETTLE, steps[1] + vco.LEVEL_SETTLE + vco.COUNT))
+    assert steps[2] == pytest.approx(windows[0][1])
+    assert windows[2][0] == pytest.approx(steps[3] + vco.LEVEL_SETTLE)
     assert stop == pytest.approx(windows[2][1])
 
 
 def test_stepped_source_holds_each_level_until_its_step():
-    steps, _, _ = vco.schedule((0.35, 0.8))
-    source = vco.stepped_source((0.35, 0.8), steps)
+    levels, steps, _, _ = vco.schedule((0.35, 0.8))
+    source = vco.stepped_source(levels, steps)
     values = [float(word.strip("()")) for word in source[4:].split()]
-    times, levels = values[0::2], values[1::2]
-    assert levels == [0.35, 0.35, 0.8]
+    times, voltages = values[0::2], values[1::2]
+    assert voltages == pytest.approx([0.0, 0.0, 0.35, 0.35, 0.8])
     assert times[1] == pytest.approx(steps[1], rel=1e-4)
     assert times[2] - times[1] == pytest.approx(vco.EDGE, rel=1e-3)
+    assert times[3] == pytest.approx(steps[2], rel=1e-4)
 
 
 def test_lock_point_picks_the_band_nearest_its_middle():

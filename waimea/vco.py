@@ -21,11 +21,12 @@ WORKERS = 4
 CONTROL_RESISTANCE = 1e3
 
 # STEPPED TUNING
-# Every step of the control has the same size, so the little that is left of the
-# coupling network's settling is the same at every level and cancels in the gains.
+# Every level, the first included, is reached by a step of the same size, so the
+# little that is left of the coupling network's settling is the same at every level
+# and cancels in the gains.
 LEVELS = (0.35, 0.44, 0.53, 0.62, 0.71, 0.80)
 LOCK_WINDOW = (0.44, 0.71)
-START_SETTLE = 3.5e-9
+START_SETTLE = 2.0e-9
 LEVEL_SETTLE = 2.4e-9
 COUNT = 0.8e-9
 EDGE = 50e-12
@@ -143,20 +144,21 @@ def sweep(env, behavioural=()):
 # STEPPED TUNING
 
 def schedule(controls):
-    """Step times, counting windows and stop time of a control stepped through its levels."""
-    steps, windows, time = [], [], 0.0
-    for index in range(len(controls)):
-        settle = START_SETTLE if index == 0 else LEVEL_SETTLE
+    """Levels with the lead-in below the first, step times, counting windows and stop time."""
+    first = max(0.0, 2 * controls[0] - controls[1]) if len(controls) > 1 else controls[0]
+    levels = [first, *controls]
+    steps, windows, time = [0.0], [], START_SETTLE
+    for _ in controls:
         steps.append(time)
-        windows.append((time + settle, time + settle + COUNT))
-        time += settle + COUNT
-    return steps, windows, time
+        windows.append((time + LEVEL_SETTLE, time + LEVEL_SETTLE + COUNT))
+        time += LEVEL_SETTLE + COUNT
+    return levels, steps, windows, time
 
 
-def stepped_source(controls, steps):
-    points = [(0.0, controls[0])]
-    for time, previous, control in zip(steps[1:], controls, controls[1:]):
-        points += [(time, previous), (time + EDGE, control)]
+def stepped_source(levels, steps):
+    points = [(0.0, levels[0])]
+    for time, previous, level in zip(steps[1:], levels, levels[1:]):
+        points += [(time, previous), (time + EDGE, level)]
     return "pwl(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
 
 
@@ -195,13 +197,13 @@ def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS):
     bands = list(bands)
     if not controls or not bands:
         raise MeasurementError("no control or no band to measure")
-    steps, windows, stop = schedule(controls)
+    levels, steps, windows, stop = schedule(controls)
     saved = ("v(tp)", "v(tn)", "v(vctrl)", "v(xvco.varp)", "v(xvco.varn)")
     vectors = ("v(tp,tn)", "v(vctrl)", "v(xvco.varp)", "v(xvco.varn)")
     shares = [bands[start::workers] for start in range(min(workers, len(bands)))]
     jobs = []
     for number, share in enumerate(shares):
-        deck = harness(env, control=stepped_source(controls, steps), saved=saved)
+        deck = harness(env, control=stepped_source(levels, steps), saved=saved)
         deck += band_script(share, env.vdd, stop, vectors, name)
         jobs.append((deck, env.folder, f"{name}_{number}"))
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:

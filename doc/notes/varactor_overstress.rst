@@ -1,13 +1,18 @@
 Varactor gates above the supply
 ===============================
 
-The varactor gates are AC-coupled from the tank and held at vdd, so with about 1 V of differential swing
-they peak near 1.6 V. That stresses the thin oxide of an lv device.
+The first varactor's gates were AC-coupled from the tank and held at vdd, so with about 1 V of
+differential swing they peaked near 1.6 V, the VGB_MAX of the thin-oxide model card.
 
 Cause
-  The gate bias at vdd puts the steep part of the C-V curve inside the 0.35 to 0.8 V control range, and
-  the full tank swing rides on top of it.
+  The gate bias at vdd put the steep part of the NMOS C-V curve inside the 0.35 to 0.8 V control range,
+  and the full tank swing rode on top of it.
 
 Fix
-  Open. A lower gate bias with a control range shifted to match, or a smaller coupling ratio, would keep
-  the gates within the supply; neither has been simulated yet.
+  The varactor is now a PMOS in inversion with its gate on vctrl. Source, drain and well are AC-coupled
+  to the tank and held at vdd, so the gate-to-bulk voltage is at most vdd plus the swing on the well node
+  less the lowest control voltage. The thick-oxide part (sg13_hv_pmos) is rated for 3.0 V and the
+  thin-oxide part (sg13_lv_pmos) for 1.6 V, so the vco bench holds varactor_vgb_peak_v, the peak over
+  every band while oscillating, to 1.6 V. Each well is tied to its own source and drain, so the swing
+  never forward-biases a junction. The vco bench (schematic) prints a peak of 1.19 V at tt, 1.10 V at ss
+  and 1.26 V at ff.
