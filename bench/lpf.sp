@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vcontrol control_bias 0 0.575
 
 * LOADED BY THE VCO
-* The AC run sees the varactor at its DC bias, about a fifth more capacitance than the oscillating VCO
+* The AC run sees the varactor at its DC bias, about a tenth more capacitance than the oscillating VCO
 * presents, so the loaded pole printed here is the lower of the two.
 iin 0 cp dc 0 ac 1
 rbleed cp control_bias 100meg ; DC path only, low enough to hold vctrl against varactor leakage
@@ -20,7 +20,7 @@ ibare 0 bare_cp dc 0 ac 1
 rbare bare_cp control_bias 100meg
 x2 bare_cp bare_vctrl 0 lpf
 xbare_pump bare_cp 0 cparasitic c=30f
-xbare_varactor bare_vctrl 0 cparasitic c=277f ; the oscillating VCO's control capacitance at tt
+xbare_varactor bare_vctrl 0 cparasitic c=278f ; the oscillating VCO's control capacitance at tt
 
 .control
 set num_threads=1

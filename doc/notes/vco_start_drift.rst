@@ -16,6 +16,7 @@ Cause
 Fix
   The control step is run twice from the same start, once stepped and once held with the same
   breakpoint, and the transfer and admittance are taken from the difference of the two, in which the
-  drift cancels. The same run then gave 354 MHz/V, -0.24 deg at 3 MHz and -2.2 deg at 30 MHz. The
-  stepped tuning run holds its first level for 3.5 ns instead of 1.5 ns. A test adds a slow drift to a
-  synthetic frequency-modulated tank and checks that the held run removes it.
+  drift cancels. Repeated on the same case, the pair gave 354 MHz/V, -0.24 deg at 3 MHz and -2.2 deg at
+  30 MHz. The stepped tuning run now starts 2 ns ahead at a lead-in level one step below the first, so
+  every measured level is reached by the same step after the wells have recovered. A test adds a slow
+  drift to a synthetic frequency-modulated tank and checks that the held run removes it.
