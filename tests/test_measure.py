@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from waimea.measure import (MeasurementError, average, band_overlap, crossings, duty_cycle, edge_offsets, gain_flatness,
-                            frequency, peak_magnitude, peak_to_peak, secant_gain)
+                            frequency, peak_magnitude, peak_to_peak, secant_gain, step_spectrum)
 
 
 def square(frequency_hz, duty, stop, points=20000, delay=0.0):
@@ -212,3 +212,24 @@ def test_garbled_tuning_table_fails(controls, table):
 def test_lock_window_at_the_edge_fails():
     with pytest.raises(MeasurementError):
         gain_flatness(LEVELS, [quadratic(300e6, 0.0)], (0.35, 0.8), (0.35, 0.71))
+
+
+# STEP SPECTRUM
+
+def test_spectrum_of_a_first_order_step():
+    time = np.arange(0.0, 40e-9, 5e-12)
+    lag = 2e-9
+    values = 0.3 + np.where(time >= 5e-9, 2.0 * (1 - np.exp(-(time - 5e-9) / lag)), 0.0)
+    spectrum, final = step_spectrum(time, values, 5e-9, (3e6, 30e6))
+    assert final == pytest.approx(2.0, rel=1e-3)
+    expected = 2.0 / (1 + 2j * np.pi * np.array([3e6, 30e6]) * lag)
+    assert np.abs(spectrum) == pytest.approx(np.abs(expected), rel=2e-3)
+    assert np.angle(spectrum) == pytest.approx(np.angle(expected), abs=2e-3)
+    falling, _ = step_spectrum(time, -values, 5e-9, (30e6,))
+    assert falling[0] == pytest.approx(-spectrum[1], rel=1e-9)
+
+
+def test_spectrum_without_a_baseline_fails():
+    time = np.arange(0.0, 10e-9, 5e-12)
+    with pytest.raises(MeasurementError):
+        step_spectrum(time, np.ones(time.size), 0.005e-9, (3e6,))

@@ -196,7 +196,7 @@ def cycle_series(time, tank, signals):
 def step_spectrum(time, values, start, frequencies, tail=0.25):
     """Fourier transform of the derivative of a signal that steps at start and settles.
 
-    The level before start is taken as zero. The signal is held after its last
+    The mean before start is the zero level. The signal is held after its last
     sample at the mean of the last share tail of the samples after start.
     """
     time, values = _columns(time, values)

@@ -15,4 +15,4 @@ Fix
   thin-oxide part (sg13_lv_pmos) for 1.6 V, so the vco bench holds varactor_vgb_peak_v, the peak over
   every band while oscillating, to 1.6 V. Each well is tied to its own source and drain, so the swing
   never forward-biases a junction. The vco bench (schematic) prints a peak of 1.19 V at tt, 1.10 V at ss
-  and 1.26 V at ff.
+  and 1.27 V at ff.
