@@ -23,12 +23,14 @@ CONTROL_RESISTANCE = 1e3
 # STEPPED TUNING
 # Every level, the first included, is reached by a step of the same size, so the
 # little that is left of the coupling network's settling is the same at every level
-# and cancels in the gains.
+# and cancels in the gains. The lead-in is long because the bank's switch plates,
+# held through 31 k, drift the frequency for several nanoseconds after the start.
 LEVELS = (0.35, 0.44, 0.53, 0.62, 0.71, 0.80)
 LOCK_WINDOW = (0.44, 0.71)
-START_SETTLE = 2.0e-9
-LEVEL_SETTLE = 2.0e-9
-COUNT = 0.8e-9
+START_SETTLE = 5.6e-9
+LEVEL_SETTLE = 1.8e-9
+COUNT = 0.6e-9
+COUNTED_CYCLES = 3
 EDGE = 50e-12
 
 # CONTROL STEP
@@ -182,7 +184,8 @@ def read_band(path):
 def band_levels(columns, windows):
     """Frequency in each counting window and the varactor's peak gate-to-bulk voltage."""
     time = columns["time"]
-    frequencies = [frequency(time, columns["tank"], 0.0, start=start, stop=stop) for start, stop in windows]
+    frequencies = [frequency(time, columns["tank"], 0.0, start=start, stop=stop, minimum_cycles=COUNTED_CYCLES)
+                   for start, stop in windows]
     stress = max(peak_magnitude(time, columns["vctrl"] - columns[well], windows) for well in ("varp", "varn"))
     return np.array(frequencies), stress
 

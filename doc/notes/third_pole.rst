@@ -19,4 +19,4 @@ Fix
   capacitance than the oscillating VCO presents, and prints the lower pole. The project's row
   loaded_third_pole holds that figure at 40 MHz or more at every corner. The lpf bench (schematic) prints a loaded third pole of 81.5, 78.3
   and 78.3 MHz at tt, ss and ff, and -31.3, -31.1 and -33.0 deg at 3 MHz. The vco bench's control step
-  gives a gain lag of 0.20 deg at 3 MHz and 2.0 deg at 30 MHz at tt.
+  gives a gain lag of 0.21 deg at 3 MHz and 2.0 deg at 30 MHz at tt.

@@ -11,8 +11,10 @@ Cause
 Fix
   The varactor is now a PMOS in inversion with its gate on vctrl. Source, drain and well are AC-coupled
   to the tank and held at vdd, so the gate-to-bulk voltage is at most vdd plus the swing on the well node
-  less the lowest control voltage. The thick-oxide part (sg13_hv_pmos) is rated for 3.0 V and the
-  thin-oxide part (sg13_lv_pmos) for 1.6 V, so the vco bench holds varactor_vgb_peak_v, the peak over
-  every band while oscillating, to 1.6 V. Each well is tied to its own source and drain, so the swing
+  less the lowest control voltage. The kit's thick-oxide cards (sg13g2_hv_nmos_psp_rf and
+  sg13g2_hv_pmos_psp_rf, chosen by rfmode=1 and drawn in ng fingers like the thin-oxide devices) set
+  VGS_MAX, VGD_MAX and VGB_MAX to 3.0 V and VDB_MAX and VSB_MAX to 1.6 V. The thin-oxide part
+  (sg13_lv_pmos) is rated for 1.6 V, so the vco bench holds varactor_vgb_peak_v, the peak over every
+  band while oscillating, to 1.6 V. Each well is tied to its own source and drain, so the swing
   never forward-biases a junction. The vco bench (schematic) prints a peak of 1.19 V at tt, 1.10 V at ss
   and 1.27 V at ff.

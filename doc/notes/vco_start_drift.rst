@@ -17,6 +17,13 @@ Fix
   The control step is run twice from the same start, once stepped and once held with the same
   breakpoint, and the transfer and admittance are taken from the difference of the two, in which the
   drift cancels. Repeated on the same case, the pair gave 354 MHz/V, -0.24 deg at 3 MHz and -2.2 deg at
-  30 MHz. The stepped tuning run now starts 2 ns ahead at a lead-in level one step below the first, so
-  every measured level is reached by the same step after the wells have recovered. A test adds a slow
-  drift to a synthetic frequency-modulated tank and checks that the held run removes it.
+  30 MHz. A test adds a slow drift to a synthetic frequency-modulated tank and checks that the held run
+  removes it.
+
+  The stepped tuning run measures its levels in rising order, so the drift adds to every rise from one
+  level to the next.
+  The held run at ss still rose by 4.6 MHz between 4 and 12 ns at a constant control, and with the
+  first level counted at 4 ns the drift raised the gains early in the sweep more than late, which read
+  as 1.4 points of extra flatness error at tt (7.2 % against 5.8 %). The run now holds a lead-in level,
+  one step below the first, for 5.6 ns, so every measured level is reached by the same step after the
+  wells have recovered and most of the drift has passed.
