@@ -54,7 +54,8 @@ Attempts
 
 Fix
   The varactor is a thick-oxide PMOS (58/0.45 um) beside a thin-oxide PMOS (12/0.25 um) on each side,
-  gates on vctrl, wells AC-coupled through 0.5 pF and held at vdd through 1.3 k. The vco bench (``signoff sim signoff/waimea.toml vco``, schematic) prints
-  kvco_flatness_pct of 5.8 % at tt, 8.2 % at ss and 6.8 % at ff over all sixteen bands, and the project's
-  row kvco_flatness holds it to 10 %. The secant is now higher than the plan's 350 MHz/V (404 MHz/V on the
-  band nearest the lock point at tt), which the trim absorbs with a lower pump code.
+  gates on vctrl, wells AC-coupled through 0.5 pF and held at vdd through 1.3 k. The vco bench
+  (``signoff sim signoff/waimea.toml vco``, schematic) prints kvco_flatness_pct of 5.8 % at tt, 8.2 % at
+  ss and 6.8 % at ff over all sixteen bands, and the project's row kvco_flatness holds it to 10 %. The
+  secant is now higher than the plan's 350 MHz/V (404 MHz/V on the band nearest the lock point at tt),
+  which the trim absorbs with a lower pump code.
