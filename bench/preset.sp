@@ -22,7 +22,7 @@ xcoil tank_p tank_n coil
 * COUNT RESOLUTION
 * One count of a window, as control voltage, at the lowest reference and the steepest local gain.
 .param reference_low=230e6
-.param kvco_steep=400e6
+.param kvco_steep=470e6
 .param search_tolerance={reference_low/8/kvco_steep}
 .param gain_tolerance={reference_low/48/kvco_steep}
 .csparam search_tolerance={search_tolerance}

@@ -11,7 +11,7 @@ package waimea_pkg;
   localparam int SEARCH_STEPS = 4;
 
   // GAIN MEASUREMENT
-  localparam int GAIN_SETTLE = 32;
+  localparam int GAIN_SETTLE = 64;           // preset bench: 0.90 us to one count at ss
   localparam int GAIN_WINDOW = 1536;
 
   // PLACE
