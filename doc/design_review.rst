@@ -20,7 +20,9 @@ Where that test or run does not exist yet, the row says so and the item stands i
        closed-loop -3 dB point is 5.1 MHz there, outside 2 to 4 MHz.
      - major
      - The row judges the crossover; the closed-loop figure is printed beside it.
-     - Not built yet: the model and its crossover test on a known second-order loop (pending ``model``).
+     - ``tests/test_loop_gain.py`` checks the crossover (1.554 fn) and closed-loop bandwidth (2.058 fn)
+       of a known second-order loop, so the two cannot be swapped. The model bench prints bw_mhz with
+       cl_bw_mhz beside it.
    * - 2
      - Kit flip-flops reset in 0.38 to 0.46 ns at ss, so the overlap reaches 0.45 to 0.7 ns and 15 %
        mismatch gives 68 to 108 ps of static phase error.
@@ -35,17 +37,22 @@ Where that test or run does not exist yet, the row says so and the item stands i
      - major
      - Lock point placed from the gain counts, one band move and one repeat, error only when neither
        band brackets the target.
-     - Not built yet: logic bench cases (pending ``logic``).
+     - Logic bench cases midband_count_above and midband_count_below (target one count either side of a
+       midpoint), end_inner_neighbour in both directions, and no_band_reaches (reference 3 % above the
+       top band). A band tuning exactly 4/3 of a step is not a case yet.
    * - 4
      - Sampling fb_clk with clk counts the beat, so the search reads slow in every band at ff.
      - critical
      - Gray counter on fb_clk, sampled through a synchroniser at window ends.
-     - Not built yet: cocotb cases and flow slack on both clocks (pending ``logic``, ``flow``).
+     - Logic bench cases asynchronous_plus and asynchronous_minus (fb_clk at plus and minus 0.2 %),
+       asynchronous_fast (67.5 MHz) and same_frequency_random_phase, every count within one. fb_clk at
+       0.9 and 1.1 times clk is not a case yet; flow slack is not built (pending ``flow``).
    * - 5
      - One count in 64 cycles is 1.4 band steps, so a loop stuck at a rail still reads as locked.
      - major
      - Running sum of (count - 64) over windows.
-     - Not built yet: logic cases (pending ``logic``).
+     - Logic bench cases stuck_at_rail (lock clears) and no_band_reaches (lock stays low). A 0.3-step
+       drift after lock and 1 ms of coincident edges are not cases yet.
    * - 6
      - With a 4/3-step varactor the overlap falls to 0.16 of a step at ss.
      - major
@@ -62,9 +69,8 @@ Where that test or run does not exist yet, the row says so and the item stands i
      - At ss the margin was 50.5 deg with the third pole at 60 MHz.
      - major
      - Third pole at 90 MHz.
-     - Not built yet: model pm_deg at every band and lock point (pending ``model``). The filter bench
-       shows that the varactor's control-side capacitance pulls the pole to 35 MHz at tt; see
-       ``doc/notes/third_pole.rst``.
+     - The model bench prints pm_deg at every selectable band and lock point; the lpf bench holds the
+       loaded third pole above 40 MHz at every corner (row loaded_third_pole, see row 17).
    * - 9
      - Tails from the beta multiplier go as 1/(mobility R^2), so CML swing moves from 0.20 to 0.46 V
        over temperature.
@@ -77,7 +83,7 @@ Where that test or run does not exist yet, the row says so and the item stands i
        model's 20 % agreement.
      - minor
      - The model starts from the loop run's own initial state.
-     - Not built yet: the model and its comparison (pending ``model_agreement``).
+     - The loop bench starts the model from the settling run's own state and prints step_error_pct.
    * - 11
      - About 400 devices for 2 us could take 16 to 34 minutes a corner.
      - major
@@ -89,12 +95,14 @@ Where that test or run does not exist yet, the row says so and the item stands i
      - The sequence took 78 us at 230 MHz, with no slack against 80 us.
      - minor
      - Recounted at 76 us; band-move cases printed by the model.
-     - Not built yet: model lock_us (pending ``model``).
+     - The model bench prints lock_us and lock_flag_us at 230, 235 and 240 MHz. A band move takes the
+       sequence past 80 us (``doc/notes/lock_time_band_move.rst``); the row is a stretch row.
    * - 13
      - K needs 10 bits against 8-bit registers, which caps the code at 8.
      - major
      - K over two registers with its design value as reset default.
-     - Not built yet: cocotb trim case (pending ``logic``).
+     - Logic bench cases trim_weakest_gain and trim_strongest_gain with the default K, each within one
+       code of K over the count difference and above what K cut to eight bits would give.
    * - 14
      - Duty cycle and quadrature are judged on the schematic divider, so a drawn divider with unequal
        wiring could give 55 % duty while the rows pass, and nothing gates DRC or LVS.
@@ -108,11 +116,87 @@ Where that test or run does not exist yet, the row says so and the item stands i
      - major
      - In an end band the error rises only when the target lies beyond the outer end of the range;
        otherwise the inner neighbour is tried first, never stepping past band 0 or 15.
-     - Not built yet: logic bench case with both code directions (pending ``logic``).
+     - Logic bench end-band cases, ten in all, with band code rising and falling in frequency.
    * - 16
      - After 12 dropped reference pulses the running sum stays at +3 once the loop has relocked, so
        lock never returns without a reset.
      - major
      - The sum and the good-window count clear when the loop closes and whenever the sum reaches two.
-     - Not built yet: logic bench case that slips cycles and relocks without recalibration (pending
-       ``logic``).
+     - Logic bench case slip_relock: twelve slipped cycles with recalibration off, lock returns in the
+       same band and code.
+
+   * - 17
+     - The varactor's gate network (42 k, 0.44 pF) puts a corner near 5 MHz in the loop band. The loaded
+       filter is -39.0 deg at 3 MHz against -30.9 deg bare, and its third pole falls to 35 MHz.
+     - major
+     - PMOS varactors with the gate on vctrl and their wells held at vdd through 1.3 k, so vctrl sees a
+       plain capacitance. That capacitance is C3, with R2 = 6.0 k and C2 = 0.45 pF for b = 14.
+     - lpf bench, row loaded_third_pole (at least 40 MHz): 81.5, 78.3 and 78.3 MHz at tt, ss and ff.
+   * - 18
+     - The varactor's local gain is 306 and 385 MHz/V over the halves of the range at tt and 178 and
+       375 MHz/V at ff, against 10 % about the secant.
+     - major
+     - A thick-oxide and a small thin-oxide PMOS in parallel, whose C-V steps sit at the two ends of the
+       range.
+     - vco bench, row kvco_flatness (at most 10 %): 5.8, 8.2 and 6.8 % at tt, ss and ff.
+   * - 19
+     - The CML-to-CMOS buffer has a gain of 1 to 1.7 a stage at ss and starts 3.5 ns after the tank, so
+       the run started in lock at ss loses a feedback edge.
+     - major
+     - A resistor-loaded NMOS pair ahead of the inverters.
+     - Row buffer_startup (at most 1 ns) at every corner, the tspc row feedback_division, and
+       lock_corners at ss.
+   * - 20
+     - The preset settles in 1.8 to 2.2 us to 1 mV, not in the 32 cycles planned.
+     - major
+     - Settle counts from the settling to one count of the following window, GAIN_SETTLE raised to 64.
+     - preset bench, rows preset_search_settle and preset_gain_settle at every corner (0.34 and 0.90 us
+       at ss against 0.53 and 1.07 us).
+   * - 21
+     - The gate network's gain lag alone takes the ss margin below 50 deg even with 6 k.
+     - major
+     - Well bias of 1.3 k, so the control path lags 0.2 deg at 3 MHz.
+     - vco bench prints the control transfer at 1, 3 and 30 MHz; the model's pm_deg includes it.
+   * - 22
+     - The model and the fitted oscillator use a static tuning curve, so no lag of the control path
+       shows in the margin or the agreement.
+     - major
+     - The vco bench measures the control-to-frequency transfer and the control-input admittance on the
+       oscillating VCO, and both the model and the settling run use them.
+     - vco bench (transfer and control capacitance at every corner), model bench, loop bench.
+   * - 23
+     - The agreement metric counts the static offset as model error.
+     - minor
+     - Step after 64 locked cycles, each trajectory relative to its own mean over the 32 cycles before.
+     - ``tests/test_loop_gain.py`` on two trajectories that differ only by an offset (error 0); loop
+       bench step_error_pct.
+   * - 24
+     - The thin-oxide varactor gates reach the lv card's VGB_MAX of 1.6 V.
+     - major
+     - Gates on vctrl, wells and diffusions at vdd plus the swing, so the gate sees at most about 1.3 V.
+     - vco bench, row varactor_stress (at most 1.6 V): 1.19, 1.10 and 1.27 V at tt, ss and ff.
+   * - 25
+     - The lock-time budget stopped when the pump was enabled, 16 windows before the lock flag.
+     - minor
+     - The row ends when the phase error stays within 50 ps; the flag's time is printed beside it.
+     - model bench lock_us and lock_flag_us at 230, 235 and 240 MHz.
+   * - 26
+     - The PFD and pump deliver 1.53 to 1.80 times the pump's DC current in charge per unit of phase
+       error, so K = 640 put the crossover near 5 MHz and the margin down to 43.7 deg at ss.
+     - major
+     - K_DEFAULT lowered to 390 from the measured pulse gain. The cause in the pump is not found yet.
+     - model bench (pulse_gain printed at every corner), rows loop_bandwidth and phase_margin;
+       ``doc/notes/loop_gain_pulse.rst``.
+   * - 27
+     - The dump buffer's input tied to its own output moves the static phase error by only 13 to 31 ps,
+       because the replica servo balances the undriven dump node near the output.
+     - minor
+     - Row pump_dump_hold holds the dump node within 25 mV of the output; the planted fault is judged
+       there.
+     - pump bench; ``doc/notes/dump_buffer_fault.rst``.
+   * - 28
+     - At ss and -40 C the CML-to-CMOS buffer does not reach full swing and the feedback chain loses the
+       4.1 GHz clock.
+     - major
+     - Open.
+     - Crossing runs recorded in ``doc/notes/cml2cmos_gain.rst``; listed in ``signoff/pending``.
