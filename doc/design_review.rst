@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, with concrete failing cases
-worked through it. A second reading of the plan and the specification added the last three cases. Each
-row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it.
-Where that test or run does not exist yet, the row says so and the item stands in ``signoff/pending``.
+worked through it. A second reading of the plan and the specification added rows 14 to 16. The first
+loop on transistors was then read as netlists and its benches rerun, and a further reading of the revised
+plan checked each claim against the circuits and the kit's model cards (rows 17 to 25). Rows 26 to 28 were
+found by the benches built since. Each row gives the failing case, its severity, the fix taken into the
+plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
+the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
