@@ -2,6 +2,7 @@
 import argparse
 import ast
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -173,6 +174,8 @@ def main(argv=None):
     except BenchError as error:
         print(error, file=sys.stderr)
         status = 1
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     return status
 
 
