@@ -32,10 +32,13 @@ Attempts
   and 4.06 to 5.21 MHz and 49.8 deg at ff.
 
 Fix
-  Open. Either K's reset default drops to about 390 (codes 11 to 14, where one code step is 7 to 9 % of
-  the current), or the pump's pulse charge is brought to its DC current. Note that codes below 16 leave
-  the DAC's top leg idle, so the planted fault on that leg would then need to move to a leg that the
-  trimmed codes use. Until then the fault cannot be judged either: a replay on the plant files with every
-  code from 16 up short of 40 uA reads 2.85 to 3.42 MHz at tt, 3.08 to 3.73 MHz at ss and 2.54 to
-  3.44 MHz at ff, inside the window that the fault-free design now misses. K lives in the logic
-  package, which the model reads and does not change.
+  K's reset default is now 390, set from the measured pulse gain. With the final VCO (about 400 MHz/V)
+  the trim picks codes 10 and 11, where one code step is 9 to 10 % of the current. The model bench then
+  gives 2.90 to 3.45 MHz and 53.6 deg at tt, 3.14 to 3.55 MHz and 51.9 deg at ss, and 2.84 to 3.53 MHz
+  and 54.2 deg at ff, on the schematic of commit 0620480 (``signoff sim signoff/waimea.toml model --corner
+  X``). The planted DAC fault moved from the top leg, which codes below 16 leave idle, to bit 3, the
+  heaviest leg that codes 10 and 11 use.
+
+  Why the pump's charge per unit of phase error exceeds its DC current is not found yet. The pulse gain
+  varies from 1.53 at ff to 1.81 at ss and the trim does not see it, so it takes part of the bandwidth
+  window. A pump whose pulse charge equals its DC current would give that margin back.
