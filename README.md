@@ -54,13 +54,15 @@ lengthened time-outs; they change no circuit.
 | Model against transistors, phase step | ≤ 20 % | 8.55 (ss 6.69, ff 8.50) | | | model and schematic | loop bench |
 | Logic bench failures | 0 | 0 | | | RTL around the model | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic bench |
-| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 76.4, 74.7, 73.2 | 76.3, 74.7, 73.2 | 76.3, 74.6, not printed | model | model bench |
+| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 76.4, 74.7, 73.2 | 76.3, 74.7, 73.2 | 76.3, 74.6, not printed | model | model bench (ff at 240 MHz: below) |
 | Quadrature error (stretch) | ≤ 2 deg | not built | | | | |
 
 At ff the model bench printed its bandwidth, margin and first two lock times and was then stopped at its
 30-minute limit, so sign-off counted that run as giving no value; the ff figures above are the ones it
 printed, and the model bench runs that wrote the plant cases, on the same commit, printed the same. The
-limit is now 60 minutes. The crossover is printed with the closed-loop -3 dB point beside it (4.97 to 6.01
+limit is now 60 minutes. With the final settle counts the model's lock time on the ff plant case is 77.4,
+75.7 and 74.1 us at 230, 235 and 240 MHz (`waimea.model.lock_time` on `tests/cases/plant_ff.json`, commit
+3cebcf6). The crossover is printed with the closed-loop -3 dB point beside it (4.97 to 6.01
 MHz at tt). The model counts the charge that the transistor PFD and pump deliver per unit of phase error,
 which is 1.64, 1.81 and 1.53 times the pump's DC current at tt, ss and ff (`doc/notes/loop_gain_pulse.rst`),
 so the trim constant K is 390 and the trimmed codes are 10 and 11. The flow rows (routing, setup and hold
