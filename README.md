@@ -77,6 +77,9 @@ ps reference step is applied and compared with the model started from the run's 
 in lock holds every block on transistors for ten reference cycles and must count one feedback edge a
 reference edge and correct its lag the right way.
 
+The step response at ff, model against the settling run, is plotted in `doc/step_response_ff.png`
+(`python3 -m waimea.model step --corner ff --phase-step` on commit 1ecd7fa, 8.5 % largest difference).
+
 ### Block rows of the project's configuration
 
 | Row | Limit | tt | ss | ff | View | Run |
