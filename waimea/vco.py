@@ -96,13 +96,15 @@ def kick(prefix, vdd, behavioural):
             f" v({prefix}xvco.varp)={gate:.4f} v({prefix}xvco.varn)={gate:.4f}")
 
 
+def band_alters(band, vdd):
+    return [f"alter vb{bit} dc={vdd if (band >> bit) & 1 else 0.0}" for bit in range(4)]
+
+
 def point_script(points, vdd):
     """One transient a (band, control) point, each written to its own file."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, control) in points:
-        for bit in range(4):
-            level = vdd if (band >> bit) & 1 else 0.0
-            lines.append(f"alter vb{bit} dc={level}")
+        lines += band_alters(band, vdd)
         lines.append(f"alter vctrl dc={control}")
         lines.append(f"tran 1p {STOP} 0 {STEP_MAX}")
         lines.append(f"wrdata point_{index}.txt v(tp,tn)")
@@ -167,9 +169,7 @@ def stepped_source(levels, steps):
 def band_script(bands, vdd, stop, vectors, name):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for band in bands:
-        for bit in range(4):
-            level = vdd if (band >> bit) & 1 else 0.0
-            lines.append(f"alter vb{bit} dc={level}")
+        lines += band_alters(band, vdd)
         lines.append(f"tran 1p {stop:.5e} 0 {STEP_MAX}")
         lines.append(f"wrdata {name}_band_{band}.txt {' '.join(vectors)}")
         lines.append("destroy all")
