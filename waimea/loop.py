@@ -7,6 +7,7 @@ ten reference cycles of the whole transistor loop started in lock.
 """
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -490,7 +491,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m waimea.loop")
     parser.add_argument("--whole", action="store_true", help="run every block on transistors for the whole time")
     parser.add_argument("--behavioural", default="", help="blocks taken as behavioural stand-ins (bring-up only)")
-    parser.add_argument("--stop", type=float, default=STOP, help="with --whole: transient length in seconds")
+    # The make target passes its STOP through the environment, because signoff sim runs the bench's fixed command.
+    parser.add_argument("--stop", type=float, default=float(os.environ.get("WAIMEA_LOOP_STOP", STOP)),
+                        help="with --whole: transient length in seconds")
     args = parser.parse_args(argv)
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
     unknown = sorted(set(behavioural) - set(BLOCKS))
