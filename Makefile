@@ -3,8 +3,9 @@ CORNER ?= tt
 EXTRACTED ?= 0
 CONFIG := signoff/waimea.toml
 DEPS := build/.deps
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: loop loop-two-run vco model plant-cases logic test signoff deps crossings
+.PHONY: loop loop-two-run vco model plant-cases logic test signoff deps crossings layout
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -49,3 +50,6 @@ signoff: $(DEPS)
 
 crossings: $(DEPS)
 	$(PYTHON) -m waimea.crossings $(BENCHES)
+
+layout:
+	$(LAYOUT_PYTHON) layout/cml_div2.py

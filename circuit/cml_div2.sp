@@ -7,13 +7,13 @@ xcbias ib vss cap_cmim w=12u l=12u                  ; holds the tail bias agains
 * CLOCK COUPLING
 xccp ckp clock_p cap_cmim w=5u l=5u                 ; 38 fF keeps the tank load near 22 fF a side
 xccn ckn clock_n cap_cmim w=5u l=5u
-xrgp ib clock_p vss rppd w=0.5u l=40u               ; 20k, corner far below 6.9 GHz
+xrgp ib clock_p vss rppd w=0.5u l=40u               ; 20k, corner far below 6.9 GHz; drawn as four 10 um segments
 xrgn ib clock_n vss rppd w=0.5u l=40u
 
 * MASTER LATCH
 * The clock drives the tails themselves: three devices in a stack leave the pairs no headroom at 1.14 V.
 * Above the mirror's rest current the tails run class AB, so the supply current grows with the tank swing.
-xmcm1 track_m clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=12
+xmcm1 track_m clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=12 ; drawn as two halves, one under each side of the pair
 xmcm2 hold_m clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=12
 xmdm1 in qn track_m vss sg13_lv_nmos w=16u l=0.13u ng=16 ; wide for gm/I, regenerates within a half cycle
 xmdm2 ip qp track_m vss sg13_lv_nmos w=16u l=0.13u ng=16
@@ -31,16 +31,4 @@ xmls1 qn qp hold_s vss sg13_lv_nmos w=16u l=0.13u ng=16
 xmls2 qp qn hold_s vss sg13_lv_nmos w=16u l=0.13u ng=16
 xrls1 vdd qp vss rppd w=2u l=4.4u
 xrls2 vdd qn vss rppd w=2u l=4.4u
-
-* WIRE LOADS
-xwcp clock_p vss cparasitic c=3f
-xwcn clock_n vss cparasitic c=3f
-xwtm track_m vss cparasitic c=2f
-xwhm hold_m vss cparasitic c=2f
-xwts track_s vss cparasitic c=2f
-xwhs hold_s vss cparasitic c=2f
-xwip ip vss cparasitic c=6f                         ; slave input and three buffers
-xwin in vss cparasitic c=6f
-xwqp qp vss cparasitic c=6f
-xwqn qn vss cparasitic c=6f
 .ends cml_div2
