@@ -29,7 +29,7 @@ top = layout.create_cell("cml_div2")
 
 
 class Side:
-    """Draws in one half of the block; the slave half is the master's mirror image about x = 0."""
+    """Draws in one half of the block. The slave half is the master's mirror image about x = 0."""
 
     def __init__(self, mirror):
         self.sign = -1 if mirror else 1
@@ -143,10 +143,12 @@ VSS_BUS = (1.3, 2.8)
 CLOCK_P_Y = -1.1
 CLOCK_N_Y = -1.9
 STUB_BOTTOM = -2.2
+BOTTOM_RAIL = (-20.6, -19.1)
+IB_BUS = (-17.15, -16.85)
 
 # Every output has one full-width Metal4 track, so ip, in, qp and qn carry equal lengths of wire.
-# The tracks lie 1.2 um apart between two vss shields: each pair is placed mirrored (ip and in
-# outside, qp and qn inside) so that both sides of a pair see the same neighbours.
+# The tracks lie 1.2 um apart between two vss shields, ip and in outside and qp and qn inside,
+# so that the two lines of each pair have matching neighbours.
 TRACKS = {"ip": 4.6, "qp": 6.2, "qn": 7.8, "in": 9.4}
 SHIELDS = [3.0, 11.0]
 CLOCK_Y = {"clock_p": CLOCK_P_Y, "clock_n": CLOCK_N_Y}
@@ -216,6 +218,8 @@ def latch(side, outputs, hold_gates, data_gates, track_clock, hold_clock):
         side.box("m1", axis - HALF_GAP, row_y - 0.6, axis + HALF_GAP, row_y - 0.3)
 
 
+# The slave is the master's mirror image with its clocks exchanged, so ckp and ckn reach the
+# tails they drive through equal wiring.
 MASTER = Side(False)
 SLAVE = Side(True)
 latch(MASTER, {"a": "in", "b": "ip"}, {"a": "ip", "b": "in"}, {"a": "qn", "b": "qp"}, "clock_p", "clock_n")
@@ -228,23 +232,19 @@ CENTRE.place(pcell("ptap1", w="42u", l="0.78u"), -21.0, 1.66, 42.0)
 for y in list(TRACKS.values()) + SHIELDS:
     CENTRE.box("m4", -EDGE_X, y - 0.2, EDGE_X, y + 0.2)
 for side in (MASTER, SLAVE):
-    side.box("m1", -EDGE_X, VSS_BUS[0], -EDGE_X + 0.5, SHIELDS[1] + 0.2)
+    side.box("m1", -EDGE_X, BOTTOM_RAIL[0], -EDGE_X + 0.5, SHIELDS[1] + 0.2)
     for y in SHIELDS:
         stack(side, -EDGE_X + 0.25, y, "m1", "m4")
 for name, y in CLOCK_Y.items():
     CENTRE.box("m2", -EDGE_X + 0.9, y - 0.2, EDGE_X - 0.9, y + 0.2)
 
 # BIAS AND CLOCK COUPLING
-BOTTOM_RAIL = (-20.6, -19.1)
-IB_BUS = (-17.15, -16.85)
 CENTRE.box("m1", -EDGE_X, BOTTOM_RAIL[0], EDGE_X, BOTTOM_RAIL[1])
 CENTRE.place(pcell("ptap1", w="42u", l="0.78u"), -21.0, -20.4, 42.0)
-for side in (MASTER, SLAVE):
-    side.box("m1", -EDGE_X, BOTTOM_RAIL[0], -EDGE_X + 0.5, VSS_BUS[1])
 
 # bias mirror, diode connected by running its drain stripe into the gate strap
 MIRROR_Y = -18.8
-mirror_width = nmos(CENTRE, -0.66, MIRROR_Y, 2, 0.75, strap=False)
+nmos(CENTRE, -0.66, MIRROR_Y, 2, 0.75, strap=False)
 CENTRE.box("m1", -0.66 + EDGE + FINGER_PITCH - 0.08, MIRROR_Y, -0.66 + EDGE + FINGER_PITCH + 0.08, MIRROR_Y + 0.75 + 0.3)
 CENTRE.box("m1", -0.3, MIRROR_Y + 0.75 + 0.3, 0.3, IB_BUS[0] + 0.1)
 CENTRE.box("m1", -9.0, IB_BUS[0], 9.0, IB_BUS[1])
