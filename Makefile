@@ -5,7 +5,7 @@ CONFIG := signoff/waimea.toml
 DEPS := build/.deps
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: loop loop-two-run vco model plant-cases logic test signoff deps crossings layout
+.PHONY: loop loop-two-run vco model plant-cases logic test signoff deps crossings layout layout-plot
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -53,3 +53,6 @@ crossings: $(DEPS)
 
 layout:
 	$(LAYOUT_PYTHON) layout/cml_div2.py
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py
