@@ -3,8 +3,8 @@ cml divider duty bench
 .param common=0.6
 .param amplitude=0.5
 
-* The buffers are schematics of the models configuration, so this deck includes them itself;
-* listing them as cells here would put undrawn blocks under this configuration's layout checks.
+* NEXT STAGES
+* The buffers are not cells of this configuration, so their schematics are included here.
 .include $ROOT/circuit/cml2cmos.sp
 .include $ROOT/circuit/tspc_div2.sp
 
