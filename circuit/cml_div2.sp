@@ -13,22 +13,22 @@ xrgn ib clock_n vss rppd w=0.5u l=40u
 * MASTER LATCH
 * The clock drives the tails themselves: three devices in a stack leave the pairs no headroom at 1.14 V.
 * Above the mirror's rest current the tails run class AB, so the supply current grows with the tank swing.
-xmcm1 track_m clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=12 ; drawn as two halves, one under each side of the pair
-xmcm2 hold_m clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=12
-xmdm1 in qn track_m vss sg13_lv_nmos w=16u l=0.13u ng=16 ; wide for gm/I, regenerates within a half cycle
-xmdm2 ip qp track_m vss sg13_lv_nmos w=16u l=0.13u ng=16
-xmlm1 in ip hold_m vss sg13_lv_nmos w=16u l=0.13u ng=16
-xmlm2 ip in hold_m vss sg13_lv_nmos w=16u l=0.13u ng=16
+xmcm1 track_m clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ; 3 um fingers, drawn as two halves on either side of the latch axis
+xmcm2 hold_m clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmdm1 in qn track_m vss sg13_lv_nmos w=16u l=0.13u ng=4 ; wide for gm/I, regenerates within a half cycle
+xmdm2 ip qp track_m vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 4 um fingers keep the drawn latch narrow and its output wiring short
+xmlm1 in ip hold_m vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmlm2 ip in hold_m vss sg13_lv_nmos w=16u l=0.13u ng=4
 xrlm1 vdd ip vss rppd w=2u l=4.4u                   ; 590 ohm keeps 0.4 V single-ended at ss for the buffers
 xrlm2 vdd in vss rppd w=2u l=4.4u
 
 * SLAVE LATCH
-xmcs1 track_s clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=12
-xmcs2 hold_s clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=12
-xmds1 qn ip track_s vss sg13_lv_nmos w=16u l=0.13u ng=16
-xmds2 qp in track_s vss sg13_lv_nmos w=16u l=0.13u ng=16
-xmls1 qn qp hold_s vss sg13_lv_nmos w=16u l=0.13u ng=16
-xmls2 qp qn hold_s vss sg13_lv_nmos w=16u l=0.13u ng=16
+xmcs1 track_s clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmcs2 hold_s clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmds1 qn ip track_s vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmds2 qp in track_s vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmls1 qn qp hold_s vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmls2 qp qn hold_s vss sg13_lv_nmos w=16u l=0.13u ng=4
 xrls1 vdd qp vss rppd w=2u l=4.4u
 xrls2 vdd qn vss rppd w=2u l=4.4u
 .ends cml_div2

@@ -86,7 +86,7 @@ def label(side, metal, x, y, text, half=0.15):
 
 def nmos(side, left, bottom, fingers, finger_width, gate_up=True, strap=True):
     """One multi-finger nmos: gate strap in poly and Metal1, sources to a Metal1 bus on the far side,
-    drains to a Metal2 strap. Returns the device's width."""
+    drains to Metal2. Returns the device's width."""
     width = round(fingers * FINGER_PITCH + 0.3, 3)
     side.place(pcell("nmos", w=f"{fingers * finger_width:.3f}u", l="0.13u", ng=fingers), left, bottom, width)
     top_edge = bottom + finger_width
@@ -115,42 +115,55 @@ def nmos(side, left, bottom, fingers, finger_width, gate_up=True, strap=True):
     side.box("m1", left, bus_y[0], left + width, bus_y[1])
 
     # DRAINS
+    # Each drain stripe gets its own Metal2 strip, and one short bar at mid-height joins them, which
+    # keeps Metal2 off the source stripes.
     if strap:
-        via_rows = [bottom + finger_width / 2] if finger_width < 0.9 else [bottom + 0.295, top_edge - 0.295]
+        rows = int((finger_width - 0.59) / 0.5) + 1
+        middle = bottom + finger_width / 2
         for stripe in range(1, fingers, 2):
             centre = left + EDGE + FINGER_PITCH * stripe
             side.box("m1", centre - 0.105, bottom, centre + 0.105, top_edge)
-            for row in via_rows:
-                side.box("via1", centre - 0.095, row - 0.095, centre + 0.095, row + 0.095)
-        side.box("m2", left + EDGE + FINGER_PITCH - 0.15, bottom + 0.1,
-                 left + EDGE + FINGER_PITCH * (fingers - 1) + 0.15, top_edge - 0.1)
+            side.box("m2", centre - 0.105, bottom + 0.1, centre + 0.105, top_edge - 0.1)
+            for row in range(rows):
+                y = middle + (row - (rows - 1) / 2) * 0.5
+                side.box("via1", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+        side.box("m2", left + EDGE + FINGER_PITCH - 0.105, middle - 0.2,
+                 left + EDGE + FINGER_PITCH * (fingers - 1) + 0.105, middle + 0.2)
     return width
 
 
 # FLOORPLAN
-PAIR_WIDTH = 8.46  # 16 fingers of 1 um
-TAIL_WIDTH = 3.36  # 6 fingers of 1 um
+# The pairs use 4 um fingers, so that the gate straps, drain bars and the tracks between the latches
+# stay short. With 1 um fingers the extracted outputs carried about 20 fF of wiring and the divider
+# lost its division at ss.
+PAIR_FINGERS, PAIR_FINGER = 4, 4.0
+TAIL_FINGERS, TAIL_FINGER = 2, 3.0
+PAIR_WIDTH = 2.34
+TAIL_WIDTH = 1.32
 HALF_GAP = 1.2  # latch axis to the inner edge of each column
-LATCH_AXIS = 10.66
-EDGE_X = 21.4  # block edge, outside the vss straps
+TAIL_GAP = 0.6  # latch axis to the hold halves, and between hold and track halves
+LATCH_AXIS = 1.0 + HALF_GAP + PAIR_WIDTH
+LATCH_EDGE = LATCH_AXIS + 2 * TAIL_GAP + 2 * TAIL_WIDTH + 0.3
+EDGE_X = 13.7  # block edge, outside the vss straps
 
 TAIL_Y = 0.0
-DATA_Y = 3.7
-HOLD_Y = 6.2
-LOAD_Y = 8.6
-VDD_RAIL = (13.13, 14.1)
-VSS_BUS = (1.3, 2.8)
+DATA_Y = 5.7
+HOLD_Y = 11.2
+LOAD_Y = 16.6
+VDD_RAIL = (21.13, 22.1)
+VSS_BUS = (3.3, 4.8)
 CLOCK_P_Y = -1.1
-CLOCK_N_Y = -1.9
-STUB_BOTTOM = -2.2
-BOTTOM_RAIL = (-20.6, -19.1)
+CLOCK_N_Y = -2.3
+STUB_BOTTOM = -2.6
+BOTTOM_RAIL = (-22.4, -21.2)
 IB_BUS = (-17.15, -16.85)
 
-# Every output has one full-width Metal4 track, so ip, in, qp and qn carry equal lengths of wire.
-# The tracks lie 1.2 um apart between two vss shields, ip and in outside and qp and qn inside,
-# so that the two lines of each pair have matching neighbours.
-TRACKS = {"ip": 4.6, "qp": 6.2, "qn": 7.8, "in": 9.4}
-SHIELDS = [3.0, 11.0]
+# Every output has one Metal4 track across both latches, so ip, in, qp and qn carry equal lengths
+# of wire. The tracks lie 0.9 um apart between two vss shields, ip and in outside and qp and qn
+# inside, so that the two lines of each pair have matching neighbours.
+TRACKS = {"ip": 11.0, "qp": 12.2, "qn": 13.4, "in": 14.6}
+SHIELDS = [9.8, 15.8]
+TRACK_WIDTH = 0.3
 CLOCK_Y = {"clock_p": CLOCK_P_Y, "clock_n": CLOCK_N_Y}
 
 
@@ -159,7 +172,7 @@ def latch(side, outputs, hold_gates, data_gates, track_clock, hold_clock):
     the latch axis so that the two outputs see the same devices and wires."""
     axis = -LATCH_AXIS
     columns = {
-        "a": (axis - HALF_GAP - PAIR_WIDTH, +1),  # (outer edge start, direction towards the axis)
+        "a": (axis - HALF_GAP - PAIR_WIDTH, +1),  # (outer edge, direction towards the axis)
         "b": (axis + HALF_GAP + PAIR_WIDTH, -1),
     }
     for name, (outer, inward) in columns.items():
@@ -167,16 +180,16 @@ def latch(side, outputs, hold_gates, data_gates, track_clock, hold_clock):
         centre = left + PAIR_WIDTH / 2
 
         # PAIRS
-        nmos(side, left, DATA_Y, 16, 1.0)  # data pair, sources on track
-        nmos(side, left, HOLD_Y, 16, 1.0)  # cross-coupled pair, sources on hold
+        nmos(side, left, DATA_Y, PAIR_FINGERS, PAIR_FINGER)  # data pair, sources on track
+        nmos(side, left, HOLD_Y, PAIR_FINGERS, PAIR_FINGER)  # cross-coupled pair, sources on hold
 
         # TAIL HALVES
-        # Each tail is split in two halves, one under each column, so that both sides of the latch
-        # draw their current through the same geometry.
-        track_left = outer if inward > 0 else outer - TAIL_WIDTH
-        hold_left = outer + inward * (PAIR_WIDTH - TAIL_WIDTH) if inward > 0 else outer - PAIR_WIDTH
+        # Each tail is split in two halves, one on each side of the latch axis, so that both sides
+        # of the latch draw their current through the same geometry.
+        hold_left = axis - TAIL_GAP - TAIL_WIDTH if inward > 0 else axis + TAIL_GAP
+        track_left = hold_left - TAIL_GAP - TAIL_WIDTH if inward > 0 else hold_left + TAIL_WIDTH + TAIL_GAP
         for tail_left, clock in ((track_left, track_clock), (hold_left, hold_clock)):
-            nmos(side, tail_left, TAIL_Y, 6, 1.0, gate_up=False)
+            nmos(side, tail_left, TAIL_Y, TAIL_FINGERS, TAIL_FINGER, gate_up=False)
             stub_x = tail_left + TAIL_WIDTH / 2
             # Both stubs reach the lower bus, so the two clocks see equal gate wiring.
             wire(side, "m1", stub_x, STUB_BOTTOM, stub_x, TAIL_Y - 0.215, 0.3)
@@ -191,26 +204,26 @@ def latch(side, outputs, hold_gates, data_gates, track_clock, hold_clock):
         stack(side, centre, LOAD_Y - 0.28, "m1", "m3")
 
         # OUTPUT
-        wire(side, "m3", centre, DATA_Y + 0.5, centre, max(TRACKS.values()) + 0.2, 0.4)
-        stack(side, centre, DATA_Y + 0.5, "m2", "m3")
-        stack(side, centre, HOLD_Y + 0.5, "m2", "m3")
+        wire(side, "m3", centre, DATA_Y + PAIR_FINGER / 2, centre, LOAD_Y - 0.28, 0.4)
+        stack(side, centre, DATA_Y + PAIR_FINGER / 2, "m2", "m3")
+        stack(side, centre, HOLD_Y + PAIR_FINGER / 2, "m2", "m3")
         stack(side, centre, TRACKS[outputs[name]], "m3", "m4")
 
         # GATES
-        for row_y, gates, offset in ((DATA_Y, data_gates, 1.0), (HOLD_Y, hold_gates, 2.0)):
+        for row_y, gates, offset in ((DATA_Y, data_gates, 0.45), (HOLD_Y, hold_gates, 1.89)):
             jumper_x = outer + inward * offset
-            gate_y = row_y + 1.0 + 0.325
+            gate_y = row_y + PAIR_FINGER + 0.325
             stack(side, jumper_x, gate_y, "m1", "m3")
             wire(side, "m3", jumper_x, gate_y, jumper_x, TRACKS[gates[name]], 0.4)
             stack(side, jumper_x, TRACKS[gates[name]], "m3", "m4")
 
     # HOLD NODE
-    # The hold halves face each other across the latch axis, and one strap joins them to the pair above.
-    inner_a = axis - HALF_GAP - TAIL_WIDTH + EDGE + FINGER_PITCH - 0.15
-    inner_b = axis + HALF_GAP + TAIL_WIDTH - EDGE - FINGER_PITCH + 0.15
-    side.box("m2", inner_a, TAIL_Y + 0.1, inner_b, TAIL_Y + 0.9)
-    stack(side, axis, TAIL_Y + 0.5, "m2", "m3")
-    wire(side, "m3", axis, TAIL_Y + 0.5, axis, HOLD_Y - 0.45, 0.4)
+    # The hold halves face each other across the latch axis, and one bar joins them to the pair above.
+    drain_offset = EDGE + FINGER_PITCH
+    side.box("m2", axis - TAIL_GAP - TAIL_WIDTH + drain_offset - 0.105, TAIL_Y + 1.3,
+             axis + TAIL_GAP + drain_offset + 0.105, TAIL_Y + 1.7)
+    stack(side, axis, TAIL_Y + 1.5, "m2", "m3")
+    wire(side, "m3", axis, TAIL_Y + 1.5, axis, HOLD_Y - 0.45, 0.4)
     stack(side, axis, HOLD_Y - 0.45, "m1", "m3")
 
     # SOURCE BUSES ACROSS THE GAP
@@ -225,64 +238,69 @@ SLAVE = Side(True)
 latch(MASTER, {"a": "in", "b": "ip"}, {"a": "ip", "b": "in"}, {"a": "qn", "b": "qp"}, "clock_p", "clock_n")
 latch(SLAVE, {"a": "qn", "b": "qp"}, {"a": "qp", "b": "qn"}, {"a": "ip", "b": "in"}, "clock_n", "clock_p")
 
-# RAILS
-CENTRE.box("m1", -EDGE_X, VDD_RAIL[0], EDGE_X, VDD_RAIL[1])
+# RAILS AND TRACKS
+CENTRE.box("m1", -LATCH_EDGE, VDD_RAIL[0], LATCH_EDGE, VDD_RAIL[1])
 CENTRE.box("m1", -EDGE_X, VSS_BUS[0], EDGE_X, VSS_BUS[1])
-CENTRE.place(pcell("ptap1", w="42u", l="0.78u"), -21.0, 1.66, 42.0)
-for y in list(TRACKS.values()) + SHIELDS:
-    CENTRE.box("m4", -EDGE_X, y - 0.2, EDGE_X, y + 0.2)
+CENTRE.place(pcell("ptap1", w="26.8u", l="0.78u"), -13.4, 3.66, 26.8)
+for y in TRACKS.values():
+    CENTRE.box("m4", -LATCH_EDGE, y - TRACK_WIDTH / 2, LATCH_EDGE, y + TRACK_WIDTH / 2)
+for y in SHIELDS:
+    CENTRE.box("m4", -EDGE_X, y - TRACK_WIDTH / 2, EDGE_X, y + TRACK_WIDTH / 2)
 for side in (MASTER, SLAVE):
     side.box("m1", -EDGE_X, BOTTOM_RAIL[0], -EDGE_X + 0.5, SHIELDS[1] + 0.2)
     for y in SHIELDS:
         stack(side, -EDGE_X + 0.25, y, "m1", "m4")
-for name, y in CLOCK_Y.items():
-    CENTRE.box("m2", -EDGE_X + 0.9, y - 0.2, EDGE_X - 0.9, y + 0.2)
+for y in CLOCK_Y.values():
+    CENTRE.box("m2", -LATCH_EDGE, y - 0.2, LATCH_EDGE, y + 0.2)
 
-# BIAS AND CLOCK COUPLING
-CENTRE.box("m1", -EDGE_X, BOTTOM_RAIL[0], EDGE_X, BOTTOM_RAIL[1])
-CENTRE.place(pcell("ptap1", w="42u", l="0.78u"), -21.0, -20.4, 42.0)
-
-# bias mirror, diode connected by running its drain stripe into the gate strap
+# BIAS MIRROR
+# Diode connected by running its drain stripe into the gate strap.
 MIRROR_Y = -18.8
 nmos(CENTRE, -0.66, MIRROR_Y, 2, 0.75, strap=False)
-CENTRE.box("m1", -0.66 + EDGE + FINGER_PITCH - 0.08, MIRROR_Y, -0.66 + EDGE + FINGER_PITCH + 0.08, MIRROR_Y + 0.75 + 0.3)
+CENTRE.box("m1", -0.08, MIRROR_Y, 0.08, MIRROR_Y + 0.75 + 0.3)
 CENTRE.box("m1", -0.3, MIRROR_Y + 0.75 + 0.3, 0.3, IB_BUS[0] + 0.1)
-CENTRE.box("m1", -9.0, IB_BUS[0], 9.0, IB_BUS[1])
+CENTRE.box("m1", -0.66, BOTTOM_RAIL[1], 0.66, MIRROR_Y - 0.3)
+CENTRE.box("m1", -7.45, IB_BUS[0], 7.45, IB_BUS[1])
+CENTRE.box("m1", -EDGE_X, BOTTOM_RAIL[0], EDGE_X, BOTTOM_RAIL[1])
+CENTRE.place(pcell("ptap1", w="26.8u", l="0.78u"), -13.4, -22.2, 26.8)
 
-# bias decoupling, 12 x 12 um, its top plate on ib through a TopMetal1 tab
+# BIAS DECOUPLING
+# 12 x 12 um, its top plate on ib through a TopMetal1 tab.
 CENTRE.place(pcell("cmim", w="12u", l="12u"), -6.0, -15.6, 12.0)
 CENTRE.box("tm1", -0.82, -17.7, 0.82, -15.0)
 stack(CENTRE, 0.0, -17.0, "m1", "tm1")
 for side in (MASTER, SLAVE):
-    side.box("m5", -4.5, -19.85, -3.5, -15.8)
-    stack(side, -4.0, -19.85, "m1", "m5")
+    side.box("m5", -4.5, -21.8, -3.5, -15.8)
+    stack(side, -4.0, -21.8, "m1", "m5")
 
+# CLOCK COUPLING
 for side, clock in ((MASTER, "clock_p"), (SLAVE, "clock_n")):
-    # coupling capacitor, its bottom plate tabbed up to both clock buses so the two tabs are equal
-    side.place(pcell("cmim", w="5u", l="5u"), -19.5, -8.6, 5.0)
-    side.box("m5", -17.5, -3.3, -16.5, -0.8)
-    stack(side, -17.0, CLOCK_Y[clock], "m2", "m5")
+    # The bottom plate is tabbed up past both clock buses, so the two tabs are equal.
+    side.place(pcell("cmim", w="5u", l="5u"), -12.8, -8.6, 5.0)
+    side.box("m5", -7.7, -3.3, -7.2, -0.8)
+    stack(side, -7.45, CLOCK_Y[clock], "m2", "m5")
 
-    # gate resistor, four 10 um segments in series
+    # gate resistor, four 10 um segments in series, reaching the clock through the plate above
     segments = [-12.9, -11.4, -9.9, -8.4]
     for left in segments:
-        side.place(pcell("rppd", w="0.5u", l="10u"), left, -14.6, 0.5)
-    side.box("m1", segments[0] + 0.02, -4.47, segments[1] + 0.48, -4.17)
-    side.box("m1", segments[1] + 0.02, -15.03, segments[2] + 0.48, -14.73)
-    side.box("m1", segments[2] + 0.02, -4.47, segments[3] + 0.48, -4.17)
-    side.box("m1", segments[3] + 0.02, IB_BUS[0], segments[3] + 0.48, -14.73)
-    stack(side, segments[0] + 0.25, -14.88, "m1", "m3")
-    wire(side, "m3", segments[0] + 0.25, -14.88, segments[0] + 0.25, CLOCK_Y[clock], 0.4)
-    stack(side, segments[0] + 0.25, CLOCK_Y[clock], "m2", "m3")
+        side.place(pcell("rppd", w="0.5u", l="10u"), left, -20.4, 0.5)
+    top_terminal, bottom_terminal = (-10.27, -9.97), (-20.83, -20.53)
+    side.box("m1", segments[0] + 0.02, bottom_terminal[0], segments[1] + 0.48, bottom_terminal[1])
+    side.box("m1", segments[1] + 0.02, top_terminal[0], segments[2] + 0.48, top_terminal[1])
+    side.box("m1", segments[2] + 0.02, bottom_terminal[0], segments[3] + 0.48, bottom_terminal[1])
+    side.box("m1", segments[3] + 0.02, top_terminal[0], -7.15, top_terminal[1])
+    side.box("m1", -7.45, IB_BUS[0], -7.15, top_terminal[1])
+    stack(side, segments[0] + 0.25, -10.12, "m1", "m3")
+    wire(side, "m3", segments[0] + 0.25, -10.12, segments[0] + 0.25, -9.0, 0.4)
+    stack(side, segments[0] + 0.25, -9.0, "m3", "m5")
 
 # PORTS
-CENTRE_LABELS = [("m1", 0.0, 13.6, "vdd"), ("m1", 0.0, 2.0, "vss"), ("m1", 8.0, -17.0, "ib")]
-for metal, x, y, text in CENTRE_LABELS:
+for metal, x, y, text in [("m1", 0.0, 21.6, "vdd"), ("m1", 0.0, 4.0, "vss"), ("m1", 5.0, -17.0, "ib")]:
     label(CENTRE, metal, x, y, text)
-label(MASTER, "tm1", -17.0, -6.1, "ckp")
-label(SLAVE, "tm1", -17.0, -6.1, "ckn")
+label(MASTER, "tm1", -10.3, -6.1, "ckp")
+label(SLAVE, "tm1", -10.3, -6.1, "ckn")
 for name, y in TRACKS.items():
-    label(CENTRE, "m4", -EDGE_X + 0.3, y, name)
+    label(CENTRE, "m4", -LATCH_EDGE + 0.2, y, name, half=0.1)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

@@ -1,18 +1,30 @@
-Unequal loads on the divider outputs
-====================================
+Wiring load on the drawn divider's outputs
+==========================================
 
-The first extraction of the drawn divider (``signoff extract signoff/cml_div2.toml cml_div2``, wire
-capacitance summed per net) gave 24.5 fF on ip and qn but 30.2 fF on in and 30.0 fF on
-qp, and 8.4 fF of coupling from in to qp. The schematic's estimate had been 6 fF on each output.
+The drawn divider lost its division at ss. The cml bench on the extracted netlist
+(``signoff sim signoff/cml_div2.toml cml --corner ss``) found only 13 rising zero crossings of
+ip - in in 4.9 ns at 7.36 GHz, where 18 were due, and its period measure failed.
 
 Cause
-  The four outputs run on full-width Metal4 tracks, about 41 um long, which the latches' gate and
-  drain jumpers reach from below. The tracks were first drawn 0.3 um apart in the order ip, in, qp,
-  qn. Each pair of neighbours then coupled by about 9 fF, the two inner tracks had two neighbours and
-  the outer ones one, and the I and Q pairs coupled through in and qp.
+  Each output carried about 20 fF of extracted wiring, where the schematic had estimated 6 fF. The
+  first drawing used the schematic's 1 um fingers (16 a pair device), so every gate strap and drain
+  strap ran 8.5 um, and the four output tracks ran 41 um across both latches. With the clock nets at
+  15 fF (5.4 fF of it between the two clock buses) the tail gates also swung less, 0.42 V peak to
+  peak at ss against 0.52 V in the schematic. Scratch runs of the same extracted netlist at ss and
+  7.36 GHz, outside signoff, divided by two with the output wiring capacitors scaled to 0.5 or 0.3,
+  and failed with all of them, with or without the clock nets' capacitors.
 
 Fix
-  The tracks now lie 1.2 um apart in the order ip, qp, qn, in, between two vss shields. Each output
-  then has two neighbours, ip and in mirror each other, and so do qp and qn. The extracted loads are
-  20.15 fF (ip), 20.11 fF (in), 19.95 fF (qp) and 20.12 fF (qn), with 2.4 fF between ip and in and
-  about 3.1 fF from each I line to its Q neighbour.
+  The pair devices now have four fingers of 4 um and the tail halves two fingers of 3 um, and the
+  schematic gives the same finger counts. The latches are 17 um wide in place of 41 um, the tracks
+  are 0.3 um wide and 0.9 um apart, and the clock buses are 0.8 um apart. The extracted outputs
+  carry 13.1 to 13.7 fF and the clock nets 7.3 to 7.5 fF, and the cml bench at ss gives 49.98 to
+  50.00% duty at 7.36 and 7.68 GHz.
+
+Attempts that did not work
+  - Tracks 0.3 um apart in the order ip, in, qp, qn: 24.5 fF on ip and qn, 30.2 fF on in and qp,
+    and 8.4 fF from in to qp.
+  - Tracks 1.2 um apart in the order ip, qp, qn, in between two vss shields: balanced at 20.0 to
+    20.2 fF, but the divider failed at ss as above.
+  - The same tracks 0.2 um wide, or on Metal5: 18.4 to 19.5 fF, because the tracks carried only
+    about 4 fF of the 20.
