@@ -3,14 +3,14 @@ Wiring load on the drawn divider's outputs
 
 The drawn divider lost its division at ss. The cml bench on the extracted netlist
 (``signoff sim signoff/cml_div2.toml cml --corner ss``) found only 13 rising zero crossings of
-ip - in in 4.9 ns at 7.36 GHz, where 18 were due, and its period measure failed.
+ip - in in the 5 ns after its 4 ns start at 7.36 GHz, where 18 were due, and its period measure failed.
 
 Cause
   Each output carried about 20 fF of extracted wiring, where the schematic had estimated 6 fF. The
   first drawing used the schematic's 1 um fingers (16 a pair device), so every gate strap and drain
   strap ran 8.5 um, and the four output tracks ran 41 um across both latches. With the clock nets at
   15 fF (5.4 fF of it between the two clock buses) the tail gates also swung less, 0.42 V peak to
-  peak at ss against 0.52 V in the schematic. Scratch runs of the same extracted netlist at ss and
+  peak at ss against 0.52 V in the schematic without wire loads. Scratch runs of the same extracted netlist at ss and
   7.36 GHz, outside signoff, divided by two with the output wiring capacitors scaled to 0.5 or 0.3,
   and failed with all of them, with or without the clock nets' capacitors.
 
