@@ -116,7 +116,7 @@ def nmos(side, left, bottom, fingers, finger_width, gate_up=True, strap=True):
 
     # DRAINS
     # Each drain stripe gets its own Metal2 strip, and one short bar at mid-height joins them, which
-    # keeps Metal2 off the source stripes.
+    # keeps most of the Metal2 off the source stripes.
     if strap:
         rows = int((finger_width - 0.59) / 0.5) + 1
         middle = bottom + finger_width / 2
