@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 EXTRACTED ?= 0
+STOP ?= 1.2e-6
 CONFIG := signoff/waimea.toml
 DEPS := build/.deps
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -14,26 +15,25 @@ $(DEPS): requirements.txt
 
 deps: $(DEPS)
 
-loop: $(DEPS)
+# EXTRACTED=0 simulates every block from its schematic; EXTRACTED=1 takes the divide-by-two from its layout.
+loop: $(DEPS) layout
 	@$(PYTHON) -m waimea.corners $(CORNER)
-	@if [ "$(EXTRACTED)" != "0" ]; then \
-		echo "EXTRACTED=1: the divide-by-two has no layout yet, so there is no extracted netlist to run" >&2; exit 2; fi
-	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+	WAIMEA_LOOP_STOP=$(STOP) signoff sim $(CONFIG) loop_whole --corner $(CORNER) $(if $(filter 0,$(EXTRACTED)),--schematic,)
 
-loop-two-run: $(DEPS)
+loop-two-run: $(DEPS) layout
 	@$(PYTHON) -m waimea.corners $(CORNER)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-vco: $(DEPS)
+vco: $(DEPS) layout
 	@$(PYTHON) -m waimea.corners $(CORNER)
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
-model: $(DEPS)
+model: $(DEPS) layout
 	@$(PYTHON) -m waimea.corners $(CORNER)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The model bench writes the plant of its corner beside its log; these copies are generated files.
-plant-cases: $(DEPS)
+plant-cases: $(DEPS) layout
 	@for corner in tt ss ff; do \
 		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 		cp build/signoff/waimea.sim.model/spec/model/$$corner/plant_$$corner.json tests/cases/ || exit 1; \
@@ -45,10 +45,11 @@ logic: $(DEPS)
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) layout
+	signoff run signoff/cml_div2.toml
 	signoff run $(CONFIG)
 
-crossings: $(DEPS)
+crossings: $(DEPS) layout
 	$(PYTHON) -m waimea.crossings $(BENCHES)
 
 layout:
