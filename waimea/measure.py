@@ -45,17 +45,63 @@ def frequency(time, signal, level, start=0.0, minimum_cycles=4, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def duty_cycle(time, signal, level, start=0.0):
-    """Mean high time over whole periods after start, as a share of the period."""
+def duty_cycle(time, signal, level, start=0.0, cycles=None):
+    """Mean high time over whole periods after start, as a share of the period.
+
+    With cycles given, exactly that many periods from the first rising edge
+    after start are used, and fewer is an error.
+    """
     rises = crossings(time, signal, level, "rise")
     falls = crossings(time, signal, level, "fall")
     rises = rises[rises >= start]
+    if cycles is not None:
+        if rises.size < cycles + 1:
+            raise MeasurementError(f"{max(rises.size - 1, 0)} whole periods after {start:g} s, {cycles} needed")
+        rises = rises[:cycles + 1]
     if rises.size < 3:
         raise MeasurementError("fewer than three rising edges for a duty cycle")
     falls = falls[(falls > rises[0]) & (falls < rises[-1])]
     if falls.size != rises.size - 1:
         raise MeasurementError("rising and falling edges do not alternate")
     return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
+
+
+def quadrature_error(time, phases, level, start, cycles):
+    """Largest departure from 90 deg of the gaps between the rising edges of four phases.
+
+    phases holds the 0, 90, 180 and 270 deg waveforms in that order. Each phase's
+    first rising edge in every period of the first is taken relative to that
+    period's start and averaged over cycles periods, so a phase out of order
+    gives a negative gap.
+    """
+    if len(phases) != 4:
+        raise MeasurementError(f"{len(phases)} phases given, four needed")
+    rises = crossings(time, phases[0], level, "rise")
+    rises = rises[rises >= start]
+    if rises.size < cycles + 1:
+        raise MeasurementError(f"{max(rises.size - 1, 0)} whole periods after {start:g} s, {cycles} needed")
+    rises = rises[:cycles + 1]
+    periods = np.diff(rises)
+    positions = [0.0]
+    for number, phase in enumerate(phases[1:], start=1):
+        edges = crossings(time, phase, level, "rise")
+        index = np.searchsorted(edges, rises[:-1])
+        if np.any(index >= edges.size) or np.any(edges[np.minimum(index, edges.size - 1)] >= rises[1:]):
+            raise MeasurementError(f"phase {number} does not rise once in every period")
+        positions.append(float(np.mean((edges[index] - rises[:-1]) / periods)) * 360.0)
+    positions.append(360.0)
+    return float(np.max(np.abs(np.diff(positions) - 90.0)))
+
+
+def differential_swing(time, positive, negative, start, stop):
+    """Peak-to-peak value of positive - negative between start and stop."""
+    time, positive = _columns(time, positive)
+    _, negative = _columns(time, negative)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no waveform between {start:g} and {stop:g} s")
+    difference = positive[inside] - negative[inside]
+    return float(difference.max() - difference.min())
 
 
 def edge_offsets(reference_edges, feedback_edges):

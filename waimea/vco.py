@@ -42,7 +42,7 @@ BASELINE = 1.5e-9
 GUARD = 0.2e-9
 
 
-def harness(env, behavioural=(), control="dc 0.575", saved=("v(tp)", "v(tn)")):
+def harness(env, behavioural=(), control="dc 0.575", saved=("v(tp)", "v(tn)"), feedback_load="cloadfb fb_hi 0 3f"):
     """VCO, coil, bias and the quadrature divider with its six buffers."""
     vdd = env.vdd
     return f"""vco characterisation
@@ -75,7 +75,7 @@ cload0 clk_0 0 100f
 cload90 clk_90 0 100f
 cload180 clk_180 0 100f
 cload270 clk_270 0 100f
-cloadfb fb_hi 0 3f
+{feedback_load}
 cloaddummy dummy 0 3f
 {kick("", vdd, behavioural)}
 .save {" ".join(saved)}

@@ -1,0 +1,121 @@
+"""Divider bench: duty cycle, quadrature and swing of the four phases, driven by the oscillating VCO."""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import spice, vco
+from .measure import MeasurementError, differential_swing, duty_cycle, frequency, quadrature_error
+
+END_BANDS = (0, 15)
+CONTROLS = (vco.CONTROL_LOW, vco.CONTROL_HIGH)
+MIDDLE_TARGET = 7.52e9
+BAND_TRIES = 3
+WORKERS = int(os.environ.get("WAIMEA_WORKERS", "3"))  # ngspice runs side by side
+
+# JUDGED WINDOW
+START = 10e-9
+CYCLES = 16
+STOP = 16e-9
+STEP_MAX = 0.5e-12   # about 200 steps a VCO cycle, as duty needs
+SAVED_FROM = 8e-9
+
+PHASES = ("clk_0", "clk_90", "clk_180", "clk_270")
+CML = ("ip", "in", "qp", "qn")
+
+# The first halving stage is the feedback buffer's load in the loop, and the second is the first's.
+FEEDBACK_LOAD = """xhalf1 vdd 0 fb_hi fb_2 tspc_div2
+xhalf2 vdd 0 fb_2 fb_4 tspc_div2"""
+
+
+# POINTS
+
+def survey(env, measure=vco.measure_points):
+    """Lowest and highest (band, control) of the range and a band that brackets MIDDLE_TARGET.
+
+    The two end bands are measured at both ends of the control range, so that
+    neither the bank's direction nor the varactor's is assumed.
+    """
+    ends = [(band, control) for band in END_BANDS for control in CONTROLS]
+    values, cpu = measure(env, ends, "survey_ends", workers=WORKERS)
+    lowest = ends[int(np.argmin(values))]
+    highest = ends[int(np.argmax(values))]
+
+    centres = [0.5 * (values[0] + values[1]), 0.5 * (values[2] + values[3])]
+    step = (centres[1] - centres[0]) / (END_BANDS[1] - END_BANDS[0])
+    band = int(np.clip(round(END_BANDS[0] + (MIDDLE_TARGET - centres[0]) / step), *END_BANDS))
+    for attempt in range(BAND_TRIES):
+        pair, pair_cpu = measure(env, [(band, control) for control in CONTROLS], f"survey_middle_{attempt}",
+                                 workers=2)
+        cpu += pair_cpu
+        if min(pair) <= MIDDLE_TARGET <= max(pair):
+            order = np.argsort(pair)
+            control = float(np.interp(MIDDLE_TARGET, np.asarray(pair)[order], np.asarray(CONTROLS)[order]))
+            return {"lowest": lowest, "middle": (band, control), "highest": highest}, cpu
+        # Move one band toward the target, in the direction the two end bands showed.
+        move = 1 if (MIDDLE_TARGET - np.mean(pair)) * step > 0 else -1
+        band = int(np.clip(band + move, *END_BANDS))
+    raise MeasurementError(f"no band within {BAND_TRIES} tries brackets {MIDDLE_TARGET / 1e9:.3f} GHz")
+
+
+# DECK
+
+def deck(env, band, control, name):
+    saved = tuple(f"v({net})" for net in PHASES + CML)
+    lines = [vco.harness(env, control=f"dc {control:.5f}", saved=saved, feedback_load=FEEDBACK_LOAD),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += vco.band_alters(band, env.vdd)
+    lines.append(f"tran 0.5p {STOP:.4e} {SAVED_FROM:.4e} {STEP_MAX:.4e}")
+    lines.append(f"wrdata {name}.txt {' '.join(saved)}")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_point(path):
+    return spice.read_waveforms(path, PHASES + CML)
+
+
+# FIGURES
+
+def point_figures(columns, vdd):
+    """Duty of each phase, quadrature error, smallest CML swing and output frequency."""
+    time = columns["time"]
+    level = 0.5 * vdd
+    duties = [100.0 * duty_cycle(time, columns[name], level, START, CYCLES) for name in PHASES]
+    quadrature = quadrature_error(time, [columns[name] for name in PHASES], level, START, CYCLES)
+    output = frequency(time, columns[PHASES[0]], level, start=START, minimum_cycles=CYCLES)
+    stop = START + (CYCLES + 1) / output
+    if stop > time[-1]:
+        raise MeasurementError(f"the run ends at {time[-1]:g} s, before {CYCLES} cycles after {START:g} s")
+    swing = min(differential_swing(time, columns["ip"], columns["in"], START, stop),
+                differential_swing(time, columns["qp"], columns["qn"], START, stop))
+    return {"duty": duties, "quad_error_deg": quadrature, "swing_mv": swing * 1e3, "fout_ghz": output / 1e9}
+
+
+def run_point(env, label, band, control):
+    name = f"divider_{label}"
+    _, cpu, _ = spice.run(deck(env, band, control, name), env.folder, name)
+    return point_figures(read_point(env.folder / f"{name}.txt"), env.vdd), cpu
+
+
+def main(argv=None):
+    env = spice.Environment()
+    points, cpu = survey(env)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda item: run_point(env, item[0], *item[1]), points.items()))
+
+    for (label, (band, control)), (figures, point_cpu) in zip(points.items(), results):
+        cpu += point_cpu
+        print(f"{label} point: band {band} at {control:.3f} V")
+        for phase, duty in zip(PHASES, figures["duty"]):
+            print(f"duty_pct = {duty:.3f}")
+        print(f"quad_error_deg = {figures['quad_error_deg']:.3f}")
+        print(f"swing_mv = {figures['swing_mv']:.1f}")
+        print(f"fout_ghz = {figures['fout_ghz']:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(spice.bench_main(main, "divider"))
