@@ -102,6 +102,17 @@ def test_point_figures_in_percent_millivolts_and_gigahertz():
     assert divider.point_figures(columns(amplitudes=(0.4, 0.5)), 1.2)["swing_mv"] == pytest.approx(800.0, rel=1e-3)
 
 
+def test_drift_between_the_halves_of_the_window():
+    full = columns()
+    time = full["time"]
+    later = time > divider.START + 8.5 * PERIOD
+    full["clk_180"] = np.where(later, clock(time, PERIOD / 2, 0.52), full["clk_180"])
+    figures = divider.point_figures(full, 1.2)
+    assert figures["duty_drift_pct"] == pytest.approx(2.0, abs=0.1)
+    assert figures["duty"][2] == pytest.approx(51.0, abs=0.2)
+    assert divider.point_figures(columns(), 1.2)["duty_drift_pct"] == pytest.approx(0.0, abs=0.05)
+
+
 def test_point_that_ends_early_fails():
     full = columns()
     keep = full["time"] < divider.START + 10 * PERIOD

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import spice, vco
-from .measure import MeasurementError, differential_swing, duty_cycle, frequency, quadrature_error
+from .measure import MeasurementError, crossings, differential_swing, duty_cycle, frequency, quadrature_error
 
 END_BANDS = (0, 15)
 CONTROLS = (vco.CONTROL_LOW, vco.CONTROL_HIGH)
@@ -15,11 +15,12 @@ BAND_TRIES = 3
 WORKERS = int(os.environ.get("WAIMEA_WORKERS", "3"))  # ngspice runs side by side
 
 # JUDGED WINDOW
-START = 10e-9
+# At ss the phase duty still moves by 0.3% between 10 and 16 ns and by under 0.1% after 16 ns.
+START = 16e-9
 CYCLES = 16
-STOP = 16e-9
+STOP = 21.5e-9
 STEP_MAX = 0.5e-12   # about 200 steps a VCO cycle, as duty needs
-SAVED_FROM = 8e-9
+SAVED_FROM = 15e-9
 
 PHASES = ("clk_0", "clk_90", "clk_180", "clk_270")
 CML = ("ip", "in", "qp", "qn")
@@ -79,7 +80,11 @@ def read_point(path):
 # FIGURES
 
 def point_figures(columns, vdd):
-    """Duty of each phase, quadrature error, smallest CML swing and output frequency."""
+    """Duty of each phase, quadrature error, smallest CML swing and output frequency.
+
+    duty_drift_pct is the largest change of a phase's duty between the two
+    halves of the window, which shows whether the buffers had settled.
+    """
     time = columns["time"]
     level = 0.5 * vdd
     duties = [100.0 * duty_cycle(time, columns[name], level, START, CYCLES) for name in PHASES]
@@ -88,9 +93,21 @@ def point_figures(columns, vdd):
     stop = START + (CYCLES + 1) / output
     if stop > time[-1]:
         raise MeasurementError(f"the run ends at {time[-1]:g} s, before {CYCLES} cycles after {START:g} s")
+    drift = max(half_drift(time, columns[name], level) for name in PHASES)
     swing = min(differential_swing(time, columns["ip"], columns["in"], START, stop),
                 differential_swing(time, columns["qp"], columns["qn"], START, stop))
-    return {"duty": duties, "quad_error_deg": quadrature, "swing_mv": swing * 1e3, "fout_ghz": output / 1e9}
+    return {"duty": duties, "duty_drift_pct": 100.0 * drift, "quad_error_deg": quadrature,
+            "swing_mv": swing * 1e3, "fout_ghz": output / 1e9}
+
+
+def half_drift(time, signal, level):
+    rises = crossings(time, signal, level, "rise")
+    rises = rises[rises >= START]
+    if rises.size < CYCLES + 1:
+        raise MeasurementError(f"{max(rises.size - 1, 0)} whole periods after {START:g} s, {CYCLES} needed")
+    first = duty_cycle(time, signal, level, rises[0], CYCLES // 2)
+    second = duty_cycle(time, signal, level, rises[CYCLES // 2], CYCLES // 2)
+    return abs(second - first)
 
 
 def run_point(env, label, band, control):
@@ -107,9 +124,10 @@ def main(argv=None):
 
     for (label, (band, control)), (figures, point_cpu) in zip(points.items(), results):
         cpu += point_cpu
-        print(f"{label} point: band {band} at {control:.3f} V")
-        for phase, duty in zip(PHASES, figures["duty"]):
+        print(f"{label} point, band {band} at {control:.3f} V, duty of {', '.join(PHASES)}:")
+        for duty in figures["duty"]:
             print(f"duty_pct = {duty:.3f}")
+        print(f"duty_drift_pct = {figures['duty_drift_pct']:.3f}")
         print(f"quad_error_deg = {figures['quad_error_deg']:.3f}")
         print(f"swing_mv = {figures['swing_mv']:.1f}")
         print(f"fout_ghz = {figures['fout_ghz']:.4f}")
