@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waimea import divider
+from waimea import divider, spice
 from waimea.measure import MeasurementError, differential_swing, duty_cycle, quadrature_error
 
 PERIOD = 1 / 3.76e9
@@ -199,3 +199,27 @@ def test_deck_loads_the_feedback_buffer_with_halving_stages():
     assert "vctrl control 0 dc 0.50000" in text
     assert "set num_threads=1" in text
     assert "wrdata divider_middle.txt" in text
+
+
+# EXIT STATUS
+
+def test_bench_outside_signoff_exits_non_zero(monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(key, raising=False)
+    assert spice.bench_main(divider.main, "divider") == 1
+
+
+def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(divider, "survey", lambda env: ({"middle": (6, 0.6)}, 1.0))
+
+    def crash(deck, folder, name):
+        raise spice.SimulationError("ngspice exited 1")
+    monkeypatch.setattr(spice, "run", crash)
+    assert spice.bench_main(divider.main, "divider") == 1
