@@ -26,6 +26,13 @@ Cause
   its area in um2, and a length that varies by 2 nm at any width. At 0.13 um that is 1.5 % of the
   length, which widening does not reduce. Which devices dominate was not simulated.
 
+  One buffer alone shows the same spread. Fed at 3.77 GHz with the divider's swing at tt (0.296 V a
+  side at 0.779 V, through the 590 ohm load) into 100 fF, ten mismatch samples gave 48.48 to 51.09 %
+  duty and 188.0 to 195.9 ps of delay, a standard deviation of 2.2 ps (a scratch deck run with
+  ``signoff sim`` outside the project's configuration). Two such buffers then differ by about 3.1 ps,
+  or 4.2 deg, as one standard deviation. The same run with 0.26 um channels in the first two inverters
+  of each path gave 24.0 to 46.8 % and 258 to 285 ps, so longer channels there only add delay.
+
 Proposed fix
   A duty-correcting bias in each buffer would remove the duty error of the whole chain: the output is
   low-pass filtered (rppd and cap_cmim) and the difference from half the supply moves the first
