@@ -37,8 +37,8 @@ Proposed fix
   A duty-correcting bias in each buffer would remove the duty error of the whole chain: the output is
   low-pass filtered (rppd and cap_cmim) and the difference from half the supply moves the first
   inverter's operating point. The same loop would also mend the top band at ss. The quadrature error
-  needs matched delays, so the stages that are not speed-critical would get longer channels and larger
-  areas, or fewer stages would be used. Either change must keep buffer_startup within 1 ns and the
+  needs matched delays, which a shorter chain or a per-phase delay trim could give. Longer channels in
+  the first inverters are no answer, as the probe above shows. Either change must keep buffer_startup within 1 ns and the
   feedback_division row at 4.1 GHz. Neither was tried here.
 
 Results
