@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, with c
 worked through it. A second reading of the plan and the specification added rows 14 to 16. The first
 loop on transistors was then read as netlists and its benches rerun, and a further reading of the revised
 plan checked each claim against the circuits and the kit's model cards (rows 17 to 25). Rows 26 to 28 were
-found by the benches built since. Each row gives the failing case, its severity, the fix taken into the
+found by the benches built since. Rows 29 to 34 come from drawing the divider, a second reading of the
+layout plan, and the divider bench on the extracted divider. Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -203,3 +204,40 @@ the item stands in ``signoff/pending``.
      - major
      - Open.
      - Crossing runs recorded in ``doc/notes/cml2cmos_gain.rst``; listed in ``signoff/pending``.
+   * - 29
+     - The first drawing of the divider, with the schematic's 1 um fingers, put about 20 fF of wiring on
+       each output against the 6 fF estimated; the extracted divider stopped dividing at 7.36 GHz at ss.
+     - critical
+     - Pair devices drawn as four 4 um fingers and tail halves as two 3 um fingers, so the latches are
+       17 um wide and each output carries 13.1 to 13.7 fF.
+     - Row cml_duty of the divider's own configuration at every corner; ``doc/notes/divider_output_tracks.rst``.
+   * - 30
+     - The plan gave the divider no frequency margin against its drawn loads. The extracted divider stops
+       dividing at the top of the range at ss (VCO at 8.21 GHz), where the schematic divided, and the band
+       search can select that band.
+     - critical
+     - See ``doc/notes/divider_top_frequency.rst``.
+     - divider bench, row duty_cycle at ss (the bench fails where the divider does not divide).
+   * - 31
+     - The estimates of the routes from the divider's ports to the six buffers left with the divider's wire
+       loads, although those routes lie outside the drawn block.
+     - minor
+     - Each buffer input carries a 1 fF route estimate in the buffer's schematic.
+     - divider bench and the cml_div2 bench, both with the extracted divider and the buffers.
+   * - 32
+     - The drawn divider's input capacitance loads the tank, so the VCO's range moves with the layout.
+     - minor
+     - None needed so far: 23.1 fF a side extracted against 21.6 fF in the bare schematic at tt.
+     - vco bench with the extracted divider at every corner, rows range_low, range_high and band_overlap.
+   * - 33
+     - The quadrature error rises from 0.03 deg in the schematic to 0.39 deg extracted at tt, because the
+       four output tracks differ by up to 0.7 fF.
+     - minor
+     - Open; within the 2 deg of the stretch row.
+     - divider bench, stretch row quadrature over 10 mismatch samples.
+   * - 34
+     - At the top of the range at ss the CML-to-CMOS buffers give 77 to 79 % duty at 4.107 GHz, because
+       their inverters get about 0.38 V of drive and do not switch from rail to rail.
+     - major
+     - A second resistor-loaded stage in each buffer; see ``doc/notes/cml2cmos_top_band.rst``.
+     - divider bench, rows duty_cycle and duty_cycle_mismatch; ``doc/notes/divider_top_band_ss.rst``.

@@ -223,3 +223,9 @@ def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path):
         raise spice.SimulationError("ngspice exited 1")
     monkeypatch.setattr(spice, "run", crash)
     assert spice.bench_main(divider.main, "divider") == 1
+
+
+def test_samples_are_judged_at_the_middle_point_alone():
+    points = {"lowest": (15, 0.35), "middle": (7, 0.76), "highest": (0, 0.8)}
+    assert divider.judged_points(points, "") == points
+    assert divider.judged_points(points, "3") == {"middle": (7, 0.76)}

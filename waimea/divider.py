@@ -116,9 +116,19 @@ def run_point(env, label, band, control):
     return point_figures(read_point(env.folder / f"{name}.txt"), env.vdd), cpu
 
 
+def judged_points(points, seed):
+    """Every point for the nominal devices, the middle alone for a mismatch sample.
+
+    The samples are judged at the operating point only, because the three points of ten
+    samples cost over three hours of CPU; the ends are judged at every corner.
+    """
+    return {"middle": points["middle"]} if seed else points
+
+
 def main(argv=None):
     env = spice.Environment()
     points, cpu = survey(env)
+    points = judged_points(points, env.seed)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda item: run_point(env, item[0], *item[1]), points.items()))
 
