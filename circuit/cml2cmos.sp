@@ -10,9 +10,21 @@ xrlp vdd amp_p vss rppd w=1u l=10u                  ; 2.6k at tt, so the stage s
 xrln vdd amp_n vss rppd w=1u l=10u
 xrt tail vss vss rppd w=1.8u l=4u                   ; 610 ohm at tt, about 0.3 mA
 
+* SECOND GAIN STAGE
+* The input pair alone gives the first inverters about 0.38 V at 4.1 GHz at ss, too little to
+* switch them, and their output's mean level then drifts with the edge rates. This stage gives them
+* about 0.55 V.
+xm2n mid_n amp_p tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2 ; gm for a gain near 3 at 4.1 GHz into the coupling caps
+xm2p mid_p amp_n tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrl2p vdd mid_p vss rppd w=1u l=4.4u                ; 1.14k at tt, pole near 7 GHz with about 20 fF
+xrl2n vdd mid_n vss rppd w=1u l=4.4u
+xrt2 tail2 vss vss rppd w=4u l=2.5u                 ; 160 ohm at tt, about 0.6 mA off the input pair's level
+xwmp mid_p vss cparasitic c=1f
+xwmn mid_n vss cparasitic c=1f
+
 * INPUT COUPLING
-xccp amp_p gate_p cap_cmim w=8u l=8u                ; 96 fF, loses under 10% into the inverter gate
-xccn amp_n gate_n cap_cmim w=8u l=8u
+xccp mid_p gate_p cap_cmim w=8u l=8u                ; 96 fF, loses under 10% into the inverter gate
+xccn mid_n gate_n cap_cmim w=8u l=8u
 
 * SELF-BIASED INVERTERS
 xmp1p first_p gate_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; large against the fixed gate and resistor load
