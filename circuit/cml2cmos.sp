@@ -1,9 +1,8 @@
 .subckt cml2cmos vdd vss inp inn out
 
 * INPUT PAIR
-* The pair adds the gain that the inverters lack at ss. Its small tail resistor lets the
-* conducting side fall to about 0.43 V, so the stage swings about 0.55 V at ss and the first
-* inverters switch rather than sit near their trip points.
+* The pair sets the load on the divider. Its small tail resistor lets the conducting side fall
+* well below the common level, which keeps the second stage switching at ss.
 xmin amp_n inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2 ; gain against the load it puts on the divider
 xmip amp_p inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2
 xrlp vdd amp_p vss rppd w=1u l=10u                  ; 2.6k at tt, so the stage still has gain at 4.1 GHz at ss
@@ -11,14 +10,14 @@ xrln vdd amp_n vss rppd w=1u l=10u
 xrt tail vss vss rppd w=1.8u l=4u                   ; 610 ohm at tt, about 0.3 mA
 
 * SECOND GAIN STAGE
-* The input pair alone gives the first inverters about 0.38 V at 4.1 GHz at ss, too little to
-* switch them, and their output's mean level then drifts with the edge rates. This stage gives them
-* about 0.55 V.
-xm2n mid_n amp_p tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2 ; gm for a gain near 3 at 4.1 GHz into the coupling caps
+* The input pair alone gives the first inverters about 0.38 V at 4.1 GHz at ss. They then do not
+* switch, and the mean level of each later stage drifts with its edge rates. This stage gives
+* them about 0.55 V.
+xm2n mid_n amp_p tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2 ; nearly doubles the swing at 4.1 GHz at ss
 xm2p mid_p amp_n tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2
 xrl2p vdd mid_p vss rppd w=1u l=4.4u                ; 1.14k at tt, pole near 7 GHz with about 20 fF
 xrl2n vdd mid_n vss rppd w=1u l=4.4u
-xrt2 tail2 vss vss rppd w=4u l=2.5u                 ; 160 ohm at tt, about 0.6 mA off the input pair's level
+xrt2 tail2 vss vss rppd w=4u l=2.5u                 ; 160 ohm at tt, about 0.9 mA below the input pair's level
 xwmp mid_p vss cparasitic c=1f
 xwmn mid_n vss cparasitic c=1f
 
