@@ -2,7 +2,7 @@
 
 * INPUT PAIR
 * The pair sets the load on the divider. Its small tail resistor lets the conducting side fall
-* well below the common level, which keeps the second stage switching at ss.
+* well below the common level.
 xmin amp_n inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2 ; gain against the load it puts on the divider
 xmip amp_p inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2
 xrlp vdd amp_p vss rppd w=1u l=10u                  ; 2.6k at tt, so the stage still has gain at 4.1 GHz at ss
