@@ -12,7 +12,7 @@ xrt tail vss vss rppd w=1.8u l=4u                   ; 610 ohm at tt, about 0.3 m
 * SECOND GAIN STAGE
 * The input pair alone gives the first inverters about 0.38 V at 4.1 GHz at ss. They then do not
 * switch, and the mean level of each later stage drifts with its edge rates. This stage gives
-* them about 0.55 V.
+* them about 0.53 V.
 xm2n mid_n amp_p tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2 ; nearly doubles the swing at 4.1 GHz at ss
 xm2p mid_p amp_n tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2
 xrl2p vdd mid_p vss rppd w=1u l=4.4u                ; 1.14k at tt, pole near 7 GHz with about 20 fF
