@@ -57,7 +57,9 @@ Results
 -------
 
 These figures come from ``signoff sim signoff/waimea.toml BENCH --corner X`` on the circuits of commit
-794698c (later commits changed comments only). The cml_div2 bench drives the extracted divider.
+794698c (later commits changed comments only). The cml_div2 bench drives the extracted divider, whose
+quadrature error we have not run with the previous buffer, so the 0.43 to 0.51 deg cannot be set
+against the earlier figures on the schematic divider.
 
 .. list-table::
    :header-rows: 1
@@ -99,25 +101,30 @@ These figures come from ``signoff sim signoff/waimea.toml BENCH --corner X`` on 
      - 16.000
    * - cml_div2
      - duty of the four phases (%)
-     - not run
+     - 50.97 to 50.98
      - 51.07 to 51.12
-     - not run
+     - 50.39 to 50.42
    * - cml_div2
      - quadrature error (deg)
-     - not run
+     - 0.51
      - 0.46
-     - not run
+     - 0.43
+   * - cml_div2
+     - differential swing of the divider (mV)
+     - 1176
+     - 811
+     - 1390
    * - cml_div2
      - divider and six buffers (mW)
-     - not run
+     - 20.8
      - 15.9
-     - not run
+     - 25.6
 
 Before the change the cml2cmos bench gave 49.75 %, 191 ps, 2.00 mW and a 0.35 ns start-up at tt (the
 same command on commit d715b0c). At ss the start-up is now 0.71 ns against the 1 ns of buffer_startup,
 and the settling fell from 2.53 to 0.53 ns. In its 8.2 GHz run at ss the cml_div2 bench now divides
 (ratio_8g2 = 1.977, from ten output periods early in the run), where the previous buffer stayed
-latched. The divider bench (``python3 -m waimea.divider``) was not run with the new buffer.
+latched. At tt and ff the same run gives 1.999. The divider bench (``python3 -m waimea.divider``) was not run with the new buffer.
 
 Crossing at ss and -40 C
 ------------------------
@@ -125,6 +132,9 @@ Crossing at ss and -40 C
 - ``signoff sim signoff/waimea.toml cml2cmos --corner ss --at temp=-40`` now reaches full swing
   (-0.04 to 1.16 V), with 46.90 % duty, 278 ps, 2.28 mW and a 0.73 ns start-up. The previous buffer
   swung 0 to 0.96 V there.
+- ``signoff sim signoff/waimea.toml cml_div2 --corner ss --at temp=-40`` now toggles, with 49.38 to
+  49.74 % duty, 0.78 deg of quadrature error and 936 mV of divider swing at 3.76 GHz. The previous
+  buffer's phase outputs did not toggle there.
 - ``signoff sim signoff/waimea.toml tspc --corner ss --at temp=-40`` fails already at 3.76 GHz (the
   output does not toggle). The previous buffer divided by 16 there and failed at 4.1 GHz.
 - In the scratch deck the buffer stays low at 4.09 GHz (output 0 to 0.54 V) and gives 45.73 % at
@@ -156,4 +166,5 @@ Open
   stage, filtered slowly enough not to close a ring, is the next thing to try.
 - A 20 % larger driver NMOS moves the duty at ss and 4.09 GHz from 49.5 to 65.1 %, so the margin at
   the top band is small. The mismatch samples of the extracted_duty row will show whether it holds.
-- The loop's power was not run. Six buffers add about 6 mW at tt to the 17.8 mW of the last loop run.
+- The loop's power was not run. In the cml_div2 bench at tt the six buffers take 17.0 mW, about 6 mW
+  more than before, so the loop should stay near 24 mW against the 40 mW of the power row.
