@@ -124,7 +124,8 @@ Before the change the cml2cmos bench gave 49.75 %, 191 ps, 2.00 mW and a 0.35 ns
 same command on commit d715b0c). At ss the start-up is now 0.71 ns against the 1 ns of buffer_startup,
 and the settling fell from 2.53 to 0.53 ns. In its 8.2 GHz run at ss the cml_div2 bench now divides
 (ratio_8g2 = 1.977, from ten output periods early in the run), where the previous buffer stayed
-latched. At tt and ff the same run gives 1.999. The divider bench (``python3 -m waimea.divider``) was not run with the new buffer.
+latched. At tt and ff the same run gives 1.999. The divider bench (``python3 -m waimea.divider``)
+was not run with the new buffer.
 
 Crossing at ss and -40 C
 ------------------------
@@ -141,9 +142,10 @@ Crossing at ss and -40 C
   3.76 GHz. With the tspc bench's source (0.18 V a side at 1.0 V through 210 ohm) and 3.76 GHz it stays
   low too (0 to 0.46 V), where the previous buffer gave 55.38 %.
 
-In every cold case the front stages reach 0.2 to 0.95 V, but the driver's output does not fall below
-0.3 V and its mean sits about 0.13 V above mid-supply, so the output stage into 100 fF stays low. The
-attempts below were made on the chosen design, in the scratch deck at 4.09 GHz.
+In the failing cold cases the front stages reach 0.2 to 0.95 V, but the driver's output does not
+fall below 0.3 V and its mean sits about 0.13 V above mid-supply, so the output stage into 100 fF
+stays low. The attempts below were made on the chosen design, in the scratch deck at 4.09 GHz at ss
+(125 C) and at ss with -40 C.
 
 - Second inverters doubled to 4/8 um: 22.5 % at -40 C, 52.7 % at 125 C.
 - Output PMOS 32 um: output 0 to 0.53 V at -40 C.
@@ -161,7 +163,8 @@ attempts below were made on the chosen design, in the scratch deck at 4.09 GHz.
 Open
 ----
 
-- The buffer fails at ss and -40 C, as above. Since the driver NMOS moves the duty the same way at
+- The buffer still fails at ss and -40 C behind the tspc bench's source and at the divider's
+  top-band level, as above. Since the driver NMOS moves the duty the same way at
   both temperatures, no driver ratio serves both. A duty-correcting bias around the driver and output
   stage, filtered slowly enough not to close a ring, is the next thing to try.
 - A 20 % larger driver NMOS moves the duty at ss and 4.09 GHz from 49.5 to 65.1 %, so the margin at
