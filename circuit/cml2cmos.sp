@@ -52,6 +52,8 @@ xmpo out drive vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10 ; 100 fF within a half p
 xmno out drive vss vss sg13_lv_nmos w=12u l=0.13u ng=5
 
 * WIRE LOADS
+xwinp inp vss cparasitic c=1f                     ; route from the drawn divider, outside its layout
+xwinn inn vss cparasitic c=1f
 xwap amp_p vss cparasitic c=1f
 xwan amp_n vss cparasitic c=1f
 xwgp gate_p vss cparasitic c=1f
