@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
 worked through it. A second reading of the plan and the specification added rows 14 to 16. The first
 loop on transistors was then read as netlists and its benches rerun, and a further reading of the revised
 plan checked each claim against the circuits and the kit's model cards (rows 17 to 25). Rows 26 to 28 were
-found by the benches built since. Rows 29 to 34 come from drawing the divider, a second reading of the
+found by the benches built since. Rows 29 to 35 come from drawing the divider, a second reading of the
 layout plan, and the divider bench on the extracted divider. Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
@@ -212,12 +212,16 @@ the item stands in ``signoff/pending``.
        17 um wide and each output carries 13.1 to 13.7 fF.
      - Row cml_duty of the divider's own configuration at every corner; ``doc/notes/divider_output_tracks.rst``.
    * - 30
-     - The plan gave the divider no frequency margin against its drawn loads. The extracted divider stops
-       dividing at the top of the range at ss (VCO at 8.21 GHz), where the schematic divided, and the band
-       search can select that band.
+     - The plan gave the divider no frequency margin against its drawn loads. With the clock stopped, the
+       extracted divider oscillated at a rate that matches a 4.88 GHz clock at ss, and at the top of band
+       0 (8.21 GHz at ss), which the band search can select, its outputs ran 294 to 351 ps apart in place
+       of 243 ps.
      - critical
-     - See ``doc/notes/divider_top_frequency.rst``.
-     - divider bench, row duty_cycle at ss (the bench fails where the divider does not divide).
+     - Loads of 490 ohm, cross-coupled pairs of 12 um and tails at 15 times the bias current, so the free
+       rate matches a 7.78 GHz clock at ss and the divider divides from 6.5 GHz (ff) to 9.2 GHz (ss) with
+       a tank-like source.
+     - divider bench at every corner over the whole range, row duty_cycle; row cml_duty of the divider's
+       own configuration; ``doc/notes/divider_top_frequency.rst``.
    * - 31
      - The estimates of the routes from the divider's ports to the six buffers left with the divider's wire
        loads, although those routes lie outside the drawn block.
@@ -227,17 +231,29 @@ the item stands in ``signoff/pending``.
    * - 32
      - The drawn divider's input capacitance loads the tank, so the VCO's range moves with the layout.
      - minor
-     - None needed so far: 23.1 fF a side extracted against 21.6 fF in the bare schematic at tt.
+     - None needed: 23.1 fF a side extracted against 21.6 fF in the bare schematic at tt, and the clock
+       side was left unchanged by the fix of row 30.
      - vco bench with the extracted divider at every corner, rows range_low, range_high and band_overlap.
    * - 33
      - The quadrature error rises from 0.03 deg in the schematic to 0.39 deg extracted at tt, because the
        four output tracks differ by up to 0.7 fF.
      - minor
-     - Open; within the 2 deg of the stretch row.
-     - divider bench, stretch row quadrature over 10 mismatch samples.
+     - Open; within the 2 deg of the stretch row on the nominal devices.
+     - divider bench, stretch row quadrature.
    * - 34
-     - At the top of the range at ss the CML-to-CMOS buffers give 77 to 79 % duty at 4.107 GHz, because
-       their inverters get about 0.38 V of drive and do not switch from rail to rail.
+     - At the top of the range at ss the CML-to-CMOS buffers gave 77 to 79 % duty at 4.107 GHz, because
+       their inverters got about 0.38 V of drive and did not switch from rail to rail.
      - major
-     - A second resistor-loaded stage in each buffer; see ``doc/notes/cml2cmos_top_band.rst``.
-     - divider bench, rows duty_cycle and duty_cycle_mismatch; ``doc/notes/divider_top_band_ss.rst``.
+     - A second resistor-loaded stage in each buffer, about 1 mW a buffer.
+     - divider bench, row duty_cycle; ``doc/notes/divider_top_band_ss.rst``,
+       ``doc/notes/cml2cmos_top_band.rst``.
+   * - 35
+     - The buffers' delay and duty mismatch sets the phases' errors: over ten samples on the schematic
+       divider one sample gave 46.99 % and the quadrature error reached 10.5 deg, while the divider's own
+       crossings stayed within 1.82 deg. A 20 % change of one driver device moves the duty at the top band
+       at ss from 49.5 to 65.1 %.
+     - major
+     - Open. A duty-correcting bias in each buffer, and matched delays by a shorter chain or a trim, are
+       the fixes proposed.
+     - divider bench over ten samples at tt, rows duty_cycle_mismatch and quadrature;
+       ``doc/notes/buffer_mismatch.rst``.

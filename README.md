@@ -165,16 +165,21 @@ from `requirements.txt`:
 | `make logic` | the cocotb bench of the logic around the model, and the Icarus reset test |
 | `make crossings` | each block bench at the crossings of the specification's ranges |
 | `python3 -m waimea.model step --corner ff --phase-step` | the model against the settling run after a phase step, as a PNG in `doc/` |
-| `make signoff` | the whole sign-off, as CI runs it |
+| `make layout` | the divide-by-two's GDS in `build/layout` from `layout/cml_div2.py` |
+| `make layout-plot` | the layout's PNG in `doc/` |
+| `make signoff` | the whole sign-off of both configurations, as CI runs it |
 
-`make loop CORNER=zz` stops with the list of known corners. `make loop EXTRACTED=1` stops, because the
-divider has no layout yet.
+`make loop CORNER=zz` stops with the list of known corners. `make loop` simulates every block from its
+schematic; `make loop CORNER=ss EXTRACTED=1` takes the divide-by-two from its layout, and `STOP=0.6e-6`
+shortens the run. Every target that simulates builds the layout first.
 
 The project needs the machine's `signoff` command, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`,
-Icarus Verilog and Python 3.11 (cocotb, numpy, scipy and matplotlib come from PyPI through
-`requirements.txt`). `signoff run signoff/waimea.toml` is the project's sign-off: it runs every bench at the
-typical, slow and fast corners and holds each figure to the specification's locked limits. Only a last line
-of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, and Python 3.11 (cocotb,
+numpy, scipy and matplotlib come from PyPI through `requirements.txt`). `signoff run` is the project's
+sign-off, on two configurations: `signoff/cml_div2.toml` checks the drawn divider (DRC, LVS, extraction and
+its duty on the extracted netlist), and `signoff/waimea.toml` runs every bench at the typical, slow and fast
+corners and holds each figure to the specification's locked limits. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
 
 ## Layout of the repository
@@ -186,6 +191,7 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 | rtl | the control logic in SystemVerilog, one module a file, with the package of shared constants |
 | tb | the cocotb bench and the Icarus reset test of the logic |
 | waimea | the model, the loop, VCO, pump and logic benches and their measurements (Python) |
-| signoff | the configuration, the copied limits and the pending list |
+| layout | the divide-by-two's klayout.db drawing script and the script of its picture |
+| signoff | the two configurations, the copied limits and the pending list |
 | doc | design review, the logic's note, design notes and plots |
 | tests | short tests of the measurement code, plant cases in tests/cases, planted faults in tests/faults |
