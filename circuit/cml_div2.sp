@@ -1,7 +1,7 @@
 .subckt cml_div2 vdd vss ckp ckn ip in qp qn ib
 
 * BIAS
-xmref ib ib vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ; each tail 8x at rest
+xmref ib ib vss vss sg13_lv_nmos w=0.8u l=0.13u ng=2 ; each tail 15x at rest, for the swing across the lower loads
 xcbias ib vss cap_cmim w=12u l=12u                  ; holds the tail bias against the second harmonic
 
 * CLOCK COUPLING
@@ -17,18 +17,18 @@ xmcm1 track_m clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ; 3 um fingers, dr
 xmcm2 hold_m clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 xmdm1 in qn track_m vss sg13_lv_nmos w=16u l=0.13u ng=4 ; wide for gm/I, regenerates within a half cycle
 xmdm2 ip qp track_m vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 4 um fingers keep the drawn latch narrow and its output wiring short
-xmlm1 in ip hold_m vss sg13_lv_nmos w=16u l=0.13u ng=4
-xmlm2 ip in hold_m vss sg13_lv_nmos w=16u l=0.13u ng=4
-xrlm1 vdd ip vss rppd w=2u l=4.4u                   ; 590 ohm keeps 0.4 V single-ended at ss for the buffers
-xrlm2 vdd in vss rppd w=2u l=4.4u
+xmlm1 in ip hold_m vss sg13_lv_nmos w=12u l=0.13u ng=4 ; 3 um fingers, a weaker hold lets the latch track above 8.4 GHz at ss
+xmlm2 ip in hold_m vss sg13_lv_nmos w=12u l=0.13u ng=4
+xrlm1 vdd ip vss rppd w=2.4u l=4.4u                 ; 490 ohm, a shorter output time constant for 8.45 GHz at ss
+xrlm2 vdd in vss rppd w=2.4u l=4.4u
 
 * SLAVE LATCH
 xmcs1 track_s clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 xmcs2 hold_s clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 xmds1 qn ip track_s vss sg13_lv_nmos w=16u l=0.13u ng=4
 xmds2 qp in track_s vss sg13_lv_nmos w=16u l=0.13u ng=4
-xmls1 qn qp hold_s vss sg13_lv_nmos w=16u l=0.13u ng=4
-xmls2 qp qn hold_s vss sg13_lv_nmos w=16u l=0.13u ng=4
-xrls1 vdd qp vss rppd w=2u l=4.4u
-xrls2 vdd qn vss rppd w=2u l=4.4u
+xmls1 qn qp hold_s vss sg13_lv_nmos w=12u l=0.13u ng=4
+xmls2 qp qn hold_s vss sg13_lv_nmos w=12u l=0.13u ng=4
+xrls1 vdd qp vss rppd w=2.4u l=4.4u
+xrls2 vdd qn vss rppd w=2.4u l=4.4u
 .ends cml_div2

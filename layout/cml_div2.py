@@ -137,7 +137,9 @@ def nmos(side, left, bottom, fingers, finger_width, gate_up=True, strap=True):
 # stay short. With 1 um fingers the extracted outputs carried about 20 fF of wiring and the divider
 # lost its division at ss.
 PAIR_FINGERS, PAIR_FINGER = 4, 4.0
+HOLD_FINGER = 3.0
 TAIL_FINGERS, TAIL_FINGER = 2, 3.0
+LOAD_WIDTH = 2.4
 PAIR_WIDTH = 2.34
 TAIL_WIDTH = 1.32
 HALF_GAP = 1.2  # latch axis to the inner edge of each column
@@ -181,7 +183,7 @@ def latch(side, outputs, hold_gates, data_gates, track_clock, hold_clock):
 
         # PAIRS
         nmos(side, left, DATA_Y, PAIR_FINGERS, PAIR_FINGER)  # data pair, sources on track
-        nmos(side, left, HOLD_Y, PAIR_FINGERS, PAIR_FINGER)  # cross-coupled pair, sources on hold
+        nmos(side, left, HOLD_Y, PAIR_FINGERS, HOLD_FINGER)  # cross-coupled pair, sources on hold
 
         # TAIL HALVES
         # Each tail is split in two halves, one on each side of the latch axis, so that both sides
@@ -199,20 +201,21 @@ def latch(side, outputs, hold_gates, data_gates, track_clock, hold_clock):
         side.box("via1", track_x - 0.095, DATA_Y - 0.545, track_x + 0.095, DATA_Y - 0.355)
 
         # LOAD
-        load = pcell("rppd", w="2u", l="4.4u")
-        side.place(load, centre - 1.0, LOAD_Y, 2.0)
+        load = pcell("rppd", w=f"{LOAD_WIDTH}u", l="4.4u")
+        side.place(load, centre - LOAD_WIDTH / 2, LOAD_Y, LOAD_WIDTH)
         stack(side, centre, LOAD_Y - 0.28, "m1", "m3")
 
         # OUTPUT
         wire(side, "m3", centre, DATA_Y + PAIR_FINGER / 2, centre, LOAD_Y - 0.28, 0.4)
         stack(side, centre, DATA_Y + PAIR_FINGER / 2, "m2", "m3")
-        stack(side, centre, HOLD_Y + PAIR_FINGER / 2, "m2", "m3")
+        stack(side, centre, HOLD_Y + HOLD_FINGER / 2, "m2", "m3")
         stack(side, centre, TRACKS[outputs[name]], "m3", "m4")
 
         # GATES
-        for row_y, gates, offset in ((DATA_Y, data_gates, 0.45), (HOLD_Y, hold_gates, 1.89)):
+        for row_y, finger, gates, offset in ((DATA_Y, PAIR_FINGER, data_gates, 0.45),
+                                             (HOLD_Y, HOLD_FINGER, hold_gates, 1.89)):
             jumper_x = outer + inward * offset
-            gate_y = row_y + PAIR_FINGER + 0.325
+            gate_y = row_y + finger + 0.325
             stack(side, jumper_x, gate_y, "m1", "m3")
             wire(side, "m3", jumper_x, gate_y, jumper_x, TRACKS[gates[name]], 0.4)
             stack(side, jumper_x, TRACKS[gates[name]], "m3", "m4")
@@ -256,9 +259,10 @@ for y in CLOCK_Y.values():
 # BIAS MIRROR
 # Diode connected by running its drain stripe into the gate strap.
 MIRROR_Y = -18.8
-nmos(CENTRE, -0.66, MIRROR_Y, 2, 0.75, strap=False)
-CENTRE.box("m1", -0.08, MIRROR_Y, 0.08, MIRROR_Y + 0.75 + 0.3)
-CENTRE.box("m1", -0.3, MIRROR_Y + 0.75 + 0.3, 0.3, IB_BUS[0] + 0.1)
+MIRROR_FINGER = 0.4
+nmos(CENTRE, -0.66, MIRROR_Y, 2, MIRROR_FINGER, strap=False)
+CENTRE.box("m1", -0.08, MIRROR_Y, 0.08, MIRROR_Y + MIRROR_FINGER + 0.3)
+CENTRE.box("m1", -0.3, MIRROR_Y + MIRROR_FINGER + 0.3, 0.3, IB_BUS[0] + 0.1)
 CENTRE.box("m1", -0.66, BOTTOM_RAIL[1], 0.66, MIRROR_Y - 0.3)
 CENTRE.box("m1", -7.45, IB_BUS[0], 7.45, IB_BUS[1])
 CENTRE.box("m1", -EDGE_X, BOTTOM_RAIL[0], EDGE_X, BOTTOM_RAIL[1])
