@@ -2,9 +2,10 @@ Top frequency of the drawn divider at ss
 ========================================
 
 The divider bench (``signoff sim signoff/waimea.toml divider --corner ss --samples 0``) drives the
-extracted divider from the oscillating VCO. With band 0 at 0.8 V at ss the tank ran at 8.21 GHz and
-swung 0.94 V peak to peak a side, and the zero crossings of ip - in came every 291 to 351 ps in place
-of 243.7 ps. The lowest and middle points divided by two. Band 0 reaches 8.43 GHz at ss with bcs
+extracted divider from the oscillating VCO. With band 0 at 0.8 V at ss the zero crossings of ip - in
+came every 294 to 351 ps in place of 243 ps, while the lowest and middle points divided by two. An 8 ns
+run of the same VCO deck outside the bench put the tank there at 8.21 GHz with 0.94 V peak to peak a
+side, and the tail gates at 0.46 V peak to peak. Band 0 reaches 8.43 GHz at ss with bcs
 passives, so the divider must divide from about 6.7 GHz (ff) up to about 8.45 GHz (ss).
 
 Cause
