@@ -116,3 +116,49 @@ divider bench unless stated, with the tank-like source above.
      - 243.5 to 244.0
      - 49.96
      - 483
+
+The divider bench at ss on the same drawing (``signoff sim signoff/waimea.toml divider --corner ss
+--samples 0``, commit 14721d0, run outside CI) now finds whole periods at every point. Its CML
+figures below are read from the waveforms the bench saved (16 ns to 21.5 ns), the phase figures from
+its printout. The bench still exits with the duty_cycle row missed at the highest point, where the
+phases after the CML-to-CMOS buffers have 60.3 to 61.6 % duty. That is the buffer's failure at the
+top band (``divider_top_band_ss.rst``), not the divider's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Band, control
+     - Output (GHz)
+     - CML duty, ip - in and qp - qn (%)
+     - ip and qp swing (mV pp)
+     - Phase duty (%)
+     - Quadrature error (deg)
+   * - lowest
+     - 15, 0.35 V
+     - 3.3942
+     - 49.97, 50.08
+     - 566, 561
+     - 49.04 to 49.12
+     - 0.31
+   * - middle
+     - 6, 0.583 V
+     - 3.7705
+     - 49.97, 50.08
+     - 525, 519
+     - 49.73 to 49.94
+     - 0.50
+   * - highest
+     - 0, 0.8 V
+     - 4.1058
+     - 49.96, 50.07
+     - 482, 475
+     - 60.34 to 61.60
+     - 2.72
+
+``signoff run signoff/cml_div2.toml -j 2`` ends SIGNOFF PASS (DRC clean, LVS matched, the planted
+slave clock fault caught, 1219.3 um2), and its cml bench gives 49.98 to 50.08 % duty and a ratio of
+2.000 at 7.36 and 7.68 GHz at tt, ss and ff. ``signoff sim signoff/waimea.toml cml_div2 --corner tt``
+gives ratio_6g9 = 1.99988, ratio_8g2 = 1.99995 and cin_ff = 22.57, with 4.78 mW in the divider. The
+clock side was not changed, and in the two 8 ns VCO runs at ss above the tank ran at 8.2065 GHz with
+the old and the new divider alike, so the vco bench was not run again.
