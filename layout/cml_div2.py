@@ -137,9 +137,9 @@ def nmos(side, left, bottom, fingers, finger_width, gate_up=True, strap=True):
 # stay short. With 1 um fingers the extracted outputs carried about 20 fF of wiring and the divider
 # lost its division at ss.
 PAIR_FINGERS, PAIR_FINGER = 4, 4.0
-HOLD_FINGER = 3.0
+HOLD_FINGER = 3.0  # a weaker hold, so the latch still tracks at 8.45 GHz at ss
 TAIL_FINGERS, TAIL_FINGER = 2, 3.0
-LOAD_WIDTH = 2.4
+LOAD_WIDTH = 2.4  # about 490 ohm
 PAIR_WIDTH = 2.34
 TAIL_WIDTH = 1.32
 HALF_GAP = 1.2  # latch axis to the inner edge of each column
