@@ -162,3 +162,8 @@ slave clock fault caught, 1219.3 um2), and its cml bench gives 49.98 to 50.08 % 
 gives ratio_6g9 = 1.99988, ratio_8g2 = 1.99995 and cin_ff = 22.57, with 4.78 mW in the divider. The
 clock side was not changed, and in the two 8 ns VCO runs at ss above the tank ran at 8.2065 GHz with
 the old and the new divider alike, so the vco bench was not run again.
+
+At ff (``signoff sim signoff/waimea.toml divider --corner ff --samples 0``, same commit) the lowest
+point runs the outputs at 3.442 GHz (290.51 ps) with 49.99 and 50.07 % CML duty and 826 mV on ip,
+and the middle point at 3.774 GHz (264.96 ps) with 49.99 and 50.08 % and 800 mV, both read from the
+saved waveforms.
