@@ -163,7 +163,8 @@ gives ratio_6g9 = 1.99988, ratio_8g2 = 1.99995 and cin_ff = 22.57, with 4.78 mW 
 clock side was not changed, and in the two 8 ns VCO runs at ss above the tank ran at 8.2065 GHz with
 the old and the new divider alike, so the vco bench was not run again.
 
-At ff (``signoff sim signoff/waimea.toml divider --corner ff --samples 0``, same commit) the lowest
-point runs the outputs at 3.442 GHz (290.51 ps) with 49.99 and 50.07 % CML duty and 826 mV on ip,
-and the middle point at 3.774 GHz (264.96 ps) with 49.99 and 50.08 % and 800 mV, both read from the
-saved waveforms.
+At ff (``signoff sim signoff/waimea.toml divider --corner ff --samples 0``, same commit) the bench
+passes. The phases have 49.95 to 50.21 % duty, the quadrature error is 0.18 to 0.24 deg and the
+differential swing 1515 to 1610 mV over the three points. The CML outputs, read from the saved
+waveforms, run at 3.442 GHz at the lowest point (290.51 ps, 49.99 and 50.07 % duty, 826 mV on ip)
+and at 4.000 GHz at the highest (249.98 ps, 49.99 and 50.08 %, 779 mV).
