@@ -118,11 +118,11 @@ divider bench unless stated, with the tank-like source above.
      - 483
 
 The divider bench at ss on the same drawing (``signoff sim signoff/waimea.toml divider --corner ss
---samples 0``, commit 14721d0, run outside CI) now finds whole periods at every point. Its CML
+--samples 0``, the drawing of commit e82db84, run outside CI) now finds whole periods at every point. Its CML
 figures below are read from the waveforms the bench saved (16 ns to 21.5 ns), the phase figures from
 its printout. The bench still exits with the duty_cycle row missed at the highest point, where the
 phases after the CML-to-CMOS buffers have 60.3 to 61.6 % duty. That is the buffer's failure at the
-top band (``divider_top_band_ss.rst``), not the divider's.
+top band (see the note Phase duty at the top band at ss), not the divider's.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ gives ratio_6g9 = 1.99988, ratio_8g2 = 1.99995 and cin_ff = 22.57, with 4.78 mW 
 clock side was not changed, and in the two 8 ns VCO runs at ss above the tank ran at 8.2065 GHz with
 the old and the new divider alike, so the vco bench was not run again.
 
-At ff (``signoff sim signoff/waimea.toml divider --corner ff --samples 0``, same commit) the bench
+At ff (``signoff sim signoff/waimea.toml divider --corner ff --samples 0``, same drawing) the bench
 passes. The phases have 49.95 to 50.21 % duty, the quadrature error is 0.18 to 0.24 deg and the
 differential swing 1515 to 1610 mV over the three points. The CML outputs, read from the saved
 waveforms, run at 3.442 GHz at the lowest point (290.51 ps, 49.99 and 50.07 % duty, 826 mV on ip)
