@@ -24,6 +24,21 @@ joins them. The coil is a pi model with Q = 10, the one element outside the kit.
 `doc/logic.rst`. The sampled z-domain model in `waimea/model.py` takes its parameters from block simulations
 at each corner.
 
+## Drawn divider
+
+The CML divide-by-two is the one drawn block (`layout/cml_div2.py`, a klayout.db script on the kit's
+PCells). The slave latch is the master's mirror image with the clocks exchanged, each latch's two halves
+are mirrored about its axis, and the four outputs leave on shielded tracks of equal length. The coupling
+capacitors, gate resistors and bias capacitor sit below the latches.
+
+![Layout of the CML divide-by-two](doc/cml_div2_layout.png)
+
+Every bench of `signoff/waimea.toml` that instances the divider simulates its netlist extracted by signoff
+(capacitance only); the other blocks are schematics with estimated wire loads. `signoff/cml_div2.toml`
+checks the drawing with the kit's KLayout DRC deck and Magic and Netgen LVS, and judges the duty of the
+divider's own outputs on the extracted netlist. Its planted fault, a slave latch whose track tail takes the
+master's clock phase (`tests/faults/divider_slave_clock.patch`), is caught by LVS.
+
 ## Results
 
 Each figure says where it comes from: the schematic (each block's hand-written subcircuit with the kit's
