@@ -33,8 +33,8 @@ the item stands in ``signoff/pending``.
      - major
      - Hand-written PFD with at most 200 ps overlap at ss; replica-servoed pump.
      - ``bench/pfd.sp`` prints the overlap, held at every corner by the project's row pfd_overlap
-       (114 ps at tt, 155 ps at ss). The pump bench with offset at three control voltages and mismatch
-       samples is not built yet (pending ``pump``).
+       (114 ps at tt, 155 ps at ss). The pump bench prints the static phase error at three control
+       voltages and over ten mismatch samples (rows static_phase_error and its mismatch row).
    * - 3
      - With counts off by one, the search can leave the lock point 0.85 of a step off centre, and a
        band tuning 4/3 of a step raises a false error.
@@ -67,8 +67,8 @@ the item stands in ``signoff/pending``.
      - major
      - Replica servo within 5 %, local varactor gain within 10 % of the secant, 1536-cycle windows.
      - ``bench/cp.sp`` prints up and down currents at 0.35, 0.575 and 0.8 V, held within 5 % at every
-       corner by the project's row pump_mismatch. The model rows at the lowest and highest gain bands are
-       not built yet (pending ``model``).
+       corner by the project's row pump_mismatch. The model bench prints the crossover and margin at every
+       selectable band and lock point.
    * - 8
      - At ss the margin was 50.5 deg with the third pole at 60 MHz.
      - major
@@ -81,7 +81,8 @@ the item stands in ``signoff/pending``.
      - major
      - Every tail mirrors a V/R current, 0.4 vdd over rppd.
      - ``bench/bias.sp`` shows start-up from zero and the three output currents; ``bench/cml_div2.sp``
-       prints the swing at tt. The divider bench over corners and crossings is not built yet.
+       prints the swing at tt. The divider bench prints the swing at every corner over the whole range
+       (swing_mv); it has not been run at the crossings.
    * - 10
      - The start voltage interpolated between VCO points is off by about 0.08 %, which uses the
        model's 20 % agreement.
@@ -113,7 +114,9 @@ the item stands in ``signoff/pending``.
      - major
      - The divider bench runs on the freshly extracted netlist, mismatch samples included, and the
        drawn divider gets a configuration of kind analog with DRC and LVS.
-     - Not built yet: layout and divider bench (pending ``layout``, ``divider``).
+     - Divider bench on the extracted netlist at every corner and over ten samples (rows duty_cycle,
+       duty_cycle_mismatch, stretch row quadrature); ``signoff/cml_div2.toml`` with DRC, LVS and row
+       cml_duty.
    * - 15
      - At ss a search can end in band 0 while band 1 would lock near mid-range (238.5 MHz reference,
        95 MHz step), and the plan raises the error for an unbracketed end band.
@@ -202,8 +205,10 @@ the item stands in ``signoff/pending``.
      - At ss and -40 C the CML-to-CMOS buffer does not reach full swing and the feedback chain loses the
        4.1 GHz clock.
      - major
-     - Open.
-     - Crossing runs recorded in ``doc/notes/cml2cmos_gain.rst``; listed in ``signoff/pending``.
+     - Open. The second buffer stage of row 34 gives full swing in the buffer's own bench there, but
+       the tspc bench's buffered chain still does not toggle.
+     - Crossing runs recorded in ``doc/notes/cml2cmos_gain.rst`` and ``doc/notes/cml2cmos_top_band.rst``;
+       listed in ``signoff/pending``.
    * - 29
      - The first drawing of the divider, with the schematic's 1 um fingers, put about 20 fF of wiring on
        each output against the 6 fF estimated; the extracted divider stopped dividing at 7.36 GHz at ss.
@@ -248,12 +253,13 @@ the item stands in ``signoff/pending``.
      - divider bench, row duty_cycle; ``doc/notes/divider_top_band_ss.rst``,
        ``doc/notes/cml2cmos_top_band.rst``.
    * - 35
-     - The buffers' delay and duty mismatch sets the phases' errors: over ten samples on the schematic
-       divider one sample gave 46.99 % and the quadrature error reached 10.5 deg, while the divider's own
-       crossings stayed within 1.82 deg. A 20 % change of one driver device moves the duty at the top band
-       at ss from 49.5 to 65.1 %.
+     - The buffers' delay and duty mismatch sets the phases' errors. Over ten samples on the schematic
+       divider with the one-stage buffers, one sample gave 46.99 % and the quadrature error reached
+       10.5 deg, while the divider's own crossings stayed within 1.82 deg. A 20 % change of one driver
+       device moves the duty at the top band at ss from 49.5 to 65.1 %.
      - major
-     - Open. A duty-correcting bias in each buffer, and matched delays by a shorter chain or a trim, are
-       the fixes proposed.
-     - divider bench over ten samples at tt, rows duty_cycle_mismatch and quadrature;
+     - The duty holds with the two-stage buffers on the extracted divider (49.40 to 52.53 % over the ten
+       samples). The quadrature error stays open at 2.0 to 7.0 deg over the samples; a duty-correcting bias
+       in each buffer, and matched delays by a shorter chain or a trim, are the fixes proposed.
+     - divider bench over ten samples at tt, rows duty_cycle_mismatch and quadrature (stretch);
        ``doc/notes/buffer_mismatch.rst``.
