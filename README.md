@@ -42,46 +42,70 @@ master's clock phase (`tests/faults/divider_slave_clock.patch`), is caught by LV
 ## Results
 
 Each figure says where it comes from: the schematic (each block's hand-written subcircuit with the kit's
-junction areas and estimated wire loads) or the model (the sampled loop model, fed by schematic simulations
-at the same corner). No figure comes from an extracted layout yet, because the divider is not drawn. Unless
-a row names another run, the figures come from one `signoff run signoff/waimea.toml` on a clean clone of
-commit 0620480 (the run that `.ci/run` makes, started at 23:12 on 2026-12-20; the spec check took 57 minutes
-beside other runs). Later commits raised the gain settle count, refreshed the logic bench's plant cases and
-lengthened time-outs; they change no circuit.
+junction areas and estimated wire loads), the extracted divider (the divide-by-two from its layout, the
+other blocks from their schematics) or the model (the sampled loop model, fed by simulations at the same
+corner). Every bench of `signoff/waimea.toml` that instances the divider now simulates its extracted
+netlist: the VCO, divider, pump, model and loop benches. Unless a row names another run, the figures come
+from one `.ci/run` on a clean clone of commit 7331e2b, started at 05:23 on 2026-12-21 (both
+configurations; the run took about 114 minutes, beside one other bench run). The only later change to a
+bench moved the divider bench's window from 16 to 10 ns; at ss it then gave 51.64 to 52.04 % in place of
+51.77 to 52.09 % (`signoff sim signoff/waimea.toml divider --corner ss`, commit 1dcc1c0).
 
 ### Specification rows
 
 | Row | Limit | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|---|
-| Lowest output frequency, every band, 0.35 to 0.8 V | ≤ 3.68 GHz | 3.430 | 3.392 | 3.439 | schematic | vco bench |
-| Highest output frequency | ≥ 3.84 GHz | 4.073 | 4.104 | 3.998 | schematic | vco bench |
-| Least overlap of adjacent bands | ≥ 0.333 step | 1.27 | 1.01 | 1.59 | schematic | vco bench |
-| Loop bandwidth (crossover) after trim, every selectable band and lock point | 2.0 to 4.0 MHz | 2.90 to 3.45 | 3.14 to 3.55 | 2.84 to 3.53 | model | model bench |
-| Phase margin after trim, worst | ≥ 50 deg | 53.6 | 51.9 | 54.2 | model | model bench |
+| Lowest output frequency, every band, 0.35 to 0.8 V | ≤ 3.68 GHz | 3.429 | 3.390 | 3.438 | extracted divider | vco bench |
+| Highest output frequency | ≥ 3.84 GHz | 4.071 | 4.100 | 3.996 | extracted divider | vco bench |
+| Least overlap of adjacent bands | ≥ 0.333 step | 1.27 | 1.01 | 1.60 | extracted divider | vco bench |
+| Loop bandwidth (crossover) after trim, every selectable band and lock point | 2.0 to 4.0 MHz | 2.96 to 3.44 | 3.14 to 3.55 | 2.79 to 3.57 | model | model bench |
+| Phase margin after trim, worst | ≥ 50 deg | 53.6 | 52.0 | 54.1 | model | model bench |
 | Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | not built | | | | |
-| Reference spur at the trimmed current | ≤ -42 dBc | -93.0 | -92.2 | -94.2 | schematic | pump bench |
-| Static phase error, 0.35 to 0.8 V, worst magnitude | ≤ 50 ps | 7.9 | 8.4 | 4.7 | schematic | pump bench |
-| Static phase error over 10 mismatch samples | ≤ 50 ps | 17.4 (worst sample) | | | schematic | pump bench |
-| Duty cycle after the buffer, extracted divider | 47 to 53 % | not built | | | | |
-| Power of the locked loop | ≤ 40 mW | 17.8 | | | schematic | loop bench, run started in lock |
-| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 1.51 | | | schematic | loop bench, settling run |
-| Lock at every corner | ≤ 10 ps | 1.51 | 1.47 | 1.09 | schematic | loop bench, settling run |
-| Model against transistors, phase step | ≤ 20 % | 8.55 (ss 6.69, ff 8.50) | | | model and schematic | loop bench |
+| Reference spur at the trimmed current | ≤ -42 dBc | -93.0 | -92.2 | -94.2 | extracted divider | pump bench |
+| Static phase error, 0.35 to 0.8 V, worst magnitude | ≤ 50 ps | 7.9 | 8.4 | 4.8 | extracted divider | pump bench |
+| Static phase error over 10 mismatch samples | ≤ 50 ps | 17.4 (worst sample) | | | extracted divider | pump bench |
+| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.07 to 51.44 | 51.77 to 52.09 | 50.33 to 50.58 | extracted divider | divider bench |
+| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 49.40 to 52.53 | | | extracted divider | divider bench |
+| Power of the locked loop | ≤ 40 mW | 25.8 | | | extracted divider | loop bench, run started in lock |
+| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 1.23 | | | extracted divider | loop bench, settling run |
+| Lock at every corner | ≤ 10 ps | 1.23 | 1.49 | 1.16 | extracted divider | loop bench, settling run |
+| Model against transistors, phase step | ≤ 20 % | 8.76 (ss 6.24, ff 8.18) | | | model and extracted divider | loop bench |
 | Logic bench failures | 0 | 0 | | | RTL around the model | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic bench |
-| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 76.4, 74.7, 73.2 | 76.3, 74.7, 73.2 | 76.3, 74.6, not printed | model | model bench (ff at 240 MHz: below) |
-| Quadrature error (stretch) | ≤ 2 deg | not built | | | | |
+| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 77.1, 75.9, 74.0 | 77.5, 75.9, 74.2 | 132.9, 75.8, 74.2 | model | model bench |
+| Quadrature error (stretch) | ≤ 2 deg | 0.37 to 0.44; samples 2.0 to 7.0 | 0.50 to 0.66 | 0.25 to 0.32 | extracted divider | divider bench |
 
-At ff the model bench printed its bandwidth, margin and first two lock times and was then stopped at its
-30-minute limit, so sign-off counted that run as giving no value; the ff figures above are the ones it
-printed, and the model bench runs that wrote the plant cases, on the same commit, printed the same. The
-limit is now 60 minutes. With the final settle counts the model's lock time on the ff plant case is 77.4,
-75.7 and 74.1 us at 230, 235 and 240 MHz (`waimea.model.lock_time` on `tests/cases/plant_ff.json`, commit
-3cebcf6). The crossover is printed with the closed-loop -3 dB point beside it (4.97 to 6.01
-MHz at tt). The model counts the charge that the transistor PFD and pump deliver per unit of phase error,
-which is 1.64, 1.81 and 1.53 times the pump's DC current at tt, ss and ff (`doc/notes/loop_gain_pulse.rst`),
-so the trim constant K is 390 and the trimmed codes are 10 and 11. The flow rows (routing, setup and hold
-slack of the logic) are not built yet. Every open row stands in `signoff/pending` with its reason.
+The divider bench drives the extracted divider from the oscillating transistor VCO, with the six buffers,
+100 fF on each phase and two halving stages behind the feedback buffer, at the lowest band at 0.35 V, the
+highest band at 0.8 V (3.39 to 4.11 GHz at the outputs over the corners) and at 7.52 GHz at the VCO. The
+ten mismatch samples are judged at the middle point alone, because three points for each sample cost over
+three hours of CPU; the range ends are judged at every corner on the nominal devices. The quadrature error
+over the samples comes from the buffers' delay mismatch (`doc/notes/buffer_mismatch.rst`); the row is a
+stretch row and stays open. At ff and 230 MHz the lock point needs one band move, which costs 55 us, so the
+stretch row lock_us misses there (132.9 us). The crossover is printed with the closed-loop -3 dB point
+beside it (5.05 to 6.00 MHz at tt). The model counts the charge that the transistor PFD and pump deliver
+per unit of phase error, which is 1.64, 1.81 and 1.53 times the pump's DC current at tt, ss and ff
+(`doc/notes/loop_gain_pulse.rst`), so the trim constant K is 390 and the trimmed code is 11. The jitter
+estimate and the flow rows (routing, setup and hold slack of the logic) are not built yet. Every open row
+stands in `signoff/pending` with its reason.
+
+### Drawn divider
+
+| Row or figure | Limit | tt | ss | ff | View | Run |
+|---|---|---|---|---|---|---|
+| Duty of the divider's own outputs at 7.36 and 7.68 GHz (row cml_duty) | 47 to 53 % | 49.99 to 50.08 | 49.98 to 50.07 | 49.99 to 50.07 | extracted divider | `signoff/cml_div2.toml`, cml bench |
+| DRC errors, kit's KLayout deck | 0 | 0 | | | layout | `signoff/cml_div2.toml` |
+| LVS against circuit/cml_div2.sp | match | match | | | layout | `signoff/cml_div2.toml` |
+| Area | | 1219.3 um2 (27.4 by 44.5 um) | | | layout | `signoff/cml_div2.toml` |
+| Wiring capacitance, extracted | | 95.1 fF | | | layout | `signoff/cml_div2.toml` |
+| Planted fault, slave track tail on the master's clock | caught | caught by LVS | | | layout | `signoff/cml_div2.toml` |
+| Smallest CML swing over the range | | 1283 mV | 948 mV | 1506 mV | extracted divider | divider bench |
+| Tank load of the divider, a side | | 22.6 fF | | | extracted divider | cml_div2 bench, commit 010e348 |
+
+`make loop CORNER=ss EXTRACTED=1 STOP=0.6e-6` on commit ccd5b32 (the first divider drawing and the
+one-stage buffers) ran every block on transistors from the preset start for 0.6 us at ss: 9.97 ps
+peak-to-peak over the last 16 cycles, -35.9 ps mean offset, 12.9 mW, 5144 s of CPU. The run was not long
+enough to settle fully, and it was not repeated on the final divider and buffers.
 
 The loop bench judges lock in the two-run form, because the whole transistor loop takes hours a corner
 (`doc/notes/loop_runtime.rst`). The settling run holds the reference buffer, PFD, pump, filter, preset and
@@ -102,34 +126,31 @@ The step response at ff, model against the settling run, is plotted in `doc/step
 | PFD reset overlap | ≤ 200 ps | 113.8 | 154.6 | 83.0 | schematic | pfd bench |
 | Pump up and down mismatch at code 20, 0.35 to 0.8 V | ≤ 5 % | 0.72 | 0.67 | 1.72 | schematic | cp bench |
 | Halving stages behind the buffer at 4.1 GHz | 15.9 to 16.1 | 16.000 | 15.999 | 16.000 | schematic | tspc bench |
-| CML-to-CMOS buffer start-up into 100 fF | ≤ 1 ns | 0.352 | 0.434 | 0.299 | schematic | cml2cmos bench |
+| CML-to-CMOS buffer start-up into 100 fF | ≤ 1 ns | 0.382 | 0.709 | 0.328 | schematic | cml2cmos bench |
 | Loaded third pole of the filter | ≥ 40 MHz | 81.5 | 78.3 | 78.3 | schematic | lpf bench |
-| VCO local gain against the secant, every band | ≤ 10 % | 5.95 | 8.17 | 7.02 | schematic | vco bench |
-| Varactor peak gate-to-bulk voltage | ≤ 1.6 V | 1.19 | 1.10 | 1.27 | schematic | vco bench |
-| Dump node held at the pump output | ≤ 25 mV | 9.3 | 13.0 | 10.9 | schematic | pump bench |
-| Preset settling to one count of the search window | ≤ 533 ns | 260 | 335 | 202 | schematic | preset bench, commit 853f457 |
-| Preset settling to one count of the gain window | ≤ 1067 ns | 727 | 905 | 578 | schematic | preset bench, commit 853f457 |
+| VCO local gain against the secant, every band | ≤ 10 % | 5.83 | 8.26 | 6.91 | extracted divider | vco bench |
+| Varactor peak gate-to-bulk voltage | ≤ 1.6 V | 1.19 | 1.10 | 1.27 | extracted divider | vco bench |
+| Dump node held at the pump output | ≤ 25 mV | 9.3 | 13.0 | 11.1 | extracted divider | pump bench |
+| Preset settling to one count of the search window | ≤ 533 ns | 260 | 335 | 202 | schematic | preset bench |
+| Preset settling to one count of the gain window | ≤ 1067 ns | 727 | 905 | 578 | schematic | preset bench |
 
 ### Loop, pump and VCO figures
 
 | Figure | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|
-| Band and pump code that the trim picks for 235 MHz | 6, 11 | 6, 11 | 5, 10 | schematic | pump bench |
-| VCO gain at the lock point | 424 MHz/V | 436 MHz/V | 415 MHz/V | schematic | vco bench |
-| Control-path transfer at 3 MHz and 30 MHz | -0.20, -2.0 deg | -0.23, -2.2 deg | -0.21, -2.0 deg | schematic | vco bench |
-| Control capacitance of the oscillating VCO | 277 fF | 263 fF | 290 fF | schematic | vco bench |
+| Band and pump code that the trim picks for 235 MHz | 6, 11 | 6, 11 | 5, 11 | extracted divider | pump bench |
+| VCO gain at the lock point | 425 MHz/V | 433 MHz/V | 415 MHz/V | extracted divider | vco bench |
+| Control-path transfer at 3 MHz and 30 MHz | -0.22, -2.1 deg | -0.23, -2.2 deg | -0.17, -1.7 deg | extracted divider | vco bench |
+| Control capacitance of the oscillating VCO | 276 fF | 261 fF | 292 fF | extracted divider | vco bench |
 | Pulse gain of the PFD and pump | 1.641 | 1.805 | 1.526 | schematic | model bench |
-| Pump current at 0.575 V, trimmed code (up, down) | 58.0, 57.9 uA | 48.1, 48.0 uA | 64.1, 63.9 uA | schematic | pump bench |
 | PFD overlap in the pump bench | 121 ps | 165 ps | 88 ps | schematic | pump bench |
-| Settling run: peak-to-peak edge offset, last 16 cycles | 1.51 ps | 1.47 ps | 1.09 ps | schematic | loop bench |
-| Settling run: static offset after settling | -0.3 ps | 6.2 ps | -3.0 ps | schematic | loop bench |
-| Model against the settling run after a 100 ps step | 8.55 % | 6.69 % | 8.50 % | model and schematic | loop bench |
-| Run started in lock: count error, correction | 0, right way | 0, right way | 0, right way | schematic | loop bench |
-| Run started in lock: offset at the second edge and at the end | 765, 319 ps | 1640, 1062 ps | 451, 95 ps | schematic | loop bench |
-| Power of the locked loop | 17.8 mW | 13.0 mW | 22.2 mW | schematic | loop bench, run started in lock |
-| Divider delay, tank to feedback | 587 ps | 782 ps | 445 ps | schematic | loop bench, probe run |
-| CPU time of the loop bench | 1332 s | 1297 s | 1246 s | | loop bench |
-| CPU time: vco, model, pump benches | 1054, 1353, 418 s | 1026, 1316, 520 s | 1073, timed out, 414 s | | the benches |
+| Settling run: peak-to-peak edge offset, last 16 cycles | 1.23 ps | 1.49 ps | 1.16 ps | extracted divider | loop bench |
+| Settling run: static offset after settling | -0.5 ps | 6.1 ps | -3.1 ps | extracted divider | loop bench |
+| Model against the settling run after a 100 ps step | 8.76 % | 6.24 % | 8.18 % | model and extracted divider | loop bench |
+| Run started in lock: count error, correction | 0, right way | 0, right way | 0, right way | extracted divider | loop bench |
+| Power of the locked loop | 25.8 mW | 19.8 mW | 32.1 mW | extracted divider | loop bench, run started in lock |
+| Divider delay, tank to feedback | 594 ps | 789 ps | 456 ps | extracted divider | loop bench, probe run |
+| CPU time: vco, model, pump, divider, loop benches | 1340, 1627, 449, 1555, 1825 s | 1316, 1604, 553, 1593, 1771 s | 1397, 1717, 426, 1695, 1828 s | | the benches |
 
 ### Block benches at tt
 
@@ -137,8 +158,8 @@ The step response at ff, model against the settling run, is plotted in `doc/step
 |---|---|---|
 | Bias | 100.7, 101.0 and 20.2 uA out; starts 0.91 us into a 1 us supply ramp; restarts in 52 ns after en; 0.26 mW | `signoff sim signoff/waimea.toml bias --corner tt`, first loop |
 | VCO | 6.86 to 8.15 GHz at the VCO, bands 0 to 15; 345 MHz/V on band 8; 1.01 V differential amplitude; 2.76 mW | `signoff sim signoff/waimea.toml vco_tt --corner tt` (bands 0, 8 and 15), commit 15c51a5 |
-| CML divider and six buffers | duty 50.32 to 50.33 %; quadrature error 0.03 deg; swing 1123 mV; 14.2 mW | `signoff sim signoff/waimea.toml cml_div2 --corner tt`, commit 7c3f0e4 |
-| CML-to-CMOS buffer | duty 49.7 %; 191 ps delay; 2.0 mW into 100 fF; first full swing 0.35 ns after the source starts | cml2cmos bench |
+| CML divider and six buffers | extracted divider with the one-stage buffers: ratio 2.000 at 6.9 and 8.2 GHz; worst phase duty 49.46 %; quadrature error 0.27 deg; swing 1310 mV; divider 4.78 mW | `signoff sim signoff/waimea.toml cml_div2 --corner tt`, commit 010e348 |
+| CML-to-CMOS buffer | two-stage buffer: duty 50.99 %; 213 ps delay; 3.00 mW into 100 fF; first full swing 0.38 ns after the source starts | `signoff sim signoff/waimea.toml cml2cmos --corner tt`, commit 794698c (before the 1 fF route estimate) |
 | PFD | overlap 114 ps; a 100 ps lag reads +111 ps, a lead -112 ps; 0.06 mW | `signoff sim signoff/waimea.toml pfd --corner tt`, first loop |
 | Reference buffer | 57 ps delay; 27 and 25 ps edges; 50.05 % duty | `signoff sim signoff/waimea.toml refbuf --corner tt`, first loop |
 | Charge pump | 101.6 and 101.4 uA at 0.575 V and code 20; -0.08 fC a cycle with coincident 120 ps pulses; 0.31 mW | `signoff sim signoff/waimea.toml cp --corner tt`, first loop |
