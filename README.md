@@ -47,7 +47,7 @@ other blocks from their schematics) or the model (the sampled loop model, fed by
 corner). Every bench of `signoff/waimea.toml` that instances the divider now simulates its extracted
 netlist: the VCO, divider, pump, model and loop benches. Unless a row names another run, the figures come
 from one `.ci/run` on a clean clone of commit 7331e2b, started at 05:23 on 2026-12-21 (both
-configurations; the run took about 114 minutes, beside one other bench run). The only later change to a
+configurations; the run took 109 minutes, beside one other bench run). The only later change to a
 bench moved the divider bench's window from 16 to 10 ns; at ss it then gave 51.64 to 52.04 % in place of
 51.77 to 52.09 % (`signoff sim signoff/waimea.toml divider --corner ss`, commit 1dcc1c0).
 
