@@ -5,8 +5,10 @@ STOP ?= 1.2e-6
 CONFIG := signoff/waimea.toml
 DEPS := build/.deps
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+RUN := build/signoff/waimea
+DIVIDER_RUN := build/signoff/cml_div2
 
-.PHONY: loop loop-two-run vco model plant-cases logic test signoff deps crossings layout layout-plot
+.PHONY: loop loop-two-run vco model plant-cases logic test signoff deps crossings layout layout-plot datasheet
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -57,3 +59,22 @@ layout:
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py
+
+# DATASHEET
+# A sign-off run starts only when its report is missing. signoff's report holds no commit and no date,
+# so both are recorded beside it; the run is recorded even when its verdict fails, and the datasheet says so.
+RECORD_RUN = started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); commit=$$(git rev-parse HEAD); \
+	dirty=$$(git status --porcelain --untracked-files=no | wc -l); \
+	signoff run $(1); \
+	$(PYTHON) -m waimea.datasheet record $(2) --commit $$commit --dirty $$dirty --started $$started
+
+$(DIVIDER_RUN)/report.json: | $(DEPS)
+	$(LAYOUT_PYTHON) layout/cml_div2.py
+	$(call RECORD_RUN,signoff/cml_div2.toml,$(DIVIDER_RUN))
+
+$(RUN)/report.json: | $(DEPS)
+	$(LAYOUT_PYTHON) layout/cml_div2.py
+	$(call RECORD_RUN,$(CONFIG),$(RUN))
+
+datasheet: $(DEPS) $(DIVIDER_RUN)/report.json $(RUN)/report.json
+	$(PYTHON) -m waimea.datasheet build
