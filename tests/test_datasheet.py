@@ -203,7 +203,7 @@ def test_rows_joined_and_judged():
     assert (by_name["range_low"]["best"], by_name["range_low"]["best_where"]) == (3.3899, "ss")
     assert (by_name["duty_cycle"]["best"], by_name["duty_cycle"]["best_where"]) == (50.325, "ff")
     assert by_name["jitter"]["pending"] == "the noise estimate is not built yet"
-    assert datasheet.row_status(by_name["jitter"]) == "not met, pending"
+    assert datasheet.row_status(by_name["jitter"]) == "not met, pending: the noise estimate is not built yet"
     assert datasheet.row_status(by_name["lock_time"]) == "not met, stretch"
     assert datasheet.row_status(by_name["pfd_overlap"]) == "met"
 

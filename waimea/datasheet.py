@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import loop, spice
 from .measure import MeasurementError, crossings, edge_offsets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -511,7 +511,7 @@ def save_plot(figure, path, title, source):
         raise DatasheetError(f"{path} is {size} bytes, over {PLOT_BYTES}")
 
 
-def plot_tuning(curves, target, label, path):
+def plot_tuning(curves, target, view, label, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -528,14 +528,14 @@ def plot_tuning(curves, target, label, path):
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("output frequency (GHz)")
     axes[0][0].legend(title="band", fontsize=7, title_fontsize=7, loc="upper right")
-    title = f"VCO tuning at the output (VCO / 2), extracted divider, vco bench, run {label}"
+    title = f"VCO tuning at the output (VCO / 2), {view}, vco bench, run {label}"
     figure.suptitle(title + "\nshaded: the required 3.68 to 3.84 GHz", fontsize=9)
     figure.tight_layout()
     save_plot(figure, path, title, "build/signoff/waimea/spec/vco/<corner>/command.log and tuning decks")
     plt.close(figure)
 
 
-def plot_lock(traces, label, path):
+def plot_lock(traces, view, label, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -551,7 +551,7 @@ def plot_lock(traces, label, path):
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
-    title = f"Lock transient, extracted divider view, loop bench settling run, run {label}"
+    title = f"Lock transient, {view}, loop bench settling run, run {label}"
     figure.suptitle(title + "\nPFD, pump, filter and reference path on transistors; oscillator and dividers "
                     "fitted to the VCO bench", fontsize=9)
     figure.tight_layout()
@@ -615,13 +615,19 @@ def row_status(row):
         return "met, stretch" if row["stretch"] else "met"
     if row["stretch"]:
         return "not met, stretch"
-    return "not met, pending" if row["pending"] else "not met"
+    return f"not met, pending: {row['pending']}" if row["pending"] else "not met"
 
 
 def specification_table(rows, label):
     body = []
     for row in rows:
-        worst = figure_text(row["worst"], row["unit"]) if row["worst"] is not None else "not measured"
+        if row["worst"] is None:
+            worst = "not measured"
+        elif row["outcome"] == "met":
+            worst = figure_text(row["worst"], row["unit"])
+        else:
+            worst = f"{figure_text(row['worst'], row['unit'])} (best {figure_text(row['best'], row['unit'])} " \
+                    f"at {row['best_where']})"
         body.append([f"`{row['name']}`: {row['about']}", f"{row['limit']} {row['unit']}".strip(), worst,
                      row["where"] or "", row["view"], f"{row['bench']} bench, {label}", row_status(row)])
     return markdown_table(["Row", "Limit", "Worst", "Corner", "View", "Run", "Status"], body)
@@ -707,9 +713,10 @@ def render(context):
         f"The plot holds the corners {', '.join(context['tuning_corners'])}.", "",
         f"![VCO tuning curves]({TUNING_PLOT.name})", "",
         "### Lock transient", "",
-        "The loop bench's settling run starts with the feedback 0.5 ns behind the reference. After the loop "
-        "has held lock, a 100 ps step on the reference is applied, against which the model is compared. The "
-        f"plot holds the corners {', '.join(context['lock_corners'])}.", "",
+        f"The loop bench's settling run starts with the feedback {loop.START_LAG * 1e9:g} ns behind the "
+        f"reference. After the loop has held lock, a {loop.STEP * 1e12:g} ps step on the reference is applied, "
+        f"against which the model is compared. The plot holds the corners {', '.join(context['lock_corners'])}.",
+        "",
         f"![Lock transient]({LOCK_PLOT.name})", "",
         "### Phase noise", "",
     ]
@@ -773,7 +780,7 @@ def build(root=ROOT):
               if (spec / "vco" / corner).is_dir() or corner == "tt"}
     by_name = {row["name"]: row for row in rows}
     target = (by_name["range_low"]["high"], by_name["range_high"]["low"])
-    plot_tuning(curves, target, label, root / TUNING_PLOT)
+    plot_tuning(curves, target, view_of("vco.", config["bench"]), label, root / TUNING_PLOT)
 
     traces = {}
     for corner in CORNERS:
@@ -783,7 +790,7 @@ def build(root=ROOT):
         columns = read_settling(folder / "settling.txt")
         edges, lag = lock_trace(columns, config["corner"][corner]["vdd"])
         traces[corner] = (columns["time"], columns["vctrl"], edges, lag)
-    plot_lock(traces, label, root / LOCK_PLOT)
+    plot_lock(traces, view_of("loop.", config["bench"]), label, root / LOCK_PLOT)
 
     if not (root / LAYOUT_PLOT).is_file():
         raise DatasheetError(f"{LAYOUT_PLOT} is missing; make layout-plot draws it")

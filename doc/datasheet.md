@@ -89,7 +89,7 @@ The view says what each figure was simulated on:
 | `band_overlap`: least overlap of adjacent bands, as a share of the step between them | at least 0.333 | 1.0127 | ss | extracted divider | vco bench, 7331e2b of 2026-12-21 | met |
 | `loop_bandwidth`: loop bandwidth after trim: the unity-gain (crossover) frequency of the open loop, for every band that the search can select, at its lock points (model) | at least 2, at most 4 MHz | 3.5726 MHz | ff | model | model bench, 7331e2b of 2026-12-21 | met |
 | `phase_margin`: phase margin at the crossover after trim, for every band that the search can select, at its lock points (model) | at least 50 deg | 51.95 deg | ss | model | model bench, 7331e2b of 2026-12-21 | met |
-| `jitter`: integrated rms jitter of the output, 10 kHz to 100 MHz, estimated from .noise and oscillator sensitivity (model) | at most 1.5 ps | not measured |  | model | model bench, 7331e2b of 2026-12-21 | not met, pending |
+| `jitter`: integrated rms jitter of the output, 10 kHz to 100 MHz, estimated from .noise and oscillator sensitivity (model) | at most 1.5 ps | not measured |  | model | model bench, 7331e2b of 2026-12-21 | not met, pending: the noise estimate is not built yet: the VCO's impulse sensitivity from charge kicks in the oscillating transistor VCO, device .noise at the cycle's bias points, and the other blocks' .noise referred through the loop; model.jitter_ps is not printed |
 | `ref_spur`: reference spur at the output, from the pump's control ripple at the trimmed current and the measured VCO gain | at most -42 dBc | -92.19 dBc | ss | extracted divider | pump bench, 7331e2b of 2026-12-21 | met |
 | `static_phase_error`: magnitude of the static phase error over a 0.35 to 0.8 V control at the trimmed current, with no offset trim | at most 50 ps | 8.388 ps | ss | extracted divider | pump bench, 7331e2b of 2026-12-21 | met |
 | `static_phase_error_mismatch`: as static_phase_error, over fixed-seed mismatch samples at the typical corner | at most 50 ps | 17.371 ps | tt sample 2 | extracted divider | pump bench, 7331e2b of 2026-12-21 | met |
@@ -101,11 +101,11 @@ The view says what each figure was simulated on:
 | `model_agreement`: largest difference between model and transistors in the phase-step response, as a share of the step | at most 20 % | 8.76 % | tt | extracted divider | loop bench, 7331e2b of 2026-12-21 | met |
 | `logic_bench`: failed checks of the self-checking bench closed around the model, the calibration-failure case included | at most 0 | 0 | tt | RTL | logic bench, 7331e2b of 2026-12-21 | met |
 | `logic_reset`: outputs still unknown after reset in the Icarus reset test | at most 0 | 0 | tt | RTL | logic bench, 7331e2b of 2026-12-21 | met |
-| `flow_routing`: violations left by the kit's stock OpenROAD flow after detailed routing | at most 0 | not measured |  | flow | flow bench, 7331e2b of 2026-12-21 | not met, pending |
-| `flow_setup`: worst setup slack over the slow and fast corners with a 5% derate | at least 0 ns | not measured |  | flow | flow bench, 7331e2b of 2026-12-21 | not met, pending |
-| `flow_hold`: worst hold slack over the slow and fast corners with a 5% derate | at least 0 ns | not measured |  | flow | flow bench, 7331e2b of 2026-12-21 | not met, pending |
-| `lock_time`: time from reset until the phase error stays within 50 ps, band search and trim included, at 230, 235 and 240 MHz references (model) | at most 80 us | 132.9 us | ff | model | model bench, 7331e2b of 2026-12-21 | not met, stretch |
-| `quadrature`: largest quadrature error of the four phases over fixed-seed mismatch samples | at most 2 deg | 7.045 deg | tt sample 1 | extracted divider | divider bench, 7331e2b of 2026-12-21 | not met, stretch |
+| `flow_routing`: violations left by the kit's stock OpenROAD flow after detailed routing | at most 0 | not measured |  | flow | flow bench, 7331e2b of 2026-12-21 | not met, pending: the control logic has not been through the stock OpenROAD flow yet |
+| `flow_setup`: worst setup slack over the slow and fast corners with a 5% derate | at least 0 ns | not measured |  | flow | flow bench, 7331e2b of 2026-12-21 | not met, pending: the control logic has not been through the stock OpenROAD flow yet |
+| `flow_hold`: worst hold slack over the slow and fast corners with a 5% derate | at least 0 ns | not measured |  | flow | flow bench, 7331e2b of 2026-12-21 | not met, pending: the control logic has not been through the stock OpenROAD flow yet |
+| `lock_time`: time from reset until the phase error stays within 50 ps, band search and trim included, at 230, 235 and 240 MHz references (model) | at most 80 us | 132.9 us (best 74.01 us at tt) | ff | model | model bench, 7331e2b of 2026-12-21 | not met, stretch |
+| `quadrature`: largest quadrature error of the four phases over fixed-seed mismatch samples | at most 2 deg | 7.045 deg (best 1.995 deg at tt sample 10) | tt sample 1 | extracted divider | divider bench, 7331e2b of 2026-12-21 | not met, stretch |
 | `pfd_overlap`: reset overlap of the hand-written PFD with coincident edges | at most 200 ps | 154.56 ps | ss | schematic | pfd bench, 7331e2b of 2026-12-21 | met |
 | `pump_mismatch`: largest up and down current mismatch of the pump at code 20 over a 0.35 to 0.8 V output | at most 5 % | 1.7151 % | ff | schematic | cp bench, 7331e2b of 2026-12-21 | met |
 | `feedback_division`: division of the four halving stages behind the CML-to-CMOS buffer at 4.1 GHz, the top band, from two output periods; a missed or extra edge moves it by one or more | at least 15.9, at most 16.1 | 16 | ss | schematic | tspc bench, 7331e2b of 2026-12-21 | met |
