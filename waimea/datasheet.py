@@ -760,8 +760,15 @@ def load_run(folder):
     return report, record
 
 
-def build(root=ROOT):
-    root = Path(root)
+def required_range(rows):
+    by_name = {row["name"]: row for row in rows}
+    if "range_low" not in by_name or "range_high" not in by_name:
+        raise DatasheetError("the configuration has no range_low and range_high rows to shade")
+    return by_name["range_low"]["high"], by_name["range_high"]["low"]
+
+
+def build(root=None):
+    root = Path(root or ROOT)
     config = load_config(CONFIG, root)
     report, record = load_run(root / RUN)
     label = run_label(record)
@@ -778,8 +785,7 @@ def build(root=ROOT):
 
     curves = {corner: tuning_curves(spec / "vco" / corner) for corner in CORNERS
               if (spec / "vco" / corner).is_dir() or corner == "tt"}
-    by_name = {row["name"]: row for row in rows}
-    target = (by_name["range_low"]["high"], by_name["range_high"]["low"])
+    target = required_range(rows)
     plot_tuning(curves, target, view_of("vco.", config["bench"]), label, root / TUNING_PLOT)
 
     traces = {}

@@ -30,3 +30,8 @@ figure = "pfd.overlap_ps"
 max = 200
 unit = "ps"
 about = "reset overlap of the PFD"
+
+[[bench]]
+name = "loop"
+command = "python3 -m waimea.loop"
+cell = ["bias", "refbuf", "tspc_div2", "pfd", "cp", "lpf", "preset", "vco", "coil", "cml_div2", "cml2cmos"]

@@ -21,6 +21,13 @@ unit = "GHz"
 about = "lowest output frequency over every band"
 
 [[spec]]
+name = "range_high"
+figure = "vco.fout_max_ghz"
+min = 3.84
+unit = "GHz"
+about = "highest output frequency over every band"
+
+[[spec]]
 name = "duty_cycle"
 figure = "divider.duty_pct"
 min = 47
