@@ -522,14 +522,15 @@ def plot_tuning(curves, target, view, label, path):
         axis.axhspan(*target, color="0.88", zorder=0)
         colours = plt.cm.viridis(np.linspace(0.0, 0.9, len(table)))
         for band, (row, colour) in enumerate(zip(table, colours)):
-            axis.plot(levels, row, color=colour, marker=".", markersize=4, linewidth=1.0, label=f"{band}" if band % 5 == 0 else None)
+            axis.plot(levels, row, color=colour, marker=".", markersize=4, linewidth=1.0,
+                      label=str(band) if band % 5 == 0 else None)
         axis.set_title(corner)
         axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("output frequency (GHz)")
     axes[0][0].legend(title="band", fontsize=7, title_fontsize=7, loc="upper right")
     title = f"VCO tuning at the output (VCO / 2), {view}, vco bench, run {label}"
-    figure.suptitle(title + "\nshaded: the required 3.68 to 3.84 GHz", fontsize=9)
+    figure.suptitle(f"{title}\nshaded: the required {target[0]:g} to {target[1]:g} GHz", fontsize=9)
     figure.tight_layout()
     save_plot(figure, path, title, "build/signoff/waimea/spec/vco/<corner>/command.log and tuning decks")
     plt.close(figure)
