@@ -9,6 +9,7 @@ import argparse
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,7 @@ STEP_AFTER = 64
 STEP_LOCKED = 64
 LOCK_PP = 10e-12
 WORKERS = 3
+SWEEP_WORKERS = 8    # the loop bench ends sign-off, when most cores are free
 PFD_IDLE_HIGH = ("up_charge", "dn_charge", "up_latch", "dn_latch", "reset_bar")
 CHAIN = ("ip", "fb_hi", "fb_2", "fb_4", "fb_8", "fb")
 XSPICE_BLOCKS = {"cml_div2", "tspc_div2", "pfd"}
@@ -76,7 +78,7 @@ def characterise(env, behavioural=()):
     """Band, start voltage and the band's tuning curve at this corner."""
     target = REFERENCE * DIVISION
     points = [(band, control) for band in range(vco.BANDS) for control in (vco.CONTROL_LOW, vco.CONTROL_HIGH)]
-    values, sweep_cpu = vco.measure_points(env, points, "vco_sweep", behavioural, workers=WORKERS)
+    values, sweep_cpu = vco.measure_points(env, points, "vco_sweep", behavioural, workers=SWEEP_WORKERS)
     low, high = values[0::2], values[1::2]
     band, _ = choose_band(low, high, target)
     inner = [vco.CONTROL_LOW + (vco.CONTROL_HIGH - vco.CONTROL_LOW) * share for share in (0.25, 0.5, 0.75)]
@@ -426,11 +428,23 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     Only the chosen band is used; the others are lines between their two
     measured ends. The preset entries are unused here.
     """
-    (up, down, pump_cpu) = measure_blocks.pump_table(env)
-    up, down, _ = measure_blocks.pump_checked(up, down)
-    overlap, pfd_cpu = measure_blocks.pfd_overlap(env)
-    frequency, two_port, at_rest, filter_cpu = measure_blocks.filter_two_port(env, band, control)
-    transfer, oscillating, path_cpu = measure_blocks.control_path(env, band, control)
+    def pump_and_pulse():
+        up, down, pump_cpu = measure_blocks.pump_table(env)
+        up, down, _ = measure_blocks.pump_checked(up, down)
+        mean = 0.5 * (up[PUMP_CODE] + down[PUMP_CODE])
+        current = float(np.interp(control, measure_blocks.CONTROLS, mean))
+        gain, _, pulse_cpu = measure_blocks.pulse_gain(env, control, current)
+        return current, gain, pump_cpu + pulse_cpu
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        pump_job = pool.submit(pump_and_pulse)
+        pfd_job = pool.submit(measure_blocks.pfd_overlap, env)
+        filter_job = pool.submit(measure_blocks.filter_two_port, env, band, control)
+        path_job = pool.submit(measure_blocks.control_path, env, band, control)
+        current, gain, pump_cpu = pump_job.result()
+        overlap, pfd_cpu = pfd_job.result()
+        frequency, two_port, at_rest, filter_cpu = filter_job.result()
+        transfer, oscillating, path_cpu = path_job.result()
     inputs, input_misfit, how = measure_blocks.control_input(frequency, at_rest, oscillating)
     impedance, transimpedance = measure_blocks.loaded(two_port, measure_blocks.input_admittance(inputs, frequency))
     elements, filter_misfit = measure_blocks.fit_filter(frequency, impedance, transimpedance)
@@ -438,10 +452,8 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     table = [list(np.interp(controls_v, (vco.CONTROL_LOW, vco.CONTROL_HIGH), (low[b], high[b])))
              for b in range(vco.BANDS)]
     table[band] = list(frequencies)
-    mean = 0.5 * (up[PUMP_CODE] + down[PUMP_CODE])
     pump = [0.0] * model.CODES
-    pump[PUMP_CODE] = float(np.interp(control, measure_blocks.CONTROLS, mean))
-    gain, _, pulse_cpu = measure_blocks.pulse_gain(env, control, pump[PUMP_CODE])
+    pump[PUMP_CODE] = current
     print(f"pulse_gain = {gain:.3f}")
     plant = model.Plant(made_by="python3 -m waimea.loop", view="schematic", corner=env.corner, vdd=env.vdd,
                         division=DIVISION, controls_v=list(controls_v), tuning_hz=table,
@@ -455,7 +467,7 @@ def agreement_plant(env, band, curve, low, high, probe, control):
           + f" (misfit {filter_misfit:.1%})")
     if transfer is None:
         print("control path: no measured transfer, static tuning curve in the model and the fitted oscillator")
-    cpu = pump_cpu + pfd_cpu + filter_cpu + path_cpu + pulse_cpu
+    cpu = pump_cpu + pfd_cpu + filter_cpu + path_cpu
     return plant, inputs, cpu
 
 

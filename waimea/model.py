@@ -754,6 +754,7 @@ def selectable_cases(plant, values, references=BANDWIDTH_REFERENCES):
 MIDDLE_CONTROL = 0.575
 FILTER_CONTROLS = (0.40, 0.575, 0.75)
 WORKERS = 3
+TUNING_WORKERS = 8   # the sixteen bands in two rounds, since a planted fault runs this bench nearly alone
 
 
 @dataclass
@@ -787,7 +788,7 @@ def measure_corner(env, made_by):
     from concurrent.futures import ThreadPoolExecutor
 
     controls = characterise.CONTROLS
-    table, cpu = characterise.tuning_table(env, controls, workers=WORKERS)
+    table, cpu = characterise.tuning_table(env, controls, workers=TUNING_WORKERS)
     target = DIVISION * 235e6
     middle = controls.index(min(controls, key=lambda c: abs(c - MIDDLE_CONTROL)))
     band = int(np.argmin(np.abs(table[:, middle] - target)))
