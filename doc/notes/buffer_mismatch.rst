@@ -120,3 +120,14 @@ error is taken from the CML outputs' zero crossings in the same waveforms, outsi
 The ten samples took 803 to 1131 s of CPU each (11,628 s with the nominal run), about 7 minutes of
 wall time each with three ngspice runs side by side. A whole sign-off run of this bench is therefore
 13 invocations and about 3.4 hours of CPU.
+
+At ss
+-----
+
+The duty_cycle_mismatch row is judged at tt, where the specification places its samples. The same ten
+seeds at ss (``signoff sim signoff/waimea.toml divider --corner ss``, commit 373049e, extracted divider,
+middle point only) spread much further: 45.60 to 58.84 % duty and 5.3 to 20.6 deg of quadrature error,
+with 8 of the 10 samples outside 47 to 53 % (sample 5 is the worst). The nominal devices in the same
+invocation give 51.68 to 52.04 %. At 125 C and 1.14 V the buffers' inverters run slower with less
+overdrive, so the same device offsets move their trip points and delays further. The duty-correcting
+bias proposed above is the fix for this case too. It was not tried, and no row judges samples at ss.
