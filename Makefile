@@ -6,7 +6,7 @@ CONFIG := signoff/waimea.toml
 DEPS := build/.deps
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: loop loop-two-run vco model plant-cases logic test signoff deps crossings layout layout-plot
+.PHONY: loop loop-two-run vco model plant-cases logic flow test signoff deps crossings layout layout-plot
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -41,6 +41,9 @@ plant-cases: $(DEPS) layout
 
 logic: $(DEPS)
 	$(PYTHON) -m waimea.logic --jobs 2
+
+flow:
+	$(PYTHON) -m waimea.flow
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
