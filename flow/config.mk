@@ -23,8 +23,13 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.60
+# Every pin is reached by a Via1 landing on Metal2, the lowest routing layer, so crowded cells leave
+# the detailed router with thousands of Metal2 spacing violations and shorts to clear. A free site
+# beside each cell and a low placement density spread the landings.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # CLOCK TREE
 # The Liberty fanout limit of 8 binds the tree too.
@@ -32,6 +37,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export SETUP_SLACK_MARGIN = 0.3
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
