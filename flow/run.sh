@@ -9,8 +9,12 @@ results=$work/results/ihp-sg13g2/waimea_ctrl/base
 # STOCK FLOW
 # Every run starts clean, so that no stage is taken from an earlier run.
 rm -rf "$work"
-mkdir -p "$work"
+mkdir -p "$work/tmp"
 cd "$work"
+
+# Yosys keeps a Liberty cache and Qt a runtime folder in /tmp. Both go into the run's own folder, so
+# that nothing outlives the run or lands outside build/.
+export TMPDIR=$work/tmp XDG_RUNTIME_DIR=$work/tmp
 make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=2 finish \
   > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log" >&2; exit 1; }
 
