@@ -70,7 +70,8 @@ The first run, at 45 % utilisation and a placement density of 0.60, left 2850 vi
 first detailed routing iteration, nearly all Metal2 spacing and shorts. Every pin is reached by a Via1
 landing on Metal2, the lowest routing layer, and crowded cells put landings on neighbouring tracks. Each
 iteration took about 7 minutes on two cores, and three iterations still left 1074, so the run was
-stopped. At 35 % utilisation, a density of 0.50 and a free site beside every cell, the first iteration
+stopped. A free site beside every cell at 40 % and 0.65 still left 2591 after the first iteration, and
+that run was stopped too. At 35 % utilisation, a density of 0.50 and a free site beside every cell, the first iteration
 left 2378, the second 743, and the router finished clean after five iterations in 14 minutes.
 
 The spread placement costs setup slack on the long path. After global routing, repair reported
