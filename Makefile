@@ -8,7 +8,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUN := build/signoff/waimea
 DIVIDER_RUN := build/signoff/cml_div2
 
-.PHONY: loop loop-two-run vco model plant-cases logic test signoff deps crossings layout layout-plot datasheet
+.PHONY: loop loop-two-run vco model plant-cases logic flow test signoff deps crossings layout layout-plot datasheet
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -43,6 +43,9 @@ plant-cases: $(DEPS) layout
 
 logic: $(DEPS)
 	$(PYTHON) -m waimea.logic --jobs 2
+
+flow:
+	$(PYTHON) -m waimea.flow
 
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
