@@ -6,7 +6,7 @@ CONFIG := signoff/waimea.toml
 DEPS := build/.deps
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: loop loop-two-run vco model plant-cases logic test signoff deps crossings layout layout-plot
+.PHONY: loop loop-two-run vco model plant-cases phase-noise-plot logic test signoff deps crossings layout layout-plot
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -38,6 +38,11 @@ plant-cases: $(DEPS) layout
 		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 		cp build/signoff/waimea.sim.model/spec/model/$$corner/plant_$$corner.json tests/cases/ || exit 1; \
 	done
+
+# The plot is a generated file: the model bench's estimate at tt, drawn by waimea/noise_plot.py.
+phase-noise-plot: $(DEPS) layout
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m waimea.noise_plot build/signoff/waimea.sim.model/spec/model/tt/phase_noise_tt.json
 
 logic: $(DEPS)
 	$(PYTHON) -m waimea.logic --jobs 2

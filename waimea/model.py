@@ -766,6 +766,7 @@ class Corner:
     transimpedances: dict
     filter_misfit: float
     cpu: float
+    noise: dict = None      # ISF, held-phase and edge noise runs of the jitter estimate
 
     def pump_current(self, code, vctrl):
         controls = characterise.CONTROLS
@@ -795,7 +796,7 @@ def measure_corner(env, made_by):
     control = float(np.interp(target, table[band][order], np.asarray(controls)[order]))
     print(f"characterised at band {band}, {control:.3f} V")
 
-    from . import loop
+    from . import loop, noise
     with ThreadPoolExecutor(max_workers=2) as pool:
         path_job = pool.submit(characterise.control_path, env, band, control)
         pump_job = pool.submit(characterise.pump_table, env, controls)
@@ -812,6 +813,8 @@ def measure_corner(env, made_by):
         "preset": lambda: characterise.preset(env, band),
         "probe": lambda: loop.probe_run(env, band, control),
         "pulse": lambda: characterise.pulse_gain(env, MIDDLE_CONTROL, middle_current),
+        "vco noise": lambda: noise.vco_measurement(env, band, control, target),
+        "edge noise": lambda: noise.edge_noise(env, target),
     }
     for value in FILTER_CONTROLS:
         jobs[f"filter {value}"] = (lambda value=value: characterise.filter_two_port(
@@ -823,6 +826,8 @@ def measure_corner(env, made_by):
     preset_levels, preset_tau, preset_cpu = results["preset"]
     probe, probe_cpu = results["probe"]
     gain, charges, pulse_cpu = results["pulse"]
+    vco_noise, vco_noise_cpu = results["vco noise"]
+    edges, edge_cpu = results["edge noise"]
     cpu += path_cpu + pump_cpu + pfd_cpu + preset_cpu + probe_cpu + pulse_cpu
     print(f"charge a cycle at code {characterise.PULSE_CODE}, feedback 50 ps late, aligned and early: "
           + ", ".join(f"{value * 1e15:.2f}" for value in charges.values()) + " fC")
@@ -850,7 +855,9 @@ def measure_corner(env, made_by):
                   preset_tau_s=preset_tau, pump_a=pump_a, filter=fitted,
                   divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer,
                   pulse_gain=gain)
-    return Corner(plant, up, down, frequency, transimpedances, misfit, cpu)
+    noise_runs = {"band": band, "control": control, "vco": vco_noise, "edges": edges,
+                  "cpu": vco_noise_cpu + edge_cpu}
+    return Corner(plant, up, down, frequency, transimpedances, misfit, cpu + noise_runs["cpu"], noise_runs)
 
 
 def report_plant(corner):
@@ -880,6 +887,82 @@ def bandwidth_figures(corner, values):
         rows.append({"reference": reference, "band": band, "vctrl": vctrl, "code": code,
                      "bw": crossing, "pm": phase_margin(gain, crossing), "cl_bw": closed_loop_bandwidth(gain)})
     return rows
+
+
+# JITTER ESTIMATE
+
+JITTER_REFERENCE = 235e6
+
+
+def jitter_estimate(env, corner, values):
+    """Output phase noise and rms jitter of every source, at each band and code the trim gives at 235 MHz.
+
+    An estimate: the VCO's ISF from charge kicks and .noise at held bias points,
+    through the loop gain of this corner. Returns the worst case and the CPU seconds.
+    """
+    from . import noise
+
+    plant = corner.plant
+    runs = corner.noise
+    cases = selectable_cases(plant, values, references=(JITTER_REFERENCE,))
+    lock_control = float(np.mean([case[2] for case in cases]))
+    codes = sorted({case[3] for case in cases})
+    pump, pump_cpu = noise.pump_noise(env, codes, lock_control)
+    filter_frequency, filter_density, filter_cpu = noise.filter_noise(env, runs["band"], lock_control, codes[0])
+
+    grid = noise.offsets()
+    vco_total, vco_white, vco_flicker = noise.free_vco(runs["vco"], grid)
+    control_voltage = noise.spectrum_at(filter_frequency, filter_density, grid)
+    judged = []
+    for reference, band, vctrl, code in cases:
+        loop = corner.loop_gain(band, vctrl, code, reference)(2j * np.pi * grid)
+        current = corner.pump_current(code, vctrl)
+        share = plant.pfd_overlap_s * reference
+        pump_frequency, pump_density = pump[code]
+        detector = noise.edge_sources(runs["edges"], reference, grid)
+        detector["pump"] = noise.pump_phase_density(noise.spectrum_at(pump_frequency, pump_density, grid), share,
+                                                    current)
+        at_vco = {"vco": vco_total,
+                  "control": noise.control_phase_density(control_voltage, plant.gain_hz_per_v(band, vctrl), grid)}
+        carrier = plant.division * reference / 2
+        beyond = noise.edge_sources(runs["edges"], carrier, grid, chains=("output",))
+        output = noise.output_phase_noise(grid, loop, plant.division, at_vco, detector, beyond)
+        jitter = noise.jitter_table(grid, output, carrier)
+        judged.append({"reference": reference, "band": band, "vctrl": vctrl, "code": code, "output": output,
+                       "jitter": jitter, "carrier": carrier})
+    worst = noise.worst(judged)
+    worst.update(grid=grid, free_vco=vco_total, free_vco_white=vco_white, free_vco_flicker=vco_flicker)
+    return worst, pump_cpu + filter_cpu
+
+
+def report_jitter(env, corner, worst, cpu):
+    from . import noise
+
+    runs = corner.noise
+    grid = worst["grid"]
+    for name, value in noise.isf_figures(runs["vco"]).items():
+        print(f"{name} = {value:.4f}")
+    free = noise.single_sideband_dbc(worst["free_vco"])
+    print(f"vco_free_dbc_1mhz = {np.interp(np.log(1e6), np.log(grid), free):.2f}")
+    print(f"estimate at band {worst['band']} code {worst['code']}, {worst['vctrl']:.3f} V, "
+          f"{worst['reference'] / 1e6:.0f} MHz (model, from .noise and the VCO's ISF)")
+    total = noise.single_sideband_dbc(worst["output"]["total"])
+    for offset in noise.REPORTED_OFFSETS:
+        label = f"{offset / 1e6:g}mhz" if offset >= 1e6 else f"{offset / 1e3:g}khz"
+        print(f"phase_noise_{label}_dbc = {np.interp(np.log(offset), np.log(grid), total):.2f}")
+    for name in noise.SOURCES:
+        print(f"jitter_{name.replace(' ', '_')}_ps = {worst['jitter'][name] * 1e12:.4f}")
+    print(f"jitter_ps = {worst['jitter']['total'] * 1e12:.4f}")
+    print(f"noise_cpu_s = {cpu:.1f}")
+    path = env.folder / f"phase_noise_{env.corner}.json"
+    path.write_text(json.dumps({
+        "corner": env.corner, "run": f"signoff sim signoff/waimea.toml model --corner {env.corner}",
+        "commit": noise.commit(), "band": worst["band"], "code": worst["code"], "reference_hz": worst["reference"],
+        "offset_hz": [float(x) for x in grid],
+        "output_dbc": {name: [float(x) for x in noise.single_sideband_dbc(density)]
+                       for name, density in worst["output"].items()},
+        "jitter_ps": {name: value * 1e12 for name, value in worst["jitter"].items()}}) + "\n")
+    print(f"phase noise written to {path}")
 
 
 LOOP_RUNS = Path(__file__).resolve().parent.parent / "build" / "signoff" / "waimea.sim.loop" / "spec" / "loop"
@@ -980,6 +1063,11 @@ def bench(argv):
     print(f"worst margin at band {margin['band']} code {margin['code']}, {margin['vctrl']:.3f} V, "
           f"{margin['reference'] / 1e6:.1f} MHz")
     print(f"pm_deg = {margin['pm']:.2f}")
+    sys.stdout.flush()
+
+    worst, noise_cpu = jitter_estimate(env, corner, values)
+    corner.cpu += noise_cpu
+    report_jitter(env, corner, worst, corner.noise["cpu"] + noise_cpu)
     sys.stdout.flush()
 
     for reference in LOCK_REFERENCES:
