@@ -1,10 +1,4 @@
-"""Phase-noise and jitter estimate of the locked loop from simulated sensitivities and device noise.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so
-every figure here is an estimate: the VCO's impulse sensitivity function (ISF) from
-charge kicks in one transient, device noise from .noise at bias points held still,
-and the loop's own open-loop gain to shape each source.
-"""
+"""Phase noise and jitter of the locked loop, an estimate from the VCO's ISF and .noise at held bias points."""
 import numpy as np
 
 from . import spice, vco
@@ -16,7 +10,6 @@ OFFSET_POINTS = 241
 NOISE_START = 1e3
 NOISE_STOP = 1e10
 NOISE_POINTS_PER_DECADE = 4
-BOLTZMANN = 1.380649e-23
 
 
 # INTEGRATION
