@@ -395,8 +395,8 @@ def flicker_density(white, low):
 
 EDGE_PERIOD = 1 / 235e6
 EDGE_SOURCE = 30e-12
-EDGE_STOP = 10.5e-9
-EDGE_FROM = 7.5e-9
+EDGE_STOP = 13.5e-9
+EDGE_FROM = 8e-9          # past the halving chain's first edges, with a whole reference period after it
 EDGE_STEP = 2e-12
 FEEDBACK_COMMON = 1.0       # the divider's output level and swing, as the tspc bench drives it
 FEEDBACK_AMPLITUDE = 0.18
