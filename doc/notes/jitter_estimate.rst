@@ -1,0 +1,154 @@
+Jitter estimate of the locked loop
+==================================
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter
+(row jitter, model.jitter_ps, at most 1.5 ps rms from 10 kHz to 100 MHz at the output) is an estimate. The
+model bench builds it from simulated sensitivities and device noise at its own corner, and shapes every
+source by the model's open-loop gain G at that corner. The code is in ``waimea/noise.py``.
+
+VCO
+---
+
+We follow the impulse sensitivity function (ISF) of Hajimiri and Lee, "A General Theory of Phase Noise in
+Electrical Oscillators".
+
+- One transient of the oscillating transistor VCO, with its bias, coil, the quadrature divider and the six
+  buffers as the vco bench loads it, runs at the band and control voltage of the lock point at 235 MHz. A
+  current pulse of 4 ps into tp carries about 2 % of the node's charge swing (9 fC), twenty times, 1 ns apart.
+  The kicks are placed so that they walk once round the cycle.
+- Each kick's phase jump comes from the zero crossings of v(tp,tn) in the nanosecond around it. One
+  trajectory with a slow quadratic drift and a jump at the kick is fitted to the crossings before the kick
+  and to those from 0.3 ns after it, so the jump is taken against the unkicked projection while the
+  amplitude disturbance decays. The ISF is then Gamma(x) = dphi qmax / dq, with qmax the node's
+  capacitance (from the coil and the frequency) times its measured swing.
+- The tank, tail and varactor nodes are pinned through 1 kH at their voltages at 12 phases of the last
+  unkicked cycle, and ``.noise`` refers all device noise at each phase to one current into tp. The
+  density at the carrier gives the white noise; a run from 1 kHz to 100 MHz with the coil opened gives
+  each phase's flicker as a ratio to its own floor at 100 MHz, and that ratio scales the white density.
+- The effective ISF is Gamma alpha, where alpha at each phase is the root of that phase's density. Its
+  rms over the cycle carries the white noise, and its mean carries the flicker upconversion.
+- The loop filter's noise on vctrl (``.noise`` of the filter with its idle pump, released preset and the
+  VCO's control input, biased through a noiseless 1 G resistor) reaches the phase through the measured
+  VCO gain.
+
+Both VCO sources are high-passed by 1/(1 + G).
+
+Detector, pump and dividers
+---------------------------
+
+- The pump's output current noise is simulated with up and down both on, at the trimmed code and the lock
+  voltage, and scaled by its on-time share (the PFD overlap over the reference period). Divided by the
+  charge per radian (the pump current with the pulse gain) it is a phase noise at the detector.
+- The edge circuits are simulated switching once (reference buffer and PFD from a 235 MHz source through
+  50 ohm, the feedback buffer, the four halving stages and the PFD from a CML source through the
+  divider's load resistance). At each stage's mid-rail crossing, its output is pinned through 1 kH and
+  every other node of the path directly, and ``.noise`` gives the output's voltage density. That density
+  over the edge's slew is taken as time jitter. Below half the reference it passes as it is; the part
+  above folds into the band once a cycle. The stages add in power.
+- The reference buffer, PFD, pump and feedback path are low-passed by N G/(1 + G) with N = 32.
+- One output buffer (the CML-to-CMOS buffer into 100 fF) lies outside the loop. Its edges come once an
+  output cycle and its noise passes unshaped.
+
+The output runs at half the VCO, so its phase noise lies 6 dB below the VCO's. The model bench prints the
+jitter of each source and the total for every band and trim code that calibration can give at 235 MHz,
+and judges the worst.
+
+What it leaves out
+------------------
+
+- Supply and substrate noise.
+- The CML divide-by-two's own noise, in both the feedback and the output paths.
+- The bias block's noise on the pump (the pump's reference in the noise run is an rppd resistor, as in
+  the model's pump table). The VCO's run does include the bias block.
+- The sign of each source over the cycle. alpha is the root of a density, never negative, which is the
+  theory's noise-modulating function for one source a node. The tail's current changes sides over the
+  cycle, so its upconversion can be over- or understated.
+- Cross-correlation of the held phases and of the pump's flicker within its on-time.
+- The reference source's own noise.
+- Other bands. The ISF and the VCO's noise are measured at the band and lock point that the bench
+  characterises, and stand for every band that calibration can give at 235 MHz.
+
+Figures
+-------
+
+The model bench (``signoff sim signoff/waimea.toml model --corner X`` on commit 2dac34d) printed these on
+the extracted divider and the other blocks' schematics, at the worst band and trim code at 235 MHz. Every
+figure is an estimate from the model. Jitter is in ps rms from 10 kHz to 100 MHz at the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Worst case (band, code, vctrl)
+     - 6, 10, 0.537 V
+     - 6, 11, 0.560 V
+     - 5, 10, 0.541 V
+   * - jitter_vco_ps
+     - 0.087
+     - 0.092
+     - 0.087
+   * - jitter_control_ps (loop filter on vctrl)
+     - 0.137
+     - 0.162
+     - 0.112
+   * - jitter_pump_ps
+     - 0.202
+     - 0.236
+     - 0.165
+   * - jitter_reference_buffer_ps
+     - 0.027
+     - 0.056
+     - 0.016
+   * - jitter_pfd_ps
+     - 0.127
+     - 0.227
+     - 0.083
+   * - jitter_feedback_buffer_ps
+     - 0.070
+     - 0.150
+     - 0.042
+   * - jitter_feedback_divider_ps
+     - 0.151
+     - 0.260
+     - 0.096
+   * - jitter_output_buffer_ps
+     - 0.076
+     - 0.168
+     - 0.044
+   * - jitter_ps (row jitter, at most 1.5)
+     - 0.343
+     - 0.513
+     - 0.259
+   * - Free VCO at 1 MHz, at the VCO (dBc/Hz)
+     - -109.4
+     - -108.8
+     - -109.2
+   * - Output at 10 kHz, 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
+     - -96.8, -106.5, -112.3, -125.9
+     - -92.5, -102.3, -109.3, -122.7
+     - -99.9, -109.6, -115.0, -127.4
+   * - ISF rms and mean
+     - 0.386, -0.067
+     - 0.375, -0.044
+     - 0.410, -0.106
+   * - noise_cpu_s
+     - 130.5
+     - 179.9
+     - 148.4
+
+The row is met at every corner, with ss the worst at 0.51 ps. The pump, the halving chain and the PFD
+lead there, all of them in the band that the loop passes. The VCO's own noise counts for little, because
+the loop removes it below the 3 MHz crossover and the output divider takes 6 dB off it.
+
+.. image:: ../phase_noise.png
+
+``make phase-noise-plot`` runs the model bench at tt and draws ``doc/phase_noise.png`` from its output
+(``waimea/noise_plot.py``). The plot in the repository comes from the tt run of the table.
+
+The added runs cost 131 to 180 s of CPU a corner (noise_cpu_s), of which the kicked transient takes
+about half. They run in the bench's pool beside its other characterisation runs, at most three ngspice
+processes at once. The planted pump fault reruns the model bench at every corner, so it pays the same
+again.
