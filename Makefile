@@ -8,7 +8,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUN := build/signoff/waimea
 DIVIDER_RUN := build/signoff/cml_div2
 
-.PHONY: loop loop-two-run vco model plant-cases logic flow test signoff deps crossings layout layout-plot datasheet
+.PHONY: loop loop-two-run vco model plant-cases phase-noise-plot logic flow test signoff deps crossings layout layout-plot datasheet
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -40,6 +40,11 @@ plant-cases: $(DEPS) layout
 		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 		cp build/signoff/waimea.sim.model/spec/model/$$corner/plant_$$corner.json tests/cases/ || exit 1; \
 	done
+
+# The plot is a generated file: the model bench's estimate at tt, drawn by waimea/noise_plot.py.
+phase-noise-plot: $(DEPS) layout
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m waimea.noise_plot build/signoff/waimea.sim.model/spec/model/tt/phase_noise_tt.json
 
 logic: $(DEPS)
 	$(PYTHON) -m waimea.logic --jobs 2
