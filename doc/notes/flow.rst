@@ -4,7 +4,7 @@ Stock OpenROAD flow on the control logic
 The control logic (``waimea_ctrl``) goes through the kit's stock OpenROAD flow for ihp-sg13g2 by
 ``flow/run.sh``, with its own ``flow/config.mk`` and ``flow/waimea_ctrl.sdc``. The script clears
 ``build/flow``, runs the flow's ``finish`` target (synthesis, floorplan, placement, clock tree, global
-and detailed routing, fill, final report and GDS) with two cores, and then times the final database with
+and detailed routing, fill, final report and GDS) with four cores, and then times the final database with
 its extracted parasitics in OpenSTA, once for each corner with only that corner's Liberty loaded.
 ``make flow`` and the sign-off bench ``flow`` (``python3 -m waimea.flow``) run it and print
 route_violations, setup_slack_ns and hold_slack_ns. Every output of the flow lies under
@@ -98,14 +98,15 @@ Results
      - 0.1013
      - fast corner, OpenSTA on the final database
    * - wall time
-     - 1200 s
-     - whole bench, two cores
+     - 631 s
+     - whole bench, four cores
    * - CPU time
-     - 2153 s
+     - 1651 s
      - whole bench
 
-The figures come from ``signoff sim signoff/waimea.toml flow`` on the committed configuration, and
-an earlier run of the same settings gave the same three figures (1227 s wall, 2186 s CPU). The
+The figures come from ``signoff sim signoff/waimea.toml flow`` with four cores (commit 3d75128's
+flow settings), and two runs with two cores gave the same three figures (1200 and 1227 s wall, 2153 and
+2186 s CPU). Four cores were chosen because the bench starts late in a sign-off run, when cores come free. The
 slack at the other corner was 9.64 ns setup (fast) and 0.32 ns hold (slow). The flow's own final
 report, with both corners in one session, gives the same worst setup slack (1.74 ns). Detailed routing
 takes 852 s of the flow's 1146 s, global routing with its repair 83 s and synthesis 56 s.
