@@ -1,25 +1,44 @@
-* TSPC halving chain, divide by sixteen
+* TSPC halving chain behind the divider and its feedback buffer, divide by sixteen
 
 .param fclk=3.76g
-.param common=1.0
-.param amplitude=0.18
+.param common=0.6
+.param amplitude=0.5
 .param edge=25p
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vsource supply 0 {vdd}
 vrail rail_supply 0 {vdd}
+vdivider divider 0 {vdd}
 vbuffer buffer 0 {vdd}
 vphase detector 0 {vdd}
 
-* CML CLOCK
-vsp sp 0 sin({common} {amplitude} {fclk} 0 0 0)
-vsn sn 0 sin({common} {amplitude} {fclk} 0 0 180)
-xrsp sp inp 0 rppd w=2u l=1.6u        ; CML load resistance of the divider latch
-xrsn sn inn 0 rppd w=2u l=1.6u
-xwp inp 0 cparasitic c=10f
-xwn inn 0 cparasitic c=10f
-xbuffer buffer 0 inp inn clk cml2cmos
+* TANK-LIKE CLOCK
+vsp tank_p 0 sin({common} {amplitude} {2*fclk} 0 0 0)
+vsn tank_n 0 sin({common} {amplitude} {2*fclk} 0 0 180)
+rsp tank_p ckp 100                    ; tank source impedance
+rsn tank_n ckn 100
+xtp ckp 0 cparasitic c=20f
+xtn ckn 0 cparasitic c=20f
+
+* DIVIDER
+* The feedback buffer sees the divider's own output levels and impedance at every corner, with the
+* five phase buffers sharing its outputs as in the IP.
+xrib divider ib 0 rppd w=1u l=18.9u   ; 93 uA into ib at tt
+xdivider divider 0 ckp ckn ip in qp qn ib cml_div2
+.ic v(ip)=1.1 v(in)=0.9               ; a symmetric start can leave both latches balanced
+
+* BUFFERS AND LOADS
+xbuffer buffer 0 ip in clk cml2cmos
+x0 buffer 0 ip in clk_0 cml2cmos
+x180 buffer 0 in ip clk_180 cml2cmos
+x90 buffer 0 qp qn clk_90 cml2cmos
+x270 buffer 0 qn qp clk_270 cml2cmos
+xdummy buffer 0 qp qn dummy cml2cmos
+xl0 clk_0 0 cparasitic c=100f
+xl180 clk_180 0 cparasitic c=100f
+xl90 clk_90 0 cparasitic c=100f
+xl270 clk_270 0 cparasitic c=100f
 
 * BUFFERED CHAIN
 x1 supply 0 clk half tspc_div2
@@ -130,6 +149,36 @@ if start < 0 | stop < 0
 end
 let ratio_4g10 = (stop - start)*fin/2
 echo "ratio_4g10 = $&ratio_4g10"
+
+* RUN AT 4.21 GHZ
+* Band 0 reaches 8.43 GHz at the VCO at ss with bcs passives.
+alterparam fclk=4.21g
+reset
+tran 1p 28n 0 2p
+let level = mean(v(vdd))/2
+let fin = 4.21e9
+
+let start = -1
+let stop = -1
+meas tran start when v(rail_out)=$&level rise=2
+meas tran stop when v(rail_out)=$&level rise=4
+if start < 0 | stop < 0
+  echo "error: rail chain did not toggle at 4.21 GHz"
+  quit 1
+end
+let ratio_4g21_rail = (stop - start)*fin/2
+echo "ratio_4g21_rail = $&ratio_4g21_rail"
+
+let start = -1
+let stop = -1
+meas tran start when v(out)=$&level rise=2
+meas tran stop when v(out)=$&level rise=4
+if start < 0 | stop < 0
+  echo "error: buffered chain did not toggle at 4.21 GHz"
+  quit 1
+end
+let ratio_4g21 = (stop - start)*fin/2
+echo "ratio_4g21 = $&ratio_4g21"
 .endc
 
 .end
