@@ -22,22 +22,24 @@ xwmp mid_p vss cparasitic c=1f
 xwmn mid_n vss cparasitic c=1f
 
 * INPUT COUPLING
-xccp mid_p gate_p cap_cmim w=8u l=8u                ; 96 fF, loses under 10% into the inverter gate
-xccn mid_n gate_n cap_cmim w=8u l=8u
+xccp mid_p gate_p cap_cmim w=11u l=11u              ; 180 fF, scaled with the inverter gate it drives
+xccn mid_n gate_n cap_cmim w=11u l=11u
 
 * SELF-BIASED INVERTERS
-xmp1p first_p gate_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; large against the fixed gate and resistor load
-xmn1p first_p gate_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmp1n first_n gate_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmn1n first_n gate_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* At ss and -40 C both inverters sit about 0.1 V above threshold at their trip points. At 4/2 um
+* they swung short of the rails at 4.1 GHz, and the driver's mean level pulled the duty to 42 %.
+xmp1p first_p gate_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; rail to rail at 4.2 GHz at ss and -40 C
+xmn1p first_p gate_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmp1n first_n gate_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmn1n first_n gate_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrfp first_p gate_p vss rppd w=0.5u l=30u           ; 15k holds each gate at its own trip point
 xrfn first_n gate_n vss rppd w=0.5u l=30u
 
 * SECOND STAGE AND KEEPER
-xmp2p second_p first_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; same ratio as the first, so the trip points match
-xmn2p second_p first_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmp2n second_n first_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmn2n second_n first_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmp2p second_p first_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; same ratio as the first, so the trip points match
+xmn2p second_p first_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmp2n second_n first_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmn2n second_n first_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * The keeper averages the edges of the two paths and so centres the duty cycle. Placed one stage
 * earlier, or made stronger, it latched at ss.
 xmpkp second_p second_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
