@@ -62,6 +62,10 @@ xr3 rail_supply 0 rail_quarter rail_eighth tspc_div2
 xr4 rail_supply 0 rail_eighth rail_out tspc_div2
 xw1 rail_out 0 cparasitic c=5f        ; pfd fb input and route
 
+* The operating point of the divider, six buffers and both chains needs more Newton iterations
+* and source steps than the defaults at ss and -40 C.
+.options itl1=1000 itl6=1000
+
 * DIVIDER PHASE
 .ic v(x1.outb)=0 v(x2.outb)=0 v(x3.outb)=0 v(x4.outb)=0
 .ic v(xr1.outb)=0 v(xr2.outb)=0 v(xr3.outb)=0 v(xr4.outb)=0
