@@ -163,10 +163,11 @@ stays low. The attempts below were made on the chosen design, in the scratch dec
 Open
 ----
 
-- The buffer still fails at ss and -40 C behind the tspc bench's source and at the divider's
+- The buffer failed at ss and -40 C behind the tspc bench's source and at the divider's
   top-band level, as above. Since the driver NMOS moves the duty the same way at
-  both temperatures, no driver ratio serves both. A duty-correcting bias around the driver and output
-  stage, filtered slowly enough not to close a ring, is the next thing to try.
+  both temperatures, no driver ratio serves both. Larger inverters have since met that case, and the
+  tspc bench now takes its source from the divider itself (note CML-to-CMOS buffer at the top band at
+  ss and -40 C).
 - A 20 % larger driver NMOS moves the duty at ss and 4.09 GHz from 49.5 to 65.1 %, so the margin at
   the top band is small. The mismatch samples of the extracted_duty row will show whether it holds.
 - The loop's power was not run. In the cml_div2 bench at tt the six buffers take 17.0 mW, about 6 mW
