@@ -109,3 +109,86 @@ named. The scratch deck ran the divider (schematic) and six buffers from the tan
      - ss
      - not run
      - 51.40 to 51.41 %
+
+The benches below ran with ``signoff sim signoff/waimea.toml BENCH --corner X`` on commit 7b8881c
+(circuits of commit 7aaa489). The tspc and cml_div2 benches drive the extracted divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - cml2cmos
+     - duty into 100 fF (%)
+     - 51.11
+     - 50.93
+     - 50.39
+   * - cml2cmos
+     - delay (ps)
+     - 200
+     - 251
+     - 159
+   * - cml2cmos
+     - power into 100 fF (mW)
+     - 3.23
+     - 2.61
+     - 3.85
+   * - cml2cmos
+     - start-up, first full-swing toggle (ns)
+     - 0.37
+     - 0.44
+     - 0.32
+   * - cml2cmos
+     - settling, every cycle full swing from (ns)
+     - 0.13
+     - 0.27
+     - 0.13
+   * - tspc
+     - division at 3.76, 4.1 and 4.21 GHz
+     - 15.997, 15.998, 15.998
+     - 16.000, 16.000, 16.000
+     - 15.997, 15.997, 15.997
+   * - tspc
+     - delay through four stages (ps)
+     - 347
+     - 482
+     - 257
+   * - tspc
+     - power of the four stages (mW)
+     - 0.187
+     - 0.162
+     - 0.212
+
+``signoff sim signoff/waimea.toml divider --corner ss --samples 0`` on commit 7b8881c (one ngspice run
+at a time, 998 s of CPU) met duty_cycle at ss with the oscillating VCO and the extracted divider:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Output (GHz)
+     - Duty (%)
+     - Quadrature error (deg)
+     - Swing (mV)
+   * - lowest, band 15 at 0.35 V
+     - 3.3941
+     - 52.00 to 52.04
+     - 0.535
+     - 1097
+   * - middle, band 6 at 0.583 V
+     - 3.7703
+     - 52.19 to 52.26
+     - 0.567
+     - 1023
+   * - highest, band 0 at 0.8 V
+     - 4.1056
+     - 52.14 to 52.21
+     - 0.568
+     - 944
+
+The previous buffer gave 51.77 to 52.09 % there, so the margin to 53 % fell from 0.91 to 0.74 %. The
+divider bench was not run at tt and ff, and the mismatch samples of duty_cycle_mismatch were not run
+with the new buffer.
