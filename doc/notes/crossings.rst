@@ -27,15 +27,15 @@ Bench      ss_cold                      ff_hot_low                 ss_passives_b
 =========  ===========================  =========================  =========================  =========================
 bias       85.4, 87.3, 17.4 uA          104.1, 104.5, 20.9 uA      99.5, 102.8, 20.5 uA       101.6, 98.6, 19.7 uA
 refbuf     75 ps, 50.05 %               52 ps, 49.99 %             74 ps, 50.03 %             45 ps, 50.01 %
-tspc       16.000, 16.000 and 16.000    15.998, 15.998 and 15.998  16.000, 16.000 and 16.000  FFTSPC
+tspc       16.000, 16.000 and 16.000    15.998, 15.998 and 15.998  16.000, 16.000 and 16.000  15.994, 15.993 and 15.994
 div4       4 at 235 and 280 MHz         4 and 4                    4 and 4                    4 and 4
 pfd        overlap 149 ps               105 ps                     156 ps                     82 ps
 cp         mismatch 0.32 %              3.10 %                     0.51 %                     2.35 %
 lpf        pole 107 MHz, -29.2 deg      79 MHz, -32.7 deg          96 MHz, -31.5 deg          64 MHz, -32.6 deg
 preset     474 and 932 ns               179 and 573 ns             249 and 631 ns             283 and 842 ns
 vco_tt     6.79 to 8.24 GHz, 967 mV     6.95 to 8.11 GHz, 920 mV   7.15 to 8.43 GHz, 932 mV   6.59 to 7.87 GHz, 1007 mV
-cml_div2   50.96 %, 0.03 deg            50.51 %, 0.05 deg          51.74 %, 0.01 deg          FFDIV
-cml2cmos   49.94 %, 0.71 ns             50.66 %, 0.34 ns           51.49 %, 0.42 ns           FFC2C
+cml_div2   50.96 %, 0.03 deg            50.51 %, 0.05 deg          51.74 %, 0.01 deg          50.48 %, 0.73 deg
+cml2cmos   49.94 %, 0.71 ns             50.66 %, 0.34 ns           51.49 %, 0.42 ns           50.41 %, 0.34 ns
 =========  ===========================  =========================  =========================  =========================
 
 The bias row gives the VCO, CML and pump currents, the preset row the settling to one count of the search
@@ -44,7 +44,10 @@ the VCO with the differential amplitude, the tspc row the division at 3.76, 4.1 
 (ratio_3g76, ratio_4g10 and ratio_4g21, from two output periods), the cml_div2 row the worst duty of the
 four phases and the quadrature error, and the cml2cmos row the duty into 100 fF and the first full-swing
 toggle. Every other figure of the decks lies within the block's own rows. The bias, refbuf, div4, pfd, cp,
-lpf, preset and vco_tt rows are those of commit 3cebcf6.
+lpf, preset and vco_tt rows are those of commit 3cebcf6. At ff_passives_wcs the quadrature error of the
+cml_div2 bench rose from 0.01 to 0.73 deg with the larger inverters, because the phases at 180 and 270
+deg now run 0.2 % longer than those at 0 and 90 deg. This is within the 2 deg of the quadrature stretch
+row.
 
 The tspc bench does not measure the duty of its phase buffers. In a scratch deck with the divider and six
 buffers driven from the same tank-like source, the phases gave 50.36 to 50.37 % at 4.1 GHz and 49.96 to
