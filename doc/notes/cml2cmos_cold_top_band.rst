@@ -161,6 +161,31 @@ The benches below ran with ``signoff sim signoff/waimea.toml BENCH --corner X`` 
      - 0.187
      - 0.162
      - 0.212
+   * - cml_div2
+     - duty of the four phases (%)
+     - 51.21 to 51.27
+     - 51.59 to 51.69
+     - 50.27 to 50.30
+   * - cml_div2
+     - quadrature error (deg)
+     - 0.62
+     - 0.66
+     - 0.36
+   * - cml_div2
+     - differential swing of the divider (mV)
+     - 1297
+     - 989
+     - 1504
+   * - cml_div2
+     - divider and six buffers (mW)
+     - 23.2
+     - 18.2
+     - 28.5
+
+In the cml_div2 bench at tt the six buffers take 18.5 mW, against 17.0 mW with the previous buffer
+(note CML-to-CMOS buffer at the top band at ss), so the locked loop should draw about 27 mW against
+the 40 mW of the power row. The loop bench was not run. The bench divides by 1.994 and 1.996 at
+8.2 GHz at tt and ff, from ten output periods early in the run.
 
 ``signoff sim signoff/waimea.toml divider --corner ss --samples 0`` on commit 7b8881c (one ngspice run
 at a time, 998 s of CPU) met duty_cycle at ss with the oscillating VCO and the extracted divider:

@@ -45,9 +45,9 @@ the VCO with the differential amplitude, the tspc row the division at 3.76, 4.1 
 four phases and the quadrature error, and the cml2cmos row the duty into 100 fF and the first full-swing
 toggle. Every other figure of the decks lies within the block's own rows. The bias, refbuf, div4, pfd, cp,
 lpf, preset and vco_tt rows are those of commit 3cebcf6. At ff_passives_wcs the quadrature error of the
-cml_div2 bench rose from 0.01 to 0.73 deg with the larger inverters, because the phases at 180 and 270
-deg now run 0.2 % longer than those at 0 and 90 deg. This is within the 2 deg of the quadrature stretch
-row.
+cml_div2 bench rose from 0.01 to 0.73 deg with the larger inverters, and the phases at 180 and 270 deg
+now run 0.2 % longer than those at 0 and 90 deg. The error is within the 2 deg of the quadrature stretch
+row, and its cause was not looked into.
 
 The tspc bench does not measure the duty of its phase buffers. In a scratch deck with the divider and six
 buffers driven from the same tank-like source, the phases gave 50.36 to 50.37 % at 4.1 GHz and 49.96 to
