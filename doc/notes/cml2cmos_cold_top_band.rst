@@ -23,16 +23,19 @@ chain is unchanged.
 
 With the real source the previous buffer divided by 16 at 3.76, 4.1 and 4.21 GHz at ss and -40 C
 (``python3 -m waimea.crossings tspc --crossing ss_cold`` on commit 2b7d80b). The bench takes about
-8.5 minutes of CPU a corner in place of 2.5.
+8.5 minutes of CPU a corner in place of 2.5. With the larger inverters the deck's operating point did
+not converge at ss and -40 C within ngspice's default limits, so the bench raises itl1 and itl6 to
+1000.
 
 Cause
 -----
 
 The phase buffers were still short at the top band. In a scratch deck with the divider and six buffers
 driven from the tank-like source at ss and -40 C, the previous buffer gave 42.1 % duty into 100 fF at
-4.1 GHz with the outputs reaching only 1.00 V, and 34.1 % at 4.21 GHz with 0.83 V. At that corner the
-inverters sit about 0.1 V above threshold at their trip points. The 4/2 um second inverter, loaded by
-the driver, swung only 0.15 to 0.96 V at 4.1 GHz, the driver's output then sat 0.06 V above
+4.1 GHz with the outputs reaching only 1.00 V, and 34.1 % at 4.21 GHz with 0.83 V. As at ss, the
+inverters have little overdrive at their trip points, and less at -40 C (note CML-to-CMOS buffer
+without gain at ss). In the lone-buffer deck of the attempts below, the 4/2 um second inverter,
+loaded by the driver, swung only 0.15 to 0.96 V at 4.1 GHz, the driver's output sat 0.06 V above
 mid-supply on average, and the output stage stayed low for longer than it stayed high.
 
 Fix
