@@ -217,6 +217,9 @@ at a time, 998 s of CPU) met duty_cycle at ss with the oscillating VCO and the e
      - 0.568
      - 944
 
-The previous buffer gave 51.77 to 52.09 % there, so the margin to 53 % fell from 0.91 to 0.74 %. The
-divider bench was not run at tt and ff, and the mismatch samples of duty_cycle_mismatch were not run
-with the new buffer.
+The previous buffer gave 51.77 to 52.09 % there, so the margin to 53 % fell from 0.91 to 0.74 %. At tt
+the same command (two ngspice runs side by side, 722 s of CPU) gave 51.09 to 51.10 % at the lowest
+point (3.4331 GHz), 51.34 to 51.36 % at the middle (3.7726 GHz) and 51.58 to 51.61 % at the highest
+(4.0759 GHz), with 0.42 to 0.51 deg of quadrature error and 1280 to 1403 mV of swing, against 51.07 to
+51.44 % with the previous buffer. The divider bench was not run at ff, and the mismatch samples of
+duty_cycle_mismatch were not run with the new buffer.
