@@ -6,7 +6,8 @@ worked through it. A second reading of the plan and the specification added rows
 loop on transistors was then read as netlists and its benches rerun, and a further reading of the revised
 plan checked each claim against the circuits and the kit's model cards (rows 17 to 25). Rows 26 to 28 were
 found by the benches built since. Rows 29 to 35 come from drawing the divider, a second reading of the
-layout plan, and the divider bench on the extracted divider. Each row gives the failing case, its severity, the fix taken into the
+layout plan, and the divider bench on the extracted divider. Rows 36 to 40 come from the jitter
+estimate, the logic's flow and the crossing runs that closed the last open rows. Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -205,10 +206,11 @@ the item stands in ``signoff/pending``.
      - At ss and -40 C the CML-to-CMOS buffer does not reach full swing and the feedback chain loses the
        4.1 GHz clock.
      - major
-     - Open. The second buffer stage of row 34 gives full swing in the buffer's own bench there, but
-       the tspc bench's buffered chain still does not toggle.
-     - Crossing runs recorded in ``doc/notes/cml2cmos_gain.rst`` and ``doc/notes/cml2cmos_top_band.rst``;
-       listed in ``signoff/pending``.
+     - The second buffer stage of row 34, then the larger inverters of row 37. The tspc bench now feeds
+       the feedback buffer from the divider itself, and at ss and -40 C the chain divides by 16 at 3.76,
+       4.1 and 4.21 GHz.
+     - ``make crossings BENCHES="tspc cml2cmos cml_div2"`` on commit 7b8881c, recorded in
+       ``doc/notes/crossings.rst`` and ``doc/notes/cml2cmos_cold_top_band.rst``.
    * - 29
      - The first drawing of the divider, with the schematic's 1 um fingers, put about 20 fF of wiring on
        each output against the 6 fF estimated; the extracted divider stopped dividing at 7.36 GHz at ss.
@@ -263,3 +265,45 @@ the item stands in ``signoff/pending``.
        in each buffer, and matched delays by a shorter chain or a trim, are the fixes proposed.
      - divider bench over ten samples at tt, rows duty_cycle_mismatch and quadrature (stretch);
        ``doc/notes/buffer_mismatch.rst``.
+   * - 36
+     - The plan's jitter budget (VCO at -108 dBc/Hz at 1 MHz, an in-band floor of -112 dBc/Hz, 0.5 ps
+       aimed at) had no simulation behind it, and ngspice has no periodic noise analysis.
+     - minor
+     - The model bench estimates the jitter from the VCO's impulse sensitivity, taken from charge kicks
+       in the oscillating transistor VCO, from .noise at held bias points of the cycle, and from the other
+       blocks' .noise referred through the model's closed loop. The free VCO comes out at -108.8 to
+       -109.4 dBc/Hz at 1 MHz.
+     - ``tests/test_noise.py`` (closed-form integrals, loop shaping of known inputs, the ISF of a known
+       kick pattern); model bench at every corner, row jitter; ``doc/notes/jitter_estimate.rst``.
+   * - 37
+     - At ss and -40 C the phase buffers gave 42.1 % duty at 4.1 GHz and 34.1 % at 4.21 GHz with outputs
+       short of the rail, and the tspc bench fed its buffer 0.18 V a side through 210 ohm, not the
+       divider's levels.
+     - major
+     - The buffer's inverters were doubled to 8 and 4 um and its coupling capacitors enlarged to about
+       180 fF. A duty-correcting bias skipped cycles, and larger second-stage loads left little margin
+       at ss.
+     - Crossing runs on commit 7b8881c; divider bench, row duty_cycle; tspc bench, row
+       feedback_division; ``doc/notes/cml2cmos_cold_top_band.rst``.
+   * - 38
+     - At ss with bcs passives band 0 reaches 8.43 GHz at the VCO, so the feedback chain can see
+       4.21 GHz, which no bench checked.
+     - minor
+     - The tspc bench also divides at 4.21 GHz and prints ratio_4g21 at every corner.
+     - tspc bench at every corner and at the crossings (16.000 at ss with bcs passives).
+   * - 39
+     - The logic at 45 % utilisation left 1074 Metal2 violations after three detailed-routing
+       iterations, because every pin lands on Metal2 and crowded cells put the landings on neighbouring
+       tracks.
+     - minor
+     - 35 % utilisation, a placement density of 0.50 and a free site beside every cell. The spread
+       placement lengthens the gain-count path, which repair brings from -1.12 to +0.31 ns after global
+       routing.
+     - flow bench, rows flow_routing, flow_setup and flow_hold; ``doc/notes/flow.rst``.
+   * - 40
+     - The ten mismatch seeds at ss spread the phase duty to 45.60 to 58.84 % and the quadrature error to
+       20.6 deg with the two-stage buffers as they stood before row 37, against 49.40 to 52.53 % at tt.
+     - major
+     - Open. No row judges samples at ss, so sign-off does not see it. The duty-correcting bias of row
+       35 is the fix proposed; the form tried for row 37 skipped cycles at the top band.
+     - divider bench at ss over the ten samples, commit 373049e; ``doc/notes/buffer_mismatch.rst``.
