@@ -1,3 +1,4 @@
+import argparse
 import json
 import sys
 from pathlib import Path
@@ -56,10 +57,16 @@ def plot(data, output=OUTPUT):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = Path(argv[0]) if argv else RUN
+    parser = argparse.ArgumentParser(prog="python3 -m waimea.noise_plot")
+    parser.add_argument("path", nargs="?", type=Path, default=RUN, help="phase_noise_<corner>.json of a model run")
+    # The bench records the signoff sim command; a plot from a whole sign-off run names that run instead.
+    parser.add_argument("--run", help="the run to name in the title")
+    args = parser.parse_args(argv)
     try:
-        output = plot(load(path))
+        data = load(args.path)
+        if args.run:
+            data["run"] = args.run
+        output = plot(data)
     except MeasurementError as error:
         print(f"phase-noise plot failed: {error}", file=sys.stderr)
         return 1

@@ -203,14 +203,18 @@ from `requirements.txt`:
 | `python3 -m waimea.model step --corner ff --phase-step` | the model against the settling run after a phase step, as a PNG in `doc/` |
 | `make layout` | the divide-by-two's GDS in `build/layout` from `layout/cml_div2.py` |
 | `make layout-plot` | the layout's PNG in `doc/` |
+| `make flow` | the control logic through the kit's stock OpenROAD flow, with slack at the slow and fast corners (about 11 minutes on four cores) |
+| `make phase-noise-plot` | the model bench at tt, then `doc/phase_noise.png`, the output phase noise by source (an estimate from the model) |
 | `make signoff` | the whole sign-off of both configurations, as CI runs it |
+| `make datasheet` | `doc/datasheet.md` with its tuning and lock plots, from the recorded sign-off runs in `build/signoff`; runs sign-off first where no run is there (hours) |
 
 `make loop CORNER=zz` stops with the list of known corners. `make loop` simulates every block from its
 schematic; `make loop CORNER=ss EXTRACTED=1` takes the divide-by-two from its layout, and `STOP=0.6e-6`
 shortens the run. Every target that simulates builds the layout first.
 
 The project needs the machine's `signoff` command, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`,
-Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, and Python 3.11 (cocotb,
+Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, Yosys with its built-in
+`read_slang`, OpenROAD with the stock flow in `$FLOW_HOME`, and Python 3.11 (cocotb,
 numpy, scipy and matplotlib come from PyPI through `requirements.txt`). `signoff run` is the project's
 sign-off, on two configurations: `signoff/cml_div2.toml` checks the drawn divider (DRC, LVS, extraction and
 its duty on the extracted netlist), and `signoff/waimea.toml` runs every bench at the typical, slow and fast
@@ -228,6 +232,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | tb | the cocotb bench and the Icarus reset test of the logic |
 | waimea | the model, the loop, VCO, pump and logic benches and their measurements (Python) |
 | layout | the divide-by-two's klayout.db drawing script and the script of its picture |
+| flow | the OpenROAD configuration, constraints and run script of the logic |
 | signoff | the two configurations, the copied limits and the pending list |
-| doc | design review, the logic's note, design notes and plots |
+| doc | datasheet (generated), design review, the logic's note, design notes, pins and changes tables, plots |
 | tests | short tests of the measurement code, plant cases in tests/cases, planted faults in tests/faults |
