@@ -24,21 +24,6 @@ joins them. The coil is a pi model with Q = 10, the one element outside the kit.
 `doc/logic.rst`. The sampled z-domain model in `waimea/model.py` takes its parameters from block simulations
 at each corner.
 
-## Drawn divider
-
-The CML divide-by-two is the one drawn block (`layout/cml_div2.py`, a klayout.db script on the kit's
-PCells). The slave latch is the master's mirror image with the clocks exchanged, each latch's two halves
-are mirrored about its axis, and the four outputs leave on shielded tracks of equal length. The coupling
-capacitors, gate resistors and bias capacitor sit below the latches.
-
-![Layout of the CML divide-by-two](doc/cml_div2_layout.png)
-
-Every bench of `signoff/waimea.toml` that instances the divider simulates its netlist extracted by signoff
-(capacitance only); the other blocks are schematics with estimated wire loads. `signoff/cml_div2.toml`
-checks the drawing with the kit's KLayout DRC deck and Magic and Netgen LVS, and judges the duty of the
-divider's own outputs on the extracted netlist. Its planted fault, a slave latch whose track tail takes the
-master's clock phase (`tests/faults/divider_slave_clock.patch`), is caught by LVS.
-
 ## Results
 
 Each figure says where it comes from: the schematic (each block's hand-written subcircuit with the kit's
@@ -89,7 +74,7 @@ per unit of phase error, which is 1.64, 1.81 and 1.53 times the pump's DC curren
 estimate and the flow rows (routing, setup and hold slack of the logic) are not built yet. Every open row
 stands in `signoff/pending` with its reason.
 
-### Drawn divider
+### Drawn divider figures
 
 | Row or figure | Limit | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|---|
@@ -184,6 +169,21 @@ cases, 728 s of CPU). The planted band-search fault (a search that steps the wro
 Each block's shortest bench was also run outside CI at the crossings of the specification's ranges (slow and
 cold, fast and hot at low supply, and the passives against the other transistor corner) by `make crossings`.
 The results and what failed are in `doc/notes/crossings.rst`.
+
+## Drawn divider
+
+The CML divide-by-two is the one drawn block (`layout/cml_div2.py`, a klayout.db script on the kit's
+PCells). The slave latch is the master's mirror image with the clocks exchanged, each latch's two halves
+are mirrored about its axis, and the four outputs leave on shielded tracks of equal length. The coupling
+capacitors, gate resistors and bias capacitor sit below the latches.
+
+![Layout of the CML divide-by-two](doc/cml_div2_layout.png)
+
+Every bench of `signoff/waimea.toml` that instances the divider simulates its netlist extracted by signoff
+(capacitance only); the other blocks are schematics with estimated wire loads. `signoff/cml_div2.toml`
+checks the drawing with the kit's KLayout DRC deck and Magic and Netgen LVS, and judges the duty of the
+divider's own outputs on the extracted netlist. Its planted fault, a slave latch whose track tail takes the
+master's clock phase (`tests/faults/divider_slave_clock.patch`), is caught by LVS.
 
 ## Use
 
