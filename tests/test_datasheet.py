@@ -191,8 +191,19 @@ def test_views_follow_the_benches():
     assert datasheet.view_of("vco.fout_min_ghz", benches) == "extracted divider"
     assert datasheet.view_of("pump.offset_ps", benches) == "schematic"
     assert datasheet.view_of("pfd.overlap_ps", benches) == "schematic"
+    assert datasheet.view_of("tspc.ratio_4g10", {"tspc": {"name": "tspc", "deck": "bench/tspc_div2.sp"}}) \
+        == "extracted divider"
     with pytest.raises(DatasheetError):
         datasheet.view_of("nobench.figure", benches)
+
+
+def test_deck_cells(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title xdummy cml_div2\nxdivider vdd 0 a b c cml_div2\nxbuffer vdd 0 a b y cml2cmos w=2u\n"
+                    "* xcomment cml_div2\n")
+    assert datasheet.deck_cells(deck) == {"cml_div2", "cml2cmos"}
+    with pytest.raises(DatasheetError):
+        datasheet.deck_cells(tmp_path / "missing.sp")
 
 
 def test_rows_joined_and_judged():
@@ -390,7 +401,8 @@ def project(tmp_path):
     shutil.copy(CASES / "config.toml", root / datasheet.CONFIG)
     (root / CONFIG.parent).mkdir(parents=True)
     shutil.copy(CASES / "limits.toml", root / CONFIG.parent / "limits.toml")
-    for path in (datasheet.PINS, datasheet.CHANGES, datasheet.LOGIC_NOTE, datasheet.TOP, datasheet.LAYOUT_PLOT):
+    for path in (datasheet.PINS, datasheet.CHANGES, datasheet.LOGIC_NOTE, datasheet.TOP, datasheet.LAYOUT_PLOT,
+                 Path("bench/pfd.sp")):
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(datasheet.ROOT / path, root / path)
     settling_file(run / "loop" / "tt" / "settling.txt", 40e-12)

@@ -270,7 +270,7 @@ def load_config(path=CONFIG, root=ROOT):
     for spec in config["spec"]:
         if not {"name", "figure", "about"} <= spec.keys():
             raise DatasheetError(f"a [[spec]] of {path} lacks its name, figure or about")
-    config["bench"] = {bench["name"]: bench for bench in config["bench"]}
+    config["bench"] = {bench["name"]: dict(bench, root=root) for bench in config["bench"]}
     config["corner"] = {corner["name"]: corner for corner in config["corner"]}
     return config
 
@@ -285,9 +285,26 @@ def view_of(figure, benches):
         raise DatasheetError(f"figure {figure} names no bench of the configuration")
     if bench == "logic":
         return "RTL"
+    if "deck" in benches[bench]:
+        deck = Path(benches[bench].get("root", ROOT)) / benches[bench]["deck"]
+        return "extracted divider" if "cml_div2" in deck_cells(deck) else "schematic"
     cells = benches[bench].get("cell", [])
     cells = [cells] if isinstance(cells, str) else cells
     return "extracted divider" if "cml_div2" in cells else "schematic"
+
+
+def deck_cells(path):
+    """Subcircuits that a deck instances, the last name of each x line before its parameters."""
+    try:
+        lines = path.read_text().splitlines()[1:]
+    except OSError as error:
+        raise DatasheetError(f"bench deck {path} cannot be read: {error}") from error
+    cells = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX":
+            cells.add(words[-1].lower())
+    return cells
 
 
 # SPECIFICATION ROWS
