@@ -260,9 +260,10 @@ the item stands in ``signoff/pending``.
        10.5 deg, while the divider's own crossings stayed within 1.82 deg. A 20 % change of one driver
        device moves the duty at the top band at ss from 49.5 to 65.1 %.
      - major
-     - The duty holds with the two-stage buffers on the extracted divider (49.40 to 52.53 % over the ten
-       samples). The quadrature error stays open at 2.0 to 7.0 deg over the samples; a duty-correcting bias
-       in each buffer, and matched delays by a shorter chain or a trim, are the fixes proposed.
+     - The duty holds with the two-stage buffers on the extracted divider (50.18 to 52.28 % over the ten
+       samples with the larger inverters of row 37, in the release run of commit 810aec2). The quadrature
+       error stays open at 1.43 to 5.01 deg over the samples; a duty-correcting bias in each buffer, and
+       matched delays by a shorter chain or a trim, are the fixes proposed.
      - divider bench over ten samples at tt, rows duty_cycle_mismatch and quadrature (stretch);
        ``doc/notes/buffer_mismatch.rst``.
    * - 36
