@@ -431,13 +431,8 @@ def edge_stages():
         Stage("reference", "pfd", "xpfd.up_latch", "fall", ["ref", "xpfd.up_charge", "xpfd.reset_bar"]),
         Stage("reference", "pfd", "xpfd.up_pass", "fall", ["xpfd.up_latch"]),
         Stage("reference", "pfd", "up", "rise", ["xpfd.up_pass"]),
-        Stage("feedback", "feedback buffer", "xbuffb.amp_p", "rise", ["fbin_p", "fbin_n"], negative="xbuffb.amp_n"),
-        Stage("feedback", "feedback buffer", "xbuffb.mid_p", "rise", ["xbuffb.amp_p", "xbuffb.amp_n"], negative="xbuffb.mid_n"),
-        Stage("feedback", "feedback buffer", "xbuffb.first_p", "fall", ["xbuffb.gate_p"]),
-        Stage("feedback", "feedback buffer", "xbuffb.second_p", "rise", ["xbuffb.first_p", "xbuffb.second_n"]),
-        Stage("feedback", "feedback buffer", "xbuffb.drive", "fall", ["xbuffb.second_p"]),
-        Stage("feedback", "feedback buffer", "fb_hi", "rise", ["xbuffb.drive"]),
     ]
+    stages += buffer_stages("feedback", "feedback buffer", "xbuffb", "fb_hi")
     clock = "fb_hi"
     for index, output in enumerate(("fb_2", "fb_4", "fb_8", "fb"), start=1):
         stage = f"xhalf{index}"
@@ -448,14 +443,20 @@ def edge_stages():
         Stage("feedback", "pfd", "xpfd.dn_latch", "fall", ["fb", "xpfd.dn_charge", "xpfd.reset_bar"]),
         Stage("feedback", "pfd", "xpfd.dn_pass", "fall", ["xpfd.dn_latch"]),
         Stage("feedback", "pfd", "dn", "rise", ["xpfd.dn_pass"]),
-        Stage("output", "output buffer", "xbuf0.amp_p", "rise", ["fbin_p", "fbin_n"], negative="xbuf0.amp_n"),
-        Stage("output", "output buffer", "xbuf0.mid_p", "rise", ["xbuf0.amp_p", "xbuf0.amp_n"], negative="xbuf0.mid_n"),
-        Stage("output", "output buffer", "xbuf0.first_p", "fall", ["xbuf0.gate_p"]),
-        Stage("output", "output buffer", "xbuf0.second_p", "rise", ["xbuf0.first_p", "xbuf0.second_n"]),
-        Stage("output", "output buffer", "xbuf0.drive", "fall", ["xbuf0.second_p"]),
-        Stage("output", "output buffer", "clk_0", "rise", ["xbuf0.drive"]),
     ]
-    return stages
+    return stages + buffer_stages("output", "output buffer", "xbuf0", "clk_0")
+
+
+def buffer_stages(path, source, buffer, output):
+    return [
+        Stage(path, source, f"{buffer}.amp_p", "rise", ["fbin_p", "fbin_n"], negative=f"{buffer}.amp_n"),
+        Stage(path, source, f"{buffer}.mid_p", "rise", [f"{buffer}.amp_p", f"{buffer}.amp_n"],
+              negative=f"{buffer}.mid_n"),
+        Stage(path, source, f"{buffer}.first_p", "fall", [f"{buffer}.gate_p"]),
+        Stage(path, source, f"{buffer}.second_p", "rise", [f"{buffer}.first_p", f"{buffer}.second_n"]),
+        Stage(path, source, f"{buffer}.drive", "fall", [f"{buffer}.second_p"]),
+        Stage(path, source, output, "rise", [f"{buffer}.drive"]),
+    ]
 
 
 def edge_harness(env, frequency_hz):
