@@ -305,6 +305,8 @@ the item stands in ``signoff/pending``.
      - The ten mismatch seeds at ss spread the phase duty to 45.60 to 58.84 % and the quadrature error to
        20.6 deg with the two-stage buffers as they stood before row 37, against 49.40 to 52.53 % at tt.
      - major
-     - Open. No row judges samples at ss, so sign-off does not see it. The duty-correcting bias of row
-       35 is the fix proposed; the form tried for row 37 skipped cycles at the top band.
-     - divider bench at ss over the ten samples, commit 373049e; ``doc/notes/buffer_mismatch.rst``.
+     - The larger inverters of row 37 narrow it to 50.54 to 53.82 % and 6.47 deg, with four samples
+       above 53 % by up to 0.82 %. Open, because no row judges samples at ss. The duty-correcting bias of
+       row 35 is the fix proposed; the form tried for row 37 skipped cycles at the top band.
+     - divider bench at ss over the ten samples, commits 373049e and 810aec2;
+       ``doc/notes/buffer_mismatch.rst``.

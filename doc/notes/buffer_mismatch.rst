@@ -131,3 +131,10 @@ with 8 of the 10 samples outside 47 to 53 % (sample 5 is the worst). The nominal
 invocation give 51.68 to 52.04 %. At 125 C and 1.14 V the buffers' inverters run slower with less
 overdrive, so the same device offsets move their trip points and delays further. The duty-correcting
 bias proposed above is the fix for this case too. It was not tried, and no row judges samples at ss.
+
+With the larger inverters of the buffer (8 and 4 um, about 180 fF of coupling, commit 7aaa489) the same
+seeds at ss (``signoff sim signoff/waimea.toml divider --corner ss`` on a clean clone of commit 810aec2)
+give 50.54 to 53.82 % duty and 1.32 to 6.47 deg of quadrature error. Four samples (3, 6, 8 and 10) have
+one phase above 53 %, by 0.09 to 0.82 %; the nominal devices give 51.99 to 52.26 %. At tt the ten
+samples of the release run give 50.18 to 52.28 %, inside the row.
+
