@@ -402,7 +402,7 @@ def project(tmp_path):
     (root / CONFIG.parent).mkdir(parents=True)
     shutil.copy(CASES / "limits.toml", root / CONFIG.parent / "limits.toml")
     for path in (datasheet.PINS, datasheet.CHANGES, datasheet.LOGIC_NOTE, datasheet.TOP, datasheet.LAYOUT_PLOT,
-                 Path("bench/pfd.sp")):
+                 Path("bench/pfd.sp"), datasheet.PENDING):
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(datasheet.ROOT / path, root / path)
     settling_file(run / "loop" / "tt" / "settling.txt", 40e-12)
@@ -446,3 +446,14 @@ def test_build_without_settling_run_fails(tmp_path):
     (root / datasheet.RUN / "spec" / "loop" / "tt" / "settling.txt").unlink()
     with pytest.raises(DatasheetError, match="settling.txt is missing"):
         datasheet.build(root)
+
+
+def test_project_items_of_the_pending_list():
+    text = ("waimea:spec:jitter  not built\n\nduty_mismatch_ss  53.8 % at ss\n"
+            "crossing_top  4.21 GHz not run\n")
+    assert datasheet.project_items(text, "pending") == [("duty_mismatch_ss", "53.8 % at ss"),
+                                                        ("crossing_top", "4.21 GHz not run")]
+    assert datasheet.project_items("", "pending") == []
+    with pytest.raises(DatasheetError):
+        datasheet.project_items("duty_mismatch_ss\n", "pending")
+

@@ -27,6 +27,7 @@ PHASE_NOISE_PLOT = Path("doc/phase_noise.png")
 LAYOUT_PLOT = Path("doc/cml_div2_layout.png")
 PINS = Path("doc/pins.csv")
 CHANGES = Path("doc/changes.csv")
+PENDING = Path("signoff/pending")
 LOGIC_NOTE = Path("doc/logic.rst")
 TOP = Path("circuit/waimea_pll.sp")
 CORNERS = ("tt", "ss", "ff")
@@ -675,6 +676,20 @@ def not_met_lines(rows, failures):
     return lines
 
 
+def project_items(text, source):
+    """Rows of the pending list under the project's own keys, those without a colon, as (key, reason)."""
+    items = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise DatasheetError(f"{source}:{number}: a pending row needs a key and a reason")
+        if ":" not in parts[0]:
+            items.append((parts[0], parts[1].strip()))
+    return items
+
+
 def divider_section(report, label):
     if report is None:
         return ["No run of signoff/cml_div2.toml was found in build/signoff/cml_div2/, so the drawn "
@@ -758,6 +773,10 @@ def render(context):
         lines += [f"The run ended {verdict}. The following rows and checks were not met.", ""] + missed
     else:
         lines += [f"The run ended {verdict}, and every row was met."]
+    if context["open_items"]:
+        lines += ["", "The project's pending list also holds items outside the specification's rows, as it "
+                  "stood when this file was generated:", ""]
+        lines += [f"- `{key}`: {reason}" for key, reason in context["open_items"]]
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -830,6 +849,7 @@ def build(root=None):
         "tuning_corners": list(curves), "lock_corners": list(traces),
         "phase_noise": PHASE_NOISE_PLOT not in missing,
         "divider": divider, "divider_label": divider_label,
+        "open_items": project_items(read_text(root / PENDING), str(PENDING)),
     }
     (root / OUTPUT).write_text(render(context))
     return missing

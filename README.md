@@ -69,7 +69,9 @@ them, as CI runs them, the whole took 5493 s on this machine. `doc/datasheet.md`
 Every row of the specification is met at every corner. The two stretch rows, which gate nothing, are not:
 at ff and 230 MHz the lock point needs one band move, which costs 55 us (132.9 us), and over the mismatch
 samples the quadrature error reaches 5.01 deg, from the buffers' delay mismatch
-(`doc/notes/buffer_mismatch.rst`).
+(`doc/notes/buffer_mismatch.rst`). After the release run one item of the project's own went into
+`signoff/pending`: the same ten seeds at ss, which no row judges, give 50.54 to 53.82 % duty, with four
+samples above 53 % by up to 0.82 % (`signoff sim signoff/waimea.toml divider --corner ss` on commit 810aec2).
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's impulse sensitivity comes from charge kicks in one transient of the oscillating

@@ -184,3 +184,7 @@ The run ended PASS. The following rows and checks were not met.
 
 - `lock_time`, time from reset until the phase error stays within 50 ps, band search and trim included, at 230, 235 and 240 MHz references (model). Its worst figure is 132.86 us at ff and its best 74.06 us at tt, against at most 80 us. It is a stretch row and gates nothing.
 - `quadrature`, largest quadrature error of the four phases over fixed-seed mismatch samples. Its worst figure is 5.01 deg at tt sample 8 and its best 1.434 deg at tt sample 9, against at most 2 deg. It is a stretch row and gates nothing.
+
+The project's pending list also holds items outside the specification's rows, as it stood when this file was generated:
+
+- `duty_mismatch_ss`: no row judges it, since the specification places its samples at tt: over the ten samples at ss the phase duty reaches 53.82 % (four samples above 53 %, by 0.09 to 0.82 %) and the quadrature error 6.47 deg, from the buffers' mismatch; a duty-correcting bias in each buffer is the fix proposed and was not tried in that form (doc/notes/buffer_mismatch.rst, design review row 40)
