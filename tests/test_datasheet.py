@@ -251,8 +251,16 @@ def test_failures_outside_the_rows_are_listed():
 
 # VCO TUNING
 
-def test_tuning_curves_at_the_output():
-    levels, table = datasheet.tuning_curves(CASES / "vco")
+def vco_folder(tmp_path):
+    """The vco case as a bench folder, whose log signoff names command.log."""
+    folder = tmp_path / "vco"
+    shutil.copytree(CASES / "vco", folder)
+    shutil.copy(CASES / "vco_bench_output.txt", folder / "command.log")
+    return folder
+
+
+def test_tuning_curves_at_the_output(tmp_path):
+    levels, table = datasheet.tuning_curves(vco_folder(tmp_path))
     assert list(levels) == [0.35, 0.575, 0.8]
     assert table.shape == (3, 3)
     assert table[0, 2] == pytest.approx(4.005)
@@ -267,7 +275,7 @@ def test_tuning_curves_at_the_output():
      "band  1: 7.7000 7.7400 7.8200 GHz at the VCO, 1.186 V peak on the varactor\n"),
 ])
 def test_garbled_tuning_log_fails(old, new):
-    text = case("vco/command.log")
+    text = case("vco_bench_output.txt")
     assert old in text
     with pytest.raises(DatasheetError):
         datasheet.parse_tuning_log(text.replace(old, new))
@@ -279,7 +287,7 @@ def test_tuning_log_without_bands_fails():
 
 
 def test_levels_that_do_not_fit_the_log_fail(tmp_path):
-    shutil.copy(CASES / "vco" / "command.log", tmp_path / "command.log")
+    shutil.copy(CASES / "vco_bench_output.txt", tmp_path / "command.log")
     deck = case("vco/tuning_0.sp").replace(" 8.05000e-09 0.57500 1.04000e-08 0.57500", "")
     (tmp_path / "tuning_0.sp").write_text(deck)
     with pytest.raises(DatasheetError, match="control levels"):
@@ -287,7 +295,7 @@ def test_levels_that_do_not_fit_the_log_fail(tmp_path):
 
 
 def test_missing_tuning_deck_fails(tmp_path):
-    shutil.copy(CASES / "vco" / "command.log", tmp_path / "command.log")
+    shutil.copy(CASES / "vco_bench_output.txt", tmp_path / "command.log")
     with pytest.raises(DatasheetError, match="no tuning deck"):
         datasheet.tuning_curves(tmp_path)
 
@@ -393,7 +401,7 @@ def project(tmp_path):
     root = tmp_path / "project"
     run = root / datasheet.RUN / "spec"
     (run / "loop" / "tt").mkdir(parents=True)
-    shutil.copytree(CASES / "vco", run / "vco" / "tt")
+    shutil.copytree(vco_folder(tmp_path), run / "vco" / "tt")
     for name in ("table.md", "values.csv"):
         shutil.copy(CASES / name, run / name)
     shutil.copy(CASES / "report.json", root / datasheet.RUN / "report.json")

@@ -20,17 +20,17 @@ def edited(tmp_path, source, old, new):
 
 # DETAILED ROUTING
 def test_last_violation_count_is_taken():
-    assert flow.read_violations(CASES / "flow_route.log") == 3
+    assert flow.read_violations(CASES / "flow_route.txt") == 3
 
 
 def test_clean_route_reads_zero(tmp_path):
-    path = edited(tmp_path, CASES / "flow_route.log", "Number of violations = 3.", "Number of violations = 0.")
+    path = edited(tmp_path, CASES / "flow_route.txt", "Number of violations = 3.", "Number of violations = 0.")
     assert flow.read_violations(path) == 0
 
 
 def test_unfinished_route_fails():
     with pytest.raises(FlowError, match="complete"):
-        flow.read_violations(CASES / "flow_route_unfinished.log")
+        flow.read_violations(CASES / "flow_route_unfinished.txt")
 
 
 def test_missing_route_log_fails(tmp_path):
@@ -39,7 +39,7 @@ def test_missing_route_log_fails(tmp_path):
 
 
 def test_garbled_violation_count_fails(tmp_path):
-    path = edited(tmp_path, CASES / "flow_route.log", "Number of violations = 3.", "Number of violations = many.")
+    path = edited(tmp_path, CASES / "flow_route.txt", "Number of violations = 3.", "Number of violations = many.")
     with pytest.raises(FlowError, match="not a number"):
         flow.read_violations(path)
 
