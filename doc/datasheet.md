@@ -188,3 +188,5 @@ The run ended PASS. The following rows and checks were not met.
 The project's pending list also holds items outside the specification's rows, as it stood when this file was generated:
 
 - `duty_mismatch_ss`: no row judges it, since the specification places its samples at tt: over the ten samples at ss the phase duty reaches 53.82 % (four samples above 53 %, by 0.09 to 0.82 %) and the quadrature error 6.47 deg, from the buffers' mismatch; a duty-correcting bias in each buffer is the fix proposed and was not tried in that form (doc/notes/buffer_mismatch.rst, design review row 40)
+- `stretch_lock_time`: the stretch row lock_time, which gates nothing, is missed at ff and 230 MHz: 132.9 us against 80 us (model, release run of 810aec2), because the lock point there needs one band move after the search (doc/notes/lock_time_band_move.rst)
+- `stretch_quadrature`: the stretch row quadrature, which gates nothing, is missed over the mismatch samples at tt: 1.43 to 5.01 deg against 2 deg (extracted divider, release run of 810aec2), from the buffers' delay mismatch; matched delays or a per-phase trim are the fixes proposed (doc/notes/buffer_mismatch.rst)
