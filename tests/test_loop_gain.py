@@ -187,31 +187,184 @@ def test_pulse_widths_of_known_pulses():
     assert widths == pytest.approx(np.full(3, 0.12e-9), abs=2e-12)
 
 
-def test_pulse_charges_per_cycle():
-    time = np.linspace(0, characterise.PULSE_START + 8 * characterise.PERIOD, 20001)
-    columns = {"time": time, "late": np.full(time.size, 40e-6), "aligned": np.full(time.size, -2e-6),
-               "early": np.full(time.size, -44e-6)}
-    charges = characterise.pulse_charges(columns)
-    assert charges["late"] == pytest.approx(40e-6 * characterise.PERIOD)
-    assert charges["early"] == pytest.approx(-44e-6 * characterise.PERIOD)
-    assert charges["aligned"] == pytest.approx(-2e-6 * characterise.PERIOD)
+# DETECTOR AND PUMP CHARGE CURVE
+
+def test_cycle_charges_follow_each_swept_cycle():
+    offsets = characterise.CURVE_OFFSETS
+    start = characterise.CURVE_START
+    period = characterise.PERIOD
+    cycles = characterise.CURVE_WARM_CYCLES + len(offsets)
+    time = np.linspace(0, start + cycles * period, 200001)
+    cycle = np.floor((time - start) / period + 0.5).astype(int)
+    # each swept cycle carries a current proportional to its own lag, so an off-by-one cycle shows
+    lags = np.array([0.0] * characterise.CURVE_WARM_CYCLES + list(offsets) + [0.0])
+    current = 1e6 * lags[np.clip(cycle, 0, cycles)] * 55e-6 / 1e6 / 1e-12
+    charges = characterise.cycle_charges(time, current)
+    assert charges.shape == (len(offsets),)
+    inner = slice(1, -1)
+    expected = np.asarray(offsets) * 55e-6 / 1e-12 * period
+    assert charges[inner] == pytest.approx(expected[inner], rel=2e-3, abs=5e-17)
+    assert charges[-2] > 0 > charges[1]
 
 
-def test_pulse_gain_scales_the_loop_current():
+def test_curve_sequence_warms_up_aligned():
+    sequence = characterise.curve_sequence((-5e-12, 5e-12))
+    assert sequence == [0.0] * characterise.CURVE_WARM_CYCLES + [-5e-12, 5e-12]
+    offsets = np.asarray(characterise.CURVE_OFFSETS)
+    near = offsets[np.abs(offsets) <= 20.5e-12]
+    assert np.diff(near) == pytest.approx(np.full(near.size - 1, 2e-12))
+    assert offsets[0] == pytest.approx(-100e-12) and offsets[-1] == pytest.approx(100e-12)
+
+
+CURRENT = 55e-6
+BUMP = 1.5e-15      # the detector's extra charge, reached within a few tau of zero
+TAU = 10e-12
+ZERO_CHARGE = -0.58e-15   # the charge of aligned edges, which puts the lock point late
+
+
+def tanh_curve(offset=ZERO_CHARGE, bump=BUMP, code=11):
+    offsets = np.asarray(characterise.CURVE_OFFSETS)
+    charges = CURRENT * offsets + bump * np.tanh(offsets / TAU) + offset
+    currents = [5e-6 * c for c in range(model.CODES)]
+    currents[code] = CURRENT
+    return model.ChargeCurve(offsets, {code: charges}, currents)
+
+
+def lock_of(offset=ZERO_CHARGE, bump=BUMP):
+    from scipy.optimize import brentq
+    return brentq(lambda x: CURRENT * x + bump * np.tanh(x / TAU) + offset, -100e-12, 100e-12, xtol=1e-18)
+
+
+def test_nonlinear_curve_locks_off_zero_with_its_local_slope():
+    curve = tanh_curve()
+    at = lock_of()
+    assert at == pytest.approx(2.9e-12, abs=0.1e-12)   # late, since aligned edges pump down
+    assert curve.lock_offset(11) == pytest.approx(at, abs=0.05e-12)
+    slope = CURRENT + BUMP / TAU / np.cosh(at / TAU) ** 2
+    assert curve.slope(11) == pytest.approx(slope, rel=0.03)
+    assert curve.gain(11) == pytest.approx(slope / CURRENT, rel=0.03)
+    assert curve.gain(11) > 2.5
+    # far out the slope falls back to the DC current
+    assert curve.slope(11, 90e-12) / CURRENT == pytest.approx(1.0, abs=0.02)
+
+
+def test_lock_point_either_side():
+    early = tanh_curve(offset=-ZERO_CHARGE)
+    assert early.lock_offset(11) == pytest.approx(-lock_of(), abs=0.05e-12)
+    assert early.lock_offset(11) < 0 < tanh_curve().lock_offset(11)
+
+
+def test_unmeasured_code_scales_by_current_and_beyond_the_span_adds_dc():
+    curve = tanh_curve()
+    assert curve.charge(20, 10e-12) == pytest.approx(curve.charge(11, 10e-12) * 100e-6 / CURRENT)
+    assert curve.gain(20) == pytest.approx(curve.gain(11), rel=1e-6)
+    far = curve.charge(11, 300e-12) - curve.charge(11, 100e-12)
+    assert far == pytest.approx(CURRENT * 200e-12, rel=1e-9)
+    assert curve.excess(11, 300e-12) == pytest.approx(curve.excess(11, 100e-12))
+
+
+def test_nearest_code_either_way():
+    offsets = np.asarray(characterise.CURVE_OFFSETS)
+    currents = [5e-6 * c for c in range(model.CODES)]
+    curve = model.ChargeCurve(offsets, {10: 50e-6 * offsets + 1e-17, 14: 2 * 70e-6 * offsets + 1e-17}, currents)
+    assert curve.gain(11) == pytest.approx(curve.gain(10), rel=1e-6)
+    assert curve.gain(13) == pytest.approx(curve.gain(14), rel=1e-6)
+    assert curve.gain(12) == pytest.approx(curve.gain(10), rel=1e-6)   # a tie goes to the lower code
+    assert curve.gain(14) == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop("offset_s"),
+    lambda d: d.update(charge_c={}),
+    lambda d: d["charge_c"].update({"11": d["charge_c"]["11"][:-1]}),
+    lambda d: d["charge_c"]["11"].__setitem__(3, float("nan")),
+    lambda d: d["charge_c"].update({"40": d["charge_c"]["11"]}),
+    lambda d: d.update(offset_s=list(reversed(d["offset_s"]))),
+])
+def test_garbled_charge_curve_fails(change):
+    data = tanh_curve().to_dict()
+    change(data)
+    with pytest.raises(model.PlantError):
+        model.ChargeCurve.from_dict(data, [5e-6 * c for c in range(model.CODES)])
+
+
+def test_curve_that_never_or_twice_crosses_zero_fails():
+    offsets = np.asarray(characterise.CURVE_OFFSETS)
+    currents = [5e-6 * c for c in range(model.CODES)]
+    never = model.ChargeCurve(offsets, {11: CURRENT * offsets + 10e-15}, currents)
+    with pytest.raises(MeasurementError):
+        never.lock_offset(11)
+    twice = model.ChargeCurve(offsets, {11: CURRENT * (offsets ** 2 / 30e-12 - 5e-12)}, currents)
+    with pytest.raises(MeasurementError):
+        twice.lock_offset(11)
+
+
+def plan_plant(curve=None):
     from pathlib import Path
     import json
     data = json.loads((Path(__file__).parent / "cases" / "plant_plan.json").read_text())
-    plain = model.Plant.from_dict(data)
-    assert plain.pulse_gain == 1.0
-    data["pulse_gain"] = 1.6
-    stronger = model.Plant.from_dict(data)
-    data["pulse_gain"] = -1.6
-    with pytest.raises(model.PlantError):
-        model.Plant.from_dict(data)
+    if curve is not None:
+        data["charge_curve"] = curve
+    return model.Plant.from_dict(data)
 
-    def first_kick(plant):
-        loop = model.SampledLoop(plant, 235e6, 0.5, band=7, phase_s=0.2e-9)
+
+def scaled_curve(plant, gain, code=20, offset=0.0):
+    offsets = np.asarray(characterise.CURVE_OFFSETS)
+    return {"offset_s": list(offsets), "charge_c": {str(code): list(gain * plant.pump_a[code] * offsets + offset)}}
+
+
+def test_curve_gain_scales_the_first_kick():
+    plain = plan_plant()
+    assert plain.curve is None and plain.detector_gain(20) == 1.0
+    stronger = plan_plant(scaled_curve(plain, 1.6))
+
+    def first_kick(plant, lag):
+        loop = model.SampledLoop(plant, 235e6, 0.5, band=7, phase_s=lag)
         before = loop.vctrl
         loop.advance(7, 20, 0, 1)
         return loop.vctrl - before
-    assert first_kick(stronger) == pytest.approx(1.6 * first_kick(plain), rel=0.02)
+    # within the span the charge is the curve's; beyond it the DC current's alone is added
+    assert first_kick(stronger, 50e-12) == pytest.approx(1.6 * first_kick(plain, 50e-12), rel=0.02)
+    assert first_kick(stronger, -50e-12) == pytest.approx(1.6 * first_kick(plain, -50e-12), rel=0.02)
+    assert first_kick(stronger, 50e-12) > 0 > first_kick(stronger, -50e-12)
+
+
+def test_sampled_loop_locks_at_the_curve_zero():
+    plain = plan_plant()
+    target = 4e-12
+    shifted = plan_plant(scaled_curve(plain, 1.0, offset=-plain.pump_a[20] * target))
+    assert shifted.curve.lock_offset(20) == pytest.approx(target, rel=1e-6)
+    for plant, expected in ((plain, 0.0), (shifted, target)):
+        vctrl = model.control_for(plant, 7, 32 * 235e6)
+        loop = model.SampledLoop(plant, 235e6, vctrl, band=7, phase_s=30e-12)
+        errors = []
+        for _ in range(600):
+            loop.advance(7, 20, 0, 1)
+            errors.append(loop.phase_error_s)
+        assert np.mean(errors[-50:]) == pytest.approx(expected, abs=0.3e-12)
+
+
+def test_small_step_follows_the_slope_at_the_lock_point():
+    """A nonlinear curve and a line of its slope at the lock point give the same small-step response."""
+    plain = plan_plant()
+    current = plain.pump_a[20]
+    offsets = np.asarray(characterise.CURVE_OFFSETS)
+    bent = current * offsets + 1.2 * current * TAU * np.tanh(offsets / TAU)
+    nonlinear = plan_plant({"offset_s": list(offsets), "charge_c": {"20": list(bent)}})
+    gain = nonlinear.detector_gain(20)
+    assert gain == pytest.approx(2.2, rel=0.03)
+    line = plan_plant(scaled_curve(plain, gain))
+
+    def response(plant):
+        vctrl = model.control_for(plant, 7, 32 * 235e6)
+        loop = model.SampledLoop(plant, 235e6, vctrl, band=7, phase_s=0.0)
+        for _ in range(400):
+            loop.advance(7, 20, 0, 1)
+        errors = []
+        loop.reference_delay_s += 2e-12
+        for _ in range(64):
+            loop.advance(7, 20, 0, 1)
+            errors.append(loop.phase_error_s)
+        return np.array(errors)
+    assert np.max(np.abs(response(nonlinear) - response(line))) < 0.1 * 2e-12
+    assert np.max(np.abs(response(plain) - response(line))) > 0.2 * 2e-12

@@ -161,74 +161,91 @@ def pfd_overlap(env):
     return float(max(up.mean(), down.mean())), cpu
 
 
-# DETECTOR AND PUMP GAIN
+# DETECTOR AND PUMP CHARGE CURVE
+# The loop sees the charge per reference cycle Q(dt) as a function of the feedback's lag dt at the detector's
+# inputs. One deck a code sweeps dt, one offset a reference cycle, after two aligned cycles that let the
+# dynamic latches and the pump's servo start; an up and a down sweep at tt and code 11 agreed within
+# 0.005 fC, and separate instances at 0 and +-5 ps within 0.001 fC, so no cycle remembers the one before.
 
-PULSE_CODE = 20
-PULSE_OFFSET = 50e-12
-PULSE_START = 1e-9
-PULSE_CYCLES = (3, 7)
+CURVE_NEAR = tuple(float(step) for step in range(-20, 21, 2))          # ps, 2 ps steps within +-20 ps
+CURVE_FAR = (-100.0, -80.0, -60.0, -50.0, -40.0, -30.0, 30.0, 40.0, 50.0, 60.0, 80.0, 100.0)
+CURVE_OFFSETS = tuple(value * 1e-12 for value in sorted(CURVE_NEAR + CURVE_FAR))
+CURVE_WARM_CYCLES = 2
+CURVE_START = 1e-9 + PERIOD / 2
+CURVE_EDGE = 30e-12
+CURVE_STEP_MAX = "5p"     # 20 ps left 0.2 fC of step noise on the curve at tt
 
 
-def pulse_deck(env, control):
-    """Reference buffers, PFD and pump at code 20 into a held output, with the feedback late, aligned and early."""
+def pwl_clock(edges, vdd, edge=CURVE_EDGE):
+    """A square wave of half a reference period high from each rising edge, as a PWL source."""
+    points = ["0 0"]
+    for rise in edges:
+        fall = rise + PERIOD / 2 - edge
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + edge:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def curve_sequence(offsets=CURVE_OFFSETS):
+    """The feedback lag of each cycle: the aligned warm-up cycles, then the offsets in order."""
+    return [0.0] * CURVE_WARM_CYCLES + list(offsets)
+
+
+def curve_deck(env, code, control, offsets=CURVE_OFFSETS):
+    """Reference buffers, PFD and pump at one code into a held output, the feedback lag stepped each cycle."""
     vdd = env.vdd
-    edge = 30e-12
-    high = PERIOD / 2 - edge
-    lines = ["detector and pump charge per cycle", env.preamble(), f"vsup vdd 0 {vdd}",
+    sequence = curve_sequence(offsets)
+    reference = [CURVE_START + k * PERIOD + max(-lag, 0.0) for k, lag in enumerate(sequence)]
+    feedback = [CURVE_START + k * PERIOD + max(lag, 0.0) for k, lag in enumerate(sequence)]
+    lines = [f"detector and pump charge curve at code {code}", env.preamble(), f"vsup vdd 0 {vdd}",
              f"vreference vdd_reference 0 {vdd}", f"ven en 0 {vdd}"]
-    lines += levels("code", PULSE_CODE, 5, vdd)
-    for name, offset in (("late", PULSE_OFFSET), ("aligned", 0.0), ("early", -PULSE_OFFSET)):
-        reference_delay = PULSE_START + max(-offset, 0.0)
-        feedback_delay = PULSE_START + max(offset, 0.0)
-        lines += [
-            f"vref_{name} ref_source_{name} 0 pulse(0 {vdd} {reference_delay:.6e} {edge} {edge} {high:.6e} "
-            f"{PERIOD:.6e})",
-            f"vfb_{name} fb_source_{name} 0 pulse(0 {vdd} {feedback_delay:.6e} {edge} {edge} {high:.6e} "
-            f"{PERIOD:.6e})",
-            f"rref_{name} ref_source_{name} ref_in_{name} 50",
-            f"rfb_{name} fb_source_{name} fb_in_{name} 50",
-            f"xrefbuf_{name} vdd 0 ref_in_{name} ref_{name} refbuf",
-            f"xfbbuf_{name} vdd 0 fb_in_{name} fb_{name} refbuf",
-            f"xrefload_{name} ref_{name} 0 cparasitic c=3f",
-            f"xfbload_{name} fb_{name} 0 cparasitic c=3f",
-            f"xpfd_{name} vdd 0 ref_{name} fb_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
-            f"xiref_{name} vdd_reference iref_{name} 0 rppd w=1u l=170u",
-            f"xpump_{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} en code0 code1 code2 code3 code4 "
-            f"iref_{name} out_{name} cp",
-            f"vhold_{name} out_{name} 0 dc {control}",
-        ]
-    stop = PULSE_START + (PULSE_CYCLES[1] + 0.5) * PERIOD
-    lines += [".option method=trap", ".save i(vhold_late) i(vhold_aligned) i(vhold_early)"]
+    lines += levels("code", code, 5, vdd)
+    lines += [
+        f"vref ref_source 0 {pwl_clock(reference, vdd)}",
+        f"vfb fb_source 0 {pwl_clock(feedback, vdd)}",
+        "rref ref_source ref_in 50",
+        "rfb fb_source fb_in 50",
+        "xrefbuf vdd 0 ref_in ref refbuf",
+        "xfbbuf vdd 0 fb_in fb refbuf",
+        "xrefload ref 0 cparasitic c=3f",
+        "xfbload fb 0 cparasitic c=3f",
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xiref vdd_reference iref 0 rppd w=1u l=170u",
+        "xpump vdd 0 up upb dn dnb en code0 code1 code2 code3 code4 iref out cp",
+        f"vhold out 0 dc {control}",
+    ]
+    stop = CURVE_START + (len(sequence) - 0.5) * PERIOD
+    lines += [".option method=trap", ".save i(vhold)"]
     lines += control_lines()
-    lines += [f"tran 2p {stop:.6e} 0 5p", "wrdata model_pulse.txt i(vhold_late) i(vhold_aligned) i(vhold_early)",
-              "quit", ".endc", ".end", ""]
+    lines += [f"tran 2p {stop:.6e} 0 {CURVE_STEP_MAX}", f"wrdata curve_{code}.txt i(vhold)", "quit", ".endc",
+              ".end", ""]
     return "\n".join(lines)
 
 
-def pulse_charges(columns):
-    """Mean charge a cycle into the held output for the late, aligned and early feedback."""
-    start = PULSE_START + (PULSE_CYCLES[0] - 0.5) * PERIOD
-    stop = PULSE_START + (PULSE_CYCLES[1] - 0.5) * PERIOD
-    return {name: average(columns["time"], columns[name], start, stop) * PERIOD
-            for name in ("late", "aligned", "early")}
+def cycle_charges(time, current, offsets=CURVE_OFFSETS):
+    """Charge into the held output in each swept cycle, a window of one period centred on its edges.
 
-
-def pulse_gain(env, control, dc_current):
-    """Charge a cycle per second of phase error, as a share of the pump's DC current at code 20.
-
-    The PFD's pulses are wider than the input offset and the pump's switching
-    adds charge at each edge, so the loop sees more than the DC current.
+    The current is i(vhold), positive when the pump drives the output up, so a late feedback gives a
+    positive charge.
     """
-    _, cpu, _ = spice.run(pulse_deck(env, control), env.folder, "model_pulse")
-    columns = spice.read_waveforms(env.folder / "model_pulse.txt", ("late", "aligned", "early"))
-    charges = pulse_charges(columns)
-    if not charges["late"] > charges["aligned"] > charges["early"]:
-        raise MeasurementError("a late feedback does not pump up against an early one: "
-                               + ", ".join(f"{k} {v * 1e15:.2f} fC" for k, v in charges.items()))
-    gain = (charges["late"] - charges["early"]) / (2 * PULSE_OFFSET) / dc_current
-    if not 0.5 < gain < 2.5:
-        raise MeasurementError(f"detector and pump gain {gain:.2f} of the DC current is implausible")
-    return gain, charges, cpu
+    charges = []
+    for k in range(CURVE_WARM_CYCLES, CURVE_WARM_CYCLES + len(offsets)):
+        start = CURVE_START + (k - 0.5) * PERIOD
+        charges.append(average(time, current, start, start + PERIOD) * PERIOD)
+    return np.array(charges)
+
+
+def charge_curve(env, code, control):
+    """Q(dt) at one code: offsets in seconds, charges in coulombs, and the CPU seconds."""
+    name = f"model_curve_{code}"
+    _, cpu, _ = spice.run(curve_deck(env, code, control), env.folder, name)
+    columns = spice.read_waveforms(env.folder / f"curve_{code}.txt", ("current",))
+    charges = cycle_charges(columns["time"], columns["current"])
+    offsets = np.asarray(CURVE_OFFSETS)
+    if not charges[-1] > 0 > charges[0]:
+        raise MeasurementError(f"at code {code} a late feedback does not pump up against an early one: "
+                               f"{charges[0] * 1e15:.2f} fC at {offsets[0] * 1e12:.0f} ps, "
+                               f"{charges[-1] * 1e15:.2f} fC at {offsets[-1] * 1e12:.0f} ps")
+    return offsets, charges, cpu
 
 
 # FILTER, PRESET AND CONTROL INPUT

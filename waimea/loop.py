@@ -428,20 +428,14 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     Only the chosen band is used; the others are lines between their two
     measured ends. The preset entries are unused here.
     """
-    def pump_and_pulse():
-        up, down, pump_cpu = measure_blocks.pump_table(env)
-        up, down, _ = measure_blocks.pump_checked(up, down)
-        mean = 0.5 * (up[PUMP_CODE] + down[PUMP_CODE])
-        current = float(np.interp(control, measure_blocks.CONTROLS, mean))
-        gain, _, pulse_cpu = measure_blocks.pulse_gain(env, control, current)
-        return current, gain, pump_cpu + pulse_cpu
-
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        pump_job = pool.submit(pump_and_pulse)
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        pump_job = pool.submit(measure_blocks.pump_table, env)
+        curve_job = pool.submit(measure_blocks.charge_curve, env, PUMP_CODE, control)
         pfd_job = pool.submit(measure_blocks.pfd_overlap, env)
         filter_job = pool.submit(measure_blocks.filter_two_port, env, band, control)
         path_job = pool.submit(measure_blocks.control_path, env, band, control)
-        current, gain, pump_cpu = pump_job.result()
+        up, down, pump_cpu = pump_job.result()
+        offsets, charges, curve_cpu = curve_job.result()
         overlap, pfd_cpu = pfd_job.result()
         frequency, two_port, at_rest, filter_cpu = filter_job.result()
         transfer, oscillating, path_cpu = path_job.result()
@@ -452,22 +446,25 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     table = [list(np.interp(controls_v, (vco.CONTROL_LOW, vco.CONTROL_HIGH), (low[b], high[b])))
              for b in range(vco.BANDS)]
     table[band] = list(frequencies)
+    up, down, _ = measure_blocks.pump_checked(up, down)
     pump = [0.0] * model.CODES
-    pump[PUMP_CODE] = current
-    print(f"pulse_gain = {gain:.3f}")
+    pump[PUMP_CODE] = float(np.interp(control, measure_blocks.CONTROLS, 0.5 * (up[PUMP_CODE] + down[PUMP_CODE])))
+    detector = model.ChargeCurve(offsets, {PUMP_CODE: charges}, pump)
+    print(f"lock_offset_ps = {detector.lock_offset(PUMP_CODE) * 1e12:.2f}")
+    print(f"slope_gain = {detector.gain(PUMP_CODE):.4f}")
     plant = model.Plant(made_by="python3 -m waimea.loop", view="schematic", corner=env.corner, vdd=env.vdd,
                         division=DIVISION, controls_v=list(controls_v), tuning_hz=table,
                         preset_v={"low": 0.292 * env.vdd, "middle": 0.479 * env.vdd, "high": 0.667 * env.vdd},
                         preset_tau_s=1e-6, pump_a=pump, filter=elements,
                         divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer,
-                        pulse_gain=gain)
+                        charge_curve=detector.to_dict())
     print(f"control input of the VCO ({how}): " + ", ".join(f"{k} {v:.4g}" for k, v in inputs.items())
           + f" (misfit {input_misfit:.1%})")
     print("loaded filter fit: " + ", ".join(f"{k} {v:.4g}" for k, v in elements.items())
           + f" (misfit {filter_misfit:.1%})")
     if transfer is None:
         print("control path: no measured transfer, static tuning curve in the model and the fitted oscillator")
-    cpu = pump_cpu + pfd_cpu + filter_cpu + path_cpu
+    cpu = pump_cpu + curve_cpu + pfd_cpu + filter_cpu + path_cpu
     return plant, inputs, cpu
 
 

@@ -19,12 +19,106 @@ PRESET_RELEASED, PRESET_LOW, PRESET_MIDDLE, PRESET_HIGH = range(4)
 PRESET_NAMES = {PRESET_LOW: "low", PRESET_MIDDLE: "middle", PRESET_HIGH: "high"}
 FILTER_KEYS = ("r1", "c1", "r2", "c2", "c3")
 TRANSFER_KEYS = ("frequency_hz", "gain_hz_per_v_re", "gain_hz_per_v_im")
-OPTIONAL_KEYS = ("control_transfer", "pulse_gain")
+OPTIONAL_KEYS = ("control_transfer", "charge_curve")
 JSON_NAMES = {"tuning_hz": "vco_hz"}    # the method vco_hz interpolates the table
 
 
 class PlantError(MeasurementError):
     pass
+
+
+# DETECTOR AND PUMP
+
+class ChargeCurve:
+    """Charge a reference cycle from the detector and pump, Q(dt), measured at some codes.
+
+    dt is the feedback's lag behind the reference at the detector's inputs, so a
+    late feedback pumps up and Q rises with dt. The loop locks where Q = 0, and
+    its small-signal gain there is the slope dQ/d(dt), a current. A code that was
+    not measured takes the nearest measured code's curve scaled by the ratio of
+    their DC currents. Beyond the measured span each further second of lag adds
+    the DC current's charge.
+    """
+
+    SLOPE_SPAN = 4e-12   # half-width of the line fitted for the slope: four or five points 2 ps apart
+
+    def __init__(self, offsets, charges, currents):
+        self.offsets = np.asarray(offsets, dtype=float)
+        self.currents = np.asarray(currents, dtype=float)
+        if self.offsets.ndim != 1 or self.offsets.size < 5 or np.any(np.diff(self.offsets) <= 0):
+            raise PlantError("the charge curve needs at least five rising offsets")
+        if not charges:
+            raise PlantError("the charge curve holds no code")
+        self.charges = {}
+        for code, values in charges.items():
+            values = np.asarray(values, dtype=float)
+            if values.shape != self.offsets.shape or not np.all(np.isfinite(values)):
+                raise PlantError(f"the charge curve of code {code} is not {self.offsets.size} finite charges")
+            if not int(code) in range(CODES) or not self.currents[int(code)] > 0:
+                raise PlantError(f"code {code} of the charge curve has no pump current")
+            self.charges[int(code)] = values
+
+    @classmethod
+    def from_dict(cls, data, currents):
+        if not isinstance(data, dict) or set(data) != {"offset_s", "charge_c"} or not isinstance(data["charge_c"], dict):
+            raise PlantError("charge_curve must give offset_s and charge_c by code")
+        try:
+            return cls(data["offset_s"], {int(code): values for code, values in data["charge_c"].items()}, currents)
+        except (TypeError, ValueError) as error:
+            raise PlantError(f"the charge curve is garbled: {error}") from error
+
+    def to_dict(self):
+        return {"offset_s": [float(x) for x in self.offsets],
+                "charge_c": {str(code): [float(x) for x in values] for code, values in sorted(self.charges.items())}}
+
+    def measured(self, code):
+        """The charges of a code, scaled from the nearest measured code when it has none of its own."""
+        if code in self.charges:
+            return self.charges[code]
+        nearest = min(self.charges, key=lambda measured: (abs(measured - code), measured))
+        return self.charges[nearest] * (self.currents[code] / self.currents[nearest])
+
+    def charge(self, code, lag):
+        values = self.measured(code)
+        first, last = self.offsets[0], self.offsets[-1]
+        current = self.currents[code]
+        if lag < first:
+            return float(values[0] + current * (lag - first))
+        if lag > last:
+            return float(values[-1] + current * (lag - last))
+        return float(np.interp(lag, self.offsets, values))
+
+    def excess(self, code, lag):
+        """Charge beyond the DC current's share, Q(dt) - I dt, which the sampled loop adds at each reset."""
+        return self.charge(code, lag) - self.currents[code] * lag
+
+    def lock_offset(self, code):
+        """The lag where Q = 0, between the two measured points that bracket it."""
+        values = self.measured(code)
+        rising = values >= 0
+        changes = np.nonzero(rising[:-1] != rising[1:])[0]
+        if changes.size != 1:
+            raise MeasurementError(f"the charge curve of code {code} crosses zero {changes.size} times, not once")
+        k = int(changes[0])
+        if values[k + 1] == values[k]:
+            return float(self.offsets[k])
+        return float(self.offsets[k] - values[k] * (self.offsets[k + 1] - self.offsets[k]) / (values[k + 1] - values[k]))
+
+    def slope(self, code, at=None):
+        """dQ/d(dt) in amperes at a lag (the lock point by default).
+
+        A line is fitted over the points within SLOPE_SPAN of the lag, or over
+        the three nearest where the points lie further apart.
+        """
+        at = self.lock_offset(code) if at is None else at
+        distance = np.abs(self.offsets - at)
+        order = np.argsort(distance, kind="stable")
+        near = order[:max(3, int(np.count_nonzero(distance <= self.SLOPE_SPAN + 1e-15)))]
+        return float(np.polyfit(self.offsets[near], self.measured(code)[near], 1)[0])
+
+    def gain(self, code):
+        """Slope at the lock point over the DC current: the detector's gain where the loop runs."""
+        return self.slope(code) / self.currents[code]
 
 
 # PLANT DATA
@@ -45,12 +139,21 @@ class Plant:
     divider_delay_s: float
     pfd_overlap_s: float
     control_transfer: dict = field(default=None)
-    pulse_gain: float = 1.0   # detector and pump charge per unit phase error over the DC current
+    charge_curve: dict = field(default=None)   # Q(dt) by code; without it the detector delivers I dt
 
     def __post_init__(self):
         self.check()
         self._controls = [float(value) for value in self.controls_v]
         self._curves = [[float(value) for value in row] for row in self.tuning_hz]
+        self.curve = (None if self.charge_curve is None
+                      else ChargeCurve.from_dict(self.charge_curve, self.pump_a))
+
+    def detector_gain(self, code):
+        """Charge slope at the lock point over the DC current, 1 for a detector with no measured curve."""
+        return 1.0 if self.curve is None else self.curve.gain(code)
+
+    def excess_charge(self, code, lag):
+        return 0.0 if self.curve is None else self.curve.excess(code, lag)
 
     @classmethod
     def load(cls, path):
@@ -80,8 +183,9 @@ class Plant:
 
     def save(self, path):
         data = {JSON_NAMES.get(name, name): value for name, value in asdict(self).items()}
-        if data["control_transfer"] is None:
-            del data["control_transfer"]
+        for name in OPTIONAL_KEYS:
+            if data[name] is None:
+                del data[name]
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
     def check(self):
@@ -119,7 +223,6 @@ class Plant:
             positive(f"filter {name}", self.filter[name])
         positive("divider_delay_s", self.divider_delay_s)
         positive("pfd_overlap_s", self.pfd_overlap_s)
-        positive("pulse_gain", self.pulse_gain)
         if self.control_transfer is not None:
             transfer = self.control_transfer
             if not isinstance(transfer, dict) or any(key not in transfer for key in TRANSFER_KEYS):
@@ -129,12 +232,7 @@ class Plant:
                 raise PlantError("control_transfer needs at least three points of equal length")
 
     def vco_hz(self, band, vctrl):
-        controls = self._controls
-        curve = self._curves[band]
-        index = min(max(bisect.bisect_right(controls, vctrl), 1), len(controls) - 1)
-        c0, c1 = controls[index - 1], controls[index]
-        f0, f1 = curve[index - 1], curve[index]
-        return f0 + (f1 - f0) * (vctrl - c0) / (c1 - c0)
+        return tuning_frequency(self._controls, self._curves[band], vctrl)
 
     def gain_hz_per_v(self, band, vctrl):
         """Slope of the tuning curve, the mean of both segments at a measured point."""
@@ -184,6 +282,26 @@ def fit_control_path(transfer):
 
 # SAMPLED LOOP
 
+def tuning_frequency(controls, curve, vctrl):
+    """The tuning table read at vctrl, linear between measured points and beyond the ends."""
+    index = min(max(bisect.bisect_right(controls, vctrl), 1), len(controls) - 1)
+    c0, c1 = controls[index - 1], controls[index]
+    f0, f1 = curve[index - 1], curve[index]
+    return f0 + (f1 - f0) * (vctrl - c0) / (c1 - c0)
+
+
+class Tuning:
+    """What the calibration sees of a corner: the tuning table and the preset levels."""
+
+    def __init__(self, controls_v, tuning_hz, preset_v):
+        self.controls_v = [float(value) for value in controls_v]
+        self.tuning_hz = [[float(value) for value in row] for row in tuning_hz]
+        self.preset_v = dict(preset_v)
+
+    def vco_hz(self, band, vctrl):
+        return tuning_frequency(self.controls_v, self.tuning_hz[band], vctrl)
+
+
 class LinearStage:
     """dx/dt = A x + u with constant u, propagated through the eigenvectors of A."""
 
@@ -210,8 +328,10 @@ class SampledLoop:
     The state is the filter (C1, C2 and C3 voltages), the lag of the control
     path, the VCO phase in VCO cycles and the PFD flip-flops. Within a period
     the filter is propagated exactly between events (edges, the PFD reset)
-    with the pump current held, and the VCO phase is integrated by Simpson's
-    rule over at most SUBSTEPS pieces.
+    with the pump's DC current held, and the VCO phase is integrated by
+    Simpson's rule over at most SUBSTEPS pieces. At each PFD reset the
+    detector's measured charge beyond I dt is put on the pump node at once, so
+    that a cycle delivers Q(dt) as measured.
     """
 
     def __init__(self, plant, reference_hz, vctrl, band=8, phase_s=0.0, filter_v=None):
@@ -254,6 +374,7 @@ class SampledLoop:
         self.last_reference = None
         self.last_feedback = None
         self.pending = []
+        self.curve_code = None
         frequency = plant.vco_hz(band, self.control_input())
         first_edge = self.reference_delay_s + phase_s
         crossing = first_edge - self.delay
@@ -300,7 +421,9 @@ class SampledLoop:
             drive_held = np.array([level, level, level, 0.0])
         else:
             stage = self.closed
-        current = self.plant.pump_a[code] * self.plant.pulse_gain if (cp_en and not preset) else 0.0
+        pumping = bool(cp_en) and not preset
+        current = self.plant.pump_a[code] if pumping else 0.0
+        self.curve_code = code if pumping else None
 
         now = start
         while now < stop:
@@ -377,6 +500,11 @@ class SampledLoop:
         if self.up and self.down:
             self.phase_error_s = self.last_feedback - self.last_reference
             self.reset_at = time + self.overlap
+            # The pump has delivered I dt by now and delivers nothing net in the overlap;
+            # the rest of the measured Q(dt) goes onto the pump node at the reset.
+            if self.curve_code is not None:
+                self.state = self.state + self.pump_node * self.plant.excess_charge(self.curve_code,
+                                                                                    self.phase_error_s)
 
 
 def crossing_time(needed, f0, f1, duration):
@@ -772,7 +900,7 @@ class Corner:
     def pump_current(self, code, vctrl):
         controls = characterise.CONTROLS
         mean = 0.5 * (self.pump_up[code] + self.pump_down[code])
-        return float(np.interp(vctrl, controls, mean)) * self.plant.pulse_gain
+        return float(np.interp(vctrl, controls, mean)) * self.plant.detector_gain(code)
 
     def transimpedance(self, vctrl):
         nearest = min(self.transimpedances, key=lambda control: abs(control - vctrl))
@@ -785,7 +913,12 @@ class Corner:
                          self.transimpedance(vctrl), delay, plant.division, plant.control_path())
 
 
-def measure_corner(env, made_by):
+def curve_codes(tuning, values):
+    """Every code that the trim can give at this corner, at any reference, band and lock point."""
+    return sorted({case[3] for case in selectable_cases(tuning, values)})
+
+
+def measure_corner(env, made_by, values):
     from concurrent.futures import ThreadPoolExecutor
 
     controls = characterise.CONTROLS
@@ -798,25 +931,28 @@ def measure_corner(env, made_by):
     print(f"characterised at band {band}, {control:.3f} V")
 
     from . import loop, noise
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # The preset levels come first, since with the tuning table they fix the codes that the trim gives.
+    with ThreadPoolExecutor(max_workers=3) as pool:
         path_job = pool.submit(characterise.control_path, env, band, control)
         pump_job = pool.submit(characterise.pump_table, env, controls)
+        preset_job = pool.submit(characterise.preset, env, band)
         transfer, oscillating, path_cpu = path_job.result()
         up, down, pump_cpu = pump_job.result()
+        preset_levels, preset_tau, preset_cpu = preset_job.result()
     up, down, falling = characterise.pump_checked(up, down)
-    middle_current = float(np.interp(MIDDLE_CONTROL, controls, 0.5 * (up[characterise.PULSE_CODE]
-                                                                    + down[characterise.PULSE_CODE])))
     for code in falling:
         print(f"pump current falls from code {code} to code {code + 1}")
+    codes = curve_codes(Tuning(controls, table, preset_levels), values)
+    print("the trim gives codes " + ", ".join(str(code) for code in codes) + f" with K = {values['K_DEFAULT']}")
 
     jobs = {
         "pfd": lambda: characterise.pfd_overlap(env),
-        "preset": lambda: characterise.preset(env, band),
         "probe": lambda: loop.probe_run(env, band, control),
-        "pulse": lambda: characterise.pulse_gain(env, MIDDLE_CONTROL, middle_current),
         "vco noise": lambda: noise.vco_measurement(env, band, control, target),
         "edge noise": lambda: noise.edge_noise(env, target),
     }
+    for code in codes:
+        jobs[f"curve {code}"] = (lambda code=code: characterise.charge_curve(env, code, MIDDLE_CONTROL))
     for value in FILTER_CONTROLS:
         jobs[f"filter {value}"] = (lambda value=value: characterise.filter_two_port(
             env, band, value, name=f"model_filter_{value * 1000:.0f}"))
@@ -824,15 +960,14 @@ def measure_corner(env, made_by):
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
     overlap, pfd_cpu = results["pfd"]
-    preset_levels, preset_tau, preset_cpu = results["preset"]
     probe, probe_cpu = results["probe"]
-    gain, charges, pulse_cpu = results["pulse"]
     vco_noise, vco_noise_cpu = results["vco noise"]
     edges, edge_cpu = results["edge noise"]
-    cpu += path_cpu + pump_cpu + pfd_cpu + preset_cpu + probe_cpu + pulse_cpu
-    print(f"charge a cycle at code {characterise.PULSE_CODE}, feedback 50 ps late, aligned and early: "
-          + ", ".join(f"{value * 1e15:.2f}" for value in charges.values()) + " fC")
-    print(f"pulse_gain = {gain:.3f}")
+    cpu += path_cpu + pump_cpu + pfd_cpu + preset_cpu + probe_cpu
+    offsets, charges = None, {}
+    for code in codes:
+        offsets, charges[code], curve_cpu = results[f"curve {code}"]
+        cpu += curve_cpu
 
     # The oscillating VCO's control input is measured at one control voltage only, so
     # at the others it is scaled by the ratio of the input at rest there.
@@ -855,7 +990,7 @@ def measure_corner(env, made_by):
                   controls_v=list(controls), tuning_hz=table.tolist(), preset_v=preset_levels,
                   preset_tau_s=preset_tau, pump_a=pump_a, filter=fitted,
                   divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer,
-                  pulse_gain=gain)
+                  charge_curve=ChargeCurve(offsets, charges, pump_a).to_dict())
     noise_runs = {"band": band, "control": control, "vco": vco_noise, "edges": edges,
                   "cpu": vco_noise_cpu + edge_cpu}
     return Corner(plant, up, down, frequency, transimpedances, misfit, cpu + noise_runs["cpu"], noise_runs)
@@ -873,11 +1008,30 @@ def report_plant(corner):
           + f" (largest misfit {corner.filter_misfit:.1%})")
     print(f"divider_delay_ps = {plant.divider_delay_s * 1e12:.1f}")
     print(f"pfd_overlap_ps = {plant.pfd_overlap_s * 1e12:.1f}")
+    report_curve(plant)
     if plant.control_transfer is None:
         print("control path: no measured transfer, static tuning curve only")
     else:
         tz, tp = plant.control_path()
         print(f"control path: zero {tz * 1e9:.3f} ns, pole {tp * 1e9:.3f} ns")
+
+
+CURVE_REPORTED = (-100e-12, -50e-12, -20e-12, -5e-12, 5e-12, 20e-12, 50e-12, 100e-12)
+
+
+def report_curve(plant):
+    """The detector's charge curve at each measured code: lock point, slope there and incremental slopes."""
+    curve = plant.curve
+    for code in sorted(curve.charges):
+        current = curve.currents[code]
+        at = curve.lock_offset(code)
+        print(f"code {code}: Q(dt) = " + ", ".join(f"{curve.charge(code, lag) * 1e15:.3f}"
+                                              for lag in CURVE_REPORTED)
+              + " fC at " + ", ".join(f"{lag * 1e12:+.0f}" for lag in CURVE_REPORTED) + " ps")
+        print(f"code {code}: slope over the DC current {current * 1e6:.2f} uA at "
+              + ", ".join(f"{lag * 1e12:+.0f} ps {curve.slope(code, lag) / current:.3f}" for lag in CURVE_REPORTED))
+        print(f"lock_offset_ps_code{code} = {at * 1e12:.2f}")
+        print(f"slope_gain_code{code} = {curve.gain(code):.4f}")
 
 
 def bandwidth_figures(corner, values):
@@ -1032,7 +1186,7 @@ def bench(argv):
     env = spice.Environment()
     values = constants.load()
     made_by = f"make plant-cases (signoff sim signoff/waimea.toml model --corner {env.corner})"
-    corner = measure_corner(env, made_by)
+    corner = measure_corner(env, made_by, values)
     path = env.folder / f"plant_{env.corner}.json"
     corner.plant.save(path)
     print(f"plant written to {path}")
