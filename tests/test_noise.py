@@ -121,6 +121,59 @@ def test_isf_of_a_sine_pattern():
     assert trough == pytest.approx(-SENSITIVITY / charge, rel=0.02)
 
 
+def ideal_tank(kicks, charge, amplitude=1.0, common=0.9):
+    """Columns of the isf run of an LC tank kicked into tp: v(tp,tn) steps by dq / C_node at each kick.
+
+    The amplitude is restored after each kick and the phase kept, as the
+    oscillator's limiting does by the time the next kick comes. The tank
+    starts half a kick step into its cycle, so that no kick lands on a zero
+    crossing, which a sampled step would blur.
+    """
+    time = np.arange(0, kicks[-1] + 1.2e-9, 0.5e-12)
+    omega = 2 * np.pi * FREQUENCY
+    step = charge / noise.node_capacitance(FREQUENCY)
+    tank = np.empty_like(time)
+    bounds = np.concatenate([[0.0], kicks, [np.inf]])
+    angle = np.pi / kicks.size
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (time >= start) & (time < stop)
+        tank[inside] = amplitude * np.sin(omega * time[inside] + angle)
+        if np.isfinite(stop):
+            value = amplitude * np.sin(omega * stop + angle) + step
+            slope = amplitude * np.cos(omega * stop + angle)
+            angle = np.arctan2(value, slope) - omega * stop
+    columns = {"time": time, "tank": tank, "tp": common + tank / 2, "tn": common - tank / 2}
+    columns.update({node: np.full_like(time, 0.5) for node in noise.HELD_NODES[2:]})
+    return columns
+
+
+def test_isf_of_an_ideal_tank_is_a_sine_of_rms_one_over_root_two():
+    kicks = noise.kick_schedule(FREQUENCY, count=20, start=1.5e-9, spacing=1.0e-9)
+    amplitude = 1.0
+    charge = 0.01 * noise.node_capacitance(FREQUENCY) * amplitude
+    columns = ideal_tank(kicks, charge, amplitude)
+    jumps, phases = noise.phase_steps(columns["time"], columns["tank"], kicks, 0.2e-9)
+    _, measured_amplitude, period = noise.held_points(columns, kicks[0])
+    assert measured_amplitude == pytest.approx(amplitude, rel=1e-3)
+    measured = {"phases": phases, "jumps": jumps, "charge": charge, "amplitude": measured_amplitude,
+                "frequency": 1 / period}
+    figures = noise.isf_figures(measured)
+    assert figures["isf_rms"] == pytest.approx(1 / np.sqrt(2), rel=0.02)
+    assert abs(figures["isf_mean"]) < 0.01
+    assert figures["kick_share_pct"] == pytest.approx(1.0, rel=1e-3)
+    # A charge into tp at the rising zero crossing of v(tp,tn) advances the phase by dq / qmax.
+    qmax = noise.charge_swing(FREQUENCY, amplitude)
+    assert noise.sensitivity_on(phases, jumps, charge, 0.0) * qmax == pytest.approx(1.0, rel=0.02)
+    assert noise.sensitivity_on(phases, jumps, charge, np.pi) * qmax == pytest.approx(-1.0, rel=0.02)
+
+
+def test_charge_swing_of_no_amplitude_fails():
+    with pytest.raises(MeasurementError):
+        noise.charge_swing(FREQUENCY, 0.0)
+    with pytest.raises(MeasurementError):
+        noise.charge_swing(FREQUENCY, np.nan)
+
+
 def test_kicks_cover_the_cycle():
     kicks = noise.kick_schedule(FREQUENCY, count=20, start=2.5e-9, spacing=1.0e-9)
     cycle = np.sort(np.mod(kicks * FREQUENCY, 1.0))
@@ -204,11 +257,55 @@ def test_edge_noise_run_that_stops_short_fails():
         noise.edge_phase_density(frequency, np.ones_like(frequency), 1e10, 235e6, GRID)
 
 
-def test_pump_noise_scales_with_its_on_share():
-    density = noise.pump_phase_density(np.array([1e-22]), 0.03, 1e-4)
-    assert density[0] == pytest.approx(1e-22 * 0.03 * (2 * np.pi / 1e-4) ** 2)
+# GATED SOURCES
+
+RUN = np.geomspace(1e3, 1e10, 29)       # a .noise run at four points a decade
+SHARE = 0.1
+
+
+@pytest.mark.parametrize("white, coefficient", [(1e-22, 0.0), (0.0, 1e-16), (1e-22, 1e-16)])
+def test_gated_white_scales_with_the_share_and_flicker_with_its_square(white, coefficient):
+    # Flicker corner at 1 MHz in the mixed case, whose power-law interpolation between the run's points
+    # costs a few parts in a thousand.
+    gated = noise.gated_density(RUN, white + coefficient / RUN, SHARE, GRID)
+    assert gated == pytest.approx(SHARE * white + SHARE ** 2 * coefficient / GRID, rel=5e-3, abs=0)
+
+
+def test_white_floor_and_flicker_coefficient_are_fitted():
+    white, coefficient = noise.white_and_flicker(RUN, 1e-22 + 1e-16 / RUN)
+    assert white == pytest.approx(1e-22, rel=1e-6, abs=0)
+    assert coefficient == pytest.approx(1e-16, rel=1e-6, abs=0)
+
+
+def test_pump_noise_is_gated_and_divided_by_the_charge_a_radian():
+    density = noise.pump_phase_density(RUN, 1e-22 + 1e-16 / RUN, 0.03, 1e-4, GRID)
+    expected = (0.03 * 1e-22 + 0.03 ** 2 * 1e-16 / GRID) * (2 * np.pi / 1e-4) ** 2
+    assert density == pytest.approx(expected, rel=5e-3, abs=0)
     with pytest.raises(MeasurementError):
-        noise.pump_phase_density(np.array([1e-22]), 0.0, 1e-4)
+        noise.pump_phase_density(RUN, np.full(RUN.size, 1e-22), 0.0, 1e-4, GRID)
+    with pytest.raises(MeasurementError):
+        noise.pump_phase_density(RUN, np.full(RUN.size, 1e-22), 0.03, 0.0, GRID)
+
+
+def spiked(density, index=12, factor=10.0):
+    density = density.copy()
+    density[index] *= factor
+    return density
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (RUN, 1e-22 * RUN / 1e3),                          # rising: neither white nor flicker
+    (RUN, 1e-22 * (1e3 / RUN) ** 2),                   # falling twice as steeply as flicker
+    (RUN, spiked(np.full(RUN.size, 1e-22))),           # one point ten times off
+    (RUN, np.where(RUN > 1e6, 0.0, 1e-22)),            # no floor
+    (RUN, np.full(RUN.size, np.nan)),
+    (RUN, -np.full(RUN.size, 1e-22)),
+    (RUN, np.full(RUN.size - 1, 1e-22)),
+    (RUN[RUN <= 1e7], np.full(np.count_nonzero(RUN <= 1e7), 1e-22)),   # stops short of the offsets
+])
+def test_unfittable_or_garbled_gated_noise_fails(frequency, density):
+    with pytest.raises(MeasurementError):
+        noise.gated_density(frequency, density, SHARE, GRID)
 
 
 def test_control_noise_through_the_vco_gain():

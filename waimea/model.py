@@ -921,8 +921,7 @@ def jitter_estimate(env, corner, values):
         share = plant.pfd_overlap_s * reference
         pump_frequency, pump_density = pump[code]
         detector = noise.edge_sources(runs["edges"], reference, grid)
-        detector["pump"] = noise.pump_phase_density(noise.spectrum_at(pump_frequency, pump_density, grid), share,
-                                                    current)
+        detector["pump"] = noise.pump_phase_density(pump_frequency, pump_density, share, current, grid)
         at_vco = {"vco": vco_total,
                   "control": noise.control_phase_density(control_voltage, plant.gain_hz_per_v(band, vctrl), grid)}
         carrier = plant.division * reference / 2

@@ -159,7 +159,7 @@ def sensitivity_on(phases, jumps, charge, at):
 
 
 def isf_summary(phases, jumps, charge, qmax, points=64):
-    """Rms and mean of Gamma(x) = dphi qmax / dq over the cycle."""
+    """Rms and mean of Gamma(x) = dphi qmax / dq over the cycle, qmax as charge_swing gives it."""
     grid = np.linspace(0, 2 * np.pi, points, endpoint=False)
     gamma = sensitivity_on(phases, jumps, charge, grid) * qmax
     return float(np.sqrt(np.mean(gamma ** 2))), float(np.mean(gamma))
@@ -210,16 +210,72 @@ def edge_phase_density(frequency, voltage_density, slew, reference_hz, grid):
     return (2 * np.pi * reference_hz) ** 2 * (inside + folded)
 
 
-def pump_phase_density(current_density, on_share, pump_current):
-    """Phase density (rad^2/Hz) at the detector of the pump's output noise, on for on_share of each cycle."""
-    if not 0 < on_share <= 1 or not pump_current > 0:
-        raise MeasurementError("the pump's on share must lie in (0, 1] and its current be positive")
-    return np.asarray(current_density, dtype=float) * on_share * (2 * np.pi / pump_current) ** 2
-
-
 def control_phase_density(voltage_density, gain_hz_per_v, frequency):
     """Free-running VCO phase density (rad^2/Hz) from noise on vctrl."""
     return np.asarray(voltage_density, dtype=float) * (gain_hz_per_v / np.asarray(frequency, dtype=float)) ** 2
+
+
+# GATED SOURCES
+
+FLICKER_FIT_RATIO = 1.5     # white plus 1/f must lie within this factor of every measured point
+
+
+def white_and_flicker(frequency, density, low=OFFSET_LOW, high=OFFSET_HIGH):
+    """White floor S_w (A^2/Hz) and flicker coefficient K (A^2) of S(f) = S_w + K / f, fitted from low to high.
+
+    Each point is weighed by its own level, so the floor at the top of the span
+    and the flicker at its foot count alike. Neither part may be negative: where
+    the best fit makes one so, each is fitted alone and the closer taken. A
+    density that the fit misses by more than FLICKER_FIT_RATIO at any point is
+    not white plus flicker, and fails.
+    """
+    frequency, density = checked_spectrum(frequency, density, "gated noise")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasurementError(f"the gated noise does not cover {low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    f, measured = frequency[inside], density[inside]
+    if f.size < 4 or np.any(measured <= 0):
+        raise MeasurementError("the gated noise needs four or more positive points to split white from flicker")
+    # Relative residual: (S_w + K / f) / S - 1, linear in S_w and K.
+    basis = np.stack([1 / measured, 1 / (f * measured)], axis=1)
+    scale = np.linalg.norm(basis, axis=0)
+    both, *_ = np.linalg.lstsq(basis / scale, np.ones(f.size), rcond=None)
+    candidates = [both / scale] if np.all(both >= 0) else []
+    for column in range(2):
+        alone = np.zeros(2)
+        alone[column] = np.sum(basis[:, column]) / np.sum(basis[:, column] ** 2)
+        candidates.append(alone)
+    white, coefficient = min(candidates, key=lambda pair: np.sum((basis @ pair - 1) ** 2))
+    misfit = np.max(np.abs(np.log((white + coefficient / f) / measured)))
+    if not misfit <= np.log(FLICKER_FIT_RATIO):
+        raise MeasurementError(f"white plus 1/f misses the gated noise by a factor {np.exp(misfit):.3g}")
+    return float(white), float(coefficient)
+
+
+def gated_density(frequency, density, on_share, grid):
+    """Time-averaged density on the grid of a noise current switched on for a share d of each cycle.
+
+    A gate g(t) of mean d multiplies the noise. The white part is broad against
+    the gate's harmonics, which fold all of it back: it is scaled by the mean of
+    g^2, which is d. The flicker part is slow against the period and passes the
+    gate's mean alone: it is scaled by d^2. With S_w the fitted white floor, the
+    flicker is what the measured density S holds above it, and the result is
+    d S_w + d^2 (S - S_w). The flicker's images at the reference harmonics lie
+    far below the floor and are left out.
+    """
+    if not 0 < on_share <= 1:
+        raise MeasurementError("the on share of a gated source must lie in (0, 1]")
+    grid = np.asarray(grid, dtype=float)
+    white, _ = white_and_flicker(frequency, density, grid.min(), grid.max())
+    measured = spectrum_at(frequency, density, grid)
+    return on_share * white + on_share ** 2 * (measured - white)
+
+
+def pump_phase_density(frequency, current_density, on_share, pump_current, grid):
+    """Phase density (rad^2/Hz) at the detector of the pump's output noise, on for on_share of each cycle."""
+    if not pump_current > 0:
+        raise MeasurementError("the pump current must be positive")
+    return gated_density(frequency, current_density, on_share, grid) * (2 * np.pi / pump_current) ** 2
 
 
 # NGSPICE OUTPUT
@@ -251,7 +307,7 @@ KICK_START = 2.5e-9
 KICK_SPACING = 1.0e-9
 KICK_SETTLE = 0.3e-9
 KICK_WIDTH = 4e-12
-KICK_SHARE = 0.02           # of the node's charge swing, small enough to stay linear
+KICK_SHARE = 0.02           # of one node's own charge swing (half of qmax), small enough to stay linear
 NODE_SWING = 0.5            # V a side, to size the kick before the swing is measured
 COIL_HENRY = 1.0e-9         # differential, circuit/coil.sp
 ISF_STEP = 2e-12
@@ -263,6 +319,23 @@ PIN_HENRY = 1e3
 def node_capacitance(frequency_hz):
     """Capacitance of one tank node to ground that resonates the coil at the frequency."""
     return 2 / ((2 * np.pi * frequency_hz) ** 2 * COIL_HENRY)
+
+
+def charge_swing(frequency_hz, amplitude):
+    """qmax of the ISF (C): the charge into tp that moves v(tp,tn) by its amplitude.
+
+    Hajimiri and Lee normalise a kick's charge to the charge swing of the node
+    that it goes into, so that Gamma is the phase step per voltage step taken
+    as a share of the amplitude, and an ideal LC tank has a sinusoidal Gamma
+    of rms 1/sqrt(2). The kick goes into tp alone and the phase is that of v(tp,tn),
+    whose amplitude is A. Only half of a charge into one node is differential,
+    so with C_d = 1/(w^2 L) the capacitance across the tank, a charge dq steps
+    v(tp,tn) by dq / (2 C_d), and qmax = 2 C_d A, the node's capacitance to
+    ground times the differential amplitude.
+    """
+    if not frequency_hz > 0 or not amplitude > 0:
+        raise MeasurementError("the tank's frequency and differential amplitude must be positive")
+    return node_capacitance(frequency_hz) * amplitude
 
 
 def kick_schedule(frequency_hz, count=KICKS, start=KICK_START, spacing=KICK_SPACING):
@@ -308,13 +381,16 @@ def isf_run(env, band, control, frequency_hz):
     _, cpu, _ = spice.run(deck, env.folder, "noise_isf")
     columns = spice.read_waveforms(env.folder / "isf.txt", ("tank",) + HELD_NODES, minimum_points=1000)
     jumps, phases = phase_steps(columns["time"], columns["tank"], times, KICK_SETTLE)
-    held, swing, period = held_points(columns, times[0])
-    return {"phases": phases, "jumps": jumps, "charge": charge, "held": held, "swing": swing,
+    held, amplitude, period = held_points(columns, times[0])
+    return {"phases": phases, "jumps": jumps, "charge": charge, "held": held, "amplitude": amplitude,
             "frequency": 1 / period}, cpu
 
 
 def held_points(columns, first_kick, count=HELD_PHASES):
-    """Node voltages at evenly spread phases of the last whole cycle before the first kick."""
+    """Node voltages at evenly spread phases of the last whole cycle before the first kick.
+
+    Returns them with the amplitude of v(tp,tn) over the last three cycles and the period.
+    """
     time = columns["time"]
     rises = crossings(time, columns["tank"], 0.0, "rise")
     rises = rises[rises < first_kick]
@@ -325,8 +401,8 @@ def held_points(columns, first_kick, count=HELD_PHASES):
     at = start + period * np.arange(count) / count
     held = np.array([[np.interp(moment, time, columns[node]) for node in HELD_NODES] for moment in at])
     window = (time >= rises[-4]) & (time <= stop)
-    swing = 0.5 * np.ptp(columns["tp"][window])
-    return held, float(swing), float(period)
+    amplitude = 0.5 * np.ptp(columns["tank"][window])
+    return held, float(amplitude), float(period)
 
 
 # VCO NOISE AT THE HELD PHASES
@@ -680,7 +756,7 @@ def free_vco(measured, grid):
 
 
 def isf_figures(measured):
-    qmax = node_capacitance(measured["frequency"]) * measured["swing"]
+    qmax = charge_swing(measured["frequency"], measured["amplitude"])
     rms, mean = isf_summary(measured["phases"], measured["jumps"], measured["charge"], qmax)
     return {"isf_rms": rms, "isf_mean": mean, "kick_charge_fc": measured["charge"] * 1e15,
             "kick_share_pct": 100 * measured["charge"] / qmax}

@@ -14,13 +14,17 @@ Electrical Oscillators".
 
 - One transient of the oscillating transistor VCO, with its bias, coil, the quadrature divider and the six
   buffers as the vco bench loads it, runs at the band and control voltage of the lock point at 235 MHz. A
-  current pulse of 4 ps into tp carries about 2 % of the node's charge swing (9 fC), twenty times, 1 ns apart.
-  The kicks are placed so that they walk once round the cycle.
+  current pulse of 4 ps into tp carries about 2 % of that node's own charge swing (9 fC), which is about
+  1 % of qmax below, twenty times, 1 ns apart. The kicks are placed so that they walk once round the cycle.
 - Each kick's phase jump comes from the zero crossings of v(tp,tn) in the nanosecond around it. One
   trajectory with a slow quadratic drift and a jump at the kick is fitted to the crossings before the kick
   and to those from 0.3 ns after it, so the jump is taken against the unkicked projection while the
-  amplitude disturbance decays. The ISF is then Gamma(x) = dphi qmax / dq, with qmax the node's
-  capacitance (from the coil and the frequency) times its measured swing.
+  amplitude disturbance decays. The ISF is then Gamma(x) = dphi qmax / dq. As Hajimiri and Lee define it,
+  qmax is the charge swing of the node that the kick goes into, taken here on the voltage whose phase is
+  measured: the charge into tp that moves v(tp,tn) by its amplitude A. Only half of a charge into one
+  node is differential, so a charge dq steps v(tp,tn) by dq / (2 C_d), with C_d the capacitance across
+  the tank (from the coil and the frequency), and qmax = 2 C_d A, the node's capacitance to ground times
+  the measured differential amplitude. An ideal LC tank then has a sinusoidal ISF of rms 1/sqrt(2).
 - The tank, tail and varactor nodes are pinned through 1 kH at their voltages at 12 phases of the last
   unkicked cycle, and ``.noise`` refers all device noise at each phase to one current into tp. The
   density at the carrier gives the white noise; a run from 1 kHz to 100 MHz with the coil opened gives
@@ -37,14 +41,23 @@ Detector, pump and dividers
 ---------------------------
 
 - The pump's output current noise is simulated with up and down both on, at the trimmed code and the lock
-  voltage, and scaled by its on-time share (the PFD overlap over the reference period). Divided by the
-  charge per radian (the pump current with the pulse gain) it is a phase noise at the detector.
+  voltage. In the loop it reaches the output only for its on-time share d, the PFD overlap over the
+  reference period (about 0.027 at tt). A noise current gated for a share d of each period keeps d of
+  its white part, the mean of the squared gate, because the gate's harmonics fold all of a broad noise
+  back into the band. Its flicker is slow against the period and passes only the gate's mean, so it
+  keeps d squared. The measured density S is therefore split into a white floor S_w, from a fit of
+  S_w + K/f over the offsets from 10 kHz to 100 MHz, and the flicker S - S_w above it, and the pump's
+  density in the loop is d S_w + d^2 (S - S_w). A density that the fit misses by more than a factor
+  1.5 at any point stops the estimate. Divided by the charge per radian (the pump current with the pulse
+  gain) it is a phase noise at the detector.
 - The edge circuits are simulated switching once (reference buffer and PFD from a 235 MHz source through
   50 ohm, the feedback buffer, the four halving stages and the PFD from a CML source through the
   divider's load resistance). At each stage's mid-rail crossing, its output is pinned through 1 kH and
   every other node of the path directly, and ``.noise`` gives the output's voltage density. That density
   over the edge's slew is taken as time jitter. Below half the reference it passes as it is; the part
-  above folds into the band once a cycle. The stages add in power.
+  above folds into the band once a cycle. The stages add in power. An edge samples its noise at one
+  instant of the cycle rather than passing it for a share of the cycle, so the on-time rule of the pump
+  does not apply to it: its flicker passes whole and its white part folds.
 - The reference buffer, PFD, pump and feedback path are low-passed by N G/(1 + G) with N = 32.
 - One output buffer (the CML-to-CMOS buffer into 100 fF) lies outside the loop. Its edges come once an
   output cycle and its noise passes unshaped.
@@ -63,7 +76,11 @@ What it leaves out
 - The sign of each source over the cycle. alpha is the root of a density, never negative, which is the
   theory's noise-modulating function for one source a node. The tail's current changes sides over the
   cycle, so its upconversion can be over- or understated.
-- Cross-correlation of the held phases and of the pump's flicker within its on-time.
+- Cross-correlation of the held phases.
+- The images of the pump's flicker at the harmonics of the reference.
+- A fall of the pump's white floor between 100 MHz and the gate's bandwidth (about 1/overlap, near 9 GHz
+  at tt). The factor d of the white part takes the floor as flat up to there, so such a fall would
+  make the pump's white noise an overstatement.
 - The reference source's own noise.
 - Other bands. The ISF and the VCO's noise are measured at the band and lock point that the bench
   characterises, and stand for every band that calibration can give at 235 MHz.
@@ -74,6 +91,17 @@ Figures
 The model bench (``signoff sim signoff/waimea.toml model --corner X`` on commit 2dac34d) printed these on
 the extracted divider and the other blocks' schematics, at the worst band and trim code at 235 MHz. Every
 figure is an estimate from the model. Jitter is in ps rms from 10 kHz to 100 MHz at the output.
+
+The figures predate two corrections, and the estimate is to be rerun at every corner before they are
+used:
+
+- The pump's noise was scaled by d as a whole, so its flicker stood 1/d (about 15.7 dB at tt) too high.
+  jitter_pump_ps and jitter_ps, and the output phase noise in the loop's band, can only fall with the
+  gated flicker; by how much depends on the flicker's share of the pump's noise in the band.
+- The ISF was normalised to one node's charge swing, while its phase is that of v(tp,tn), so an ideal
+  tank would have printed half of 1/sqrt(2). The rms and mean of the ISF print about twice the figures
+  below with qmax as defined above. The phase noise does not change with it, because it uses the
+  phase step per unit charge and the noise current into the same node, in which qmax cancels.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +167,7 @@ figure is an estimate from the model. Jitter is in ps rms from 10 kHz to 100 MHz
      - 179.9
      - 148.4
 
-The row is met at every corner, with ss the worst at 0.51 ps. The pump, the halving chain and the PFD
+On these figures the row is met at every corner, with ss the worst at 0.51 ps. The pump, the halving chain and the PFD
 lead there, all of them in the band that the loop passes. The VCO's own noise counts for little, because
 the loop removes it below the 3 MHz crossover and the output divider takes 6 dB off it.
 
