@@ -14,7 +14,7 @@ def test_flat_phase_noise_integrates_to_its_width():
     level = 1e-12
     density = np.full_like(GRID, level)
     expected = np.sqrt(level * (1e8 - 1e4)) / (2 * np.pi * CARRIER)
-    assert noise.jitter_s(GRID, density, CARRIER) == pytest.approx(expected, rel=1e-6)
+    assert noise.jitter_s(GRID, density, CARRIER) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_falling_phase_noise_integrates_in_closed_form():
@@ -22,7 +22,7 @@ def test_falling_phase_noise_integrates_in_closed_form():
     coarse = np.geomspace(1e3, 1e9, 7)
     density = scale / coarse ** 2
     expected = np.sqrt(scale * (1 / 1e4 - 1 / 1e8)) / (2 * np.pi * CARRIER)
-    assert noise.jitter_s(coarse, density, CARRIER) == pytest.approx(expected, rel=1e-6)
+    assert noise.jitter_s(coarse, density, CARRIER) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_single_sideband_is_half_the_phase_density():
@@ -73,15 +73,15 @@ def test_reference_noise_is_low_passed_with_the_division():
 def test_output_is_six_db_below_the_vco():
     density = np.full_like(GRID, 1e-12)
     output = noise.output_phase_noise(GRID, np.zeros_like(GRID), 32, {"vco": density}, {})
-    assert output["vco"] == pytest.approx(density / 4)
-    assert output["total"] == pytest.approx(density / 4)
+    assert output["vco"] == pytest.approx(density / 4, rel=1e-6, abs=0)
+    assert output["total"] == pytest.approx(density / 4, rel=1e-6, abs=0)
 
 
 def test_detector_noise_reaches_the_output_with_half_the_division():
     density = np.full_like(GRID, 1e-16)
     loop = np.full(GRID.size, 1e6, dtype=complex)
     output = noise.output_phase_noise(GRID, loop, 32, {}, {"pump": density})
-    assert output["pump"][0] == pytest.approx(1e-16 * 16 ** 2, rel=1e-5)
+    assert output["pump"][0] == pytest.approx(1e-16 * 16 ** 2, rel=1e-5, abs=0)
 
 
 def test_loop_gain_off_the_grid_fails():
@@ -212,7 +212,7 @@ def test_white_noise_through_a_flat_isf():
     sensitivity = np.full(12, 1e12)
     white = np.full(12, 1e-21)
     total, white_part, flicker_part = noise.vco_phase_density(sensitivity, white, np.zeros((12, GRID.size)), GRID)
-    assert white_part == pytest.approx(1e24 * 1e-21 / (2 * np.pi * GRID) ** 2)
+    assert white_part == pytest.approx(1e24 * 1e-21 / (2 * np.pi * GRID) ** 2, rel=1e-6, abs=0)
     assert np.all(flicker_part == 0)
 
 
@@ -222,13 +222,14 @@ def test_flicker_is_upconverted_by_the_mean_of_the_effective_isf():
     odd = noise.vco_phase_density(1e12 * np.sin(phases), np.zeros(12), flicker, GRID)[2]
     assert np.max(odd * (2 * np.pi * GRID) ** 2) < 1e-20
     even = noise.vco_phase_density(1e12 * (0.3 + np.sin(phases)), np.zeros(12), flicker, GRID)[2]
-    assert even == pytest.approx((0.3e12) ** 2 * 1e-20 / (2 * np.pi * GRID) ** 2)
+    assert even == pytest.approx((0.3e12) ** 2 * 1e-20 / (2 * np.pi * GRID) ** 2, rel=1e-6, abs=0)
 
 
 def test_flicker_is_scaled_to_the_carrier_floor():
     white = np.array([1e-21, 4e-21])
     low = np.array([[11.0, 2.0, 1.0], [3.0, 1.0, 1.0]])
-    assert noise.flicker_density(white, low) == pytest.approx(np.array([[1e-20, 1e-21, 0.0], [8e-21, 0.0, 0.0]]))
+    expected = np.array([[1e-20, 1e-21, 0.0], [8e-21, 0.0, 0.0]])
+    assert noise.flicker_density(white, low) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_mismatched_held_noise_fails():
@@ -248,7 +249,7 @@ def test_edge_noise_below_and_above_half_the_reference():
     density = noise.edge_phase_density(frequency, np.full_like(frequency, level), slew, reference, GRID)
     time_density = level / slew ** 2
     folded = time_density * (1e10 - reference / 2) / (reference / 2)
-    assert density == pytest.approx((2 * np.pi * reference) ** 2 * (time_density + folded), rel=1e-6)
+    assert density == pytest.approx((2 * np.pi * reference) ** 2 * (time_density + folded), rel=1e-6, abs=0)
 
 
 def test_edge_noise_run_that_stops_short_fails():
@@ -310,7 +311,7 @@ def test_unfittable_or_garbled_gated_noise_fails(frequency, density):
 
 def test_control_noise_through_the_vco_gain():
     density = noise.control_phase_density(np.array([1e-16]), 4e8, np.array([1e6]))
-    assert density[0] == pytest.approx(1e-16 * 400 ** 2)
+    assert density[0] == pytest.approx(1e-16 * 400 ** 2, rel=1e-6, abs=0)
 
 
 # WORST CASE
@@ -331,7 +332,7 @@ def test_noise_file_is_read_and_squared(tmp_path):
     path.write_text("frequency onoise_spectrum\n1e3 2e-9\n1e4 1e-9\n")
     frequency, (density,) = noise.read_noise(path)
     assert frequency == pytest.approx([1e3, 1e4])
-    assert density == pytest.approx([4e-18, 1e-18])
+    assert density == pytest.approx([4e-18, 1e-18], rel=1e-6, abs=0)
 
 
 def test_missing_noise_file_fails(tmp_path):
@@ -371,7 +372,7 @@ def test_output_buffer_noise_passes_unshaped():
     density = np.full_like(GRID, 1e-15)
     loop = np.full(GRID.size, 1e6, dtype=complex)
     output = noise.output_phase_noise(GRID, loop, 32, {}, {}, {"output buffer": density})
-    assert output["output buffer"] == pytest.approx(density)
+    assert output["output buffer"] == pytest.approx(density, rel=1e-6, abs=0)
 
 
 def test_edge_sources_keep_their_chains_apart():
@@ -383,6 +384,6 @@ def test_edge_sources_keep_their_chains_apart():
     detector = noise.edge_sources(entries, 235e6, GRID)
     single = noise.edge_phase_density(frequency, flat, 2e10, 235e6, GRID)
     assert set(detector) == {"pfd"}
-    assert detector["pfd"] == pytest.approx(2 * single)
+    assert detector["pfd"] == pytest.approx(2 * single, rel=1e-6, abs=0)
     beyond = noise.edge_sources(entries, 3.76e9, GRID, chains=("output",))
     assert set(beyond) == {"output buffer"}
