@@ -14,7 +14,7 @@ def test_flat_phase_noise_integrates_to_its_width():
     level = 1e-12
     density = np.full_like(GRID, level)
     expected = np.sqrt(level * (1e8 - 1e4)) / (2 * np.pi * CARRIER)
-    assert noise.jitter_s(GRID, density, CARRIER) == pytest.approx(expected, rel=1e-6)
+    assert noise.jitter_s(GRID, density, CARRIER) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_falling_phase_noise_integrates_in_closed_form():
@@ -22,7 +22,7 @@ def test_falling_phase_noise_integrates_in_closed_form():
     coarse = np.geomspace(1e3, 1e9, 7)
     density = scale / coarse ** 2
     expected = np.sqrt(scale * (1 / 1e4 - 1 / 1e8)) / (2 * np.pi * CARRIER)
-    assert noise.jitter_s(coarse, density, CARRIER) == pytest.approx(expected, rel=1e-6)
+    assert noise.jitter_s(coarse, density, CARRIER) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_single_sideband_is_half_the_phase_density():
@@ -73,15 +73,15 @@ def test_reference_noise_is_low_passed_with_the_division():
 def test_output_is_six_db_below_the_vco():
     density = np.full_like(GRID, 1e-12)
     output = noise.output_phase_noise(GRID, np.zeros_like(GRID), 32, {"vco": density}, {})
-    assert output["vco"] == pytest.approx(density / 4)
-    assert output["total"] == pytest.approx(density / 4)
+    assert output["vco"] == pytest.approx(density / 4, rel=1e-6, abs=0)
+    assert output["total"] == pytest.approx(density / 4, rel=1e-6, abs=0)
 
 
 def test_detector_noise_reaches_the_output_with_half_the_division():
     density = np.full_like(GRID, 1e-16)
     loop = np.full(GRID.size, 1e6, dtype=complex)
     output = noise.output_phase_noise(GRID, loop, 32, {}, {"pump": density})
-    assert output["pump"][0] == pytest.approx(1e-16 * 16 ** 2, rel=1e-5)
+    assert output["pump"][0] == pytest.approx(1e-16 * 16 ** 2, rel=1e-5, abs=0)
 
 
 def test_loop_gain_off_the_grid_fails():
@@ -119,6 +119,59 @@ def test_isf_of_a_sine_pattern():
     trough = noise.sensitivity_on(phases, jumps, charge, 3 * np.pi / 2 - OFFSET)
     assert peak == pytest.approx(SENSITIVITY / charge, rel=0.02)
     assert trough == pytest.approx(-SENSITIVITY / charge, rel=0.02)
+
+
+def ideal_tank(kicks, charge, amplitude=1.0, common=0.9):
+    """Columns of the isf run of an LC tank kicked into tp: v(tp,tn) steps by dq / C_node at each kick.
+
+    The amplitude is restored after each kick and the phase kept, as the
+    oscillator's limiting does by the time the next kick comes. The tank
+    starts half a kick step into its cycle, so that no kick lands on a zero
+    crossing, which a sampled step would blur.
+    """
+    time = np.arange(0, kicks[-1] + 1.2e-9, 0.5e-12)
+    omega = 2 * np.pi * FREQUENCY
+    step = charge / noise.node_capacitance(FREQUENCY)
+    tank = np.empty_like(time)
+    bounds = np.concatenate([[0.0], kicks, [np.inf]])
+    angle = np.pi / kicks.size
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (time >= start) & (time < stop)
+        tank[inside] = amplitude * np.sin(omega * time[inside] + angle)
+        if np.isfinite(stop):
+            value = amplitude * np.sin(omega * stop + angle) + step
+            slope = amplitude * np.cos(omega * stop + angle)
+            angle = np.arctan2(value, slope) - omega * stop
+    columns = {"time": time, "tank": tank, "tp": common + tank / 2, "tn": common - tank / 2}
+    columns.update({node: np.full_like(time, 0.5) for node in noise.HELD_NODES[2:]})
+    return columns
+
+
+def test_isf_of_an_ideal_tank_is_a_sine_of_rms_one_over_root_two():
+    kicks = noise.kick_schedule(FREQUENCY, count=20, start=1.5e-9, spacing=1.0e-9)
+    amplitude = 1.0
+    charge = 0.01 * noise.node_capacitance(FREQUENCY) * amplitude
+    columns = ideal_tank(kicks, charge, amplitude)
+    jumps, phases = noise.phase_steps(columns["time"], columns["tank"], kicks, 0.2e-9)
+    _, measured_amplitude, period = noise.held_points(columns, kicks[0])
+    assert measured_amplitude == pytest.approx(amplitude, rel=1e-3)
+    measured = {"phases": phases, "jumps": jumps, "charge": charge, "amplitude": measured_amplitude,
+                "frequency": 1 / period}
+    figures = noise.isf_figures(measured)
+    assert figures["isf_rms"] == pytest.approx(1 / np.sqrt(2), rel=0.02)
+    assert abs(figures["isf_mean"]) < 0.01
+    assert figures["kick_share_pct"] == pytest.approx(1.0, rel=1e-3)
+    # A charge into tp at the rising zero crossing of v(tp,tn) advances the phase by dq / qmax.
+    qmax = noise.charge_swing(FREQUENCY, amplitude)
+    assert noise.sensitivity_on(phases, jumps, charge, 0.0) * qmax == pytest.approx(1.0, rel=0.02)
+    assert noise.sensitivity_on(phases, jumps, charge, np.pi) * qmax == pytest.approx(-1.0, rel=0.02)
+
+
+def test_charge_swing_of_no_amplitude_fails():
+    with pytest.raises(MeasurementError):
+        noise.charge_swing(FREQUENCY, 0.0)
+    with pytest.raises(MeasurementError):
+        noise.charge_swing(FREQUENCY, np.nan)
 
 
 def test_kicks_cover_the_cycle():
@@ -159,7 +212,7 @@ def test_white_noise_through_a_flat_isf():
     sensitivity = np.full(12, 1e12)
     white = np.full(12, 1e-21)
     total, white_part, flicker_part = noise.vco_phase_density(sensitivity, white, np.zeros((12, GRID.size)), GRID)
-    assert white_part == pytest.approx(1e24 * 1e-21 / (2 * np.pi * GRID) ** 2)
+    assert white_part == pytest.approx(1e24 * 1e-21 / (2 * np.pi * GRID) ** 2, rel=1e-6, abs=0)
     assert np.all(flicker_part == 0)
 
 
@@ -169,13 +222,14 @@ def test_flicker_is_upconverted_by_the_mean_of_the_effective_isf():
     odd = noise.vco_phase_density(1e12 * np.sin(phases), np.zeros(12), flicker, GRID)[2]
     assert np.max(odd * (2 * np.pi * GRID) ** 2) < 1e-20
     even = noise.vco_phase_density(1e12 * (0.3 + np.sin(phases)), np.zeros(12), flicker, GRID)[2]
-    assert even == pytest.approx((0.3e12) ** 2 * 1e-20 / (2 * np.pi * GRID) ** 2)
+    assert even == pytest.approx((0.3e12) ** 2 * 1e-20 / (2 * np.pi * GRID) ** 2, rel=1e-6, abs=0)
 
 
 def test_flicker_is_scaled_to_the_carrier_floor():
     white = np.array([1e-21, 4e-21])
     low = np.array([[11.0, 2.0, 1.0], [3.0, 1.0, 1.0]])
-    assert noise.flicker_density(white, low) == pytest.approx(np.array([[1e-20, 1e-21, 0.0], [8e-21, 0.0, 0.0]]))
+    expected = np.array([[1e-20, 1e-21, 0.0], [8e-21, 0.0, 0.0]])
+    assert noise.flicker_density(white, low) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_mismatched_held_noise_fails():
@@ -195,7 +249,7 @@ def test_edge_noise_below_and_above_half_the_reference():
     density = noise.edge_phase_density(frequency, np.full_like(frequency, level), slew, reference, GRID)
     time_density = level / slew ** 2
     folded = time_density * (1e10 - reference / 2) / (reference / 2)
-    assert density == pytest.approx((2 * np.pi * reference) ** 2 * (time_density + folded), rel=1e-6)
+    assert density == pytest.approx((2 * np.pi * reference) ** 2 * (time_density + folded), rel=1e-6, abs=0)
 
 
 def test_edge_noise_run_that_stops_short_fails():
@@ -204,16 +258,60 @@ def test_edge_noise_run_that_stops_short_fails():
         noise.edge_phase_density(frequency, np.ones_like(frequency), 1e10, 235e6, GRID)
 
 
-def test_pump_noise_scales_with_its_on_share():
-    density = noise.pump_phase_density(np.array([1e-22]), 0.03, 1e-4)
-    assert density[0] == pytest.approx(1e-22 * 0.03 * (2 * np.pi / 1e-4) ** 2)
+# GATED SOURCES
+
+RUN = np.geomspace(1e3, 1e10, 29)       # a .noise run at four points a decade
+SHARE = 0.1
+
+
+@pytest.mark.parametrize("white, coefficient", [(1e-22, 0.0), (0.0, 1e-16), (1e-22, 1e-16)])
+def test_gated_white_scales_with_the_share_and_flicker_with_its_square(white, coefficient):
+    # Flicker corner at 1 MHz in the mixed case, whose power-law interpolation between the run's points
+    # costs a few parts in a thousand.
+    gated = noise.gated_density(RUN, white + coefficient / RUN, SHARE, GRID)
+    assert gated == pytest.approx(SHARE * white + SHARE ** 2 * coefficient / GRID, rel=5e-3, abs=0)
+
+
+def test_white_floor_and_flicker_coefficient_are_fitted():
+    white, coefficient = noise.white_and_flicker(RUN, 1e-22 + 1e-16 / RUN)
+    assert white == pytest.approx(1e-22, rel=1e-6, abs=0)
+    assert coefficient == pytest.approx(1e-16, rel=1e-6, abs=0)
+
+
+def test_pump_noise_is_gated_and_divided_by_the_charge_a_radian():
+    density = noise.pump_phase_density(RUN, 1e-22 + 1e-16 / RUN, 0.03, 1e-4, GRID)
+    expected = (0.03 * 1e-22 + 0.03 ** 2 * 1e-16 / GRID) * (2 * np.pi / 1e-4) ** 2
+    assert density == pytest.approx(expected, rel=5e-3, abs=0)
     with pytest.raises(MeasurementError):
-        noise.pump_phase_density(np.array([1e-22]), 0.0, 1e-4)
+        noise.pump_phase_density(RUN, np.full(RUN.size, 1e-22), 0.0, 1e-4, GRID)
+    with pytest.raises(MeasurementError):
+        noise.pump_phase_density(RUN, np.full(RUN.size, 1e-22), 0.03, 0.0, GRID)
+
+
+def spiked(density, index=12, factor=10.0):
+    density = density.copy()
+    density[index] *= factor
+    return density
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (RUN, 1e-22 * RUN / 1e3),                          # rising: neither white nor flicker
+    (RUN, 1e-22 * (1e3 / RUN) ** 2),                   # falling twice as steeply as flicker
+    (RUN, spiked(np.full(RUN.size, 1e-22))),           # one point ten times off
+    (RUN, np.where(RUN > 1e6, 0.0, 1e-22)),            # no floor
+    (RUN, np.full(RUN.size, np.nan)),
+    (RUN, -np.full(RUN.size, 1e-22)),
+    (RUN, np.full(RUN.size - 1, 1e-22)),
+    (RUN[RUN <= 1e7], np.full(np.count_nonzero(RUN <= 1e7), 1e-22)),   # stops short of the offsets
+])
+def test_unfittable_or_garbled_gated_noise_fails(frequency, density):
+    with pytest.raises(MeasurementError):
+        noise.gated_density(frequency, density, SHARE, GRID)
 
 
 def test_control_noise_through_the_vco_gain():
     density = noise.control_phase_density(np.array([1e-16]), 4e8, np.array([1e6]))
-    assert density[0] == pytest.approx(1e-16 * 400 ** 2)
+    assert density[0] == pytest.approx(1e-16 * 400 ** 2, rel=1e-6, abs=0)
 
 
 # WORST CASE
@@ -234,7 +332,7 @@ def test_noise_file_is_read_and_squared(tmp_path):
     path.write_text("frequency onoise_spectrum\n1e3 2e-9\n1e4 1e-9\n")
     frequency, (density,) = noise.read_noise(path)
     assert frequency == pytest.approx([1e3, 1e4])
-    assert density == pytest.approx([4e-18, 1e-18])
+    assert density == pytest.approx([4e-18, 1e-18], rel=1e-6, abs=0)
 
 
 def test_missing_noise_file_fails(tmp_path):
@@ -274,7 +372,7 @@ def test_output_buffer_noise_passes_unshaped():
     density = np.full_like(GRID, 1e-15)
     loop = np.full(GRID.size, 1e6, dtype=complex)
     output = noise.output_phase_noise(GRID, loop, 32, {}, {}, {"output buffer": density})
-    assert output["output buffer"] == pytest.approx(density)
+    assert output["output buffer"] == pytest.approx(density, rel=1e-6, abs=0)
 
 
 def test_edge_sources_keep_their_chains_apart():
@@ -286,6 +384,6 @@ def test_edge_sources_keep_their_chains_apart():
     detector = noise.edge_sources(entries, 235e6, GRID)
     single = noise.edge_phase_density(frequency, flat, 2e10, 235e6, GRID)
     assert set(detector) == {"pfd"}
-    assert detector["pfd"] == pytest.approx(2 * single)
+    assert detector["pfd"] == pytest.approx(2 * single, rel=1e-6, abs=0)
     beyond = noise.edge_sources(entries, 3.76e9, GRID, chains=("output",))
     assert set(beyond) == {"output buffer"}
