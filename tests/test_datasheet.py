@@ -191,6 +191,10 @@ def test_views_follow_the_benches():
     assert datasheet.view_of("vco.fout_min_ghz", benches) == "extracted divider"
     assert datasheet.view_of("pump.offset_ps", benches) == "schematic"
     assert datasheet.view_of("pfd.overlap_ps", benches) == "schematic"
+    for figure in ("loop.phase_pp_ps", "loop.step_error_pct", "loop.gain_ratio"):
+        assert datasheet.view_of(figure, benches) == "fitted stand-ins"
+    assert datasheet.view_of("loop.power_mw", benches) == "extracted divider"
+    assert datasheet.view_of("loop.static_gain_error_pct", benches) == "extracted divider"
     assert datasheet.view_of("tspc.ratio_4g10", {"tspc": {"name": "tspc", "deck": "bench/tspc_div2.sp"}}) \
         == "extracted divider"
     with pytest.raises(DatasheetError):

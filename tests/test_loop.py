@@ -208,7 +208,7 @@ def pwl_edges(lines):
 
 
 def test_reference_step_delays_every_later_edge():
-    lines = loop.reference(VDD, 1e-9, step_cycle=5, stop=20 * loop.PERIOD)
+    lines = loop.reference(VDD, 1e-9, steps=((5, loop.STEP),), stop=20 * loop.PERIOD)
     assert lines[0].startswith("vref ref_src 0 pwl(") and lines[-1] == "rref ref_src ref_in 50"
     edges = pwl_edges(lines)
     gaps = np.diff(edges)
@@ -257,3 +257,81 @@ def test_model_trajectory_takes_the_step():
     assert trajectory[loop.STEP_BEFORE] == pytest.approx(-loop.STEP, abs=0.05e-12)
     assert trajectory[loop.STEP_BEFORE + 16] > -0.3 * loop.STEP
     assert abs(trajectory[-1]) < 0.2 * loop.STEP
+
+
+def test_two_reference_steps_add_up():
+    lines = loop.reference(VDD, 1e-9, steps=((4, 100e-12), (9, 20e-12)), stop=20 * loop.PERIOD)
+    gaps = np.diff(pwl_edges(lines)) - loop.PERIOD
+    assert gaps[3] == pytest.approx(100e-12, abs=1e-15)
+    assert gaps[8] == pytest.approx(20e-12, abs=1e-15)
+    assert np.delete(gaps, [3, 8]) == pytest.approx(np.zeros(gaps.size - 2), abs=1e-15)
+
+
+def test_steps_of_the_settling_run_fit_in_it():
+    cycles = (loop.SETTLING_STOP - loop.SETTLING_FIRST_EDGE) / loop.PERIOD
+    (large_cycle, large), (small_cycle, small) = loop.STEPS
+    assert large == loop.STEP and small == loop.SMALL_STEP and small < large
+    assert small_cycle - large_cycle >= loop.STEP_AFTER + loop.STEP_BEFORE
+    assert small_cycle + loop.STEP_AFTER + loop.JUDGED_CYCLES < cycles
+
+
+def test_trimmed_code_follows_the_gain():
+    values = {"GAIN_WINDOW": 1536, "K_DEFAULT": 390, "ICP_MIN": 1, "ICP_MAX": 31}
+    controls_v = [0.35, 0.4625, 0.575, 0.6875, 0.8]
+
+    def code(gain):
+        frequencies = [7.52e9 + gain * (v - 0.575) for v in controls_v]
+        return loop.trimmed_code((controls_v, frequencies), 1.2, values)
+    # 400 MHz/V over the presets 0.350 and 0.800 V: 1536 * 0.18 GHz / 7.52 GHz = 36.8 counts, 390 / 37 = 10.5
+    assert code(400e6) == 11
+    assert code(800e6) == 5
+    assert code(-400e6) == 31    # a falling curve has no gain that the trim can use
+
+
+def stepped_plant(factor=1.0):
+    import json
+    from waimea import characterise
+    from waimea.model import Plant
+    data = json.loads((Path(__file__).parent / "cases" / "plant_plan.json").read_text())
+    offsets = np.asarray(characterise.CURVE_OFFSETS)
+    current = data["pump_a"][20]
+    charges = current * offsets + 1.2 * current * 10e-12 * np.tanh(offsets / 10e-12) - 0.3e-15
+    data["charge_curve"] = {"offset_s": list(offsets), "charge_c": {"20": list(charges)}}
+    return Plant.from_dict(data).with_detector_scaled(factor)
+
+
+def test_gain_fit_finds_a_model_thirty_percent_off():
+    """Transistors 30 % stronger than the model: the fit returns 1.3, outside the row's 0.9 to 1.1."""
+    plant = stepped_plant()
+    vctrl = 0.575 + (7.52e9 - plant.tuning_hz[7][2]) / 350e6
+    state = {"vctrl": vctrl, "cp": vctrl, "zero": vctrl}
+    for truth in (1.3, 0.7):
+        run = loop.model_trajectory(stepped_plant(truth), 7, state, 0.0, loop.SMALL_STEP, 20)
+        factor = loop.fitted_gain(plant, 7, state, run, loop.SMALL_STEP, 20)
+        assert factor == pytest.approx(truth, rel=0.01)
+        assert not 0.9 <= 1 / factor <= 1.1
+    same = loop.model_trajectory(plant, 7, state, 0.0, loop.SMALL_STEP, 20)
+    assert loop.fitted_gain(plant, 7, state, same, loop.SMALL_STEP, 20) == pytest.approx(1.0, rel=0.005)
+
+
+def test_gain_fit_without_a_minimum_fails():
+    plant = stepped_plant()
+    vctrl = 0.575 + (7.52e9 - plant.tuning_hz[7][2]) / 350e6
+    state = {"vctrl": vctrl, "cp": vctrl, "zero": vctrl}
+    run = loop.model_trajectory(stepped_plant(4.0), 7, state, 0.0, loop.SMALL_STEP, 20)
+    with pytest.raises(MeasurementError):
+        loop.fitted_gain(plant, 7, state, run, loop.SMALL_STEP, 20)
+
+
+def test_static_gain_error_against_the_table():
+    plant = stepped_plant()
+    slope = plant.gain_hz_per_v(7, 0.575)
+    frequencies = [1e6, 3e6, 10e6, 30e6]
+    for scale in (1.04, 0.92):
+        transfer = {"frequency_hz": frequencies, "gain_hz_per_v_re": [scale * slope] * 4,
+                    "gain_hz_per_v_im": [0.0] * 4}
+        plant.control_transfer = transfer
+        assert loop.static_gain_error_pct(plant, 7, 0.575) == pytest.approx(abs(scale - 1) * 100, rel=1e-6)
+    plant.control_transfer = None
+    with pytest.raises(MeasurementError):
+        loop.static_gain_error_pct(plant, 7, 0.575)

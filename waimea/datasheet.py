@@ -276,10 +276,17 @@ def load_config(path=CONFIG, root=ROOT):
     return config
 
 
+# The loop bench's settling run holds no divider: its oscillator and dividers are behavioural stand-ins.
+SETTLING_FIGURES = {"loop.phase_pp_ps", "loop.step_error_pct", "loop.gain_ratio"}
+SETTLING_VIEW = "fitted stand-ins"
+
+
 def view_of(figure, benches):
     bench = figure.split(".")[0]
     if bench == "model":
         return "model"
+    if figure in SETTLING_FIGURES:
+        return SETTLING_VIEW
     if bench == "flow":
         return "flow"
     if bench not in benches:
@@ -611,6 +618,10 @@ The view says what each figure was simulated on:
 - extracted divider: the divide-by-two from its extracted layout (capacitance only), the other blocks
   from their schematics with estimated wire loads.
 - schematic: every block from its hand-written subcircuit with estimated wire loads.
+- fitted stand-ins: the loop bench's settling run, with the reference buffer, PFD, pump, filter, preset
+  and bias from their schematics around a behavioural oscillator and dividers fitted at the corner to the
+  VCO's tuning curve, control path and control input (measured with the extracted divider as load) and
+  to the divider delay. No divider netlist is in that run.
 - RTL: the control logic's SystemVerilog around the sampled model.
 - flow: the logic through the kit's stock OpenROAD flow.
 """

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise as measure_blocks, model, spice, vco
+from . import characterise as measure_blocks, constants, model, spice, vco
 from .measure import MeasurementError, average, crossings, edge_offsets, peak_to_peak
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,8 +22,9 @@ TOP = (ROOT / "circuit" / "div4.sp", ROOT / "circuit" / "waimea_pll.sp")
 REFERENCE = 235e6
 PERIOD = 1.0 / REFERENCE
 DIVISION = 32
-PUMP_CODE = 20
+PUMP_CODE = 20       # the run started in lock and the whole loop; the settling run takes the trimmed code
 STOP = 1.2e-6
+SETTLING_STOP = 1.46e-6   # the judged cycles come after the small step's compared cycles
 STEP_MAX = 2.5e-12
 SETTLING_STEP_MAX = 20e-12
 JUDGED_CYCLES = 16
@@ -37,6 +38,11 @@ SETTLING_FIRST_EDGE = 1.0e-9
 START_COUNT = 0
 STEP = 100e-12
 STEP_CYCLE = 164
+SMALL_STEP = 20e-12    # where the small-signal gain at the lock point sets the response
+SMALL_STEP_CYCLE = 260  # 96 cycles after the large step, which has settled to well under a picosecond
+STEPS = ((STEP_CYCLE, STEP), (SMALL_STEP_CYCLE, SMALL_STEP))
+PRESET_SHARES = {"low": 0.292, "middle": 0.479, "high": 0.667}   # the preset ladder's levels over vdd
+GAIN_RATIO_SPAN = (0.4, 2.5)
 STEP_BEFORE = 32
 STEP_AFTER = 64
 STEP_LOCKED = 64
@@ -101,22 +107,22 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def controls(band, vdd):
-    lines = bits("band", band, 4, vdd) + bits("icp", PUMP_CODE, 5, vdd) + bits("sel", 0, 2, vdd)
+def controls(band, vdd, code=PUMP_CODE):
+    lines = bits("band", band, 4, vdd) + bits("icp", code, 5, vdd) + bits("sel", 0, 2, vdd)
     lines += [f"ven en_src 0 {vdd}", "ren en_src en 1k", f"vcpen cp_en_src 0 {vdd}", "rcpen cp_en_src cp_en 1k"]
     return lines
 
 
-def reference(vdd, first_edge, step_cycle=None, stop=STOP):
-    """Reference source behind 50 ohm; from step_cycle on every edge comes STEP later."""
+def reference(vdd, first_edge, steps=None, stop=STOP):
+    """Reference source behind 50 ohm; from each step's cycle on every edge comes its step later."""
     high = PERIOD / 2 - REFERENCE_EDGE
-    if step_cycle is None:
+    if not steps:
         return [f"vref ref_src 0 pulse(0 {vdd} {first_edge:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {high:.6e} "
                 f"{PERIOD:.6e})", "rref ref_src ref_in 50"]
     points = ["0 0"]
     cycle = 0
     while True:
-        start = first_edge + cycle * PERIOD + (STEP if cycle >= step_cycle else 0.0)
+        start = first_edge + cycle * PERIOD + sum(step for at, step in steps if cycle >= at)
         if start > stop:
             break
         for time, level in ((start, 0.0), (start + REFERENCE_EDGE, vdd), (start + REFERENCE_EDGE + high, vdd),
@@ -341,11 +347,20 @@ bout fb vss v=v(late,vss)
 """
 
 
-def settling_run(env, curve, control, delay, load, behavioural=()):
+def trimmed_code(curve, vdd, values):
+    """The code that the trim gives on this band: K over the counts at the low and high presets."""
+    controls_v, frequencies = curve
+    window = values["GAIN_WINDOW"]
+    counts = [round(window * float(np.interp(PRESET_SHARES[level] * vdd, controls_v, frequencies))
+                    / (DIVISION * REFERENCE)) for level in ("low", "high")]
+    return constants.trim_code(values["K_DEFAULT"], *counts, values)
+
+
+def settling_run(env, curve, control, delay, load, code, behavioural=()):
     """The transistor reference path, PFD, pump, filter, preset and bias around the fitted oscillator.
 
-    After STEP_CYCLE reference cycles every reference edge comes STEP later,
-    for the model's agreement.
+    The pump runs at the trimmed code. At each of STEPS every later reference
+    edge comes that step later, for the model's agreement.
     """
     vdd = env.vdd
     f_feedback = np.interp(control, curve[0], curve[1]) / DIVISION
@@ -360,7 +375,7 @@ def settling_run(env, curve, control, delay, load, behavioural=()):
              env.preamble(ROOT / "circuit" / "div4.sp", env.folder / "oscillator_divider.sp",
                           behavioural=behavioural),
              ".option method=trap", f"vsup vdd 0 {vdd}", f".param v_start={control:.5f}"]
-    lines += controls(0, vdd) + reference(vdd, SETTLING_FIRST_EDGE, STEP_CYCLE)
+    lines += controls(0, vdd, code) + reference(vdd, SETTLING_FIRST_EDGE, STEPS, SETTLING_STOP)
     lines += [
         "xbias vdd 0 en ib_vco ib_cml ib_cp bias",
         "xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10",
@@ -380,25 +395,25 @@ def settling_run(env, curve, control, delay, load, behavioural=()):
         pfd_idle("", vdd),
     ]
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", "i(vsup)", "v(cp_out)", "v(xlpf.zero)"]
-    lines += transient(STOP, SETTLING_STEP_MAX, vectors, "settling")
+    lines += transient(SETTLING_STOP, SETTLING_STEP_MAX, vectors, "settling")
     _, cpu, _ = spice.run("\n".join(lines), env.folder, "settling")
     columns = read_loop(env.folder / "settling.txt", ("cp", "zero"))
     return judge(columns, vdd), columns, cpu
 
 
-def step_trajectories(columns, vdd):
-    """Phase offsets around the step, and the run's state one half period before the first of them."""
+def step_trajectories(columns, vdd, step_cycle=STEP_CYCLE, step=STEP):
+    """Phase offsets around a step, and the run's state one half period before the first of them."""
     time = columns["time"]
     reference_edges = crossings(time, columns["ref"], vdd / 2, "rise")
     feedback_edges = crossings(time, columns["fb"], vdd / 2, "rise")
-    step_time = SETTLING_FIRST_EDGE + (STEP_CYCLE - 0.5) * PERIOD
+    step_time = SETTLING_FIRST_EDGE + (step_cycle - 0.5) * PERIOD
     first = int(np.searchsorted(reference_edges, step_time))
     start = first - STEP_BEFORE
     if start - STEP_LOCKED + STEP_BEFORE < 0 or first + STEP_AFTER > reference_edges.size:
         raise MeasurementError("the settling run is too short for the step")
     gap = reference_edges[first] - reference_edges[first - 1]
-    if abs(gap - PERIOD - STEP) > 5e-12:
-        raise MeasurementError(f"the reference step reads {(gap - PERIOD) * 1e12:.1f} ps, not {STEP * 1e12:.0f} ps")
+    if abs(gap - PERIOD - step) > 0.05 * step:
+        raise MeasurementError(f"the reference step reads {(gap - PERIOD) * 1e12:.1f} ps, not {step * 1e12:.0f} ps")
     offsets = edge_offsets(reference_edges[first - STEP_LOCKED:first + STEP_AFTER], feedback_edges)
     before = offsets[:STEP_LOCKED]
     if np.ptp(before) > LOCK_PP:
@@ -409,20 +424,43 @@ def step_trajectories(columns, vdd):
     return offsets[STEP_LOCKED - STEP_BEFORE:], state
 
 
-def model_trajectory(plant, band, state, phase):
+def model_trajectory(plant, band, state, phase, step=STEP, code=PUMP_CODE):
     """The sampled model from the run's own state, with the same step on its reference."""
     loop = model.SampledLoop(plant, REFERENCE, state["vctrl"], band=band, phase_s=phase,
                              filter_v=(state["zero"], state["cp"], state["vctrl"]))
     errors = []
     for cycle in range(STEP_BEFORE + STEP_AFTER):
         if cycle == STEP_BEFORE:
-            loop.reference_delay_s += STEP
-        loop.advance(band, PUMP_CODE, model.PRESET_RELEASED, 1)
+            loop.reference_delay_s += step
+        loop.advance(band, code, model.PRESET_RELEASED, 1)
         errors.append(loop.phase_error_s)
     return np.array(errors)
 
 
-def agreement_plant(env, band, curve, low, high, probe, control):
+def fitted_gain(plant, band, state, run_phase, step, code):
+    """The factor on the model's detector gain that best fits the run's step response.
+
+    The fit is least squares over the cycles after the step, each trajectory
+    relative to its own mean before it; a factor at either end of
+    GAIN_RATIO_SPAN means the fit found no minimum inside it, and fails.
+    """
+    from scipy.optimize import minimize_scalar
+
+    run = model.relative_to_before(run_phase, STEP_BEFORE, STEP_AFTER)
+
+    def misfit(factor):
+        trajectory = model_trajectory(plant.with_detector_scaled(factor), band, state, run_phase[0], step, code)
+        return float(np.sum((model.relative_to_before(trajectory, STEP_BEFORE, STEP_AFTER) - run) ** 2))
+
+    low, high = GAIN_RATIO_SPAN
+    result = minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-4})
+    if not result.success or min(result.x - low, high - result.x) < 1e-3:
+        raise MeasurementError(f"the gain fit of the {step * 1e12:.0f} ps step found no minimum within "
+                               f"{low} to {high}")
+    return float(result.x)
+
+
+def agreement_plant(env, band, curve, low, high, probe, control, code):
     """A plant for the agreement: the band's own curve, the pump, PFD and loaded filter at this corner.
 
     Only the chosen band is used; the others are lines between their two
@@ -430,7 +468,7 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     """
     with ThreadPoolExecutor(max_workers=5) as pool:
         pump_job = pool.submit(measure_blocks.pump_table, env)
-        curve_job = pool.submit(measure_blocks.charge_curve, env, PUMP_CODE, control)
+        curve_job = pool.submit(measure_blocks.charge_curve, env, code, control)
         pfd_job = pool.submit(measure_blocks.pfd_overlap, env)
         filter_job = pool.submit(measure_blocks.filter_two_port, env, band, control)
         path_job = pool.submit(measure_blocks.control_path, env, band, control)
@@ -448,13 +486,13 @@ def agreement_plant(env, band, curve, low, high, probe, control):
     table[band] = list(frequencies)
     up, down, _ = measure_blocks.pump_checked(up, down)
     pump = [0.0] * model.CODES
-    pump[PUMP_CODE] = float(np.interp(control, measure_blocks.CONTROLS, 0.5 * (up[PUMP_CODE] + down[PUMP_CODE])))
-    detector = model.ChargeCurve(offsets, {PUMP_CODE: charges}, pump)
-    print(f"lock_offset_ps = {detector.lock_offset(PUMP_CODE) * 1e12:.2f}")
-    print(f"slope_gain = {detector.gain(PUMP_CODE):.4f}")
+    pump[code] = float(np.interp(control, measure_blocks.CONTROLS, 0.5 * (up[code] + down[code])))
+    detector = model.ChargeCurve(offsets, {code: charges}, pump)
+    print(f"lock_offset_ps = {detector.lock_offset(code) * 1e12:.2f}")
+    print(f"slope_gain = {detector.gain(code):.4f}")
     plant = model.Plant(made_by="python3 -m waimea.loop", view="schematic", corner=env.corner, vdd=env.vdd,
                         division=DIVISION, controls_v=list(controls_v), tuning_hz=table,
-                        preset_v={"low": 0.292 * env.vdd, "middle": 0.479 * env.vdd, "high": 0.667 * env.vdd},
+                        preset_v={level: share * env.vdd for level, share in PRESET_SHARES.items()},
                         preset_tau_s=1e-6, pump_a=pump, filter=elements,
                         divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer,
                         charge_curve=detector.to_dict())
@@ -466,6 +504,17 @@ def agreement_plant(env, band, curve, low, high, probe, control):
         print("control path: no measured transfer, static tuning curve in the model and the fitted oscillator")
     cpu = pump_cpu + curve_cpu + pfd_cpu + filter_cpu + path_cpu
     return plant, inputs, cpu
+
+
+def static_gain_error_pct(plant, band, control):
+    """Departure of the oscillating VCO's fitted static gain from the tuning table's local slope, in %."""
+    if plant.control_transfer is None:
+        raise MeasurementError("the control path was not measured, so its static gain cannot be compared")
+    fitted = model.fit_control_path(plant.control_transfer)[0]
+    table = plant.gain_hz_per_v(band, control)
+    print(f"static gain of the oscillating VCO {fitted / 1e6:.1f} MHz/V, tuning table's local slope "
+          f"{table / 1e6:.1f} MHz/V")
+    return abs(fitted / table - 1) * 100
 
 
 def locked_run(env, band, control, probe):
@@ -527,11 +576,16 @@ def main(argv=None):
 
     probe, probe_cpu = probe_run(env, band, control)
     print(f"divider_delay_ps = {probe['divider_delay'] * 1e12:.1f}")
-    plant, inputs, plant_cpu = agreement_plant(env, band, curve, *ends, probe, control)
+    code = trimmed_code(curve, env.vdd, constants.load())
+    print(f"trimmed_code = {code}")
+    plant, inputs, plant_cpu = agreement_plant(env, band, curve, *ends, probe, control, code)
     probe["control_input"] = inputs
     probe["control_path"] = plant.control_path()
+    static = static_gain_error_pct(plant, band, control)
+    print(f"static_gain_error_pct = {static:.2f}")
 
-    settled, columns, settling_cpu = settling_run(env, curve, control, probe["divider_delay"], probe, behavioural)
+    settled, columns, settling_cpu = settling_run(env, curve, control, probe["divider_delay"], probe, code,
+                                                  behavioural)
     if behavioural:
         print("settling run with behavioural " + ", ".join(behavioural) + ":")
         report(settled)
@@ -539,12 +593,20 @@ def main(argv=None):
     settled.pop("power_mw")
     print("settling run, oscillator and dividers behavioural and fitted at this corner:")
     report(settled)
-    run_phase, state = step_trajectories(columns, env.vdd)
-    model_phase = model_trajectory(plant, band, state, run_phase[0])
-    (env.folder / "step_trajectories.json").write_text(json.dumps({
-        "corner": env.corner, "period_s": PERIOD, "step_s": STEP, "before": STEP_BEFORE,
-        "run_s": list(run_phase), "model_s": list(model_phase)}) + "\n")
-    print(f"step_error_pct = {model.step_error_pct(model_phase, run_phase, STEP, STEP_BEFORE, STEP_AFTER):.2f}")
+    for step_cycle, step in STEPS:
+        run_phase, state = step_trajectories(columns, env.vdd, step_cycle, step)
+        model_phase = model_trajectory(plant, band, state, run_phase[0], step, code)
+        suffix = "" if step == STEP else f"_{step * 1e12:.0f}ps"
+        (env.folder / f"step_trajectories{suffix}.json").write_text(json.dumps({
+            "corner": env.corner, "period_s": PERIOD, "step_s": step, "before": STEP_BEFORE, "code": code,
+            "run_s": list(run_phase), "model_s": list(model_phase)}) + "\n")
+        error = model.step_error_pct(model_phase, run_phase, step, STEP_BEFORE, STEP_AFTER)
+        print(f"{step * 1e12:.0f} ps step: step_error_pct = {error:.2f}")
+        print(f"step_error_pct = {error:.2f}")
+        if step == SMALL_STEP:
+            factor = fitted_gain(plant, band, state, run_phase, step, code)
+            print(f"the model fits the settling run best with its detector gain times {factor:.4f}")
+            print(f"gain_ratio = {1 / factor:.4f}")
     sys.stdout.flush()
     locked, locked_cpu = locked_run(env, band, settled["vctrl_end_v"], probe)
     power = locked.pop("power_mw")

@@ -148,6 +148,16 @@ class Plant:
         self.curve = (None if self.charge_curve is None
                       else ChargeCurve.from_dict(self.charge_curve, self.pump_a))
 
+    def with_detector_scaled(self, factor):
+        """The same plant with every pump current and measured charge times factor."""
+        data = asdict(self)
+        data["pump_a"] = [factor * value for value in self.pump_a]
+        if self.charge_curve is not None:
+            data["charge_curve"] = {"offset_s": list(self.charge_curve["offset_s"]),
+                                    "charge_c": {code: [factor * value for value in values]
+                                                 for code, values in self.charge_curve["charge_c"].items()}}
+        return Plant(**data)
+
     def detector_gain(self, code):
         """Charge slope at the lock point over the DC current, 1 for a detector with no measured curve."""
         return 1.0 if self.curve is None else self.curve.gain(code)
