@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waimea import model
+from waimea import model, model_bench
 from waimea.model import Plant, PlantError, SampledLoop
 
 CASES = Path(__file__).parent / "cases"
@@ -211,17 +211,17 @@ def test_step_plot_from_an_earlier_run(tmp_path, monkeypatch, capsys):
     data = {"corner": "tt", "period_s": PERIOD, "step_s": 100e-12, "before": 32, "run_s": run,
             "model_s": [value + 5e-12 for value in run]}
     (tmp_path / "step_trajectories.json").write_text(json.dumps(data))
-    monkeypatch.setattr(model, "PLOTS", tmp_path)
-    assert model.step_plot("tt", True, tmp_path) == 0
+    monkeypatch.setattr(model_bench, "PLOTS", tmp_path)
+    assert model_bench.step_plot("tt", True, tmp_path) == 0
     assert (tmp_path / "step_response_tt.png").is_file()
     assert "step_error_pct = 0.00" in capsys.readouterr().out
 
 
 def test_step_plot_without_a_run_fails(tmp_path):
     with pytest.raises(model.MeasurementError):
-        model.step_plot("tt", True, tmp_path)
+        model_bench.step_plot("tt", True, tmp_path)
     with pytest.raises(SystemExit):
-        model.step_plot("zz", True, tmp_path)
+        model_bench.step_plot("zz", True, tmp_path)
 
 
 # CALIBRATION REPLICA

@@ -438,3 +438,180 @@ def control_input(frequency, at_rest, oscillating=None):
     chosen = (frequency >= 1e5) & (frequency <= 3e7)
     elements, misfit = fit_control_input(frequency[chosen], at_rest[chosen])
     return elements, misfit, "at rest"
+
+# THE WHOLE LOOP
+# Deck pieces of the transistor loop, which the model's probe run and the loop bench share.
+
+ROOT = spice.ROOT
+TOP = (ROOT / "circuit" / "div4.sp", ROOT / "circuit" / "waimea_pll.sp")
+REFERENCE = 235e6
+LOOP_PUMP_CODE = 20   # the run started in lock and the whole loop; the settling run takes the trimmed code
+STOP = 1.2e-6
+STEP_MAX = 2.5e-12
+REFERENCE_EDGE = 50e-12
+FIRST_EDGE = 0.5e-9
+PROBE_STOP = 7.0e-9
+START_COUNT = 0
+PFD_IDLE_HIGH = ("up_charge", "dn_charge", "up_latch", "dn_latch", "reset_bar")
+CHAIN = ("ip", "fb_hi", "fb_2", "fb_4", "fb_8", "fb")
+XSPICE_BLOCKS = {"cml_div2", "tspc_div2", "pfd"}
+
+
+def bits(name, value, width, vdd):
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines.append(f"v{name}{bit} {name}{bit}_src 0 {level}")
+        lines.append(f"r{name}{bit} {name}{bit}_src {name}{bit} 1k")
+    return lines
+
+
+def controls(band, vdd, code=LOOP_PUMP_CODE):
+    lines = bits("band", band, 4, vdd) + bits("icp", code, 5, vdd) + bits("sel", 0, 2, vdd)
+    lines += [f"ven en_src 0 {vdd}", "ren en_src en 1k", f"vcpen cp_en_src 0 {vdd}", "rcpen cp_en_src cp_en 1k"]
+    return lines
+
+
+def reference(vdd, first_edge, steps=None, stop=STOP):
+    """Reference source behind 50 ohm; from each step's cycle on every edge comes its step later."""
+    high = PERIOD / 2 - REFERENCE_EDGE
+    if not steps:
+        return [f"vref ref_src 0 pulse(0 {vdd} {first_edge:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {high:.6e} "
+                f"{PERIOD:.6e})", "rref ref_src ref_in 50"]
+    points = ["0 0"]
+    cycle = 0
+    while True:
+        start = first_edge + cycle * PERIOD + sum(step for at, step in steps if cycle >= at)
+        if start > stop:
+            break
+        for time, level in ((start, 0.0), (start + REFERENCE_EDGE, vdd), (start + REFERENCE_EDGE + high, vdd),
+                            (start + 2 * REFERENCE_EDGE + high, 0.0)):
+            points.append(f"{time:.9e} {level}")
+        cycle += 1
+    lines = ["vref ref_src 0 pwl("]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    lines += ["+ )", "rref ref_src ref_in 50"]
+    return lines
+
+
+def whole_loop(env, band, behavioural=()):
+    lines = [env.preamble(*TOP, behavioural=behavioural), ".option method=trap", f"vsup vdd 0 {env.vdd}"]
+    lines += controls(band, env.vdd)
+    lines += [
+        "xpll vdd 0 ref_in en band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en sel0 sel1",
+        "+ clk_0 clk_90 clk_180 clk_270 clk fb_clk waimea_pll",
+        "cload0 clk_0 0 100f",
+        "cload90 clk_90 0 100f",
+        "cload180 clk_180 0 100f",
+        "cload270 clk_270 0 100f",
+        "cloadclk clk 0 5f",
+        "cloadfb fb_clk 0 5f",
+    ]
+    return lines
+
+
+def start_conditions(control, vdd, behavioural):
+    """Filter at the start voltage, a kick to the tank and the dividers' count.
+
+    ngspice 45 crashes on an .ic beside XSPICE stand-ins, so with those the
+    behavioural filter clamps itself at the operating point instead.
+    """
+    if set(behavioural) & XSPICE_BLOCKS:
+        if "lpf" not in behavioural:
+            raise SystemExit("with XSPICE stand-ins the filter must be behavioural too")
+        return ""
+    lines = [f".ic v(xpll.vctrl)={control:.5f} v(xpll.cp_out)={control:.5f} v(xpll.xlpf.zero)={control:.5f}",
+             vco.kick("xpll.", vdd, behavioural)]
+    if "tspc_div2" not in behavioural:
+        lines.append(divider_state("xpll.", vdd))
+    if "pfd" not in behavioural:
+        lines.append(pfd_idle("xpll.", vdd))
+    return "\n".join(lines)
+
+
+def divider_state(prefix, vdd):
+    """Preset the feedback halving stages to count START_COUNT.
+
+    The rising-edge stages form a ripple down-counter, so fb rises when the
+    count wraps to 15, on the (START_COUNT + 1)th edge of the feedback buffer.
+    Count 0 keeps every stage's clock low at the start, where a TSPC stage
+    holds its preset; a stage whose clock starts high overrides it and gave a
+    stray early edge. fb must start low as well: the PFD's idle preset assumes
+    that no input is high. outb is the inverse of a stage's output. The
+    dividers by four of the logic clocks start with their outputs low.
+    """
+    presets = []
+    for stage in range(4):
+        high = (START_COUNT >> stage) & 1
+        presets.append(f"v({prefix}xhalf{stage + 1}.outb)={0.0 if high else vdd}")
+    for divider in ("xrefdiv", "xfbdiv"):
+        for stage in ("x1", "x2"):
+            presets.append(f"v({prefix}{divider}.{stage}.outb)={vdd}")
+    return ".ic " + " ".join(presets)
+
+
+def pfd_idle(prefix, vdd):
+    idle = " ".join(f"v({prefix}xpfd.{node})={vdd}" for node in PFD_IDLE_HIGH)
+    return f".ic {idle} v({prefix}xpfd.reset)=0"
+
+
+def transient(stop, step_max, vectors, name):
+    listed = " ".join(vectors)
+    return [f".save {listed}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran 1p {stop:.6e} 0 {step_max:.6e}", f"wrdata {name}.txt {listed}", "quit", ".endc", ".end", ""]
+
+
+def read_loop(path, extra=()):
+    return spice.read_waveforms(path, ("ref", "fb", "vctrl", "supply") + tuple(extra))
+
+
+def probe_run(env, band, control):
+    """A few nanoseconds of the transistor loop: first feedback edge, divider delay."""
+    vdd = env.vdd
+    lines = ["waimea-clock loop probe"] + whole_loop(env, band) + reference(vdd, FIRST_EDGE)
+    lines.append(start_conditions(control, vdd, ()))
+    vectors = ["v(xpll.tp,xpll.tn)", "v(xpll.ip)", "v(xpll.in)"] + [f"v(xpll.{name})" for name in CHAIN[1:]]
+    vectors += ["v(ref_in)", "v(xpll.ref)"]
+    lines += transient(PROBE_STOP, STEP_MAX, vectors, "probe")
+    _, cpu, _ = spice.run("\n".join(lines), env.folder, "probe")
+    names = ("tank", "ip", "in") + CHAIN[1:] + ("ref_in", "ref")
+    columns = spice.read_waveforms(env.folder / "probe.txt", names)
+    time = columns["time"]
+    feedback = crossings(time, columns["fb"], vdd / 2, "rise")
+    if feedback.size == 0:
+        raise MeasurementError("the feedback divider gave no edge in the probe run")
+    source = crossings(time, columns["ref_in"], vdd / 2, "rise")
+    buffered = crossings(time, columns["ref"], vdd / 2, "rise")
+    if source.size == 0 or buffered.size == 0:
+        raise MeasurementError("no reference edge in the probe run")
+    return {"first_feedback": float(feedback[0]), "divider_delay": chain_delay(columns, vdd),
+            "reference_delay": float(buffered[0] - source[0])}, cpu
+
+
+def chain_delay(columns, vdd):
+    """Tank to feedback delay, summed stage by stage.
+
+    Each stage's rising edge is paired with the latest rising edge of its input
+    before it; every stage is faster than its input's period, so the pairing
+    is unambiguous.
+    """
+    time = columns["time"]
+    previous = crossings(time, columns["tank"], 0.0, "rise")
+    total = 0.0
+    edge = None
+    for name in CHAIN:
+        level = None if name == "ip" else vdd / 2
+        signal = columns[name]
+        if level is None:
+            signal = columns["ip"] - columns["in"]
+            level = 0.0
+        edges = crossings(time, signal, level, "rise")
+        if edges.size == 0:
+            raise MeasurementError(f"{name} never rises")
+        edge = edges[-1]
+        earlier = previous[previous < edge]
+        if earlier.size == 0:
+            raise MeasurementError(f"no input edge before the last edge of {name}")
+        total += edge - earlier[-1]
+        previous = edges
+    return total

@@ -760,8 +760,9 @@ def render(context):
         f"![VCO tuning curves]({TUNING_PLOT.name})", "",
         "### Lock transient", "",
         f"The loop bench's settling run starts with the feedback {loop.START_LAG * 1e9:g} ns behind the "
-        f"reference. After the loop has held lock, a {loop.STEP * 1e12:g} ps step on the reference is applied, "
-        f"against which the model is compared. The plot holds the corners {', '.join(context['lock_corners'])}.",
+        f"reference. After the loop has held lock, a {loop.STEP * 1e12:g} ps step on the reference is applied, and "
+        f"{(loop.SMALL_STEP_CYCLE - loop.STEP_CYCLE)} cycles later a {loop.SMALL_STEP * 1e12:g} ps step, against "
+        f"which the model is compared. Its oscillator and dividers are behavioural stand-ins fitted at the corner. The plot holds the corners {', '.join(context['lock_corners'])}.",
         "",
         f"![Lock transient]({LOCK_PLOT.name})", "",
         "### Phase noise", "",
@@ -846,7 +847,7 @@ def build(root=None):
         columns = read_settling(folder / "settling.txt")
         edges, lag = lock_trace(columns, config["corner"][corner]["vdd"])
         traces[corner] = (columns["time"], columns["vctrl"], edges, lag)
-    plot_lock(traces, view_of("loop.", config["bench"]), label, root / LOCK_PLOT)
+    plot_lock(traces, view_of("loop.phase_pp_ps", config["bench"]), label, root / LOCK_PLOT)
 
     if not (root / LAYOUT_PLOT).is_file():
         raise DatasheetError(f"{LAYOUT_PLOT} is missing; make layout-plot draws it")

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import constants as package
 from . import spice, vco
-from .loop import bits, pfd_idle
+from .characterise import bits, pfd_idle
 from .measure import MeasurementError, average, crossings, edge_offsets
 
 ROOT = Path(__file__).resolve().parent.parent

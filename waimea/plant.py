@@ -1,0 +1,305 @@
+"""The plant of the sampled loop: the blocks measured at a corner, as the model reads them."""
+import bisect
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError
+
+BANDS = 16
+CODES = 32
+DIVISION = 32
+FILTER_KEYS = ("r1", "c1", "r2", "c2", "c3")
+TRANSFER_KEYS = ("frequency_hz", "gain_hz_per_v_re", "gain_hz_per_v_im")
+OPTIONAL_KEYS = ("control_transfer", "charge_curve")
+JSON_NAMES = {"tuning_hz": "vco_hz"}    # the method vco_hz interpolates the table
+
+
+class PlantError(MeasurementError):
+    pass
+
+
+# DETECTOR AND PUMP
+
+class ChargeCurve:
+    """Charge a reference cycle from the detector and pump, Q(dt), measured at some codes.
+
+    dt is the feedback's lag behind the reference at the detector's inputs, so a
+    late feedback pumps up and Q rises with dt. The loop locks where Q = 0, and
+    its small-signal gain there is the slope dQ/d(dt), a current. A code that was
+    not measured takes the nearest measured code's curve scaled by the ratio of
+    their DC currents. Beyond the measured span each further second of lag adds
+    the DC current's charge.
+    """
+
+    SLOPE_SPAN = 4e-12   # half-width of the line fitted for the slope: four or five points 2 ps apart
+
+    def __init__(self, offsets, charges, currents):
+        self.offsets = np.asarray(offsets, dtype=float)
+        self.currents = np.asarray(currents, dtype=float)
+        if self.offsets.ndim != 1 or self.offsets.size < 5 or np.any(np.diff(self.offsets) <= 0):
+            raise PlantError("the charge curve needs at least five rising offsets")
+        if not charges:
+            raise PlantError("the charge curve holds no code")
+        self.charges = {}
+        for code, values in charges.items():
+            values = np.asarray(values, dtype=float)
+            if values.shape != self.offsets.shape or not np.all(np.isfinite(values)):
+                raise PlantError(f"the charge curve of code {code} is not {self.offsets.size} finite charges")
+            if not int(code) in range(CODES) or not self.currents[int(code)] > 0:
+                raise PlantError(f"code {code} of the charge curve has no pump current")
+            self.charges[int(code)] = values
+
+    @classmethod
+    def from_dict(cls, data, currents):
+        if not isinstance(data, dict) or set(data) != {"offset_s", "charge_c"} or not isinstance(data["charge_c"], dict):
+            raise PlantError("charge_curve must give offset_s and charge_c by code")
+        try:
+            return cls(data["offset_s"], {int(code): values for code, values in data["charge_c"].items()}, currents)
+        except (TypeError, ValueError) as error:
+            raise PlantError(f"the charge curve is garbled: {error}") from error
+
+    def to_dict(self):
+        return {"offset_s": [float(x) for x in self.offsets],
+                "charge_c": {str(code): [float(x) for x in values] for code, values in sorted(self.charges.items())}}
+
+    def measured(self, code):
+        """The charges of a code, scaled from the nearest measured code when it has none of its own."""
+        if code in self.charges:
+            return self.charges[code]
+        nearest = min(self.charges, key=lambda measured: (abs(measured - code), measured))
+        return self.charges[nearest] * (self.currents[code] / self.currents[nearest])
+
+    def charge(self, code, lag):
+        values = self.measured(code)
+        first, last = self.offsets[0], self.offsets[-1]
+        current = self.currents[code]
+        if lag < first:
+            return float(values[0] + current * (lag - first))
+        if lag > last:
+            return float(values[-1] + current * (lag - last))
+        return float(np.interp(lag, self.offsets, values))
+
+    def excess(self, code, lag):
+        """Charge beyond the DC current's share, Q(dt) - I dt, which the sampled loop adds at each reset."""
+        return self.charge(code, lag) - self.currents[code] * lag
+
+    def lock_offset(self, code):
+        """The lag where Q = 0, between the two measured points that bracket it."""
+        values = self.measured(code)
+        rising = values >= 0
+        changes = np.nonzero(rising[:-1] != rising[1:])[0]
+        if changes.size != 1:
+            raise MeasurementError(f"the charge curve of code {code} crosses zero {changes.size} times, not once")
+        k = int(changes[0])
+        if values[k + 1] == values[k]:
+            return float(self.offsets[k])
+        return float(self.offsets[k] - values[k] * (self.offsets[k + 1] - self.offsets[k]) / (values[k + 1] - values[k]))
+
+    def slope(self, code, at=None):
+        """dQ/d(dt) in amperes at a lag (the lock point by default).
+
+        A line is fitted over the points within SLOPE_SPAN of the lag, or over
+        the three nearest where the points lie further apart.
+        """
+        at = self.lock_offset(code) if at is None else at
+        distance = np.abs(self.offsets - at)
+        order = np.argsort(distance, kind="stable")
+        near = order[:max(3, int(np.count_nonzero(distance <= self.SLOPE_SPAN + 1e-15)))]
+        return float(np.polyfit(self.offsets[near], self.measured(code)[near], 1)[0])
+
+    def gain(self, code):
+        """Slope at the lock point over the DC current: the detector's gain where the loop runs."""
+        return self.slope(code) / self.currents[code]
+
+
+# PLANT DATA
+
+@dataclass
+class Plant:
+    made_by: str
+    view: str
+    corner: str
+    vdd: float
+    division: int
+    controls_v: list
+    tuning_hz: list
+    preset_v: dict
+    preset_tau_s: float
+    pump_a: list
+    filter: dict
+    divider_delay_s: float
+    pfd_overlap_s: float
+    control_transfer: dict = field(default=None)
+    charge_curve: dict = field(default=None)   # Q(dt) by code; without it the detector delivers I dt
+
+    def __post_init__(self):
+        self.check()
+        self._controls = [float(value) for value in self.controls_v]
+        self._curves = [[float(value) for value in row] for row in self.tuning_hz]
+        self.curve = (None if self.charge_curve is None
+                      else ChargeCurve.from_dict(self.charge_curve, self.pump_a))
+
+    def with_detector_scaled(self, factor):
+        """The same plant with every pump current and measured charge times factor."""
+        data = asdict(self)
+        data["pump_a"] = [factor * value for value in self.pump_a]
+        if self.charge_curve is not None:
+            data["charge_curve"] = {"offset_s": list(self.charge_curve["offset_s"]),
+                                    "charge_c": {code: [factor * value for value in values]
+                                                 for code, values in self.charge_curve["charge_c"].items()}}
+        return Plant(**data)
+
+    def detector_gain(self, code):
+        """Charge slope at the lock point over the DC current, 1 for a detector with no measured curve."""
+        return 1.0 if self.curve is None else self.curve.gain(code)
+
+    def excess_charge(self, code, lag):
+        return 0.0 if self.curve is None else self.curve.excess(code, lag)
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise PlantError(f"{path} is missing")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise PlantError(f"{path} is not JSON: {error}") from error
+        return cls.from_dict(data, str(path))
+
+    @classmethod
+    def from_dict(cls, data, source="plant"):
+        """A plant from the keys of its JSON file, where the tuning table is vco_hz."""
+        if not isinstance(data, dict):
+            raise PlantError(f"{source} does not hold an object")
+        keys = [JSON_NAMES.get(name, name) for name in cls.__dataclass_fields__]
+        missing = [key for key in keys if key not in OPTIONAL_KEYS and key not in data]
+        if missing:
+            raise PlantError(f"{source} lacks {', '.join(missing)}")
+        unknown = sorted(set(data) - set(keys))
+        if unknown:
+            raise PlantError(f"{source} holds unknown keys {', '.join(unknown)}")
+        return cls(**{name: data[JSON_NAMES.get(name, name)] for name in cls.__dataclass_fields__
+                      if JSON_NAMES.get(name, name) in data})
+
+    def save(self, path):
+        data = {JSON_NAMES.get(name, name): value for name, value in asdict(self).items()}
+        for name in OPTIONAL_KEYS:
+            if data[name] is None:
+                del data[name]
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    def check(self):
+        def positive(name, value):
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise PlantError(f"{name} must be a positive number, not {value!r}")
+
+        if self.view not in ("schematic", "extracted", "plan"):
+            raise PlantError(f"unknown view {self.view!r}")
+        positive("vdd", self.vdd)
+        if self.division != DIVISION:
+            raise PlantError(f"division {self.division} is not {DIVISION}")
+        try:
+            controls = np.asarray(self.controls_v, dtype=float)
+            curves = np.asarray(self.tuning_hz, dtype=float)
+            pump = np.asarray(self.pump_a, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise PlantError(f"a list of the plant is garbled: {error}") from error
+        if controls.ndim != 1 or controls.size < 5 or np.any(np.diff(controls) <= 0):
+            raise PlantError("controls_v must be at least five rising voltages")
+        if curves.shape != (BANDS, controls.size) or not np.all(np.isfinite(curves)) or np.any(curves <= 0):
+            raise PlantError(f"vco_hz must be {BANDS} lists of {controls.size} positive frequencies")
+        if set(self.preset_v) != {"low", "middle", "high"}:
+            raise PlantError("preset_v must give low, middle and high")
+        for name, value in self.preset_v.items():
+            positive(f"preset_v {name}", value)
+        if not self.preset_v["low"] < self.preset_v["middle"] < self.preset_v["high"]:
+            raise PlantError("preset levels must rise from low to high")
+        positive("preset_tau_s", self.preset_tau_s)
+        if pump.shape != (CODES,) or not np.all(np.isfinite(pump)) or np.any(pump < 0):
+            raise PlantError(f"pump_a must be {CODES} currents of zero or more")
+        if set(self.filter) != set(FILTER_KEYS):
+            raise PlantError("filter must give " + ", ".join(FILTER_KEYS))
+        for name in FILTER_KEYS:
+            positive(f"filter {name}", self.filter[name])
+        positive("divider_delay_s", self.divider_delay_s)
+        positive("pfd_overlap_s", self.pfd_overlap_s)
+        if self.control_transfer is not None:
+            transfer = self.control_transfer
+            if not isinstance(transfer, dict) or any(key not in transfer for key in TRANSFER_KEYS):
+                raise PlantError("control_transfer must give " + ", ".join(TRANSFER_KEYS))
+            lengths = {len(transfer[key]) for key in TRANSFER_KEYS}
+            if len(lengths) != 1 or lengths.pop() < 3:
+                raise PlantError("control_transfer needs at least three points of equal length")
+
+    def vco_hz(self, band, vctrl):
+        return tuning_frequency(self._controls, self._curves[band], vctrl)
+
+    def gain_hz_per_v(self, band, vctrl):
+        """Slope of the tuning curve, the mean of both segments at a measured point."""
+        controls = self._controls
+        curve = self._curves[band]
+        slopes = [(curve[i + 1] - curve[i]) / (controls[i + 1] - controls[i]) for i in range(len(controls) - 1)]
+        index = bisect.bisect_left(controls, vctrl)
+        if index < len(controls) and abs(controls[index] - vctrl) < 1e-9:
+            around = slopes[max(index - 1, 0):index + 1]
+            return sum(around) / len(around)
+        return slopes[min(max(index - 1, 0), len(slopes) - 1)]
+
+    def control_path(self):
+        """Zero and pole time constants of the control-to-frequency path, (0, 0) when static.
+
+        A measured transfer K (1 + s tz) / (1 + s tp) is fitted by the linear form
+        H = K + K tz s - tp s H over every point, real and imaginary parts alike.
+        """
+        if self.control_transfer is None:
+            return 0.0, 0.0
+        return fit_control_path(self.control_transfer)[1:]
+
+
+def fit_control_path(transfer):
+    frequencies = np.asarray(transfer["frequency_hz"], dtype=float)
+    measured = np.asarray(transfer["gain_hz_per_v_re"], dtype=float) + 1j * np.asarray(
+        transfer["gain_hz_per_v_im"], dtype=float)
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(measured))) or np.any(frequencies <= 0):
+        raise PlantError("control_transfer holds a value that is not a positive number")
+    s = 2j * np.pi * frequencies
+    columns = np.stack([np.ones_like(s), s, -s * measured], axis=1)
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([measured.real, measured.imag])
+    scale = np.linalg.norm(matrix, axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+    gain, gain_tz, tp = solution / scale
+    if gain == 0:
+        raise PlantError("the control transfer has no static gain")
+    tz = gain_tz / gain
+    fitted = gain * (1 + s * tz) / (1 + s * tp)
+    worst = float(np.max(np.abs(fitted - measured) / np.abs(measured)))
+    if tz < -1e-12 or tp < -1e-12 or worst > 0.05:
+        raise PlantError(f"the control transfer is no single pole and zero (tz {tz:.3g} s, tp {tp:.3g} s, "
+                         f"misfit {worst:.1%})")
+    return float(gain), max(float(tz), 0.0), max(float(tp), 0.0)
+
+
+def tuning_frequency(controls, curve, vctrl):
+    """The tuning table read at vctrl, linear between measured points and beyond the ends."""
+    index = min(max(bisect.bisect_right(controls, vctrl), 1), len(controls) - 1)
+    c0, c1 = controls[index - 1], controls[index]
+    f0, f1 = curve[index - 1], curve[index]
+    return f0 + (f1 - f0) * (vctrl - c0) / (c1 - c0)
+
+
+class Tuning:
+    """What the calibration sees of a corner: the tuning table and the preset levels."""
+
+    def __init__(self, controls_v, tuning_hz, preset_v):
+        self.controls_v = [float(value) for value in controls_v]
+        self.tuning_hz = [[float(value) for value in row] for row in tuning_hz]
+        self.preset_v = dict(preset_v)
+
+    def vco_hz(self, band, vctrl):
+        return tuning_frequency(self.controls_v, self.tuning_hz[band], vctrl)
