@@ -23,7 +23,7 @@ from .measure import MeasurementError, average, crossings, edge_offsets, peak_to
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1.0 / REFERENCE
 DIVISION = 32
-SETTLING_STOP = 1.46e-6   # the judged cycles come after the small step's compared cycles
+SETTLING_STOP = 1.82e-6   # the judged cycles come after the small step's compared cycles
 SETTLING_STEP_MAX = 20e-12
 JUDGED_CYCLES = 16
 START_LAG = 0.5e-9
@@ -31,9 +31,10 @@ LOCKED_LAG = 100e-12
 LOCKED_CYCLES = 10
 SETTLING_FIRST_EDGE = 1.0e-9
 STEP = 100e-12
-STEP_CYCLE = 164
+STEP_CYCLE = 232        # from the 0.5 ns start lag the R1 C1 tail (about 48 cycles) takes this long to hold
+                        # the 64 cycles before the step within LOCK_PP at the trimmed code
 SMALL_STEP = 20e-12    # where the small-signal gain at the lock point sets the response
-SMALL_STEP_CYCLE = 260  # 96 cycles after the large step, which has settled to well under a picosecond
+SMALL_STEP_CYCLE = 344  # 112 cycles after the large step, whose tail is then within LOCK_PP over 64 cycles
 STEPS = ((STEP_CYCLE, STEP), (SMALL_STEP_CYCLE, SMALL_STEP))
 PRESET_SHARES = {"low": 0.292, "middle": 0.479, "high": 0.667}   # the preset ladder's levels over vdd
 GAIN_RATIO_SPAN = (0.4, 2.5)
