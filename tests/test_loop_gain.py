@@ -368,3 +368,17 @@ def test_small_step_follows_the_slope_at_the_lock_point():
         return np.array(errors)
     assert np.max(np.abs(response(nonlinear) - response(line))) < 0.1 * 2e-12
     assert np.max(np.abs(response(plain) - response(line))) > 0.2 * 2e-12
+
+
+def test_lock_point_moves_with_the_curve_and_keeps_its_slope():
+    plain = plan_plant()
+    offsets = np.asarray(characterise.CURVE_OFFSETS)
+    current = plain.pump_a[20]
+    bent = current * offsets + 1.2 * current * TAU * np.tanh(offsets / TAU) - 0.6e-15
+    plant = plan_plant({"offset_s": list(offsets), "charge_c": {"20": list(bent)}})
+    for target in (-3e-12, 2e-12):
+        moved = plant.with_lock_point(20, target)
+        assert moved.curve.lock_offset(20) == pytest.approx(target, abs=1e-15)
+        assert moved.detector_gain(20) == pytest.approx(plant.detector_gain(20), rel=1e-9)
+    with pytest.raises(model.PlantError):
+        plain.with_lock_point(20, 0.0)

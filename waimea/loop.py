@@ -411,6 +411,7 @@ def main(argv=None):
     plant, inputs, plant_cpu = agreement_plant(env, band, curve, *ends, probe, control, code)
     probe["control_input"] = inputs
     probe["control_path"] = plant.control_path()
+    plant.save(env.folder / f"agreement_plant_{env.corner}.json")
     static = static_gain_error_pct(plant, band, control)
     print(f"static_gain_error_pct = {static:.2f}")
 
@@ -423,6 +424,11 @@ def main(argv=None):
     settled.pop("power_mw")
     print("settling run, oscillator and dividers behavioural and fitted at this corner:")
     report(settled)
+    # The detector's static offset follows its inputs' edges, which here are the fitted divider's and not
+    # the curve deck's, so the model takes the run's settled offset and compares the dynamics alone.
+    moved = plant.curve.lock_offset(code)
+    plant = plant.with_lock_point(code, settled["phase_mean_ps"] * 1e-12)
+    print(f"the model's lock point moves from {moved * 1e12:.2f} ps to the run's {settled['phase_mean_ps']:.2f} ps")
     for step_cycle, step in STEPS:
         run_phase, state = step_trajectories(columns, env.vdd, step_cycle, step)
         model_phase = model_trajectory(plant, band, state, run_phase[0], step, code)

@@ -153,6 +153,20 @@ class Plant:
                                                  for code, values in self.charge_curve["charge_c"].items()}}
         return Plant(**data)
 
+    def with_lock_point(self, code, lag):
+        """The same plant with the charge curve moved in lag so that the code's curve crosses zero at lag.
+
+        The detector's static offset depends on its inputs' edges, which differ
+        between benches; comparing dynamics, the model takes the other's offset.
+        """
+        if self.charge_curve is None:
+            raise PlantError("a plant without a charge curve locks at zero lag")
+        shift = lag - self.curve.lock_offset(code)
+        data = asdict(self)
+        data["charge_curve"] = {"offset_s": [value + shift for value in self.charge_curve["offset_s"]],
+                                "charge_c": dict(self.charge_curve["charge_c"])}
+        return Plant(**data)
+
     def detector_gain(self, code):
         """Charge slope at the lock point over the DC current, 1 for a detector with no measured curve."""
         return 1.0 if self.curve is None else self.curve.gain(code)
