@@ -24,23 +24,23 @@ xcode4_n icp4b icp4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xen_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xen_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-xup_out_pa up_out_gate up vdd vdd sg13_lv_pmos w=2u l=0.13u ; nand of up and en, 2u to match the up and down windows
-xup_out_pb up_out_gate en vdd vdd sg13_lv_pmos w=2u l=0.13u
-xup_out_na up_out_gate up up_out_stack vss sg13_lv_nmos w=2u l=0.13u
-xup_out_nb up_out_stack en vss vss sg13_lv_nmos w=2u l=0.13u
+xup_out_pa up_out_gate up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; nand of up and en, pull-ups as wide as the pull-downs to match the up and down windows
+xup_out_pb up_out_gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xup_out_na up_out_gate up up_out_stack vss sg13_lv_nmos w=4u l=0.13u ng=2 ; fast turn-on, so up_source is not left between the switches
+xup_out_nb up_out_stack en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-xup_dump_pa up_dump_stack enb vdd vdd sg13_lv_pmos w=2u l=0.13u ; nor of upb and enb
-xup_dump_pb up_dump_gate upb up_dump_stack vdd sg13_lv_pmos w=2u l=0.13u
-xup_dump_na up_dump_gate upb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xup_dump_nb up_dump_gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xup_dump_pa up_dump_stack enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; nor of upb and enb, 8u: dump off as fast as out on
+xup_dump_pb up_dump_gate upb up_dump_stack vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xup_dump_na up_dump_gate upb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xup_dump_nb up_dump_gate enb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
-xdown_out_pa down_out_stack enb vdd vdd sg13_lv_pmos w=2u l=0.13u ; nor of dnb and enb
-xdown_out_pb down_out_gate dnb down_out_stack vdd sg13_lv_pmos w=2u l=0.13u
-xdown_out_na down_out_gate dnb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdown_out_nb down_out_gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdown_out_pa down_out_stack enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; nor of dnb and enb, 8u: a slow rise left down_source floating
+xdown_out_pb down_out_gate dnb down_out_stack vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xdown_out_na down_out_gate dnb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; ends the down window as early as the up nand ends the up window
+xdown_out_nb down_out_gate enb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
-xdown_dump_pa down_dump_gate dn vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand of dn and en
-xdown_dump_pb down_dump_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdown_dump_pa down_dump_gate dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; nand of dn and en
+xdown_dump_pb down_dump_gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xdown_dump_na down_dump_gate dn down_dump_stack vss sg13_lv_nmos w=2u l=0.13u
 xdown_dump_nb down_dump_stack en vss vss sg13_lv_nmos w=2u l=0.13u
 

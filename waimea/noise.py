@@ -429,8 +429,9 @@ def edge_stages():
         Stage("reference", "reference buffer", "xrefbuf.mid", "fall", ["ref_in"]),
         Stage("reference", "reference buffer", "ref", "rise", ["xrefbuf.mid"]),
         Stage("reference", "pfd", "xpfd.up_latch", "fall", ["ref", "xpfd.up_charge", "xpfd.reset_bar"]),
-        Stage("reference", "pfd", "xpfd.up_pass", "fall", ["xpfd.up_latch"]),
-        Stage("reference", "pfd", "up", "rise", ["xpfd.up_pass"]),
+        Stage("reference", "pfd", "xpfd.up_buf", "rise", ["xpfd.up_latch"]),
+        Stage("reference", "pfd", "xpfd.up_pre", "fall", ["xpfd.up_buf"]),
+        Stage("reference", "pfd", "up", "rise", ["xpfd.up_pre"]),
     ]
     stages += buffer_stages("feedback", "feedback buffer", "xbuffb", "fb_hi")
     clock = "fb_hi"
@@ -441,8 +442,9 @@ def edge_stages():
         clock = output
     stages += [
         Stage("feedback", "pfd", "xpfd.dn_latch", "fall", ["fb", "xpfd.dn_charge", "xpfd.reset_bar"]),
-        Stage("feedback", "pfd", "xpfd.dn_pass", "fall", ["xpfd.dn_latch"]),
-        Stage("feedback", "pfd", "dn", "rise", ["xpfd.dn_pass"]),
+        Stage("feedback", "pfd", "xpfd.dn_buf", "rise", ["xpfd.dn_latch"]),
+        Stage("feedback", "pfd", "xpfd.dn_pre", "fall", ["xpfd.dn_buf"]),
+        Stage("feedback", "pfd", "dn", "rise", ["xpfd.dn_pre"]),
     ]
     return stages + buffer_stages("output", "output buffer", "xbuf0", "clk_0")
 
