@@ -452,7 +452,7 @@ REFERENCE_EDGE = 50e-12
 FIRST_EDGE = 0.5e-9
 PROBE_STOP = 7.0e-9
 START_COUNT = 0
-PFD_IDLE_HIGH = ("up_charge", "dn_charge", "up_latch", "dn_latch", "reset_bar")
+PFD_IDLE_HIGH = ("up_charge", "dn_charge", "up_latch", "dn_latch", "reset_nand", "reset_bar")
 CHAIN = ("ip", "fb_hi", "fb_2", "fb_4", "fb_8", "fb")
 XSPICE_BLOCKS = {"cml_div2", "tspc_div2", "pfd"}
 
