@@ -401,6 +401,14 @@ def preset(env, band):
 INPUT_KEYS = ("c_direct", "r_direct", "c_varactor", "c_couple", "r_bias")
 INPUT_NOMINAL = {"c_direct": 5e-15, "r_direct": 1e9, "c_varactor": 0.4e-12, "c_couple": 0.9e-12, "r_bias": 20e3}
 INPUT_MISFIT = 0.05
+# Where the gate node's corner lies above the measured frequencies (near 300 MHz for the oscillating
+# VCO at ff), the direct capacitance, the varactor and the bias resistor trade against each other
+# at the same misfit, and the leak is barely resolved. Where the fit stopped in that valley then
+# followed the last bits of the arithmetic, which differ with the processor's BLAS kernels and
+# vector units. A weak pull towards the nominal network picks one point, for about 5e-4 of misfit,
+# and the tight tolerances let the fit reach it.
+INPUT_PULL = 1e-3
+INPUT_TOLERANCE = 1e-12
 
 
 def input_admittance(elements, frequency):
@@ -420,9 +428,10 @@ def fit_control_input(frequency, admittance):
 
     def residual(logs):
         ratio = input_admittance(dict(zip(INPUT_KEYS, np.exp(logs))), frequency) / admittance
-        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio), INPUT_PULL * (logs - start)])
 
-    result = least_squares(residual, start, max_nfev=4000)
+    result = least_squares(residual, start, ftol=INPUT_TOLERANCE, xtol=INPUT_TOLERANCE, gtol=INPUT_TOLERANCE,
+                           max_nfev=4000)
     elements = dict(zip(INPUT_KEYS, (float(x) for x in np.exp(result.x))))
     misfit = float(np.max(np.abs(input_admittance(elements, frequency) / admittance - 1)))
     if misfit > INPUT_MISFIT:

@@ -42,6 +42,10 @@ STEP_BEFORE = 32
 STEP_AFTER = 64
 STEP_LOCKED = 64
 LOCK_PP = 10e-12
+# The settling run sits at its numerical noise floor, so a change in the last digit of any value in
+# its deck moves its figures. The fitted control input is written to four digits, far coarser than
+# its fit moves from one processor to another.
+INPUT_DIGITS = 4
 WORKERS = 3
 SWEEP_WORKERS = 8    # the loop bench ends sign-off, when most cores are free
 SETTLING_STAND_INS = {"bias", "refbuf", "cp", "lpf", "preset"}
@@ -160,11 +164,11 @@ def oscillator_divider(curve, delay, phase, vdd, control_input, control_path=(0.
         lag = f"blag lagged vss i=(v(lagged,vss) - v(vctrl,vss)) / {tp:.5e}\nclag lagged vss 1\n"
     return f"""* behavioural oscillator and feedback divider, fitted at this corner
 .subckt oscillator_divider vdd vss vctrl fb
-cdirect vctrl vss {inputs['c_direct']:.5e}
-rdirect vctrl vss {inputs['r_direct']:.5e}
-cvaractor vctrl gate {inputs['c_varactor']:.5e}
-ccouple gate vss {inputs['c_couple']:.5e}
-rbias gate vss {inputs['r_bias']:.5e}
+cdirect vctrl vss {inputs['c_direct']:.{INPUT_DIGITS - 1}e}
+rdirect vctrl vss {inputs['r_direct']:.{INPUT_DIGITS - 1}e}
+cvaractor vctrl gate {inputs['c_varactor']:.{INPUT_DIGITS - 1}e}
+ccouple gate vss {inputs['c_couple']:.{INPUT_DIGITS - 1}e}
+rbias gate vss {inputs['r_bias']:.{INPUT_DIGITS - 1}e}
 {lag}bfreq vss phase i=(time>0)*pwl({control}, {table})
 cphase phase vss 1
 rphase phase vss 1e15
