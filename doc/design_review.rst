@@ -7,7 +7,8 @@ loop on transistors was then read as netlists and its benches rerun, and a furth
 plan checked each claim against the circuits and the kit's model cards (rows 17 to 25). Rows 26 to 28 were
 found by the benches built since. Rows 29 to 35 come from drawing the divider, a second reading of the
 layout plan, and the divider bench on the extracted divider. Rows 36 to 40 come from the jitter
-estimate, the logic's flow and the crossing runs that closed the last open rows. Each row gives the failing case, its severity, the fix taken into the
+estimate, the logic's flow and the crossing runs that closed the last open rows. Rows 41 to 47 are the
+findings 23 to 26, 29, 30 and 35 of the plan's design review, section "Review of the release". Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -192,7 +193,8 @@ the item stands in ``signoff/pending``.
      - The PFD and pump deliver 1.53 to 1.80 times the pump's DC current in charge per unit of phase
        error, so K = 640 put the crossover near 5 MHz and the margin down to 43.7 deg at ss.
      - major
-     - K_DEFAULT lowered to 390 from the measured pulse gain. The cause in the pump is not found yet.
+     - K_DEFAULT lowered to 390 from the measured pulse gain. Superseded by rows 41 and 46, which find
+       the cause and set K from the slope at the lock point.
      - model bench (pulse_gain printed at every corner), rows loop_bandwidth and phase_margin;
        ``doc/notes/loop_gain_pulse.rst``.
    * - 27
@@ -310,3 +312,68 @@ the item stands in ``signoff/pending``.
        row 35 is the fix proposed; the form tried for row 37 skipped cycles at the top band.
      - divider bench at ss over the ten samples, commits 373049e and 810aec2;
        ``doc/notes/buffer_mismatch.rst``.
+   * - 41
+     - The loop does not run at the gain that the model and the trim assumed. The model took a +-50 ps
+       secant at code 20 (1.64 of the DC current at tt, 1.81 at ss); at the trimmed codes near the lock
+       point the charge slope was 2.14 at tt, so the crossover was 3.74 to 4.33 MHz at tt, not 2.96 to
+       3.44. The PFD's latch and output chain and the pump's steering gates had not settled within the
+       114 ps overlap, so the first-arriving side ended later and delivered more.
+     - major
+     - The model bench measures Q(dt) at every code the trim gives, from -100 to +100 ps (2 ps apart
+       within +-20 ps); the slope at the lock point sets the crossover and margin, and the curve drives
+       the sampled loop. The PFD gained a 3 um latch stack, separate nand and output inverters and a
+       sharp two-inverter reset driver, and the pump wider steering gates: the slope now stays within
+       0.86 to 1.03 of its lock-point value from -100 to +100 ps at tt and 0.87 to 1.03 at ss, with
+       190.0 ps of overlap at ss.
+     - model bench, slope_gain_codeN and lock_offset_ps_codeN at every corner, rows loop_bandwidth and
+       phase_margin; ``tests/test_loop_gain.py`` (a tanh curve locked off zero, a shifted curve, a small
+       step against a line of the same slope); ``doc/notes/detector_charge_curve.rst`` and
+       ``doc/notes/detector_slope.rst``.
+   * - 42
+     - The agreement tested another loop and could not see a gain error: the settling run ran at code 20
+       (a crossover near 5 MHz) with a 100 ps step, and both sides used the same tuning table.
+     - major
+     - The settling run runs at the trimmed code, with a 20 ps step 112 cycles after the 100 ps one; the
+       model takes the run's settled offset, the gain factor that best fits the 20 ps step is printed as
+       gain_ratio, and the oscillating VCO's fitted static gain is held to the table's local slope.
+     - loop bench, rows model_agreement (both steps), loop_gain_ratio (0.9 to 1.1) and vco_static_gain
+       (at most 5 %); ``tests/test_loop.py`` fits a model 30 % off and finds 1.3 and 0.7.
+   * - 43
+     - Gated flicker was scaled by the on-share d, not d squared, which put the pump's flicker about
+       15.7 dB too high.
+     - minor
+     - The gated density's white floor is scaled by d and the flicker above it by d squared, from a white
+       plus 1/f fit that fails when it misses the run by more than a factor 1.5.
+     - ``tests/test_noise.py`` (white, 1/f and mixed sources gated at d = 0.1); model bench, row jitter.
+   * - 44
+     - The printed ISF was normalised to the single-ended charge swing, so an ideal tank printed 0.354.
+     - minor
+     - qmax is the charge into one node that moves v(tp, tn) by its amplitude; the phase noise, where
+       qmax cancels, is unchanged.
+     - ``tests/test_noise.py`` (an ideal tank prints 0.707); model bench isf_rms.
+   * - 45
+     - The agreement row claimed the extracted divider, while the settling run holds only a fitted
+       oscillator and dividers.
+     - minor
+     - The README and datasheet name the settling run's figures (phase_pp_ps, step_error_pct,
+       gain_ratio) as from fitted stand-ins.
+     - ``tests/test_datasheet.py`` (views of the loop figures); README results table.
+   * - 46
+     - K = 295 from the old slope would trim codes 7 and 8, whose steps are 12 to 14 %, and code 7 would
+       leave the faulted DAC leg idle; a flattened detector at K = 390 would cross over near 2 MHz.
+     - major
+     - K_DEFAULT = 520, set from the settled detector's slope at its lock point: the trim gives codes 13
+       to 16, where a step is at most 8 %. The planted DAC fault puts bit 3's switches on bit 4's control,
+       which every trimmed code feels.
+     - model bench (the trimmed codes and the slope at each corner), rows loop_bandwidth and
+       phase_margin; planted fault pump_dac_leg on loop_bandwidth.
+   * - 47
+     - The loop bench at ff gave 2.259 ps and 8.57 % on e63dc55 against 1.83 ps and 6.98 % on 810aec2
+       with nothing changed: the fit of the oscillating VCO's control input had no single minimum at ff,
+       and where it stopped followed the processor's BLAS kernels; the settling run sits at its noise
+       floor, so the sixth digit in its deck moved the figures.
+     - minor
+     - A weak pull towards the nominal network and tight tolerances pick one point of the fit, and the
+       deck takes four digits; two clean clones then repeated every file of the ff run.
+     - ``tests/test_repeat.py`` (twenty fits through noise in the last bits give one deck);
+       ``doc/notes/loop_repeat.rst``.

@@ -276,5 +276,8 @@ def test_plant_cases_load_and_lock(corner):
     band = model.settled_calibration(plant, REFERENCE, VALUES, math.floor)
     vctrl = model.control_for(plant, band, 32 * REFERENCE)
     loop = SampledLoop(plant, REFERENCE, vctrl, band=band, phase_s=0.2e-9)
-    errors, _ = run(loop, 300, band=band)
-    assert abs(errors[-1]) < 1e-12
+    code = min(plant.curve.charges)   # a trimmed code with its own measured curve
+    errors, _ = run(loop, 300, band=band, code=code)
+    # the loop settles where the measured charge curve crosses zero, a few picoseconds late
+    assert errors[-1] == pytest.approx(plant.curve.lock_offset(code), abs=1e-12)
+    assert 1e-12 < plant.curve.lock_offset(code) < 20e-12
