@@ -1,5 +1,5 @@
 The detector's charge curve, measured where the loop runs
-========================================================
+=========================================================
 
 The model took the detector and pump gain from a secant: the charge a cycle with the feedback 50 ps late
 minus that with it 50 ps early, at code 20, over 100 ps and the DC current. That gave 1.64 of the DC
@@ -57,3 +57,23 @@ First figures
   With that slope the crossover at tt is 3.74 to 4.33 MHz and the worst margin 50.75 deg, against 2.96
   to 3.44 MHz and 53.66 deg from the old secant: the loop bandwidth row is missed at tt until K is set
   again from the slope at the lock point.
+
+With the settled detector
+  The PFD and pump were then mended (``doc/notes/detector_slope.rst``), and K was set last from the
+  slope at the lock point: K = 520, where the trim gives codes 13 to 16 and a code step is at most
+  7.7 %. ``signoff sim signoff/waimea.toml model --corner tt,ss,ff`` on commit ac9ebfb (schematic;
+  the extracted divider in the VCO's tuning) gave:
+
+  - tt: codes 13, 14 and 15; lock point +6.9 ps; slope there 1.127 of the DC current; incremental
+    slope 1.01, 1.03, 1.09, 1.09, 1.00 and 0.98 at -100, -50, -20, +20, +50 and +100 ps (code 13);
+    crossover 2.75 to 3.10 MHz, margin 54.5 deg.
+  - ss: codes 14, 15 and 16; lock point +10.4 ps; slope 1.089; incremental 1.05, 1.03, 1.05, 1.07,
+    1.00 and 0.97 (code 14); crossover 2.56 to 2.96 MHz, margin 54.6 deg.
+  - ff: codes 13 and 14; lock point +3.3 ps; slope 1.152; incremental 0.98, 1.02, 1.06, 1.07, 0.99 and
+    0.97 (code 13); crossover 2.73 to 3.45 MHz, margin 54.1 deg.
+
+  Every incremental slope from -100 to +100 ps lies within 0.84 to 1.01 of the slope at the lock point.
+  The model bench's CPU at tt went from 1556 s (before, commit 6cec6d3) to 1823 s with two curves on the
+  old detector. Each curve costs about 80 s and up to three codes are measured where the pulse deck was
+  one deck of 72 s; the rest of the rise was not separated from the load of the runs beside it.
+

@@ -42,3 +42,9 @@ Fix
   Why the pump's charge per unit of phase error exceeds its DC current is not found yet. The pulse gain
   varies from 1.53 at ff to 1.81 at ss and the trim does not see it, so it takes part of the bandwidth
   window. A pump whose pulse charge equals its DC current would give that margin back.
+
+Superseded
+  The secant above missed where the loop runs: near the lock point and at the trimmed codes the slope was
+  2.14 of the DC current at tt. The model now takes the measured charge curve and its slope at the lock
+  point, the PFD and pump were mended so that the slope is flat within about 15 % from -100 to +100 ps,
+  and K is 520 (``doc/notes/detector_charge_curve.rst``, ``doc/notes/detector_slope.rst``).
