@@ -269,10 +269,12 @@ def test_two_reference_steps_add_up():
 
 def test_steps_of_the_settling_run_fit_in_it():
     cycles = (loop.SETTLING_STOP - loop.SETTLING_FIRST_EDGE) / loop.PERIOD
-    (large_cycle, large), (small_cycle, small) = loop.STEPS
+    (small_cycle, small), (large_cycle, large) = loop.STEPS
     assert large == loop.STEP and small == loop.SMALL_STEP and small < large
-    assert small_cycle - large_cycle >= loop.STEP_AFTER + loop.STEP_BEFORE
-    assert small_cycle + loop.STEP_AFTER + loop.JUDGED_CYCLES < cycles
+    # the large step's cycles before it lie after the small step's compared cycles
+    assert large_cycle - small_cycle >= loop.STEP_AFTER + loop.STEP_BEFORE
+    # the judged cycles come after the large step's compared cycles
+    assert large_cycle + loop.STEP_AFTER + loop.JUDGED_CYCLES < cycles
 
 
 def test_trimmed_code_follows_the_gain():

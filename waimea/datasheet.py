@@ -760,8 +760,8 @@ def render(context):
         f"![VCO tuning curves]({TUNING_PLOT.name})", "",
         "### Lock transient", "",
         f"The loop bench's settling run starts with the feedback {loop.START_LAG * 1e9:g} ns behind the "
-        f"reference. After the loop has held lock, a {loop.STEP * 1e12:g} ps step on the reference is applied, and "
-        f"{(loop.SMALL_STEP_CYCLE - loop.STEP_CYCLE)} cycles later a {loop.SMALL_STEP * 1e12:g} ps step, against "
+        f"reference. After the loop has held lock, a {loop.SMALL_STEP * 1e12:g} ps step on the reference is applied, "
+        f"and {loop.STEP_CYCLE - loop.SMALL_STEP_CYCLE} cycles later a {loop.STEP * 1e12:g} ps step, against "
         f"which the model is compared. Its oscillator and dividers are behavioural stand-ins fitted at the corner. The plot holds the corners {', '.join(context['lock_corners'])}.",
         "",
         f"![Lock transient]({LOCK_PLOT.name})", "",

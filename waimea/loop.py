@@ -23,19 +23,20 @@ from .measure import MeasurementError, average, crossings, edge_offsets, peak_to
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1.0 / REFERENCE
 DIVISION = 32
-SETTLING_STOP = 1.82e-6   # the judged cycles come after the small step's compared cycles
+SETTLING_STOP = 1.95e-6   # the judged cycles end 96 cycles after the large step
 SETTLING_STEP_MAX = 20e-12
 JUDGED_CYCLES = 16
 START_LAG = 0.5e-9
 LOCKED_LAG = 100e-12
 LOCKED_CYCLES = 10
 SETTLING_FIRST_EDGE = 1.0e-9
-STEP = 100e-12
-STEP_CYCLE = 232        # from the 0.5 ns start lag the R1 C1 tail (about 48 cycles) takes this long to hold
-                        # the 64 cycles before the step within LOCK_PP at the trimmed code
 SMALL_STEP = 20e-12    # where the small-signal gain at the lock point sets the response
-SMALL_STEP_CYCLE = 344  # 112 cycles after the large step, whose tail is then within LOCK_PP over 64 cycles
-STEPS = ((STEP_CYCLE, STEP), (SMALL_STEP_CYCLE, SMALL_STEP))
+SMALL_STEP_CYCLE = 264  # the R1 C1 tail of the 0.5 ns start lag held the 64 cycles before cycle 232 within
+                        # 8.5 ps at tt on the trimmed code (.ci/run on 98a9ca4), so 32 cycles more for margin
+STEP = 100e-12
+STEP_CYCLE = 360        # 96 cycles after the small step: its tail, a fifth of the large step's, holds the
+                        # 64 cycles before within about 3 ps; the large step's own tail held 12 to 16 ps
+STEPS = ((SMALL_STEP_CYCLE, SMALL_STEP), (STEP_CYCLE, STEP))
 PRESET_SHARES = {"low": 0.292, "middle": 0.479, "high": 0.667}   # the preset ladder's levels over vdd
 GAIN_RATIO_SPAN = (0.4, 2.5)
 STEP_BEFORE = 32
@@ -429,12 +430,14 @@ def main(argv=None):
     print("settling run, oscillator and dividers behavioural and fitted at this corner:")
     report(settled)
     # The detector's static offset follows its inputs' edges, which here are the fitted divider's and not
-    # the curve deck's, so the model takes the run's settled offset and compares the dynamics alone.
+    # the curve deck's, so the model takes the run's own offset, the mean of the JUDGED_CYCLES before the
+    # first step, and compares the dynamics alone.
+    trajectories = [step_trajectories(columns, env.vdd, step_cycle, step) for step_cycle, step in STEPS]
+    held = float(np.mean(trajectories[0][0][STEP_BEFORE - JUDGED_CYCLES:STEP_BEFORE]))
     moved = plant.curve.lock_offset(code)
-    plant = plant.with_lock_point(code, settled["phase_mean_ps"] * 1e-12)
-    print(f"the model's lock point moves from {moved * 1e12:.2f} ps to the run's {settled['phase_mean_ps']:.2f} ps")
-    for step_cycle, step in STEPS:
-        run_phase, state = step_trajectories(columns, env.vdd, step_cycle, step)
+    plant = plant.with_lock_point(code, held)
+    print(f"the model's lock point moves from {moved * 1e12:.2f} ps to the run's {held * 1e12:.2f} ps")
+    for (step_cycle, step), (run_phase, state) in zip(STEPS, trajectories):
         model_phase = model_trajectory(plant, band, state, run_phase[0], step, code)
         suffix = "" if step == STEP else f"_{step * 1e12:.0f}ps"
         (env.folder / f"step_trajectories{suffix}.json").write_text(json.dumps({
