@@ -1,0 +1,36 @@
+Two reference steps in the settling run at the trimmed code
+===========================================================
+
+The loop bench's settling run used to run the pump at code 20 and step the reference once, by 100 ps, at
+cycle 164. It now runs at the code that the trim gives and steps twice, by 100 ps and by 20 ps, and each
+step must find the 64 cycles before it within 10 ps peak to peak (LOCK_PP), so that the comparison starts
+from a held lock.
+
+Cause
+  The trimmed loop crosses over near 3 MHz, not near 5 MHz as at code 20, and the b = 14 filter's zero
+  (R1 C1 of about 200 ns, some 48 reference cycles) leaves a slow tail after every disturbance: after
+  the 0.5 ns start lag the offset falls from -90 ps to -5 ps only by cycle 160, and after a 100 ps step
+  it overshoots by about 18 ps and is still 2 to 4 ps away 100 cycles later.
+
+Attempts
+  1. The 100 ps step at cycle 164 and the 20 ps step at cycle 260, on the old detector at code 11
+     (``signoff sim signoff/waimea.toml loop --corner tt`` with the loop code of commit b939cb3): the 64 cycles before the
+     first step held 12.1 ps peak to peak, and the bench stopped.
+  2. The 100 ps step at cycle 232 and the 20 ps step 112 cycles later, 1.82 us in all: at tt on the old
+     detector (commit 053a8b1) both steps ran (4.65 and 18.56 % with the model at its own lock point;
+     2.92 and 10.87 % once it took the run's settled offset, replayed on that run), but on the settled detector in ``.ci/run`` on a clean clone of
+     98a9ca4 the 64 cycles before the 20 ps step held 16.5, 13.0 and 12.4 ps at tt, ss and ff, the tail
+     of the 100 ps step, and the bench stopped at every corner. The 64 cycles before the first step held
+     8.5 ps at tt, little margin.
+  3. The 20 ps step first, at cycle 264, and the 100 ps step 96 cycles later, 1.95 us in all. From the
+     run of attempt 2, the cycles before cycle 264 hold well under 8.5 ps, and the 20 ps step's tail, a
+     fifth of the 100 ps step's, holds the 64 cycles before the second step within about 3 ps. Lock is
+     judged over the last 16 cycles, 82 to 98 cycles after the 100 ps step, where attempt 2's run moved
+     by 1.8 to 3.3 ps.
+
+  The model is compared at the run's own offset, the mean of the 16 cycles before the first step, since
+  the detector's static offset follows its inputs' edges and those of the fitted divider are not the
+  curve deck's; at tt the curve put it at +6.3 ps and the run at +2.4 ps.
+
+Cost
+  The settling run grows from 1.2 us to 1.95 us of simulated time.
