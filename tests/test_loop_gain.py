@@ -178,6 +178,14 @@ def test_pump_table_with_a_wrong_sign_fails_and_a_falling_step_is_named():
     assert characterise.pump_checked(up, up)[2] == []
     with pytest.raises(MeasurementError):
         characterise.pump_checked(up[:31], up[:31])
+    # a leg that never turns on leaves code 8 with no current: a DAC fault, named, not refused
+    dead = up.copy()
+    dead[8] = -1e-12
+    assert characterise.pump_checked(dead, up)[2] == [7]     # it falls from code 7 to code 8
+    garbled = up.copy()
+    garbled[5, 2] = np.nan
+    with pytest.raises(MeasurementError):
+        characterise.pump_checked(garbled, up)
 
 
 def test_pulse_widths_of_known_pulses():

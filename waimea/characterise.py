@@ -103,15 +103,18 @@ def pump_table(env, controls=CONTROLS):
 def pump_checked(up, down):
     """Pump table with sane signs, and the codes after which a current falls.
 
-    A falling step is a DAC fault that the loop gain shows, so it is reported
-    rather than refused.
+    The full-scale code must source and sink at every control voltage, or the
+    pump or its sign is wrong. A falling step, down to no current at all, is a
+    DAC fault that the loop gain shows, so it is reported rather than refused.
     """
     up = np.asarray(up, dtype=float)
     down = np.asarray(down, dtype=float)
     if up.ndim != 2 or up.shape != down.shape or up.shape[0] != PUMP_CODES:
         raise MeasurementError("the pump table must hold 32 codes of up and down currents")
-    if np.any(up[1:] <= 0) or np.any(down[1:] <= 0):
-        raise MeasurementError("a pump current is not positive, so the pump or its sign is wrong")
+    if not np.all(np.isfinite(up)) or not np.all(np.isfinite(down)):
+        raise MeasurementError("the pump table holds a value that is not a number")
+    if np.any(up[-1] <= 0) or np.any(down[-1] <= 0):
+        raise MeasurementError("the full-scale pump current is not positive, so the pump or its sign is wrong")
     falling = sorted({int(code) + 1 for table in (up, down) for code in np.nonzero(np.diff(table[1:], axis=0)
                                                                                     <= 0)[0]})
     return up, down, falling
