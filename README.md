@@ -143,14 +143,14 @@ predates the trimmed code and the 20 ps step.
 
 | Row | Limit | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|---|
-| PFD reset overlap | ≤ 200 ps | 113.8 | 154.6 | 83.0 | schematic | pfd bench |
+| PFD reset overlap | ≤ 200 ps | 137.7 | 190.0 | 101.1 | schematic | pfd bench |
 | Pump up and down mismatch at code 20, 0.35 to 0.8 V | ≤ 5 % | 0.72 | 0.67 | 1.72 | schematic | cp bench |
 | Halving stages behind the buffer at 4.1 GHz | 15.9 to 16.1 | 16.000 | 15.999 | 16.000 | schematic | tspc bench |
 | CML-to-CMOS buffer start-up into 100 fF | ≤ 1 ns | 0.371 | 0.441 | 0.321 | schematic | cml2cmos bench |
 | Loaded third pole of the filter | ≥ 40 MHz | 81.5 | 78.3 | 78.3 | schematic | lpf bench |
 | VCO local gain against the secant, every band | ≤ 10 % | 5.83 | 8.26 | 6.91 | extracted divider | vco bench |
 | Varactor peak gate-to-bulk voltage | ≤ 1.6 V | 1.19 | 1.10 | 1.27 | extracted divider | vco bench |
-| Dump node held at the pump output | ≤ 25 mV | 9.3 | 13.0 | 11.1 | extracted divider | pump bench |
+| Dump node held at the pump output | ≤ 25 mV | 9.4 | 12.9 | 11.6 | extracted divider | pump bench |
 | Preset settling to one count of the search window | ≤ 533 ns | 260 | 335 | 202 | schematic | preset bench |
 | Preset settling to one count of the gain window | ≤ 1067 ns | 727 | 905 | 578 | schematic | preset bench |
 
@@ -158,20 +158,22 @@ predates the trimmed code and the 20 ps step.
 
 | Figure | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|
-| Band and pump code that the trim picks for 235 MHz | 6, 11 | 6, 11 | 5, 11 | extracted divider | pump bench |
+| Band and pump code that the trim picks for 235 MHz | 6, 14 | 6, 15 | 5, 14 | extracted divider | pump bench, CI run of 98a9ca4 |
 | VCO gain at the lock point | 425 MHz/V | 433 MHz/V | 415 MHz/V | extracted divider | vco bench |
 | Control-path transfer at 3 MHz and 30 MHz | -0.22, -2.1 deg | -0.23, -2.2 deg | -0.17, -1.7 deg | extracted divider | vco bench |
 | Control capacitance of the oscillating VCO | 276 fF | 261 fF | 292 fF | extracted divider | vco bench |
-| Pulse gain of the PFD and pump | 1.641 | 1.805 | 1.526 | schematic | model bench |
-| PFD overlap in the pump bench | 121 ps | 165 ps | 88 ps | schematic | pump bench |
+| Codes the trim can give, any reference, band and lock point (K = 520) | 13 to 15 | 14 to 16 | 13, 14 | model | model bench, CI run of 98a9ca4 |
+| Charge slope at the lock point over the DC current, first code | 1.127 | 1.089 | 1.152 | schematic | model bench, CI run of 98a9ca4 |
+| Lock point of the charge curve (feedback late), first code | 6.9 ps | 10.4 ps | 3.3 ps | schematic | model bench, CI run of 98a9ca4 |
+| PFD overlap in the pump bench, with the pump's gates as load | 147 ps | 203 ps | 109 ps | schematic | pump bench, CI run of 98a9ca4 |
 | Settling run: peak-to-peak edge offset, last 16 cycles | 1.32 ps | 1.53 ps | 1.83 ps | extracted divider | loop bench |
 | Settling run: static offset after settling | -0.5 ps | 6.1 ps | -3.7 ps | extracted divider | loop bench |
 | Model against the settling run after a 100 ps step | 8.80 % | 6.24 % | 6.98 % | model and extracted divider | loop bench |
 | Run started in lock: count error, correction | 0, right way | 0, right way | 0, right way | extracted divider | loop bench |
 | Power of the locked loop | 27.2 mW | 21.3 mW | 33.7 mW | extracted divider | loop bench, run started in lock |
 | Divider delay, tank to feedback | 580 ps | 771 ps | 447 ps | extracted divider | loop bench, probe run |
-| Jitter estimate, share of the pump and of the VCO | 0.202, 0.087 ps | 0.236, 0.092 ps | 0.165, 0.087 ps | model | model bench |
-| CPU time: vco, model, pump, divider, loop benches | 1251, 1777, 419, 547, 1523 s | 1225, 1740, 515, 579, 1506 s | 1296, 1841, 413, 547, 1555 s | | the benches |
+| Jitter estimate, share of the pump and of the VCO | 0.217, 0.089 ps | 0.289, 0.101 ps | 0.165, 0.088 ps | model | model bench, CI run of 98a9ca4 |
+| CPU time: vco, model, pump, divider benches | 1266, 1965, 467, 417 s | 1216, 1934, 434, 444 s | 1305, 1913, 357, 397 s | | the benches, CI run of 98a9ca4 |
 
 ### Block benches at tt
 
@@ -181,7 +183,7 @@ predates the trimmed code and the 20 ps step.
 | VCO | 6.86 to 8.15 GHz at the VCO, bands 0 to 15; 345 MHz/V on band 8; 1.01 V differential amplitude; 2.76 mW | `signoff sim signoff/waimea.toml vco_tt --corner tt` (bands 0, 8 and 15), commit 15c51a5 |
 | CML divider and six buffers | extracted divider with the final buffers: worst phase duty 51.27 %; quadrature error 0.62 deg; swing 1297 mV; divider 4.78 mW, buffers 18.46 mW; output period over ten cycles 1.994 input periods at 6.9 and 8.2 GHz, against 2.000 with the one-stage buffers; a missed edge would move it by a tenth, and the cause of the 0.3 % was not looked into | `signoff sim signoff/waimea.toml cml_div2 --corner tt`, commit 7b8881c |
 | CML-to-CMOS buffer | two stages and 8/4 um inverters: duty 51.11 %; 200 ps delay; 3.23 mW into 100 fF; first full swing 0.37 ns after the source starts | cml2cmos bench in the release run |
-| PFD | overlap 114 ps; a 100 ps lag reads +111 ps, a lead -112 ps; 0.06 mW | `signoff sim signoff/waimea.toml pfd --corner tt`, first loop |
+| PFD | overlap 138 ps; a 100 ps lag reads +100.1 ps, a lead -100.8 ps (+111 and -112 ps before the detector was settled); 0.14 mW | pfd bench in the CI run of 98a9ca4 |
 | Reference buffer | 57 ps delay; 27 and 25 ps edges; 50.05 % duty | `signoff sim signoff/waimea.toml refbuf --corner tt`, first loop |
 | Charge pump | 101.6 and 101.4 uA at 0.575 V and code 20; -0.08 fC a cycle with coincident 120 ps pulses; 0.31 mW | `signoff sim signoff/waimea.toml cp --corner tt`, first loop |
 | Loop filter | 17.0 kohm at -31.3 deg at 3 MHz with the VCO as load; 11.94 pF in all; third pole 81.5 MHz loaded | lpf bench |
