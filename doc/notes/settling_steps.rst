@@ -34,3 +34,24 @@ Attempts
 
 Cost
   The settling run grows from 1.2 us to 1.95 us of simulated time.
+
+  ``signoff sim signoff/waimea.toml loop --corner tt,ss,ff`` on commit 1191300 (attempt 3) ran at every
+  corner: lock over the last 16 cycles 3.26, 3.27 and 2.07 ps at tt, ss and ff; the 20 ps step within
+  15.58, 5.80 and 13.85 %; the 100 ps step within 2.12, 3.35 and 6.52 %.
+
+The gain ratio
+  The project's row loop_gain_ratio holds the model's detector gain within 10 % of the gain that best
+  fits the 20 ps step. Three attempts, each on the run named:
+
+  1. The model at its own lock point, the old detector at code 11 (commit 053a8b1, tt):
+     the best fit takes the model's gain times 0.920, a ratio of 1.087, with the 100 ps step in order
+     (its fit 0.982).
+  2. The model at the run's settled offset (the same run, replayed): 0.904, a ratio of 1.106.
+  3. The settled detector at the trimmed code, the model at the offset held before the first step
+     (commit 1191300): ratios of 1.260, 1.011 and 1.218 at tt, ss and ff.
+
+  The row stays open in ``signoff/pending``. The first suspect is the detector's gain with the fitted
+  divider's feedback edge, which reaches the PFD through 100 ohm without a reference buffer, against
+  the charge-curve deck's buffered inputs; its lock point already differs (+0.7 against +6.3 ps at tt).
+  A curve deck that drives the feedback input as the settling run does would show it.
+
