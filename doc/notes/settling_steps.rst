@@ -50,8 +50,12 @@ The gain ratio
   3. The settled detector at the trimmed code, the model at the offset held before the first step
      (commit 1191300): ratios of 1.260, 1.011 and 1.218 at tt, ss and ff.
 
-  The row stays open in ``signoff/pending``. The first suspect is the detector's gain with the fitted
-  divider's feedback edge, which reaches the PFD through 100 ohm without a reference buffer, against
-  the charge-curve deck's buffered inputs; its lock point already differs (+0.7 against +6.3 ps at tt).
-  A curve deck that drives the feedback input as the settling run does would show it.
-
+  The row stays open in ``signoff/pending``. The first suspect was the detector's gain with the
+  fitted divider's feedback edge, which reaches the PFD through 100 ohm without a reference buffer,
+  against the charge-curve deck's buffered inputs. It is ruled out: the curve deck at tt and code 15
+  with the feedback driven that way (the deck of commit 1923cfe with its feedback buffer taken out and
+  100 ohm in its place, the netlist of the CI run of 98a9ca4) gives a slope of 1.099 of the DC current
+  at its lock point against 1.124 with the buffer, 2 % apart, while the fit asks for 21 to 26 %. What
+  makes the transistor loop's small-signal gain lower than the model's at tt and ff is not found; the
+  filter's fit (3.8 % largest misfit) and the settling run's own ripple (3.3 ps peak to peak against the
+  20 ps step) are the next to look at.
