@@ -59,3 +59,11 @@ The gain ratio
   makes the transistor loop's small-signal gain lower than the model's at tt and ff is not found; the
   filter's fit (3.8 % largest misfit) and the settling run's own ripple (3.3 ps peak to peak against the
   20 ps step) are the next to look at.
+
+  Two replays of that run (the agreement plant and settling waveforms it kept, no new simulation) narrow
+  it down. Moving the model's lock point by 2 ps moves the tt ratio from 1.14 through 1.26 to 1.41, so
+  the comparison is sensitive to it; but a lock point fitted to the 32 cycles before each step, where no
+  step acts, lands within 0.2 to 1.4 ps of the held offset and leaves the 20 ps step's ratio at 1.25,
+  1.03 and 1.21 (tt, ss, ff), while the 100 ps step fits at 1.03, 1.05 and 1.06. The transistor loop
+  thus responds to a 20 ps step as if its detector had nearly its large-offset slope, without the 10 to
+  15 % rise near the lock point that the curve deck shows.
