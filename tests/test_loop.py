@@ -288,6 +288,11 @@ def test_trimmed_code_follows_the_gain():
     assert code(400e6) == 11
     assert code(800e6) == 5
     assert code(-400e6) == 31    # a falling curve has no gain that the trim can use
+    # at 1.26 V the presets are 0.368 and 0.840 V, beyond the curve's 0.8 V end: 1536 * 0.1888 / 7.52 = 38.6,
+    # 520 / 39 = 13.3; a curve clamped at its end would count 36.5 and give 14
+    values = dict(values, K_DEFAULT=520)
+    frequencies = [7.52e9 + 400e6 * (v - 0.575) for v in controls_v]
+    assert loop.trimmed_code((controls_v, frequencies), 1.26, values) == 13
 
 
 def stepped_plant(factor=1.0):

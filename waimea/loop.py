@@ -19,6 +19,7 @@ from .characterise import (FIRST_EDGE, LOOP_PUMP_CODE as PUMP_CODE, REFERENCE, R
                            controls, pfd_idle, probe_run, read_loop, reference, start_conditions, transient,
                            whole_loop)
 from .measure import MeasurementError, average, crossings, edge_offsets, peak_to_peak
+from .plant import tuning_frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1.0 / REFERENCE
@@ -183,10 +184,14 @@ bout fb vss v=v(late,vss)
 
 
 def trimmed_code(curve, vdd, values):
-    """The code that the trim gives on this band: K over the counts at the low and high presets."""
+    """The code that the trim gives on this band: K over the counts at the low and high presets.
+
+    The presets follow vdd, so at 1.26 V the high one (0.84 V) lies beyond the curve's last point; the
+    curve is read as the model reads it, straight on beyond its ends.
+    """
     controls_v, frequencies = curve
     window = values["GAIN_WINDOW"]
-    counts = [round(window * float(np.interp(PRESET_SHARES[level] * vdd, controls_v, frequencies))
+    counts = [round(window * tuning_frequency(list(controls_v), list(frequencies), PRESET_SHARES[level] * vdd)
                     / (DIVISION * REFERENCE)) for level in ("low", "high")]
     return constants.trim_code(values["K_DEFAULT"], *counts, values)
 
