@@ -58,8 +58,8 @@ the settled detector, K = 520 and the charge curve.
 | Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.18 to 52.28 | | | extracted divider | divider bench |
 | Power of the locked loop | ≤ 40 mW | 27.3 | | | extracted divider | loop bench on 1191300, run started in lock |
 | Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 3.26 | | | fitted stand-ins | loop bench on 1191300, settling run |
-| Lock at every corner | ≤ 10 ps | 3.26 | 3.27 | 2.07 | fitted stand-ins | loop bench on 1191300, settling run |
-| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 15.58, 2.12 | 5.80, 3.35 | 13.85, 6.52 | model and fitted stand-ins | loop bench on 1191300, settling run |
+| Lock at every corner | ≤ 10 ps | 3.26 | 3.27 | 2.65 | fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
+| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 15.58, 2.12 | 5.80, 3.35 | 9.10, 7.28 | model and fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
 | Logic bench failures | 0 | 0 | | | RTL around the model | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic bench |
 | Routing violations of the logic, stock OpenROAD flow | 0 | 0 | | | flow | flow bench |
@@ -75,8 +75,8 @@ samples the quadrature error reaches 5.01 deg, from the buffers' delay mismatch
 ten seeds at ss, which no row judges, give 50.54 to 53.82 % duty, with four samples above 53 % by up to
 0.82 % (`signoff sim signoff/waimea.toml divider --corner ss` on commit 810aec2); the PFD's overlap with the
 pump's gates as load reads 202.9 ps at ss against the plan's 200 ps (CI run of 98a9ca4); and the project's
-row loop_gain_ratio is missed at tt and ff, where the model's detector gain is 1.26 and 1.22 times the gain
-that best fits the settling run's 20 ps step (`doc/notes/settling_steps.rst`).
+row loop_gain_ratio is missed at tt, where the model's detector gain is 1.26 times the gain that best fits
+the settling run's 20 ps step (`doc/notes/settling_steps.rst`).
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's impulse sensitivity comes from charge kicks in one transient of the oscillating
@@ -169,11 +169,11 @@ predates the trimmed code and the 20 ps step.
 | Charge slope at the lock point over the DC current, first code | 1.127 | 1.089 | 1.152 | schematic | model bench, CI run of 98a9ca4 |
 | Lock point of the charge curve (feedback late), first code | 6.9 ps | 10.4 ps | 3.3 ps | schematic | model bench, CI run of 98a9ca4 |
 | PFD overlap in the pump bench, with the pump's gates as load | 147 ps | 203 ps | 109 ps | schematic | pump bench, CI run of 98a9ca4 |
-| Settling run: trimmed code | 15 | 16 | 15 | fitted stand-ins | loop bench on 1191300 |
-| Settling run: peak-to-peak edge offset, last 16 cycles | 3.26 ps | 3.27 ps | 2.07 ps | fitted stand-ins | loop bench on 1191300 |
+| Settling run: trimmed code | 15 | 16 | 14 | fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
+| Settling run: peak-to-peak edge offset, last 16 cycles | 3.26 ps | 3.27 ps | 2.65 ps | fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
 | Settling run: offset held before the first step, and over the last 16 cycles | 0.7, 5.3 ps | 6.8, 14.3 ps | -6.1, -1.5 ps | fitted stand-ins | loop bench on 1191300 |
-| Model against the settling run after a 20 ps and a 100 ps step | 15.58, 2.12 % | 5.80, 3.35 % | 13.85, 6.52 % | model and fitted stand-ins | loop bench on 1191300 |
-| Model's detector gain over the gain that best fits the 20 ps step (project row, 0.9 to 1.1; pending) | 1.260 | 1.011 | 1.218 | model and fitted stand-ins | loop bench on 1191300 |
+| Model against the settling run after a 20 ps and a 100 ps step | 15.58, 2.12 % | 5.80, 3.35 % | 9.10, 7.28 % | model and fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
+| Model's detector gain over the gain that best fits the 20 ps step (project row, 0.9 to 1.1; pending) | 1.260 | 1.011 | 1.086 | model and fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
 | Oscillating VCO's fitted static gain against the tuning table's local slope (project row, at most 5 %) | 2.35 % | 2.01 % | 2.85 % | extracted divider | loop bench on 1191300 |
 | Run started in lock: count error, correction | 0, right way | 0, right way | 0, right way | extracted divider | loop bench on 1191300 |
 | Power of the locked loop | 27.3 mW | 21.3 mW | 33.8 mW | extracted divider | loop bench on 1191300, run started in lock |
