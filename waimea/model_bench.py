@@ -32,6 +32,7 @@ class Corner:
     filter_misfit: float
     cpu: float
     noise: dict = None      # ISF, held-phase and edge noise runs of the jitter estimate
+    parts: dict = None      # CPU seconds of each measurement, for the budget table
 
     def pump_current(self, code, vctrl):
         controls = characterise.CONTROLS
@@ -94,11 +95,15 @@ def measure_corner(env, made_by, values):
     probe, probe_cpu = results["probe"]
     vco_noise, vco_noise_cpu = results["vco noise"]
     edges, edge_cpu = results["edge noise"]
+    parts = {"tuning": cpu, "control_path": path_cpu, "pump_table": pump_cpu, "preset": preset_cpu,
+             "pfd": pfd_cpu, "probe": probe_cpu, "vco_noise": vco_noise_cpu, "edge_noise": edge_cpu,
+             "curves": 0.0, "filters": 0.0}
     cpu += path_cpu + pump_cpu + pfd_cpu + preset_cpu + probe_cpu
     offsets, charges = None, {}
     for code in codes:
         offsets, charges[code], curve_cpu = results[f"curve {code}"]
         cpu += curve_cpu
+        parts["curves"] += curve_cpu
 
     # The oscillating VCO's control input is measured at one control voltage only, so
     # at the others it is scaled by the ratio of the input at rest there.
@@ -111,6 +116,7 @@ def measure_corner(env, made_by, values):
     for value in FILTER_CONTROLS:
         frequency, two_port, at_rest, filter_cpu = results[f"filter {value}"]
         cpu += filter_cpu
+        parts["filters"] += filter_cpu
         impedance, transimpedance = characterise.loaded(two_port, fitted_input * at_rest / rest_middle)
         transimpedances[value] = transimpedance
         if value == MIDDLE_CONTROL:
@@ -124,7 +130,14 @@ def measure_corner(env, made_by, values):
                   charge_curve=ChargeCurve(offsets, charges, pump_a).to_dict())
     noise_runs = {"band": band, "control": control, "vco": vco_noise, "edges": edges,
                   "cpu": vco_noise_cpu + edge_cpu}
-    return Corner(plant, up, down, frequency, transimpedances, misfit, cpu + noise_runs["cpu"], noise_runs)
+    return Corner(plant, up, down, frequency, transimpedances, misfit, cpu + noise_runs["cpu"], noise_runs, parts)
+
+
+def report_cpu(corner):
+    """CPU seconds of each measurement of the corner, and of this process itself."""
+    for name, seconds in corner.parts.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_python_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
 
 
 def report_plant(corner):
@@ -217,7 +230,7 @@ def jitter_estimate(env, corner, values):
                        "jitter": jitter, "carrier": carrier})
     worst = noise.worst(judged)
     worst.update(grid=grid, free_vco=vco_total, free_vco_white=vco_white, free_vco_flicker=vco_flicker)
-    return worst, pump_cpu + filter_cpu
+    return worst, pump_cpu + filter_cpu, {"pump_noise": pump_cpu, "filter_noise": filter_cpu}
 
 
 def report_jitter(env, corner, worst, cpu):
@@ -350,8 +363,9 @@ def bench(argv):
     print(f"pm_deg = {margin['pm']:.2f}")
     sys.stdout.flush()
 
-    worst, noise_cpu = jitter_estimate(env, corner, values)
+    worst, noise_cpu, noise_parts = jitter_estimate(env, corner, values)
     corner.cpu += noise_cpu
+    corner.parts.update(noise_parts)
     report_jitter(env, corner, worst, corner.noise["cpu"] + noise_cpu)
     sys.stdout.flush()
 
@@ -361,6 +375,7 @@ def bench(argv):
         print(f"at {reference / 1e6:.0f} MHz: band {result['band']} code {result['code']}{moved}")
         print(f"lock_us = {result['lock_s'] * 1e6:.2f}")
         print(f"lock_flag_us = {result['lock_flag_s'] * 1e6:.2f}")
+    report_cpu(corner)
     print(f"cpu_s = {corner.cpu + resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
     return 0
 
