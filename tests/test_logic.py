@@ -120,3 +120,49 @@ def test_one_case_runs_on_the_committed_plant_data(tmp_path, monkeypatch, capsys
     output = capsys.readouterr().out
     assert "case registers: pass" in output
     assert "failures = 0" in output and "reset_unknowns = 0" in output
+
+
+# CASE QUEUE
+QUEUED = ["first", "second", "third", "fourth"]
+
+
+def test_queue_runs_every_case_without_first_failure():
+    ran = []
+
+    def run(name):
+        ran.append(name)
+        return [name] if name in ("second", "fourth") else []
+
+    failed, skipped = logic.run_queue(QUEUED, 1, run)
+    assert ran == QUEUED
+    assert failed == ["second", "fourth"]
+    assert skipped == []
+
+
+def test_queue_stops_at_first_failure():
+    ran = []
+
+    def run(name):
+        ran.append(name)
+        return [name] if name == "second" else []
+
+    failed, skipped = logic.run_queue(QUEUED, 1, run, first_failure=True)
+    assert ran == ["first", "second"]
+    assert failed == ["second"]
+    assert skipped == ["third", "fourth"]
+
+
+def test_queue_keeps_case_order_over_jobs():
+    failed, skipped = logic.run_queue(list(reversed(QUEUED)), 3, lambda name: [name] if name != "third" else [])
+    assert failed == ["fourth", "second", "first"]
+    assert skipped == []
+
+
+def test_queue_fails_on_an_unread_case():
+    def run(name):
+        if name == "third":
+            raise BenchError("results.xml was not written")
+        return []
+
+    with pytest.raises(BenchError, match="third"):
+        logic.run_queue(QUEUED, 2, run)

@@ -84,8 +84,11 @@ def read_reset(text):
 
 
 # SIMULATIONS
-def run_cases(work, plant_folder, cases, jobs):
-    """Runs the cases in up to `jobs` simulator processes. Returns the failed case names."""
+def run_cases(work, plant_folder, cases, jobs, first_failure=False):
+    """Runs each case in its own simulator process, up to `jobs` at once.
+
+    Returns the failed case names and, when the run stops at its first failure, the cases not started.
+    """
     from cocotb_tools.runner import get_runner
 
     build = work / "sim_build"
@@ -96,11 +99,12 @@ def run_cases(work, plant_folder, cases, jobs):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     environment = {"WAIMEA_PLANT_DIR": str(Path(plant_folder).resolve())}
-    shares = [cases[index::jobs] for index in range(jobs) if cases[index::jobs]]
 
-    def run(index, share):
-        folder = work / f"cases_{index}"
-        folder.mkdir(exist_ok=True)
+    # One process a case: a simulator process that runs many cases slows down case after case (a case
+    # took 30 s alone and 112 s as the eleventh of its process).
+    def run(name):
+        folder = work / "cases" / name
+        folder.mkdir(parents=True, exist_ok=True)
         results = folder / "results.xml"
         if results.exists():
             results.unlink()
@@ -108,14 +112,48 @@ def run_cases(work, plant_folder, cases, jobs):
             get_runner("icarus").test(
                 test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build, test_dir=folder,
                 results_xml=str(results), seed=20261220, log_file=folder / "cases.log", extra_env=environment,
-                test_filter=r"\.(" + "|".join(share) + ")$")
+                test_filter=r"\.(" + name + ")$")
         except (RuntimeError, SystemExit) as error:
-            print(f"simulator process {index} stopped: {error}", file=sys.stderr)
-        return read_results(results, share)
+            print(f"simulator process of {name} stopped: {error}", file=sys.stderr)
+        return read_results(results, [name])
 
-    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
-        failed = [name for part in pool.map(run, range(len(shares)), shares) for name in part]
-    return [name for name in cases if name in failed]
+    return run_queue(cases, jobs, run, first_failure)
+
+
+def run_queue(cases, jobs, run, first_failure=False):
+    """Runs `run(name)` for the cases in order, `jobs` at a time; each call returns its failed names.
+
+    Returns the failed names in case order and the cases never started.
+    """
+    import threading
+
+    queue = list(cases)
+    failed = []
+    errors = []
+    guard = threading.Lock()
+
+    def worker():
+        while True:
+            with guard:
+                if not queue or (first_failure and failed):
+                    return
+                name = queue.pop(0)
+            try:
+                outcome = run(name)
+            except Exception as error:    # an unread case fails the bench, never passes
+                outcome = [name]
+                errors.append(f"{name}: {error}")
+            with guard:
+                failed.extend(outcome)
+
+    threads = [threading.Thread(target=worker) for _ in range(max(1, min(jobs, len(cases))))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise BenchError("; ".join(errors))
+    return [name for name in cases if name in failed], queue
 
 
 def run_reset(work, rtl=RTL):
@@ -140,6 +178,8 @@ def main(argv=None):
                         help="write the provisional plant data of the plan into the work folder and use it")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     parser.add_argument("--jobs", type=int, default=1, help="simulator processes at once")
+    parser.add_argument("--first-failure", action="store_true",
+                        help="start no case after the first failure; the cases left count as failed")
     args = parser.parse_args(argv)
 
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -153,6 +193,7 @@ def main(argv=None):
         expected = [name for name in expected if name in args.case]
 
     status = 0
+    skipped = []
     try:
         if args.provisional:
             sys.path.insert(0, str(TB))
@@ -160,14 +201,17 @@ def main(argv=None):
             folder = provisional_plant.write(work / "plant")
         else:
             folder = plant_files(args.plant)
-        failed = run_cases(work, folder, expected, max(args.jobs, 1))
+        failed, skipped = run_cases(work, folder, expected, max(args.jobs, 1), args.first_failure)
     except BenchError as error:
         print(error, file=sys.stderr)
         failed = expected
         status = 1
     for name in expected:
-        print(f"case {name}: {'FAIL' if name in failed else 'pass'}")
-    print(f"failures = {len(failed)}")
+        if name in skipped:
+            print(f"case {name}: FAIL, not run since the bench stopped at its first failure")
+        else:
+            print(f"case {name}: {'FAIL' if name in failed else 'pass'}")
+    print(f"failures = {len(failed) + len(skipped)}")
 
     try:
         print(f"reset_unknowns = {run_reset(work)}")
