@@ -209,6 +209,14 @@ plant cases and settle counts (`signoff sim signoff/waimea.toml logic`, commit 3
 cases, 728 s of CPU). The planted band-search fault (a search that steps the wrong way on a high count) made
 18 of 34 cases fail when it was applied by hand to a copy; sign-off applies it in every run.
 
+Each case runs in its own simulator process, since a process that ran many cases slowed down case after
+case (midband_count_above took 30 s alone and 112 s as the eleventh case of its process). Sign-off runs the
+bench with `--first-failure`: no case is started after a failure, and the cases left are printed and
+counted as failed, so a clean run runs every case and the planted fault stops after its first cases. On
+commit 752c2fd, with the machine shared by other runs, the clean bench took 696.8 s of CPU, and the planted
+fault, applied by hand to a copy, failed lock_tt_230 and lock_tt_235 and stopped with 34 failures counted
+in 75.4 s (`python3 -m waimea.logic --jobs 2 --first-failure` in both).
+
 ### Crossings
 
 Each block's shortest bench was also run outside CI at the crossings of the specification's ranges (slow and
