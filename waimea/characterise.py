@@ -31,14 +31,15 @@ def control_lines():
 
 # VCO TUNING
 
-def tuning_table(env, controls=CONTROLS, workers=3):
-    """VCO frequency of every band at each control voltage, with the divider as load."""
+def tuning_table(env, controls=CONTROLS, workers=3, bands=None, name="model_tuning"):
+    """VCO frequency of each band (every band by default) at each control voltage, with the divider as load."""
+    bands = list(range(vco.BANDS)) if bands is None else list(bands)
     if hasattr(vco, "tuning"):
-        table, _, cpu = vco.tuning(env, controls, bands=range(vco.BANDS), name="model_tuning", workers=workers)
+        table, _, cpu = vco.tuning(env, controls, bands=bands, name=name, workers=workers)
         return np.asarray(table, dtype=float), cpu
-    points = [(band, control) for band in range(vco.BANDS) for control in controls]
-    values, cpu = vco.measure_points(env, points, "model_tuning", workers=workers)
-    return values.reshape(vco.BANDS, len(controls)), cpu
+    points = [(band, control) for band in bands for control in controls]
+    values, cpu = vco.measure_points(env, points, name, workers=workers)
+    return values.reshape(len(bands), len(controls)), cpu
 
 
 def control_path(env, band, control):

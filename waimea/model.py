@@ -12,7 +12,7 @@ from . import constants
 from .measure import MeasurementError
 # The plant's names are the model's too, as its users have always read them.
 from .plant import (BANDS, CODES, DIVISION, FILTER_KEYS, ChargeCurve, Plant, PlantError, Tuning,  # noqa: F401
-                    fit_control_path)
+                    UnmeasuredBand, fit_control_path)
 
 SUBSTEPS = 8
 PRESET_RELEASED, PRESET_LOW, PRESET_MIDDLE, PRESET_HIGH = range(4)
@@ -370,8 +370,10 @@ CLOSED_CYCLES_MAX = 40000
 
 
 def falls_with_code(plant):
+    """Whether the frequency falls as the band code rises, from the outermost bands the plant holds."""
     middle = plant.controls_v[len(plant.controls_v) // 2]
-    return plant.vco_hz(BANDS - 1, middle) < plant.vco_hz(0, middle)
+    bands = plant.measured_bands()
+    return plant.vco_hz(bands[-1], middle) < plant.vco_hz(bands[0], middle)
 
 
 def search_keeps_bit(count, target, falling):

@@ -1,16 +1,17 @@
 """The model bench: every block measured at the signoff corner, and the sampled loop's figures on them."""
 import json
 import resource
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import characterise, constants
 from .measure import MeasurementError
-from .model import (BANDS, CODES, DIVISION, FILTER_KEYS, LOCK_REFERENCES, ChargeCurve, Plant, Tuning,
-                    closed_loop_bandwidth, crossover, curve_codes, lock_time, measured_transimpedance, open_loop,
-                    phase_margin, relative_to_before, selectable_cases, step_error_pct)
+from .model import (BANDS, BANDWIDTH_REFERENCES, CODES, DIVISION, FILTER_KEYS, LOCK_REFERENCES, ChargeCurve, Plant,
+                    Tuning, UnmeasuredBand, closed_loop_bandwidth, crossover, curve_codes, lock_time,
+                    measured_transimpedance, open_loop, phase_margin, relative_to_before, selectable_cases,
+                    step_error_pct)
 
 
 # CHARACTERISATION AT THE CORNER
@@ -33,6 +34,7 @@ class Corner:
     cpu: float
     noise: dict = None      # ISF, held-phase and edge noise runs of the jitter estimate
     parts: dict = None      # CPU seconds of each measurement, for the budget table
+    curves: object = None   # the TuningCurves that the plant's table came from
 
     def pump_current(self, code, vctrl):
         controls = characterise.CONTROLS
@@ -50,51 +52,131 @@ class Corner:
                          self.transimpedance(vctrl), delay, plant.division, plant.control_path())
 
 
-def measure_corner(env, made_by, values):
+# TUNING CURVES THAT THE FIGURES READ
+
+SEED_BANDS = (0, 8)   # the logic's band out of reset and the first trial of its search
+
+
+class TuningCurves:
+    """Stepped tuning curves of single bands, measured in rounds as the figures come to read them.
+
+    Every band runs in its own ngspice process with the same stepped deck as the full
+    table, so a band measured here holds the full table's numbers for it.
+    """
+
+    def __init__(self, env, controls):
+        self.env = env
+        self.controls = tuple(controls)
+        self.rows = [None] * BANDS
+        self.cpu = 0.0
+        self.rounds = 0
+
+    def measure(self, bands):
+        missing = sorted({int(band) for band in bands if self.rows[int(band)] is None})
+        if not missing:
+            return
+        self.rounds += 1
+        table, cpu = characterise.tuning_table(self.env, self.controls, workers=len(missing), bands=missing,
+                                               name=f"model_tuning_{self.rounds}")
+        self.cpu += cpu
+        for band, row in zip(missing, table):
+            self.rows[band] = [float(value) for value in row]
+        print(f"tuning round {self.rounds}: band{'s' if len(missing) > 1 else ''} "
+              + ", ".join(str(band) for band in missing))
+
+    def measure_full(self, workers):
+        table, cpu = characterise.tuning_table(self.env, self.controls, workers=workers)
+        self.cpu += cpu
+        self.rows = [[float(value) for value in row] for row in table]
+
+    def measured(self):
+        return [band for band, row in enumerate(self.rows) if row is not None]
+
+
+def nearest_band(curves, target, column):
+    """Band whose curve passes nearest the target at one measured control, and the control where it meets it.
+
+    The band is found by bisection on whole curves, so that only the bands on the
+    way are measured. The answer is the band of the full table's argmin.
+    """
+    curves.measure(SEED_BANDS)
+    falling = curves.rows[SEED_BANDS[1]][column] < curves.rows[SEED_BANDS[0]][column]
+    low, high = -1, BANDS
+    while high - low > 1:
+        middle = (low + high + 1) // 2
+        curves.measure([middle])
+        if (curves.rows[middle][column] >= target) == falling:
+            low = middle
+        else:
+            high = middle
+    around = [band for band in (low, high) if 0 <= band < BANDS]
+    band = min(around, key=lambda candidate: (abs(curves.rows[candidate][column] - target), candidate))
+    row = np.asarray(curves.rows[band])
+    order = np.argsort(row)
+    return band, float(np.interp(target, row[order], np.asarray(curves.controls)[order]))
+
+
+def measure_selectable(curves, preset_levels, values):
+    """Measures every band that the search, place and trim steps read at the bandwidth references."""
+    while True:
+        tuning = Tuning(curves.controls, curves.rows, preset_levels)
+        missing = set()
+        for reference in BANDWIDTH_REFERENCES:
+            try:
+                selectable_cases(tuning, values, references=(reference,))
+            except UnmeasuredBand as error:
+                missing.add(error.band)
+        if not missing:
+            return tuning
+        curves.measure(missing)
+
+
+def measure_corner(env, made_by, values, full=False):
+    """Every block at the corner, with the tuning curves of the bands the figures read (of all bands if full)."""
     from concurrent.futures import ThreadPoolExecutor
 
+    from . import noise
+
     controls = characterise.CONTROLS
-    table, cpu = characterise.tuning_table(env, controls, workers=TUNING_WORKERS)
     target = DIVISION * 235e6
     middle = controls.index(min(controls, key=lambda c: abs(c - MIDDLE_CONTROL)))
-    band = int(np.argmin(np.abs(table[:, middle] - target)))
-    order = np.argsort(table[band])
-    control = float(np.interp(target, table[band][order], np.asarray(controls)[order]))
-    print(f"characterised at band {band}, {control:.3f} V")
+    curves = TuningCurves(env, controls)
+    if full:
+        curves.measure_full(TUNING_WORKERS)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # The blocks that need no band run beside the tuning rounds.
+        futures = {"pump": pool.submit(characterise.pump_table, env, controls),
+                   "pfd": pool.submit(characterise.pfd_overlap, env),
+                   "edge noise": pool.submit(noise.edge_noise, env, target)}
+        band, control = nearest_band(curves, target, middle)
+        print(f"characterised at band {band}, {control:.3f} V")
+        futures["path"] = pool.submit(characterise.control_path, env, band, control)
+        futures["probe"] = pool.submit(characterise.probe_run, env, band, control)
+        futures["vco noise"] = pool.submit(noise.vco_measurement, env, band, control, target)
+        for value in FILTER_CONTROLS:
+            futures[f"filter {value}"] = pool.submit(characterise.filter_two_port, env, band, value,
+                                                     name=f"model_filter_{value * 1000:.0f}")
 
-    from . import noise
-    # The preset levels come first, since with the tuning table they fix the codes that the trim gives.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        path_job = pool.submit(characterise.control_path, env, band, control)
-        pump_job = pool.submit(characterise.pump_table, env, controls)
-        preset_job = pool.submit(characterise.preset, env, band)
-        transfer, oscillating, path_cpu = path_job.result()
-        up, down, pump_cpu = pump_job.result()
-        preset_levels, preset_tau, preset_cpu = preset_job.result()
+        # The preset levels come first, since with the tuning curves they fix the codes that the trim gives.
+        preset_levels, preset_tau, preset_cpu = characterise.preset(env, band)
+        tuning = measure_selectable(curves, preset_levels, values)
+        codes = curve_codes(tuning, values)
+        print("the trim gives codes " + ", ".join(str(code) for code in codes) + f" with K = {values['K_DEFAULT']}")
+        for code in codes:
+            futures[f"curve {code}"] = pool.submit(characterise.charge_curve, env, code, MIDDLE_CONTROL)
+        results = {name: future.result() for name, future in futures.items()}
+
+    table = curves.rows
+    transfer, oscillating, path_cpu = results["path"]
+    up, down, pump_cpu = results["pump"]
     up, down, falling = characterise.pump_checked(up, down)
     for code in falling:
         print(f"pump current falls from code {code} to code {code + 1}")
-    codes = curve_codes(Tuning(controls, table, preset_levels), values)
-    print("the trim gives codes " + ", ".join(str(code) for code in codes) + f" with K = {values['K_DEFAULT']}")
-
-    jobs = {
-        "pfd": lambda: characterise.pfd_overlap(env),
-        "probe": lambda: characterise.probe_run(env, band, control),
-        "vco noise": lambda: noise.vco_measurement(env, band, control, target),
-        "edge noise": lambda: noise.edge_noise(env, target),
-    }
-    for code in codes:
-        jobs[f"curve {code}"] = (lambda code=code: characterise.charge_curve(env, code, MIDDLE_CONTROL))
-    for value in FILTER_CONTROLS:
-        jobs[f"filter {value}"] = (lambda value=value: characterise.filter_two_port(
-            env, band, value, name=f"model_filter_{value * 1000:.0f}"))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
     overlap, pfd_cpu = results["pfd"]
+    edges, edge_cpu = results["edge noise"]
     probe, probe_cpu = results["probe"]
     vco_noise, vco_noise_cpu = results["vco noise"]
-    edges, edge_cpu = results["edge noise"]
+    cpu = curves.cpu
     parts = {"tuning": cpu, "control_path": path_cpu, "pump_table": pump_cpu, "preset": preset_cpu,
              "pfd": pfd_cpu, "probe": probe_cpu, "vco_noise": vco_noise_cpu, "edge_noise": edge_cpu,
              "curves": 0.0, "filters": 0.0}
@@ -124,13 +206,15 @@ def measure_corner(env, made_by, values):
 
     pump_a = [float(np.interp(MIDDLE_CONTROL, controls, 0.5 * (up[code] + down[code]))) for code in range(CODES)]
     plant = Plant(made_by=made_by, view="schematic", corner=env.corner, vdd=env.vdd, division=DIVISION,
-                  controls_v=list(controls), tuning_hz=table.tolist(), preset_v=preset_levels,
+                  controls_v=list(controls), tuning_hz=[None if row is None else list(row) for row in table],
+                  preset_v=preset_levels,
                   preset_tau_s=preset_tau, pump_a=pump_a, filter=fitted,
                   divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer,
                   charge_curve=ChargeCurve(offsets, charges, pump_a).to_dict())
     noise_runs = {"band": band, "control": control, "vco": vco_noise, "edges": edges,
                   "cpu": vco_noise_cpu + edge_cpu}
-    return Corner(plant, up, down, frequency, transimpedances, misfit, cpu + noise_runs["cpu"], noise_runs, parts)
+    return Corner(plant, up, down, frequency, transimpedances, misfit, cpu + noise_runs["cpu"], noise_runs, parts,
+                  curves)
 
 
 def report_cpu(corner):
@@ -143,8 +227,12 @@ def report_cpu(corner):
 def report_plant(corner):
     plant = corner.plant
     for band in range(BANDS):
+        if plant.tuning_hz[band] is None:
+            print(f"band {band:2d}: not measured, since no figure reads it")
+            continue
         print(f"band {band:2d}: {plant.tuning_hz[band][0] / 1e9:.4f} to {plant.tuning_hz[band][-1] / 1e9:.4f} GHz "
               f"at {plant.controls_v[0]} to {plant.controls_v[-1]} V")
+    print(f"tuning_bands = {len(plant.measured_bands())}")
     print("preset " + ", ".join(f"{name} {value:.4f} V" for name, value in plant.preset_v.items())
           + f", time constant {plant.preset_tau_s * 1e6:.3f} us")
     print(f"pump at code 20 and {MIDDLE_CONTROL} V: {plant.pump_a[20] * 1e6:.2f} uA")
@@ -176,6 +264,22 @@ def report_curve(plant):
               + ", ".join(f"{lag * 1e12:+.0f} ps {curve.slope(code, lag) / current:.3f}" for lag in CURVE_REPORTED))
         print(f"lock_offset_ps_code{code} = {at * 1e12:.2f}")
         print(f"slope_gain_code{code} = {curve.gain(code):.4f}")
+
+
+def lock_figures(corner, reference, values, path):
+    """The sampled lock sequence, run again with the band measured where it reads one the plant lacks."""
+    while True:
+        try:
+            return lock_time(corner.plant, reference, values)
+        except UnmeasuredBand as error:
+            print(f"the lock sequence at {reference / 1e6:.0f} MHz reads band {error.band}")
+            before = corner.curves.cpu
+            corner.curves.measure([error.band])
+            corner.cpu += corner.curves.cpu - before
+            corner.parts["tuning"] = corner.curves.cpu
+            corner.plant = replace(corner.plant, tuning_hz=[None if row is None else list(row)
+                                                            for row in corner.curves.rows])
+            corner.plant.save(path)
 
 
 def bandwidth_figures(corner, values):
@@ -329,7 +433,7 @@ def bench(argv):
     env = spice.Environment()
     values = constants.load()
     made_by = f"make plant-cases (signoff sim signoff/waimea.toml model --corner {env.corner})"
-    corner = measure_corner(env, made_by, values)
+    corner = measure_corner(env, made_by, values, full=args.command == "plant")
     path = env.folder / f"plant_{env.corner}.json"
     corner.plant.save(path)
     print(f"plant written to {path}")
@@ -370,7 +474,7 @@ def bench(argv):
     sys.stdout.flush()
 
     for reference in LOCK_REFERENCES:
-        result = lock_time(corner.plant, reference, values)
+        result = lock_figures(corner, reference, values, path)
         moved = f", {result['band_moves']} band move" if result["band_moves"] else ""
         print(f"at {reference / 1e6:.0f} MHz: band {result['band']} code {result['code']}{moved}")
         print(f"lock_us = {result['lock_s'] * 1e6:.2f}")

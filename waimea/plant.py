@@ -22,6 +22,14 @@ class PlantError(MeasurementError):
     pass
 
 
+class UnmeasuredBand(PlantError):
+    """A band whose tuning curve the plant does not hold was read."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band} has no measured tuning curve in this plant")
+        self.band = band
+
+
 # DETECTOR AND PUMP
 
 class ChargeCurve:
@@ -139,7 +147,7 @@ class Plant:
     def __post_init__(self):
         self.check()
         self._controls = [float(value) for value in self.controls_v]
-        self._curves = [[float(value) for value in row] for row in self.tuning_hz]
+        self._curves = [None if row is None else [float(value) for value in row] for row in self.tuning_hz]
         self.curve = (None if self.charge_curve is None
                       else ChargeCurve.from_dict(self.charge_curve, self.pump_a))
 
@@ -219,14 +227,12 @@ class Plant:
             raise PlantError(f"division {self.division} is not {DIVISION}")
         try:
             controls = np.asarray(self.controls_v, dtype=float)
-            curves = np.asarray(self.tuning_hz, dtype=float)
             pump = np.asarray(self.pump_a, dtype=float)
         except (TypeError, ValueError) as error:
             raise PlantError(f"a list of the plant is garbled: {error}") from error
         if controls.ndim != 1 or controls.size < 5 or np.any(np.diff(controls) <= 0):
             raise PlantError("controls_v must be at least five rising voltages")
-        if curves.shape != (BANDS, controls.size) or not np.all(np.isfinite(curves)) or np.any(curves <= 0):
-            raise PlantError(f"vco_hz must be {BANDS} lists of {controls.size} positive frequencies")
+        check_curves(self.tuning_hz, controls.size)
         if set(self.preset_v) != {"low", "middle", "high"}:
             raise PlantError("preset_v must give low, middle and high")
         for name, value in self.preset_v.items():
@@ -251,12 +257,21 @@ class Plant:
                 raise PlantError("control_transfer needs at least three points of equal length")
 
     def vco_hz(self, band, vctrl):
-        return tuning_frequency(self._controls, self._curves[band], vctrl)
+        return tuning_frequency(self._controls, self.band_curve(band), vctrl)
+
+    def band_curve(self, band):
+        curve = self._curves[band]
+        if curve is None:
+            raise UnmeasuredBand(band)
+        return curve
+
+    def measured_bands(self):
+        return [band for band, curve in enumerate(self._curves) if curve is not None]
 
     def gain_hz_per_v(self, band, vctrl):
         """Slope of the tuning curve, the mean of both segments at a measured point."""
         controls = self._controls
-        curve = self._curves[band]
+        curve = self.band_curve(band)
         slopes = [(curve[i + 1] - curve[i]) / (controls[i + 1] - controls[i]) for i in range(len(controls) - 1)]
         index = bisect.bisect_left(controls, vctrl)
         if index < len(controls) and abs(controls[index] - vctrl) < 1e-9:
@@ -299,6 +314,24 @@ def fit_control_path(transfer):
     return float(gain), max(float(tz), 0.0), max(float(tp), 0.0)
 
 
+def check_curves(curves, size):
+    """Every band's curve, or None for a band that was not measured, with two or more bands measured."""
+    if not isinstance(curves, (list, tuple)) or len(curves) != BANDS:
+        raise PlantError(f"vco_hz must be {BANDS} lists of {size} positive frequencies")
+    for band, curve in enumerate(curves):
+        if curve is None:
+            continue
+        try:
+            values = np.asarray(curve, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise PlantError(f"the tuning curve of band {band} is garbled: {error}") from error
+        if values.shape != (size,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise PlantError(f"vco_hz must be {BANDS} lists of {size} positive frequencies "
+                             f"(band {band} is neither that nor null)")
+    if sum(curve is not None for curve in curves) < 2:
+        raise PlantError("vco_hz must hold at least two measured bands")
+
+
 def tuning_frequency(controls, curve, vctrl):
     """The tuning table read at vctrl, linear between measured points and beyond the ends."""
     index = min(max(bisect.bisect_right(controls, vctrl), 1), len(controls) - 1)
@@ -312,8 +345,14 @@ class Tuning:
 
     def __init__(self, controls_v, tuning_hz, preset_v):
         self.controls_v = [float(value) for value in controls_v]
-        self.tuning_hz = [[float(value) for value in row] for row in tuning_hz]
+        self.tuning_hz = [None if row is None else [float(value) for value in row] for row in tuning_hz]
         self.preset_v = dict(preset_v)
 
     def vco_hz(self, band, vctrl):
-        return tuning_frequency(self.controls_v, self.tuning_hz[band], vctrl)
+        curve = self.tuning_hz[band]
+        if curve is None:
+            raise UnmeasuredBand(band)
+        return tuning_frequency(self.controls_v, curve, vctrl)
+
+    def measured_bands(self):
+        return [band for band, curve in enumerate(self.tuning_hz) if curve is not None]
