@@ -34,10 +34,11 @@ model: $(DEPS) layout
 	@$(PYTHON) -m waimea.corners $(CORNER)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# The model bench writes the plant of its corner beside its log; these copies are generated files.
+# The model bench's plant command measures every band and writes the plant beside its log; these copies are
+# generated files. The bench itself measures only the bands that its figures read.
 plant-cases: $(DEPS) layout
 	@for corner in tt ss ff; do \
-		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+		WAIMEA_MODEL_COMMAND=plant signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 		cp build/signoff/waimea.sim.model/spec/model/$$corner/plant_$$corner.json tests/cases/ || exit 1; \
 	done
 

@@ -281,3 +281,119 @@ def test_plant_cases_load_and_lock(corner):
     # the loop settles where the measured charge curve crosses zero, a few picoseconds late
     assert errors[-1] == pytest.approx(plant.curve.lock_offset(code), abs=1e-12)
     assert 1e-12 < plant.curve.lock_offset(code) < 20e-12
+
+
+# PARTIAL TUNING TABLE
+
+def partial(bands):
+    data = json.loads(PLAN.read_text())
+    data["vco_hz"] = [row if band in bands else None for band, row in enumerate(data["vco_hz"])]
+    return Plant.from_dict(data)
+
+
+def test_partial_plant_round_trips_and_refuses_an_unmeasured_band(tmp_path):
+    plant = partial({3, 7, 8})
+    plant.save(tmp_path / "plant.json")
+    again = Plant.load(tmp_path / "plant.json")
+    assert again == plant
+    assert json.loads((tmp_path / "plant.json").read_text())["vco_hz"][4] is None
+    assert again.measured_bands() == [3, 7, 8]
+    assert again.vco_hz(7, 0.575) == plan().vco_hz(7, 0.575)
+    with pytest.raises(model.UnmeasuredBand) as error:
+        again.vco_hz(4, 0.575)
+    assert error.value.band == 4
+    with pytest.raises(model.UnmeasuredBand):
+        again.gain_hz_per_v(9, 0.575)
+
+
+@pytest.mark.parametrize("bands", [set(), {5}])
+def test_plant_with_fewer_than_two_bands_fails(bands):
+    with pytest.raises(PlantError):
+        partial(bands)
+
+
+def test_short_row_beside_a_null_fails():
+    data = json.loads(PLAN.read_text())
+    data["vco_hz"][2] = None
+    data["vco_hz"][3] = data["vco_hz"][3][:-1]
+    with pytest.raises(PlantError):
+        Plant.from_dict(data)
+
+
+@pytest.mark.parametrize("rising", [False, True])
+def test_direction_comes_from_the_outermost_measured_bands(rising):
+    data = json.loads(PLAN.read_text())
+    if rising:
+        data["vco_hz"] = data["vco_hz"][::-1]
+    data["vco_hz"] = [row if band in (4, 6, 11) else None for band, row in enumerate(data["vco_hz"])]
+    assert model.falls_with_code(Plant.from_dict(data)) is not rising
+
+
+class FakeTable:
+    """Tuning curves taken from a plant, with each request recorded."""
+
+    def __init__(self, plant, reverse=False):
+        rows = np.asarray(plant.tuning_hz, dtype=float)
+        self.rows = rows[::-1] if reverse else rows
+        self.requests = []
+
+    def __call__(self, env, controls, workers=3, bands=None, name="model_tuning"):
+        bands = list(range(16)) if bands is None else list(bands)
+        self.requests.append(bands)
+        return self.rows[bands], 10.0 * len(bands)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("target", [7.25e9, 7.52e9, 7.9e9, 9.0e9, 6.0e9])
+def test_nearest_band_is_the_full_tables_argmin(monkeypatch, reverse, target):
+    table = FakeTable(plan(), reverse)
+    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
+    curves = model_bench.TuningCurves(None, plan().controls_v)
+    band, control = model_bench.nearest_band(curves, target, 2)
+    assert band == int(np.argmin(np.abs(table.rows[:, 2] - target)))
+    assert len(curves.measured()) <= 6
+    if 6.5e9 < target < 8.5e9:
+        assert table.rows[band][0] < target < table.rows[band][-1]
+        assert np.interp(control, plan().controls_v, table.rows[band]) == pytest.approx(target)
+    assert curves.cpu == pytest.approx(10.0 * len(curves.measured()))
+
+
+def test_selectable_bands_are_measured_and_others_left_out(monkeypatch):
+    plant = plan()
+    table = FakeTable(plant)
+    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
+    curves = model_bench.TuningCurves(None, plant.controls_v)
+    values = dict(VALUES)
+    tuning = model_bench.measure_selectable(curves, plant.preset_v, values)
+    assert model.selectable_cases(tuning, values) == model.selectable_cases(plant, values)
+    measured = curves.measured()
+    assert {case[1] for case in model.selectable_cases(plant, values)} <= set(measured)
+    assert 0 in measured and len(measured) < 16
+    assert all(len(request) == len(set(request)) for request in table.requests)
+    assert sorted(sum(table.requests, [])) == measured
+
+
+def test_lock_figures_measure_a_band_the_sequence_reads(monkeypatch, tmp_path):
+    plant = partial(set(range(16)) - {9})
+    table = FakeTable(plan())
+    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
+    curves = model_bench.TuningCurves(None, plant.controls_v)
+    curves.rows = [None if row is None else list(row) for row in plant.tuning_hz]
+    corner = model_bench.Corner(plant, None, None, None, {}, 0.0, 5.0, parts={"tuning": 0.0}, curves=curves)
+
+    def sequence(plant, reference, values):
+        return {"band": 9, "frequency": plant.vco_hz(9, 0.575)}
+    monkeypatch.setattr(model_bench, "lock_time", sequence)
+    result = model_bench.lock_figures(corner, 235e6, VALUES, tmp_path / "plant.json")
+    assert result["frequency"] == plan().vco_hz(9, 0.575)
+    assert table.requests == [[9]]
+    assert corner.cpu == pytest.approx(15.0) and corner.parts["tuning"] == pytest.approx(10.0)
+    assert Plant.load(tmp_path / "plant.json").measured_bands() == list(range(16))
+
+
+def test_failed_tuning_run_fails(monkeypatch):
+    def broken(*args, **kwargs):
+        raise model.MeasurementError("ngspice exited 1")
+    monkeypatch.setattr(model_bench.characterise, "tuning_table", broken)
+    with pytest.raises(model.MeasurementError):
+        model_bench.nearest_band(model_bench.TuningCurves(None, plan().controls_v), 7.52e9, 2)

@@ -373,6 +373,8 @@ def falls_with_code(plant):
     """Whether the frequency falls as the band code rises, from the outermost bands the plant holds."""
     middle = plant.controls_v[len(plant.controls_v) // 2]
     bands = plant.measured_bands()
+    if len(bands) < 2:
+        raise PlantError("the direction of the band code needs two measured bands")
     return plant.vco_hz(bands[-1], middle) < plant.vco_hz(bands[0], middle)
 
 

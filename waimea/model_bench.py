@@ -1,5 +1,6 @@
 """The model bench: every block measured at the signoff corner, and the sampled loop's figures on them."""
 import json
+import os
 import resource
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -118,6 +119,7 @@ def nearest_band(curves, target, column):
 
 def measure_selectable(curves, preset_levels, values):
     """Measures every band that the search, place and trim steps read at the bandwidth references."""
+    curves.measure(SEED_BANDS)
     while True:
         tuning = Tuning(curves.controls, curves.rows, preset_levels)
         missing = set()
@@ -423,7 +425,9 @@ def bench(argv):
     from . import spice
 
     parser = argparse.ArgumentParser(prog="python3 -m waimea.model")
-    parser.add_argument("command", nargs="?", default="bench", choices=("bench", "plant", "step"))
+    # make plant-cases passes its command through the environment, because signoff sim runs the bench's fixed command.
+    parser.add_argument("command", nargs="?", default=os.environ.get("WAIMEA_MODEL_COMMAND", "bench"),
+                        choices=("bench", "plant", "step"))
     parser.add_argument("--corner", default="tt", help="step: the corner of the settling run")
     parser.add_argument("--phase-step", action="store_true", help="step: a phase step on the reference")
     parser.add_argument("--from", dest="folder", help="step: plot an earlier loop run's folder, run nothing")
@@ -433,6 +437,8 @@ def bench(argv):
     env = spice.Environment()
     values = constants.load()
     made_by = f"make plant-cases (signoff sim signoff/waimea.toml model --corner {env.corner})"
+    if args.command != "plant":
+        made_by = f"signoff sim signoff/waimea.toml model --corner {env.corner}, the bands that the figures read"
     corner = measure_corner(env, made_by, values, full=args.command == "plant")
     path = env.folder / f"plant_{env.corner}.json"
     corner.plant.save(path)

@@ -203,7 +203,7 @@ The runs named "first loop" were made on the circuits of the first loop, which t
 ### Logic
 
 The logic bench runs 34 cocotb cases on Icarus around the sampled model, with the plant data of each corner
-in `tests/cases/plant_{tt,ss,ff}.json` (written by `make plant-cases` from the model bench), and an Icarus
+in `tests/cases/plant_{tt,ss,ff}.json` (written by `make plant-cases` from the model bench's full plant), and an Icarus
 reset test. Every case passed and no output was unknown after reset, in that run and again on the final
 plant cases and settle counts (`signoff sim signoff/waimea.toml logic`, commit 3cebcf6 with the new plant
 cases, 728 s of CPU). The planted band-search fault (a search that steps the wrong way on a high count) made
@@ -245,7 +245,7 @@ from `requirements.txt`:
 | `make loop-two-run CORNER=tt` | the loop bench that signoff judges: settling run and the run started in lock |
 | `make vco CORNER=tt` | every band at six control voltages with the divider as load, gain flatness, control path |
 | `make model CORNER=tt` | the block characterisation and the sampled loop model at a corner |
-| `make plant-cases` | the model bench at tt, ss and ff, copying each corner's plant data into `tests/cases` |
+| `make plant-cases` | the model bench's plant command (every band) at tt, ss and ff, copying each corner's plant data into `tests/cases` |
 | `make logic` | the cocotb bench of the logic around the model, and the Icarus reset test |
 | `make crossings` | each block bench at the crossings of the specification's ranges |
 | `python3 -m waimea.model step --corner ff --phase-step` | the model against the settling run after a phase step, as a PNG in `doc/` |
