@@ -397,3 +397,18 @@ def test_failed_tuning_run_fails(monkeypatch):
     monkeypatch.setattr(model_bench.characterise, "tuning_table", broken)
     with pytest.raises(model.MeasurementError):
         model_bench.nearest_band(model_bench.TuningCurves(None, plan().controls_v), 7.52e9, 2)
+
+
+@pytest.mark.parametrize("bands, expected", [(None, list(range(16))), ([9, 4], [9, 4])])
+def test_tuning_table_measures_the_bands_asked_for(monkeypatch, bands, expected):
+    asked = {}
+
+    def tuning(env, controls, bands, name, workers):
+        asked.update(bands=list(bands), name=name, workers=workers)
+        return [[1e9 * (band + 1) + control for control in controls] for band in bands], None, 7.0
+    monkeypatch.setattr(model_bench.characterise.vco, "tuning", tuning)
+    table, cpu = model_bench.characterise.tuning_table(None, (0.4, 0.6), workers=2, bands=bands)
+    assert asked["bands"] == expected and asked["workers"] == 2
+    assert asked["name"] == "model_tuning" and cpu == 7.0
+    assert table.shape == (len(expected), 2)
+    assert table[0, 1] == pytest.approx(1e9 * (expected[0] + 1) + 0.6)
