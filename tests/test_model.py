@@ -412,3 +412,9 @@ def test_tuning_table_measures_the_bands_asked_for(monkeypatch, bands, expected)
     assert asked["name"] == "model_tuning" and cpu == 7.0
     assert table.shape == (len(expected), 2)
     assert table[0, 1] == pytest.approx(1e9 * (expected[0] + 1) + 0.6)
+
+
+def test_tuning_table_as_an_array_is_read():
+    data = json.loads(PLAN.read_text())
+    data["vco_hz"] = np.asarray(data["vco_hz"])
+    assert Plant.from_dict(data).vco_hz(7, 0.575) == plan().vco_hz(7, 0.575)

@@ -316,7 +316,7 @@ def fit_control_path(transfer):
 
 def check_curves(curves, size):
     """Every band's curve, or None for a band that was not measured, with two or more bands measured."""
-    if not isinstance(curves, (list, tuple)) or len(curves) != BANDS:
+    if not isinstance(curves, (list, tuple, np.ndarray)) or len(curves) != BANDS:
         raise PlantError(f"vco_hz must be {BANDS} lists of {size} positive frequencies")
     for band, curve in enumerate(curves):
         if curve is None:
