@@ -60,7 +60,7 @@ Comparison at tt
   Before is the run of main at 777682d with the per-part CPU print of 3cad830
   (``signoff sim signoff/waimea.toml model --corner tt``). After is the same command on 392e5a0. Both are
   the model on schematic blocks. The nine rows measured after are bit-identical to the full table, and
-  every other entry of the plant, the codes and every printed figure came out the same.
+  every other entry of the plant, the codes and every printed figure but the CPU came out the same.
 
   .. list-table::
      :header-rows: 1
@@ -120,7 +120,8 @@ Comparison at tt
 
   The after run shared the machine at a load average near 17 on eight cores, and the unchanged decks
   took up to half as long again (the charge curves 369.1 s against 242.4 s). The tuning took 67 s a
-  band against 70.5 s before, so on the earlier load the cut saves about 490 s a corner.
+  band against 70.5 s before, so on the earlier load the cut saves about 490 s at tt (seven bands) and
+  about 350 s at ff, where eleven bands are read.
 
 The planted pump DAC fault
   The fault still fails loop_bandwidth at tt with this change (``signoff sim signoff/waimea.toml model
@@ -140,5 +141,5 @@ Not changed
   finding 41 requires. Their slope gains at the lock point differ by 0.2 % between codes 13 and 15 at
   tt, so one measured code scaled by the DC current would move the bandwidth by about 0.1 %, within a
   tenth of its margin, but that has not been run. Stopping the stepped transient of a trial band after
-  its 0.65 V window would keep its numbers and save about 17 s a band, but at tt band 5 is first read as
-  a trial and later kept, which would cost it a second run of 70 s.
+  its 0.65 V window would save about 17 s a band, but at tt band 5 is first read as a trial and later
+  kept, which would cost it a second run of 70 s, so that was not tried.
