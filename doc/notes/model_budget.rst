@@ -122,6 +122,8 @@ Comparison at tt
   took up to half as long again (the charge curves 369.1 s against 242.4 s). The tuning took 67 s a
   band against 70.5 s before, so on the earlier load the cut saves about 490 s at tt (seven bands) and
   about 350 s at ff, where eleven bands are read.
+  A second run of the same command on fb47124 gave the same figures and rows, with 685.5 s for the
+  tuning and 1515.1 s in all.
 
 The planted pump DAC fault
   The fault still fails loop_bandwidth at tt with this change (``signoff sim signoff/waimea.toml model
