@@ -147,6 +147,7 @@ class VcoPoints:
         self.known = {}
         self.cpu = 0.0
         self.runs = 0
+        self.points = 0
 
     def __call__(self, points):
         missing = [point for point in dict.fromkeys(points) if point not in self.known]
@@ -155,6 +156,7 @@ class VcoPoints:
             targets = [(band, self.levels[level]) for band, level in missing]
             values, cpu = vco.measure_points(self.env, targets, f"vco_{self.runs}", workers=WORKERS)
             self.cpu += cpu
+            self.points += len(missing)
             self.known.update(zip(missing, values))
         return [self.known[point] for point in points]
 
@@ -410,6 +412,7 @@ class Point:
         if self.runs and abs(result["bias_start"] - self.runs[0]["bias_start"]) > 1e-6:
             raise MeasurementError("the operating point moved between runs of one search")
         self.path = result["offset"] - (clock_edge - FIRST_EDGE)
+        result["cpu"] = cpu
         self.runs.append(result)
         return result
 
@@ -418,7 +421,7 @@ def search(env, band, code, control):
     point = Point(env, band, code, control)
     root, points = find_zero(point, FIRST_OFFSET, 0.0)
     coincident = min(points, key=lambda item: abs(item["offset"]))
-    return {"control": control, "offset": root, "final": points[-1], "points": len(points),
+    return {"control": control, "offset": root, "final": points[-1], "points": len(points), "runs": points,
             "overlap": max(coincident["width_up"], coincident["width_down"]), "cpu": point.cpu}
 
 
@@ -447,6 +450,7 @@ def main(argv=None):
     levels, cpu = preset_levels(env)
     measure = VcoPoints(env, levels)
     chosen = choose_band(measure, constants)
+    cpu_parts = {"preset": cpu, "vco_gain": measure.cpu}
     cpu += measure.cpu
     gain_vco = (chosen["vco_high"] - chosen["vco_low"]) / (levels["high"] - levels["low"])
     band, code = chosen["band"], chosen["code"]
@@ -457,10 +461,13 @@ def main(argv=None):
     print(f"count_high = {chosen['counts'][1]}")
     print(f"icp_code = {code}")
     print(f"kvco_mhz_v = {gain_vco / 1e6:.2f}")
+    for (point_band, level), value in measure.known.items():
+        print(f"vco_{point_band}_{level}_ghz = {value / 1e9:.5f}")
     sys.stdout.flush()
 
     currents, currents_cpu = pump_currents(env, band, code)
     cpu += currents_cpu
+    cpu_parts["currents"] = currents_cpu
     for name, value in currents.items():
         print(f"{name} = {value:.3f}")
     sys.stdout.flush()
@@ -476,6 +483,9 @@ def main(argv=None):
         spur = spur_dbc(final["ripple"], gain_vco / 2)
         spurs.append(spur)
         cpu += result["cpu"]
+        cpu_parts[f"lock_{label}"] = result["cpu"]
+        for number, run in enumerate(result["runs"]):
+            cpu_parts[f"lock_{label}_run_{number}"] = run["cpu"]
         print(f"at {result['control']:.3f} V, {result['points']} runs:")
         print(f"offset_ps = {abs(result['offset']) * 1e12:.3f}")
         print(f"offset_signed_{label}_ps = {result['offset'] * 1e12:.3f}")
@@ -487,6 +497,9 @@ def main(argv=None):
         print(f"dump_error_{label}_mv = {final['dump_error'] * 1e3:.3f}")
     print(f"offset_worst_signed_ps = {worst_magnitude([r['offset'] for r in results]) * 1e12:.3f}")
     print(f"spur_dbc = {worst_spur(spurs):.2f}")
+    print(f"vco_points = {measure.points}")
+    for name, value in cpu_parts.items():
+        print(f"cpu_{name}_s = {value:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
