@@ -1,0 +1,220 @@
+* dump: the pump's dump node held at its output over locked cycles at 0.35, 0.575 and 0.8 V of control
+
+.param frequency=235e6
+.param start=1n
+.param sharpness=0.0336 ; 50 ps edges at the sources
+.param servo_gain=1.2n ; 1.2 ps of feedback a millivolt on the servo
+.csparam supply={vdd}
+.csparam period={1/frequency}
+.csparam start={start}
+
+* CODE 14 AND ENABLE
+* 14 is the code that the trim gives at tt and ff, and 15 at ss.
+vcode0 code0 0 0
+vcode1 code1 0 {vdd}
+vcode2 code2 0 {vdd}
+vcode3 code3 0 {vdd}
+vcode4 code4 0 0
+ven en 0 {vdd}
+
+* REFERENCE AND SAMPLING CLOCK
+* Each edge is the tanh of a sine, so that a voltage can move the feedback edge without changing its shape.
+bref ref_src 0 v={vdd}/2*(1+tanh(sin(2*pi*frequency*(time-start))/sharpness))
+vsample sample 0 pulse(0 1 {start+0.4/frequency} 20p 20p 1n {1/frequency}) ; mid-cycle, clear of the pulses
+.model hold sw vt=0.5 vh=0.1 ron=1k roff=1e13
+
+* AT 0.35 V
+* The pump's current is integrated on servo and sampled onto held between the pulses. held moves the feedback
+* edge until the pump's charge a cycle is zero, as in the locked loop, in about three cycles.
+vsup_035 vdd_035 0 {vdd}
+bfb_035 fb_src_035 0 v={vdd}/2*(1+tanh(sin(2*pi*frequency*(time-start+servo_gain*v(held_035)))/sharpness))
+rref_035 ref_src ref_in_035 50
+rfb_035 fb_src_035 fb_in_035 50
+xrefbuf_035 vdd_035 0 ref_in_035 ref_035 refbuf
+xfbbuf_035 vdd_035 0 fb_in_035 fb_035 refbuf
+xrefload_035 ref_035 0 cparasitic c=3f ; reference divider input
+xfbload_035 fb_035 0 cparasitic c=3f ; feedback divider input
+xbias_035 vdd_035 0 en ib_vco_035 ib_cml_035 ib_cp_035 bias
+xvcoload_035 ib_vco_035 ib_vco_035 vdd_035 vdd_035 sg13_lv_pmos w=20u l=0.3u ng=10 ; the VCO's mirror diode
+xcmlload_035 ib_cml_035 ib_cml_035 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ; the divider's tail diodes
+xpfd_035 vdd_035 0 ref_035 fb_035 up_035 upb_035 dn_035 dnb_035 pfd
+xcp_035 vdd_035 0 up_035 upb_035 dn_035 dnb_035 en code0 code1 code2 code3 code4 ib_cp_035 out_035 cp
+vsense_035 out_035 filter_035 0
+xlpf_035 filter_035 vctrl_035 0 lpf
+xvaractor_035 vctrl_035 0 cparasitic c=278f ; the oscillating VCO's control capacitance at tt
+fservo_035 0 servo_035 vsense_035 1
+cservo_035 servo_035 0 0.1p
+rservo_035 servo_035 0 1e12 ; DC path only
+shold_035 servo_035 held_035 sample 0 hold
+chold_035 held_035 0 10f
+.ic v(filter_035)=0.35 v(vctrl_035)=0.35 v(xlpf_035.zero)=0.35 v(servo_035)=0 v(held_035)=0
+.ic v(xpfd_035.up_charge)={vdd} v(xpfd_035.dn_charge)={vdd} v(xpfd_035.up_latch)={vdd} v(xpfd_035.dn_latch)={vdd}
+.ic v(xpfd_035.reset_nand)={vdd} v(xpfd_035.reset_bar)={vdd} v(xpfd_035.reset)=0
+
+* AT 0.575 V
+* The pump's current is integrated on servo and sampled onto held between the pulses. held moves the feedback
+* edge until the pump's charge a cycle is zero, as in the locked loop, in about three cycles.
+vsup_0575 vdd_0575 0 {vdd}
+bfb_0575 fb_src_0575 0 v={vdd}/2*(1+tanh(sin(2*pi*frequency*(time-start+servo_gain*v(held_0575)))/sharpness))
+rref_0575 ref_src ref_in_0575 50
+rfb_0575 fb_src_0575 fb_in_0575 50
+xrefbuf_0575 vdd_0575 0 ref_in_0575 ref_0575 refbuf
+xfbbuf_0575 vdd_0575 0 fb_in_0575 fb_0575 refbuf
+xrefload_0575 ref_0575 0 cparasitic c=3f ; reference divider input
+xfbload_0575 fb_0575 0 cparasitic c=3f ; feedback divider input
+xbias_0575 vdd_0575 0 en ib_vco_0575 ib_cml_0575 ib_cp_0575 bias
+xvcoload_0575 ib_vco_0575 ib_vco_0575 vdd_0575 vdd_0575 sg13_lv_pmos w=20u l=0.3u ng=10 ; the VCO's mirror diode
+xcmlload_0575 ib_cml_0575 ib_cml_0575 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ; the divider's tail diodes
+xpfd_0575 vdd_0575 0 ref_0575 fb_0575 up_0575 upb_0575 dn_0575 dnb_0575 pfd
+xcp_0575 vdd_0575 0 up_0575 upb_0575 dn_0575 dnb_0575 en code0 code1 code2 code3 code4 ib_cp_0575 out_0575 cp
+vsense_0575 out_0575 filter_0575 0
+xlpf_0575 filter_0575 vctrl_0575 0 lpf
+xvaractor_0575 vctrl_0575 0 cparasitic c=278f ; the oscillating VCO's control capacitance at tt
+fservo_0575 0 servo_0575 vsense_0575 1
+cservo_0575 servo_0575 0 0.1p
+rservo_0575 servo_0575 0 1e12 ; DC path only
+shold_0575 servo_0575 held_0575 sample 0 hold
+chold_0575 held_0575 0 10f
+.ic v(filter_0575)=0.575 v(vctrl_0575)=0.575 v(xlpf_0575.zero)=0.575 v(servo_0575)=0 v(held_0575)=0
+.ic v(xpfd_0575.up_charge)={vdd} v(xpfd_0575.dn_charge)={vdd} v(xpfd_0575.up_latch)={vdd} v(xpfd_0575.dn_latch)={vdd}
+.ic v(xpfd_0575.reset_nand)={vdd} v(xpfd_0575.reset_bar)={vdd} v(xpfd_0575.reset)=0
+
+* AT 0.8 V
+* The pump's current is integrated on servo and sampled onto held between the pulses. held moves the feedback
+* edge until the pump's charge a cycle is zero, as in the locked loop, in about three cycles.
+vsup_080 vdd_080 0 {vdd}
+bfb_080 fb_src_080 0 v={vdd}/2*(1+tanh(sin(2*pi*frequency*(time-start+servo_gain*v(held_080)))/sharpness))
+rref_080 ref_src ref_in_080 50
+rfb_080 fb_src_080 fb_in_080 50
+xrefbuf_080 vdd_080 0 ref_in_080 ref_080 refbuf
+xfbbuf_080 vdd_080 0 fb_in_080 fb_080 refbuf
+xrefload_080 ref_080 0 cparasitic c=3f ; reference divider input
+xfbload_080 fb_080 0 cparasitic c=3f ; feedback divider input
+xbias_080 vdd_080 0 en ib_vco_080 ib_cml_080 ib_cp_080 bias
+xvcoload_080 ib_vco_080 ib_vco_080 vdd_080 vdd_080 sg13_lv_pmos w=20u l=0.3u ng=10 ; the VCO's mirror diode
+xcmlload_080 ib_cml_080 ib_cml_080 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ; the divider's tail diodes
+xpfd_080 vdd_080 0 ref_080 fb_080 up_080 upb_080 dn_080 dnb_080 pfd
+xcp_080 vdd_080 0 up_080 upb_080 dn_080 dnb_080 en code0 code1 code2 code3 code4 ib_cp_080 out_080 cp
+vsense_080 out_080 filter_080 0
+xlpf_080 filter_080 vctrl_080 0 lpf
+xvaractor_080 vctrl_080 0 cparasitic c=278f ; the oscillating VCO's control capacitance at tt
+fservo_080 0 servo_080 vsense_080 1
+cservo_080 servo_080 0 0.1p
+rservo_080 servo_080 0 1e12 ; DC path only
+shold_080 servo_080 held_080 sample 0 hold
+chold_080 held_080 0 10f
+.ic v(filter_080)=0.8 v(vctrl_080)=0.8 v(xlpf_080.zero)=0.8 v(servo_080)=0 v(held_080)=0
+.ic v(xpfd_080.up_charge)={vdd} v(xpfd_080.dn_charge)={vdd} v(xpfd_080.up_latch)={vdd} v(xpfd_080.dn_latch)={vdd}
+.ic v(xpfd_080.reset_nand)={vdd} v(xpfd_080.reset_bar)={vdd} v(xpfd_080.reset)=0
+
+* LOCKED CYCLES
+* By the third cycle the hold is within 0.1 mV of its later value and the charge within 0.02 fC of zero,
+* so cycles 4 and 5 are judged.
+.control
+set num_threads=1
+tran 1p 24.5n 0 10p
+
+let half = supply/2
+let window = start + 3.5*period
+let window_end = start + 5.5*period
+let largest = 0
+let failures = 0
+
+* AT 0.35 V
+let hold_035 = 1
+let current_035 = 1
+let ref_edge_035 = 1
+let fb_edge_035 = 1
+let difference_035 = v(xcp_035.dump) - v(filter_035)
+meas tran hold_035 avg difference_035 from=window to=window_end
+meas tran current_035 avg i(vsense_035) from=window to=window_end
+meas tran ref_edge_035 when v(ref_035)=half rise=1 td=window
+meas tran fb_edge_035 when v(fb_035)=half rise=1 td=window
+if hold_035 = 1 or current_035 = 1 or ref_edge_035 = 1 or fb_edge_035 = 1
+  echo "dump: a measure at 0.35 V failed"
+  let failures = failures + 1
+else
+  let dump_error_035_mv = hold_035*1e3
+  let residual_035_fc = current_035*period*1e15
+  let lock_offset_035_ps = (fb_edge_035 - ref_edge_035)*1e12
+  echo "dump_error_035_mv = $&dump_error_035_mv"
+  echo "residual_035_fc = $&residual_035_fc"
+  echo "lock_offset_035_ps = $&lock_offset_035_ps"
+  * A charge left over means the servo did not lock, and the hold would not be that of a locked loop.
+  if abs(residual_035_fc) > 0.05
+    echo "dump: no lock at 0.35 V"
+    let failures = failures + 1
+  end
+  if abs(dump_error_035_mv) > largest
+    let largest = abs(dump_error_035_mv)
+  end
+end
+
+* AT 0.575 V
+let hold_0575 = 1
+let current_0575 = 1
+let ref_edge_0575 = 1
+let fb_edge_0575 = 1
+let difference_0575 = v(xcp_0575.dump) - v(filter_0575)
+meas tran hold_0575 avg difference_0575 from=window to=window_end
+meas tran current_0575 avg i(vsense_0575) from=window to=window_end
+meas tran ref_edge_0575 when v(ref_0575)=half rise=1 td=window
+meas tran fb_edge_0575 when v(fb_0575)=half rise=1 td=window
+if hold_0575 = 1 or current_0575 = 1 or ref_edge_0575 = 1 or fb_edge_0575 = 1
+  echo "dump: a measure at 0.575 V failed"
+  let failures = failures + 1
+else
+  let dump_error_0575_mv = hold_0575*1e3
+  let residual_0575_fc = current_0575*period*1e15
+  let lock_offset_0575_ps = (fb_edge_0575 - ref_edge_0575)*1e12
+  echo "dump_error_0575_mv = $&dump_error_0575_mv"
+  echo "residual_0575_fc = $&residual_0575_fc"
+  echo "lock_offset_0575_ps = $&lock_offset_0575_ps"
+  * A charge left over means the servo did not lock, and the hold would not be that of a locked loop.
+  if abs(residual_0575_fc) > 0.05
+    echo "dump: no lock at 0.575 V"
+    let failures = failures + 1
+  end
+  if abs(dump_error_0575_mv) > largest
+    let largest = abs(dump_error_0575_mv)
+  end
+end
+
+* AT 0.8 V
+let hold_080 = 1
+let current_080 = 1
+let ref_edge_080 = 1
+let fb_edge_080 = 1
+let difference_080 = v(xcp_080.dump) - v(filter_080)
+meas tran hold_080 avg difference_080 from=window to=window_end
+meas tran current_080 avg i(vsense_080) from=window to=window_end
+meas tran ref_edge_080 when v(ref_080)=half rise=1 td=window
+meas tran fb_edge_080 when v(fb_080)=half rise=1 td=window
+if hold_080 = 1 or current_080 = 1 or ref_edge_080 = 1 or fb_edge_080 = 1
+  echo "dump: a measure at 0.8 V failed"
+  let failures = failures + 1
+else
+  let dump_error_080_mv = hold_080*1e3
+  let residual_080_fc = current_080*period*1e15
+  let lock_offset_080_ps = (fb_edge_080 - ref_edge_080)*1e12
+  echo "dump_error_080_mv = $&dump_error_080_mv"
+  echo "residual_080_fc = $&residual_080_fc"
+  echo "lock_offset_080_ps = $&lock_offset_080_ps"
+  * A charge left over means the servo did not lock, and the hold would not be that of a locked loop.
+  if abs(residual_080_fc) > 0.05
+    echo "dump: no lock at 0.8 V"
+    let failures = failures + 1
+  end
+  if abs(dump_error_080_mv) > largest
+    let largest = abs(dump_error_080_mv)
+  end
+end
+
+* FIGURE
+* Printed only when every point measured and locked, so a failed point fails the row.
+if failures = 0
+  echo "dump_hold_mv = $&largest"
+end
+.endc
+
+.end
