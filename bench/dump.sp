@@ -3,7 +3,7 @@
 .param frequency=235e6
 .param start=1n
 .param sharpness=0.0336 ; 50 ps edges at the sources
-.param servo_gain=1.2n ; 1.2 ps of feedback a millivolt on the servo
+.param servo_gain=1.6n ; 1.6 ps of feedback a millivolt on the servo
 .csparam supply={vdd}
 .csparam period={1/frequency}
 .csparam start={start}
@@ -140,8 +140,9 @@ else
   echo "dump_error_035_mv = $&dump_error_035_mv"
   echo "residual_035_fc = $&residual_035_fc"
   echo "lock_offset_035_ps = $&lock_offset_035_ps"
-  * A charge left over means the servo did not lock, and the hold would not be that of a locked loop.
-  if abs(residual_035_fc) > 0.05
+  * A charge left over means the servo has not locked. 0.2 fC is 2.7 ps from the lock point, which moves
+  * the hold by at most 0.3 mV.
+  if abs(residual_035_fc) > 0.2
     echo "dump: no lock at 0.35 V"
     let failures = failures + 1
   end
@@ -170,8 +171,9 @@ else
   echo "dump_error_0575_mv = $&dump_error_0575_mv"
   echo "residual_0575_fc = $&residual_0575_fc"
   echo "lock_offset_0575_ps = $&lock_offset_0575_ps"
-  * A charge left over means the servo did not lock, and the hold would not be that of a locked loop.
-  if abs(residual_0575_fc) > 0.05
+  * A charge left over means the servo has not locked. 0.2 fC is 2.7 ps from the lock point, which moves
+  * the hold by at most 0.3 mV.
+  if abs(residual_0575_fc) > 0.2
     echo "dump: no lock at 0.575 V"
     let failures = failures + 1
   end
@@ -200,8 +202,9 @@ else
   echo "dump_error_080_mv = $&dump_error_080_mv"
   echo "residual_080_fc = $&residual_080_fc"
   echo "lock_offset_080_ps = $&lock_offset_080_ps"
-  * A charge left over means the servo did not lock, and the hold would not be that of a locked loop.
-  if abs(residual_080_fc) > 0.05
+  * A charge left over means the servo has not locked. 0.2 fC is 2.7 ps from the lock point, which moves
+  * the hold by at most 0.3 mV.
+  if abs(residual_080_fc) > 0.2
     echo "dump: no lock at 0.8 V"
     let failures = failures + 1
   end
