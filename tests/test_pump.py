@@ -269,6 +269,49 @@ def test_search_that_does_not_settle_fails():
         pump.find_zero(evaluate, 200e-12, -200e-12, limit=3)
 
 
+def test_search_from_one_point_takes_two_runs_when_the_slope_is_known():
+    # The first run lands 7 ps off its request at -12 ps; the DC slope puts the second on the root.
+    evaluate, calls = charge_curve(-19e-12, slope=70e-6)
+    root, points = pump.find_zero(evaluate, -12e-12, slope=70e-6)
+    assert root == pytest.approx(-19e-12, abs=0.05e-12)
+    assert len(points) == 2
+    assert calls[1] == pytest.approx(-19e-12 + 0.03e-12, abs=1e-15)
+
+
+def test_search_from_one_point_with_a_wrong_slope_runs_on():
+    # A slope guessed twice too high puts the second run at -12 ps, halfway from -5 ps; the secant
+    # then finds the root.
+    evaluate, _ = charge_curve(-19e-12, slope=70e-6)
+    root, points = pump.find_zero(evaluate, -12e-12, slope=140e-6)
+    assert root == pytest.approx(-19e-12, abs=pump.OFFSET_TOLERANCE)
+    assert len(points) == 3
+    assert points[1]["offset"] == pytest.approx(-12e-12, abs=0.1e-12)
+
+
+def test_search_for_a_root_above_the_first_point():
+    evaluate, _ = charge_curve(9e-12, slope=70e-6, skew=-3e-12)
+    root, _ = pump.find_zero(evaluate, 2e-12, slope=66e-6)
+    assert root == pytest.approx(9e-12, abs=pump.OFFSET_TOLERANCE)
+
+
+@pytest.mark.parametrize("slope", [None, 0.0, -70e-6, float("nan")])
+def test_search_from_one_point_without_a_rising_slope_fails(slope):
+    evaluate, _ = charge_curve(-19e-12, slope=70e-6)
+    with pytest.raises(MeasurementError):
+        pump.find_zero(evaluate, -12e-12, slope=slope)
+
+
+def test_dc_current_is_the_mean_of_up_and_down():
+    currents = {"i_up_0v350_ua": 67.5, "i_dn_0v350_ua": 66.5, "i_up_0v800_ua": 80.0, "i_dn_0v800_ua": 70.0}
+    assert pump.dc_current(currents, 0.35) == pytest.approx(67e-6)
+    assert pump.dc_current(currents, 0.8) == pytest.approx(75e-6)
+
+
+def test_dc_current_of_an_unmeasured_control_fails():
+    with pytest.raises(MeasurementError):
+        pump.dc_current({"i_up_0v350_ua": 67.5}, 0.35)
+
+
 # SPUR AND WORST
 
 def test_spur_of_a_known_fm_tone():
@@ -327,6 +370,25 @@ def test_deck_sets_band_code_and_start_level():
     assert "v(vctrl)=0.35000" in deck
     assert "pulse(0 1.2 1.100000e-09" in deck
     assert "band3 vdd vco" in deck
+
+
+def test_vco_harness_loads_the_divider_with_six_input_stages():
+    class Env:
+        vdd = 1.2
+
+        def preamble(self, *includes):
+            return "* models"
+
+    deck = pump.vco_harness(Env())
+    assert deck.splitlines()[0].startswith("waimea-clock pump")
+    instances = [line.split() for line in deck.splitlines() if line.startswith("xbuf")]
+    assert sorted(words[3:5] for words in instances) == sorted(
+        [["ip", "in"], ["qp", "qn"], ["in", "ip"], ["qn", "qp"], ["ip", "in"], ["qp", "qn"]])
+    assert " cml2cmos\n" not in deck + "\n"
+    assert "100f" not in deck
+    assert ".subckt cml2cmos_input vdd vss inp inn" in deck
+    assert "xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2" in deck
+    assert "v(tp)=0.6500 v(tn)=0.5500" in deck
 
 
 @pytest.mark.parametrize("values", [[-101.0, -96.5, -99.0], [-96.5, -99.0, -101.0]])

@@ -10,7 +10,7 @@ import numpy as np
 from . import constants as package
 from . import spice, vco
 from .characterise import bits, pfd_idle
-from .measure import MeasurementError, average, crossings, edge_offsets
+from .measure import MeasurementError, average, crossings, edge_offsets, frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl" / "waimea_pkg.sv"
@@ -24,11 +24,12 @@ CONTROLS = (0.35, 0.575, 0.8)
 PRESET_CODES = {"low": 1, "middle": 2, "high": 3}
 REFERENCE_EDGE = 50e-12
 FIRST_EDGE = 1.0e-9
-FEEDBACK_PATH_GUESS = 75e-12
-CYCLES = 7
+FEEDBACK_PATH_GUESS = 89e-12
+CYCLES = 5                 # the offset settles after the first cycle
 JUDGED_CYCLES = 4          # even, so the dividers' alternate-edge load averages out
 STEP_MAX = 10e-12
-FIRST_OFFSET = -10e-12
+FIRST_OFFSET = 0.0         # coincident edges, where the overlap is read
+SLOPE_SHARE = 0.97         # charge slope over the pump's DC current, 0.95 to 1.02 at tt
 OFFSET_TOLERANCE = 0.5e-12
 SEARCH_LIMIT = 6
 WORKERS = int(os.environ.get("WAIMEA_WORKERS", "2"))  # ngspice runs side by side
@@ -138,6 +139,64 @@ def preset_levels(env):
     return levels, cpu
 
 
+# The frequency sees the buffers only through the input pairs that load the divider, so each buffer is
+# cut to its input pair and second gain stage; the inverters and their 100 fF loads are left out.
+BUFFER_INPUT = """.subckt cml2cmos_input vdd vss inp inn
+xmin amp_n inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmip amp_p inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2
+xrlp vdd amp_p vss rppd w=1u l=10u
+xrln vdd amp_n vss rppd w=1u l=10u
+xrt tail vss vss rppd w=1.8u l=4u
+xm2n mid_n amp_p tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xm2p mid_p amp_n tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrl2p vdd mid_p vss rppd w=1u l=4.4u
+xrl2n vdd mid_n vss rppd w=1u l=4.4u
+xrt2 tail2 vss vss rppd w=4u l=2.5u
+xwmp mid_p vss cparasitic c=1f
+xwmn mid_n vss cparasitic c=1f
+xwinp inp vss cparasitic c=1f
+xwinn inn vss cparasitic c=1f
+xwap amp_p vss cparasitic c=1f
+xwan amp_n vss cparasitic c=1f
+.ends cml2cmos_input"""
+BUFFERS = (("xbuf0", "ip in"), ("xbuf90", "qp qn"), ("xbuf180", "in ip"), ("xbuf270", "qn qp"),
+           ("xbuffb", "ip in"), ("xbufdummy", "qp qn"))
+
+
+def vco_harness(env):
+    """VCO, coil, bias and the quadrature divider, loaded by the input stages of its six buffers."""
+    vdd = env.vdd
+    lines = ["waimea-clock pump vco gain", env.preamble(), BUFFER_INPUT, ".option method=trap",
+             f"vsup vdd 0 {vdd}", f"ven en 0 {vdd}", "vctrl control 0 dc 0.575",
+             f"rctrl control vctrl {vco.CONTROL_RESISTANCE:g}"]
+    for bit in range(4):
+        lines += [f"vb{bit} band{bit}_src 0 0", f"rb{bit} band{bit}_src band{bit} 1k"]
+    lines += ["xbias vdd 0 en ib_vco ib_cml ib_cp bias",
+              "xcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u",
+              "xvco vdd 0 tp tn vctrl band0 band1 band2 band3 ib_vco vco",
+              "xcoil tp tn coil",
+              "xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2"]
+    lines += [f"{name} vdd 0 {inputs} cml2cmos_input" for name, inputs in BUFFERS]
+    lines += [vco.kick("", vdd, ()), ".save v(tp) v(tn)", ""]
+    return "\n".join(lines)
+
+
+def measure_vco(env, points, name, workers=WORKERS):
+    """Oscillation frequency at each (band, control) point, in Hz at the VCO, over a few ngspice runs."""
+    shares = [list(range(start, len(points), workers)) for start in range(min(workers, len(points)))]
+    jobs = []
+    for number, share in enumerate(shares):
+        deck = vco_harness(env) + vco.point_script([(index, points[index]) for index in share], env.vdd)
+        jobs.append((deck, env.folder, f"{name}_{number}"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        runs = list(pool.map(lambda job: spice.run(*job), jobs))
+    values = []
+    for index in range(len(points)):
+        columns = vco.read_point(env.folder / f"point_{index}.txt")
+        values.append(frequency(columns["time"], columns["signal"], 0.0, start=vco.SETTLE))
+    return np.array(values), sum(run[1] for run in runs)
+
+
 class VcoPoints:
     """VCO frequencies at (band, preset level) points, each simulated once."""
 
@@ -154,7 +213,7 @@ class VcoPoints:
         if missing:
             self.runs += 1
             targets = [(band, self.levels[level]) for band, level in missing]
-            values, cpu = vco.measure_points(self.env, targets, f"vco_{self.runs}", workers=WORKERS)
+            values, cpu = measure_vco(self.env, targets, f"vco_{self.runs}")
             self.cpu += cpu
             self.points += len(missing)
             self.known.update(zip(missing, values))
@@ -245,15 +304,22 @@ def worst_spur(values):
     return max(values)
 
 
-def find_zero(evaluate, first, second, tolerance=OFFSET_TOLERANCE, limit=SEARCH_LIMIT):
+def find_zero(evaluate, first, second=None, tolerance=OFFSET_TOLERANCE, limit=SEARCH_LIMIT, slope=None):
     """Offset at which the charge per cycle is zero, by secant steps on measured points.
 
     evaluate(offset) runs one point and returns a dict with the offset it
     really gave and the charge per cycle. The charge must rise with the offset,
     since a lagging feedback edge lengthens the up pulse. The search ends when
     the last point lies within tolerance of the root its secant predicts.
+    Without a second offset, the second point is placed at the root that the
+    first point and the expected slope predict.
     """
-    points = [evaluate(first), evaluate(second)]
+    points = [evaluate(first)]
+    if second is None:
+        if slope is None or not np.isfinite(slope) or slope <= 0:
+            raise MeasurementError("a search from one point needs a rising expected slope")
+        second = points[0]["offset"] - points[0]["charge"] / slope
+    points.append(evaluate(second))
     while True:
         before, last = points[-2], points[-1]
         span = last["offset"] - before["offset"]
@@ -417,9 +483,10 @@ class Point:
         return result
 
 
-def search(env, band, code, control):
+def search(env, band, code, control, current):
+    """Zero of the charge from coincident edges, the second point placed by the DC current."""
     point = Point(env, band, code, control)
-    root, points = find_zero(point, FIRST_OFFSET, 0.0)
+    root, points = find_zero(point, FIRST_OFFSET, slope=SLOPE_SHARE * current)
     coincident = min(points, key=lambda item: abs(item["offset"]))
     return {"control": control, "offset": root, "final": points[-1], "points": len(points), "runs": points,
             "overlap": max(coincident["width_up"], coincident["width_down"]), "cpu": point.cpu}
@@ -440,6 +507,15 @@ def pump_currents(env, band, code):
     if min(currents.values()) <= 0:
         raise MeasurementError("a pump current flows the wrong way")
     return currents, cpu
+
+
+def dc_current(currents, control):
+    """Mean of the held up and down currents at a control voltage, in A."""
+    label = control_label(control)
+    names = (f"i_up_{label}_ua", f"i_dn_{label}_ua")
+    if not all(name in currents for name in names):
+        raise MeasurementError(f"no pump current was measured at {control} V")
+    return 0.5 * sum(currents[name] for name in names) * 1e-6
 
 
 def main(argv=None):
@@ -474,7 +550,8 @@ def main(argv=None):
 
     # OFFSET SEARCH AT EACH CONTROL VOLTAGE
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda control: search(env, band, code, control), CONTROLS))
+        results = list(pool.map(lambda control: search(env, band, code, control, dc_current(currents, control)),
+                                CONTROLS))
     spurs = []
     for result in results:
         label = control_label(result["control"])
