@@ -296,9 +296,10 @@ def test_search_for_a_root_above_the_first_point():
 
 @pytest.mark.parametrize("slope", [None, 0.0, -70e-6, float("nan")])
 def test_search_from_one_point_without_a_rising_slope_fails(slope):
-    evaluate, _ = charge_curve(-19e-12, slope=70e-6)
+    evaluate, calls = charge_curve(-19e-12, slope=70e-6)
     with pytest.raises(MeasurementError):
         pump.find_zero(evaluate, -12e-12, slope=slope)
+    assert not calls
 
 
 def test_dc_current_is_the_mean_of_up_and_down():

@@ -314,10 +314,10 @@ def find_zero(evaluate, first, second=None, tolerance=OFFSET_TOLERANCE, limit=SE
     Without a second offset, the second point is placed at the root that the
     first point and the expected slope predict.
     """
+    if second is None and (slope is None or not np.isfinite(slope) or slope <= 0):
+        raise MeasurementError("a search from one point needs a rising expected slope")
     points = [evaluate(first)]
     if second is None:
-        if slope is None or not np.isfinite(slope) or slope <= 0:
-            raise MeasurementError("a search from one point needs a rising expected slope")
         second = points[0]["offset"] - points[0]["charge"] / slope
     points.append(evaluate(second))
     while True:
