@@ -16,6 +16,10 @@ Fix
   21 mV over ten mismatch samples at tt, which the row does not judge. The fault gives 68 to 92 mV, so the
   planted fault is judged by that row.
 
+  The row and the fault have since moved to the dump bench, a short deck that locks the PFD and pump at
+  the three control voltages (note "Pump bench and dump hold within the CPU budget"). With the fault it
+  reads 103.3 mV at tt.
+
 ======  ====================  ===========================
 Corner  Intact (ps)           With the fault (ps)
 ======  ====================  ===========================
