@@ -10,7 +10,7 @@ import numpy as np
 from . import constants as package
 from . import spice, vco
 from .characterise import bits, pfd_idle
-from .measure import MeasurementError, average, crossings, edge_offsets
+from .measure import MeasurementError, average, crossings, edge_offsets, frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl" / "waimea_pkg.sv"
@@ -24,11 +24,12 @@ CONTROLS = (0.35, 0.575, 0.8)
 PRESET_CODES = {"low": 1, "middle": 2, "high": 3}
 REFERENCE_EDGE = 50e-12
 FIRST_EDGE = 1.0e-9
-FEEDBACK_PATH_GUESS = 75e-12
-CYCLES = 7
+FEEDBACK_PATH_GUESS = 89e-12
+CYCLES = 5                 # the offset settles after the first cycle
 JUDGED_CYCLES = 4          # even, so the dividers' alternate-edge load averages out
 STEP_MAX = 10e-12
-FIRST_OFFSET = -10e-12
+FIRST_OFFSET = 0.0         # coincident edges, where the overlap is read
+SLOPE_SHARE = 0.97         # charge slope over the pump's DC current, 0.95 to 1.02 at tt
 OFFSET_TOLERANCE = 0.5e-12
 SEARCH_LIMIT = 6
 WORKERS = int(os.environ.get("WAIMEA_WORKERS", "2"))  # ngspice runs side by side
@@ -138,6 +139,64 @@ def preset_levels(env):
     return levels, cpu
 
 
+# The frequency sees the buffers only through the input pairs that load the divider, so each buffer is
+# cut to its input pair and second gain stage; the inverters and their 100 fF loads are left out.
+BUFFER_INPUT = """.subckt cml2cmos_input vdd vss inp inn
+xmin amp_n inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmip amp_p inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2
+xrlp vdd amp_p vss rppd w=1u l=10u
+xrln vdd amp_n vss rppd w=1u l=10u
+xrt tail vss vss rppd w=1.8u l=4u
+xm2n mid_n amp_p tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xm2p mid_p amp_n tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrl2p vdd mid_p vss rppd w=1u l=4.4u
+xrl2n vdd mid_n vss rppd w=1u l=4.4u
+xrt2 tail2 vss vss rppd w=4u l=2.5u
+xwmp mid_p vss cparasitic c=1f
+xwmn mid_n vss cparasitic c=1f
+xwinp inp vss cparasitic c=1f
+xwinn inn vss cparasitic c=1f
+xwap amp_p vss cparasitic c=1f
+xwan amp_n vss cparasitic c=1f
+.ends cml2cmos_input"""
+BUFFERS = (("xbuf0", "ip in"), ("xbuf90", "qp qn"), ("xbuf180", "in ip"), ("xbuf270", "qn qp"),
+           ("xbuffb", "ip in"), ("xbufdummy", "qp qn"))
+
+
+def vco_harness(env):
+    """VCO, coil, bias and the quadrature divider, loaded by the input stages of its six buffers."""
+    vdd = env.vdd
+    lines = ["waimea-clock pump vco gain", env.preamble(), BUFFER_INPUT, ".option method=trap",
+             f"vsup vdd 0 {vdd}", f"ven en 0 {vdd}", "vctrl control 0 dc 0.575",
+             f"rctrl control vctrl {vco.CONTROL_RESISTANCE:g}"]
+    for bit in range(4):
+        lines += [f"vb{bit} band{bit}_src 0 0", f"rb{bit} band{bit}_src band{bit} 1k"]
+    lines += ["xbias vdd 0 en ib_vco ib_cml ib_cp bias",
+              "xcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u",
+              "xvco vdd 0 tp tn vctrl band0 band1 band2 band3 ib_vco vco",
+              "xcoil tp tn coil",
+              "xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2"]
+    lines += [f"{name} vdd 0 {inputs} cml2cmos_input" for name, inputs in BUFFERS]
+    lines += [vco.kick("", vdd, ()), ".save v(tp) v(tn)", ""]
+    return "\n".join(lines)
+
+
+def measure_vco(env, points, name, workers=WORKERS):
+    """Oscillation frequency at each (band, control) point, in Hz at the VCO, over a few ngspice runs."""
+    shares = [list(range(start, len(points), workers)) for start in range(min(workers, len(points)))]
+    jobs = []
+    for number, share in enumerate(shares):
+        deck = vco_harness(env) + vco.point_script([(index, points[index]) for index in share], env.vdd)
+        jobs.append((deck, env.folder, f"{name}_{number}"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        runs = list(pool.map(lambda job: spice.run(*job), jobs))
+    values = []
+    for index in range(len(points)):
+        columns = vco.read_point(env.folder / f"point_{index}.txt")
+        values.append(frequency(columns["time"], columns["signal"], 0.0, start=vco.SETTLE))
+    return np.array(values), sum(run[1] for run in runs)
+
+
 class VcoPoints:
     """VCO frequencies at (band, preset level) points, each simulated once."""
 
@@ -147,14 +206,16 @@ class VcoPoints:
         self.known = {}
         self.cpu = 0.0
         self.runs = 0
+        self.points = 0
 
     def __call__(self, points):
         missing = [point for point in dict.fromkeys(points) if point not in self.known]
         if missing:
             self.runs += 1
             targets = [(band, self.levels[level]) for band, level in missing]
-            values, cpu = vco.measure_points(self.env, targets, f"vco_{self.runs}", workers=WORKERS)
+            values, cpu = measure_vco(self.env, targets, f"vco_{self.runs}")
             self.cpu += cpu
+            self.points += len(missing)
             self.known.update(zip(missing, values))
         return [self.known[point] for point in points]
 
@@ -243,15 +304,22 @@ def worst_spur(values):
     return max(values)
 
 
-def find_zero(evaluate, first, second, tolerance=OFFSET_TOLERANCE, limit=SEARCH_LIMIT):
+def find_zero(evaluate, first, second=None, tolerance=OFFSET_TOLERANCE, limit=SEARCH_LIMIT, slope=None):
     """Offset at which the charge per cycle is zero, by secant steps on measured points.
 
     evaluate(offset) runs one point and returns a dict with the offset it
     really gave and the charge per cycle. The charge must rise with the offset,
     since a lagging feedback edge lengthens the up pulse. The search ends when
     the last point lies within tolerance of the root its secant predicts.
+    Without a second offset, the second point is placed at the root that the
+    first point and the expected slope predict.
     """
-    points = [evaluate(first), evaluate(second)]
+    if second is None and (slope is None or not np.isfinite(slope) or slope <= 0):
+        raise MeasurementError("a search from one point needs a rising expected slope")
+    points = [evaluate(first)]
+    if second is None:
+        second = points[0]["offset"] - points[0]["charge"] / slope
+    points.append(evaluate(second))
     while True:
         before, last = points[-2], points[-1]
         span = last["offset"] - before["offset"]
@@ -410,15 +478,17 @@ class Point:
         if self.runs and abs(result["bias_start"] - self.runs[0]["bias_start"]) > 1e-6:
             raise MeasurementError("the operating point moved between runs of one search")
         self.path = result["offset"] - (clock_edge - FIRST_EDGE)
+        result["cpu"] = cpu
         self.runs.append(result)
         return result
 
 
-def search(env, band, code, control):
+def search(env, band, code, control, current):
+    """Zero of the charge from coincident edges, the second point placed by the DC current."""
     point = Point(env, band, code, control)
-    root, points = find_zero(point, FIRST_OFFSET, 0.0)
+    root, points = find_zero(point, FIRST_OFFSET, slope=SLOPE_SHARE * current)
     coincident = min(points, key=lambda item: abs(item["offset"]))
-    return {"control": control, "offset": root, "final": points[-1], "points": len(points),
+    return {"control": control, "offset": root, "final": points[-1], "points": len(points), "runs": points,
             "overlap": max(coincident["width_up"], coincident["width_down"]), "cpu": point.cpu}
 
 
@@ -439,6 +509,15 @@ def pump_currents(env, band, code):
     return currents, cpu
 
 
+def dc_current(currents, control):
+    """Mean of the held up and down currents at a control voltage, in A."""
+    label = control_label(control)
+    names = (f"i_up_{label}_ua", f"i_dn_{label}_ua")
+    if not all(name in currents for name in names):
+        raise MeasurementError(f"no pump current was measured at {control} V")
+    return 0.5 * sum(currents[name] for name in names) * 1e-6
+
+
 def main(argv=None):
     env = spice.Environment()
     constants = package_constants()
@@ -447,6 +526,7 @@ def main(argv=None):
     levels, cpu = preset_levels(env)
     measure = VcoPoints(env, levels)
     chosen = choose_band(measure, constants)
+    cpu_parts = {"preset": cpu, "vco_gain": measure.cpu}
     cpu += measure.cpu
     gain_vco = (chosen["vco_high"] - chosen["vco_low"]) / (levels["high"] - levels["low"])
     band, code = chosen["band"], chosen["code"]
@@ -457,17 +537,21 @@ def main(argv=None):
     print(f"count_high = {chosen['counts'][1]}")
     print(f"icp_code = {code}")
     print(f"kvco_mhz_v = {gain_vco / 1e6:.2f}")
+    for (point_band, level), value in measure.known.items():
+        print(f"vco_{point_band}_{level}_ghz = {value / 1e9:.5f}")
     sys.stdout.flush()
 
     currents, currents_cpu = pump_currents(env, band, code)
     cpu += currents_cpu
+    cpu_parts["currents"] = currents_cpu
     for name, value in currents.items():
         print(f"{name} = {value:.3f}")
     sys.stdout.flush()
 
     # OFFSET SEARCH AT EACH CONTROL VOLTAGE
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda control: search(env, band, code, control), CONTROLS))
+        results = list(pool.map(lambda control: search(env, band, code, control, dc_current(currents, control)),
+                                CONTROLS))
     spurs = []
     for result in results:
         label = control_label(result["control"])
@@ -476,6 +560,9 @@ def main(argv=None):
         spur = spur_dbc(final["ripple"], gain_vco / 2)
         spurs.append(spur)
         cpu += result["cpu"]
+        cpu_parts[f"lock_{label}"] = result["cpu"]
+        for number, run in enumerate(result["runs"]):
+            cpu_parts[f"lock_{label}_run_{number}"] = run["cpu"]
         print(f"at {result['control']:.3f} V, {result['points']} runs:")
         print(f"offset_ps = {abs(result['offset']) * 1e12:.3f}")
         print(f"offset_signed_{label}_ps = {result['offset'] * 1e12:.3f}")
@@ -487,6 +574,9 @@ def main(argv=None):
         print(f"dump_error_{label}_mv = {final['dump_error'] * 1e3:.3f}")
     print(f"offset_worst_signed_ps = {worst_magnitude([r['offset'] for r in results]) * 1e12:.3f}")
     print(f"spur_dbc = {worst_spur(spurs):.2f}")
+    print(f"vco_points = {measure.points}")
+    for name, value in cpu_parts.items():
+        print(f"cpu_{name}_s = {value:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
