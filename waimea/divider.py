@@ -129,12 +129,14 @@ def judged_points(points, seed):
 def main(argv=None):
     env = spice.Environment()
     points, cpu = survey(env)
+    parts = {"survey": cpu}
     points = judged_points(points, env.seed)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda item: run_point(env, item[0], *item[1]), points.items()))
 
     for (label, (band, control)), (figures, point_cpu) in zip(points.items(), results):
         cpu += point_cpu
+        parts[label] = point_cpu
         print(f"{label} point, band {band} at {control:.3f} V, duty of {', '.join(PHASES)}:")
         for duty in figures["duty"]:
             print(f"duty_pct = {duty:.3f}")
@@ -142,6 +144,8 @@ def main(argv=None):
         print(f"quad_error_deg = {figures['quad_error_deg']:.3f}")
         print(f"swing_mv = {figures['swing_mv']:.1f}")
         print(f"fout_ghz = {figures['fout_ghz']:.4f}")
+    for part, part_cpu in parts.items():
+        print(f"cpu_{part}_s = {part_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
