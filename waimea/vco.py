@@ -42,9 +42,26 @@ BASELINE = 1.5e-9
 GUARD = 0.2e-9
 
 
-def harness(env, behavioural=(), control="dc 0.575", saved=("v(tp)", "v(tn)"), feedback_load="cloadfb fb_hi 0 3f"):
-    """VCO, coil, bias and the quadrature divider with its six buffers."""
+BUFFERS = """xbuf0 vdd 0 ip in clk_0 cml2cmos
+xbuf90 vdd 0 qp qn clk_90 cml2cmos
+xbuf180 vdd 0 in ip clk_180 cml2cmos
+xbuf270 vdd 0 qn qp clk_270 cml2cmos
+xbuffb vdd 0 ip in fb_hi cml2cmos
+xbufdummy vdd 0 qp qn dummy cml2cmos
+cload0 clk_0 0 100f
+cload90 clk_90 0 100f
+cload180 clk_180 0 100f
+cload270 clk_270 0 100f
+{feedback_load}
+cloaddummy dummy 0 3f
+"""
+
+
+def harness(env, behavioural=(), control="dc 0.575", saved=("v(tp)", "v(tn)"), feedback_load="cloadfb fb_hi 0 3f",
+            buffers=True):
+    """VCO, coil, bias and the quadrature divider with its six buffers, or without them."""
     vdd = env.vdd
+    load = BUFFERS.format(feedback_load=feedback_load) if buffers else ""
     return f"""vco characterisation
 {env.preamble(behavioural=behavioural)}
 .option method=trap
@@ -65,19 +82,7 @@ xcpload ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u
 xvco vdd 0 tp tn vctrl band0 band1 band2 band3 ib_vco vco
 xcoil tp tn coil
 xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2
-xbuf0 vdd 0 ip in clk_0 cml2cmos
-xbuf90 vdd 0 qp qn clk_90 cml2cmos
-xbuf180 vdd 0 in ip clk_180 cml2cmos
-xbuf270 vdd 0 qn qp clk_270 cml2cmos
-xbuffb vdd 0 ip in fb_hi cml2cmos
-xbufdummy vdd 0 qp qn dummy cml2cmos
-cload0 clk_0 0 100f
-cload90 clk_90 0 100f
-cload180 clk_180 0 100f
-cload270 clk_270 0 100f
-{feedback_load}
-cloaddummy dummy 0 3f
-{kick("", vdd, behavioural)}
+{load}{kick("", vdd, behavioural)}
 .save {" ".join(saved)}
 """
 
@@ -113,7 +118,7 @@ def point_script(points, vdd):
     return "\n".join(lines)
 
 
-def measure_points(env, points, name, behavioural=(), workers=WORKERS):
+def measure_points(env, points, name, behavioural=(), workers=WORKERS, buffers=True):
     """Oscillation frequency at each (band, control) point, in Hz at the VCO.
 
     The points are shared out over a few ngspice runs, one thread each.
@@ -121,7 +126,8 @@ def measure_points(env, points, name, behavioural=(), workers=WORKERS):
     shares = [list(range(start, len(points), workers)) for start in range(min(workers, len(points)))]
     jobs = []
     for number, share in enumerate(shares):
-        deck = harness(env, behavioural) + point_script([(index, points[index]) for index in share], env.vdd)
+        deck = harness(env, behavioural, buffers=buffers)
+        deck += point_script([(index, points[index]) for index in share], env.vdd)
         jobs.append((deck, env.folder, f"{name}_{number}"))
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         runs = list(pool.map(lambda job: spice.run(*job), jobs))
