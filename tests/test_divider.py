@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waimea import divider, spice
+from waimea import divider, spice, vco
 from waimea.measure import MeasurementError, differential_swing, duty_cycle, quadrature_error
 
 PERIOD = 1 / 3.76e9
@@ -175,6 +175,28 @@ def test_survey_moves_to_a_neighbour_when_the_guess_misses():
     assert tank(band, control) == pytest.approx(divider.MIDDLE_TARGET, rel=1e-6)
 
 
+def test_survey_reports_every_point_it_measured():
+    measure, calls = fake_measure(-85e6, 350e6)
+    report = []
+    divider.survey(None, measure, report)
+    measured = [point for call in calls for point in call]
+    assert [point for point, _ in report] == measured
+    assert report[0][1] == pytest.approx(8.2e9 - 0.225 * 350e6)
+
+
+def test_survey_deck_has_the_divider_and_no_buffers():
+    text = vco.harness(Environment(), buffers=False)
+    assert "xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2" in text
+    assert "cml2cmos" not in text and "cload" not in text
+    assert vco.harness(Environment()).count(" cml2cmos") == 6
+
+
+def test_window_leaves_room_for_the_cycles_at_the_lowest_frequency():
+    # 17 rising edges of the slowest output at ss (3.39 GHz) must fall before the run ends
+    assert divider.START + (divider.CYCLES + 1) / 3.39e9 < divider.STOP
+    assert divider.SAVED_FROM < divider.START
+
+
 def test_survey_fails_when_no_band_reaches_the_target():
     measure, _ = fake_measure(-85e6, 350e6, top=10e9)
     with pytest.raises(MeasurementError):
@@ -190,10 +212,14 @@ class Environment:
         return ".include header\n.include cells"
 
 
-def test_deck_loads_the_feedback_buffer_with_halving_stages():
+def test_deck_holds_the_six_buffers_without_halving_stages():
     text = divider.deck(Environment(), 5, 0.5, "divider_middle")
-    assert "xhalf1 vdd 0 fb_hi fb_2 tspc_div2" in text
-    assert "cloadfb" not in text
+    for name in ("xbuf0", "xbuf90", "xbuf180", "xbuf270", "xbuffb", "xbufdummy"):
+        assert f"{name} vdd 0" in text
+    assert "tspc_div2" not in text
+    assert "cloadfb fb_hi 0 3f" in text
+    assert "cload0 clk_0 0 100f" in text
+    assert f"tran 0.5p {divider.STOP:.4e} {divider.SAVED_FROM:.4e} 1.0000e-12" in text
     assert "alter vb0 dc=1.14" in text and "alter vb2 dc=1.14" in text
     assert "alter vb1 dc=0.0" in text and "alter vb3 dc=0.0" in text
     assert "vctrl control 0 dc 0.50000" in text
@@ -217,7 +243,7 @@ def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setattr(divider, "survey", lambda env: ({"middle": (6, 0.6)}, 1.0))
+    monkeypatch.setattr(divider, "survey", lambda env, report=None: ({"middle": (6, 0.6)}, 1.0))
 
     def crash(deck, folder, name):
         raise spice.SimulationError("ngspice exited 1")
