@@ -90,8 +90,9 @@ is 0.09 to 0.10 ps (CI run of 98a9ca4).
 ![Output phase noise by source at tt, an estimate from the model](doc/phase_noise.png)
 
 The divider bench drives the extracted divider from the oscillating transistor VCO, with the six buffers,
-100 fF on each phase and two halving stages behind the feedback buffer, at the lowest band at 0.35 V, the
-highest band at 0.8 V (3.39 to 4.11 GHz at the outputs over the corners) and at 7.52 GHz at the VCO. The
+100 fF on each phase and 3 fF in place of the halving stages behind the feedback buffer
+(note "Divider bench CPU"), at the lowest band at 0.35 V, the highest band at 0.8 V (3.39 to 4.11 GHz at
+the outputs over the corners) and at 7.52 GHz at the VCO. The
 ten mismatch samples are judged at the middle point alone, because three points for each sample cost over
 three hours of CPU; the range ends are judged at every corner on the nominal devices. The crossover is
 printed with the closed-loop -3 dB point beside it. The model takes the charge that the transistor
