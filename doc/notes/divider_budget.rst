@@ -14,7 +14,9 @@ Every figure below comes from the extracted divider at tt. The runs are:
 - after: the same with ``--samples 0`` on commit 2665579 (run div_cut3), and with ``--samples 2`` on the
   same commit (run div_cut3_samples),
 - the window from 5 ns, tried first: ``--samples 0`` and ``--samples 2`` on commit 459a6b6 (runs div_cut1
-  and div_cut1_samples).
+  and div_cut1_samples),
+- for CPU on the same machine load: ``--samples 0`` on a5b69fc (div_base_repeat) and straight after on
+  2665579 (div_cut3_pair), and 2665579 once more (div_cut3_repeat).
 
 Every run was limited to two cores with ``taskset``.
 
@@ -111,20 +113,31 @@ cpu_middle_s              163.1, 124.4                     112.8, 117.3
 cpu_s                     270.9, 206.8                     149.6, 154.4
 ========================  ===============================  ===============================
 
-The CPU of one ngspice run depends on what shares the two cores with it and on the load of the whole
-machine, which other benches shared. The same deck read 108 s a point in div_cut3_samples, where a
-sample ran beside the nominal points, and 127 s in div_cut3, which ran alone while the rest of the
-machine was busier. The window from 5 ns read 90.5 s a point and 312.1 s in all in div_cut1. A point
-costs in proportion to its simulated time, so the window from 6 ns, one nanosecond longer, should cost
-about 340 s on the load of div_cut1. Sample 2 of div_cut1_samples, which ran alone at the end, took
-35 s for the survey and 68 s for the middle point.
+The figures of every run on the same commit repeat to the last digit, but the CPU does not. It depends
+on what shares the two cores and on the load of the whole machine, which other benches shared. The
+bench on 2665579 read 429.0, 417.0 and 386.6 s (div_cut3, div_cut3_repeat, div_cut3_pair), and 108 s a
+point in div_cut3_samples. The pair run straight after one another gives the cleanest ratio:
+
+==============  ===============================  ===============================
+Part            Before (div_base_repeat)         After (div_cut3_pair)
+==============  ===============================  ===============================
+cpu_survey_s    100.0                            45.3
+cpu_lowest_s    186.6                            113.9
+cpu_middle_s    185.2                            113.0
+cpu_highest_s   188.6                            114.5
+cpu_s           660.5                            386.6
+==============  ===============================  ===============================
+
+The bench takes 0.59 of its former CPU, which on the load of div_base gives about 330 s. The window from
+5 ns read 312.1 s in div_cut1. Sample 2 of div_cut1_samples, which ran alone at the end, took 35 s for
+the survey and 68 s for the middle point.
 
 Not done
 --------
 
 - The bench was run at tt alone, and over two of the ten samples. The settling at ss, where the
   buffers are slowest, was not measured.
-- The bench still exceeds its share, 340 to 430 s against 250 s a corner and about 110 to 155 s
+- The bench still exceeds its share, about 330 s against 250 s a corner and about 110 to 155 s
   against 80 s a sample.
 - Two further cuts were tried and dropped. Initial conditions from a short run at 2.5 ps (the VCO's tail,
   mirror, wells and bank plates, the divider's clock bias and each buffer's coupled nodes, set to their
