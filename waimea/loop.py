@@ -90,6 +90,8 @@ def characterise(env, behavioural=()):
                                             workers=WORKERS)
     controls = [vco.CONTROL_LOW, *inner, vco.CONTROL_HIGH]
     frequencies = [low[band], *measured, high[band]]
+    print(f"cpu_sweep_s = {sweep_cpu:.1f}")
+    print(f"cpu_band_s = {band_cpu:.1f}")
     return (band, control_for(controls, frequencies, target), (controls, frequencies), (low, high),
             sweep_cpu + band_cpu)
 
@@ -342,6 +344,9 @@ def agreement_plant(env, band, curve, low, high, probe, control, code):
           + f" (misfit {filter_misfit:.1%})")
     if transfer is None:
         print("control path: no measured transfer, static tuning curve in the model and the fitted oscillator")
+    for part, part_cpu in (("pump", pump_cpu), ("curve", curve_cpu), ("pfd", pfd_cpu), ("filter", filter_cpu),
+                           ("path", path_cpu)):
+        print(f"cpu_plant_{part}_s = {part_cpu:.1f}")
     cpu = pump_cpu + curve_cpu + pfd_cpu + filter_cpu + path_cpu
     return plant, inputs, cpu
 
@@ -406,6 +411,7 @@ def main(argv=None):
     print(f"band = {band}")
     print(f"vctrl_start_v = {control:.4f}")
     print(f"characterisation_cpu_s = {characterisation_cpu:.1f}")
+    print(f"cpu_characterisation_s = {characterisation_cpu:.1f}")
 
     if args.whole:
         figures, cpu = whole_run(env, band, control, behavioural, args.stop)
@@ -416,17 +422,20 @@ def main(argv=None):
 
     probe, probe_cpu = probe_run(env, band, control)
     print(f"divider_delay_ps = {probe['divider_delay'] * 1e12:.1f}")
+    print(f"cpu_probe_s = {probe_cpu:.1f}")
     code = trimmed_code(curve, env.vdd, constants.load())
     print(f"trimmed_code = {code}")
     plant, inputs, plant_cpu = agreement_plant(env, band, curve, *ends, probe, control, code)
     probe["control_input"] = inputs
     probe["control_path"] = plant.control_path()
     plant.save(env.folder / f"agreement_plant_{env.corner}.json")
+    print(f"cpu_plant_s = {plant_cpu:.1f}")
     static = static_gain_error_pct(plant, band, control)
     print(f"static_gain_error_pct = {static:.2f}")
 
     settled, columns, settling_cpu = settling_run(env, curve, control, probe["divider_delay"], probe, code,
                                                   behavioural)
+    print(f"cpu_settling_s = {settling_cpu:.1f}")
     if behavioural:
         print("settling run with behavioural " + ", ".join(behavioural) + ":")
         report(settled)
@@ -461,6 +470,7 @@ def main(argv=None):
     print("run started in lock, every block on transistors:")
     report(locked)
     print(f"power_mw = {power:.3f}")
+    print(f"cpu_locked_s = {locked_cpu:.1f}")
     print(f"cpu_s = {characterisation_cpu + probe_cpu + plant_cpu + settling_cpu + locked_cpu:.1f}")
     if locked["count_error"] != 0:
         raise MeasurementError(f"the transistor loop counted {locked['count_error']:+d} feedback edges "
