@@ -68,6 +68,107 @@ def test_target_beyond_every_band_fails():
         loop.choose_band(low, low + 0.16e9, 7.0e9)
 
 
+def ordered_bands(count=16, top=8.0e9, step=0.075e9, width=0.18e9):
+    low = top - step * np.arange(count)
+    return low, low + width
+
+
+def counted(low, high):
+    asked = []
+
+    def measure(points):
+        asked.extend(points)
+        return [(low, high)[end][band] for band, end in points]
+    return measure, asked
+
+
+def bands_of(asked):
+    return {band for band, _ in asked}
+
+
+@pytest.mark.parametrize("target", np.linspace(6.95e9, 8.15e9, 61))
+def test_band_search_picks_what_the_full_sweep_picks(target):
+    low, high = ordered_bands()
+    measure, asked = counted(low, high)
+    band, ends = loop.search_band(measure, target)
+    assert band == loop.choose_band(low, high, target)[0]
+    assert len(asked) == len(set(asked)) <= 12
+    assert band in ends and ends[band] == (low[band], high[band])
+
+
+def test_band_search_measures_few_bands():
+    low, high = ordered_bands()
+    measure, asked = counted(low, high)
+    band, ends = loop.search_band(measure, low[7] + 0.5 * (high[7] - low[7]))
+    assert band == 7
+    whole = {(band, end) for band in (6, 7, 8) for end in (0, 1)}
+    assert set(asked) == whole | {(5, 0), (9, 1)}
+    assert sorted(ends) == [6, 7, 8]
+
+
+def test_bands_out_of_order_are_all_measured():
+    low, high = ordered_bands()
+    low[[6, 7]], high[[6, 7]] = low[[7, 6]], high[[7, 6]]
+    for target, every in ((low[6] + 0.1e9, True), (low[7] + 0.1e9, True), (low[12] + 0.05e9, False)):
+        measure, asked = counted(low, high)
+        band, _ = loop.search_band(measure, target)
+        assert band == loop.choose_band(low, high, target)[0]
+        assert (len(set(asked)) == 32) == every
+
+
+def test_band_search_beyond_every_band_fails():
+    low, high = ordered_bands()
+    with pytest.raises(MeasurementError):
+        loop.search_band(counted(low, high)[0], 9.0e9)
+    with pytest.raises(MeasurementError):
+        loop.search_band(counted(low, high)[0], 6.0e9)
+
+
+def test_band_search_with_a_missing_frequency_fails():
+    low, high = ordered_bands()
+    high[8] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.search_band(counted(low, high)[0], 7.52e9)
+    with pytest.raises(MeasurementError):
+        loop.search_band(lambda points: [7.5e9], 7.52e9)
+
+
+def pump_rows(code=15):
+    up = np.full((32, 6), np.nan)
+    down = np.full_like(up, np.nan)
+    up[code] = np.linspace(80e-6, 70e-6, 6)
+    down[code] = np.linspace(70e-6, 80e-6, 6) + 4e-6
+    up[31] = down[31] = 160e-6
+    return up, down
+
+
+def test_pump_current_is_the_mean_at_the_control():
+    up, down = pump_rows()
+    assert loop.pump_current(up, down, 15, 0.32) == pytest.approx(77e-6)
+    up[15], down[15] = np.linspace(60e-6, 90e-6, 6), np.linspace(50e-6, 80e-6, 6)
+    assert loop.pump_current(up, down, 15, 0.595) == pytest.approx(70e-6)
+    assert loop.pump_current(up, down, 15, 0.375) == pytest.approx(58e-6)
+
+
+def test_pump_without_its_code_or_full_scale_fails():
+    up, down = pump_rows()
+    with pytest.raises(MeasurementError):
+        loop.pump_current(up, down, 14, 0.5)
+    up[31, 2] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.pump_current(up, down, 15, 0.5)
+    with pytest.raises(MeasurementError):
+        loop.pump_current(up[:16], down[:16], 15, 0.5)
+
+
+@pytest.mark.parametrize("table", ["up", "down"])
+def test_pump_full_scale_of_the_wrong_sign_fails(table):
+    up, down = pump_rows()
+    (up if table == "up" else down)[31, 4] = -160e-6
+    with pytest.raises(MeasurementError):
+        loop.pump_current(up, down, 15, 0.5)
+
+
 def test_control_voltage_interpolates():
     controls = [0.35, 0.575, 0.8]
     frequencies = [7.40e9, 7.50e9, 7.56e9]

@@ -59,8 +59,8 @@ def control_path(env, band, control):
 
 # PUMP
 
-def pump_deck(env, controls):
-    """Up and down currents of every code, each a DC sweep of the output over the controls."""
+def pump_deck(env, controls, codes=range(PUMP_CODES)):
+    """Up and down currents of each code, each a DC sweep of the output over the controls."""
     vdd = env.vdd
     step = controls[1] - controls[0]
     if not np.allclose(np.diff(controls), step):
@@ -73,7 +73,7 @@ def pump_deck(env, controls):
               f"vhold out 0 dc {controls[0]}"]
     lines += control_lines()
     sweep = f"dc vhold {controls[0]} {controls[-1] + step / 10:.6f} {step:.6f}"
-    for code in range(PUMP_CODES):
+    for code in codes:
         for bit in range(5):
             lines.append(f"alter vcode{bit} dc={vdd if (code >> bit) & 1 else 0.0}")
         for direction in ("up", "down"):
@@ -85,12 +85,12 @@ def pump_deck(env, controls):
     return "\n".join(lines)
 
 
-def pump_table(env, controls=CONTROLS):
-    """Up and down currents, [code, control], with the other switch off."""
-    _, cpu, _ = spice.run(pump_deck(env, controls), env.folder, "model_pump")
-    up = np.zeros((PUMP_CODES, len(controls)))
-    down = np.zeros_like(up)
-    for code in range(PUMP_CODES):
+def pump_table(env, controls=CONTROLS, codes=range(PUMP_CODES)):
+    """Up and down currents, [code, control], with the other switch off; a code not measured holds NaN."""
+    _, cpu, _ = spice.run(pump_deck(env, controls, codes), env.folder, "model_pump")
+    up = np.full((PUMP_CODES, len(controls)), np.nan)
+    down = np.full_like(up, np.nan)
+    for code in codes:
         for direction, table, sign in (("up", up, 1.0), ("down", down, -1.0)):
             columns = spice.read_waveforms(env.folder / f"pump_{direction}_{code}.txt", ("current",),
                                            minimum_points=len(controls))

@@ -49,7 +49,7 @@ LOCK_PP = 10e-12
 # its fit moves from one processor to another.
 INPUT_DIGITS = 4
 WORKERS = 3
-SWEEP_WORKERS = 8    # the loop bench ends sign-off, when most cores are free
+FULL_SCALE = model.CODES - 1
 SETTLING_STAND_INS = {"bias", "refbuf", "cp", "lpf", "preset"}
 BLOCKS = ("bias", "refbuf", "tspc_div2", "pfd", "cp", "lpf", "preset", "vco", "coil", "cml_div2", "cml2cmos")
 
@@ -78,21 +78,111 @@ def control_for(controls, frequencies, target):
     return float(np.interp(target, frequencies[order], controls[order]))
 
 
+def search_band(measure, target, bands=vco.BANDS):
+    """The band that choose_band picks from every band, with band ends measured only as they are needed.
+
+    measure takes a list of (band, end) points, end 0 at the low control
+    voltage and 1 at the high one, and returns their frequencies. Both ends
+    fall with the band number and every band rises with its control, so the
+    bands that hold the target form one run, found by bisection and widened
+    until a band on each side misses it. The next band out holds the target
+    only if its nearer end does, so that end is measured first. Ends out of
+    that order send the search to every band. Returns the band and the ends of
+    the bands measured at both.
+    """
+    ends = {band: [None, None] for band in range(bands)}
+
+    def take(points):
+        points = [point for point in points if ends[point[0]][point[1]] is None]
+        if not points:
+            return
+        values = [float(value) for value in measure(points)]
+        if len(values) != len(points) or not all(np.isfinite(value) and value > 0 for value in values):
+            raise MeasurementError(f"the band ends {points} did not each give a positive frequency")
+        for (band, end), value in zip(points, values):
+            ends[band][end] = value
+
+    def whole(band):
+        return None not in ends[band]
+
+    def holds(band):
+        return min(ends[band]) <= target <= max(ends[band])
+
+    def in_order():
+        for end in (0, 1):
+            known = [ends[band][end] for band in range(bands) if ends[band][end] is not None]
+            if any(a <= b for a, b in zip(known, known[1:])):
+                return False
+        return all(ends[band][1] > ends[band][0] for band in range(bands) if whole(band))
+
+    first, last = 0, bands - 1
+    found = None
+    while first <= last and in_order():
+        middle = (first + last) // 2
+        take([(middle, 0), (middle, 1)])
+        if holds(middle):
+            found = middle
+            break
+        if target > max(ends[middle]):
+            last = middle - 1
+        else:
+            first = middle + 1
+
+    # widen: the low end decides the band below, the high end the band above
+    outer = {-1: found, 1: found}
+    done = {-1: found is None, 1: found is None}
+    while not all(done.values()) and in_order():
+        wanted = []
+        for step, near in ((-1, 0), (1, 1)):
+            while not done[step]:
+                band = outer[step] + step
+                if not 0 <= band < bands:
+                    done[step] = True
+                elif ends[band][near] is None:
+                    wanted.append((band, near))
+                    break
+                elif (ends[band][near] > target) if near == 0 else (ends[band][near] < target):
+                    done[step] = True
+                elif not whole(band):
+                    wanted.append((band, 1 - near))
+                    break
+                elif holds(band):
+                    outer[step] = band
+                else:
+                    done[step] = True
+        take(wanted)
+    if not in_order():
+        print("the measured band ends are out of order, so every band is measured")
+        take([(band, end) for band in range(bands) for end in (0, 1)])
+    measured = [band for band in range(bands) if whole(band)]
+    band, _ = choose_band([ends[b][0] for b in measured], [ends[b][1] for b in measured], target)
+    return measured[band], {b: tuple(ends[b]) for b in measured}
+
+
 def characterise(env, behavioural=()):
     """Band, start voltage and the band's tuning curve at this corner."""
     target = REFERENCE * DIVISION
-    points = [(band, control) for band in range(vco.BANDS) for control in (vco.CONTROL_LOW, vco.CONTROL_HIGH)]
-    values, sweep_cpu = vco.measure_points(env, points, "vco_sweep", behavioural, workers=SWEEP_WORKERS)
-    low, high = values[0::2], values[1::2]
-    band, _ = choose_band(low, high, target)
+    rounds = []
+
+    def measure(points):
+        points = [(band, (vco.CONTROL_LOW, vco.CONTROL_HIGH)[end]) for band, end in points]
+        values, cpu = vco.measure_points(env, points, f"vco_sweep_{len(rounds)}", behavioural, workers=WORKERS)
+        rounds.append(cpu)
+        for (band, control), value in zip(points, values):
+            print(f"band {band} at {control:.2f} V: {value / 1e9:.4f} GHz")
+        return values
+
+    band, ends = search_band(measure, target)
+    sweep_cpu = sum(rounds)
     inner = [vco.CONTROL_LOW + (vco.CONTROL_HIGH - vco.CONTROL_LOW) * share for share in (0.25, 0.5, 0.75)]
     measured, band_cpu = vco.measure_points(env, [(band, value) for value in inner], "vco_band", behavioural,
                                             workers=WORKERS)
     controls = [vco.CONTROL_LOW, *inner, vco.CONTROL_HIGH]
-    frequencies = [low[band], *measured, high[band]]
+    low, high = ends[band]
+    frequencies = [low, *measured, high]
     print(f"cpu_sweep_s = {sweep_cpu:.1f}")
     print(f"cpu_band_s = {band_cpu:.1f}")
-    return (band, control_for(controls, frequencies, target), (controls, frequencies), (low, high),
+    return (band, control_for(controls, frequencies, target), (controls, frequencies), ends,
             sweep_cpu + band_cpu)
 
 
@@ -302,14 +392,16 @@ def fitted_gain(plant, band, state, run_phase, step, code):
     return float(result.x)
 
 
-def agreement_plant(env, band, curve, low, high, probe, control, code):
+def agreement_plant(env, band, curve, ends, probe, control, code):
     """A plant for the agreement: the band's own curve, the pump, PFD and loaded filter at this corner.
 
-    Only the chosen band is used; the others are lines between their two
-    measured ends. The preset entries are unused here.
+    Only the chosen band is used. The other measured bands are lines between
+    their two ends, and a band that the search left out takes the chosen
+    band's curve, because the plant needs every band. The preset entries are
+    unused here.
     """
     with ThreadPoolExecutor(max_workers=5) as pool:
-        pump_job = pool.submit(measure_blocks.pump_table, env)
+        pump_job = pool.submit(measure_blocks.pump_table, env, codes=sorted({code, FULL_SCALE}))
         curve_job = pool.submit(measure_blocks.charge_curve, env, code, control)
         pfd_job = pool.submit(measure_blocks.pfd_overlap, env)
         filter_job = pool.submit(measure_blocks.filter_two_port, env, band, control)
@@ -323,12 +415,11 @@ def agreement_plant(env, band, curve, low, high, probe, control, code):
     impedance, transimpedance = measure_blocks.loaded(two_port, measure_blocks.input_admittance(inputs, frequency))
     elements, filter_misfit = measure_blocks.fit_filter(frequency, impedance, transimpedance)
     controls_v, frequencies = curve
-    table = [list(np.interp(controls_v, (vco.CONTROL_LOW, vco.CONTROL_HIGH), (low[b], high[b])))
-             for b in range(vco.BANDS)]
+    table = [list(np.interp(controls_v, (vco.CONTROL_LOW, vco.CONTROL_HIGH), ends[b])) if b in ends
+             else list(frequencies) for b in range(vco.BANDS)]
     table[band] = list(frequencies)
-    up, down, _ = measure_blocks.pump_checked(up, down)
     pump = [0.0] * model.CODES
-    pump[code] = float(np.interp(control, measure_blocks.CONTROLS, 0.5 * (up[code] + down[code])))
+    pump[code] = pump_current(up, down, code, control)
     detector = model.ChargeCurve(offsets, {code: charges}, pump)
     print(f"lock_offset_ps = {detector.lock_offset(code) * 1e12:.2f}")
     print(f"slope_gain = {detector.gain(code):.4f}")
@@ -349,6 +440,25 @@ def agreement_plant(env, band, curve, low, high, probe, control, code):
         print(f"cpu_plant_{part}_s = {part_cpu:.1f}")
     cpu = pump_cpu + curve_cpu + pfd_cpu + filter_cpu + path_cpu
     return plant, inputs, cpu
+
+
+def pump_current(up, down, code, control):
+    """Mean of the up and down currents of the code at the control voltage.
+
+    Only the code and full scale are measured. Full scale must source and sink
+    at every control voltage, or the pump or its sign is wrong.
+    """
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    controls = measure_blocks.CONTROLS
+    if up.shape != (model.CODES, len(controls)) or down.shape != up.shape:
+        raise MeasurementError(f"the pump table must hold {model.CODES} codes at {len(controls)} control voltages")
+    rows = [code, FULL_SCALE]
+    if not (np.all(np.isfinite(up[rows])) and np.all(np.isfinite(down[rows]))):
+        raise MeasurementError(f"the pump table lacks code {code} or full scale")
+    if np.any(up[FULL_SCALE] <= 0) or np.any(down[FULL_SCALE] <= 0):
+        raise MeasurementError("the full-scale pump current is not positive, so the pump or its sign is wrong")
+    return float(np.interp(control, controls, 0.5 * (up[code] + down[code])))
 
 
 def static_gain_error_pct(plant, band, control):
@@ -425,7 +535,7 @@ def main(argv=None):
     print(f"cpu_probe_s = {probe_cpu:.1f}")
     code = trimmed_code(curve, env.vdd, constants.load())
     print(f"trimmed_code = {code}")
-    plant, inputs, plant_cpu = agreement_plant(env, band, curve, *ends, probe, control, code)
+    plant, inputs, plant_cpu = agreement_plant(env, band, curve, ends, probe, control, code)
     probe["control_input"] = inputs
     probe["control_path"] = plant.control_path()
     plant.save(env.folder / f"agreement_plant_{env.corner}.json")
