@@ -82,10 +82,6 @@ def counted(low, high):
     return measure, asked
 
 
-def bands_of(asked):
-    return {band for band, _ in asked}
-
-
 @pytest.mark.parametrize("target", np.linspace(6.95e9, 8.15e9, 61))
 def test_band_search_picks_what_the_full_sweep_picks(target):
     low, high = ordered_bands()
@@ -114,6 +110,16 @@ def test_bands_out_of_order_are_all_measured():
         band, _ = loop.search_band(measure, target)
         assert band == loop.choose_band(low, high, target)[0]
         assert (len(set(asked)) == 32) == every
+
+
+@pytest.mark.parametrize("target", [7.40e9, 7.57e9, 7.10e9])
+def test_band_falling_with_its_control_sends_the_search_to_every_band(target):
+    low, high = ordered_bands()
+    low[7], high[7] = high[7], low[7]    # the first band that the bisection measures
+    measure, asked = counted(low, high)
+    band, _ = loop.search_band(measure, target)
+    assert band == loop.choose_band(low, high, target)[0]
+    assert len(set(asked)) == 32
 
 
 def test_band_search_beyond_every_band_fails():

@@ -87,8 +87,9 @@ def search_band(measure, target, bands=vco.BANDS):
     bands that hold the target form one run, found by bisection and widened
     until a band on each side misses it. The next band out holds the target
     only if its nearer end does, so that end is measured first. Ends out of
-    that order send the search to every band. Returns the band and the ends of
-    the bands measured at both.
+    that order, or a band measured at both ends that falls with its control,
+    send the search to every band. Returns the band and the ends of the bands
+    measured at both.
     """
     ends = {band: [None, None] for band in range(bands)}
 

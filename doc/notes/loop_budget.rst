@@ -15,8 +15,8 @@ Band search
   full sweep of the run before), so the bands that hold the target are one run of neighbours. Bisection
   finds one of them, and the run is widened until a band on each side misses the target. For the next
   band out only its nearer end can decide, so that end is measured first and the other only if the band
-  holds the target. Ends found out of that order, or a band that falls with its control, send the search
-  to every band, and the choice is then the full sweep's.
+  holds the target. Ends found out of that order, or a band measured at both ends that falls with its
+  control, send the search to every band, and the choice is then the full sweep's.
 
   The points are the same transients as before, run in other groups. In the runs below the chosen band's
   five points came out the same to the last bit, the fitted oscillator (``oscillator_divider.sp``) is the
