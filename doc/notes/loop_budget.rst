@@ -142,9 +142,16 @@ Runs
        - 27.302
        - 27.302
 
+  At ff the bench ran once on commit bc73d9b (the loop code of fb0718e) with the same command. The search
+  measured 10 band ends and picked band 5, and every figure printed is the same as in the run of 74857a6
+  at ff (phase_pp_ps 2.652, step_error_pct 9.10 and 7.28, gain_ratio 1.0857, static_gain_error_pct 2.85,
+  count_error 0, power 33.806 mW), with the same fitted oscillator file. The characterisation took
+  180.6 s against 443.1 s there, and cpu_s was 1990.1 s against 2048.6 s. The settling run alone took
+  1029.5 s, under the same shared load.
+
 Open
   The bench does not fit its share. The settling run and the run started in lock alone took 1181 s at
   tt in the run after, and the measurements that write into the settling run's deck (probe, control
   path, the chosen band's inner points) another 255 s. Neither run can be cut without easing a time step
-  or the ten cycles, or without a comparison that the settling run's noise floor would fail. ss and ff
-  were not run on the new code, only the replay of the band search above.
+  or the ten cycles, or without a comparison that the settling run's noise floor would fail. ss was not
+  run on the new code, only the replay of the band search above.
