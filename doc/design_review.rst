@@ -8,7 +8,8 @@ plan checked each claim against the circuits and the kit's model cards (rows 17 
 found by the benches built since. Rows 29 to 35 come from drawing the divider, a second reading of the
 layout plan, and the divider bench on the extracted divider. Rows 36 to 40 come from the jitter
 estimate, the logic's flow and the crossing runs that closed the last open rows. Rows 41 to 47 are the
-findings 23 to 26, 29, 30 and 35 of the plan's design review, section "Review of the release". Each row gives the failing case, its severity, the fix taken into the
+findings 23 to 26, 29, 30 and 35 of the plan's design review, section "Review of the release", and rows
+48 and 49 its findings 27 and 34. Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -377,3 +378,26 @@ the item stands in ``signoff/pending``.
        deck takes four digits; two clean clones then repeated every file of the ff run.
      - ``tests/test_repeat.py`` (twenty fits through noise in the last bits give one deck);
        ``doc/notes/loop_repeat.rst``.
+   * - 48
+     - Sign-off did not fit CI's time on a two-core machine: a clean ``.ci/run`` cost about 31,000 s of
+       CPU, over four hours on two cores against CI's 120 minutes.
+     - major
+     - A budget by bench with nothing eased. The model bench measures only the tuning curves that its
+       figures read, the loop bench finds its band by a search on demand, the pump bench loads the
+       divider with the buffers' input stages and runs five-cycle lock runs, the divider bench surveys
+       the VCO and divider alone and judges from 6 ns, and the logic bench runs a simulator process a
+       case. Each cut is compared before and after in its note (``doc/notes/model_budget.rst``,
+       ``loop_budget.rst``, ``pump_budget.rst``, ``divider_budget.rst``).
+     - The README's budget table, from the CPU that each bench prints in ``.ci/run`` on a clean clone
+       of 475c329. The total is still above 12,000 s and the two-core run was not made; the item
+       ci_two_core_budget stands in ``signoff/pending``.
+   * - 49
+     - The CPU table of the plan did not close: its shares left out the flow's real CPU, the model-row
+       fault, the block decks and the cml_div2 configuration.
+     - minor
+     - Every configuration, bench, block deck and fault gets a row in the README's budget table; the
+       DAC fault stays on loop_bandwidth, the dump buffer fault moves to the short dump deck (project
+       row pump_dump_hold), and the band search fault to a logic run that starts no case after its
+       first failure.
+     - README budget table; ``bench/dump.sp`` with fault dump_buffer_input; logic bench
+       ``--first-failure`` with fault band_search_direction; ``tests/test_logic.py`` (the case queue).

@@ -33,13 +33,9 @@ corner), the RTL or the logic's flow. Every bench of `signoff/waimea.toml` that 
 simulates its extracted netlist: the VCO, divider, pump, model, loop and tspc benches.
 
 Unless a row names another run, the figures come from the CI run: `.ci/run` on a clean clone of commit
-98a9ca4 with an empty HOME, started at 19:10 UTC on 2026-12-21 (`signoff run` whole on both
-configurations). The loop bench's figures of that run are not given: its settling run then stepped the
-reference before the tail of the first step had settled, and the bench stopped (see "Open items" below);
-the loop rows come from `signoff sim signoff/waimea.toml loop --corner tt,ss,ff` on the commit that
-mended it, named in those rows. The figures of the release run (`signoff run --release` on a clean clone
-of commit 810aec2, SIGNOFF PASS on both configurations) are those of `doc/datasheet.md`, which predates
-the settled detector, K = 520 and the charge curve.
+475c329 with an empty HOME, started at 01:35 UTC on 2026-12-22 (`signoff run` whole on both
+configurations: cml_div2 SIGNOFF PASS, waimea SIGNOFF OPEN, with only the project's row loop_gain_ratio
+failing, which stands in `signoff/pending`). `doc/datasheet.md` is generated from the same run.
 
 ### Specification rows
 
@@ -51,32 +47,33 @@ the settled detector, K = 520 and the charge curve.
 | Loop bandwidth (crossover) after trim, every selectable band and lock point | 2.0 to 4.0 MHz | 2.75 to 3.10 | 2.56 to 2.96 | 2.73 to 3.45 | model | model bench |
 | Phase margin after trim, worst | ≥ 50 deg | 54.5 | 54.6 | 54.1 | model | model bench |
 | Integrated jitter, 10 kHz to 100 MHz (estimate from .noise and the VCO's ISF) | ≤ 1.5 ps | 0.333 | 0.484 | 0.250 | model | model bench |
-| Reference spur at the trimmed current | ≤ -42 dBc | -95.5 | -95.0 | -94.1 | extracted divider | pump bench |
+| Reference spur at the trimmed current | ≤ -42 dBc | -95.3 | -94.6 | -93.8 | extracted divider | pump bench |
 | Static phase error, 0.35 to 0.8 V, worst magnitude | ≤ 50 ps | 19.2 | 21.5 | 19.8 | extracted divider | pump bench |
-| Static phase error over 10 mismatch samples | ≤ 50 ps | 27.8 (worst sample) | | | extracted divider | pump bench |
-| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.09 to 51.60 | 51.99 to 52.26 | 50.08 to 50.36 | extracted divider | divider bench |
-| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.18 to 52.28 | | | extracted divider | divider bench |
-| Power of the locked loop | ≤ 40 mW | 27.3 | | | extracted divider | loop bench on 1191300, run started in lock |
-| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 3.26 | | | fitted stand-ins | loop bench on 1191300, settling run |
-| Lock at every corner | ≤ 10 ps | 3.26 | 3.27 | 2.65 | fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
-| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 15.58, 2.12 | 5.80, 3.35 | 9.10, 7.28 | model and fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
+| Static phase error over 10 mismatch samples | ≤ 50 ps | 28.0 (worst sample) | | | extracted divider | pump bench |
+| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.08 to 51.58 | 51.97 to 52.15 | 50.09 to 50.37 | extracted divider | divider bench |
+| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.19 to 52.25 | | | extracted divider | divider bench |
+| Power of the locked loop | ≤ 40 mW | 27.3 | | | extracted divider | loop bench, run started in lock |
+| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 3.26 | | | fitted stand-ins | loop bench, settling run |
+| Lock at every corner | ≤ 10 ps | 3.26 | 3.78 | 2.65 | fitted stand-ins | loop bench |
+| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 15.58, 2.12 | 5.15, 3.22 | 9.10, 7.28 | model and fitted stand-ins | loop bench |
 | Logic bench failures | 0 | 0 | | | RTL around the model | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic bench |
 | Routing violations of the logic, stock OpenROAD flow | 0 | 0 | | | flow | flow bench |
 | Setup slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 1.894 (slow) | | | flow | flow bench |
 | Hold slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.104 (fast) | | | flow | flow bench |
 | Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 74.1 to 77.2 | 74.3 to 77.6 | 74.2 to 132.9 | model | model bench |
-| Quadrature error (stretch) | ≤ 2 deg | 0.42 to 0.51; samples 1.43 to 5.01 | 0.54 to 0.57 | 0.29 to 0.38 | extracted divider | divider bench |
+| Quadrature error (stretch) | ≤ 2 deg | 0.46 to 0.56; samples 1.39 to 5.04 | 0.57 to 0.62 | 0.31 to 0.43 | extracted divider | divider bench |
 
 Every row of the specification is met at every corner. The two stretch rows, which gate nothing, are not:
 at ff and 230 MHz the lock point needs one band move, which costs 55 us (132.9 us), and over the mismatch
-samples the quadrature error reaches 5.01 deg, from the buffers' delay mismatch
-(`doc/notes/buffer_mismatch.rst`). Three items of the project's own stand in `signoff/pending`: the same
+samples the quadrature error reaches 5.04 deg, from the buffers' delay mismatch
+(`doc/notes/buffer_mismatch.rst`). Four items of the project's own stand in `signoff/pending`: the same
 ten seeds at ss, which no row judges, give 50.54 to 53.82 % duty, with four samples above 53 % by up to
 0.82 % (`signoff sim signoff/waimea.toml divider --corner ss` on commit 810aec2); the PFD's overlap with the
-pump's gates as load reads 202.9 ps at ss against the plan's 200 ps (CI run of 98a9ca4); and the project's
+pump's gates as load reads 190.7 to 206.2 ps at ss against the plan's 200 ps; the project's
 row loop_gain_ratio is missed at tt, where the model's detector gain is 1.26 times the gain that best fits
-the settling run's 20 ps step (`doc/notes/settling_steps.rst`).
+the settling run's 20 ps step (`doc/notes/settling_steps.rst`); and sign-off is not yet within its CPU
+budget for a two-core machine (see "Sign-off budget").
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's impulse sensitivity comes from charge kicks in one transient of the oscillating
@@ -85,7 +82,7 @@ pump, filter, reference buffer, PFD, feedback buffer and halving stages add thei
 through the model's closed loop at each corner (`doc/notes/jitter_estimate.rst`). The pump's noise is
 gated: its white part counts with the on-share d of the period and its flicker part with d squared. At ss
 the pump (0.29 ps), the halving stages (0.25 ps) and the control path (0.18 ps) lead; the VCO's own share
-is 0.09 to 0.10 ps (CI run of 98a9ca4).
+is 0.09 to 0.10 ps.
 
 ![Output phase noise by source at tt, an estimate from the model](doc/phase_noise.png)
 
@@ -154,7 +151,7 @@ predates the trimmed code and the 20 ps step.
 | Loaded third pole of the filter | ≥ 40 MHz | 81.5 | 78.3 | 78.3 | schematic | lpf bench |
 | VCO local gain against the secant, every band | ≤ 10 % | 5.83 | 8.26 | 6.91 | extracted divider | vco bench |
 | Varactor peak gate-to-bulk voltage | ≤ 1.6 V | 1.19 | 1.10 | 1.27 | extracted divider | vco bench |
-| Dump node held at the pump output | ≤ 25 mV | 9.4 | 12.9 | 11.6 | extracted divider | pump bench |
+| Dump node held at the pump output, PFD and pump locked by a sampled servo | ≤ 25 mV | 9.4 | 13.1 | 11.6 | schematic | dump deck |
 | Preset settling to one count of the search window | ≤ 533 ns | 260 | 335 | 202 | schematic | preset bench |
 | Preset settling to one count of the gain window | ≤ 1067 ns | 727 | 905 | 578 | schematic | preset bench |
 
@@ -162,26 +159,24 @@ predates the trimmed code and the 20 ps step.
 
 | Figure | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|
-| Band and pump code that the trim picks for 235 MHz | 6, 14 | 6, 15 | 5, 14 | extracted divider | pump bench, CI run of 98a9ca4 |
+| Band and pump code that the trim picks for 235 MHz | 6, 14 | 6, 15 | 5, 14 | extracted divider | pump bench |
 | VCO gain at the lock point | 425 MHz/V | 433 MHz/V | 415 MHz/V | extracted divider | vco bench |
 | Control-path transfer at 3 MHz and 30 MHz | -0.22, -2.1 deg | -0.23, -2.2 deg | -0.17, -1.7 deg | extracted divider | vco bench |
 | Control capacitance of the oscillating VCO | 276 fF | 261 fF | 292 fF | extracted divider | vco bench |
-| Codes the trim can give, any reference, band and lock point (K = 520) | 13 to 15 | 14 to 16 | 13, 14 | model | model bench, CI run of 98a9ca4 |
-| Charge slope at the lock point over the DC current, first code | 1.127 | 1.089 | 1.152 | schematic | model bench, CI run of 98a9ca4 |
-| Lock point of the charge curve (feedback late), first code | 6.9 ps | 10.4 ps | 3.3 ps | schematic | model bench, CI run of 98a9ca4 |
-| PFD overlap in the pump bench, with the pump's gates as load | 147 ps | 203 ps | 109 ps | schematic | pump bench, CI run of 98a9ca4 |
-| Settling run: trimmed code | 15 | 16 | 14 | fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
-| Settling run: peak-to-peak edge offset, last 16 cycles | 3.26 ps | 3.27 ps | 2.65 ps | fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
-| Settling run: offset held before the first step, and over the last 16 cycles | 0.7, 5.3 ps | 6.8, 14.3 ps | -6.1, -1.5 ps | fitted stand-ins | loop bench on 1191300 |
-| Model against the settling run after a 20 ps and a 100 ps step | 15.58, 2.12 % | 5.80, 3.35 % | 9.10, 7.28 % | model and fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
-| Model's detector gain over the gain that best fits the 20 ps step (project row, 0.9 to 1.1; pending) | 1.260 | 1.011 | 1.086 | model and fitted stand-ins | loop bench on 1191300; ff on 74857a6 |
-| Oscillating VCO's fitted static gain against the tuning table's local slope (project row, at most 5 %) | 2.35 % | 2.01 % | 2.85 % | extracted divider | loop bench on 1191300 |
-| Run started in lock: count error, correction | 0, right way | 0, right way | 0, right way | extracted divider | loop bench on 1191300 |
-| Power of the locked loop | 27.3 mW | 21.3 mW | 33.8 mW | extracted divider | loop bench on 1191300, run started in lock |
-| Divider delay, tank to feedback | 583 ps | 774 ps | 449 ps | extracted divider | loop bench on 1191300, probe run |
-| Jitter estimate, share of the pump and of the VCO | 0.217, 0.089 ps | 0.289, 0.101 ps | 0.165, 0.088 ps | model | model bench, CI run of 98a9ca4 |
-| CPU time: vco, model, pump, divider benches | 1266, 1965, 467, 417 s | 1216, 1934, 434, 444 s | 1305, 1913, 357, 397 s | | the benches, CI run of 98a9ca4 |
-| CPU time: loop bench | 1532 s | 1496 s | 1547 s | | loop bench on 1191300 |
+| Codes the trim can give, any reference, band and lock point (K = 520) | 13 to 15 | 14 to 16 | 13, 14 | model | model bench |
+| Charge slope at the lock point over the DC current, first code | 1.127 | 1.089 | 1.152 | schematic | model bench |
+| Lock point of the charge curve (feedback late), first code | 6.9 ps | 10.4 ps | 3.3 ps | schematic | model bench |
+| PFD overlap in the pump bench, with the pump's gates as load | 147 ps | 191 to 206 ps | 104 to 110 ps | schematic | pump bench |
+| Settling run: trimmed code | 15 | 15 | 14 | fitted stand-ins | loop bench |
+| Settling run: peak-to-peak edge offset, last 16 cycles | 3.26 ps | 3.78 ps | 2.65 ps | fitted stand-ins | loop bench |
+| Settling run: offset held before the first step, and over the last 16 cycles | 0.7, 5.3 ps | 6.9, 15.3 ps | -6.9, -1.0 ps | fitted stand-ins | loop bench |
+| Model against the settling run after a 20 ps and a 100 ps step | 15.58, 2.12 % | 5.15, 3.22 % | 9.10, 7.28 % | model and fitted stand-ins | loop bench |
+| Model's detector gain over the gain that best fits the 20 ps step (project row, 0.9 to 1.1; pending) | 1.260 | 1.004 | 1.086 | model and fitted stand-ins | loop bench |
+| Oscillating VCO's fitted static gain against the tuning table's local slope (project row, at most 5 %) | 2.35 % | 2.01 % | 2.85 % | extracted divider | loop bench |
+| Run started in lock: count error, correction | 0, right way | 0, right way | 0, right way | extracted divider | loop bench |
+| Power of the locked loop | 27.3 mW | 21.3 mW | 33.8 mW | extracted divider | loop bench, run started in lock |
+| Divider delay, tank to feedback | 583 ps | 774 ps | 449 ps | extracted divider | loop bench, probe run |
+| Jitter estimate, share of the pump and of the VCO | 0.217, 0.089 ps | 0.289, 0.101 ps | 0.165, 0.088 ps | model | model bench |
 
 ### Block benches at tt
 
@@ -226,6 +221,64 @@ The results are in `doc/notes/crossings.rst`. On commit 7b8881c the tspc, cml2cm
 at all four crossings, and the halving stages divide by 16 at 3.76, 4.1 and 4.21 GHz behind the divider at
 ss and -40 C (`python3 -m waimea.crossings tspc cml2cmos cml_div2`). The other benches were not run at the
 crossings.
+
+## Sign-off budget
+
+A machine for CI may have two cores, where CI must end within 120 minutes, so a clean `.ci/run` is held to
+12,000 s of CPU (about 100 minutes on two cores) and aims at 10,800 s, with no row, corner, sample, fault,
+view, time step or tolerance eased. Each command bench prints `cpu_s` and the CPU of its parts. The table
+gives the CI run of 475c329 (see "Results"): the command benches' own `cpu_s`; the block decks, which print
+no CPU, and the cml_div2 configuration from `/usr/bin/time` over `signoff sim signoff/waimea.toml DECK`
+at the three corners and over `signoff run signoff/cml_div2.toml`, run alone on the same commit after CI;
+the dump fault is counted as its clean deck. The shares are the plan's.
+
+| Configuration, bench, deck or fault | tt | ss | ff | A sample | In all | Share |
+|---|---|---|---|---|---|---|
+| waimea: vco | 1461 | 1417 | 1483 | | 4361 | 900 |
+| waimea: model | 1846 | 1814 | 1940 | | 5600 | 1500 |
+| waimea: loop | 1997 | 1958 | 2076 | | 6032 | 2100 |
+| waimea: pump, three corners and ten samples at tt | 265 | 318 | 350 | 318 to 380 | 4207 | 1300 |
+| waimea: divider, three corners and ten samples at tt | 445 | 429 | 413 | 175 to 204 | 3128 | 1550 |
+| waimea: logic (no corner) | 930 | | | | 930 | 400 |
+| waimea: flow (no corner) | 2461 | | | | 2461 | 1500 |
+| waimea: decks tspc, cp, pfd, dump, cml2cmos, preset, lpf | | | | | 1666, 390, 377, 161, 48, 43, 4 | |
+| waimea: fault pump_dac_leg (model) | 1553 | 1569 | 1471 | | 4593 | 1500 |
+| waimea: fault dump_buffer_input (dump deck) | | | | | about 161 | |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 85 | | | | 85 | |
+| cml_div2: DRC, LVS, extraction, cml bench at three corners, its fault | | | | | 802 | 500 with the decks and short faults |
+| `make test` | | | | | 80 | |
+| Total | | | | | about 35,100 | 10,800 to 12,000 |
+
+The decks bias, refbuf, div4, vco_tt and cml_div2 of `signoff/waimea.toml` judge no row, and sign-off does
+not run them. The wall time of that CI run was 6438 s on eight cores, which other simulations shared for
+its first hour.
+
+What changed since the release, each with its comparison in a note:
+
+- The model bench measures a band's tuning curve only when one of its figures reads it, nine or eleven
+  bands of sixteen; at tt every printed figure but the CPU came out the same to the last digit
+  (`doc/notes/model_budget.rst`).
+- The loop bench finds its band by a search on demand, 8 to 10 band ends instead of 32, and measures the
+  pump at its trimmed code and full scale only; its figures at tt and ff and its waveforms at tt came out
+  the same (`doc/notes/loop_budget.rst`). At ss the settling run now runs at code 15, not 16, since commit
+  74857a6 reads the band's curve beyond its end as the model does.
+- The pump bench loads the divider with the buffers' input stages while it counts the VCO, runs five-cycle
+  lock runs and starts its offset search at coincident edges, and the dump hold moved to the short dump
+  deck with its fault (`doc/notes/pump_budget.rst`).
+- The divider bench surveys the VCO and divider alone, puts 3 fF in place of the halving stages and judges
+  from 6 ns (`doc/notes/divider_budget.rst`).
+- The logic bench runs a simulator process a case and, in sign-off, starts no case after its first failure
+  (see "Logic").
+
+The total is still about three times the budget, and the two-core run (`taskset -c 0,1 bash .ci/run` on a
+clean clone) was not made: at this total it would take over four hours. CPU seconds on this machine also
+grow with its load: the vco bench, unchanged since, printed 970 s a corner on e63dc55, 1266 s on 98a9ca4
+and 1461 s here, and the model bench's charge curves took 242 s at tt in a lightly loaded run against
+454 s here, so a two-core run will read lower than this table. What remains is recorded in
+`signoff/pending` (item ci_two_core_budget). The largest parts are the loop bench's settling run (about
+950 s a corner, at its numerical noise floor, so its deck is left as it is), the model bench's remaining
+tuning rounds and charge curves, the vco bench, the tspc deck (1666 s for one row) and the detailed router
+in the flow (2021 s of the flow's 2714 s in `python3 -m waimea.flow` on 752c2fd).
 
 ## Drawn divider
 
