@@ -74,7 +74,8 @@ xw1 rail_out 0 cparasitic c=5f        ; pfd fb input and route
 set num_threads=1
 
 * RUN AT 3.76 GHZ
-tran 1p 28n 0 2p
+* Each run stops at 20 ns: the fourth output edge that the ratios read comes by 16.1 ns at ss.
+tran 1p 20n 0 2p
 let level = mean(v(vdd))/2
 let fin = 3.76e9
 
@@ -124,7 +125,7 @@ echo "delay_ps = $&delay_ps"
 * RUN AT 4.1 GHZ
 alterparam fclk=4.1g
 reset
-tran 1p 28n 0 2p
+tran 1p 20n 0 2p
 let level = mean(v(vdd))/2
 let fin = 4.1e9
 
@@ -140,7 +141,7 @@ let ratio_4g10_rail = (stop - start)*fin/2
 echo "ratio_4g10_rail = $&ratio_4g10_rail"
 
 let clock_high = 0
-meas tran clock_high max v(clk) from=14n to=28n
+meas tran clock_high max v(clk) from=14n to=20n
 echo "clock_high_v = $&clock_high"
 
 let start = -1
@@ -158,7 +159,7 @@ echo "ratio_4g10 = $&ratio_4g10"
 * Band 0 reaches 8.43 GHz at the VCO at ss with bcs passives.
 alterparam fclk=4.21g
 reset
-tran 1p 28n 0 2p
+tran 1p 20n 0 2p
 let level = mean(v(vdd))/2
 let fin = 4.21e9
 

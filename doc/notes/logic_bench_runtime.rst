@@ -26,3 +26,16 @@ Fix
   period. ``--jobs 2`` runs the cases in two simulator processes, which is how ``make logic`` and the
   sign-off bench run them. The last run, under ``signoff sim`` with the plant cases of the model, took
   16.3 minutes of CPU and 9.6 minutes of wall time.
+
+A process a case
+  A simulator process that runs many cases slows down case after case. midband_count_above took 30 s
+  alone and 112 s as the eleventh case of its process, and trim_weakest_gain 37 s against 163 s; the
+  cause within the process was not looked into. Each case now runs in its own simulator process, two
+  at a time. With the machine shared by other simulations (load average near 17 on eight cores) the
+  whole bench took 696.8 s of CPU on 752c2fd, against about 1800 s for the two processes of the run
+  before it on the same plant cases, and 929.7 s in the CI run of 475c329, which shared the machine
+  with every other bench.
+
+  Sign-off runs the bench with ``--first-failure``: no case starts after a failure, and the cases
+  left are printed and counted as failed. A clean run still runs every case. The planted band search
+  fault stops after its first two cases (85 s of CPU in the CI run of 475c329).

@@ -269,6 +269,9 @@ What changed since the release, each with its comparison in a note:
   from 6 ns (`doc/notes/divider_budget.rst`).
 - The logic bench runs a simulator process a case and, in sign-off, starts no case after its first failure
   (see "Logic").
+- After that CI run, the tspc deck's three transients were cut from 28 to 20 ns, about one output period
+  past the last edge that its ratios read, with every figure the same at every corner and 1133 s of CPU
+  in place of 1666 s over the three corners (`doc/notes/tspc_budget.rst`).
 
 The total is still about three times the budget, and the two-core run (`taskset -c 0,1 bash .ci/run` on a
 clean clone) was not made: at this total it would take over four hours. CPU seconds on this machine also
