@@ -400,3 +400,30 @@ def test_worst_spur_is_the_highest(values):
 def test_worst_spur_of_nothing_fails():
     with pytest.raises(MeasurementError):
         pump.worst_spur([])
+
+
+# BUFFER INPUT STAGES
+def test_buffer_input_holds_the_input_pair_and_second_stage_only():
+    text = pump.buffer_input()
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names[:2] == ["xmin", "xmip"]
+    assert {"xm2n", "xm2p", "xrt", "xrt2"} <= set(names)
+    assert len(names) == 16
+    assert "cap_cmim" not in text and "sg13_lv_pmos" not in text
+    assert "xmin amp_n inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2" in text
+
+
+def test_buffer_input_follows_the_buffer_file(tmp_path):
+    source = (pump.ROOT / "circuit" / "cml2cmos.sp").read_text()
+    changed = tmp_path / "cml2cmos.sp"
+    changed.write_text(source.replace("xmin amp_n inp tail vss sg13_lv_nmos w=5u", "xmin amp_n inp tail vss sg13_lv_nmos w=7u"))
+    assert "w=7u" in pump.buffer_input(changed)
+
+
+def test_buffer_input_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        pump.buffer_input(tmp_path / "absent.sp")
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text(".subckt cml2cmos vdd vss inp inn out\nxmin amp_n inp tail sg13_lv_nmos w=5u\n.ends\n")
+    with pytest.raises(MeasurementError):
+        pump.buffer_input(garbled)

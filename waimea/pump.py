@@ -140,25 +140,33 @@ def preset_levels(env):
 
 
 # The frequency sees the buffers only through the input pairs that load the divider, so each buffer is
-# cut to its input pair and second gain stage; the inverters and their 100 fF loads are left out.
-BUFFER_INPUT = """.subckt cml2cmos_input vdd vss inp inn
-xmin amp_n inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2
-xmip amp_p inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2
-xrlp vdd amp_p vss rppd w=1u l=10u
-xrln vdd amp_n vss rppd w=1u l=10u
-xrt tail vss vss rppd w=1.8u l=4u
-xm2n mid_n amp_p tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xm2p mid_p amp_n tail2 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xrl2p vdd mid_p vss rppd w=1u l=4.4u
-xrl2n vdd mid_n vss rppd w=1u l=4.4u
-xrt2 tail2 vss vss rppd w=4u l=2.5u
-xwmp mid_p vss cparasitic c=1f
-xwmn mid_n vss cparasitic c=1f
-xwinp inp vss cparasitic c=1f
-xwinn inn vss cparasitic c=1f
-xwap amp_p vss cparasitic c=1f
-xwan amp_n vss cparasitic c=1f
-.ends cml2cmos_input"""
+# cut to its input pair and second gain stage; the inverters, their coupling capacitors and the 100 fF
+# loads are left out. The devices are read from the buffer's own subcircuit, so their sizes follow it.
+BUFFER = ROOT / "circuit" / "cml2cmos.sp"
+BUFFER_INPUT_NODES = {"vdd", "vss", "inp", "inn", "amp_n", "amp_p", "tail", "mid_n", "mid_p", "tail2"}
+DEVICE_NODES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cparasitic": 2, "cap_cmim": 2}
+
+
+def buffer_input(path=BUFFER):
+    """The buffer's devices whose nodes all lie in its input pair and second stage, as a subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    devices = []
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        model = next((word for word in words[1:] if word in DEVICE_NODES), None)
+        if model is None or words.index(model) != 1 + DEVICE_NODES[model]:
+            raise MeasurementError(f"{path}: unread device line: {line.strip()}")
+        if set(words[1:1 + DEVICE_NODES[model]]) <= BUFFER_INPUT_NODES:
+            devices.append(" ".join(words))
+    if not any(line.startswith("xmin ") for line in devices):
+        raise MeasurementError(f"{path} holds no input pair")
+    return "\n".join([".subckt cml2cmos_input vdd vss inp inn", *devices, ".ends cml2cmos_input"])
+
+
 BUFFERS = (("xbuf0", "ip in"), ("xbuf90", "qp qn"), ("xbuf180", "in ip"), ("xbuf270", "qn qp"),
            ("xbuffb", "ip in"), ("xbufdummy", "qp qn"))
 
@@ -166,7 +174,7 @@ BUFFERS = (("xbuf0", "ip in"), ("xbuf90", "qp qn"), ("xbuf180", "in ip"), ("xbuf
 def vco_harness(env):
     """VCO, coil, bias and the quadrature divider, loaded by the input stages of its six buffers."""
     vdd = env.vdd
-    lines = ["waimea-clock pump vco gain", env.preamble(), BUFFER_INPUT, ".option method=trap",
+    lines = ["waimea-clock pump vco gain", env.preamble(), buffer_input(), ".option method=trap",
              f"vsup vdd 0 {vdd}", f"ven en 0 {vdd}", "vctrl control 0 dc 0.575",
              f"rctrl control vctrl {vco.CONTROL_RESISTANCE:g}"]
     for bit in range(4):
