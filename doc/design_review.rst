@@ -385,7 +385,7 @@ the item stands in ``signoff/pending``.
      - A budget by bench with nothing eased. The model bench measures only the tuning curves that its
        figures read, the loop bench finds its band by a search on demand, the pump bench loads the
        divider with the buffers' input stages and runs five-cycle lock runs, the divider bench surveys
-       the VCO and divider alone and judges from 6 ns, and the logic bench runs a simulator process a
+       the VCO and divider alone with 3 fF for the halving stages, and the logic bench runs a simulator process a
        case. Each cut is compared before and after in its note (``doc/notes/model_budget.rst``,
        ``loop_budget.rst``, ``pump_budget.rst``, ``divider_budget.rst``).
      - The README's budget table, from the CPU that each bench prints in ``.ci/run`` on a clean clone

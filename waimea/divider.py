@@ -16,14 +16,14 @@ BAND_TRIES = 3
 WORKERS = int(os.environ.get("WAIMEA_WORKERS", "3"))  # ngspice runs side by side
 
 # JUDGED WINDOW
-# The duty and quadrature settle with the buffers' self-biased gates in about 1.3 ns at tt, and
-# then drift slowly with the VCO's tail. From 6 ns they read within 0.04 % and 0.05 deg of a window
-# from 10 ns, on the nominal devices and two samples. duty_drift_pct shows what is left.
-START = 6e-9
+# The window waits out the VCO's start-up drift. From 6 ns the duty read within 0.04 % of the 10 ns
+# window at tt, but at ss it still drifted by 0.09 to 0.14 % across the window, more than a tenth of
+# the row's margin there, so the window stays at 10 ns. duty_drift_pct shows what is left.
+START = 10e-9
 CYCLES = 16
-STOP = 11.5e-9
+STOP = 15.5e-9
 STEP_MAX = 1e-12     # duty at ss within 0.04 % of a 0.5 ps run, at 60 % of its CPU
-SAVED_FROM = 5e-9
+SAVED_FROM = 9e-9
 
 PHASES = ("clk_0", "clk_90", "clk_180", "clk_270")
 CML = ("ip", "in", "qp", "qn")

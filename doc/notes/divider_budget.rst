@@ -29,7 +29,8 @@ We made three changes, and kept the time step, the 16-cycle window and every poi
   divider, and the survey places the middle point without judging it.
 - The two halving stages behind the feedback buffer are replaced by 3 fF, as in the VCO bench. They load
   the phases only through the feedback buffer's input pair.
-- The window starts at 6 ns instead of 10 ns, and the run ends at 11.5 ns.
+- The window started at 6 ns instead of 10 ns, with the run ending at 11.5 ns. This cut was taken back
+  after the CI run at ss, see "The window at ss" below.
 
 The survey frequencies at the VCO, with and without the buffers, are:
 
@@ -144,3 +145,16 @@ Not done
   means over the last four cycles) left the duty 0.5 % high at 2.3 ns, as without them, so the duty's
   early settling is not set by those nodes. Leaving the feedback and dummy buffers out saved about 2 s
   a point and raised the smallest swing by 76 mV.
+
+The window at ss
+----------------
+
+The CI run of 475c329 was the first to run the 6 ns window at ss. There the duty drifted by 0.085 to
+0.14 % between the halves of the window, and the worst duty read 52.15 %. With the window back at 10 ns
+(``signoff sim signoff/waimea.toml divider --corner tt,ss,ff --samples 0``, the survey and the 3 fF in
+place of the halving stages kept) it reads 51.995 to 52.255 % at ss with a drift of 0.015 to 0.047 %,
+so the short window had moved the worst figure by 0.11 %, more than a tenth of the 0.74 % margin. The
+window stays at 10 ns. In the same run the tt figures came out equal to those of div_base to the last
+digit (duty 51.09 to 51.601 %, quadrature 0.423 to 0.513 deg, swing 1280.3 to 1402.6 mV), so the survey
+and the halving stages' 3 fF move nothing there, and the bench took 397.7, 398.1 and 396.2 s at tt, ss
+and ff on an otherwise idle machine. The ten samples were not rerun with the 10 ns window.

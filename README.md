@@ -50,8 +50,8 @@ failing, which stands in `signoff/pending`). `doc/datasheet.md` is generated fro
 | Reference spur at the trimmed current | ≤ -42 dBc | -95.3 | -94.6 | -93.8 | extracted divider | pump bench |
 | Static phase error, 0.35 to 0.8 V, worst magnitude | ≤ 50 ps | 19.2 | 21.5 | 19.8 | extracted divider | pump bench |
 | Static phase error over 10 mismatch samples | ≤ 50 ps | 28.0 (worst sample) | | | extracted divider | pump bench |
-| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.08 to 51.58 | 51.97 to 52.15 | 50.09 to 50.37 | extracted divider | divider bench |
-| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.19 to 52.25 | | | extracted divider | divider bench |
+| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.09 to 51.60 | 52.00 to 52.26 | 50.08 to 50.36 | extracted divider | divider bench rerun with the window from 10 ns (divider budget note) |
+| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.19 to 52.25 (window from 6 ns; 50.18 to 52.28 from 10 ns in the CI run of 98a9ca4) | | | extracted divider | divider bench |
 | Power of the locked loop | ≤ 40 mW | 27.3 | | | extracted divider | loop bench, run started in lock |
 | Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 3.26 | | | fitted stand-ins | loop bench, settling run |
 | Lock at every corner | ≤ 10 ps | 3.26 | 3.78 | 2.65 | fitted stand-ins | loop bench |
@@ -266,7 +266,8 @@ What changed since the release, each with its comparison in a note:
   lock runs and starts its offset search at coincident edges, and the dump hold moved to the short dump
   deck with its fault (`doc/notes/pump_budget.rst`).
 - The divider bench surveys the VCO and divider alone, puts 3 fF in place of the halving stages and judges
-  from 6 ns (`doc/notes/divider_budget.rst`).
+  from 10 ns as before (`doc/notes/divider_budget.rst`). A window from 6 ns, in this CI run, moved the
+  worst duty at ss by 0.11 % and was taken back after it.
 - The logic bench runs a simulator process a case and, in sign-off, starts no case after its first failure
   (see "Logic").
 - After that CI run, the tspc deck's three transients were cut from 28 to 20 ns, about one output period
