@@ -238,7 +238,7 @@ the dump fault is counted as its clean deck. The shares are the plan's.
 | waimea: model | 1846 | 1814 | 1940 | | 5600 | 1500 |
 | waimea: loop | 1997 | 1958 | 2076 | | 6032 | 2100 |
 | waimea: pump, three corners and ten samples at tt | 265 | 318 | 350 | 318 to 380 | 4207 | 1300 |
-| waimea: divider, three corners and ten samples at tt | 445 | 429 | 413 | 175 to 204 | 3128 | 1550 |
+| waimea: divider, three corners and ten samples at tt (window from 6 ns; from 10 ns since, 396 to 398 s a corner on an idle machine) | 445 | 429 | 413 | 175 to 204 | 3128 | 1550 |
 | waimea: logic (no corner) | 930 | | | | 930 | 400 |
 | waimea: flow (no corner) | 2461 | | | | 2461 | 1500 |
 | waimea: decks tspc, cp, pfd, dump, cml2cmos, preset, lpf | | | | | 1666, 390, 377, 161, 48, 43, 4 | |
