@@ -1,4 +1,6 @@
+import re
 import shutil
+import sys
 import textwrap
 
 import pytest
@@ -120,6 +122,32 @@ def test_one_case_runs_on_the_committed_plant_data(tmp_path, monkeypatch, capsys
     output = capsys.readouterr().out
     assert "case registers: pass" in output
     assert "failures = 0" in output and "reset_unknowns = 0" in output
+    case_cpu = float(re.search(r"^cpu_registers_s = ([0-9.]+)$", output, re.MULTILINE).group(1))
+    total = float(re.search(r"^cpu_s = ([0-9.]+)$", output, re.MULTILINE).group(1))
+    assert 0 < case_cpu < total
+
+
+# CASE CPU
+def burn(seconds, code=0, child=None):
+    """A script that runs `child` to its end, spends `seconds` of CPU itself and exits with `code`."""
+    lines = ["import subprocess, sys, time"]
+    if child:
+        lines.append(f"subprocess.run([sys.executable, '-c', {child!r}])")
+    lines += ["start = time.process_time()", f"while time.process_time() - start < {seconds}:", "    pass",
+              f"sys.exit({code})"]
+    return "\n".join(lines)
+
+
+def test_case_cpu_counts_the_process_and_its_children():
+    code, alone = logic.measured_run([sys.executable, "-c", burn(0.4)])
+    assert code == 0 and 0.4 <= alone < 0.6
+    code, nested = logic.measured_run([sys.executable, "-c", burn(0.3, child=burn(0.5))])
+    assert code == 0 and 0.8 <= nested < 1.1
+
+
+def test_case_cpu_keeps_a_failed_exit_code():
+    code, cpu = logic.measured_run([sys.executable, "-c", burn(0.1, 3)])
+    assert code == 3 and 0.1 <= cpu < 0.3
 
 
 # CASE QUEUE

@@ -16,6 +16,7 @@ TB = ROOT / "tb"
 TEST_MODULE = "test_waimea_ctrl"
 TOP = "waimea_ctrl"
 CORNERS = ("tt", "ss", "ff")
+CASE_PROCESS = "import sys; from waimea.logic import simulate_case; simulate_case(*sys.argv[1:])"
 FIGURE = re.compile(r"^reset_unknowns = (\d+)$", re.MULTILINE)
 
 
@@ -87,18 +88,15 @@ def read_reset(text):
 def run_cases(work, plant_folder, cases, jobs, first_failure=False):
     """Runs each case in its own simulator process, up to `jobs` at once.
 
-    Returns the failed case names and, when the run stops at its first failure, the cases not started.
+    Returns the failed case names, the cases not started when the run stops at its first failure, and the
+    CPU of each case run.
     """
     from cocotb_tools.runner import get_runner
 
     build = work / "sim_build"
     get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1fs"),
                                always=True, log_file=work / "build.log")
-    # The runner hands this process's sys.path to the simulator as PYTHONPATH, over any given one.
-    for folder in (str(ROOT), str(TB)):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
-    environment = {"WAIMEA_PLANT_DIR": str(Path(plant_folder).resolve())}
+    cpu = {}
 
     # One process a case: a simulator process that runs many cases slows down case after case (a case
     # took 30 s alone and 112 s as the eleventh of its process).
@@ -108,16 +106,43 @@ def run_cases(work, plant_folder, cases, jobs, first_failure=False):
         results = folder / "results.xml"
         if results.exists():
             results.unlink()
-        try:
-            get_runner("icarus").test(
-                test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build, test_dir=folder,
-                results_xml=str(results), seed=20261220, log_file=folder / "cases.log", extra_env=environment,
-                test_filter=r"\.(" + name + ")$")
-        except (RuntimeError, SystemExit) as error:
-            print(f"simulator process of {name} stopped: {error}", file=sys.stderr)
+        command = [sys.executable, "-c", CASE_PROCESS, str(work), str(Path(plant_folder).resolve()), name]
+        code, cpu[name] = measured_run(command)
+        if code != 0:
+            print(f"simulator process of {name} stopped with {code}", file=sys.stderr)
         return read_results(results, [name])
 
-    return run_queue(cases, jobs, run, first_failure)
+    failed, skipped = run_queue(cases, jobs, run, first_failure)
+    return failed, skipped, cpu
+
+
+def measured_run(command):
+    """Exit code and CPU seconds of a command, its own children included."""
+    process = subprocess.Popen(command, cwd=ROOT)
+    # wait4 gives this process's CPU alone, where RUSAGE_CHILDREN would add up every job's.
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def simulate_case(work, plant_folder, name):
+    """One case in the simulator, in a process of its own."""
+    from cocotb_tools.runner import get_runner
+
+    work = Path(work)
+    folder = work / "cases" / name
+    # The runner hands this process's sys.path to the simulator as PYTHONPATH, over any given one.
+    for path in (str(ROOT), str(TB)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    try:
+        get_runner("icarus").test(
+            test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=work / "sim_build",
+            test_dir=folder, results_xml=str(folder / "results.xml"), seed=20261220, log_file=folder / "cases.log",
+            extra_env={"WAIMEA_PLANT_DIR": plant_folder}, test_filter=r"\.(" + name + ")$")
+    except (RuntimeError, SystemExit) as error:
+        print(f"simulator process of {name} stopped: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def run_queue(cases, jobs, run, first_failure=False):
@@ -194,6 +219,7 @@ def main(argv=None):
 
     status = 0
     skipped = []
+    case_cpu = {}
     try:
         if args.provisional:
             sys.path.insert(0, str(TB))
@@ -201,7 +227,7 @@ def main(argv=None):
             folder = provisional_plant.write(work / "plant")
         else:
             folder = plant_files(args.plant)
-        failed, skipped = run_cases(work, folder, expected, max(args.jobs, 1), args.first_failure)
+        failed, skipped, case_cpu = run_cases(work, folder, expected, max(args.jobs, 1), args.first_failure)
     except BenchError as error:
         print(error, file=sys.stderr)
         failed = expected
@@ -218,6 +244,9 @@ def main(argv=None):
     except BenchError as error:
         print(error, file=sys.stderr)
         status = 1
+    for name in expected:
+        if name in case_cpu:
+            print(f"cpu_{name}_s = {case_cpu[name]:.1f}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     return status
