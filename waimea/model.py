@@ -24,6 +24,8 @@ PRESET_NAMES = {PRESET_LOW: "low", PRESET_MIDDLE: "middle", PRESET_HIGH: "high"}
 class LinearStage:
     """dx/dt = A x + u with constant u, propagated through the eigenvectors of A."""
 
+    TABLE_SIZE = 4096
+
     def __init__(self, matrix):
         values, vectors = np.linalg.eig(matrix)
         if np.max(np.abs(values.imag)) > 1e-6 * max(1.0, np.max(np.abs(values))):
@@ -31,14 +33,53 @@ class LinearStage:
         self.values = values.real
         self.vectors = vectors.real
         self.inverse = np.linalg.inv(self.vectors)
+        self.poles = self.values.tolist()
+        self.rows = self.vectors.tolist()
+        self.factor_table = {}
+        self.drive_table = {}
+
+    def factors(self, duration):
+        """exp(s t) and (exp(s t) - 1) / s of each pole s, or t where s t is negligible, at half and whole duration."""
+        entry = self.factor_table.get(duration)
+        if entry is None:
+            half = duration / 2
+            times = [half] * len(self.poles) + [duration] * len(self.poles)
+            scaled = [pole * time for pole, time in zip(self.poles * 2, times)]
+            decay = np.exp(scaled).tolist()
+            gathered = [(factor - 1.0) / (pole if pole != 0 else 1.0) if abs(product) > 1e-9 else time
+                        for factor, pole, product, time in zip(decay, self.poles * 2, scaled, times)]
+            size = len(self.poles)
+            entry = (decay[:size], gathered[:size], decay[size:], gathered[size:])
+            if len(self.factor_table) >= self.TABLE_SIZE:
+                self.factor_table.clear()
+            self.factor_table[duration] = entry
+        return entry
+
+    def projected(self, drive):
+        """The drive in the eigenvector basis, kept for the few drives that recur."""
+        key = drive.tobytes()
+        entry = self.drive_table.get(key)
+        if entry is None:
+            entry = self.inverse.dot(drive).tolist()
+            if len(self.drive_table) >= self.TABLE_SIZE:
+                self.drive_table.clear()
+            self.drive_table[key] = entry
+        return entry
 
     def step(self, state, drive, duration):
-        decay = np.exp(self.values * duration)
-        scaled = self.values * duration
-        with np.errstate(divide="ignore", invalid="ignore"):
-            gathered = np.where(np.abs(scaled) > 1e-9, (decay - 1.0) / np.where(self.values == 0, 1, self.values),
-                                duration)
-        return self.vectors @ (decay * (self.inverse @ state) + gathered * (self.inverse @ drive))
+        """The state after half and after the whole duration.
+
+        The eigenvector matrix is a strided view of eig's complex result, which numpy's matmul multiplies by
+        plain sums in column order, and these sums repeat that order so that the result matches it exactly.
+        """
+        a0, a1, a2, a3 = self.inverse.dot(state).tolist()
+        b0, b1, b2, b3 = self.projected(drive)
+        (h0, h1, h2, h3), (k0, k1, k2, k3), (d0, d1, d2, d3), (g0, g1, g2, g3) = self.factors(duration)
+        m0, m1, m2, m3 = h0 * a0 + k0 * b0, h1 * a1 + k1 * b1, h2 * a2 + k2 * b2, h3 * a3 + k3 * b3
+        e0, e1, e2, e3 = d0 * a0 + g0 * b0, d1 * a1 + g1 * b1, d2 * a2 + g2 * b2, d3 * a3 + g3 * b3
+        middle = [0.0 + r0 * m0 + r1 * m1 + r2 * m2 + r3 * m3 for r0, r1, r2, r3 in self.rows]
+        end = [0.0 + r0 * e0 + r1 * e1 + r2 * e2 + r3 * e3 for r0, r1, r2, r3 in self.rows]
+        return middle, end
 
 
 class SampledLoop:
@@ -69,6 +110,7 @@ class SampledLoop:
         r1, c1, r2, c2, c3 = (plant.filter[name] for name in FILTER_KEYS)
         tz, tp = plant.control_path()
         self.lag_share = 1.0 - (tz / tp if tp > 0 else 1.0)
+        self.direct_share = 1.0 - self.lag_share
         tp = tp if tp > 0 else 1e-9
         closed = np.array([
             [-1 / (r1 * c1), 1 / (r1 * c1), 0.0, 0.0],
@@ -94,6 +136,7 @@ class SampledLoop:
         self.last_feedback = None
         self.pending = []
         self.curve_code = None
+        self.last_frequency = (None, None, None)
         frequency = plant.vco_hz(band, self.control_input())
         first_edge = self.reference_delay_s + phase_s
         crossing = first_edge - self.delay
@@ -115,7 +158,7 @@ class SampledLoop:
 
     def control_input(self, state=None):
         state = self.state if state is None else state
-        return float((1.0 - self.lag_share) * state[2] + self.lag_share * state[3])
+        return self.direct_share * state.item(2) + self.lag_share * state.item(3)
 
     def slip(self, cycles):
         """Move the feedback by whole reference cycles, later for a positive count."""
@@ -143,6 +186,9 @@ class SampledLoop:
         pumping = bool(cp_en) and not preset
         current = self.plant.pump_a[code] if pumping else 0.0
         self.curve_code = code if pumping else None
+        pending = self.pending
+        delay = self.delay
+        drives = {}
 
         now = start
         while now < stop:
@@ -150,8 +196,8 @@ class SampledLoop:
             if not reference_done and reference_edge <= now:
                 reference_done = True
                 self.pfd_edge("reference", reference_edge)
-            while self.pending and self.pending[0] <= now:
-                edge = self.pending.pop(0)
+            while pending and pending[0] <= now:
+                edge = pending.pop(0)
                 edges.append(edge)
                 self.pfd_edge("feedback", edge)
             if self.reset_at is not None and self.reset_at <= now:
@@ -162,35 +208,40 @@ class SampledLoop:
             until = min(stop, now + longest)
             if not reference_done:
                 until = min(until, reference_edge)
-            if self.pending:
-                until = min(until, self.pending[0])
+            if pending:
+                until = min(until, pending[0])
             if self.reset_at is not None:
                 until = min(until, self.reset_at)
             if until <= now:
                 until = min(stop, now + 1e-15)
 
             # PROPAGATE
-            net = (int(self.up) - int(self.down)) * current
-            drive = drive_held if preset else self.pump_node * net
+            if preset:
+                drive = drive_held
+            else:
+                direction = int(self.up) - int(self.down)
+                drive = drives.get(direction)
+                if drive is None:
+                    drive = drives[direction] = self.pump_node * (direction * current)
             end, gained, f0, f1 = self.propagate(stage, drive, band, until - now)
             while self.phase + gained >= self.threshold:
                 crossing = now + crossing_time(self.threshold - self.phase, f0, f1, until - now)
-                edge = crossing + self.delay
+                edge = crossing + delay
                 if edge < until:
                     # The divider delay is shorter than this piece, so the piece
                     # ends at the new edge and is worked out again.
                     until = max(edge, now + 1e-15)
                     end, gained, f0, f1 = self.propagate(stage, drive, band, until - now)
-                    bisect.insort(self.pending, until)
+                    bisect.insort(pending, until)
                     self.threshold += self.division
                     break
-                bisect.insort(self.pending, edge)
+                bisect.insort(pending, edge)
                 self.threshold += self.division
             self.state = end
             self.phase += gained
             now = until
             while self.phase >= self.threshold:
-                bisect.insort(self.pending, now + self.delay)
+                bisect.insort(pending, now + delay)
                 self.threshold += self.division
 
         self.time = stop
@@ -198,12 +249,17 @@ class SampledLoop:
 
     def propagate(self, stage, drive, band, duration):
         """Filter state after duration, and the VCO cycles gained by Simpson's rule."""
-        middle = stage.step(self.state, drive, duration / 2)
-        end = stage.step(self.state, drive, duration)
-        f0 = self.plant.vco_hz(band, self.control_input())
-        f_mid = self.plant.vco_hz(band, self.control_input(middle))
-        f1 = self.plant.vco_hz(band, self.control_input(end))
-        return end, duration * (f0 + 4 * f_mid + f1) / 6, f0, f1
+        middle, end = stage.step(self.state, drive, duration)
+        f0 = self.frequency(band, self.control_input())
+        f_mid = self.frequency(band, self.direct_share * middle[2] + self.lag_share * middle[3])
+        f1 = self.frequency(band, self.direct_share * end[2] + self.lag_share * end[3])
+        return np.array(end), duration * (f0 + 4 * f_mid + f1) / 6, f0, f1
+
+    def frequency(self, band, control):
+        """The VCO frequency at a control input. The last one is kept, since a piece starts where one ended."""
+        if self.last_frequency[:2] != (band, control):
+            self.last_frequency = (band, control, self.plant.vco_hz(band, control))
+        return self.last_frequency[2]
 
     def pfd_edge(self, which, time):
         if self.reset_at is not None:
