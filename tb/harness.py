@@ -1,4 +1,5 @@
 """Drivers and checks shared by the cases of the logic bench."""
+import bisect
 import json
 import os
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, ValueChange
-from cocotb.utils import get_sim_time
+from cocotb.utils import get_sim_steps, get_sim_time
 
 from waimea import constants
 from waimea.model import Plant, SampledLoop
@@ -85,40 +86,6 @@ def midband_reference(plant, band, counts_off):
     return vco * window / (DIVISION * (window + counts_off))
 
 
-# MODEL SPEED
-class CachedStage:
-    """A filter stage of the model that keeps its decay factors for the durations that recur.
-
-    The model's own step recomputes exp() for every piece, which is most of the bench's run time. This
-    stage computes the same expressions, reuses them for a duration already seen, and every 512th call
-    checks its result against the model's step, so that a change in the model cannot pass unnoticed.
-    """
-
-    def __init__(self, stage):
-        self.stage = stage
-        self.table = {}
-        self.calls = 0
-
-    def step(self, state, drive, duration):
-        self.calls += 1
-        entry = self.table.get(duration)
-        if entry is None:
-            values = self.stage.values
-            decay = np.exp(values * duration)
-            with np.errstate(divide="ignore", invalid="ignore"):
-                gathered = np.where(np.abs(values * duration) > 1e-9,
-                                    (decay - 1.0) / np.where(values == 0, 1, values), duration)
-            entry = (decay, gathered)
-            if len(self.table) < 4096:
-                self.table[duration] = entry
-        decay, gathered = entry
-        stage = self.stage
-        result = stage.vectors @ (decay * (stage.inverse @ state) + gathered * (stage.inverse @ drive))
-        if self.calls % 512 == 1 and not np.array_equal(result, stage.step(state, drive, duration)):
-            raise RuntimeError("the cached filter step no longer matches the model's step")
-        return result
-
-
 # CLOSED LOOP
 class ClosedLoop:
     """Runs the model one reference period at a time and drives clk and fb_clk from it.
@@ -133,64 +100,71 @@ class ClosedLoop:
         self.reference_hz = reference_hz
         start = plant.preset_v["middle"] if vctrl is None else vctrl
         self.loop = SampledLoop(plant, reference_hz, start, band=band)
-        self.loop.closed = CachedStage(self.loop.closed)
-        self.loop.held = CachedStage(self.loop.held)
         self.clk_period_fs = 4 * FS / reference_hz
         self.periods = 0
         self.task = None
 
     def clamp(self):
         # The model's filter has no rails. Hold its nodes within the supply, as the pump's output would be.
-        np.clip(self.loop.state, 0.0, self.plant.vdd, out=self.loop.state)
+        # Clipping is skipped while every node lies inside the rails, where it would change nothing.
+        state = self.loop.state
+        nodes = state.tolist()
+        if min(nodes) <= 0.0 or max(nodes) > self.plant.vdd:
+            np.clip(state, 0.0, self.plant.vdd, out=state)
 
     async def run(self):
         dut = self.dut
+        loop = self.loop
+        clk, fb_clk = dut.clk, dut.fb_clk
+        outputs = (dut.band, dut.icp, dut.preset, dut.cp_en)
+        # Timers are set in simulator steps, which the build's 1 fs precision makes femtoseconds.
+        if get_sim_steps(1, "fs") != 1:
+            raise RuntimeError("the logic bench needs a simulator precision of 1 fs")
         now = get_sim_time("fs")
-        origin = now - round(self.loop.time * FS)
+        origin = now - round(loop.time * FS)
         reference_edges = 0
         feedback_edges = 0
-        clk = 0
-        fb_clk = 0
-        dut.clk.value = 0
-        dut.fb_clk.value = 0
+        clk_level = 0
+        fb_level = 0
+        clk.value = 0
+        fb_clk.value = 0
         stale = True
         while True:
             # The logic's outputs move only on a rising edge of clk.
             if stale:
-                band = int(dut.band.value)
-                code = int(dut.icp.value)
-                preset = int(dut.preset.value)
-                cp_en = int(dut.cp_en.value)
+                band, code, preset, cp_en = (int(signal.value) for signal in outputs)
                 stale = False
-            start = self.loop.time
-            edges = self.loop.advance(band, code, preset, cp_en)
+            reference = loop.time + loop.reference_delay_s
+            edges = sorted(loop.advance(band, code, preset, cp_en))
             self.clamp()
             self.periods += 1
-            events = [(start + self.loop.reference_delay_s, "reference")] + [(edge, "feedback") for edge in edges]
-            events.sort()
-            for time, kind in events:
-                if kind == "reference":
+
+            # A feedback edge at the reference edge's time goes first.
+            split = bisect.bisect_right(edges, reference)
+            for index, time in enumerate(edges[:split] + [reference] + edges[split:]):
+                if index == split:
                     reference_edges += 1
                     if reference_edges % 2:
                         continue
-                    clk ^= 1
-                    stale = stale or clk == 1
-                    signal, value = dut.clk, clk
+                    clk_level ^= 1
+                    stale = stale or clk_level == 1
+                    signal, value = clk, clk_level
                 else:
                     feedback_edges += 1
                     if feedback_edges % 2:
                         continue
-                    fb_clk ^= 1
-                    signal, value = dut.fb_clk, fb_clk
+                    fb_level ^= 1
+                    signal, value = fb_clk, fb_level
                 due = origin + round(time * FS)
                 if due > now:
-                    await Timer(due - now, unit="fs")
+                    await Timer(due - now, unit="step")
                     now = due
                 signal.value = value
+
             # Let the logic answer a rising clk before its outputs are read again.
-            due = origin + round(self.loop.time * FS)
+            due = origin + round(loop.time * FS)
             if stale and due > now:
-                await Timer(due - now, unit="fs")
+                await Timer(due - now, unit="step")
                 now = due
 
     def start(self):

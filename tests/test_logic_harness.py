@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 import harness  # noqa: E402
 import provisional_plant  # noqa: E402
-from waimea.model import Plant, PlantError, SampledLoop  # noqa: E402
+from waimea.model import Plant, PlantError  # noqa: E402
 
 STEP = 80e6
 GAIN = 400e6
@@ -74,28 +74,13 @@ def test_missing_plant_folder_fails(monkeypatch, tmp_path):
         harness.load_plant("tt")
 
 
-# CACHED FILTER STEP
-def test_cached_stage_matches_the_model_exactly():
+# RAILS
+@pytest.mark.parametrize("nodes", [[0.5, 0.6, 0.55, 0.52], [-0.01, 0.3, 0.2, 0.2], [0.4, 1.3, 1.25, 0.9],
+                                   [-0.0, 0.2, 0.3, 0.3], [0.0, 0.2, 0.3, 1.2], [1.2, 1.2, 1.2, 1.2]])
+def test_clamp_gives_the_clipped_state(nodes):
     plant = linear_plant()
-    plain = SampledLoop(plant, 235e6, 0.5, band=8)
-    cached = SampledLoop(plant, 235e6, 0.5, band=8)
-    cached.closed = harness.CachedStage(cached.closed)
-    cached.held = harness.CachedStage(cached.held)
-    for period in range(600):
-        preset, cp_en = (3, 0) if period < 300 else (0, 1)
-        assert plain.advance(8, 20, preset, cp_en) == cached.advance(8, 20, preset, cp_en)
-    assert np.array_equal(plain.state, cached.state)
-
-
-def test_cached_stage_catches_a_changed_model():
-    plant = linear_plant()
-    loop = SampledLoop(plant, 235e6, 0.5, band=8)
-    stage = harness.CachedStage(loop.held)
-    original = stage.stage.step
-
-    def changed(state, drive, duration):
-        return original(state, drive, duration) * 1.01
-
-    stage.stage.step = changed
-    with pytest.raises(RuntimeError, match="no longer matches"):
-        stage.step(loop.state, np.zeros(4), 1e-9)
+    loop = harness.ClosedLoop(None, plant, 235e6)
+    loop.loop.state = np.array(nodes)
+    expected = np.clip(np.array(nodes), 0.0, plant.vdd)
+    loop.clamp()
+    assert loop.loop.state.tobytes() == expected.tobytes()
