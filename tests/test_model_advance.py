@@ -206,10 +206,12 @@ def test_full_tables_start_again(monkeypatch):
         assert len(stage.factor_table) <= 4 and len(stage.drive_table) <= 4
 
 
-def test_kept_frequency_follows_the_band():
+def test_band_change_reads_the_new_curve():
     plant = Plant.load(CASES / "plant_tt.json")
-    loop = SampledLoop(plant, 235e6, 0.5, band=8)
-    assert loop.frequency(3, 0.55) == plant.vco_hz(3, 0.55)
-    assert loop.frequency(4, 0.55) == plant.vco_hz(4, 0.55)
-    assert loop.frequency(3, 0.55) != loop.frequency(4, 0.55)
-    assert loop.frequency(4, 0.56) == plant.vco_hz(4, 0.56) != plant.vco_hz(4, 0.55)
+    new = SampledLoop(plant, 235e6, 0.55, band=3)
+    old = ReferenceLoop(plant, 235e6, 0.55, band=3)
+    for band in (3, 4, 4, 3, 5):
+        assert new.advance(band, 10, model.PRESET_MIDDLE, 0) == old.advance(band, 10, model.PRESET_MIDDLE, 0)
+        assert new.last_frequency[:2] == (band, new.control_input())
+        assert new.last_frequency[2] == plant.vco_hz(band, new.control_input())
+        assert (new.phase, new.state.tobytes()) == (old.phase, old.state.tobytes())

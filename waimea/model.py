@@ -12,7 +12,7 @@ from . import constants
 from .measure import MeasurementError
 # The plant's names are the model's too, as its users have always read them.
 from .plant import (BANDS, CODES, DIVISION, FILTER_KEYS, ChargeCurve, Plant, PlantError, Tuning,  # noqa: F401
-                    UnmeasuredBand, fit_control_path)
+                    UnmeasuredBand, fit_control_path, tuning_frequency)
 
 SUBSTEPS = 8
 PRESET_RELEASED, PRESET_LOW, PRESET_MIDDLE, PRESET_HIGH = range(4)
@@ -250,16 +250,19 @@ class SampledLoop:
     def propagate(self, stage, drive, band, duration):
         """Filter state after duration, and the VCO cycles gained by Simpson's rule."""
         middle, end = stage.step(self.state, drive, duration)
-        f0 = self.frequency(band, self.control_input())
-        f_mid = self.frequency(band, self.direct_share * middle[2] + self.lag_share * middle[3])
-        f1 = self.frequency(band, self.direct_share * end[2] + self.lag_share * end[3])
-        return np.array(end), duration * (f0 + 4 * f_mid + f1) / 6, f0, f1
+        controls, curve = self.plant._controls, self.plant.band_curve(band)
+        direct, lag = self.direct_share, self.lag_share
 
-    def frequency(self, band, control):
-        """The VCO frequency at a control input. The last one is kept, since a piece starts where one ended."""
-        if self.last_frequency[:2] != (band, control):
-            self.last_frequency = (band, control, self.plant.vco_hz(band, control))
-        return self.last_frequency[2]
+        # A piece starts where the last one ended, so its first frequency is usually known.
+        control = self.control_input()
+        last_band, last_control, f0 = self.last_frequency
+        if last_band != band or last_control != control:
+            f0 = tuning_frequency(controls, curve, control)
+        f_mid = tuning_frequency(controls, curve, direct * middle[2] + lag * middle[3])
+        control = direct * end[2] + lag * end[3]
+        f1 = tuning_frequency(controls, curve, control)
+        self.last_frequency = (band, control, f1)
+        return np.array(end), duration * (f0 + 4 * f_mid + f1) / 6, f0, f1
 
     def pfd_edge(self, which, time):
         if self.reset_at is not None:
