@@ -1,7 +1,9 @@
 """Drivers and checks shared by the cases of the logic bench."""
+import atexit
 import bisect
 import json
 import os
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +23,16 @@ FS = 1e15
 CONTROL, MANUAL_BAND, MANUAL_CODE, K_LOW, K_HIGH, STATUS, READBACK, UNUSED = range(8)
 RESTART, RECAL_ON_LOSS, MANUAL, BAND_RISING = 0x01, 0x02, 0x04, 0x08
 ITEM_SEARCH, ITEM_LOW, ITEM_HIGH, ITEM_LOCK, ITEM_SUM, ITEM_TRIM = range(6)
+
+
+def report_cpu(path):
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    Path(path).write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
+
+
+# The simulator's whole process is the case's, so its CPU is written as the process ends.
+if os.environ.get("WAIMEA_CPU_FILE"):
+    atexit.register(report_cpu, os.environ["WAIMEA_CPU_FILE"])
 
 
 def plant_folder():

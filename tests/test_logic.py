@@ -1,5 +1,7 @@
+import os
 import re
 import shutil
+import subprocess
 import sys
 import textwrap
 
@@ -128,26 +130,41 @@ def test_one_case_runs_on_the_committed_plant_data(tmp_path, monkeypatch, capsys
 
 
 # CASE CPU
-def burn(seconds, code=0, child=None):
-    """A script that runs `child` to its end, spends `seconds` of CPU itself and exits with `code`."""
-    lines = ["import subprocess, sys, time"]
-    if child:
-        lines.append(f"subprocess.run([sys.executable, '-c', {child!r}])")
-    lines += ["start = time.process_time()", f"while time.process_time() - start < {seconds}:", "    pass",
-              f"sys.exit({code})"]
-    return "\n".join(lines)
+def test_case_cpu_read(tmp_path):
+    (tmp_path / "cpu.txt").write_text("12.345\n")
+    assert logic.read_cpu(tmp_path / "cpu.txt") == 12.345
 
 
-def test_case_cpu_counts_the_process_and_its_children():
-    code, alone = logic.measured_run([sys.executable, "-c", burn(0.4)])
-    assert code == 0 and 0.4 <= alone < 0.6
-    code, nested = logic.measured_run([sys.executable, "-c", burn(0.3, child=burn(0.5))])
-    assert code == 0 and 0.8 <= nested < 1.1
+@pytest.mark.parametrize("text", ["", "twelve\n", "nan\n", "-1.0\n"])
+def test_case_cpu_garbled_fails(tmp_path, text):
+    (tmp_path / "cpu.txt").write_text(text)
+    with pytest.raises(BenchError, match="no CPU time"):
+        logic.read_cpu(tmp_path / "cpu.txt")
 
 
-def test_case_cpu_keeps_a_failed_exit_code():
-    code, cpu = logic.measured_run([sys.executable, "-c", burn(0.1, 3)])
-    assert code == 3 and 0.1 <= cpu < 0.3
+def test_case_cpu_missing_fails(tmp_path):
+    with pytest.raises(BenchError, match="was not written"):
+        logic.read_cpu(tmp_path / "cpu.txt")
+
+
+def test_harness_writes_its_process_cpu(tmp_path):
+    script = textwrap.dedent(f"""\
+        import resource, sys, time
+        sys.path.insert(0, {str(logic.TB)!r})
+        sys.path.insert(0, {str(logic.ROOT)!r})
+        import harness
+        start = time.process_time()
+        while time.process_time() - start < 0.5:
+            pass
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        print(usage.ru_utime + usage.ru_stime)
+        """)
+    path = tmp_path / "cpu.txt"
+    run = subprocess.run([sys.executable, "-c", script], env={**os.environ, logic.CPU_VARIABLE: str(path)},
+                         capture_output=True, text=True, check=True)
+    before_exit = float(run.stdout)
+    assert before_exit >= 0.5
+    assert before_exit <= logic.read_cpu(path) < before_exit + 0.1
 
 
 # CASE QUEUE

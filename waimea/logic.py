@@ -16,7 +16,7 @@ TB = ROOT / "tb"
 TEST_MODULE = "test_waimea_ctrl"
 TOP = "waimea_ctrl"
 CORNERS = ("tt", "ss", "ff")
-CASE_PROCESS = "import sys; from waimea.logic import simulate_case; simulate_case(*sys.argv[1:])"
+CPU_VARIABLE = "WAIMEA_CPU_FILE"     # where the harness writes its process's CPU as it ends
 FIGURE = re.compile(r"^reset_unknowns = (\d+)$", re.MULTILINE)
 
 
@@ -96,6 +96,10 @@ def run_cases(work, plant_folder, cases, jobs, first_failure=False):
     build = work / "sim_build"
     get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1fs"),
                                always=True, log_file=work / "build.log")
+    # The runner hands this process's sys.path to the simulator as PYTHONPATH, over any given one.
+    for folder in (str(ROOT), str(TB)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
     cpu = {}
 
     # One process a case: a simulator process that runs many cases slows down case after case (a case
@@ -104,45 +108,38 @@ def run_cases(work, plant_folder, cases, jobs, first_failure=False):
         folder = work / "cases" / name
         folder.mkdir(parents=True, exist_ok=True)
         results = folder / "results.xml"
-        if results.exists():
-            results.unlink()
-        command = [sys.executable, "-c", CASE_PROCESS, str(work), str(Path(plant_folder).resolve()), name]
-        code, cpu[name] = measured_run(command)
-        if code != 0:
-            print(f"simulator process of {name} stopped with {code}", file=sys.stderr)
-        return read_results(results, [name])
+        used = folder / "cpu.txt"
+        for path in (results, used):
+            if path.exists():
+                path.unlink()
+        environment = {"WAIMEA_PLANT_DIR": str(Path(plant_folder).resolve()), CPU_VARIABLE: str(used)}
+        try:
+            get_runner("icarus").test(
+                test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build, test_dir=folder,
+                results_xml=str(results), seed=20261220, log_file=folder / "cases.log", extra_env=environment,
+                test_filter=r"\.(" + name + ")$")
+        except (RuntimeError, SystemExit) as error:
+            print(f"simulator process of {name} stopped: {error}", file=sys.stderr)
+        failed = read_results(results, [name])
+        cpu[name] = read_cpu(used)
+        return failed
 
     failed, skipped = run_queue(cases, jobs, run, first_failure)
     return failed, skipped, cpu
 
 
-def measured_run(command):
-    """Exit code and CPU seconds of a command, its own children included."""
-    process = subprocess.Popen(command, cwd=ROOT)
-    # wait4 gives this process's CPU alone, where RUSAGE_CHILDREN would add up every job's.
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def simulate_case(work, plant_folder, name):
-    """One case in the simulator, in a process of its own."""
-    from cocotb_tools.runner import get_runner
-
-    work = Path(work)
-    folder = work / "cases" / name
-    # The runner hands this process's sys.path to the simulator as PYTHONPATH, over any given one.
-    for path in (str(ROOT), str(TB)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+def read_cpu(path):
+    """CPU seconds that a case's simulator process wrote as it ended."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
     try:
-        get_runner("icarus").test(
-            test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=work / "sim_build",
-            test_dir=folder, results_xml=str(folder / "results.xml"), seed=20261220, log_file=folder / "cases.log",
-            extra_env={"WAIMEA_PLANT_DIR": plant_folder}, test_filter=r"\.(" + name + ")$")
-    except (RuntimeError, SystemExit) as error:
-        print(f"simulator process of {name} stopped: {error}", file=sys.stderr)
-        sys.exit(1)
+        seconds = float(path.read_text())
+    except ValueError as error:
+        raise BenchError(f"{path} holds no CPU time: {error}") from error
+    if not seconds >= 0:
+        raise BenchError(f"{path} holds no CPU time")
+    return seconds
 
 
 def run_queue(cases, jobs, run, first_failure=False):
