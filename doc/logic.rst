@@ -226,16 +226,11 @@ and cp_en drive the model one reference period at a time, clk is the model's ref
 and fb_clk its feedback divided by four. The plant data are read from ``--plant`` (by default
 ``tests/cases``, failing with the missing file named) or, with ``--provisional``, written from the plan's
 figures into the work folder. The asynchronous cases use free-running clocks instead. Every case is
-bounded in clk cycles, and the seeds are fixed. The bench prints ``failures`` and ``reset_unknowns``
-and lists each case.
+bounded in clk cycles, and the seeds are fixed. The bench prints ``failures`` and ``reset_unknowns``,
+lists each case and prints the CPU of each case's simulator process as ``cpu_<case>_s``.
 
-Two workarounds sit in the bench and not in the model:
-
-- The model's filter has no rails, so the bench clips the filter nodes to 0 to vdd after every reference
-  period, which the pump's output range would do.
-- The model recomputes its filter's decay for every piece of a period. The bench caches these factors for
-  the durations that recur and checks every 512th step against the model's own step, which must agree
-  exactly.
+The model's filter has no rails, so the bench clips the filter nodes to 0 to vdd after every reference
+period, which the pump's output range would do. This workaround sits in the bench and not in the model.
 
 The reset test (``tb/reset_test.sv``) holds rst_n low for eight cycles with both clocks running, then
 sweeps the register address for 400 cycles, and counts the output bits that were ever unknown.

@@ -213,6 +213,12 @@ commit 752c2fd, with the machine shared by other runs, the clean bench took 696.
 fault, applied by hand to a copy, failed lock_tt_230 and lock_tt_235 and stopped with 34 failures counted
 in 75.4 s (`python3 -m waimea.logic --jobs 2 --first-failure` in both).
 
+The model's advance now keeps its filter factors and sums the eigenvector products in numpy's own order,
+and gives the same edges and state as before to the last bit. Run together on two shared cores, the clean
+bench took 712.0 s of CPU on f8e8340 and 268.6 s on 03ac34e, every case passing, and the planted fault
+stopped in 26.4 s. Each case's CPU is printed as `cpu_<case>_s` (note "Logic bench takes about 16 minutes
+of CPU", section "Kept factors in the model").
+
 ### Crossings
 
 Each block's shortest bench was also run outside CI at the crossings of the specification's ranges (slow and
@@ -269,6 +275,9 @@ What changed since the release, each with its comparison in a note:
   from 10 ns as before (`doc/notes/divider_budget.rst`). A window from 6 ns, in this CI run, moved the
   worst duty at ss by 0.11 % and was taken back after it.
 - The logic bench runs a simulator process a case and, in sign-off, starts no case after its first failure
+  (see "Logic").
+- After that CI run, the sampled model's advance was cut to about a quarter of its CPU with the same
+  results to the last bit, and the logic bench took 268.6 s in place of 712.0 s in two runs side by side
   (see "Logic").
 - After that CI run, the tspc deck's three transients were cut from 28 to 20 ns, about one output period
   past the last edge that its ratios read, with every figure the same at every corner and 1133 s of CPU
