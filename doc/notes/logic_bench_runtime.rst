@@ -70,8 +70,9 @@ Kept factors in the model
   The bench's cached stage, now redundant, is removed. Its closed loop holds the signal handles, sets its
   timers in simulator steps (1 fs, checked when the loop starts), merges the reference edge into the
   sorted feedback edges without a sort of tagged tuples, and clips the filter only when a node is at or
-  past a rail, which gives the same bytes as ``np.clip`` (-0 included). In lock_tt_235 on 03ac34e the
-  model took 4.5 s of the 7.2 s that the simulator process had used by its 22,528th period.
+  past a rail, which gives the same bytes as ``np.clip`` (-0 included). In lock_tt_235 on 03ac34e, timed
+  once with ``time.process_time`` around each advance (not committed), the model took 4.5 s of the 7.2 s
+  that the simulator process had used by its 22,528th period.
 
   Each case's simulator process writes its own CPU as it ends, and the bench prints it as
   ``cpu_<case>_s``. A case that writes none, or a garbled figure, fails the bench. On f8e8340 the bench
