@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from waimea import vco
+from waimea import pump, vco
 from waimea.measure import MeasurementError
 
 
@@ -86,6 +88,87 @@ def test_lock_point_picks_the_band_nearest_its_middle():
 def test_missing_band_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         vco.read_band(tmp_path / "tuning_band_3.txt")
+
+
+# DIVIDER LOAD
+
+class Env:
+    vdd = 1.2
+    folder = Path("no_such_folder")   # no band file, so the tuning stops after its decks
+
+    def preamble(self, *includes, behavioural=()):
+        return "* models"
+
+
+def buffer_instances(deck):
+    return sorted(line.split()[1:] for line in deck.splitlines() if line.startswith("xbuf"))
+
+
+def test_harness_keeps_the_whole_buffers_by_default():
+    deck = vco.harness(Env())
+    assert buffer_instances(deck) == sorted(
+        [["vdd", "0", "ip", "in", "clk_0", "cml2cmos"], ["vdd", "0", "qp", "qn", "clk_90", "cml2cmos"],
+         ["vdd", "0", "in", "ip", "clk_180", "cml2cmos"], ["vdd", "0", "qn", "qp", "clk_270", "cml2cmos"],
+         ["vdd", "0", "ip", "in", "fb_hi", "cml2cmos"], ["vdd", "0", "qp", "qn", "dummy", "cml2cmos"]])
+    assert deck.count(" 100f") == 4
+    assert "cml2cmos_input" not in deck
+
+
+def test_harness_with_inputs_only_loads_the_divider_with_six_input_stages():
+    deck = vco.harness(Env(), inputs_only=True)
+    assert buffer_instances(deck) == sorted(
+        [["vdd", "0", "ip", "in", "cml2cmos_input"], ["vdd", "0", "qp", "qn", "cml2cmos_input"],
+         ["vdd", "0", "in", "ip", "cml2cmos_input"], ["vdd", "0", "qn", "qp", "cml2cmos_input"],
+         ["vdd", "0", "ip", "in", "cml2cmos_input"], ["vdd", "0", "qp", "qn", "cml2cmos_input"]])
+    assert pump.buffer_input() in deck
+    assert "100f" not in deck and "fb_hi" not in deck
+    assert "xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2" in deck
+    assert "v(tp)=0.6500 v(tn)=0.5500" in deck
+
+
+def test_harness_without_buffers_has_no_load():
+    deck = vco.harness(Env(), buffers=False, inputs_only=True)
+    assert buffer_instances(deck) == [] and "cml2cmos" not in deck
+
+
+def test_input_stages_fail_without_the_buffer_file(monkeypatch, tmp_path):
+    original = pump.buffer_input
+    monkeypatch.setattr(pump, "buffer_input", lambda: original(tmp_path / "absent.sp"))
+    with pytest.raises(MeasurementError):
+        vco.harness(Env(), inputs_only=True)
+
+
+@pytest.mark.parametrize("inputs_only", [False, True])
+def test_tuning_decks_take_the_load_asked_for(monkeypatch, inputs_only):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return {}, 1.0
+    monkeypatch.setattr(vco.spice, "run", run)
+    with pytest.raises(MeasurementError):
+        vco.tuning(Env(), (0.35, 0.8), bands=[3, 8], workers=2, inputs_only=inputs_only)
+    assert len(decks) == 2
+    for deck in decks:
+        assert ("cml2cmos_input" in deck) == inputs_only
+        assert ("100f" in deck) != inputs_only
+        assert "pwl(" in deck
+
+
+@pytest.mark.parametrize("inputs_only", [False, True])
+def test_control_step_decks_take_the_load_asked_for(monkeypatch, inputs_only):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return {}, 1.0
+    monkeypatch.setattr(vco.spice, "run", run)
+    with pytest.raises(MeasurementError):
+        vco.control_step(Env(), 6, 0.575, inputs_only=inputs_only)
+    assert len(decks) == 2
+    for deck in decks:
+        assert ("cml2cmos_input" in deck) == inputs_only
+        assert ("100f" in deck) != inputs_only
 
 
 # CONTROL STEP

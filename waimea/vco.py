@@ -57,11 +57,21 @@ cloaddummy dummy 0 3f
 """
 
 
+def input_stages():
+    """The six buffers cut to the input pair and second gain stage, sized by the buffer's own subcircuit."""
+    from .pump import BUFFERS as INPUTS, buffer_input   # pump imports this module
+
+    lines = [buffer_input(), *(f"{name} vdd 0 {inputs} cml2cmos_input" for name, inputs in INPUTS)]
+    return "\n".join(lines) + "\n"
+
+
 def harness(env, behavioural=(), control="dc 0.575", saved=("v(tp)", "v(tn)"), feedback_load="cloadfb fb_hi 0 3f",
-            buffers=True):
-    """VCO, coil, bias and the quadrature divider with its six buffers, or without them."""
+            buffers=True, inputs_only=False):
+    """VCO, coil, bias and the quadrature divider with its six buffers, their input stages only, or none."""
     vdd = env.vdd
-    load = BUFFERS.format(feedback_load=feedback_load) if buffers else ""
+    load = ""
+    if buffers:
+        load = input_stages() if inputs_only else BUFFERS.format(feedback_load=feedback_load)
     return f"""vco characterisation
 {env.preamble(behavioural=behavioural)}
 .option method=trap
@@ -196,11 +206,12 @@ def band_levels(columns, windows):
     return np.array(frequencies), stress
 
 
-def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS):
+def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS, inputs_only=False):
     """Frequency table, peak varactor gate-to-bulk voltage and CPU seconds of a stepped control.
 
     One transient a band steps vctrl through the controls; the bands are shared
-    out over a few ngspice runs, one thread each.
+    out over a few ngspice runs, one thread each. With inputs_only the divider
+    is loaded by the buffers' input stages alone.
     """
     controls = [float(value) for value in controls]
     bands = list(bands)
@@ -212,7 +223,7 @@ def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS):
     shares = [bands[start::workers] for start in range(min(workers, len(bands)))]
     jobs = []
     for number, share in enumerate(shares):
-        deck = harness(env, control=stepped_source(levels, steps), saved=saved)
+        deck = harness(env, control=stepped_source(levels, steps), saved=saved, inputs_only=inputs_only)
         deck += band_script(share, env.vdd, stop, vectors, name)
         jobs.append((deck, env.folder, f"{name}_{number}"))
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
@@ -248,7 +259,7 @@ def lock_point(table, controls, target=TARGET):
 
 # CONTROL STEP
 
-def control_step(env, band, control, name="control_step"):
+def control_step(env, band, control, name="control_step", inputs_only=False):
     """Waveforms of the oscillating VCO with vctrl stepped by STEP_HEIGHT about control, and without.
 
     The bank's switch plates settle over several nanoseconds after the start, which
@@ -259,7 +270,8 @@ def control_step(env, band, control, name="control_step"):
     jobs = []
     for label, level in (("stepped", control + STEP_HEIGHT / 2), ("held", low)):
         source = f"pwl(0 {low:.5f} {STEP_TIME:.5e} {low:.5f} {STEP_TIME + EDGE:.5e} {level:.5f})"
-        deck = harness(env, control=source, saved=("v(tp)", "v(tn)", "v(vctrl)", "v(control)"))
+        deck = harness(env, control=source, saved=("v(tp)", "v(tn)", "v(vctrl)", "v(control)"),
+                       inputs_only=inputs_only)
         deck += band_script([band], env.vdd, STEP_TIME + STEP_SPAN, ("v(tp,tn)", "v(vctrl)", "v(control)"),
                             f"{name}_{label}")
         jobs.append((deck, env.folder, f"{name}_{label}"))
@@ -360,7 +372,9 @@ def transfer_figures(transfer, low_frequency, admittance, frequencies=TRANSFER_F
 
 def main(argv=None):
     env = spice.Environment()
-    table, stress, tuning_cpu = tuning(env, LEVELS)
+    # The oscillator sees the buffers only through their input pairs, so the tuning runs and the
+    # control step carry the input stages alone.
+    table, stress, tuning_cpu = tuning(env, LEVELS, inputs_only=True)
     low, high = table[:, 0], table[:, -1]
     for band in range(BANDS):
         levels = " ".join(f"{value / 1e9:.4f}" for value in table[band])
@@ -370,7 +384,7 @@ def main(argv=None):
     figures["varactor_vgb_peak_v"] = float(stress.max())
 
     band, control = lock_point(table, LEVELS)
-    stepped, held, step_cpu = control_step(env, band, control)
+    stepped, held, step_cpu = control_step(env, band, control, inputs_only=True)
     transfer, low_frequency, admittance = step_response(stepped, held, TRANSFER_FREQUENCIES)
     figures["lock_band"] = band
     figures["lock_control_v"] = control
@@ -378,6 +392,8 @@ def main(argv=None):
     figures.update(transfer_figures(transfer, low_frequency, admittance))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print(f"cpu_tuning_s = {tuning_cpu:.1f}")
+    print(f"cpu_control_step_s = {step_cpu:.1f}")
     print(f"cpu_s = {tuning_cpu + step_cpu:.1f}")
     return 0
 
