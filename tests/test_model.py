@@ -337,7 +337,9 @@ class FakeTable:
         self.rows = rows[::-1] if reverse else rows
         self.requests = []
 
-    def __call__(self, env, controls, workers=3, bands=None, name="model_tuning"):
+    def __call__(self, env, controls, workers=3, bands=None, name="model_tuning", inputs_only=False):
+        if not inputs_only:
+            raise AssertionError("the model bench's tuning runs load the divider with the input stages only")
         bands = list(range(16)) if bands is None else list(bands)
         self.requests.append(bands)
         return self.rows[bands], 10.0 * len(bands)
@@ -391,6 +393,15 @@ def test_lock_figures_measure_a_band_the_sequence_reads(monkeypatch, tmp_path):
     assert Plant.load(tmp_path / "plant.json").measured_bands() == list(range(16))
 
 
+def test_full_table_takes_the_same_load_as_single_bands(monkeypatch):
+    table = FakeTable(plan())
+    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
+    curves = model_bench.TuningCurves(None, plan().controls_v)
+    curves.measure_full(8)
+    assert table.requests == [list(range(16))] and curves.measured() == list(range(16))
+    assert curves.rows[9] == pytest.approx(list(table.rows[9]))
+
+
 def test_failed_tuning_run_fails(monkeypatch):
     def broken(*args, **kwargs):
         raise model.MeasurementError("ngspice exited 1")
@@ -403,13 +414,14 @@ def test_failed_tuning_run_fails(monkeypatch):
 def test_tuning_table_measures_the_bands_asked_for(monkeypatch, bands, expected):
     asked = {}
 
-    def tuning(env, controls, bands, name, workers):
-        asked.update(bands=list(bands), name=name, workers=workers)
+    def tuning(env, controls, bands, name, workers, inputs_only):
+        asked.update(bands=list(bands), name=name, workers=workers, inputs_only=inputs_only)
         return [[1e9 * (band + 1) + control for control in controls] for band in bands], None, 7.0
     monkeypatch.setattr(model_bench.characterise.vco, "tuning", tuning)
     table, cpu = model_bench.characterise.tuning_table(None, (0.4, 0.6), workers=2, bands=bands)
     assert asked["bands"] == expected and asked["workers"] == 2
     assert asked["name"] == "model_tuning" and cpu == 7.0
+    assert asked["inputs_only"] is False
     assert table.shape == (len(expected), 2)
     assert table[0, 1] == pytest.approx(1e9 * (expected[0] + 1) + 0.6)
 

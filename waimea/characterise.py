@@ -31,11 +31,14 @@ def control_lines():
 
 # VCO TUNING
 
-def tuning_table(env, controls=CONTROLS, workers=3, bands=None, name="model_tuning"):
-    """VCO frequency of each band (every band by default) at each control voltage, with the divider as load."""
+def tuning_table(env, controls=CONTROLS, workers=3, bands=None, name="model_tuning", inputs_only=False):
+    """VCO frequency of each band (every band by default) at each control voltage, with the divider as load.
+
+    With inputs_only the divider is loaded by its buffers' input stages alone.
+    """
     bands = list(range(vco.BANDS)) if bands is None else list(bands)
     if hasattr(vco, "tuning"):
-        table, _, cpu = vco.tuning(env, controls, bands=bands, name=name, workers=workers)
+        table, _, cpu = vco.tuning(env, controls, bands=bands, name=name, workers=workers, inputs_only=inputs_only)
         return np.asarray(table, dtype=float), cpu
     points = [(band, control) for band in bands for control in controls]
     values, cpu = vco.measure_points(env, points, name, workers=workers)

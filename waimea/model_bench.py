@@ -62,7 +62,8 @@ class TuningCurves:
     """Stepped tuning curves of single bands, measured in rounds as the figures come to read them.
 
     Every band runs in its own ngspice process with the same stepped deck as the full
-    table, so a band measured here holds the full table's numbers for it.
+    table, so a band measured here holds the full table's numbers for it. The divider
+    is loaded by its buffers' input stages only, as in the vco bench's tuning runs.
     """
 
     def __init__(self, env, controls):
@@ -78,7 +79,7 @@ class TuningCurves:
             return
         self.rounds += 1
         table, cpu = characterise.tuning_table(self.env, self.controls, workers=len(missing), bands=missing,
-                                               name=f"model_tuning_{self.rounds}")
+                                               name=f"model_tuning_{self.rounds}", inputs_only=True)
         self.cpu += cpu
         for band, row in zip(missing, table):
             self.rows[band] = [float(value) for value in row]
@@ -86,7 +87,7 @@ class TuningCurves:
               + ", ".join(str(band) for band in missing))
 
     def measure_full(self, workers):
-        table, cpu = characterise.tuning_table(self.env, self.controls, workers=workers)
+        table, cpu = characterise.tuning_table(self.env, self.controls, workers=workers, inputs_only=True)
         self.cpu += cpu
         self.rows = [[float(value) for value in row] for row in table]
 
