@@ -1,0 +1,111 @@
+VCO tuning runs loaded by the buffers' input stages
+===================================================
+
+The vco bench steps vctrl through six levels in one transient a band, on all sixteen bands, and then runs
+a stepped and a held control step at the lock point. Every run held the bias, the VCO, the extracted CML
+divider and its six complete CML-to-CMOS buffers with their 100 fF loads, and the buffers were 120 of the
+deck's 218 transistors.
+
+The divider sees the buffers only through their input pairs. The tuning runs and the control step of the
+vco bench therefore load the divider with each buffer's input pair and second gain stage
+(``cml2cmos_input``, four transistors each), as the pump bench's VCO points do. The devices are read from the buffer's own
+subcircuit, so their sizes follow it. The inverters, coupling capacitors, drivers and 100 fF loads are left
+out. The schedule, time step, windows and levels are unchanged. ``vco.harness`` keeps the whole buffers by
+default, so the loop, divider and noise runs and the model bench's control path, probe and noise runs are
+unchanged.
+
+Results at tt
+-------------
+
+All runs are ``signoff sim signoff/waimea.toml vco --corner tt -j 2`` under ``taskset -c 0,1``, with the
+extracted divider and schematic bias, VCO, coil and buffers. Before is run base_vco on commit e0f463d, after
+is run vco_inputs on commit 87a5178. The margin is the distance to the row's limit in the before run.
+
+=========================  ==========  ==========  ==========  ==========
+Figure                     Before      After       Change      Margin
+=========================  ==========  ==========  ==========  ==========
+fout_min_ghz               3.428704    3.428713    +9 kHz      251 MHz
+fout_max_ghz               4.070975    4.070998    +23 kHz     231 MHz
+overlap_steps              1.26974     1.26983     +0.0001     0.937
+kvco_flatness_pct          5.8338      5.8358      +0.0020     4.166
+varactor_vgb_peak_v        1.188790    1.188786    -0.005 mV   0.411 V
+kvco_mhz_v                 404.150     404.159     +0.009      no row
+band_step_mhz              73.607      73.608      +0.002      no row
+lock_band                  6           6           none        no row
+lock_control_v             0.53638     0.53628     -0.1 mV     no row
+kvco_lock_mhz_v            425.020     425.023     +0.003      no row
+transfer_mag_1mhz          1.0000      1.0000      none        no row
+transfer_deg_1mhz          -0.0724     -0.0723     +0.0001     no row
+transfer_mag_3mhz          0.9999      0.9999      none        no row
+transfer_deg_3mhz          -0.2172     -0.2169     +0.0003     no row
+transfer_mag_30mhz         0.9939      0.9939      none        no row
+transfer_deg_30mhz         -2.1071     -2.1040     +0.0031     no row
+control_capacitance_ff     275.76      275.83      +0.07       no row
+=========================  ==========  ==========  ==========  ==========
+
+The figures of the first column come from the bands' waveform files at more digits than the log prints.
+Every entry of the tuning table rose by 0.019 to 0.078 MHz at the VCO (3e-6 to 1e-5 of the frequency), and
+each band's varactor peak moved by -0.034 to +0.015 mV. Each row's change is under a thousandth of its
+margin.
+
+The control step's own share of the change was found by running the before run's two control-step decks
+again, under the same taskset, with the whole buffers replaced by the input stages and nothing else
+changed. At the before run's lock point, kvco_lock_mhz_v went from 425.020 to 425.009 MHz/V,
+transfer_deg_30mhz from -2.1071 to -2.1033 deg and control_capacitance_ff from 275.76 to 275.93 fF. The
+unchanged decks run again gave the before run's figures exactly.
+
+=====================  ==========  ==========
+CPU (s)                Before      After
+=====================  ==========  ==========
+cpu_tuning_s           about 993   621.2
+cpu_control_step_s     about 78    58.9
+cpu_s                  1070.9      680.1
+=====================  ==========  ==========
+
+The before run printed no CPU of its parts. Its two control-step decks, run again one after the other on
+an otherwise loaded machine, took 38.9 and 39.3 s, and the after run's decks run the same way took 23.2
+and 18.4 s, so the tuning took about 993 s before. Both bench runs shared the machine at a load average
+near 20 on eight cores.
+
+Model bench
+-----------
+
+The model bench reads its tuning curves from the same stepped deck, in the bands that its figures read.
+With the same load in those runs (run model_inputs, ``signoff sim signoff/waimea.toml model --corner tt
+-j 2`` on commit ed41d0e, which is 87a5178 with the model bench's tuning runs given the input stages,
+against run base_model on e0f463d), the nine measured bands were the same and their entries rose by 0.024
+to 0.066 MHz. Both runs are the model on
+schematic blocks with the extracted divider in the VCO runs.
+
+=================================  ========================  ========================  =========
+Figure                             Before                    After                     Margin
+=================================  ========================  ========================  =========
+bw_mhz, lowest and highest         2.7485, 3.1020            2.7483, 3.1020            0.7485
+cl_bw_mhz                          4.6355, 5.3267            4.6352, 5.3267            no row
+pm_deg                             54.47                     54.47                     4.47
+jitter_ps                          0.3332                    0.3332                    1.1668
+lock_us at 230, 235, 240 MHz       77.165, 75.915, 74.063    77.313, 75.617, 73.942    2.835
+lock_flag_us at 230, 235, 240 MHz  94.75, 92.73, 90.80       94.75, 92.73, 90.80       no row
+codes the trim gives               13, 14, 15                13, 14, 15                no row
+lock sequence, band and code       8/14, 6/14, 4/14          8/14, 6/14, 4/13          no row
+bands measured                     0, 4 to 10, 12            0, 4 to 10, 12            no row
+cpu_tuning_s                       543.7                     347.5
+cpu_s                              1220.4                    1091.5
+=================================  ========================  ========================  =========
+
+The lock times are given at three digits from the sampled model's lock sequence on each run's plant file.
+The worst lock time, which the lock_time row judges, moved by 0.15 us, but the lock time at 235 MHz moved
+by 0.30 us, which is more than a tenth of the row's margin (0.28 us), and the sequence at 240 MHz ended on
+code 13 instead of 14. The lock time follows the whole search history and does not move smoothly with the
+curves. Shifting every measured curve of the base_model plant by -0.02, -0.04, -0.05 and +0.04 MHz gave
+77.22, 77.27, 77.29 and 77.30 us at 230 MHz and 75.91, 75.90, 75.89 and 75.63 us at 235 MHz.
+
+The model bench therefore keeps the whole buffers in its tuning runs, while the vco bench's carry the
+input stages, a difference of 0.02 to 0.08 MHz in the curves at tt. The input stages would save about
+196 s of the model bench's CPU at tt, and as much again in each run of the pump DAC fault.
+
+Not run
+-------
+
+Neither bench was run with this load at ss or ff. The model bench with the input stages was not run under
+the pump DAC fault.
