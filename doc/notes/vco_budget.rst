@@ -100,9 +100,11 @@ code 13 instead of 14. The lock time follows the whole search history and does n
 curves. Shifting every measured curve of the base_model plant by -0.02, -0.04, -0.05 and +0.04 MHz gave
 77.22, 77.27, 77.29 and 77.30 us at 230 MHz and 75.91, 75.90, 75.89 and 75.63 us at 235 MHz.
 
-The model bench therefore keeps the whole buffers in its tuning runs, while the vco bench's carry the
-input stages, a difference of 0.02 to 0.08 MHz in the curves at tt. The input stages would save about
-196 s of the model bench's CPU at tt, and as much again in each run of the pump DAC fault.
+On this commit the model bench's tuning runs, and the plant command's full table, carry the input stages
+as well. They save about 196 s of the model bench's CPU at tt, and as much again in each run of the pump DAC
+fault. Whether the move at 235 MHz and the code at 240 MHz are accepted is open, since the model bench's
+figures then no longer hold the before run's lock times within a tenth of the row's margin. The plant cases
+in tests/cases were not made again.
 
 Not run
 -------
