@@ -4,13 +4,13 @@ VCO tuning runs loaded by the buffers' input stages
 The vco bench steps vctrl through six levels in one transient a band, on all sixteen bands, and then runs
 a stepped and a held control step at the lock point. Every run held the bias, the VCO, the extracted CML
 divider and its six complete CML-to-CMOS buffers with their 100 fF loads, and the buffers were 120 of the
-deck's 218 transistors.
+deck's 219 transistors.
 
 The divider sees the buffers only through their input pairs. The tuning runs and the control step of the
 vco bench therefore load the divider with each buffer's input pair and second gain stage
-(``cml2cmos_input``, four transistors each), as the pump bench's VCO points do. The devices are read from the buffer's own
-subcircuit, so their sizes follow it. The inverters, coupling capacitors, drivers and 100 fF loads are left
-out. The schedule, time step, windows and levels are unchanged. ``vco.harness`` keeps the whole buffers by
+(``cml2cmos_input``), as the pump bench's VCO points do, and the deck holds 123 transistors. The devices are
+read from the buffer's own subcircuit, so their sizes follow it. The inverters, coupling capacitors,
+drivers and 100 fF loads are left out. The schedule, time step, windows and levels are unchanged. ``vco.harness`` keeps the whole buffers by
 default, so the loop, divider and noise runs and the model bench's control path, probe and noise runs are
 unchanged.
 
@@ -43,7 +43,8 @@ transfer_deg_30mhz         -2.1071     -2.1040     +0.0031     no row
 control_capacitance_ff     275.76      275.83      +0.07       no row
 =========================  ==========  ==========  ==========  ==========
 
-The figures of the first column come from the bands' waveform files at more digits than the log prints.
+The figures of the tuning table were computed again from each run's waveform files with the bench's own
+functions, to more digits than the log prints.
 Every entry of the tuning table rose by 0.019 to 0.078 MHz at the VCO (3e-6 to 1e-5 of the frequency), and
 each band's varactor peak moved by -0.034 to +0.015 mV. Each row's change is under a thousandth of its
 margin.
@@ -74,8 +75,7 @@ The model bench reads its tuning curves from the same stepped deck, in the bands
 With the same load in those runs (run model_inputs, ``signoff sim signoff/waimea.toml model --corner tt
 -j 2`` on commit ed41d0e, which is 87a5178 with the model bench's tuning runs given the input stages,
 against run base_model on e0f463d), the nine measured bands were the same and their entries rose by 0.024
-to 0.066 MHz. Both runs are the model on
-schematic blocks with the extracted divider in the VCO runs.
+to 0.066 MHz. Both runs are the model on schematic blocks with the extracted divider in the VCO runs.
 
 =================================  ========================  ========================  =========
 Figure                             Before                    After                     Margin
@@ -93,7 +93,8 @@ cpu_tuning_s                       543.7                     347.5
 cpu_s                              1220.4                    1091.5
 =================================  ========================  ========================  =========
 
-The lock times are given at three digits from the sampled model's lock sequence on each run's plant file.
+The lock times are given to three decimals from the sampled model's lock sequence on each run's plant
+file.
 The worst lock time, which the lock_time row judges, moved by 0.15 us, but the lock time at 235 MHz moved
 by 0.30 us, which is more than a tenth of the row's margin (0.28 us), and the sequence at 240 MHz ended on
 code 13 instead of 14. The lock time follows the whole search history and does not move smoothly with the
