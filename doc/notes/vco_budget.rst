@@ -66,7 +66,8 @@ cpu_s                  1070.9      680.1
 The before run printed no CPU of its parts. Its two control-step decks, run again one after the other on
 an otherwise loaded machine, took 38.9 and 39.3 s, and the after run's decks run the same way took 23.2
 and 18.4 s, so the tuning took about 993 s before. Both bench runs shared the machine at a load average
-near 20 on eight cores.
+near 20 on eight cores. A second run of the same decks (run vco_final on commit a367155, at a load average
+near 15) gave the same figures with 626.0 s for the tuning and 46.0 s for the control step, 672.0 s in all.
 
 Model bench
 -----------
