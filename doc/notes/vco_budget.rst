@@ -95,8 +95,7 @@ cpu_s                              1220.4                    1091.5
 =================================  ========================  ========================  =========
 
 The lock times are given to three decimals from the sampled model's lock sequence on each run's plant
-file.
-The worst lock time, which the lock_time row judges, moved by 0.15 us, but the lock time at 235 MHz moved
+file. The worst lock time, which the lock_time row judges, moved by 0.15 us, but the lock time at 235 MHz moved
 by 0.30 us, which is more than a tenth of the row's margin (0.28 us), and the sequence at 240 MHz ended on
 code 13 instead of 14. The lock time follows the whole search history and does not move smoothly with the
 curves. Shifting every measured curve of the base_model plant by -0.02, -0.04, -0.05 and +0.04 MHz gave
