@@ -107,8 +107,13 @@ fault. Whether the move at 235 MHz and the code at 240 MHz are accepted is open,
 figures then no longer hold the before run's lock times within a tenth of the row's margin. The plant cases
 in tests/cases were not made again.
 
+The planted pump DAC fault still fails loop_bandwidth and phase_margin with the input stages (run
+model_inputs_fault, ``signoff sim signoff/waimea.toml model --corner tt -j 2`` on a copy of commit e3e6d3b
+with the patch applied). The trim gave codes 13, 14 and 15, the bandwidth came out at 1.2806 to 1.6560 MHz
+with 49.59 deg of margin, the same nine bands were measured, and the run took 913.1 s of CPU, 280.7 s of
+it in the tuning.
+
 Not run
 -------
 
-Neither bench was run with this load at ss or ff. The model bench with the input stages was not run under
-the pump DAC fault.
+Neither bench was run with this load at ss or ff, and the pump DAC fault was run at tt only.
