@@ -3,6 +3,7 @@
 .param period={1/235e6}
 .param edge=30p
 .param start=1n
+.param held=1
 .csparam period={period}
 .csparam start={start}
 
@@ -20,7 +21,9 @@ vcode4 code4 0 {vdd}
 ven en 0 {vdd}
 
 * HELD PUMP
-* Its output sits on a source; the up and down drives are set for each point in .control.
+* Its output sits on a source; the up and down drives are set for each point in .control. It shares
+* only ideal sources with the pulsed pump, so the transient is run without it.
+.if (held == 1)
 xref_held vdd_reference iref_held 0 rppd w=1u l=170u ; 20 uA into the pump diode at tt
 vup up_held 0 0
 vupb upb_held 0 {vdd}
@@ -28,6 +31,7 @@ vdn dn_held 0 0
 vdnb dnb_held 0 {vdd}
 xheld vdd_held 0 up_held upb_held dn_held dnb_held en code0 code1 code2 code3 code4 iref_held out_held cp
 vhold out_held 0 dc 0.575 ac 1
+.endif
 
 * PULSED PUMP
 * The pfd cell is not used here: its latches float at DC, and with it in the deck every operating point
@@ -119,6 +123,8 @@ end
 echo "mismatch_max_pct = $largest"
 
 * PULSES INTO THE FILTER
+alterparam held=0
+reset
 * Cycles 21 to 24 are averaged. The step is capped at 5 ps: a 20 ps cap moved the charge by 0.07 fC.
 tran 2p 104n 0 5p
 let window_start = start + 19.5*period
