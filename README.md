@@ -273,6 +273,13 @@ What changed since the release, each with its comparison in a note:
 - After that CI run, the tspc deck's three transients were cut from 28 to 20 ns, about one output period
   past the last edge that its ratios read, with every figure the same at every corner and 1133 s of CPU
   in place of 1666 s over the three corners (`doc/notes/tspc_budget.rst`).
+- Since then the tspc deck cuts the phase buffers to their input stages and the pfd to its fb latch, builds
+  the rail chain only in the runs that read it, and starts the divider by a kick after the operating point,
+  so each run stops 0.7 ns after its last edge at ss. It took 350 s in place of 889 s over the three
+  corners, and its ratios moved by at most 0.0035 (`doc/notes/tspc_budget.rst`). The pfd deck reads from
+  the second reference edge and stops at 13.3 ns (158 s in place of 248 to 274 s), and the cp deck runs
+  its transient without the held pump (132 s in place of 241 s), with every figure the same within 0.01 ps
+  or the last printed digit (`doc/notes/deck_budget.rst`).
 
 The total is still about three times the budget, and the two-core run (`taskset -c 0,1 bash .ci/run` on a
 clean clone) was not made: at this total it would take over four hours. CPU seconds on this machine also
@@ -281,7 +288,7 @@ and 1461 s here, and the model bench's charge curves took 242 s at tt in a light
 454 s here, so a two-core run will read lower than this table. What remains is recorded in
 `signoff/pending` (item ci_two_core_budget). The largest parts are the loop bench's settling run (about
 950 s a corner, at its numerical noise floor, so its deck is left as it is), the model bench's remaining
-tuning rounds and charge curves, the vco bench, the tspc deck (1666 s for one row) and the detailed router
+tuning rounds and charge curves, the vco bench, the tspc deck (1666 s for one row in that run) and the detailed router
 in the flow (2021 s of the flow's 2714 s in `python3 -m waimea.flow` on 752c2fd).
 
 ## Drawn divider
