@@ -64,13 +64,14 @@ xload12 dnb_lead 0 cparasitic c=5f
 .control
 set num_threads=1
 * The first edges leave the latches at their dynamic levels, which the operating point lacks, so the
-* figures are read from the second edge on. The widths at the second to fifth edges agreed within
-* 0.001 ps at tt and ss.
-tran 1p 13.3n
+* figures are read from the second edge on, and the power over the period that it starts. The widths at
+* the second to fifth edges agreed within 0.001 ps, and the charge of those periods within 0.001 fC, at
+* tt and ss.
+tran 1p 9n
 
 let half = supply/2
 let window = start + period - 1n
-let window_end = window + 2*period
+let window_end = window + period
 
 * SENTINELS
 * A failed meas keeps the vector it had, so every result starts at 1, which no measure here can return.
