@@ -13,7 +13,8 @@ Every run below is ``signoff sim signoff/waimea.toml DECK --corner C -j 1 --out 
 
 - pfd before: commit e0f463d, runs pfd_base_tt, pfd_base_ss and pfd_base_ff, and the tt run repeated as
   pfd_base2_tt with the deck of e0f463d put back on commit 85f67b1,
-- pfd after: commit d2229d7, runs pfd_new_tt, pfd_new_ss and pfd_new_ff,
+- pfd after: commit 345c5e2, runs pfd_new2_tt, pfd_new2_ss and pfd_new2_ff, and the first step alone on
+  commit d2229d7, runs pfd_new_tt, pfd_new_ss and pfd_new_ff,
 - cp before: commit e0f463d, runs cp_base_tt, cp_base_ss and cp_base_ff,
 - cp after: commit 85f67b1, runs cp_new_tt, cp_new_ss and cp_new_ff.
 
@@ -26,8 +27,11 @@ the first reset on they sit at about 1.24 V at tt. We ran the run decks of pfd_b
 ngspice with the widths of every case read at each of the first five edges (runs pfdX_tt and pfdX_ss).
 The first edge read 140.95 ps of overlap at tt against 137.67 ps at the others (193.89 and 190.02 ps at
 ss). The second to fifth edges agreed within 0.001 ps in every width and within 0.001 fC in the charge of
-a period, at tt and at ss. The figures are now read from the second edge, with the charge taken over the
-same two periods after it, and the run stops at 13.3 ns.
+a period, at tt and at ss. The figures are now read from the second edge. As a first step the charge was
+still taken over two periods, with the run stopped at 13.3 ns (commit d2229d7). Since the charge of one
+period repeats within 0.001 fC, the power is now read over the one period that the second edge starts,
+and the run stops at 9 ns. Both steps gave the same figures to the printed digits at every corner; the
+table gives the second.
 
 ==================  =========  ========  =========  ========  =========  ========
 Figure              tt before  tt after  ss before  ss after  ff before  ff after
@@ -63,7 +67,8 @@ still solve both pumps as before.
 The window was left as it is. We ran the new deck on the run deck of cp_base_tt by ngspice with the
 charge of each single cycle added (run cpX2_tt). It still drifts by about 0.0004 fC a cycle at cycles 20
 to 23 (-0.6587 to -0.6574 fC) and was -0.6640 fC at cycle 8, so an earlier or shorter window would move
-the figure.
+the figure. The replica servo settled with a time constant of 50 to 100 ns at code 31 (note "Pump servo
+rang at code 1"), and a drift this slow is consistent with it.
 
 =================  =========  =========  =========  =========  =========  =========
 Figure             tt before  tt after   ss before  ss after   ff before  ff after
@@ -94,11 +99,15 @@ CPU
 =========  ====================  ==========  ==========
 Deck       tt, before and after  ss          ff
 =========  ====================  ==========  ==========
-pfd        120.7, 53.4           74.7, 54.4  79.1, 50.6
+pfd        120.7, 30.0           74.7, 29.8  79.1, 27.2
 cp         73.5, 41.2            80.9, 41.1  86.1, 49.6
 =========  ====================  ==========  ==========
 
-Over the three corners the pfd deck takes 158 s in place of 274 s, and the cp deck 132 s in place of
-241 s. The machine was shared by other simulations throughout. The pfd deck of e0f463d at tt took 120.7 s
+Over the three corners the pfd deck takes 87 s in place of 274 s (158 s after the first step), and
+the cp deck 132 s in place of 241 s. The machine was shared by other simulations throughout. The pfd deck of e0f463d at tt took 120.7 s
 in pfd_base_tt and 94.5 s in pfd_base2_tt (248 s over the corners with the latter), so each CPU figure is
 good to about a fifth.
+
+For a fairer pair at tt, we ran the run decks of pfd_base_tt and pfd_new2_tt, and of cp_base_tt and
+cp_new_tt, again by ngspice one after the other on the same two cores, while the tspc pair below shared
+them. The pfd deck took 80.0 s before and 27.4 s after, the cp deck 72.6 s and 38.0 s.

@@ -123,6 +123,7 @@ ff          288.8        97.5
 In all      888.8        350.4
 ==========  ===========  ==========
 
-The machine was shared by other simulations in both sets of runs. The parts cut alone took 161.7 s at tt
-(tspcB_tt, with the 20 ns stops), so leaving out the parts saved about half and the start and stops most
-of the rest.
+The machine was shared by other simulations in both sets of runs. For a fairer pair, we ran the run decks
+of tspc_base_tt and tspc_new_tt again by ngspice at the same time on the same two cores: 281.9 s before
+and 97.1 s after. The parts cut alone took 161.7 s at tt (tspcB_tt, with the 20 ns stops), so leaving out
+the parts saved about half and the start and stops most of the rest.

@@ -277,9 +277,9 @@ What changed since the release, each with its comparison in a note:
   the rail chain only in the runs that read it, and starts the divider by a kick after the operating point,
   so each run stops 0.7 ns after its last edge at ss. It took 350 s in place of 889 s over the three
   corners, and its ratios moved by at most 0.0035 (`doc/notes/tspc_budget.rst`). The pfd deck reads from
-  the second reference edge and stops at 13.3 ns (158 s in place of 248 to 274 s), and the cp deck runs
-  its transient without the held pump (132 s in place of 241 s), with every figure the same within 0.01 ps
-  or the last printed digit (`doc/notes/deck_budget.rst`).
+  the second reference edge and its power over one period, and stops at 9 ns (87 s in place of 248 to
+  274 s), and the cp deck runs its transient without the held pump (132 s in place of 241 s), with every
+  figure the same within 0.01 ps or the last printed digit (`doc/notes/deck_budget.rst`).
 
 The total is still about three times the budget, and the two-core run (`taskset -c 0,1 bash .ci/run` on a
 clean clone) was not made: at this total it would take over four hours. CPU seconds on this machine also
