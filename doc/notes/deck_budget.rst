@@ -2,8 +2,8 @@ PFD and pump deck CPU
 =====================
 
 The pfd deck drives three copies of the PFD, each behind two reference buffers, with coincident edges, a
-100 ps feedback lag and a 100 ps feedback lead, and reads widths, edge times and supply charge over two
-reference periods. The cp deck solves the held pump at its three output voltages for the row
+100 ps feedback lag and a 100 ps feedback lead, and reads the widths and edge times at one reference
+edge and the supply charge of the aligned case. The cp deck solves the held pump at its three output voltages for the row
 pump_mismatch, then runs the pulsed pump into the loop filter for 24 reference cycles and reads the net
 charge and power over cycles 21 to 24. Neither deck prints its CPU. Both keep their time steps (1 ps in
 the pfd deck, 5 ps in the cp deck), every case and every figure.
@@ -61,7 +61,7 @@ Pump deck
 The held pump and the pulsed pump share only ideal sources (supplies, code, enable and the reference
 supply, which feeds each pump through its own resistor). The transient reads only the pulsed pump, so the
 deck now builds the held pump under ``.if (held == 1)`` and sets ``held=0`` with ``alterparam`` and
-``reset`` before the transient, which so runs on half the devices. The operating points and the AC point
+``reset`` before the transient, so that it runs on half the devices. The operating points and the AC point
 still solve both pumps as before.
 
 The window was left as it is. We ran the new deck on the run deck of cp_base_tt by ngspice with the
