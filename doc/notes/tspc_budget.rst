@@ -114,7 +114,7 @@ clock_high_v     1.28323    1.28373   1.21903    1.21907   1.34395    1.34488
 
 The stops leave at least 0.64 ns after the fourth output edge at the two slow crossings as well. On commit
 1d4e378 ``python3 -m waimea.crossings tspc --crossing ss_cold --crossing ss_passives_bcs`` divided by 16
-in every ratio at both, and the same decks with a measure of the fourth edge added, run by ngspice on
+in every ratio at both (on the divider's schematic, which that script simulates), and the same decks with a measure of the fourth edge added, run by ngspice on
 those runs' headers, put that edge at 12.1 to 13.8 ns (13.8 ns at 3.76 GHz and 12.9 ns at 4.21 GHz at
 ss_cold, against stops of 14.5 and 13.5 ns). The fast crossings were not run.
 
