@@ -31,14 +31,24 @@ class LinearStage:
         self.values = values.real
         self.vectors = vectors.real
         self.inverse = np.linalg.inv(self.vectors)
+        self.divisor = np.where(self.values == 0, 1, self.values)
+        self.factors = {}   # by duration, since most pieces are a whole or half substep
 
     def step(self, state, drive, duration):
-        decay = np.exp(self.values * duration)
-        scaled = self.values * duration
-        with np.errstate(divide="ignore", invalid="ignore"):
-            gathered = np.where(np.abs(scaled) > 1e-9, (decay - 1.0) / np.where(self.values == 0, 1, self.values),
-                                duration)
-        return self.vectors @ (decay * (self.inverse @ state) + gathered * (self.inverse @ drive))
+        return self.moved(self.inverse @ state, self.inverse @ drive, duration)
+
+    def moved(self, modes, drive_modes, duration):
+        """The state after duration, from the state and drive already projected on the eigenvectors."""
+        factors = self.factors.get(duration)
+        if factors is None:
+            scaled = self.values * duration
+            decay = np.exp(scaled)
+            factors = decay, np.where(np.abs(scaled) > 1e-9, (decay - 1.0) / self.divisor, duration)
+            if len(self.factors) > 4096:
+                self.factors.clear()
+            self.factors[duration] = factors
+        decay, gathered = factors
+        return self.vectors @ (decay * modes + gathered * drive_modes)
 
 
 class SampledLoop:
@@ -115,7 +125,7 @@ class SampledLoop:
 
     def control_input(self, state=None):
         state = self.state if state is None else state
-        return float((1.0 - self.lag_share) * state[2] + self.lag_share * state[3])
+        return (1.0 - self.lag_share) * float(state[2]) + self.lag_share * float(state[3])
 
     def slip(self, cycles):
         """Move the feedback by whole reference cycles, later for a positive count."""
@@ -198,8 +208,9 @@ class SampledLoop:
 
     def propagate(self, stage, drive, band, duration):
         """Filter state after duration, and the VCO cycles gained by Simpson's rule."""
-        middle = stage.step(self.state, drive, duration / 2)
-        end = stage.step(self.state, drive, duration)
+        modes, drive_modes = stage.inverse @ self.state, stage.inverse @ drive
+        middle = stage.moved(modes, drive_modes, duration / 2)
+        end = stage.moved(modes, drive_modes, duration)
         f0 = self.plant.vco_hz(band, self.control_input())
         f_mid = self.plant.vco_hz(band, self.control_input(middle))
         f1 = self.plant.vco_hz(band, self.control_input(end))
