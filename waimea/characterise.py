@@ -1,4 +1,6 @@
 """Block characterisation for the model, each block simulated at the signoff corner."""
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -42,7 +44,7 @@ def tuning_table(env, controls=CONTROLS, workers=3, bands=None, name="model_tuni
     return values.reshape(len(bands), len(controls)), cpu
 
 
-def control_path(env, band, control):
+def control_path(env, band, control, buffers=True):
     """Control-to-frequency transfer and control-input admittance of the oscillating VCO.
 
     Both come from one pair of stepped runs. While the VCO bench cannot
@@ -50,12 +52,32 @@ def control_path(env, band, control):
     """
     if not hasattr(vco, "control_step"):
         return None, None, 0.0
-    stepped, held, cpu = vco.control_step(env, band, control, "model_control")
+    if buffers:
+        stepped, held, cpu = vco.control_step(env, band, control, "model_control")
+    else:
+        stepped, held, cpu = bare_control_step(env, band, control, "model_control")
     transfer, _, admittance = vco.step_response(stepped, held, TRANSFER_FREQUENCIES)
     transfer = np.asarray(transfer, dtype=complex)
     return ({"frequency_hz": list(TRANSFER_FREQUENCIES), "gain_hz_per_v_re": [float(x) for x in transfer.real],
              "gain_hz_per_v_im": [float(x) for x in transfer.imag]},
             np.asarray(admittance, dtype=complex), cpu)
+
+
+def bare_control_step(env, band, control, name):
+    """The VCO bench's pair of control-step runs with the divider driving no phase buffer."""
+    low = control - vco.STEP_HEIGHT / 2
+    jobs = []
+    for label, level in (("stepped", control + vco.STEP_HEIGHT / 2), ("held", low)):
+        source = f"pwl(0 {low:.5f} {vco.STEP_TIME:.5e} {low:.5f} {vco.STEP_TIME + vco.EDGE:.5e} {level:.5f})"
+        deck = vco.harness(env, control=source, saved=("v(tp)", "v(tn)", "v(vctrl)", "v(control)"), buffers=False)
+        deck += vco.band_script([band], env.vdd, vco.STEP_TIME + vco.STEP_SPAN, ("v(tp,tn)", "v(vctrl)", "v(control)"),
+                                f"{name}_{label}")
+        jobs.append((deck, env.folder, f"{name}_{label}"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        runs = list(pool.map(lambda job: spice.run(*job), jobs))
+    columns = [spice.read_waveforms(env.folder / f"{job[2]}_band_{band}.txt", ("tank", "vctrl", "control"))
+               for job in jobs]
+    return columns[0], columns[1], sum(run[1] for run in runs)
 
 
 # PUMP
@@ -599,6 +621,57 @@ def probe_run(env, band, control):
         raise MeasurementError("no reference edge in the probe run")
     return {"first_feedback": float(feedback[0]), "divider_delay": chain_delay(columns, vdd),
             "reference_delay": float(buffered[0] - source[0])}, cpu
+
+
+# The divider delay needs the tank, the divider with its six buffers, the halving chain and what fb
+# drives. The reference path, pump and preset are left out, and the bias's pump output gets the
+# diode load that the VCO bench gives it.
+DIVIDER_PROBE = """.subckt divider_probe vdd vss en band0 band1 band2 band3 clk_0 clk_90 clk_180 clk_270 fb_clk
+xbias vdd vss en ib_vco ib_cml ib_cp bias
+xcpload ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=1u
+vrefoff ref vss 0
+xpfd vdd vss ref fb up upb dn dnb pfd
+xlpf cp_out vctrl vss lpf
+xvco vdd vss tp tn vctrl band0 band1 band2 band3 ib_vco vco
+xcoil tp tn coil
+xdiv vdd vss tp tn ip in qp qn ib_cml cml_div2
+xbuf0 vdd vss ip in clk_0 cml2cmos
+xbuf90 vdd vss qp qn clk_90 cml2cmos
+xbuf180 vdd vss in ip clk_180 cml2cmos
+xbuf270 vdd vss qn qp clk_270 cml2cmos
+xbuffb vdd vss ip in fb_hi cml2cmos
+xbufdummy vdd vss qp qn dummy cml2cmos
+xwdummy dummy vss cparasitic c=3f
+xhalf1 vdd vss fb_hi fb_2 tspc_div2
+xhalf2 vdd vss fb_2 fb_4 tspc_div2
+xhalf3 vdd vss fb_4 fb_8 tspc_div2
+xhalf4 vdd vss fb_8 fb tspc_div2
+xfbdiv vdd vss fb fb_clk div4
+.ends divider_probe"""
+DIVIDER_PROBE_STOP = 6.0e-9   # the second feedback edge came at 5.31 ns at tt
+
+
+def divider_probe(env, band, control, stop=DIVIDER_PROBE_STOP):
+    """The probe run's divider delay from the divider path alone, and the CPU seconds."""
+    vdd = env.vdd
+    lines = ["waimea-clock divider probe", env.preamble(TOP[0]), ".option method=trap", f"vsup vdd 0 {vdd}",
+             DIVIDER_PROBE]
+    lines += bits("band", band, 4, vdd) + [f"ven en_src 0 {vdd}", "ren en_src en 1k"]
+    lines += ["xpll vdd 0 en band0 band1 band2 band3 clk_0 clk_90 clk_180 clk_270 fb_clk divider_probe",
+              "cload0 clk_0 0 100f", "cload90 clk_90 0 100f", "cload180 clk_180 0 100f", "cload270 clk_270 0 100f",
+              "cloadfb fb_clk 0 5f"]
+    presets = [item for item in divider_state("xpll.", vdd).split() if "xrefdiv" not in item]
+    lines += [f".ic v(xpll.vctrl)={control:.5f} v(xpll.cp_out)={control:.5f} v(xpll.xlpf.zero)={control:.5f}",
+              vco.kick("xpll.", vdd, ()), " ".join(presets), pfd_idle("xpll.", vdd)]
+    vectors = ["v(xpll.tp,xpll.tn)", "v(xpll.ip)", "v(xpll.in)"] + [f"v(xpll.{name})" for name in CHAIN[1:]]
+    lines += transient(stop, STEP_MAX, vectors, "divider_probe")
+    _, cpu, _ = spice.run("\n".join(lines), env.folder, "divider_probe")
+    columns = spice.read_waveforms(env.folder / "divider_probe.txt", ("tank", "ip", "in") + CHAIN[1:])
+    # The first feedback edge comes from the preset count, before the oscillation has settled.
+    feedback = crossings(columns["time"], columns["fb"], vdd / 2, "rise")
+    if feedback.size < 2:
+        raise MeasurementError(f"the feedback divider gave {feedback.size} edges by {stop * 1e9:.1f} ns, not two")
+    return {"first_feedback": float(feedback[0]), "divider_delay": chain_delay(columns, vdd)}, cpu
 
 
 def chain_delay(columns, vdd):

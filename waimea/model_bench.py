@@ -152,9 +152,10 @@ def measure_corner(env, made_by, values, full=False):
                    "edge noise": pool.submit(noise.edge_noise, env, target)}
         band, control = nearest_band(curves, target, middle)
         print(f"characterised at band {band}, {control:.3f} V")
-        futures["path"] = pool.submit(characterise.control_path, env, band, control)
-        futures["probe"] = pool.submit(characterise.probe_run, env, band, control)
-        futures["vco noise"] = pool.submit(noise.vco_measurement, env, band, control, target)
+        # The phase buffers, the reference path and the pump are left out of these decks (model budget note).
+        futures["path"] = pool.submit(characterise.control_path, env, band, control, buffers=False)
+        futures["probe"] = pool.submit(characterise.divider_probe, env, band, control)
+        futures["vco noise"] = pool.submit(noise.vco_measurement, env, band, control, target, buffers=False)
         for value in FILTER_CONTROLS:
             futures[f"filter {value}"] = pool.submit(characterise.filter_two_port, env, band, value,
                                                      name=f"model_filter_{value * 1000:.0f}")

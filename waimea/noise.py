@@ -360,12 +360,12 @@ def kick_source(times, charge, width=KICK_WIDTH):
     return "ikick 0 tp pwl(" + " ".join(points) + ")"
 
 
-def isf_deck(env, band, control, frequency_hz):
+def isf_deck(env, band, control, frequency_hz, buffers=True):
     charge = KICK_SHARE * node_capacitance(frequency_hz) * NODE_SWING
     times = kick_schedule(frequency_hz)
     stop = times[-1] + KICK_SPACING
     saved = ("v(tp)", "v(tn)") + tuple(f"v({node})" for node in HELD_NODES[2:])
-    deck = vco.harness(env, control=f"dc {control}", saved=saved)
+    deck = vco.harness(env, control=f"dc {control}", saved=saved, buffers=buffers)
     deck += kick_source(times, charge) + "\n"
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines += vco.band_alters(band, env.vdd)
@@ -375,9 +375,9 @@ def isf_deck(env, band, control, frequency_hz):
     return deck + "\n".join(lines), times, charge
 
 
-def isf_run(env, band, control, frequency_hz):
+def isf_run(env, band, control, frequency_hz, buffers=True):
     """Kick phases and jumps, the charge of a kick, the unkicked cycle's node voltages and the CPU seconds."""
-    deck, times, charge = isf_deck(env, band, control, frequency_hz)
+    deck, times, charge = isf_deck(env, band, control, frequency_hz, buffers)
     _, cpu, _ = spice.run(deck, env.folder, "noise_isf")
     columns = spice.read_waveforms(env.folder / "isf.txt", ("tank",) + HELD_NODES, minimum_points=1000)
     jumps, phases = phase_steps(columns["time"], columns["tank"], times, KICK_SETTLE)
@@ -411,14 +411,14 @@ FLICKER_FLOOR = 1e8         # the referred density here counts as the white floo
 COIL_OPEN = 1e3
 
 
-def held_noise_deck(env, band, control, held, frequency_hz):
+def held_noise_deck(env, band, control, held, frequency_hz, buffers=True):
     """The VCO bench's circuit with its tank and varactor nodes pinned at each held phase in turn.
 
     Each node is pinned through 1 kH, so the bias is the cycle's while the node
     stays free at every noise frequency. A current source into tp refers all
     noise to one equivalent current into the node that was kicked.
     """
-    circuit = vco.harness(env, control=f"dc {control}")
+    circuit = vco.harness(env, control=f"dc {control}", buffers=buffers)
     lines = [line for line in circuit.splitlines() if not line.startswith(".save")]
     for index, node in enumerate(HELD_NODES):
         lines += [f"vpin{index} pin{index} 0 dc {held[0][index]:.6f}", f"lpin{index} pin{index} {node} {PIN_HENRY:g}"]
@@ -436,9 +436,10 @@ def held_noise_deck(env, band, control, held, frequency_hz):
     return "\n".join(lines)
 
 
-def held_noise(env, band, control, held, frequency_hz):
+def held_noise(env, band, control, held, frequency_hz, buffers=True):
     """White current density (A^2/Hz) into tp at each held phase, the low-frequency run and the CPU seconds."""
-    _, cpu, _ = spice.run(held_noise_deck(env, band, control, held, frequency_hz), env.folder, "noise_held")
+    deck = held_noise_deck(env, band, control, held, frequency_hz, buffers)
+    _, cpu, _ = spice.run(deck, env.folder, "noise_held")
     white, low = [], []
     frequency = None
     for phase in range(len(held)):
@@ -736,10 +737,14 @@ SOURCES = ("vco", "control", "pump", "reference buffer", "pfd", "feedback buffer
 REPORTED_OFFSETS = (1e4, 1e5, 1e6, 1e7, 1e8)
 
 
-def vco_measurement(env, band, control, frequency_hz):
-    """The ISF from one kicked transient and the noise at the held phases of its unkicked cycle."""
-    kicked, kick_cpu = isf_run(env, band, control, frequency_hz)
-    white, low_frequency, low, held_cpu = held_noise(env, band, control, kicked["held"], kicked["frequency"])
+def vco_measurement(env, band, control, frequency_hz, buffers=True):
+    """The ISF from one kicked transient and the noise at the held phases of its unkicked cycle.
+
+    Without buffers the divider drives no phase buffer, which the tank does not see (model budget note).
+    """
+    kicked, kick_cpu = isf_run(env, band, control, frequency_hz, buffers)
+    white, low_frequency, low, held_cpu = held_noise(env, band, control, kicked["held"], kicked["frequency"],
+                                                     buffers)
     kicked.update(white=white, low_frequency=low_frequency, low=low)
     return kicked, kick_cpu + held_cpu
 
