@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+from waimea import characterise, noise, spice
+from waimea.measure import MeasurementError
+from waimea.model import LinearStage
+
+
+@pytest.fixture
+def env(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return spice.Environment()
+
+
+# SAMPLED LOOP STAGE
+
+def test_stage_follows_the_exact_decay_and_charge():
+    stage = LinearStage(np.array([[-2.0, 0.0], [0.0, -0.5]]))
+    state, drive = np.array([1.0, -3.0]), np.array([4.0, 1.0])
+    for duration in (0.3, 1e-12, 0.3):
+        expected = state * np.exp(np.array([-2.0, -0.5]) * duration) + drive * (
+            1 - np.exp(np.array([-2.0, -0.5]) * duration)) / np.array([2.0, 0.5])
+        assert stage.step(state, drive, duration) == pytest.approx(expected, rel=1e-9, abs=1e-15)
+
+
+def test_stage_with_a_zero_eigenvalue_integrates_the_drive():
+    stage = LinearStage(np.array([[0.0, 0.0], [0.0, -1.0]]))
+    assert stage.step(np.array([1.0, 1.0]), np.array([2.0, 0.0]), 0.5) == pytest.approx([2.0, np.exp(-0.5)])
+
+
+def test_stage_projected_once_equals_the_step():
+    stage = LinearStage(np.array([[-1.0, 1.0, 0.0], [0.5, -1.5, 1.0], [0.0, 2.0, -2.0]]))
+    state, drive = np.array([0.3, 0.5, 0.7]), np.array([0.0, 1e3, 0.0])
+    moved = stage.moved(stage.inverse @ state, stage.inverse @ drive, 2e-3)
+    assert list(moved) == list(stage.step(state, drive, 2e-3))
+    assert list(stage.step(state, drive, 2e-3)) != list(stage.step(state, drive, 1e-3))
+
+
+# DECKS WITHOUT THE PHASE BUFFERS
+
+def captured_decks(monkeypatch):
+    decks = {}
+
+    def run(deck, folder, name):
+        decks[name] = deck
+        return {}, 1.0, ""
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_bare_control_step_holds_no_buffer(env, monkeypatch):
+    decks = captured_decks(monkeypatch)
+    with pytest.raises(MeasurementError, match="missing"):
+        characterise.control_path(env, 6, 0.537, buffers=False)
+    assert set(decks) == {"model_control_stepped", "model_control_held"}
+    for deck in decks.values():
+        assert "cml2cmos" not in deck and "xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2" in deck
+    assert "pwl(0 0.52700 3.50000e-09 0.52700 3.55000e-09 0.54700)" in decks["model_control_stepped"]
+    assert "pwl(0 0.52700 3.50000e-09 0.52700 3.55000e-09 0.52700)" in decks["model_control_held"]
+
+
+def test_vco_noise_decks_keep_the_buffers_by_default(env):
+    with_buffers, _, _ = noise.isf_deck(env, 6, 0.537, 7.52e9)
+    bare, _, _ = noise.isf_deck(env, 6, 0.537, 7.52e9, buffers=False)
+    assert with_buffers.count("cml2cmos") == 6 and "cml2cmos" not in bare
+    held = np.full((noise.HELD_PHASES, len(noise.HELD_NODES)), 0.6)
+    assert "cml2cmos" in noise.held_noise_deck(env, 6, 0.537, held, 7.52e9)
+    assert "cml2cmos" not in noise.held_noise_deck(env, 6, 0.537, held, 7.52e9, buffers=False)
+
+
+# DIVIDER PROBE
+
+def test_divider_probe_deck_holds_the_divider_path_alone(env, monkeypatch):
+    decks = captured_decks(monkeypatch)
+    with pytest.raises(MeasurementError, match="missing"):
+        characterise.divider_probe(env, 6, 0.537)
+    deck = decks["divider_probe"]
+    for present in ("xhalf4 vdd vss fb_8 fb tspc_div2", "xbufdummy", "xpfd vdd vss ref fb", "xfbdiv",
+                    "v(xpll.xhalf1.outb)=1.2", "tran 1p 6.000000e-09"):
+        assert present in deck
+    for absent in ("xrefbuf", "xrefdiv", " cp\n", "preset"):
+        assert absent not in deck
+
+
+def probe_waveforms(folder, feedback_edges):
+    """A tank at 7.5 GHz, and each stage of the chain rising 20 ps after every rise of its input."""
+    time = np.arange(0, 6e-9, 0.5e-12)
+    tank = np.sin(2 * np.pi * 7.5e9 * time)
+    columns = [time, tank, (tank > 0) * 1.2, (tank <= 0) * 1.2]
+    for stage in range(1, 5):
+        columns.append(np.interp(time - 20e-12 * stage, time, columns[2], left=0.0))
+    rises = time[1:][np.diff(columns[-1]) > 0]
+    second = rises[rises < 5.3e-9][-1] + 20e-12
+    feedback = np.zeros_like(time)
+    for edge in (0.4e-9, second)[:feedback_edges]:
+        feedback[(time >= edge) & (time < edge + 0.5e-9)] = 1.2
+    columns.append(feedback)
+    np.savetxt(folder / "divider_probe.txt", np.column_stack(columns), header="time " + "x " * 9, comments="")
+
+
+@pytest.mark.parametrize("edges", [0, 1])
+def test_divider_probe_without_a_settled_feedback_edge_fails(env, monkeypatch, edges):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: (probe_waveforms(folder, edges), 1.0, ""))
+    with pytest.raises(MeasurementError, match="not two"):
+        characterise.divider_probe(env, 6, 0.537)
+
+
+def test_divider_probe_missing_output_fails(env, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: ({}, 1.0, ""))
+    with pytest.raises(MeasurementError, match="missing"):
+        characterise.divider_probe(env, 6, 0.537)
+
+
+def test_divider_probe_reads_the_delay_after_the_second_feedback_edge(env, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: (probe_waveforms(folder, 2), 1.0, ""))
+    probe, cpu = characterise.divider_probe(env, 6, 0.537)
+    assert probe["first_feedback"] == pytest.approx(0.4e-9, abs=2e-12) and cpu == 1.0
+    assert probe["divider_delay"] == pytest.approx(100e-12, abs=3e-12)
