@@ -122,3 +122,31 @@ def test_divider_probe_reads_the_delay_after_the_second_feedback_edge(env, monke
     probe, cpu = characterise.divider_probe(env, 6, 0.537)
     assert probe["first_feedback"] == pytest.approx(0.4e-9, abs=2e-12) and cpu == 1.0
     assert probe["divider_delay"] == pytest.approx(100e-12, abs=3e-12)
+
+
+# CHARGE CURVE WITH ONE ALIGNED CYCLE
+
+def test_cycle_charges_with_one_aligned_cycle_follow_each_swept_cycle():
+    offsets, period = characterise.CURVE_OFFSETS, characterise.PERIOD
+    start = 0.2e-9 + period / 2
+    cycles = 1 + len(offsets)
+    time = np.linspace(0, start + (cycles + 1) * period, 200001)
+    cycle = np.floor((time - start) / period + 0.5).astype(int)
+    lags = np.array([0.0] + list(offsets) + [0.0, 0.0])
+    current = lags[np.clip(cycle, 0, cycles + 1)] * 55e-6 / 1e-12
+    charges = characterise.cycle_charges(time, current, warm=1, start=start)
+    expected = np.asarray(offsets) * 55e-6 / 1e-12 * period
+    assert charges[1:-1] == pytest.approx(expected[1:-1], rel=2e-3, abs=5e-17)
+    # read with the bench's two aligned cycles, every charge is one cycle late
+    late = characterise.cycle_charges(time, current, warm=2, start=start)
+    assert late[:-1] == pytest.approx(expected[1:], rel=2e-3, abs=5e-17)
+
+
+def test_curve_deck_with_one_aligned_cycle_starts_early(env):
+    start = 0.2e-9 + characterise.PERIOD / 2
+    deck = characterise.curve_deck(env, 14, 0.575, offsets=(-10e-12, 10e-12), warm=1, start=start)
+    reference = next(line for line in deck.splitlines() if line.startswith("vref "))
+    rises = [float(value) for value in reference.split()[5::8]]
+    assert rises == pytest.approx([start, start + characterise.PERIOD + 10e-12, start + 2 * characterise.PERIOD],
+                                  abs=1e-14)
+    assert f"tran 2p {start + 2.5 * characterise.PERIOD:.6e}" in deck

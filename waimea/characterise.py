@@ -211,17 +211,17 @@ def pwl_clock(edges, vdd, edge=CURVE_EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def curve_sequence(offsets=CURVE_OFFSETS):
+def curve_sequence(offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES):
     """The feedback lag of each cycle: the aligned warm-up cycles, then the offsets in order."""
-    return [0.0] * CURVE_WARM_CYCLES + list(offsets)
+    return [0.0] * warm + list(offsets)
 
 
-def curve_deck(env, code, control, offsets=CURVE_OFFSETS):
+def curve_deck(env, code, control, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES, start=CURVE_START):
     """Reference buffers, PFD and pump at one code into a held output, the feedback lag stepped each cycle."""
     vdd = env.vdd
-    sequence = curve_sequence(offsets)
-    reference = [CURVE_START + k * PERIOD + max(-lag, 0.0) for k, lag in enumerate(sequence)]
-    feedback = [CURVE_START + k * PERIOD + max(lag, 0.0) for k, lag in enumerate(sequence)]
+    sequence = curve_sequence(offsets, warm)
+    reference = [start + k * PERIOD + max(-lag, 0.0) for k, lag in enumerate(sequence)]
+    feedback = [start + k * PERIOD + max(lag, 0.0) for k, lag in enumerate(sequence)]
     lines = [f"detector and pump charge curve at code {code}", env.preamble(), f"vsup vdd 0 {vdd}",
              f"vreference vdd_reference 0 {vdd}", f"ven en 0 {vdd}"]
     lines += levels("code", code, 5, vdd)
@@ -239,7 +239,7 @@ def curve_deck(env, code, control, offsets=CURVE_OFFSETS):
         "xpump vdd 0 up upb dn dnb en code0 code1 code2 code3 code4 iref out cp",
         f"vhold out 0 dc {control}",
     ]
-    stop = CURVE_START + (len(sequence) - 0.5) * PERIOD
+    stop = start + (len(sequence) - 0.5) * PERIOD
     lines += [".option method=trap", ".save i(vhold)"]
     lines += control_lines()
     lines += [f"tran 2p {stop:.6e} 0 {CURVE_STEP_MAX}", f"wrdata curve_{code}.txt i(vhold)", "quit", ".endc",
@@ -247,25 +247,25 @@ def curve_deck(env, code, control, offsets=CURVE_OFFSETS):
     return "\n".join(lines)
 
 
-def cycle_charges(time, current, offsets=CURVE_OFFSETS):
+def cycle_charges(time, current, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES, start=CURVE_START):
     """Charge into the held output in each swept cycle, a window of one period centred on its edges.
 
     The current is i(vhold), positive when the pump drives the output up, so a late feedback gives a
     positive charge.
     """
     charges = []
-    for k in range(CURVE_WARM_CYCLES, CURVE_WARM_CYCLES + len(offsets)):
-        start = CURVE_START + (k - 0.5) * PERIOD
-        charges.append(average(time, current, start, start + PERIOD) * PERIOD)
+    for k in range(warm, warm + len(offsets)):
+        begin = start + (k - 0.5) * PERIOD
+        charges.append(average(time, current, begin, begin + PERIOD) * PERIOD)
     return np.array(charges)
 
 
-def charge_curve(env, code, control):
+def charge_curve(env, code, control, warm=CURVE_WARM_CYCLES, start=CURVE_START):
     """Q(dt) at one code: offsets in seconds, charges in coulombs, and the CPU seconds."""
     name = f"model_curve_{code}"
-    _, cpu, _ = spice.run(curve_deck(env, code, control), env.folder, name)
+    _, cpu, _ = spice.run(curve_deck(env, code, control, warm=warm, start=start), env.folder, name)
     columns = spice.read_waveforms(env.folder / f"curve_{code}.txt", ("current",))
-    charges = cycle_charges(columns["time"], columns["current"])
+    charges = cycle_charges(columns["time"], columns["current"], warm=warm, start=start)
     offsets = np.asarray(CURVE_OFFSETS)
     if not charges[-1] > 0 > charges[0]:
         raise MeasurementError(f"at code {code} a late feedback does not pump up against an early one: "

@@ -19,6 +19,10 @@ from .model import (BANDS, BANDWIDTH_REFERENCES, CODES, DIVISION, FILTER_KEYS, L
 
 MIDDLE_CONTROL = 0.575
 FILTER_CONTROLS = (0.40, 0.575, 0.75)
+# One aligned cycle, 0.2 ns after the operating point, starts the charge curve: the second of the
+# bench's two aligned cycles held the same charge as a later one within 1e-4 fC at tt.
+CURVE_WARM_CYCLES = 1
+CURVE_START = 0.2e-9 + characterise.PERIOD / 2
 WORKERS = 3
 TUNING_WORKERS = 8   # the sixteen bands in two rounds, since a planted fault runs this bench nearly alone
 
@@ -166,7 +170,8 @@ def measure_corner(env, made_by, values, full=False):
         codes = curve_codes(tuning, values)
         print("the trim gives codes " + ", ".join(str(code) for code in codes) + f" with K = {values['K_DEFAULT']}")
         for code in codes:
-            futures[f"curve {code}"] = pool.submit(characterise.charge_curve, env, code, MIDDLE_CONTROL)
+            futures[f"curve {code}"] = pool.submit(characterise.charge_curve, env, code, MIDDLE_CONTROL,
+                                                   warm=CURVE_WARM_CYCLES, start=CURVE_START)
         results = {name: future.result() for name, future in futures.items()}
 
     table = curves.rows
