@@ -82,7 +82,7 @@ def test_divider_probe_deck_holds_the_divider_path_alone(env, monkeypatch):
         characterise.divider_probe(env, 6, 0.537)
     deck = decks["divider_probe"]
     for present in ("xhalf4 vdd vss fb_8 fb tspc_div2", "xbufdummy", "xpfd vdd vss ref fb", "xfbdiv",
-                    "v(xpll.xhalf1.outb)=1.2", "tran 1p 6.000000e-09"):
+                    "v(xpll.xhalf1.outb)=1.2", "tran 1p 6.500000e-09"):
         assert present in deck
     for absent in ("xrefbuf", "xrefdiv", " cp\n", "preset"):
         assert absent not in deck

@@ -648,7 +648,7 @@ xhalf3 vdd vss fb_4 fb_8 tspc_div2
 xhalf4 vdd vss fb_8 fb tspc_div2
 xfbdiv vdd vss fb fb_clk div4
 .ends divider_probe"""
-DIVIDER_PROBE_STOP = 6.0e-9   # the second feedback edge came at 5.31 ns at tt
+DIVIDER_PROBE_STOP = 6.5e-9   # the second feedback edge came at 5.31 ns at tt, and the chain is slower at ss
 
 
 def divider_probe(env, band, control, stop=DIVIDER_PROBE_STOP):
