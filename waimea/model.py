@@ -208,9 +208,14 @@ class SampledLoop:
 
     def propagate(self, stage, drive, band, duration):
         """Filter state after duration, and the VCO cycles gained by Simpson's rule."""
-        modes, drive_modes = stage.inverse @ self.state, stage.inverse @ drive
-        middle = stage.moved(modes, drive_modes, duration / 2)
-        end = stage.moved(modes, drive_modes, duration)
+        if isinstance(stage, LinearStage):
+            modes, drive_modes = stage.inverse @ self.state, stage.inverse @ drive
+            middle = stage.moved(modes, drive_modes, duration / 2)
+            end = stage.moved(modes, drive_modes, duration)
+        else:
+            # a wrapped stage, such as the logic harness's cache, offers step alone
+            middle = stage.step(self.state, drive, duration / 2)
+            end = stage.step(self.state, drive, duration)
         f0 = self.plant.vco_hz(band, self.control_input())
         f_mid = self.plant.vco_hz(band, self.control_input(middle))
         f1 = self.plant.vco_hz(band, self.control_input(end))

@@ -10,8 +10,9 @@ model printed (the plan's design review, section "Review of the release").
 Measurement
   ``characterise.curve_deck`` holds one reference buffer on each input, the PFD and the pump at one code
   into a held output at 0.575 V. The feedback's lag behind the reference steps once a reference period
-  through -100 to +100 ps, 2 ps apart within +-20 ps and 10 to 20 ps apart beyond, after two aligned
-  cycles that start the dynamic latches and the pump's servo. The charge of each cycle is the mean of
+  through -100 to +100 ps, 2 ps apart within +-20 ps and 10 to 20 ps apart beyond, after aligned cycles
+  that start the dynamic latches and the pump's servo (two in the loop bench, one in the model bench, see
+  the model budget note). The charge of each cycle is the mean of
   i(vhold) over one period centred on its edges, times the period. The model bench measures the curve at
   every code that the trim can give at its corner, one deck a code on its worker pool.
 

@@ -12,8 +12,9 @@ VCO
 We follow the impulse sensitivity function (ISF) of Hajimiri and Lee, "A General Theory of Phase Noise in
 Electrical Oscillators".
 
-- One transient of the oscillating transistor VCO, with its bias, coil, the quadrature divider and the six
-  buffers as the vco bench loads it, runs at the band and control voltage of the lock point at 235 MHz. A
+- One transient of the oscillating transistor VCO, with its bias, coil and the quadrature divider, runs at
+  the band and control voltage of the lock point at 235 MHz. The six buffers that the vco bench hangs on
+  the divider are left out, which moved no printed figure by more than 0.03 dB (model budget note). A
   current pulse of 4 ps into tp carries about 2 % of that node's own charge swing (9 fC), which is about
   1 % of qmax below, twenty times, 1 ns apart. The kicks are placed so that they walk once round the cycle.
 - Each kick's phase jump comes from the zero crossings of v(tp,tn) in the nanosecond around it. One
