@@ -14,9 +14,9 @@ Electrical Oscillators".
 
 - One transient of the oscillating transistor VCO, with its bias, coil and the quadrature divider, runs at
   the band and control voltage of the lock point at 235 MHz. The six buffers that the vco bench hangs on
-  the divider are left out, which moved no printed figure by more than 0.03 dB (model budget note). A
-  current pulse of 4 ps into tp carries about 2 % of that node's own charge swing (9 fC), which is about
-  1 % of qmax below, twenty times, 1 ns apart. The kicks are placed so that they walk once round the cycle.
+  the divider are left out, which moved the free VCO's noise at 1 MHz by 0.02 dB and jitter_ps by
+  0.0001 ps (model budget note). A current pulse of 4 ps into tp carries about 2 % of that node's own
+  charge swing (9 fC), which is about 1 % of qmax below, twenty times, 1 ns apart. The kicks are placed so that they walk once round the cycle.
 - Each kick's phase jump comes from the zero crossings of v(tp,tn) in the nanosecond around it. One
   trajectory with a slow quadratic drift and a jump at the kick is fitted to the crossings before the kick
   and to those from 0.3 ns after it, so the jump is taken against the unkicked projection while the

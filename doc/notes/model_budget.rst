@@ -145,3 +145,173 @@ Not changed
   tenth of its margin, but that has not been run. Stopping the stepped transient of a trial band after
   its 0.65 V window would save about 17 s a band, but at tt band 5 is first read as a trial and later
   kept, which would cost it a second run of 70 s, so that was not tried.
+
+
+Model bench measurements beside the tuning curves
+=================================================
+
+Beside the tuning curves, the model bench spent about 780 s of CPU at tt on the charge curves, control
+path, probe, VCO noise, edge noise, pump table and its own Python. We cut these without changing a time
+step, a tolerance, an offset of the charge curve or a code it is measured at. The decks that the loop
+bench shares keep their defaults, so the loop bench is unchanged.
+
+What changed
+  * The sampled loop projects the filter state and drive on the eigenvectors once a piece, for both the
+    half and the whole piece, and keeps the decay factors of each piece length, since most pieces are a
+    whole or half substep. The arithmetic is the same, so the results are bit-identical. The lock
+    sequence at 240 MHz on the plant case of tt took 18.2 s before and 6.6 s after, with the same
+    ``lock_s``. Most of the bench's Python was the three lock sequences.
+  * The control path's stepped pair and the VCO noise decks (the kicked ISF run and the held-phase noise
+    runs) hold the VCO, its bias, the coil and the quadrature divider, without the six phase buffers. The
+    buffers load only the divider's outputs, and the tank does not see them at the level the figures
+    resolve (table below).
+  * The divider delay comes from a divider probe instead of the whole loop. It holds the VCO, bias,
+    coil, divider with its six buffers, the halving chain, the feedback divider by four and the PFD,
+    whose reference input is held low, so that fb carries its own load. The reference buffer and
+    divider, pump and preset are left out, and the bias's pump output gets the diode load of the vco
+    bench. The run stops at 6.5 ns instead of 7 ns. The delay is read at the second feedback edge (5.31
+    ns at tt), and the probe fails when that edge has not come. The halving chain is slower at ss, where
+    the loop bench measured 774 ps against 583 ps at tt, which is why the stop is not cut to 6 ns.
+  * The charge curve starts 0.2 ns after the operating point, not 1 ns, with one aligned cycle instead
+    of two. At tt in the baseline run the first aligned cycle's charge differed from a later aligned
+    cycle's by 0.010 fC and the second by 0.0001 fC. Every offset and code is measured as
+    before, at the reference period and with the same 5 ps step limit. The loop bench keeps two cycles.
+
+Tried and left out
+  * Swept cycles closer together than the reference period, with the clocks' high time kept. The pump
+    remembers the previous cycle for several nanoseconds. At code 14, cycles 2.6 ns apart moved the charge
+    by up to 0.15 fC (0.026 fC at zero offset) and 1.9 ns apart by up to 0.28 fC, so the curve keeps the
+    reference period.
+  * The pump table of all codes as 32 pumps in one pair of DC sweeps, which saves the operating point
+    with gmin stepping of each of the 64 sweeps. It took about 65 s against 44 s.
+  * Stopping the edge-noise transient at 10.5 ns instead of 13.5 ns gave bit-identical switching points
+    at tt and saved about 7 s. The halving chain starts in no set state there, so the phase of fb
+    relative to the window can differ at ss and ff, and the stop was kept.
+  * The control step's frequency change settled within 0.6 % of its final value 4 ns after the step,
+    against a 9 ns window. The final value is the mean of the window's last quarter, so a shorter window
+    changes the transfer, and it was kept.
+
+Comparison at tt
+  Before is ``signoff sim signoff/waimea.toml model --corner tt -j 2`` on e0f463d. After is the same
+  command on 1220922, which holds every change above. The commit after it adds only a branch for a
+  stage wrapped by the logic harness, which the bench does not use, and the lock sequence at 240 MHz
+  gives the same ``lock_s`` with it. Both runs are the model on schematic blocks, on a machine loaded to
+  an average of 16 to 18 on eight cores. The tuning rows, preset, pump table, PFD overlap and the bands
+  and codes are identical.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Before
+       - After
+       - A tenth of the margin
+     * - bw_mhz, lowest and highest
+       - 2.7485, 3.1020
+       - 2.7484, 3.1019
+       - 0.075, 0.090
+     * - cl_bw_mhz
+       - 4.6355, 5.3267
+       - 4.6347, 5.3256
+       -
+     * - pm_deg
+       - 54.47
+       - 54.48
+       - 0.45
+     * - jitter_ps
+       - 0.3332
+       - 0.3331
+       - 0.117
+     * - jitter_vco_ps, jitter_pump_ps
+       - 0.0890, 0.2168
+       - 0.0887, 0.2167
+       -
+     * - other parts of jitter_ps
+       - control 0.1404, reference buffer 0.0267, PFD 0.0761, feedback buffer 0.0551, feedback
+         divider 0.1516, output buffer 0.0625
+       - the same
+       -
+     * - isf_rms, isf_mean, kick_share_pct, vco_free_dbc_1mhz
+       - 0.7702, -0.1341, 0.9742, -109.41
+       - 0.7699, -0.1343, 0.9758, -109.43
+       -
+     * - phase noise at 10 kHz to 100 MHz (dBc/Hz)
+       - -99.35, -108.63, -112.28, -125.51, -143.50
+       - -99.35, -108.63, -112.28, -125.52, -143.50
+       -
+     * - lock_us at 230, 235, 240 MHz
+       - 77.17, 75.91, 74.06
+       - 77.17, 75.91, 74.06
+       - 0.28
+     * - lock_flag_us at 230, 235, 240 MHz
+       - 94.75, 92.73, 90.80
+       - 94.75, 92.73, 90.80
+       -
+     * - lock_offset_ps, codes 13, 14, 15
+       - 6.90, 6.87, 6.84
+       - 6.90, 6.87, 6.84
+       -
+     * - slope_gain, codes 13, 14, 15
+       - 1.1266, 1.1254, 1.1240
+       - 1.1266, 1.1254, 1.1240
+       -
+     * - largest change of Q(dt), codes 13, 14, 15
+       -
+       - 0.0008, 0.0008, 0.0009 fC
+       -
+     * - control path zero, pole
+       - 0.791 ns, 0.990 ns
+       - 0.638 ns, 0.829 ns
+       -
+     * - divider_delay_ps
+       - 582.5
+       - 581.4
+       -
+     * - pfd_overlap_ps
+       - 137.7
+       - 137.7
+       -
+
+  Every printed figure is in the table or unchanged. Of the printed charges, only Q(+50 ps) at code 13
+  moved in its last digit (3.050 to 3.051 fC), and every printed slope is unchanged. The zero and the
+  pole of the control path both moved by about 0.16 ns. Their difference, which sets the phase lag at
+  the crossover, went from 0.199 to 0.191 ns, about 0.01 deg at 3 MHz. The fitted control input moved
+  by less than 1.3 % in each element. The lock times did not move.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - CPU (s)
+       - Before
+       - After
+     * - tuning (deck unchanged)
+       - 564.2
+       - 593.9
+     * - charge curves (codes 13, 14, 15)
+       - 326.8
+       - 265.5
+     * - control path, probe, VCO noise
+       - 78.4, 57.2, 103.0
+       - 36.0, 36.2, 52.2
+     * - edge noise, pump table, preset, PFD, filters (decks unchanged)
+       - 60.2, 43.8, 11.7, 15.9, 7.8
+       - 55.8, 39.4, 10.6, 12.8, 8.7
+     * - pump noise, filter noise (decks unchanged)
+       - 1.2, 2.0
+       - 0.8, 1.5
+     * - Python
+       - 77.6
+       - 23.6
+     * - cpu_s
+       - 1349.7
+       - 1137.0
+
+  The unchanged decks show how much the load moved the figures between the two runs (up to 30 s for
+  the tuning). Run alone on the files of the before run, the charge curve at code 14 took 95.0 s with
+  two aligned cycles (before the other changes, at a lighter load) and 103.5 s with one (at the heaviest
+  load). The simulated time of each curve fell from 149.9 to 144.9 ns, nearly all of it at the 5 ps step
+  limit, so the curves' share falls by about 3 %. Outside the tuning, the bench went from 785.5 s to 543.1 s.
+
+Not run
+  The bench was not run at ss or ff, nor under the planted pump DAC fault, with these changes. The
+  fault's leg is in the pump, whose table and curves are measured at the same codes as before.
