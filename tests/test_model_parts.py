@@ -150,3 +150,14 @@ def test_curve_deck_with_one_aligned_cycle_starts_early(env):
     assert rises == pytest.approx([start, start + characterise.PERIOD + 10e-12, start + 2 * characterise.PERIOD],
                                   abs=1e-14)
     assert f"tran 2p {start + 2.5 * characterise.PERIOD:.6e}" in deck
+
+
+def test_divider_probe_without_the_loop_subcircuit_fails(env, monkeypatch, tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt other vdd vss\nxvco vdd vss tp tn vctrl vco\n.ends other\n")
+    monkeypatch.setattr(characterise, "TOP", (characterise.TOP[0], top))
+    with pytest.raises(MeasurementError, match="no whole waimea_pll"):
+        characterise.divider_probe(env, 6, 0.537)
+    top.write_text(".subckt waimea_pll vdd vss\nxvco vdd vss tp tn vctrl vco\n.ends waimea_pll\n")
+    with pytest.raises(MeasurementError, match="no whole waimea_pll"):
+        characterise.divider_probe(env, 6, 0.537)

@@ -624,30 +624,34 @@ def probe_run(env, band, control):
 
 
 # The divider delay needs the tank, the divider with its six buffers, the halving chain and what fb
-# drives. The reference path, pump and preset are left out, and the bias's pump output gets the
-# diode load that the VCO bench gives it.
-DIVIDER_PROBE = """.subckt divider_probe vdd vss en band0 band1 band2 band3 clk_0 clk_90 clk_180 clk_270 fb_clk
-xbias vdd vss en ib_vco ib_cml ib_cp bias
-xcpload ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=1u
-vrefoff ref vss 0
-xpfd vdd vss ref fb up upb dn dnb pfd
-xlpf cp_out vctrl vss lpf
-xvco vdd vss tp tn vctrl band0 band1 band2 band3 ib_vco vco
-xcoil tp tn coil
-xdiv vdd vss tp tn ip in qp qn ib_cml cml_div2
-xbuf0 vdd vss ip in clk_0 cml2cmos
-xbuf90 vdd vss qp qn clk_90 cml2cmos
-xbuf180 vdd vss in ip clk_180 cml2cmos
-xbuf270 vdd vss qn qp clk_270 cml2cmos
-xbuffb vdd vss ip in fb_hi cml2cmos
-xbufdummy vdd vss qp qn dummy cml2cmos
-xwdummy dummy vss cparasitic c=3f
-xhalf1 vdd vss fb_hi fb_2 tspc_div2
-xhalf2 vdd vss fb_2 fb_4 tspc_div2
-xhalf3 vdd vss fb_4 fb_8 tspc_div2
-xhalf4 vdd vss fb_8 fb tspc_div2
-xfbdiv vdd vss fb fb_clk div4
-.ends divider_probe"""
+# drives. The probe is the loop's own subcircuit without the reference path, pump and preset: the
+# PFD's reference input is held low, and the bias's pump output gets the diode load of the vco bench.
+PROBE_LEFT_OUT = ("xrefbuf", "xrefdiv", "xcp", "xpreset")
+PROBE_ADDED = ("vrefoff ref vss 0", "xcpload ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=1u")
+
+
+def divider_probe_circuit():
+    """The loop's subcircuit as divider_probe, with PROBE_LEFT_OUT dropped and PROBE_ADDED joined."""
+    lines, inside, found = [], False, False
+    for line in TOP[1].read_text().splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == "waimea_pll":
+            inside = found = True
+            line = line.replace(words[1], "divider_probe", 1)
+        if not inside:
+            continue
+        if head == ".ends":
+            lines += list(PROBE_ADDED) + [".ends divider_probe"]
+            inside = False
+        elif head not in PROBE_LEFT_OUT:
+            lines.append(line)
+    if not found or inside or not all(any(line.split()[:1] == [name] for line in lines) for name in
+                                       ("xvco", "xdiv", "xbuffb", "xhalf4", "xfbdiv", "xpfd")):
+        raise MeasurementError(f"{TOP[1]} holds no whole waimea_pll subcircuit with the divider path")
+    return "\n".join(lines)
+
+
 DIVIDER_PROBE_STOP = 6.5e-9   # the second feedback edge came at 5.31 ns at tt, and the chain is slower at ss
 
 
@@ -655,9 +659,11 @@ def divider_probe(env, band, control, stop=DIVIDER_PROBE_STOP):
     """The probe run's divider delay from the divider path alone, and the CPU seconds."""
     vdd = env.vdd
     lines = ["waimea-clock divider probe", env.preamble(TOP[0]), ".option method=trap", f"vsup vdd 0 {vdd}",
-             DIVIDER_PROBE]
+             divider_probe_circuit()]
     lines += bits("band", band, 4, vdd) + [f"ven en_src 0 {vdd}", "ren en_src en 1k"]
-    lines += ["xpll vdd 0 en band0 band1 band2 band3 clk_0 clk_90 clk_180 clk_270 fb_clk divider_probe",
+    # The ports of the parts left out are grounded.
+    lines += ["xpll vdd 0 0 en band0 band1 band2 band3 0 0 0 0 0 0 0 0",
+              "+ clk_0 clk_90 clk_180 clk_270 0 fb_clk divider_probe",
               "cload0 clk_0 0 100f", "cload90 clk_90 0 100f", "cload180 clk_180 0 100f", "cload270 clk_270 0 100f",
               "cloadfb fb_clk 0 5f"]
     presets = [item for item in divider_state("xpll.", vdd).split() if "xrefdiv" not in item]

@@ -165,11 +165,11 @@ What changed
     runs) hold the VCO, its bias, the coil and the quadrature divider, without the six phase buffers. The
     buffers load only the divider's outputs, and the tank does not see them at the level the figures
     resolve (table below).
-  * The divider delay comes from a divider probe instead of the whole loop. It holds the VCO, bias,
-    coil, divider with its six buffers, the halving chain, the feedback divider by four and the PFD,
-    whose reference input is held low, so that fb carries its own load. The reference buffer and
-    divider, pump and preset are left out, and the bias's pump output gets the diode load of the vco
-    bench. The run stops at 6.5 ns instead of 7 ns. The delay is read at the second feedback edge (5.31
+  * The divider delay comes from a divider probe instead of the whole loop. The probe is the loop's own
+    subcircuit without the reference buffer and divider, pump and preset. It keeps the VCO, bias, coil,
+    divider with its six buffers, the halving chain, the feedback divider by four and the PFD, whose
+    reference input is held low, so that fb carries its own load. The bias's pump output gets the diode
+    load of the vco bench. The run stops at 6.5 ns instead of 7 ns. The delay is read at the second feedback edge (5.31
     ns at tt), and the probe fails when that edge has not come. The halving chain is slower at ss, where
     the loop bench measured 774 ps against 583 ps at tt, which is why the stop is not cut to 6 ns.
   * The charge curve starts 0.2 ns after the operating point, not 1 ns, with one aligned cycle instead
@@ -193,9 +193,11 @@ Tried and left out
 
 Comparison at tt
   Before is ``signoff sim signoff/waimea.toml model --corner tt -j 2`` on e0f463d. After is the same
-  command on 1220922, which holds every change above. The commit after it adds only a branch for a
-  stage wrapped by the logic harness, which the bench does not use, and the lock sequence at 240 MHz
-  gives the same ``lock_s`` with it. Both runs are the model on schematic blocks, on a machine loaded to
+  command on 1220922, which holds every change above. Two later commits change no figure. One adds a
+  branch for a stage wrapped by the logic harness, which the bench does not use, and the lock sequence
+  at 240 MHz gives the same ``lock_s`` with it. The other builds the divider probe from the loop's
+  subcircuit instead of a copy of its lines, and on the netlist of the before run it gave 581.41 ps, the
+  581.4 ps of the after run. Both runs are the model on schematic blocks, on a machine loaded to
   an average of 16 to 18 on eight cores. The tuning rows, preset, pump table, PFD overlap and the bands
   and codes are identical.
 
