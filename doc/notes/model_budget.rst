@@ -188,8 +188,9 @@ Tried and left out
     at tt and saved about 7 s. The halving chain starts in no set state there, so the phase of fb
     relative to the window can differ at ss and ff, and the stop was kept.
   * The control step's frequency change settled within 0.6 % of its final value 4 ns after the step,
-    against a 9 ns window. The final value is the mean of the window's last quarter, so a shorter window
-    changes the transfer, and it was kept.
+    against a 9 ns window. The final value is the mean of the window's last quarter, and the after run's
+    waveforms cut at 6.5 ns after the step gave a zero of 0.579 ns and a pole of 0.759 ns against 0.638
+    and 0.829 ns, with the fitted coupling capacitance 10 % lower, so the window was kept.
 
 Comparison at tt
   Before is ``signoff sim signoff/waimea.toml model --corner tt -j 2`` on e0f463d. After is the same
