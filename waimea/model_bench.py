@@ -19,8 +19,8 @@ from .model import (BANDS, BANDWIDTH_REFERENCES, CODES, DIVISION, FILTER_KEYS, L
 
 MIDDLE_CONTROL = 0.575
 FILTER_CONTROLS = (0.40, 0.575, 0.75)
-# One aligned cycle, 0.2 ns after the operating point, starts the charge curve: the second of the
-# bench's two aligned cycles held the same charge as a later one within 1e-4 fC at tt.
+# The charge curve starts 0.2 ns after the operating point with one aligned cycle, since a second
+# aligned cycle held the charge of a later one within 1e-4 fC at tt.
 CURVE_WARM_CYCLES = 1
 CURVE_START = 0.2e-9 + characterise.PERIOD / 2
 WORKERS = 3
