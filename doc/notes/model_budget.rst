@@ -169,13 +169,13 @@ What changed
     subcircuit without the reference buffer and divider, pump and preset. It keeps the VCO, bias, coil,
     divider with its six buffers, the halving chain, the feedback divider by four and the PFD, whose
     reference input is held low, so that fb carries its own load. The bias's pump output gets the diode
-    load of the vco bench. The run stops at 6.5 ns instead of 7 ns. The delay is read at the second feedback edge (5.31
-    ns at tt), and the probe fails when that edge has not come. The halving chain is slower at ss, where
+    load of the vco bench. The run stops at 6.5 ns instead of 7 ns. The delay is read at the second
+    feedback edge (5.31 ns at tt), and the probe fails when that edge has not come. The halving chain is slower at ss, where
     the loop bench measured 774 ps against 583 ps at tt, which is why the stop is not cut to 6 ns.
   * The charge curve starts 0.2 ns after the operating point, not 1 ns, with one aligned cycle instead
     of two. At tt in the baseline run the first aligned cycle's charge differed from a later aligned
-    cycle's by 0.010 fC and the second by 0.0001 fC. Every offset and code is measured as
-    before, at the reference period and with the same 5 ps step limit. The loop bench keeps two cycles.
+    cycle's by 0.010 fC and the second by 0.0001 fC. Every offset and code is measured as before, at the
+    reference period and with the same 5 ps step limit. The loop bench keeps two cycles.
 
 Tried and left out
   * Swept cycles closer together than the reference period, with the clocks' high time kept. The pump
@@ -198,8 +198,8 @@ Comparison at tt
   branch for a stage wrapped by the logic harness, which the bench does not use, and the lock sequence
   at 240 MHz gives the same ``lock_s`` with it. The other builds the divider probe from the loop's
   subcircuit instead of a copy of its lines, and on the netlist of the before run it gave 581.41 ps, the
-  581.4 ps of the after run. Both runs are the model on schematic blocks, on a machine loaded to
-  an average of 16 to 18 on eight cores. The tuning rows, preset, pump table, PFD overlap and the bands
+  581.4 ps of the after run. The runs are the model on schematic blocks, on a machine loaded to an
+  average of 9 to 18 on eight cores. The tuning rows, preset, pump table, PFD overlap and the bands
   and codes are identical.
 
   .. list-table::
@@ -287,33 +287,46 @@ Comparison at tt
      * - CPU (s)
        - Before
        - After
+       - After, again
      * - tuning (deck unchanged)
        - 564.2
        - 593.9
+       - 576.1
      * - charge curves (codes 13, 14, 15)
        - 326.8
        - 265.5
+       - 342.8
      * - control path, probe, VCO noise
        - 78.4, 57.2, 103.0
        - 36.0, 36.2, 52.2
+       - 43.4, 42.9, 61.0
      * - edge noise, pump table, preset, PFD, filters (decks unchanged)
        - 60.2, 43.8, 11.7, 15.9, 7.8
        - 55.8, 39.4, 10.6, 12.8, 8.7
+       - 36.0, 26.9, 13.2, 8.6, 11.0
      * - pump noise, filter noise (decks unchanged)
        - 1.2, 2.0
        - 0.8, 1.5
+       - 1.0, 2.1
      * - Python
        - 77.6
        - 23.6
+       - 35.3
      * - cpu_s
        - 1349.7
        - 1137.0
+       - 1200.2
 
-  The unchanged decks show how much the load moved the figures between the two runs (up to 30 s for
-  the tuning). Run alone on the files of the before run, the charge curve at code 14 took 95.0 s with
+  The second after run is the same command on 04d325d, whose later commits change only notes and a
+  comment. It printed every figure of the first after run unchanged.
+
+  The unchanged decks show how much the load moved the CPU between runs: the edge noise took 36.0 to
+  60.2 s and the pump table 26.9 to 43.8 s with the same decks. Run alone on the files of the before run, the charge curve at code 14 took 95.0 s with
   two aligned cycles (before the other changes, at a lighter load) and 103.5 s with one (at the heaviest
   load). The simulated time of each curve fell from 149.9 to 144.9 ns, nearly all of it at the 5 ps step
-  limit, so the curves' share falls by about 3 %. Outside the tuning, the bench went from 785.5 s to 543.1 s.
+  limit, so the curves' share falls by about 3 %. Outside the tuning, the bench went from 785.5 s to
+  543.1 s and 624.1 s in the two after runs. The changed decks alone (control path, probe, VCO noise)
+  went from 238.6 s to 124.4 s and 147.3 s, and the Python from 77.6 s to 23.6 s and 35.3 s.
 
 Not run
   The bench was not run at ss or ff, nor under the planted pump DAC fault, with these changes. The
