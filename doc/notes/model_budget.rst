@@ -170,8 +170,9 @@ What changed
     divider with its six buffers, the halving chain, the feedback divider by four and the PFD, whose
     reference input is held low, so that fb carries its own load. The bias's pump output gets the diode
     load of the vco bench. The run stops at 6.5 ns instead of 7 ns. The delay is read at the second
-    feedback edge (5.31 ns at tt), and the probe fails when that edge has not come. The halving chain is slower at ss, where
-    the loop bench measured 774 ps against 583 ps at tt, which is why the stop is not cut to 6 ns.
+    feedback edge (5.31 ns at tt), and the probe fails when that edge has not come. The halving chain
+    is slower at ss, where the loop bench measured 774 ps against 583 ps at tt, which is why the stop is
+    not cut to 6 ns.
   * The charge curve starts 0.2 ns after the operating point, not 1 ns, with one aligned cycle instead
     of two. At tt in the baseline run the first aligned cycle's charge differed from a later aligned
     cycle's by 0.010 fC and the second by 0.0001 fC. Every offset and code is measured as before, at the
@@ -321,9 +322,9 @@ Comparison at tt
   comment. It printed every figure of the first after run unchanged.
 
   The unchanged decks show how much the load moved the CPU between runs: the edge noise took 36.0 to
-  60.2 s and the pump table 26.9 to 43.8 s with the same decks. Run alone on the files of the before run, the charge curve at code 14 took 95.0 s with
-  two aligned cycles (before the other changes, at a lighter load) and 103.5 s with one (at the heaviest
-  load). The simulated time of each curve fell from 149.9 to 144.9 ns, nearly all of it at the 5 ps step
+  60.2 s and the pump table 26.9 to 43.8 s with the same decks. Run alone on the files of the before
+  run, the charge curve at code 14 took 95.0 s with two aligned cycles (before the other changes, at a
+  lighter load) and 103.5 s with one (at the heaviest load). The simulated time of each curve fell from 149.9 to 144.9 ns, nearly all of it at the 5 ps step
   limit, so the curves' share falls by about 3 %. Outside the tuning, the bench went from 785.5 s to
   543.1 s and 624.1 s in the two after runs. The changed decks alone (control path, probe, VCO noise)
   went from 238.6 s to 124.4 s and 147.3 s, and the Python from 77.6 s to 23.6 s and 35.3 s.
