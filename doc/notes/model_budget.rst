@@ -324,10 +324,11 @@ Comparison at tt
   The unchanged decks show how much the load moved the CPU between runs: the edge noise took 36.0 to
   60.2 s and the pump table 26.9 to 43.8 s with the same decks. Run alone on the files of the before
   run, the charge curve at code 14 took 95.0 s with two aligned cycles (before the other changes, at a
-  lighter load) and 103.5 s with one (at the heaviest load). The simulated time of each curve fell from 149.9 to 144.9 ns, nearly all of it at the 5 ps step
-  limit, so the curves' share falls by about 3 %. Outside the tuning, the bench went from 785.5 s to
-  543.1 s and 624.1 s in the two after runs. The changed decks alone (control path, probe, VCO noise)
-  went from 238.6 s to 124.4 s and 147.3 s, and the Python from 77.6 s to 23.6 s and 35.3 s.
+  lighter load) and 103.5 s with one (at the heaviest load). The simulated time of each curve fell from
+  149.9 to 144.9 ns, nearly all of it at the 5 ps step limit, so the curves' share falls by about 3 %.
+  Outside the tuning, the bench went from 785.5 s to 543.1 s and 624.1 s in the two after runs. The
+  changed decks alone (control path, probe, VCO noise) went from 238.6 s to 124.4 s and 147.3 s, and
+  the Python from 77.6 s to 23.6 s and 35.3 s.
 
 Not run
   The bench was not run at ss or ff, nor under the planted pump DAC fault, with these changes. The
