@@ -1,4 +1,6 @@
 """Block characterisation for the model, each block simulated at the signoff corner."""
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -45,7 +47,7 @@ def tuning_table(env, controls=CONTROLS, workers=3, bands=None, name="model_tuni
     return values.reshape(len(bands), len(controls)), cpu
 
 
-def control_path(env, band, control):
+def control_path(env, band, control, buffers=True):
     """Control-to-frequency transfer and control-input admittance of the oscillating VCO.
 
     Both come from one pair of stepped runs. While the VCO bench cannot
@@ -53,12 +55,32 @@ def control_path(env, band, control):
     """
     if not hasattr(vco, "control_step"):
         return None, None, 0.0
-    stepped, held, cpu = vco.control_step(env, band, control, "model_control")
+    if buffers:
+        stepped, held, cpu = vco.control_step(env, band, control, "model_control")
+    else:
+        stepped, held, cpu = bare_control_step(env, band, control, "model_control")
     transfer, _, admittance = vco.step_response(stepped, held, TRANSFER_FREQUENCIES)
     transfer = np.asarray(transfer, dtype=complex)
     return ({"frequency_hz": list(TRANSFER_FREQUENCIES), "gain_hz_per_v_re": [float(x) for x in transfer.real],
              "gain_hz_per_v_im": [float(x) for x in transfer.imag]},
             np.asarray(admittance, dtype=complex), cpu)
+
+
+def bare_control_step(env, band, control, name):
+    """The VCO bench's pair of control-step runs with the divider driving no phase buffer."""
+    low = control - vco.STEP_HEIGHT / 2
+    jobs = []
+    for label, level in (("stepped", control + vco.STEP_HEIGHT / 2), ("held", low)):
+        source = f"pwl(0 {low:.5f} {vco.STEP_TIME:.5e} {low:.5f} {vco.STEP_TIME + vco.EDGE:.5e} {level:.5f})"
+        deck = vco.harness(env, control=source, saved=("v(tp)", "v(tn)", "v(vctrl)", "v(control)"), buffers=False)
+        deck += vco.band_script([band], env.vdd, vco.STEP_TIME + vco.STEP_SPAN, ("v(tp,tn)", "v(vctrl)", "v(control)"),
+                                f"{name}_{label}")
+        jobs.append((deck, env.folder, f"{name}_{label}"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        runs = list(pool.map(lambda job: spice.run(*job), jobs))
+    columns = [spice.read_waveforms(env.folder / f"{job[2]}_band_{band}.txt", ("tank", "vctrl", "control"))
+               for job in jobs]
+    return columns[0], columns[1], sum(run[1] for run in runs)
 
 
 # PUMP
@@ -192,17 +214,17 @@ def pwl_clock(edges, vdd, edge=CURVE_EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def curve_sequence(offsets=CURVE_OFFSETS):
+def curve_sequence(offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES):
     """The feedback lag of each cycle: the aligned warm-up cycles, then the offsets in order."""
-    return [0.0] * CURVE_WARM_CYCLES + list(offsets)
+    return [0.0] * warm + list(offsets)
 
 
-def curve_deck(env, code, control, offsets=CURVE_OFFSETS):
+def curve_deck(env, code, control, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES, start=CURVE_START):
     """Reference buffers, PFD and pump at one code into a held output, the feedback lag stepped each cycle."""
     vdd = env.vdd
-    sequence = curve_sequence(offsets)
-    reference = [CURVE_START + k * PERIOD + max(-lag, 0.0) for k, lag in enumerate(sequence)]
-    feedback = [CURVE_START + k * PERIOD + max(lag, 0.0) for k, lag in enumerate(sequence)]
+    sequence = curve_sequence(offsets, warm)
+    reference = [start + k * PERIOD + max(-lag, 0.0) for k, lag in enumerate(sequence)]
+    feedback = [start + k * PERIOD + max(lag, 0.0) for k, lag in enumerate(sequence)]
     lines = [f"detector and pump charge curve at code {code}", env.preamble(), f"vsup vdd 0 {vdd}",
              f"vreference vdd_reference 0 {vdd}", f"ven en 0 {vdd}"]
     lines += levels("code", code, 5, vdd)
@@ -220,7 +242,7 @@ def curve_deck(env, code, control, offsets=CURVE_OFFSETS):
         "xpump vdd 0 up upb dn dnb en code0 code1 code2 code3 code4 iref out cp",
         f"vhold out 0 dc {control}",
     ]
-    stop = CURVE_START + (len(sequence) - 0.5) * PERIOD
+    stop = start + (len(sequence) - 0.5) * PERIOD
     lines += [".option method=trap", ".save i(vhold)"]
     lines += control_lines()
     lines += [f"tran 2p {stop:.6e} 0 {CURVE_STEP_MAX}", f"wrdata curve_{code}.txt i(vhold)", "quit", ".endc",
@@ -228,25 +250,25 @@ def curve_deck(env, code, control, offsets=CURVE_OFFSETS):
     return "\n".join(lines)
 
 
-def cycle_charges(time, current, offsets=CURVE_OFFSETS):
+def cycle_charges(time, current, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES, start=CURVE_START):
     """Charge into the held output in each swept cycle, a window of one period centred on its edges.
 
     The current is i(vhold), positive when the pump drives the output up, so a late feedback gives a
     positive charge.
     """
     charges = []
-    for k in range(CURVE_WARM_CYCLES, CURVE_WARM_CYCLES + len(offsets)):
-        start = CURVE_START + (k - 0.5) * PERIOD
-        charges.append(average(time, current, start, start + PERIOD) * PERIOD)
+    for k in range(warm, warm + len(offsets)):
+        begin = start + (k - 0.5) * PERIOD
+        charges.append(average(time, current, begin, begin + PERIOD) * PERIOD)
     return np.array(charges)
 
 
-def charge_curve(env, code, control):
+def charge_curve(env, code, control, warm=CURVE_WARM_CYCLES, start=CURVE_START):
     """Q(dt) at one code: offsets in seconds, charges in coulombs, and the CPU seconds."""
     name = f"model_curve_{code}"
-    _, cpu, _ = spice.run(curve_deck(env, code, control), env.folder, name)
+    _, cpu, _ = spice.run(curve_deck(env, code, control, warm=warm, start=start), env.folder, name)
     columns = spice.read_waveforms(env.folder / f"curve_{code}.txt", ("current",))
-    charges = cycle_charges(columns["time"], columns["current"])
+    charges = cycle_charges(columns["time"], columns["current"], warm=warm, start=start)
     offsets = np.asarray(CURVE_OFFSETS)
     if not charges[-1] > 0 > charges[0]:
         raise MeasurementError(f"at code {code} a late feedback does not pump up against an early one: "
@@ -602,6 +624,63 @@ def probe_run(env, band, control):
         raise MeasurementError("no reference edge in the probe run")
     return {"first_feedback": float(feedback[0]), "divider_delay": chain_delay(columns, vdd),
             "reference_delay": float(buffered[0] - source[0])}, cpu
+
+
+# The divider delay needs the tank, the divider with its six buffers, the halving chain and what fb
+# drives. The probe is the loop's own subcircuit without the reference path, pump and preset: the
+# PFD's reference input is held low, and the bias's pump output gets the diode load of the vco bench.
+PROBE_LEFT_OUT = ("xrefbuf", "xrefdiv", "xcp", "xpreset")
+PROBE_ADDED = ("vrefoff ref vss 0", "xcpload ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=1u")
+
+
+def divider_probe_circuit():
+    """The loop's subcircuit as divider_probe, with PROBE_LEFT_OUT dropped and PROBE_ADDED joined."""
+    lines, inside, found = [], False, False
+    for line in TOP[1].read_text().splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == "waimea_pll":
+            inside = found = True
+            line = line.replace(words[1], "divider_probe", 1)
+        if not inside:
+            continue
+        if head == ".ends":
+            lines += list(PROBE_ADDED) + [".ends divider_probe"]
+            inside = False
+        elif head not in PROBE_LEFT_OUT:
+            lines.append(line)
+    if not found or inside or not all(any(line.split()[:1] == [name] for line in lines) for name in
+                                       ("xvco", "xdiv", "xbuffb", "xhalf4", "xfbdiv", "xpfd")):
+        raise MeasurementError(f"{TOP[1]} holds no whole waimea_pll subcircuit with the divider path")
+    return "\n".join(lines)
+
+
+DIVIDER_PROBE_STOP = 6.5e-9   # the second feedback edge came at 5.31 ns at tt, and the chain is slower at ss
+
+
+def divider_probe(env, band, control, stop=DIVIDER_PROBE_STOP):
+    """The probe run's divider delay from the divider path alone, and the CPU seconds."""
+    vdd = env.vdd
+    lines = ["waimea-clock divider probe", env.preamble(TOP[0]), ".option method=trap", f"vsup vdd 0 {vdd}",
+             divider_probe_circuit()]
+    lines += bits("band", band, 4, vdd) + [f"ven en_src 0 {vdd}", "ren en_src en 1k"]
+    # The ports of the parts left out are grounded.
+    lines += ["xpll vdd 0 0 en band0 band1 band2 band3 0 0 0 0 0 0 0 0",
+              "+ clk_0 clk_90 clk_180 clk_270 0 fb_clk divider_probe",
+              "cload0 clk_0 0 100f", "cload90 clk_90 0 100f", "cload180 clk_180 0 100f", "cload270 clk_270 0 100f",
+              "cloadfb fb_clk 0 5f"]
+    presets = [item for item in divider_state("xpll.", vdd).split() if "xrefdiv" not in item]
+    lines += [f".ic v(xpll.vctrl)={control:.5f} v(xpll.cp_out)={control:.5f} v(xpll.xlpf.zero)={control:.5f}",
+              vco.kick("xpll.", vdd, ()), " ".join(presets), pfd_idle("xpll.", vdd)]
+    vectors = ["v(xpll.tp,xpll.tn)", "v(xpll.ip)", "v(xpll.in)"] + [f"v(xpll.{name})" for name in CHAIN[1:]]
+    lines += transient(stop, STEP_MAX, vectors, "divider_probe")
+    _, cpu, _ = spice.run("\n".join(lines), env.folder, "divider_probe")
+    columns = spice.read_waveforms(env.folder / "divider_probe.txt", ("tank", "ip", "in") + CHAIN[1:])
+    # The first feedback edge comes from the preset count, before the oscillation has settled.
+    feedback = crossings(columns["time"], columns["fb"], vdd / 2, "rise")
+    if feedback.size < 2:
+        raise MeasurementError(f"the feedback divider gave {feedback.size} edges by {stop * 1e9:.1f} ns, not two")
+    return {"first_feedback": float(feedback[0]), "divider_delay": chain_delay(columns, vdd)}, cpu
 
 
 def chain_delay(columns, vdd):

@@ -19,6 +19,10 @@ from .model import (BANDS, BANDWIDTH_REFERENCES, CODES, DIVISION, FILTER_KEYS, L
 
 MIDDLE_CONTROL = 0.575
 FILTER_CONTROLS = (0.40, 0.575, 0.75)
+# The charge curve starts 0.2 ns after the operating point with one aligned cycle, since a second
+# aligned cycle held the charge of a later one within 1e-4 fC at tt.
+CURVE_WARM_CYCLES = 1
+CURVE_START = 0.2e-9 + characterise.PERIOD / 2
 WORKERS = 3
 TUNING_WORKERS = 8   # the sixteen bands in two rounds, since a planted fault runs this bench nearly alone
 
@@ -153,9 +157,10 @@ def measure_corner(env, made_by, values, full=False):
                    "edge noise": pool.submit(noise.edge_noise, env, target)}
         band, control = nearest_band(curves, target, middle)
         print(f"characterised at band {band}, {control:.3f} V")
-        futures["path"] = pool.submit(characterise.control_path, env, band, control)
-        futures["probe"] = pool.submit(characterise.probe_run, env, band, control)
-        futures["vco noise"] = pool.submit(noise.vco_measurement, env, band, control, target)
+        # The phase buffers, the reference path and the pump are left out of these decks (model budget note).
+        futures["path"] = pool.submit(characterise.control_path, env, band, control, buffers=False)
+        futures["probe"] = pool.submit(characterise.divider_probe, env, band, control)
+        futures["vco noise"] = pool.submit(noise.vco_measurement, env, band, control, target, buffers=False)
         for value in FILTER_CONTROLS:
             futures[f"filter {value}"] = pool.submit(characterise.filter_two_port, env, band, value,
                                                      name=f"model_filter_{value * 1000:.0f}")
@@ -166,7 +171,8 @@ def measure_corner(env, made_by, values, full=False):
         codes = curve_codes(tuning, values)
         print("the trim gives codes " + ", ".join(str(code) for code in codes) + f" with K = {values['K_DEFAULT']}")
         for code in codes:
-            futures[f"curve {code}"] = pool.submit(characterise.charge_curve, env, code, MIDDLE_CONTROL)
+            futures[f"curve {code}"] = pool.submit(characterise.charge_curve, env, code, MIDDLE_CONTROL,
+                                                   warm=CURVE_WARM_CYCLES, start=CURVE_START)
         results = {name: future.result() for name, future in futures.items()}
 
     table = curves.rows
