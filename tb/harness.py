@@ -27,7 +27,7 @@ ITEM_SEARCH, ITEM_LOW, ITEM_HIGH, ITEM_LOCK, ITEM_SUM, ITEM_TRIM = range(6)
 
 def report_cpu(path):
     usage = resource.getrusage(resource.RUSAGE_SELF)
-    Path(path).write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
+    Path(path).write_text(f"{usage.ru_utime + usage.ru_stime:.6f}\n")
 
 
 # The simulator's whole process is the case's, so its CPU is written as the process ends.
