@@ -26,6 +26,7 @@ for corner in slow fast; do
   esac
   CORNER_NAME=$corner CORNER_LIBERTY=$liberty FINAL_ODB=$results/6_final.odb FINAL_SPEF=$results/6_final.spef \
     WAIMEA_SDC=$root/flow/waimea_ctrl.sdc \
+    /usr/bin/time -f "CPU time: user %U sys %S (%P)" -o "$work/slack_$corner.time" \
     openroad -no_init -no_splash -exit -threads 2 "$root/flow/slack.tcl" > "$work/slack_$corner.rpt" 2>&1 \
     || { tail -n 20 "$work/slack_$corner.rpt" >&2; exit 1; }
 done

@@ -8,6 +8,8 @@ from waimea.flow import FlowError
 CASES = Path(__file__).resolve().parent / "cases"
 SLOW = CASES / "flow_slack_slow.rpt"
 FAST = CASES / "flow_slack_fast.rpt"
+LOGS = CASES / "flow_logs"
+TIMES = [CASES / "flow_slack_slow.time", CASES / "flow_slack_fast.time"]
 
 
 def edited(tmp_path, source, old, new):
@@ -96,6 +98,67 @@ def test_no_corner_fails():
         flow.worst_slack({})
 
 
+# CPU OF EACH STAGE
+def copied_logs(tmp_path):
+    folder = tmp_path / "logs"
+    folder.mkdir()
+    for path in LOGS.glob("*.log"):
+        (folder / path.name).write_text(path.read_text())
+    return folder
+
+
+def test_stage_cpu_known_answer():
+    cpu = flow.stage_cpu(LOGS, TIMES)
+    assert cpu["synth"] == pytest.approx(0.52 + 64.66 + 1.21)
+    assert cpu["global_route"] == pytest.approx(122.84)
+    assert cpu["detailed_route"] == pytest.approx(1296.06)
+    assert cpu["density_fill"] == pytest.approx(0.82)
+    assert cpu["gds"] == pytest.approx(4.70)
+    assert cpu["final_report"] == pytest.approx(31.33)
+    assert cpu["slack"] == pytest.approx(10.23 + 8.02)
+    assert list(cpu) == [name for name, _ in flow.STAGES] + ["slack"]
+
+
+def test_garbled_stage_cpu_fails(tmp_path):
+    folder = copied_logs(tmp_path)
+    edited(folder, LOGS / "4_1_cts.log", "user 38.94", "user 38,94")
+    with pytest.raises(FlowError, match="not a number"):
+        flow.stage_cpu(folder, TIMES)
+
+
+def test_log_without_time_line_fails(tmp_path):
+    folder = copied_logs(tmp_path)
+    (folder / "5_2_route.log").write_text("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(FlowError, match="0 CPU time lines"):
+        flow.stage_cpu(folder, TIMES)
+
+
+def test_missing_stage_log_fails(tmp_path):
+    folder = copied_logs(tmp_path)
+    (folder / "6_1_merge.log").unlink()
+    with pytest.raises(FlowError, match="no log of gds"):
+        flow.stage_cpu(folder, TIMES)
+
+
+def test_log_of_no_stage_fails(tmp_path):
+    folder = copied_logs(tmp_path)
+    (folder / "7_extra.log").write_text((LOGS / "6_report.log").read_text())
+    with pytest.raises(FlowError, match="belongs to no stage"):
+        flow.stage_cpu(folder, TIMES)
+
+
+def test_missing_slack_time_fails(tmp_path):
+    with pytest.raises(FlowError, match="was not written"):
+        flow.stage_cpu(LOGS, [TIMES[0], tmp_path / "slack_fast.time"])
+    with pytest.raises(FlowError, match="no slack run"):
+        flow.stage_cpu(LOGS, [])
+
+
+def test_empty_log_folder_fails(tmp_path):
+    with pytest.raises(FlowError, match="no stage log"):
+        flow.stage_cpu(tmp_path, TIMES)
+
+
 # BENCH
 def test_failed_flow_exits_non_zero(tmp_path, monkeypatch, capsys):
     script = tmp_path / "run.sh"
@@ -103,6 +166,7 @@ def test_failed_flow_exits_non_zero(tmp_path, monkeypatch, capsys):
     script.chmod(0o755)
     monkeypatch.setattr(flow, "SCRIPT", script)
     monkeypatch.setattr(flow, "WORK", tmp_path)
+    monkeypatch.setattr(flow, "LOG_DIR", tmp_path / "logs")
     monkeypatch.setattr(flow, "ROUTE_LOG", tmp_path / "5_2_route.log")
     assert flow.main() == 1
     printed = capsys.readouterr().out

@@ -9,13 +9,29 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 WORK = ROOT / "build" / "flow"
-ROUTE_LOG = WORK / "logs" / "ihp-sg13g2" / "waimea_ctrl" / "base" / "5_2_route.log"
+LOG_DIR = WORK / "logs" / "ihp-sg13g2" / "waimea_ctrl" / "base"
+ROUTE_LOG = LOG_DIR / "5_2_route.log"
 CORNERS = ("slow", "fast")
+
+# Each log of the stock flow goes to the first stage whose prefix it starts with.
+STAGES = (
+    ("synth", "1_"),
+    ("floorplan", "2_"),
+    ("place", "3_"),
+    ("cts", "4_"),
+    ("global_route", "5_1_"),
+    ("detailed_route", "5_2_"),
+    ("fillcell", "5_3_"),
+    ("density_fill", "6_1_fill"),
+    ("gds", "6_1_merge"),
+    ("final_report", "6_report"),
+)
 
 VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$", re.MULTILINE)
 ROUTED = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.$", re.MULTILINE)
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
 CORNER = re.compile(r"^corner (\S+)$", re.MULTILINE)
+CPU_TIME = re.compile(r"^(?:Elapsed time: .*)?CPU time: user (\S+) sys (\S+) \(", re.MULTILINE)
 
 
 class FlowError(RuntimeError):
@@ -80,6 +96,40 @@ def worst_slack(reports):
     return min(setup for setup, _ in slacks), min(hold for _, hold in slacks)
 
 
+# CPU OF EACH STAGE
+def read_cpu(path):
+    """User and system CPU in s from the one time line of a stage's log."""
+    text = read_text(path)
+    found = CPU_TIME.findall(text)
+    if len(found) != 1:
+        raise FlowError(f"{path} holds {len(found)} CPU time lines, not one")
+    user, system = found[0]
+    return number(user, "the user CPU", path) + number(system, "the system CPU", path)
+
+
+def stage_cpu(log_dir, slack_times):
+    """CPU in s of each stage of the stock flow from its logs, and of the slack runs from their time files."""
+    log_dir = Path(log_dir)
+    logs = sorted(log_dir.glob("*.log"))
+    if not logs:
+        raise FlowError(f"{log_dir} holds no stage log")
+    cpu = {name: 0.0 for name, _ in STAGES}
+    counted = {name: 0 for name, _ in STAGES}
+    for path in logs:
+        stage = next((name for name, prefix in STAGES if path.name.startswith(prefix)), None)
+        if stage is None:
+            raise FlowError(f"{path} belongs to no stage")
+        cpu[stage] += read_cpu(path)
+        counted[stage] += 1
+    missing = [name for name, count in counted.items() if count == 0]
+    if missing:
+        raise FlowError(f"{log_dir} holds no log of {', '.join(missing)}")
+    if not slack_times:
+        raise FlowError("no slack run was timed")
+    cpu["slack"] = sum(read_cpu(path) for path in slack_times)
+    return cpu
+
+
 def main():
     started = time.monotonic()
     run = subprocess.run([str(SCRIPT)], cwd=ROOT)
@@ -101,6 +151,14 @@ def main():
         setup, hold = worst_slack({corner: WORK / f"slack_{corner}.rpt" for corner in CORNERS})
         figures["setup_slack_ns"] = f"{setup:.4f}"
         figures["hold_slack_ns"] = f"{hold:.4f}"
+    except FlowError as error:
+        print(error, file=sys.stderr)
+        status = 1
+
+    try:
+        cpu = stage_cpu(LOG_DIR, [WORK / f"slack_{corner}.time" for corner in CORNERS])
+        for name, value in cpu.items():
+            figures[f"cpu_{name}_s"] = f"{value:.1f}"
     except FlowError as error:
         print(error, file=sys.stderr)
         status = 1
