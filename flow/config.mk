@@ -45,6 +45,7 @@ export TNS_END_PERCENT = 100
 # The platform's tracks miss the cells' pin grid; these match it and route much faster.
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route.tcl
 
 # FILL
 # Decaps are left out because the stock flow places fill after detailed routing.
