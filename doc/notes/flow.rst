@@ -54,7 +54,10 @@ Settings
 - ``CTS_CLUSTER_SIZE = 8``, because the Liberty fanout limit of 8 binds the tree too, and
   ``CTS_BUF_DISTANCE = 100``.
 - Routing tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (``flow/make_tracks.tcl``),
-  which match the cells' pins, and a global routing layer adjustment of 0.3 (``flow/fastroute.tcl``).
+  which match the cells' pins, and a global routing layer adjustment of 0.3 (``flow/fastroute.tcl``),
+  which placement's congestion estimate uses.
+- A layer adjustment of 0.9 on Metal2 in global routing (``flow/global_route.tcl``, the stock
+  ``PRE_GLOBAL_ROUTE_TCL``), with Metal3 to Metal5 kept at 0.3. See "Metal2 in global routing".
 - ``FILL_CELLS`` without decaps, because the stock flow places fill after detailed routing.
 - ``CORE_UTILIZATION = 35``, ``PLACE_DENSITY = 0.50`` and one free site beside every cell in both
   placers.
@@ -78,6 +81,120 @@ The spread placement costs setup slack on the long path. After global routing, r
 -1.12 ns before it inserted 51 buffers and 0.31 ns after. The setup margin of 0.3 ns in repair
 was set after the first run, which reached only 0.09 ns after global routing.
 
+Metal2 in global routing
+------------------------
+
+With 0.3 on every layer, global routing used Metal2 for 35 % of its capacity, Metal3 for 25 %, Metal4 for
+2 % and Metal5 hardly at all. The detailed router then laid 140 mm of wire on Metal2 across the pins'
+Via1 landings and began from 2400 violations, 826 of them Metal2 shorts and 696 Metal2 spacing. Each of
+its first three iterations cost 330 to 400 s of CPU, and the router took 1296 s of the flow's 1749 s.
+
+At 0.9 on Metal2 global routing keeps to Metal2 little beyond the pin landings (69 % of what the
+adjustment leaves) and takes the long vertical runs to Metal4 (28 %). Detailed routing lays 58 mm on
+Metal2 and 90 mm on Metal4, with 6 % more vias and the same total length (274 mm). The first iteration
+leaves 1208 violations, 51 of them Metal2 shorts, and the second already comes down to 145.
+
+.. list-table:: Detailed routing, violations after each iteration (CPU of the iteration)
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Iteration
+     - Metal2 at 0.3 (flow-base)
+     - Metal2 at 0.9 (flow-grt09)
+   * - 0
+     - 2400 (401 s)
+     - 1208 (224 s)
+   * - 1
+     - 911 (400 s)
+     - 145 (235 s)
+   * - 2
+     - 713 (329 s)
+     - 79 (147 s)
+   * - 3
+     - 4 (107 s)
+     - 4 (guide tiles, 5 s)
+   * - 4
+     - 0 (guide tiles, 1 s)
+     - 0 (guide tiles, under 1 s)
+
+.. list-table:: CPU of each stage in s (``cpu_<stage>_s`` of the bench)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stage
+     - flow-base
+     - flow-grt09
+   * - synthesis
+     - 66.4
+     - 45.5
+   * - floorplan
+     - 11.3
+     - 7.5
+   * - placement
+     - 111.7
+     - 91.3
+   * - clock tree
+     - 44.0
+     - 33.8
+   * - global routing with repair
+     - 122.8
+     - 115.2
+   * - detailed routing
+     - 1296.1
+     - 683.1
+   * - fill cells, density fill, GDS
+     - 6.6
+     - 8.2
+   * - final report with extraction
+     - 31.3
+     - 37.7
+   * - OpenSTA at two corners
+     - not timed
+     - 14.9
+   * - bench in all (``cpu_s``)
+     - 1749
+     - 1081
+
+Both runs are ``signoff sim signoff/waimea.toml flow -j 1`` under ``taskset -c 6,7``, four threads on two
+cores. flow-base ran commit e0f463d, and flow-grt09 the flow of commit 68f5833. From its third iteration
+on, flow-base shared the two cores with the trials below. Its stage figures come from the same
+reading of its logs, and its OpenSTA runs were not timed. Synthesis, placement and the clock tree did
+the same work in both runs (the clock tree database is identical) and still read 20 to 30 % lower in
+flow-grt09, which is the spread of CPU time on this machine under the other jobs' load. Only detailed
+routing moved by more than that spread.
+
+.. list-table:: Figures
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - flow-base
+     - flow-grt09
+   * - route_violations
+     - 0
+     - 0
+   * - setup slack, slow and fast (ns)
+     - 1.8938 and 9.5521
+     - 1.8131 and 9.5674
+   * - hold slack, slow and fast (ns)
+     - 0.3218 and 0.1039
+     - 0.3199 and 0.1059
+   * - buffers from repair after global routing
+     - 35
+     - 32
+   * - wall time on two cores
+     - 1482 s
+     - 660 s
+
+The trials ran global and detailed routing alone from flow-base's clock tree database, three detailed
+routing iterations each, two or three at a time on the same two cores:
+
+- Metal2 at 0.6 left 1580 violations after the first iteration, and at 0.8 1298.
+- Metal2 at 0.8 and Metal3 at 0.5 moved little to Metal5 and left 1300, 126 and 66, against 1208, 145
+  and 79 at 0.9 alone.
+- Via-in-pin on Metal1 (the stock ``VIA_IN_PIN_MIN_LAYER`` and ``VIA_IN_PIN_MAX_LAYER``) stopped pin
+  access, which found no access point for pin A of ``sg13g2_nand4_1`` (DRT-0073).
+
 Results
 -------
 
@@ -92,24 +209,24 @@ Results
      - 0
      - detailed router's log
    * - setup_slack_ns
-     - 1.7445
+     - 1.8131
      - slow corner, OpenSTA on the final database
    * - hold_slack_ns
-     - 0.1013
+     - 0.1059
      - fast corner, OpenSTA on the final database
    * - wall time
-     - 631 s
-     - whole bench, four cores
+     - 660 s
+     - whole bench, two cores
    * - CPU time
-     - 1651 s
+     - 1081 s
      - whole bench
 
-The figures come from ``signoff sim signoff/waimea.toml flow`` with four cores (commit 3d75128's
-flow settings), and two runs with two cores gave the same three figures (1200 and 1227 s wall, 2153 and
-2186 s CPU). Four cores were chosen because the bench starts late in a sign-off run, when cores come free. The
-slack at the other corner was 9.64 ns setup (fast) and 0.32 ns hold (slow). The flow's own final
-report, with both corners in one session, gives the same worst setup slack (1.74 ns). Detailed routing
-takes 852 s of the flow's 1146 s, global routing with its repair 83 s and synthesis 56 s.
+The figures come from run flow-grt09 above. The bench also prints the CPU of each stage of the stock
+flow, from the time line that the flow writes at the end of each stage's log, and of the two OpenSTA
+runs. The flow runs four threads because the bench starts late in a sign-off run, when cores come
+free. Earlier runs with Metal2 at 0.3 gave 1.7445 ns setup and 0.1013 ns hold on commit 3d75128's flow
+settings, with four cores. The flow's own final report, with both corners in one session, gave the
+same worst setup slack as OpenSTA on that commit.
 
 Not run
 -------
