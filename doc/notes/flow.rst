@@ -87,89 +87,117 @@ Metal2 in global routing
 With 0.3 on every layer, global routing used Metal2 for 35 % of its capacity, Metal3 for 25 %, Metal4 for
 2 % and Metal5 hardly at all. The detailed router then laid 140 mm of wire on Metal2 across the pins'
 Via1 landings and began from 2400 violations, 826 of them Metal2 shorts and 696 Metal2 spacing. Each of
-its first three iterations cost 330 to 400 s of CPU, and the router took 1296 s of the flow's 1749 s.
+its first three iterations cost 330 to 600 s of CPU, and the router took 1296 and 1721 s of the bench's
+1749 and 2211 s (runs flow-base and flow-base-again below).
 
 At 0.9 on Metal2 global routing keeps to Metal2 little beyond the pin landings (69 % of what the
 adjustment leaves) and takes the long vertical runs to Metal4 (28 %). Detailed routing lays 58 mm on
 Metal2 and 90 mm on Metal4, with 6 % more vias and the same total length (274 mm). The first iteration
 leaves 1208 violations, 51 of them Metal2 shorts, and the second already comes down to 145.
 
-.. list-table:: Detailed routing, violations after each iteration (CPU of the iteration)
+.. list-table:: Detailed routing, violations after each iteration (CPU of the iteration in two runs)
    :header-rows: 1
    :widths: 16 42 42
 
    * - Iteration
-     - Metal2 at 0.3 (flow-base)
-     - Metal2 at 0.9 (flow-grt09)
+     - Metal2 at 0.3
+     - Metal2 at 0.9
    * - 0
-     - 2400 (401 s)
-     - 1208 (224 s)
+     - 2400 (401 s, 600 s)
+     - 1208 (224 s, 170 s)
    * - 1
-     - 911 (400 s)
-     - 145 (235 s)
+     - 911 (400 s, 538 s)
+     - 145 (235 s, 165 s)
    * - 2
-     - 713 (329 s)
-     - 79 (147 s)
+     - 713 (329 s, 347 s)
+     - 79 (147 s, 89 s)
    * - 3
-     - 4 (107 s)
-     - 4 (guide tiles, 5 s)
+     - 4 (107 s, 141 s)
+     - 4 (guide tiles, 5 s, 3 s)
    * - 4
-     - 0 (guide tiles, 1 s)
+     - 0 (guide tiles, 1 s, 2 s)
      - 0 (guide tiles, under 1 s)
 
 .. list-table:: CPU of each stage in s (``cpu_<stage>_s`` of the bench)
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 18 18
 
    * - Stage
      - flow-base
+     - flow-base-again
      - flow-grt09
+     - flow-grt09-again
    * - synthesis
      - 66.4
+     - 52.9
      - 45.5
+     - 50.2
    * - floorplan
      - 11.3
+     - 10.4
      - 7.5
+     - 7.7
    * - placement
      - 111.7
+     - 103.1
      - 91.3
+     - 75.1
    * - clock tree
      - 44.0
+     - 44.0
      - 33.8
+     - 34.1
    * - global routing with repair
      - 122.8
+     - 165.8
      - 115.2
+     - 106.4
    * - detailed routing
      - 1296.1
+     - 1721.1
      - 683.1
+     - 484.4
    * - fill cells, density fill, GDS
      - 6.6
+     - 7.9
      - 8.2
+     - 5.3
    * - final report with extraction
      - 31.3
+     - 42.2
      - 37.7
+     - 27.2
    * - OpenSTA at two corners
      - not timed
+     - 15.3
      - 14.9
+     - 9.2
    * - bench in all (``cpu_s``)
      - 1749
+     - 2211
      - 1081
+     - 837
 
-Both runs are ``signoff sim signoff/waimea.toml flow -j 1`` under ``taskset -c 6,7``, four threads on two
-cores. flow-base ran commit e0f463d, and flow-grt09 the flow of commit 68f5833. From its third iteration
-on, flow-base shared the two cores with the trials below. Its stage figures come from the same
-reading of its logs, and its OpenSTA runs were not timed. Synthesis, placement and the clock tree did
-the same work in both runs (the clock tree database is identical) and still read 20 to 30 % lower in
-flow-grt09, which is the spread of CPU time on this machine under the other jobs' load. Only detailed
-routing moved by more than that spread.
+Every run is ``signoff sim signoff/waimea.toml flow -j 1`` under ``taskset -c 6,7``, four threads on two
+cores, while other jobs loaded the machine's remaining cores. flow-base ran commit e0f463d. flow-grt09
+and flow-grt09-again ran the flow of commit 68f5833, and flow-base-again the same commit with
+``PRE_GLOBAL_ROUTE_TCL`` left out of ``flow/config.mk``. flow-base's stage figures come from the same
+reading of its logs, and its OpenSTA runs were not timed. From its third iteration on, flow-base shared
+the two cores with the trials below.
+
+The runs with the same settings gave the same violations after every iteration and the same slack, and
+flow-base, flow-base-again and flow-grt09 wrote the same clock tree database. Their CPU still differs by
+up to 40 %, which is the spread of CPU time on this machine under the other jobs' load. Detailed routing
+took 1296 and 1721 s at 0.3 and 683 and 484 s at 0.9, and the bench 1749 and 2211 s against 1081 and
+837 s.
 
 .. list-table:: Figures
    :header-rows: 1
    :widths: 40 30 30
 
    * - Figure
-     - flow-base
-     - flow-grt09
+     - Metal2 at 0.3
+     - Metal2 at 0.9
    * - route_violations
      - 0
      - 0
@@ -183,8 +211,8 @@ routing moved by more than that spread.
      - 35
      - 32
    * - wall time on two cores
-     - 1482 s
-     - 660 s
+     - 1482 s and 1256 s
+     - 660 s and 527 s
 
 The trials ran global and detailed routing alone from flow-base's clock tree database, three detailed
 routing iterations each, two or three at a time on the same two cores:
@@ -221,7 +249,8 @@ Results
      - 1081 s
      - whole bench
 
-The figures come from run flow-grt09 above. The bench also prints the CPU of each stage of the stock
+The figures come from runs flow-grt09 and flow-grt09-again above, which gave the same three figures
+(wall and CPU time from flow-grt09). The bench also prints the CPU of each stage of the stock
 flow, from the time line that the flow writes at the end of each stage's log, and of the two OpenSTA
 runs. The flow runs four threads because the bench starts late in a sign-off run, when cores come
 free. Earlier runs with Metal2 at 0.3 gave 1.7445 ns setup and 0.1013 ns hold on commit 3d75128's flow
