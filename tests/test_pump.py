@@ -370,7 +370,10 @@ def test_deck_sets_band_code_and_start_level():
         assert f"vband{bit} band{bit}_src 0 {level}" in deck
     assert "v(vctrl)=0.35000" in deck
     assert "pulse(0 1.2 1.100000e-09" in deck
-    assert "band3 vdd vco" in deck
+    assert "xvco vdd 0 tp tn vctrl vco_control" in deck
+    assert "xpreset vdd 0 vctrl preset_gates" in deck
+    assert "xrefdiv vdd 0 ref ref_half tspc_div2" in deck and "xfbdiv vdd 0 fb fb_half tspc_div2" in deck
+    assert " div4" not in deck and " vco\n" not in deck and " preset\n" not in deck
 
 
 def test_vco_harness_loads_the_divider_with_six_input_stages():
@@ -427,3 +430,45 @@ def test_buffer_input_fails_on_a_missing_or_garbled_file(tmp_path):
     garbled.write_text(".subckt cml2cmos vdd vss inp inn out\nxmin amp_n inp tail sg13_lv_nmos w=5u\n.ends\n")
     with pytest.raises(MeasurementError):
         pump.buffer_input(garbled)
+
+
+# PARTS OF THE LOCK RUNS
+def test_vco_control_holds_the_tank_side_and_varactors_only():
+    text = pump.vco_control()
+    lines = text.splitlines()
+    assert lines[0] == ".subckt vco_control vdd vss tp tn vctrl" and lines[-1] == ".ends vco_control"
+    names = {line.split()[0] for line in lines[1:-1]}
+    assert names == {"xmn1", "xmn2", "xcvp", "xcvn", "xrvp", "xrvn", "xvhp", "xvhn", "xvlp", "xvln",
+                     "xwellp", "xwelln", "xcf1", "xcf2", "xwp", "xwn", "xwv"}
+    assert "xvhp varp vctrl varp varp sg13_hv_pmos w=58u l=0.45u ng=29 rfmode=1" in text
+
+
+def test_vco_control_follows_the_vco_file(tmp_path):
+    source = (pump.ROOT / "circuit" / "vco.sp").read_text()
+    changed = tmp_path / "vco.sp"
+    changed.write_text(source.replace("xvhp varp vctrl varp varp sg13_hv_pmos w=58u",
+                                      "xvhp varp vctrl varp varp sg13_hv_pmos w=62u"))
+    assert "w=62u" in pump.vco_control(changed)
+
+
+def test_preset_gates_are_off_at_code_zero():
+    text = pump.preset_gates()
+    devices = [line.split() for line in text.splitlines()[1:-1]]
+    assert sorted(words[0] for words in devices) == ["xmthn", "xmthp", "xmtln", "xmtlp", "xmtmn", "xmtmp"]
+    for words in devices:
+        gate = "vss" if words[5] == "sg13_lv_nmos" else "vdd"
+        assert words[1:5] == ["vdd", gate, "vctrl", gate]
+
+
+@pytest.mark.parametrize("part", [pump.vco_control, pump.preset_gates])
+def test_parts_fail_on_a_missing_garbled_or_emptied_file(part, tmp_path):
+    with pytest.raises(MeasurementError):
+        part(tmp_path / "absent.sp")
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text(".subckt x vdd vss vctrl\nxm1 vctrl vdd sg13_lv_nmos w=1u\n.ends\n")
+    with pytest.raises(MeasurementError):
+        part(garbled)
+    emptied = tmp_path / "emptied.sp"
+    emptied.write_text(".subckt x vdd vss vctrl\nxw1 vctrl vss cparasitic c=5f\n.ends\n")
+    with pytest.raises(MeasurementError):
+        part(emptied)

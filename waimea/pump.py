@@ -14,7 +14,6 @@ from .measure import MeasurementError, average, crossings, edge_offsets, frequen
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl" / "waimea_pkg.sv"
-DIV4 = ROOT / "circuit" / "div4.sp"
 REFERENCE = 235e6
 PERIOD = 1.0 / REFERENCE
 DIVISION = 32
@@ -25,8 +24,8 @@ PRESET_CODES = {"low": 1, "middle": 2, "high": 3}
 REFERENCE_EDGE = 50e-12
 FIRST_EDGE = 1.0e-9
 FEEDBACK_PATH_GUESS = 89e-12
-CYCLES = 5                 # the offset settles after the first cycle
-JUDGED_CYCLES = 4          # even, so the dividers' alternate-edge load averages out
+CYCLES = 3                 # the offset settles after the first cycle
+JUDGED_CYCLES = 2          # one period of the dividers' alternate-edge load
 STEP_MAX = 10e-12
 FIRST_OFFSET = 0.0         # coincident edges, where the overlap is read
 SLOPE_SHARE = 0.97         # charge slope over the pump's DC current, 0.95 to 1.02 at tt
@@ -121,7 +120,7 @@ def preset_levels(env):
     vdd = env.vdd
     lines = ["waimea-clock preset levels", env.preamble(), f"vsup vdd 0 {vdd}",
              "vsel0 sel0_src 0 0", "vsel1 sel1_src 0 0", "rsel0 sel0_src sel0 1k", "rsel1 sel1_src sel1 1k",
-             "xpreset vdd 0 sel0 sel1 vctrl preset", "xw vctrl 0 cparasitic c=5f",
+             "xpreset vdd 0 vctrl preset_gates", "xw vctrl 0 cparasitic c=5f",
              ".control", "set num_threads=1"]
     for name, code in PRESET_CODES.items():
         lines += [f"alter vsel0 dc={vdd if code & 1 else 0.0}", f"alter vsel1 dc={vdd if code & 2 else 0.0}",
@@ -169,6 +168,60 @@ def buffer_input(path=BUFFER):
 
 BUFFERS = (("xbuf0", "ip in"), ("xbuf90", "qp qn"), ("xbuf180", "in ip"), ("xbuf270", "qn qp"),
            ("xbuffb", "ip in"), ("xbufdummy", "qp qn"))
+
+
+# The lock runs hold the stopped VCO only for the capacitance it puts on vctrl, so it is cut to the
+# devices on the tank, the varactors and their wells. The tail mirror, the PMOS pair, the band decode
+# and the bank, which hang off nodes that stay still, are left out.
+VCO = ROOT / "circuit" / "vco.sp"
+VCO_CONTROL_NODES = {"vdd", "vss", "tp", "tn", "vctrl", "varp", "varn"}
+
+# The preset is held at code 0 in the lock runs, where the decode turns every transmission gate off and
+# the ladder, with its foot open, floats to vdd. Only the six gates are kept, at those levels.
+PRESET = ROOT / "circuit" / "preset.sp"
+PRESET_CODE_ZERO = {"tap_low": "vdd", "tap_middle": "vdd", "tap_high": "vdd", "low": "vss", "middle": "vss",
+                    "high": "vss", "low_n": "vdd", "middle_n": "vdd", "high_n": "vdd"}
+PART_DEVICE_NODES = {**DEVICE_NODES, "sg13_hv_pmos": 4}
+
+
+def subcircuit_part(path, name, ports, nodes, renamed=None, required=()):
+    """Devices of a one-subcircuit file whose nodes, once renamed, all lie in nodes, as a subcircuit.
+
+    A device left between the supplies alone carries nothing and is dropped.
+    """
+    path = Path(path)
+    renamed = renamed or {}
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    devices = []
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        model = next((word for word in words[1:] if word in PART_DEVICE_NODES), None)
+        if model is None or words.index(model) != 1 + PART_DEVICE_NODES[model]:
+            raise MeasurementError(f"{path}: unread device line: {line.strip()}")
+        count = PART_DEVICE_NODES[model]
+        connected = [renamed.get(node, node) for node in words[1:1 + count]]
+        if set(connected) <= set(nodes) and not set(connected) <= {"vdd", "vss"}:
+            devices.append(" ".join([words[0], *connected, *words[1 + count:]]))
+    missing = [device for device in required if not any(line.split()[0] == device for line in devices)]
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *devices, f".ends {name}"])
+
+
+def vco_control(path=VCO):
+    """The stopped VCO as vctrl and the tank see it."""
+    return subcircuit_part(path, "vco_control", ("vdd", "vss", "tp", "tn", "vctrl"), VCO_CONTROL_NODES,
+                           required=("xvhp", "xvhn", "xvlp", "xvln", "xcvp", "xcvn"))
+
+
+def preset_gates(path=PRESET):
+    """The preset's transmission gates at code 0."""
+    nodes = {"vdd", "vss", "vctrl"}
+    return subcircuit_part(path, "preset_gates", ("vdd", "vss", "vctrl"), nodes, PRESET_CODE_ZERO,
+                           required=("xmtln", "xmtlp", "xmtmn", "xmtmp", "xmthn", "xmthp"))
 
 
 def vco_harness(env):
@@ -362,15 +415,16 @@ def pump_deck(env, band, code, control, clock_edge, stop, name):
     """Reference and feedback edges into the PFD, the pump into the filter loaded by the VCO."""
     vdd = env.vdd
     high = PERIOD / 2 - REFERENCE_EDGE
-    lines = [f"waimea-clock pump {name}", env.preamble(DIV4), ".option method=trap", f"vsup vdd 0 {vdd}"]
+    lines = [f"waimea-clock pump {name}", env.preamble(), vco_control(), preset_gates(), ".option method=trap",
+             f"vsup vdd 0 {vdd}"]
     lines += deck_controls(band, code, vdd)
     lines += [
         "* REFERENCE PATH",
         f"vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {high:.6e} {PERIOD:.6e})",
         "rref ref_src ref_in 50",
         "xrefbuf vdd 0 ref_in ref refbuf",
-        "xrefdiv vdd 0 ref clk div4",
-        "cloadclk clk 0 5f",
+        "* Only the first halving stage of each divider by four loads ref or fb, so the second is left out.",
+        "xrefdiv vdd 0 ref ref_half tspc_div2",
         "* FEEDBACK PATH",
         "* The last halving stage drives fb, clocked at twice the reference through a buffer like the reference's.",
         f"vfbclk fb_src 0 pulse(0 {vdd} {clock_edge:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} "
@@ -378,23 +432,21 @@ def pump_deck(env, band, code, control, clock_edge, stop, name):
         "rfbclk fb_src fb_in 50",
         "xfbbuf vdd 0 fb_in fb_8 refbuf",
         "xhalf4 vdd 0 fb_8 fb tspc_div2",
-        "xfbdiv vdd 0 fb fb_clk div4",
-        "cloadfb fb_clk 0 5f",
+        "xfbdiv vdd 0 fb fb_half tspc_div2",
         "* DETECTOR, PUMP AND FILTER",
         *bias_loads(),
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
         "xcp vdd 0 up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ib_cp cp_out cp",
         "vsense cp_out filter 0",
         "xlpf filter vctrl 0 lpf",
-        "xpreset vdd 0 sel0 sel1 vctrl preset",
-        "* The VCO's tail is off, so the tank stays still and the step follows the pump edges. vctrl",
-        "* still sees the varactors through their gate networks, as in the lpf bench.",
-        "xvco vdd 0 tp tn vctrl band0 band1 band2 band3 vdd vco",
+        "xpreset vdd 0 vctrl preset_gates",
+        "* The VCO is stopped, so the step follows the pump edges. vctrl still sees the varactors through",
+        "* their gate networks, as in the lpf bench.",
+        "xvco vdd 0 tp tn vctrl vco_control",
         "xcoil tp tn coil",
         f".ic v(filter)={control:.5f} v(vctrl)={control:.5f} v(xlpf.zero)={control:.5f}",
         pfd_idle("", vdd),
-        ".ic v(xhalf4.outb)={0} v(xrefdiv.x1.outb)={0} v(xrefdiv.x2.outb)={0} v(xfbdiv.x1.outb)={0} "
-        "v(xfbdiv.x2.outb)={0}".format(vdd),
+        ".ic v(xhalf4.outb)={0} v(xrefdiv.outb)={0} v(xfbdiv.outb)={0}".format(vdd),
     ]
     vectors = "v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) v(xcp.dump) v(xcp.up_bias) v(filter)"
     lines += [f".save {vectors}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
