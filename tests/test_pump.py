@@ -472,3 +472,28 @@ def test_parts_fail_on_a_missing_garbled_or_emptied_file(part, tmp_path):
     emptied.write_text(".subckt x vdd vss vctrl\nxw1 vctrl vss cparasitic c=5f\n.ends\n")
     with pytest.raises(MeasurementError):
         part(emptied)
+
+
+def test_preset_levels_deck_keeps_the_whole_preset(tmp_path):
+    class Env:
+        vdd = 1.2
+        folder = tmp_path
+
+        def preamble(self, *includes):
+            return "* models"
+
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return {}, 0.0, ""
+
+    original = pump.spice.run
+    pump.spice.run = run
+    try:
+        with pytest.raises(MeasurementError):
+            pump.preset_levels(Env())
+    finally:
+        pump.spice.run = original
+    assert "xpreset vdd 0 sel0 sel1 vctrl preset" in decks[0]
+    assert "preset_gates" not in decks[0]

@@ -120,7 +120,7 @@ def preset_levels(env):
     vdd = env.vdd
     lines = ["waimea-clock preset levels", env.preamble(), f"vsup vdd 0 {vdd}",
              "vsel0 sel0_src 0 0", "vsel1 sel1_src 0 0", "rsel0 sel0_src sel0 1k", "rsel1 sel1_src sel1 1k",
-             "xpreset vdd 0 vctrl preset_gates", "xw vctrl 0 cparasitic c=5f",
+             "xpreset vdd 0 sel0 sel1 vctrl preset", "xw vctrl 0 cparasitic c=5f",
              ".control", "set num_threads=1"]
     for name, code in PRESET_CODES.items():
         lines += [f"alter vsel0 dc={vdd if code & 1 else 0.0}", f"alter vsel1 dc={vdd if code & 2 else 0.0}",
