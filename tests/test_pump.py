@@ -474,7 +474,7 @@ def test_parts_fail_on_a_missing_garbled_or_emptied_file(part, tmp_path):
         part(emptied)
 
 
-def test_preset_levels_deck_keeps_the_whole_preset(tmp_path):
+def test_preset_levels_deck_keeps_the_whole_preset(tmp_path, monkeypatch):
     class Env:
         vdd = 1.2
         folder = tmp_path
@@ -483,17 +483,8 @@ def test_preset_levels_deck_keeps_the_whole_preset(tmp_path):
             return "* models"
 
     decks = []
-
-    def run(deck, folder, name):
-        decks.append(deck)
-        return {}, 0.0, ""
-
-    original = pump.spice.run
-    pump.spice.run = run
-    try:
-        with pytest.raises(MeasurementError):
-            pump.preset_levels(Env())
-    finally:
-        pump.spice.run = original
+    monkeypatch.setattr(pump.spice, "run", lambda deck, folder, name: (decks.append(deck), ({}, 0.0, ""))[1])
+    with pytest.raises(MeasurementError):
+        pump.preset_levels(Env())
     assert "xpreset vdd 0 sel0 sel1 vctrl preset" in decks[0]
     assert "preset_gates" not in decks[0]
