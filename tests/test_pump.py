@@ -200,6 +200,17 @@ def test_charge_per_cycle_of_a_steady_current():
         pump.charge_per_cycle(time, np.full(time.size, 2e-6), 8 * PERIOD, 4)
 
 
+@pytest.mark.parametrize("phase", [0.0, 0.3, np.pi / 2, 2.0])
+def test_fundamental_over_two_periods_is_not_taken_by_a_ramp(phase):
+    time = np.linspace(0.0, 3 * PERIOD, 3001)
+    omega = 2 * np.pi * pump.REFERENCE
+    signal = 0.575 + 2e4 * time + 50e-6 * np.sin(omega * time + phase) + 20e-6 * np.sin(omega * time / 2)
+    assert pump.fundamental(time, signal, pump.REFERENCE, 0.5 * PERIOD, 2.5 * PERIOD) == \
+        pytest.approx(50e-6, rel=0.002)
+    assert pump.fundamental(time, 2 * signal, pump.REFERENCE, 0.5 * PERIOD, 2.5 * PERIOD) == \
+        pytest.approx(100e-6, rel=0.002)
+
+
 def test_window_of_broken_periods_fails():
     time = np.linspace(0.0, 10 * PERIOD, 10001)
     with pytest.raises(MeasurementError):

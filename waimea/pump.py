@@ -308,9 +308,10 @@ def charge_per_cycle(time, current, start, cycles, period=PERIOD):
 
 
 def fundamental(time, signal, frequency, start, stop):
-    """Amplitude of the signal's component at frequency over [start, stop], its straight trend removed.
+    """Amplitude of the signal's component at frequency over [start, stop], fitted with a straight trend.
 
-    The window must hold whole periods of frequency.
+    The window must hold whole periods of frequency. The trend and the component are fitted together,
+    because over two periods a trend removed first takes a few percent of the component with it.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -322,17 +323,12 @@ def fundamental(time, signal, frequency, start, stop):
     if grid.size < 16 * round(periods) or not (time[0] <= start and stop <= time[-1]):
         raise MeasurementError("too few points in the window for a Fourier component")
     values = np.interp(grid, time, signal)
-    values = values - np.polyval(np.polyfit(grid - start, values, 1), grid - start)
     phase = 2 * np.pi * frequency * (grid - start)
-    weights = np.diff(grid)
-
-    def integral(samples):
-        return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * weights))
-
-    duration = stop - start
-    cosine = 2 * integral(values * np.cos(phase)) / duration
-    sine = 2 * integral(values * np.sin(phase)) / duration
-    return float(np.hypot(cosine, sine))
+    steps = np.diff(grid)
+    weights = np.sqrt(0.5 * (np.concatenate(([0.0], steps)) + np.concatenate((steps, [0.0]))))
+    basis = np.column_stack((np.ones(grid.size), (grid - start) / (stop - start), np.cos(phase), np.sin(phase)))
+    fit, *_ = np.linalg.lstsq(basis * weights[:, None], values * weights, rcond=None)
+    return float(np.hypot(fit[2], fit[3]))
 
 
 def spur_dbc(ripple_v, gain_out_hz_per_v, reference=REFERENCE):
