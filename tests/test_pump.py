@@ -383,8 +383,10 @@ def test_deck_sets_band_code_and_start_level():
     assert "pulse(0 1.2 1.100000e-09" in deck
     assert "xvco vdd 0 tp tn vctrl vco_control" in deck
     assert "xpreset vdd 0 vctrl preset_gates" in deck
-    assert "xrefdiv vdd 0 ref ref_half tspc_div2" in deck and "xfbdiv vdd 0 fb fb_half tspc_div2" in deck
-    assert " div4" not in deck and " vco\n" not in deck and " preset\n" not in deck
+    assert "xrefdiv vdd 0 ref clk div4" in deck and "xfbdiv vdd 0 fb fb_clk div4" in deck
+    assert " vco\n" not in deck and " preset\n" not in deck
+    instances = [line.split()[0] for line in deck.splitlines() if line.startswith("x")]
+    assert instances.index("xcp") < instances.index("xpreset") and instances.index("xcp") < instances.index("xvco")
 
 
 def test_vco_harness_loads_the_divider_with_six_input_stages():

@@ -14,6 +14,7 @@ from .measure import MeasurementError, average, crossings, edge_offsets, frequen
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl" / "waimea_pkg.sv"
+DIV4 = ROOT / "circuit" / "div4.sp"
 REFERENCE = 235e6
 PERIOD = 1.0 / REFERENCE
 DIVISION = 32
@@ -169,6 +170,9 @@ def buffer_input(path=BUFFER):
 BUFFERS = (("xbuf0", "ip in"), ("xbuf90", "qp qn"), ("xbuf180", "in ip"), ("xbuf270", "qn qp"),
            ("xbuffb", "ip in"), ("xbufdummy", "qp qn"))
 
+
+# Mismatch is drawn device by device in the order of the deck, so the cut parts stay after the pump. The
+# reference path, dividers, bias, PFD, pump and filter of a sample then draw what they draw in the whole deck.
 
 # The lock runs hold the stopped VCO only for the capacitance it puts on vctrl, so it is cut to the
 # devices on the tank, the varactors and their wells. The tail mirror, the PMOS pair, the band decode
@@ -411,16 +415,16 @@ def pump_deck(env, band, code, control, clock_edge, stop, name):
     """Reference and feedback edges into the PFD, the pump into the filter loaded by the VCO."""
     vdd = env.vdd
     high = PERIOD / 2 - REFERENCE_EDGE
-    lines = [f"waimea-clock pump {name}", env.preamble(), vco_control(), preset_gates(), ".option method=trap",
-             f"vsup vdd 0 {vdd}"]
+    lines = [f"waimea-clock pump {name}", env.preamble(DIV4), vco_control(), preset_gates(),
+             ".option method=trap", f"vsup vdd 0 {vdd}"]
     lines += deck_controls(band, code, vdd)
     lines += [
         "* REFERENCE PATH",
         f"vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {high:.6e} {PERIOD:.6e})",
         "rref ref_src ref_in 50",
         "xrefbuf vdd 0 ref_in ref refbuf",
-        "* Only the first halving stage of each divider by four loads ref or fb, so the second is left out.",
-        "xrefdiv vdd 0 ref ref_half tspc_div2",
+        "xrefdiv vdd 0 ref clk div4",
+        "cloadclk clk 0 5f",
         "* FEEDBACK PATH",
         "* The last halving stage drives fb, clocked at twice the reference through a buffer like the reference's.",
         f"vfbclk fb_src 0 pulse(0 {vdd} {clock_edge:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} "
@@ -428,7 +432,8 @@ def pump_deck(env, band, code, control, clock_edge, stop, name):
         "rfbclk fb_src fb_in 50",
         "xfbbuf vdd 0 fb_in fb_8 refbuf",
         "xhalf4 vdd 0 fb_8 fb tspc_div2",
-        "xfbdiv vdd 0 fb fb_half tspc_div2",
+        "xfbdiv vdd 0 fb fb_clk div4",
+        "cloadfb fb_clk 0 5f",
         "* DETECTOR, PUMP AND FILTER",
         *bias_loads(),
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
@@ -442,7 +447,8 @@ def pump_deck(env, band, code, control, clock_edge, stop, name):
         "xcoil tp tn coil",
         f".ic v(filter)={control:.5f} v(vctrl)={control:.5f} v(xlpf.zero)={control:.5f}",
         pfd_idle("", vdd),
-        ".ic v(xhalf4.outb)={0} v(xrefdiv.outb)={0} v(xfbdiv.outb)={0}".format(vdd),
+        ".ic v(xhalf4.outb)={0} v(xrefdiv.x1.outb)={0} v(xrefdiv.x2.outb)={0} v(xfbdiv.x1.outb)={0} "
+        "v(xfbdiv.x2.outb)={0}".format(vdd),
     ]
     vectors = "v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) v(xcp.dump) v(xcp.up_bias) v(filter)"
     lines += [f".save {vectors}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
