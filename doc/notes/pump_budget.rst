@@ -116,3 +116,135 @@ Not run
 
 The cut pump bench and the dump bench were run at tt only. Neither was run at ss or ff, over the ten
 mismatch samples, or under the fault at ss and ff.
+
+Lock runs of three cycles
+=========================
+
+After the cuts above the pump bench still took 249.7 to 271.2 s of CPU at tt, of which the lock runs took
+185 s. We cut the lock runs again, left the VCO points as they were, and changed the search's second point
+and the ripple's fit. No row, corner, sample, time step or tolerance was changed.
+
+Changes
+-------
+
+- Each lock run simulates three reference cycles and judges the last two, one whole period of the
+  dividers' alternate-edge load, and its first reference edge comes at 0.4 ns instead of 1 ns. Judged
+  over cycles 2 and 3 instead of 2 to 5, the waveforms of pump_base give offsets within 0.001 ps at every
+  point of the searches, and charges within 0.0016 fC (0.02 ps of offset) at the points next to the
+  roots. At coincident edges, where the charge is 0.2 to 1.2 fC, it moved by at most 1 %.
+- The lock deck holds the stopped VCO only for the capacitance it puts on vctrl. It is cut to the
+  varactors, their coupling capacitors, bias resistors and wells, the NMOS pair, the fixed tank
+  capacitors and the wiring (``vco_control``). The tail mirror, the PMOS pair, the band decode and the
+  bank are left out. The preset, which the lock runs hold at code 0, is cut to its six transmission
+  gates with their gates and taps at the code-0 levels (``preset_gates``). The kept devices are read
+  from the blocks' own subcircuits, so their sizes follow them.
+- The second search point is placed by 0.95 times the pump's DC current instead of 0.97. In pump_cut
+  the charge slope between the first two points was 0.95, 1.00 and 0.89 times the DC current at 0.35,
+  0.575 and 0.8 V, and the feedback path read 0.31 to 0.34 ps longer once fb led ref. At 0.35 V the
+  second point then missed the root by 0.69 ps and a third run was needed. With 0.95 each search ends
+  after two runs at tt. The search still ends only when the last point lies within 0.5 ps of the root.
+- The ripple's fundamental is now fitted together with the straight trend, and not read from the
+  waveform after the trend has been removed. Over two periods a trend removed first takes part of the
+  sine with it, and a pure 50 uV sine read 47.1 uV. The joint fit reads it within 0.2 %.
+
+Mismatch
+--------
+
+Every mismatch sample keeps its own mismatch in every block that the figures depend on. The reference
+path, dividers, PFD, pump, bias, filter, the preset's gates and the VCO's control side are drawn in the
+sample's own lock runs, and the VCO, divider and buffer input stages in its own gain measurement.
+
+The kit draws mismatch device by device in the order of the deck, so a part left out ahead of the pump
+would give every later block another draw. The cut parts therefore come after the pump, and the dividers
+by four are kept whole, because they come ahead of it. One lock run at 0.35 V in a sample drawn with seed
+3 (a header like signoff's, written by a short script) shows this. The whole deck read -21.3843 ps and
+-0.6466 fC, and the deck with the VCO and preset cut read -21.3843 ps and -0.6465 fC. With each divider
+also cut to its first stage, the same run read -22.7912 ps and -0.4469 fC, which is another sample.
+Runs pump_cut, pump_final and pump_fit below held that divider cut, and pump_keep does not.
+
+Comparisons
+-----------
+
+One lock run at 0.35 V, at the clock edge of the last run of pump_base's search, was run by a short
+script with the header and cells of pump_base, three cycles judged over two, the first edge at 1 ns and
+the ripple read by the joint fit.
+
+=====================  =============================  =============================
+Figure                 Whole deck (e0f463d)           Cut deck (b16b056)
+=====================  =============================  =============================
+Offset                 -19.1311 ps                    -19.1311 ps
+Charge a cycle         0.0012 fC                      0.0013 fC
+Up and down widths     135.781, 141.506 ps            135.781, 141.506 ps
+Ripple                 49.05 uV                       47.65 uV
+=====================  =============================  =============================
+
+The ripple of pump_base's final runs, read by the joint fit, is 40.27, 36.70 and 43.28 uV at 0.35, 0.575
+and 0.8 V, against 38.93, 35.44 and 41.77 uV read the old way. The two-cycle window of the cut bench
+reads 48.0 to 53.8 uV, probably because a short window takes in more of the control's settling after
+the start. The spur therefore reads up to 2.2 dB higher, on the side of caution.
+
+Results at tt
+-------------
+
+All runs are ``signoff sim signoff/waimea.toml pump --corner tt --samples 0 -j 2`` under ``taskset -c
+4,5``, on a machine that other simulations shared. The baseline is pump_base on commit e0f463d, and
+pump_base2 is the same commit rerun under the load of the cut runs. The cut bench is pump_keep on commit
+b16b056. Earlier states of the cut bench took 120.3 s (pump_cut, af4c036, with 3, 2 and 2 runs), 110.9
+s (pump_final, 41f5125) and 119.8 s (pump_fit, 9be19cc).
+
+==========================================  ============================  ============================
+Figure                                      Baseline (pump_base)          Cut (pump_keep)
+==========================================  ============================  ============================
+Band, counts, code                          6, 1518 and 1554, 14          6, 1518 and 1554, 14
+VCO gain                                    388.21 MHz/V                  388.21 MHz/V
+Offset at 0.35, 0.575, 0.8 V                -19.172, -5.791, +2.441 ps    -19.120, -5.768, +2.449 ps
+Overlap at 0.35, 0.575, 0.8 V               147.20, 147.21, 147.22 ps     147.20, 147.21, 147.22 ps
+Residual charge                             0.0025, 0.0056, -0.0097 fC    0.0208, 0.0008, -0.0087 fC
+Ripple at 0.35, 0.575, 0.8 V                38.93, 35.44, 41.77 uV        47.98, 48.69, 53.78 uV
+Spur at 0.35, 0.575, 0.8 V                  -95.88, -96.69, -95.26 dBc    -94.06, -93.93, -93.07 dBc
+Dump hold at 0.35, 0.575, 0.8 V             9.395, 0.389, 9.200 mV        9.361, 0.389, 9.178 mV
+Lock runs at 0.35, 0.575, 0.8 V             3, 2, 2                       2, 2, 2
+CPU, VCO gain (``cpu_vco_gain_s``)          80.1 s                        62.9 s
+CPU, preset levels and currents             7.5 s                         5.3 s
+CPU, lock runs at 0.35 V                    80.5 s                        20.8 s
+CPU, lock runs at 0.575 V                   58.8 s                        20.6 s
+CPU, lock runs at 0.8 V                     44.4 s                        18.4 s
+CPU, whole bench (``cpu_s``)                271.2 s                       128.0 s
+==========================================  ============================  ============================
+
+The largest change of offset is 0.052 ps against a tenth of its margin of 3.1 ps, and the worst spur rose
+by 2.2 dB against a tenth of its margin of 5.3 dB. The overlap did not move. The VCO points are the same
+runs as before, and their CPU moved with the machine's load only (59.6 s in pump_base2, 49.1 to 62.9 s in
+the cut runs, 80.1 s in pump_base). A lock run now takes 9.1 to 11.1 s, against 17.5 to 30.6 s in
+pump_base and 23.5 to 28.6 s in pump_base2 (249.7 s in all).
+
+At ss and ff the bench was run on commit 9be19cc, whose dividers were cut to their first stage, which
+moved the offsets at tt by 0.006 ps at most. At ss (pump_fit_ss) it took 161.9 s with 3 runs at each control and
+read 21.404 ps, -92.50 dBc and an overlap of 191.04 to 206.22 ps. At ff (pump_fit_ff) it took 162.2 s
+with 2, 2 and 3 runs and read 19.791 ps, -91.24 dBc and 103.57 to 109.51 ps. The CI run of 475c329 gave
+21.5 and 19.8 ps, -94.6 and -93.8 dBc, 190.7 to 206.2 and 104 to 110 ps, and 318 and 350 s. At ss the
+path guess of 89 ps puts the first search point 37.6 ps from coincident edges, so the searches need a
+third run there, and the overlap is read at the point nearest coincidence, as before.
+
+Weighed and not taken
+---------------------
+
+- ICs for the VCO points. In an 8 ns run of band 6 at the middle level the frequency rose from 7.522 to
+  7.535 GHz. The tail, the tail mirror and the closed switches' plates settle over several ns. With the
+  tail and mirror started at their settled levels the frequency fell from 7.548 to 7.537 GHz over 3.5 ns,
+  because the start still pulls the closed plates about 40 mV below ground and they relax through 31 k.
+  Neither run settles within a shorter window, and the reading at 7.5 ns lies 11 MHz (two counts) above
+  today's and still rises. Code 14 is given by a difference of 36 counts, one count above the change to
+  15, so any change of reading can move the code.
+- Buffer input pairs without their second stage moved the band 6 points by 0.7 and 0.8 MHz, a sixth of
+  a count, for 7 % less CPU.
+- Lock runs started from a state saved in a short run. The judged window already starts half a cycle
+  after the first edge, and a run started from a saved state would still need a lead to its first judged
+  edge. We estimate the saving at under a fifth of each later run, less the short run, and did not build
+  it.
+
+Not run
+-------
+
+The cut bench on b16b056 was run at tt. Commit 9be19cc was run at ss and ff. Neither was run over the
+ten mismatch samples or under the pump_dac_leg fault.

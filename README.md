@@ -264,7 +264,10 @@ What changed since the release, each with its comparison in a note:
   74857a6 reads the band's curve beyond its end as the model does.
 - The pump bench loads the divider with the buffers' input stages while it counts the VCO, runs five-cycle
   lock runs and starts its offset search at coincident edges, and the dump hold moved to the short dump
-  deck with its fault (`doc/notes/pump_budget.rst`).
+  deck with its fault (`doc/notes/pump_budget.rst`). After that CI run its lock runs were cut to three
+  cycles judged over two, with the stopped VCO and the preset cut to the devices that load vctrl. At tt
+  it took 128.0 s in place of 249.7 to 271.2 s, with the offsets within 0.06 ps and the spur 2.2 dB
+  higher (same note).
 - The divider bench surveys the VCO and divider alone, puts 3 fF in place of the halving stages and judges
   from 10 ns as before (`doc/notes/divider_budget.rst`). A window from 6 ns, in this CI run, moved the
   worst duty at ss by 0.11 % and was taken back after it.
