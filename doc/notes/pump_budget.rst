@@ -226,6 +226,28 @@ with 2, 2 and 3 runs and read 19.791 ps, -91.24 dBc and 103.57 to 109.51 ps. The
 path guess of 89 ps puts the first search point 37.6 ps from coincident edges, so the searches need a
 third run there, and the overlap is read at the point nearest coincidence, as before.
 
+Mismatch samples 1 and 2
+------------------------
+
+Both states were run with ``--samples 2`` at tt: the baseline as pump_base_s2 (commit e0f463d) and the
+cut bench as pump_keep_s2 (commit b16b056). Both samples chose band 6 and code 15 in both runs.
+
+==========================================  ============================  ============================
+Figure                                      Baseline (pump_base_s2)       Cut (pump_keep_s2)
+==========================================  ============================  ============================
+Sample 1, offset at 0.35, 0.575, 0.8 V      -13.238, -0.953, +9.336 ps    -13.234, -0.930, +9.348 ps
+Sample 1, spur                              -93.53, -94.02, -92.17 dBc    -91.64, -91.66, -90.42 dBc
+Sample 1, overlap                           150.12 to 150.14 ps           150.12 to 150.14 ps
+Sample 1, lock runs and ``cpu_s``           3, 2, 2 and 249.9 s           2, 2, 2 and 129.2 s
+Sample 2, offset at 0.35, 0.575, 0.8 V      -24.754, -15.448, -9.541 ps   -24.692, -15.429, -9.534 ps
+Sample 2, spur                              -95.32, -96.44, -94.66 dBc    -93.69, -93.65, -92.75 dBc
+Sample 2, overlap                           147.44 to 147.45 ps           147.44 to 147.45 ps
+Sample 2, lock runs and ``cpu_s``           3, 3, 3 and 223.4 s           2, 3, 2 and 150.5 s
+==========================================  ============================  ============================
+
+The largest change of offset is 0.062 ps, and the worst spur of each sample rose by 1.8 and 1.9 dB, as at
+the typical corner.
+
 Weighed and not taken
 ---------------------
 
@@ -246,5 +268,5 @@ Weighed and not taken
 Not run
 -------
 
-The cut bench on b16b056 was run at tt. Commit 9be19cc was run at ss and ff. Neither was run over the
-ten mismatch samples or under the pump_dac_leg fault.
+The cut bench on b16b056 was run at tt and over mismatch samples 1 and 2, and commit 9be19cc at ss and
+ff. Samples 3 to 10 and the pump_dac_leg fault were not run.
