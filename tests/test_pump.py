@@ -496,7 +496,12 @@ def test_preset_levels_deck_keeps_the_whole_preset(tmp_path, monkeypatch):
             return "* models"
 
     decks = []
-    monkeypatch.setattr(pump.spice, "run", lambda deck, folder, name: (decks.append(deck), ({}, 0.0, ""))[1])
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return {}, 0.0, ""
+
+    monkeypatch.setattr(pump.spice, "run", run)
     with pytest.raises(MeasurementError):
         pump.preset_levels(Env())
     assert "xpreset vdd 0 sel0 sel1 vctrl preset" in decks[0]
