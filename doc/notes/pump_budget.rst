@@ -226,28 +226,35 @@ with 2, 2 and 3 runs and read 19.791 ps, -91.24 dBc and 103.57 to 109.51 ps. The
 path guess of 89 ps puts the first search point 37.6 ps from coincident edges, so the searches need a
 third run there, and the overlap is read at the point nearest coincidence, as before.
 
-Mismatch samples 1 and 2
-------------------------
+Mismatch samples
+----------------
 
-Both states were run with ``--samples 2`` at tt: the baseline as pump_base_s2 (commit e0f463d) and the
-cut bench as pump_keep_s2 (commit b16b056). Both samples chose band 6 and code 15 in both runs. The
-typical corner of these runs took 259.0 s and 127.2 s.
+Both states were run with ``--samples 10`` at tt: the baseline as pump_base_s10 (commit e0f463d) and the
+cut bench as pump_keep_s10 (commit b16b056). Every sample chose the same band and code in both runs. The
+table gives the signed offsets at 0.35, 0.575 and 0.8 V and the worst spur.
 
-==========================================  ============================  ============================
-Figure                                      Baseline (pump_base_s2)       Cut (pump_keep_s2)
-==========================================  ============================  ============================
-Sample 1, offset at 0.35, 0.575, 0.8 V      -13.238, -0.953, +9.336 ps    -13.234, -0.930, +9.348 ps
-Sample 1, spur                              -93.53, -94.02, -92.17 dBc    -91.64, -91.66, -90.42 dBc
-Sample 1, overlap                           150.12 to 150.14 ps           150.12 to 150.14 ps
-Sample 1, lock runs and ``cpu_s``           3, 2, 2 and 249.9 s           2, 2, 2 and 129.2 s
-Sample 2, offset at 0.35, 0.575, 0.8 V      -24.754, -15.448, -9.541 ps   -24.692, -15.429, -9.534 ps
-Sample 2, spur                              -95.32, -96.44, -94.66 dBc    -93.69, -93.65, -92.75 dBc
-Sample 2, overlap                           147.44 to 147.45 ps           147.44 to 147.45 ps
-Sample 2, lock runs and ``cpu_s``           3, 3, 3 and 223.4 s           2, 3, 2 and 150.5 s
-==========================================  ============================  ============================
+==========  ==================================  ==================================  ================
+Sample      Offset, baseline (ps)               Offset, cut (ps)                    Spur (dBc)
+==========  ==================================  ==================================  ================
+1           -13.238, -0.953, +9.336             -13.234, -0.930, +9.348             -92.17, -90.42
+2           -24.754, -15.448, -9.541            -24.692, -15.429, -9.534            -94.66, -92.75
+3           -11.045, -3.705, +1.247             -11.016, -3.682, +1.258             -95.02, -92.88
+4           -22.350, -9.756, -2.310             -22.321, -9.727, -2.302             -95.62, -93.11
+5           -27.784, -11.661, -8.191            -27.755, -11.634, -8.187            -94.70, -92.53
+6           -3.563, +4.921, +17.186             -3.533, +4.944, +17.195             -95.87, -92.99
+7           -20.764, -10.130, -3.294            -20.739, -10.106, -3.287            -93.57, -91.18
+8           -7.181, +5.289, +17.966             -7.151, +5.314, +17.974             -95.64, -93.57
+9           -23.555, -5.112, +1.081             -23.526, -5.089, +1.087             -95.22, -92.80
+10          -28.018, -12.035, -3.041            -27.693, -12.019, -3.038            -96.86, -94.72
+==========  ==================================  ==================================  ================
 
-The largest change of offset is 0.062 ps, and the worst spur of each sample rose by 1.8 and 1.9 dB, as at
-the typical corner.
+The worst offset over the samples is 28.018 ps (sample 10) in the baseline and 27.755 ps (sample 5) in
+the cut bench. The largest change is 0.325 ps at sample 10 and 0.35 V, where the two searches ended at
+different points within their 0.5 ps tolerance. Every other offset moved by 0.062 ps or less. The worst
+spur of a sample rose by 1.8 to 2.9 dB, and the overlap moved by 0.02 ps at most. A sample took 199.1 to
+257.6 s in the baseline and 110.9 to 201.2 s in the cut bench, the later samples of the cut run sharing
+the machine with more load. The searches took 6 or 7 lock runs a sample in the cut bench and 7 to 9 in
+the baseline.
 
 Weighed and not taken
 ---------------------
@@ -269,5 +276,5 @@ Weighed and not taken
 Not run
 -------
 
-The cut bench on b16b056 was run at tt and over mismatch samples 1 and 2, and commit 9be19cc at ss and
-ff. Samples 3 to 10 were not run.
+The cut bench on b16b056 was run at tt and over the ten mismatch samples, and commit 9be19cc at ss and
+ff. Commit b16b056 was not run at ss or ff.
