@@ -249,8 +249,8 @@ Sample      Offset, baseline (ps)               Offset, cut (ps)                
 ==========  ==================================  ==================================  ================
 
 The worst offset over the samples is 28.018 ps (sample 10) in the baseline and 27.755 ps (sample 5) in
-the cut bench. The largest change is 0.325 ps at sample 10 and 0.35 V, probably because the searches ended at
-different points within their 0.5 ps tolerance. Every other offset moved by 0.062 ps or less. The worst
+the cut bench. The largest change is 0.325 ps at sample 10 and 0.35 V, probably because the searches
+ended at different points within their 0.5 ps tolerance. Every other offset moved by 0.062 ps or less. The worst
 spur of a sample rose by 1.8 to 2.9 dB, and the overlap moved by 0.02 ps at most. A sample took 199.1 to
 257.6 s in the baseline and 110.9 to 201.2 s in the cut bench, the later samples of the cut run sharing
 the machine with more load. The searches took 6 or 7 lock runs a sample in the cut bench and 7 to 9 in
