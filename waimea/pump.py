@@ -23,13 +23,13 @@ FB_CLK_DIVISION = 128      # fb_clk is the VCO over 32 and then over four
 CONTROLS = (0.35, 0.575, 0.8)
 PRESET_CODES = {"low": 1, "middle": 2, "high": 3}
 REFERENCE_EDGE = 50e-12
-FIRST_EDGE = 1.0e-9
+FIRST_EDGE = 0.4e-9
 FEEDBACK_PATH_GUESS = 89e-12
-CYCLES = 5                 # the offset settles after the first cycle
-JUDGED_CYCLES = 4          # even, so the dividers' alternate-edge load averages out
+CYCLES = 3                 # the offset settles after the first cycle
+JUDGED_CYCLES = 2          # one period of the dividers' alternate-edge load
 STEP_MAX = 10e-12
 FIRST_OFFSET = 0.0         # coincident edges, where the overlap is read
-SLOPE_SHARE = 0.97         # charge slope over the pump's DC current, 0.95 to 1.02 at tt
+SLOPE_SHARE = 0.95         # charge slope over the pump's DC current, 0.89 to 1.00 at tt
 OFFSET_TOLERANCE = 0.5e-12
 SEARCH_LIMIT = 6
 WORKERS = int(os.environ.get("WAIMEA_WORKERS", "2"))  # ngspice runs side by side
@@ -171,6 +171,63 @@ BUFFERS = (("xbuf0", "ip in"), ("xbuf90", "qp qn"), ("xbuf180", "in ip"), ("xbuf
            ("xbuffb", "ip in"), ("xbufdummy", "qp qn"))
 
 
+# Mismatch is drawn device by device in the order of the deck, so the cut parts stay after the pump. The
+# reference path, dividers, bias, PFD, pump and filter of a sample then draw what they draw in the whole deck.
+
+# The lock runs hold the stopped VCO only for the capacitance it puts on vctrl, so it is cut to the
+# devices on the tank, the varactors and their wells. The tail mirror, the PMOS pair, the band decode
+# and the bank, which hang off nodes that stay still, are left out.
+VCO = ROOT / "circuit" / "vco.sp"
+VCO_CONTROL_NODES = {"vdd", "vss", "tp", "tn", "vctrl", "varp", "varn"}
+
+# The preset is held at code 0 in the lock runs, where the decode turns every transmission gate off and
+# the ladder, with its foot open, floats to vdd. Only the six gates are kept, at those levels.
+PRESET = ROOT / "circuit" / "preset.sp"
+PRESET_CODE_ZERO = {"tap_low": "vdd", "tap_middle": "vdd", "tap_high": "vdd", "low": "vss", "middle": "vss",
+                    "high": "vss", "low_n": "vdd", "middle_n": "vdd", "high_n": "vdd"}
+PART_DEVICE_NODES = {**DEVICE_NODES, "sg13_hv_pmos": 4}
+
+
+def subcircuit_part(path, name, ports, nodes, renamed=None, required=()):
+    """Devices of a one-subcircuit file whose nodes, once renamed, all lie in nodes, as a subcircuit.
+
+    A device left between the supplies alone carries nothing and is dropped.
+    """
+    path = Path(path)
+    renamed = renamed or {}
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    devices = []
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        model = next((word for word in words[1:] if word in PART_DEVICE_NODES), None)
+        if model is None or words.index(model) != 1 + PART_DEVICE_NODES[model]:
+            raise MeasurementError(f"{path}: unread device line: {line.strip()}")
+        count = PART_DEVICE_NODES[model]
+        connected = [renamed.get(node, node) for node in words[1:1 + count]]
+        if set(connected) <= set(nodes) and not set(connected) <= {"vdd", "vss"}:
+            devices.append(" ".join([words[0], *connected, *words[1 + count:]]))
+    missing = [device for device in required if not any(line.split()[0] == device for line in devices)]
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *devices, f".ends {name}"])
+
+
+def vco_control(path=VCO):
+    """The stopped VCO as vctrl and the tank see it."""
+    return subcircuit_part(path, "vco_control", ("vdd", "vss", "tp", "tn", "vctrl"), VCO_CONTROL_NODES,
+                           required=("xvhp", "xvhn", "xvlp", "xvln", "xcvp", "xcvn"))
+
+
+def preset_gates(path=PRESET):
+    """The preset's transmission gates at code 0."""
+    nodes = {"vdd", "vss", "vctrl"}
+    return subcircuit_part(path, "preset_gates", ("vdd", "vss", "vctrl"), nodes, PRESET_CODE_ZERO,
+                           required=("xmtln", "xmtlp", "xmtmn", "xmtmp", "xmthn", "xmthp"))
+
+
 def vco_harness(env):
     """VCO, coil, bias and the quadrature divider, loaded by the input stages of its six buffers."""
     vdd = env.vdd
@@ -255,9 +312,10 @@ def charge_per_cycle(time, current, start, cycles, period=PERIOD):
 
 
 def fundamental(time, signal, frequency, start, stop):
-    """Amplitude of the signal's component at frequency over [start, stop], its straight trend removed.
+    """Amplitude of the signal's component at frequency over [start, stop], fitted with a straight trend.
 
-    The window must hold whole periods of frequency.
+    The window must hold whole periods of frequency. The trend and the component are fitted together,
+    because over two periods a trend removed first takes a few percent of the component with it.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -269,17 +327,12 @@ def fundamental(time, signal, frequency, start, stop):
     if grid.size < 16 * round(periods) or not (time[0] <= start and stop <= time[-1]):
         raise MeasurementError("too few points in the window for a Fourier component")
     values = np.interp(grid, time, signal)
-    values = values - np.polyval(np.polyfit(grid - start, values, 1), grid - start)
     phase = 2 * np.pi * frequency * (grid - start)
-    weights = np.diff(grid)
-
-    def integral(samples):
-        return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * weights))
-
-    duration = stop - start
-    cosine = 2 * integral(values * np.cos(phase)) / duration
-    sine = 2 * integral(values * np.sin(phase)) / duration
-    return float(np.hypot(cosine, sine))
+    steps = np.diff(grid)
+    weights = np.sqrt(0.5 * (np.concatenate(([0.0], steps)) + np.concatenate((steps, [0.0]))))
+    basis = np.column_stack((np.ones(grid.size), (grid - start) / (stop - start), np.cos(phase), np.sin(phase)))
+    fit, *_ = np.linalg.lstsq(basis * weights[:, None], values * weights, rcond=None)
+    return float(np.hypot(fit[2], fit[3]))
 
 
 def spur_dbc(ripple_v, gain_out_hz_per_v, reference=REFERENCE):
@@ -362,7 +415,8 @@ def pump_deck(env, band, code, control, clock_edge, stop, name):
     """Reference and feedback edges into the PFD, the pump into the filter loaded by the VCO."""
     vdd = env.vdd
     high = PERIOD / 2 - REFERENCE_EDGE
-    lines = [f"waimea-clock pump {name}", env.preamble(DIV4), ".option method=trap", f"vsup vdd 0 {vdd}"]
+    lines = [f"waimea-clock pump {name}", env.preamble(DIV4), vco_control(), preset_gates(),
+             ".option method=trap", f"vsup vdd 0 {vdd}"]
     lines += deck_controls(band, code, vdd)
     lines += [
         "* REFERENCE PATH",
@@ -386,10 +440,10 @@ def pump_deck(env, band, code, control, clock_edge, stop, name):
         "xcp vdd 0 up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ib_cp cp_out cp",
         "vsense cp_out filter 0",
         "xlpf filter vctrl 0 lpf",
-        "xpreset vdd 0 sel0 sel1 vctrl preset",
-        "* The VCO's tail is off, so the tank stays still and the step follows the pump edges. vctrl",
-        "* still sees the varactors through their gate networks, as in the lpf bench.",
-        "xvco vdd 0 tp tn vctrl band0 band1 band2 band3 vdd vco",
+        "xpreset vdd 0 vctrl preset_gates",
+        "* The VCO is stopped, so the step follows the pump edges. vctrl still sees the varactors through",
+        "* their gate networks, as in the lpf bench.",
+        "xvco vdd 0 tp tn vctrl vco_control",
         "xcoil tp tn coil",
         f".ic v(filter)={control:.5f} v(vctrl)={control:.5f} v(xlpf.zero)={control:.5f}",
         pfd_idle("", vdd),
