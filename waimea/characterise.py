@@ -1,5 +1,4 @@
 """Block characterisation for the model, each block simulated at the signoff corner."""
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -68,19 +67,7 @@ def control_path(env, band, control, buffers=True):
 
 def bare_control_step(env, band, control, name):
     """The VCO bench's pair of control-step runs with the divider driving no phase buffer."""
-    low = control - vco.STEP_HEIGHT / 2
-    jobs = []
-    for label, level in (("stepped", control + vco.STEP_HEIGHT / 2), ("held", low)):
-        source = f"pwl(0 {low:.5f} {vco.STEP_TIME:.5e} {low:.5f} {vco.STEP_TIME + vco.EDGE:.5e} {level:.5f})"
-        deck = vco.harness(env, control=source, saved=("v(tp)", "v(tn)", "v(vctrl)", "v(control)"), buffers=False)
-        deck += vco.band_script([band], env.vdd, vco.STEP_TIME + vco.STEP_SPAN, ("v(tp,tn)", "v(vctrl)", "v(control)"),
-                                f"{name}_{label}")
-        jobs.append((deck, env.folder, f"{name}_{label}"))
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        runs = list(pool.map(lambda job: spice.run(*job), jobs))
-    columns = [spice.read_waveforms(env.folder / f"{job[2]}_band_{band}.txt", ("tank", "vctrl", "control"))
-               for job in jobs]
-    return columns[0], columns[1], sum(run[1] for run in runs)
+    return vco.control_step(env, band, control, name, buffers=False)
 
 
 # PUMP

@@ -259,7 +259,7 @@ def lock_point(table, controls, target=TARGET):
 
 # CONTROL STEP
 
-def control_step(env, band, control, name="control_step", inputs_only=False):
+def control_step(env, band, control, name="control_step", inputs_only=False, buffers=True):
     """Waveforms of the oscillating VCO with vctrl stepped by STEP_HEIGHT about control, and without.
 
     The bank's switch plates settle over several nanoseconds after the start, which
@@ -271,7 +271,7 @@ def control_step(env, band, control, name="control_step", inputs_only=False):
     for label, level in (("stepped", control + STEP_HEIGHT / 2), ("held", low)):
         source = f"pwl(0 {low:.5f} {STEP_TIME:.5e} {low:.5f} {STEP_TIME + EDGE:.5e} {level:.5f})"
         deck = harness(env, control=source, saved=("v(tp)", "v(tn)", "v(vctrl)", "v(control)"),
-                       inputs_only=inputs_only)
+                       buffers=buffers, inputs_only=inputs_only)
         deck += band_script([band], env.vdd, STEP_TIME + STEP_SPAN, ("v(tp,tn)", "v(vctrl)", "v(control)"),
                             f"{name}_{label}")
         jobs.append((deck, env.folder, f"{name}_{label}"))
