@@ -232,76 +232,69 @@ crossings.
 
 A machine for CI may have two cores, where CI must end within 120 minutes, so a clean `.ci/run` is held to
 12,000 s of CPU (about 100 minutes on two cores) and aims at 10,800 s, with no row, corner, sample, fault,
-view, time step or tolerance eased. Each command bench prints `cpu_s` and the CPU of its parts. The table
-gives the CI run of 475c329 (see "Results"): the command benches' own `cpu_s`; the block decks, which print
-no CPU, and the cml_div2 configuration from `/usr/bin/time` over `signoff sim signoff/waimea.toml DECK`
-at the three corners and over `signoff run signoff/cml_div2.toml`, run alone on the same commit after CI;
-the dump fault is counted as its clean deck. The shares are the plan's.
+view, time step or tolerance eased. Each command bench prints `cpu_s` and the CPU of its parts. The command
+benches' figures below are their own `cpu_s` in the `.ci/run` on a clean clone of 00d61dd (started 09:28 UTC
+on 2026-12-22, eight cores, every bench sharing the machine). That run had not ended when this table was
+written, so the pump DAC fault is given as its clean bench. The block decks print no CPU, and their figures
+are `/usr/bin/time` user seconds over `signoff sim` at the three corners in the runs named in
+`doc/notes/tspc_budget.rst` and `doc/notes/deck_budget.rst`. The dump, cml2cmos, preset and lpf decks and the
+cml_div2 configuration are from the CI run of 475c329. The shares are the plan's.
 
 | Configuration, bench, deck or fault | tt | ss | ff | A sample | In all | Share |
 |---|---|---|---|---|---|---|
-| waimea: vco | 1461 | 1417 | 1483 | | 4361 | 900 |
-| waimea: model | 1846 | 1814 | 1940 | | 5600 | 1500 |
-| waimea: loop | 1997 | 1958 | 2076 | | 6032 | 2100 |
-| waimea: pump, three corners and ten samples at tt | 265 | 318 | 350 | 318 to 380 | 4207 | 1300 |
-| waimea: divider, three corners and ten samples at tt (window from 6 ns; from 10 ns since, 396 to 398 s a corner on an idle machine) | 445 | 429 | 413 | 175 to 204 | 3128 | 1550 |
-| waimea: logic (no corner) | 930 | | | | 930 | 400 |
-| waimea: flow (no corner) | 2461 | | | | 2461 | 1500 |
-| waimea: decks tspc, cp, pfd, dump, cml2cmos, preset, lpf | | | | | 1666, 390, 377, 161, 48, 43, 4 | |
-| waimea: fault pump_dac_leg (model) | 1553 | 1569 | 1471 | | 4593 | 1500 |
+| waimea: vco | 893 | 871 | 931 | | 2694 | 900 |
+| waimea: model | 1150 | 1134 | 1127 | | 3410 | 1500 |
+| waimea: loop | 1632 | 1566 | 1640 | | 4838 | 2100 |
+| waimea: pump, three corners and ten samples at tt | 184 | 225 | 206 | 160 to 196 | 2352 | 1300 |
+| waimea: divider, three corners and ten samples at tt | 472 | 467 | 451 | 156 to 187 | 3056 | 1550 |
+| waimea: logic (no corner) | 267 | | | | 267 | 400 |
+| waimea: flow (no corner) | 1246 | | | | 1246 | 1500 |
+| waimea: decks tspc, cp, pfd (runs of the deck notes) | | | | | 350, 132, 87 | |
+| waimea: decks dump, cml2cmos, preset, lpf (CI run of 475c329) | | | | | 161, 48, 43, 4 | |
+| waimea: fault pump_dac_leg (model, its clean bench's figure) | 1150 | 1134 | 1127 | | about 3410 | 1500 |
 | waimea: fault dump_buffer_input (dump deck) | | | | | about 161 | |
-| waimea: fault band_search_direction (logic, stops at its first failure) | 85 | | | | 85 | |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 31 | | | | 31 | |
 | cml_div2: DRC, LVS, extraction, cml bench at three corners, its fault | | | | | 802 | 500 with the decks and short faults |
 | `make test` | | | | | 80 | |
-| Total | | | | | about 35,100 | 10,800 to 12,000 |
+| Total | | | | | about 23,200 | 10,800 to 12,000 |
 
 The decks bias, refbuf, div4, vco_tt and cml_div2 of `signoff/waimea.toml` judge no row, and sign-off does
-not run them. The wall time of that CI run was 6438 s on eight cores, which other simulations shared for
-its first hour.
+not run them. The CI run of 475c329 summed to about 35,100 s under the same kind of load.
 
 What changed since the release, each with its comparison in a note:
 
 - The model bench measures a band's tuning curve only when one of its figures reads it, nine or eleven
-  bands of sixteen; at tt every printed figure but the CPU came out the same to the last digit
-  (`doc/notes/model_budget.rst`).
+  bands of sixteen, and its tuning runs, control step and VCO noise runs load the divider with the
+  buffers' input stages or leave the buffers out. Its probe is built from the divider path alone, its
+  charge curves start with one aligned cycle, and the sampled model keeps its filter factors. At tt the
+  worst lock_us moved by 0.15 us (a stretch row) and every other figure by far less than a tenth of its
+  margin (`doc/notes/model_budget.rst`, `doc/notes/vco_budget.rst`).
+- The vco bench loads the divider with the buffers' input stages in its tuning runs and control step. At
+  tt every figure moved by less than a thousandth of its margin (`doc/notes/vco_budget.rst`).
 - The loop bench finds its band by a search on demand, 8 to 10 band ends instead of 32, and measures the
-  pump at its trimmed code and full scale only; its figures at tt and ff and its waveforms at tt came out
-  the same (`doc/notes/loop_budget.rst`). At ss the settling run now runs at code 15, not 16, since commit
-  74857a6 reads the band's curve beyond its end as the model does.
-- The pump bench loads the divider with the buffers' input stages while it counts the VCO, runs five-cycle
-  lock runs and starts its offset search at coincident edges, and the dump hold moved to the short dump
-  deck with its fault (`doc/notes/pump_budget.rst`). After that CI run its lock runs were cut to three
-  cycles judged over two, with the stopped VCO and the preset cut to the devices that load vctrl. At tt
-  it took 128.0 s in place of 249.7 to 271.2 s, with the offsets within 0.06 ps and the spur 2.2 dB
-  higher (same note).
-- The divider bench surveys the VCO and divider alone, puts 3 fF in place of the halving stages and judges
-  from 10 ns as before (`doc/notes/divider_budget.rst`). A window from 6 ns, in this CI run, moved the
-  worst duty at ss by 0.11 % and was taken back after it.
-- The logic bench runs a simulator process a case and, in sign-off, starts no case after its first failure
+  pump at its trimmed code and full scale only (`doc/notes/loop_budget.rst`). Its settling run is left as
+  it is, since it sits at its numerical noise floor.
+- The pump bench loads the divider with the buffers' input stages while it counts the VCO, runs lock runs
+  of three cycles judged over two with the stopped VCO and the preset cut to the devices that load vctrl,
+  and the dump hold moved to the short dump deck with its fault (`doc/notes/pump_budget.rst`).
+- The divider bench surveys the VCO and divider alone and puts 3 fF in place of the halving stages, and its
+  judged window stays from 10 ns (`doc/notes/divider_budget.rst`).
+- The logic bench runs a simulator process a case, stops at its first failure in sign-off, and runs on a
+  sampled model whose advance gives the same results to the last bit at about a quarter of its CPU
   (see "Logic").
-- After that CI run, the sampled model's advance was cut to about a quarter of its CPU with the same
-  results to the last bit, and the logic bench took 268.6 s in place of 712.0 s in two runs side by side
-  (see "Logic").
-- After that CI run, the tspc deck's three transients were cut from 28 to 20 ns, about one output period
-  past the last edge that its ratios read, with every figure the same at every corner and 1133 s of CPU
-  in place of 1666 s over the three corners (`doc/notes/tspc_budget.rst`).
-- Since then the tspc deck cuts the phase buffers to their input stages and the pfd to its fb latch, builds
-  the rail chain only in the runs that read it, and starts the divider by a kick after the operating point,
-  so each run stops 0.7 ns after its last edge at ss. It took 350 s in place of 889 s over the three
-  corners, and its ratios moved by at most 0.0035 (`doc/notes/tspc_budget.rst`). The pfd deck reads from
-  the second reference edge and its power over one period, and stops at 9 ns (87 s in place of 248 to
-  274 s), and the cp deck runs its transient without the held pump (132 s in place of 241 s), with every
-  figure the same within 0.01 ps or the last printed digit (`doc/notes/deck_budget.rst`).
+- The tspc deck cuts the phase buffers to their input stages and the pfd to its fb latch and stops each run
+  0.7 ns after its last edge at ss. The pfd deck reads from the second reference edge and stops at 9 ns, and the
+  cp deck runs its transient without the held pump (`doc/notes/tspc_budget.rst`, `doc/notes/deck_budget.rst`).
+- The flow's global router takes Metal2 at an adjustment of 0.9, so that detailed routing starts from half
+  the violations and ends at none in the same four iterations (`doc/notes/flow.rst`).
 
-The total is still about three times the budget, and the two-core run (`taskset -c 0,1 bash .ci/run` on a
-clean clone) was not made: at this total it would take over four hours. CPU seconds on this machine also
-grow with its load: the vco bench, unchanged since, printed 970 s a corner on e63dc55, 1266 s on 98a9ca4
-and 1461 s here, and the model bench's charge curves took 242 s at tt in a lightly loaded run against
-454 s here, so a two-core run will read lower than this table. What remains is recorded in
-`signoff/pending` (item ci_two_core_budget). The largest parts are the loop bench's settling run (about
-950 s a corner, at its numerical noise floor, so its deck is left as it is), the model bench's remaining
-tuning rounds and charge curves, the vco bench, the tspc deck (1666 s for one row in that run) and the detailed router
-in the flow (2021 s of the flow's 2714 s in `python3 -m waimea.flow` on 752c2fd).
+The total is still about twice the budget, and the two-core run (`taskset -c 0,1 bash .ci/run` on a clean
+clone) was not made, since at this total it would take over three hours. CPU seconds on this machine grow
+with its load, so a two-core run will read lower than this table. What remains is recorded in
+`signoff/pending` (item ci_two_core_budget). The largest parts are the loop bench (its settling run, about
+800 s a corner, sits at its numerical noise floor, so its deck is left as it is), the model bench's tuning
+rounds and charge curves (run again under the DAC fault), the vco bench's sixteen tuning runs and the
+divider's judged runs.
 
 ## Drawn divider
 
