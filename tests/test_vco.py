@@ -273,3 +273,19 @@ def test_step_before_the_record_fails():
     trimmed = {name: values[keep] for name, values in columns.items()}
     with pytest.raises(MeasurementError):
         vco.step_response(trimmed, trimmed, (3e6,))
+
+
+def test_step_gives_fifty_steps_a_cycle_at_the_highest_frequency():
+    assert vco.HIGHEST_FREQUENCY * vco.STEP_MAX * vco.STEPS_A_CYCLE == pytest.approx(1.0)
+    assert 8.20e9 < vco.HIGHEST_FREQUENCY < 8.4e9
+
+
+def test_frequency_under_the_step_rule_passes_in_order():
+    values = vco.within_step_rule([7.3e9, 8.2e9])
+    assert list(values) == [7.3e9, 8.2e9]
+
+
+@pytest.mark.parametrize("values", [[8.4e9, 7.3e9], [7.3e9, 8.4e9]])
+def test_frequency_above_the_step_rule_fails_in_either_place(values):
+    with pytest.raises(MeasurementError, match="fewer than 50 steps"):
+        vco.within_step_rule(values)

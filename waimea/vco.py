@@ -15,7 +15,12 @@ CONTROL_LOW = 0.35
 CONTROL_HIGH = 0.8
 SETTLE = 1.5e-9
 STOP = 3.5e-9
-STEP_MAX = 2.5e-12
+# The kit notes ask for 50 steps a cycle for frequency. The highest frequency the bench meets is 8.20 GHz
+# (band 0 at 0.8 V at ss, CI run of 475c329), which 2.5 ps held to 48.8 steps; 2.4 ps holds 50 steps up to
+# 8.33 GHz, and a frequency measured above that fails.
+STEPS_A_CYCLE = 50
+STEP_MAX = 2.4e-12
+HIGHEST_FREQUENCY = 1.0 / (STEPS_A_CYCLE * STEP_MAX)
 TARGET = 32 * 235e6
 WORKERS = 4
 CONTROL_RESISTANCE = 1e3
@@ -146,7 +151,16 @@ def measure_points(env, points, name, behavioural=(), workers=WORKERS, buffers=T
     for index in range(len(points)):
         columns = read_point(env.folder / f"point_{index}.txt")
         result.append(frequency(columns["time"], columns["signal"], 0.0, start=SETTLE))
-    return np.array(result), cpu
+    return within_step_rule(result), cpu
+
+
+def within_step_rule(frequencies):
+    """The frequencies as an array, failing if one is too high for STEPS_A_CYCLE steps of STEP_MAX a cycle."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size and frequencies.max() > HIGHEST_FREQUENCY:
+        raise MeasurementError(f"{frequencies.max() / 1e9:.3f} GHz gets fewer than {STEPS_A_CYCLE} steps of "
+                               f"{STEP_MAX * 1e12:.2f} ps a cycle")
+    return frequencies
 
 
 def read_point(path):
@@ -200,10 +214,10 @@ def read_band(path):
 def band_levels(columns, windows):
     """Frequency in each counting window and the varactor's peak gate-to-bulk voltage."""
     time = columns["time"]
-    frequencies = [frequency(time, columns["tank"], 0.0, start=start, stop=stop, minimum_cycles=COUNTED_CYCLES)
-                   for start, stop in windows]
+    frequencies = within_step_rule([frequency(time, columns["tank"], 0.0, start=start, stop=stop,
+                                              minimum_cycles=COUNTED_CYCLES) for start, stop in windows])
     stress = max(peak_magnitude(time, columns["vctrl"] - columns[well], windows) for well in ("varp", "varn"))
-    return np.array(frequencies), stress
+    return frequencies, stress
 
 
 def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS, inputs_only=False):
