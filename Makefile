@@ -8,7 +8,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUN := build/signoff/waimea
 DIVIDER_RUN := build/signoff/cml_div2
 
-.PHONY: loop loop-two-run vco model plant-cases phase-noise-plot logic flow test signoff deps crossings layout layout-plot datasheet
+.PHONY: loop loop-two-run loop-study vco model plant-cases phase-noise-plot logic flow test signoff deps crossings layout layout-plot datasheet
 
 $(DEPS): requirements.txt
 	mkdir -p build
@@ -25,6 +25,11 @@ loop: $(DEPS) layout
 loop-two-run: $(DEPS) layout
 	@$(PYTHON) -m waimea.corners $(CORNER)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The settling run's step control: every setting of the convergence study at a corner (hours of CPU).
+loop-study: $(DEPS) layout
+	@$(PYTHON) -m waimea.corners $(CORNER)
+	signoff sim $(CONFIG) loop_study --corner $(CORNER)
 
 vco: $(DEPS) layout
 	@$(PYTHON) -m waimea.corners $(CORNER)

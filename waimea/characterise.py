@@ -475,7 +475,7 @@ STOP = 1.2e-6
 STEP_MAX = 2.5e-12
 REFERENCE_EDGE = 50e-12
 FIRST_EDGE = 0.5e-9
-PROBE_STOP = 7.0e-9
+PROBE_STOP = 10.5e-9   # the third feedback edge: about 9.6 ns at tt, where the first period is 4.92 ns
 START_COUNT = 0
 PFD_IDLE_HIGH = ("up_charge", "dn_charge", "up_latch", "dn_latch", "reset_nand", "reset_bar")
 CHAIN = ("ip", "fb_hi", "fb_2", "fb_4", "fb_8", "fb")
@@ -491,9 +491,11 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def controls(band, vdd, code=LOOP_PUMP_CODE):
+def controls(band, vdd, code=LOOP_PUMP_CODE, pump=True):
+    """Band, pump code, preset code 0 and the enables; with pump False the pump's cp_en is held low."""
     lines = bits("band", band, 4, vdd) + bits("icp", code, 5, vdd) + bits("sel", 0, 2, vdd)
-    lines += [f"ven en_src 0 {vdd}", "ren en_src en 1k", f"vcpen cp_en_src 0 {vdd}", "rcpen cp_en_src cp_en 1k"]
+    lines += [f"ven en_src 0 {vdd}", "ren en_src en 1k", f"vcpen cp_en_src 0 {vdd if pump else 0.0}",
+              "rcpen cp_en_src cp_en 1k"]
     return lines
 
 
@@ -519,9 +521,9 @@ def reference(vdd, first_edge, steps=None, stop=STOP):
     return lines
 
 
-def whole_loop(env, band, behavioural=()):
+def whole_loop(env, band, behavioural=(), pump=True):
     lines = [env.preamble(*TOP, behavioural=behavioural), ".option method=trap", f"vsup vdd 0 {env.vdd}"]
-    lines += controls(band, env.vdd)
+    lines += controls(band, env.vdd, pump=pump)
     lines += [
         "xpll vdd 0 ref_in en band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en sel0 sel1",
         "+ clk_0 clk_90 clk_180 clk_270 clk fb_clk waimea_pll",
@@ -591,9 +593,15 @@ def read_loop(path, extra=()):
 
 
 def probe_run(env, band, control):
-    """A few nanoseconds of the transistor loop: first feedback edge, divider delay."""
+    """A few nanoseconds of the transistor loop: the first feedback edges, divider and reference delays.
+
+    The pump is disabled, so that vctrl holds its start voltage and the third
+    feedback edge comes one free-running period after the second. The divider
+    chain's first edge comes early from its start state, so the first period
+    is longer than the later ones.
+    """
     vdd = env.vdd
-    lines = ["waimea-clock loop probe"] + whole_loop(env, band) + reference(vdd, FIRST_EDGE)
+    lines = ["waimea-clock loop probe"] + whole_loop(env, band, pump=False) + reference(vdd, FIRST_EDGE)
     lines.append(start_conditions(control, vdd, ()))
     vectors = ["v(xpll.tp,xpll.tn)", "v(xpll.ip)", "v(xpll.in)"] + [f"v(xpll.{name})" for name in CHAIN[1:]]
     vectors += ["v(ref_in)", "v(xpll.ref)"]
@@ -602,15 +610,22 @@ def probe_run(env, band, control):
     names = ("tank", "ip", "in") + CHAIN[1:] + ("ref_in", "ref")
     columns = spice.read_waveforms(env.folder / "probe.txt", names)
     time = columns["time"]
+    return probe_figures(columns, vdd), cpu
+
+
+def probe_figures(columns, vdd):
+    """First and second feedback edges, the free-running feedback period after them, and the delays."""
+    time = columns["time"]
     feedback = crossings(time, columns["fb"], vdd / 2, "rise")
-    if feedback.size == 0:
-        raise MeasurementError("the feedback divider gave no edge in the probe run")
+    if feedback.size < 3:
+        raise MeasurementError(f"the feedback divider gave {feedback.size} edges in the probe run, not three")
     source = crossings(time, columns["ref_in"], vdd / 2, "rise")
     buffered = crossings(time, columns["ref"], vdd / 2, "rise")
     if source.size == 0 or buffered.size == 0:
         raise MeasurementError("no reference edge in the probe run")
-    return {"first_feedback": float(feedback[0]), "divider_delay": chain_delay(columns, vdd),
-            "reference_delay": float(buffered[0] - source[0])}, cpu
+    return {"first_feedback": float(feedback[0]), "second_feedback": float(feedback[1]),
+            "feedback_period": float(feedback[2] - feedback[1]), "divider_delay": chain_delay(columns, vdd),
+            "reference_delay": float(buffered[0] - source[0])}
 
 
 # The divider delay needs the tank, the divider with its six buffers, the halving chain and what fb

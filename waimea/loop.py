@@ -20,12 +20,19 @@ from .characterise import (FIRST_EDGE, LOOP_PUMP_CODE as PUMP_CODE, REFERENCE, R
                            whole_loop)
 from .measure import MeasurementError, average, crossings, edge_offsets, peak_to_peak
 from .plant import tuning_frequency
+from .pump import preset_gates
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1.0 / REFERENCE
 DIVISION = 32
 SETTLING_STOP = 1.95e-6   # the judged cycles end 96 cycles after the large step
+# The settling run's step control, chosen by the convergence study at tt (note "Settling run step control").
 SETTLING_STEP_MAX = 20e-12
+SETTLING_TRTOL = None     # None keeps ngspice's default truncation-error tolerance
+# The study's settings, from coarse to fine: label, largest step, trtol. The last is the reference.
+STUDY_SETTINGS = (("20ps", 20e-12, None), ("20ps_trtol1", 20e-12, 1), ("10ps_trtol1", 10e-12, 1),
+                  ("5ps", 5e-12, None), ("5ps_trtol1", 5e-12, 1))
+STUDY_EARLY = 300e-9      # the edges are also compared over the first 300 ns, as the design review did
 JUDGED_CYCLES = 16
 START_LAG = 0.5e-9
 LOCKED_LAG = 100e-12
@@ -50,7 +57,7 @@ LOCK_PP = 10e-12
 INPUT_DIGITS = 4
 WORKERS = 3
 FULL_SCALE = model.CODES - 1
-SETTLING_STAND_INS = {"bias", "refbuf", "cp", "lpf", "preset"}
+SETTLING_STAND_INS = {"bias", "refbuf", "cp", "lpf"}
 BLOCKS = ("bias", "refbuf", "tspc_div2", "pfd", "cp", "lpf", "preset", "vco", "coil", "cml_div2", "cml2cmos")
 
 
@@ -228,7 +235,7 @@ def locked_check(columns, vdd):
     shrinks = abs(offsets[-1]) < abs(offsets[1])
     right_way = np.sign(rise) == np.sign(offsets[1])
     start = reference_edges[len(reference_edges) // 2]
-    return {
+    figures = {
         "count_error": int(inside.size - reference_edges.size),
         "correction_sign": 1 if shrinks and right_way else -1,
         "locked_offset_second_ps": float(offsets[1]) * 1e12,
@@ -236,6 +243,9 @@ def locked_check(columns, vdd):
         "locked_offset_end_ps": float(offsets[-1]) * 1e12,
         "power_mw": -average(time, columns["supply"], start, reference_edges[-1]) * vdd * 1e3,
     }
+    for cycle, offset in enumerate(offsets, 1):
+        figures[f"locked_offset_{cycle}_ps"] = float(offset) * 1e12
+    return figures
 
 
 # RUNS
@@ -289,11 +299,14 @@ def trimmed_code(curve, vdd, values):
     return constants.trim_code(values["K_DEFAULT"], *counts, values)
 
 
-def settling_run(env, curve, control, delay, load, code, behavioural=()):
-    """The transistor reference path, PFD, pump, filter, preset and bias around the fitted oscillator.
+def settling_run(env, curve, control, delay, load, code, behavioural=(), step_max=SETTLING_STEP_MAX,
+                 trtol=SETTLING_TRTOL, name="settling"):
+    """The transistor reference path, PFD, pump, filter, preset gates and bias around the fitted oscillator.
 
     The pump runs at the trimmed code. At each of STEPS every later reference
-    edge comes that step later, for the model's agreement.
+    edge comes that step later, for the model's agreement. The logic's
+    dividers by four are left out, since no figure reads their outputs, and the
+    preset, held at code 0, is cut to the transmission gates that load vctrl.
     """
     vdd = env.vdd
     f_feedback = np.interp(control, curve[0], curve[1]) / DIVISION
@@ -302,35 +315,30 @@ def settling_run(env, curve, control, delay, load, code, behavioural=()):
     phase = -((first_feedback - delay) * f_feedback) % 1.0
     if np.sin(2 * np.pi * phase) >= 0 or first_feedback > PERIOD / 2:
         raise MeasurementError("the fitted divider would start with its output high")
-    (env.folder / "oscillator_divider.sp").write_text(
-        oscillator_divider(curve, delay, phase, vdd, load["control_input"], load["control_path"]))
-    lines = ["waimea-clock settling run",
-             env.preamble(ROOT / "circuit" / "div4.sp", env.folder / "oscillator_divider.sp",
-                          behavioural=behavioural),
-             ".option method=trap", f"vsup vdd 0 {vdd}", f".param v_start={control:.5f}"]
+    stand_in = env.folder / f"oscillator_divider_{name}.sp"
+    stand_in.write_text(oscillator_divider(curve, delay, phase, vdd, load["control_input"], load["control_path"]))
+    options = "method=trap" + (f" trtol={trtol:g}" if trtol is not None else "")
+    lines = ["waimea-clock settling run", env.preamble(stand_in, behavioural=behavioural), preset_gates(),
+             f".option {options}", f"vsup vdd 0 {vdd}", f".param v_start={control:.5f}"]
     lines += controls(0, vdd, code) + reference(vdd, SETTLING_FIRST_EDGE, STEPS, SETTLING_STOP)
     lines += [
         "xbias vdd 0 en ib_vco ib_cml ib_cp bias",
         "xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10",
         "xcmlload ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u ng=5",
         "xrefbuf vdd 0 ref_in ref refbuf",
-        "xrefdiv vdd 0 ref clk div4",
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
         "xcp vdd 0 up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ib_cp cp_out cp",
         "xlpf cp_out vctrl 0 lpf",
-        "xpreset vdd 0 sel0 sel1 vctrl preset",
+        "xpreset vdd 0 vctrl preset_gates",
         "xosc vdd 0 vctrl fb_osc oscillator_divider",
         "rfb fb_osc fb 100",
-        "xfbdiv vdd 0 fb fb_clk div4",
-        "cloadclk clk 0 5f",
-        "cloadfb fb_clk 0 5f",
         f".ic v(vctrl)={control:.5f} v(cp_out)={control:.5f} v(xlpf.zero)={control:.5f}",
         pfd_idle("", vdd),
     ]
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", "i(vsup)", "v(cp_out)", "v(xlpf.zero)"]
-    lines += transient(SETTLING_STOP, SETTLING_STEP_MAX, vectors, "settling")
-    _, cpu, _ = spice.run("\n".join(lines), env.folder, "settling")
-    columns = read_loop(env.folder / "settling.txt", ("cp", "zero"))
+    lines += transient(SETTLING_STOP, step_max, vectors, name)
+    _, cpu, _ = spice.run("\n".join(lines), env.folder, name)
+    columns = read_loop(env.folder / f"{name}.txt", ("cp", "zero"))
     return judge(columns, vdd), columns, cpu
 
 
@@ -473,14 +481,32 @@ def static_gain_error_pct(plant, band, control):
     return abs(fitted / table - 1) * 100
 
 
-def locked_run(env, band, control, probe):
-    """Ten reference cycles of the whole transistor loop, started in lock with a small lag."""
-    vdd = env.vdd
+def locked_edges(probe):
+    """First reference edge at the source, and the stretch of the reference's first period.
+
+    The divider chain's first feedback edge comes early from its start state,
+    so its first period is longer than the steady one. Each reference edge is
+    placed LOCKED_LAG before its feedback edge: the first against the first,
+    the second against the second, and the later ones a reference period
+    apart, against the feedback's steady period.
+    """
     first_edge = probe["first_feedback"] - LOCKED_LAG - probe["reference_delay"] - REFERENCE_EDGE / 2
     if first_edge < 0.0:
         raise MeasurementError("the first feedback edge comes too early to place a reference edge before it")
-    stop = first_edge + (LOCKED_CYCLES + 0.5) * PERIOD
-    lines = ["waimea-clock loop started in lock"] + whole_loop(env, band) + reference(vdd, first_edge)
+    stretch = probe["second_feedback"] - probe["first_feedback"] - PERIOD
+    if abs(stretch) >= PERIOD / 2:
+        raise MeasurementError(f"the feedback's first period is {(stretch + PERIOD) * 1e9:.3f} ns against the "
+                               f"reference's {PERIOD * 1e9:.3f} ns")
+    return first_edge, stretch
+
+
+def locked_run(env, band, control, probe):
+    """Ten reference cycles of the whole transistor loop, started in lock with a small lag."""
+    vdd = env.vdd
+    first_edge, stretch = locked_edges(probe)
+    stop = first_edge + stretch + (LOCKED_CYCLES + 0.5) * PERIOD
+    lines = ["waimea-clock loop started in lock"] + whole_loop(env, band)
+    lines += reference(vdd, first_edge, ((1, stretch),), stop)
     lines.append(start_conditions(control, vdd, ()))
     lines += transient(stop, STEP_MAX, ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", "i(vsup)"], "locked")
     _, cpu, _ = spice.run("\n".join(lines), env.folder, "locked")
@@ -501,6 +527,87 @@ def report(figures):
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def agreement(env, plant, band, columns, code, write=True):
+    """The model against the settling run after each of STEPS, from the run's own held offset.
+
+    The detector's static offset follows its inputs' edges, which here are the
+    fitted divider's and not the curve deck's, so the model takes the run's own
+    offset, the mean of the JUDGED_CYCLES before the first step, and compares
+    the dynamics alone. Returns the held offset, each step's error in %, the
+    gain ratio from the 20 ps step and the lock point the model moved from.
+    """
+    trajectories = [step_trajectories(columns, env.vdd, step_cycle, step) for step_cycle, step in STEPS]
+    held = float(np.mean(trajectories[0][0][STEP_BEFORE - JUDGED_CYCLES:STEP_BEFORE]))
+    result = {"held_ps": held * 1e12, "moved_ps": plant.curve.lock_offset(code) * 1e12}
+    plant = plant.with_lock_point(code, held)
+    for (step_cycle, step), (run_phase, state) in zip(STEPS, trajectories):
+        model_phase = model_trajectory(plant, band, state, run_phase[0], step, code)
+        suffix = "" if step == STEP else f"_{step * 1e12:.0f}ps"
+        if write:
+            (env.folder / f"step_trajectories{suffix}.json").write_text(json.dumps({
+                "corner": env.corner, "period_s": PERIOD, "step_s": step, "before": STEP_BEFORE, "code": code,
+                "run_s": list(run_phase), "model_s": list(model_phase)}) + "\n")
+        result[f"step_error_{step * 1e12:.0f}ps_pct"] = model.step_error_pct(model_phase, run_phase, step,
+                                                                              STEP_BEFORE, STEP_AFTER)
+        if step == SMALL_STEP:
+            result["gain_ratio"] = 1 / fitted_gain(plant, band, state, run_phase, step, code)
+    return result
+
+
+def cycle_offsets(columns, vdd):
+    """Reference edge times and the feedback's offset from each, over the whole run."""
+    reference_edges = crossings(columns["time"], columns["ref"], vdd / 2, "rise")
+    feedback_edges = crossings(columns["time"], columns["fb"], vdd / 2, "rise")
+    return reference_edges, edge_offsets(reference_edges, feedback_edges)
+
+
+def edge_difference(run, finest, early=STUDY_EARLY):
+    """Rms and largest difference of two runs' offsets, over the first `early` seconds and over the whole run.
+
+    Each run is (reference edges, offsets); the runs must hold the same
+    reference edges, within a picosecond, in the same number.
+    """
+    (times, offsets), (finest_times, finest_offsets) = run, finest
+    if times.size != finest_times.size or times.size == 0 or np.max(np.abs(times - finest_times)) > 1e-12:
+        raise MeasurementError("the two settling runs do not hold the same reference edges")
+    difference = np.asarray(offsets) - np.asarray(finest_offsets)
+    first = difference[times - times[0] < early]
+    return {"edge_rms_early_ps": float(np.sqrt(np.mean(first ** 2))) * 1e12,
+            "edge_worst_early_ps": float(np.max(np.abs(first))) * 1e12,
+            "edge_rms_ps": float(np.sqrt(np.mean(difference ** 2))) * 1e12}
+
+
+def study(env, curve, control, probe, plant, band, code, settings):
+    """The settling run at each step control, judged as the bench judges it, against the last (finest).
+
+    The runs share the characterisation, probe and plant, and run at once,
+    one ngspice thread each. Prints a row a setting and writes
+    settling_study_<corner>.json.
+    """
+    def one(setting):
+        label, step_max, trtol = setting
+        settled, columns, cpu = settling_run(env, curve, control, probe["divider_delay"], probe, code,
+                                             step_max=step_max, trtol=trtol, name=f"settling_{label}")
+        row = {"label": label, "step_max_ps": step_max * 1e12, "trtol": trtol, "cpu_s": cpu,
+               "phase_pp_ps": settled["phase_pp_ps"], "phase_mean_ps": settled["phase_mean_ps"]}
+        row.update(agreement(env, plant, band, columns, code, write=False))
+        return row, cycle_offsets(columns, env.vdd)
+
+    with ThreadPoolExecutor(max_workers=len(settings)) as pool:
+        results = list(pool.map(one, settings))
+    finest = results[-1][1]
+    rows = []
+    for row, offsets in results:
+        row.update(edge_difference(offsets, finest))
+        rows.append(row)
+        print(f"{row['label']}: " + ", ".join(f"{key} {value:.4g}" for key, value in row.items()
+                                            if isinstance(value, float)))
+    record = [dict(row, reference_edges_s=list(offsets[0]), offsets_s=list(offsets[1]))
+              for row, (_, offsets) in zip(rows, results)]
+    (env.folder / f"settling_study_{env.corner}.json").write_text(json.dumps(record) + "\n")
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m waimea.loop")
     parser.add_argument("--whole", action="store_true", help="run every block on transistors for the whole time")
@@ -508,6 +615,8 @@ def main(argv=None):
     # The make target passes its STOP through the environment, because signoff sim runs the bench's fixed command.
     parser.add_argument("--stop", type=float, default=float(os.environ.get("WAIMEA_LOOP_STOP", STOP)),
                         help="with --whole: transient length in seconds")
+    parser.add_argument("--study", action="store_true",
+                        help="the settling run at every step control of STUDY_SETTINGS, in place of the bench")
     args = parser.parse_args(argv)
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
     unknown = sorted(set(behavioural) - set(BLOCKS))
@@ -533,6 +642,8 @@ def main(argv=None):
 
     probe, probe_cpu = probe_run(env, band, control)
     print(f"divider_delay_ps = {probe['divider_delay'] * 1e12:.1f}")
+    print(f"first_feedback_period_ns = {(probe['second_feedback'] - probe['first_feedback']) * 1e9:.4f}")
+    print(f"steady_feedback_period_ns = {probe['feedback_period'] * 1e9:.4f}")
     print(f"cpu_probe_s = {probe_cpu:.1f}")
     code = trimmed_code(curve, env.vdd, constants.load())
     print(f"trimmed_code = {code}")
@@ -544,6 +655,11 @@ def main(argv=None):
     static = static_gain_error_pct(plant, band, control)
     print(f"static_gain_error_pct = {static:.2f}")
 
+    if args.study:
+        rows = study(env, curve, control, probe, plant, band, code, STUDY_SETTINGS)
+        print(f"cpu_study_s = {sum(row['cpu_s'] for row in rows):.1f}")
+        return 0
+
     settled, columns, settling_cpu = settling_run(env, curve, control, probe["divider_delay"], probe, code,
                                                   behavioural)
     print(f"cpu_settling_s = {settling_cpu:.1f}")
@@ -554,27 +670,15 @@ def main(argv=None):
     settled.pop("power_mw")
     print("settling run, oscillator and dividers behavioural and fitted at this corner:")
     report(settled)
-    # The detector's static offset follows its inputs' edges, which here are the fitted divider's and not
-    # the curve deck's, so the model takes the run's own offset, the mean of the JUDGED_CYCLES before the
-    # first step, and compares the dynamics alone.
-    trajectories = [step_trajectories(columns, env.vdd, step_cycle, step) for step_cycle, step in STEPS]
-    held = float(np.mean(trajectories[0][0][STEP_BEFORE - JUDGED_CYCLES:STEP_BEFORE]))
-    moved = plant.curve.lock_offset(code)
-    plant = plant.with_lock_point(code, held)
-    print(f"the model's lock point moves from {moved * 1e12:.2f} ps to the run's {held * 1e12:.2f} ps")
-    for (step_cycle, step), (run_phase, state) in zip(STEPS, trajectories):
-        model_phase = model_trajectory(plant, band, state, run_phase[0], step, code)
-        suffix = "" if step == STEP else f"_{step * 1e12:.0f}ps"
-        (env.folder / f"step_trajectories{suffix}.json").write_text(json.dumps({
-            "corner": env.corner, "period_s": PERIOD, "step_s": step, "before": STEP_BEFORE, "code": code,
-            "run_s": list(run_phase), "model_s": list(model_phase)}) + "\n")
-        error = model.step_error_pct(model_phase, run_phase, step, STEP_BEFORE, STEP_AFTER)
+    agreed = agreement(env, plant, band, columns, code)
+    print(f"the model's lock point moves from {agreed['moved_ps']:.2f} ps to the run's {agreed['held_ps']:.2f} ps")
+    print(f"held_offset_ps = {agreed['held_ps']:.2f}")
+    for _, step in STEPS:
+        error = agreed[f"step_error_{step * 1e12:.0f}ps_pct"]
         print(f"{step * 1e12:.0f} ps step: step_error_pct = {error:.2f}")
         print(f"step_error_pct = {error:.2f}")
-        if step == SMALL_STEP:
-            factor = fitted_gain(plant, band, state, run_phase, step, code)
-            print(f"the model fits the settling run best with its detector gain times {factor:.4f}")
-            print(f"gain_ratio = {1 / factor:.4f}")
+    print(f"the model fits the settling run best with its detector gain times {1 / agreed['gain_ratio']:.4f}")
+    print(f"gain_ratio = {agreed['gain_ratio']:.4f}")
     sys.stdout.flush()
     locked, locked_cpu = locked_run(env, band, settled["vctrl_end_v"], probe)
     power = locked.pop("power_mw")
