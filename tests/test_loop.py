@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waimea import loop, spice
+from waimea import characterise, loop, spice
 from waimea.measure import MeasurementError
 
 VDD = 1.2
@@ -449,3 +449,147 @@ def test_static_gain_error_against_the_table():
     plant.control_transfer = None
     with pytest.raises(MeasurementError):
         loop.static_gain_error_pct(plant, 7, 0.575)
+
+
+# RUN STARTED IN LOCK: PLACEMENT AND EVERY CYCLE
+
+def probe_columns(feedback_edges, reference_delay=60e-12, stop=10.5e-9):
+    """Probe waveforms: a tank at 7.5 GHz, a chain rising 20 ps after its input, and the given feedback edges."""
+    time = np.arange(0, stop, 0.5e-12)
+    tank = np.sin(2 * np.pi * 7.5e9 * time)
+    columns = {"time": time, "tank": tank, "ip": (tank > 0) * VDD, "in": (tank <= 0) * VDD}
+    previous = columns["ip"]
+    for name in ("fb_hi", "fb_2", "fb_4", "fb_8"):
+        previous = np.interp(time - 20e-12, time, previous, left=0.0)
+        columns[name] = previous
+    feedback = np.zeros_like(time)
+    for edge in feedback_edges:
+        feedback[(time >= edge) & (time < edge + 1e-9)] = VDD
+    columns["fb"] = feedback
+    columns["ref_in"] = clock(time, loop.PERIOD, 0.5e-9)
+    columns["ref"] = clock(time, loop.PERIOD, 0.5e-9 + reference_delay)
+    return columns
+
+
+def test_probe_reads_the_first_period_and_the_steady_one():
+    probe = characterise.probe_figures(probe_columns([0.4e-9, 5.32e-9, 9.55e-9]), VDD)
+    assert probe["first_feedback"] == pytest.approx(0.4e-9, abs=1e-12)
+    assert probe["second_feedback"] == pytest.approx(5.32e-9, abs=1e-12)
+    assert probe["feedback_period"] == pytest.approx(4.23e-9, abs=1e-12)
+    assert probe["reference_delay"] == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_probe_with_two_feedback_edges_fails():
+    with pytest.raises(MeasurementError, match="2 edges in the probe run, not three"):
+        characterise.probe_figures(probe_columns([0.4e-9, 5.32e-9]), VDD)
+
+
+def test_probe_run_holds_the_pump_off_and_reaches_the_third_edge(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    for key, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
+                       ("DIR", tmp_path), ("VDD", "1.2"), ("CORNER", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    decks = {}
+
+    def run(deck, folder, name):
+        decks[name] = deck
+        raise MeasurementError("stopped after the deck")
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(MeasurementError, match="stopped"):
+        characterise.probe_run(spice.Environment(), 6, 0.56)
+    deck = decks["probe"]
+    assert "vcpen cp_en_src 0 0.0" in deck and "vcpen cp_en_src 0 1.2" not in deck
+    assert "tran 1p 1.050000e-08" in deck
+
+
+def probe_at(first=0.4e-9, second=5.324e-9, delay=60e-12):
+    return {"first_feedback": first, "second_feedback": second, "feedback_period": loop.PERIOD,
+            "reference_delay": delay}
+
+
+def test_locked_reference_sits_before_the_first_and_second_feedback_edges():
+    first_edge, stretch = loop.locked_edges(probe_at())
+    detector = first_edge + loop.REFERENCE_EDGE / 2 + 60e-12
+    assert detector == pytest.approx(0.4e-9 - loop.LOCKED_LAG, abs=1e-15)
+    edges = pwl_edges(loop.reference(VDD, first_edge, ((1, stretch),), 6 * loop.PERIOD))
+    assert edges[1] - edges[0] == pytest.approx(5.324e-9 - 0.4e-9, abs=1e-15)
+    assert np.diff(edges)[1:] == pytest.approx(np.full(edges.size - 2, loop.PERIOD), abs=1e-15)
+
+
+def test_locked_reference_before_time_zero_fails():
+    with pytest.raises(MeasurementError, match="too early"):
+        loop.locked_edges(probe_at(first=0.1e-9, second=5.0e-9))
+
+
+@pytest.mark.parametrize("second", [0.4e-9 + 1.6 * 4.255e-9, 0.4e-9 + 0.4 * 4.255e-9])
+def test_locked_first_period_far_from_the_reference_fails(second):
+    with pytest.raises(MeasurementError, match="first period"):
+        loop.locked_edges(probe_at(second=second))
+
+
+def test_locked_offset_is_printed_for_every_cycle():
+    offsets = [100e-12, 95e-12, 80e-12, 60e-12, 45e-12]
+    figures = loop.locked_check(locked_waveforms(offsets, 0.01), VDD)
+    for cycle, offset in enumerate(offsets, 1):
+        assert figures[f"locked_offset_{cycle}_ps"] == pytest.approx(offset * 1e12, abs=3.0)
+    assert "locked_offset_6_ps" not in figures
+
+
+# SETTLING RUN: DECK AND STUDY
+
+def test_settling_deck_holds_no_divider_by_four_and_the_preset_gates(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    for key, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
+                       ("DIR", tmp_path), ("VDD", "1.2"), ("CORNER", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    decks = {}
+
+    def run(deck, folder, name):
+        decks[name] = deck
+        raise MeasurementError("stopped after the deck")
+    monkeypatch.setattr(spice, "run", run)
+    curve = ([0.35, 0.575, 0.8], [7.3e9, 7.52e9, 7.7e9])
+    load = {"reference_delay": 60e-12, "control_input": {"c_direct": 1e-13, "r_direct": 1e9, "c_varactor": 1e-13,
+                                                         "c_couple": 1e-13, "r_bias": 1e5},
+            "control_path": (0.0, 0.0)}
+    env = spice.Environment()
+    for name, step_max, trtol in (("coarse", 20e-12, None), ("fine", 5e-12, 1)):
+        with pytest.raises(MeasurementError, match="stopped"):
+            loop.settling_run(env, curve, 0.575, 300e-12, load, 15, step_max=step_max, trtol=trtol, name=name)
+    coarse, fine = decks["coarse"], decks["fine"]
+    for absent in ("div4", "xrefdiv", "xfbdiv", "sel0 sel1 vctrl preset"):
+        assert absent not in coarse
+    assert "xpreset vdd 0 vctrl preset_gates" in coarse and ".subckt preset_gates" in coarse
+    assert ".option method=trap\n" in coarse and "tran 1p 1.950000e-06 0 2.000000e-11" in coarse
+    assert ".option method=trap trtol=1\n" in fine and "tran 1p 1.950000e-06 0 5.000000e-12" in fine
+    assert "oscillator_divider_fine.sp" in fine and (tmp_path / "oscillator_divider_coarse.sp").is_file()
+
+
+def test_edge_difference_of_a_known_offset():
+    times = np.arange(100) * loop.PERIOD
+    finest = (times, np.zeros(100))
+    offsets = np.where(np.arange(100) % 2 == 0, 3e-12, -3e-12)
+    offsets[-1] = 10e-12          # after the first 300 ns
+    row = loop.edge_difference((times, offsets), finest)
+    early = times < 300e-9
+    assert row["edge_rms_early_ps"] == pytest.approx(3.0)
+    assert row["edge_worst_early_ps"] == pytest.approx(3.0)
+    assert row["edge_rms_ps"] == pytest.approx(np.sqrt((99 * 9 + 100) / 100))
+    assert early.sum() == 71
+    swapped = loop.edge_difference(finest, (times, offsets))
+    assert swapped["edge_rms_ps"] == pytest.approx(row["edge_rms_ps"])
+
+
+@pytest.mark.parametrize("other", [np.arange(99) * 4.255e-9, np.arange(100) * 4.255e-9 + 2e-12])
+def test_edge_difference_of_runs_with_other_reference_edges_fails(other):
+    times = np.arange(100) * 4.255e-9
+    with pytest.raises(MeasurementError, match="same reference edges"):
+        loop.edge_difference((other, np.zeros(other.size)), (times, np.zeros(100)))
+
+
+def test_study_settings_end_at_the_finest():
+    steps = [step for _, step, _ in loop.STUDY_SETTINGS]
+    assert steps[-1] == min(steps) and loop.STUDY_SETTINGS[-1][2] == 1
+    assert (loop.SETTLING_STEP_MAX, loop.SETTLING_TRTOL) in [(step, trtol) for _, step, trtol in loop.STUDY_SETTINGS]
