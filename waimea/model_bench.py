@@ -409,7 +409,7 @@ def step_plot(corner, phase_step, folder=None):
 
     figure, axes = pyplot.subplots(figsize=(5.0, 3.0), dpi=100)
     cycles = np.arange(run.size)
-    axes.plot(cycles, run, label="settling run (schematic)")
+    axes.plot(cycles, run, label="settling run (fitted stand-ins)")
     axes.plot(cycles, loop_model, "--", label="sampled model")
     axes.set_xlabel("reference cycles after the step")
     axes.set_ylabel("feedback minus reference (ps)")
