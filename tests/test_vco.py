@@ -289,3 +289,51 @@ def test_frequency_under_the_step_rule_passes_in_order():
 def test_frequency_above_the_step_rule_fails_in_either_place(values):
     with pytest.raises(MeasurementError, match="fewer than 50 steps"):
         vco.within_step_rule(values)
+
+
+# CONTROL SOURCE
+
+class SourceEnv:
+    vdd = 1.2
+    folder = Path("/nonexistent")
+
+    def preamble(self, *includes, behavioural=()):
+        return "* preamble"
+
+
+def test_control_source_decks_differ_only_in_the_source(monkeypatch):
+    monkeypatch.setattr(vco, "input_stages", lambda: "* input stages\n")
+    decks = vco.control_source_decks(SourceEnv(), 6, 0.562)
+    resistor, filtered = decks["resistor"], decks["filter"]
+    assert "rctrl control vctrl 1000" in resistor and "lpf" not in resistor
+    assert "xlpf control vctrl 0 lpf" in filtered and "rctrl" not in filtered
+    assert "vctrl control 0 dc 0.56200" in resistor and "vctrl control 0 dc 0.56200" in filtered
+    assert resistor.replace("rctrl control vctrl 1000", "xlpf control vctrl 0 lpf").replace(
+        "source_resistor", "source_filter") == filtered
+
+
+def test_source_figures_of_a_known_tank_and_ripple():
+    time = np.arange(0, 12.01e-9, 1e-12)
+    columns = {"time": time, "tank": np.sin(2 * np.pi * 7.52e9 * time),
+               "vctrl": 0.55 + 0.04 * np.sin(2 * np.pi * 15.04e9 * time)}
+    figures = vco.source_figures(columns)
+    assert figures["frequency_hz"] == pytest.approx(7.52e9, rel=1e-3)
+    assert figures["vctrl_mean_v"] == pytest.approx(0.55, abs=1e-3)
+    assert figures["vctrl_pp_mv"] == pytest.approx(80.0, rel=0.01)
+
+
+def test_source_run_short_of_its_window_fails():
+    time = np.arange(0, 4e-9, 1e-12)
+    columns = {"time": time, "tank": np.sin(2 * np.pi * 7.52e9 * time), "vctrl": np.full(time.size, 0.55)}
+    with pytest.raises(MeasurementError, match="does not cover"):
+        vco.source_figures(columns)
+
+
+def test_garbled_control_source_argument_fails(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    for key, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
+                       ("DIR", tmp_path), ("VDD", "1.2"), ("CORNER", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    with pytest.raises(MeasurementError, match="BAND:V,V"):
+        vco.main(["--control-source", "six:0.5"])
