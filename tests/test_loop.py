@@ -582,7 +582,13 @@ def test_edge_difference_of_a_known_offset():
     assert swapped["edge_rms_ps"] == pytest.approx(row["edge_rms_ps"])
 
 
-@pytest.mark.parametrize("other", [np.arange(99) * 4.255e-9, np.arange(100) * 4.255e-9 + 2e-12])
+def test_edge_difference_pairs_reference_edges_a_few_picoseconds_apart():
+    times = np.arange(100) * 4.255e-9
+    row = loop.edge_difference((times + 2e-12, np.full(100, 1e-12)), (times, np.zeros(100)))
+    assert row["edge_rms_ps"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("other", [np.arange(99) * 4.255e-9, np.arange(100) * 4.255e-9 + 20e-12])
 def test_edge_difference_of_runs_with_other_reference_edges_fails(other):
     times = np.arange(100) * 4.255e-9
     with pytest.raises(MeasurementError, match="same reference edges"):

@@ -26,12 +26,15 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1.0 / REFERENCE
 DIVISION = 32
 SETTLING_STOP = 1.95e-6   # the judged cycles end 96 cycles after the large step
-# The settling run's step control, chosen by the convergence study at tt (note "Settling run step control").
+# The settling run's step control, chosen by the convergence study at tt (note "Settling run step control"):
+# the cheapest setting whose edges stay within 0.5 ps rms of the finest over the run and whose gain ratio is
+# within 0.02 of the finest's. ngspice's default trtol of 7 left 2.7 ps rms at 20 ps.
 SETTLING_STEP_MAX = 20e-12
-SETTLING_TRTOL = None     # None keeps ngspice's default truncation-error tolerance
+SETTLING_TRTOL = 1        # None keeps ngspice's default truncation-error tolerance
 # The study's settings, from coarse to fine: label, largest step, trtol. The last is the reference.
 STUDY_SETTINGS = (("20ps", 20e-12, None), ("20ps_trtol1", 20e-12, 1), ("10ps_trtol1", 10e-12, 1),
                   ("5ps", 5e-12, None), ("5ps_trtol1", 5e-12, 1))
+PAIRING = 10e-12          # two runs' reference edges pair within this, far less than a period
 STUDY_EARLY = 300e-9      # the edges are also compared over the first 300 ns, as the design review did
 JUDGED_CYCLES = 16
 START_LAG = 0.5e-9
@@ -565,10 +568,12 @@ def edge_difference(run, finest, early=STUDY_EARLY):
     """Rms and largest difference of two runs' offsets, over the first `early` seconds and over the whole run.
 
     Each run is (reference edges, offsets); the runs must hold the same
-    reference edges, within a picosecond, in the same number.
+    number of reference edges, each within PAIRING of the other's, so that they
+    pair cycle by cycle. The buffered reference edge itself moves with the step
+    control (1.4 ps at 20 ps against 5 ps at tt), and that is part of the offsets.
     """
     (times, offsets), (finest_times, finest_offsets) = run, finest
-    if times.size != finest_times.size or times.size == 0 or np.max(np.abs(times - finest_times)) > 1e-12:
+    if times.size != finest_times.size or times.size == 0 or np.max(np.abs(times - finest_times)) > PAIRING:
         raise MeasurementError("the two settling runs do not hold the same reference edges")
     difference = np.asarray(offsets) - np.asarray(finest_offsets)
     first = difference[times - times[0] < early]
