@@ -75,14 +75,21 @@ def test_stepped_source_holds_each_level_until_its_step():
     assert times[3] == pytest.approx(steps[2], rel=1e-4)
 
 
-def test_lock_point_picks_the_band_nearest_its_middle():
-    controls = (0.35, 0.8)
-    table = np.array([[7.60e9, 7.76e9], [7.45e9, 7.61e9], [7.30e9, 7.46e9]])
-    band, control = vco.lock_point(table, controls, 7.53e9)
-    assert band == 1
-    assert control == pytest.approx(0.35 + 0.45 * 0.5)
-    with pytest.raises(MeasurementError):
-        vco.lock_point(table, controls, 8.0e9)
+def test_bench_prints_the_tuning_figures_and_runs_no_control_step(monkeypatch, capsys):
+    low, high = bands()
+    levels = np.asarray(vco.LEVELS)
+    share = (levels - levels[0]) / (levels[-1] - levels[0])
+    table = low[:, None] + (high - low)[:, None] * share
+    monkeypatch.setattr(vco.spice, "Environment", Env)
+    monkeypatch.setattr(vco, "tuning", lambda env, controls, inputs_only: (table, np.full(16, 1.1), 12.0))
+
+    def no_step(*args, **options):
+        raise AssertionError("the vco bench ran a control step")
+    monkeypatch.setattr(vco, "control_step", no_step)
+    assert vco.main() == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert names == ["fout_min_ghz", "fout_max_ghz", "overlap_steps", "kvco_mhz_v", "band_step_mhz",
+                     "kvco_flatness_pct", "varactor_vgb_peak_v", "cpu_tuning_s", "cpu_s"]
 
 
 def test_missing_band_file_fails(tmp_path):
@@ -232,9 +239,6 @@ def test_admittance_of_a_known_capacitance():
     for value, frequency_hz in zip(admittance, frequencies):
         assert value.imag / (2 * np.pi * frequency_hz) == pytest.approx(0.3e-12, rel=1e-2)
         assert abs(value.real) < 0.05 * abs(value.imag)
-    figures = vco.transfer_figures(np.array([350e6, 350e6]), 350e6, admittance, frequencies)
-    assert figures["control_capacitance_ff"] == pytest.approx(300, rel=1e-2)
-    assert figures["transfer_mag_30mhz"] == pytest.approx(1.0)
 
 
 def test_drift_common_to_both_runs_cancels():

@@ -1,4 +1,8 @@
-"""VCO bench: tuning of every band, gain flatness, varactor stress and the control path at the lock point."""
+"""VCO bench: tuning of every band, gain flatness and varactor stress.
+
+The control step below is run by the model bench and the loop bench, which measure the control path at
+their own lock points; this bench prints no figure of it.
+"""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -257,20 +261,6 @@ def tuning_table(env, controls, bands=range(BANDS), name="tuning"):
     return table, cpu
 
 
-def lock_point(table, controls, target=TARGET):
-    """Band that holds the target nearest the middle of its range, and the control there."""
-    best = None
-    for band, row in enumerate(table):
-        position = (target - row[0]) / (row[-1] - row[0])
-        if 0.0 <= position <= 1.0 and (best is None or abs(position - 0.5) < abs(best[1] - 0.5)):
-            best = (band, position)
-    if best is None:
-        raise MeasurementError(f"no band reaches {target / 1e9:.4f} GHz")
-    row = table[best[0]]
-    order = np.argsort(row)
-    return best[0], float(np.interp(target, row[order], np.asarray(controls, dtype=float)[order]))
-
-
 # CONTROL STEP
 
 def control_step(env, band, control, name="control_step", inputs_only=False, buffers=True):
@@ -374,20 +364,10 @@ def figures_of(low, high):
     }
 
 
-def transfer_figures(transfer, low_frequency, admittance, frequencies=TRANSFER_FREQUENCIES):
-    figures = {}
-    for value, frequency_hz in zip(transfer, frequencies):
-        label = f"{frequency_hz / 1e6:g}mhz"
-        figures[f"transfer_mag_{label}"] = float(abs(value) / low_frequency)
-        figures[f"transfer_deg_{label}"] = float(np.degrees(np.angle(value / low_frequency)))
-    figures["control_capacitance_ff"] = float(admittance[0].imag / (2 * np.pi * frequencies[0])) * 1e15
-    return figures
-
-
 def main(argv=None):
     env = spice.Environment()
-    # The oscillator sees the buffers only through their input pairs, so the tuning runs and the
-    # control step carry the input stages alone.
+    # The oscillator sees the buffers only through their input pairs, so the tuning runs carry the
+    # input stages alone.
     table, stress, tuning_cpu = tuning(env, LEVELS, inputs_only=True)
     low, high = table[:, 0], table[:, -1]
     for band in range(BANDS):
@@ -396,19 +376,10 @@ def main(argv=None):
     figures = figures_of(low, high)
     figures["kvco_flatness_pct"] = gain_flatness(LEVELS, table, (CONTROL_LOW, CONTROL_HIGH), LOCK_WINDOW)
     figures["varactor_vgb_peak_v"] = float(stress.max())
-
-    band, control = lock_point(table, LEVELS)
-    stepped, held, step_cpu = control_step(env, band, control, inputs_only=True)
-    transfer, low_frequency, admittance = step_response(stepped, held, TRANSFER_FREQUENCIES)
-    figures["lock_band"] = band
-    figures["lock_control_v"] = control
-    figures["kvco_lock_mhz_v"] = low_frequency / 1e6
-    figures.update(transfer_figures(transfer, low_frequency, admittance))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_tuning_s = {tuning_cpu:.1f}")
-    print(f"cpu_control_step_s = {step_cpu:.1f}")
-    print(f"cpu_s = {tuning_cpu + step_cpu:.1f}")
+    print(f"cpu_s = {tuning_cpu:.1f}")
     return 0
 
 

@@ -160,9 +160,8 @@ predates the trimmed code and the 20 ps step.
 | Figure | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|
 | Band and pump code that the trim picks for 235 MHz | 6, 14 | 6, 15 | 5, 14 | extracted divider | pump bench |
-| VCO gain at the lock point | 425 MHz/V | 433 MHz/V | 415 MHz/V | extracted divider | vco bench |
-| Control-path transfer at 3 MHz and 30 MHz | -0.22, -2.1 deg | -0.23, -2.2 deg | -0.17, -1.7 deg | extracted divider | vco bench |
-| Control capacitance of the oscillating VCO | 276 fF | 261 fF | 292 fF | extracted divider | vco bench |
+| Static gain of the oscillating VCO, fitted to its control path at the model bench's band and control | 425.7 MHz/V | 434.8 MHz/V | 417.5 MHz/V | extracted divider | model bench, plant command (`make plant-cases` on commit 00d61dd) |
+| Control path of the oscillating VCO: fitted zero and pole; phase at 3 MHz and 30 MHz | 0.637, 0.827 ns; -0.21, -2.0 deg | 0.972, 1.187 ns; -0.23, -2.2 deg | 0.584, 0.773 ns; -0.21, -2.0 deg | extracted divider | model bench, plant command (`make plant-cases` on commit 00d61dd) |
 | Codes the trim can give, any reference, band and lock point (K = 520) | 13 to 15 | 14 to 16 | 13, 14 | model | model bench |
 | Charge slope at the lock point over the DC current, first code | 1.127 | 1.089 | 1.152 | schematic | model bench |
 | Lock point of the charge curve (feedback late), first code | 6.9 ps | 10.4 ps | 3.3 ps | schematic | model bench |
@@ -177,6 +176,23 @@ predates the trimmed code and the 20 ps step.
 | Power of the locked loop | 27.3 mW | 21.3 mW | 33.8 mW | extracted divider | loop bench, run started in lock |
 | Divider delay, tank to feedback | 583 ps | 774 ps | 449 ps | extracted divider | loop bench, probe run |
 | Jitter estimate, share of the pump and of the VCO | 0.217, 0.089 ps | 0.289, 0.101 ps | 0.165, 0.088 ps | model | model bench |
+
+The vco bench no longer runs a control step at its lock point, since none of its figures fed a row
+(`doc/notes/vco_budget.rst`, section "Control step cut from the vco bench"). Its last figures, in the CI run
+of 475c329, were a gain of 425, 433 and 415 MHz/V at the lock point, a control-path phase of -0.22 and
+-2.1, -0.23 and -2.2, and -0.17 and -1.7 deg at 3 and 30 MHz, and a control capacitance of the oscillating
+VCO of 276, 261 and 292 fF, at tt, ss and ff. The same pair of control-step runs is made by the model bench
+at its characterisation point, with no phase buffer on the divider, and by the loop bench at the settling
+run's band and start control, with the six buffers. The model bench prints the fitted zero and pole of the
+control path (`control path:`) and writes the measured transfer at 1, 2, 3, 10 and 30 MHz to its plant file.
+The two rows above are from the plant files of `make plant-cases` on commit 00d61dd
+(`tests/cases/plant_{tt,ss,ff}.json`): the zero and pole are those the plant command printed, and the
+static gain and phase were computed from the stored transfer with `waimea.plant.fit_control_path`, the
+function the loop bench uses. The loop bench prints the static gain of the oscillating VCO beside the tuning
+table's local slope (`static gain of the oscillating VCO`), which the row vco_static_gain judges. The control
+capacitance is no longer printed as one figure: the model bench and the loop bench fit a network to the
+oscillating VCO's control input and print its elements (`control input of the VCO (oscillating):`, c_direct,
+r_direct, c_varactor, c_couple and r_bias), which the model and the settling run use.
 
 ### Block benches at tt
 
@@ -269,8 +285,10 @@ What changed since the release, each with its comparison in a note:
   charge curves start with one aligned cycle, and the sampled model keeps its filter factors. At tt the
   worst lock_us moved by 0.15 us (a stretch row) and every other figure by far less than a tenth of its
   margin (`doc/notes/model_budget.rst`, `doc/notes/vco_budget.rst`).
-- The vco bench loads the divider with the buffers' input stages in its tuning runs and control step. At
-  tt every figure moved by less than a thousandth of its margin (`doc/notes/vco_budget.rst`).
+- The vco bench loads the divider with the buffers' input stages in its tuning runs. At tt every figure
+  moved by less than a thousandth of its margin (`doc/notes/vco_budget.rst`). It no longer runs the control
+  step at the lock point, whose figures fed no row; at ss that saves its 22 to 23 s of CPU
+  (`doc/notes/vco_budget.rst`, section "Control step cut from the vco bench").
 - The loop bench finds its band by a search on demand, 8 to 10 band ends instead of 32, and measures the
   pump at its trimmed code and full scale only (`doc/notes/loop_budget.rst`). Its settling run is left as
   it is, since it sits at its numerical noise floor.
@@ -321,7 +339,7 @@ from `requirements.txt`:
 | `make test` | short tests of the measurement code |
 | `make loop CORNER=tt` | the whole loop on transistors for 1.2 us at a corner, through `signoff sim` (hours) |
 | `make loop-two-run CORNER=tt` | the loop bench that signoff judges: settling run and the run started in lock |
-| `make vco CORNER=tt` | every band at six control voltages with the divider as load, gain flatness, control path |
+| `make vco CORNER=tt` | every band at six control voltages with the divider as load, gain flatness, varactor stress |
 | `make model CORNER=tt` | the block characterisation and the sampled loop model at a corner |
 | `make plant-cases` | the model bench's plant command (every band) at tt, ss and ff, copying each corner's plant data into `tests/cases` |
 | `make logic` | the cocotb bench of the logic around the model, and the Icarus reset test |
