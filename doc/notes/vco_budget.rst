@@ -1,8 +1,9 @@
 VCO tuning runs loaded by the buffers' input stages
 ===================================================
 
-The vco bench steps vctrl through six levels in one transient a band, on all sixteen bands, and then runs
-a stepped and a held control step at the lock point. Every run held the bias, the VCO, the extracted CML
+The vco bench steps vctrl through six levels in one transient a band, on all sixteen bands, and then ran
+a stepped and a held control step at the lock point (cut on commit d515ec8, see "Control step cut from the
+vco bench"). Every run held the bias, the VCO, the extracted CML
 divider and its six complete CML-to-CMOS buffers with their 100 fF loads, and the buffers were 120 of the
 deck's 219 transistors.
 
@@ -117,3 +118,79 @@ Not run
 -------
 
 Neither bench was run with this load at ss or ff, and the pump DAC fault was run at tt only.
+
+Control step cut from the vco bench
+-----------------------------------
+
+After its tuning runs the vco bench ran a stepped and a held control-step transient at its lock point and
+printed lock_band, lock_control_v, kvco_lock_mhz_v, transfer_mag and transfer_deg at 1, 3 and 30 MHz and
+control_capacitance_ff. No row of the configuration reads them, so commit d515ec8 takes the pair out of
+the bench, which now prints the tuning figures alone. The model bench and the loop bench still run the same
+pair of decks for their control path.
+
+The vco bench was run at ss on both sides at the same time, twice:
+``/usr/bin/time -v signoff sim signoff/waimea.toml vco --corner ss``. Before is commit dbde6a3 in a clone of
+its own, after is commit d515ec8 (the run was made from its working tree before the commit, with
+waimea/vco.py as committed; the commit's other files are not read by the bench). ``make deps layout`` built
+the divider's layout in each tree, and the two extracted divider netlists were the same. Both runs hold the
+bias, the VCO, the coil and the buffers' input stages from their schematics and the divider extracted from
+its layout (Magic), at ss: mos_ss, the resistors, capacitors and HBTs at wcs, 125 C and 1.14 V.
+
+Before carries the older largest step of 2.5 ps and after the 2.4 ps of commit db8ffee. The tuning decks of
+the two runs differ in that step alone, so every change of a tuning figure below comes from the step. The
+second pair of runs gave the same figures as the first to every printed digit.
+
+Results at ss
+~~~~~~~~~~~~~
+
+The figures of the tuning table were computed again from each run's waveform files with that tree's own
+bench functions, to more digits than the log prints. The margin is the distance to the row's limit in the
+before run.
+
+=========================  ==========  ============  ==========  ==============
+Figure                     Before      After         Change      Margin
+=========================  ==========  ============  ==========  ==============
+fout_min_ghz               3.3898688   3.3901236     +0.255 MHz  290.1 MHz
+fout_max_ghz               4.1002654   4.1007000     +0.435 MHz  260.3 MHz
+overlap_steps              1.0127642   1.0124304     -0.00033    0.680
+kvco_flatness_pct          8.2631479   8.2492749     -0.0139     1.737
+varactor_vgb_peak_v        1.1013907   1.1012889     -0.102 mV   0.499 V
+kvco_mhz_v                 406.5355    406.5848      +0.049      no row
+band_step_mhz              82.5957     82.6181       +0.022      no row
+lock_band                  6           not printed               no row
+lock_control_v             0.5587      not printed               no row
+kvco_lock_mhz_v            433.1555    not printed               no row
+transfer_mag_1mhz          1.0000      not printed               no row
+transfer_deg_1mhz          -0.0772     not printed               no row
+transfer_mag_3mhz          0.9999      not printed               no row
+transfer_deg_3mhz          -0.2316     not printed               no row
+transfer_mag_30mhz         0.9921      not printed               no row
+transfer_deg_30mhz         -2.2242     not printed               no row
+control_capacitance_ff     261.0953    not printed               no row
+=========================  ==========  ============  ==========  ==============
+
+Every entry of the tuning table rose by 0.51 to 0.87 MHz at the VCO (7.5e-5 to 1.1e-4 of the frequency),
+and each band's varactor peak moved by -0.24 to +0.26 mV. The largest change against its margin is
+kvco_flatness_pct, at 0.8 % of its margin; every other row moved by less than 0.2 % of its margin. The
+highest frequency at the VCO, 8.2014 GHz on band 0 at 0.8 V, gets 50.8 steps of 2.4 ps a cycle.
+
+======================  ==========  ==========  ==========  ==========
+CPU (s)                 Before, 1   After, 1    Before, 2   After, 2
+======================  ==========  ==========  ==========  ==========
+cpu_tuning_s            261.6       277.6       323.6       327.9
+cpu_control_step_s      23.0        none        22.3        none
+cpu_s                   284.6       277.6       345.9       327.9
+user time of the run    285.7       278.3       346.8       329.2
+wall time of the run    2:03        1:53        3:01        2:50
+======================  ==========  ==========  ==========  ==========
+
+The user time is that of ``/usr/bin/time`` over the whole ``signoff sim``, its own Python included. The
+first pair started at 19:00 UTC, at a load average near 3 from three whole-loop runs of other sessions; the
+second started at 19:18 UTC at a load average near 5, with two more runs of other sessions on the machine.
+The cut saves the control step's 22 to 23 s. The tuning took 16.0 s (6.1 %) more in the first pair and
+4.3 s (1.3 %) more in the second, which is the 4.2 % more steps that 2.4 ps asks where the step is at its
+largest, within the spread of CPU seconds on the shared machine. cpu_s fell by 7.0 s in the first pair and
+by 18.0 s in the second.
+
+Neither side was run at tt or ff, nor on two cores. The model bench and the loop bench, which keep the
+control step, were not run for this change.
