@@ -503,23 +503,40 @@ def test_probe_run_holds_the_pump_off_and_reaches_the_third_edge(monkeypatch, tm
     assert "tran 1p 1.050000e-08" in deck
 
 
-def probe_at(first=0.4e-9, second=5.324e-9, delay=60e-12):
-    return {"first_feedback": first, "second_feedback": second, "feedback_period": loop.PERIOD,
+def probe_at(first=0.4e-9, second=5.324e-9, delay=60e-12, period=4.2442e-9):
+    return {"first_feedback": first, "second_feedback": second, "feedback_period": period,
             "reference_delay": delay}
 
 
-def test_locked_reference_sits_before_the_first_and_second_feedback_edges():
-    first_edge, stretch = loop.locked_edges(probe_at())
+def test_locked_reference_sits_before_each_feedback_edge_at_the_steady_period():
+    first_edge, stretch, period = loop.locked_edges(probe_at())
+    assert period == pytest.approx(4.2442e-9)
     detector = first_edge + loop.REFERENCE_EDGE / 2 + 60e-12
     assert detector == pytest.approx(0.4e-9 - loop.LOCKED_LAG, abs=1e-15)
-    edges = pwl_edges(loop.reference(VDD, first_edge, ((1, stretch),), 6 * loop.PERIOD))
+    edges = pwl_edges(loop.reference(VDD, first_edge, ((1, stretch),), 6 * period, period))
     assert edges[1] - edges[0] == pytest.approx(5.324e-9 - 0.4e-9, abs=1e-15)
-    assert np.diff(edges)[1:] == pytest.approx(np.full(edges.size - 2, loop.PERIOD), abs=1e-15)
+    assert np.diff(edges)[1:] == pytest.approx(np.full(edges.size - 2, 4.2442e-9), abs=1e-15)
+    assert edges.size == 6
+
+
+@pytest.mark.parametrize("period", [1 / 245e6, 1 / 225e6])
+def test_locked_reference_outside_the_specified_range_fails(period):
+    with pytest.raises(MeasurementError, match="outside 230 to 240 MHz"):
+        loop.locked_edges(probe_at(period=period))
 
 
 def test_locked_reference_before_time_zero_fails():
     with pytest.raises(MeasurementError, match="too early"):
         loop.locked_edges(probe_at(first=0.1e-9, second=5.0e-9))
+
+
+@pytest.mark.parametrize("rise, sign", [(0.01, 1), (-0.01, -1)])
+def test_correction_sign_reads_vctrl_through_its_ripple(rise, sign):
+    offsets = [100e-12, 95e-12, 80e-12, 60e-12, 45e-12]
+    columns = locked_waveforms(offsets, rise)
+    # 140 mV of ripple at 15 GHz: the last sample less the sample at the second edge reads -20 mV for the 10 mV rise
+    columns["vctrl"] = columns["vctrl"] + 0.07 * np.sin(2 * np.pi * 15.04e9 * columns["time"])
+    assert loop.locked_check(columns, VDD)["correction_sign"] == sign
 
 
 @pytest.mark.parametrize("second", [0.4e-9 + 1.6 * 4.255e-9, 0.4e-9 + 0.4 * 4.255e-9])

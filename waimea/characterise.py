@@ -499,16 +499,16 @@ def controls(band, vdd, code=LOOP_PUMP_CODE, pump=True):
     return lines
 
 
-def reference(vdd, first_edge, steps=None, stop=STOP):
+def reference(vdd, first_edge, steps=None, stop=STOP, period=PERIOD):
     """Reference source behind 50 ohm; from each step's cycle on every edge comes its step later."""
-    high = PERIOD / 2 - REFERENCE_EDGE
+    high = period / 2 - REFERENCE_EDGE
     if not steps:
         return [f"vref ref_src 0 pulse(0 {vdd} {first_edge:.6e} {REFERENCE_EDGE} {REFERENCE_EDGE} {high:.6e} "
-                f"{PERIOD:.6e})", "rref ref_src ref_in 50"]
+                f"{period:.6e})", "rref ref_src ref_in 50"]
     points = ["0 0"]
     cycle = 0
     while True:
-        start = first_edge + cycle * PERIOD + sum(step for at, step in steps if cycle >= at)
+        start = first_edge + cycle * period + sum(step for at, step in steps if cycle >= at)
         if start > stop:
             break
         for time, level in ((start, 0.0), (start + REFERENCE_EDGE, vdd), (start + REFERENCE_EDGE + high, vdd),

@@ -40,6 +40,7 @@ JUDGED_CYCLES = 16
 START_LAG = 0.5e-9
 LOCKED_LAG = 100e-12
 LOCKED_CYCLES = 10
+REFERENCE_RANGE = (230e6, 240e6)   # the specification's reference range
 SETTLING_FIRST_EDGE = 1.0e-9
 SMALL_STEP = 20e-12    # where the small-signal gain at the lock point sets the response
 SMALL_STEP_CYCLE = 264  # the R1 C1 tail of the 0.5 ns start lag held the 64 cycles before cycle 232 within
@@ -228,13 +229,15 @@ def locked_check(columns, vdd):
     feedback_edges = crossings(time, columns["fb"], vdd / 2, "rise")
     if reference_edges.size < 3:
         raise MeasurementError("fewer than three reference edges in the run started in lock")
-    window = (reference_edges[0] - PERIOD / 2, reference_edges[-1] + PERIOD / 2)
+    half = 0.5 * float(np.median(np.diff(reference_edges)))
+    window = (reference_edges[0] - half, reference_edges[-1] + half)
     inside = feedback_edges[(feedback_edges > window[0]) & (feedback_edges < window[1])]
     offsets = edge_offsets(reference_edges, feedback_edges)
-    # The oscillator's start-up stretches the first feedback period, so the
-    # error is judged from the second edge on: it must shrink, and vctrl must
-    # move the way that shrinks it.
-    rise = columns["vctrl"][-1] - np.interp(reference_edges[1], time, columns["vctrl"])
+    # The error is judged from the second edge on, after the oscillator's start-up: it must shrink, and
+    # vctrl must move the way that shrinks it. vctrl carries over 100 mV of ripple at twice the VCO's
+    # frequency, so its move is taken between its means over the second and the last reference cycle.
+    rise = (average(time, columns["vctrl"], reference_edges[-2], reference_edges[-1])
+            - average(time, columns["vctrl"], reference_edges[1], reference_edges[2]))
     shrinks = abs(offsets[-1]) < abs(offsets[1])
     right_way = np.sign(rise) == np.sign(offsets[1])
     start = reference_edges[len(reference_edges) // 2]
@@ -485,31 +488,38 @@ def static_gain_error_pct(plant, band, control):
 
 
 def locked_edges(probe):
-    """First reference edge at the source, and the stretch of the reference's first period.
+    """First reference edge at the source, the stretch of the reference's first period, and its period.
 
     The divider chain's first feedback edge comes early from its start state,
     so its first period is longer than the steady one. Each reference edge is
     placed LOCKED_LAG before its feedback edge: the first against the first,
-    the second against the second, and the later ones a reference period
-    apart, against the feedback's steady period.
+    the second against the second, and the later ones at the feedback's steady
+    period, which the probe measured with the pump off, so that the loop starts
+    in lock in frequency as well as in phase. That period must give a reference
+    within the specification's range.
     """
     first_edge = probe["first_feedback"] - LOCKED_LAG - probe["reference_delay"] - REFERENCE_EDGE / 2
     if first_edge < 0.0:
         raise MeasurementError("the first feedback edge comes too early to place a reference edge before it")
-    stretch = probe["second_feedback"] - probe["first_feedback"] - PERIOD
-    if abs(stretch) >= PERIOD / 2:
-        raise MeasurementError(f"the feedback's first period is {(stretch + PERIOD) * 1e9:.3f} ns against the "
-                               f"reference's {PERIOD * 1e9:.3f} ns")
-    return first_edge, stretch
+    period = probe["feedback_period"]
+    if not REFERENCE_RANGE[0] <= 1.0 / period <= REFERENCE_RANGE[1]:
+        raise MeasurementError(f"the feedback's steady period {period * 1e9:.4f} ns gives a reference outside "
+                               f"{REFERENCE_RANGE[0] / 1e6:.0f} to {REFERENCE_RANGE[1] / 1e6:.0f} MHz")
+    stretch = probe["second_feedback"] - probe["first_feedback"] - period
+    if abs(stretch) >= period / 2:
+        raise MeasurementError(f"the feedback's first period is {(stretch + period) * 1e9:.3f} ns against its "
+                               f"steady {period * 1e9:.3f} ns")
+    return first_edge, stretch, period
 
 
 def locked_run(env, band, control, probe):
     """Ten reference cycles of the whole transistor loop, started in lock with a small lag."""
     vdd = env.vdd
-    first_edge, stretch = locked_edges(probe)
-    stop = first_edge + stretch + (LOCKED_CYCLES + 0.5) * PERIOD
+    first_edge, stretch, period = locked_edges(probe)
+    print(f"locked_reference_mhz = {1e-6 / period:.4f}")
+    stop = first_edge + stretch + (LOCKED_CYCLES + 0.5) * period
     lines = ["waimea-clock loop started in lock"] + whole_loop(env, band)
-    lines += reference(vdd, first_edge, ((1, stretch),), stop)
+    lines += reference(vdd, first_edge, ((1, stretch),), stop, period)
     lines.append(start_conditions(control, vdd, ()))
     lines += transient(stop, STEP_MAX, ["v(xpll.ref)", "v(xpll.fb)", "v(xpll.vctrl)", "i(vsup)"], "locked")
     _, cpu, _ = spice.run("\n".join(lines), env.folder, "locked")
