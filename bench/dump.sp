@@ -8,13 +8,48 @@
 .csparam period={1/frequency}
 .csparam start={start}
 
-* CODE 14 AND ENABLE
-* 14 is the code that the trim gives at tt and ff, and 15 at ss.
-vcode0 code0 0 0
-vcode1 code1 0 {vdd}
-vcode2 code2 0 {vdd}
-vcode3 code3 0 {vdd}
-vcode4 code4 0 0
+* CORNER
+* signoff tells a deck its corner only through the header that it writes ahead of it: the kit's corner
+* sections, .temp and vdd. Each sign-off corner is recognised by all of them (the temperature in .control)
+* and takes its row below. Any other corner must give pump_code and vco_control_c as its own params, as the
+* crossings do, and a corner that is neither stops the deck before its run with an error, so the row fails.
+* The kit's corner sections set the lv transistors' ctl factors, rsh_rppd, cap_cpara and vbic_cje read here.
+.param mos_tt={abs(sg13g2_lv_nmos_ctl - 1.208) < 1e-4 && abs(sg13g2_lv_pmos_ctl - 1.957) < 1e-4} ; mos_tt
+.param mos_ss={abs(sg13g2_lv_nmos_ctl - 0.4939) < 1e-4 && abs(sg13g2_lv_pmos_ctl - 1.352) < 1e-4} ; mos_ss
+.param mos_ff={abs(sg13g2_lv_nmos_ctl - 1.431) < 1e-4 && abs(sg13g2_lv_pmos_ctl - 2.48) < 1e-4} ; mos_ff
+.param passives_typ={abs(rsh_rppd - 260) < 0.1 && abs(cap_cpara - 1.0) < 1e-4 && abs(vbic_cje - 1.0) < 1e-4}
+.param passives_wcs={abs(rsh_rppd - 286) < 0.1 && abs(cap_cpara - 1.1) < 1e-4 && abs(vbic_cje - 1.17) < 1e-4}
+.param passives_bcs={abs(rsh_rppd - 234) < 0.1 && abs(cap_cpara - 0.9) < 1e-4 && abs(vbic_cje - 0.83) < 1e-4}
+.param at_tt={mos_tt && passives_typ && abs(vdd - 1.2) < 1e-4} ; at 27 C
+.param at_ss={mos_ss && passives_wcs && abs(vdd - 1.14) < 1e-4} ; at 125 C
+.param at_ff={mos_ff && passives_bcs && abs(vdd - 1.26) < 1e-4} ; at -40 C
+.param corner_temp={at_tt ? 27 : at_ss ? 125 : at_ff ? -40 : -999}
+* Pump code: the trim of the pump bench at 235 MHz, 14 at tt and ff and 15 at ss (README, table "Loop, pump
+* and VCO figures", CI run of 475c329). That bench trims as the chip does, by the logic's band search and gain
+* count on the transistor VCO with the extracted divider as load, and the row pump_dump_hold first read the
+* dump hold of that bench.
+* The loop bench's settling run trims 15 at tt from its fitted tuning curve read at the presets; the pump
+* bench's count there lies one count above the change to 15 (note "Pump bench and dump hold within the CPU
+* budget").
+* Control load: the oscillating VCO's control capacitance at the lock point and 1 MHz, from the vco bench of
+* the same run: 276, 261 and 292 fF. It already holds the corner's passives, so it is an ideal capacitor and
+* not the kit's cparasitic, which would scale it by 1.1 at ss and 0.9 at ff.
+.param pump_code=0 vco_control_c=0 ; a corner's own params come after the deck and replace these
+.param code={pump_code > 0 ? pump_code : at_tt ? 14 : at_ss ? 15 : at_ff ? 14 : 0}
+.param control_c={vco_control_c > 0 ? vco_control_c : at_tt ? 276e-15 : at_ss ? 261e-15 : at_ff ? 292e-15 : 1e-15}
+.csparam given_code={pump_code}
+.csparam given_load={vco_control_c}
+.csparam corner_temp={corner_temp}
+.csparam trim_code={code}
+.csparam control_load={control_c}
+
+* CODE AND ENABLE
+* code0 is the least significant bit of the pump's DAC.
+vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 ven en 0 {vdd}
 
 * REFERENCE AND SAMPLING CLOCK
@@ -41,7 +76,7 @@ xpfd_035 vdd_035 0 ref_035 fb_035 up_035 upb_035 dn_035 dnb_035 pfd
 xcp_035 vdd_035 0 up_035 upb_035 dn_035 dnb_035 en code0 code1 code2 code3 code4 ib_cp_035 out_035 cp
 vsense_035 out_035 filter_035 0
 xlpf_035 filter_035 vctrl_035 0 lpf
-xvaractor_035 vctrl_035 0 cparasitic c=278f ; the oscillating VCO's control capacitance at tt
+cvaractor_035 vctrl_035 0 {control_c} ; the oscillating VCO's control input at the corner
 fservo_035 0 servo_035 vsense_035 1
 cservo_035 servo_035 0 0.1p
 rservo_035 servo_035 0 1e12 ; DC path only
@@ -69,7 +104,7 @@ xpfd_0575 vdd_0575 0 ref_0575 fb_0575 up_0575 upb_0575 dn_0575 dnb_0575 pfd
 xcp_0575 vdd_0575 0 up_0575 upb_0575 dn_0575 dnb_0575 en code0 code1 code2 code3 code4 ib_cp_0575 out_0575 cp
 vsense_0575 out_0575 filter_0575 0
 xlpf_0575 filter_0575 vctrl_0575 0 lpf
-xvaractor_0575 vctrl_0575 0 cparasitic c=278f ; the oscillating VCO's control capacitance at tt
+cvaractor_0575 vctrl_0575 0 {control_c} ; the oscillating VCO's control input at the corner
 fservo_0575 0 servo_0575 vsense_0575 1
 cservo_0575 servo_0575 0 0.1p
 rservo_0575 servo_0575 0 1e12 ; DC path only
@@ -97,7 +132,7 @@ xpfd_080 vdd_080 0 ref_080 fb_080 up_080 upb_080 dn_080 dnb_080 pfd
 xcp_080 vdd_080 0 up_080 upb_080 dn_080 dnb_080 en code0 code1 code2 code3 code4 ib_cp_080 out_080 cp
 vsense_080 out_080 filter_080 0
 xlpf_080 filter_080 vctrl_080 0 lpf
-xvaractor_080 vctrl_080 0 cparasitic c=278f ; the oscillating VCO's control capacitance at tt
+cvaractor_080 vctrl_080 0 {control_c} ; the oscillating VCO's control input at the corner
 fservo_080 0 servo_080 vsense_080 1
 cservo_080 servo_080 0 0.1p
 rservo_080 servo_080 0 1e12 ; DC path only
@@ -112,6 +147,30 @@ chold_080 held_080 0 10f
 * so cycles 4 and 5 are judged.
 .control
 set num_threads=1
+
+* CORNER CHECK
+* A corner that gives one of pump_code and vco_control_c gives both, and a whole code; a recognised corner
+* runs at its own temperature. Otherwise the deck stops here with an error and prints no figure.
+let temperature = $temp
+let refused = 0
+if given_code > 0 or given_load > 0
+  if given_code < 1 or given_code > 31 or given_code <> floor(given_code) or given_load <= 0
+    echo "Error: dump: a corner's own params must give a whole pump_code of 1 to 31 and vco_control_c"
+    let refused = 1
+  end
+else
+  if abs(temperature - corner_temp) > 0.01
+    echo "Error: dump: the corner is none of tt, ss and ff and gives no pump_code and vco_control_c"
+    let refused = 1
+  end
+end
+if refused > 0
+  quit
+end
+let control_load_ff = control_load*1e15
+echo "pump_code = $&trim_code"
+echo "control_load_ff = $&control_load_ff"
+
 tran 1p 24.5n 0 10p
 
 let half = supply/2

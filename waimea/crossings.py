@@ -9,13 +9,32 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "waimea.toml"
 SCRATCH = ROOT / "build" / "crossings.toml"
 
+# The dump deck takes the pump code that the trim gives and the oscillating VCO's control capacitance at each
+# sign-off corner, and must be given both at any other. Neither the pump bench's trim nor the vco bench was run
+# at the crossings, so each crossing gives those of the sign-off corner with its transistors: code 15 and
+# 261 fF at ss, code 14 and 292 fF at ff (README, table "Loop, pump and VCO figures", CI run of 475c329).
+TRIMMED = {
+    "ss": {"pump_code": 15, "vco_control_c": 261e-15},
+    "ff": {"pump_code": 14, "vco_control_c": 292e-15},
+}
+
 # slow and cold; fast and hot at low supply; passives against the other transistor corner
 CROSSINGS = {
-    "ss_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
-    "ff_hot_low": {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-    "ss_passives_bcs": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-    "ff_passives_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ss_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+                "params": TRIMMED["ss"]},
+    "ff_hot_low": {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+                   "params": TRIMMED["ff"]},
+    "ss_passives_bcs": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+                        "params": TRIMMED["ss"]},
+    "ff_passives_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+                        "params": TRIMMED["ff"]},
 }
+
+
+def toml_value(value):
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    return f'"{value}"' if isinstance(value, str) else repr(value)
 
 
 def block_benches(config):
@@ -33,7 +52,7 @@ def scratch(config):
     for name, corner in CROSSINGS.items():
         lines += ["", "[[corner]]", f'name = "{name}"']
         for key, value in corner.items():
-            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+            lines.append(f"{key} = {toml_value(value)}")
     for bench in block_benches(config):
         lines += ["", "[[bench]]", f'name = "{bench["name"]}"', f'deck = "{bench["deck"]}"']
     return "\n".join(lines) + "\n"
