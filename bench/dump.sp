@@ -28,9 +28,10 @@
 * and VCO figures", CI run of 475c329). That bench trims as the chip does, by the logic's band search and gain
 * count on the transistor VCO with the extracted divider as load, and the row pump_dump_hold first read the
 * dump hold of that bench.
-* The loop bench's settling run trims 15 at tt from its fitted tuning curve read at the presets; the pump
-* bench's count there lies one count above the change to 15 (note "Pump bench and dump hold within the CPU
-* budget").
+* The loop bench's settling run trims 15 at tt: it reads the band's tuning curve, measured at five control
+* voltages, straight between them at the presets' nominal levels and rounds the counts, where the logic's
+* counter truncates them; the pump bench's count there lies one count above the change to 15 (note "Pump
+* bench and dump hold within the CPU budget").
 * Control load: the oscillating VCO's control capacitance at the lock point and 1 MHz, from the vco bench of
 * the same run: 276, 261 and 292 fF. It already holds the corner's passives, so it is an ideal capacitor and
 * not the kit's cparasitic, which would scale it by 1.1 at ss and 0.9 at ff.
