@@ -18,7 +18,8 @@ Fix
 
   The row and the fault have since moved to the dump bench, a short deck that locks the PFD and pump at
   the three control voltages (note "Pump bench and dump hold within the CPU budget"). With the fault it
-  reads 103.3 mV at tt.
+  reads 103.3 mV at tt. At each corner's trimmed code and control load it reads 103.3, 103.4 and 89.5 mV
+  with the fault at tt, ss and ff (note "Dump deck at each corner's trimmed code and control load").
 
 ======  ====================  ===========================
 Corner  Intact (ps)           With the fault (ps)

@@ -51,6 +51,9 @@ which is 2.7 ps from the lock point and moves the hold by at most 0.3 mV. The ro
 
 The pump bench still prints ``dump_hold_mv`` for information.
 
+The deck has since taken each corner's trimmed code and control load: codes 14, 15 and 14 and 276, 261 and
+292 fF at tt, ss and ff (note "Dump deck at each corner's trimmed code and control load").
+
 Results at tt
 -------------
 

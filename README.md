@@ -151,7 +151,7 @@ predates the trimmed code and the 20 ps step.
 | Loaded third pole of the filter | ≥ 40 MHz | 81.5 | 78.3 | 78.3 | schematic | lpf bench |
 | VCO local gain against the secant, every band | ≤ 10 % | 5.83 | 8.26 | 6.91 | extracted divider | vco bench |
 | Varactor peak gate-to-bulk voltage | ≤ 1.6 V | 1.19 | 1.10 | 1.27 | extracted divider | vco bench |
-| Dump node held at the pump output, PFD and pump locked by a sampled servo | ≤ 25 mV | 9.4 | 13.1 | 11.6 | schematic | dump deck |
+| Dump node held at the pump output, PFD and pump locked by a sampled servo, at each corner's trimmed code and control load | ≤ 25 mV | 9.4 | 12.9 | 11.6 | schematic | dump deck, `signoff sim signoff/waimea.toml dump --corner C` on commit 2dae757 (note "Dump deck at each corner's trimmed code and control load") |
 | Preset settling to one count of the search window | ≤ 533 ns | 260 | 335 | 202 | schematic | preset bench |
 | Preset settling to one count of the gain window | ≤ 1067 ns | 727 | 905 | 578 | schematic | preset bench |
 
@@ -225,8 +225,10 @@ Each block's shortest bench was also run outside CI at the crossings of the spec
 cold, fast and hot at low supply, and the passives against the other transistor corner) by `make crossings`.
 The results are in `doc/notes/crossings.rst`. On commit 7b8881c the tspc, cml2cmos and cml_div2 benches pass
 at all four crossings, and the halving stages divide by 16 at 3.76, 4.1 and 4.21 GHz behind the divider at
-ss and -40 C (`python3 -m waimea.crossings tspc cml2cmos cml_div2`). The other benches were not run at the
-crossings.
+ss and -40 C (`python3 -m waimea.crossings tspc cml2cmos cml_div2`). On commit 2dae757 the pfd, cp and dump
+benches hold their rows at all four crossings (`make crossings BENCHES="pfd cp dump"`): a reset overlap of
+101.3 to 189.7 ps, a pump mismatch of 0.32 to 3.10 % and a dump hold of 10.84 to 18.50 mV. The other
+benches were not run at the crossings.
 
 ## Sign-off budget
 
