@@ -76,3 +76,18 @@ def test_missing_run_fails(tmp_path, capsys):
 def test_garbled_run_argument_fails(tmp_path, capsys):
     assert whole_plot.main([str(tmp_path), "--label", "test", "--output", str(tmp_path / "x.png")]) == 1
     assert "is not CORNER=FOLDER" in capsys.readouterr().err
+
+
+def test_cycle_span_of_a_ripple_on_a_ramp():
+    time = np.arange(0, 3 * PERIOD, 1e-12)
+    vctrl = 0.5 + 1e6 * time + 0.05 * np.sin(2 * np.pi * 15.04e9 * time)
+    centre, mean, low, high = whole_plot.cycle_span(time, vctrl, np.array([0.0, PERIOD, 2 * PERIOD]))
+    assert centre == pytest.approx([0.5 * PERIOD, 1.5 * PERIOD])
+    assert mean == pytest.approx(0.5 + 1e6 * centre, abs=2e-4)
+    assert high - low == pytest.approx([0.1 + 1e6 * PERIOD] * 2, abs=2e-3)
+
+
+def test_cycle_span_without_two_edges_fails():
+    time = np.arange(0, PERIOD, 1e-12)
+    with pytest.raises(MeasurementError, match="fewer than two"):
+        whole_plot.cycle_span(time, np.zeros(time.size), np.array([0.0]))

@@ -82,23 +82,39 @@ def figures(columns, vdd):
     return result, edges, offsets
 
 
+def cycle_span(time, vctrl, edges):
+    """Centre, mean, least and greatest vctrl of each reference cycle between successive edges."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    rows = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = vctrl[(time >= start) & (time < stop)]
+        if inside.size == 0:
+            raise MeasurementError("a reference cycle holds no vctrl sample")
+        rows.append((0.5 * (start + stop), average(time, vctrl, start, stop), inside.min(), inside.max()))
+    if not rows:
+        raise MeasurementError("fewer than two reference edges")
+    return tuple(np.array(column) for column in zip(*rows))
+
+
 def plot(traces, label, path=PLOT):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.0, 5.0), sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.0, 5.2), sharex=True)
     for corner, (time, vctrl, edges, offsets) in traces.items():
-        keep = slice(None, None, max(1, time.size // 6000))
-        top.plot(time[keep] * 1e6, vctrl[keep], linewidth=0.6, label=corner)
+        centre, mean, low, high = cycle_span(time, vctrl, edges)
+        line, = top.plot(centre * 1e6, mean, linewidth=0.9, label=f"{corner}, cycle mean")
+        top.fill_between(centre * 1e6, low, high, color=line.get_color(), alpha=0.2, linewidth=0)
         bottom.plot(edges * 1e6, offsets * 1e12, linewidth=0.8, marker=".", markersize=2, label=corner)
-    top.set_ylabel("vctrl (V)")
+    top.set_ylabel("vctrl (V), mean and span a cycle")
     bottom.set_ylabel("feedback minus reference (ps)")
     bottom.set_xlabel("time (us)")
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
-    title = f"Whole transistor loop from the preset start, extracted divider, {label}"
+    title = f"Whole transistor loop from the preset start, extracted divider\n{label}"
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80, metadata={"Title": title, "Source": "loop.txt of each make loop run",
