@@ -555,7 +555,7 @@ def test_locked_offset_is_printed_for_every_cycle():
 
 # SETTLING RUN: DECK AND STUDY
 
-def test_settling_deck_holds_no_divider_by_four_and_the_preset_gates(monkeypatch, tmp_path):
+def test_settling_deck_takes_its_step_control_and_keeps_the_dividers_and_preset(monkeypatch, tmp_path):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
     for key, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
@@ -576,9 +576,9 @@ def test_settling_deck_holds_no_divider_by_four_and_the_preset_gates(monkeypatch
         with pytest.raises(MeasurementError, match="stopped"):
             loop.settling_run(env, curve, 0.575, 300e-12, load, 15, step_max=step_max, trtol=trtol, name=name)
     coarse, fine = decks["coarse"], decks["fine"]
-    for absent in ("div4", "xrefdiv", "xfbdiv", "sel0 sel1 vctrl preset"):
-        assert absent not in coarse
-    assert "xpreset vdd 0 vctrl preset_gates" in coarse and ".subckt preset_gates" in coarse
+    for present in ("div4.sp", "xrefdiv vdd 0 ref clk div4", "xfbdiv vdd 0 fb fb_clk div4",
+                    "xpreset vdd 0 sel0 sel1 vctrl preset"):
+        assert present in coarse
     assert ".option method=trap\n" in coarse and "tran 1p 1.950000e-06 0 2.000000e-11" in coarse
     assert ".option method=trap trtol=1\n" in fine and "tran 1p 1.950000e-06 0 5.000000e-12" in fine
     assert "oscillator_divider_fine.sp" in fine and (tmp_path / "oscillator_divider_coarse.sp").is_file()

@@ -20,7 +20,6 @@ from .characterise import (FIRST_EDGE, LOOP_PUMP_CODE as PUMP_CODE, REFERENCE, R
                            whole_loop)
 from .measure import MeasurementError, average, crossings, edge_offsets, peak_to_peak
 from .plant import tuning_frequency
-from .pump import preset_gates
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1.0 / REFERENCE
@@ -61,7 +60,7 @@ LOCK_PP = 10e-12
 INPUT_DIGITS = 4
 WORKERS = 3
 FULL_SCALE = model.CODES - 1
-SETTLING_STAND_INS = {"bias", "refbuf", "cp", "lpf"}
+SETTLING_STAND_INS = {"bias", "refbuf", "cp", "lpf", "preset"}
 BLOCKS = ("bias", "refbuf", "tspc_div2", "pfd", "cp", "lpf", "preset", "vco", "coil", "cml_div2", "cml2cmos")
 
 
@@ -307,12 +306,13 @@ def trimmed_code(curve, vdd, values):
 
 def settling_run(env, curve, control, delay, load, code, behavioural=(), step_max=SETTLING_STEP_MAX,
                  trtol=SETTLING_TRTOL, name="settling"):
-    """The transistor reference path, PFD, pump, filter, preset gates and bias around the fitted oscillator.
+    """The transistor reference path, PFD, pump, filter, preset and bias around the fitted oscillator.
 
     The pump runs at the trimmed code. At each of STEPS every later reference
     edge comes that step later, for the model's agreement. The logic's
-    dividers by four are left out, since no figure reads their outputs, and the
-    preset, held at code 0, is cut to the transmission gates that load vctrl.
+    dividers by four and the whole preset at code 0 stay: a matched run without
+    them moved the held offset by 2.6 ps, since the reference divider loads the
+    buffered reference (note "Settling run step control").
     """
     vdd = env.vdd
     f_feedback = np.interp(control, curve[0], curve[1]) / DIVISION
@@ -324,7 +324,7 @@ def settling_run(env, curve, control, delay, load, code, behavioural=(), step_ma
     stand_in = env.folder / f"oscillator_divider_{name}.sp"
     stand_in.write_text(oscillator_divider(curve, delay, phase, vdd, load["control_input"], load["control_path"]))
     options = "method=trap" + (f" trtol={trtol:g}" if trtol is not None else "")
-    lines = ["waimea-clock settling run", env.preamble(stand_in, behavioural=behavioural), preset_gates(),
+    lines = ["waimea-clock settling run", env.preamble(ROOT / "circuit" / "div4.sp", stand_in, behavioural=behavioural),
              f".option {options}", f"vsup vdd 0 {vdd}", f".param v_start={control:.5f}"]
     lines += controls(0, vdd, code) + reference(vdd, SETTLING_FIRST_EDGE, STEPS, SETTLING_STOP)
     lines += [
@@ -335,9 +335,13 @@ def settling_run(env, curve, control, delay, load, code, behavioural=(), step_ma
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
         "xcp vdd 0 up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ib_cp cp_out cp",
         "xlpf cp_out vctrl 0 lpf",
-        "xpreset vdd 0 vctrl preset_gates",
+        "xrefdiv vdd 0 ref clk div4",
+        "xpreset vdd 0 sel0 sel1 vctrl preset",
         "xosc vdd 0 vctrl fb_osc oscillator_divider",
         "rfb fb_osc fb 100",
+        "xfbdiv vdd 0 fb fb_clk div4",
+        "cloadclk clk 0 5f",
+        "cloadfb fb_clk 0 5f",
         f".ic v(vctrl)={control:.5f} v(cp_out)={control:.5f} v(xlpf.zero)={control:.5f}",
         pfd_idle("", vdd),
     ]
