@@ -9,7 +9,8 @@ found by the benches built since. Rows 29 to 35 come from drawing the divider, a
 layout plan, and the divider bench on the extracted divider. Rows 36 to 40 come from the jitter
 estimate, the logic's flow and the crossing runs that closed the last open rows. Rows 41 to 47 are the
 findings 23 to 26, 29, 30 and 35 of the plan's design review, section "Review of the release", and rows
-48 and 49 its findings 27 and 34. Each row gives the failing case, its severity, the fix taken into the
+48 and 49 its findings 27 and 34. Rows 50 to 55 are the findings 36 to 41 of its section "Review after the
+loop gain". Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -401,3 +402,63 @@ the item stands in ``signoff/pending``.
        first failure.
      - README budget table; ``bench/dump.sp`` with fault dump_buffer_input; logic bench
        ``--first-failure`` with fault band_search_direction; ``tests/test_logic.py`` (the case queue).
+   * - 50
+     - The settling run's feedback edges sat at a numerical floor that the 20 ps step's gain fit read as
+       gain: at 20 ps with ngspice's default trtol they lay 2.7 ps rms from the same deck at 5 ps, and the
+       gain ratio read 1.26 at tt (finding 36).
+     - major
+     - The settling run's step control chosen by a convergence study at tt: 20 ps with the default trtol,
+       20 ps and 10 ps with trtol=1, 5 ps, and 5 ps with trtol=1 as the finest. The cheapest setting
+       whose edges stay within 0.5 ps rms of the finest over the run and whose gain ratio is within 0.02
+       of it is 20 ps with trtol=1; the loop bench runs it at every corner, where loop_gain_ratio is met.
+     - ``make loop-study CORNER=tt`` (bench loop_study) and ``doc/notes/settling_step_control.rst``;
+       the loop bench at tt, ss and ff; row loop_gain_ratio.
+   * - 51
+     - The run started in lock was not in lock after its first edge: the divider chain's first period is
+       4.93 ns at tt against 4.24 ns after it, so the second feedback edge lagged its reference by 768 ps
+       (finding 37).
+     - minor
+     - The probe runs with the pump disabled to the third feedback edge. Each reference edge is placed
+       100 ps before its feedback edge: the first against the first, the second against the second, and
+       the later ones at the feedback's steady period (235.4 to 235.8 MHz over the corners). The offset
+       is printed at every cycle, and vctrl's move is taken between cycle means, since its ripple is over
+       100 mV.
+     - ``tests/test_loop.py`` (placement, per-cycle offsets, the correction sign through the ripple); the
+       loop bench at three corners.
+   * - 52
+     - CPU seconds read on the shared eight cores under CI's load overstated the two-core run two to three
+       times (finding 38).
+     - minor
+     - The budget is the two-core run on a clean clone: its wall time and summed CPU, and each bench's
+       ``cpu_s`` from it.
+     - The README's section "Sign-off budget", from ``taskset -c 0,1 bash .ci/run`` on a clean clone.
+   * - 53
+     - The vco bench's largest step of 2.5 ps gave 48.8 steps a cycle at 8.20 GHz at ss, under the kit
+       notes' 50 for frequency (finding 39).
+     - minor
+     - 2.4 ps, 50 steps a cycle up to 8.33 GHz; a frequency measured above that fails.
+     - ``tests/test_vco.py`` (the step rule in either order); the vco bench at ss before and after
+       (``doc/notes/vco_budget.rst``).
+   * - 54
+     - Figures that no longer stood were committed: the step response plots predated the trimmed code,
+       the datasheet's divider figures came from a window taken back, and the dump deck held tt's code
+       and control load at every corner (finding 40).
+     - minor
+     - The plots, the datasheet and the README's figures from one named run; the dump deck takes each
+       corner's trimmed code (14, 15, 14) and the vco bench's control capacitance, and fails at a corner
+       it does not know.
+     - The two-core CI run named in the README; dump deck at three corners and the crossings
+       (``doc/notes/dump_corner_trim.rst``, ``doc/notes/crossings.rst``).
+   * - 55
+     - The tuning table is taken with another control source than the loop's: the whole transistor loop
+       locks at 0.537 V at tt where the table puts 235 MHz at 0.562 V, and vctrl carries 100 to 127 mV
+       peak to peak at 15.04 GHz, twice the VCO's frequency (finding 41).
+     - minor
+     - Measured: the loop filter as the control source moves the frequency by 1.2 to 1.7 MHz at the same
+       mean vctrl, far less than the 25 mV (about 10 MHz) difference, and the ripple is set by the
+       varactor's own control network (136 to 148 mV through either source). The difference comes from
+       the table's counting 1.5 to 3.5 ns after the start, while the bank's switch plates still drift
+       the frequency up by 12 MHz by 12 ns. Initial conditions on the plates are the fix proposed; the
+       item tuning_table_settling stands in ``signoff/pending``.
+     - The vco_source bench at tt; the whole transistor loop at three corners (README, section "The
+       whole transistor loop").

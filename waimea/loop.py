@@ -27,8 +27,9 @@ DIVISION = 32
 SETTLING_STOP = 1.95e-6   # the judged cycles end 96 cycles after the large step
 # The settling run's step control, chosen by the convergence study at tt (note "Settling run step control"):
 # the cheapest setting whose edges stay within 0.5 ps rms of the finest over the run and whose gain ratio is
-# within 0.02 of the finest's. ngspice's default trtol of 7 left 2.7 ps rms at 20 ps.
-SETTLING_STEP_MAX = 20e-12
+# within 0.02 of the finest's. ngspice's default trtol of 7 left 1.6 ps rms at 20 ps, and 20 ps with
+# trtol=1 read a gain ratio 0.028 from the finest's.
+SETTLING_STEP_MAX = 10e-12
 SETTLING_TRTOL = 1        # None keeps ngspice's default truncation-error tolerance
 # The study's settings, from coarse to fine: label, largest step, trtol. The last is the reference.
 STUDY_SETTINGS = (("20ps", 20e-12, None), ("20ps_trtol1", 20e-12, 1), ("10ps_trtol1", 10e-12, 1),

@@ -67,3 +67,9 @@ The gain ratio
   1.03 and 1.21 (tt, ss, ff), while the 100 ps step fits at 1.03, 1.05 and 1.06. The transistor loop
   thus responds to a 20 ps step as if its detector had nearly its large-offset slope, without the 10 to
   15 % rise near the lock point that the curve deck shows.
+
+  Cause found (note "Settling run step control"): the settling run's edges sat at a numerical floor.
+  At 20 ps with ngspice's default trtol they lay 2.7 ps rms from the finest run at tt, and the 20 ps
+  step's fit read that noise as gain. With trtol=1 at 20 ps, chosen by a convergence study at tt, the
+  ratio reads 1.070, 1.000 and 1.055 at tt, ss and ff (the loop bench on commit 9c467b7), within the
+  row, and the item left ``signoff/pending``.

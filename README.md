@@ -70,10 +70,9 @@ samples the quadrature error reaches 5.04 deg, from the buffers' delay mismatch
 (`doc/notes/buffer_mismatch.rst`). Four items of the project's own stand in `signoff/pending`: the same
 ten seeds at ss, which no row judges, give 50.54 to 53.82 % duty, with four samples above 53 % by up to
 0.82 % (`signoff sim signoff/waimea.toml divider --corner ss` on commit 810aec2); the PFD's overlap with the
-pump's gates as load reads 190.7 to 206.2 ps at ss against the plan's 200 ps; the project's
-row loop_gain_ratio is missed at tt, where the model's detector gain is 1.26 times the gain that best fits
-the settling run's 20 ps step (`doc/notes/settling_steps.rst`); and sign-off is not yet within its CPU
-budget for a two-core machine (see "Sign-off budget").
+pump's gates as load reads 190.7 to 206.2 ps at ss against the plan's 200 ps; the tuning table is
+counted before the VCO's bank has settled, so it puts 235 MHz 25 mV above where the whole transistor loop
+locks at tt (see "The whole transistor loop"); and CI_TWO_CORE_SENTENCE
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's impulse sensitivity comes from charge kicks in one transient of the oscillating
@@ -115,10 +114,55 @@ nothing as installed and is left out, because sign-off judges no layout of the l
 | Smallest CML swing over the range | | 1280 mV | 945 mV | 1504 mV | extracted divider | divider bench |
 | Tank load of the divider, a side | | 22.6 fF | | | extracted divider | cml_div2 bench, commit 010e348 |
 
-`make loop CORNER=ss EXTRACTED=1 STOP=0.6e-6` on commit ccd5b32 (the first divider drawing and the
-one-stage buffers) ran every block on transistors from the preset start for 0.6 us at ss: 9.97 ps
-peak-to-peak over the last 16 cycles, -35.9 ps mean offset, 12.9 mW, 5144 s of CPU. The run was not long
-enough to settle fully, and it was not repeated on the final divider and buffers.
+### The whole transistor loop
+
+`make loop CORNER=<corner> EXTRACTED=1 STOP=0.8e-6` ran every block on transistors, the divider from its
+layout, from the preset start at code 20 in the band and at the control voltage that the loop bench's
+characterisation gives, for 0.8 us at each corner, outside CI. The runs were made on commit db8ffee; the
+decks that the final commit's code writes for the same band and start voltage are the same to the byte
+but for the repository's path (checked by writing each corner's deck with the final `waimea/loop.py` into
+the run's own folder), and no circuit changed since. The figures are those that the bench printed, and
+the ripple figures come from `python3 -m waimea.whole_plot` over the runs' `loop.txt`:
+
+| Figure, last 16 reference cycles | tt | ss | ff |
+|---|---|---|---|
+| Band, start voltage | 6, 0.562 V | 6, 0.569 V | 5, 0.580 V |
+| First feedback edge against its reference edge | -215.0 ps | -104.2 ps | -291.1 ps |
+| Peak-to-peak edge offset (lock row, 10 ps) | 2.67 ps | 4.89 ps | 1.60 ps |
+| Mean edge offset, feedback late positive | -9.03 ps | -15.69 ps | -6.68 ps |
+| Power | 27.19 mW | 21.29 mW | 33.63 mW |
+| vctrl mean, and its peak to peak | 0.537 V, 122.9 mV | 0.557 V, 100.5 mV | 0.542 V, 127.4 mV |
+| Strongest line of vctrl's ripple | 15.04 GHz | 15.04 GHz | 15.04 GHz |
+| CPU, characterisation and transient | 2963 s | 2778 s | 3073 s |
+
+![The whole transistor loop's lock transient at three corners](doc/whole_loop_lock.png)
+
+The loop pulls in from 350 to 900 ps within 0.15 us, undershoots by 130 to 190 ps through the filter's
+zero, and settles through the R1 C1 tail; over the last 16 cycles it holds within 1.6 to 4.9 ps. The mean
+offset of -6.7 to -15.7 ps is the static phase error of the transistor PFD and pump with the whole
+divider's edges (the pump bench's row reads 19.2 to 21.5 ps at its worst control voltage).
+
+vctrl's ripple is at 15.04 GHz, twice the VCO's frequency: the tank's common mode moves at twice the
+oscillation, and the varactors' gates, AC-coupled to the tank and held by their bias resistors, pass it
+through the varactor's control network to vctrl. It is 100 to 127 mV peak to peak at the three corners,
+but it is the same through the vco bench's control source: the vco_source bench (`signoff sim
+signoff/waimea.toml vco_source --corner tt` on commit 422f64f, schematic with the extracted divider) drives
+band 6 at 0.537 and 0.562 V once through the tuning runs' 1 kohm from an ideal source and once through the
+loop filter from an ideal source on its pump node, which at these frequencies is what the filter's C2
+does. Over 6 to 12 ns the filter gives 136 and 141 mV peak to peak against 142 and 148 mV through the
+resistor, a mean vctrl 1.2 mV higher, and a frequency 1.2 and 1.4 MHz lower, about 1.7 MHz lower at the
+same mean vctrl: a tenth of the band step is 8.3 MHz, so the control source does not move the table.
+
+What does move it is time. The loop locks at 0.537 V at tt where the loop bench's tuning curve puts
+235 MHz at 0.562 V, 25 mV or about 10 MHz apart. The curve's points are counted 1.5 to 3.5 ns after the
+VCO starts, while the bank's switch plates, held through their resistors, still drift: through the same
+resistor at 0.562 V the VCO reads 7.5201 GHz at 1.5 to 3.5 ns, 7.5261 at 3.5 to 6 ns, 7.5304 at 6 to 9 ns
+and 7.5324 GHz at 9 to 12 ns (read from the vco_source bench's waveforms), still rising. The loop
+bench's probe, the whole loop with its pump off, finds the VCO fast as well: the feedback's period after
+its second edge is 4.2442 ns at tt at the start voltage, a VCO at 7.540 GHz against the curve's 7.520. The table therefore reads 10 MHz or more low
+against the settled VCO, over the plan's tenth of a band step; the fix proposed is initial conditions on
+the bank's plates at their settled voltage, and it moves the table and every model figure read from it,
+so it stands in `signoff/pending` (item tuning_table_settling).
 
 The loop bench judges lock in the two-run form, because the whole transistor loop takes hours a corner
 (`doc/notes/loop_runtime.rst`). The settling run holds the reference buffer, PFD, pump, filter, preset and
@@ -134,11 +178,20 @@ before the first step, and the factor on the model's detector gain that best fit
 printed as the gain ratio. Lock is judged over the last 16 cycles, 82 to 98 cycles after the 100 ps step. The oscillating VCO's fitted static gain is held to the tuning table's local slope, since both sides
 of the comparison use that table. The run started in lock holds every block on transistors for ten
 reference cycles at code 20 and must count one feedback edge a reference edge and correct its lag the
-right way.
+right way. Its probe, with the pump off, measures the feedback's first edges: the divider chain's first
+period is 4.93, 5.25 and 4.88 ns at tt, ss and ff from its start state, against a steady 4.244, 4.247 and
+4.241 ns after it. Each reference edge is placed 100 ps before its feedback edge, the first against the
+first, the second against the second, and the later ones at the feedback's steady period, so that the run
+starts in lock in frequency as well as in phase (a reference of 235.4 to 235.8 MHz, within the
+specification's range). The offset is printed at every cycle.
 
-The step response at ff, model against the settling run, is plotted in `doc/step_response_ff.png`
-(`python3 -m waimea.model step --corner ff --phase-step` on commit 1ecd7fa, 8.5 % largest difference); it
-predates the trimmed code and the 20 ps step.
+The settling run's step control was chosen by a convergence study at tt (`make loop-study CORNER=tt`,
+`doc/notes/settling_step_control.rst`): 20 ps with trtol=1 keeps its edges within 0.36 ps rms of the
+finest run and its gain ratio within 0.005, where the default trtol left 2.7 ps rms and read a gain ratio
+of 1.31. The settling run keeps the logic's dividers by four and the whole preset, since a matched run
+without them moved the held offset by 2.6 ps.
+
+STEP_PLOT_SENTENCE
 
 ### Block rows of the project's configuration
 
@@ -341,6 +394,9 @@ from `requirements.txt`:
 | `make test` | short tests of the measurement code |
 | `make loop CORNER=tt` | the whole loop on transistors for 1.2 us at a corner, through `signoff sim` (hours) |
 | `make loop-two-run CORNER=tt` | the loop bench that signoff judges: settling run and the run started in lock |
+| `make loop-study CORNER=tt` | the settling run at every step control of the convergence study, judged as the loop bench judges it (about 45 minutes of CPU at tt) |
+| `python3 -m waimea.whole_plot tt=DIR ss=DIR ff=DIR --label "..."` | the whole loop's figures and `doc/whole_loop_lock.png` from the folders of `make loop` runs (`build/signoff/waimea.sim.loop_whole/spec/loop_whole/<corner>`) |
+| `signoff sim signoff/waimea.toml vco_source --corner tt` | the VCO at its lock band through the tuning runs' control resistor and through the loop filter |
 | `make vco CORNER=tt` | every band at six control voltages with the divider as load, gain flatness, varactor stress |
 | `make model CORNER=tt` | the block characterisation and the sampled loop model at a corner |
 | `make plant-cases` | the model bench's plant command (every band) at tt, ss and ff, copying each corner's plant data into `tests/cases` |
