@@ -404,13 +404,13 @@ the item stands in ``signoff/pending``.
        ``--first-failure`` with fault band_search_direction; ``tests/test_logic.py`` (the case queue).
    * - 50
      - The settling run's feedback edges sat at a numerical floor that the 20 ps step's gain fit read as
-       gain: at 20 ps with ngspice's default trtol they lay 2.7 ps rms from the same deck at 5 ps, and the
-       gain ratio read 1.26 at tt (finding 36).
+       gain: at 20 ps with ngspice's default trtol they lay 1.6 to 2.8 ps rms from the same deck at 5 ps,
+       and the gain ratio read 1.21 to 1.31 at tt (finding 36).
      - major
      - The settling run's step control chosen by a convergence study at tt: 20 ps with the default trtol,
        20 ps and 10 ps with trtol=1, 5 ps, and 5 ps with trtol=1 as the finest. The cheapest setting
        whose edges stay within 0.5 ps rms of the finest over the run and whose gain ratio is within 0.02
-       of it is 20 ps with trtol=1; the loop bench runs it at every corner, where loop_gain_ratio is met.
+       of it is 10 ps with trtol=1; the loop bench runs it at every corner.
      - ``make loop-study CORNER=tt`` (bench loop_study) and ``doc/notes/settling_step_control.rst``;
        the loop bench at tt, ss and ff; row loop_gain_ratio.
    * - 51

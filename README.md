@@ -186,9 +186,9 @@ starts in lock in frequency as well as in phase (a reference of 235.4 to 235.8 M
 specification's range). The offset is printed at every cycle.
 
 The settling run's step control was chosen by a convergence study at tt (`make loop-study CORNER=tt`,
-`doc/notes/settling_step_control.rst`): 20 ps with trtol=1 keeps its edges within 0.36 ps rms of the
-finest run and its gain ratio within 0.005, where the default trtol left 2.7 ps rms and read a gain ratio
-of 1.31. The settling run keeps the logic's dividers by four and the whole preset, since a matched run
+`doc/notes/settling_step_control.rst`): 10 ps with trtol=1 keeps its edges within 0.32 ps rms of the
+finest run (5 ps with trtol=1) and its gain ratio within 0.005 of it, where 20 ps with the default trtol
+left 1.6 ps rms and read a gain ratio of 1.21, and 20 ps with trtol=1 read 0.028 above the finest. The settling run keeps the logic's dividers by four and the whole preset, since a matched run
 without them moved the held offset by 2.6 ps.
 
 STEP_PLOT_SENTENCE
