@@ -484,7 +484,9 @@ def test_probe_with_two_feedback_edges_fails():
         characterise.probe_figures(probe_columns([0.4e-9, 5.32e-9]), VDD)
 
 
-def test_probe_run_holds_the_pump_off_and_reaches_the_third_edge(monkeypatch, tmp_path):
+@pytest.fixture
+def captured(monkeypatch, tmp_path):
+    """signoff's environment in a scratch folder, and the decks that spice.run is given, stopping there."""
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
     for key, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
@@ -496,6 +498,11 @@ def test_probe_run_holds_the_pump_off_and_reaches_the_third_edge(monkeypatch, tm
         decks[name] = deck
         raise MeasurementError("stopped after the deck")
     monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_probe_run_holds_the_pump_off_and_reaches_the_third_edge(captured):
+    decks = captured
     with pytest.raises(MeasurementError, match="stopped"):
         characterise.probe_run(spice.Environment(), 6, 0.56)
     deck = decks["probe"]
@@ -555,18 +562,8 @@ def test_locked_offset_is_printed_for_every_cycle():
 
 # SETTLING RUN: DECK AND STUDY
 
-def test_settling_deck_takes_its_step_control_and_keeps_the_dividers_and_preset(monkeypatch, tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    for key, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
-                       ("DIR", tmp_path), ("VDD", "1.2"), ("CORNER", "tt")):
-        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
-    decks = {}
-
-    def run(deck, folder, name):
-        decks[name] = deck
-        raise MeasurementError("stopped after the deck")
-    monkeypatch.setattr(spice, "run", run)
+def test_settling_deck_takes_its_step_control_and_keeps_the_dividers_and_preset(captured, tmp_path):
+    decks = captured
     curve = ([0.35, 0.575, 0.8], [7.3e9, 7.52e9, 7.7e9])
     load = {"reference_delay": 60e-12, "control_input": {"c_direct": 1e-13, "r_direct": 1e9, "c_varactor": 1e-13,
                                                          "c_couple": 1e-13, "r_bias": 1e5},

@@ -155,3 +155,13 @@ Open
   path, the chosen band's inner points) another 255 s. Neither run can be cut without easing a time step
   or the ten cycles, or without a comparison that the settling run's noise floor would fail. ss was not
   run on the new code, only the replay of the band search above.
+
+Step control and the steady start
+  Two changes of the design review's findings 36 and 37 add CPU to the bench. The settling run runs at
+  10 ps with trtol=1, chosen by the convergence study (note "Settling run step control"): in the study's
+  matched runs at tt it costs 680.7 s against 383.5 s at 20 ps with the default trtol. The probe runs
+  10.5 ns of the whole loop instead of 7 ns, with the pump off, to reach the third feedback edge, whose
+  period places the run started in lock; its CPU read 37 to 56 s a corner on the shared machine (the
+  loop bench on commit e5d0e4e). The two-core increment of the whole bench is in the README's section
+  "Sign-off budget". The dividers by four and the preset stay in the settling run, since the matched run
+  without them moved its figures (same note).

@@ -92,22 +92,24 @@ The cut that was not made
   settling run keeps both dividers and the whole preset. The "whole" row is the loop bench's own deck.
 
 Three corners
-  ``signoff sim signoff/waimea.toml loop --corner <corner>`` on commit 9c467b7, the chosen setting:
+  ``signoff sim signoff/waimea.toml loop --corner <corner>`` on commit e5d0e4e, 10 ps with trtol=1, CPU on
+  the shared eight cores with the three corners at once:
 
   ======  ====  ========  =======  ======  =========  ======  ========  ============
   corner  code  pp (ps)   mean     held    20 ps (%)  ratio   100 ps    cpu_settling
   ======  ====  ========  =======  ======  =========  ======  ========  ============
-  tt      15    4.273     6.507    0.05    6.80       1.070   4.11      503.2
-  ss      15    3.314     15.190   7.18    7.56       1.000   2.54      455.9
-  ff      14    4.670     -1.089   -6.07   5.58       1.055   6.11      505.2
+  tt      15    3.431     6.674    -0.28   3.49       1.037   4.05      675.4
+  ss      15    3.322     15.785   7.18    4.61       0.993   2.17      649.9
+  ff      14    3.929     -0.948   -6.10   4.97       1.090   6.22      707.1
   ======  ====  ========  =======  ======  =========  ======  ========  ============
 
   The project's row loop_gain_ratio (0.9 to 1.1) is met at every corner, and it leaves
-  ``signoff/pending``. The lock ripple is not numerical: at 5 ps it still reads 3.0 ps at tt.
+  ``signoff/pending``; ff keeps the least margin, 0.010. At 20 ps with trtol=1 (commit 9c467b7, the same
+  command) the ratio read 1.070, 1.000 and 1.055, and the 20 ps step's error 6.80, 7.56 and 5.58 %.
 
 The held offset and the curve's lock point
   The model's charge curve puts its lock point (Q = 0) at 6.25, 9.92 and 3.43 ps at tt, ss and ff; the
-  settling run holds 0.05, 7.18 and -6.07 ps before its first step, 6.2, 2.7 and 9.5 ps earlier. The
+  settling run holds -0.28, 7.18 and -6.10 ps before its first step, 6.5, 2.7 and 9.5 ps earlier. The
   curve deck drives both PFD inputs through the transistor reference buffers, while in the settling run
   the feedback comes from the fitted divider's tanh edge through 100 ohm, whose shape does not follow
   the corner. The PFD's feedback input reaches its threshold at another point of an edge of another
@@ -118,5 +120,6 @@ The held offset and the curve's lock point
   the transistor divider's edges (19.2 to 21.5 ps at its worst control voltage).
 
 Cost
-  At the chosen setting the settling run costs 1.35 times its CPU at the default trtol in the first
-  study's matched runs (334.2 against 247.3 s), and 5 ps would cost 3.2 times.
+  In the final deck's matched runs the chosen setting costs 1.77 times the settling run's CPU at 20 ps with
+  the default trtol (680.7 against 383.5 s), and 5 ps would cost 3.2 times. Its increment on two cores is
+  in the README's section "Sign-off budget".

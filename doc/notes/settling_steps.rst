@@ -69,7 +69,7 @@ The gain ratio
   15 % rise near the lock point that the curve deck shows.
 
   Cause found (note "Settling run step control"): the settling run's edges sat at a numerical floor.
-  At 20 ps with ngspice's default trtol they lay 2.7 ps rms from the finest run at tt, and the 20 ps
-  step's fit read that noise as gain. With trtol=1 at 20 ps, chosen by a convergence study at tt, the
-  ratio reads 1.070, 1.000 and 1.055 at tt, ss and ff (the loop bench on commit 9c467b7), within the
+  At 20 ps with ngspice's default trtol they lay 1.6 to 2.7 ps rms from the finest run at tt, and the 20 ps
+  step's fit read that noise as gain. At 10 ps with trtol=1, chosen by a convergence study at tt, the
+  ratio reads 1.037, 0.993 and 1.090 at tt, ss and ff (the loop bench on commit e5d0e4e), within the
   row, and the item left ``signoff/pending``.
