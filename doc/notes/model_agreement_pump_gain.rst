@@ -4,7 +4,7 @@ Model slower than the settling run after a phase step
 The loop bench at tt (``signoff sim signoff/waimea.toml loop --corner tt``) applied a 100 ps reference
 step after the settling run had held lock, and started the model from the run's own state 32 cycles
 before it. The run crossed zero about 16 cycles after the step and the model about 23, and the largest
-difference was 25.0 % of the step against the 20 % row (``doc/step_response_tt.png`` shows both, with this first model). That
+difference was 25.0 % of the step against the 20 % row (the plot then committed as ``doc/step_response_tt.png`` showed both, with this first model; that file now holds a later run). That
 model took the pump's DC current at code 20 (101.9 uA at the run's 0.671 V) as its pump gain.
 
 Cause

@@ -32,10 +32,12 @@ other blocks from their schematics), the model (the sampled loop model, fed by s
 corner), the RTL or the logic's flow. Every bench of `signoff/waimea.toml` that instances the divider
 simulates its extracted netlist: the VCO, divider, pump, model, loop and tspc benches.
 
-Unless a row names another run, the figures come from the CI run: `.ci/run` on a clean clone of commit
-475c329 with an empty HOME, started at 01:35 UTC on 2026-12-22 (`signoff run` whole on both
-configurations: cml_div2 SIGNOFF PASS, waimea SIGNOFF OPEN, with only the project's row loop_gain_ratio
-failing, which stands in `signoff/pending`). `doc/datasheet.md` is generated from the same run.
+Unless a row names another run, the figures come from the two-core CI run: `.ci/run` pinned to two
+cores (`taskset -c 0,1`) on a clean clone of commit e7a70cd with an empty HOME, started at 21:06 UTC on
+2026-12-22 (`signoff run` whole on both configurations: cml_div2 SIGNOFF PASS and waimea SIGNOFF PASS,
+every row met and every planted fault caught; see "Sign-off budget"). The commits after it change only
+the documents and the tests' fixtures. `doc/datasheet.md`, its tuning and lock plots, the phase-noise plot
+and the step response plots are generated from the same run.
 
 ### Specification rows
 
@@ -44,35 +46,35 @@ failing, which stands in `signoff/pending`). `doc/datasheet.md` is generated fro
 | Lowest output frequency, every band, 0.35 to 0.8 V | ≤ 3.68 GHz | 3.429 | 3.390 | 3.438 | extracted divider | vco bench |
 | Highest output frequency | ≥ 3.84 GHz | 4.071 | 4.100 | 3.996 | extracted divider | vco bench |
 | Least overlap of adjacent bands | ≥ 0.333 step | 1.27 | 1.01 | 1.60 | extracted divider | vco bench |
-| Loop bandwidth (crossover) after trim, every selectable band and lock point | 2.0 to 4.0 MHz | 2.75 to 3.10 | 2.56 to 2.96 | 2.73 to 3.45 | model | model bench |
-| Phase margin after trim, worst | ≥ 50 deg | 54.5 | 54.6 | 54.1 | model | model bench |
-| Integrated jitter, 10 kHz to 100 MHz (estimate from .noise and the VCO's ISF) | ≤ 1.5 ps | 0.333 | 0.484 | 0.250 | model | model bench |
-| Reference spur at the trimmed current | ≤ -42 dBc | -95.3 | -94.6 | -93.8 | extracted divider | pump bench |
-| Static phase error, 0.35 to 0.8 V, worst magnitude | ≤ 50 ps | 19.2 | 21.5 | 19.8 | extracted divider | pump bench |
-| Static phase error over 10 mismatch samples | ≤ 50 ps | 28.0 (worst sample) | | | extracted divider | pump bench |
-| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.09 to 51.60 | 52.00 to 52.26 | 50.08 to 50.36 | extracted divider | divider bench rerun with the window from 10 ns (divider budget note) |
-| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.19 to 52.25 (window from 6 ns; 50.18 to 52.28 from 10 ns in the CI run of 98a9ca4) | | | extracted divider | divider bench |
-| Power of the locked loop | ≤ 40 mW | 27.3 | | | extracted divider | loop bench, run started in lock |
-| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 3.26 | | | fitted stand-ins | loop bench, settling run |
-| Lock at every corner | ≤ 10 ps | 3.26 | 3.78 | 2.65 | fitted stand-ins | loop bench |
-| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 15.58, 2.12 | 5.15, 3.22 | 9.10, 7.28 | model and fitted stand-ins | loop bench |
+| Loop bandwidth (crossover) after trim, every selectable band and lock point | 2.0 to 4.0 MHz | 2.72 to 3.11 | 2.56 to 2.91 | 2.77 to 3.44 | model | model bench |
+| Phase margin after trim, worst | ≥ 50 deg | 54.5 | 54.5 | 54.1 | model | model bench |
+| Integrated jitter, 10 kHz to 100 MHz (estimate from .noise and the VCO's ISF) | ≤ 1.5 ps | 0.333 | 0.484 | 0.246 | model | model bench |
+| Reference spur at the trimmed current | ≤ -42 dBc | -93.1 | -92.5 | -91.2 | extracted divider | pump bench |
+| Static phase error, 0.35 to 0.8 V, worst magnitude | ≤ 50 ps | 19.1 | 21.4 | 19.8 | extracted divider | pump bench |
+| Static phase error over 10 mismatch samples | ≤ 50 ps | 27.8 (worst sample) | | | extracted divider | pump bench |
+| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.09 to 51.60 | 51.99 to 52.25 | 50.08 to 50.36 | extracted divider | divider bench |
+| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.18 to 52.28 | | | extracted divider | divider bench |
+| Power of the locked loop | ≤ 40 mW | 27.2 | | | extracted divider | loop bench, run started in lock |
+| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 3.43 | | | fitted stand-ins | loop bench, settling run |
+| Lock at every corner | ≤ 10 ps | 3.43 | 3.32 | 3.93 | fitted stand-ins | loop bench |
+| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 3.49, 4.05 | 4.61, 2.17 | 4.97, 6.22 | model and fitted stand-ins | loop bench |
 | Logic bench failures | 0 | 0 | | | RTL around the model | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic bench |
 | Routing violations of the logic, stock OpenROAD flow | 0 | 0 | | | flow | flow bench |
-| Setup slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 1.894 (slow) | | | flow | flow bench |
-| Hold slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.104 (fast) | | | flow | flow bench |
-| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 74.1 to 77.2 | 74.3 to 77.6 | 74.2 to 132.9 | model | model bench |
-| Quadrature error (stretch) | ≤ 2 deg | 0.46 to 0.56; samples 1.39 to 5.04 | 0.57 to 0.62 | 0.31 to 0.43 | extracted divider | divider bench |
+| Setup slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 1.813 (slow) | | | flow | flow bench |
+| Hold slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.106 (fast) | | | flow | flow bench |
+| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 74.3 to 77.5 | 74.1 to 77.1 | 74.2 to 133.1 | model | model bench |
+| Quadrature error (stretch) | ≤ 2 deg | 0.42 to 0.51; samples 1.43 to 5.01 | 0.54 to 0.58 | 0.29 to 0.38 | extracted divider | divider bench |
 
 Every row of the specification is met at every corner. The two stretch rows, which gate nothing, are not:
-at ff and 230 MHz the lock point needs one band move, which costs 55 us (132.9 us), and over the mismatch
-samples the quadrature error reaches 5.04 deg, from the buffers' delay mismatch
-(`doc/notes/buffer_mismatch.rst`). Four items of the project's own stand in `signoff/pending`: the same
+at ff and 230 MHz the lock point needs one band move, which costs 55 us (133.1 us), and over the mismatch
+samples the quadrature error reaches 5.01 deg, from the buffers' delay mismatch
+(`doc/notes/buffer_mismatch.rst`). Three more items of the project's own stand in `signoff/pending`: the same
 ten seeds at ss, which no row judges, give 50.54 to 53.82 % duty, with four samples above 53 % by up to
 0.82 % (`signoff sim signoff/waimea.toml divider --corner ss` on commit 810aec2); the PFD's overlap with the
-pump's gates as load reads 190.7 to 206.2 ps at ss against the plan's 200 ps; the tuning table is
+pump's gates as load reads 191.0 to 206.2 ps at ss against the plan's 200 ps; the tuning table is
 counted before the VCO's bank has settled, so it puts 235 MHz 25 mV above where the whole transistor loop
-locks at tt (see "The whole transistor loop"); and CI_TWO_CORE_SENTENCE
+locks at tt (see "The whole transistor loop").
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's impulse sensitivity comes from charge kicks in one transient of the oscillating
@@ -191,7 +193,10 @@ finest run (5 ps with trtol=1) and its gain ratio within 0.005 of it, where 20 p
 left 1.6 ps rms and read a gain ratio of 1.21, and 20 ps with trtol=1 read 0.028 above the finest. The settling run keeps the logic's dividers by four and the whole preset, since a matched run
 without them moved the held offset by 2.6 ps.
 
-STEP_PLOT_SENTENCE
+The 100 ps step response, model against the settling run, is plotted at tt and ff in
+`doc/step_response_tt.png` and `doc/step_response_ff.png` (`python3 -m waimea.model step --corner <corner>
+--phase-step --from <the loop bench's folder>` on the two-core CI run of e7a70cd, largest difference 4.05
+and 6.22 %).
 
 ### Block rows of the project's configuration
 
@@ -199,12 +204,12 @@ STEP_PLOT_SENTENCE
 |---|---|---|---|---|---|---|
 | PFD reset overlap | ≤ 200 ps | 137.7 | 190.0 | 101.1 | schematic | pfd bench |
 | Pump up and down mismatch at code 20, 0.35 to 0.8 V | ≤ 5 % | 0.72 | 0.67 | 1.72 | schematic | cp bench |
-| Halving stages behind the buffer at 4.1 GHz | 15.9 to 16.1 | 16.000 | 15.999 | 16.000 | schematic | tspc bench |
+| Halving stages behind the buffer at 4.1 GHz | 15.9 to 16.1 | 16.001 | 16.000 | 16.001 | schematic | tspc bench |
 | CML-to-CMOS buffer start-up into 100 fF | ≤ 1 ns | 0.371 | 0.441 | 0.321 | schematic | cml2cmos bench |
 | Loaded third pole of the filter | ≥ 40 MHz | 81.5 | 78.3 | 78.3 | schematic | lpf bench |
-| VCO local gain against the secant, every band | ≤ 10 % | 5.83 | 8.26 | 6.91 | extracted divider | vco bench |
+| VCO local gain against the secant, every band | ≤ 10 % | 5.85 | 8.25 | 6.92 | extracted divider | vco bench |
 | Varactor peak gate-to-bulk voltage | ≤ 1.6 V | 1.19 | 1.10 | 1.27 | extracted divider | vco bench |
-| Dump node held at the pump output, PFD and pump locked by a sampled servo, at each corner's trimmed code and control load | ≤ 25 mV | 9.4 | 12.9 | 11.6 | schematic | dump deck, `signoff sim signoff/waimea.toml dump --corner C` on commit 2dae757 (note "Dump deck at each corner's trimmed code and control load") |
+| Dump node held at the pump output, PFD and pump locked by a sampled servo, at each corner's trimmed code and control load | ≤ 25 mV | 9.4 | 12.9 | 11.6 | schematic | dump deck (note "Dump deck at each corner's trimmed code and control load") |
 | Preset settling to one count of the search window | ≤ 533 ns | 260 | 335 | 202 | schematic | preset bench |
 | Preset settling to one count of the gain window | ≤ 1067 ns | 727 | 905 | 578 | schematic | preset bench |
 
@@ -215,20 +220,22 @@ STEP_PLOT_SENTENCE
 | Band and pump code that the trim picks for 235 MHz | 6, 14 | 6, 15 | 5, 14 | extracted divider | pump bench |
 | Static gain of the oscillating VCO, fitted to its control path at the model bench's band and control | 425.7 MHz/V | 434.8 MHz/V | 417.5 MHz/V | extracted divider | model bench, plant command (`make plant-cases` on commit 00d61dd) |
 | Control path of the oscillating VCO: fitted zero and pole; phase at 3 MHz and 30 MHz | 0.637, 0.827 ns; -0.21, -2.0 deg | 0.972, 1.187 ns; -0.23, -2.2 deg | 0.584, 0.773 ns; -0.21, -2.0 deg | extracted divider | model bench, plant command (`make plant-cases` on commit 00d61dd) |
-| Codes the trim can give, any reference, band and lock point (K = 520) | 13 to 15 | 14 to 16 | 13, 14 | model | model bench |
-| Charge slope at the lock point over the DC current, first code | 1.127 | 1.089 | 1.152 | schematic | model bench |
+| Codes the trim can give, any reference, band and lock point (K = 520) | 13 to 15 | 14 to 16 | 13 to 15 | model | model bench |
+| Charge slope at the lock point over the DC current, first code | 1.127 | 1.089 | 1.151 | schematic | model bench |
 | Lock point of the charge curve (feedback late), first code | 6.9 ps | 10.4 ps | 3.3 ps | schematic | model bench |
 | PFD overlap in the pump bench, with the pump's gates as load | 147 ps | 191 to 206 ps | 104 to 110 ps | schematic | pump bench |
 | Settling run: trimmed code | 15 | 15 | 14 | fitted stand-ins | loop bench |
-| Settling run: peak-to-peak edge offset, last 16 cycles | 3.26 ps | 3.78 ps | 2.65 ps | fitted stand-ins | loop bench |
-| Settling run: offset held before the first step, and over the last 16 cycles | 0.7, 5.3 ps | 6.9, 15.3 ps | -6.9, -1.0 ps | fitted stand-ins | loop bench |
-| Model against the settling run after a 20 ps and a 100 ps step | 15.58, 2.12 % | 5.15, 3.22 % | 9.10, 7.28 % | model and fitted stand-ins | loop bench |
-| Model's detector gain over the gain that best fits the 20 ps step (project row, 0.9 to 1.1; pending) | 1.260 | 1.004 | 1.086 | model and fitted stand-ins | loop bench |
-| Oscillating VCO's fitted static gain against the tuning table's local slope (project row, at most 5 %) | 2.35 % | 2.01 % | 2.85 % | extracted divider | loop bench |
+| Settling run: peak-to-peak edge offset, last 16 cycles | 3.43 ps | 3.32 ps | 3.93 ps | fitted stand-ins | loop bench |
+| Settling run: offset held before the first step, and over the last 16 cycles | -0.3, 6.7 ps | 7.2, 15.8 ps | -6.1, -0.9 ps | fitted stand-ins | loop bench |
+| Model against the settling run after a 20 ps and a 100 ps step | 3.49, 4.05 % | 4.61, 2.17 % | 4.97, 6.22 % | model and fitted stand-ins | loop bench |
+| Model's detector gain over the gain that best fits the 20 ps step (project row, 0.9 to 1.1) | 1.037 | 0.993 | 1.090 | model and fitted stand-ins | loop bench |
+| Oscillating VCO's fitted static gain against the tuning table's local slope (project row, at most 5 %) | 2.44 % | 2.09 % | 2.94 % | extracted divider | loop bench |
 | Run started in lock: count error, correction | 0, right way | 0, right way | 0, right way | extracted divider | loop bench |
-| Power of the locked loop | 27.3 mW | 21.3 mW | 33.8 mW | extracted divider | loop bench, run started in lock |
-| Divider delay, tank to feedback | 583 ps | 774 ps | 449 ps | extracted divider | loop bench, probe run |
-| Jitter estimate, share of the pump and of the VCO | 0.217, 0.089 ps | 0.289, 0.101 ps | 0.165, 0.088 ps | model | model bench |
+| Run started in lock: reference at the feedback's steady period | 235.61 MHz | 235.44 MHz | 235.77 MHz | extracted divider | loop bench, probe run |
+| Run started in lock: edge offset at cycles 1, 2, 6 and 11, feedback late positive | 99.7, 97.1, 85.0, 61.3 ps | 99.7, 97.2, 90.7, 69.5 ps | 99.6, 96.7, 79.7, 53.3 ps | extracted divider | loop bench |
+| Power of the locked loop | 27.2 mW | 21.3 mW | 33.7 mW | extracted divider | loop bench, run started in lock |
+| Divider delay, tank to feedback | 578 ps | 768 ps | 445 ps | extracted divider | loop bench, probe run with the pump off |
+| Jitter estimate, share of the pump and of the VCO | 0.217, 0.090 ps | 0.289, 0.102 ps | 0.162, 0.090 ps | model | model bench |
 
 The vco bench no longer runs a control step at its lock point, since none of its figures fed a row
 (`doc/notes/vco_budget.rst`, section "Control step cut from the vco bench"). Its last figures, in the CI run
@@ -301,38 +308,43 @@ benches were not run at the crossings.
 
 ## Sign-off budget
 
-A machine for CI may have two cores, where CI must end within 120 minutes, so a clean `.ci/run` is held to
-12,000 s of CPU (about 100 minutes on two cores) and aims at 10,800 s, with no row, corner, sample, fault,
-view, time step or tolerance eased. Each command bench prints `cpu_s` and the CPU of its parts. The command
-benches' figures below are their own `cpu_s` in the `.ci/run` on a clean clone of 00d61dd (started 09:28 UTC
-on 2026-12-22, eight cores, every bench sharing the machine). That run had not ended when this table was
-written, so the pump DAC fault is given as its clean bench. The block decks print no CPU, and their figures
-are `/usr/bin/time` user seconds over `signoff sim` at the three corners in the runs named in
-`doc/notes/tspc_budget.rst` and `doc/notes/deck_budget.rst`. The dump, cml2cmos, preset and lpf decks and the
-cml_div2 configuration are from the CI run of 475c329. The shares are the plan's.
+A machine for CI may have two cores, where CI must end within 120 minutes, so the two-core run of a clean
+`.ci/run` is held to 100 minutes, with no row, corner, sample, fault, view, time step or tolerance eased.
+The budget is that run: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a clean
+clone of commit e7a70cd with a read-only copy of the shared folder beside it, started at 21:06 UTC on
+2026-12-22, with nothing else running on those two cores. It ended with exit 0 in 5400 s (90.0 minutes)
+of wall time and 10,411 s of CPU summed over the process tree (10,330.5 s user, 80.1 s system):
+`make test` passed 655 tests, cml_div2 and waimea both signed off with SIGNOFF PASS, and all four planted
+faults were caught. Each command bench prints `cpu_s`; the figures below are that run's. The block decks
+and the cml_div2 configuration print none, and they are counted in the rest of the summed CPU.
 
-| Configuration, bench, deck or fault | tt | ss | ff | A sample | In all | Share |
+| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all | On dbde6a3, two cores |
 |---|---|---|---|---|---|---|
-| waimea: vco | 893 | 871 | 931 | | 2694 | 900 |
-| waimea: model | 1150 | 1134 | 1127 | | 3410 | 1500 |
-| waimea: loop | 1632 | 1566 | 1640 | | 4838 | 2100 |
-| waimea: pump, three corners and ten samples at tt | 184 | 225 | 206 | 160 to 196 | 2352 | 1300 |
-| waimea: divider, three corners and ten samples at tt | 472 | 467 | 451 | 156 to 187 | 3056 | 1550 |
-| waimea: logic (no corner) | 267 | | | | 267 | 400 |
-| waimea: flow (no corner) | 1246 | | | | 1246 | 1500 |
-| waimea: decks tspc, cp, pfd (runs of the deck notes) | | | | | 350, 132, 87 | |
-| waimea: decks dump, cml2cmos, preset, lpf (CI run of 475c329) | | | | | 161, 48, 43, 4 | |
-| waimea: fault pump_dac_leg (model, its clean bench's figure) | 1150 | 1134 | 1127 | | about 3410 | 1500 |
-| waimea: fault dump_buffer_input (dump deck) | | | | | about 161 | |
-| waimea: fault band_search_direction (logic, stops at its first failure) | 31 | | | | 31 | |
-| cml_div2: DRC, LVS, extraction, cml bench at three corners, its fault | | | | | 802 | 500 with the decks and short faults |
-| `make test` | | | | | 80 | |
-| Total | | | | | about 23,200 | 10,800 to 12,000 |
+| waimea: vco | 316 | 308 | 298 | | 922 | 938 |
+| waimea: model | 412 | 415 | 470 | | 1297 | 1226 |
+| waimea: loop | 1044 | 1007 | 1042 | | 3092 | 2198 |
+| waimea: pump | 64 | 82 | 73 | 68 to 85 a sample, 750 | 969 | 1001 |
+| waimea: divider | 223 | 220 | 208 | 67 to 88 a sample, 782 | 1433 | 1234 |
+| waimea: logic (no corner) | 122 | | | | 122 | 124 |
+| waimea: flow (no corner) | 481 | | | | 481 | 475 |
+| waimea: fault pump_dac_leg (model bench) | 416 | 405 | 463 | | 1284 | 1320 |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 11 | | | | 11 | 12 |
+| Command benches and those faults | | | | | 9610 | 8788 |
+| Decks, fault dump_buffer_input, cml_div2, `make test`, `make layout` | | | | | about 800 | about 610 |
+| The run, summed CPU | | | | | 10,411 | 9,395 |
+| The run, wall time | | | | | 5400 s (90.0 min) | 4900 s (82 min) |
 
-The decks bias, refbuf, div4, vco_tt and cml_div2 of `signoff/waimea.toml` judge no row, and sign-off does
-not run them. The CI run of 475c329 summed to about 35,100 s under the same kind of load.
+The dbde6a3 column is the two-core run of the design review (section "Review after the loop gain" of the
+plan's design review). This work adds 500 s of wall time on two cores and about 1,000 s of CPU, most of it
+the loop bench: its settling run at 10 ps with trtol=1 (about 680 s a corner in the convergence study's
+matched runs, against 384 s at 20 ps with the default trtol) and its probe to the third feedback edge
+(note "Settling run step control", `doc/notes/loop_budget.rst`). The vco bench's step of 2.4 ps and the cut
+of its control step pair cancel within the spread of CPU between runs
+(`doc/notes/vco_budget.rst`); the divider bench, which this work did not change, read 199 s more than on
+dbde6a3, which is that spread. The wall time leaves 10 minutes of the 100 for the drawn VCO core and the
+buffers' calibration, each of which states its two-core increment against this run.
 
-What changed since the release, each with its comparison in a note:
+What changed to bring the run within two cores since the release, each with its comparison in a note:
 
 - The model bench measures a band's tuning curve only when one of its figures reads it, nine or eleven
   bands of sixteen, and its tuning runs, control step and VCO noise runs load the divider with the
@@ -345,8 +357,280 @@ What changed since the release, each with its comparison in a note:
   step at the lock point, whose figures fed no row; at ss that saves its 22 to 23 s of CPU
   (`doc/notes/vco_budget.rst`, section "Control step cut from the vco bench").
 - The loop bench finds its band by a search on demand, 8 to 10 band ends instead of 32, and measures the
-  pump at its trimmed code and full scale only (`doc/notes/loop_budget.rst`). Its settling run is left as
-  it is, since it sits at its numerical noise floor.
+  pump at its trimmed code and full scale only (`doc/notes/loop_budget.rst`). Its settling run keeps its
+  dividers by four and its whole preset, since a matched run without them moved its figures (note
+  "Settling run step control").
+- The pump bench loads the divider with the buffers' input stages while it counts the VCO, runs lock runs
+  of three cycles judged over two with the stopped VCO and the preset cut to the devices that load vctrl,
+  and the dump hold moved to the short dump deck with its fault (`doc/notes/pump_budget.rst`).
+- The divider bench surveys the VCO and divider alone and puts 3 fF in place of the halving stages, and its
+  judged window stays from 10 ns (`doc/notes/divider_budget.rst`).
+- The logic bench runs a simulator process a case, stops at its first failure in sign-off, and runs on a
+  sampled model whose advance gives the same results to the last bit at about a quarter of its CPU
+  (see "Logic").
+- The tspc deck cuts the phase buffers to their input stages and the pfd to its fb latch and stops each run
+  0.7 ns after its last edge at ss. The pfd deck reads from the second reference edge and stops at 9 ns, and the
+  cp deck runs its transient without the held pump (`doc/notes/tspc_budget.rst`, `doc/notes/deck_budget.rst`).
+- The flow's global router takes Metal2 at an adjustment of 0.9, so that detailed routing starts from half
+  the violations and ends at none in the same four iterations (`doc/notes/flow.rst`).
+
+## Drawn divider figures
+
+| Row or figure | Limit | tt | ss | ff | View | Run |
+|---|---|---|---|---|---|---|
+| Duty of the divider's own outputs at 7.36 and 7.68 GHz (row cml_duty) | 47 to 53 % | 49.99 to 50.08 | 49.98 to 50.07 | 49.99 to 50.07 | extracted divider | `signoff/cml_div2.toml`, cml bench |
+| DRC errors, kit's KLayout deck | 0 | 0 | | | layout | `signoff/cml_div2.toml` |
+| LVS against circuit/cml_div2.sp | match | match | | | layout | `signoff/cml_div2.toml` |
+| Area | | 1219.3 um2 (27.4 by 44.5 um) | | | layout | `signoff/cml_div2.toml` |
+| Wiring capacitance, extracted | | 95.1 fF | | | layout | `signoff/cml_div2.toml` |
+| Planted fault, slave track tail on the master's clock | caught | caught by LVS | | | layout | `signoff/cml_div2.toml` |
+| Smallest CML swing over the range | | 1280 mV | 945 mV | 1504 mV | extracted divider | divider bench |
+| Tank load of the divider, a side | | 22.6 fF | | | extracted divider | cml_div2 bench, commit 010e348 |
+
+### The whole transistor loop
+
+`make loop CORNER=<corner> EXTRACTED=1 STOP=0.8e-6` ran every block on transistors, the divider from its
+layout, from the preset start at code 20 in the band and at the control voltage that the loop bench's
+characterisation gives, for 0.8 us at each corner, outside CI. The runs were made on commit db8ffee; the
+decks that the final commit's code writes for the same band and start voltage are the same to the byte
+but for the repository's path (checked by writing each corner's deck with the final `waimea/loop.py` into
+the run's own folder), and no circuit changed since. The figures are those that the bench printed, and
+the ripple figures come from `python3 -m waimea.whole_plot` over the runs' `loop.txt`:
+
+| Figure, last 16 reference cycles | tt | ss | ff |
+|---|---|---|---|
+| Band, start voltage | 6, 0.562 V | 6, 0.569 V | 5, 0.580 V |
+| First feedback edge against its reference edge | -215.0 ps | -104.2 ps | -291.1 ps |
+| Peak-to-peak edge offset (lock row, 10 ps) | 2.67 ps | 4.89 ps | 1.60 ps |
+| Mean edge offset, feedback late positive | -9.03 ps | -15.69 ps | -6.68 ps |
+| Power | 27.19 mW | 21.29 mW | 33.63 mW |
+| vctrl mean, and its peak to peak | 0.537 V, 122.9 mV | 0.557 V, 100.5 mV | 0.542 V, 127.4 mV |
+| Strongest line of vctrl's ripple | 15.04 GHz | 15.04 GHz | 15.04 GHz |
+| CPU, characterisation and transient | 2963 s | 2778 s | 3073 s |
+
+![The whole transistor loop's lock transient at three corners](doc/whole_loop_lock.png)
+
+The loop pulls in from 350 to 900 ps within 0.15 us, undershoots by 130 to 190 ps through the filter's
+zero, and settles through the R1 C1 tail; over the last 16 cycles it holds within 1.6 to 4.9 ps. The mean
+offset of -6.7 to -15.7 ps is the static phase error of the transistor PFD and pump with the whole
+divider's edges (the pump bench's row reads 19.2 to 21.5 ps at its worst control voltage).
+
+vctrl's ripple is at 15.04 GHz, twice the VCO's frequency: the tank's common mode moves at twice the
+oscillation, and the varactors' gates, AC-coupled to the tank and held by their bias resistors, pass it
+through the varactor's control network to vctrl. It is 100 to 127 mV peak to peak at the three corners,
+but it is the same through the vco bench's control source: the vco_source bench (`signoff sim
+signoff/waimea.toml vco_source --corner tt` on commit 422f64f, schematic with the extracted divider) drives
+band 6 at 0.537 and 0.562 V once through the tuning runs' 1 kohm from an ideal source and once through the
+loop filter from an ideal source on its pump node, which at these frequencies is what the filter's C2
+does. Over 6 to 12 ns the filter gives 136 and 141 mV peak to peak against 142 and 148 mV through the
+resistor, a mean vctrl 1.2 mV higher, and a frequency 1.2 and 1.4 MHz lower, about 1.7 MHz lower at the
+same mean vctrl: a tenth of the band step is 8.3 MHz, so the control source does not move the table.
+
+What does move it is time. The loop locks at 0.537 V at tt where the loop bench's tuning curve puts
+235 MHz at 0.562 V, 25 mV or about 10 MHz apart. The curve's points are counted 1.5 to 3.5 ns after the
+VCO starts, while the bank's switch plates, held through their resistors, still drift: through the same
+resistor at 0.562 V the VCO reads 7.5201 GHz at 1.5 to 3.5 ns, 7.5261 at 3.5 to 6 ns, 7.5304 at 6 to 9 ns
+and 7.5324 GHz at 9 to 12 ns (read from the vco_source bench's waveforms), still rising. The loop
+bench's probe, the whole loop with its pump off, finds the VCO fast as well: the feedback's period after
+its second edge is 4.2442 ns at tt at the start voltage, a VCO at 7.540 GHz against the curve's 7.520. The table therefore reads 10 MHz or more low
+against the settled VCO, over the plan's tenth of a band step; the fix proposed is initial conditions on
+the bank's plates at their settled voltage, and it moves the table and every model figure read from it,
+so it stands in `signoff/pending` (item tuning_table_settling).
+
+The loop bench judges lock in the two-run form, because the whole transistor loop takes hours a corner
+(`doc/notes/loop_runtime.rst`). The settling run holds the reference buffer, PFD, pump, filter, preset and
+bias on transistors, with the pump at the code that the trim gives on its band. Its oscillator and
+dividers are behavioural stand-ins, not the extracted divider: they are fitted at the corner to the VCO's
+tuning curve, its control-path transfer and control-input network measured on the oscillating transistor
+VCO with the extracted divider as load, and the divider delay. Its figures (lock, agreement, gain ratio)
+therefore carry the view "fitted stand-ins". It starts with the feedback 0.5 ns behind the reference; after
+264 cycles, when the R1 C1 tail of that start has held 64 cycles within 10 ps, a 20 ps reference step is
+applied, where the small-signal gain at the lock point sets the response, and 96 cycles later a 100 ps
+step. Each is compared with the model started from the run's own state, at the run's own offset held
+before the first step, and the factor on the model's detector gain that best fits the 20 ps step is
+printed as the gain ratio. Lock is judged over the last 16 cycles, 82 to 98 cycles after the 100 ps step. The oscillating VCO's fitted static gain is held to the tuning table's local slope, since both sides
+of the comparison use that table. The run started in lock holds every block on transistors for ten
+reference cycles at code 20 and must count one feedback edge a reference edge and correct its lag the
+right way. Its probe, with the pump off, measures the feedback's first edges: the divider chain's first
+period is 4.93, 5.25 and 4.88 ns at tt, ss and ff from its start state, against a steady 4.244, 4.247 and
+4.241 ns after it. Each reference edge is placed 100 ps before its feedback edge, the first against the
+first, the second against the second, and the later ones at the feedback's steady period, so that the run
+starts in lock in frequency as well as in phase (a reference of 235.4 to 235.8 MHz, within the
+specification's range). The offset is printed at every cycle.
+
+The settling run's step control was chosen by a convergence study at tt (`make loop-study CORNER=tt`,
+`doc/notes/settling_step_control.rst`): 10 ps with trtol=1 keeps its edges within 0.32 ps rms of the
+finest run (5 ps with trtol=1) and its gain ratio within 0.005 of it, where 20 ps with the default trtol
+left 1.6 ps rms and read a gain ratio of 1.21, and 20 ps with trtol=1 read 0.028 above the finest. The settling run keeps the logic's dividers by four and the whole preset, since a matched run
+without them moved the held offset by 2.6 ps.
+
+The 100 ps step response, model against the settling run, is plotted at tt and ff in
+`doc/step_response_tt.png` and `doc/step_response_ff.png` (`python3 -m waimea.model step --corner <corner>
+--phase-step --from <the loop bench's folder>` on the two-core CI run of e7a70cd, largest difference 4.05
+and 6.22 %).
+
+### Block rows of the project's configuration
+
+| Row | Limit | tt | ss | ff | View | Run |
+|---|---|---|---|---|---|---|
+| PFD reset overlap | ≤ 200 ps | 137.7 | 190.0 | 101.1 | schematic | pfd bench |
+| Pump up and down mismatch at code 20, 0.35 to 0.8 V | ≤ 5 % | 0.72 | 0.67 | 1.72 | schematic | cp bench |
+| Halving stages behind the buffer at 4.1 GHz | 15.9 to 16.1 | 16.001 | 16.000 | 16.001 | schematic | tspc bench |
+| CML-to-CMOS buffer start-up into 100 fF | ≤ 1 ns | 0.371 | 0.441 | 0.321 | schematic | cml2cmos bench |
+| Loaded third pole of the filter | ≥ 40 MHz | 81.5 | 78.3 | 78.3 | schematic | lpf bench |
+| VCO local gain against the secant, every band | ≤ 10 % | 5.85 | 8.25 | 6.92 | extracted divider | vco bench |
+| Varactor peak gate-to-bulk voltage | ≤ 1.6 V | 1.19 | 1.10 | 1.27 | extracted divider | vco bench |
+| Dump node held at the pump output, PFD and pump locked by a sampled servo, at each corner's trimmed code and control load | ≤ 25 mV | 9.4 | 12.9 | 11.6 | schematic | dump deck (note "Dump deck at each corner's trimmed code and control load") |
+| Preset settling to one count of the search window | ≤ 533 ns | 260 | 335 | 202 | schematic | preset bench |
+| Preset settling to one count of the gain window | ≤ 1067 ns | 727 | 905 | 578 | schematic | preset bench |
+
+### Loop, pump and VCO figures
+
+| Figure | tt | ss | ff | View | Run |
+|---|---|---|---|---|---|
+| Band and pump code that the trim picks for 235 MHz | 6, 14 | 6, 15 | 5, 14 | extracted divider | pump bench |
+| Static gain of the oscillating VCO, fitted to its control path at the model bench's band and control | 425.7 MHz/V | 434.8 MHz/V | 417.5 MHz/V | extracted divider | model bench, plant command (`make plant-cases` on commit 00d61dd) |
+| Control path of the oscillating VCO: fitted zero and pole; phase at 3 MHz and 30 MHz | 0.637, 0.827 ns; -0.21, -2.0 deg | 0.972, 1.187 ns; -0.23, -2.2 deg | 0.584, 0.773 ns; -0.21, -2.0 deg | extracted divider | model bench, plant command (`make plant-cases` on commit 00d61dd) |
+| Codes the trim can give, any reference, band and lock point (K = 520) | 13 to 15 | 14 to 16 | 13 to 15 | model | model bench |
+| Charge slope at the lock point over the DC current, first code | 1.127 | 1.089 | 1.151 | schematic | model bench |
+| Lock point of the charge curve (feedback late), first code | 6.9 ps | 10.4 ps | 3.3 ps | schematic | model bench |
+| PFD overlap in the pump bench, with the pump's gates as load | 147 ps | 191 to 206 ps | 104 to 110 ps | schematic | pump bench |
+| Settling run: trimmed code | 15 | 15 | 14 | fitted stand-ins | loop bench |
+| Settling run: peak-to-peak edge offset, last 16 cycles | 3.43 ps | 3.32 ps | 3.93 ps | fitted stand-ins | loop bench |
+| Settling run: offset held before the first step, and over the last 16 cycles | -0.3, 6.7 ps | 7.2, 15.8 ps | -6.1, -0.9 ps | fitted stand-ins | loop bench |
+| Model against the settling run after a 20 ps and a 100 ps step | 3.49, 4.05 % | 4.61, 2.17 % | 4.97, 6.22 % | model and fitted stand-ins | loop bench |
+| Model's detector gain over the gain that best fits the 20 ps step (project row, 0.9 to 1.1) | 1.037 | 0.993 | 1.090 | model and fitted stand-ins | loop bench |
+| Oscillating VCO's fitted static gain against the tuning table's local slope (project row, at most 5 %) | 2.44 % | 2.09 % | 2.94 % | extracted divider | loop bench |
+| Run started in lock: count error, correction | 0, right way | 0, right way | 0, right way | extracted divider | loop bench |
+| Run started in lock: reference at the feedback's steady period | 235.61 MHz | 235.44 MHz | 235.77 MHz | extracted divider | loop bench, probe run |
+| Run started in lock: edge offset at cycles 1, 2, 6 and 11, feedback late positive | 99.7, 97.1, 85.0, 61.3 ps | 99.7, 97.2, 90.7, 69.5 ps | 99.6, 96.7, 79.7, 53.3 ps | extracted divider | loop bench |
+| Power of the locked loop | 27.2 mW | 21.3 mW | 33.7 mW | extracted divider | loop bench, run started in lock |
+| Divider delay, tank to feedback | 578 ps | 768 ps | 445 ps | extracted divider | loop bench, probe run with the pump off |
+| Jitter estimate, share of the pump and of the VCO | 0.217, 0.090 ps | 0.289, 0.102 ps | 0.162, 0.090 ps | model | model bench |
+
+The vco bench no longer runs a control step at its lock point, since none of its figures fed a row
+(`doc/notes/vco_budget.rst`, section "Control step cut from the vco bench"). Its last figures, in the CI run
+of 475c329, were a gain of 425, 433 and 415 MHz/V at the lock point, a control-path phase of -0.22 and
+-2.1, -0.23 and -2.2, and -0.17 and -1.7 deg at 3 and 30 MHz, and a control capacitance of the oscillating
+VCO of 276, 261 and 292 fF, at tt, ss and ff. The same pair of control-step runs is made by the model bench
+at its characterisation point, with no phase buffer on the divider, and by the loop bench at the settling
+run's band and start control, with the six buffers. The model bench prints the fitted zero and pole of the
+control path (`control path:`) and writes the measured transfer at 1, 2, 3, 10 and 30 MHz to its plant file.
+The two rows above are from the plant files of `make plant-cases` on commit 00d61dd
+(`tests/cases/plant_{tt,ss,ff}.json`): the zero and pole are those the plant command printed, and the
+static gain and phase were computed from the stored transfer with `waimea.plant.fit_control_path`, the
+function the loop bench uses. The loop bench prints the static gain of the oscillating VCO beside the tuning
+table's local slope (`static gain of the oscillating VCO`), which the row vco_static_gain judges. The control
+capacitance is no longer printed as one figure: the model bench and the loop bench fit a network to the
+oscillating VCO's control input and print its elements (`control input of the VCO (oscillating):`, c_direct,
+r_direct, c_varactor, c_couple and r_bias), which the model and the settling run use.
+
+### Block benches at tt
+
+| Block | Figures | Run |
+|---|---|---|
+| Bias | 100.7, 101.0 and 20.2 uA out; starts 0.91 us into a 1 us supply ramp; restarts in 52 ns after en; 0.26 mW | `signoff sim signoff/waimea.toml bias --corner tt`, first loop |
+| VCO | 6.86 to 8.15 GHz at the VCO, bands 0 to 15; 345 MHz/V on band 8; 1.01 V differential amplitude; 2.76 mW | `signoff sim signoff/waimea.toml vco_tt --corner tt` (bands 0, 8 and 15), commit 15c51a5 |
+| CML divider and six buffers | extracted divider with the final buffers: worst phase duty 51.27 %; quadrature error 0.62 deg; swing 1297 mV; divider 4.78 mW, buffers 18.46 mW; output period over ten cycles 1.994 input periods at 6.9 and 8.2 GHz, against 2.000 with the one-stage buffers; a missed edge would move it by a tenth, and the cause of the 0.3 % was not looked into | `signoff sim signoff/waimea.toml cml_div2 --corner tt`, commit 7b8881c |
+| CML-to-CMOS buffer | two stages and 8/4 um inverters: duty 51.11 %; 200 ps delay; 3.23 mW into 100 fF; first full swing 0.37 ns after the source starts | cml2cmos bench in the release run |
+| PFD | overlap 138 ps; a 100 ps lag reads +100.1 ps, a lead -100.8 ps (+111 and -112 ps before the detector was settled); 0.14 mW | pfd bench in the CI run of 98a9ca4 |
+| Reference buffer | 57 ps delay; 27 and 25 ps edges; 50.05 % duty | `signoff sim signoff/waimea.toml refbuf --corner tt`, first loop |
+| Charge pump | 101.6 and 101.4 uA at 0.575 V and code 20; -0.08 fC a cycle with coincident 120 ps pulses; 0.31 mW | `signoff sim signoff/waimea.toml cp --corner tt`, first loop |
+| Loop filter | 17.0 kohm at -31.3 deg at 3 MHz with the VCO as load; 11.94 pF in all; third pole 81.5 MHz loaded | lpf bench |
+| Control preset | 0.350, 0.575 and 0.800 V; 1.72 us to settle to 1 mV into the filter; 0.26 and 0.73 us to one count | `signoff sim signoff/waimea.toml preset --corner tt`, commit 853f457 |
+| Halving stages and divide by four | fed by the extracted divider and its feedback buffer: divide by 16 at 3.76, 4.1 and 4.21 GHz; 347 ps through four stages; 0.19 mW | tspc bench in the release run; `div4`, first loop |
+
+The runs named "first loop" were made on the circuits of the first loop, which this work left unchanged
+(bias, PFD, reference buffer, pump and halving stages).
+
+### Logic
+
+The logic bench runs 34 cocotb cases on Icarus around the sampled model, with the plant data of each corner
+in `tests/cases/plant_{tt,ss,ff}.json` (written by `make plant-cases` from the model bench's full plant), and an Icarus
+reset test. Every case passed and no output was unknown after reset, in that run and again on the final
+plant cases and settle counts (`signoff sim signoff/waimea.toml logic`, commit 3cebcf6 with the new plant
+cases, 728 s of CPU). The planted band-search fault (a search that steps the wrong way on a high count) made
+18 of 34 cases fail when it was applied by hand to a copy; sign-off applies it in every run.
+
+Each case runs in its own simulator process, since a process that ran many cases slowed down case after
+case (midband_count_above took 30 s alone and 112 s as the eleventh case of its process). Sign-off runs the
+bench with `--first-failure`: no case is started after a failure, and the cases left are printed and
+counted as failed, so a clean run runs every case and the planted fault stops after its first cases. On
+commit 752c2fd, with the machine shared by other runs, the clean bench took 696.8 s of CPU, and the planted
+fault, applied by hand to a copy, failed lock_tt_230 and lock_tt_235 and stopped with 34 failures counted
+in 75.4 s (`python3 -m waimea.logic --jobs 2 --first-failure` in both).
+
+The model's advance now keeps its filter factors and sums the eigenvector products in numpy's own order,
+and gives the same edges and state as before to the last bit. Run together on two shared cores, the clean
+bench took 712.0 s of CPU on f8e8340 and 268.6 s on 03ac34e, every case passing, and the planted fault
+stopped in 26.4 s. Each case's CPU is printed as `cpu_<case>_s` (note "Logic bench takes about 16 minutes
+of CPU", section "Kept factors in the model").
+
+### Crossings
+
+Each block's shortest bench was also run outside CI at the crossings of the specification's ranges (slow and
+cold, fast and hot at low supply, and the passives against the other transistor corner) by `make crossings`.
+The results are in `doc/notes/crossings.rst`. On commit 7b8881c the tspc, cml2cmos and cml_div2 benches pass
+at all four crossings, and the halving stages divide by 16 at 3.76, 4.1 and 4.21 GHz behind the divider at
+ss and -40 C (`python3 -m waimea.crossings tspc cml2cmos cml_div2`). On commit 2dae757 the pfd, cp and dump
+benches hold their rows at all four crossings (`make crossings BENCHES="pfd cp dump"`): a reset overlap of
+101.3 to 189.7 ps, a pump mismatch of 0.32 to 3.10 % and a dump hold of 10.84 to 18.50 mV. The other
+benches were not run at the crossings.
+
+## Sign-off budget
+
+A machine for CI may have two cores, where CI must end within 120 minutes, so the two-core run of a clean
+`.ci/run` is held to 100 minutes, with no row, corner, sample, fault, view, time step or tolerance eased.
+The budget is that run: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a clean
+clone of commit e7a70cd with a read-only copy of the shared folder beside it, started at 21:06 UTC on
+2026-12-22, with nothing else running on those two cores. It ended with exit 0 in 5400 s (90.0 minutes)
+of wall time and 10,411 s of CPU summed over the process tree (10,330.5 s user, 80.1 s system):
+`make test` passed 655 tests, cml_div2 and waimea both signed off with SIGNOFF PASS, and all four planted
+faults were caught. Each command bench prints `cpu_s`; the figures below are that run's. The block decks
+and the cml_div2 configuration print none, and they are counted in the rest of the summed CPU.
+
+| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all | On dbde6a3, two cores |
+|---|---|---|---|---|---|---|
+| waimea: vco | 316 | 308 | 298 | | 922 | 938 |
+| waimea: model | 412 | 415 | 470 | | 1297 | 1226 |
+| waimea: loop | 1044 | 1007 | 1042 | | 3092 | 2198 |
+| waimea: pump | 64 | 82 | 73 | 68 to 85 a sample, 750 | 969 | 1001 |
+| waimea: divider | 223 | 220 | 208 | 67 to 88 a sample, 782 | 1433 | 1234 |
+| waimea: logic (no corner) | 122 | | | | 122 | 124 |
+| waimea: flow (no corner) | 481 | | | | 481 | 475 |
+| waimea: fault pump_dac_leg (model bench) | 416 | 405 | 463 | | 1284 | 1320 |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 11 | | | | 11 | 12 |
+| Command benches and those faults | | | | | 9610 | 8788 |
+| Decks, fault dump_buffer_input, cml_div2, `make test`, `make layout` | | | | | about 800 | about 610 |
+| The run, summed CPU | | | | | 10,411 | 9,395 |
+| The run, wall time | | | | | 5400 s (90.0 min) | 4900 s (82 min) |
+
+The dbde6a3 column is the two-core run of the design review (section "Review after the loop gain" of the
+plan's design review). This work adds 500 s of wall time on two cores and about 1,000 s of CPU, most of it
+the loop bench: its settling run at 10 ps with trtol=1 (about 680 s a corner in the convergence study's
+matched runs, against 384 s at 20 ps with the default trtol) and its probe to the third feedback edge
+(note "Settling run step control", `doc/notes/loop_budget.rst`). The vco bench's step of 2.4 ps and the cut
+of its control step pair cancel within the spread of CPU between runs
+(`doc/notes/vco_budget.rst`); the divider bench, which this work did not change, read 199 s more than on
+dbde6a3, which is that spread. The wall time leaves 10 minutes of the 100 for the drawn VCO core and the
+buffers' calibration, each of which states its two-core increment against this run.
+
+What changed to bring the run within two cores since the release, each with its comparison in a note:
+
+- The model bench measures a band's tuning curve only when one of its figures reads it, nine or eleven
+  bands of sixteen, and its tuning runs, control step and VCO noise runs load the divider with the
+  buffers' input stages or leave the buffers out. Its probe is built from the divider path alone, its
+  charge curves start with one aligned cycle, and the sampled model keeps its filter factors. At tt the
+  worst lock_us moved by 0.15 us (a stretch row) and every other figure by far less than a tenth of its
+  margin (`doc/notes/model_budget.rst`, `doc/notes/vco_budget.rst`).
+- The vco bench loads the divider with the buffers' input stages in its tuning runs. At tt every figure
+  moved by less than a thousandth of its margin (`doc/notes/vco_budget.rst`). It no longer runs the control
+  step at the lock point, whose figures fed no row; at ss that saves its 22 to 23 s of CPU
+  (`doc/notes/vco_budget.rst`, section "Control step cut from the vco bench").
+- The loop bench finds its band by a search on demand, 8 to 10 band ends instead of 32, and measures the
+  pump at its trimmed code and full scale only (`doc/notes/loop_budget.rst`). Its settling run keeps its
+  dividers by four and its whole preset, since a matched run without them moved its figures (note
+  "Settling run step control").
 - The pump bench loads the divider with the buffers' input stages while it counts the VCO, runs lock runs
   of three cycles judged over two with the stopped VCO and the preset cut to the devices that load vctrl,
   and the dump hold moved to the short dump deck with its fault (`doc/notes/pump_budget.rst`).
