@@ -36,7 +36,7 @@ Unless a row names another run, the figures come from the two-core CI run: `.ci/
 cores (`taskset -c 0,1`) on a clean clone of commit e7a70cd with an empty HOME, started at 21:06 UTC on
 2026-12-22 (`signoff run` whole on both configurations: cml_div2 SIGNOFF PASS and waimea SIGNOFF PASS,
 every row met and every planted fault caught; see "Sign-off budget"). The commits after it change only
-the documents and the tests' fixtures. `doc/datasheet.md`, its tuning and lock plots, the phase-noise plot
+documents, generated plots, the pending list and one shared test fixture in `tests/test_loop.py`. `doc/datasheet.md`, its tuning and lock plots, the phase-noise plot
 and the step response plots are generated from the same run.
 
 ### Specification rows
