@@ -33,7 +33,7 @@
 * counter truncates them; the pump bench's count there lies one count above the change to 15 (note "Pump
 * bench and dump hold within the CPU budget").
 * Control load: the oscillating VCO's control capacitance at the lock point and 1 MHz, from the vco bench of
-* the same run: 276, 261 and 292 fF. It already holds the corner's passives, so it is an ideal capacitor and
+* the same run: 276, 261 and 292 fF (the vco bench no longer runs that control step; the README keeps its last figures). It already holds the corner's passives, so it is an ideal capacitor and
 * not the kit's cparasitic, which would scale it by 1.1 at ss and 0.9 at ff.
 .param pump_code=0 vco_control_c=0 ; a corner's own params come after the deck and replace these
 .param code={pump_code > 0 ? pump_code : at_tt ? 14 : at_ss ? 15 : at_ff ? 14 : 0}
