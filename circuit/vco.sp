@@ -1,15 +1,15 @@
 .subckt vco vdd vss tp tn vctrl band0 band1 band2 band3 ib
 * TAIL MIRROR
-xmb ib ib vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10 ; 100 uA sunk at ib, low overdrive
-xmt tail ib vdd vdd sg13_lv_pmos w=500u l=0.3u ng=250 ; 25x, wide for the 0.17 V left across it
+xmb ib ib vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 ; 100 uA sunk at ib, low overdrive; drawn on the axis between the tail's halves
+xmt tail ib vdd vdd sg13_lv_pmos w=500u l=0.3u ng=20 ; 25x, wide for the 0.17 V left across it; 25 um fingers, no signal on the gate
 xcb ib vdd cap_cmim w=15u l=15u ; filters mirror noise
 xct tail vss cap_cmim w=25u l=25u ; holds the tail at 2f
 
 * CROSS-COUPLED PAIRS
-xmp1 tp tn tail vdd sg13_lv_pmos w=96u l=0.13u ng=48 ; twice the NMOS for equal drive
-xmp2 tn tp tail vdd sg13_lv_pmos w=96u l=0.13u ng=48
-xmn1 tp tn vss vss sg13_lv_nmos w=48u l=0.13u ng=24 ; room for both pairs under 1.2 V at 2.2 mA
-xmn2 tn tp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xmp1 tp tn tail vdd sg13_lv_pmos w=96u l=0.13u ng=8 ; twice the NMOS for equal drive; four units of two 12 um fingers, common centroid
+xmp2 tn tp tail vdd sg13_lv_pmos w=96u l=0.13u ng=8
+xmn1 tp tn vss vss sg13_lv_nmos w=48u l=0.13u ng=8 ; room for both pairs under 1.2 V at 2.2 mA; four units of two 6 um fingers
+xmn2 tn tp vss vss sg13_lv_nmos w=48u l=0.13u ng=8
 
 * VARACTOR
 * PMOS in inversion, gate on vctrl, with source, drain and well AC-coupled to the tank and held at vdd,
@@ -26,8 +26,6 @@ xvhp varp vctrl varp varp sg13_hv_pmos w=58u l=0.45u ng=29 rfmode=1 ; most of th
 xvhn varn vctrl varn varn sg13_hv_pmos w=58u l=0.45u ng=29 rfmode=1
 xvlp varp vctrl varp varp sg13_lv_pmos w=12u l=0.25u ng=6 rfmode=1 ; lifts the top of the range, even gain at ss and ff
 xvln varn vctrl varn varn sg13_lv_pmos w=12u l=0.25u ng=6 rfmode=1
-xwellp varp vss cparasitic c=40f ; well to substrate, estimated
-xwelln varn vss cparasitic c=40f
 
 * BAND DECODE
 xi0p band0b band0 vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -46,25 +44,25 @@ xi3n band3b band3 vss vss sg13_lv_nmos w=1u l=0.13u
 * on the smallest bit.
 xc0p tp b0p cap_cmim w=4.12u l=4.12u
 xc0n tn b0n cap_cmim w=4.12u l=4.12u
-xs0 b0p band0 b0n vss sg13_lv_nmos w=15u l=0.13u ng=6 ; branch Q about 35 when closed
+xs0 b0p band0 b0n vss sg13_lv_nmos w=15u l=0.13u ng=2 ; branch Q about 35 when closed; 7.5 um fingers in every bit
 xr0p b0p band0b vss rppd w=0.5u l=60u ; 31k
 xr0n b0n band0b vss rppd w=0.5u l=60u
 
 xc1p tp b1p cap_cmim w=4.1u l=8.1u
 xc1n tn b1n cap_cmim w=4.1u l=8.1u
-xs1 b1p band1 b1n vss sg13_lv_nmos w=30u l=0.13u ng=12
+xs1 b1p band1 b1n vss sg13_lv_nmos w=30u l=0.13u ng=4
 xr1p b1p band1b vss rppd w=0.5u l=60u
 xr1n b1n band1b vss rppd w=0.5u l=60u
 
 xc2p tp b2p cap_cmim w=8u l=8.05u
 xc2n tn b2n cap_cmim w=8u l=8.05u
-xs2 b2p band2 b2n vss sg13_lv_nmos w=60u l=0.13u ng=24
+xs2 b2p band2 b2n vss sg13_lv_nmos w=60u l=0.13u ng=8
 xr2p b2p band2b vss rppd w=0.5u l=60u
 xr2n b2n band2b vss rppd w=0.5u l=60u
 
 xc3p tp b3p cap_cmim w=8u l=16u
 xc3n tn b3n cap_cmim w=8u l=16u
-xs3 b3p band3 b3n vss sg13_lv_nmos w=120u l=0.13u ng=48
+xs3 b3p band3 b3n vss sg13_lv_nmos w=120u l=0.13u ng=16
 xr3p b3p band3b vss rppd w=0.5u l=60u
 xr3n b3n band3b vss rppd w=0.5u l=60u
 
@@ -72,9 +70,4 @@ xr3n b3n band3b vss rppd w=0.5u l=60u
 xcf1 tp tn cap_cmim w=4.5u l=4.5u ; sets band 0 at the top of the range
 xcf2 tn tp cap_cmim w=4.5u l=4.5u ; mirrored plates keep the tank symmetric
 
-* WIRE LOADS
-xwp tp vss cparasitic c=15f
-xwn tn vss cparasitic c=15f
-xwt tail vss cparasitic c=10f
-xwv vctrl vss cparasitic c=5f
 .ends vco
