@@ -17,7 +17,7 @@ $(DEPS): requirements.txt
 
 deps: $(DEPS)
 
-# EXTRACTED=0 simulates every block from its schematic; EXTRACTED=1 takes the divide-by-two from its layout.
+# EXTRACTED=0 simulates every block from its schematic; EXTRACTED=1 takes the divide-by-two and the VCO core from their layouts.
 loop: $(DEPS) layout
 	@$(PYTHON) -m waimea.corners $(CORNER)
 	WAIMEA_LOOP_STOP=$(STOP) signoff sim $(CONFIG) loop_whole --corner $(CORNER) $(if $(filter 0,$(EXTRACTED)),--schematic,)
@@ -63,6 +63,7 @@ test: $(DEPS)
 
 signoff: $(DEPS) layout
 	signoff run signoff/cml_div2.toml
+	signoff run signoff/vco.toml
 	signoff run $(CONFIG)
 
 crossings: $(DEPS) layout
@@ -70,9 +71,11 @@ crossings: $(DEPS) layout
 
 layout:
 	$(LAYOUT_PYTHON) layout/cml_div2.py
+	$(LAYOUT_PYTHON) layout/vco.py
 
 layout-plot: layout
-	$(LAYOUT_PYTHON) layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py cml_div2
+	$(LAYOUT_PYTHON) layout/plot.py vco
 
 # DATASHEET
 # A sign-off run starts only when its report is missing. signoff's report holds no commit and no date,

@@ -67,7 +67,7 @@ xr3p b3p band3b vss rppd w=0.5u l=60u
 xr3n b3n band3b vss rppd w=0.5u l=60u
 
 * FIXED TANK CAPACITANCE
-xcf1 tp tn cap_cmim w=4.5u l=4.5u ; sets band 0 at the top of the range
-xcf2 tn tp cap_cmim w=4.5u l=4.5u ; mirrored plates keep the tank symmetric
+xcf1 tp tn cap_cmim w=3.8u l=3.8u ; sets band 0 at the top of the range with the drawn core's wiring
+xcf2 tn tp cap_cmim w=3.8u l=3.8u ; mirrored plates keep the tank symmetric
 
 .ends vco

@@ -1,10 +1,17 @@
-# Generates doc/cml_div2_layout.png from build/layout/cml_div2.gds (run make layout first).
+# Generates doc/<block>_layout.png from build/layout/<block>.gds (run make layout first):
+# python layout/plot.py cml_div2, or vco.
 import os
+import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/cml_div2.gds"
-PNG = "doc/cml_div2_layout.png"
+BLOCKS = ("cml_div2", "vco")
+if len(sys.argv) != 2 or sys.argv[1] not in BLOCKS:
+    sys.exit(f"usage: plot.py {'|'.join(BLOCKS)}")
+GDS = f"build/layout/{sys.argv[1]}.gds"
+PNG = f"doc/{sys.argv[1]}_layout.png"
+if not os.path.isfile(GDS):
+    sys.exit(f"{GDS} is missing: run make layout first")
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # Layers that only mark devices for the kit's tools clutter the picture.

@@ -194,7 +194,6 @@ for x in range(-38, 39, 2):  # the vdd spines' own stacks land at the ends
         CENTRE.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 for side in SIDES:
     stack(side, VDD_X, 1.2, "m1", "m4", count=2)
-    side.box("m4", VDD_X - 0.5, 0.4, VDD_X + 0.5, 175.0)
 
 # TAIL MIRROR
 # xmt is two mirrored halves of ten 25 um fingers with xmb on the axis between them, so mirror and tail
@@ -353,10 +352,10 @@ CENTRE.box("m4", -0.3, 0.0, 0.3, VCTRL_Y)
 # FIXED CAPACITORS
 # xcf1 (top plate tp) left and xcf2 (top plate tn) right; each bottom plate crosses to the other line
 # on Metal4, so the two crossings are equal.
-FIXED_Y = 99.0
-for side, strap in ((P_SIDE, 100.0), (N_SIDE, 102.5)):
-    side.place(pcell("cmim", w="4.5u", l="4.5u"), 13.0, FIXED_Y, 4.5)
-    side.box("tm1", 17.0, 100.43, LINE[0] + 0.5, 102.07)
+FIXED_Y, FIXED = 99.0, 3.8
+for side, strap in ((P_SIDE, 100.0), (N_SIDE, 102.3)):
+    side.place(pcell("cmim", w=f"{FIXED}u", l=f"{FIXED}u"), 13.0, FIXED_Y, FIXED)
+    side.box("tm1", 13.0 + FIXED - 0.6, FIXED_Y + FIXED / 2 - 0.82, LINE[0] + 0.5, FIXED_Y + FIXED / 2 + 0.82)
     stack(side, 14.0, strap, "m4", "m5")
     side.box("m4", 14.0, strap - 0.3, -LINE_X, strap + 0.3)
     stack(Side(-side.sign), LINE_X, strap, "m4", "tm1")
@@ -384,12 +383,15 @@ for bit, (cap_w, cap_l, fingers) in enumerate(BANK):
     join = row_y + 0.8
     switch.sources_to(row_y + 0.5, row_y + 1.1)
     middle = switch.drains_m2()
-    # p plate: the source bar out to a stack; n plate: the drain bar out and down to the same height
-    CENTRE.box("m1", -half - 1.5, row_y + 0.5, switch.stripe(0), row_y + 1.1)
-    stack(P_SIDE, half + 1.5, join, "m1", "m5")
-    N_SIDE.box("m2", switch.stripe(fingers - 1), middle - 0.2, half + 1.7, middle + 0.2)
-    N_SIDE.box("m2", half + 1.3, join, half + 1.7, middle + 0.2)
-    stack(N_SIDE, half + 1.5, join, "m2", "m5")
+    # p plate: the source bar out to two stacks; n plate: the drain bar out and down to the same height.
+    # Nine cuts a level in each stack: the switch of bit 3 is about 5 ohm, and each cut about 9.
+    CENTRE.box("m1", -half - 0.8, row_y + 0.5, switch.stripe(0), row_y + 1.1)
+    P_SIDE.box("m1", half + 0.8, join - 0.9, half + 4.0, join + 0.9)
+    N_SIDE.box("m2", switch.stripe(fingers - 1), middle - 0.2, half + 1.0, middle + 0.2)
+    N_SIDE.box("m2", half + 0.8, join - 0.9, half + 4.0, middle + 0.6)
+    for offset in (1.5, 3.2):
+        stack(P_SIDE, half + offset, join, "m1", "m5", count=3)
+        stack(N_SIDE, half + offset, join, "m2", "m5", count=3)
     ptap(-half, row_y - 1.0, half, row_y - 0.2) if bit else None
     # gate: band<bit> on Metal3 above the switch, out to the decoder at the p edge
     gate_line = row_y + 10.2
@@ -399,7 +401,7 @@ for bit, (cap_w, cap_l, fingers) in enumerate(BANK):
     label(P_SIDE, "m3", 36.8, gate_line, f"band{bit}", half=0.15)
     for side in SIDES:
         side.place(pcell("cmim", w=f"{cap_w}u", l=f"{cap_l}u"), CAP_EDGE - cap_w, row_y, cap_w)
-        side.box("m5", half + 1.5, join - 0.5, CAP_EDGE - cap_w, join + 0.5)
+        side.box("m5", half + 0.8, join - 0.9, CAP_EDGE - cap_w, join + 0.9)
         # plate resistor: the first segment's lower end on the plate, the last's on band<bit>b
         segments = [RESISTOR_X + SEGMENT_PITCH * i for i in range(SEGMENTS)]
         for x in segments:
@@ -455,6 +457,10 @@ for side in SIDES:
     while y < TOP_Y - 1.0:
         side.box("topvia2", LINE_X - 0.45, y - 0.45, LINE_X + 0.45, y + 0.45)
         y += 3.0
+
+# VDD SPINES
+for side in SIDES:
+    side.box("m4", VDD_X - 0.5, 0.4, VDD_X + 0.5, TOP_Y - 1.0)
 
 # SUBSTRATE TIES AND VSS
 for side in SIDES:

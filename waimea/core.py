@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import spice
 from .measure import MeasurementError, frequency
-from .vco import CONTROL_HIGH, CONTROL_LOW, SETTLE, STEP_MAX, STOP, band_alters, kick, within_step_rule
+from .vco import CONTROL_HIGH, CONTROL_LOW, STEP_MAX, band_alters, kick, within_step_rule
 
 # The range that the core must reach beyond at the VCO: twice 3.68 and 3.84 GHz.
 LOW_EDGE = 7.36e9
@@ -19,6 +19,10 @@ HIGH_EDGE = 7.68e9
 # The divider's clock input, measured on the extracted divider (cml_div2 bench): 22.6 fF a side.
 DIVIDER_LOAD = 23e-15
 POINTS = {"low": (15, CONTROL_LOW), "high": (0, CONTROL_HIGH)}
+# Counted after the swing and the bank's switch plates have settled; the window was chosen by a run that
+# wrote the frequency in 1 ns windows up to 12 ns at ss (doc/notes/vco_core_layout.rst).
+SETTLE = 5.0e-9
+STOP = 7.0e-9
 
 
 def range_margin_pct(lowest, highest, low_edge=LOW_EDGE, high_edge=HIGH_EDGE):
