@@ -19,8 +19,8 @@ HIGH_EDGE = 7.68e9
 # The divider's clock input, measured on the extracted divider (cml_div2 bench): 22.6 fF a side.
 DIVIDER_LOAD = 23e-15
 POINTS = {"low": (15, CONTROL_LOW), "high": (0, CONTROL_HIGH)}
-# Counted after the swing and the bank's switch plates have settled; the window was chosen by a run that
-# wrote the frequency in 1 ns windows up to 12 ns at ss (doc/notes/vco_core_layout.rst).
+# Counted after the swing and the bank's switch plates have settled: at ss, counting from 5 to 12 ns gave
+# the same highest frequency as counting from 1.5 to 3.5 ns, within 0.01 % (doc/notes/vco_core_layout.rst).
 SETTLE = 5.0e-9
 STOP = 7.0e-9
 
