@@ -266,13 +266,21 @@ for side in SIDES:
             side.box("m2", drain_x - 0.2, track_y(drain) - 0.5, drain_x + 0.2, track_y(drain) + 0.5)
             for offset in (-0.3, 0.3):  # two cuts: each drain carries its share of the tank current
                 stack(side, drain_x, track_y(drain) + offset, "m2", "m3")
-            # gate riser on Metal2 just inside the unit
+            # gate riser on Metal2 just inside the unit, two cuts at each end: the gates carry most of the
+            # pairs' share of the tank current
             riser = inner - 0.45
             side.box("m1", riser - 0.15, unit.strap_y - 0.11, unit.strap[0] + 0.01, unit.strap_y + 0.11)
-            side.box("via1", riser - 0.095, unit.strap_y - 0.095, riser + 0.095, unit.strap_y + 0.095)
+            side.box("m2", riser - 0.105, unit.strap_y - 0.105, riser + 0.57, unit.strap_y + 0.105)
+            for x in (riser, riser + 0.42):
+                side.box("via1", x - 0.095, unit.strap_y - 0.095, x + 0.095, unit.strap_y + 0.095)
             side.box("m2", riser - 0.105, min(unit.strap_y, track_y(gate)) - 0.2, riser + 0.105,
                      max(unit.strap_y, track_y(gate)) + 0.2)
-            stack(side, riser, track_y(gate), "m2", "m3")
+            side.box("m2", riser - 0.2, track_y(gate) - 0.5, riser + 0.2, track_y(gate) + 0.5)
+            if abs(unit.strap_y - track_y(gate)) < 1.0:  # no notch between the pad and the gate bar
+                side.box("m2", riser - 0.2, min(unit.strap_y, track_y(gate)), riser + 0.2,
+                         max(unit.strap_y, track_y(gate)))
+            for offset in (-0.3, 0.3):
+                stack(side, riser, track_y(gate) + offset, "m2", "m3")
 
 # source buses: PMOS to the tail, NMOS to vss with its substrate tie
 CENTRE.box("m1", -11.5, SOURCE_BUS[0], 11.5, SOURCE_BUS[1])
@@ -325,10 +333,12 @@ for side in SIDES:
     lv.sources_to(91.0, 91.5, stripes=range(7))
     ntap(side, 2.45, 91.0, 6.1, 91.5)
     nwell(side, 1.94, 90.76, 6.64, LV_Y + 2.31)
-    # the varp bus reaches the coupling capacitor's bottom plate in Metal5 at three points
-    side.box("m5", 3.0, 79.0, 14.0, 82.1)
-    for x in (4.0, 8.5, 13.0):
-        stack(side, x, 81.8, "m1", "m5")
+    # the varp bus reaches the coupling capacitor's bottom plate in Metal5 at six points of four cuts a
+    # level: the varactors' whole current crosses here
+    side.box("m5", 3.0, 79.0, 14.0, 82.3)
+    side.box("m1", rows[0].stripe(0) - 0.08, 81.4, rows[0].stripe(15) + 0.08, 82.2)
+    for x in (3.5, 5.5, 7.5, 9.5, 11.5, 13.5):
+        stack(side, x, 81.8, "m1", "m5", count=2)
     # lv bus to the second hv row's bus on Metal2, over that row's gate strap
     side.box("m2", 6.75, 86.35, 7.05, 91.45)
     for y in (86.55, 91.25):
@@ -353,12 +363,13 @@ CENTRE.box("m4", -0.3, 0.0, 0.3, VCTRL_Y)
 # xcf1 (top plate tp) left and xcf2 (top plate tn) right; each bottom plate crosses to the other line
 # on Metal4, so the two crossings are equal.
 FIXED_Y, FIXED = 99.0, 3.8
-for side, strap in ((P_SIDE, 100.0), (N_SIDE, 102.3)):
+for side, strap in ((P_SIDE, 99.9), (N_SIDE, 102.4)):
     side.place(pcell("cmim", w=f"{FIXED}u", l=f"{FIXED}u"), 13.0, FIXED_Y, FIXED)
     side.box("tm1", 13.0 + FIXED - 0.6, FIXED_Y + FIXED / 2 - 0.82, LINE[0] + 0.5, FIXED_Y + FIXED / 2 + 0.82)
-    stack(side, 14.0, strap, "m4", "m5")
-    side.box("m4", 14.0, strap - 0.3, -LINE_X, strap + 0.3)
-    stack(Side(-side.sign), LINE_X, strap, "m4", "tm1")
+    # 1.6 um of Metal4 and four cuts a level at each end: the fixed capacitors' current crosses here
+    stack(side, 14.5, strap, "m4", "m5", count=2)
+    side.box("m4", 15.0, strap - 0.8, -LINE_X, strap + 0.8)
+    stack(Side(-side.sign), LINE_X, strap, "m4", "tm1", count=2)
 
 # CAPACITOR BANK
 # Bits 0 to 3 upwards, the largest nearest the coil. Per bit: the p and n capacitors against their lines,
