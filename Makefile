@@ -7,6 +7,7 @@ DEPS := build/.deps
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUN := build/signoff/waimea
 DIVIDER_RUN := build/signoff/cml_div2
+CORE_RUN := build/signoff/vco
 
 .PHONY: loop loop-two-run loop-study vco model plant-cases phase-noise-plot logic flow test signoff deps crossings layout layout-plot datasheet
 
@@ -89,9 +90,14 @@ $(DIVIDER_RUN)/report.json: | $(DEPS)
 	$(LAYOUT_PYTHON) layout/cml_div2.py
 	$(call RECORD_RUN,signoff/cml_div2.toml,$(DIVIDER_RUN))
 
+$(CORE_RUN)/report.json: | $(DEPS)
+	$(LAYOUT_PYTHON) layout/vco.py
+	$(call RECORD_RUN,signoff/vco.toml,$(CORE_RUN))
+
 $(RUN)/report.json: | $(DEPS)
 	$(LAYOUT_PYTHON) layout/cml_div2.py
+	$(LAYOUT_PYTHON) layout/vco.py
 	$(call RECORD_RUN,$(CONFIG),$(RUN))
 
-datasheet: $(DEPS) $(DIVIDER_RUN)/report.json $(RUN)/report.json
+datasheet: $(DEPS) $(DIVIDER_RUN)/report.json $(CORE_RUN)/report.json $(RUN)/report.json
 	$(PYTHON) -m waimea.datasheet build

@@ -10,7 +10,9 @@ layout plan, and the divider bench on the extracted divider. Rows 36 to 40 come 
 estimate, the logic's flow and the crossing runs that closed the last open rows. Rows 41 to 47 are the
 findings 23 to 26, 29, 30 and 35 of the plan's design review, section "Review of the release", and rows
 48 and 49 its findings 27 and 34. Rows 50 to 55 are the findings 36 to 41 of its section "Review after the
-loop gain". Each row gives the failing case, its severity, the fix taken into the
+loop gain". Rows 56 to 65 come from one reading of the VCO core's layout plan (note "Layout plan of the
+VCO core") by a reviewer who had no part in it and was given only the plan and the circuit, before the
+core was drawn. Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -462,3 +464,53 @@ the item stands in ``signoff/pending``.
        item tuning_table_settling stands in ``signoff/pending``.
      - The vco_source bench at tt; the whole transistor loop at three corners (README, section "The
        whole transistor loop").
+   * - 56
+     - The pairs' own capacitance (about 388 fF a side, a third of the tank) draws its current through the Metal3 tracks, which met their lines through one stack at one end: about 6.3 Ohm in series, tank Q from 10 to 6.9.
+     - major
+     - Each track has a 1.8 um TopMetal1 strap above it, joined by 22 stacks along the row, that runs on to its line; two cuts at each end of every drain and gate riser.
+     - Hand estimate in the note "The drawn VCO core": the pairs' paths add 0.011 to 1/Q, and the drawn tank wiring as a whole takes Q from about 9.6 to 8.2. No bench simulates wire resistance (extraction is capacitance only); the item stands in the note.
+   * - 57
+     - The plan gave no via count between the bank's plates and switches: with four cuts a level bit 3 (Ron 5.4 Ohm) would fall from a branch Q of 37 to 10.7; crossing collectors would add to the off capacitance.
+     - major
+     - Each plate joins its switch through two stacks of nine cuts a level at the same height on either side; the source bar and the drain bar leave on their own sides, so no collector crosses the other net.
+     - Hand estimate in the note (about 2.7 Ohm a side); LVS match; extracted plates b3p 25.09 fF and b3n 24.79 fF.
+   * - 58
+     - The two fixed capacitors' crossings ran on the same layer at the same height and would short tp to tn.
+     - major
+     - The crossings run on Metal4 at two heights (99.9 and 102.4 um), 1.6 um wide with four cuts a level at each end.
+     - LVS match in ``signoff/vco.toml``; extracted tp 80.55 fF and tn 80.22 fF.
+   * - 59
+     - Ideal elements (estimated wire and well loads) cannot be drawn, and kept beside the extraction they would count the wiring twice; the 40 fF well capacitance is not extracted; netgen drops rfmode; a bent rppd does not match its l.
+     - major
+     - The wire and well estimates left ``circuit/vco.sp`` (LVS refuses ideal elements); the plate resistors are six straight 10 um segments. The extracted netlist keeps rfmode=1 (signoff carries it over). The well junction is in neither view.
+     - LVS match; pending item ``vco_well_junction`` (about 31 fF a side at 1.2 V by the reviewer's estimate from the kit's well diode).
+   * - 60
+     - Metal fill is not addressed: fill under the 4 um lines would add up to 15 fF a line and is not mirrored.
+     - major
+     - Not fixed: the cell draws no fill and no fill-blocking layer, and signoff runs no density rule on it. The kit's metal nofill markers (datatype 23) over the cell were tried: DRC and LVS still passed, but Magic's extraction then read 10.48 fF on tp against 80.55 fF without them, so they would hide wiring from every bench and were left out.
+     - None; written down in the note "The drawn VCO core", section "Not covered".
+   * - 61
+     - The plate resistors and band lines would not fit outside the lines as planned, and the varactor bias had no vdd.
+     - minor
+     - Resistor columns of six 1.5 um-pitched segments outside each line, a decoder per bit at the p edge, vdd spines on Metal4 down both edges feeding the decoders and the bias resistors.
+     - DRC clean and LVS match in ``signoff/vco.toml``.
+   * - 62
+     - Bank switches with even finger counts put both outer stripes on the p plate: about 0.65 fF a unit more on p, 2 to 3 fF of tp/tn imbalance.
+     - minor
+     - Not changed: each switch has an even count of 7.5 um fingers, as the schematic's device does, so the extracted and schematic views agree on the asymmetry.
+     - Extracted b0p 7.65 and b0n 7.69 fF, b3p 25.09 and b3n 24.79 fF; tp 80.55 against tn 80.22 fF.
+   * - 63
+     - The tp and tn tracks lie one above the other, so their surroundings differ.
+     - minor
+     - Kept, with both tracks spanning the same row and TopMetal1 straps of equal length to their lines.
+     - Extracted tp 80.55 fF against tn 80.22 fF (0.33 fF apart).
+   * - 64
+     - Tail capacitor place, vss return width, via counts on the tail path and the pair well's taps were not given.
+     - minor
+     - xct beside the tail on the p side, its top plate joined to the tail's Metal3; the tail climbs on 2 um of Metal3 a side with four-cut stacks; the vss return is the NMOS bus (1.2 um of Metal1 and 0.8 um of Metal2) to both edge straps; the pair well shares the tail's well and its rail tap, with n-taps beside the pair row.
+     - DRC and LVS of ``signoff/vco.toml``; the core bench at three corners. The tail's IR drop was not extracted.
+   * - 65
+     - vctrl and the band lines along the axis were unplanned, and off-axis lines couple unequally to the two sides.
+     - minor
+     - vctrl runs on Metal4 on the axis; the band lines run across the cell in the gaps between bank rows on Metal3; no guard ring around the varactor wells.
+     - Extracted vctrl 34.8 fF in all; the coupling of vctrl to tp and to tn was not compared.

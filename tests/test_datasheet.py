@@ -184,21 +184,36 @@ def test_inputs_are_checked_against_the_commit():
 # VIEWS AND ROWS
 
 def test_views_follow_the_benches():
-    benches = datasheet.load_config(CONFIG)["bench"]
-    assert datasheet.view_of("model.bw_mhz", benches) == "model"
-    assert datasheet.view_of("flow.hold_slack_ns", benches) == "flow"
-    assert datasheet.view_of("logic.failures", benches) == "RTL"
-    assert datasheet.view_of("vco.fout_min_ghz", benches) == "extracted divider"
-    assert datasheet.view_of("pump.offset_ps", benches) == "schematic"
-    assert datasheet.view_of("pfd.overlap_ps", benches) == "schematic"
+    config = datasheet.load_config(CONFIG)
+    benches, drawn = config["bench"], config["drawn"]
+    assert datasheet.view_of("model.bw_mhz", benches, drawn) == "model"
+    assert datasheet.view_of("flow.hold_slack_ns", benches, drawn) == "flow"
+    assert datasheet.view_of("logic.failures", benches, drawn) == "RTL"
+    assert datasheet.view_of("vco.fout_min_ghz", benches, drawn) == "extracted divider"
+    assert datasheet.view_of("pump.offset_ps", benches, drawn) == "schematic"
+    assert datasheet.view_of("pfd.overlap_ps", benches, drawn) == "schematic"
     for figure in ("loop.phase_pp_ps", "loop.step_error_pct", "loop.gain_ratio"):
-        assert datasheet.view_of(figure, benches) == "fitted stand-ins"
-    assert datasheet.view_of("loop.power_mw", benches) == "extracted divider"
-    assert datasheet.view_of("loop.static_gain_error_pct", benches) == "extracted divider"
-    assert datasheet.view_of("tspc.ratio_4g10", {"tspc": {"name": "tspc", "deck": "bench/tspc_div2.sp"}}) \
+        assert datasheet.view_of(figure, benches, drawn) == "fitted stand-ins"
+    assert datasheet.view_of("loop.power_mw", benches, drawn) == "extracted divider"
+    assert datasheet.view_of("loop.static_gain_error_pct", benches, drawn) == "extracted divider"
+    assert datasheet.view_of("tspc.ratio_4g10", {"tspc": {"name": "tspc", "deck": "bench/tspc_div2.sp"}}, drawn) \
         == "extracted divider"
     with pytest.raises(DatasheetError):
-        datasheet.view_of("nobench.figure", benches)
+        datasheet.view_of("nobench.figure", benches, drawn)
+
+
+def test_extracted_view_names_each_drawn_block_a_bench_instances():
+    cells = ["bias", "vco", "coil", "cml_div2"]
+    assert datasheet.extracted_view(cells, ("cml_div2", "vco")) == "extracted divider and VCO core"
+    assert datasheet.extracted_view(list(reversed(cells)), ("vco", "cml_div2")) == "extracted divider and VCO core"
+    assert datasheet.extracted_view(cells, ("vco",)) == "extracted VCO core"
+    assert datasheet.extracted_view(["bias", "pfd"], ("cml_div2", "vco")) == "schematic"
+    assert datasheet.extracted_view(cells, ()) == "schematic"
+
+
+def test_only_cells_with_a_layout_are_drawn():
+    assert datasheet.load_config(CONFIG)["drawn"] == ("cml_div2",)
+    assert datasheet.load_config(Path("signoff/waimea.toml"))["drawn"] == ("cml_div2", "vco")
 
 
 def test_deck_cells(tmp_path):
@@ -413,7 +428,7 @@ def project(tmp_path):
     shutil.copy(CASES / "config.toml", root / datasheet.CONFIG)
     (root / CONFIG.parent).mkdir(parents=True)
     shutil.copy(CASES / "limits.toml", root / CONFIG.parent / "limits.toml")
-    for path in (datasheet.PINS, datasheet.CHANGES, datasheet.LOGIC_NOTE, datasheet.TOP, datasheet.LAYOUT_PLOT,
+    for path in (datasheet.PINS, datasheet.CHANGES, datasheet.LOGIC_NOTE, datasheet.TOP, *datasheet.LAYOUT_PLOTS.values(),
                  Path("bench/pfd.sp"), datasheet.PENDING):
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(datasheet.ROOT / path, root / path)
@@ -431,6 +446,8 @@ def test_build_without_phase_noise_says_so_and_fails(tmp_path, monkeypatch, caps
     assert "doc/phase_noise.png, which is drawn from the model's noise estimate, was missing" in text
     assert "not met, pending: the noise estimate is not built yet" in text
     assert "No run of signoff/cml_div2.toml was found" in text
+    assert "No run of signoff/vco.toml was found" in text
+    assert "![Layout of the VCO core](vco_layout.png)" in text
     for plot in (datasheet.TUNING_PLOT, datasheet.LOCK_PLOT):
         assert 0 < (root / plot).stat().st_size < datasheet.PLOT_BYTES
     monkeypatch.setattr(datasheet, "ROOT", root)
@@ -440,7 +457,7 @@ def test_build_without_phase_noise_says_so_and_fails(tmp_path, monkeypatch, caps
 
 def test_build_with_phase_noise_passes(tmp_path):
     root = project(tmp_path)
-    shutil.copy(root / datasheet.LAYOUT_PLOT, root / datasheet.PHASE_NOISE_PLOT)
+    shutil.copy(root / datasheet.LAYOUT_PLOTS["cml_div2"], root / datasheet.PHASE_NOISE_PLOT)
     assert datasheet.build(root) == []
     assert "![Phase noise by source](phase_noise.png)" in (root / datasheet.OUTPUT).read_text()
 
@@ -469,3 +486,10 @@ def test_project_items_of_the_pending_list():
     with pytest.raises(DatasheetError):
         datasheet.project_items("duty_mismatch_ss\n", "pending")
 
+
+
+def test_build_without_the_core_layout_plot_fails(tmp_path):
+    root = project(tmp_path)
+    (root / datasheet.LAYOUT_PLOTS["vco"]).unlink()
+    with pytest.raises(DatasheetError, match="vco_layout.png is missing"):
+        datasheet.build(root)

@@ -18,13 +18,13 @@ from .measure import MeasurementError, crossings, edge_offsets
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/waimea.toml")
 RUN = Path("build/signoff/waimea")
-DIVIDER_RUN = Path("build/signoff/cml_div2")
+DRAWN_RUNS = {"cml_div2": Path("build/signoff/cml_div2"), "vco": Path("build/signoff/vco")}
 RECORD = "run_record.json"
 OUTPUT = Path("doc/datasheet.md")
 TUNING_PLOT = Path("doc/tuning_curves.png")
 LOCK_PLOT = Path("doc/lock_transient.png")
 PHASE_NOISE_PLOT = Path("doc/phase_noise.png")
-LAYOUT_PLOT = Path("doc/cml_div2_layout.png")
+LAYOUT_PLOTS = {"cml_div2": Path("doc/cml_div2_layout.png"), "vco": Path("doc/vco_layout.png")}
 PINS = Path("doc/pins.csv")
 CHANGES = Path("doc/changes.csv")
 PENDING = Path("signoff/pending")
@@ -264,10 +264,11 @@ def load_config(path=CONFIG, root=ROOT):
     top = load(path)
     includes = top.get("include", [])
     parts = [load(name) for name in ([includes] if isinstance(includes, str) else includes)] + [top]
-    config = {"corner": [], "spec": [], "bench": []}
+    config = {"corner": [], "spec": [], "bench": [], "cell": []}
     for part in parts:
         for key in config:
             config[key] += part.get(key, [])
+    config["drawn"] = tuple(cell["name"] for cell in config.pop("cell") if cell.get("layout"))
     for spec in config["spec"]:
         if not {"name", "figure", "about"} <= spec.keys():
             raise DatasheetError(f"a [[spec]] of {path} lacks its name, figure or about")
@@ -281,7 +282,18 @@ SETTLING_FIGURES = {"loop.phase_pp_ps", "loop.step_error_pct", "loop.gain_ratio"
 SETTLING_VIEW = "fitted stand-ins"
 
 
-def view_of(figure, benches):
+# The drawn blocks and their names in the views, in the order the views name them.
+DRAWN_NAMES = {"cml_div2": "divider", "vco": "VCO core"}
+
+
+def extracted_view(cells, drawn):
+    """The view of a bench that instances cells, where the blocks in drawn are taken from their layouts."""
+    names = [DRAWN_NAMES.get(cell, cell) for cell in DRAWN_NAMES if cell in drawn and cell in cells]
+    names += [cell for cell in drawn if cell not in DRAWN_NAMES and cell in cells]
+    return "extracted " + " and ".join(names) if names else "schematic"
+
+
+def view_of(figure, benches, drawn):
     bench = figure.split(".")[0]
     if bench == "model":
         return "model"
@@ -295,10 +307,10 @@ def view_of(figure, benches):
         return "RTL"
     if "deck" in benches[bench]:
         deck = Path(benches[bench].get("root", ROOT)) / benches[bench]["deck"]
-        return "extracted divider" if "cml_div2" in deck_cells(deck) else "schematic"
+        return extracted_view(deck_cells(deck), drawn)
     cells = benches[bench].get("cell", [])
     cells = [cells] if isinstance(cells, str) else cells
-    return "extracted divider" if "cml_div2" in cells else "schematic"
+    return extracted_view(cells, drawn)
 
 
 def deck_cells(path):
@@ -335,7 +347,7 @@ def specification_rows(config, table, values, report):
             raise DatasheetError(f"table.md row {line['about'][:50]!r} is not row {name} of the configuration; "
                                  "the run is not of this configuration")
         low, high = spec.get("min"), spec.get("max")
-        row = dict(line, name=name, figure=spec["figure"], view=view_of(spec["figure"], config["bench"]),
+        row = dict(line, name=name, figure=spec["figure"], view=view_of(spec["figure"], config["bench"], config["drawn"]),
                    bench=spec["figure"].split(".")[0], low=low, high=high, best=None, best_where=None,
                    stretch=bool(spec.get("stretch", False)), pending=None)
         if row["stretch"] != line["stretch"]:
@@ -615,12 +627,15 @@ VIEWS = """\
 The view says what each figure was simulated on:
 
 - model: the sampled z-domain loop model, fed by block simulations at the same corner.
-- extracted divider: the divide-by-two from its extracted layout (capacitance only), the other blocks
-  from their schematics with estimated wire loads.
+- extracted divider and VCO core: the divide-by-two and the VCO core from their extracted layouts
+  (capacitance only), the coil as its pi model, the other blocks from their schematics with estimated
+  wire loads.
+- extracted divider: the divide-by-two from its extracted layout, the other blocks from their schematics.
 - schematic: every block from its hand-written subcircuit with estimated wire loads.
 - fitted stand-ins: the loop bench's settling run, with the reference buffer, PFD, pump, filter, preset
   and bias from their schematics around a behavioural oscillator and dividers fitted at the corner to the
-  VCO's tuning curve, control path and control input (measured with the extracted divider as load) and
+  VCO's tuning curve, control path and control input (measured on the extracted VCO core with the
+  extracted divider as load) and
   to the divider delay. No divider netlist is in that run.
 - RTL: the control logic's SystemVerilog around the sampled model.
 - flow: the logic through the kit's stock OpenROAD flow.
@@ -701,21 +716,22 @@ def project_items(text, source):
     return items
 
 
-def divider_section(report, label):
+def drawn_section(name, report, label):
+    title = DRAWN_NAMES[name]
     if report is None:
-        return ["No run of signoff/cml_div2.toml was found in build/signoff/cml_div2/, so the drawn "
-                "divider's DRC and LVS verdicts are not given here."]
+        return [f"No run of signoff/{name}.toml was found in build/signoff/{name}/, so the drawn "
+                f"{title}'s DRC and LVS verdicts are not given here.", ""]
     checks = report["checks"]
     rows = []
     for check in ("drc", "lvs", "pex", "spec", "faults"):
-        for name, item in checks.get(check, {"items": {}})["items"].items():
-            rows.append([check, name, item["status"], item["text"]])
+        for item_name, item in checks.get(check, {"items": {}})["items"].items():
+            rows.append([check, item_name, item["status"], item["text"]])
     figures = report["figures"]
-    lines = [f"The drawn divider's own sign-off (signoff/cml_div2.toml, run {label}) ended {report['verdict']}.", "",
+    lines = [f"The drawn {title}'s own sign-off (signoff/{name}.toml, run {label}) ended {report['verdict']}.", "",
              markdown_table(["Check", "Item", "Status", "Result"], rows), ""]
-    if "cml_div2.area_um2" in figures and "cml_div2.wiring_fF" in figures:
-        lines += [f"The drawn divider covers {figures['cml_div2.area_um2']:.1f} um², and its extracted wiring "
-                  f"adds {figures['cml_div2.wiring_fF']:.1f} fF.", ""]
+    if f"{name}.area_um2" in figures and f"{name}.wiring_fF" in figures:
+        lines += [f"The drawn {title} covers {figures[f'{name}.area_um2']:.1f} um², and its extracted wiring "
+                  f"adds {figures[f'{name}.wiring_fF']:.1f} fF.", ""]
     return lines
 
 
@@ -774,10 +790,13 @@ def render(context):
         lines += [f"{PHASE_NOISE_PLOT}, which is drawn from the model's noise estimate, was missing when this "
                   "file was generated, so `make datasheet` failed.", ""]
     lines += ["### Layout", "",
-              "The CML divide-by-two is the one drawn block (layout/cml_div2.py). The picture is drawn by "
-              "`make layout-plot` from build/layout/cml_div2.gds and is not tied to a sign-off run.", "",
-              f"![Layout of the CML divide-by-two]({LAYOUT_PLOT.name})", ""]
-    lines += divider_section(context["divider"], context["divider_label"])
+              "Two blocks are drawn: the CML divide-by-two (layout/cml_div2.py) and the VCO core (layout/vco.py), "
+              "whose coil stays outside the cell as its pi model. The pictures are drawn by `make layout-plot` "
+              "from build/layout/ and are not tied to a sign-off run.", "",
+              f"![Layout of the CML divide-by-two]({LAYOUT_PLOTS['cml_div2'].name})", "",
+              f"![Layout of the VCO core]({LAYOUT_PLOTS['vco'].name})", ""]
+    for name in DRAWN_RUNS:
+        lines += drawn_section(name, *context["drawn"][name])
     lines += ["## Not met", ""]
     missed = not_met_lines(context["rows"], context["failures"])
     verdict = context["report"]["verdict"]
@@ -829,15 +848,17 @@ def build(root=None):
     rows = specification_rows(config, table, values, report)
     failures = other_failures(report, {row["name"] for row in rows})
 
-    divider, divider_label = None, None
-    if (root / DIVIDER_RUN / "report.json").is_file():
-        divider, divider_record = load_run(root / DIVIDER_RUN)
-        divider_label = run_label(divider_record)
+    drawn = {}
+    for name, folder in DRAWN_RUNS.items():
+        drawn[name] = (None, None)
+        if (root / folder / "report.json").is_file():
+            drawn_report, drawn_record = load_run(root / folder)
+            drawn[name] = (drawn_report, run_label(drawn_record))
 
     curves = {corner: tuning_curves(spec / "vco" / corner) for corner in CORNERS
               if (spec / "vco" / corner).is_dir() or corner == "tt"}
     target = required_range(rows)
-    plot_tuning(curves, target, view_of("vco.", config["bench"]), label, root / TUNING_PLOT)
+    plot_tuning(curves, target, view_of("vco.", config["bench"], config["drawn"]), label, root / TUNING_PLOT)
 
     traces = {}
     for corner in CORNERS:
@@ -847,10 +868,11 @@ def build(root=None):
         columns = read_settling(folder / "settling.txt")
         edges, lag = lock_trace(columns, config["corner"][corner]["vdd"])
         traces[corner] = (columns["time"], columns["vctrl"], edges, lag)
-    plot_lock(traces, view_of("loop.phase_pp_ps", config["bench"]), label, root / LOCK_PLOT)
+    plot_lock(traces, view_of("loop.phase_pp_ps", config["bench"], config["drawn"]), label, root / LOCK_PLOT)
 
-    if not (root / LAYOUT_PLOT).is_file():
-        raise DatasheetError(f"{LAYOUT_PLOT} is missing; make layout-plot draws it")
+    for plot in LAYOUT_PLOTS.values():
+        if not (root / plot).is_file():
+            raise DatasheetError(f"{plot} is missing; make layout-plot draws it")
     missing = [] if (root / PHASE_NOISE_PLOT).is_file() else [PHASE_NOISE_PLOT]
 
     context = {
@@ -860,7 +882,7 @@ def build(root=None):
         "changes": read_csv(read_text(root / CHANGES), CHANGES_HEADER, str(CHANGES)),
         "tuning_corners": list(curves), "lock_corners": list(traces),
         "phase_noise": PHASE_NOISE_PLOT not in missing,
-        "divider": divider, "divider_label": divider_label,
+        "drawn": drawn,
         "open_items": project_items(read_text(root / PENDING), str(PENDING)),
     }
     (root / OUTPUT).write_text(render(context))

@@ -1,7 +1,9 @@
 Layout plan of the VCO core
 ===========================
 
-The plan that ``layout/vco.py`` draws, written before drawing. It draws every device of
+The plan as written before drawing and as the independent reviewer read it. The drawing departs from
+it where the review's findings (design review rows 56 to 65) and the kit's rules led; the note "The drawn
+VCO core" says what was drawn. It draws every device of
 ``circuit/vco.sp``; the coil stays outside the cell as its pi model, joined at tp and tn.
 
 Axis and sides

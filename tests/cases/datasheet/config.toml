@@ -35,3 +35,10 @@ about = "reset overlap of the PFD"
 name = "loop"
 command = "python3 -m waimea.loop"
 cell = ["bias", "refbuf", "tspc_div2", "pfd", "cp", "lpf", "preset", "vco", "coil", "cml_div2", "cml2cmos"]
+
+[[cell]]
+name = "cml_div2"
+layout = "build/layout/cml_div2.gds"
+
+[[cell]]
+name = "tspc_div2"

@@ -1,0 +1,81 @@
+The drawn VCO core
+==================
+
+``layout/vco.py`` draws every device of ``circuit/vco.sp`` about the axis x = 0 (the plan is the note
+"Layout plan of the VCO core", read once by an independent reviewer before drawing; its findings are rows
+56 to 65 of the design review). The cell is 84.8 by 169.1 um (14,340 um2, ``signoff/vco.toml``): the tail
+mirror and its capacitors at the bottom, then the cross-coupled pairs, the varactors with their coupling
+capacitors, the fixed capacitors and the four bank bits, the largest nearest the coil edge at the top,
+where tp and tn leave on TopMetal1 and TopMetal2. The plot is ``doc/vco_layout.png``, made by
+``layout/plot.py vco``.
+
+What the drawing changed in the schematic
+  The schematic takes the drawn fingers (tail 20 fingers of 25 um, mirror 2 of 10 um, pairs 8 fingers,
+  bank switches 7.5 um fingers), since each finger is one extracted device and long fingers on the DC
+  gates keep the count down: the extracted core holds 226 transistors. Its estimated wire loads (15 fF
+  on tp and tn, 10 fF on tail, 5 fF on vctrl) left it. So did the estimated n-well capacitance of the
+  varactor wells (40 fF a side): LVS refuses an ideal element, and Magic's extraction gives no well
+  junction, so neither view now carries it (pending item ``vco_well_junction``).
+
+Failures met while drawing, with cause and fix
+  - In a scratch cell the first extractions read one varactor finger as a 1.28 um by 80 nm device.
+    Cause: ``db.DTrans(-4, 0)`` with integer arguments is a rotation code, not a displacement, so the
+    substrate tap landed on the origin, over the device. Fix: ``Side.place`` passes floats.
+  - tp and tn were shorted to vss: the NMOS pair's drain stripes ended at y = 56.0, where the vss bus
+    began. Fix: the bus starts 0.4 um above the devices and only the source stripes reach it.
+  - band0 to band3 were shorted to vdd: the decoder's input ran in Metal1 over the PMOS source. Fix:
+    band drops to the PMOS gate strap inside the output's Metal2.
+  - DRC: Via1 to Via4 in 2 by 2 arrays at 0.40 um pitch are 0.21 um apart (V*.b, 0.22): pitch 0.42.
+    A tap inside thick oxide needs 0.62 um of n-well and 0.27 um of thick oxide around it (NW.e1,
+    TGO.a). The two-cut pads left Metal2 notches; a 2 by 2 stack's TopMetal1 pad was wider than the
+    1.8 um strap it stands in; a stack's TopVia2 merged with the line's own column (TV2.a): the stacks
+    into the lines stop at TopMetal1. Each was mended until the kit's deck found nothing.
+  - LVS refused the two ideal well capacitances (see above).
+
+The extracted capacitance, and the fixed capacitors
+  The extraction puts 80.55 fF on tp and 80.22 fF on tn (18.9 fF of it between them) and 34.8 fF on
+  vctrl. Against the schematic without wire loads, it lowered band 0 at 0.8 V on the core bench from
+  8.612 to 7.900 GHz at ss and from 8.551 to 7.959 GHz at ff (with the 4.5 um fixed capacitors of the
+  schematic then): 8.3 and 6.9 %, more than the wiring alone, since the varactors are simulated finger
+  by finger. The core row then read 2.88 % at ss, under its 3 %. The fixed capacitors were cut to
+  3.8 um (43 fF between tp and tn in place of 61); no row was touched. On commit 4038290 the core row
+  reads 5.567 % at tt, 5.048 % at ss and 4.274 % at ff (``signoff sim signoff/vco.toml core`` at each
+  corner; ff is held by its lowest frequency, 7.045 GHz). The highest frequency of the core alone is
+  8.11 GHz, under the 8.33 GHz up to which the vco bench's 2.4 ps steps give 50 steps a cycle.
+
+  The core bench counts from 5 to 7 ns. A run counting from 5 to 12 ns at ss gave 7.900 GHz in band 0,
+  the same as counting from 1.5 to 3.5 ns (7.9008 GHz), so the window does not move the figure.
+
+Loss in the drawn tank wiring, by hand
+  Extraction is capacitance only, so the series resistance of the tank's paths was estimated from the
+  drawn widths and lengths, with the kit's process specification's typical values: Metal1 110, Metal2 to
+  Metal5 88 and TopMetal1 18 mOhm/sq, 9 Ohm a cut of Via1 to Via4, 2.2 Ohm a TopVia1; TopMetal2 was taken
+  at TopMetal1's sheet resistance, which overstates it. At 7.52 GHz the tank holds about 896 fF a side
+  (coil of 1.0 nH). A series resistance R in a branch of capacitance C adds w R C^2 / Ctotal to 1/Q:
+
+  ==================  =========  ==========  ============
+  Branch (one side)   C, fF      R, Ohm      adds to 1/Q
+  ==================  =========  ==========  ============
+  pair gates          253        2.71        0.0091
+  pair drains         127        2.09        0.0018
+  varactor path       170        2.30        0.0035
+  fixed capacitors    87         3.70        0.0015
+  bit 2 closed        97         2.70        0.0013
+  bit 1 closed        50         2.70        0.0004
+  ==================  =========  ==========  ============
+
+  The split of the pairs' capacitance between gates and drains is an estimate. The wiring adds about
+  0.018 to the coil's 0.1 and the switches' own 0.004 (band 6), so the tank's Q falls from about 9.6 to
+  8.2, about 14 %. That matters against the coil's Q of 10: at the same tail current the swing falls by
+  about as much and the VCO's phase noise rises by about 1.3 dB, though the VCO's share of the jitter
+  estimate is 0.09 to 0.10 ps of 0.25 to 0.48 ps. The largest share is the pairs' gates (the 22 stacks
+  from the Metal3 tracks to their TopMetal1 straps, 0.92 Ohm, and one riser a gate). A first drawing had
+  one cut a level from the varp bus and at the fixed capacitors' crossings, which gave 0.019 and 0.010
+  on their own; these were widened before the numbers above. No bench simulates this resistance.
+
+Not covered
+  - Metal fill: the cell draws no fill and no fill-blocking layer. Fill placed at chip level under the
+    4 um lines would add capacitance to tp and tn (the reviewer's estimate: up to 15 fF a line) and was
+    not extracted here. The kit's metal nofill markers (datatype 23) over the cell were tried and left
+    out: with them Magic's extraction read 10.48 fF on tp against 80.55 fF without them.
+  - The bench simulates neither the well junctions nor the wiring's resistance (above).
