@@ -114,6 +114,17 @@ class Device:
         self.strap = (min(first, last) - 0.13, max(first, last) + 0.13)
         side.box("m1", self.strap[0], self.strap_y - 0.11, self.strap[1], self.strap_y + 0.11)
 
+    def strap_below(self):
+        """A second gate strap below the fingers, with its own contacts, for long fingers."""
+        first, last = self.gate(0), self.gate(self.fingers - 1)
+        lo, hi = min(first, last) - self.length / 2, max(first, last) + self.length / 2
+        self.low_strap_y = self.bottom - 0.325
+        self.side.box("poly", lo - 0.1, self.bottom - 0.5, hi + 0.1, self.bottom - 0.15)
+        for finger_index in range(self.fingers):
+            centre = self.gate(finger_index)
+            self.side.box("cont", centre - 0.08, self.low_strap_y - 0.08, centre + 0.08, self.low_strap_y + 0.08)
+        self.side.box("m1", self.strap[0], self.low_strap_y - 0.11, self.strap[1], self.low_strap_y + 0.11)
+
     def stripe(self, k):
         return self.inner + 0.15 + k * self.pitch
 
@@ -312,49 +323,47 @@ for side, net in ((P_SIDE, "tp"), (N_SIDE, "tn")):
             stack(strap_side, x, track_y(net), "m3", "tm1")
 
 # VARACTORS
-# Each side: the coupling capacitor against its line, and above it its varactors in one well of their own
-# at varp or varn, tapped under the first row, with source, drain and tap on one Metal1 bus.
+# Each side: the coupling capacitor against its line, and above it its varactors, each in a well of its
+# own at varp or varn. Long fingers with a gate strap at both ends: each finger is one extracted device
+# (and one non-quasi-static model instance), and both ends halve the poly's path. Source, drain and taps
+# meet on one Metal2 bar, which climbs to the coupling capacitor's bottom plate on Metal5.
 COUPLING_Y = 60.5
-HV_Y = (83.0, 87.2)
-LV_Y = 92.3
+VAR_Y = 83.0
+VAR_BAR = (86.0, 86.9)
 for side in SIDES:
     side.place(pcell("cmim", w="18.3u", l="18.3u"), CAP_EDGE - 18.3, COUPLING_Y, 18.3)
-    # hv pmos: 29 fingers of 2 um in rows of 15 and 14, both under one thick-oxide well
-    rows = [Device(side, "pmosHV", 2.25, HV_Y[0], 15, 2.0, 0.45), Device(side, "pmosHV", 2.25, HV_Y[1], 14, 2.0, 0.45)]
-    rows[0].sources_to(81.5, 82.1, stripes=range(16))
-    rows[1].sources_to(86.3, 86.8, stripes=range(15))
-    ntap(side, 2.6, 81.5, 14.6, 82.1)
-    side.box("m1", 15.3, 81.5, 15.6, 86.8)
-    side.box("m1", rows[1].stripe(14), 86.3, 15.6, 86.8)
-    side.box("m1", 14.6, 81.5, 15.6, 82.1)
-    nwell(side, 1.63, 80.88, 15.9, HV_Y[1] + 2.62, thick=True)  # 0.62 around the tap inside thick oxide
-    # lv pmos: 6 fingers of 2 um in a thin-oxide well above
-    lv = Device(side, "pmos", 2.25, LV_Y, 6, 2.0, 0.25)
-    lv.sources_to(91.0, 91.5, stripes=range(7))
-    ntap(side, 2.45, 91.0, 6.1, 91.5)
-    nwell(side, 1.94, 90.76, 6.64, LV_Y + 2.31)
-    # the varp bus reaches the coupling capacitor's bottom plate in Metal5 at six points of four cuts a
-    # level: the varactors' whole current crosses here
-    side.box("m5", 3.0, 79.0, 14.0, 82.3)
-    side.box("m1", rows[0].stripe(0) - 0.08, 81.4, rows[0].stripe(15) + 0.08, 82.2)
-    for x in (3.5, 5.5, 7.5, 9.5, 11.5, 13.5):
-        stack(side, x, 81.8, "m1", "m5", count=2)
-    # lv bus to the second hv row's bus on Metal2, over that row's gate strap
-    side.box("m2", 6.75, 86.35, 7.05, 91.45)
-    for y in (86.55, 91.25):
-        side.box("via1", 6.805, y - 0.095, 6.995, y + 0.095)
-    # gates to vctrl
-    for device in (*rows, lv):
-        side.box("m1", 1.25, device.strap_y - 0.11, device.strap[0] + 0.01, device.strap_y + 0.11)
-        side.box("via1", 1.4 - 0.095, device.strap_y - 0.095, 1.4 + 0.095, device.strap_y + 0.095)
-    side.box("m2", 1.29, rows[0].strap_y - 0.2, 1.51, lv.strap_y + 0.2)
-    # bias resistor, 1.3 k from vdd: its lower terminal on the lv bus, its upper to the vdd spine
-    side.place(pcell("rppd", w="1u", l="4.75u"), 7.5, 91.4, 1.0)
-    side.box("m1", 6.1, 91.0, 8.48, 91.5)
-    stack(side, 8.0, 96.38, "m1", "m3")
-    side.box("m3", 8.0, 96.0, VDD_X, 96.8)
-    stack(side, VDD_X, 96.4, "m3", "m4")
-VCTRL_Y = rows[0].strap_y
+    hv = Device(side, "pmosHV", 2.6, VAR_Y, 8, 7.25, 0.45)  # 58 um in 8 fingers of 7.25 um
+    lv = Device(side, "pmos", 13.5, VAR_Y, 2, 6.0, 0.25)  # 12 um in 2 fingers of 6 um
+    for device in (hv, lv):
+        device.drains_m2(stripes=range(device.fingers + 1))
+        device.strap_below()
+    nwell(side, 1.98, VAR_Y - 0.62, 11.42, hv.top + 0.62, thick=True)
+    ntap(side, 10.2, VAR_Y + 0.5, 10.8, hv.top - 0.5)  # 0.62 of well and thick oxide around it
+    nwell(side, 13.19, VAR_Y - 0.31, 16.69, lv.top + 0.31)
+    ntap(side, 15.95, VAR_Y + 0.5, 16.45, lv.top - 0.5)
+    side.box("m2", hv.stripe(0) - 0.105, VAR_BAR[0], 16.45, VAR_BAR[1])
+    for x in (10.5, 16.2):
+        side.box("via1", x - 0.095, sum(VAR_BAR) / 2 - 0.095, x + 0.095, sum(VAR_BAR) / 2 + 0.095)
+    # the bar to the coupling capacitor's bottom plate, extended over the varactors
+    side.box("m5", 2.1, 79.0, 16.8, 92.2)
+    for x in (3.5, 5.5, 7.5, 9.3, 14.3):
+        stack(side, x, sum(VAR_BAR) / 2, "m2", "m5", count=2)
+    # gates to vctrl: both hv straps on the inner side, the lv straps on its outer side and along the
+    # bottom to the hv strap
+    for y in (hv.strap_y, hv.low_strap_y):
+        side.box("m1", 1.25, y - 0.11, hv.strap[0] + 0.01, y + 0.11)
+        side.box("via1", 1.4 - 0.095, y - 0.095, 1.4 + 0.095, y + 0.095)
+    side.box("m2", 1.29, hv.low_strap_y - 0.2, 1.51, hv.strap_y + 0.2)
+    side.box("m1", hv.strap[1] - 0.01, lv.low_strap_y - 0.11, 15.55, lv.low_strap_y + 0.11)
+    side.box("m1", 15.25, lv.low_strap_y - 0.11, 15.55, lv.strap_y + 0.11)
+    side.box("m1", lv.strap[1] - 0.01, lv.strap_y - 0.11, 15.55, lv.strap_y + 0.11)
+    # bias resistor, 1.3 k from vdd: its lower terminal on varp, its upper to the vdd spine
+    side.place(pcell("rppd", w="1u", l="4.75u"), 7.5, 92.0, 1.0)
+    stack(side, 8.0, 91.75, "m1", "m5")
+    stack(side, 8.0, 97.0, "m1", "m3")
+    side.box("m3", 8.0, 96.6, VDD_X, 97.4)
+    stack(side, VDD_X, 97.0, "m3", "m4")
+VCTRL_Y = hv.low_strap_y
 CENTRE.box("m2", -1.5, VCTRL_Y - 0.2, 1.5, VCTRL_Y + 0.2)
 stack(CENTRE, 0.0, VCTRL_Y, "m2", "m4")
 CENTRE.box("m4", -0.3, 0.0, 0.3, VCTRL_Y)
