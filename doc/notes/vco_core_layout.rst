@@ -11,8 +11,9 @@ where tp and tn leave on TopMetal1 and TopMetal2. The plot is ``doc/vco_layout.p
 
 What the drawing changed in the schematic
   The schematic takes the drawn fingers (tail 20 fingers of 25 um, mirror 2 of 10 um, pairs 8 fingers,
-  bank switches 7.5 um fingers), since each finger is one extracted device and long fingers on the DC
-  gates keep the count down: the extracted core holds 226 transistors. Its estimated wire loads (15 fF
+  bank switches 7.5 um fingers, hv varactor 8 fingers of 7.25 um and lv varactor 2 of 6 um), since each
+  finger is one extracted device and long fingers keep the count down: the extracted core holds 112
+  transistors, 50 rppd segments and 14 MIM capacitors (section "Cost of the extracted core"). Its estimated wire loads (15 fF
   on tp and tn, 10 fF on tail, 5 fF on vctrl) left it. So did the estimated n-well capacitance of the
   varactor wells (40 fF a side): LVS refuses an ideal element, and Magic's extraction gives no well
   junction, so neither view now carries it (pending item ``vco_well_junction``).
@@ -39,12 +40,34 @@ The extracted capacitance, and the fixed capacitors
   schematic then): 8.3 and 6.9 %, more than the wiring alone, since the varactors are simulated finger
   by finger. The core row then read 2.88 % at ss, under its 3 %. The fixed capacitors were cut to
   3.8 um (43 fF between tp and tn in place of 61); no row was touched. On commit 4038290 the core row
-  reads 5.567 % at tt, 5.048 % at ss and 4.274 % at ff (``signoff sim signoff/vco.toml core`` at each
-  corner; ff is held by its lowest frequency, 7.045 GHz). The highest frequency of the core alone is
-  8.11 GHz, under the 8.33 GHz up to which the vco bench's 2.4 ps steps give 50 steps a cycle.
+  read 5.567 % at tt, 5.048 % at ss and 4.274 % at ff. With the varactors redrawn (commit 9deda3c,
+  section "Cost of the extracted core") it reads 5.499 % at tt, 5.428 % at ss and 3.853 % at ff
+  (``signoff sim signoff/vco.toml core`` at each corner; ff is held by its lowest frequency, 7.076 GHz,
+  and its highest is 8.140 GHz). The highest frequency of the core alone stays under the 8.33 GHz up to
+  which the vco bench's 2.4 ps steps give 50 steps a cycle.
 
   The core bench counts from 5 to 7 ns. A run counting from 5 to 12 ns at ss gave 7.900 GHz in band 0,
   the same as counting from 1.5 to 3.5 ns (7.9008 GHz), so the window does not move the figure.
+
+Cost of the extracted core
+  Magic's netlist holds each finger as one device, and the varactors run the kit's non-quasi-static
+  model (rfmode=1), so the first drawing (varactors in 29 and 6 fingers of 2 um a side, 162 transistors)
+  cost 14.4 s of CPU for 3 ns of the core bench's deck at band 15, against 1.4 to 2.0 s for the
+  schematic. Merging parallel fingers in a copy of the netlist was tried as a measurement only: it moved
+  the frequency by 0.6 % (varactors alone) to 4.4 % (every device), so the project simulates the netlist
+  as Magic writes it. The varactors were redrawn instead as 8 fingers of 7.25 um and 2 of 6 um a side,
+  each strapped at both ends, so that the poly's path and the gate resistance stay those of the shorter
+  fingers; the core's deck then costs 5.4 to 6.8 s (same deck, both on this machine, single runs, so
+  within about 20 %), and band 15 at 0.35 V moved from 6.934 to 6.963 GHz.
+
+  In the vco bench's harness (bias, core, coil, extracted divider and the buffers' input stages, one band
+  for 4 ns, 1693 time points in both), the extracted core costs 13.0 to 13.9 s against 4.2 to 4.8 s for
+  the schematic core with the same fingers: about 2.9 times, in matched runs pinned to one core beside
+  other work. Of the difference, the extracted capacitors take about 1.8 s, the 48 plate-resistor segments
+  about 1.5 s (each is one r3_cmc instance of the kit's rppd), and the transistors' fingers the rest.
+  Drawing each plate resistor as one 60 um segment and the switches in 15 um fingers would save about
+  2 s of the 13, and was not done. The budget's measured figures are in the README, section "Sign-off
+  budget".
 
 Loss in the drawn tank wiring, by hand
   Extraction is capacitance only, so the series resistance of the tank's paths was estimated from the
@@ -58,7 +81,7 @@ Loss in the drawn tank wiring, by hand
   ==================  =========  ==========  ============
   pair gates          253        2.71        0.0091
   pair drains         127        2.09        0.0018
-  varactor path       170        2.30        0.0035
+  varactor path       170        2.10        0.0032
   fixed capacitors    87         3.70        0.0015
   bit 2 closed        97         2.70        0.0013
   bit 1 closed        50         2.70        0.0004
