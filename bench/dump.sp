@@ -71,7 +71,7 @@ xfbbuf_035 vdd_035 0 fb_in_035 fb_035 refbuf
 xrefload_035 ref_035 0 cparasitic c=3f ; reference divider input
 xfbload_035 fb_035 0 cparasitic c=3f ; feedback divider input
 xbias_035 vdd_035 0 en ib_vco_035 ib_cml_035 ib_cp_035 bias
-xvcoload_035 ib_vco_035 ib_vco_035 vdd_035 vdd_035 sg13_lv_pmos w=20u l=0.3u ng=2 ; the VCO's mirror diode
+xvcoload_035 ib_vco_035 ib_vco_035 vdd_035 vdd_035 sg13_lv_pmos w=20u l=0.3u ng=1 ; the VCO's mirror diode
 xcmlload_035 ib_cml_035 ib_cml_035 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ; the divider's tail diodes
 xpfd_035 vdd_035 0 ref_035 fb_035 up_035 upb_035 dn_035 dnb_035 pfd
 xcp_035 vdd_035 0 up_035 upb_035 dn_035 dnb_035 en code0 code1 code2 code3 code4 ib_cp_035 out_035 cp
@@ -99,7 +99,7 @@ xfbbuf_0575 vdd_0575 0 fb_in_0575 fb_0575 refbuf
 xrefload_0575 ref_0575 0 cparasitic c=3f ; reference divider input
 xfbload_0575 fb_0575 0 cparasitic c=3f ; feedback divider input
 xbias_0575 vdd_0575 0 en ib_vco_0575 ib_cml_0575 ib_cp_0575 bias
-xvcoload_0575 ib_vco_0575 ib_vco_0575 vdd_0575 vdd_0575 sg13_lv_pmos w=20u l=0.3u ng=2 ; the VCO's mirror diode
+xvcoload_0575 ib_vco_0575 ib_vco_0575 vdd_0575 vdd_0575 sg13_lv_pmos w=20u l=0.3u ng=1 ; the VCO's mirror diode
 xcmlload_0575 ib_cml_0575 ib_cml_0575 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ; the divider's tail diodes
 xpfd_0575 vdd_0575 0 ref_0575 fb_0575 up_0575 upb_0575 dn_0575 dnb_0575 pfd
 xcp_0575 vdd_0575 0 up_0575 upb_0575 dn_0575 dnb_0575 en code0 code1 code2 code3 code4 ib_cp_0575 out_0575 cp
@@ -127,7 +127,7 @@ xfbbuf_080 vdd_080 0 fb_in_080 fb_080 refbuf
 xrefload_080 ref_080 0 cparasitic c=3f ; reference divider input
 xfbload_080 fb_080 0 cparasitic c=3f ; feedback divider input
 xbias_080 vdd_080 0 en ib_vco_080 ib_cml_080 ib_cp_080 bias
-xvcoload_080 ib_vco_080 ib_vco_080 vdd_080 vdd_080 sg13_lv_pmos w=20u l=0.3u ng=2 ; the VCO's mirror diode
+xvcoload_080 ib_vco_080 ib_vco_080 vdd_080 vdd_080 sg13_lv_pmos w=20u l=0.3u ng=1 ; the VCO's mirror diode
 xcmlload_080 ib_cml_080 ib_cml_080 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ; the divider's tail diodes
 xpfd_080 vdd_080 0 ref_080 fb_080 up_080 upb_080 dn_080 dnb_080 pfd
 xcp_080 vdd_080 0 up_080 upb_080 dn_080 dnb_080 en code0 code1 code2 code3 code4 ib_cp_080 out_080 cp

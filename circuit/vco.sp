@@ -1,7 +1,7 @@
 .subckt vco vdd vss tp tn vctrl band0 band1 band2 band3 ib
 * TAIL MIRROR
-xmb ib ib vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 ; 100 uA sunk at ib, low overdrive; drawn on the axis between the tail's halves
-xmt tail ib vdd vdd sg13_lv_pmos w=500u l=0.3u ng=20 ; 25x, wide for the 0.17 V left across it; 25 um fingers, no signal on the gate
+xmb ib ib vdd vdd sg13_lv_pmos w=20u l=0.3u ng=1 ; 100 uA sunk at ib, low overdrive; on the axis between the tail's halves
+xmt tail ib vdd vdd sg13_lv_pmos w=500u l=0.3u ng=25 ; 25x, wide for the 0.17 V left across it; 20 um fingers as xmb's, so the ratio holds
 xcb ib vdd cap_cmim w=15u l=15u ; filters mirror noise
 xct tail vss cap_cmim w=25u l=25u ; holds the tail at 2f
 
@@ -67,7 +67,7 @@ xr3p b3p band3b vss rppd w=0.5u l=60u
 xr3n b3n band3b vss rppd w=0.5u l=60u
 
 * FIXED TANK CAPACITANCE
-xcf1 tp tn cap_cmim w=3.8u l=3.8u ; sets band 0 at the top of the range with the drawn core's wiring
-xcf2 tn tp cap_cmim w=3.8u l=3.8u ; mirrored plates keep the tank symmetric
+xcf1 tp tn cap_cmim w=2.75u l=2.75u ; sets band 0 at the top of the range with the drawn core's wiring
+xcf2 tn tp cap_cmim w=2.75u l=2.75u ; mirrored plates keep the tank symmetric
 
 .ends vco

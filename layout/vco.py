@@ -207,20 +207,25 @@ for side in SIDES:
     stack(side, VDD_X, 1.2, "m1", "m4", count=2)
 
 # TAIL MIRROR
-# xmt is two mirrored halves of ten 25 um fingers with xmb on the axis between them, so mirror and tail
-# share one centroid; long fingers, since no signal runs on these gates, keep the extracted device count low.
+# Every finger of the mirror is 20 um, xmb's one finger as each of xmt's 25, so that the ratio is 25 by
+# construction: with 10 um against 25 um fingers the tail ran low and the tuning lost its even gain
+# (note "The drawn VCO core"). xmt is two mirrored halves of 12 fingers and a 25th finger on the axis
+# beside xmb, so mirror and tail share one centroid; long fingers keep the extracted device count low.
 WELL_TOP = 43.81
-CENTRE.box("nwell", -11.5, 0.36, 11.5, WELL_TOP)
-ntap(CENTRE, -10.5, 0.6, 10.5, 1.8)
+CENTRE.box("nwell", -12.0, 0.36, 12.0, WELL_TOP)
+ntap(CENTRE, -11.0, 0.6, 11.0, 1.8)
 TAIL_Y = 3.5
-tails = [Device(side, "pmos", 3.0, TAIL_Y, 10, 25.0, 0.3) for side in SIDES]
+tails = [Device(side, "pmos", 3.0, TAIL_Y, 12, 20.0, 0.3) for side in SIDES]
 for tail in tails:
     tail.sources_to(1.0, 2.4)
     tail_bar = tail.drains_m2()
-mirror = Device(CENTRE, "pmos", -0.83, 10.0, 2, 10.0, 0.3)
-mirror.sources_to(1.0, 2.4, stripes=[0, 2])
-CENTRE.box("m1", -0.08, 20.0, 0.08, mirror.strap_y)  # diode: drain into the gate strap
-CENTRE.box("m1", -0.15, mirror.strap_y, 0.15, tails[0].strap_y)
+mirror = Device(P_SIDE, "pmos", 0.4, TAIL_Y, 1, 20.0, 0.3)
+middle = Device(N_SIDE, "pmos", 0.4, TAIL_Y, 1, 20.0, 0.3)  # the tail's 25th finger
+for device in (mirror, middle):
+    device.sources_to(1.0, 2.4, stripes=[1])  # the outer stripe is the source
+P_SIDE.box("m1", mirror.stripe(0) - 0.08, mirror.top, mirror.stripe(0) + 0.08, mirror.strap_y)  # diode
+middle.drains_m2(stripes=[0], bar=False)
+N_SIDE.box("m2", middle.stripe(0) - 0.105, tail_bar - 0.2, tails[1].stripe(1), tail_bar + 0.2)
 IB_Y = tails[0].strap_y
 CENTRE.box("m1", -tails[0].strap[1], IB_Y - 0.11, 15.0, IB_Y + 0.11)
 
@@ -240,8 +245,8 @@ stack(P_SIDE, 11.6, 16.0, "m3", "tm1")
 P_SIDE.box("m3", TAIL_X, 15.5, 11.6, 16.5)
 P_SIDE.box("m5", 38.0, 5.0, VSS_X[1], 7.0)
 stack(P_SIDE, 41.9, 6.0, "m1", "m5")
-N_SIDE.place(pcell("cmim", w="15u", l="15u"), 13.5, 8.0, 15.0)
-N_SIDE.box("tm1", 14.0, 21.0, 15.64, 29.65)
+N_SIDE.place(pcell("cmim", w="15u", l="15u"), 13.5, 5.5, 15.0)
+N_SIDE.box("tm1", 14.0, 19.0, 15.64, IB_Y + 0.82)
 stack(N_SIDE, 14.82, IB_Y, "m1", "tm1")
 N_SIDE.box("m5", 20.5, 1.0, 21.5, 8.0)
 stack(N_SIDE, 21.0, 1.2, "m1", "m5")
@@ -371,7 +376,7 @@ CENTRE.box("m4", -0.3, 0.0, 0.3, VCTRL_Y)
 # FIXED CAPACITORS
 # xcf1 (top plate tp) left and xcf2 (top plate tn) right; each bottom plate crosses to the other line
 # on Metal4, so the two crossings are equal.
-FIXED_Y, FIXED = 99.0, 3.8
+FIXED_Y, FIXED = 99.0, 2.75
 for side, strap in ((P_SIDE, 99.9), (N_SIDE, 102.4)):
     side.place(pcell("cmim", w=f"{FIXED}u", l=f"{FIXED}u"), 13.0, FIXED_Y, FIXED)
     side.box("tm1", 13.0 + FIXED - 0.6, FIXED_Y + FIXED / 2 - 0.82, LINE[0] + 0.5, FIXED_Y + FIXED / 2 + 0.82)

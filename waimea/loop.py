@@ -330,7 +330,7 @@ def settling_run(env, curve, control, delay, load, code, behavioural=(), step_ma
     lines += controls(0, vdd, code) + reference(vdd, SETTLING_FIRST_EDGE, STEPS, SETTLING_STOP)
     lines += [
         "xbias vdd 0 en ib_vco ib_cml ib_cp bias",
-        "xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2",
+        "xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=20u l=0.3u ng=1",
         "xcmlload ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u ng=5",
         "xrefbuf vdd 0 ref_in ref refbuf",
         "xpfd vdd 0 ref fb up upb dn dnb pfd",

@@ -407,7 +407,7 @@ def deck_controls(band, code, vdd):
 
 def bias_loads():
     return ["xbias vdd 0 en ib_vco ib_cml ib_cp bias",
-            "xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 ; the VCO's mirror diode",
+            "xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=20u l=0.3u ng=1 ; the VCO's mirror diode",
             "xcmlload ib_cml ib_cml 0 0 sg13_lv_nmos w=10u l=0.5u ng=5 ; the divider's tail diodes"]
 
 

@@ -27,10 +27,12 @@ at each corner.
 ## Results
 
 Each figure says where it comes from: the schematic (each block's hand-written subcircuit with the kit's
-junction areas and estimated wire loads), the extracted divider (the divide-by-two from its layout, the
-other blocks from their schematics), the model (the sampled loop model, fed by simulations at the same
-corner), the RTL or the logic's flow. Every bench of `signoff/waimea.toml` that instances the divider
-simulates its extracted netlist: the VCO, divider, pump, model, loop and tspc benches.
+junction areas and estimated wire loads), the extracted divider and VCO core (both drawn blocks from
+their layouts, capacitance only, the other blocks from their schematics), the extracted divider alone
+(where a bench instances the divider but not the core), the model (the sampled loop model, fed by
+simulations at the same corner), the RTL or the logic's flow. Every bench of `signoff/waimea.toml` that
+instances a drawn block simulates its extracted netlist: the vco, vco_source, divider, pump, model and
+loop benches take both, and the tspc deck the divider.
 
 Unless a row names another run, the figures come from the two-core CI run: `.ci/run` pinned to two
 cores (`taskset -c 0,1`) on a clean clone of commit e7a70cd with an empty HOME, started at 21:06 UTC on
@@ -374,20 +376,47 @@ What changed to bring the run within two cores since the release, each with its 
 - The flow's global router takes Metal2 at an adjustment of 0.9, so that detailed routing starts from half
   the violations and ends at none in the same four iterations (`doc/notes/flow.rst`).
 
-## Drawn divider
+## Drawn blocks
 
-The CML divide-by-two is the one drawn block (`layout/cml_div2.py`, a klayout.db script on the kit's
-PCells). The slave latch is the master's mirror image with the clocks exchanged, each latch's two halves
+Two blocks are drawn, each by one klayout.db script on the kit's PCells with hand-placed wiring, and each
+has a configuration of its own that checks the drawing and judges one row on the extracted block alone.
+Every bench of `signoff/waimea.toml` that instances either block simulates its netlist extracted by
+signoff (capacitance only); the other blocks are schematics with estimated wire loads.
+
+### Divider
+
+The CML divide-by-two (`layout/cml_div2.py`). The slave latch is the master's mirror image with the clocks exchanged, each latch's two halves
 are mirrored about its axis, and the four outputs leave on shielded tracks of equal length. The coupling
 capacitors, gate resistors and bias capacitor sit below the latches.
 
 ![Layout of the CML divide-by-two](doc/cml_div2_layout.png)
 
-Every bench of `signoff/waimea.toml` that instances the divider simulates its netlist extracted by signoff
-(capacitance only); the other blocks are schematics with estimated wire loads. `signoff/cml_div2.toml`
-checks the drawing with the kit's KLayout DRC deck and Magic and Netgen LVS, and judges the duty of the
+`signoff/cml_div2.toml` checks the drawing with the kit's KLayout DRC deck and Magic and Netgen LVS, and judges the duty of the
 divider's own outputs on the extracted netlist. Its planted fault, a slave latch whose track tail takes the
 master's clock phase (`tests/faults/divider_slave_clock.patch`), is caught by LVS.
+
+### VCO core
+
+The VCO core (`layout/vco.py`) is drawn about one vertical axis, the tp side left and the tn side right:
+the tail mirror at the bottom (the tail's two halves mirrored about the mirror device), the cross-coupled
+pairs in one row each in the order A B B A B A A B (common centroid and mirrored) facing each other across
+the two tank tracks, then the varactors with their coupling capacitors, the fixed capacitors and the four
+bank bits, the largest nearest the coil. Every tank capacitor's top plate joins its line, 4 um of
+TopMetal1 and TopMetal2, which runs up its side to the coil edge at the top, where tp and tn leave at
+equal length; each bank switch sits on the axis between its bit's bottom plates, and the plate resistors
+and band decoders stand outside the lines. The coil stays outside the cell as its pi model. The plan was
+read once by a reviewer who had no part in it before drawing (design review rows 56 to 65); the drawing,
+the failures met, the extracted capacitance and a hand estimate of the wiring's loss of Q are in
+`doc/notes/vco_core_layout.rst`.
+
+![Layout of the VCO core](doc/vco_layout.png)
+
+`signoff/vco.toml` includes the locked `signoff/vco.limits.toml` and checks the drawing with the kit's
+KLayout DRC deck and Magic and Netgen LVS. Its core bench (`python3 -m waimea.core`) drives the extracted
+core with the bias block, the coil's pi model across tp and tn and 23 fF a side for the divider's clock
+input, and prints core.range_margin_pct from band 15 at 0.35 V and band 0 at 0.8 V (the least and the most
+open bank, so the range's two ends). Its planted fault, the n side half of the tail drawn without its
+drain strap (`tests/faults/vco_tail_strap.patch`), is caught by LVS.
 
 ## Use
 
@@ -408,23 +437,25 @@ from `requirements.txt`:
 | `make logic` | the cocotb bench of the logic around the model, and the Icarus reset test |
 | `make crossings` | each block bench at the crossings of the specification's ranges |
 | `python3 -m waimea.model step --corner ff --phase-step` | the model against the settling run after a phase step, as a PNG in `doc/` |
-| `make layout` | the divide-by-two's GDS in `build/layout` from `layout/cml_div2.py` |
-| `make layout-plot` | the layout's PNG in `doc/` |
+| `make layout` | the divide-by-two's and the VCO core's GDS in `build/layout` from `layout/cml_div2.py` and `layout/vco.py` |
+| `make layout-plot` | both layouts' PNGs in `doc/` |
+| `signoff sim signoff/vco.toml core --corner tt` | the drawn core's range with the coil model and the divider's load, on its extracted netlist |
 | `make flow` | the control logic through the kit's stock OpenROAD flow, with slack at the slow and fast corners (about 11 minutes on four cores) |
 | `make phase-noise-plot` | the model bench at tt, then `doc/phase_noise.png`, the output phase noise by source (an estimate from the model) |
-| `make signoff` | the whole sign-off of both configurations, as CI runs it |
+| `make signoff` | the whole sign-off of the three configurations, as CI runs it |
 | `make datasheet` | `doc/datasheet.md` with its tuning and lock plots, from the recorded sign-off runs in `build/signoff`; runs sign-off first where no run is there (hours) |
 
 `make loop CORNER=zz` stops with the list of known corners. `make loop` simulates every block from its
-schematic; `make loop CORNER=ss EXTRACTED=1` takes the divide-by-two from its layout, and `STOP=0.6e-6`
+schematic; `make loop CORNER=ss EXTRACTED=1` takes the divide-by-two and the VCO core from their layouts, and `STOP=0.6e-6`
 shortens the run. Every target that simulates builds the layout first.
 
 The project needs the machine's `signoff` command, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`,
 Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen, Yosys with its built-in
 `read_slang`, OpenROAD with the stock flow in `$FLOW_HOME`, and Python 3.11 (cocotb,
 numpy, scipy and matplotlib come from PyPI through `requirements.txt`). `signoff run` is the project's
-sign-off, on two configurations: `signoff/cml_div2.toml` checks the drawn divider (DRC, LVS, extraction and
-its duty on the extracted netlist), and `signoff/waimea.toml` runs every bench at the typical, slow and fast
+sign-off, on three configurations: `signoff/cml_div2.toml` checks the drawn divider (DRC, LVS, extraction and
+its duty on the extracted netlist), `signoff/vco.toml` the drawn VCO core (DRC, LVS, extraction and its
+range on the extracted netlist), and `signoff/waimea.toml` runs every bench at the typical, slow and fast
 corners and holds each figure to the specification's locked limits. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
@@ -438,8 +469,8 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | rtl | the control logic in SystemVerilog, one module a file, with the package of shared constants |
 | tb | the cocotb bench and the Icarus reset test of the logic |
 | waimea | the model, the loop, VCO, pump and logic benches and their measurements (Python) |
-| layout | the divide-by-two's klayout.db drawing script and the script of its picture |
+| layout | the klayout.db drawing scripts of the divide-by-two and the VCO core, and the script of their pictures |
 | flow | the OpenROAD configuration, constraints and run script of the logic |
-| signoff | the two configurations, the copied limits and the pending list |
+| signoff | the three configurations, the copied limits and the pending list |
 | doc | datasheet (generated), design review, the logic's note, design notes, pins and changes tables, plots |
 | tests | short tests of the measurement code, plant cases in tests/cases, planted faults in tests/faults |
