@@ -478,7 +478,7 @@ the item stands in ``signoff/pending``.
      - The two fixed capacitors' crossings ran on the same layer at the same height and would short tp to tn.
      - major
      - The crossings run on Metal4 at two heights (99.9 and 102.4 um), 1.6 um wide with four cuts a level at each end.
-     - LVS match in ``signoff/vco.toml``; extracted tp 80.55 fF and tn 80.22 fF.
+     - LVS match in ``signoff/vco.toml``; extracted tp 80.71 fF and tn 80.45 fF (commit df9285d).
    * - 59
      - Ideal elements (estimated wire and well loads) cannot be drawn, and kept beside the extraction they would count the wiring twice; the 40 fF well capacitance is not extracted; netgen drops rfmode; a bent rppd does not match its l.
      - major
@@ -487,7 +487,7 @@ the item stands in ``signoff/pending``.
    * - 60
      - Metal fill is not addressed: fill under the 4 um lines would add up to 15 fF a line and is not mirrored.
      - major
-     - Not fixed: the cell draws no fill and no fill-blocking layer, and signoff runs no density rule on it. The kit's metal nofill markers (datatype 23) over the cell were tried: DRC and LVS still passed, but Magic's extraction then read 10.48 fF on tp against 80.55 fF without them, so they would hide wiring from every bench and were left out.
+     - Not fixed: the cell draws no fill and no fill-blocking layer, and signoff runs no density rule on it. The kit's metal nofill markers (datatype 23) over the cell were tried: DRC and LVS still passed, but Magic's extraction then read 10.48 fF on tp against 80.55 fF without them (commit 4038290), so they would hide wiring from every bench and were left out.
      - None; written down in the note "The drawn VCO core", section "Not covered".
    * - 61
      - The plate resistors and band lines would not fit outside the lines as planned, and the varactor bias had no vdd.
@@ -498,19 +498,19 @@ the item stands in ``signoff/pending``.
      - Bank switches with even finger counts put both outer stripes on the p plate: about 0.65 fF a unit more on p, 2 to 3 fF of tp/tn imbalance.
      - minor
      - Not changed: each switch has an even count of 7.5 um fingers, as the schematic's device does, so the extracted and schematic views agree on the asymmetry.
-     - Extracted b0p 7.65 and b0n 7.69 fF, b3p 25.09 and b3n 24.79 fF; tp 80.55 against tn 80.22 fF.
+     - Extracted b0p 7.65 and b0n 7.69 fF, b3p 25.09 and b3n 24.79 fF; tp 80.71 against tn 80.45 fF (commit df9285d).
    * - 63
      - The tp and tn tracks lie one above the other, so their surroundings differ.
      - minor
      - Kept, with both tracks spanning the same row and TopMetal1 straps of equal length to their lines.
-     - Extracted tp 80.55 fF against tn 80.22 fF (0.33 fF apart).
+     - Extracted tp 80.71 fF against tn 80.45 fF (0.26 fF apart, commit df9285d).
    * - 64
      - Tail capacitor place, vss return width, via counts on the tail path and the pair well's taps were not given.
      - minor
-     - xct beside the tail on the p side, its top plate joined to the tail's Metal3; the tail climbs on 2 um of Metal3 a side with four-cut stacks; the vss return is the NMOS bus (1.2 um of Metal1 and 0.8 um of Metal2) to both edge straps; the pair well shares the tail's well and its rail tap, with n-taps beside the pair row.
+     - xct beside the tail on the p side, its top plate joined to the tail's Metal3; the tail climbs on 2 um of Metal3 a side with four-cut stacks; mirror and tail in 20 um fingers; the vss return is the NMOS bus (1.2 um of Metal1 and 0.8 um of Metal2) to both edge straps; the pair well shares the tail's well and its rail tap, with n-taps beside the pair row.
      - DRC and LVS of ``signoff/vco.toml``; the core bench at three corners. The tail's IR drop was not extracted.
    * - 65
      - vctrl and the band lines along the axis were unplanned, and off-axis lines couple unequally to the two sides.
      - minor
      - vctrl runs on Metal4 on the axis; the band lines run across the cell in the gaps between bank rows on Metal3; no guard ring around the varactor wells.
-     - Extracted vctrl 34.8 fF in all; the coupling of vctrl to tp and to tn was not compared.
+     - Extracted vctrl 33.1 fF in all (commit df9285d); the coupling of vctrl to tp and to tn was not compared.

@@ -10,10 +10,11 @@ where tp and tn leave on TopMetal1 and TopMetal2. The plot is ``doc/vco_layout.p
 ``layout/plot.py vco``.
 
 What the drawing changed in the schematic
-  The schematic takes the drawn fingers (tail 20 fingers of 25 um, mirror 2 of 10 um, pairs 8 fingers,
+  The schematic takes the drawn fingers (tail 25 fingers of 20 um, mirror one of 20 um, pairs 8 fingers,
   bank switches 7.5 um fingers, hv varactor 8 fingers of 7.25 um and lv varactor 2 of 6 um), since each
-  finger is one extracted device and long fingers keep the count down: the extracted core holds 112
-  transistors, 50 rppd segments and 14 MIM capacitors (section "Cost of the extracted core"). Its estimated wire loads (15 fF
+  finger is one extracted device and long fingers keep the count down: the extracted core holds 116
+  transistors, 50 rppd segments and 14 MIM capacitors (section "Cost of the extracted core"). The fixed
+  capacitors are 2.75 um squares (section "The extracted capacitance, and the fixed capacitors"). Its estimated wire loads (15 fF
   on tp and tn, 10 fF on tail, 5 fF on vctrl) left it. So did the estimated n-well capacitance of the
   varactor wells (40 fF a side): LVS refuses an ideal element, and Magic's extraction gives no well
   junction, so neither view now carries it (pending item ``vco_well_junction``).
@@ -32,19 +33,32 @@ Failures met while drawing, with cause and fix
     1.8 um strap it stands in; a stack's TopVia2 merged with the line's own column (TV2.a): the stacks
     into the lines stop at TopMetal1. Each was mended until the kit's deck found nothing.
   - LVS refused the two ideal well capacitances (see above).
+  - The tuning lost its even gain: the CI run of commit 9deda3c (stopped after its vco and pump benches)
+    read kvco_flatness 27.9, 32.6 and 38.3 % at tt, ss and ff against the row's 10 %. Cause: the mirror
+    was drawn in two 10 um fingers and the tail in 25 um fingers, and the current a micrometre differs
+    between the two widths, so the tail ran low; the swing fell, and the even gain comes from the
+    varactors' C-V curves averaged over the swing. On the core's deck at band 6 and tt (one transient
+    for each of the vco bench's six control levels, gain judged as the row judges it) the schematic read
+    4.2 % with the fingers of the schematic before drawing, 20.5 % with the drawn fingers, and 4.9 to
+    5.0 % with the mirror's and the tail's fingers equal (ten or twenty micrometres); the well
+    capacitances and the varactors' fingers moved it by less than 1 %. Fix: every finger of mirror and
+    tail is 20 um (xmb one finger, xmt 25: two mirrored halves of 12 and one on the axis beside xmb).
+    The extracted core then reads 7.0 % on the same deck.
 
 The extracted capacitance, and the fixed capacitors
-  The extraction puts 80.55 fF on tp and 80.22 fF on tn (18.9 fF of it between them) and 34.8 fF on
-  vctrl. Against the schematic without wire loads, it lowered band 0 at 0.8 V on the core bench from
+  The extraction puts 80.71 fF on tp and 80.45 fF on tn (18.9 fF of it between them), 19.4 fF on varp
+  and on varn, and 33.1 fF on vctrl (commit df9285d). Against the schematic without wire loads, it lowered band 0 at 0.8 V on the core bench from
   8.612 to 7.900 GHz at ss and from 8.551 to 7.959 GHz at ff (with the 4.5 um fixed capacitors of the
   schematic then): 8.3 and 6.9 %, more than the wiring alone, since the varactors are simulated finger
   by finger. The core row then read 2.88 % at ss, under its 3 %. The fixed capacitors were cut to
   3.8 um (43 fF between tp and tn in place of 61); no row was touched. On commit 4038290 the core row
-  read 5.567 % at tt, 5.048 % at ss and 4.274 % at ff. With the varactors redrawn (commit 9deda3c,
-  section "Cost of the extracted core") it reads 5.499 % at tt, 5.428 % at ss and 3.853 % at ff
-  (``signoff sim signoff/vco.toml core`` at each corner; ff is held by its lowest frequency, 7.076 GHz,
-  and its highest is 8.140 GHz). The highest frequency of the core alone stays under the 8.33 GHz up to
-  which the vco bench's 2.4 ps steps give 50 steps a cycle.
+  read 5.567 % at tt, 5.048 % at ss and 4.274 % at ff, and with the varactors redrawn (commit 9deda3c,
+  section "Cost of the extracted core") 5.499, 5.428 and 3.853 %. The mirror's fix (above) raised the
+  tail current and the swing, which lowered every band: ff read 1.837 % (its highest frequency 7.821 GHz).
+  The fixed capacitors were cut again, to 2.75 um (22.7 fF between tp and tn). On commit df9285d the core
+  row reads 4.217 % at tt, 5.079 % at ss and 4.083 % at ff (``signoff sim signoff/vco.toml core`` at each
+  corner): 7.050 to 8.162, 6.986 to 8.234 and 7.060 to 8.011 GHz. The highest frequency, 8.234 GHz at
+  ss, stays under the 8.33 GHz up to which the vco bench's 2.4 ps steps give 50 steps a cycle.
 
   The core bench counts from 5 to 7 ns. A run counting from 5 to 12 ns at ss gave 7.900 GHz in band 0,
   the same as counting from 1.5 to 3.5 ns (7.9008 GHz), so the window does not move the figure.
@@ -100,5 +114,5 @@ Not covered
   - Metal fill: the cell draws no fill and no fill-blocking layer. Fill placed at chip level under the
     4 um lines would add capacitance to tp and tn (the reviewer's estimate: up to 15 fF a line) and was
     not extracted here. The kit's metal nofill markers (datatype 23) over the cell were tried and left
-    out: with them Magic's extraction read 10.48 fF on tp against 80.55 fF without them.
+    out: with them Magic's extraction read 10.48 fF on tp against 80.55 fF without them (commit 4038290).
   - The bench simulates neither the well junctions nor the wiring's resistance (above).
