@@ -337,20 +337,22 @@ VAR_Y = 83.0
 VAR_BAR = (86.0, 86.9)
 for side in SIDES:
     side.place(pcell("cmim", w="18.3u", l="18.3u"), CAP_EDGE - 18.3, COUPLING_Y, 18.3)
-    hv = Device(side, "pmosHV", 2.6, VAR_Y, 8, 7.25, 0.45)  # 58 um in 8 fingers of 7.25 um
-    lv = Device(side, "pmos", 13.5, VAR_Y, 2, 6.0, 0.25)  # 12 um in 2 fingers of 6 um
+    hv = Device(side, "pmosHV", 2.6, VAR_Y, 8, 7.25, 0.4)  # 58 um in 8 fingers of 7.25 um
+    lv = Device(side, "pmos", 13.5, VAR_Y, 3, 6.0, 0.25)  # 18 um in 3 fingers of 6 um
     for device in (hv, lv):
         device.drains_m2(stripes=range(device.fingers + 1))
         device.strap_below()
     nwell(side, 1.98, VAR_Y - 0.62, 11.42, hv.top + 0.62, thick=True)
     ntap(side, 10.2, VAR_Y + 0.5, 10.8, hv.top - 0.5)  # 0.62 of well and thick oxide around it
-    nwell(side, 13.19, VAR_Y - 0.31, 16.69, lv.top + 0.31)
-    ntap(side, 15.95, VAR_Y + 0.5, 16.45, lv.top - 0.5)
-    side.box("m2", hv.stripe(0) - 0.105, VAR_BAR[0], 16.45, VAR_BAR[1])
-    for x in (10.5, 16.2):
+    lv_gate_x = lv.stripe(lv.fingers) + 0.305  # the lv straps' joint, 0.2 um beside the outer stripe
+    lv_tap = lv_gate_x + 0.75
+    nwell(side, 13.19, VAR_Y - 0.31, lv_tap + 0.74, lv.top + 0.31)
+    ntap(side, lv_tap, VAR_Y + 0.5, lv_tap + 0.5, lv.top - 0.5)
+    side.box("m2", hv.stripe(0) - 0.105, VAR_BAR[0], lv_tap + 0.5, VAR_BAR[1])
+    for x in (10.5, lv_tap + 0.25):
         side.box("via1", x - 0.095, sum(VAR_BAR) / 2 - 0.095, x + 0.095, sum(VAR_BAR) / 2 + 0.095)
     # the bar to the coupling capacitor's bottom plate, extended over the varactors
-    side.box("m5", 2.1, 79.0, 16.8, 92.2)
+    side.box("m5", 2.1, 79.0, 18.0, 92.2)
     for x in (3.5, 5.5, 7.5, 9.3, 14.3):
         stack(side, x, sum(VAR_BAR) / 2, "m2", "m5", count=2)
     # gates to vctrl: both hv straps on the inner side, the lv straps on its outer side and along the
@@ -359,9 +361,9 @@ for side in SIDES:
         side.box("m1", 1.25, y - 0.11, hv.strap[0] + 0.01, y + 0.11)
         side.box("via1", 1.4 - 0.095, y - 0.095, 1.4 + 0.095, y + 0.095)
     side.box("m2", 1.29, hv.low_strap_y - 0.2, 1.51, hv.strap_y + 0.2)
-    side.box("m1", hv.strap[1] - 0.01, lv.low_strap_y - 0.11, 15.55, lv.low_strap_y + 0.11)
-    side.box("m1", 15.25, lv.low_strap_y - 0.11, 15.55, lv.strap_y + 0.11)
-    side.box("m1", lv.strap[1] - 0.01, lv.strap_y - 0.11, 15.55, lv.strap_y + 0.11)
+    side.box("m1", hv.strap[1] - 0.01, lv.low_strap_y - 0.11, lv_gate_x + 0.3, lv.low_strap_y + 0.11)
+    side.box("m1", lv_gate_x, lv.low_strap_y - 0.11, lv_gate_x + 0.3, lv.strap_y + 0.11)
+    side.box("m1", lv.strap[1] - 0.01, lv.strap_y - 0.11, lv_gate_x + 0.3, lv.strap_y + 0.11)
     # bias resistor, 1.3 k from vdd: its lower terminal on varp, its upper to the vdd spine
     side.place(pcell("rppd", w="1u", l="4.75u"), 7.5, 92.0, 1.0)
     stack(side, 8.0, 91.75, "m1", "m5")

@@ -452,7 +452,7 @@ def test_vco_control_holds_the_tank_side_and_varactors_only():
     assert lines[0] == ".subckt vco_control vdd vss tp tn vctrl" and lines[-1] == ".ends vco_control"
     names = {line.split()[0] for line in lines[1:-1]}
     assert names == {"xmn1", "xmn2", "xcvp", "xcvn", "xrvp", "xrvn", "xvhp", "xvhn", "xvlp", "xvln", "xcf1", "xcf2"}
-    assert "xvhp varp vctrl varp varp sg13_hv_pmos w=58u l=0.45u ng=8 rfmode=1" in text
+    assert "xvhp varp vctrl varp varp sg13_hv_pmos w=58u l=0.4u ng=8 rfmode=1" in text
 
 
 def test_vco_control_follows_the_vco_file(tmp_path):

@@ -11,9 +11,35 @@ where tp and tn leave on TopMetal1 and TopMetal2. The plot is ``doc/vco_layout.p
 
 What the drawing changed in the schematic
   The schematic takes the drawn fingers (tail 25 fingers of 20 um, mirror one of 20 um, pairs 8 fingers,
-  bank switches 7.5 um fingers, hv varactor 8 fingers of 7.25 um and lv varactor 2 of 6 um), since each
-  finger is one extracted device and long fingers keep the count down: the extracted core holds 116
-  transistors, 50 rppd segments and 14 MIM capacitors (section "Cost of the extracted core"). The fixed
+  bank switches 7.5 um fingers, hv varactor 8 fingers of 7.25 um at L 0.4 um and lv varactor 3 of 6 um),
+  since each
+  extracted finger is one device and long fingers keep the count down: the extracted core holds 118
+  transistors, 50 rppd segments and 14 MIM capacitors (section "Even tuning gain
+  The schematic's hv and lv varactors were balanced for an even gain (the row kvco_flatness, at most
+  10 %), with each device one model instance of 29 and 6 fingers. On the extracted core each finger is a
+  one-finger instance of the kit's RF model, whose parameters change with the finger count, and the
+  balance moved. Three attempts, each judged by the vco bench (``signoff sim signoff/waimea.toml vco``)
+  on the drawn and extracted core with the mirror's fix:
+
+  =============================================  ===========  ===========  ===========
+  Varactors a side                               tt           ss           ff
+  =============================================  ===========  ===========  ===========
+  hv 8 x 7.25 um, L 0.45; lv 2 x 6 um (df9285d)  10.87 %      13.81 %      7.15 %
+  hv 8 x 7.25 um, L 0.40; lv 4 x 6 um            8.93 %       10.46 %      not run
+  hv 8 x 7.25 um, L 0.40; lv 3 x 6 um (kept)     7.53 %       9.21 %       10.26 %
+  =============================================  ===========  ===========  ===========
+
+  The first attempt's worst was the droop at 0.71 V at ss (-13.8 %), which more lv lifts; the third's
+  worst is the low gain at 0.44 V in band 15 at ff (-10.3 %) beside a bump of +9.3 % at 0.53 V at ss, so
+  one more or one less lv finger moves one corner over the row to bring the other under. Core-only decks
+  (one transient at each of the six levels) were used to choose among further variants (lv L 0.2 and
+  0.3 um, hv fingers of 6.5 to 6.75 um, the well capacitance put back): none came under 8 % at both ss
+  and tt in band 15. The row stands in ``signoff/pending`` with the third attempt's figures; a third
+  varactor element with its step between the two is the fix proposed. The same runs read the range
+  rows met: fout_min 3.519, 3.485 and 3.526 GHz and fout_max 4.077, 4.110 and 4.004 GHz, overlap 0.90,
+  0.64 and 1.19 steps.
+
+Cost of the extracted core"). The fixed
   capacitors are 2.75 um squares (section "The extracted capacitance, and the fixed capacitors"). Its estimated wire loads (15 fF
   on tp and tn, 10 fF on tail, 5 fF on vctrl) left it. So did the estimated n-well capacitance of the
   varactor wells (40 fF a side): LVS refuses an ideal element, and Magic's extraction gives no well
@@ -58,7 +84,9 @@ The extracted capacitance, and the fixed capacitors
   The fixed capacitors were cut again, to 2.75 um (22.7 fF between tp and tn). On commit df9285d the core
   row reads 4.217 % at tt, 5.079 % at ss and 4.083 % at ff (``signoff sim signoff/vco.toml core`` at each
   corner): 7.050 to 8.162, 6.986 to 8.234 and 7.060 to 8.011 GHz. The highest frequency, 8.234 GHz at
-  ss, stays under the 8.33 GHz up to which the vco bench's 2.4 ps steps give 50 steps a cycle.
+  ss, stays under the 8.33 GHz up to which the vco bench's 2.4 ps steps give 50 steps a cycle. With the
+  varactors of the third attempt below (hv L 0.4 um, lv 3 fingers a side) the core row reads 4.519 % at
+  tt, 5.359 % at ss and 3.922 % at ff: 7.027 to 8.135, 6.966 to 8.211 and 7.038 to 7.981 GHz.
 
   The core bench counts from 5 to 7 ns. A run counting from 5 to 12 ns at ss gave 7.900 GHz in band 0,
   the same as counting from 1.5 to 3.5 ns (7.9008 GHz), so the window does not move the figure.
