@@ -39,6 +39,14 @@ What the drawing changed in the schematic
   rows met: fout_min 3.519, 3.485 and 3.526 GHz and fout_max 4.077, 4.110 and 4.004 GHz, overlap 0.90,
   0.64 and 1.19 steps.
 
+Static gain at the lock point
+  In the CI run of 9789fbb the loop bench read the oscillating VCO's fitted static gain at 298.3 MHz/V
+  in band 7 at ss against the tuning table's local slope of 277.6 MHz/V there, 7.45 % apart against the
+  project row vco_static_gain's 5 % (1.99 % at tt, 1.11 % at ff). The drawn core's curve bends more than
+  the schematic's (see "Even tuning gain"), and the table is counted while the bank's plates still drift
+  (pending item tuning_table_settling), so a local slope from the table and a small step at the lock point
+  differ more. No attempt at the row has been made yet; it stands in ``signoff/pending``.
+
 Cost of the extracted core"). The fixed
   capacitors are 2.75 um squares (section "The extracted capacitance, and the fixed capacitors"). Its estimated wire loads (15 fF
   on tp and tn, 10 fF on tail, 5 fF on vctrl) left it. So did the estimated n-well capacitance of the
