@@ -34,49 +34,80 @@ simulations at the same corner), the RTL or the logic's flow. Every bench of `si
 instances a drawn block simulates its extracted netlist: the vco, vco_source, divider, pump, model and
 loop benches take both, and the tspc deck the divider.
 
-Unless a row names another run, the figures come from the two-core CI run: `.ci/run` pinned to two
-cores (`taskset -c 0,1`) on a clean clone of commit e7a70cd with an empty HOME, started at 21:06 UTC on
-2026-12-22 (`signoff run` whole on both configurations: cml_div2 SIGNOFF PASS and waimea SIGNOFF PASS,
-every row met and every planted fault caught; see "Sign-off budget"). The commits after it change only
-documents, generated plots, the pending list and one shared test fixture in `tests/test_loop.py`. `doc/datasheet.md`, its tuning and lock plots, the phase-noise plot
-and the step response plots are generated from the same run.
+Unless a row names another run, the figures come from the CI run of commit 9789fbb: `.ci/run` on a
+clean clone with an empty HOME, pinned to five cores (`taskset -c 2-6`), started at 01:51 UTC on
+2026-12-23 and ended after 5057 s. cml_div2 and vco ended SIGNOFF PASS; waimea ended SIGNOFF FAIL on two
+rows, kvco_flatness (then already pending) and vco_static_gain, which entered `signoff/pending` after the
+run, so that with the committed pending list the same figures give SIGNOFF OPEN. The commits after it
+change only documents, generated plots, the pending list and this file. `doc/datasheet.md`, its tuning
+and lock plots, the phase-noise plot and the step response plots are generated from that run. The
+figures of the two-core run of e7a70cd, on the schematic VCO core, are in the table "Figures that moved
+with the drawn core" below.
 
 ### Specification rows
 
 | Row | Limit | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|---|
-| Lowest output frequency, every band, 0.35 to 0.8 V | ≤ 3.68 GHz | 3.429 | 3.390 | 3.438 | extracted divider | vco bench |
-| Highest output frequency | ≥ 3.84 GHz | 4.071 | 4.100 | 3.996 | extracted divider | vco bench |
-| Least overlap of adjacent bands | ≥ 0.333 step | 1.27 | 1.01 | 1.60 | extracted divider | vco bench |
-| Loop bandwidth (crossover) after trim, every selectable band and lock point | 2.0 to 4.0 MHz | 2.72 to 3.11 | 2.56 to 2.91 | 2.77 to 3.44 | model | model bench |
-| Phase margin after trim, worst | ≥ 50 deg | 54.5 | 54.5 | 54.1 | model | model bench |
-| Integrated jitter, 10 kHz to 100 MHz (estimate from .noise and the VCO's ISF) | ≤ 1.5 ps | 0.333 | 0.484 | 0.246 | model | model bench |
-| Reference spur at the trimmed current | ≤ -42 dBc | -93.1 | -92.5 | -91.2 | extracted divider | pump bench |
-| Static phase error, 0.35 to 0.8 V, worst magnitude | ≤ 50 ps | 19.1 | 21.4 | 19.8 | extracted divider | pump bench |
-| Static phase error over 10 mismatch samples | ≤ 50 ps | 27.8 (worst sample) | | | extracted divider | pump bench |
-| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.09 to 51.60 | 51.99 to 52.25 | 50.08 to 50.36 | extracted divider | divider bench |
-| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.18 to 52.28 | | | extracted divider | divider bench |
-| Power of the locked loop | ≤ 40 mW | 27.2 | | | extracted divider | loop bench, run started in lock |
-| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 3.43 | | | fitted stand-ins | loop bench, settling run |
-| Lock at every corner | ≤ 10 ps | 3.43 | 3.32 | 3.93 | fitted stand-ins | loop bench |
-| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 3.49, 4.05 | 4.61, 2.17 | 4.97, 6.22 | model and fitted stand-ins | loop bench |
+| Lowest output frequency, every band, 0.35 to 0.8 V | ≤ 3.68 GHz | 3.519 | 3.485 | 3.526 | extracted divider and VCO core | vco bench |
+| Highest output frequency | ≥ 3.84 GHz | 4.077 | 4.110 | 4.004 | extracted divider and VCO core | vco bench |
+| Least overlap of adjacent bands | ≥ 0.333 step | 0.90 | 0.64 | 1.19 | extracted divider and VCO core | vco bench |
+| Loop bandwidth (crossover) after trim, every selectable band and lock point | 2.0 to 4.0 MHz | 2.64 to 3.23 | 2.49 to 2.98 | 2.81 to 3.48 | model | model bench |
+| Phase margin after trim, worst | ≥ 50 deg | 55.7 | 55.0 | 55.0 | model | model bench |
+| Integrated jitter, 10 kHz to 100 MHz (estimate from .noise and the VCO's ISF) | ≤ 1.5 ps | 0.296 | 0.441 | 0.218 | model | model bench |
+| Reference spur at the trimmed current | ≤ -42 dBc | -95.8 | -95.0 | -95.7 | extracted divider and VCO core | pump bench |
+| Static phase error, 0.35 to 0.8 V, worst magnitude | ≤ 50 ps | 15.3 | 18.0 | 16.6 | extracted divider and VCO core | pump bench |
+| Static phase error over 10 mismatch samples | ≤ 50 ps | 20.6 (worst sample) | | | extracted divider and VCO core | pump bench |
+| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.15 to 51.60 | 52.04 to 52.25 | 50.12 to 50.37 | extracted divider and VCO core | divider bench |
+| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.21 to 52.33 | | | extracted divider and VCO core | divider bench |
+| Power of the locked loop | ≤ 40 mW | 27.2 | | | extracted divider and VCO core | loop bench, run started in lock |
+| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 4.24 | | | fitted stand-ins | loop bench, settling run |
+| Lock at every corner | ≤ 10 ps | 4.24 | 4.21 | 4.12 | fitted stand-ins | loop bench |
+| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 4.06, 2.98 | 4.23, 4.89 | 4.66, 5.19 | model and fitted stand-ins | loop bench |
 | Logic bench failures | 0 | 0 | | | RTL around the model | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic bench |
 | Routing violations of the logic, stock OpenROAD flow | 0 | 0 | | | flow | flow bench |
 | Setup slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 1.813 (slow) | | | flow | flow bench |
 | Hold slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.106 (fast) | | | flow | flow bench |
-| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 74.3 to 77.5 | 74.1 to 77.1 | 74.2 to 133.1 | model | model bench |
-| Quadrature error (stretch) | ≤ 2 deg | 0.42 to 0.51; samples 1.43 to 5.01 | 0.54 to 0.58 | 0.29 to 0.38 | extracted divider | divider bench |
+| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 74.2 to 77.5 | 74.2 to 133.1 | 74.2 to 77.3 | model | model bench |
+| Quadrature error (stretch) | ≤ 2 deg | 0.44 to 0.60; samples 1.84 to 5.42 | 0.55 to 0.68 | 0.31 to 0.44 | extracted divider and VCO core | divider bench |
 
-Every row of the specification is met at every corner. The two stretch rows, which gate nothing, are not:
-at ff and 230 MHz the lock point needs one band move, which costs 55 us (133.1 us), and over the mismatch
-samples the quadrature error reaches 5.01 deg, from the buffers' delay mismatch
-(`doc/notes/buffer_mismatch.rst`). Three more items of the project's own stand in `signoff/pending`: the same
-ten seeds at ss, which no row judges, give 50.54 to 53.82 % duty, with four samples above 53 % by up to
-0.82 % (`signoff sim signoff/waimea.toml divider --corner ss` on commit 810aec2); the PFD's overlap with the
-pump's gates as load reads 191.0 to 206.2 ps at ss against the plan's 200 ps; the tuning table is
-counted before the VCO's bank has settled, so it puts 235 MHz 25 mV above where the whole transistor loop
-locks at tt (see "The whole transistor loop").
+Every row of the specification is met at every corner with both drawn blocks extracted. The two stretch
+rows, which gate nothing, are not: at ss and 230 MHz the lock point needs one band move, which costs
+about 55 us (133.1 us; on the schematic core the same miss stood at ff), and over the mismatch samples
+the quadrature error reaches 5.42 deg, from the buffers' delay mismatch (`doc/notes/buffer_mismatch.rst`).
+Two project rows of `signoff/waimea.toml` are missed on the drawn core and stand in `signoff/pending`:
+kvco_flatness, 10.26 % at ff against 10 % after three recorded attempts (note "The drawn VCO core",
+section "Even tuning gain"), and vco_static_gain, 7.45 % at ss against 5 %, not yet attempted. The
+project's other items in `signoff/pending`: the same ten seeds at ss, which no row judges, gave 50.54 to
+53.82 % duty, with four samples above 53 % by up to 0.82 % (`signoff sim signoff/waimea.toml divider
+--corner ss` on commit 810aec2, schematic core; not rerun on the drawn core); the PFD's overlap with the
+pump's gates as load; the tuning table counted before the VCO's bank has settled (see "The whole
+transistor loop"); and the varactor wells' junction capacitance, which neither view of the drawn core
+holds.
+
+### Figures that moved with the drawn core
+
+The two-core CI run of e7a70cd (schematic VCO core with estimated wire loads, extracted divider) against
+the CI run of 9789fbb (both drawn blocks extracted). Every figure is the bench's own print.
+
+| Figure | e7a70cd, tt / ss / ff | 9789fbb, tt / ss / ff |
+|---|---|---|
+| Lowest and highest output frequency | 3.429 / 3.390 / 3.438, 4.071 / 4.100 / 3.996 GHz | 3.519 / 3.485 / 3.526, 4.077 / 4.110 / 4.004 GHz |
+| Least band overlap | 1.27 / 1.01 / 1.60 | 0.90 / 0.64 / 1.19 |
+| Gain flatness (project row, at most 10 %) | 5.85 / 8.25 / 6.92 % | 7.53 / 9.21 / 10.26 % |
+| Varactor peak gate-to-bulk voltage | 1.19 / 1.10 / 1.27 V | 1.24 / 1.15 / 1.31 V |
+| Oscillating VCO's static gain against the table's slope (project row, at most 5 %) | 2.44 / 2.09 / 2.94 % | 1.99 / 7.45 / 1.11 % |
+| Crossover, every band and lock point | 2.72-3.11 / 2.56-2.91 / 2.77-3.44 MHz | 2.64-3.23 / 2.49-2.98 / 2.81-3.48 MHz |
+| Phase margin, worst | 54.5 / 54.5 / 54.1 deg | 55.7 / 55.0 / 55.0 deg |
+| Jitter estimate | 0.333 / 0.484 / 0.246 ps | 0.296 / 0.441 / 0.218 ps |
+| Static phase error, worst | 19.1 / 21.4 / 19.8 ps | 15.3 / 18.0 / 16.6 ps |
+| Settling run: lock, gain ratio | 3.43 / 3.32 / 3.93 ps, 1.037 / 0.993 / 1.090 | 4.24 / 4.21 / 4.12 ps, 1.053 / 1.030 / 1.082 |
+| Lock from reset, worst | 77.5 / 77.1 / 133.1 us | 77.5 / 133.1 / 77.3 us |
+| Power, run started in lock | 27.2 mW (tt) | 27.2 mW (tt) |
+
+The drawn core tunes less (its extracted wiring sits on the tank and on the varactors' nodes), so the
+bands overlap less and the trim picks other codes; the table and the model follow it, and the rows of
+the model hold.
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's impulse sensitivity comes from charge kicks in one transient of the oscillating
@@ -118,6 +149,24 @@ nothing as installed and is left out, because sign-off judges no layout of the l
 | Smallest CML swing over the range | | 1280 mV | 945 mV | 1504 mV | extracted divider | divider bench |
 | Tank load of the divider, a side | | 22.6 fF | | | extracted divider | cml_div2 bench, commit 010e348 |
 
+### Drawn VCO core figures
+
+From `signoff run signoff/vco.toml` in the CI run named in "Sign-off budget" (commit 9789fbb), which ended
+SIGNOFF PASS. The core bench drives the extracted core with the bias block, the coil's pi model and 23 fF a
+side for the divider's clock input.
+
+| Row or figure | Limit | tt | ss | ff | View | Run |
+|---|---|---|---|---|---|---|
+| Least range margin beyond 7.36 and 7.68 GHz at the VCO (row core_range) | ≥ 3 % | 4.519 | 5.359 | 3.922 | extracted VCO core | `signoff/vco.toml`, core bench |
+| Band 15 at 0.35 V, band 0 at 0.8 V | | 7.027, 8.135 GHz | 6.966, 8.211 GHz | 7.038, 7.981 GHz | extracted VCO core | core bench |
+| DRC errors, kit's KLayout deck | 0 | 0 | | | layout | `signoff/vco.toml` |
+| LVS against circuit/vco.sp | match | match | | | layout | `signoff/vco.toml` |
+| Area | | 14,340 um2 (84.8 by 169.1 um) | | | layout | `signoff/vco.toml` |
+| Wiring capacitance, extracted, in all | | 525.4 fF | | | layout | `signoff/vco.toml` |
+| Wiring capacitance on tp and tn (18.9 fF between them), on vctrl | | 80.71 and 80.45 fF, 33.1 fF | | | layout | `signoff extract` on df9285d |
+| Planted fault, n side of the tail without its drain strap | caught | caught by LVS | | | layout | `signoff/vco.toml` |
+| Tank Q with the drawn wiring, coil Q 10 (hand estimate, band 6) | | about 8.2 | | | layout | note "The drawn VCO core" |
+
 ### The whole transistor loop
 
 `make loop CORNER=<corner> EXTRACTED=1 STOP=0.8e-6` ran every block on transistors, the divider from its
@@ -140,6 +189,16 @@ the ripple figures come from `python3 -m waimea.whole_plot` over the runs' `loop
 | CPU, characterisation and transient | 2963 s | 2778 s | 3073 s |
 
 ![The whole transistor loop's lock transient at three corners](doc/whole_loop_lock.png)
+
+On the drawn VCO core, `make loop CORNER=ss EXTRACTED=1 STOP=0.5e-6` ran on commit 9789fbb (both drawn
+blocks from their layouts, outside CI, one thread): band 7 from 0.451 V, first feedback edge -104.2 ps
+against its reference edge, 2641 s of CPU in all. The run was cut to 0.5 us to end within this work's
+time, and the loop had not settled by then: after crossing zero at 0.11 us and undershooting to
+-202 ps at 0.21 us, it was relaxing through the R1 C1 tail, from -110.6 ps at 0.41 us to -67.5 ps at
+0.5 us. Over its last 16 reference cycles it reads 29.9 ps peak to peak and a mean of -81.8 ps, which is
+not lock in the lock row's sense (the row judges the settling run, which reads 4.21 ps at ss in the CI
+run); power 21.26 mW, vctrl 0.428 V with 56 mV of ripple at 15.04 GHz. The figures come from the bench's
+own print and `waimea.whole_plot` over its `loop.txt`. The schematic-core runs above locked within 0.8 us.
 
 The loop pulls in from 350 to 900 ps within 0.15 us, undershoots by 130 to 190 ps through the filter's
 zero, and settles through the R1 C1 tail; over the last 16 cycles it holds within 1.6 to 4.9 ps. The mean
@@ -208,14 +267,17 @@ and 6.22 %).
 | Pump up and down mismatch at code 20, 0.35 to 0.8 V | ≤ 5 % | 0.72 | 0.67 | 1.72 | schematic | cp bench |
 | Halving stages behind the buffer at 4.1 GHz | 15.9 to 16.1 | 16.001 | 16.000 | 16.001 | schematic | tspc bench |
 | CML-to-CMOS buffer start-up into 100 fF | ≤ 1 ns | 0.371 | 0.441 | 0.321 | schematic | cml2cmos bench |
-| Loaded third pole of the filter | ≥ 40 MHz | 81.5 | 78.3 | 78.3 | schematic | lpf bench |
-| VCO local gain against the secant, every band | ≤ 10 % | 5.85 | 8.25 | 6.92 | extracted divider | vco bench |
-| Varactor peak gate-to-bulk voltage | ≤ 1.6 V | 1.19 | 1.10 | 1.27 | extracted divider | vco bench |
+| Loaded third pole of the filter | ≥ 40 MHz | 91.2 | 88.0 | 90.0 | schematic | lpf bench |
+| VCO local gain against the secant, every band | ≤ 10 % | 7.53 | 9.21 | 10.26 (pending) | extracted divider and VCO core | vco bench |
+| Varactor peak gate-to-bulk voltage | ≤ 1.6 V | 1.24 | 1.15 | 1.31 | extracted divider and VCO core | vco bench |
 | Dump node held at the pump output, PFD and pump locked by a sampled servo, at each corner's trimmed code and control load | ≤ 25 mV | 9.4 | 12.9 | 11.6 | schematic | dump deck (note "Dump deck at each corner's trimmed code and control load") |
 | Preset settling to one count of the search window | ≤ 533 ns | 260 | 335 | 202 | schematic | preset bench |
 | Preset settling to one count of the gain window | ≤ 1067 ns | 727 | 905 | 578 | schematic | preset bench |
 
 ### Loop, pump and VCO figures
+
+This table is from the two-core CI run of e7a70cd and the runs that its rows name, all on the schematic
+VCO core; it was not regenerated on the drawn core (see "Figures that moved with the drawn core").
 
 | Figure | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|
@@ -312,39 +374,52 @@ benches were not run at the crossings.
 
 A machine for CI may have two cores, where CI must end within 120 minutes, so the two-core run of a clean
 `.ci/run` is held to 100 minutes, with no row, corner, sample, fault, view, time step or tolerance eased.
-The budget is that run: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a clean
-clone of commit e7a70cd with a read-only copy of the shared folder beside it, started at 21:06 UTC on
-2026-12-22, with nothing else running on those two cores. It ended with exit 0 in 5400 s (90.0 minutes)
-of wall time and 10,411 s of CPU summed over the process tree (10,330.5 s user, 80.1 s system):
-`make test` passed 655 tests, cml_div2 and waimea both signed off with SIGNOFF PASS, and all four planted
-faults were caught. Each command bench prints `cpu_s`; the figures below are that run's. The block decks
-and the cml_div2 configuration print none, and they are counted in the rest of the summed CPU.
+The drawn VCO core does not fit in it. Every bench that instances the core now simulates Magic's netlist,
+in which each finger is one device (118 transistors, 50 resistor segments and 663 capacitors against the
+schematic's 22 transistor instances), and the vco bench's harness costs about 2.9 times its schematic
+core's CPU in matched runs (note "The drawn VCO core", section "Cost of the extracted core").
 
-| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all | On dbde6a3, two cores |
+The two-core run: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a clean clone
+of commit df9285d, started at 00:43 UTC on 2026-12-23 with a read-only copy of the shared folder beside
+it and nothing else on those two cores, took 10,107 s (168.5 minutes) of wall time and 19,255 s of CPU
+(19,160.2 s user, 94.8 s system), against 5400 s and 10,411 s for e7a70cd: 78.5 minutes more, over the
+100-minute budget and over CI's 120 minutes. That commit is the drawn core before its last varactor
+change (lv 2 fingers a side and hv L 0.45 um, where 9789fbb has 3 and 0.4 um, two transistors more a
+side) and before the planted fault's patch followed the redrawn tail; its run ended SIGNOFF FAIL on
+that design's rows (the model bench at ff could not fit its control transfer there, which 9789fbb's
+does) and on the fault patch, so its time stands for the cost and not for a verdict. The five-core CI
+run of 9789fbb summed 18,860 s of CPU, within 2 % of it.
+
+The per-bench figures below are the CI run of 9789fbb (five cores, `taskset -c 2-6`, with the two-core
+run and one other single-thread run on the machine's other cores), beside the two-core run of e7a70cd on
+the schematic core. CPU seconds of a bench are nearly the same on two and on five dedicated cores, but
+they are not a matched comparison; the matched one is the harness above.
+
+| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all | e7a70cd, two cores, schematic core |
 |---|---|---|---|---|---|---|
-| waimea: vco | 316 | 308 | 298 | | 922 | 938 |
-| waimea: model | 412 | 415 | 470 | | 1297 | 1226 |
-| waimea: loop | 1044 | 1007 | 1042 | | 3092 | 2198 |
-| waimea: pump | 64 | 82 | 73 | 68 to 85 a sample, 750 | 969 | 1001 |
-| waimea: divider | 223 | 220 | 208 | 67 to 88 a sample, 782 | 1433 | 1234 |
-| waimea: logic (no corner) | 122 | | | | 122 | 124 |
-| waimea: flow (no corner) | 481 | | | | 481 | 475 |
-| waimea: fault pump_dac_leg (model bench) | 416 | 405 | 463 | | 1284 | 1320 |
-| waimea: fault band_search_direction (logic, stops at its first failure) | 11 | | | | 11 | 12 |
-| Command benches and those faults | | | | | 9610 | 8788 |
-| Decks, fault dump_buffer_input, cml_div2, `make test`, `make layout` | | | | | about 800 | about 610 |
-| The run, summed CPU | | | | | 10,411 | 9,395 |
-| The run, wall time | | | | | 5400 s (90.0 min) | 4900 s (82 min) |
+| waimea: vco | 966 | 902 | 964 | | 2832 | 922 |
+| waimea: model | 1080 | 1051 | 1098 | | 3229 | 1297 |
+| waimea: loop | 1171 | 1127 | 1211 | | 3509 | 3092 |
+| waimea: pump | 106 | 135 | 96 | 107 to 137 a sample, 1229 | 1567 | 969 |
+| waimea: divider | 499 | 469 | 466 | 162 to 191 a sample, 1726 | 3160 | 1433 |
+| waimea: logic (no corner) | 117 | | | | 117 | 122 |
+| waimea: flow (no corner) | 607 | | | | 607 | 481 |
+| waimea: fault pump_dac_leg (model bench) | 941 | 881 | 1003 | | 2825 | 1284 |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 9 | | | | 9 | 11 |
+| Command benches and those faults | | | | | 17,855 | 9610 |
+| Decks, fault dump_buffer_input, cml_div2, vco (core bench about 90 s), `make test`, `make layout` | | | | | about 1000 | about 800 |
+| The run, summed CPU | | | | | 18,860 | 10,411 |
+| The run, wall time | | | | | 5057 s on five cores | 5400 s on two cores |
 
-The dbde6a3 column is the two-core run of the design review (section "Review after the loop gain" of the
-plan's design review). This work adds 500 s of wall time on two cores and about 1,000 s of CPU, most of it
-the loop bench: its settling run at 10 ps with trtol=1 (about 680 s a corner in the convergence study's
-matched runs, against 384 s at 20 ps with the default trtol) and its probe to the third feedback edge
-(note "Settling run step control", `doc/notes/loop_budget.rst`). The vco bench's step of 2.4 ps and the cut
-of its control step pair cancel within the spread of CPU between runs
-(`doc/notes/vco_budget.rst`); the divider bench, which this work did not change, read 199 s more than on
-dbde6a3, which is that spread. The wall time leaves 10 minutes of the 100 for the drawn VCO core and the
-buffers' calibration, each of which states its two-core increment against this run.
+The vco bench costs 3.1 times as much, the divider bench 2.2, the model bench and its fault 2.5 and 2.2,
+the pump bench 1.6 and the loop bench 1.13 (its settling run holds no VCO netlist). What remains to bring
+the run back within two cores: the vco bench's tuning runs and the model's and divider's VCO runs are
+the largest users, and the ways open are a netlist with fewer fingers where the circuit allows (each
+plate resistor one 60 um segment and the bank switches in 15 um fingers would save about a sixth of the
+core's share, note "The drawn VCO core"), fewer tuning levels where the interpolation holds, and sharing
+the drawn core's runs between the benches that read the same points, which signoff's rule that benches
+share no results does not allow as such. None was done in this work; the item stands in
+`signoff/pending` as ci_two_core_budget.
 
 What changed to bring the run within two cores since the release, each with its comparison in a note:
 
