@@ -388,7 +388,7 @@ change (lv 2 fingers a side and hv L 0.45 um, where 9789fbb has 3 and 0.4 um, tw
 side) and before the planted fault's patch followed the redrawn tail; its run ended SIGNOFF FAIL on
 that design's rows (the model bench at ff could not fit its control transfer there, which 9789fbb's
 does) and on the fault patch, so its time stands for the cost and not for a verdict. The five-core CI
-run of 9789fbb summed 18,860 s of CPU, within 2 % of it.
+run of 9789fbb summed 18,860 s of CPU, about 2 % less.
 
 The per-bench figures below are the CI run of 9789fbb (five cores, `taskset -c 2-6`, with the two-core
 run and one other single-thread run on the machine's other cores), beside the two-core run of e7a70cd on
