@@ -22,9 +22,9 @@ xcvp tp varp cap_cmim w=18.3u l=18.3u ; 0.5 pF, large against the varactor to wi
 xcvn tn varn cap_cmim w=18.3u l=18.3u
 xrvp vdd varp vss rppd w=1u l=4.75u ; 1.3 k, about 7 % of the tank Q
 xrvn vdd varn vss rppd w=1u l=4.75u
-xvhp varp vctrl varp varp sg13_hv_pmos w=58u l=0.4u ng=8 rfmode=1 ; most of the tuning, about 2.5 band steps; 7.25 um fingers strapped at both ends
+xvhp varp vctrl varp varp sg13_hv_pmos w=58u l=0.4u ng=8 rfmode=1 ; most of the tuning; 7.25 um fingers strapped at both ends
 xvhn varn vctrl varn varn sg13_hv_pmos w=58u l=0.4u ng=8 rfmode=1
-xvlp varp vctrl varp varp sg13_lv_pmos w=18u l=0.25u ng=3 rfmode=1 ; lifts the top of the range, even gain at ss and ff
+xvlp varp vctrl varp varp sg13_lv_pmos w=18u l=0.25u ng=3 rfmode=1 ; lifts the gain near the top of the range (the balance with xvhp is pending at ff)
 xvln varn vctrl varn varn sg13_lv_pmos w=18u l=0.25u ng=3 rfmode=1
 
 * BAND DECODE

@@ -1,19 +1,12 @@
 import pytest
 
-from waimea import core, spice
+from waimea import core
 from waimea.measure import MeasurementError
 
 
 @pytest.fixture
-def env(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    return spice.Environment()
+def env(signoff_corner):
+    return signoff_corner(1.14, "ss")
 
 
 def test_margin_takes_the_high_side_when_it_is_the_smaller():

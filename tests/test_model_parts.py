@@ -6,15 +6,8 @@ from waimea.measure import MeasurementError
 
 
 @pytest.fixture
-def env(tmp_path, monkeypatch):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    return spice.Environment()
+def env(signoff_corner):
+    return signoff_corner(1.2, "tt")
 
 
 # DECKS WITHOUT THE PHASE BUFFERS
