@@ -7,8 +7,8 @@ xcbias ib vss cap_cmim w=12u l=12u                  ; holds the tail bias agains
 * CLOCK COUPLING
 xccp ckp clock_p cap_cmim w=5u l=5u                 ; 38 fF keeps the tank load near 22 fF a side
 xccn ckn clock_n cap_cmim w=5u l=5u
-xrgp ib clock_p vss rppd w=0.5u l=40u               ; 20k, corner far below 6.9 GHz, drawn as four 10 um segments
-xrgn ib clock_n vss rppd w=0.5u l=40u
+xrgp ib clock_p vss rppd w=0.5u l=10u b=3           ; 21 k in four 10 um stripes, corner far below 6.9 GHz
+xrgn ib clock_n vss rppd w=0.5u l=10u b=3
 
 * MASTER LATCH
 * The clock drives the tails themselves: three devices in a stack leave the pairs no headroom at 1.14 V.

@@ -41,10 +41,12 @@ class Side:
         xa, xb = sorted((self.x(x1), self.x(x2)))
         top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(xa, min(y1, y2), xb, max(y1, y2)))
 
-    def place(self, cell, left, bottom, width):
-        """Places a PCell whose drawing starts at its origin and spans width to the right."""
+    def place(self, cell, left, bottom, width, upside_down=False):
+        """Places a PCell whose drawing starts at its origin and spans width to the right (upside down:
+        mirrored about its origin's horizontal, so that it hangs below bottom)."""
         origin = self.x(left) if self.sign > 0 else self.x(left + width)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin, bottom)))
+        mirror = db.DTrans.M0 if upside_down else db.DTrans.R0
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(mirror, db.DVector(float(origin), float(bottom)))))
 
 
 CENTRE = Side(False)
@@ -278,25 +280,25 @@ for side in (MASTER, SLAVE):
     stack(side, -4.0, -21.8, "m1", "m5")
 
 # CLOCK COUPLING
+GATE_RESISTOR_WIDTH = 2.54  # the bent rppd's poly, four stripes at 0.68 um pitch
 for side, clock in ((MASTER, "clock_p"), (SLAVE, "clock_n")):
     # The bottom plate is tabbed up past both clock buses, so the two tabs are equal.
     side.place(pcell("cmim", w="5u", l="5u"), -12.8, -8.6, 5.0)
     side.box("m5", -7.7, -3.3, -7.2, -0.8)
     stack(side, -7.45, CLOCK_Y[clock], "m2", "m5")
 
-    # gate resistor, four 10 um segments in series, reaching the clock through the plate above
-    segments = [-12.9, -11.4, -9.9, -8.4]
-    for left in segments:
-        side.place(pcell("rppd", w="0.5u", l="10u"), left, -20.4, 0.5)
-    top_terminal, bottom_terminal = (-10.27, -9.97), (-20.83, -20.53)
-    side.box("m1", segments[0] + 0.02, bottom_terminal[0], segments[1] + 0.48, bottom_terminal[1])
-    side.box("m1", segments[1] + 0.02, top_terminal[0], segments[2] + 0.48, top_terminal[1])
-    side.box("m1", segments[2] + 0.02, bottom_terminal[0], segments[3] + 0.48, bottom_terminal[1])
-    side.box("m1", segments[3] + 0.02, top_terminal[0], -7.15, top_terminal[1])
+    # gate resistor: one rppd bent into four 10 um stripes (b = 3), hung upside down so that both ends
+    # are at its top: the outer reaches the clock through the plate above, the inner the ib bus. One
+    # device, not four in series: each rppd instance is a three-terminal model with a floating piece in
+    # the extraction, which every bench that instances the divider pays for.
+    left = -12.9
+    side.place(pcell("rppd", w="0.5u", l="10u", b=3), left, -10.0, GATE_RESISTOR_WIDTH, upside_down=True)
+    top_terminal = (-9.87, -9.57)  # its salicide block stays 0.2 um off the bottom tap
+    side.box("m1", left + GATE_RESISTOR_WIDTH - 0.48, top_terminal[0], -7.15, top_terminal[1])
     side.box("m1", -7.45, IB_BUS[0], -7.15, top_terminal[1])
-    stack(side, segments[0] + 0.25, -10.12, "m1", "m3")
-    wire(side, "m3", segments[0] + 0.25, -10.12, segments[0] + 0.25, -9.0, 0.4)
-    stack(side, segments[0] + 0.25, -9.0, "m3", "m5")
+    stack(side, left + 0.25, -9.72, "m1", "m3")
+    wire(side, "m3", left + 0.25, -9.72, left + 0.25, -9.0, 0.4)
+    stack(side, left + 0.25, -9.0, "m3", "m5")
 
 # PORTS
 for metal, x, y, text in [("m1", 0.0, 21.6, "vdd"), ("m1", 0.0, 4.0, "vss"), ("m1", 5.0, -17.0, "ib")]:

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -176,12 +177,20 @@ def test_pump_full_scale_of_the_wrong_sign_fails(table):
 
 
 def test_control_voltage_interpolates():
+    # three points give the model their parabola, f = 7.4 GHz + 0.5 GHz/V u - 0.2 GHz/V^2 u^2, u = v - 0.35
     controls = [0.35, 0.575, 0.8]
-    frequencies = [7.40e9, 7.50e9, 7.56e9]
-    assert loop.control_for(controls, frequencies, 7.45e9) == pytest.approx(0.4625)
-    assert loop.control_for(controls, frequencies, 7.53e9) == pytest.approx(0.6875)
+    frequencies = [7.4e9 + 0.5e9 * u - 0.2e9 * u * u for u in (0.0, 0.225, 0.45)]
+
+    def inverse(target):
+        return 0.35 + (0.5 - math.sqrt(0.25 - 0.8 * (target - 7.4e9) / 1e9)) / 0.4
+
+    for target in (7.45e9, 7.55e9):
+        assert loop.control_for(controls, frequencies, target) == pytest.approx(inverse(target), abs=1e-9)
+    assert loop.control_for(controls, frequencies, 7.45e9) < 0.4599 - 0.004  # the chord's 0.4599 V
+    falling = [-value for value in frequencies]
+    assert loop.control_for(controls, falling, -7.45e9) == pytest.approx(inverse(7.45e9), abs=1e-9)
     with pytest.raises(MeasurementError):
-        loop.control_for(controls, frequencies, 7.6e9)
+        loop.control_for(controls, frequencies, 7.7e9)
 
 
 # RESULT FILES

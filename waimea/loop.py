@@ -19,7 +19,7 @@ from .characterise import (FIRST_EDGE, LOOP_PUMP_CODE as PUMP_CODE, REFERENCE, R
                            controls, pfd_idle, probe_run, read_loop, reference, start_conditions, transient,
                            whole_loop)
 from .measure import MeasurementError, average, crossings, edge_offsets, peak_to_peak
-from .plant import tuning_frequency
+from .plant import tuning_frequency, tuning_points
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1.0 / REFERENCE
@@ -80,13 +80,20 @@ def choose_band(low, high, target):
 
 
 def control_for(controls, frequencies, target):
-    """Control voltage for the target, interpolated between measured points."""
-    controls = np.asarray(controls, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    order = np.argsort(frequencies)
-    if not (frequencies.min() <= target <= frequencies.max()):
+    """Control voltage where the band's curve, read as the model reads it, meets the target."""
+    controls = [float(value) for value in controls]
+    frequencies = [float(value) for value in frequencies]
+    if not (min(frequencies) <= target <= max(frequencies)):
         raise MeasurementError("target lies outside the measured points")
-    return float(np.interp(target, frequencies[order], controls[order]))
+    low, high = controls[0], controls[-1]
+    rising = frequencies[-1] > frequencies[0]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if (tuning_frequency(controls, frequencies, middle) < target) == rising:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def search_band(measure, target, bands=vco.BANDS):
@@ -263,7 +270,8 @@ def oscillator_divider(curve, delay, phase, vdd, control_input, control_path=(0.
     frequency follows vctrl through the measured control path's zero and pole
     (tz, tp), held in a lag node of one farad.
     """
-    controls, frequencies = curve
+    # the curve as the model reads it (plant.tuning_frequency), dense enough for the source's straight pieces
+    controls, frequencies = tuning_points(list(curve[0]), list(curve[1]))
     table = ", ".join(f"{c:.5f}, {f / DIVISION:.6e}" for c, f in zip(controls, frequencies))
     tz, tp = control_path
     inputs = control_input

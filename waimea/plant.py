@@ -269,15 +269,8 @@ class Plant:
         return [band for band, curve in enumerate(self._curves) if curve is not None]
 
     def gain_hz_per_v(self, band, vctrl):
-        """Slope of the tuning curve, the mean of both segments at a measured point."""
-        controls = self._controls
-        curve = self.band_curve(band)
-        slopes = [(curve[i + 1] - curve[i]) / (controls[i + 1] - controls[i]) for i in range(len(controls) - 1)]
-        index = bisect.bisect_left(controls, vctrl)
-        if index < len(controls) and abs(controls[index] - vctrl) < 1e-9:
-            around = slopes[max(index - 1, 0):index + 1]
-            return sum(around) / len(around)
-        return slopes[min(max(index - 1, 0), len(slopes) - 1)]
+        """Slope of the tuning curve at vctrl, as the model reads the curve (tuning_frequency)."""
+        return tuning_gain(self._controls, self.band_curve(band), vctrl)
 
     def control_path(self):
         """Zero and pole time constants of the control-to-frequency path, (0, 0) when static.
@@ -332,12 +325,101 @@ def check_curves(curves, size):
         raise PlantError("vco_hz must hold at least two measured bands")
 
 
+# THE TUNING CURVE BETWEEN ITS POINTS
+# The varactors' C-V curves make the tuning curve bend, by 15 % of its slope between segments 0.11 V
+# apart in some bands, so a straight line between measured points gives a slope at the lock point
+# that is the chord's and not the curve's. The model reads the table through the cubic spline with
+# not-a-knot ends (the third derivative continuous at the second and last-but-one points), which
+# holds a cubic exactly, and straight on beyond the ends with the spline's end slopes. Three points
+# give their parabola, two their line.
+
+def tuning_slopes(controls, curve):
+    """Slopes m_i of the spline at the measured points, from the tridiagonal system of a C2 cubic.
+
+    Between points i and i+1, h_i = c_(i+1) - c_i and s_i = (f_(i+1) - f_i) / h_i. Each inner point
+    holds h_i m_(i-1) + 2 (h_(i-1) + h_i) m_i + h_(i-1) m_(i+1) = 3 (h_i s_(i-1) + h_(i-1) s_i), and the
+    first point (the last likewise) h_1 m_0 + (h_0 + h_1) m_1 = ((h_0 + 2 (h_0 + h_1)) h_1 s_0
+    + h_0^2 s_1) / (h_0 + h_1).
+    """
+    return _spline(controls, curve)[0]
+
+
+def _spline(controls, curve):
+    """Slopes at the points, and each piece's cubic f0 + m0 u + b2 u^2 + b3 u^3 in u = vctrl - c_i."""
+    # the model reads the same lists at every step: found by identity, kept only while their values hold
+    known = _SPLINES.get((id(controls), id(curve)))
+    if known is not None and known[0] is controls and known[1] is curve and known[2] == curve \
+            and known[3] == controls:
+        return known[4]
+    c = np.asarray(controls, dtype=float)
+    f = np.asarray(curve, dtype=float)
+    n = len(c)
+    if n < 2 or len(f) != n or not np.all(np.diff(c) > 0) or not np.all(np.isfinite(f)):
+        raise PlantError("a tuning curve needs two or more finite points at rising controls")
+    h = np.diff(c)
+    s = np.diff(f) / h
+    if n == 2:
+        slopes = [float(s[0])] * 2
+    elif n == 3:
+        # the parabola through the three points
+        middle = (h[1] * s[0] + h[0] * s[1]) / (h[0] + h[1])
+        slopes = [float(2 * s[0] - middle), float(middle), float(2 * s[1] - middle)]
+    else:
+        matrix = np.zeros((n, n))
+        right = np.zeros(n)
+        for i in range(1, n - 1):
+            matrix[i, i - 1:i + 2] = h[i], 2 * (h[i - 1] + h[i]), h[i - 1]
+            right[i] = 3 * (h[i] * s[i - 1] + h[i - 1] * s[i])
+        matrix[0, 0:2] = h[1], h[0] + h[1]
+        right[0] = ((h[0] + 2 * (h[0] + h[1])) * h[1] * s[0] + h[0] ** 2 * s[1]) / (h[0] + h[1])
+        matrix[-1, -2:] = h[-1] + h[-2], h[-2]
+        right[-1] = (h[-1] ** 2 * s[-2] + (2 * (h[-2] + h[-1]) + h[-1]) * h[-2] * s[-1]) / (h[-2] + h[-1])
+        slopes = [float(value) for value in np.linalg.solve(matrix, right)]
+    # the cubic Hermite piece between points i and i+1, in powers of u
+    pieces = [(float(f[i]), slopes[i], float((3 * s[i] - 2 * slopes[i] - slopes[i + 1]) / h[i]),
+               float((slopes[i] + slopes[i + 1] - 2 * s[i]) / h[i] ** 2)) for i in range(n - 1)]
+    if len(_SPLINES) > 4096:
+        _SPLINES.clear()
+    _SPLINES[(id(controls), id(curve))] = (controls, curve, list(curve), list(controls), (slopes, pieces))
+    return slopes, pieces
+
+
+_SPLINES = {}
+
+
 def tuning_frequency(controls, curve, vctrl):
-    """The tuning table read at vctrl, linear between measured points and beyond the ends."""
-    index = min(max(bisect.bisect_right(controls, vctrl), 1), len(controls) - 1)
-    c0, c1 = controls[index - 1], controls[index]
-    f0, f1 = curve[index - 1], curve[index]
-    return f0 + (f1 - f0) * (vctrl - c0) / (c1 - c0)
+    """The tuning table read at vctrl: the spline between measured points, straight on beyond them."""
+    slopes, pieces = _spline(controls, curve)
+    if vctrl <= controls[0]:
+        return curve[0] + slopes[0] * (vctrl - controls[0])
+    if vctrl >= controls[-1]:
+        return curve[-1] + slopes[-1] * (vctrl - controls[-1])
+    index = bisect.bisect_right(controls, vctrl) - 1
+    f0, m0, b2, b3 = pieces[index]
+    u = vctrl - controls[index]
+    return f0 + u * (m0 + u * (b2 + u * b3))
+
+
+def tuning_gain(controls, curve, vctrl):
+    """Slope of tuning_frequency at vctrl in Hz/V."""
+    slopes, pieces = _spline(controls, curve)
+    if vctrl <= controls[0]:
+        return slopes[0]
+    if vctrl >= controls[-1]:
+        return slopes[-1]
+    index = bisect.bisect_right(controls, vctrl) - 1
+    _, m0, b2, b3 = pieces[index]
+    u = vctrl - controls[index]
+    return m0 + u * (2 * b2 + 3 * u * b3)
+
+
+def tuning_points(controls, curve, step=0.005):
+    """The curve as a dense table for a piecewise-linear source: every step volts between the ends,
+    and one point a volt beyond each end on the end slope."""
+    low, high = controls[0], controls[-1]
+    count = max(int(round((high - low) / step)), 1)
+    points = [low - 1.0] + [low + (high - low) * k / count for k in range(count + 1)] + [high + 1.0]
+    return points, [tuning_frequency(controls, curve, point) for point in points]
 
 
 class Tuning:

@@ -12,9 +12,15 @@ where tp and tn leave on TopMetal1 and TopMetal2. The plot is ``doc/vco_layout.p
 What the drawing changed in the schematic
   The schematic takes the drawn fingers (tail 25 fingers of 20 um, mirror one of 20 um, pairs 8 fingers,
   bank switches 7.5 um fingers, hv varactor 8 fingers of 7.25 um at L 0.4 um and lv varactor 3 of 6 um),
-  since each
-  extracted finger is one device and long fingers keep the count down: the extracted core holds 118
-  transistors, 50 rppd segments and 14 MIM capacitors (section "Even tuning gain
+  since each extracted finger is one device and long fingers keep the count down: the extracted core holds
+  118 transistors, 50 rppd segments and 14 MIM capacitors (section "Cost of the extracted core"). The
+  fixed capacitors are 2.75 um squares (section "The extracted capacitance, and the fixed capacitors").
+  Its estimated wire loads (15 fF on tp and tn, 10 fF on tail, 5 fF on vctrl) left it. So did the
+  estimated n-well capacitance of the varactor wells (40 fF a side): LVS refuses an ideal element, and
+  Magic's extraction gives no well junction, so neither view now carries it (pending item
+  ``vco_well_junction``).
+
+Even tuning gain
   The schematic's hv and lv varactors were balanced for an even gain (the row kvco_flatness, at most
   10 %), with each device one model instance of 29 and 6 fingers. On the extracted core each finger is a
   one-finger instance of the kit's RF model, whose parameters change with the finger count, and the
@@ -46,12 +52,6 @@ Static gain at the lock point
   the schematic's (see "Even tuning gain"), and the table is counted while the bank's plates still drift
   (pending item tuning_table_settling), so a local slope from the table and a small step at the lock point
   differ more. No attempt at the row has been made yet; it stands in ``signoff/pending``.
-
-Cost of the extracted core"). The fixed
-  capacitors are 2.75 um squares (section "The extracted capacitance, and the fixed capacitors"). Its estimated wire loads (15 fF
-  on tp and tn, 10 fF on tail, 5 fF on vctrl) left it. So did the estimated n-well capacitance of the
-  varactor wells (40 fF a side): LVS refuses an ideal element, and Magic's extraction gives no well
-  junction, so neither view now carries it (pending item ``vco_well_junction``).
 
 Failures met while drawing, with cause and fix
   - In a scratch cell the first extractions read one varactor finger as a 1.28 um by 80 nm device.
@@ -113,10 +113,24 @@ Cost of the extracted core
   In the vco bench's harness (bias, core, coil, extracted divider and the buffers' input stages, one band
   for 4 ns, 1693 time points in both), the extracted core costs 13.0 to 13.9 s against 4.2 to 4.8 s for
   the schematic core with the same fingers: about 2.9 times, in matched runs pinned to one core beside
-  other work. Of the difference, the extracted capacitors take about 1.8 s, the 48 plate-resistor segments
+  other work. Of the difference, the extracted capacitors took about 1.8 s, the 48 plate-resistor segments
   about 1.5 s (each is one r3_cmc instance of the kit's rppd), and the transistors' fingers the rest.
-  Drawing each plate resistor as one 60 um segment and the switches in 15 um fingers would save about
-  2 s of the 13, and was not done. The budget's measured figures are in the README, section "Sign-off
+
+  Every rppd PCell also brings one floating net of its own into Magic's netlist, tied to ground through
+  1e15 ohm and coupled to its neighbours, and these cost more than the resistors: in the same harness
+  for 10 ns at band 6 (4204 time points, matched runs, one core each), dropping the 50 floating nets of
+  the core and the 12 of the divider cut 30.6 s to 22.5 s. A copy of the core with each plate resistor
+  drawn as one rppd bent into six stripes held 10 rppd, 10 floating nets and 183 capacitors, and the
+  harness cost 20.3 s against 30.5 s; it was not kept, since it moved the loop bench's band at ff to one
+  where the model's loop gain misses its row (note "Bent rppd: l is the length of one stripe"). The
+  divider's gate resistors are bent.
+
+  What is left is the fingers. Merging every group of parallel fingers in a copy of the bent netlist, as a
+  measurement only, cut the same harness from 16.4 s (that netlist, in later matched runs) to 9.1 s; the
+  varactors' 22 fingers alone (each a non-quasi-static instance with internal nodes) to 12.5 s, the other
+  96 to 13.5 s, in matched runs. Longer varactor fingers would cut the count but raise the gate resistance
+  four times for twice the length, which the capacitance-only extraction would not show and the tank's Q
+  would pay; they were not drawn. The budget's measured figures are in the README, section "Sign-off
   budget".
 
 Loss in the drawn tank wiring, by hand
