@@ -34,56 +34,62 @@ simulations at the same corner), the RTL or the logic's flow. Every bench of `si
 instances a drawn block simulates its extracted netlist: the vco, vco_source, divider, pump, model and
 loop benches take both, and the tspc deck the divider.
 
-Unless a row names another run, the figures come from the CI run of commit 9789fbb: `.ci/run` on a
-clean clone with an empty HOME, pinned to five cores (`taskset -c 2-6`), started at 01:51 UTC on
-2026-12-23 and ended after 5057 s. cml_div2 and vco ended SIGNOFF PASS; waimea ended SIGNOFF FAIL on two
-rows, kvco_flatness (then already pending) and vco_static_gain, which entered `signoff/pending` after the
-run, so that with the committed pending list the same figures give SIGNOFF OPEN. The commits after it
-change only documents, generated plots, the pending list and this file. `doc/datasheet.md`, its tuning
-and lock plots, the phase-noise plot and the step response plots are generated from that run. The
-figures of the two-core run of e7a70cd, on the schematic VCO core, are in the table "Figures that moved
-with the drawn core" below.
+Unless a row names another run, the figures come from the CI run of commit 0b2b324: `.ci/run` on a
+clean clone with an empty HOME, pinned to six cores (`taskset -c 2-7`), started at 06:44 UTC on
+2026-12-23 and ended after 4567 s, with the two-core run of the same commit on the machine's other two
+cores. cml_div2 and vco ended SIGNOFF PASS and waimea SIGNOFF OPEN: of its rows only kvco_flatness
+failed, which stands in `signoff/pending`. The commits after it change only documents, generated plots,
+the pending list and this file. `doc/datasheet.md`, its tuning and lock plots, the phase-noise plot and
+the step response plots are generated from that run. The figures of the two-core run of e7a70cd, on the
+schematic VCO core, and of the CI run of 9789fbb, before the model read the tuning table through its
+spline and before the divider's gate resistors became one device each, are in the tables "Figures that
+moved with the drawn core" and "Figures that moved with the spline" below.
 
 ### Specification rows
 
 | Row | Limit | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|---|
 | Lowest output frequency, every band, 0.35 to 0.8 V | ≤ 3.68 GHz | 3.519 | 3.485 | 3.526 | extracted divider and VCO core | vco bench |
-| Highest output frequency | ≥ 3.84 GHz | 4.077 | 4.110 | 4.004 | extracted divider and VCO core | vco bench |
-| Least overlap of adjacent bands | ≥ 0.333 step | 0.90 | 0.64 | 1.19 | extracted divider and VCO core | vco bench |
-| Loop bandwidth (crossover) after trim, every selectable band and lock point | 2.0 to 4.0 MHz | 2.64 to 3.23 | 2.49 to 2.98 | 2.81 to 3.48 | model | model bench |
-| Phase margin after trim, worst | ≥ 50 deg | 55.7 | 55.0 | 55.0 | model | model bench |
-| Integrated jitter, 10 kHz to 100 MHz (estimate from .noise and the VCO's ISF) | ≤ 1.5 ps | 0.296 | 0.441 | 0.218 | model | model bench |
-| Reference spur at the trimmed current | ≤ -42 dBc | -95.8 | -95.0 | -95.7 | extracted divider and VCO core | pump bench |
+| Highest output frequency | ≥ 3.84 GHz | 4.076 | 4.109 | 4.004 | extracted divider and VCO core | vco bench |
+| Least overlap of adjacent bands | ≥ 0.333 step | 0.90 | 0.64 | 1.20 | extracted divider and VCO core | vco bench |
+| Loop bandwidth (crossover) after trim, every selectable band and lock point | 2.0 to 4.0 MHz | 2.63 to 3.14 | 2.41 to 3.02 | 2.74 to 3.42 | model | model bench |
+| Phase margin after trim, worst | ≥ 50 deg | 55.8 | 55.1 | 55.0 | model | model bench |
+| Integrated jitter, 10 kHz to 100 MHz (estimate from .noise and the VCO's ISF) | ≤ 1.5 ps | 0.295 | 0.437 | 0.218 | model | model bench |
+| Reference spur at the trimmed current | ≤ -42 dBc | -95.9 | -95.0 | -95.7 | extracted divider and VCO core | pump bench |
 | Static phase error, 0.35 to 0.8 V, worst magnitude | ≤ 50 ps | 15.3 | 18.0 | 16.6 | extracted divider and VCO core | pump bench |
 | Static phase error over 10 mismatch samples | ≤ 50 ps | 20.6 (worst sample) | | | extracted divider and VCO core | pump bench |
-| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.15 to 51.60 | 52.04 to 52.25 | 50.12 to 50.37 | extracted divider and VCO core | divider bench |
-| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.21 to 52.33 | | | extracted divider and VCO core | divider bench |
+| Duty cycle of the four phases after the buffers, whole range | 47 to 53 % | 51.15 to 51.60 | 52.04 to 52.24 | 50.12 to 50.37 | extracted divider and VCO core | divider bench |
+| Duty cycle over 10 mismatch samples, middle point | 47 to 53 % | 50.40 to 52.74 | | | extracted divider and VCO core | divider bench |
 | Power of the locked loop | ≤ 40 mW | 27.2 | | | extracted divider and VCO core | loop bench, run started in lock |
-| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 4.24 | | | fitted stand-ins | loop bench, settling run |
-| Lock at every corner | ≤ 10 ps | 4.24 | 4.21 | 4.12 | fitted stand-ins | loop bench |
-| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 4.06, 2.98 | 4.23, 4.89 | 4.66, 5.19 | model and fitted stand-ins | loop bench |
+| Lock at typical, peak-to-peak edge offset, last 16 cycles | ≤ 10 ps | 4.29 | | | fitted stand-ins | loop bench, settling run |
+| Lock at every corner | ≤ 10 ps | 4.29 | 3.90 | 4.21 | fitted stand-ins | loop bench |
+| Model against transistors, 20 and 100 ps phase steps | ≤ 20 % | 4.11, 2.99 | 4.56, 4.72 | 4.60, 5.20 | model and fitted stand-ins | loop bench |
 | Logic bench failures | 0 | 0 | | | RTL around the model | logic bench |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic bench |
 | Routing violations of the logic, stock OpenROAD flow | 0 | 0 | | | flow | flow bench |
 | Setup slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 1.813 (slow) | | | flow | flow bench |
 | Hold slack of the logic, worst of slow and fast, 5 % derate | ≥ 0 ns | 0.106 (fast) | | | flow | flow bench |
-| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 74.2 to 77.5 | 74.2 to 133.1 | 74.2 to 77.3 | model | model bench |
-| Quadrature error (stretch) | ≤ 2 deg | 0.44 to 0.60; samples 1.84 to 5.42 | 0.55 to 0.68 | 0.31 to 0.44 | extracted divider and VCO core | divider bench |
+| Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 74.2 to 77.6 | 74.5 to 133.2 | 74.2 to 77.0 | model | model bench |
+| Quadrature error (stretch) | ≤ 2 deg | 0.44 to 0.60; samples 1.90 to 6.28 | 0.56 to 0.68 | 0.31 to 0.44 | extracted divider and VCO core | divider bench |
 
 Every row of the specification is met at every corner with both drawn blocks extracted. The two stretch
 rows, which gate nothing, are not: at ss and 230 MHz the lock point needs one band move, which costs
-about 55 us (133.1 us; on the schematic core the same miss stood at ff), and over the mismatch samples
-the quadrature error reaches 5.42 deg, from the buffers' delay mismatch (`doc/notes/buffer_mismatch.rst`).
-Two project rows of `signoff/waimea.toml` are missed on the drawn core and stand in `signoff/pending`:
-kvco_flatness, 10.26 % at ff against 10 % after three recorded attempts (note "The drawn VCO core",
-section "Even tuning gain"), and vco_static_gain, 7.45 % at ss against 5 %, not yet attempted. The
-project's other items in `signoff/pending`: the same ten seeds at ss, which no row judges, gave 50.54 to
-53.82 % duty, with four samples above 53 % by up to 0.82 % (`signoff sim signoff/waimea.toml divider
---corner ss` on commit 810aec2, schematic core; not rerun on the drawn core); the PFD's overlap with the
-pump's gates as load; the tuning table counted before the VCO's bank has settled (see "The whole
-transistor loop"); and the varactor wells' junction capacitance, which neither view of the drawn core
-holds.
+about 55 us (133.2 us; on the schematic core the same miss stood at ff), and over the mismatch samples
+the quadrature error reaches 6.28 deg, from the buffers' delay mismatch (`doc/notes/buffer_mismatch.rst`;
+the samples drew other mismatch once the divider's gate resistors became one device each, and read 1.84
+to 5.42 deg before). One project row of `signoff/waimea.toml` is missed on the drawn core and stands in
+`signoff/pending`: kvco_flatness, 10.28 % at ff against 10 % after three recorded attempts (note "The
+drawn VCO core", section "Even tuning gain"). The row vco_static_gain, 7.45 % at ss in the CI run of
+9789fbb, is met: 3.52, 0.15 and 2.38 % at tt, ss and ff, since the model reads the tuning table through
+a spline and no longer takes the chord of the piece that holds the lock point (note "The model reads the
+tuning table through a spline"). The project's other items in `signoff/pending`: the same ten seeds at
+ss, which no row judges, gave 50.54 to 53.82 % duty, with four samples above 53 % by up to 0.82 %
+(`signoff sim signoff/waimea.toml divider --corner ss` on commit 810aec2, schematic core; not rerun on
+the drawn core); the PFD's overlap with the pump's gates as load; the tuning table counted before the
+VCO's bank has settled, whose cause is now known (note "Why the tuning table's points drift"); the
+varactor wells' junction capacitance, which neither view of the drawn core holds; and the model's loop
+gain at a lower control voltage at ff, met by the row where the loop bench runs but missed on a copy of
+the core with bent plate resistors (note "Bent rppd: l is the length of one stripe").
 
 ### Figures that moved with the drawn core
 
@@ -108,6 +114,26 @@ the CI run of 9789fbb (both drawn blocks extracted). Every figure is the bench's
 The drawn core tunes less (its extracted wiring sits on the tank and on the varactors' nodes), so the
 bands overlap less and the trim picks other codes; the table and the model follow it, and the rows of
 the model hold.
+
+### Figures that moved with the spline
+
+The CI run of 9789fbb against the CI run of 0b2b324, on the same drawn core: between them the model took
+to reading the tuning table through its not-a-knot spline (the plant's gain, the model's steps, the loop
+bench's start voltage and the settling run's fitted oscillator), and the divider's gate resistors became
+one bent rppd each, which moved the bands by about -0.6 MHz. Every figure is the bench's own print.
+
+| Figure | 9789fbb, tt / ss / ff | 0b2b324, tt / ss / ff |
+|---|---|---|
+| Oscillating VCO's static gain against the table's slope (project row, at most 5 %) | 1.99 / 7.45 / 1.11 % | 3.52 / 0.15 / 2.38 % |
+| Loop bench's band and start voltage | 8 at 0.652 V / 7 at 0.451 V / 7 at 0.663 V | 8 at 0.653 V / 7 at 0.454 V / 7 at 0.665 V |
+| Crossover, every band and lock point | 2.64-3.23 / 2.49-2.98 / 2.81-3.48 MHz | 2.63-3.14 / 2.41-3.02 / 2.74-3.42 MHz |
+| Phase margin, worst | 55.7 / 55.0 / 55.0 deg | 55.8 / 55.1 / 55.0 deg |
+| Jitter estimate | 0.296 / 0.441 / 0.218 ps | 0.295 / 0.437 / 0.218 ps |
+| Settling run: lock, gain ratio | 4.24 / 4.21 / 4.12 ps, 1.053 / 1.030 / 1.082 | 4.29 / 3.90 / 4.21 ps, 1.053 / 1.026 / 1.081 |
+| Model against transistors, 20 and 100 ps steps | 4.06, 2.98 / 4.23, 4.89 / 4.66, 5.19 % | 4.11, 2.99 / 4.56, 4.72 / 4.60, 5.20 % |
+| Lock from reset, worst | 77.5 / 133.1 / 77.3 us | 77.6 / 133.2 / 77.0 us |
+| Gain flatness (project row, at most 10 %) | 7.53 / 9.21 / 10.26 % | 7.56 / 9.23 / 10.28 % |
+| Quadrature error over the mismatch samples (stretch) | 1.84 to 5.42 deg | 1.90 to 6.28 deg |
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's impulse sensitivity comes from charge kicks in one transient of the oscillating
@@ -140,19 +166,19 @@ nothing as installed and is left out, because sign-off judges no layout of the l
 
 | Row or figure | Limit | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|---|
-| Duty of the divider's own outputs at 7.36 and 7.68 GHz (row cml_duty) | 47 to 53 % | 49.99 to 50.08 | 49.98 to 50.07 | 49.99 to 50.07 | extracted divider | `signoff/cml_div2.toml`, cml bench |
+| Duty of the divider's own outputs at 7.36 and 7.68 GHz (row cml_duty) | 47 to 53 % | 49.99 to 50.07 | 49.98 to 50.06 | 49.99 to 50.07 | extracted divider | `signoff/cml_div2.toml`, cml bench |
 | DRC errors, kit's KLayout deck | 0 | 0 | | | layout | `signoff/cml_div2.toml` |
 | LVS against circuit/cml_div2.sp | match | match | | | layout | `signoff/cml_div2.toml` |
 | Area | | 1219.3 um2 (27.4 by 44.5 um) | | | layout | `signoff/cml_div2.toml` |
-| Wiring capacitance, extracted | | 95.1 fF | | | layout | `signoff/cml_div2.toml` |
+| Wiring capacitance, extracted | | 90.8 fF (95.1 fF with the gate resistors in four segments, CI run of 9789fbb) | | | layout | `signoff/cml_div2.toml` |
 | Planted fault, slave track tail on the master's clock | caught | caught by LVS | | | layout | `signoff/cml_div2.toml` |
-| Smallest CML swing over the range | | 1280 mV | 945 mV | 1504 mV | extracted divider | divider bench |
+| Smallest CML swing over the range | | 1279 mV | 944 mV | 1502 mV | extracted divider | divider bench |
 | Tank load of the divider, a side | | 22.6 fF | | | extracted divider | cml_div2 bench, commit 010e348 |
 
 ### Drawn VCO core figures
 
-From `signoff run signoff/vco.toml` in the CI run named in "Sign-off budget" (commit 9789fbb), which ended
-SIGNOFF PASS. The core bench drives the extracted core with the bias block, the coil's pi model and 23 fF a
+From `signoff run signoff/vco.toml` in the CI run of 0b2b324 named in "Results", which ended SIGNOFF PASS
+(the core is the one of commit 9789fbb). The core bench drives the extracted core with the bias block, the coil's pi model and 23 fF a
 side for the divider's clock input.
 
 | Row or figure | Limit | tt | ss | ff | View | Run |
@@ -297,7 +323,7 @@ VCO core; it was not regenerated on the drawn core (see "Figures that moved with
 | Run started in lock: count error, correction | 0, right way | 0, right way | 0, right way | extracted divider | loop bench |
 | Run started in lock: reference at the feedback's steady period | 235.61 MHz | 235.44 MHz | 235.77 MHz | extracted divider | loop bench, probe run |
 | Run started in lock: edge offset at cycles 1, 2, 6 and 11, feedback late positive | 99.7, 97.1, 85.0, 61.3 ps | 99.7, 97.2, 90.7, 69.5 ps | 99.6, 96.7, 79.7, 53.3 ps | extracted divider | loop bench |
-| Power of the locked loop | 27.2 mW | 21.3 mW | 33.7 mW | extracted divider | loop bench, run started in lock |
+| Power of the locked loop | ≤ 40 mW | 27.2 | | | extracted divider and VCO core | loop bench, run started in lock |
 | Divider delay, tank to feedback | 578 ps | 768 ps | 445 ps | extracted divider | loop bench, probe run with the pump off |
 | Jitter estimate, share of the pump and of the VCO | 0.217, 0.090 ps | 0.289, 0.102 ps | 0.162, 0.090 ps | model | model bench |
 
@@ -312,11 +338,12 @@ control path (`control path:`) and writes the measured transfer at 1, 2, 3, 10 a
 The two rows above are from the plant files of `make plant-cases` on commit 00d61dd
 (`tests/cases/plant_{tt,ss,ff}.json`): the zero and pole are those the plant command printed, and the
 static gain and phase were computed from the stored transfer with `waimea.plant.fit_control_path`, the
-function the loop bench uses. The loop bench prints the static gain of the oscillating VCO beside the tuning
-table's local slope (`static gain of the oscillating VCO`), which the row vco_static_gain judges. The control
-capacitance is no longer printed as one figure: the model bench and the loop bench fit a network to the
-oscillating VCO's control input and print its elements (`control input of the VCO (oscillating):`, c_direct,
-r_direct, c_varactor, c_couple and r_bias), which the model and the settling run use.
+function the loop bench uses. The loop bench prints the static gain of the oscillating VCO beside the
+tuning table's local slope (`static gain of the oscillating VCO`; since 0b2b324 the slope of the table's
+spline), which the row vco_static_gain judges. The control capacitance is no longer printed as one figure:
+the model bench and the loop bench fit a network to the oscillating VCO's control input and print its
+elements (`control input of the VCO (oscillating):`, c_direct, r_direct, c_varactor, c_couple and r_bias),
+which the model and the settling run use.
 
 ### Block benches at tt
 
@@ -379,47 +406,71 @@ in which each finger is one device (118 transistors, 50 resistor segments and 66
 schematic's 22 transistor instances), and the vco bench's harness costs about 2.9 times its schematic
 core's CPU in matched runs (note "The drawn VCO core", section "Cost of the extracted core").
 
-The two-core run: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a clean clone
-of commit df9285d, started at 00:43 UTC on 2026-12-23 with a read-only copy of the shared folder beside
-it and nothing else on those two cores, took 10,107 s (168.5 minutes) of wall time and 19,255 s of CPU
-(19,160.2 s user, 94.8 s system), against 5400 s and 10,411 s for e7a70cd: 78.5 minutes more, over the
-100-minute budget and over CI's 120 minutes. That commit is the drawn core before its last varactor
-change (lv 2 fingers a side and hv L 0.45 um, where 9789fbb has 3 and 0.4 um, two transistors more a
-side) and before the planted fault's patch followed the redrawn tail; its run ended SIGNOFF FAIL on
-that design's rows (the model bench at ff could not fit its control transfer there, which 9789fbb's
-does) and on the fault patch, so its time stands for the cost and not for a verdict. The five-core CI
-run of 9789fbb summed 18,860 s of CPU, about 2 % less.
+The first two-core run of the drawn core: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash
+.ci/run` on a clean clone of commit df9285d, started at 00:43 UTC on 2026-12-23 with a read-only copy of
+the shared folder beside it and nothing else on those two cores, took 10,107 s (168.5 minutes) of wall
+time and 19,255 s of CPU (19,160.2 s user, 94.8 s system), against 5400 s and 10,411 s for e7a70cd: 78.5
+minutes more, over the 100-minute budget and over CI's 120 minutes. That commit is the drawn core before
+its last varactor change (lv 2 fingers a side and hv L 0.45 um, where 9789fbb has 3 and 0.4 um, two
+transistors more a side) and before the planted fault's patch followed the redrawn tail; its run ended
+SIGNOFF FAIL on that design's rows (the model bench at ff could not fit its control transfer there, which
+9789fbb's does) and on the fault patch, so its time stands for the cost and not for a verdict. The
+five-core CI run of 9789fbb summed 18,860 s of CPU, about 2 % less.
 
-The per-bench figures below are the CI run of 9789fbb (five cores, `taskset -c 2-6`, with the two-core
-run and one other single-thread run on the machine's other cores), beside the two-core run of e7a70cd on
-the schematic core. CPU seconds of a bench are nearly the same on two and on five dedicated cores, but
-they are not a matched comparison; the matched one is the harness above.
+The per-bench figures below are the CI run of 0b2b324 (six cores, `taskset -c 2-7`, with its two-core
+run on the machine's other two cores), beside the CI run of 9789fbb (five cores, with the two-core run
+of df9285d and one other single-thread run beside it) and the two-core run of e7a70cd on the schematic
+core. CPU seconds of one bench move from run to run on this machine by more than the changes between
+these commits: the loop bench, which the commits after 9789fbb touched only through the model's reading
+of the table, rose by 10 %, the flow, which they did not touch, by 15 %, and the fault pump_dac_leg,
+which ran at the end of the run with fewer benches beside it, fell by 3 %. Only matched runs compare
+costs.
 
-| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all | e7a70cd, two cores, schematic core |
-|---|---|---|---|---|---|---|
-| waimea: vco | 966 | 902 | 964 | | 2832 | 922 |
-| waimea: model | 1080 | 1051 | 1098 | | 3229 | 1297 |
-| waimea: loop | 1171 | 1127 | 1211 | | 3509 | 3092 |
-| waimea: pump | 106 | 135 | 96 | 107 to 137 a sample, 1229 | 1567 | 969 |
-| waimea: divider | 499 | 469 | 466 | 162 to 191 a sample, 1726 | 3160 | 1433 |
-| waimea: logic (no corner) | 117 | | | | 117 | 122 |
-| waimea: flow (no corner) | 607 | | | | 607 | 481 |
-| waimea: fault pump_dac_leg (model bench) | 941 | 881 | 1003 | | 2825 | 1284 |
-| waimea: fault band_search_direction (logic, stops at its first failure) | 9 | | | | 9 | 11 |
-| Command benches and those faults | | | | | 17,855 | 9610 |
-| Decks, fault dump_buffer_input, cml_div2, vco (core bench about 90 s), `make test`, `make layout` | | | | | about 1000 | about 800 |
-| The run, summed CPU | | | | | 18,860 | 10,411 |
-| The run, wall time | | | | | 5057 s on five cores | 5400 s on two cores |
+| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all, 0b2b324 | 9789fbb | e7a70cd, two cores, schematic core |
+|---|---|---|---|---|---|---|---|
+| waimea: vco | 1134 | 1029 | 1059 | | 3223 | 2832 | 922 |
+| waimea: model | 1347 | 1300 | 1304 | | 3951 | 3229 | 1297 |
+| waimea: loop | 1285 | 1237 | 1330 | | 3852 | 3509 | 3092 |
+| waimea: pump | 148 | 173 | 117 | 1438 | 1876 | 1567 | 969 |
+| waimea: divider | 534 | 526 | 519 | 1961 | 3541 | 3160 | 1433 |
+| waimea: logic (no corner) | 120 | | | | 120 | 117 | 122 |
+| waimea: flow (no corner) | 696 | | | | 696 | 607 | 481 |
+| waimea: fault pump_dac_leg (model bench) | 936 | 903 | 895 | | 2733 | 2825 | 1284 |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 10 | | | | 10 | 9 | 11 |
+| Command benches and those faults | | | | | 20,001 | 17,855 | 9610 |
+| Decks, fault dump_buffer_input, cml_div2, vco, `make test`, `make layout` | | | | | about 1140 | about 1000 | about 800 |
+| The run, summed CPU | | | | | 21,140 | 18,860 | 10,411 |
+| The run, wall time | | | | | 4567 s on six cores | 5057 s on five cores | 5400 s on two cores |
 
-The vco bench costs 3.1 times as much, the divider bench 2.2, the model bench and its fault 2.5 and 2.2,
-the pump bench 1.6 and the loop bench 1.13 (its settling run holds no VCO netlist). What remains to bring
-the run back within two cores: the vco bench's tuning runs and the model's and divider's VCO runs are
-the largest users, and the ways open are a netlist with fewer fingers where the circuit allows (each
-plate resistor one 60 um segment and the bank switches in 15 um fingers would save about a sixth of the
-core's share, note "The drawn VCO core"), fewer tuning levels where the interpolation holds, and sharing
-the drawn core's runs between the benches that read the same points, which signoff's rule that benches
-share no results does not allow as such. None was done in this work; the item stands in
-`signoff/pending` as ci_two_core_budget.
+Against the schematic core of e7a70cd, the vco bench of these two runs costs 3.1 to 3.5 times as much, the
+divider bench 2.2 to 2.5, the model bench 2.5 to 3.0 and its fault 2.1 to 2.2, the pump bench 1.6 to 1.9
+and the loop bench 1.1 to 1.25 (its settling run holds no VCO netlist). Matched runs since 9789fbb, each a pair of single-thread
+ngspice runs of the same deck pinned to two cores at once:
+
+- Every rppd PCell brings a model instance with internal nodes and one floating net into Magic's netlist,
+  and the floating nets cost the most. The divider's two gate resistors are now one bent rppd each in
+  place of four segments: its middle run (divider_middle at tt, 10 ns) took 96.5 s against 105.5 s with
+  the segments, 9 % less, on two quiet cores.
+- The same change in the VCO core's eight plate resistors cut the vco bench's harness (10 ns at band 6)
+  from 30.5 to 20.3 s and the divider's middle run, with both blocks bent, from 161.8 to 122.6 s (on
+  cores shared with other runs). It was drawn, passed DRC and LVS and kept the core row, but it lowered
+  every band by about 6 MHz, the loop bench then ran band 6 at ff, and there the model's loop gain missed
+  its row (pending item loop_gain_ratio_low_control, note "Bent rppd: l is the length of one stripe"). It
+  waits on that.
+- The fingers are the rest: merging every group of parallel fingers in a copy of the netlist, as a
+  measurement only, cut the bent harness from 16.4 to 9.1 s, the 22 varactor fingers alone to 12.5 s
+  (note "The drawn VCO core", section "Cost of the extracted core"). Longer fingers would cost the tank's
+  Q through gate resistance that the extraction does not show, and were not drawn.
+
+The two-core run of 0b2b324: the same command on a clean clone of commit 0b2b324, started at 06:44 UTC on
+2026-12-23 with the six-core CI run of the same commit on the machine's other cores for its first 76
+minutes (as the five-core run of 9789fbb ran beside the two-core run of df9285d), took 9835 s (163.9
+minutes) of wall time and 18,593 s of CPU (18,503.5 s user, 90.0 s system), and ended as the CI run did:
+cml_div2 and vco SIGNOFF PASS, waimea SIGNOFF OPEN on kvco_flatness alone. It is 63.9 minutes over the
+100-minute budget and 43.9 minutes over CI's 120, 4.5 minutes under the run of df9285d. The two runs are
+of different commits on a machine whose CPU seconds move from run to run by 10 % or more (above), so
+they do not measure the changes between them; the matched runs do. The item stays in `signoff/pending` as
+ci_two_core_budget.
 
 What changed to bring the run within two cores since the release, each with its comparison in a note:
 
@@ -462,7 +513,10 @@ signoff (capacitance only); the other blocks are schematics with estimated wire 
 
 The CML divide-by-two (`layout/cml_div2.py`). The slave latch is the master's mirror image with the clocks exchanged, each latch's two halves
 are mirrored about its axis, and the four outputs leave on shielded tracks of equal length. The coupling
-capacitors, gate resistors and bias capacitor sit below the latches.
+capacitors, gate resistors and bias capacitor sit below the latches. Each gate resistor is one rppd bent
+into four 10 um stripes (b = 3), hung upside down so that both its ends meet the clock plate and the ib
+bus above it: one device in place of four segments, since every rppd PCell costs the benches a model
+instance and a floating net of Magic's netlist (note "Bent rppd: l is the length of one stripe").
 
 ![Layout of the CML divide-by-two](doc/cml_div2_layout.png)
 
