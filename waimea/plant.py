@@ -326,9 +326,9 @@ def check_curves(curves, size):
 
 
 # THE TUNING CURVE BETWEEN ITS POINTS
-# The varactors' C-V curves make the tuning curve bend, by 15 % of its slope between segments 0.11 V
-# apart in some bands, so a straight line between measured points gives a slope at the lock point
-# that is the chord's and not the curve's. The model reads the table through the cubic spline with
+# The varactors' C-V curves make the tuning curve bend: from one segment to the next (0.09 to 0.11 V
+# apart) its slope changes by up to 15 % in some bands, so a straight line between measured points
+# gives a slope at the lock point that is the chord's and not the curve's. The model reads the table through the cubic spline with
 # not-a-knot ends (the third derivative continuous at the second and last-but-one points), which
 # holds a cubic exactly, and straight on beyond the ends with the spline's end slopes. Three points
 # give their parabola, two their line.

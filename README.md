@@ -417,34 +417,32 @@ SIGNOFF FAIL on that design's rows (the model bench at ff could not fit its cont
 9789fbb's does) and on the fault patch, so its time stands for the cost and not for a verdict. The
 five-core CI run of 9789fbb summed 18,860 s of CPU, about 2 % less.
 
-The per-bench figures below are the CI run of 0b2b324 (six cores, `taskset -c 2-7`, with its two-core
-run on the machine's other two cores), beside the CI run of 9789fbb (five cores, with the two-core run
-of df9285d and one other single-thread run beside it) and the two-core run of e7a70cd on the schematic
-core. CPU seconds of one bench move from run to run on this machine by more than the changes between
-these commits: the loop bench, which the commits after 9789fbb touched only through the model's reading
-of the table, rose by 10 %, the flow, which they did not touch, by 15 %, and the fault pump_dac_leg,
-which ran at the end of the run with fewer benches beside it, fell by 3 %. Only matched runs compare
-costs.
+The budget is the wall time of the two-core run; CPU seconds read on the shared eight cores under load
+come out higher than on two dedicated cores (the six-core CI run of 0b2b324 summed 21,140 s against its
+two-core run's 18,593 s), so the per-bench figures below are those of the two-core run of 0b2b324,
+beside the five-core CI run of 9789fbb and the two-core run of e7a70cd on the schematic core. CPU
+seconds of one bench also move from run to run on this machine by 10 % or more, so only matched runs
+compare the cost of a change.
 
-| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all, 0b2b324 | 9789fbb | e7a70cd, two cores, schematic core |
+| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all, 0b2b324, two cores | 9789fbb, five cores | e7a70cd, two cores, schematic core |
 |---|---|---|---|---|---|---|---|
-| waimea: vco | 1134 | 1029 | 1059 | | 3223 | 2832 | 922 |
-| waimea: model | 1347 | 1300 | 1304 | | 3951 | 3229 | 1297 |
-| waimea: loop | 1285 | 1237 | 1330 | | 3852 | 3509 | 3092 |
-| waimea: pump | 148 | 173 | 117 | 1438 | 1876 | 1567 | 969 |
-| waimea: divider | 534 | 526 | 519 | 1961 | 3541 | 3160 | 1433 |
-| waimea: logic (no corner) | 120 | | | | 120 | 117 | 122 |
-| waimea: flow (no corner) | 696 | | | | 696 | 607 | 481 |
-| waimea: fault pump_dac_leg (model bench) | 936 | 903 | 895 | | 2733 | 2825 | 1284 |
-| waimea: fault band_search_direction (logic, stops at its first failure) | 10 | | | | 10 | 9 | 11 |
-| Command benches and those faults | | | | | 20,001 | 17,855 | 9610 |
-| Decks, fault dump_buffer_input, cml_div2, vco, `make test`, `make layout` | | | | | about 1140 | about 1000 | about 800 |
-| The run, summed CPU | | | | | 21,140 | 18,860 | 10,411 |
-| The run, wall time | | | | | 4567 s on six cores | 5057 s on five cores | 5400 s on two cores |
+| waimea: vco | 1203 | 1130 | 1038 | | 3370 | 2832 | 922 |
+| waimea: model | 1198 | 1083 | 1026 | | 3307 | 3229 | 1297 |
+| waimea: loop | 1098 | 1055 | 1181 | | 3335 | 3509 | 3092 |
+| waimea: pump | 110 | 133 | 96 | 1025 | 1363 | 1567 | 969 |
+| waimea: divider | 427 | 425 | 367 | 1510 | 2729 | 3160 | 1433 |
+| waimea: logic (no corner) | 117 | | | | 117 | 117 | 122 |
+| waimea: flow (no corner) | 460 | | | | 460 | 607 | 481 |
+| waimea: fault pump_dac_leg (model bench) | 938 | 930 | 971 | | 2840 | 2825 | 1284 |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 11 | | | | 11 | 9 | 11 |
+| Command benches and those faults | | | | | 17,532 | 17,855 | 9610 |
+| Decks, fault dump_buffer_input, cml_div2, vco, `make test`, `make layout` | | | | | about 1060 | about 1000 | about 800 |
+| The run, summed CPU | | | | | 18,593 | 18,860 | 10,411 |
+| The run, wall time | | | | | 9835 s (163.9 minutes) | 5057 s on five cores | 5400 s on two cores |
 
-Against the schematic core of e7a70cd, the vco bench of these two runs costs 3.1 to 3.5 times as much, the
-divider bench 2.2 to 2.5, the model bench 2.5 to 3.0 and its fault 2.1 to 2.2, the pump bench 1.6 to 1.9
-and the loop bench 1.1 to 1.25 (its settling run holds no VCO netlist). Matched runs since 9789fbb, each a pair of single-thread
+Against the schematic core of e7a70cd, the vco bench of the two-core run of 0b2b324 costs 3.7 times as
+much, the divider bench 1.9, the model bench 2.5 and its fault 2.2, the pump bench 1.4 and the loop bench
+1.1 (its settling run holds no VCO netlist). Matched runs since 9789fbb, each a pair of single-thread
 ngspice runs of the same deck pinned to two cores at once:
 
 - Every rppd PCell brings a model instance with internal nodes and one floating net into Magic's netlist,
