@@ -219,5 +219,5 @@ The project's pending list also holds items outside the specification's rows, as
 - `pfd_overlap_loaded`: no row judges it: the plan's budget holds the PFD's reset overlap to 200 ps at ss, which the pfd row judges on the pfd bench's 5 fF switch loads (190.0 ps at ss); with the pump's steering gates as load the pump bench reads 191.4 to 202.8 ps at ss (147.2 to 147.3 ps at tt; CI run of 0b2b324), since the settled detector of design review row 41 lengthened the overlap by 35 ps; the static phase error stays at 18.0 ps at ss against 50 ps, and a faster release of the pump's gates is the fix proposed
 - `tuning_table_settling`: no row judges it (measured on the schematic VCO core, not rerun on the drawn one): the tuning table's points are counted 1.5 to 3.5 ns after the VCO starts, while the bank's switch plates still drift; at tt on band 6 through the same control resistor the VCO reads 7.5201 GHz there at 0.562 V and 7.5324 GHz at 9 to 12 ns, still rising (vco_source bench on commit 422f64f), so the table puts 235 MHz 25 mV above where the whole transistor loop locks (0.537 V against 0.562 V at tt, make loop on db8ffee), read from that bench's waveforms, more than the plan's tenth of a band step (8.3 MHz); the loop filter as control source moves the frequency by only 1.2 to 1.7 MHz at the same mean vctrl; the cause was found at tt, band 6 and 0.562 V in runs of the vco bench's harness outside CI, on a copy of the extracted core with bent plate resistors (doc/notes/tuning_table_drift.rst): the start's kick holds the tank's common mode at vdd/2 = 0.60 V, against 0.552 V at the operating point and about 0.50 V while it oscillates; the off bits' plates follow the fall through their capacitors, bit 3's by about 70 mV, and relax through their resistors with about 8 to 9 ns, and the tail's gate node dips as the swing grows and relaxes in about 2.5 ns; a kick about 0.50 V cut the drift left after 7 ns from 2.3 to 0.7 MHz; a kick about the oscillating common mode at each corner is the fix proposed, and the table, the model and every figure it feeds would move with it (README, section "The whole transistor loop")
 - `vco_well_junction`: no row judges it: the varactor wells' junction capacitance to the substrate (estimated 40 fF a side before drawing, about 31 fF at 1.2 V from the kit's n-well diode and the drawn wells) is in neither view of the VCO core, since LVS refuses an ideal element in the schematic and Magic's extraction gives no n-well junction; a drawn and extracted well diode, or the kit's own varactor cell, is the fix proposed (doc/notes/vco_core_layout.rst)
-- `ci_two_core_budget`: the two-core run of a clean .ci/run is held to 100 minutes, and CI must end within 120 minutes on two cores: with the drawn VCO core extracted into every bench that instances it, `taskset -c 0,1 bash .ci/run` on a clean clone of 0b2b324 took 9835 s (163.9 minutes, 18,593 s of CPU), against 10,107 s on df9285d and 5400 s on e7a70cd; each extracted finger and resistor PCell is one simulated device, and the vco, model, divider and pump benches cost 1.6 to 3.5 times as much as on the schematic core; the VCO's plate resistors drawn bent, which cut the vco bench's harness from 30.5 to 20.3 s of CPU in matched runs, wait on loop_gain_ratio_low_control, and the rest is the fingers (README, section "Sign-off budget")
+- `ci_two_core_budget`: the two-core run of a clean .ci/run is held to 100 minutes, and CI must end within 120 minutes on two cores: with the drawn VCO core extracted into every bench that instances it, `taskset -c 0,1 bash .ci/run` on a clean clone of 0b2b324 took 9835 s (163.9 minutes, 18,593 s of CPU), against 10,107 s on df9285d and 5400 s on e7a70cd; each extracted finger and resistor PCell is one simulated device, and in that run the vco, model, divider and pump benches cost 1.4 to 3.7 times as much as on the schematic core of e7a70cd; the VCO's plate resistors drawn bent, which cut the vco bench's harness from 30.5 to 20.3 s of CPU in matched runs, wait on loop_gain_ratio_low_control, and the rest is the fingers (README, section "Sign-off budget")
 - `loop_gain_ratio_low_control`: the row loop_gain_ratio is met where the loop bench runs (band 7 at 0.66 V at ff), but on a copy of the VCO core with its plate resistors bent, which lowered every band by about 6 MHz, the bench chose band 6 at 0.495 V at ff, where the row read 1.1086 against 1.1 (1.1081 with the tuning table read through its spline; signoff sim of the loop bench outside CI, model_agreement 7.1 to 7.2 %): the model's loop gain departs from the settling run's more at the lower control voltage; the bent plate resistors, which cut the vco bench's harness from 30.5 to 20.3 s of CPU, wait on it (doc/notes/rppd_pcell_bends.rst)
