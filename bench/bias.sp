@@ -21,6 +21,8 @@ xload_cml cml_load cml_load 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ; CML tail referen
 vam_cp ib_cp cp_load 0
 xload_cp cp_load cp_load 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1 ; pump DAC reference diode
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers").
+.option klu
 .control
 set num_threads=1
 tran 0.5n 4.5u

@@ -20,6 +20,8 @@ xwn inn 0 cparasitic c=10f
 x1 vbuf 0 inp inn out cml2cmos
 xload out 0 cparasitic c=100f
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers").
+.option klu
 .control
 set num_threads=1
 tran 0.5p 12n 0 0.5p

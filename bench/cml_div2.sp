@@ -37,6 +37,8 @@ xl90 clk_90 0 cparasitic c=100f
 xl270 clk_270 0 cparasitic c=100f
 xtspc vtspc 0 fb fb_half tspc_div2
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers"); the AC point solves with it too.
+.option klu
 .control
 set num_threads=1
 

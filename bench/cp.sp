@@ -54,6 +54,8 @@ vstart start_level 0 0.575
 rstart start_level filter 1g ; DC path for the operating points, below 1 pA in the transient
 .ic v(filter)=0.575 v(xfilter.zero)=0.575 v(vctrl)=0.575
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers"); the AC point solves with it too.
+.option klu
 .control
 set num_threads=1
 set failed = 0

@@ -22,6 +22,8 @@ xw1 out 0 cparasitic c=5f     ; clock pin of the control logic and its route
 * DIVIDER PHASE
 .ic v(xdivider.x1.outb)=0 v(xdivider.x2.outb)=0
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers").
+.option klu
 .control
 set num_threads=1
 

@@ -146,6 +146,8 @@ chold_080 held_080 0 10f
 * LOCKED CYCLES
 * By the third cycle the hold is within 0.1 mV of its later value and the charge within 0.02 fC of zero,
 * so cycles 4 and 5 are judged.
+* Solver: KLU, as in every transient deck of the project (note "Solvers").
+.option klu
 .control
 set num_threads=1
 

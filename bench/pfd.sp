@@ -61,6 +61,8 @@ xload10 upb_lead 0 cparasitic c=5f
 xload11 dn_lead 0 cparasitic c=5f
 xload12 dnb_lead 0 cparasitic c=5f
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers").
+.option klu
 .control
 set num_threads=1
 * The first edges leave the latches at their dynamic levels, which the operating point lacks, so the

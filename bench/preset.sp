@@ -31,6 +31,8 @@ xcoil tank_p tank_n coil
 * Start with the filter discharged, as after power-up with the pump off.
 .ic v(vctrl)=0 v(cp)=0 v(x2.zero)=0
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers").
+.option klu
 .control
 set num_threads=1
 tran 1n 9.4u

@@ -19,6 +19,8 @@ xpfd vdd_pfd 0 out fb up upb dn dnb pfd
 rfb fb 0 1k ; feedback held low so the pfd sits with up high
 xdivider out 0 cparasitic c=3f ; reference divider input
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers").
+.option klu
 .control
 set num_threads=1
 tran 0.5p 30n

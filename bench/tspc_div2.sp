@@ -120,6 +120,8 @@ xw1 rail_out 0 cparasitic c=5f        ; pfd fb input and route
 * and source steps than the defaults at ss and -40 C.
 .options itl1=1000 itl6=1000
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers").
+.option klu
 .control
 set num_threads=1
 

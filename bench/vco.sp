@@ -25,6 +25,8 @@ xdivider vdiv 0 tp tn ip in qp qn ibdiv cml_div2
 
 .ic v(tp)=0.58 v(tn)=0.57
 
+* Solver: KLU, as in every transient deck of the project (note "Solvers").
+.option klu
 .control
 set num_threads=1
 let supply_voltage = @vsupply[dc]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from waimea import divider, spice, vco
+from waimea import divider, spice, tuning
 from waimea.measure import MeasurementError, differential_swing, duty_cycle, quadrature_error
 
 PERIOD = 1 / 3.76e9
@@ -185,10 +185,10 @@ def test_survey_reports_every_point_it_measured():
 
 
 def test_survey_deck_has_the_divider_and_no_buffers():
-    text = vco.harness(Environment(), buffers=False)
+    text = tuning.harness(Environment(), buffers=False)
     assert "xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2" in text
     assert "cml2cmos" not in text and "cload" not in text
-    assert vco.harness(Environment()).count(" cml2cmos") == 6
+    assert tuning.harness(Environment()).count(" cml2cmos") == 6
 
 
 def test_window_leaves_room_for_the_cycles_at_the_lowest_frequency():

@@ -585,8 +585,8 @@ def test_settling_deck_takes_its_step_control_and_keeps_the_dividers_and_preset(
     for present in ("div4.sp", "xrefdiv vdd 0 ref clk div4", "xfbdiv vdd 0 fb fb_clk div4",
                     "xpreset vdd 0 sel0 sel1 vctrl preset"):
         assert present in coarse
-    assert ".option method=trap\n" in coarse and "tran 1p 1.950000e-06 0 2.000000e-11" in coarse
-    assert ".option method=trap trtol=1\n" in fine and "tran 1p 1.950000e-06 0 5.000000e-12" in fine
+    assert ".option method=trap klu\n" in coarse and "tran 1p 1.950000e-06 0 2.000000e-11" in coarse
+    assert ".option method=trap klu trtol=1\n" in fine and "tran 1p 1.950000e-06 0 5.000000e-12" in fine
     assert "oscillator_divider_fine.sp" in fine and (tmp_path / "oscillator_divider_coarse.sp").is_file()
 
 

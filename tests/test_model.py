@@ -417,7 +417,7 @@ def test_tuning_table_measures_the_bands_asked_for(monkeypatch, bands, expected)
     def tuning(env, controls, bands, name, workers, inputs_only):
         asked.update(bands=list(bands), name=name, workers=workers, inputs_only=inputs_only)
         return [[1e9 * (band + 1) + control for control in controls] for band in bands], None, 7.0
-    monkeypatch.setattr(model_bench.characterise.vco, "tuning", tuning)
+    monkeypatch.setattr(model_bench.characterise.tuning, "tuning", tuning)
     table, cpu = model_bench.characterise.tuning_table(None, (0.4, 0.6), workers=2, bands=bands)
     assert asked["bands"] == expected and asked["workers"] == 2
     assert asked["name"] == "model_tuning" and cpu == 7.0

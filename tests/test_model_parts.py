@@ -129,3 +129,19 @@ def test_divider_probe_without_the_loop_subcircuit_fails(env, monkeypatch, tmp_p
     top.write_text(".subckt waimea_pll vdd vss\nxvco vdd vss tp tn vctrl vco\n.ends waimea_pll\n")
     with pytest.raises(MeasurementError, match="no whole waimea_pll"):
         characterise.divider_probe(env, 6, 0.537)
+
+
+# THE CHARGE CURVE'S CODE
+
+def test_the_charge_curve_is_measured_at_the_middle_code_of_the_trim():
+    from waimea.model_bench import curve_code
+    assert curve_code([18, 19, 20, 21, 22]) == 20
+    assert curve_code([22, 18, 21, 19, 20]) == 20
+    assert curve_code([14, 13]) == 13 and curve_code([13, 14]) == 13
+    assert curve_code([16]) == 16
+
+
+def test_no_code_for_the_charge_curve_fails():
+    from waimea.model_bench import curve_code
+    with pytest.raises(MeasurementError):
+        curve_code([])

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from waimea import pump
+from waimea.tuning import buffer_input
 from waimea.measure import MeasurementError
 
 VDD = 1.2
@@ -420,7 +421,7 @@ def test_worst_spur_of_nothing_fails():
 
 # BUFFER INPUT STAGES
 def test_buffer_input_holds_the_input_pair_and_second_stage_only():
-    text = pump.buffer_input()
+    text = buffer_input()
     names = [line.split()[0] for line in text.splitlines()[1:-1]]
     assert names[:2] == ["xmin", "xmip"]
     assert {"xm2n", "xm2p", "xrt", "xrt2"} <= set(names)
@@ -433,16 +434,16 @@ def test_buffer_input_follows_the_buffer_file(tmp_path):
     source = (pump.ROOT / "circuit" / "cml2cmos.sp").read_text()
     changed = tmp_path / "cml2cmos.sp"
     changed.write_text(source.replace("xmin amp_n inp tail vss sg13_lv_nmos w=5u", "xmin amp_n inp tail vss sg13_lv_nmos w=7u"))
-    assert "w=7u" in pump.buffer_input(changed)
+    assert "w=7u" in buffer_input(changed)
 
 
 def test_buffer_input_fails_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(MeasurementError):
-        pump.buffer_input(tmp_path / "absent.sp")
+        buffer_input(tmp_path / "absent.sp")
     garbled = tmp_path / "garbled.sp"
     garbled.write_text(".subckt cml2cmos vdd vss inp inn out\nxmin amp_n inp tail sg13_lv_nmos w=5u\n.ends\n")
     with pytest.raises(MeasurementError):
-        pump.buffer_input(garbled)
+        buffer_input(garbled)
 
 
 # PARTS OF THE LOCK RUNS

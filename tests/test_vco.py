@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waimea import pump, vco
+from waimea import tuning, vco
 from waimea.measure import MeasurementError
 
 
@@ -36,16 +36,16 @@ def test_point_file_with_too_few_points_fails(tmp_path):
     path = tmp_path / "point_0.txt"
     path.write_text("time v(tp,tn)\n0 0\n1e-12 0.1\n")
     with pytest.raises(MeasurementError):
-        vco.read_point(path)
+        tuning.read_point(path)
 
 
 def test_missing_point_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        vco.read_point(tmp_path / "point_0.txt")
+        tuning.read_point(tmp_path / "point_0.txt")
 
 
 def test_point_script_sets_band_bits_and_control():
-    script = vco.point_script([(3, (5, 0.35))], 1.2)
+    script = tuning.point_script([(3, (5, 0.35))], 1.2)
     assert "alter vb0 dc=1.2" in script and "alter vb2 dc=1.2" in script
     assert "alter vb1 dc=0.0" in script and "alter vb3 dc=0.0" in script
     assert "alter vctrl dc=0.35" in script
@@ -55,23 +55,23 @@ def test_point_script_sets_band_bits_and_control():
 # STEPPED TUNING
 
 def test_schedule_leads_in_with_an_equal_step():
-    levels, steps, windows, stop = vco.schedule((0.35, 0.44, 0.53))
+    levels, steps, windows, stop = tuning.schedule((0.35, 0.44, 0.53))
     assert levels == pytest.approx([0.26, 0.35, 0.44, 0.53])
-    assert steps[:2] == pytest.approx([0.0, vco.START_SETTLE])
-    assert windows[0] == pytest.approx((steps[1] + vco.LEVEL_SETTLE, steps[1] + vco.LEVEL_SETTLE + vco.COUNT))
+    assert steps[:2] == pytest.approx([0.0, tuning.START_SETTLE])
+    assert windows[0] == pytest.approx((steps[1] + tuning.LEVEL_SETTLE, steps[1] + tuning.LEVEL_SETTLE + tuning.COUNT))
     assert steps[2] == pytest.approx(windows[0][1])
-    assert windows[2][0] == pytest.approx(steps[3] + vco.LEVEL_SETTLE)
+    assert windows[2][0] == pytest.approx(steps[3] + tuning.LEVEL_SETTLE)
     assert stop == pytest.approx(windows[2][1])
 
 
 def test_stepped_source_holds_each_level_until_its_step():
-    levels, steps, _, _ = vco.schedule((0.35, 0.8))
-    source = vco.stepped_source(levels, steps)
+    levels, steps, _, _ = tuning.schedule((0.35, 0.8))
+    source = tuning.stepped_source(levels, steps)
     values = [float(word.strip("()")) for word in source[4:].split()]
     times, voltages = values[0::2], values[1::2]
     assert voltages == pytest.approx([0.0, 0.0, 0.35, 0.35, 0.8])
     assert times[1] == pytest.approx(steps[1], rel=1e-4)
-    assert times[2] - times[1] == pytest.approx(vco.EDGE, rel=1e-3)
+    assert times[2] - times[1] == pytest.approx(tuning.EDGE, rel=1e-3)
     assert times[3] == pytest.approx(steps[2], rel=1e-4)
 
 
@@ -85,7 +85,7 @@ def test_bench_prints_the_tuning_figures_and_runs_no_control_step(monkeypatch, c
 
     def no_step(*args, **options):
         raise AssertionError("the vco bench ran a control step")
-    monkeypatch.setattr(vco, "control_step", no_step)
+    monkeypatch.setattr(tuning, "control_step", no_step)
     assert vco.main([]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if " = " in line]
     assert names == ["fout_min_ghz", "fout_max_ghz", "overlap_steps", "kvco_mhz_v", "band_step_mhz",
@@ -94,7 +94,7 @@ def test_bench_prints_the_tuning_figures_and_runs_no_control_step(monkeypatch, c
 
 def test_missing_band_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        vco.read_band(tmp_path / "tuning_band_3.txt")
+        tuning.read_band(tmp_path / "tuning_band_3.txt")
 
 
 # DIVIDER LOAD
@@ -112,7 +112,7 @@ def buffer_instances(deck):
 
 
 def test_harness_keeps_the_whole_buffers_by_default():
-    deck = vco.harness(Env())
+    deck = tuning.harness(Env())
     assert buffer_instances(deck) == sorted(
         [["vdd", "0", "ip", "in", "clk_0", "cml2cmos"], ["vdd", "0", "qp", "qn", "clk_90", "cml2cmos"],
          ["vdd", "0", "in", "ip", "clk_180", "cml2cmos"], ["vdd", "0", "qn", "qp", "clk_270", "cml2cmos"],
@@ -122,27 +122,27 @@ def test_harness_keeps_the_whole_buffers_by_default():
 
 
 def test_harness_with_inputs_only_loads_the_divider_with_six_input_stages():
-    deck = vco.harness(Env(), inputs_only=True)
+    deck = tuning.harness(Env(), inputs_only=True)
     assert buffer_instances(deck) == sorted(
         [["vdd", "0", "ip", "in", "cml2cmos_input"], ["vdd", "0", "qp", "qn", "cml2cmos_input"],
          ["vdd", "0", "in", "ip", "cml2cmos_input"], ["vdd", "0", "qn", "qp", "cml2cmos_input"],
          ["vdd", "0", "ip", "in", "cml2cmos_input"], ["vdd", "0", "qp", "qn", "cml2cmos_input"]])
-    assert pump.buffer_input() in deck
+    assert tuning.buffer_input() in deck
     assert "100f" not in deck and "fb_hi" not in deck
     assert "xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2" in deck
     assert "v(tp)=0.6500 v(tn)=0.5500" in deck
 
 
 def test_harness_without_buffers_has_no_load():
-    deck = vco.harness(Env(), buffers=False, inputs_only=True)
+    deck = tuning.harness(Env(), buffers=False, inputs_only=True)
     assert buffer_instances(deck) == [] and "cml2cmos" not in deck
 
 
 def test_input_stages_fail_without_the_buffer_file(monkeypatch, tmp_path):
-    original = pump.buffer_input
-    monkeypatch.setattr(pump, "buffer_input", lambda: original(tmp_path / "absent.sp"))
+    original = tuning.buffer_input
+    monkeypatch.setattr(tuning, "buffer_input", lambda: original(tmp_path / "absent.sp"))
     with pytest.raises(MeasurementError):
-        vco.harness(Env(), inputs_only=True)
+        tuning.harness(Env(), inputs_only=True)
 
 
 @pytest.mark.parametrize("inputs_only", [False, True])
@@ -154,7 +154,7 @@ def test_tuning_decks_take_the_load_asked_for(monkeypatch, inputs_only):
         return {}, 1.0
     monkeypatch.setattr(vco.spice, "run", run)
     with pytest.raises(MeasurementError):
-        vco.tuning(Env(), (0.35, 0.8), bands=[3, 8], workers=2, inputs_only=inputs_only)
+        tuning.tuning(Env(), (0.35, 0.8), bands=[3, 8], workers=2, inputs_only=inputs_only)
     assert len(decks) == 2
     for deck in decks:
         assert ("cml2cmos_input" in deck) == inputs_only
@@ -171,7 +171,7 @@ def test_control_step_decks_take_the_load_asked_for(monkeypatch, inputs_only):
         return {}, 1.0
     monkeypatch.setattr(vco.spice, "run", run)
     with pytest.raises(MeasurementError):
-        vco.control_step(Env(), 6, 0.575, inputs_only=inputs_only)
+        tuning.control_step(Env(), 6, 0.575, inputs_only=inputs_only)
     assert len(decks) == 2
     for deck in decks:
         assert ("cml2cmos_input" in deck) == inputs_only
@@ -187,7 +187,7 @@ def step_waveforms(gain=350e6, lag=1e-9, lead=0.25e-9, capacitance=0.3e-12, step
     """
     time_step = 0.25e-12
     time = np.arange(0.0, stop, time_step)
-    ramp = np.clip((time - vco.STEP_TIME) / vco.EDGE, 0.0, 1.0)
+    ramp = np.clip((time - tuning.STEP_TIME) / tuning.EDGE, 0.0, 1.0)
     vctrl = 0.565 + step * ramp
     lowpass = np.zeros_like(ramp)
     decay = np.exp(-time_step / lag)
@@ -198,11 +198,11 @@ def step_waveforms(gain=350e6, lag=1e-9, lead=0.25e-9, capacitance=0.3e-12, step
     phase = np.cumsum(frequency_hz) * time_step
     current = capacitance * np.gradient(vctrl, time)
     return {"time": time, "tank": 0.5 * np.sin(2 * np.pi * phase), "vctrl": vctrl,
-            "control": vctrl + current * vco.CONTROL_RESISTANCE}
+            "control": vctrl + current * tuning.CONTROL_RESISTANCE}
 
 
 def response(frequencies, held=None, **options):
-    return vco.step_response(step_waveforms(**options), held or step_waveforms(step=0.0, **options), frequencies)
+    return tuning.step_response(step_waveforms(**options), held or step_waveforms(step=0.0, **options), frequencies)
 
 
 def lead_lag(frequency_hz, gain=350e6, lag=1e-9, lead=0.25e-9):
@@ -249,50 +249,50 @@ def test_drift_common_to_both_runs_cancels():
 
 def test_drift_without_the_unstepped_run_is_not_hidden():
     held = step_waveforms(step=0.0)
-    _, low_frequency, _ = vco.step_response(step_waveforms(drift=20e6), held, (3e6,))
+    _, low_frequency, _ = tuning.step_response(step_waveforms(drift=20e6), held, (3e6,))
     assert low_frequency > 1.1 * 350e6
 
 
 def test_control_that_does_not_step_fails():
     with pytest.raises(MeasurementError):
-        vco.step_response(step_waveforms(step=0.0), step_waveforms(step=0.0), (3e6,))
+        tuning.step_response(step_waveforms(step=0.0), step_waveforms(step=0.0), (3e6,))
 
 
 def test_tank_that_does_not_oscillate_fails():
     columns = step_waveforms()
     columns["tank"] = np.zeros_like(columns["tank"])
     with pytest.raises(MeasurementError):
-        vco.step_response(columns, step_waveforms(step=0.0), (3e6,))
+        tuning.step_response(columns, step_waveforms(step=0.0), (3e6,))
 
 
 def test_short_unstepped_run_fails():
     held = step_waveforms(step=0.0, stop=8e-9)
     with pytest.raises(MeasurementError):
-        vco.step_response(step_waveforms(), held, (3e6,))
+        tuning.step_response(step_waveforms(), held, (3e6,))
 
 
 def test_step_before_the_record_fails():
     columns = step_waveforms()
-    keep = columns["time"] > vco.STEP_TIME
+    keep = columns["time"] > tuning.STEP_TIME
     trimmed = {name: values[keep] for name, values in columns.items()}
     with pytest.raises(MeasurementError):
-        vco.step_response(trimmed, trimmed, (3e6,))
+        tuning.step_response(trimmed, trimmed, (3e6,))
 
 
 def test_step_gives_fifty_steps_a_cycle_at_the_highest_frequency():
-    assert vco.HIGHEST_FREQUENCY * vco.STEP_MAX * vco.STEPS_A_CYCLE == pytest.approx(1.0)
-    assert 8.20e9 < vco.HIGHEST_FREQUENCY < 8.4e9
+    assert tuning.HIGHEST_FREQUENCY * tuning.STEP_MAX * tuning.STEPS_A_CYCLE == pytest.approx(1.0)
+    assert 8.20e9 < tuning.HIGHEST_FREQUENCY < 8.4e9
 
 
 def test_frequency_under_the_step_rule_passes_in_order():
-    values = vco.within_step_rule([7.3e9, 8.2e9])
+    values = tuning.within_step_rule([7.3e9, 8.2e9])
     assert list(values) == [7.3e9, 8.2e9]
 
 
 @pytest.mark.parametrize("values", [[8.4e9, 7.3e9], [7.3e9, 8.4e9]])
 def test_frequency_above_the_step_rule_fails_in_either_place(values):
     with pytest.raises(MeasurementError, match="fewer than 50 steps"):
-        vco.within_step_rule(values)
+        tuning.within_step_rule(values)
 
 
 # CONTROL SOURCE
@@ -306,7 +306,7 @@ class SourceEnv:
 
 
 def test_control_source_decks_differ_only_in_the_source(monkeypatch):
-    monkeypatch.setattr(vco, "input_stages", lambda: "* input stages\n")
+    monkeypatch.setattr(tuning, "input_stages", lambda: "* input stages\n")
     decks = vco.control_source_decks(SourceEnv(), 6, 0.562)
     resistor, filtered = decks["resistor"], decks["filter"]
     assert "rctrl control vctrl 1000" in resistor and "lpf" not in resistor

@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import spice, vco
+from . import spice, tuning
 from .measure import MeasurementError, average, crossings
 
 CONTROLS = (0.32, 0.43, 0.54, 0.65, 0.76, 0.87)
@@ -37,28 +37,21 @@ def tuning_table(env, controls=CONTROLS, workers=3, bands=None, name="model_tuni
 
     With inputs_only the divider is loaded by its buffers' input stages alone.
     """
-    bands = list(range(vco.BANDS)) if bands is None else list(bands)
-    if hasattr(vco, "tuning"):
-        table, _, cpu = vco.tuning(env, controls, bands=bands, name=name, workers=workers, inputs_only=inputs_only)
-        return np.asarray(table, dtype=float), cpu
-    points = [(band, control) for band in bands for control in controls]
-    values, cpu = vco.measure_points(env, points, name, workers=workers)
-    return values.reshape(len(bands), len(controls)), cpu
+    bands = list(range(tuning.BANDS)) if bands is None else list(bands)
+    table, _, cpu = tuning.tuning(env, controls, bands=bands, name=name, workers=workers, inputs_only=inputs_only)
+    return np.asarray(table, dtype=float), cpu
 
 
 def control_path(env, band, control, buffers=True):
     """Control-to-frequency transfer and control-input admittance of the oscillating VCO.
 
-    Both come from one pair of stepped runs. While the VCO bench cannot
-    measure them, both are None and the model keeps the static tuning curve.
+    Both come from one pair of stepped runs.
     """
-    if not hasattr(vco, "control_step"):
-        return None, None, 0.0
     if buffers:
-        stepped, held, cpu = vco.control_step(env, band, control, "model_control")
+        stepped, held, cpu = tuning.control_step(env, band, control, "model_control")
     else:
         stepped, held, cpu = bare_control_step(env, band, control, "model_control")
-    transfer, _, admittance = vco.step_response(stepped, held, TRANSFER_FREQUENCIES)
+    transfer, _, admittance = tuning.step_response(stepped, held, TRANSFER_FREQUENCIES)
     transfer = np.asarray(transfer, dtype=complex)
     return ({"frequency_hz": list(TRANSFER_FREQUENCIES), "gain_hz_per_v_re": [float(x) for x in transfer.real],
              "gain_hz_per_v_im": [float(x) for x in transfer.imag]},
@@ -67,7 +60,7 @@ def control_path(env, band, control, buffers=True):
 
 def bare_control_step(env, band, control, name):
     """The VCO bench's pair of control-step runs with the divider driving no phase buffer."""
-    return vco.control_step(env, band, control, name, buffers=False)
+    return tuning.control_step(env, band, control, name, buffers=False)
 
 
 # PUMP
@@ -147,7 +140,7 @@ def pfd_deck(env):
              "xpfd vdd 0 ref fb up upb dn dnb pfd",
              "xload1 up 0 cparasitic c=5f", "xload2 upb 0 cparasitic c=5f",
              "xload3 dn 0 cparasitic c=5f", "xload4 dnb 0 cparasitic c=5f",
-             ".option method=trap", ".save v(up) v(dn)"]
+             ".option method=trap", spice.KLU, ".save v(up) v(dn)"]
     lines += control_lines()
     lines += [f"tran 1p {1e-9 + 4.5 * PERIOD:.6e} 0 2p", "wrdata model_pfd.txt v(up) v(dn)",
               "quit", ".endc", ".end", ""]
@@ -230,7 +223,7 @@ def curve_deck(env, code, control, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES
         f"vhold out 0 dc {control}",
     ]
     stop = start + (len(sequence) - 0.5) * PERIOD
-    lines += [".option method=trap", ".save i(vhold)"]
+    lines += [".option method=trap", spice.KLU, ".save i(vhold)"]
     lines += control_lines()
     lines += [f"tran 2p {stop:.6e} 0 {CURVE_STEP_MAX}", f"wrdata curve_{code}.txt i(vhold)", "quit", ".endc",
               ".end", ""]
@@ -377,7 +370,7 @@ def preset_deck(env, band):
              "xlpf_middle cp_middle vctrl_middle 0 lpf",
              "xpreset_middle vdd 0 low high vctrl_middle preset"]
     lines += levels("code", 20, 5, vdd) + levels("band", band, 4, vdd)
-    lines += [".save v(vctrl) v(vctrl_middle)"]
+    lines += [spice.KLU, ".save v(vctrl) v(vctrl_middle)"]
     lines += control_lines()
     lines += [f"tran 1n {PRESET_STOP:.4e} 0 2n", "wrdata model_preset.txt v(vctrl) v(vctrl_middle)",
               "quit", ".endc", ".end", ""]
@@ -522,7 +515,7 @@ def reference(vdd, first_edge, steps=None, stop=STOP, period=PERIOD):
 
 
 def whole_loop(env, band, behavioural=(), pump=True):
-    lines = [env.preamble(*TOP, behavioural=behavioural), ".option method=trap", f"vsup vdd 0 {env.vdd}"]
+    lines = [env.preamble(*TOP, behavioural=behavioural), ".option method=trap", spice.KLU, f"vsup vdd 0 {env.vdd}"]
     lines += controls(band, env.vdd, pump=pump)
     lines += [
         "xpll vdd 0 ref_in en band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 cp_en sel0 sel1",
@@ -548,7 +541,7 @@ def start_conditions(control, vdd, behavioural):
             raise SystemExit("with XSPICE stand-ins the filter must be behavioural too")
         return ""
     lines = [f".ic v(xpll.vctrl)={control:.5f} v(xpll.cp_out)={control:.5f} v(xpll.xlpf.zero)={control:.5f}",
-             vco.kick("xpll.", vdd, behavioural)]
+             tuning.kick("xpll.", vdd, behavioural)]
     if "tspc_div2" not in behavioural:
         lines.append(divider_state("xpll.", vdd))
     if "pfd" not in behavioural:
@@ -663,7 +656,7 @@ DIVIDER_PROBE_STOP = 6.5e-9   # the second feedback edge came at 5.31 ns at tt, 
 def divider_probe(env, band, control, stop=DIVIDER_PROBE_STOP):
     """The probe run's divider delay from the divider path alone, and the CPU seconds."""
     vdd = env.vdd
-    lines = ["waimea-clock divider probe", env.preamble(TOP[0]), ".option method=trap", f"vsup vdd 0 {vdd}",
+    lines = ["waimea-clock divider probe", env.preamble(TOP[0]), ".option method=trap", spice.KLU, f"vsup vdd 0 {vdd}",
              divider_probe_circuit()]
     lines += bits("band", band, 4, vdd) + [f"ven en_src 0 {vdd}", "ren en_src en 1k"]
     # The ports of the parts left out are grounded.
@@ -673,7 +666,7 @@ def divider_probe(env, band, control, stop=DIVIDER_PROBE_STOP):
               "cloadfb fb_clk 0 5f"]
     presets = [item for item in divider_state("xpll.", vdd).split() if "xrefdiv" not in item]
     lines += [f".ic v(xpll.vctrl)={control:.5f} v(xpll.cp_out)={control:.5f} v(xpll.xlpf.zero)={control:.5f}",
-              vco.kick("xpll.", vdd, ()), " ".join(presets), pfd_idle("xpll.", vdd)]
+              tuning.kick("xpll.", vdd, ()), " ".join(presets), pfd_idle("xpll.", vdd)]
     vectors = ["v(xpll.tp,xpll.tn)", "v(xpll.ip)", "v(xpll.in)"] + [f"v(xpll.{name})" for name in CHAIN[1:]]
     lines += transient(stop, STEP_MAX, vectors, "divider_probe")
     _, cpu, _ = spice.run("\n".join(lines), env.folder, "divider_probe")

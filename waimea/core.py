@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import spice
 from .measure import MeasurementError, frequency
-from .vco import CONTROL_HIGH, CONTROL_LOW, STEP_MAX, band_alters, kick, within_step_rule
+from .tuning import CONTROL_HIGH, CONTROL_LOW, STEP_MAX, band_alters, kick, within_step_rule
 
 # The range that the core must reach beyond at the VCO: twice 3.68 and 3.84 GHz.
 LOW_EDGE = 7.36e9
@@ -45,6 +45,7 @@ def deck(env, band, control):
         "vco core range",
         env.preamble(spice.ROOT / "circuit" / "bias.sp", spice.ROOT / "circuit" / "coil.sp"),
         ".option method=trap",
+        spice.KLU,
         f"vsup vdd 0 {env.vdd}",
         f"ven en 0 {env.vdd}",
         f"vctrl vctrl 0 {control}",

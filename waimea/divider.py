@@ -6,11 +6,11 @@ from functools import partial
 
 import numpy as np
 
-from . import spice, vco
+from . import spice, tuning
 from .measure import MeasurementError, crossings, differential_swing, duty_cycle, frequency, quadrature_error
 
 END_BANDS = (0, 15)
-CONTROLS = (vco.CONTROL_LOW, vco.CONTROL_HIGH)
+CONTROLS = (tuning.CONTROL_LOW, tuning.CONTROL_HIGH)
 MIDDLE_TARGET = 7.52e9
 BAND_TRIES = 3
 WORKERS = int(os.environ.get("WAIMEA_WORKERS", "3"))  # ngspice runs side by side
@@ -35,7 +35,7 @@ FEEDBACK_LOAD = "cloadfb fb_hi 0 3f"
 
 # POINTS
 
-def survey(env, measure=partial(vco.measure_points, buffers=False), report=None):
+def survey(env, measure=partial(tuning.measure_points, buffers=False), report=None):
     """Lowest and highest (band, control) of the range and a band that brackets MIDDLE_TARGET.
 
     The two end bands are measured at both ends of the control range, so that
@@ -72,9 +72,9 @@ def survey(env, measure=partial(vco.measure_points, buffers=False), report=None)
 
 def deck(env, band, control, name):
     saved = tuple(f"v({net})" for net in PHASES + CML)
-    lines = [vco.harness(env, control=f"dc {control:.5f}", saved=saved, feedback_load=FEEDBACK_LOAD),
+    lines = [tuning.harness(env, control=f"dc {control:.5f}", saved=saved, feedback_load=FEEDBACK_LOAD),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    lines += vco.band_alters(band, env.vdd)
+    lines += tuning.band_alters(band, env.vdd)
     lines.append(f"tran 0.5p {STOP:.4e} {SAVED_FROM:.4e} {STEP_MAX:.4e}")
     lines.append(f"wrdata {name}.txt {' '.join(saved)}")
     lines += ["quit", ".endc", ".end", ""]

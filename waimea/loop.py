@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise as measure_blocks, constants, model, spice, vco
+from . import characterise as measure_blocks, constants, model, spice, tuning
 from .characterise import (FIRST_EDGE, LOOP_PUMP_CODE as PUMP_CODE, REFERENCE, REFERENCE_EDGE, STEP_MAX, STOP,
                            controls, pfd_idle, probe_run, read_loop, reference, start_conditions, transient,
                            whole_loop)
@@ -96,7 +96,7 @@ def control_for(controls, frequencies, target):
     return 0.5 * (low + high)
 
 
-def search_band(measure, target, bands=vco.BANDS):
+def search_band(measure, target, bands=tuning.BANDS):
     """The band that choose_band picks from every band, with band ends measured only as they are needed.
 
     measure takes a list of (band, end) points, end 0 at the low control
@@ -184,8 +184,8 @@ def characterise(env, behavioural=()):
     rounds = []
 
     def measure(points):
-        points = [(band, (vco.CONTROL_LOW, vco.CONTROL_HIGH)[end]) for band, end in points]
-        values, cpu = vco.measure_points(env, points, f"vco_sweep_{len(rounds)}", behavioural, workers=WORKERS)
+        points = [(band, (tuning.CONTROL_LOW, tuning.CONTROL_HIGH)[end]) for band, end in points]
+        values, cpu = tuning.measure_points(env, points, f"vco_sweep_{len(rounds)}", behavioural, workers=WORKERS)
         rounds.append(cpu)
         for (band, control), value in zip(points, values):
             print(f"band {band} at {control:.2f} V: {value / 1e9:.4f} GHz")
@@ -193,10 +193,10 @@ def characterise(env, behavioural=()):
 
     band, ends = search_band(measure, target)
     sweep_cpu = sum(rounds)
-    inner = [vco.CONTROL_LOW + (vco.CONTROL_HIGH - vco.CONTROL_LOW) * share for share in (0.25, 0.5, 0.75)]
-    measured, band_cpu = vco.measure_points(env, [(band, value) for value in inner], "vco_band", behavioural,
+    inner = [tuning.CONTROL_LOW + (tuning.CONTROL_HIGH - tuning.CONTROL_LOW) * share for share in (0.25, 0.5, 0.75)]
+    measured, band_cpu = tuning.measure_points(env, [(band, value) for value in inner], "vco_band", behavioural,
                                             workers=WORKERS)
-    controls = [vco.CONTROL_LOW, *inner, vco.CONTROL_HIGH]
+    controls = [tuning.CONTROL_LOW, *inner, tuning.CONTROL_HIGH]
     low, high = ends[band]
     frequencies = [low, *measured, high]
     print(f"cpu_sweep_s = {sweep_cpu:.1f}")
@@ -332,7 +332,7 @@ def settling_run(env, curve, control, delay, load, code, behavioural=(), step_ma
         raise MeasurementError("the fitted divider would start with its output high")
     stand_in = env.folder / f"oscillator_divider_{name}.sp"
     stand_in.write_text(oscillator_divider(curve, delay, phase, vdd, load["control_input"], load["control_path"]))
-    options = "method=trap" + (f" trtol={trtol:g}" if trtol is not None else "")
+    options = "method=trap klu" + (f" trtol={trtol:g}" if trtol is not None else "")
     lines = ["waimea-clock settling run", env.preamble(ROOT / "circuit" / "div4.sp", stand_in, behavioural=behavioural),
              f".option {options}", f"vsup vdd 0 {vdd}", f".param v_start={control:.5f}"]
     lines += controls(0, vdd, code) + reference(vdd, SETTLING_FIRST_EDGE, STEPS, SETTLING_STOP)
@@ -443,8 +443,8 @@ def agreement_plant(env, band, curve, ends, probe, control, code):
     impedance, transimpedance = measure_blocks.loaded(two_port, measure_blocks.input_admittance(inputs, frequency))
     elements, filter_misfit = measure_blocks.fit_filter(frequency, impedance, transimpedance)
     controls_v, frequencies = curve
-    table = [list(np.interp(controls_v, (vco.CONTROL_LOW, vco.CONTROL_HIGH), ends[b])) if b in ends
-             else list(frequencies) for b in range(vco.BANDS)]
+    table = [list(np.interp(controls_v, (tuning.CONTROL_LOW, tuning.CONTROL_HIGH), ends[b])) if b in ends
+             else list(frequencies) for b in range(tuning.BANDS)]
     table[band] = list(frequencies)
     pump = [0.0] * model.CODES
     pump[code] = pump_current(up, down, code, control)

@@ -138,6 +138,19 @@ def measure_selectable(curves, preset_levels, values):
         curves.measure(missing)
 
 
+def curve_code(codes):
+    """The code whose charge curve is measured: the middle one of those the trim gives, the lower of two.
+
+    The plant takes every other code's curve from it, scaled by the ratio of their DC currents. Over the
+    five codes 18 to 22 of tt the measured curves' slope gains differ by 0.6 % and their lock points by
+    0.13 ps, so one curve serves all (model budget note, section "One charge curve a corner").
+    """
+    codes = sorted(int(code) for code in codes)
+    if not codes:
+        raise MeasurementError("the trim gives no code to measure the charge curve at")
+    return codes[(len(codes) - 1) // 2]
+
+
 def measure_corner(env, made_by, values, full=False):
     """Every block at the corner, with the tuning curves of the bands the figures read (of all bands if full)."""
     from concurrent.futures import ThreadPoolExecutor
@@ -170,8 +183,8 @@ def measure_corner(env, made_by, values, full=False):
         tuning = measure_selectable(curves, preset_levels, values)
         codes = curve_codes(tuning, values)
         print("the trim gives codes " + ", ".join(str(code) for code in codes) + f" with K = {values['K_DEFAULT']}")
-        for code in codes:
-            futures[f"curve {code}"] = pool.submit(characterise.charge_curve, env, code, MIDDLE_CONTROL,
+        measured = curve_code(codes)
+        futures[f"curve {measured}"] = pool.submit(characterise.charge_curve, env, measured, MIDDLE_CONTROL,
                                                    warm=CURVE_WARM_CYCLES, start=CURVE_START)
         results = {name: future.result() for name, future in futures.items()}
 
@@ -190,11 +203,10 @@ def measure_corner(env, made_by, values, full=False):
              "pfd": pfd_cpu, "probe": probe_cpu, "vco_noise": vco_noise_cpu, "edge_noise": edge_cpu,
              "curves": 0.0, "filters": 0.0}
     cpu += path_cpu + pump_cpu + pfd_cpu + preset_cpu + probe_cpu
-    offsets, charges = None, {}
-    for code in codes:
-        offsets, charges[code], curve_cpu = results[f"curve {code}"]
-        cpu += curve_cpu
-        parts["curves"] += curve_cpu
+    offsets, charges, curve_cpu = results[f"curve {measured}"]
+    charges = {measured: charges}
+    cpu += curve_cpu
+    parts["curves"] += curve_cpu
 
     # The oscillating VCO's control input is measured at one control voltage only, so
     # at the others it is scaled by the ratio of the input at rest there.

@@ -1,7 +1,7 @@
 """Phase noise and jitter of the locked loop, an estimate from the VCO's ISF and .noise at held bias points."""
 import numpy as np
 
-from . import spice, vco
+from . import spice, tuning
 from .measure import MeasurementError, crossings
 
 OFFSET_LOW = 1e4
@@ -365,10 +365,10 @@ def isf_deck(env, band, control, frequency_hz, buffers=True):
     times = kick_schedule(frequency_hz)
     stop = times[-1] + KICK_SPACING
     saved = ("v(tp)", "v(tn)") + tuple(f"v({node})" for node in HELD_NODES[2:])
-    deck = vco.harness(env, control=f"dc {control}", saved=saved, buffers=buffers)
+    deck = tuning.harness(env, control=f"dc {control}", saved=saved, buffers=buffers)
     deck += kick_source(times, charge) + "\n"
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    lines += vco.band_alters(band, env.vdd)
+    lines += tuning.band_alters(band, env.vdd)
     lines += [f"tran 0.5p {stop:.5e} 0 {ISF_STEP:g}",
               "wrdata isf.txt v(tp,tn) " + " ".join(f"v({node})" for node in HELD_NODES),
               "quit", ".endc", ".end", ""]
@@ -418,12 +418,12 @@ def held_noise_deck(env, band, control, held, frequency_hz, buffers=True):
     stays free at every noise frequency. A current source into tp refers all
     noise to one equivalent current into the node that was kicked.
     """
-    circuit = vco.harness(env, control=f"dc {control}", buffers=buffers)
+    circuit = tuning.harness(env, control=f"dc {control}", buffers=buffers, klu=False)
     lines = [line for line in circuit.splitlines() if not line.startswith(".save")]
     for index, node in enumerate(HELD_NODES):
         lines += [f"vpin{index} pin{index} 0 dc {held[0][index]:.6f}", f"lpin{index} pin{index} {node} {PIN_HENRY:g}"]
     lines += ["iin 0 tp dc 0 ac 1", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    lines += vco.band_alters(band, env.vdd)
+    lines += tuning.band_alters(band, env.vdd)
     for phase, values in enumerate(held):
         lines += [f"alter vpin{index} dc={value:.6f}" for index, value in enumerate(values)]
         lines += [f"alter l.xcoil.l1 {COIL_OPEN:g}",
@@ -575,7 +575,7 @@ def edge_nodes(stages):
 def edge_transient_deck(env, frequency_hz, stages):
     nodes = edge_nodes(stages)
     lines = ["edge circuits switching"] + edge_harness(env, frequency_hz)
-    lines += [".option method=trap", ".save " + " ".join(f"v({node})" for node in nodes)]
+    lines += [".option method=trap", spice.KLU, ".save " + " ".join(f"v({node})" for node in nodes)]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {EDGE_STOP:.4e} 0 {EDGE_STEP:g}",
               "wrdata edges.txt " + " ".join(f"v({node})" for node in nodes), "quit", ".endc", ".end", ""]

@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from fractions import Fraction
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import constants as package
-from . import spice, vco
+from . import spice, tuning
 from .characterise import bits, pfd_idle
 from .measure import MeasurementError, average, crossings, edge_offsets, frequency
 
@@ -139,38 +138,6 @@ def preset_levels(env):
     return levels, cpu
 
 
-# The frequency sees the buffers only through the input pairs that load the divider, so each buffer is
-# cut to its input pair and second gain stage; the inverters, their coupling capacitors and the 100 fF
-# loads are left out. The devices are read from the buffer's own subcircuit, so their sizes follow it.
-BUFFER = ROOT / "circuit" / "cml2cmos.sp"
-BUFFER_INPUT_NODES = {"vdd", "vss", "inp", "inn", "amp_n", "amp_p", "tail", "mid_n", "mid_p", "tail2"}
-DEVICE_NODES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cparasitic": 2, "cap_cmim": 2}
-
-
-def buffer_input(path=BUFFER):
-    """The buffer's devices whose nodes all lie in its input pair and second stage, as a subcircuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    devices = []
-    for line in path.read_text().splitlines():
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith(("*", ".")):
-            continue
-        model = next((word for word in words[1:] if word in DEVICE_NODES), None)
-        if model is None or words.index(model) != 1 + DEVICE_NODES[model]:
-            raise MeasurementError(f"{path}: unread device line: {line.strip()}")
-        if set(words[1:1 + DEVICE_NODES[model]]) <= BUFFER_INPUT_NODES:
-            devices.append(" ".join(words))
-    if not any(line.startswith("xmin ") for line in devices):
-        raise MeasurementError(f"{path} holds no input pair")
-    return "\n".join([".subckt cml2cmos_input vdd vss inp inn", *devices, ".ends cml2cmos_input"])
-
-
-BUFFERS = (("xbuf0", "ip in"), ("xbuf90", "qp qn"), ("xbuf180", "in ip"), ("xbuf270", "qn qp"),
-           ("xbuffb", "ip in"), ("xbufdummy", "qp qn"))
-
-
 # Mismatch is drawn device by device in the order of the deck, so the cut parts stay after the pump. The
 # reference path, dividers, bias, PFD, pump and filter of a sample then draw what they draw in the whole deck.
 
@@ -185,55 +152,27 @@ VCO_CONTROL_NODES = {"vdd", "vss", "tp", "tn", "vctrl", "varp", "varn"}
 PRESET = ROOT / "circuit" / "preset.sp"
 PRESET_CODE_ZERO = {"tap_low": "vdd", "tap_middle": "vdd", "tap_high": "vdd", "low": "vss", "middle": "vss",
                     "high": "vss", "low_n": "vdd", "middle_n": "vdd", "high_n": "vdd"}
-PART_DEVICE_NODES = {**DEVICE_NODES, "sg13_hv_pmos": 4}
-
-
-def subcircuit_part(path, name, ports, nodes, renamed=None, required=()):
-    """Devices of a one-subcircuit file whose nodes, once renamed, all lie in nodes, as a subcircuit.
-
-    A device left between the supplies alone carries nothing and is dropped.
-    """
-    path = Path(path)
-    renamed = renamed or {}
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    devices = []
-    for line in path.read_text().splitlines():
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith(("*", ".")):
-            continue
-        model = next((word for word in words[1:] if word in PART_DEVICE_NODES), None)
-        if model is None or words.index(model) != 1 + PART_DEVICE_NODES[model]:
-            raise MeasurementError(f"{path}: unread device line: {line.strip()}")
-        count = PART_DEVICE_NODES[model]
-        connected = [renamed.get(node, node) for node in words[1:1 + count]]
-        if set(connected) <= set(nodes) and not set(connected) <= {"vdd", "vss"}:
-            devices.append(" ".join([words[0], *connected, *words[1 + count:]]))
-    missing = [device for device in required if not any(line.split()[0] == device for line in devices)]
-    if missing:
-        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
-    return "\n".join([f".subckt {name} {' '.join(ports)}", *devices, f".ends {name}"])
 
 
 def vco_control(path=VCO):
     """The stopped VCO as vctrl and the tank see it."""
-    return subcircuit_part(path, "vco_control", ("vdd", "vss", "tp", "tn", "vctrl"), VCO_CONTROL_NODES,
+    return spice.subcircuit_part(path, "vco_control", ("vdd", "vss", "tp", "tn", "vctrl"), VCO_CONTROL_NODES,
                            required=("xvhp", "xvhn", "xvlp", "xvln", "xcvp", "xcvn"))
 
 
 def preset_gates(path=PRESET):
     """The preset's transmission gates at code 0."""
     nodes = {"vdd", "vss", "vctrl"}
-    return subcircuit_part(path, "preset_gates", ("vdd", "vss", "vctrl"), nodes, PRESET_CODE_ZERO,
+    return spice.subcircuit_part(path, "preset_gates", ("vdd", "vss", "vctrl"), nodes, PRESET_CODE_ZERO,
                            required=("xmtln", "xmtlp", "xmtmn", "xmtmp", "xmthn", "xmthp"))
 
 
 def vco_harness(env):
     """VCO, coil, bias and the quadrature divider, loaded by the input stages of its six buffers."""
     vdd = env.vdd
-    lines = ["waimea-clock pump vco gain", env.preamble(), buffer_input(), ".option method=trap",
+    lines = ["waimea-clock pump vco gain", env.preamble(), tuning.buffer_input(), ".option method=trap", spice.KLU,
              f"vsup vdd 0 {vdd}", f"ven en 0 {vdd}", "vctrl control 0 dc 0.575",
-             f"rctrl control vctrl {vco.CONTROL_RESISTANCE:g}"]
+             f"rctrl control vctrl {tuning.CONTROL_RESISTANCE:g}"]
     for bit in range(4):
         lines += [f"vb{bit} band{bit}_src 0 0", f"rb{bit} band{bit}_src band{bit} 1k"]
     lines += ["xbias vdd 0 en ib_vco ib_cml ib_cp bias",
@@ -241,8 +180,8 @@ def vco_harness(env):
               "xvco vdd 0 tp tn vctrl band0 band1 band2 band3 ib_vco vco",
               "xcoil tp tn coil",
               "xdiv vdd 0 tp tn ip in qp qn ib_cml cml_div2"]
-    lines += [f"{name} vdd 0 {inputs} cml2cmos_input" for name, inputs in BUFFERS]
-    lines += [vco.kick("", vdd, ()), ".save v(tp) v(tn)", ""]
+    lines += [f"{name} vdd 0 {inputs} cml2cmos_input" for name, inputs in tuning.BUFFER_INPUTS]
+    lines += [tuning.kick("", vdd, ()), ".save v(tp) v(tn)", ""]
     return "\n".join(lines)
 
 
@@ -251,14 +190,14 @@ def measure_vco(env, points, name, workers=WORKERS):
     shares = [list(range(start, len(points), workers)) for start in range(min(workers, len(points)))]
     jobs = []
     for number, share in enumerate(shares):
-        deck = vco_harness(env) + vco.point_script([(index, points[index]) for index in share], env.vdd)
+        deck = vco_harness(env) + tuning.point_script([(index, points[index]) for index in share], env.vdd)
         jobs.append((deck, env.folder, f"{name}_{number}"))
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         runs = list(pool.map(lambda job: spice.run(*job), jobs))
     values = []
     for index in range(len(points)):
-        columns = vco.read_point(env.folder / f"point_{index}.txt")
-        values.append(frequency(columns["time"], columns["signal"], 0.0, start=vco.SETTLE))
+        columns = tuning.read_point(env.folder / f"point_{index}.txt")
+        values.append(frequency(columns["time"], columns["signal"], 0.0, start=tuning.SETTLE))
     return np.array(values), sum(run[1] for run in runs)
 
 
@@ -416,7 +355,7 @@ def pump_deck(env, band, code, control, clock_edge, stop, name):
     vdd = env.vdd
     high = PERIOD / 2 - REFERENCE_EDGE
     lines = [f"waimea-clock pump {name}", env.preamble(DIV4), vco_control(), preset_gates(),
-             ".option method=trap", f"vsup vdd 0 {vdd}"]
+             ".option method=trap", spice.KLU, f"vsup vdd 0 {vdd}"]
     lines += deck_controls(band, code, vdd)
     lines += [
         "* REFERENCE PATH",

@@ -22,6 +22,12 @@ FATAL = (
 
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# SOLVER
+# ngspice here solves with Sparse 1.3 unless a deck asks for KLU (kit notes). Every transient deck asks for KLU:
+# on the extracted VCO core it takes about a third less CPU on the same time points with the same counts (design
+# review finding 45). KLU breaks .noise, so no noise deck asks for it, and the DC and AC decks keep Sparse 1.3.
+KLU = ".option klu"
 BEHAVIOURAL = ROOT / "bench" / "behavioural"
 
 
@@ -81,6 +87,37 @@ def drop_subcircuits(text, names):
         if head == ".ends" and skipping:
             skipping = False
     return "\n".join(kept) + "\n"
+
+
+# SUBCIRCUIT PARTS
+DEVICE_NODES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_pmos": 4, "rppd": 3, "cparasitic": 2, "cap_cmim": 2}
+
+
+def subcircuit_part(path, name, ports, nodes, renamed=None, required=()):
+    """Devices of a one-subcircuit file whose nodes, once renamed, all lie in nodes, as a subcircuit.
+
+    A device left between the supplies alone carries nothing and is dropped.
+    """
+    path = Path(path)
+    renamed = renamed or {}
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    devices = []
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        model = next((word for word in words[1:] if word in DEVICE_NODES), None)
+        if model is None or words.index(model) != 1 + DEVICE_NODES[model]:
+            raise MeasurementError(f"{path}: unread device line: {line.strip()}")
+        count = DEVICE_NODES[model]
+        connected = [renamed.get(node, node) for node in words[1:1 + count]]
+        if set(connected) <= set(nodes) and not set(connected) <= {"vdd", "vss"}:
+            devices.append(" ".join([words[0], *connected, *words[1 + count:]]))
+    missing = [device for device in required if not any(line.split()[0] == device for line in devices)]
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *devices, f".ends {name}"])
 
 
 def run(deck, folder, name):
