@@ -12,7 +12,8 @@ findings 23 to 26, 29, 30 and 35 of the plan's design review, section "Review of
 48 and 49 its findings 27 and 34. Rows 50 to 55 are the findings 36 to 41 of its section "Review after the
 loop gain". Rows 56 to 65 come from one reading of the VCO core's layout plan (note "Layout plan of the
 VCO core") by a reviewer who had no part in it and was given only the plan and the circuit, before the
-core was drawn. Each row gives the failing case, its severity, the fix taken into the
+core was drawn. Rows 66 to 71 are the findings 42 to 47 of the plan's design review, section "Review of the
+drawn VCO core". Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -323,13 +324,15 @@ the item stands in ``signoff/pending``.
        3.44. The PFD's latch and output chain and the pump's steering gates had not settled within the
        114 ps overlap, so the first-arriving side ended later and delivered more.
      - major
-     - The model bench measures Q(dt) at every code the trim gives, from -100 to +100 ps (2 ps apart
-       within +-20 ps); the slope at the lock point sets the crossover and margin, and the curve drives
+     - The model bench measures Q(dt) from -100 to +100 ps (2 ps apart within +-20 ps) at the middle
+       code of those the trim gives, and scales it to the others by their DC currents (at every code
+       until commit d498db1; note "Model bench tuning curves cut to the bands the figures read", section
+       "One charge curve a corner"); the slope at the lock point sets the crossover and margin, and the curve drives
        the sampled loop. The PFD gained a 3 um latch stack, separate nand and output inverters and a
        sharp two-inverter reset driver, and the pump wider steering gates: the slope now stays within
        0.86 to 1.03 of its lock-point value from -100 to +100 ps at tt and 0.87 to 1.03 at ss, with
        190.0 ps of overlap at ss.
-     - model bench, slope_gain_codeN and lock_offset_ps_codeN at every corner, rows loop_bandwidth and
+     - model bench, slope_gain_codeN and lock_offset_ps_codeN of the measured code at every corner, rows loop_bandwidth and
        phase_margin; ``tests/test_loop_gain.py`` (a tanh curve locked off zero, a shifted curve, a small
        step against a line of the same slope); ``doc/notes/detector_charge_curve.rst`` and
        ``doc/notes/detector_slope.rst``.
@@ -514,3 +517,52 @@ the item stands in ``signoff/pending``.
      - minor
      - vctrl runs on Metal4 on the axis; the band lines run across the cell in the gaps between bank rows on Metal3; no guard ring around the varactor wells.
      - Extracted vctrl 33.1 fF in all (commit df9285d); the coupling of vctrl to tp and to tn was not compared.
+   * - 66
+     - The cross-coupled pairs carry no gate resistance in either view: they run at rfmode=0, where the
+       kit's PSP cards set none, the extraction is capacitance only, and each pair finger is contacted at
+       one end. The review's decks with the pairs at rfmode=1 and the one-ended contact's extra series
+       resistance lost 14 to 18 % of the swing and widened band 15's gain departure to 14.06 % at ss and
+       22.18 % at ff.
+     - major
+     - Not fixed yet: pair gates contacted at both ends, fingers sized by the gate's resistance at
+       7.5 GHz, the pairs at rfmode=1 in both views, the varactors rebalanced.
+     - None yet; the issue on the VCO core's losses in its views (after the sign-off budget) takes it.
+   * - 67
+     - No figure watches device stress: at ff in band 0 the off bank plate b3n peaks at 1.612 V against the
+       lv card's 1.6 V, and the thin-oxide varactor passes 1.6 V gate-to-bulk below vctrl of about 0.08 V,
+       which the pump reaches when the reference is lost.
+     - major
+     - Not fixed yet: switch and varactor stress printed over every band and from the pump's floor to
+       0.8 V, each a project row at the card's limit; the circuit fixed where one fails.
+     - None yet; the issue on the VCO core's losses takes it, and the issue on loss of the reference holds
+       the pump off before vctrl falls.
+   * - 68
+     - The tail keeps 0.165 V at ss and 125 C in band 15, and the VCO pushes -684 MHz/V with vdd at tt in
+       band 7, 2.3 times its tuning gain, since the varactor wells sit at vdd.
+     - major
+     - Not fixed yet: swing, headroom and pushing printed at every corner, the pushing and the jitter a
+       stated ripple adds in the datasheet, a varactor bias from a filtered node proposed.
+     - None yet; the issue on the VCO core's losses takes it.
+   * - 69
+     - Sign-off no longer fits CI's time on two cores: the two-core run of 0b2b324 took 163.9 minutes,
+       and ngspice solved every deck with Sparse 1.3.
+     - major
+     - Every transient deck and block deck solves with KLU and every noise deck with Sparse 1.3 (note
+       "Solvers"); the model bench measures one charge curve a corner (note "Model bench tuning curves cut
+       to the bands the figures read", section "One charge curve a corner").
+     - Matched runs of every bench at tt in the note "Solvers"; the two-core ``.ci/run`` of the README's
+       section "Sign-off budget". Pending item ``ci_two_core_budget`` while it is over 90 minutes.
+   * - 70
+     - The whole transistor loop on both drawn blocks had not been shown locked; the review's runs of
+       1.0 us locked at every corner but ended 12 to 48 mV below the tuning table's start point.
+     - major
+     - Recorded by the review (finding 46); the runs on this project's own final commit and the table's
+       settling (pending item ``tuning_table_settling``) belong to the issue on the VCO core's losses.
+     - None run by the project since e9f6db2; ``make loop CORNER=<corner> EXTRACTED=1 STOP=1.0e-6``.
+   * - 71
+     - The lock flag holds when the reference stops: the logic runs on the reference divided by four, and
+       the PFD then pumps vctrl to the pump's floor.
+     - major
+     - Not fixed yet: a reference-loss detector clocked from the feedback path that drops lock, raises a
+       sticky flag and holds the pump off.
+     - None yet; the issue on loss of the reference takes it.

@@ -333,3 +333,70 @@ Comparison at tt
 Not run
   The bench was not run at ss or ff, nor under the planted pump DAC fault, with these changes. The
   fault's leg is in the pump, whose table and curves are measured at the same codes as before.
+
+One charge curve a corner
+-------------------------
+
+The bench measured the detector's charge curve Q(dt) at every code the trim gives, five codes at tt
+(18 to 22), each a transient of the reference buffers, PFD and pump of about 145 ns at a 5 ps step
+limit. KLU does not shorten these decks, which hold neither the VCO nor the divider, and after it they
+were a third of the bench's CPU at tt. The curves of neighbouring codes have one shape: over codes 18 to
+22 at tt the slope at the lock point over the DC current ran from 1.1197 to 1.1134 and the lock point
+from 6.75 to 6.62 ps. Since commit d498db1 the bench measures the curve at the middle code of those the
+trim gives (the lower of two middles), and the plant takes every other code's curve from it scaled by
+the ratio of their DC currents, which the plant already did for a code it had not measured
+(``ChargeCurve.measured``). The pump table, which gives those currents, is still measured at every code.
+
+Matched run at tt. Before is a working copy of e9f6db2 with the KLU lines of d498db1 alone; after is
+d498db1. Both ran at the same time, each pinned to its own core with ``signoff sim
+signoff/waimea.toml model --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Row and a tenth of its margin at tt
+   * - bw_mhz, lowest and highest
+     - 2.6252, 3.1379
+     - 2.6218, 3.1419
+     - loop_bandwidth, 2 to 4 MHz: 0.0625 and 0.0862 MHz; moved 0.0034 and 0.0040 MHz
+   * - cl_bw_mhz
+     - 4.3797, 5.3538
+     - 4.3732, 5.3617
+     - none
+   * - pm_deg
+     - 55.83
+     - 55.83
+     - phase_margin, at least 50 deg: 0.58 deg
+   * - jitter_ps
+     - 0.2952
+     - 0.2953
+     - jitter, at most 1.5 ps: 0.12 ps
+   * - lock_us at 230, 235 and 240 MHz
+     - 74.2 to 77.61
+     - 74.2 to 77.61, each the same
+     - lock_time (stretch), at most 80 us
+   * - lock_offset_ps_codeN, slope_gain_codeN
+     - codes 18 to 22
+     - code 20 alone, 6.68 ps and 1.1165 as before
+     - none
+   * - charge curves' CPU
+     - 221.1 s
+     - 43.2 s
+     -
+   * - cpu_s
+     - 759.2 s
+     - 577.7 s (-23.9 %)
+     -
+
+Every other figure the bench prints came out the same. The loop bench measures its own charge curve at
+its own code, as before.
+
+Planted pump DAC fault: the patch moves bit 3's switches onto bit 4's control, so each of the codes 18 to
+22 runs 8 units high. The pump table reads every code's current with the fault, and the one measured
+curve is measured with it. On a copy of d498db1 with the patch applied, ``signoff sim
+signoff/waimea.toml model --corner tt`` read bw_mhz 3.4904 to 4.091 MHz (lock_offset_ps_code20 6.44,
+slope_gain_code20 1.1031), so loop_bandwidth is missed at tt as the fault asks. The fault at ss and ff
+runs only in sign-off.

@@ -400,77 +400,71 @@ benches were not run at the crossings.
 ## Sign-off budget
 
 A machine for CI may have two cores, where CI must end within 120 minutes, so the two-core run of a clean
-`.ci/run` is held to 100 minutes, with no row, corner, sample, fault, view, time step or tolerance eased.
-The drawn VCO core does not fit in it. Every bench that instances the core now simulates Magic's netlist,
-in which each finger is one device (118 transistors, 50 resistor segments and 663 capacitors against the
-schematic's 22 transistor instances), and the vco bench's harness costs about 2.9 times its schematic
-core's CPU in matched runs (note "The drawn VCO core", section "Cost of the extracted core").
+`.ci/run` is held to 100 minutes and aims at 90, with no row, corner, sample, fault, view, time step or
+tolerance eased. It does not fit yet: the item stands in `signoff/pending` as ci_two_core_budget. Every
+bench that instances the VCO core or the divider simulates Magic's netlist, in which each finger is one
+device (note "The drawn VCO core", section "Cost of the extracted core").
 
-The first two-core run of the drawn core: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash
-.ci/run` on a clean clone of commit df9285d, started at 00:43 UTC on 2026-12-23 with a read-only copy of
-the shared folder beside it and nothing else on those two cores, took 10,107 s (168.5 minutes) of wall
-time and 19,255 s of CPU (19,160.2 s user, 94.8 s system), against 5400 s and 10,411 s for e7a70cd: 78.5
-minutes more, over the 100-minute budget and over CI's 120 minutes. That commit is the drawn core before
-its last varactor change (lv 2 fingers a side and hv L 0.45 um, where 9789fbb has 3 and 0.4 um, two
-transistors more a side) and before the planted fault's patch followed the redrawn tail; its run ended
-SIGNOFF FAIL on that design's rows (the model bench at ff could not fit its control transfer there, which
-9789fbb's does) and on the fault patch, so its time stands for the cost and not for a verdict. The
-five-core CI run of 9789fbb summed 18,860 s of CPU, about 2 % less.
+The two-core run of d498db1: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a
+clean clone of commit d498db1, started at 16:42 UTC on 2026-12-23 with a copy of the shared folder beside
+it and nothing else on those two cores (the machine's other cores ran matched runs of single benches for
+its first 20 minutes and its last 10, and were idle between), took **7673 s (127.9 minutes)** of wall time
+and 14,361 s of CPU (14,272.5 s user, 88.7 s system). It ended as the runs before it: cml_div2 and vco
+SIGNOFF PASS, waimea SIGNOFF OPEN with only kvco_flatness failing, which is pending; `make test` passed
+689. Against the two-core run of 0b2b324 (163.9 minutes, 18,593 s of CPU) it is 36.0 minutes and 4,232 s
+of CPU less, and against the same run of e9f6db2 recorded by the design review (158.9 minutes, 18,012 s)
+31.0 minutes less. It is still 27.9 minutes over the 100-minute budget, 37.9 over the 90-minute aim and
+7.9 over CI's 120 minutes on two cores.
 
-The budget is the wall time of the two-core run; CPU seconds read on the shared eight cores under load
-come out higher than on two dedicated cores (the six-core CI run of 0b2b324 summed 21,140 s against its
-two-core run's 18,593 s), so the per-bench figures below are those of the two-core run of 0b2b324,
-beside the five-core CI run of 9789fbb and the two-core run of e7a70cd on the schematic core. CPU
-seconds of one bench also move from run to run on this machine by 10 % or more, so only matched runs
-compare the cost of a change.
+Read from the process list during the run and from the run folders' file times: signoff ran two jobs (a
+bench at a corner or a sample) at a time, the benches in the order vco, model, pump, divider, loop, logic
+and flow, and the planted faults after them, one job at a time. The waimea configuration's spec check took 5851 s and its faults 1563 s.
 
-| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all, 0b2b324, two cores | 9789fbb, five cores | e7a70cd, two cores, schematic core |
-|---|---|---|---|---|---|---|---|
-| waimea: vco | 1203 | 1130 | 1038 | | 3370 | 2832 | 922 |
-| waimea: model | 1198 | 1083 | 1026 | | 3307 | 3229 | 1297 |
-| waimea: loop | 1098 | 1055 | 1181 | | 3335 | 3509 | 3092 |
-| waimea: pump | 110 | 133 | 96 | 1025 | 1363 | 1567 | 969 |
-| waimea: divider | 427 | 425 | 367 | 1510 | 2729 | 3160 | 1433 |
-| waimea: logic (no corner) | 117 | | | | 117 | 117 | 122 |
-| waimea: flow (no corner) | 460 | | | | 460 | 607 | 481 |
-| waimea: fault pump_dac_leg (model bench) | 938 | 930 | 971 | | 2840 | 2825 | 1284 |
-| waimea: fault band_search_direction (logic, stops at its first failure) | 11 | | | | 11 | 9 | 11 |
-| Command benches and those faults | | | | | 17,532 | 17,855 | 9610 |
-| Decks, fault dump_buffer_input, cml_div2, vco, `make test`, `make layout` | | | | | about 1060 | about 1000 | about 800 |
-| The run, summed CPU | | | | | 18,593 | 18,860 | 10,411 |
-| The run, wall time | | | | | 9835 s (163.9 minutes) | 5057 s on five cores | 5400 s on two cores |
+| Configuration, bench, deck or fault | tt | ss | ff | Ten samples at tt | In all, d498db1, two cores | In all, 0b2b324, two cores |
+|---|---|---|---|---|---|---|
+| waimea: vco | 560.5 | 554.8 | 540.7 | | 1656 | 3370 |
+| waimea: model | 549.7 | 520.9 | 529.3 | | 1600 | 3307 |
+| waimea: loop | 1373.0 | 1332.2 | 1297.0 | | 4002 | 3335 |
+| waimea: pump | 66.4 | 92.1 | 78.6 | 784.0 | 1021 | 1363 |
+| waimea: divider | 292.2 | 312.4 | 344.0 | 1253.8 | 2202 | 2729 |
+| waimea: logic (no corner) | 159.8 | | | | 160 | 117 |
+| waimea: flow (no corner) | 530.9 | | | | 531 | 460 |
+| waimea: fault pump_dac_leg (model bench) | 703.3 | 779.7 | 697.4 | | 2180 | 2840 |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 14.8 | | | | 15 | 11 |
+| Command benches and those faults | | | | | 13,367 | 17,532 |
+| Decks, fault dump_buffer_input, cml_div2, vco, `make test`, `make layout` | | | | | about 990 | about 1060 |
+| The run, summed CPU | | | | | 14,361 | 18,593 |
+| The run, wall time | | | | | 7673 s (127.9 minutes) | 9835 s (163.9 minutes) |
 
-Against the schematic core of e7a70cd, the vco bench of the two-core run of 0b2b324 costs 3.7 times as
-much, the divider bench 1.9, the model bench 2.5 and its fault 2.2, the pump bench 1.4 and the loop bench
-1.1 (its settling run holds no VCO netlist). Matched runs since 9789fbb, each a pair of single-thread
-ngspice runs of the same deck pinned to two cores at once:
+The figures are each job's printed cpu_s. The two runs are of different commits on a machine whose CPU
+seconds move from run to run by 10 % or more (the run of 0b2b324 had the six-core CI run beside it for
+76 minutes), so they do not measure the changes between them; the matched runs in the notes do. The loop
+bench is the one that rose: its settling run, which holds no VCO netlist and gains 2 % from KLU in a matched
+run, read 839.5 s at tt here against 654.1 s pinned to one core of a loaded machine.
 
-- Every rppd PCell brings a model instance with internal nodes and one floating net into Magic's netlist,
-  and the floating nets cost the most. The divider's two gate resistors are now one bent rppd each in
-  place of four segments: its middle run (divider_middle at tt, 10 ns) took 96.5 s against 105.5 s with
-  the segments, 9 % less, on two quiet cores.
-- The same change in the VCO core's eight plate resistors cut the vco bench's harness (10 ns at band 6)
-  from 30.5 to 20.3 s and the divider's middle run, with both blocks bent, from 161.8 to 122.6 s (on
-  cores shared with other runs). It was drawn, passed DRC and LVS and kept the core row, but it lowered
-  every band by about 6 MHz, the loop bench then ran band 6 at ff, and there the model's loop gain missed
-  its row (pending item loop_gain_ratio_low_control, note "Bent rppd: l is the length of one stripe"). It
-  waits on that.
-- The fingers are the rest: merging every group of parallel fingers in a copy of the netlist, as a
-  measurement only, cut the bent harness from 16.4 to 9.1 s, the 22 varactor fingers alone to 12.5 s
-  (note "The drawn VCO core", section "Cost of the extracted core"). Longer fingers would cost the tank's
-  Q through gate resistance that the extraction does not show, and were not drawn.
+What the run spends, and what is left to cut:
 
-The two-core run of 0b2b324: the same command on a clean clone of commit 0b2b324, started at 06:44 UTC on
-2026-12-23 with the six-core CI run of the same commit on the machine's other cores for its first 76
-minutes (as the five-core run of 9789fbb ran beside the two-core run of df9285d), took 9835 s (163.9
-minutes) of wall time and 18,593 s of CPU (18,503.5 s user, 90.0 s system), and ended as the CI run did:
-cml_div2 and vco SIGNOFF PASS, waimea SIGNOFF OPEN on kvco_flatness alone. It is 63.9 minutes over the
-100-minute budget and 43.9 minutes over CI's 120, 4.5 minutes under the run of df9285d. The two runs are
-of different commits on a machine whose CPU seconds move from run to run by 10 % or more (above), so
-they do not measure the changes between them; the matched runs do. The item stays in `signoff/pending` as
-ci_two_core_budget.
+- The loop bench is now the largest (4002 s), and its settling run alone is about 2500 s of it: a fitted
+  behavioural oscillator around the transistor reference buffer, PFD, pump, filter, preset, bias and the
+  logic's dividers by four, at the 10 ps step and trtol of the convergence study. KLU does not shorten it.
+- The faults run one job at a time after every bench, so the DAC fault's three model runs took most of
+  the 1563 s of wall time with one core often idle. Their timeline at tt (from the run folder's files) holds
+  113 s of single-band bisection rounds and 53 s of the one charge curve with nothing beside them. A
+  search that interpolates between the measured bands, which measured the same ten bands and printed every
+  figure the same at tt, cut the bench's wall time alone on two cores from 454 to 414 s (a working copy of
+  d498db1, `signoff sim` at tt pinned to two cores beside its pair); it is not in d498db1.
+- The divider's ten samples (1254 s) and the pump's (784 s) each repeat their bench's band search.
 
 What changed to bring the run within two cores since the release, each with its comparison in a note:
+
+- Every transient deck and block deck solves with KLU, every noise deck with Sparse 1.3 (note "Solvers").
+  In matched runs at tt the vco bench went from 1020.8 to 636.4 s, the model bench from 1149.5 to 853.9 s,
+  the divider from 493.8 to 351.5 s, the pump from 90.7 to 69.1 s and the loop from 1246.7 to 1116.5 s,
+  each printing every figure the same.
+- The model bench measures the charge curve at the middle code of those the trim gives and scales it to
+  the others (note "Model bench tuning curves cut to the bands the figures read", section "One charge curve
+  a corner"): at tt 759.2 against 577.7 s in a matched run, bw_mhz moved by 0.0034 and 0.0040 MHz against a
+  tenth of the row's margin of 0.0625 MHz, and every other row's figure stayed.
 
 - The model bench measures a band's tuning curve only when one of its figures reads it, nine or eleven
   bands of sixteen, and its tuning runs, control step and VCO noise runs load the divider with the
@@ -595,7 +589,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | bench | ngspice decks of the blocks, and the behavioural stand-ins used while closing the loop |
 | rtl | the control logic in SystemVerilog, one module a file, with the package of shared constants |
 | tb | the cocotb bench and the Icarus reset test of the logic |
-| waimea | the model, the loop, VCO, pump and logic benches and their measurements (Python) |
+| waimea | the model, the loop, VCO, pump and logic benches and their measurements (Python); `waimea/tuning.py` holds the VCO's tuning runs that the vco, model, pump, loop, divider and noise benches share, and `waimea/spice.py` the solver every deck takes |
 | layout | the klayout.db drawing scripts of the divide-by-two and the VCO core, and the script of their pictures |
 | flow | the OpenROAD configuration, constraints and run script of the logic |
 | signoff | the three configurations, the copied limits and the pending list |
