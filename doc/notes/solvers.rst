@@ -4,8 +4,10 @@ Solvers
 ngspice here solves with Sparse 1.3 unless a deck asks for KLU (kit notes; every bench log said "Using
 SPARSE 1.3 as Direct Linear Solver"). Since commit d498db1 every transient deck that the project writes,
 and every block deck with a transient, asks for KLU with ``.option klu``; no noise deck does, since KLU
-breaks ``.noise``. ``waimea/spice.py`` holds the option line, and ``tests/test_solver.py`` reads every
-block deck and builds every command bench's transient and noise deck to check it.
+breaks ``.noise``. ``waimea/spice.py`` holds the option line. ``tests/test_solver.py`` reads every
+block deck, and builds the command benches' transient decks (the tuning harness, which the control step,
+the control source and the divider's judged runs share, and every other transient writer) and the held
+VCO, pump and filter noise decks; it does not build the held edge circuits' noise deck.
 
 Which solver each deck takes
   .. list-table::
