@@ -408,7 +408,7 @@ device (note "The drawn VCO core", section "Cost of the extracted core").
 The two-core run of d498db1: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a
 clean clone of commit d498db1, started at 16:42 UTC on 2026-12-23 with a copy of the shared folder beside
 it and nothing else on those two cores (the machine's other cores ran matched runs of single benches for
-its first 20 minutes and its last 10, and were idle between), took **7673 s (127.9 minutes)** of wall time
+about its first 15 minutes and its last 6, and were idle between), took **7673 s (127.9 minutes)** of wall time
 and 14,361 s of CPU (14,272.5 s user, 88.7 s system). It ended as the runs before it: cml_div2 and vco
 SIGNOFF PASS, waimea SIGNOFF OPEN with only kvco_flatness failing, which is pending; `make test` passed
 689. Against the two-core run of 0b2b324 (163.9 minutes, 18,593 s of CPU) it is 36.0 minutes and 4,232 s
