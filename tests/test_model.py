@@ -360,6 +360,42 @@ def test_nearest_band_is_the_full_tables_argmin(monkeypatch, reverse, target):
     assert curves.cpu == pytest.approx(10.0 * len(curves.measured()))
 
 
+class LinearTable(FakeTable):
+    """Bands 65 MHz apart at every control, the lowest band the highest frequency, or a given step list."""
+
+    def __init__(self, steps=None):
+        steps = [65e6] * 15 if steps is None else steps
+        tops = 8.0e9 - np.concatenate([[0.0], np.cumsum(steps)])
+        self.rows = np.array([[top + 30e6 * level for level in range(len(plan().controls_v))] for top in tops])
+        self.requests = []
+
+
+@pytest.mark.parametrize("target", [7.70e9, 7.85e9, 7.60e9])
+def test_even_bands_take_one_round_after_the_seeds(monkeypatch, target):
+    """Between the two seed bands the interpolated pair is the pair about the target."""
+    table = LinearTable()
+    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
+    curves = model_bench.TuningCurves(None, plan().controls_v)
+    band, _ = model_bench.nearest_band(curves, target, 2)
+    assert band == int(np.argmin(np.abs(table.rows[:, 2] - target)))
+    assert table.requests[0] == [0, 8] and len(table.requests) == 2
+    assert band in table.requests[1]
+
+
+@pytest.mark.parametrize("steps", [[100e6] * 4 + [40e6] * 11, [30e6] * 6 + [120e6] * 9])
+@pytest.mark.parametrize("target", [7.95e9, 7.62e9, 7.40e9, 7.1e9, 6.7e9])
+def test_uneven_bands_still_find_the_argmin(monkeypatch, steps, target):
+    for rows in (LinearTable(steps).rows, LinearTable(steps).rows[::-1]):
+        table = LinearTable(steps)
+        table.rows = rows
+        monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
+        curves = model_bench.TuningCurves(None, plan().controls_v)
+        band, _ = model_bench.nearest_band(curves, target, 2)
+        assert band == int(np.argmin(np.abs(rows[:, 2] - target)))
+        assert all(len(request) == len(set(request)) for request in table.requests)
+        assert len(curves.measured()) <= 8
+
+
 def test_selectable_bands_are_measured_and_others_left_out(monkeypatch):
     plant = plan()
     table = FakeTable(plant)

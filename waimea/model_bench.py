@@ -102,19 +102,33 @@ class TuningCurves:
 def nearest_band(curves, target, column):
     """Band whose curve passes nearest the target at one measured control, and the control where it meets it.
 
-    The band is found by bisection on whole curves, so that only the bands on the
-    way are measured. The answer is the band of the full table's argmin.
+    Every band's value at the column moves one way with the band, so the bands
+    on either side of the target form two runs. Between the nearest measured
+    band on each side the target's place is interpolated, and the two bands
+    about it are measured in one round; where one side is still past the
+    table's end, the search takes the middle band instead. Each round narrows
+    the pair, and the answer is the nearer of the two adjacent bands about the
+    target: the band of the full table's argmin.
     """
     curves.measure(SEED_BANDS)
     falling = curves.rows[SEED_BANDS[1]][column] < curves.rows[SEED_BANDS[0]][column]
-    low, high = -1, BANDS
-    while high - low > 1:
-        middle = (low + high + 1) // 2
-        curves.measure([middle])
-        if (curves.rows[middle][column] >= target) == falling:
-            low = middle
-        else:
-            high = middle
+
+    def before(band):
+        return (curves.rows[band][column] >= target) == falling
+
+    while True:
+        measured = curves.measured()
+        low = max([band for band in measured if before(band)], default=-1)
+        high = min([band for band in measured if band > low and not before(band)], default=BANDS)
+        if high - low <= 1:
+            break
+        if low < 0 or high >= BANDS:
+            curves.measure([(low + high + 1) // 2])
+            continue
+        value_low, value_high = curves.rows[low][column], curves.rows[high][column]
+        place = low + (target - value_low) / (value_high - value_low) * (high - low)
+        place = int(np.floor(min(max(place, low), high - 1)))
+        curves.measure([band for band in (place, place + 1) if low < band < high])
     around = [band for band in (low, high) if 0 <= band < BANDS]
     band = min(around, key=lambda candidate: (abs(curves.rows[candidate][column] - target), candidate))
     row = np.asarray(curves.rows[band])

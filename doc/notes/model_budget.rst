@@ -8,7 +8,7 @@ measured as a whole curve with the same stepped deck in its own ngspice process,
 measured holds exactly the numbers of the full table.
 
 What each figure reads
-  We traced every read of the tuning table on the plant of the baseline run at tt.
+  Every read of the tuning table was traced on the plant of the baseline run at tt.
 
   .. list-table::
      :header-rows: 1
@@ -32,7 +32,7 @@ What each figure reads
      * - characterised band
        - the band nearest 7.52 GHz at 0.54 V, where the control path, filters, preset, probe and VCO
          noise are measured
-       - 6 (bisection visits 8, 4, 6 and 7)
+       - 6 (in that run bisection visited 8, 4, 6 and 7)
      * - direction of the band code
        - two bands at 0.65 V
        - 0 and 15 before, now the outermost bands measured
@@ -44,8 +44,9 @@ phase at release, which the whole search history fixes. Scaling the curves of ba
 
 What is measured now
   * Bands 0 and 8 first, the logic's band out of reset and its first trial.
-  * The band nearest the target at 0.54 V by bisection on whole curves. A band next to the target on
-    both sides is measured, so the choice is the full table's.
+  * The band nearest the target at 0.54 V, found on whole curves, first by bisection and now by a
+    search that interpolates between the measured bands (section "Band search by interpolation"). A
+    band next to the target on both sides is measured, so the choice is the full table's.
   * Rounds of the settled search, place and trim at each bandwidth reference. Every band that a
     reference reads and the plant lacks is measured in the next round, until none is missing.
   * A band that the sampled lock sequence reads and the plant lacks is measured, and that reference is
@@ -400,3 +401,67 @@ curve is measured with it. On a copy of d498db1 with the patch applied, ``signof
 signoff/waimea.toml model --corner tt`` read bw_mhz 3.4904 to 4.091 MHz (lock_offset_ps_code20 6.44,
 slope_gain_code20 1.1031), so loop_bandwidth is missed at tt as the fault asks. The fault at ss and ff
 runs only in sign-off.
+
+
+Band search by interpolation
+----------------------------
+
+The bench picks the band nearest the target at 0.54 V, where it characterises the control path, probe,
+filters and VCO noise, from whole tuning curves measured one band a process. It measured bands 0 and 8
+and then bisected, one band a round. Each round is a 20 ns stepped transient of the extracted core
+that runs alone on its core, and when a planted fault reruns the bench with nothing beside it the other
+core waits. A band's value at one control moves one way with the band, so the search now interpolates
+the target's place between the nearest measured band on each side and measures the two bands about it
+in one round; while one side is still past the table's end it takes the middle band, as before. The
+answer is still the nearer of the two adjacent bands about the target, which is the full table's
+argmin (``nearest_band`` in ``waimea/model_bench.py``; its tests in ``tests/test_model.py`` hold a table
+with even steps, which takes one round after the seeds, and one with uneven steps, each against the
+argmin of the whole table).
+
+Replayed on the committed plant cases (``tests/cases/plant_tt.json`` and those of ss and ff, schematic
+core, every band measured), bisection and interpolation pick the same band as the whole table (6, 6 and
+5); the rounds after the seeds go from 3 to 1 at tt and from 3 to 2 at ss and ff. The bench was not run
+at ss or ff with the change.
+
+Matched runs at tt on the extracted core. Before is a copy of aa4d321, after the same copy with this
+change. Both ran ``signoff sim signoff/waimea.toml model --corner tt`` under ``/usr/bin/time -v`` at the
+same time, each pinned to two cores of an eight-core machine whose other cores were idle, and a second
+time with the core pairs swapped. The wall time includes signoff's extraction of the two drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (first, second run)
+     - After (first, second run)
+   * - tuning rounds
+     - 0 and 8, 4, 6, 7, then 5 and 12, 10, 9 and 11 (7 rounds)
+     - 0 and 8, 7, then 4 and 12, 6 and 10, 5, 9 and 11 (5 rounds)
+   * - characterised band, control
+     - 8, 0.616 V
+     - 8, 0.616 V
+   * - bw_mhz, cl_bw_mhz, pm_deg, jitter_ps
+     - 2.6218 to 3.1419, 4.3732 to 5.3617, 55.83, 0.2953
+     - the same
+   * - lock_us, lock_flag_us at 230, 235 and 240 MHz
+     - 77.61, 75.86, 74.20; 94.75, 92.73, 90.80
+     - the same
+   * - plant_tt.json
+     - written
+     - the same to the byte as before, in both pairs
+   * - cpu_tuning_s
+     - 475.1, 443.5
+     - 498.1, 476.0
+   * - cpu_s
+     - 828.4, 801.5
+     - 891.0, 799.2
+   * - wall time
+     - 556.2 s, 534.6 s
+     - 521.4 s, 488.5 s
+
+The same ten bands are measured with the same decks, so the cut is in wall time alone: 35 and 46 s at
+tt, from the rounds that run alone. The CPU of the same decks read up to 7.6 % apart between the pairs,
+and the mean over both runs is 3.7 % higher after; the second pair, which is the closer, differs by
+2.3 s. In the spec check, where two jobs share two cores, the saving is small, since the other job uses
+the idle core; in the planted DAC fault, which reruns this bench at every corner with nothing beside
+it, it saves its rounds' wall time at each corner.

@@ -449,10 +449,13 @@ What the run spends, and what is left to cut:
   logic's dividers by four, at the 10 ps step and trtol of the convergence study. KLU does not shorten it.
 - The faults run one job at a time after every bench, so the DAC fault's three model runs took most of
   the 1563 s of wall time with one core often idle. Their timeline at tt (from the run folder's files) holds
-  113 s of single-band bisection rounds and 53 s of the one charge curve with nothing beside them. A
-  search that interpolates between the measured bands, which measured the same ten bands and printed every
-  figure the same at tt, cut the bench's wall time alone on two cores from 454 to 414 s (a working copy of
-  d498db1, `signoff sim` at tt pinned to two cores beside its pair); it is not in d498db1.
+  113 s of single-band bisection rounds and 53 s of the one charge curve with nothing beside them. The
+  model bench now finds its band by a search that interpolates between the measured bands: it measures
+  the same ten bands at tt in 5 rounds instead of 7 and writes the same plant to the byte, and in two
+  matched runs at tt (two cores each, pairs swapped) its wall time fell by 35 and 46 s and its CPU
+  stayed within the runs' spread (note "Model bench tuning curves cut to the bands the figures read",
+  section "Band search by interpolation"). That is wall time in the faults, where the bench runs
+  alone, and next to nothing in the spec check; the two-core run above does not hold it.
 - The divider's ten samples (1254 s) and the pump's (784 s) each repeat their bench's band search.
 
 What changed to bring the run within two cores since the release, each with its comparison in a note:
