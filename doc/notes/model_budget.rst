@@ -409,7 +409,7 @@ Band search by interpolation
 The bench picks the band nearest the target at 0.54 V, where it characterises the control path, probe,
 filters and VCO noise, from whole tuning curves measured one band a process. It measured bands 0 and 8
 and then bisected, one band a round. Each round is a 20 ns stepped transient of the extracted core
-that runs alone on its core, and when a planted fault reruns the bench with nothing beside it the other
+that runs alone on its core, and when a planted fault reruns the bench with little beside it the other
 core waits. A band's value at one control moves one way with the band, so the search now interpolates
 the target's place between the nearest measured band on each side and measures the two bands about it
 in one round; while one side is still past the table's end it takes the middle band, as before. The
@@ -420,8 +420,7 @@ argmin of the whole table).
 
 Replayed on the committed plant cases (``tests/cases/plant_tt.json`` and those of ss and ff, schematic
 core, every band measured), bisection and interpolation pick the same band as the whole table (6, 6 and
-5); the rounds after the seeds go from 3 to 1 at tt and from 3 to 2 at ss and ff. The bench was not run
-at ss or ff with the change.
+5); the rounds after the seeds go from 3 to 1 at tt and from 3 to 2 at ss and ff.
 
 Matched runs at tt on the extracted core. Before is a copy of aa4d321, after the same copy with this
 change. Both ran ``signoff sim signoff/waimea.toml model --corner tt`` under ``/usr/bin/time -v`` at the
@@ -459,9 +458,70 @@ time with the core pairs swapped. The wall time includes signoff's extraction of
      - 556.2 s, 534.6 s
      - 521.4 s, 488.5 s
 
-The same ten bands are measured with the same decks, so the cut is in wall time alone: 35 and 46 s at
-tt, from the rounds that run alone. The CPU of the same decks read up to 7.6 % apart between the pairs,
-and the mean over both runs is 3.7 % higher after; the second pair, which is the closer, differs by
-2.3 s. In the spec check, where two jobs share two cores, the saving is small, since the other job uses
-the idle core; in the planted DAC fault, which reruns this bench at every corner with nothing beside
-it, it saves its rounds' wall time at each corner.
+At ss and ff one pair each ran at the same time as each other, the four runs pinned to two cores each
+of the same machine with nothing else on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, ss
+     - After, ss
+     - Before, ff
+     - After, ff
+   * - tuning rounds
+     - 8
+     - 6
+     - 8
+     - 6
+   * - bands measured
+     - 0, 4 to 12
+     - the same
+     - 0, 4 to 12
+     - the same
+   * - characterised band, control
+     - 7, 0.444 V
+     - the same
+     - 7, 0.611 V
+     - the same
+   * - bw_mhz, cl_bw_mhz
+     - 2.4075 to 3.0212, 4.0639 to 5.2317
+     - the same
+     - 2.7322 to 3.4258, 4.5038 to 5.8350
+     - the same
+   * - pm_deg, jitter_ps
+     - 55.07, 0.4376
+     - the same
+     - 54.99, 0.2176
+     - the same
+   * - lock_us at 230, 235 and 240 MHz
+     - 133.16, 75.93, 74.49
+     - the same
+     - 76.95, 75.77, 74.18
+     - the same
+   * - plant written
+     - written
+     - the same to the byte
+     - written
+     - the same to the byte
+   * - cpu_s
+     - 640.5
+     - 660.0
+     - 676.1
+     - 684.0
+   * - wall time
+     - 470.9 s
+     - 406.2 s
+     - 482.5 s
+     - 411.3 s
+
+Every printed figure but the CPU came out the same at both corners, and the same as in the clean-clone
+runs of 7f7b755 (README, section "Sign-off budget").
+
+The same bands are measured with the same decks, so the cut is in wall time alone: 35 and 46 s at tt,
+65 s at ss and 71 s at ff, from the rounds of one band. The CPU of the same decks read up to 7.6 % apart
+between the pairs at tt, where the mean over both runs is 3.7 % higher after and the second pair
+differs by 2.3 s; at ss and ff it read 3.0 and 1.2 % higher after. In the spec check, where two jobs
+share two cores, the saving is small, since the other job takes the idle core. In the planted DAC
+fault, which reruns this bench at every corner after the spec check with at most one other job beside
+it, it shortens each run.

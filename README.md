@@ -440,23 +440,68 @@ The figures are each job's printed cpu_s. The two runs are of different commits 
 seconds move from run to run by 10 % or more (the run of 0b2b324 had the six-core CI run beside it for
 76 minutes), so they do not measure the changes between them; the matched runs in the notes do. The loop
 bench is the one that rose: its settling run, which holds no VCO netlist and gains 2 % from KLU in a matched
-run, read 839.5 s at tt here against 654.1 s pinned to one core of a loaded machine.
+run, read 839.5 s at tt here against 654.1 s pinned to one core of a loaded machine. Sharing a core does
+not explain such spreads: on the machine of the run of 7f7b755, four copies of the model bench's tuning
+deck of band 0 at tt run together on one core each took 41.8 to 41.9 s of CPU, against 42.4 s for one
+copy alone on another core.
+
+The two-core run of 7f7b755, which holds the model bench's band search by interpolation: the same command
+on a clean clone of commit 7f7b755, started at 23:13 UTC on 2026-12-23 on another machine of this
+project's kind (AMD EPYC, eight cores) with a copy of the shared folder beside it, pinned to cores 0 and 1.
+For its first 61 minutes a second clean clone ran `.ci/run` pinned to the other six cores; after that,
+five copies of a tuning deck ran on two of them for 3 minutes and one copy of the settling deck on one of
+them for 11 minutes, and they were idle for the rest. It took **8064 s (134.4 minutes)**
+of wall time and 15,545 s of CPU (15,451.1 s user, 94.4 s system), and ended as the runs before it:
+cml_div2 and vco SIGNOFF PASS, waimea SIGNOFF OPEN with only kvco_flatness failing, which is pending;
+`make test` passed 702. The spec check took 6546 s and the faults 1147 s; from the run folders' file times
+the DAC fault's model runs at tt and ss started together and the one at ff when the one at ss had ended.
+The run is 6.5 minutes longer than that of d498db1, but the two machines differ: the benches that
+simulate the extracted VCO core took 35 to 42 % more CPU here (vco 2350 against 1656 s, model 2252 against
+1600 s), while the loop bench, whose settling run holds no VCO netlist, took 5 % less (3792 against 4002
+s). So the two runs do not measure the change between them; the matched runs in the note do.
+
+| Configuration, bench or fault, 7f7b755, two cores | tt | ss | ff | Ten samples at tt | In all |
+|---|---|---|---|---|---|
+| waimea: vco | 793.0 | 786.2 | 770.8 | | 2350 |
+| waimea: model | 764.0 | 737.7 | 750.2 | | 2252 |
+| waimea: loop | 1207.3 | 1232.0 | 1352.6 | | 3792 |
+| waimea: pump | 88.5 | 118.9 | 95.0 | 998.4 | 1301 |
+| waimea: divider | 315.7 | 308.5 | 312.2 | 1221.0 | 2157 |
+| waimea: logic (no corner) | 163.6 | | | | 164 |
+| waimea: flow (no corner) | 554.4 | | | | 554 |
+| waimea: fault pump_dac_leg (model bench) | 596.5 | 579.0 | 662.1 | | 1838 |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 10.9 | | | | 11 |
+| Command benches and those faults | | | | | 14,419 |
+| Decks, fault dump_buffer_input, cml_div2, vco, `make test`, `make layout` | | | | | about 1126 |
+| The run, summed CPU | | | | | 15,545 |
+| The run, wall time | | | | | 8064 s (134.4 minutes) |
+
+The clean clone beside it, `HOME=<empty> CI=true taskset -c 2-7 bash .ci/run` on 7f7b755, took 3653 s
+(60.9 minutes) and 16,903 s of CPU with the same verdicts, its faults 582 s.
 
 What the run spends, and what is left to cut:
 
 - The loop bench is now the largest (4002 s), and its settling run alone is about 2500 s of it: a fitted
   behavioural oscillator around the transistor reference buffer, PFD, pump, filter, preset, bias and the
   logic's dividers by four, at the 10 ps step and trtol of the convergence study. KLU does not shorten it.
-- The faults run one job at a time after every bench, so the DAC fault's three model runs took most of
-  the 1563 s of wall time with one core often idle. Their timeline at tt (from the run folder's files) holds
-  113 s of single-band bisection rounds and 53 s of the one charge curve with nothing beside them. The
-  model bench now finds its band by a search that interpolates between the measured bands: it measures
-  the same ten bands at tt in 5 rounds instead of 7 and writes the same plant to the byte, and in two
-  matched runs at tt (two cores each, pairs swapped) its wall time fell by 35 and 46 s and its CPU
-  stayed within the runs' spread (note "Model bench tuning curves cut to the bands the figures read",
-  section "Band search by interpolation"). That is wall time in the faults, where the bench runs
-  alone, and next to nothing in the spec check; the two-core run above does not hold it.
-- The divider's ten samples (1254 s) and the pump's (784 s) each repeat their bench's band search.
+  A copy of its deck at tt from the six-core run of 7f7b755, run alone on one core with ngspice's `rusage
+  all` in place of its `wrdata`, took 682.3 s: 209,063 time points (5432 rejected) and 543,645 Newton
+  iterations on 1046 equations, with 624.0 s in loading the devices, 23.2 s in factoring and 8.1 s in
+  solving. Nine tenths of it is the devices' evaluation, so no solver can shorten it much; only fewer
+  device evaluations can.
+- The faults run after every bench, and in the run of d498db1 the DAC fault's three model runs took most of
+  its 1563 s of wall time with one core often idle (1147 s in the run of 7f7b755, with its tt and ss runs
+  side by side). Their timeline at tt in the run of d498db1 (from the run folder's files) holds 113 s of
+  single-band bisection rounds and 53 s of the one charge curve with nothing beside them. The model bench
+  now finds its band by a search that interpolates between the measured bands: it measures the same ten
+  bands at tt in 5 rounds instead of 7 (6 instead of 8 at ss and ff) and writes the same plant to the
+  byte. In two matched runs at tt (two cores each, pairs swapped) its wall time fell by 35 and 46 s, and
+  in one at ss and one at ff by 65 and 71 s, every figure the same and its CPU within the runs' spread
+  (note "Model bench tuning curves cut to the bands the figures read", section "Band search by
+  interpolation"). That is wall time in the faults, where the bench runs with at most one other job,
+  and next to nothing in the spec check; the run of 7f7b755 holds it, that of d498db1 does not.
+- The divider's ten samples (1254 s) and the pump's (784 s) each repeat their bench's band search
+  (1221 and 998 s in the run of 7f7b755).
 
 What changed to bring the run within two cores since the release, each with its comparison in a note:
 
