@@ -488,7 +488,10 @@ What the run spends, and what is left to cut:
   all` in place of its `wrdata`, took 682.3 s: 209,063 time points (5432 rejected) and 543,645 Newton
   iterations on 1046 equations, with 624.0 s in loading the devices, 23.2 s in factoring and 8.1 s in
   solving. Nine tenths of it is the devices' evaluation, so no solver can shorten it much; only fewer
-  device evaluations can.
+  device evaluations can. Counted from that deck and its netlist (a count of instances, not a profile of
+  each): 255 transistors, 98 of them in the pump, 48 in the PFD, 44 in the two dividers by four, 33 in
+  the preset, 26 in the bias, 4 in the reference buffer and two diodes that load the bias's VCO and
+  divider currents, beside 14 resistors and 6 MIM capacitors of the kit.
 - The faults run after every bench, and in the run of d498db1 the DAC fault's three model runs took most of
   its 1563 s of wall time with one core often idle (1147 s in the run of 7f7b755, with its tt and ss runs
   side by side). Their timeline at tt in the run of d498db1 (from the run folder's files) holds 113 s of
