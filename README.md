@@ -503,6 +503,14 @@ What the run spends, and what is left to cut:
   (note "Model bench tuning curves cut to the bands the figures read", section "Band search by
   interpolation"). That is wall time in the faults, where the bench runs with at most one other job,
   and next to nothing in the spec check; the run of 7f7b755 holds it, that of d498db1 does not.
+  Of the DAC fault's model run at tt in the run of 7f7b755 (596.5 s), the decks that instance no pump
+  (tuning 353.2 s, control path 41.6, VCO noise 52.0, edge noise 24.9, probe 24.6, PFD 6.4) took 502.7 s;
+  the pump table, charge curve, preset, filters and the pump's and filter's noise decks, which instance
+  the pump, and the model's Python took 93.7 s. Proposed and not tried: signoff plants the fault in a
+  copy of the project and its build, so a deck whose text and every subcircuit it instances are the same
+  as in the spec check's run could take that run's results, and the fault would rerun only the decks
+  that hold the pump. It would need a key that covers every file the deck reads, and a log line for
+  each deck taken so.
 - The divider's ten samples (1254 s) and the pump's (784 s) each repeat their bench's band search
   (1221 and 998 s in the run of 7f7b755).
 
