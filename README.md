@@ -455,10 +455,12 @@ of wall time and 15,545 s of CPU (15,451.1 s user, 94.4 s system), and ended as 
 cml_div2 and vco SIGNOFF PASS, waimea SIGNOFF OPEN with only kvco_flatness failing, which is pending;
 `make test` passed 702. The spec check took 6546 s and the faults 1147 s; from the run folders' file times
 the DAC fault's model runs at tt and ss started together and the one at ff when the one at ss had ended.
-The run is 6.5 minutes longer than that of d498db1, but the two machines differ: the benches that
-simulate the extracted VCO core took 35 to 42 % more CPU here (vco 2350 against 1656 s, model 2252 against
-1600 s), while the loop bench, whose settling run holds no VCO netlist, took 5 % less (3792 against 4002
-s). So the two runs do not measure the change between them; the matched runs in the note do.
+The run is 6.5 minutes longer than that of d498db1, but the two runs were on different machines and do
+not move together: the vco and model benches took 42 and 41 % more CPU here (2350 against 1656 s, 2252
+against 1600 s) and the pump 27 % more (1301 against 1021 s), while the divider, which also simulates
+the extracted VCO core, took 2 % less (2157 against 2202 s) and the loop bench 5 % less (3792 against
+4002 s). So the two runs do not measure the change between them; the matched runs in the note do, and
+there the model bench's CPU did not change.
 
 | Configuration, bench or fault, 7f7b755, two cores | tt | ss | ff | Ten samples at tt | In all |
 |---|---|---|---|---|---|
@@ -472,7 +474,7 @@ s). So the two runs do not measure the change between them; the matched runs in 
 | waimea: fault pump_dac_leg (model bench) | 596.5 | 579.0 | 662.1 | | 1838 |
 | waimea: fault band_search_direction (logic, stops at its first failure) | 10.9 | | | | 11 |
 | Command benches and those faults | | | | | 14,419 |
-| Decks, fault dump_buffer_input, cml_div2, vco, `make test`, `make layout` | | | | | about 1126 |
+| Decks, fault dump_buffer_input, cml_div2, vco, `make test`, `make layout` | | | | | about 1127 |
 | The run, summed CPU | | | | | 15,545 |
 | The run, wall time | | | | | 8064 s (134.4 minutes) |
 
