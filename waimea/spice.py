@@ -2,10 +2,12 @@ import os
 import sys
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
 
+from . import reuse
 from .measure import MeasurementError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -128,15 +130,27 @@ def run(deck, folder, name):
     log_path = folder / f"{name}.log"
     error_path = folder / f"{name}.err"
     deck_path.write_text(deck)
+    taken = reuse.take(deck_path, name)
+    if taken is not None:
+        # An identical deck ran earlier in this sign-off run (module reuse); its results stand for this one.
+        print(f"deck {name}: results taken from the identical deck {taken[0]}, which ran in {taken[1]:.1f} s of CPU",
+              flush=True)
+        text = log_path.read_text(errors="replace")
+        check_log(text + "\n" + error_path.read_text(errors="replace"), log_path, 0)
+        return parse_figures(text), 0.0, text
+    started = time.time_ns()
     # Warnings go to their own file: interleaved with the buffered figures, one split a printed line.
     with open(log_path, "w") as log, open(error_path, "w") as errors:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
                                    stderr=errors, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
+    ended = time.time_ns()
     returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
     check_log(text + "\n" + error_path.read_text(errors="replace"), log_path, returncode)
-    return parse_figures(text), usage.ru_utime + usage.ru_stime, text
+    cpu = usage.ru_utime + usage.ru_stime
+    reuse.keep(deck_path, name, cpu, started, ended)
+    return parse_figures(text), cpu, text
 
 
 def check_log(text, log_path, returncode):

@@ -508,15 +508,22 @@ What the run spends, and what is left to cut:
   Of the DAC fault's model run at tt in the run of 7f7b755 (596.5 s), the decks that instance no pump
   (tuning 353.2 s, control path 41.6, VCO noise 52.0, edge noise 24.9, probe 24.6, PFD 6.4) took 502.7 s;
   the pump table, charge curve, preset, filters and the pump's and filter's noise decks, which instance
-  the pump, and the model's Python took 93.7 s. Proposed and not tried: signoff plants the fault in a
-  copy of the project and its build, so a deck whose text and every subcircuit it instances are the same
-  as in the spec check's run could take that run's results, and the fault would rerun only the decks
-  that hold the pump. It would need a key that covers every file the deck reads, and a log line for
-  each deck taken so.
+  the pump, and the model's Python took 93.7 s. Since the change of the note "Planted faults take the
+  spec check's identical decks" (`doc/notes/fault_reuse.rst`), a deck of the fault's reruns that is the
+  spec check's deck to the byte, around the same subcircuits, takes that deck's results, and the fault
+  runs only the decks that hold the pump. In matched runs of the fault's own command on two cores each,
+  it took 246.9 s of wall time and 424.1 s of CPU against 1464.8 s and 2712.3 s, with every figure and
+  plant the same.
 - The divider's ten samples (1254 s) and the pump's (784 s) each repeat their bench's band search
   (1221 and 998 s in the run of 7f7b755).
 
 What changed to bring the run within two cores since the release, each with its comparison in a note:
+
+- A planted fault's reruns take the results of every deck that is the spec check's deck again: the
+  same text and every file it reads, of which only the subcircuits that it instances count, so the pump
+  DAC fault runs only the eight decks a corner that hold the pump (note "Planted faults take the spec
+  check's identical decks"). Its command took 246.9 s against 1464.8 s in a matched run on two cores
+  each, with the same figures, and it failed loop_bandwidth as before.
 
 - Every transient deck and block deck solves with KLU, every noise deck with Sparse 1.3 (note "Solvers").
   In matched runs at tt the vco bench went from 1020.8 to 636.4 s, the model bench from 1149.5 to 853.9 s,
@@ -650,7 +657,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | bench | ngspice decks of the blocks, and the behavioural stand-ins used while closing the loop |
 | rtl | the control logic in SystemVerilog, one module a file, with the package of shared constants |
 | tb | the cocotb bench and the Icarus reset test of the logic |
-| waimea | the model, the loop, VCO, pump and logic benches and their measurements (Python); `waimea/tuning.py` holds the VCO's tuning runs that the vco, model, pump, loop, divider and noise benches share, and `waimea/spice.py` the solver every deck takes |
+| waimea | the model, the loop, VCO, pump and logic benches and their measurements (Python); `waimea/tuning.py` holds the VCO's tuning runs that the vco, model, pump, loop, divider and noise benches share, `waimea/spice.py` the solver every deck takes, and `waimea/reuse.py` the key by which a planted fault's rerun takes the spec check's identical decks |
 | layout | the klayout.db drawing scripts of the divide-by-two and the VCO core, and the script of their pictures |
 | flow | the OpenROAD configuration, constraints and run script of the logic |
 | signoff | the three configurations, the copied limits and the pending list |
