@@ -86,8 +86,11 @@ What it saves in the two-core run
   runs above the fault's command went from 1207.6 and 1464.8 s to 246.9 s, so the change should take
   about 900 s (15 minutes) off a two-core run. Its CPU seconds moved by a third between the two before
   runs (746.9 and 998.3 s at tt), on the same cores of the same machine, so the two-core run of the
-  whole CI measures the change only roughly. A two-core run of the whole CI with this change is
-  recorded in the README, section "Sign-off budget".
+  whole CI measures the change only roughly. In the two-core run of the whole CI on 23d01de (README,
+  section "Sign-off budget") the faults took 266 s against 1147 s in that of 7f7b755, and the DAC
+  fault's three model runs 263 s from the first one's start to the last one's end; the run as a whole
+  was 6.6 minutes shorter, since its spec check, in which no bench changed but for the loop bench taking its PFD deck from
+  the model bench, took 457 s longer.
 
 What it does not do
   No deck of the spec check is taken from another run, and no deck that holds the planted block is

@@ -481,6 +481,42 @@ there the model bench's CPU did not change.
 The clean clone beside it, `HOME=<empty> CI=true taskset -c 2-7 bash .ci/run` on 7f7b755, took 3653 s
 (60.9 minutes) and 16,903 s of CPU with the same verdicts, its faults 582 s.
 
+The two-core run of 23d01de, in which a planted fault's reruns take the spec check's identical decks (note
+"Planted faults take the spec check's identical decks"): the same command on a clean clone of commit
+23d01de, started at 05:31 UTC on 2026-12-24 on the machine of the run of 7f7b755, pinned to cores 0 and 1,
+with a second clean clone running `.ci/run` pinned to the other six cores for its first 59 minutes and
+those cores idle after that. It took **7667 s (127.8 minutes)** of wall time and 15,001 s of CPU (14,902.6 s
+user, 98.5 s system), and ended as the runs before it: cml_div2 and vco SIGNOFF PASS, waimea SIGNOFF OPEN
+with only kvco_flatness failing, which is pending; `make test` passed 719. The faults took 266 s against
+1147 s, the DAC fault's three model runs 263 s from the first one's start to the last one's end, with 18
+decks a corner taken from the spec check and the eight that hold the pump run. The spec check took
+7003 s against 6546 s, although no bench in it changed but for the loop bench's PFD deck, which it now
+takes from the model bench at each corner: the divider bench took 26 % more CPU than in the run of
+7f7b755 (2708 against 2157 s) and the vco bench 16 % more (2722 against 2350 s), and the loop bench 6 %
+less. So on this machine, too, the benches' CPU moves from run to run by more than the cut, and the
+run is 6.6 minutes shorter than that of 7f7b755, where the matched runs of the fault's command give
+about 15 minutes. It is 27.8 minutes over the 100-minute budget and 7.8 over CI's 120 minutes on two
+cores.
+
+| Configuration, bench or fault, 23d01de, two cores | tt | ss | ff | Ten samples at tt | In all |
+|---|---|---|---|---|---|
+| waimea: vco | 936.8 | 920.4 | 864.3 | | 2722 |
+| waimea: model | 914.9 | 795.4 | 736.8 | | 2447 |
+| waimea: loop | 1188.4 | 1147.3 | 1221.9 | | 3558 |
+| waimea: pump | 103.6 | 120.6 | 106.2 | 1039.1 | 1370 |
+| waimea: divider | 396.4 | 391.1 | 410.9 | 1509.3 | 2708 |
+| waimea: logic (no corner) | 147.3 | | | | 147 |
+| waimea: flow (no corner) | 514.8 | | | | 515 |
+| waimea: fault pump_dac_leg (model bench) | 110.3 | 107.3 | 107.2 | | 325 |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 13.0 | | | | 13 |
+| Command benches and those faults | | | | | 13,803 |
+| Decks, fault dump_buffer_input, cml_div2, vco, `make test`, `make layout` | | | | | about 1198 |
+| The run, summed CPU | | | | | 15,001 |
+| The run, wall time | | | | | 7667 s (127.8 minutes) |
+
+The clean clone beside it, `HOME=<empty> CI=true taskset -c 2-7 bash .ci/run` on 23d01de, took 3519 s
+(58.6 minutes) and 17,160 s of CPU with the same verdicts, its faults 168 s against 582 s.
+
 What the run spends, and what is left to cut:
 
 - The loop bench is now the largest (4002 s), and its settling run alone is about 2500 s of it: a fitted
@@ -516,6 +552,21 @@ What the run spends, and what is left to cut:
   plant the same.
 - The divider's ten samples (1254 s) and the pump's (784 s) each repeat their bench's band search
   (1221 and 998 s in the run of 7f7b755).
+- With the faults at 266 s, what is left is the spec check, and its CPU is the decks' own: about 13,500 s
+  in the run of 23d01de, of which the decks that oscillate the extracted VCO core (the vco bench, the
+  model bench's tuning, control path, probe and noise runs, the pump's VCO points, the divider bench and
+  the loop bench's points, probe, control path and run started in lock) hold about 9,500 s by the
+  benches' printed parts. The largest cut in sight is the core's plate resistors: drawn as one bent rppd a
+  plate, in place of six segments with a floating net each, they cut the vco bench's harness from 30.5
+  to 20.3 s of CPU (note "Bent rppd: l is the length of one stripe"); the decks with the whole
+  buffers or the whole loop gain less than a third, so over those decks it would be about 2,000 to
+  3,000 s of CPU, some 17 to 25 minutes on two cores (an estimate, not a run). It waits on the pending item
+  loop_gain_ratio_low_control: with them the loop bench at ff moves to band 6 at 0.495 V, where the
+  model's loop gain reads 1.1086 of the settling run's against the row's 1.1. At ff the row already
+  reads 1.0806 in band 7 (run of 23d01de), against 1.0534 at tt and 1.0262 at ss, so the model's loop
+  gain departs from the transistors' at ff wherever the loop runs, and that is to be found first. Even
+  with that cut the run would stand near 100 to 110 minutes, and the settling run, nine tenths of it the
+  devices' evaluation, does not shorten without a change to what it simulates.
 
 What changed to bring the run within two cores since the release, each with its comparison in a note:
 
