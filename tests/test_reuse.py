@@ -182,3 +182,10 @@ def test_the_start_file_enters_the_key_but_its_folder_and_sourcepath_do_not(tmp_
         monkeypatch.setenv("HOME", str(home))
         keys[label] = reuse.deck_key(deck)[0]
     assert keys["one"] == keys["two"] != keys["three"]
+
+
+def test_in_line_comments_and_the_locale_enter_the_key(tmp_path, monkeypatch):
+    before = key(run_folder(tmp_path, "a"))
+    assert key(run_folder(tmp_path, "b"), cells=CELLS.replace("names no cell", "names none")) != before
+    monkeypatch.setenv("LC_NUMERIC", "nokit_locale")
+    assert key(run_folder(tmp_path, "c")) != before

@@ -34,8 +34,9 @@ CONTROL = {"alter", "alterparam", "set", "unset", "let", "unlet", "destroy", "qu
            "repeat", "break", "continue", "reset", "linearize", "rusage", "option", "options", "wrdata",
            "write", "remcirc", "display"}
 WRITERS = {"wrdata", "write"}
-# HOME is left out: ngspice reads its .spiceinit there, which start_files puts in the key.
-ENVIRONMENT = ("SPICE_LIB_DIR", "SPICE_EXEC_DIR", "SPICE_SCRIPTS", "SPICE_NO_DATASEG_CHECK",
+# HOME is left out: ngspice reads its .spiceinit there, which start_files puts in the key. The locale
+# is in, since it can change how numbers are read and printed.
+ENVIRONMENT = ("LANG", "LC_ALL", "LC_NUMERIC", "SPICE_LIB_DIR", "SPICE_EXEC_DIR", "SPICE_SCRIPTS", "SPICE_NO_DATASEG_CHECK",
                "NGSPICE_INPUT_DIR", "SPICE_ASCIIRAWFILE")
 _files = {}
 
@@ -74,7 +75,11 @@ def strip_comment(line):
 
 
 def logical_lines(text):
-    """Lines with continuations joined, comments and blank lines dropped."""
+    """Lines with continuations joined, as (whole text, text without in-line comments).
+
+    The whole text goes into the key, in-line comments too, so that nothing ngspice might read is
+    left out of it; the text without comments is what instances and includes are read from.
+    """
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -83,11 +88,12 @@ def logical_lines(text):
         if line.startswith("+"):
             if not lines:
                 raise Unreadable("a continuation line opens the file")
-            lines[-1] = (lines[-1] + " " + strip_comment(line[1:])).strip()
+            whole, bare = lines[-1]
+            lines[-1] = (whole + " " + line, (bare + " " + strip_comment(line[1:])).strip())
             continue
-        lines.append(strip_comment(line))
-    lines = [line for line in lines if line]
-    for line in lines:
+        lines.append((line, strip_comment(line)))
+    lines = [pair for pair in lines if pair[1]]   # a line that is all in-line comment holds nothing
+    for whole, line in lines:
         lowered = line.lower()
         if lowered.split()[0] in (".include", ".inc", ".lib"):
             continue
@@ -127,23 +133,26 @@ def instanced(line):
 
 
 def parse(lines):
-    """Top-level lines and subcircuit definitions (name to texts) of a netlist file."""
+    """Top-level lines and subcircuit definitions (name to a list of bodies) of a netlist file.
+
+    Every line is a (whole text, text without comments) pair, as logical_lines gives it.
+    """
     top, subcircuits, current = [], {}, None
-    for line in lines:
-        words = line.split()
+    for pair in lines:
+        words = pair[1].split()
         head = words[0].lower()
         if head == ".subckt":
             if current is not None or len(words) < 2:
-                raise Unreadable(f"unread subcircuit line: {line}")
-            current = [line]
+                raise Unreadable(f"unread subcircuit line: {pair[0]}")
+            current = [pair]
             continue
         if current is not None:
-            current.append(line)
+            current.append(pair)
             if head == ".ends":
-                subcircuits.setdefault(current[0].split()[1].lower(), []).append("\n".join(current))
+                subcircuits.setdefault(current[0][1].split()[1].lower(), []).append(current)
                 current = None
             continue
-        top.append(line)
+        top.append(pair)
     if current is not None:
         raise Unreadable("a subcircuit has no .ends")
     return top, subcircuits
@@ -182,7 +191,7 @@ def read_netlists(deck_path, netlist):
             except OSError as error:
                 raise Unreadable(f"{path} cannot be read") from error
         lines = logical_lines(text)
-        for line in lines:
+        for _, line in lines:
             target = reference(line)
             if target is None:
                 continue
@@ -256,7 +265,7 @@ def deck_key(deck_path):
             defined.setdefault(name, []).extend(bodies)
     reached, queue = set(), []
     for top, _ in files.values():
-        queue += [instanced(line) for line in top if line[0] in "xX"]
+        queue += [instanced(line) for _, line in top if line[0] in "xX"]
     while queue:
         name = queue.pop()
         if name in reached:
@@ -265,24 +274,25 @@ def deck_key(deck_path):
             raise Unreadable(f"an instance names {name}, which no file read here defines")
         reached.add(name)
         for body in defined[name]:
-            queue += [instanced(line) for line in body.split("\n")[1:] if line[0] in "xX"]
+            queue += [instanced(line) for _, line in body[1:] if line[0] in "xX"]
     parts = [*start_files(deck_path.parent),
              *(f"env {name}={os.environ.get(name, '')}" for name in ENVIRONMENT), title]
     # Each file's lines stand in the order first met, and an include names its file by that order, so a
     # path that differs between two runs does not enter the key while what ngspice reads does.
     order = {path: number for number, path in enumerate(files)}
     for path, (top, _) in files.items():
-        for line in top:
+        for whole, line in top:
             target = reference(line)
             if target is not None:
                 resolved = (Path(target) if Path(target).is_absolute() else path.parent / target).resolve()
                 words = line.split()
-                line = " ".join([words[0], f"file {order[resolved]}", *words[2:]])
-            parts.append(line)
+                whole = " ".join([words[0], f"file {order[resolved]}", *words[2:]])
+            parts.append(whole)
         parts.append("--")
     parts += commands
     for name in sorted(reached):
-        parts += defined[name]
+        for body in defined[name]:
+            parts += [whole for whole, _ in body] + ["--"]
     return digest("\n".join(parts)), outputs
 
 

@@ -18,17 +18,18 @@ What changed
   deck ..." in the bench's log and counts no CPU for it. signoff empties the run's folder at the start
   of every run, so nothing is taken from an earlier sign-off run.
 
-  The key holds the deck's text with each include named by the order in which its file is first met,
-  the top-level lines of every file that the deck includes or reads a library section from (the kit's
-  files whole), the control block, ngspice's start-up files (the kit's spinit, the run's ``.spiceinit``
-  without its sourcepath line), the compiled models and code models that they load, the ngspice
-  program and the environment variables it reads. Of the subcircuits that the files define it holds
-  only those that the deck instances, directly or through others, so a block that a deck does not
-  instance does not enter its key: the planted pump in ``cells.spice`` leaves the key of a tuning deck
-  alone. Where any of that cannot be read (an include not found beside the file that names it, an
-  instance of a subcircuit that no file read defines, a control command that the module does not know,
-  a redirection, a written file outside the run folder, or a netlist line that may read a file, such
-  as a quoted path or ``file=``), the deck is always run. ``tests/test_reuse.py`` covers each.
+  The key holds the deck's text, in-line comments included, with each include named by the order in
+  which its file is first met, the top-level lines of every file that the deck includes or reads a
+  library section from (the kit's files whole), the control block, ngspice's start-up files (the kit's
+  spinit, the run's ``.spiceinit`` without its sourcepath line), the compiled models and code models
+  that they load, the ngspice program, the environment variables it reads and the locale. Of the
+  subcircuits that the files define it holds only those that the deck instances, directly or through
+  others, so a block that a deck does not instance does not enter its key: the planted pump in
+  ``cells.spice`` leaves the key of a tuning deck alone. Where any of that cannot be read (an include
+  not found beside the file that names it, an instance of a subcircuit that no file read defines, a
+  control command that the module does not know, a redirection, a written file outside the run folder,
+  or a netlist line that may read a file, such as a quoted path or ``file=``), the deck is always run.
+  ``tests/test_reuse.py`` covers each.
 
 Why an unused subcircuit cannot move a result
   ngspice expands only the subcircuits that are instanced. To check it on this project's decks, two
@@ -43,6 +44,11 @@ Why an unused subcircuit cannot move a result
   takes three decks of 6 s. Of the planted fault's decks at tt, every deck that holds no pump has the
   key of the spec check's deck (the divider probe once its include of ``circuit/div4.sp`` is read in
   the copy), and every deck that holds the pump has another.
+
+  The matched runs below ran on the first form of the key. In-line comments and the locale were added
+  to it after them, at review (commit after 5ff1754); the key checks of this section were repeated on
+  that form, with the same result, and the CI run of that commit holds it; its two-core cost was not
+  measured again.
 
 Matched runs
   Before is a copy of 7f8bbb5, after the change, each with the fault's patch applied. First ``signoff
@@ -89,8 +95,8 @@ What it saves in the two-core run
   whole CI measures the change only roughly. In the two-core run of the whole CI on 23d01de (README,
   section "Sign-off budget") the faults took 266 s against 1147 s in that of 7f7b755, and the DAC
   fault's three model runs 263 s from the first one's start to the last one's end; the run as a whole
-  was 6.6 minutes shorter, since its spec check, in which no bench changed but for the loop bench taking its PFD deck from
-  the model bench, took 457 s longer.
+  was 6.6 minutes shorter, since its spec check, in which no bench changed but for the loop bench
+  taking its PFD deck from the model bench, took 457 s longer.
 
 What it does not do
   No deck of the spec check is taken from another run, and no deck that holds the planted block is
