@@ -40,8 +40,8 @@ model: $(DEPS) layout
 	@$(PYTHON) -m waimea.corners $(CORNER)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# The model bench's plant command measures every band and writes the plant beside its log; these copies are
-# generated files. The bench itself measures only the bands that its figures read.
+# The model bench's plant command measures every block at the corner, writes the plant beside its log and
+# stops before the figures; these copies are generated files, and each names its run.
 plant-cases: $(DEPS) layout
 	@for corner in tt ss ff; do \
 		WAIMEA_MODEL_COMMAND=plant signoff sim $(CONFIG) model --corner $$corner || exit 1; \

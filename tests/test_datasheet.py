@@ -190,6 +190,8 @@ def test_views_follow_the_benches():
     assert datasheet.view_of("flow.hold_slack_ns", benches, drawn) == "flow"
     assert datasheet.view_of("logic.failures", benches, drawn) == "RTL"
     assert datasheet.view_of("vco.fout_min_ghz", benches, drawn) == "extracted divider"
+    for figure in ("model.fout_min_ghz", "model.overlap_steps", "model.kvco_flatness_pct"):
+        assert datasheet.view_of(figure, benches, drawn) == "extracted divider"
     assert datasheet.view_of("pump.offset_ps", benches, drawn) == "schematic"
     assert datasheet.view_of("pfd.overlap_ps", benches, drawn) == "schematic"
     for figure in ("loop.phase_pp_ps", "loop.step_error_pct", "loop.gain_ratio"):
@@ -420,7 +422,7 @@ def project(tmp_path):
     root = tmp_path / "project"
     run = root / datasheet.RUN / "spec"
     (run / "loop" / "tt").mkdir(parents=True)
-    shutil.copytree(vco_folder(tmp_path), run / "vco" / "tt")
+    shutil.copytree(vco_folder(tmp_path), run / "model" / "tt")
     for name in ("table.md", "values.csv"):
         shutil.copy(CASES / name, run / name)
     shutil.copy(CASES / "report.json", root / datasheet.RUN / "report.json")

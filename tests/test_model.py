@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waimea import model, model_bench
+from waimea import model, model_bench, spice
 from waimea.model import Plant, PlantError, SampledLoop
 
 CASES = Path(__file__).parent / "cases"
@@ -272,7 +272,8 @@ def test_trim_codes_cover_count_rounding():
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_plant_cases_load_and_lock(corner):
     plant = Plant.load(CASES / f"plant_{corner}.json")
-    assert plant.corner == corner and plant.view == "schematic"
+    assert plant.corner == corner and plant.view == "extracted vco and cml_div2"
+    assert f"--corner {corner} on commit " in plant.made_by
     band = model.settled_calibration(plant, REFERENCE, VALUES, math.floor)
     vctrl = model.control_for(plant, band, 32 * REFERENCE)
     loop = SampledLoop(plant, REFERENCE, vctrl, band=band, phase_s=0.2e-9)
@@ -329,140 +330,93 @@ def test_direction_comes_from_the_outermost_measured_bands(rising):
     assert model.falls_with_code(Plant.from_dict(data)) is not rising
 
 
-class FakeTable:
-    """Tuning curves taken from a plant, with each request recorded."""
-
-    def __init__(self, plant, reverse=False):
-        rows = np.asarray(plant.tuning_hz, dtype=float)
-        self.rows = rows[::-1] if reverse else rows
-        self.requests = []
-
-    def __call__(self, env, controls, workers=3, bands=None, name="model_tuning", inputs_only=False):
-        if not inputs_only:
-            raise AssertionError("the model bench's tuning runs load the divider with the input stages only")
-        bands = list(range(16)) if bands is None else list(bands)
-        self.requests.append(bands)
-        return self.rows[bands], 10.0 * len(bands)
+def test_nearest_band_is_the_tables_argmin_in_either_order():
+    rows = np.asarray(plan().tuning_hz, dtype=float)
+    controls = plan().controls_v
+    for table in (rows, rows[::-1]):
+        for target in (7.25e9, 7.52e9, 7.9e9):
+            band, control = model_bench.nearest_band(table, controls, target, 2)
+            assert band == int(np.argmin(np.abs(table[:, 2] - target)))
+            assert np.interp(control, controls, table[band]) == pytest.approx(target)
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-@pytest.mark.parametrize("target", [7.25e9, 7.52e9, 7.9e9, 9.0e9, 6.0e9])
-def test_nearest_band_is_the_full_tables_argmin(monkeypatch, reverse, target):
-    table = FakeTable(plan(), reverse)
-    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
-    curves = model_bench.TuningCurves(None, plan().controls_v)
-    band, control = model_bench.nearest_band(curves, target, 2)
-    assert band == int(np.argmin(np.abs(table.rows[:, 2] - target)))
-    assert len(curves.measured()) <= 6
-    if 6.5e9 < target < 8.5e9:
-        assert table.rows[band][0] < target < table.rows[band][-1]
-        assert np.interp(control, plan().controls_v, table.rows[band]) == pytest.approx(target)
-    assert curves.cpu == pytest.approx(10.0 * len(curves.measured()))
+def test_nearest_band_takes_the_lower_band_on_a_tie():
+    table = np.array([[7.0e9, 7.1e9, 7.2e9], [7.4e9, 7.5e9, 7.6e9], [7.8e9, 7.9e9, 8.0e9]])
+    band, control = model_bench.nearest_band(table, (0.4, 0.5, 0.6), 7.3e9, 1)
+    assert band == 0 and control == pytest.approx(0.6)
+    band, _ = model_bench.nearest_band(table[::-1], (0.4, 0.5, 0.6), 7.3e9, 1)
+    assert band == 1
 
 
-class LinearTable(FakeTable):
-    """Bands 65 MHz apart at every control, the lowest band the highest frequency, or a given step list."""
-
-    def __init__(self, steps=None):
-        steps = [65e6] * 15 if steps is None else steps
-        tops = 8.0e9 - np.concatenate([[0.0], np.cumsum(steps)])
-        self.rows = np.array([[top + 30e6 * level for level in range(len(plan().controls_v))] for top in tops])
-        self.requests = []
-
-
-@pytest.mark.parametrize("target", [7.70e9, 7.85e9, 7.60e9])
-def test_even_bands_take_one_round_after_the_seeds(monkeypatch, target):
-    """Between the two seed bands the interpolated pair is the pair about the target."""
-    table = LinearTable()
-    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
-    curves = model_bench.TuningCurves(None, plan().controls_v)
-    band, _ = model_bench.nearest_band(curves, target, 2)
-    assert band == int(np.argmin(np.abs(table.rows[:, 2] - target)))
-    assert table.requests[0] == [0, 8] and len(table.requests) == 2
-    assert band in table.requests[1]
-
-
-@pytest.mark.parametrize("steps", [[100e6] * 4 + [40e6] * 11, [30e6] * 6 + [120e6] * 9])
-@pytest.mark.parametrize("target", [7.95e9, 7.62e9, 7.40e9, 7.1e9, 6.7e9])
-def test_uneven_bands_still_find_the_argmin(monkeypatch, steps, target):
-    for rows in (LinearTable(steps).rows, LinearTable(steps).rows[::-1]):
-        table = LinearTable(steps)
-        table.rows = rows
-        monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
-        curves = model_bench.TuningCurves(None, plan().controls_v)
-        band, _ = model_bench.nearest_band(curves, target, 2)
-        assert band == int(np.argmin(np.abs(rows[:, 2] - target)))
-        assert all(len(request) == len(set(request)) for request in table.requests)
-        assert len(curves.measured()) <= 8
-
-
-def test_selectable_bands_are_measured_and_others_left_out(monkeypatch):
-    plant = plan()
-    table = FakeTable(plant)
-    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
-    curves = model_bench.TuningCurves(None, plant.controls_v)
-    values = dict(VALUES)
-    tuning = model_bench.measure_selectable(curves, plant.preset_v, values)
-    assert model.selectable_cases(tuning, values) == model.selectable_cases(plant, values)
-    measured = curves.measured()
-    assert {case[1] for case in model.selectable_cases(plant, values)} <= set(measured)
-    assert 0 in measured and len(measured) < 16
-    assert all(len(request) == len(set(request)) for request in table.requests)
-    assert sorted(sum(table.requests, [])) == measured
-
-
-def test_lock_figures_measure_a_band_the_sequence_reads(monkeypatch, tmp_path):
-    plant = partial(set(range(16)) - {9})
-    table = FakeTable(plan())
-    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
-    curves = model_bench.TuningCurves(None, plant.controls_v)
-    curves.rows = [None if row is None else list(row) for row in plant.tuning_hz]
-    corner = model_bench.Corner(plant, None, None, None, {}, 0.0, 5.0, parts={"tuning": 0.0}, curves=curves)
-
-    def sequence(plant, reference, values):
-        return {"band": 9, "frequency": plant.vco_hz(9, 0.575)}
-    monkeypatch.setattr(model_bench, "lock_time", sequence)
-    result = model_bench.lock_figures(corner, 235e6, VALUES, tmp_path / "plant.json")
-    assert result["frequency"] == plan().vco_hz(9, 0.575)
-    assert table.requests == [[9]]
-    assert corner.cpu == pytest.approx(15.0) and corner.parts["tuning"] == pytest.approx(10.0)
-    assert Plant.load(tmp_path / "plant.json").measured_bands() == list(range(16))
-
-
-def test_full_table_takes_the_same_load_as_single_bands(monkeypatch):
-    table = FakeTable(plan())
-    monkeypatch.setattr(model_bench.characterise, "tuning_table", table)
-    curves = model_bench.TuningCurves(None, plan().controls_v)
-    curves.measure_full(8)
-    assert table.requests == [list(range(16))] and curves.measured() == list(range(16))
-    assert curves.rows[9] == pytest.approx(list(table.rows[9]))
-
-
-def test_failed_tuning_run_fails(monkeypatch):
-    def broken(*args, **kwargs):
-        raise model.MeasurementError("ngspice exited 1")
-    monkeypatch.setattr(model_bench.characterise, "tuning_table", broken)
+@pytest.mark.parametrize("broken", ["short", "nan"])
+def test_garbled_table_fails_the_band_choice(broken):
+    table = np.asarray(plan().tuning_hz, dtype=float)
+    if broken == "short":
+        table = table[:, :-1]
+    else:
+        table[4, 1] = np.nan
     with pytest.raises(model.MeasurementError):
-        model_bench.nearest_band(model_bench.TuningCurves(None, plan().controls_v), 7.52e9, 2)
+        model_bench.nearest_band(table, plan().controls_v, 7.52e9, 2)
 
 
-@pytest.mark.parametrize("bands, expected", [(None, list(range(16))), ([9, 4], [9, 4])])
-def test_tuning_table_measures_the_bands_asked_for(monkeypatch, bands, expected):
-    asked = {}
-
-    def tuning(env, controls, bands, name, workers, inputs_only):
-        asked.update(bands=list(bands), name=name, workers=workers, inputs_only=inputs_only)
-        return [[1e9 * (band + 1) + control for control in controls] for band in bands], None, 7.0
-    monkeypatch.setattr(model_bench.characterise.tuning, "tuning", tuning)
-    table, cpu = model_bench.characterise.tuning_table(None, (0.4, 0.6), workers=2, bands=bands)
-    assert asked["bands"] == expected and asked["workers"] == 2
-    assert asked["name"] == "model_tuning" and cpu == 7.0
-    assert asked["inputs_only"] is False
-    assert table.shape == (len(expected), 2)
-    assert table[0, 1] == pytest.approx(1e9 * (expected[0] + 1) + 0.6)
+def test_levels_hold_the_rows_span_the_lock_window_and_the_models_span():
+    levels = model_bench.LEVELS
+    for value in (0.35, 0.44, 0.53, 0.62, 0.71, 0.80):
+        assert any(abs(level - value) < 1e-9 for level in levels)
+    assert levels[0] <= 0.32 and levels[-1] >= 0.87
+    assert np.allclose(np.diff(levels), 0.09)
 
 
 def test_tuning_table_as_an_array_is_read():
     data = json.loads(PLAN.read_text())
     data["vco_hz"] = np.asarray(data["vco_hz"])
     assert Plant.from_dict(data).vco_hz(7, 0.575) == plan().vco_hz(7, 0.575)
+
+
+# PLANT VIEW
+
+NETLIST = """* The cells of bench model
+* vco, extracted by Magic
+.subckt vco vdd vss tp tn
+.ends vco
+* bias
+.subckt bias vdd vss en
+.ends bias
+* cml_div2, extracted by Magic
+.subckt cml_div2 vdd vss ckp ckn
+.ends cml_div2
+"""
+
+
+def test_view_names_the_extracted_cells_in_order(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    assert spice.view(path) == "extracted vco and cml_div2"
+    path.write_text(NETLIST.replace(", extracted by Magic", ""))
+    assert spice.view(path) == "schematic"
+
+
+@pytest.mark.parametrize("text", [NETLIST.replace("* bias\n", ""), NETLIST.replace("* bias", "* pfd"), "* empty\n"])
+def test_netlist_without_a_cell_head_fails(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.view(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.view(tmp_path / "cells.spice")
+
+
+@pytest.mark.parametrize("view, good", [("extracted vco and cml_div2", True), ("extracted vco", True),
+                                        ("schematic", True), ("plan", True), ("extracted", False),
+                                        ("extracted vco and", False), ("layout", False)])
+def test_plant_accepts_only_a_known_view(view, good):
+    data = json.loads(PLAN.read_text())
+    data["view"] = view
+    if good:
+        assert Plant.from_dict(data).view == view
+    else:
+        with pytest.raises(PlantError):
+            Plant.from_dict(data)

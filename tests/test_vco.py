@@ -14,7 +14,7 @@ def bands(step=85e6, span=160e6, top=8.2e9):
 
 def test_output_figures_are_half_the_vco():
     low, high = bands()
-    figures = vco.figures_of(low, high)
+    figures = tuning.figures_of(low, high)
     assert figures["fout_max_ghz"] == pytest.approx(4.14)
     assert figures["fout_min_ghz"] == pytest.approx((8.2e9 - 15 * 85e6 - 80e6) / 2e9)
     assert figures["band_step_mhz"] == pytest.approx(85.0)
@@ -22,14 +22,14 @@ def test_output_figures_are_half_the_vco():
 
 def test_overlap_and_gain_of_even_bands():
     low, high = bands()
-    figures = vco.figures_of(low, high)
+    figures = tuning.figures_of(low, high)
     assert figures["overlap_steps"] == pytest.approx((160 - 85) / 85)
     assert figures["kvco_mhz_v"] == pytest.approx(160 / 0.45)
 
 
 def test_falling_tuning_gives_negative_gain():
     low, high = bands()
-    assert vco.figures_of(high, low)["kvco_mhz_v"] == pytest.approx(-160 / 0.45)
+    assert tuning.figures_of(high, low)["kvco_mhz_v"] == pytest.approx(-160 / 0.45)
 
 
 def test_point_file_with_too_few_points_fails(tmp_path):
@@ -341,3 +341,52 @@ def test_garbled_control_source_argument_fails(monkeypatch, tmp_path):
         monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
     with pytest.raises(MeasurementError, match="BAND:V,V"):
         vco.main(["--control-source", "six:0.5"])
+
+
+# FIGURES OF THE TABLE
+
+def stepped_table(levels, low, high, bulge=0.0):
+    """Bands linear in the control between 0.35 and 0.8 V, with a bulge of the local gain at 0.53 V."""
+    levels = np.asarray(levels)
+    share = (levels - 0.35) / 0.45
+    table = low[:, None] + (high - low)[:, None] * share
+    table[:, np.isclose(levels, 0.53)] += bulge
+    return table
+
+
+def test_table_figures_read_only_the_rows_span():
+    low, high = bands()
+    levels = (0.26, 0.35, 0.44, 0.53, 0.62, 0.71, 0.80, 0.89)
+    figures = tuning.table_figures(levels, stepped_table(levels, low, high), np.full(16, 1.1))
+    assert figures["fout_max_ghz"] == pytest.approx(4.14)
+    assert figures["overlap_steps"] == pytest.approx((160 - 85) / 85)
+    assert figures["kvco_flatness_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["varactor_vgb_peak_v"] == pytest.approx(1.1)
+
+
+def test_table_figures_flatness_matches_the_levels_of_the_span_alone():
+    low, high = bands()
+    wide = (0.26, 0.35, 0.44, 0.53, 0.62, 0.71, 0.80, 0.89)
+    narrow = wide[1:-1]
+    stress = np.linspace(1.0, 1.2, 16)
+    flat_wide = tuning.table_figures(wide, stepped_table(wide, low, high, 9e6), stress)
+    flat_narrow = tuning.table_figures(narrow, stepped_table(narrow, low, high, 9e6), stress[::-1])
+    # the central differences beside 0.53 V see 9 MHz over 180 mV, 50 MHz/V against a secant of 160 MHz / 0.45 V
+    assert flat_wide["kvco_flatness_pct"] == pytest.approx(50 / (160 / 0.45) * 100, rel=1e-6)
+    assert flat_wide == pytest.approx(flat_narrow)
+    assert flat_wide["varactor_vgb_peak_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("levels", [(0.26, 0.36, 0.44, 0.53, 0.62, 0.71, 0.80, 0.89),
+                                    (0.26, 0.35, 0.44, 0.53, 0.62, 0.71, 0.79, 0.89)])
+def test_table_without_an_end_of_the_span_fails(levels):
+    low, high = bands()
+    with pytest.raises(MeasurementError):
+        tuning.table_figures(levels, stepped_table(levels, low, high), np.full(16, 1.1))
+
+
+def test_table_short_of_a_band_fails():
+    low, high = bands()
+    levels = (0.35, 0.44, 0.53, 0.62, 0.71, 0.80)
+    with pytest.raises(MeasurementError):
+        tuning.table_figures(levels, stepped_table(levels, low, high)[:-1], np.full(15, 1.1))

@@ -30,17 +30,7 @@ def control_lines():
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
-# VCO TUNING
-
-def tuning_table(env, controls=CONTROLS, workers=3, bands=None, name="model_tuning", inputs_only=False):
-    """VCO frequency of each band (every band by default) at each control voltage, with the divider as load.
-
-    With inputs_only the divider is loaded by its buffers' input stages alone.
-    """
-    bands = list(range(tuning.BANDS)) if bands is None else list(bands)
-    table, _, cpu = tuning.tuning(env, controls, bands=bands, name=name, workers=workers, inputs_only=inputs_only)
-    return np.asarray(table, dtype=float), cpu
-
+# VCO CONTROL PATH
 
 def control_path(env, band, control, buffers=True):
     """Control-to-frequency transfer and control-input admittance of the oscillating VCO.

@@ -280,6 +280,9 @@ def load_config(path=CONFIG, root=ROOT):
 # The loop bench's settling run holds no divider: its oscillator and dividers are behavioural stand-ins.
 SETTLING_FIGURES = {"loop.phase_pp_ps", "loop.step_error_pct", "loop.gain_ratio"}
 SETTLING_VIEW = "fitted stand-ins"
+# The model bench's tuning table is measured on transistors, so its rows take the bench's own view.
+TABLE_FIGURES = {"model.fout_min_ghz", "model.fout_max_ghz", "model.overlap_steps", "model.kvco_flatness_pct",
+                 "model.varactor_vgb_peak_v"}
 
 
 # The drawn blocks and their names in the views, in the order the views name them.
@@ -295,7 +298,7 @@ def extracted_view(cells, drawn):
 
 def view_of(figure, benches, drawn):
     bench = figure.split(".")[0]
-    if bench == "model":
+    if bench == "model" and figure not in TABLE_FIGURES:
         return "model"
     if figure in SETTLING_FIGURES:
         return SETTLING_VIEW
@@ -434,7 +437,7 @@ def parse_control_levels(deck, source="tuning deck"):
 
 
 def tuning_curves(folder):
-    """Control levels (V) and output frequencies (GHz, half the VCO) of one corner of the vco bench."""
+    """Control levels (V) and output frequencies (GHz, half the VCO) of one corner of the model bench."""
     folder = Path(folder)
     table = parse_tuning_log(read_text(folder / "command.log"), str(folder / "command.log"))
     decks = sorted(folder.glob("tuning_*.sp"))
@@ -567,10 +570,10 @@ def plot_tuning(curves, target, view, label, path):
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("output frequency (GHz)")
     axes[0][0].legend(title="band", fontsize=7, title_fontsize=7, loc="upper right")
-    title = f"VCO tuning at the output (VCO / 2), {view}, vco bench, run {label}"
+    title = f"VCO tuning at the output (VCO / 2), {view}, model bench, run {label}"
     figure.suptitle(f"{title}\nshaded: the required {target[0]:g} to {target[1]:g} GHz", fontsize=9)
     figure.tight_layout()
-    save_plot(figure, path, title, "build/signoff/waimea/spec/vco/<corner>/command.log and tuning decks")
+    save_plot(figure, path, title, "build/signoff/waimea/spec/model/<corner>/command.log and tuning decks")
     plt.close(figure)
 
 
@@ -771,7 +774,8 @@ def render(context):
         markdown_table(["Plan section", "Before", "Now", "Why"], context["changes"]), "",
         "## Plots", "",
         "### Tuning curves", "",
-        f"The vco bench steps vctrl through its levels in every band with the divider and its buffers as load. "
+        f"The model bench steps vctrl through its levels in every band with the divider and its buffers' input "
+        f"stages as load, and reads the range rows over 0.35 to 0.8 V. "
         f"The plot holds the corners {', '.join(context['tuning_corners'])}.", "",
         f"![VCO tuning curves]({TUNING_PLOT.name})", "",
         "### Lock transient", "",
@@ -855,10 +859,11 @@ def build(root=None):
             drawn_report, drawn_record = load_run(root / folder)
             drawn[name] = (drawn_report, run_label(drawn_record))
 
-    curves = {corner: tuning_curves(spec / "vco" / corner) for corner in CORNERS
-              if (spec / "vco" / corner).is_dir() or corner == "tt"}
+    curves = {corner: tuning_curves(spec / "model" / corner) for corner in CORNERS
+              if (spec / "model" / corner).is_dir() or corner == "tt"}
     target = required_range(rows)
-    plot_tuning(curves, target, view_of("vco.", config["bench"], config["drawn"]), label, root / TUNING_PLOT)
+    plot_tuning(curves, target, view_of("model.fout_min_ghz", config["bench"], config["drawn"]), label,
+                root / TUNING_PLOT)
 
     traces = {}
     for corner in CORNERS:

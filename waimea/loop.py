@@ -451,7 +451,7 @@ def agreement_plant(env, band, curve, ends, probe, control, code):
     detector = model.ChargeCurve(offsets, {code: charges}, pump)
     print(f"lock_offset_ps = {detector.lock_offset(code) * 1e12:.2f}")
     print(f"slope_gain = {detector.gain(code):.4f}")
-    plant = model.Plant(made_by="python3 -m waimea.loop", view="schematic", corner=env.corner, vdd=env.vdd,
+    plant = model.Plant(made_by="python3 -m waimea.loop", view=spice.view(env.netlist), corner=env.corner, vdd=env.vdd,
                         division=DIVISION, controls_v=list(controls_v), tuning_hz=table,
                         preset_v={level: share * env.vdd for level, share in PRESET_SHARES.items()},
                         preset_tau_s=1e-6, pump_a=pump, filter=elements,

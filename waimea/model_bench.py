@@ -2,17 +2,16 @@
 import json
 import os
 import resource
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import characterise, constants
+from . import characterise, constants, spice, tuning
 from .measure import MeasurementError
-from .model import (BANDS, BANDWIDTH_REFERENCES, CODES, DIVISION, FILTER_KEYS, LOCK_REFERENCES, ChargeCurve, Plant,
-                    Tuning, UnmeasuredBand, closed_loop_bandwidth, crossover, curve_codes, lock_time,
-                    measured_transimpedance, open_loop, phase_margin, relative_to_before, selectable_cases,
-                    step_error_pct)
+from .model import (CODES, DIVISION, FILTER_KEYS, LOCK_REFERENCES, ChargeCurve, Plant, Tuning, closed_loop_bandwidth,
+                    crossover, curve_codes, lock_time, measured_transimpedance, open_loop, phase_margin,
+                    relative_to_before, selectable_cases, step_error_pct)
 
 
 # CHARACTERISATION AT THE CORNER
@@ -24,7 +23,13 @@ FILTER_CONTROLS = (0.40, 0.575, 0.75)
 CURVE_WARM_CYCLES = 1
 CURVE_START = 0.2e-9 + characterise.PERIOD / 2
 WORKERS = 3
-TUNING_WORKERS = 8   # the sixteen bands in two rounds, since a planted fault runs this bench nearly alone
+
+# STEPPED TUNING
+# One table a corner, every band, serves the model and the range, overlap, gain flatness and varactor rows.
+# The levels keep the 90 mV steps of 0.35 to 0.8 V, where those rows are read, and reach past the model's
+# span of 0.32 to 0.87 V at both ends with the same step.
+LEVELS = (0.26, 0.35, 0.44, 0.53, 0.62, 0.71, 0.80, 0.89)
+TUNING_WORKERS = 8   # the sixteen bands two a deck
 
 
 @dataclass
@@ -39,7 +44,7 @@ class Corner:
     cpu: float
     noise: dict = None      # ISF, held-phase and edge noise runs of the jitter estimate
     parts: dict = None      # CPU seconds of each measurement, for the budget table
-    curves: object = None   # the TuningCurves that the plant's table came from
+    stress: np.ndarray = None   # peak varactor gate-to-bulk voltage of each band
 
     def pump_current(self, code, vctrl):
         controls = characterise.CONTROLS
@@ -57,99 +62,16 @@ class Corner:
                          self.transimpedance(vctrl), delay, plant.division, plant.control_path())
 
 
-# TUNING CURVES THAT THE FIGURES READ
-
-SEED_BANDS = (0, 8)   # the logic's band out of reset and the first trial of its search
-
-
-class TuningCurves:
-    """Stepped tuning curves of single bands, measured in rounds as the figures come to read them.
-
-    Every band runs in its own ngspice process with the same stepped deck as the full
-    table, so a band measured here holds the full table's numbers for it. The divider
-    is loaded by its buffers' input stages only, as in the vco bench's tuning runs.
-    """
-
-    def __init__(self, env, controls):
-        self.env = env
-        self.controls = tuple(controls)
-        self.rows = [None] * BANDS
-        self.cpu = 0.0
-        self.rounds = 0
-
-    def measure(self, bands):
-        missing = sorted({int(band) for band in bands if self.rows[int(band)] is None})
-        if not missing:
-            return
-        self.rounds += 1
-        table, cpu = characterise.tuning_table(self.env, self.controls, workers=len(missing), bands=missing,
-                                               name=f"model_tuning_{self.rounds}", inputs_only=True)
-        self.cpu += cpu
-        for band, row in zip(missing, table):
-            self.rows[band] = [float(value) for value in row]
-        print(f"tuning round {self.rounds}: band{'s' if len(missing) > 1 else ''} "
-              + ", ".join(str(band) for band in missing))
-
-    def measure_full(self, workers):
-        table, cpu = characterise.tuning_table(self.env, self.controls, workers=workers, inputs_only=True)
-        self.cpu += cpu
-        self.rows = [[float(value) for value in row] for row in table]
-
-    def measured(self):
-        return [band for band, row in enumerate(self.rows) if row is not None]
-
-
-def nearest_band(curves, target, column):
-    """Band whose curve passes nearest the target at one measured control, and the control where it meets it.
-
-    Every band's value at the column moves one way with the band, so the bands
-    on either side of the target form two runs. Between the nearest measured
-    band on each side the target's place is interpolated, and the two bands
-    about it are measured in one round; where one side is still past the
-    table's end, the search takes the middle band instead. Each round narrows
-    the pair, and the answer is the nearer of the two adjacent bands about the
-    target: the band of the full table's argmin.
-    """
-    curves.measure(SEED_BANDS)
-    falling = curves.rows[SEED_BANDS[1]][column] < curves.rows[SEED_BANDS[0]][column]
-
-    def before(band):
-        return (curves.rows[band][column] >= target) == falling
-
-    while True:
-        measured = curves.measured()
-        low = max([band for band in measured if before(band)], default=-1)
-        high = min([band for band in measured if band > low and not before(band)], default=BANDS)
-        if high - low <= 1:
-            break
-        if low < 0 or high >= BANDS:
-            curves.measure([(low + high + 1) // 2])
-            continue
-        value_low, value_high = curves.rows[low][column], curves.rows[high][column]
-        place = low + (target - value_low) / (value_high - value_low) * (high - low)
-        place = int(np.floor(min(max(place, low), high - 1)))
-        curves.measure([band for band in (place, place + 1) if low < band < high])
-    around = [band for band in (low, high) if 0 <= band < BANDS]
-    band = min(around, key=lambda candidate: (abs(curves.rows[candidate][column] - target), candidate))
-    row = np.asarray(curves.rows[band])
+def nearest_band(table, controls, target, column):
+    """Band whose curve passes nearest the target at one control, the lower band on a tie, and the control
+    where its curve meets the target."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != len(controls) or not np.all(np.isfinite(table)):
+        raise MeasurementError("the tuning table is not one full row of frequencies a band")
+    band = int(np.argmin(np.abs(table[:, column] - target)))
+    row = table[band]
     order = np.argsort(row)
-    return band, float(np.interp(target, row[order], np.asarray(curves.controls)[order]))
-
-
-def measure_selectable(curves, preset_levels, values):
-    """Measures every band that the search, place and trim steps read at the bandwidth references."""
-    curves.measure(SEED_BANDS)
-    while True:
-        tuning = Tuning(curves.controls, curves.rows, preset_levels)
-        missing = set()
-        for reference in BANDWIDTH_REFERENCES:
-            try:
-                selectable_cases(tuning, values, references=(reference,))
-            except UnmeasuredBand as error:
-                missing.add(error.band)
-        if not missing:
-            return tuning
-        curves.measure(missing)
+    return band, float(np.interp(target, row[order], np.asarray(controls, dtype=float)[order]))
 
 
 def curve_code(codes):
@@ -165,24 +87,21 @@ def curve_code(codes):
     return codes[(len(codes) - 1) // 2]
 
 
-def measure_corner(env, made_by, values, full=False):
-    """Every block at the corner, with the tuning curves of the bands the figures read (of all bands if full)."""
+def measure_corner(env, made_by, values):
+    """Every block at the corner, the tuning table of every band included."""
     from concurrent.futures import ThreadPoolExecutor
 
     from . import noise
 
-    controls = characterise.CONTROLS
     target = DIVISION * 235e6
-    middle = controls.index(min(controls, key=lambda c: abs(c - MIDDLE_CONTROL)))
-    curves = TuningCurves(env, controls)
-    if full:
-        curves.measure_full(TUNING_WORKERS)
+    middle = LEVELS.index(min(LEVELS, key=lambda level: abs(level - MIDDLE_CONTROL)))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # The blocks that need no band run beside the tuning rounds.
-        futures = {"pump": pool.submit(characterise.pump_table, env, controls),
+        # The blocks that need no band run beside the tuning table.
+        futures = {"pump": pool.submit(characterise.pump_table, env),
                    "pfd": pool.submit(characterise.pfd_overlap, env),
                    "edge noise": pool.submit(noise.edge_noise, env, target)}
-        band, control = nearest_band(curves, target, middle)
+        table, stress, tuning_cpu = tuning.tuning(env, LEVELS, workers=TUNING_WORKERS, inputs_only=True)
+        band, control = nearest_band(table, LEVELS, target, middle)
         print(f"characterised at band {band}, {control:.3f} V")
         # The phase buffers, the reference path and the pump are left out of these decks (model budget note).
         futures["path"] = pool.submit(characterise.control_path, env, band, control, buffers=False)
@@ -192,17 +111,15 @@ def measure_corner(env, made_by, values, full=False):
             futures[f"filter {value}"] = pool.submit(characterise.filter_two_port, env, band, value,
                                                      name=f"model_filter_{value * 1000:.0f}")
 
-        # The preset levels come first, since with the tuning curves they fix the codes that the trim gives.
+        # The preset levels come first, since with the tuning table they fix the codes that the trim gives.
         preset_levels, preset_tau, preset_cpu = characterise.preset(env, band)
-        tuning = measure_selectable(curves, preset_levels, values)
-        codes = curve_codes(tuning, values)
+        codes = curve_codes(Tuning(LEVELS, table, preset_levels), values)
         print("the trim gives codes " + ", ".join(str(code) for code in codes) + f" with K = {values['K_DEFAULT']}")
         measured = curve_code(codes)
         futures[f"curve {measured}"] = pool.submit(characterise.charge_curve, env, measured, MIDDLE_CONTROL,
                                                    warm=CURVE_WARM_CYCLES, start=CURVE_START)
         results = {name: future.result() for name, future in futures.items()}
 
-    table = curves.rows
     transfer, oscillating, path_cpu = results["path"]
     up, down, pump_cpu = results["pump"]
     up, down, falling = characterise.pump_checked(up, down)
@@ -212,8 +129,8 @@ def measure_corner(env, made_by, values, full=False):
     edges, edge_cpu = results["edge noise"]
     probe, probe_cpu = results["probe"]
     vco_noise, vco_noise_cpu = results["vco noise"]
-    cpu = curves.cpu
-    parts = {"tuning": cpu, "control_path": path_cpu, "pump_table": pump_cpu, "preset": preset_cpu,
+    cpu = tuning_cpu
+    parts = {"tuning": tuning_cpu, "control_path": path_cpu, "pump_table": pump_cpu, "preset": preset_cpu,
              "pfd": pfd_cpu, "probe": probe_cpu, "vco_noise": vco_noise_cpu, "edge_noise": edge_cpu,
              "curves": 0.0, "filters": 0.0}
     cpu += path_cpu + pump_cpu + pfd_cpu + preset_cpu + probe_cpu
@@ -239,9 +156,10 @@ def measure_corner(env, made_by, values, full=False):
         if value == MIDDLE_CONTROL:
             fitted, misfit = characterise.fit_filter(frequency, impedance, transimpedance)
 
-    pump_a = [float(np.interp(MIDDLE_CONTROL, controls, 0.5 * (up[code] + down[code]))) for code in range(CODES)]
-    plant = Plant(made_by=made_by, view="schematic", corner=env.corner, vdd=env.vdd, division=DIVISION,
-                  controls_v=list(controls), tuning_hz=[None if row is None else list(row) for row in table],
+    pump_a = [float(np.interp(MIDDLE_CONTROL, characterise.CONTROLS, 0.5 * (up[code] + down[code])))
+              for code in range(CODES)]
+    plant = Plant(made_by=made_by, view=spice.view(env.netlist), corner=env.corner, vdd=env.vdd, division=DIVISION,
+                  controls_v=list(LEVELS), tuning_hz=[[float(value) for value in row] for row in table],
                   preset_v=preset_levels,
                   preset_tau_s=preset_tau, pump_a=pump_a, filter=fitted,
                   divider_delay_s=probe["divider_delay"], pfd_overlap_s=overlap, control_transfer=transfer,
@@ -249,7 +167,7 @@ def measure_corner(env, made_by, values, full=False):
     noise_runs = {"band": band, "control": control, "vco": vco_noise, "edges": edges,
                   "cpu": vco_noise_cpu + edge_cpu}
     return Corner(plant, up, down, frequency, transimpedances, misfit, cpu + noise_runs["cpu"], noise_runs, parts,
-                  curves)
+                  np.asarray(stress))
 
 
 def report_cpu(corner):
@@ -261,13 +179,9 @@ def report_cpu(corner):
 
 def report_plant(corner):
     plant = corner.plant
-    for band in range(BANDS):
-        if plant.tuning_hz[band] is None:
-            print(f"band {band:2d}: not measured, since no figure reads it")
-            continue
-        print(f"band {band:2d}: {plant.tuning_hz[band][0] / 1e9:.4f} to {plant.tuning_hz[band][-1] / 1e9:.4f} GHz "
-              f"at {plant.controls_v[0]} to {plant.controls_v[-1]} V")
-    print(f"tuning_bands = {len(plant.measured_bands())}")
+    print("tuning levels " + " ".join(f"{level:.2f}" for level in plant.controls_v) + " V")
+    tuning.report_table(plant.tuning_hz, corner.stress)
+    print(f"plant view: {plant.view}")
     print("preset " + ", ".join(f"{name} {value:.4f} V" for name, value in plant.preset_v.items())
           + f", time constant {plant.preset_tau_s * 1e6:.3f} us")
     print(f"pump at code 20 and {MIDDLE_CONTROL} V: {plant.pump_a[20] * 1e6:.2f} uA")
@@ -299,22 +213,6 @@ def report_curve(plant):
               + ", ".join(f"{lag * 1e12:+.0f} ps {curve.slope(code, lag) / current:.3f}" for lag in CURVE_REPORTED))
         print(f"lock_offset_ps_code{code} = {at * 1e12:.2f}")
         print(f"slope_gain_code{code} = {curve.gain(code):.4f}")
-
-
-def lock_figures(corner, reference, values, path):
-    """The sampled lock sequence, run again with the band measured where it reads one the plant lacks."""
-    while True:
-        try:
-            return lock_time(corner.plant, reference, values)
-        except UnmeasuredBand as error:
-            print(f"the lock sequence at {reference / 1e6:.0f} MHz reads band {error.band}")
-            before = corner.curves.cpu
-            corner.curves.measure([error.band])
-            corner.cpu += corner.curves.cpu - before
-            corner.parts["tuning"] = corner.curves.cpu
-            corner.plant = replace(corner.plant, tuning_hz=[None if row is None else list(row)
-                                                            for row in corner.curves.rows])
-            corner.plant.save(path)
 
 
 def bandwidth_figures(corner, values):
@@ -469,14 +367,18 @@ def bench(argv):
         return step_plot(args.corner, args.phase_step, args.folder)
     env = spice.Environment()
     values = constants.load()
-    made_by = f"make plant-cases (signoff sim signoff/waimea.toml model --corner {env.corner})"
-    if args.command != "plant":
-        made_by = f"signoff sim signoff/waimea.toml model --corner {env.corner}, the bands that the figures read"
-    corner = measure_corner(env, made_by, values, full=args.command == "plant")
+    from .noise import commit
+
+    run = "make plant-cases" if args.command == "plant" else "the model bench"
+    made_by = f"{run}, signoff sim signoff/waimea.toml model --corner {env.corner} on commit {commit()}"
+    corner = measure_corner(env, made_by, values)
     path = env.folder / f"plant_{env.corner}.json"
     corner.plant.save(path)
     print(f"plant written to {path}")
     report_plant(corner)
+    for name, value in tuning.table_figures(LEVELS, corner.plant.tuning_hz, corner.stress).items():
+        print(f"{name} = {value:.4f}")
+    sys.stdout.flush()
     if args.command == "plant":
         print(f"cpu_s = {corner.cpu + resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
         return 0
@@ -513,7 +415,7 @@ def bench(argv):
     sys.stdout.flush()
 
     for reference in LOCK_REFERENCES:
-        result = lock_figures(corner, reference, values, path)
+        result = lock_time(corner.plant, reference, values)
         moved = f", {result['band_moves']} band move" if result["band_moves"] else ""
         print(f"at {reference / 1e6:.0f} MHz: band {result['band']} code {result['code']}{moved}")
         print(f"lock_us = {result['lock_s'] * 1e6:.2f}")

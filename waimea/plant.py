@@ -2,6 +2,7 @@
 import bisect
 import json
 import math
+import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -16,6 +17,7 @@ FILTER_KEYS = ("r1", "c1", "r2", "c2", "c3")
 TRANSFER_KEYS = ("frequency_hz", "gain_hz_per_v_re", "gain_hz_per_v_im")
 OPTIONAL_KEYS = ("control_transfer", "charge_curve")
 JSON_NAMES = {"tuning_hz": "vco_hz"}    # the method vco_hz interpolates the table
+VIEW = re.compile(r"^(schematic|plan|extracted [a-z0-9_]+( and [a-z0-9_]+)*)$")
 
 
 class PlantError(MeasurementError):
@@ -220,7 +222,7 @@ class Plant:
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise PlantError(f"{name} must be a positive number, not {value!r}")
 
-        if self.view not in ("schematic", "extracted", "plan"):
+        if not VIEW.match(str(self.view)):
             raise PlantError(f"unknown view {self.view!r}")
         positive("vdd", self.vdd)
         if self.division != DIVISION:

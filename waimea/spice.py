@@ -2,12 +2,10 @@ import os
 import sys
 import re
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
 
-from . import reuse
 from .measure import MeasurementError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -76,6 +74,40 @@ class Environment:
         return "\n".join(lines)
 
 
+# VIEW
+# signoff heads every cell of the netlist with a comment line, "* NAME" for a schematic and
+# "* NAME, extracted by Magic" for a layout.
+CELL_HEAD = re.compile(r"^\*\s*([A-Za-z_][A-Za-z0-9_]*)(,\s*extracted by Magic)?\s*$")
+
+
+def extracted_cells(text, source="netlist"):
+    """Names of the netlist's cells taken from their layouts, in the netlist's order."""
+    lines = text.splitlines()
+    extracted, cells = [], 0
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].lower() != ".subckt" or len(words) < 2:
+            continue
+        cells += 1
+        match = CELL_HEAD.match(lines[number - 1].strip()) if number else None
+        if match is None or match.group(1).lower() != words[1].lower():
+            raise SimulationError(f"{source}: the cell {words[1]} has no head line that says its view")
+        if match.group(2):
+            extracted.append(match.group(1))
+    if not cells:
+        raise SimulationError(f"{source} holds no cell")
+    return extracted
+
+
+def view(netlist):
+    """The plant's view of a netlist: schematic, or the cells that were extracted."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SimulationError(f"{netlist} is missing")
+    cells = extracted_cells(netlist.read_text(errors="replace"), str(netlist))
+    return "extracted " + " and ".join(cells) if cells else "schematic"
+
+
 def drop_subcircuits(text, names):
     names = {name.lower() for name in names}
     kept, skipping = [], False
@@ -130,26 +162,15 @@ def run(deck, folder, name):
     log_path = folder / f"{name}.log"
     error_path = folder / f"{name}.err"
     deck_path.write_text(deck)
-    taken = reuse.take(deck_path, name)
-    if taken is not None:
-        # An identical deck ran earlier in this sign-off run (module reuse); its results stand for this one.
-        print(f"deck {name}: results taken from the identical deck {taken[0]}, which ran in {taken[1]:.1f} s of CPU",
-              flush=True)
-        text = log_path.read_text(errors="replace")
-        check_log(text + "\n" + error_path.read_text(errors="replace"), log_path, 0)
-        return parse_figures(text), 0.0, text
-    started = time.time_ns()
     # Warnings go to their own file: interleaved with the buffered figures, one split a printed line.
     with open(log_path, "w") as log, open(error_path, "w") as errors:
         process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
                                    stderr=errors, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
-    ended = time.time_ns()
     returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
     check_log(text + "\n" + error_path.read_text(errors="replace"), log_path, returncode)
     cpu = usage.ru_utime + usage.ru_stime
-    reuse.keep(deck_path, name, cpu, started, ended)
     return parse_figures(text), cpu, text
 
 

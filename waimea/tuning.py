@@ -9,12 +9,15 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .measure import MeasurementError, cycle_series, frequency, peak_magnitude, step_spectrum
+from .measure import (MeasurementError, band_overlap, cycle_series, frequency, gain_flatness, peak_magnitude,
+                      secant_gain, step_spectrum)
 
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = 16
 CONTROL_LOW = 0.35
 CONTROL_HIGH = 0.8
+LOCK_WINDOW = (0.44, 0.71)
+TARGET = 32 * 235e6
 SETTLE = 1.5e-9
 STOP = 3.5e-9
 # The kit notes ask for 50 steps a cycle for frequency. The highest frequency the bench meets is 8.20 GHz
@@ -221,13 +224,23 @@ def read_band(path):
     return spice.read_waveforms(path, ("tank", "vctrl", "varp", "varn"))
 
 
-def band_levels(columns, windows):
-    """Frequency in each counting window and the varactor's peak gate-to-bulk voltage."""
+def band_levels(columns, windows, stressed=None):
+    """Frequency in each counting window and the varactor's peak gate-to-bulk voltage.
+
+    The peak is read in the windows of stressed, every window by default.
+    """
     time = columns["time"]
     frequencies = within_step_rule([frequency(time, columns["tank"], 0.0, start=start, stop=stop,
                                               minimum_cycles=COUNTED_CYCLES) for start, stop in windows])
-    stress = max(peak_magnitude(time, columns["vctrl"] - columns[well], windows) for well in ("varp", "varn"))
+    stressed = windows if stressed is None else stressed
+    stress = max(peak_magnitude(time, columns["vctrl"] - columns[well], stressed) for well in ("varp", "varn"))
     return frequencies, stress
+
+
+def in_range(controls):
+    """Which controls lie within CONTROL_LOW to CONTROL_HIGH."""
+    controls = np.asarray(controls, dtype=float)
+    return (controls >= CONTROL_LOW - 1e-9) & (controls <= CONTROL_HIGH + 1e-9)
 
 
 def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS, inputs_only=False):
@@ -235,13 +248,17 @@ def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS, in
 
     One transient a band steps vctrl through the controls; the bands are shared
     out over a few ngspice runs, one thread each. With inputs_only the divider
-    is loaded by the buffers' input stages alone.
+    is loaded by the buffers' input stages alone. The varactor's peak is read
+    at the controls within CONTROL_LOW to CONTROL_HIGH.
     """
     controls = [float(value) for value in controls]
     bands = list(bands)
     if not controls or not bands:
         raise MeasurementError("no control or no band to measure")
     levels, steps, windows, stop = schedule(controls)
+    stressed = [window for window, inside in zip(windows, in_range(controls)) if inside]
+    if not stressed:
+        raise MeasurementError(f"no control within {CONTROL_LOW} to {CONTROL_HIGH} V to read the varactor at")
     saved = ("v(tp)", "v(tn)", "v(vctrl)", "v(xvco.varp)", "v(xvco.varn)")
     vectors = ("v(tp,tn)", "v(vctrl)", "v(xvco.varp)", "v(xvco.varn)")
     shares = [bands[start::workers] for start in range(min(workers, len(bands)))]
@@ -255,11 +272,55 @@ def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS, in
     cpu = sum(run[1] for run in runs)
     table, stress = [], []
     for band in bands:
-        frequencies, peak = band_levels(read_band(env.folder / f"{name}_band_{band}.txt"), windows)
+        frequencies, peak = band_levels(read_band(env.folder / f"{name}_band_{band}.txt"), windows, stressed)
         table.append(frequencies)
         stress.append(peak)
     return np.array(table), np.array(stress), cpu
 
+
+
+# FIGURES OF THE TABLE
+
+def figures_of(low, high):
+    """Output-frequency figures of the bands' two ends (the output runs at half the VCO)."""
+    every = np.concatenate((low, high))
+    step = np.abs(np.diff(0.5 * (low + high)))
+    middle = int(np.argmin(np.abs(0.5 * (low + high) - TARGET)))
+    return {
+        "fout_min_ghz": every.min() / 2e9,
+        "fout_max_ghz": every.max() / 2e9,
+        "overlap_steps": band_overlap(low, high),
+        "kvco_mhz_v": secant_gain(low[middle], high[middle], CONTROL_LOW, CONTROL_HIGH) / 1e6,
+        "band_step_mhz": float(np.mean(step)) / 1e6,
+    }
+
+
+def report_table(table, stress):
+    """One line a band: the VCO's frequency at every level and the varactor's peak."""
+    for band, row in enumerate(table):
+        levels = " ".join(f"{value / 1e9:.4f}" for value in row)
+        print(f"band {band:2d}: {levels} GHz at the VCO, {stress[band]:.3f} V peak on the varactor")
+
+
+def table_figures(controls, table, stress):
+    """Range, overlap, gain flatness and varactor stress of a full table, read over CONTROL_LOW to CONTROL_HIGH.
+
+    A wider control span would flatter the range and the overlap, so the levels
+    outside it, which the model reads, are left out here.
+    """
+    controls = np.asarray(controls, dtype=float)
+    table = np.atleast_2d(np.asarray(table, dtype=float))
+    if table.shape != (BANDS, controls.size) or np.size(stress) != BANDS:
+        raise MeasurementError(f"the tuning table must hold {BANDS} bands at {controls.size} controls")
+    ends = [np.flatnonzero(np.isclose(controls, value)) for value in (CONTROL_LOW, CONTROL_HIGH)]
+    if any(found.size != 1 for found in ends):
+        raise MeasurementError(f"the controls do not hold {CONTROL_LOW} and {CONTROL_HIGH} V")
+    inside = in_range(controls)
+    figures = figures_of(table[:, ends[0][0]], table[:, ends[1][0]])
+    figures["kvco_flatness_pct"] = gain_flatness(controls[inside], table[:, inside], (CONTROL_LOW, CONTROL_HIGH),
+                                                 LOCK_WINDOW)
+    figures["varactor_vgb_peak_v"] = float(np.max(stress))
+    return figures
 
 
 # CONTROL STEP

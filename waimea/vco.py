@@ -10,15 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import spice
-from .measure import MeasurementError, average, band_overlap, frequency, gain_flatness, secant_gain
-from .tuning import (BANDS, CONTROL_HIGH, CONTROL_LOW, CONTROL_RESISTANCE, band_script, harness,
-                     tuning)
-
-TARGET = 32 * 235e6
+from .measure import MeasurementError, average, frequency
+from .tuning import CONTROL_RESISTANCE, band_script, harness, report_table, table_figures, tuning
 
 # STEPPED TUNING: this bench's levels
 LEVELS = (0.35, 0.44, 0.53, 0.62, 0.71, 0.80)
-LOCK_WINDOW = (0.44, 0.71)
 
 
 # CONTROL SOURCE
@@ -75,22 +71,6 @@ def control_source(env, band, controls):
     return rows
 
 
-# FIGURES
-
-def figures_of(low, high):
-    """Output-frequency figures of a sweep (the output runs at half the VCO)."""
-    every = np.concatenate((low, high))
-    step = np.abs(np.diff(0.5 * (low + high)))
-    middle = int(np.argmin(np.abs(0.5 * (low + high) - TARGET)))
-    return {
-        "fout_min_ghz": every.min() / 2e9,
-        "fout_max_ghz": every.max() / 2e9,
-        "overlap_steps": band_overlap(low, high),
-        "kvco_mhz_v": secant_gain(low[middle], high[middle], CONTROL_LOW, CONTROL_HIGH) / 1e6,
-        "band_step_mhz": float(np.mean(step)) / 1e6,
-    }
-
-
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="python3 -m waimea.vco")
@@ -109,14 +89,8 @@ def main(argv=None):
     # The oscillator sees the buffers only through their input pairs, so the tuning runs carry the
     # input stages alone.
     table, stress, tuning_cpu = tuning(env, LEVELS, inputs_only=True)
-    low, high = table[:, 0], table[:, -1]
-    for band in range(BANDS):
-        levels = " ".join(f"{value / 1e9:.4f}" for value in table[band])
-        print(f"band {band:2d}: {levels} GHz at the VCO, {stress[band]:.3f} V peak on the varactor")
-    figures = figures_of(low, high)
-    figures["kvco_flatness_pct"] = gain_flatness(LEVELS, table, (CONTROL_LOW, CONTROL_HIGH), LOCK_WINDOW)
-    figures["varactor_vgb_peak_v"] = float(stress.max())
-    for name, value in figures.items():
+    report_table(table, stress)
+    for name, value in table_figures(LEVELS, table, stress).items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_tuning_s = {tuning_cpu:.1f}")
     print(f"cpu_s = {tuning_cpu:.1f}")

@@ -32,6 +32,11 @@ unit = "ps"
 about = "reset overlap of the PFD"
 
 [[bench]]
+name = "model"
+command = "python3 -m waimea.model_bench"
+cell = ["bias", "refbuf", "tspc_div2", "pfd", "cp", "lpf", "preset", "vco", "coil", "cml_div2", "cml2cmos"]
+
+[[bench]]
 name = "loop"
 command = "python3 -m waimea.loop"
 cell = ["bias", "refbuf", "tspc_div2", "pfd", "cp", "lpf", "preset", "vco", "coil", "cml_div2", "cml2cmos"]
