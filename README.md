@@ -673,7 +673,7 @@ from `requirements.txt`:
 | `signoff sim signoff/waimea.toml vco_source --corner tt` | the VCO at its lock band through the tuning runs' control resistor and through the loop filter |
 | `make vco CORNER=tt` | every band at six control voltages with the divider as load, gain flatness, varactor stress |
 | `make model CORNER=tt` | the block characterisation and the sampled loop model at a corner |
-| `make plant-cases` | the model bench's plant command (every band) at tt, ss and ff, copying each corner's plant data into `tests/cases` |
+| `make plant-cases` | the model bench's plant command at tt, ss and ff, copying each corner's plant data, which names its run and view, into `tests/cases` |
 | `make logic` | the cocotb bench of the logic around the model, and the Icarus reset test |
 | `make crossings` | each block bench at the crossings of the specification's ranges |
 | `python3 -m waimea.model step --corner ff --phase-step` | the model against the settling run after a phase step, as a PNG in `doc/` |
@@ -708,7 +708,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | bench | ngspice decks of the blocks, and the behavioural stand-ins used while closing the loop |
 | rtl | the control logic in SystemVerilog, one module a file, with the package of shared constants |
 | tb | the cocotb bench and the Icarus reset test of the logic |
-| waimea | the model, the loop, VCO, pump and logic benches and their measurements (Python); `waimea/tuning.py` holds the VCO's tuning runs that the vco, model, pump, loop, divider and noise benches share, `waimea/spice.py` the solver every deck takes, and `waimea/reuse.py` the key by which a planted fault's rerun takes the spec check's identical decks |
+| waimea | the model, the loop, VCO, pump, pump DAC and logic benches and their measurements (Python); `waimea/tuning.py` holds the VCO's tuning runs that the vco, model, pump, loop, divider and noise benches share, and `waimea/spice.py` the solver every deck takes and the view of the netlist that signoff hands a bench |
 | layout | the klayout.db drawing scripts of the divide-by-two and the VCO core, and the script of their pictures |
 | flow | the OpenROAD configuration, constraints and run script of the logic |
 | signoff | the three configurations, the copied limits and the pending list |
