@@ -42,10 +42,14 @@ model: $(DEPS) layout
 
 # The model bench's plant command measures every block at the corner, writes the plant beside its log and
 # stops before the figures; these copies are generated files, and each names its run.
+# signoff sim reports the model's rows as not measured, since the plant command stops before them, so each
+# corner is judged by the command's own last line.
+PLANT_RUN := build/signoff/waimea.sim.model/spec/model
 plant-cases: $(DEPS) layout
 	@for corner in tt ss ff; do \
-		WAIMEA_MODEL_COMMAND=plant signoff sim $(CONFIG) model --corner $$corner || exit 1; \
-		cp build/signoff/waimea.sim.model/spec/model/$$corner/plant_$$corner.json tests/cases/ || exit 1; \
+		WAIMEA_MODEL_COMMAND=plant signoff sim $(CONFIG) model --corner $$corner; \
+		tail -n 1 $(PLANT_RUN)/$$corner/command.log | grep -q '^cpu_s = ' || exit 1; \
+		cp $(PLANT_RUN)/$$corner/plant_$$corner.json tests/cases/ || exit 1; \
 	done
 
 # The plot is a generated file: the model bench's estimate at tt, drawn by waimea/noise_plot.py.

@@ -13,7 +13,7 @@ findings 23 to 26, 29, 30 and 35 of the plan's design review, section "Review of
 loop gain". Rows 56 to 65 come from one reading of the VCO core's layout plan (note "Layout plan of the
 VCO core") by a reviewer who had no part in it and was given only the plan and the circuit, before the
 core was drawn. Rows 66 to 71 are the findings 42 to 47 of the plan's design review, section "Review of the
-drawn VCO core". Each row gives the failing case, its severity, the fix taken into the
+drawn VCO core", and rows 72 to 75 its findings 48, 50, 51 and 52 of the section "Review of the budget". Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -566,3 +566,40 @@ the item stands in ``signoff/pending``.
      - Not fixed yet: a reference-loss detector clocked from the feedback path that drops lock, raises a
        sticky flag and holds the pump off.
      - None yet; the issue on loss of the reference takes it.
+   * - 72
+     - A cache of deck results stood in the product: the loop bench took the model bench's PFD deck at
+       every corner, and the DAC fault's reruns took 18 of the model bench's 26 decks a corner from the
+       spec check, found through signoff's folders.
+     - major
+     - The cache, its tests and its note are gone. Every figure comes from decks that its own bench
+       simulated in that run, and the DAC fault moved to a short bench (row 74).
+     - The two-core ``.ci/run`` of the README's section "Sign-off budget".
+   * - 73
+     - The VCO was characterised twice a corner: the vco bench ran 16 bands at 0.35 to 0.80 V and the
+       model bench 9 to 11 bands of the same deck at 0.32 to 0.87 V. Merged on the model's levels, range
+       and overlap would be read over a wider span, which flatters both.
+     - minor
+     - The model bench measures every band once at 0.26 to 0.89 V in 90 mV steps, which hold 0.35 and
+       0.8 V, the lock-window points and the model's span, and reads range, overlap, gain flatness and
+       varactor stress over 0.35 to 0.8 V only. The locked range rows read the model bench, and the vco
+       bench judges no row.
+     - Matched runs at tt, ss and ff against the vco and model benches of 06b750e (note "Model bench
+       tuning curves cut to the bands the figures read", section "One table a corner");
+       ``tests/test_vco.py`` checks that the levels outside 0.35 to 0.8 V move no row's figure.
+   * - 74
+     - Without the cache the DAC fault reruns the whole model bench, and one trimmed case may not catch
+       it: at tt the case of 235 MHz in band 8 at code 19 rises only to 3.59 to 3.84 MHz.
+     - major
+     - The project row pump_dac_term on the short dac bench: the crossover departure that the pump's
+       measured currents leave over codes 12 to 31 against a DAC in proportion to its code, at most 3 %
+       (note "The pump DAC's term of the bandwidth stack"). The fault fails it.
+     - The fault's own run at tt, ss and ff in every ``.ci/run`` (60.7, 61.4 and 59.5 % against 2.70,
+       2.95 and 2.32 % on the healthy pump); ``tests/test_dac.py``.
+   * - 75
+     - The logic bench ran on plants from before the drawn core (commit 00d61dd, codes 13 to 15 against
+       18 to 22 now), and every plant called itself schematic.
+     - minor
+     - The plant cases are regenerated with ``make plant-cases`` from the drawn design and name their
+       run and commit. A plant's view names the cells that signoff's netlist took from their layouts.
+     - The logic bench on the new cases in every ``.ci/run``; ``tests/test_model.py`` checks the cases'
+       view and run and the view of a netlist.

@@ -7,6 +7,9 @@ by any figure, so the bench now measures a band's curve only when a figure reads
 measured as a whole curve with the same stepped deck in its own ngspice process, so every band that is
 measured holds exactly the numbers of the full table.
 
+The bench has since gone back to one full table a corner, which the range rows read too (section "One
+table a corner" below).
+
 What each figure reads
   Every read of the tuning table was traced on the plant of the baseline run at tt.
 
@@ -525,3 +528,133 @@ differs by 2.3 s; at ss and ff it read 3.0 and 1.2 % higher after. In the spec c
 share two cores, the saving is small, since the other job takes the idle core. In the planted DAC
 fault, which reruns this bench at every corner after the spec check with at most one other job beside
 it, it shortens each run.
+
+
+One table a corner
+------------------
+
+The vco bench and the model bench both ran the stepped tuning deck at every corner: the vco bench all
+sixteen bands at 0.35 to 0.80 V for the range, overlap, gain flatness and varactor rows, and the model
+bench nine to eleven bands at 0.32 to 0.87 V for the model. The model bench now measures every band once,
+two bands a deck in eight decks, at 0.26 to 0.89 V in the same 90 mV steps. The levels hold 0.35 and
+0.8 V, the lock-window points 0.44 to 0.71 V of the gain flatness, and the model's span, and every level
+is still reached by a step of the same size. The bench prints the range rows, the gain flatness and the
+varactor's peak from that table, read over 0.35 to 0.8 V only, since a wider span would flatter the range
+and the overlap. The vco bench judges no row and stays a make target. The band search over the measured
+bands, the rounds and the lock sequence's extra band are gone, since every band is in the plant.
+
+Each level of 0.35 to 0.8 V is now counted 2.4 ns later after the start than in the vco bench, because the
+0.26 V level comes first. The bank's switch plates still drift there (note "Why the tuning table's points
+drift"), so the rows' figures move a little with the new levels.
+
+Matched runs: ``signoff sim signoff/waimea.toml vco`` and ``model`` on a clean clone of 06b750e and
+``signoff sim signoff/waimea.toml model`` on a clean clone of 311a78f, one run a corner and bench, all nine
+at the same time on the machine's eight cores (before on cores 4 to 7, after on cores 0 to 3), the
+extracted divider and VCO core in each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - fout_min_ghz
+     - at most 3.68
+     - 3.5185
+     - 3.5189
+     - 3.4848
+     - 3.4850
+     - 3.5256
+     - 3.5261
+   * - fout_max_ghz
+     - at least 3.84
+     - 4.0761
+     - 4.0762
+     - 4.1094
+     - 4.1094
+     - 4.0035
+     - 4.0035
+   * - overlap_steps
+     - at least 0.333
+     - 0.9019
+     - 0.8905
+     - 0.6413
+     - 0.6326
+     - 1.1988
+     - 1.1747
+   * - kvco_flatness_pct
+     - at most 10
+     - 7.5618
+     - 7.5623
+     - 9.2281
+     - 9.2377
+     - 10.2751
+     - 11.2998
+   * - varactor_vgb_peak_v
+     - at most 1.6
+     - 1.2363
+     - 1.2365
+     - 1.1484
+     - 1.1482
+     - 1.3149
+     - 1.3147
+   * - bw_mhz, lowest and highest
+     - 2.0 to 4.0
+     - 2.6218, 3.1419
+     - 2.5984, 3.2029
+     - 2.4075, 3.0212
+     - 2.3696, 3.0134
+     - 2.7322, 3.4258
+     - 2.8071, 3.4894
+   * - pm_deg
+     - at least 50
+     - 55.83
+     - 55.86
+     - 55.07
+     - 55.15
+     - 54.99
+     - 55.02
+   * - jitter_ps
+     - at most 1.5
+     - 0.2953
+     - 0.2952
+     - 0.4376
+     - 0.4360
+     - 0.2176
+     - 0.2175
+   * - lock_us, worst (stretch row)
+     - at most 80
+     - 77.61
+     - 77.47
+     - 133.16
+     - 133.37
+     - 76.95
+     - 77.39
+   * - cpu_s, vco and model before, model after
+     -
+     - 755.5 + 697.8
+     - 1227.4
+     - 730.9 + 704.0
+     - 1205.0
+     - 742.7 + 734.9
+     - 1236.6
+
+- The range rows moved by less than a thousandth of their margins, and the varactor's peak by 0.2 mV.
+- The least overlap fell by 0.011, 0.009 and 0.024 steps, 2 to 3 % of its margin.
+- The gain flatness at ff rose from 10.28 to 11.30 % (band 15 at 0.44 V). The row was already missed
+  there and stands in ``signoff/pending``. At tt and ss it moved by 0.01 points. The local gain at 0.44 V
+  is the difference between 0.35 and 0.53 V, so the drift that is left differs between those two
+  levels when both are counted later.
+- The model's crossover moved by up to 0.075 MHz (the lowest at ff, a tenth of its 0.73 MHz margin to
+  2 MHz), since the trim reads the table at the preset levels (0.33 to 0.84 V) and the table's ends moved.
+  The phase margin, jitter, detector, divider and PFD figures moved by far less than a tenth of their
+  margins.
+- The corner's CPU fell by 226, 230 and 241 s (16 %). The tuning table alone took 923.5, 902.1 and
+  916.7 s against 755.5 + 404.2, 730.9 + 407.9 and 742.7 + 428.3 s for the vco bench and the model's
+  tuning rounds. The figures are CPU seconds of runs that shared their cores with the others, so they
+  are larger than on two quiet cores.
