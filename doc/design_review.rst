@@ -601,5 +601,7 @@ the item stands in ``signoff/pending``.
      - minor
      - The plant cases are regenerated with ``make plant-cases`` from the drawn design and name their
        run and commit. A plant's view names the cells that signoff's netlist took from their layouts.
-     - The logic bench on the new cases in every ``.ci/run``; ``tests/test_model.py`` checks the cases'
-       view and run and the view of a netlist.
+     - The logic bench on the new cases in every ``.ci/run``, where trim_weakest_gain fails by 0.02 code
+       and is a listed miss (note "Trim code more than one from K over the gain", section "The weakest
+       gain on the drawn core"; pending item ``logic_trim_weakest_gain``); ``tests/test_model.py`` checks
+       the cases' view and run and the view of a netlist.

@@ -270,8 +270,9 @@ corner, and the loop is the sampled model. The reset test printed ``reset_unknow
        points 0.30 and 0.22
    * - trim_weakest_gain, trim_strongest_gain
      - weakest and strongest gain that a 230 to 240 MHz reference uses at any corner, default K: code within
-       12 to 31 and within one of K over the plant's count difference (21 against 21.84 at ss band 8,
-       20 against 19.78 at ff band 4)
+       12 to 31 and within one of K over the plant's count difference (19 against 18.67 at ff band 5;
+       at ss band 9 the code is 20 against 21.02, a listed miss in ``tb/misses``, note "Trim code more
+       than one from K over the gain")
    * - manual_band_and_code
      - manual band and code reach the outputs, the loop locks, and no search runs
    * - slip_relock

@@ -211,3 +211,51 @@ def test_queue_fails_on_an_unread_case():
 
     with pytest.raises(BenchError, match="third"):
         logic.run_queue(QUEUED, 2, run)
+
+
+# LISTED MISSES
+def test_queue_runs_on_past_a_listed_miss_and_stops_at_the_next_failure():
+    ran = []
+
+    def run(name):
+        ran.append(name)
+        return [name] if name in ("second", "third") else []
+
+    failed, skipped = logic.run_queue(QUEUED, 1, run, first_failure=True, listed={"second": "known"})
+    assert ran == ["first", "second", "third"] and failed == ["second", "third"] and skipped == ["fourth"]
+    ran.clear()
+    failed, skipped = logic.run_queue(QUEUED, 1, run, first_failure=True, listed={"third": "known"})
+    assert ran == ["first", "second"] and failed == ["second"] and skipped == ["third", "fourth"]
+
+
+def test_verdicts_count_a_listed_miss_apart():
+    lines, failures, misses = logic.verdicts(QUEUED, ["second", "third"], ["fourth"], {"third": "counts"})
+    assert lines == ["case first: pass", "case second: FAIL", "case third: FAIL, a listed miss: counts",
+                     "case fourth: FAIL, not run since the bench stopped at its first failure"]
+    assert (failures, misses) == (2, 1)
+
+
+def test_listed_case_that_passes_counts_as_a_failure():
+    lines, failures, misses = logic.verdicts(QUEUED, [], [], {"first": "counts"})
+    assert lines[0] == "case first: pass, but it is listed as a miss in misses"
+    assert (failures, misses) == (1, 0)
+
+
+def test_committed_list_names_cases_of_the_bench():
+    listed = logic.listed_misses(logic.case_names())
+    assert set(listed) <= set(logic.case_names())
+    assert all(reason for reason in listed.values())
+
+
+@pytest.mark.parametrize("text, message", [("first\n", "no reason"), ("first a\nfirst b\n", "twice"),
+                                           ("fifth gone\n", "does not hold")])
+def test_garbled_list_fails(tmp_path, text, message):
+    path = tmp_path / "misses"
+    path.write_text("# case  reason\n" + text)
+    with pytest.raises(BenchError, match=message):
+        logic.listed_misses(QUEUED, path)
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.listed_misses(QUEUED, tmp_path / "misses")

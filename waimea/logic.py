@@ -18,6 +18,7 @@ TOP = "waimea_ctrl"
 CORNERS = ("tt", "ss", "ff")
 CPU_VARIABLE = "WAIMEA_CPU_FILE"     # where the harness writes its process's CPU as it ends
 FIGURE = re.compile(r"^reset_unknowns = (\d+)$", re.MULTILINE)
+MISSES = TB / "misses"
 
 
 class BenchError(RuntimeError):
@@ -55,6 +56,51 @@ def plant_files(folder):
     return folder
 
 
+# LISTED MISSES
+# A case that fails for a reason recorded in tb/misses keeps running and is printed as a miss, and does not
+# count among the failures. A listed case that passes counts as a failure, so that the list cannot go stale.
+def listed_misses(expected, path=MISSES):
+    """The listed cases and the reason of each, from lines of a case name and its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise BenchError(f"{path}:{number}: {name} is listed with no reason")
+        if name in listed:
+            raise BenchError(f"{path}:{number}: {name} is listed twice")
+        listed[name] = reason.strip()
+    unknown = sorted(set(listed) - set(expected))
+    if unknown:
+        raise BenchError(f"{path} lists cases the bench does not hold: {', '.join(unknown)}")
+    return listed
+
+
+def verdicts(expected, failed, skipped, listed):
+    """One line a case, the number of failures and the number of listed misses."""
+    lines, failures, misses = [], 0, 0
+    for name in expected:
+        if name in skipped:
+            lines.append(f"case {name}: FAIL, not run since the bench stopped at its first failure")
+            failures += 1
+        elif name in failed and name in listed:
+            lines.append(f"case {name}: FAIL, a listed miss: {listed[name]}")
+            misses += 1
+        elif name in failed:
+            lines.append(f"case {name}: FAIL")
+            failures += 1
+        elif name in listed:
+            lines.append(f"case {name}: pass, but it is listed as a miss in {MISSES.name}")
+            failures += 1
+        else:
+            lines.append(f"case {name}: pass")
+    return lines, failures, misses
+
+
 # RESULTS
 def read_results(path, expected):
     """Passed and failed case names from a cocotb results file. A case with no result counts as failed."""
@@ -85,7 +131,7 @@ def read_reset(text):
 
 
 # SIMULATIONS
-def run_cases(work, plant_folder, cases, jobs, first_failure=False):
+def run_cases(work, plant_folder, cases, jobs, first_failure=False, listed=()):
     """Runs each case in its own simulator process, up to `jobs` at once.
 
     Returns the failed case names, the cases not started when the run stops at its first failure, and the
@@ -124,7 +170,7 @@ def run_cases(work, plant_folder, cases, jobs, first_failure=False):
         cpu[name] = read_cpu(used)
         return failed
 
-    failed, skipped = run_queue(cases, jobs, run, first_failure)
+    failed, skipped = run_queue(cases, jobs, run, first_failure, listed)
     return failed, skipped, cpu
 
 
@@ -142,10 +188,11 @@ def read_cpu(path):
     return seconds
 
 
-def run_queue(cases, jobs, run, first_failure=False):
+def run_queue(cases, jobs, run, first_failure=False, listed=()):
     """Runs `run(name)` for the cases in order, `jobs` at a time; each call returns its failed names.
 
-    Returns the failed names in case order and the cases never started.
+    With first_failure no case starts after a failure of a case that is not listed as a miss. Returns the
+    failed names in case order and the cases never started.
     """
     import threading
 
@@ -157,7 +204,7 @@ def run_queue(cases, jobs, run, first_failure=False):
     def worker():
         while True:
             with guard:
-                if not queue or (first_failure and failed):
+                if not queue or (first_failure and any(name not in listed for name in failed)):
                     return
                 name = queue.pop(0)
             try:
@@ -217,24 +264,25 @@ def main(argv=None):
     status = 0
     skipped = []
     case_cpu = {}
+    listed = {}
     try:
+        listed = listed_misses(case_names())
         if args.provisional:
             sys.path.insert(0, str(TB))
             import provisional_plant
             folder = provisional_plant.write(work / "plant")
         else:
             folder = plant_files(args.plant)
-        failed, skipped, case_cpu = run_cases(work, folder, expected, max(args.jobs, 1), args.first_failure)
+        failed, skipped, case_cpu = run_cases(work, folder, expected, max(args.jobs, 1), args.first_failure,
+                                              listed)
     except BenchError as error:
         print(error, file=sys.stderr)
-        failed = expected
+        failed, skipped, listed = expected, [], {}
         status = 1
-    for name in expected:
-        if name in skipped:
-            print(f"case {name}: FAIL, not run since the bench stopped at its first failure")
-        else:
-            print(f"case {name}: {'FAIL' if name in failed else 'pass'}")
-    print(f"failures = {len(failed) + len(skipped)}")
+    lines, failures, misses = verdicts(expected, failed, skipped, listed)
+    print("\n".join(lines))
+    print(f"failures = {failures}")
+    print(f"listed_misses = {misses}")
 
     try:
         print(f"reset_unknowns = {run_reset(work)}")

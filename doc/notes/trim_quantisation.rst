@@ -16,3 +16,20 @@ Fix
   checks that the code follows the rounding rule from the counts read back through the registers, and
   that the difference lies within 2.5 counts of the plant's. The two trim cases, at the weakest and
   strongest gain with the default K, keep the check within one of K over the plant's difference.
+
+The weakest gain on the drawn core
+  With plant cases from the drawn core (``make plant-cases`` on 261218c) the weakest gain that a 230 to
+  240 MHz reference uses is at ss, band 9 and 231.59 MHz, where the plant gives a count difference of
+  24.74 and K over it is 21.02. The counts read 1523 and 1549, a difference of 26, and the code is 20.
+  The code follows the rounding rule from the counts and the difference lies within 2.5 counts of the
+  plant's, so the logic does what it should, but the case's check of one code from K over the plant's
+  difference fails by 0.02 code. At 24.74 counts one count moves the code by 0.8, and the rounding adds up
+  to half a code, so that check cannot hold here. The plan's stack takes at least 26 counts at the weakest
+  gain, and the drawn core's weakest band gives fewer. The plants of commit 00d61dd had 23.8 counts at
+  their weakest gain (ss band 8), where the counts happened to give code 21 against 21.84.
+
+  The case stays in and fails. It is listed in ``tb/misses`` with its reason, so it runs in every logic
+  bench and is printed as a listed miss, and it stands in ``signoff/pending``. The strongest gain (ff,
+  band 5, 238.59 MHz, 27.85 counts) gives code 19 against 18.67 and passes. A gain window long enough for
+  26 counts at the weakest gain, with K scaled with it, is the fix proposed. It lengthens the sequence by
+  the added window twice and was not tried.

@@ -335,8 +335,8 @@ VCO of 276, 261 and 292 fF, at tt, ss and ff. The same pair of control-step runs
 at its characterisation point, with no phase buffer on the divider, and by the loop bench at the settling
 run's band and start control, with the six buffers. The model bench prints the fitted zero and pole of the
 control path (`control path:`) and writes the measured transfer at 1, 2, 3, 10 and 30 MHz to its plant file.
-The two rows above are from the plant files of `make plant-cases` on commit 00d61dd
-(`tests/cases/plant_{tt,ss,ff}.json`): the zero and pole are those the plant command printed, and the
+The two rows above are from the plant files of `make plant-cases` on commit 00d61dd (then in
+`tests/cases`, since replaced by those of 261218c): the zero and pole are those the plant command printed, and the
 static gain and phase were computed from the stored transfer with `waimea.plant.fit_control_path`, the
 function the loop bench uses. The loop bench prints the static gain of the oscillating VCO beside the
 tuning table's local slope (`static gain of the oscillating VCO`; since 0b2b324 the slope of the table's
@@ -366,10 +366,16 @@ The runs named "first loop" were made on the circuits of the first loop, which t
 ### Logic
 
 The logic bench runs 34 cocotb cases on Icarus around the sampled model, with the plant data of each corner
-in `tests/cases/plant_{tt,ss,ff}.json` (written by `make plant-cases` from the model bench's full plant), and an Icarus
-reset test. Every case passed and no output was unknown after reset, in that run and again on the final
-plant cases and settle counts (`signoff sim signoff/waimea.toml logic`, commit 3cebcf6 with the new plant
-cases, 728 s of CPU). The planted band-search fault (a search that steps the wrong way on a high count) made
+in `tests/cases/plant_{tt,ss,ff}.json`, and an Icarus reset test. The plant cases are those of `make
+plant-cases` on 261218c, with the drawn divider and VCO core extracted, and each names its run and view. On
+them 33 cases pass and no output is unknown after reset (`python3 -m waimea.logic --jobs 6`). The case
+trim_weakest_gain fails: at ss, band 9 and 231.59 MHz the code is 20 against K over the plant's count
+difference (21.02), one code and 0.02 off, since at 24.74 counts one count moves the code by 0.8. The
+logic follows its rounding rule there. The case is listed in `tb/misses` with that reason, so every run
+prints it as a listed miss (`listed_misses`) that the row logic_bench does not count, and a listed case
+that passes counts as a failure. It stands in `signoff/pending` (note "Trim code more than one from K over
+the gain", section "The weakest gain on the drawn core"). The plant cases of commit 00d61dd, from before
+the drawn core, passed every case. The planted band-search fault (a search that steps the wrong way on a high count) made
 18 of 34 cases fail when it was applied by hand to a copy; sign-off applies it in every run.
 
 Each case runs in its own simulator process, since a process that ran many cases slowed down case after
