@@ -563,7 +563,7 @@ def plot_tuning(curves, target, view, label, path):
         axis.axhspan(*target, color="0.88", zorder=0)
         colours = plt.cm.viridis(np.linspace(0.0, 0.9, len(table)))
         for band, (row, colour) in enumerate(zip(table, colours)):
-            axis.plot(levels, row, color=colour, marker=".", markersize=4, linewidth=1.0,
+            axis.plot(levels, row, color=colour, marker=".", markersize=2, linewidth=0.8,
                       label=str(band) if band % 5 == 0 else None)
         axis.set_title(corner)
         axis.set_xlabel("vctrl (V)")

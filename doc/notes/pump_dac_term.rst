@@ -23,7 +23,7 @@ the whole model bench at every corner. It now fails this row in its own run of t
 .. list-table::
    :header-rows: 1
 
-   * - Run (``signoff sim signoff/waimea.toml dac``, 11e17b1)
+   * - Two-core ``.ci/run`` of dc2d9b0, spec check and the fault's own run
      - tt
      - ss
      - ff
@@ -32,13 +32,17 @@ the whole model bench at every corner. It now fails this row in its own run of t
      - 2.95 (code 12)
      - 2.32 (code 12)
    * - bw_departure_pct, with the fault
-     - 60.7 (code 12)
-     - 61.4 (code 12)
-     - 59.5 (code 12)
+     - 60.65 (code 12)
+     - 61.43 (code 12)
+     - 59.46 (code 12)
    * - cpu_s, healthy
-     - 20.6
-     - 22.4
+     - 24.5
+     - 21.6
+     - 26.0
+   * - cpu_s, with the fault
      - 24.1
+     - 24.2
+     - 29.0
 
 On the healthy pump the current sits a little above the fitted line at low codes and a little below at
 high codes, so code 12 is the worst, 3.1 % high at tt. With the fault code 12 carries a third of its
