@@ -580,9 +580,9 @@ the item stands in ``signoff/pending``.
        and overlap would be read over a wider span, which flatters both.
      - minor
      - The model bench measures every band once at 0.26 to 0.89 V in 90 mV steps, which hold 0.35 and
-       0.8 V, the lock-window points and the model's span, and reads range, overlap, gain flatness and
-       varactor stress over 0.35 to 0.8 V only. The locked range rows read the model bench, and the vco
-       bench judges no row.
+       0.8 V, the lock-window points and the model's span, and reads range, overlap and gain flatness over
+       0.35 to 0.8 V only, and the varactor's peak over every level, since the preset's low level lies
+       below 0.35 V at ss. The locked range rows read the model bench, and the vco bench judges no row.
      - Matched runs at tt, ss and ff against the vco and model benches of 06b750e (note "Model bench
        tuning curves cut to the bands the figures read", section "One table a corner");
        ``tests/test_vco.py`` checks that the levels outside 0.35 to 0.8 V move no row's figure.

@@ -224,16 +224,12 @@ def read_band(path):
     return spice.read_waveforms(path, ("tank", "vctrl", "varp", "varn"))
 
 
-def band_levels(columns, windows, stressed=None):
-    """Frequency in each counting window and the varactor's peak gate-to-bulk voltage.
-
-    The peak is read in the windows of stressed, every window by default.
-    """
+def band_levels(columns, windows):
+    """Frequency in each counting window and the varactor's peak gate-to-bulk voltage."""
     time = columns["time"]
     frequencies = within_step_rule([frequency(time, columns["tank"], 0.0, start=start, stop=stop,
                                               minimum_cycles=COUNTED_CYCLES) for start, stop in windows])
-    stressed = windows if stressed is None else stressed
-    stress = max(peak_magnitude(time, columns["vctrl"] - columns[well], stressed) for well in ("varp", "varn"))
+    stress = max(peak_magnitude(time, columns["vctrl"] - columns[well], windows) for well in ("varp", "varn"))
     return frequencies, stress
 
 
@@ -248,17 +244,13 @@ def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS, in
 
     One transient a band steps vctrl through the controls; the bands are shared
     out over a few ngspice runs, one thread each. With inputs_only the divider
-    is loaded by the buffers' input stages alone. The varactor's peak is read
-    at the controls within CONTROL_LOW to CONTROL_HIGH.
+    is loaded by the buffers' input stages alone.
     """
     controls = [float(value) for value in controls]
     bands = list(bands)
     if not controls or not bands:
         raise MeasurementError("no control or no band to measure")
     levels, steps, windows, stop = schedule(controls)
-    stressed = [window for window, inside in zip(windows, in_range(controls)) if inside]
-    if not stressed:
-        raise MeasurementError(f"no control within {CONTROL_LOW} to {CONTROL_HIGH} V to read the varactor at")
     saved = ("v(tp)", "v(tn)", "v(vctrl)", "v(xvco.varp)", "v(xvco.varn)")
     vectors = ("v(tp,tn)", "v(vctrl)", "v(xvco.varp)", "v(xvco.varn)")
     shares = [bands[start::workers] for start in range(min(workers, len(bands)))]
@@ -272,7 +264,7 @@ def tuning(env, controls, bands=range(BANDS), name="tuning", workers=WORKERS, in
     cpu = sum(run[1] for run in runs)
     table, stress = [], []
     for band in bands:
-        frequencies, peak = band_levels(read_band(env.folder / f"{name}_band_{band}.txt"), windows, stressed)
+        frequencies, peak = band_levels(read_band(env.folder / f"{name}_band_{band}.txt"), windows)
         table.append(frequencies)
         stress.append(peak)
     return np.array(table), np.array(stress), cpu
@@ -303,10 +295,13 @@ def report_table(table, stress):
 
 
 def table_figures(controls, table, stress):
-    """Range, overlap, gain flatness and varactor stress of a full table, read over CONTROL_LOW to CONTROL_HIGH.
+    """Range, overlap and gain flatness of a full table, read over CONTROL_LOW to CONTROL_HIGH, and the
+    varactor's peak over every level.
 
     A wider control span would flatter the range and the overlap, so the levels
-    outside it, which the model reads, are left out here.
+    outside it, which the model reads, are left out of those. The varactor is
+    stressed most at the lowest control, and the preset's low level lies below
+    CONTROL_LOW at ss, so its peak is read at every level measured.
     """
     controls = np.asarray(controls, dtype=float)
     table = np.atleast_2d(np.asarray(table, dtype=float))

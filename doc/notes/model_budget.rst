@@ -538,9 +538,8 @@ sixteen bands at 0.35 to 0.80 V for the range, overlap, gain flatness and varact
 bench nine to eleven bands at 0.32 to 0.87 V for the model. The model bench now measures every band once,
 two bands a deck in eight decks, at 0.26 to 0.89 V in the same 90 mV steps. The levels hold 0.35 and
 0.8 V, the lock-window points 0.44 to 0.71 V of the gain flatness, and the model's span, and every level
-is still reached by a step of the same size. The bench prints the range rows, the gain flatness and the
-varactor's peak from that table, read over 0.35 to 0.8 V only, since a wider span would flatter the range
-and the overlap. The vco bench judges no row and stays a make target. The band search over the measured
+is still reached by a step of the same size. The bench prints the range rows and the gain flatness from
+that table, read over 0.35 to 0.8 V only, since a wider span would flatter the range and the overlap. The vco bench judges no row and stays a make target. The band search over the measured
 bands, the rounds and the lock sequence's extra band are gone, since every band is in the plant.
 
 Each level of 0.35 to 0.8 V is now counted 2.4 ns later after the start than in the vco bench, because the
@@ -644,7 +643,8 @@ extracted divider and VCO core in each.
      - 742.7 + 734.9
      - 1236.6
 
-- The range rows moved by less than a thousandth of their margins, and the varactor's peak by 0.2 mV.
+- The range rows moved by less than a thousandth of their margins, and the varactor's peak, read then over
+  0.35 to 0.8 V, by 0.2 mV.
 - The least overlap fell by 0.011, 0.009 and 0.024 steps, 2 to 3 % of its margin.
 - The gain flatness at ff rose from 10.28 to 11.30 % (band 15 at 0.44 V). The row was already missed
   there and stands in ``signoff/pending``. At tt and ss it moved by 0.01 points. The local gain at 0.44 V
@@ -658,3 +658,12 @@ extracted divider and VCO core in each.
   916.7 s against 755.5 + 404.2, 730.9 + 407.9 and 742.7 + 428.3 s for the vco bench and the model's
   tuning rounds. The figures are CPU seconds of runs that shared their cores with the others, so they
   are larger than on two quiet cores.
+
+Varactor stress over every level
+  The varactor's gate-to-bulk voltage is largest at the lowest control, and the preset's low level lies
+  at 0.33 V at ss, below the 0.35 V where the runs above read it. The bench therefore reads the peak at
+  every level of its table, 0.26 to 0.89 V. On the band files of the two-core run of dc2d9b0, read with
+  the bench's own function over every window, the peak is 1.3311, 1.2416 and 1.4104 V at tt, ss and ff
+  (1.2365, 1.1482 and 1.3147 V over 0.35 to 0.8 V), against 1.6 V. The largest stands at 0.26 V in every
+  corner. No bench run printed these figures before the change; the next sign-off run prints them.
+

@@ -107,7 +107,7 @@ print; the other rows' figures, read from both runs' tables, are the same in bot
 | Lowest and highest output frequency | 3.519 / 3.485 / 3.526, 4.076 / 4.109 / 4.004 GHz | 3.519 / 3.485 / 3.526, 4.076 / 4.109 / 4.004 GHz |
 | Least band overlap | 0.90 / 0.64 / 1.20 | 0.89 / 0.63 / 1.17 |
 | Gain flatness (project row, at most 10 %) | 7.56 / 9.23 / 10.28 % | 7.56 / 9.24 / 11.30 % |
-| Varactor peak gate-to-bulk voltage | 1.24 / 1.15 / 1.31 V | 1.24 / 1.15 / 1.31 V |
+| Varactor peak gate-to-bulk voltage (row varactor_stress, at most 1.6 V) | 1.24 / 1.15 / 1.31 V | 1.24 / 1.15 / 1.31 V, read over 0.35 to 0.8 V; 1.33 / 1.24 / 1.41 V over every level of the table, 0.26 to 0.89 V, as the bench reads it since |
 | Crossover, every band and lock point | 2.63-3.14 / 2.41-3.02 / 2.74-3.42 MHz | 2.60-3.20 / 2.37-3.01 / 2.81-3.49 MHz |
 | Phase margin, worst | 55.8 / 55.1 / 55.0 deg | 55.9 / 55.2 / 55.0 deg |
 | Jitter estimate | 0.295 / 0.437 / 0.218 ps | 0.295 / 0.436 / 0.218 ps |
@@ -117,7 +117,11 @@ print; the other rows' figures, read from both runs' tables, are the same in bot
 
 The gain flatness at ff rose by a point because the drift that is left at 0.35 and 0.53 V differs when
 both are counted later; the row was missed there before and stays pending (note "Model bench tuning curves
-cut to the bands the figures read", section "One table a corner").
+cut to the bands the figures read", section "One table a corner"). Since that run the bench reads the
+varactor's peak at every level of its table, because the preset's low level lies at 0.33 V at ss and the
+varactor is stressed most at the lowest control. The figures over every level in the table were read from
+that run's own band files with the bench's function, not printed by a bench; the datasheet keeps the
+run's printed 1.3147 V.
 
 ### Figures that moved with the drawn core
 
