@@ -45,26 +45,26 @@ xi3n band3b band3 vss vss sg13_lv_nmos w=1u l=0.13u
 xc0p tp b0p cap_cmim w=4.12u l=4.12u
 xc0n tn b0n cap_cmim w=4.12u l=4.12u
 xs0 b0p band0 b0n vss sg13_lv_nmos w=15u l=0.13u ng=2 ; branch Q about 35 when closed; 7.5 um fingers in every bit
-xr0p b0p band0b vss rppd w=0.5u l=60u ; 31k
-xr0n b0n band0b vss rppd w=0.5u l=60u
+xr0p b0p band0b vss rppd w=0.5u l=10u b=5 ; 32.5 k in six 10 um stripes
+xr0n b0n band0b vss rppd w=0.5u l=10u b=5
 
 xc1p tp b1p cap_cmim w=4.1u l=8.1u
 xc1n tn b1n cap_cmim w=4.1u l=8.1u
 xs1 b1p band1 b1n vss sg13_lv_nmos w=30u l=0.13u ng=4
-xr1p b1p band1b vss rppd w=0.5u l=60u
-xr1n b1n band1b vss rppd w=0.5u l=60u
+xr1p b1p band1b vss rppd w=0.5u l=10u b=5
+xr1n b1n band1b vss rppd w=0.5u l=10u b=5
 
 xc2p tp b2p cap_cmim w=8u l=8.05u
 xc2n tn b2n cap_cmim w=8u l=8.05u
 xs2 b2p band2 b2n vss sg13_lv_nmos w=60u l=0.13u ng=8
-xr2p b2p band2b vss rppd w=0.5u l=60u
-xr2n b2n band2b vss rppd w=0.5u l=60u
+xr2p b2p band2b vss rppd w=0.5u l=10u b=5
+xr2n b2n band2b vss rppd w=0.5u l=10u b=5
 
 xc3p tp b3p cap_cmim w=8u l=16u
 xc3n tn b3n cap_cmim w=8u l=16u
 xs3 b3p band3 b3n vss sg13_lv_nmos w=120u l=0.13u ng=16
-xr3p b3p band3b vss rppd w=0.5u l=60u
-xr3n b3n band3b vss rppd w=0.5u l=60u
+xr3p b3p band3b vss rppd w=0.5u l=10u b=5
+xr3n b3n band3b vss rppd w=0.5u l=10u b=5
 
 * FIXED TANK CAPACITANCE
 xcf1 tp tn cap_cmim w=2.75u l=2.75u ; sets band 0 at the top of the range with the drawn core's wiring

@@ -390,8 +390,9 @@ for side, strap in ((P_SIDE, 99.9), (N_SIDE, 102.4)):
 # CAPACITOR BANK
 # Bits 0 to 3 upwards, the largest nearest the coil. Per bit: the p and n capacitors against their lines,
 # the switch on the axis between their bottom plates (even stripes to the p plate, odd to the n plate,
-# both joined at the same height), and the plate resistors in columns outside the lines, six 10 um
-# segments in series (the kit's rppd repeats l for every bend, doc/notes/rppd_pcell_bends.rst).
+# both joined at the same height), and the plate resistors outside the lines, each one rppd bent into
+# six 10 um stripes (b = 5). The kit's l is one stripe's length (doc/notes/rppd_pcell_bends.rst), and an
+# odd b brings both ends to the foot.
 BANK = [  # capacitor w, l, switch fingers of 7.5 um
     (4.12, 4.12, 2),
     (4.1, 8.1, 4),
@@ -401,7 +402,7 @@ BANK = [  # capacitor w, l, switch fingers of 7.5 um
 BANK_Y = 107.0
 ROW_GAP = 2.4
 RESISTOR_X = 25.0
-SEGMENTS, SEGMENT_PITCH = 6, 1.5
+RESISTOR_WIDTH = 3.9  # the bent rppd's poly, six stripes at 0.68 um pitch
 DECODER_X = 37.5
 row_y = BANK_Y
 for bit, (cap_w, cap_l, fingers) in enumerate(BANK):
@@ -429,23 +430,17 @@ for bit, (cap_w, cap_l, fingers) in enumerate(BANK):
     for side in SIDES:
         side.place(pcell("cmim", w=f"{cap_w}u", l=f"{cap_l}u"), CAP_EDGE - cap_w, row_y, cap_w)
         side.box("m5", half + 0.8, join - 0.9, CAP_EDGE - cap_w, join + 0.9)
-        # plate resistor: the first segment's lower end on the plate, the last's on band<bit>b
-        segments = [RESISTOR_X + SEGMENT_PITCH * i for i in range(SEGMENTS)]
-        for x in segments:
-            side.place(pcell("rppd", w="0.5u", l="10u"), x, row_y + 1.0, 0.5)
-        low, high = (row_y + 0.57, row_y + 0.93), (row_y + 11.07, row_y + 11.43)
-        for i in range(SEGMENTS - 1):
-            y = high if i % 2 == 0 else low
-            side.box("m1", segments[i] + 0.02, y[0], segments[i + 1] + 0.48, y[1])
-        stack(side, segments[0] + 0.25, row_y + 0.75, "m1", "m5")
-        side.box("m5", CAP_EDGE, row_y + 0.45, segments[0] + 0.56, row_y + 1.05)
-        end = segments[-1] + 0.25
-        side.box("m1", end - 0.23, low[0], end + 1.05, low[1])
-        side.box("m1", end + 0.75, low[0], end + 1.05, row_y + 4.15)
+        # plate resistor: the inner end on the plate, the outer on band<bit>b
+        side.place(pcell("rppd", w="0.5u", l="10u", b=5), RESISTOR_X, row_y + 1.0, RESISTOR_WIDTH)
+        stack(side, RESISTOR_X + 0.25, row_y + 0.75, "m1", "m5")
+        side.box("m5", CAP_EDGE, row_y + 0.45, RESISTOR_X + 0.56, row_y + 1.05)
+        end = RESISTOR_X + RESISTOR_WIDTH - 0.25
+        side.box("m1", end - 0.23, row_y + 0.56, end + 1.05, row_y + 0.93)
+        side.box("m1", end + 0.75, row_y + 0.56, end + 1.05, row_y + 4.15)
         stack(side, end + 0.9, row_y + 4.0, "m1", "m3")
     # decoder: band<bit>b across the cell on Metal3
     inverse_line = row_y + 4.0
-    CENTRE.box("m3", -(DECODER_X + 0.2), inverse_line - 0.2, segments[-1] + 1.35, inverse_line + 0.2)
+    CENTRE.box("m3", -(DECODER_X + 0.2), inverse_line - 0.2, end + 1.1, inverse_line + 0.2)
     nmos = Device(P_SIDE, "nmos", DECODER_X, row_y + 2.0, 1, 1.0, 0.13)
     pmos = Device(P_SIDE, "pmos", DECODER_X, row_y + 5.0, 1, 2.0, 0.13, gate_up=False)
     gate_x = nmos.gate(0)

@@ -4,6 +4,9 @@ import pytest
 from waimea import characterise, noise, spice
 from waimea.measure import MeasurementError
 
+# a fitted control input of the VCO at tt
+INPUTS = {"c_direct": 5.9e-15, "r_direct": 1.4e9, "c_varactor": 2.3e-13, "c_couple": 1.0e-12, "r_bias": 650.0}
+
 
 @pytest.fixture
 def env(signoff_corner):
@@ -112,7 +115,7 @@ def test_cycle_charges_with_one_aligned_cycle_follow_each_swept_cycle():
 
 def test_curve_deck_with_one_aligned_cycle_starts_early(env):
     start = 0.2e-9 + characterise.PERIOD / 2
-    deck = characterise.curve_deck(env, 14, 0.575, offsets=(-10e-12, 10e-12), warm=1, start=start)
+    deck = characterise.curve_deck(env, 14, 0.575, INPUTS, offsets=(-10e-12, 10e-12), warm=1, start=start)
     reference = next(line for line in deck.splitlines() if line.startswith("vref "))
     rises = [float(value) for value in reference.split()[5::8]]
     assert rises == pytest.approx([start, start + characterise.PERIOD + 10e-12, start + 2 * characterise.PERIOD],
@@ -145,3 +148,20 @@ def test_no_code_for_the_charge_curve_fails():
     from waimea.model_bench import curve_code
     with pytest.raises(MeasurementError):
         curve_code([])
+
+
+def test_curve_deck_drives_the_loaded_filter(env):
+    deck = characterise.curve_deck(env, 14, 0.575, INPUTS, offsets=(-10e-12, 10e-12))
+    lines = deck.splitlines()
+    assert "vprobe out cp_out 0" in lines
+    assert "xlpf cp_out vctrl 0 lpf" in lines
+    assert "cvaractor vctrl gate 2.3000e-13" in lines
+    assert not any(line.startswith("vhold") for line in lines)
+    assert "wrdata curve_14.txt i(vprobe)" in lines
+    assert ".ic v(vctrl)=0.57500 v(cp_out)=0.57500 v(xlpf.zero)=0.57500" in lines
+
+
+def test_curve_deck_without_a_whole_control_input_fails(env):
+    partial = {key: value for key, value in INPUTS.items() if key != "r_bias"}
+    with pytest.raises(MeasurementError, match="lacks r_bias"):
+        characterise.curve_deck(env, 14, 0.575, partial)

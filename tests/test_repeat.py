@@ -14,6 +14,9 @@ import pytest
 
 from waimea import characterise, loop, spice
 
+# a fitted control input of the VCO at tt
+INPUTS = {"c_direct": 5.9e-15, "r_direct": 1.4e9, "c_varactor": 2.3e-13, "c_couple": 1.0e-12, "r_bias": 650.0}
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # The control input of the oscillating VCO as the loop bench fitted it at ff: the gate node's corner
@@ -72,7 +75,7 @@ def kit_environment(folder):
         f".lib {models / 'cornerHBT.lib'} hbt_typ", f".lib {models / 'cornerDIO.lib'} dio_tt",
         ".temp 27", ".param vdd=1.2", ""]))
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "circuit" / f"{cell}.sp").read_text() + "\n" for cell in ("refbuf", "pfd", "cp")))
+    netlist.write_text("".join((ROOT / "circuit" / f"{cell}.sp").read_text() + "\n" for cell in ("refbuf", "pfd", "cp", "lpf", "preset")))
     init = folder / "init"
     init.mkdir()
     (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
@@ -90,7 +93,7 @@ def test_charge_curve_deck_repeats(tmp_path, monkeypatch):
     lags = (-10e-12, 0.0, 10e-12)
     runs = []
     for attempt in range(2):
-        _, _, _ = spice.run(characterise.curve_deck(env, 14, 0.575, offsets=lags), env.folder, f"repeat_{attempt}")
+        _, _, _ = spice.run(characterise.curve_deck(env, 14, 0.575, INPUTS, offsets=lags), env.folder, f"repeat_{attempt}")
         columns = spice.read_waveforms(env.folder / "curve_14.txt", ("current",))
         runs.append(characterise.cycle_charges(columns["time"], columns["current"], offsets=lags))
     assert runs[0][2] > runs[0][1] > runs[0][0]     # a late feedback pumps up

@@ -6,6 +6,9 @@ import pytest
 
 from waimea import characterise, core, loop, noise, pump, spice, tuning
 
+# a fitted control input of the VCO at tt
+INPUTS = {"c_direct": 5.9e-15, "r_direct": 1.4e9, "c_varactor": 2.3e-13, "c_couple": 1.0e-12, "r_bias": 650.0}
+
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK_DECKS = sorted((ROOT / "bench").glob("*.sp"))
 ANALYSES = ("tran", "noise", "ac", "dc", "op")
@@ -71,7 +74,7 @@ def test_transients_of_the_command_benches_solve_with_klu(signoff_corner, captur
     decks = {
         "tuning": tuning.harness(env) + tuning.band_script([6], env.vdd, 20e-9, ["v(tp,tn)"], "tuning"),
         "pfd": characterise.pfd_deck(env),
-        "charge curve": characterise.curve_deck(env, 20, 0.575),
+        "charge curve": characterise.curve_deck(env, 20, 0.575, INPUTS),
         "preset": characterise.preset_deck(env, 6),
         "whole loop": "\n".join(characterise.whole_loop(env, 6) + characterise.transient(1e-9, 1e-12, ["v(a)"], "x")),
         "core": core.deck(env, 6, 0.5),

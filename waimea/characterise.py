@@ -189,14 +189,30 @@ def curve_sequence(offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES):
     return [0.0] * warm + list(offsets)
 
 
-def curve_deck(env, code, control, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES, start=CURVE_START):
-    """Reference buffers, PFD and pump at one code into a held output, the feedback lag stepped each cycle."""
+def control_input_lines(inputs, node="vctrl"):
+    """The VCO's fitted control input as elements on node: a direct capacitance and leak, and the varactor
+    in series with its gate node's coupling and bias."""
+    missing = [key for key in INPUT_KEYS if key not in inputs]
+    if missing:
+        raise MeasurementError("the control input lacks " + ", ".join(missing))
+    return [f"cdirect {node} 0 {inputs['c_direct']:.4e}", f"rdirect {node} 0 {inputs['r_direct']:.4e}",
+            f"cvaractor {node} gate {inputs['c_varactor']:.4e}", f"ccouple gate 0 {inputs['c_couple']:.4e}",
+            f"rbias gate 0 {inputs['r_bias']:.4e}"]
+
+
+def curve_deck(env, code, control, inputs, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES, start=CURVE_START):
+    """Reference buffers, PFD and pump at one code into the loaded filter, the feedback lag stepped each cycle.
+
+    The pump drives the filter, the idle preset and the VCO's fitted control input, as in the loop, and its
+    charge is counted through vprobe. Into a held output the same pump gave 8 % more charge per unit of
+    phase error at ff (note "The model's loop gain at low control voltage").
+    """
     vdd = env.vdd
     sequence = curve_sequence(offsets, warm)
     reference = [start + k * PERIOD + max(-lag, 0.0) for k, lag in enumerate(sequence)]
     feedback = [start + k * PERIOD + max(lag, 0.0) for k, lag in enumerate(sequence)]
     lines = [f"detector and pump charge curve at code {code}", env.preamble(), f"vsup vdd 0 {vdd}",
-             f"vreference vdd_reference 0 {vdd}", f"ven en 0 {vdd}"]
+             f"vreference vdd_reference 0 {vdd}", f"ven en 0 {vdd}", "vlow low 0 0"]
     lines += levels("code", code, 5, vdd)
     lines += [
         f"vref ref_source 0 {pwl_clock(reference, vdd)}",
@@ -210,20 +226,24 @@ def curve_deck(env, code, control, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
         "xiref vdd_reference iref 0 rppd w=1u l=170u",
         "xpump vdd 0 up upb dn dnb en code0 code1 code2 code3 code4 iref out cp",
-        f"vhold out 0 dc {control}",
+        "vprobe out cp_out 0",
+        "xlpf cp_out vctrl 0 lpf",
+        "xpreset vdd 0 low low vctrl preset",
+        *control_input_lines(inputs),
+        f".ic v(vctrl)={control:.5f} v(cp_out)={control:.5f} v(xlpf.zero)={control:.5f}",
     ]
     stop = start + (len(sequence) - 0.5) * PERIOD
-    lines += [".option method=trap", spice.KLU, ".save i(vhold)"]
+    lines += [".option method=trap", spice.KLU, ".save i(vprobe)"]
     lines += control_lines()
-    lines += [f"tran 2p {stop:.6e} 0 {CURVE_STEP_MAX}", f"wrdata curve_{code}.txt i(vhold)", "quit", ".endc",
+    lines += [f"tran 2p {stop:.6e} 0 {CURVE_STEP_MAX}", f"wrdata curve_{code}.txt i(vprobe)", "quit", ".endc",
               ".end", ""]
     return "\n".join(lines)
 
 
 def cycle_charges(time, current, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES, start=CURVE_START):
-    """Charge into the held output in each swept cycle, a window of one period centred on its edges.
+    """Charge into the filter in each swept cycle, a window of one period centred on its edges.
 
-    The current is i(vhold), positive when the pump drives the output up, so a late feedback gives a
+    The current is i(vprobe), positive when the pump drives the filter up, so a late feedback gives a
     positive charge.
     """
     charges = []
@@ -233,10 +253,10 @@ def cycle_charges(time, current, offsets=CURVE_OFFSETS, warm=CURVE_WARM_CYCLES, 
     return np.array(charges)
 
 
-def charge_curve(env, code, control, warm=CURVE_WARM_CYCLES, start=CURVE_START):
-    """Q(dt) at one code: offsets in seconds, charges in coulombs, and the CPU seconds."""
+def charge_curve(env, code, control, inputs, warm=CURVE_WARM_CYCLES, start=CURVE_START):
+    """Q(dt) at one code into the loaded filter: offsets in seconds, charges in coulombs, and the CPU seconds."""
     name = f"model_curve_{code}"
-    _, cpu, _ = spice.run(curve_deck(env, code, control, warm=warm, start=start), env.folder, name)
+    _, cpu, _ = spice.run(curve_deck(env, code, control, inputs, warm=warm, start=start), env.folder, name)
     columns = spice.read_waveforms(env.folder / f"curve_{code}.txt", ("current",))
     charges = cycle_charges(columns["time"], columns["current"], warm=warm, start=start)
     offsets = np.asarray(CURVE_OFFSETS)

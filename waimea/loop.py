@@ -430,16 +430,17 @@ def agreement_plant(env, band, curve, ends, probe, control, code):
     """
     with ThreadPoolExecutor(max_workers=5) as pool:
         pump_job = pool.submit(measure_blocks.pump_table, env, codes=sorted({code, FULL_SCALE}))
-        curve_job = pool.submit(measure_blocks.charge_curve, env, code, control)
         pfd_job = pool.submit(measure_blocks.pfd_overlap, env)
         filter_job = pool.submit(measure_blocks.filter_two_port, env, band, control)
         path_job = pool.submit(measure_blocks.control_path, env, band, control)
+        transfer, oscillating, path_cpu = path_job.result()
+        frequency, two_port, at_rest, filter_cpu = filter_job.result()
+        inputs, input_misfit, how = measure_blocks.control_input(frequency, at_rest, oscillating)
+        # the curve's pump drives the filter and this control input, as in the settling run
+        curve_job = pool.submit(measure_blocks.charge_curve, env, code, control, inputs)
         up, down, pump_cpu = pump_job.result()
         offsets, charges, curve_cpu = curve_job.result()
         overlap, pfd_cpu = pfd_job.result()
-        frequency, two_port, at_rest, filter_cpu = filter_job.result()
-        transfer, oscillating, path_cpu = path_job.result()
-    inputs, input_misfit, how = measure_blocks.control_input(frequency, at_rest, oscillating)
     impedance, transimpedance = measure_blocks.loaded(two_port, measure_blocks.input_admittance(inputs, frequency))
     elements, filter_misfit = measure_blocks.fit_filter(frequency, impedance, transimpedance)
     controls_v, frequencies = curve

@@ -116,8 +116,13 @@ def measure_corner(env, made_by, values):
         codes = curve_codes(Tuning(LEVELS, table, preset_levels), values)
         print("the trim gives codes " + ", ".join(str(code) for code in codes) + f" with K = {values['K_DEFAULT']}")
         measured = curve_code(codes)
+        # the curve's pump drives the VCO's control input as fitted from the oscillating VCO
+        _, oscillating, _ = futures["path"].result()
+        if oscillating is None:
+            raise MeasurementError("the control path gave no control input of the oscillating VCO")
+        curve_inputs, _, _ = characterise.control_input(None, None, oscillating)
         futures[f"curve {measured}"] = pool.submit(characterise.charge_curve, env, measured, MIDDLE_CONTROL,
-                                                   warm=CURVE_WARM_CYCLES, start=CURVE_START)
+                                                   curve_inputs, warm=CURVE_WARM_CYCLES, start=CURVE_START)
         results = {name: future.result() for name, future in futures.items()}
 
     transfer, oscillating, path_cpu = results["path"]

@@ -33,7 +33,7 @@ CONTROL_RESISTANCE = 1e3
 # Every level, the first included, is reached by a step of the same size, so the
 # little that is left of the coupling network's settling is the same at every level
 # and cancels in the gains. The lead-in is long because the bank's switch plates,
-# held through 31 k, drift the frequency for several nanoseconds after the start.
+# held through 32.5 k, drift the frequency for several nanoseconds after the start.
 START_SETTLE = 5.6e-9
 LEVEL_SETTLE = 1.8e-9
 COUNT = 0.6e-9
