@@ -110,6 +110,28 @@ def test_control_path_fit_returns_zero_and_pole():
     assert tp == pytest.approx(26.5e-9)
 
 
+def test_control_path_that_lags_while_it_rises_keeps_its_zero_and_pole_in_the_left_half_plane():
+    # the oscillating VCO's transfer at ff in band 6 at 0.44 V, read from its plant file
+    frequencies = (1e6, 2e6, 3e6, 10e6, 30e6)
+    magnitudes = np.array([257.65, 257.65, 257.66, 257.77, 258.46]) * 1e6
+    phases = np.radians([-0.046, -0.092, -0.138, -0.466, -1.551])
+    values = magnitudes * np.exp(1j * phases)
+    data = {"frequency_hz": list(frequencies), "gain_hz_per_v_re": list(values.real),
+            "gain_hz_per_v_im": list(values.imag)}
+    gain, tz, tp = model.fit_control_path(data)
+    assert gain == pytest.approx(257.65e6, rel=2e-3)
+    assert tz >= 0.0 and tp >= 0.0
+    # the lag is kept: about 0.14 ns more pole than zero
+    assert tp - tz == pytest.approx(0.144e-9, rel=0.2)
+
+
+def test_control_path_of_a_falling_curve_keeps_its_sign():
+    gain, tz, tp = model.fit_control_path(transfer(-350e6, 0.3e-9, 0.45e-9))
+    assert gain == pytest.approx(-350e6)
+    assert tz == pytest.approx(0.3e-9, rel=1e-3)
+    assert tp == pytest.approx(0.45e-9, rel=1e-3)
+
+
 def test_control_path_with_two_poles_fails():
     data = transfer(350e6, 0.0, 20e-9)
     s = 2j * np.pi * np.array(data["frequency_hz"])

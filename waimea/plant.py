@@ -7,6 +7,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import lsq_linear
 
 from .measure import MeasurementError
 
@@ -296,7 +297,13 @@ def fit_control_path(transfer):
     matrix = np.concatenate([columns.real, columns.imag])
     target = np.concatenate([measured.real, measured.imag])
     scale = np.linalg.norm(matrix, axis=0)
-    solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+    # The zero and pole are held at or above zero: at low control voltage at ff the oscillating VCO's
+    # transfer lags with a magnitude that rises by 0.3 % to 30 MHz, which the free fit gave as a zero and
+    # pole in the right half plane (note "The model's loop gain at low control voltage").
+    sign = 1.0 if measured[0].real >= 0 else -1.0
+    bounds = ([-np.inf, 0.0, 0.0], [np.inf, np.inf, np.inf]) if sign > 0 else \
+        ([-np.inf, -np.inf, 0.0], [np.inf, 0.0, np.inf])
+    solution = lsq_linear(matrix / scale, target, bounds=bounds).x
     gain, gain_tz, tp = solution / scale
     if gain == 0:
         raise PlantError("the control transfer has no static gain")
