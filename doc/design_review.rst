@@ -13,7 +13,8 @@ findings 23 to 26, 29, 30 and 35 of the plan's design review, section "Review of
 loop gain". Rows 56 to 65 come from one reading of the VCO core's layout plan (note "Layout plan of the
 VCO core") by a reviewer who had no part in it and was given only the plan and the circuit, before the
 core was drawn. Rows 66 to 71 are the findings 42 to 47 of the plan's design review, section "Review of the
-drawn VCO core", and rows 72 to 75 its findings 48, 50, 51 and 52 of the section "Review of the budget". Each row gives the failing case, its severity, the fix taken into the
+drawn VCO core", and rows 72 to 78 its findings 48 to 54 of the section "Review of the budget", in the order 48, 50, 51,
+52, 49, 53 and 54. Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -605,3 +606,33 @@ the item stands in ``signoff/pending``.
        and is a listed miss (note "Trim code more than one from K over the gain", section "The weakest
        gain on the drawn core"; pending item ``logic_trim_weakest_gain``); ``tests/test_model.py`` checks
        the cases' view and run and the view of a netlist.
+   * - 76
+     - The model's loop gain departed from the settling run's at low control voltage: at ff the row
+       loop_gain_ratio read 1.081 in band 7 at 0.665 V and 1.109 in band 6 at 0.495 V on the bent
+       plates, against 1.1.
+     - major
+     - The curve deck measured the detector into a held output. Driving the loaded filter, the pump
+       gives 0.897 to 0.952 of that charge slope, the least at low control voltage at ff. The curve deck
+       now drives the filter, the idle preset and the VCO's fitted control input, in the model and loop
+       benches. Every other candidate was checked by a run and ruled out (note "The model's loop gain at
+       low control voltage").
+     - The loop bench at ff on the bent plates, at the bench's own lock point and at the lowest
+       control voltage that a band reaches at 235 MHz, and at tt and ss (note "The model's loop gain at
+       low control voltage", section "Judged"); ``tests/test_model_parts.py`` checks the curve deck's load.
+   * - 77
+     - The budget's arithmetic assumed both cores busy, while runs keep about 1.9 cores busy on average.
+     - minor
+     - Each cut is measured in a matched run before the next is chosen, and the two-core run is
+       recorded with its own wall time and CPU.
+     - The two-core run of the final commit in the README, section "Sign-off budget", with the bent
+       plate resistors' matched runs (note "Bent rppd: l is the length of one stripe").
+   * - 78
+     - The pairs' rf cards double the CPU of every deck that oscillates the core (33.9 and 36.9 s
+       against 74.5 and 91.6 s for one tuning deck at tt).
+     - major
+     - The rf cards' cost is measured in every bench that oscillates the core, for the present finger
+       count and for fewer, wider fingers with the gate resistance of each, before the next issue
+       chooses its fingers.
+     - Matched runs of one deck a bench at tt, for 32 fingers and for 16 of twice the width: about
+       6,760 and 3,350 s of CPU added to a run (note "What the pairs' rf cards cost"); the pairs stay at
+       rfmode=0 in both views until the next change.

@@ -582,9 +582,12 @@ def test_settling_deck_takes_its_step_control_and_keeps_the_dividers_and_preset(
         with pytest.raises(MeasurementError, match="stopped"):
             loop.settling_run(env, curve, 0.575, 300e-12, load, 15, step_max=step_max, trtol=trtol, name=name)
     coarse, fine = decks["coarse"], decks["fine"]
-    for present in ("div4.sp", "xrefdiv vdd 0 ref clk div4", "xfbdiv vdd 0 fb fb_clk div4",
+    for present in ("xrefdiv vdd 0 ref clk div4_input", "xfbdiv vdd 0 fb fb_clk div4_input",
                     "xpreset vdd 0 sel0 sel1 vctrl preset"):
         assert present in coarse
+    assert "div4.sp" not in coarse
+    stand_in = (tmp_path / "oscillator_divider_coarse.sp").read_text()
+    assert ".subckt div4_input vdd vss clk out\nx1 vdd vss clk out tspc_div2\n" in stand_in
     assert ".option method=trap klu\n" in coarse and "tran 1p 1.950000e-06 0 2.000000e-11" in coarse
     assert ".option method=trap klu trtol=1\n" in fine and "tran 1p 1.950000e-06 0 5.000000e-12" in fine
     assert "oscillator_divider_fine.sp" in fine and (tmp_path / "oscillator_divider_coarse.sp").is_file()

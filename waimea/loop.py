@@ -300,6 +300,17 @@ bout fb vss v=v(late,vss)
 """
 
 
+# The first halving stage of a divider by four, its output loaded by the second stage's clock gates (5 um of
+# gate). A matched settling run at tt without the second stages took 629 s of CPU against 680 s and moved the
+# held offset by 0.001 ps and the gain ratio by 0.0003 (note "Settling run step control").
+DIVIDER_INPUT_STAGE = """* the logic's divider by four as its first stage, the second's clock gates as load
+.subckt div4_input vdd vss clk out
+x1 vdd vss clk out tspc_div2
+xload out vss cparasitic c=5f
+.ends div4_input
+"""
+
+
 def trimmed_code(curve, vdd, values):
     """The code that the trim gives on this band: K over the counts at the low and high presets.
 
@@ -318,10 +329,12 @@ def settling_run(env, curve, control, delay, load, code, behavioural=(), step_ma
     """The transistor reference path, PFD, pump, filter, preset and bias around the fitted oscillator.
 
     The pump runs at the trimmed code. At each of STEPS every later reference
-    edge comes that step later, for the model's agreement. The logic's
-    dividers by four and the whole preset at code 0 stay: a matched run without
-    them moved the held offset by 2.6 ps, since the reference divider loads the
-    buffered reference (note "Settling run step control").
+    edge comes that step later, for the model's agreement. The whole preset at
+    code 0 and the first halving stage of each of the logic's dividers by four
+    stay: a matched run without the dividers moved the held offset by 2.6 ps,
+    since the reference divider loads the buffered reference (note "Settling run
+    step control"). Nothing reads the dividers' outputs, so the second stage is
+    left out and its clock gates stand as a load.
     """
     vdd = env.vdd
     f_feedback = np.interp(control, curve[0], curve[1]) / DIVISION
@@ -331,9 +344,10 @@ def settling_run(env, curve, control, delay, load, code, behavioural=(), step_ma
     if np.sin(2 * np.pi * phase) >= 0 or first_feedback > PERIOD / 2:
         raise MeasurementError("the fitted divider would start with its output high")
     stand_in = env.folder / f"oscillator_divider_{name}.sp"
-    stand_in.write_text(oscillator_divider(curve, delay, phase, vdd, load["control_input"], load["control_path"]))
+    stand_in.write_text(oscillator_divider(curve, delay, phase, vdd, load["control_input"], load["control_path"])
+                        + DIVIDER_INPUT_STAGE)
     options = "method=trap klu" + (f" trtol={trtol:g}" if trtol is not None else "")
-    lines = ["waimea-clock settling run", env.preamble(ROOT / "circuit" / "div4.sp", stand_in, behavioural=behavioural),
+    lines = ["waimea-clock settling run", env.preamble(stand_in, behavioural=behavioural),
              f".option {options}", f"vsup vdd 0 {vdd}", f".param v_start={control:.5f}"]
     lines += controls(0, vdd, code) + reference(vdd, SETTLING_FIRST_EDGE, STEPS, SETTLING_STOP)
     lines += [
@@ -344,11 +358,11 @@ def settling_run(env, curve, control, delay, load, code, behavioural=(), step_ma
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
         "xcp vdd 0 up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 ib_cp cp_out cp",
         "xlpf cp_out vctrl 0 lpf",
-        "xrefdiv vdd 0 ref clk div4",
+        "xrefdiv vdd 0 ref clk div4_input",
         "xpreset vdd 0 sel0 sel1 vctrl preset",
         "xosc vdd 0 vctrl fb_osc oscillator_divider",
         "rfb fb_osc fb 100",
-        "xfbdiv vdd 0 fb fb_clk div4",
+        "xfbdiv vdd 0 fb fb_clk div4_input",
         "cloadclk clk 0 5f",
         "cloadfb fb_clk 0 5f",
         f".ic v(vctrl)={control:.5f} v(cp_out)={control:.5f} v(xlpf.zero)={control:.5f}",

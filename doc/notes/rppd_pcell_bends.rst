@@ -12,8 +12,8 @@ Cause
 
 First fix
   Each gate resistor was four unbent 10 um PCells joined in Metal1, which LVS merged in series and
-  matched to the schematic's 40 um resistor; the VCO core's plate resistors are drawn the same way, six
-  segments for 60 um.
+  matched to the schematic's 40 um resistor; the VCO core's plate resistors were drawn the same way,
+  six segments for 60 um.
 
 What it cost
   Magic's extraction keeps every segment as one rppd instance, a three-terminal model with its own
@@ -34,15 +34,30 @@ Fix, in the divider
   b and l as drawn. The extracted divider holds 6 rppd, 6 floating nets and 107 capacitors (12, 12 and
   163 before). In the vco bench's harness at tt this moved the frequency by -0.6 MHz at 8.5 ns.
 
-The VCO core's plate resistors, drawn bent and not kept
-  The same change in the VCO core (each plate resistor one rppd of six 10 um stripes, b = 5, about
-  33 k) passed DRC and LVS and left the core row at 4.519, 5.359 and 3.742 % (tt, ss, ff; was 3.922 %
-  at ff), with 10 rppd, 10 floating nets and 183 capacitors in place of 50, 50 and 663. It lowered every
-  band by about 6 MHz, and at ff the loop bench's choice of band, the one whose range holds the target
-  nearest its middle, went from band 7 (0.66 V) to band 6 (0.495 V), where the row loop_gain_ratio read
-  1.1086 against its 1.1 (``signoff sim signoff/waimea.toml loop --corner ff``, tuning table read as
-  straight lines; 1.1081 with the spline of the note "The model reads the tuning table through a
-  spline"), with model_agreement at 7.1 to 7.2 %. In band 7 at 0.663 V the same row reads 1.082. So
-  the model's loop gain departs from the settling run's by more at the lower control voltage at ff,
-  which the bench had not met; the core's resistors stay segmented until that is mended (pending item
-  ``loop_gain_ratio_low_control``).
+Fix, in the VCO core
+  The same change in the VCO core, each plate resistor one rppd of six 10 um stripes (b = 5, 32.5 k at
+  tt), passed DRC and LVS and leaves the core row at 4.519, 5.359 and 3.742 % (tt, ss, ff; was 3.922 %
+  at ff), with 10 rppd, 10 floating nets and 183 capacitors in place of 50, 50 and 663. It lowers band 0
+  by 14 to 16 MHz and band 8 by about 8 MHz at the VCO and leaves band 15 where it was. At ff the loop
+  bench's choice of band, the one whose range holds the target nearest its middle, went from band 7
+  (0.66 V) to band 6 (0.495 V), where the row loop_gain_ratio read 1.1086 against its 1.1 (``signoff sim
+  signoff/waimea.toml loop --corner ff`` outside CI). The resistors stayed segmented until that was
+  mended in the charge curve's load (note "The model's loop gain at low control voltage"), and they are
+  bent since commit 147e9c4.
+
+  Matched runs at tt on a loaded machine, old and new deck at once, each pinned to its own core, then
+  the cores swapped, and the pair repeated (decks of the CI run of c79100c against the same decks on the
+  bent core):
+
+  ====================================  =====================  ==============================
+  Deck                                  CPU change a run       Sum of the four runs
+  ====================================  =====================  ==============================
+  model bench tuning_0 (bands 0 and 8)  -5.7, -7.6, -16.2,     493.3 to 454.9 s (-7.8 %)
+                                        -1.0 %
+  divider bench divider_middle          -7.6, -1.6, -10.2,     466.7 to 428.6 s (-8.2 %)
+                                        -12.6 %
+  ====================================  =====================  ==============================
+
+  The saving is about 8 %, far less than the harness's 30.5 to 20.3 s above, which bent the divider's
+  gate resistors as well; these decks already had them bent. In the same runs the divider's output in
+  band 8 at 0.66 V fell from 3.770159 to 3.765965 GHz.

@@ -123,3 +123,20 @@ Cost
   In the final deck's matched runs the chosen setting costs 1.77 times the settling run's CPU at 20 ps with
   the default trtol (680.7 against 383.5 s), and 5 ps would cost 3.2 times. Its increment on two cores is
   in the README's section "Sign-off budget".
+
+The dividers' second stages
+  Nothing reads the outputs of the settling run's two dividers by four; only the reference divider's
+  input loads the buffered reference, and the feedback divider's input the fitted divider's edge. The
+  second halving stage of each was left out, its clock gates (5 um of gate) standing as 5 fF on the
+  first stage's output. A matched run at tt on commit 147e9c4 (the loop bench's own settling deck and its
+  copy, each pinned to its own core at once, on a loaded machine), judged with the bench's own functions:
+
+  ==============  ======  ========  =======  ======  =========  ======  ========
+  deck            cpu_s   pp (ps)   mean     held    20 ps (%)  ratio   100 ps
+  ==============  ======  ========  =======  ======  =========  ======  ========
+  whole           679.5   4.264     11.623   3.636   2.300      1.0085  2.281
+  first stages    629.1   4.268     11.631   3.637   2.300      1.0088  2.281
+  ==============  ======  ========  =======  ======  =========  ======  ========
+
+  The cut saves 7 % of the settling run and moves no figure by more than 0.01 ps or 0.0003, so the
+  settling run keeps only the first stages (``loop.DIVIDER_INPUT_STAGE``).

@@ -33,3 +33,10 @@ The weakest gain on the drawn core
   band 5, 238.59 MHz, 27.85 counts) gives code 19 against 18.67 and passes. A gain window long enough for
   26 counts at the weakest gain, with K scaled with it, is the fix proposed. It lengthens the sequence by
   the added window twice and was not tried.
+
+  With the bent plate resistors and the charge curve into the loaded filter, the plant cases of
+  ``make plant-cases`` on f38a3e9 put the weakest gain at ss, band 9 and 231.42 MHz, with a difference
+  of 24.66 counts and K over it 21.09. There the case passes (``python3 -m waimea.logic --jobs 6``), so
+  it left ``tb/misses``, where a listed case that passes counts as a failure. Nothing in the logic
+  changed: the weakest gain still gives fewer counts than the plan's 26, and the item stays in
+  ``signoff/pending``.

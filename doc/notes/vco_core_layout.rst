@@ -13,7 +13,7 @@ What the drawing changed in the schematic
   The schematic takes the drawn fingers (tail 25 fingers of 20 um, mirror one of 20 um, pairs 8 fingers,
   bank switches 7.5 um fingers, hv varactor 8 fingers of 7.25 um at L 0.4 um and lv varactor 3 of 6 um),
   since each extracted finger is one device and long fingers keep the count down: the extracted core holds
-  118 transistors, 50 rppd segments and 14 MIM capacitors (section "Cost of the extracted core"). The
+  118 transistors, 10 rppd and 14 MIM capacitors (section "Cost of the extracted core"). The
   fixed capacitors are 2.75 um squares (section "The extracted capacitance, and the fixed capacitors").
   Its estimated wire loads (15 fF on tp and tn, 10 fF on tail, 5 fF on vctrl) left it. So did the
   estimated n-well capacitance of the varactor wells (40 fF a side): LVS refuses an ideal element, and
@@ -94,7 +94,9 @@ The extracted capacitance, and the fixed capacitors
   corner): 7.050 to 8.162, 6.986 to 8.234 and 7.060 to 8.011 GHz. The highest frequency, 8.234 GHz at
   ss, stays under the 8.33 GHz up to which the vco bench's 2.4 ps steps give 50 steps a cycle. With the
   varactors of the third attempt below (hv L 0.4 um, lv 3 fingers a side) the core row reads 4.519 % at
-  tt, 5.359 % at ss and 3.922 % at ff: 7.027 to 8.135, 6.966 to 8.211 and 7.038 to 7.981 GHz.
+  tt, 5.359 % at ss and 3.922 % at ff: 7.027 to 8.135, 6.966 to 8.211 and 7.038 to 7.981 GHz. With each
+  plate resistor one bent rppd (below), ``signoff run signoff/vco.toml`` on a copy of commit c79100c with
+  that change reads 4.519, 5.359 and 3.742 %: 7.027 to 8.120, 6.966 to 8.195 and 7.038 to 7.967 GHz.
 
   The core bench counts from 5 to 7 ns. A run counting from 5 to 12 ns at ss gave 7.900 GHz in band 0,
   the same as counting from 1.5 to 3.5 ns (7.9008 GHz), so the window does not move the figure.
@@ -114,16 +116,20 @@ Cost of the extracted core
   for 4 ns, 1693 time points in both), the extracted core costs 13.0 to 13.9 s against 4.2 to 4.8 s for
   the schematic core with the same fingers: about 2.9 times, in matched runs pinned to one core beside
   other work. Of the difference, the extracted capacitors took about 1.8 s, the 48 plate-resistor segments
-  about 1.5 s (each is one r3_cmc instance of the kit's rppd), and the transistors' fingers the rest.
+  of that drawing about 1.5 s (each is one r3_cmc instance of the kit's rppd), and the transistors' fingers the rest.
 
   Every rppd PCell also brings one floating net of its own into Magic's netlist, tied to ground through
   1e15 ohm and coupled to its neighbours, and these cost more than the resistors: in the same harness
   for 10 ns at band 6 (4204 time points, matched runs, one core each), dropping the 50 floating nets of
   the core and the 12 of the divider cut 30.6 s to 22.5 s. A copy of the core with each plate resistor
   drawn as one rppd bent into six stripes held 10 rppd, 10 floating nets and 183 capacitors, and the
-  harness cost 20.3 s against 30.5 s; it was not kept, since it moved the loop bench's band at ff to one
-  where the model's loop gain misses its row (note "Bent rppd: l is the length of one stripe"). The
-  divider's gate resistors are bent.
+  harness, with the divider's gate resistors bent as well, cost 20.3 s against 30.5 s. It waited until
+  the model's loop gain was mended at the lower control voltage that it moves the loop bench to at ff
+  (note "The model's loop gain at low control voltage"), and each plate resistor is now one rppd of six
+  10 um stripes (w = 0.5 um, l = 10 um, b = 5, 32.5 k at tt), as the divider's gate resistors are one of
+  four. Wiring capacitance fell from 525.4 to 494.9 fF. The bends lower band 0 by 14 to 16 MHz and band 8
+  by about 8 MHz at the VCO, and leave band 15 where it was. The saving is in the note "Bent rppd: l is
+  the length of one stripe".
 
   What is left is the fingers. Merging every group of parallel fingers in a copy of the bent netlist, as a
   measurement only, cut the same harness from 16.4 s (that netlist, in later matched runs) to 9.1 s; the

@@ -90,9 +90,10 @@ ss, which no row judges, gave 50.54 to 53.82 % duty, with four samples above 53 
 (`signoff sim signoff/waimea.toml divider --corner ss` on commit 810aec2, schematic core; not rerun on
 the drawn core); the PFD's overlap with the pump's gates as load; the tuning table counted before the
 VCO's bank has settled, whose cause is now known (note "Why the tuning table's points drift"); the
-varactor wells' junction capacitance, which neither view of the drawn core holds; and the model's loop
-gain at a lower control voltage at ff, met by the row where the loop bench runs but missed on a copy of
-the core with bent plate resistors (note "Bent rppd: l is the length of one stripe").
+varactor wells' junction capacitance, which neither view of the drawn core holds. The model's loop gain
+at low control voltage at ff, which missed the row loop_gain_ratio on the bent plate resistors, is
+mended: the charge curve is now measured with the pump driving the loaded filter, as in the loop (note
+"The model's loop gain at low control voltage").
 
 ### Figures that moved with one table a corner
 
