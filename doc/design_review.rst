@@ -13,8 +13,8 @@ findings 23 to 26, 29, 30 and 35 of the plan's design review, section "Review of
 loop gain". Rows 56 to 65 come from one reading of the VCO core's layout plan (note "Layout plan of the
 VCO core") by a reviewer who had no part in it and was given only the plan and the circuit, before the
 core was drawn. Rows 66 to 71 are the findings 42 to 47 of the plan's design review, section "Review of the
-drawn VCO core", and rows 72 to 78 its findings 48 to 54 of the section "Review of the budget", in the order 48, 50, 51,
-52, 49, 53 and 54. Each row gives the failing case, its severity, the fix taken into the
+drawn VCO core", and rows 72 to 78 its findings 48 to 54 of the section "Review of the budget", in
+the order 48, 50, 51, 52, 49, 53 and 54. Each row gives the failing case, its severity, the fix taken into the
 plan, and the test or run that covers it. Where that test or run does not exist yet, the row says so and
 the item stands in ``signoff/pending``.
 
@@ -624,8 +624,10 @@ the item stands in ``signoff/pending``.
      - minor
      - Each cut is measured in a matched run before the next is chosen, and the two-core run is
        recorded with its own wall time and CPU.
-     - The two-core run of the final commit in the README, section "Sign-off budget", with the bent
-       plate resistors' matched runs (note "Bent rppd: l is the length of one stripe").
+     - The two-core run of 431da4b in the README, section "Sign-off budget" (108.1 minutes, 12,775 s of
+       CPU), with the matched runs of the bent plate resistors (note "Bent rppd: l is the length of one
+       stripe") and of the settling run's dividers (note "Settling run step control"); the budget is
+       not met yet and stands in ``signoff/pending``.
    * - 78
      - The pairs' rf cards double the CPU of every deck that oscillates the core (33.9 and 36.9 s
        against 74.5 and 91.6 s for one tuning deck at tt).

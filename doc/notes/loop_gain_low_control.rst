@@ -73,8 +73,9 @@ Fix
   The curve deck now loads the pump with the filter, the idle preset and the VCO's control input as
   fitted from the oscillating VCO, starts them at the control voltage, and counts the charge through
   vprobe. The model bench and the loop bench both wait for the control path before they run it. The
-  model's detector gain falls by 5 to 10 %, and with it its crossover and bandwidth figures; the pump's
-  DC currents and the trim are unchanged.
+  charge slope at the lock point over the DC current falls by 5 to 11 % (at ff in the model bench from
+  1.139 to 1.043), and the model's crossover and bandwidth figures with it; the pump's DC currents and the
+  trim are unchanged.
 
 The control path at low control voltage
   With the bent plates the model bench characterises ff in band 6 at 0.44 V, where the oscillating VCO's
@@ -97,11 +98,17 @@ Judged
   ======  ====  ======  ======  ==============  ===========  ==========  =====================
 
   Before the fix the same point at ff read 1.1086 (note "Bent rppd: l is the length of one stripe"), and
-  on the segmented core 1.081, about 1.05 and 1.03.
+  on the segmented core it read 1.081 at ff, about 1.05 at tt and 1.03 at ss.
 
-  The lowest selectable lock point at ff, from the model bench's plant of ``make plant-cases`` on
-  147e9c4, is band 8 at 232.0 MHz and 0.487 V. The loop bench's own points of band 8, counted 1.5 to 3.5 ns
-  after the start with the six phase buffers as load, read 16 MHz below the table at 0.575 V (pending
-  item ``tuning_table_settling``), so the bench was run at 231.5 MHz, where its own curve puts the lock
-  at 0.484 V, with the band forced and the reference moved in a script outside the project:
-  LOWEST_RESULT
+  The lowest selectable lock point at ff, from the plant that ``make plant-cases`` on 147e9c4 wrote before
+  it stopped, is band 8 at 232.0 MHz and 0.487 V. The loop bench's own points of band 8, counted 1.5 to
+  3.5 ns after the start with the six phase buffers as load, read 16 MHz below the table at 0.575 V
+  (pending item ``tuning_table_settling``), so the bench was run at 231.5 MHz, where its own curve puts
+  the lock at 0.484 V. There it reads code 20, slope gain 1.004, held offset -8.38 ps, gain ratio 1.0083
+  and step errors of 1.71 and 1.31 % (a script outside the project that forces the band and sets the
+  reference in ``waimea.loop``, on the header and netlist of the ff run above; the run started in lock
+  counted no edge wrong and corrected the right way).
+
+  The row is met with the same margin at the bench's own lock point and at the lowest selectable one,
+  so the departure that grew at low control voltage is gone. The two-core run in the README's section
+  "Sign-off budget" prints the row at every corner in CI.

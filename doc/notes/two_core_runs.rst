@@ -1,8 +1,9 @@
-Two-core runs before one characterisation a corner
-==================================================
+Earlier two-core runs
+=====================
 
-These are the two-core runs of ``.ci/run`` recorded in the README's section "Sign-off budget" before the vco
-bench's tuning table moved into the model bench and the deck cache was taken out. Two of them (23d01de and
+These are the two-core runs of ``.ci/run`` that the README's section "Sign-off budget" recorded before its
+present one. All but the last, of dc2d9b0, came before the vco bench's tuning table moved into the model
+bench and the deck cache was taken out. Two of them (23d01de and
 06b750e) ran with that cache, in which a planted fault's reruns and the loop bench took the results of
 identical decks of the spec check; benches share no results now, so their faults' figures are not the cost
 of a run today (design review, row 72).
@@ -449,3 +450,136 @@ What changed to bring the run within two cores since the release, each with its 
 - The flow's global router takes Metal2 at an adjustment of 0.9, so that detailed routing starts from half
   the violations and ends at none in the same four iterations (``doc/notes/flow.rst``).
 
+The two-core run of dc2d9b0
+---------------------------
+
+The two-core run of dc2d9b0: ``HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`` on a
+clean clone of commit dc2d9b0, with a copy of the shared folder beside it, started at 18:12 UTC on
+2026-12-24 on an eight-core AMD EPYC machine. A second clean clone ran ``.ci/run`` pinned to the other six
+cores for its first 48 minutes, and those cores were idle after that. It took 6667 s (111.1 minutes)
+of wall time and 13,163 s of CPU (13,076.1 s user, 87.2 s system), exit 0. cml_div2 and vco ended SIGNOFF
+PASS, and waimea SIGNOFF OPEN with 32 of 33 items, only kvco_flatness failing, which is pending, and 3 of 3
+faults caught. ``make test`` passed 720. The waimea configuration's spec check took 6268 s and its faults
+87 s. The run is 11.1 minutes over the 100-minute budget, 21.1 over the 90-minute aim and 8.9 minutes
+within CI's 120.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, bench, sample set or fault
+     - tt
+     - ss
+     - ff
+     - Ten samples at tt
+     - In all
+   * - waimea: model (every block and the whole tuning table)
+     - 1204.3
+     - 1186.9
+     - 1139.3
+     -
+     - 3531
+   * - waimea: dac
+     - 24.5
+     - 21.6
+     - 26.0
+     -
+     - 72
+   * - waimea: loop
+     - 1246.1
+     - 1195.9
+     - 1293.6
+     -
+     - 3736
+   * - waimea: pump
+     - 93.1
+     - 124.8
+     - 105.2
+     - 1067.2
+     - 1390
+   * - waimea: divider
+     - 382.3
+     - 378.0
+     - 386.8
+     - 1416.2
+     - 2563
+   * - waimea: logic (no corner)
+     - 145.3
+     -
+     -
+     -
+     - 145
+   * - waimea: flow (no corner)
+     - 562.9
+     -
+     -
+     -
+     - 563
+   * - waimea: fault pump_dac_leg (dac bench)
+     - 24.1
+     - 24.2
+     - 29.0
+     -
+     - 77
+   * - waimea: fault band_search_direction (logic, stops at its first unlisted failure)
+     - 14.5
+     -
+     -
+     -
+     - 15
+   * - Command benches and those faults
+     -
+     -
+     -
+     -
+     - 12,092
+   * - Block decks, fault dump_buffer_input, cml_div2 (spec 219 s, DRC 115 s of wall time), vco (spec 42 s, DRC 19 s), ``make test``, ``make layout``
+     -
+     -
+     -
+     -
+     - about 1071
+   * - The run, summed CPU
+     -
+     -
+     -
+     -
+     - 13,163
+   * - The run, wall time
+     -
+     -
+     -
+     -
+     - 6667 s (111.1 minutes)
+
+
+The figures are each job's printed cpu_s, and the last lines the run's own ``time``. The block decks print
+no CPU, so their share is what is left of the run's CPU. The planted DAC fault now reruns the dac bench
+alone, two short decks a corner, and fails the row pump_dac_term at every corner in its own run (60.65,
+61.43 and 59.46 % at tt, ss and ff against at most 3 %; 2.70, 2.95 and 2.32 % on the healthy pump).
+
+Against the two-core run of 23d01de (127.8 minutes, 15,001 s of CPU, on the same kind of machine), the run
+is 16.7 minutes and 1,838 s of CPU shorter. The vco bench left the sign-off (2722 s there), and the model
+bench, which now measures every band once, took 3531 s against 2447 s. The DAC fault took 77 s against
+325 s, which was already cut by the deck cache; without the cache it would have rerun the whole model bench
+at three corners, about 2,000 s. The matched runs of the model bench against the vco and model benches of
+06b750e (note "Model bench tuning curves cut to the bands the figures read", section "One table a corner")
+give 226 to 241 s less CPU a corner for the merge. The loop bench took 5 % more and the divider 5 % less than
+in the run of 23d01de, within the spread of CPU from run to run on this machine. The earlier two-core runs,
+with their tables, are above.
+
+What is left:
+
+- The spec check, at 6268 s of wall time on two cores, is nearly all of the run. The decks that oscillate
+  the extracted VCO core (the model bench's tuning table, control path, probe and noise runs, the pump's
+  VCO points, the divider bench and the loop bench's points, probe, control path and run started in lock)
+  held about 9,500 s of its CPU in the run of 23d01de by the benches' printed parts; this run's parts
+  were not summed that way. The core's plate resistors drawn as one bent rppd a plate cut the vco bench's
+  harness from 30.5 to 20.3 s of CPU (note "Bent rppd: l is the length of one stripe"), and they wait on
+  the pending item loop_gain_ratio_low_control.
+- Every tuning run waits out the start's drift, 5.6 ns of lead-in a band, because the kick holds the
+  tank's common mode at vdd/2 (note "Why the tuning table's points drift"). A start at the oscillating
+  common mode would shorten the lead-in and the divider bench's 10 ns before its window.
+- The loop bench's settling run (2064 s of the loop bench's 3558 s in the run of 23d01de) is nine tenths
+  the devices' evaluation of 255 transistors, and shortens only with fewer devices, for example the dividers by four as behavioural
+  stand-ins loaded by their own input stages.
+- The divider's and the pump's ten samples (1416 and 1067 s) each repeat their bench's band search.

@@ -41,9 +41,12 @@ cores. cml_div2 and vco ended SIGNOFF PASS and waimea SIGNOFF OPEN: of its rows 
 failed, which stands in `signoff/pending`. The two-core run of dc2d9b0, where the model bench measures the
 whole tuning table and prints the range rows, the DAC fault has its own short bench and the logic bench
 runs on plant cases of the drawn core, gave every other row's figure the same; the figures that moved are in the
-table "Figures that moved with one table a corner" below. `doc/datasheet.md`, its tuning and lock plots
-are generated from the two-core run of dc2d9b0, and the phase-noise plot and the step response plots from
-the run of 0b2b324. The figures of the two-core run of e7a70cd, on the schematic VCO core, and of the CI run
+table "Figures that moved with one table a corner" below. The two-core run of 431da4b, with the VCO core's
+plate resistors drawn as one bent rppd each and the charge curve measured with the pump driving the loaded
+filter, moved the figures in the table "Figures that moved with the loaded charge curve and the bent plate
+resistors"; the other rows' figures moved by less than a tenth of a percent.
+`doc/datasheet.md`, its tuning and lock plots, the phase-noise plot and the step response plots are
+generated from the two-core run of 431da4b. The figures of the two-core run of e7a70cd, on the schematic VCO core, and of the CI run
 of 9789fbb, before the model read the tuning table through its spline and before the divider's gate
 resistors became one device each, are in the tables "Figures that moved with the drawn core" and "Figures
 that moved with the spline" below.
@@ -77,7 +80,8 @@ that moved with the spline" below.
 
 Every row of the specification is met at every corner with both drawn blocks extracted. The two stretch
 rows, which gate nothing, are not: at ss and 230 MHz the lock point needs one band move, which costs
-about 55 us (133.2 us; on the schematic core the same miss stood at ff), and over the mismatch samples
+about 55 us (133.2 us; on the schematic core the same miss stood at ff; with the bent plate resistors
+the lock at tt and 235 MHz needs one too, 130.3 us in the two-core run of 431da4b), and over the mismatch samples
 the quadrature error reaches 6.28 deg, from the buffers' delay mismatch (`doc/notes/buffer_mismatch.rst`;
 the samples drew other mismatch once the divider's gate resistors became one device each, and read 1.84
 to 5.42 deg before). One project row of `signoff/waimea.toml` is missed on the drawn core and stands in
@@ -94,6 +98,45 @@ varactor wells' junction capacitance, which neither view of the drawn core holds
 at low control voltage at ff, which missed the row loop_gain_ratio on the bent plate resistors, is
 mended: the charge curve is now measured with the pump driving the loaded filter, as in the loop (note
 "The model's loop gain at low control voltage").
+
+### Figures that moved with the loaded charge curve and the bent plate resistors
+
+The CI run of c79100c (the last commit before these changes, `.ci/run` on eight cores) against the
+two-core run of 431da4b. Between them each plate resistor of the VCO core
+became one bent rppd (note "Bent rppd: l is the length of one stripe"), the charge curve is measured with
+the pump driving the filter, the idle preset and the VCO's fitted control input in place of a held
+output, the control path's fit keeps its zero and pole in the left half plane (note "The model's loop gain
+at low control voltage"), the settling run keeps only the first halving stage of each divider by four
+(note "Settling run step control"), and the plant cases come from the new core. Every figure is the
+bench's own print, from the extracted divider and VCO core except where the row says model or fitted
+stand-ins.
+
+| Figure | c79100c, tt / ss / ff | 431da4b, tt / ss / ff |
+|---|---|---|
+| Highest output frequency | 4.076 / 4.109 / 4.004 GHz | 4.068 / 4.101 / 3.996 GHz |
+| Least band overlap | 0.89 / 0.63 / 1.17 | 0.89 / 0.64 / 1.18 |
+| Gain flatness (project row, at most 10 %) | 7.56 / 9.24 / 11.30 % | 7.53 / 9.23 / 11.37 % |
+| Charge slope at the lock point over the DC current (model bench) | 1.117 / 1.086 / 1.139 | 1.057 / 1.054 / 1.043 |
+| Crossover, every band and lock point (model) | 2.60-3.20 / 2.37-3.01 / 2.81-3.49 MHz | 2.53-3.06 / 2.34-2.96 / 2.65-3.23 MHz |
+| Phase margin, worst (model) | 55.9 / 55.2 / 55.0 deg | 55.4 / 55.3 / 54.4 deg |
+| Jitter estimate (model) | 0.295 / 0.436 / 0.218 ps | 0.298 / 0.439 / 0.224 ps |
+| Lock from reset at 230, 235 and 240 MHz (model; stretch row at most 80 us) | 77.5, 75.4, 74.0 / 133.4, 75.5, 74.4 / 77.4, 75.9, 74.3 us | 77.6, 130.3, 74.2 / 133.4, 75.7, 74.3 / 77.3, 75.7, 74.1 us |
+| Loop bench's band, start control and trimmed code | 8, 0.653 V, 20 / 7, 0.454 V, 21 / 7, 0.665 V, 19 | 8, 0.682 V, 21 / 7, 0.465 V, 22 / 6, 0.496 V, 19 |
+| Model's loop gain over the settling run's (project row, 0.9 to 1.1) | 1.053 / 1.026 / 1.081 | 1.009 / 0.975 / 1.013 |
+| Model against the settling run, 20 and 100 ps steps (row model_agreement, at most 20 %) | 4.11, 2.99 / 4.56, 4.72 / 4.60, 5.20 % | 2.30, 2.28 / 4.25, 2.54 / 2.08, 1.31 % |
+| Settling run, edge offset peak to peak over the last 16 cycles (fitted stand-ins) | 4.29 / 3.90 / 4.21 ps | 4.27 / 3.57 / 4.66 ps |
+| Oscillating VCO's static gain against the table's slope (project row, at most 5 %) | 3.52 / 0.15 / 2.38 % | 3.74 / 0.56 / 0.28 % |
+| Phase duty over the ten samples at tt, worst | 52.74 % | 52.48 % |
+| Least range margin of the core (row core_range, vco configuration) | 4.519 / 5.359 / 3.922 % | 4.519 / 5.359 / 3.742 % |
+| Logic bench | 33 of 34 cases, trim_weakest_gain a listed miss | 34 of 34 cases |
+
+At tt the model's lock at 235 MHz now needs one band move after the search, as at ss and 230 MHz, which
+costs about 55 us (note "Lock time past 80 us after a band move"); the stretch row gates
+nothing and stands in `signoff/pending`. The charge slope fell by 3 to 8 % in the model bench and by up to
+11 % at the loop bench's lock point at ff, which lowered the crossovers and moved the loop gain ratio to
+within 0.03 of 1 at every corner. The loop bench at ff now runs in band 6 at 0.496 V, and at the lowest
+selectable lock point there (band 8, 0.484 V) the same bench read 1.0083 outside CI (note "The model's loop
+gain at low control voltage").
 
 ### Figures that moved with one table a corner
 
@@ -210,18 +253,18 @@ nothing as installed and is left out, because sign-off judges no layout of the l
 
 ### Drawn VCO core figures
 
-From `signoff run signoff/vco.toml` in the CI run of 0b2b324 named in "Results", which ended SIGNOFF PASS
-(the core is the one of commit 9789fbb). The core bench drives the extracted core with the bias block, the coil's pi model and 23 fF a
+From `signoff run signoff/vco.toml` in the two-core run of 431da4b (section "Sign-off budget"), which
+ended SIGNOFF PASS, with each plate resistor one bent rppd. The core bench drives the extracted core with the bias block, the coil's pi model and 23 fF a
 side for the divider's clock input.
 
 | Row or figure | Limit | tt | ss | ff | View | Run |
 |---|---|---|---|---|---|---|
-| Least range margin beyond 7.36 and 7.68 GHz at the VCO (row core_range) | ≥ 3 % | 4.519 | 5.359 | 3.922 | extracted VCO core | `signoff/vco.toml`, core bench |
-| Band 15 at 0.35 V, band 0 at 0.8 V | | 7.027, 8.135 GHz | 6.966, 8.211 GHz | 7.038, 7.981 GHz | extracted VCO core | core bench |
+| Least range margin beyond 7.36 and 7.68 GHz at the VCO (row core_range) | ≥ 3 % | 4.519 | 5.359 | 3.742 | extracted VCO core | `signoff/vco.toml`, core bench |
+| Band 15 at 0.35 V, band 0 at 0.8 V | | 7.027, 8.120 GHz | 6.966, 8.195 GHz | 7.038, 7.967 GHz | extracted VCO core | core bench |
 | DRC errors, kit's KLayout deck | 0 | 0 | | | layout | `signoff/vco.toml` |
 | LVS against circuit/vco.sp | match | match | | | layout | `signoff/vco.toml` |
 | Area | | 14,340 um2 (84.8 by 169.1 um) | | | layout | `signoff/vco.toml` |
-| Wiring capacitance, extracted, in all | | 525.4 fF | | | layout | `signoff/vco.toml` |
+| Wiring capacitance, extracted, in all | | 494.9 fF | | | layout | `signoff/vco.toml` |
 | Wiring capacitance on tp and tn (18.9 fF between them), on vctrl | | 80.71 and 80.45 fF, 33.1 fF | | | layout | `signoff extract` on df9285d |
 | Planted fault, n side of the tail without its drain strap | caught | caught by LVS | | | layout | `signoff/vco.toml` |
 | Tank Q with the drawn wiring, coil Q 10 (hand estimate, band 6) | | about 8.2 | | | layout | note "The drawn VCO core" |
@@ -400,15 +443,16 @@ The runs named "first loop" were made on the circuits of the first loop, which t
 
 The logic bench runs 34 cocotb cases on Icarus around the sampled model, with the plant data of each corner
 in `tests/cases/plant_{tt,ss,ff}.json`, and an Icarus reset test. The plant cases are those of `make
-plant-cases` on 261218c, with the drawn divider and VCO core extracted, and each names its run and view. On
-them 33 cases pass and no output is unknown after reset (`python3 -m waimea.logic --jobs 6`). The case
-trim_weakest_gain fails: at ss, band 9 and 231.59 MHz the code is 20 against K over the plant's count
-difference (21.02), one code and 0.02 off, since at 24.74 counts one count moves the code by 0.8. The
-logic follows its rounding rule there. The case is listed in `tb/misses` with that reason, so every run
-prints it as a listed miss (`listed_misses`) that the row logic_bench does not count, and a listed case
-that passes counts as a failure. It stands in `signoff/pending` (note "Trim code more than one from K over
-the gain", section "The weakest gain on the drawn core"). The plant cases of commit 00d61dd, from before
-the drawn core, passed every case. The planted band-search fault (a search that steps the wrong way on a high count) made
+plant-cases` on f38a3e9, with the drawn divider and the VCO core with its bent plate resistors extracted
+and the charge curve measured into the loaded filter, and each names its run and view. On them all 34
+cases pass and no output is unknown after reset (`python3 -m waimea.logic --jobs 6`). The weakest gain
+that a 230 to 240 MHz reference uses (ss, band 9, 231.42 MHz) still gives 24.66 counts, fewer than the
+plan's 26, where one count moves the code by 0.8. On the plant cases of 261218c the case
+trim_weakest_gain failed by 0.02 code at its weakest point (231.59 MHz, 24.74 counts, code 20 against
+21.02) and was a listed miss; on these it passes, so it left `tb/misses`, where a listed case that passes counts as a failure. The count shortfall
+stays in `signoff/pending` (note "Trim code more than one from K over the gain", section "The weakest
+gain on the drawn core"). Cases listed in `tb/misses` run in every bench and are printed as listed
+misses (`listed_misses`) that the row logic_bench does not count. The planted band-search fault (a search that steps the wrong way on a high count) made
 18 of 34 cases fail when it was applied by hand to a copy; sign-off applies it in every run.
 
 Each case runs in its own simulator process, since a process that ran many cases slowed down case after
@@ -445,63 +489,70 @@ bench that instances the VCO core or the divider simulates Magic's netlist. Benc
 write no cache, so every figure comes from decks that its own bench simulated in that run, the planted
 faults' included.
 
-The two-core run of dc2d9b0: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a
-clean clone of commit dc2d9b0, with a copy of the shared folder beside it, started at 18:12 UTC on
-2026-12-24 on an eight-core AMD EPYC machine. A second clean clone ran `.ci/run` pinned to the other six
-cores for its first 48 minutes, and those cores were idle after that. It took **6667 s (111.1 minutes)**
-of wall time and 13,163 s of CPU (13,076.1 s user, 87.2 s system), exit 0. cml_div2 and vco ended SIGNOFF
-PASS, and waimea SIGNOFF OPEN with 32 of 33 items, only kvco_flatness failing, which is pending, and 3 of 3
-faults caught. `make test` passed 720. The waimea configuration's spec check took 6268 s and its faults
-87 s. The run is 11.1 minutes over the 100-minute budget, 21.1 over the 90-minute aim and 8.9 minutes
+The two-core run of 431da4b: `HOME=<empty> CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a
+clean clone of commit 431da4b, with a copy of the shared folder beside it, started at 23:35 UTC on
+2026-12-24 on an eight-core AMD EPYC machine. For its first ten minutes one loop bench run outside CI (the
+lowest lock point of the note "The model's loop gain at low control voltage") ran pinned to the other six
+cores, and those cores were idle after that but for editing. It took **6484 s (108.1 minutes)** of wall
+time and 12,775 s of CPU (12,684.0 s user, 90.7 s system), exit 0. cml_div2 and vco ended SIGNOFF PASS,
+and waimea SIGNOFF OPEN with 32 of 33 items, only kvco_flatness failing, which is pending, and 3 of 3
+faults caught. `make test` passed 724. The waimea configuration's spec check took 6057 s and its faults
+98 s. The run is 8.1 minutes over the 100-minute budget, 18.1 over the 90-minute aim and 11.9 minutes
 within CI's 120.
 
-| Configuration, bench, sample set or fault | tt | ss | ff | Ten samples at tt | In all |
-|---|---|---|---|---|---|
-| waimea: model (every block and the whole tuning table) | 1204.3 | 1186.9 | 1139.3 | | 3531 |
-| waimea: dac | 24.5 | 21.6 | 26.0 | | 72 |
-| waimea: loop | 1246.1 | 1195.9 | 1293.6 | | 3736 |
-| waimea: pump | 93.1 | 124.8 | 105.2 | 1067.2 | 1390 |
-| waimea: divider | 382.3 | 378.0 | 386.8 | 1416.2 | 2563 |
-| waimea: logic (no corner) | 145.3 | | | | 145 |
-| waimea: flow (no corner) | 562.9 | | | | 563 |
-| waimea: fault pump_dac_leg (dac bench) | 24.1 | 24.2 | 29.0 | | 77 |
-| waimea: fault band_search_direction (logic, stops at its first unlisted failure) | 14.5 | | | | 15 |
-| Command benches and those faults | | | | | 12,092 |
-| Block decks, fault dump_buffer_input, cml_div2 (spec 219 s, DRC 115 s of wall time), vco (spec 42 s, DRC 19 s), `make test`, `make layout` | | | | | about 1071 |
-| The run, summed CPU | | | | | 13,163 |
-| The run, wall time | | | | | 6667 s (111.1 minutes) |
+| Configuration, bench, sample set or fault | tt | ss | ff | Ten samples at tt | In all | dc2d9b0 |
+|---|---|---|---|---|---|---|
+| waimea: model (every block and the whole tuning table) | 1186.5 | 1167.0 | 1119.0 | | 3473 | 3531 |
+| waimea: dac | 27.2 | 24.8 | 26.0 | | 78 | 72 |
+| waimea: loop | 1125.1 | 1097.0 | 1316.0 | | 3538 | 3736 |
+| waimea: pump | 95.7 | 118.8 | 103.1 | 955.3 | 1273 | 1390 |
+| waimea: divider | 343.3 | 356.4 | 352.3 | 1272.9 | 2325 | 2563 |
+| waimea: logic (no corner) | 280.1 | | | | 280 | 145 |
+| waimea: flow (no corner) | 577.7 | | | | 578 | 563 |
+| waimea: fault pump_dac_leg (dac bench) | 26.5 | 26.8 | 25.5 | | 79 | 77 |
+| waimea: fault band_search_direction (logic, stops at its first failure) | 18.2 | | | | 18 | 15 |
+| Command benches and those faults | | | | | 11,641 | 12,092 |
+| Block decks, fault dump_buffer_input, cml_div2 (spec 228 s of wall time), vco (spec 45 s), `make test`, `make layout` | | | | | about 1134 | about 1071 |
+| The run, summed CPU | | | | | 12,775 | 13,163 |
+| The run, wall time | | | | | 6484 s (108.1 minutes) | 6667 s (111.1 minutes) |
 
 The figures are each job's printed cpu_s, and the last lines the run's own `time`. The block decks print
-no CPU, so their share is what is left of the run's CPU. The planted DAC fault now reruns the dac bench
-alone, two short decks a corner, and fails the row pump_dac_term at every corner in its own run (60.65,
-61.43 and 59.46 % at tt, ss and ff against at most 3 %; 2.70, 2.95 and 2.32 % on the healthy pump).
+no CPU, so their share is what is left of the run's CPU. The planted DAC fault fails the row pump_dac_term
+at every corner in its own run (60.65, 61.43 and 59.46 % at tt, ss and ff against at most 3 %; 2.70, 2.95
+and 2.32 % on the healthy pump).
 
-Against the two-core run of 23d01de (127.8 minutes, 15,001 s of CPU, on the same kind of machine), the run
-is 16.7 minutes and 1,838 s of CPU shorter. The vco bench left the sign-off (2722 s there), and the model
-bench, which now measures every band once, took 3531 s against 2447 s. The DAC fault took 77 s against
-325 s, which was already cut by the deck cache; without the cache it would have rerun the whole model bench
-at three corners, about 2,000 s. The matched runs of the model bench against the vco and model benches of
-06b750e (note "Model bench tuning curves cut to the bands the figures read", section "One table a corner")
-give 226 to 241 s less CPU a corner for the merge. The loop bench took 5 % more and the divider 5 % less than
-in the run of 23d01de, within the spread of CPU from run to run on this machine. The earlier two-core runs,
-with their tables, are in the note "Two-core runs before one characterisation a corner".
+Against the two-core run of dc2d9b0 the run is 3.0 minutes and 388 s of CPU shorter. What each change
+did, each measured in matched runs before the next was chosen (finding 53 of the plan's design review):
 
-What is left:
+- The core's plate resistors, one bent rppd each, cut the model bench's tuning deck by 7.8 % and the
+  divider bench's middle run by 8.2 % in matched runs at tt (note "Bent rppd: l is the length of one
+  stripe"). In the run the divider took 238 s less, the pump 117 s and the model 58 s; the model's
+  tuning table took 818 to 850 s a corner.
+- The settling run's dividers by four keep only their first halving stage: 629 against 680 s in a
+  matched run at tt, with no figure moved by more than 0.01 ps or 0.0003 (note "Settling run step
+  control", section "The dividers' second stages"). With the bent plates the loop bench took 198 s less.
+- The charge curve into the loaded filter costs more than into a held output: its deck took 72 to 85 s a
+  corner in the model bench and 68 to 72 s in the loop bench, against 58 to 68 s in the CI run of c79100c
+  (not a matched run), about 90 s in all.
+- The logic bench took 280 s against 145 s. Two of its cases, run one after the other on a quiet machine,
+  took 28.3 s on the new plant cases and 21.4 s on those of 261218c, so the rise comes with the plants
+  and not with the logic or its harness.
 
-- The spec check, at 6268 s of wall time on two cores, is nearly all of the run. The decks that oscillate
-  the extracted VCO core (the model bench's tuning table, control path, probe and noise runs, the pump's
-  VCO points, the divider bench and the loop bench's points, probe, control path and run started in lock)
-  held about 9,500 s of its CPU in the run of 23d01de by the benches' printed parts; this run's parts
-  were not summed that way. The core's plate resistors drawn as one bent rppd a plate cut the vco bench's
-  harness from 30.5 to 20.3 s of CPU (note "Bent rppd: l is the length of one stripe"), and they wait on
-  the pending item loop_gain_ratio_low_control.
-- Every tuning run waits out the start's drift, 5.6 ns of lead-in a band, because the kick holds the
-  tank's common mode at vdd/2 (note "Why the tuning table's points drift"). A start at the oscillating
-  common mode would shorten the lead-in and the divider bench's 10 ns before its window.
-- The loop bench's settling run (2064 s of the loop bench's 3558 s in the run of 23d01de) is nine tenths
-  the devices' evaluation of 255 transistors, and shortens only with fewer devices, for example the dividers by four as behavioural
-  stand-ins loaded by their own input stages.
-- The divider's and the pump's ten samples (1416 and 1067 s) each repeat their bench's band search.
+The earlier two-core runs, with their tables, are in the note "Earlier two-core runs".
+
+What is left, and what the next changes add:
+
+- The spec check, at 6057 s of wall time on two cores, is nearly all of the run. The decks that oscillate
+  the extracted VCO core hold about 9,050 s of the CPU of a run (note "What the pairs' rf cards cost").
+- Every tuning run waits out the start's drift, 5.6 ns of lead-in a band, and the divider bench 10 ns
+  before its window, because the kick holds the tank's common mode at vdd/2 (note "Why the tuning table's
+  points drift"). A start at the oscillating common mode, found within each bench, is the next cut; it
+  moves the tuning table and every figure it feeds, and was not made in this change.
+- The pairs' rf cards, which the next change adds, would cost about 6,760 s of CPU with the present 32
+  fingers and 3,350 s with 16 of twice the width, 59 and 29 minutes on two cores (note "What the pairs'
+  rf cards cost"). With either the run would end past CI's 120 minutes, so the decks that oscillate the
+  core must be cut before the cards go in.
+- The divider's and the pump's ten samples (1273 and 955 s) repeat their bench's band search.
 
 ## Drawn blocks
 
@@ -533,8 +584,8 @@ pairs in one row each in the order A B B A B A A B (common centroid and mirrored
 the two tank tracks, then the varactors with their coupling capacitors, the fixed capacitors and the four
 bank bits, the largest nearest the coil. Every tank capacitor's top plate joins its line, 4 um of
 TopMetal1 and TopMetal2, which runs up its side to the coil edge at the top, where tp and tn leave at
-equal length; each bank switch sits on the axis between its bit's bottom plates, and the plate resistors
-and band decoders stand outside the lines. The coil stays outside the cell as its pi model. The plan was
+equal length; each bank switch sits on the axis between its bit's bottom plates, and the plate resistors,
+each one rppd bent into six stripes, and the band decoders stand outside the lines. The coil stays outside the cell as its pi model. The plan was
 read once by a reviewer who had no part in it before drawing (design review rows 56 to 65); the drawing,
 the failures met, the extracted capacitance and a hand estimate of the wiring's loss of Q are in
 `doc/notes/vco_core_layout.rst`.
