@@ -10,8 +10,9 @@ oscillator and dividers, so the departure had to lie in one of those, in the mod
 the run's numerics.
 
 Candidates
-  Each candidate was checked by a run at ff on the decks of the CI run of c79100c (segmented core, band 7,
-  code 19, 0.6645 V), one ngspice thread each, outside CI.
+  Each candidate but the control path was checked by a run at ff on the decks of the CI run of c79100c
+  (segmented core, band 7, code 19, 0.6645 V), one ngspice thread each, outside CI; the pump's reference
+  was compared at tt and ss as well. The control path was ruled out by construction only.
 
   ===========================================  =============================================  ==========
   Candidate                                    Run and result                                 Cause
