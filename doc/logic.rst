@@ -172,13 +172,13 @@ before then is lost. Writes to STATUS, READBACK and address 7 do nothing, and ad
    * - 3
      - K_LOW
      - rw
-     - 0x86
+     - 0x08
      - [7:0] of the trim constant K
    * - 4
      - K_HIGH
      - rw
-     - 0x01
-     - [1:0] are K[9:8]; K resets to K_DEFAULT (390)
+     - 0x02
+     - [1:0] are K[9:8]; K resets to K_DEFAULT (520)
    * - 5
      - STATUS
      - r

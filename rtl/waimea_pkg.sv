@@ -20,7 +20,7 @@ package waimea_pkg;
 
   // TRIM
   localparam int TRIM_CYCLES = 8;
-  localparam int K_DEFAULT = 520;            // 3 MHz with the charge slope at the lock point; codes 13 to 15
+  localparam int K_DEFAULT = 520;            // 3 MHz with the charge slope at the lock point
   localparam int ICP_MIN = 1;
   localparam int ICP_MAX = 31;
 

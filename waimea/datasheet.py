@@ -809,8 +809,8 @@ def render(context):
     else:
         lines += [f"The run ended {verdict}, and every row was met."]
     if context["open_items"]:
-        lines += ["", "The project's pending list also holds items outside the specification's rows, as it "
-                  "stood when this file was generated:", ""]
+        lines += ["", "The project's pending list also holds the following items under its own keys, as it stood "
+                  "when this file was generated:", ""]
         lines += [f"- `{key}`: {reason}" for key, reason in context["open_items"]]
     return "\n".join(lines).rstrip() + "\n"
 

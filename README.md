@@ -78,7 +78,8 @@ that moved with the spline" below.
 | Lock from reset at 230, 235, 240 MHz (stretch) | ≤ 80 us | 74.2 to 77.6 | 74.5 to 133.2 | 74.2 to 77.0 | model | model bench |
 | Quadrature error (stretch) | ≤ 2 deg | 0.44 to 0.60; samples 1.90 to 6.28 | 0.56 to 0.68 | 0.31 to 0.44 | extracted divider and VCO core | divider bench |
 
-Every row of the specification is met at every corner with both drawn blocks extracted. The two stretch
+Every row of the specification is met at every corner with both drawn blocks extracted, except the duty
+cycle with mismatch at ss (53.82 % over ten samples, pending item duty_mismatch_ss). The two stretch
 rows, which gate nothing, are not: at ss and 230 MHz the lock point needs one band move, which costs
 about 55 us (133.2 us; on the schematic core the same miss stood at ff; with the bent plate resistors
 the lock at tt and 235 MHz needs one too, 130.3 us in the two-core run of 431da4b), and over the mismatch samples
@@ -89,10 +90,10 @@ to 5.42 deg before). One project row of `signoff/waimea.toml` is missed on the d
 drawn VCO core", section "Even tuning gain"). The row vco_static_gain, 7.45 % at ss in the CI run of
 9789fbb, is met: 3.52, 0.15 and 2.38 % at tt, ss and ff, since the model reads the tuning table through
 a spline and no longer takes the chord of the piece that holds the lock point (note "The model reads the
-tuning table through a spline"). The project's other items in `signoff/pending`: the same ten seeds at
-ss, which no row judges, gave 50.54 to 53.82 % duty, with four samples above 53 % by up to 0.82 %
-(`signoff sim signoff/waimea.toml divider --corner ss` on commit 810aec2, schematic core; not rerun on
-the drawn core); the PFD's overlap with the pump's gates as load; the tuning table counted before the
+tuning table through a spline"). The project's other items in `signoff/pending`: at ss the duty row's ten
+seeds gave 50.54 to 53.82 % duty, with four samples above 53 % by up to 0.82 % (`signoff sim
+signoff/waimea.toml divider --corner ss` on commit 810aec2, schematic core; not rerun on the drawn
+core), while sign-off runs the samples at tt alone; the PFD's overlap with the pump's gates as load; the tuning table counted before the
 VCO's bank has settled, whose cause is now known (note "Why the tuning table's points drift"); the
 varactor wells' junction capacitance, which neither view of the drawn core holds. The model's loop gain
 at low control voltage at ff, which missed the row loop_gain_ratio on the bent plate resistors, is
