@@ -45,8 +45,9 @@ table "Figures that moved with one table a corner" below. The two-core run of 43
 plate resistors drawn as one bent rppd each and the charge curve measured with the pump driving the loaded
 filter, moved the figures in the table "Figures that moved with the loaded charge curve and the bent plate
 resistors"; the other rows' figures moved by less than a tenth of a percent.
-`doc/datasheet.md`, its tuning and lock plots, the phase-noise plot and the step response plots are
-generated from the two-core run of 431da4b. The figures of the two-core run of e7a70cd, on the schematic VCO core, and of the CI run
+`doc/datasheet.md` and its tuning and lock plots are generated from the eight-core CI run of 438c9cd,
+whose datasheet figures are the same as those of the two-core run of 431da4b; the phase-noise plot
+and the step response plots are generated from the two-core run of 431da4b. The figures of the two-core run of e7a70cd, on the schematic VCO core, and of the CI run
 of 9789fbb, before the model read the tuning table through its spline and before the divider's gate
 resistors became one device each, are in the tables "Figures that moved with the drawn core" and "Figures
 that moved with the spline" below.
@@ -235,7 +236,8 @@ reference buffers, PFD and pump deliver in a reference cycle as a curve Q(dt) of
 slope there, 1.09 to 1.15 times the pump's DC current over the corners, sets the crossover and the margin,
 while the curve itself drives the sampled loop (`doc/notes/detector_charge_curve.rst`). The PFD and pump
 were mended so that the slope stays within about 15 % of that value from -100 to +100 ps
-(`doc/notes/detector_slope.rst`), and the trim constant K = 520 then gives codes 13 to 16.
+(`doc/notes/detector_slope.rst`), and the trim constant K = 520 then gives codes 19 to 22 at tt, 19 to
+23 at ss and 17 to 21 at ff on the drawn core (model bench, CI run of 438c9cd).
 The logic's flow is described in `doc/notes/flow.rst`; its `make lvs` compares
 nothing as installed and is left out, because sign-off judges no layout of the logic.
 
