@@ -83,13 +83,14 @@ Every row of the specification is met at every corner with both drawn blocks ext
 cycle with mismatch at ss (53.82 % over ten samples, pending item duty_mismatch_ss). The two stretch
 rows, which gate nothing, are not: at ss and 230 MHz the lock point needs one band move, which costs
 about 55 us (133.2 us; on the schematic core the same miss stood at ff; with the bent plate resistors
-the lock at tt and 235 MHz needs one too, 130.3 us in the two-core run of 431da4b), and over the mismatch samples
-the quadrature error reaches 6.28 deg, from the buffers' delay mismatch (`doc/notes/buffer_mismatch.rst`;
+the lock at tt and 235 MHz needs one too, 130.3 us in the two-core run of 431da4b), and over the
+mismatch samples the quadrature error reaches 4.10 deg (6.28 deg before the bent plate resistors), from
+the buffers' delay mismatch (`doc/notes/buffer_mismatch.rst`;
 the samples drew other mismatch once the divider's gate resistors became one device each, and read 1.84
 to 5.42 deg before). One project row of `signoff/waimea.toml` is missed on the drawn core and stands in
-`signoff/pending`: kvco_flatness, 10.28 % at ff against 10 % after three recorded attempts (note "The
+`signoff/pending`: kvco_flatness, 11.37 % at ff (two-core run of 431da4b) against 10 % after three recorded attempts (note "The
 drawn VCO core", section "Even tuning gain"). The row vco_static_gain, 7.45 % at ss in the CI run of
-9789fbb, is met: 3.52, 0.15 and 2.38 % at tt, ss and ff, since the model reads the tuning table through
+9789fbb, is met: 3.74, 0.56 and 0.28 % at tt, ss and ff in the two-core run of 431da4b, since the model reads the tuning table through
 a spline and no longer takes the chord of the piece that holds the lock point (note "The model reads the
 tuning table through a spline"). The project's other items in `signoff/pending`: at ss the duty row's ten
 seeds gave 50.54 to 53.82 % duty, with four samples above 53 % by up to 0.82 % (`signoff sim
@@ -129,6 +130,7 @@ stand-ins.
 | Settling run, edge offset peak to peak over the last 16 cycles (fitted stand-ins) | 4.29 / 3.90 / 4.21 ps | 4.27 / 3.57 / 4.66 ps |
 | Oscillating VCO's static gain against the table's slope (project row, at most 5 %) | 3.52 / 0.15 / 2.38 % | 3.74 / 0.56 / 0.28 % |
 | Phase duty over the ten samples at tt, worst | 52.74 % | 52.48 % |
+| Quadrature error over the ten samples at tt (stretch row, at most 2 deg) | 1.90 to 6.28 deg (two-core run of dc2d9b0; not kept from the CI run of c79100c) | 2.05 to 4.10 deg |
 | Least range margin of the core (row core_range, vco configuration) | 4.519 / 5.359 / 3.922 % | 4.519 / 5.359 / 3.742 % |
 | Logic bench | 33 of 34 cases, trim_weakest_gain a listed miss | 34 of 34 cases |
 

@@ -216,7 +216,7 @@ The project's pending list also holds the following items under its own keys, as
 
 - `duty_mismatch_ss`: the specification's duty row, 47 to 53 % with mismatch at every corner, is missed at ss, and sign-off does not judge that miss, since its row duty_cycle_mismatch runs the samples at tt alone: over ten samples at ss the phase duty reaches 53.82 % (four samples above 53 %, by 0.09 to 0.82 %) and the quadrature error 6.47 deg, from the buffers' mismatch; a duty-correcting bias in each buffer is the fix proposed and was not tried in that form (schematic VCO core, signoff sim on commit 810aec2; not rerun on the drawn core; doc/notes/buffer_mismatch.rst, design review row 40)
 - `stretch_lock_time`: the stretch row lock_time, which gates nothing, is missed at ss and 230 MHz and at tt and 235 MHz: 133.41 and 130.31 us against 80 us (model, two-core run of 431da4b with the bent plate resistors; 74.1 to 77.6 us at every other corner and reference; 133.37 us at ss and 230 MHz alone in the two-core run of dc2d9b0; 133.16 us in the CI run of 0b2b324), because the lock point there needs one band move after the search; on the schematic core the same miss stood at ff (132.9 us, release run of 810aec2) (doc/notes/lock_time_band_move.rst)
-- `stretch_quadrature`: the stretch row quadrature, which gates nothing, is missed over the mismatch samples at tt: 1.90 to 6.28 deg against 2 deg (extracted divider and VCO core, CI run of 0b2b324; 1.84 to 5.42 deg in the CI run of 9789fbb, before the divider's gate resistors became one device each, which draws other mismatch for every sample), from the buffers' delay mismatch; matched delays or a per-phase trim are the fixes proposed (doc/notes/buffer_mismatch.rst)
+- `stretch_quadrature`: the stretch row quadrature, which gates nothing, is missed over the mismatch samples at tt: 2.05 to 4.10 deg against 2 deg (extracted divider and VCO core with the bent plate resistors, two-core run of 431da4b and CI run of 45d5134; 1.90 to 6.28 deg with the segmented ones, CI run of 0b2b324 and two-core run of dc2d9b0; 1.84 to 5.42 deg in the CI run of 9789fbb, before the divider's gate resistors became one device each, which draws other mismatch for every sample), from the buffers' delay mismatch; matched delays or a per-phase trim are the fixes proposed (doc/notes/buffer_mismatch.rst)
 - `pfd_overlap_loaded`: no row judges it: the plan's budget holds the PFD's reset overlap to 200 ps at ss, which the pfd row judges on the pfd bench's 5 fF switch loads (190.0 ps at ss); with the pump's steering gates as load the pump bench reads 191.4 to 202.8 ps at ss (147.2 to 147.3 ps at tt; CI run of 0b2b324), since the settled detector of design review row 41 lengthened the overlap by 35 ps; the static phase error stays at 18.0 ps at ss against 50 ps, and a faster release of the pump's gates is the fix proposed
 - `tuning_table_settling`: no row judges it (measured on the schematic VCO core, not rerun on the drawn one): the tuning table's points are counted 1.5 to 3.5 ns after the VCO starts, while the bank's switch plates still drift; at tt on band 6 through the same control resistor the VCO reads 7.5201 GHz there at 0.562 V and 7.5324 GHz at 9 to 12 ns, still rising (vco_source bench on commit 422f64f), so the table puts 235 MHz 25 mV above where the whole transistor loop locks (0.537 V against 0.562 V at tt, make loop on db8ffee), read from that bench's waveforms, more than the plan's tenth of a band step (8.3 MHz); the loop filter as control source moves the frequency by only 1.2 to 1.7 MHz at the same mean vctrl; the cause was found at tt, band 6 and 0.562 V in runs of the vco bench's harness outside CI, on a copy of the extracted core with bent plate resistors, which the core now has (doc/notes/tuning_table_drift.rst): the start's kick holds the tank's common mode at vdd/2 = 0.60 V, against 0.552 V at the operating point and about 0.50 V while it oscillates; the off bits' plates follow the fall through their capacitors, bit 3's by about 70 mV, and relax through their resistors with about 8 to 9 ns, and the tail's gate node dips as the swing grows and relaxes in about 2.5 ns; a kick about 0.50 V cut the drift left after 7 ns from 2.3 to 0.7 MHz; a kick about the oscillating common mode at each corner is the fix proposed, and the table, the model and every figure it feeds would move with it (README, section "The whole transistor loop"); it was not taken with the bent plate resistors and is left to the change on the core's losses; on the drawn core the loop bench's own points at ff read band 8 16 MHz below the model bench's table at 0.575 V (7.4343 against about 7.450 GHz, with the six phase buffers as load and counted 1.5 to 3.5 ns after the start; loop bench run outside CI on 147e9c4)
 - `vco_well_junction`: no row judges it: the varactor wells' junction capacitance to the substrate (estimated 40 fF a side before drawing, about 31 fF at 1.2 V from the kit's n-well diode and the drawn wells) is in neither view of the VCO core, since LVS refuses an ideal element in the schematic and Magic's extraction gives no n-well junction; a drawn and extracted well diode, or the kit's own varactor cell, is the fix proposed (doc/notes/vco_core_layout.rst)
